@@ -1,0 +1,135 @@
+# ==============================================================================
+# spicerun.py  --  ngspice runs for the DUMAQ benches
+# ==============================================================================
+"""Corner headers, run folders and 'name = value' parsing shared by the benches.
+
+Inside signoff the header and the cell netlist come from $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST. By hand, the same header is written from the corner table
+below and every block file in analog/ is included.
+"""
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MODELS = PDK / "libs.tech" / "ngspice" / "models"
+OSDI = PDK / "libs.tech" / "ngspice" / "osdi"
+
+# ------------------------------------------------------------------------------
+# Corners (as in the specification's limits)
+# ------------------------------------------------------------------------------
+CORNERS = {
+    "typ":  dict(process="tt", vdd=1.20, temp=27,  res="typ", cap="typ", hbt="typ"),
+    "slow": dict(process="ss", vdd=1.14, temp=125, res="wcs", cap="wcs", hbt="wcs"),
+    "fast": dict(process="ff", vdd=1.26, temp=-40, res="bcs", cap="bcs", hbt="bcs"),
+}
+BLOCKS = ["iref", "dco", "ckbuf", "latch", "div2", "divm", "tdc", "outbuf"]
+
+
+def corner():
+    """The corner in force: signoff's environment, else DUMAQ_CORNER (default typ)."""
+    if "SIGNOFF_CORNER" in os.environ:
+        return dict(name=os.environ["SIGNOFF_CORNER"],
+                    process=os.environ["SIGNOFF_PROCESS"],
+                    vdd=float(os.environ["SIGNOFF_VDD"]),
+                    temp=float(os.environ["SIGNOFF_TEMP"]),
+                    res=os.environ.get("SIGNOFF_RES", "typ"),
+                    cap=os.environ.get("SIGNOFF_CAP", "typ"),
+                    hbt=os.environ.get("SIGNOFF_HBT", "typ"))
+    name = os.environ.get("DUMAQ_CORNER", "typ")
+    c = dict(CORNERS[name], name=name)
+    if "DUMAQ_TEMP" in os.environ:
+        c["temp"] = float(os.environ["DUMAQ_TEMP"])
+    if "DUMAQ_VDD" in os.environ:
+        c["vdd"] = float(os.environ["DUMAQ_VDD"])
+    return c
+
+
+def header_lines():
+    """Model and corner lines for a deck."""
+    if "SIGNOFF_HEADER" in os.environ:
+        return [f".include {os.environ['SIGNOFF_HEADER']}"]
+    c = corner()
+    return [
+        f".lib {MODELS}/cornerMOSlv.lib mos_{c['process']}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{c['process']}",
+        f".lib {MODELS}/cornerRES.lib res_{c['res']}",
+        f".lib {MODELS}/cornerCAP.lib cap_{c['cap']}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{c['hbt']}",
+        f".lib {MODELS}/cornerDIO.lib dio_tt",
+        f".option seed={os.environ.get('SIGNOFF_SEED') or 1}",
+        f".temp {c['temp']}",
+        f".param vdd={c['vdd']}",
+    ]
+
+
+def netlist_lines(blocks=None):
+    """The blocks' subcircuits: signoff's netlist, else the files in analog/."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        return [f".include {os.environ['SIGNOFF_NETLIST']}"]
+    names = BLOCKS if blocks is None else blocks
+    return [f".include {ROOT / 'analog' / (n + '.spice')}" for n in names]
+
+
+# ------------------------------------------------------------------------------
+# Run folders
+# ------------------------------------------------------------------------------
+def run_dir(sub):
+    """A run folder: under $SIGNOFF_DIR inside signoff, else build/runs/."""
+    base = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs"))
+    path = base / sub
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def write_spiceinit(folder):
+    """Kit models as OSDI, one thread a run."""
+    lines = [f"osdi '{OSDI / n}'" for n in
+             ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    lines += ["set num_threads=1", "set ngbehavior=hsa"]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def parse_values(text):
+    """'name = number' lines of an ngspice log, as floats."""
+    values = {}
+    for line in text.splitlines():
+        m = VALUE.match(line)
+        if m:
+            values[m.group(1).lower()] = float(m.group(2))
+    return values
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def run(deck, folder, name="deck", timeout=3600):
+    """Write the deck, run ngspice in batch mode, return its parsed values and log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                          capture_output=True, text=True, timeout=timeout)
+    log = proc.stdout + proc.stderr
+    (folder / f"{name}.log").write_text(log)
+    if proc.returncode != 0 or re.search(r"(?m)^\s*Error|simulation\(s\) aborted|doAnalyses: ", log):
+        raise SimulationError(f"ngspice failed in {path}: see {name}.log")
+    return parse_values(log), log
+
+
+def run_many(jobs, workers=None):
+    """Run (deck, folder, name) jobs in parallel, each a single-threaded ngspice."""
+    # signoff already runs corners side by side, so a bench inside it stays on one core
+    default = "1" if "SIGNOFF_DIR" in os.environ else "4"
+    workers = workers or int(os.environ.get("DUMAQ_JOBS", default))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(lambda job: run(*job), jobs))
