@@ -46,8 +46,23 @@ def frequency_hz(edges):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
+def frequency_fit_hz(edges):
+    """Frequency from the least-squares slope of edge time against edge number.
+
+    Less sensitive than frequency_hz to where a bounded phase wander happens to
+    sit at the two ends of a short window.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) < 3:
+        raise MeasureError("fewer than three edges")
+    slope = np.polyfit(np.arange(len(edges)), edges, 1)[0]
+    if slope <= 0:
+        raise MeasureError("edge times do not increase")
+    return 1.0 / slope
+
+
 def frequency_error_ppm(edges, f_nominal):
-    return (frequency_hz(edges) / f_nominal - 1.0) * 1e6
+    return (frequency_fit_hz(edges) / f_nominal - 1.0) * 1e6
 
 
 def time_interval_error(edges):

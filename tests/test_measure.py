@@ -29,6 +29,14 @@ def test_frequency_error_catches_a_factor_of_two():
     assert abs(measure.frequency_error_ppm(edges, 250e6) - 1e6) < 1e3
 
 
+def test_fitted_frequency_ignores_a_bounded_wander_at_the_ends():
+    edges = np.arange(300) * 2e-9
+    edges[-1] += 30e-12
+    edges[0] -= 30e-12
+    assert abs(measure.frequency_error_ppm(edges, 500e6)) < 2
+    assert abs(measure.frequency_hz(edges) / 500e6 - 1) * 1e6 > 90
+
+
 def test_spur_of_known_phase_modulation():
     beta = 2 * 10 ** (-30 / 20)
     t, v = clock(500e6, 1000, pm_amp=beta, dt_count=200)

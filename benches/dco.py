@@ -1,0 +1,310 @@
+# ==============================================================================
+# dco.py  --  DCO band table, range, overlap and gain
+# ==============================================================================
+"""The dco bench: every band at fine 0 and 2047, a few at 1024, at the corner in force.
+
+Run as a command it prints fout_lo_mhz, fout_hi_mhz, overlap_min_pct, step_max_pct,
+kdco_ppm and mosfets, and writes band_table.csv in its run folder. find_code() tunes
+the DCO to a target frequency with a short search, for the other benches.
+"""
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import measure, spicerun  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+BANDS = 64
+FINE_MAX = 2047
+FINE_MID = 1024
+STEPS_PER_PERIOD = 50
+SETTLE_PERIODS = 4
+MEASURE_PERIODS = 8
+PROBE_MARGIN = 2.5
+RANGE_LO_HZ = 500e6
+RANGE_HI_HZ = 1000e6
+
+
+class DcoError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Measurements
+# ------------------------------------------------------------------------------
+def read_wave(path):
+    """Time and value columns of an ngspice wrdata file."""
+    text = Path(path).read_text() if Path(path).exists() else ""
+    rows = []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            rows.append([float(x) for x in fields[:2]])
+        except ValueError as err:
+            raise measure.MeasureError(f"{path}: not a waveform line: {line[:60]!r}") from err
+        if len(rows[-1]) < 2:
+            raise measure.MeasureError(f"{path}: a line holds fewer than two columns")
+    if len(rows) < 3:
+        raise measure.MeasureError(f"{path}: empty or truncated waveform")
+    data = np.array(rows)
+    return data[:, 0], data[:, 1]
+
+
+def oscillation_hz(t, v, level, start=0.0, periods=None):
+    """Frequency from the rising crossings of level after start (all, or the first periods + 1)."""
+    edges = measure.window(measure.crossings(t, v, level, rising=True), start, np.inf)
+    if periods is not None:
+        edges = edges[:periods + 1]
+    if len(edges) < 4:
+        raise measure.MeasureError("fewer than four rising crossings: no oscillation to measure")
+    return measure.frequency_hz(edges)
+
+
+def band_figures(f_low, f_high, lo_hz=RANGE_LO_HZ, hi_hz=RANGE_HI_HZ):
+    """Overlap and step of adjacent bands whose hand-over lies in lo_hz..hi_hz.
+
+    f_low[b] and f_high[b] are band b's frequencies at fine 0 and at full scale.
+    A pair counts when the interval between f_low[b+1] and f_high[b] (their
+    overlap, or their gap) touches the range. Overlap is (f_high[b] - f_low[b+1])
+    over the narrower span, in percent (negative for a gap); step is
+    f_low[b+1] / f_low[b] - 1, in percent. Returns (least overlap, largest step).
+    """
+    f_low = np.asarray(f_low, dtype=float)
+    f_high = np.asarray(f_high, dtype=float)
+    if f_low.ndim != 1 or f_low.shape != f_high.shape or len(f_low) < 2:
+        raise measure.MeasureError("band table is empty or its columns differ")
+    if not (np.all(np.isfinite(f_low)) and np.all(np.isfinite(f_high))):
+        raise measure.MeasureError("band table holds values that are not numbers")
+    if np.any(f_high <= f_low):
+        raise measure.MeasureError("a band's full-scale frequency is not above its fine-0 frequency")
+    overlaps, steps = [], []
+    for b in range(len(f_low) - 1):
+        edges = (f_high[b], f_low[b + 1])
+        if max(edges) < lo_hz or min(edges) > hi_hz:
+            continue
+        narrower = min(f_high[b] - f_low[b], f_high[b + 1] - f_low[b + 1])
+        overlaps.append((f_high[b] - f_low[b + 1]) / narrower * 100.0)
+        steps.append((f_low[b + 1] / f_low[b] - 1.0) * 100.0)
+    if not overlaps:
+        raise measure.MeasureError("no band reaches the range")
+    return min(overlaps), max(steps)
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+def blocks():
+    names = ["iref", "dco"]
+    if (ROOT / "analog" / "ckbuf.spice").exists():
+        names.append("ckbuf")
+    return names
+
+
+def probe_node():
+    return "ck" if "ckbuf" in blocks() else "osc"
+
+
+def bit_levels(band, fine, vdd):
+    levels = {f"vb{k}": vdd * ((band >> k) & 1) for k in range(6)}
+    levels.update({f"vf{k}": vdd * ((fine >> k) & 1) for k in range(11)})
+    return levels
+
+
+def deck(codes, title="dco codes", margin=1.15):
+    """One ngspice process, several (band, fine, expected_hz, wave_file) runs in turn.
+
+    Each run's step and length hold for any frequency within a factor margin
+    of the expected one.
+    """
+    c = spicerun.corner()
+    vdd = c["vdd"]
+    lines = [f"* {title}", *spicerun.header_lines(), *spicerun.netlist_lines(blocks()),
+             ".option method=trap", "",
+             "Vdd    vdd   0  {vdd}",
+             "Ven    en    0  {vdd}",
+             "Xiref  vdd 0 en pbias nbias iref",
+             "Xdco   vdd 0 en pbias nbias b0 b1 b2 b3 b4 b5",
+             "+      f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 osc dco"]
+    if "ckbuf" in blocks():
+        lines += ["Xload  vdd 0 osc ck ckb ckbuf",
+                  "Cck    ck   0 10f",
+                  "Cckb   ckb  0 10f"]
+    else:
+        lines += ["XMloadn ld osc 0   0   sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u",
+                  "XMloadp ld osc vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u",
+                  "Cld    ld   0 5f"]
+    first = bit_levels(*codes[0][:2], vdd)
+    for name in sorted(first):
+        lines.append(f"{name:<6} {name[1:]:<5} 0  dc {first[name]:.3f}")
+    # Holding one ring node low for the operating point starts the ring at once.
+    lines += [".ic v(xdco.n1)=0", ".control", "set wr_singlescale", "set wr_vecnames=false"]
+    node = probe_node()
+    for band, fine, expected, wave in codes:
+        period = 1.0 / expected
+        step = period / STEPS_PER_PERIOD / margin
+        stop = (SETTLE_PERIODS + MEASURE_PERIODS + 2) * period * margin
+        start = SETTLE_PERIODS * period * 0.5 / margin
+        for name, level in sorted(bit_levels(band, fine, vdd).items()):
+            lines.append(f"alter {name} dc = {level:.3f}")
+        lines += [f"tran {step:.4g} {stop:.4g} {start:.4g} {step:.4g}",
+                  f"wrdata {wave} v({node})",
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure_codes(codes, folder, name, vdd, margin=1.15):
+    """Run one deck of codes; return the measured frequency of each."""
+    folder = Path(folder)
+    for *_, wave in codes:
+        (folder / wave).unlink(missing_ok=True)
+    spicerun.run(deck(codes, name, margin), folder, name)
+    return [code_frequency(folder / wave, expected, vdd, margin) for _, _, expected, wave in codes]
+
+
+def code_frequency(path, expected, vdd, margin=1.15):
+    t, v = read_wave(path)
+    start = t[0] + SETTLE_PERIODS * 0.5 / expected / margin
+    return oscillation_hz(t, v, vdd / 2, start=start)
+
+
+def run_jobs(batches, folder, vdd):
+    jobs = [(deck(codes, name), folder, name) for name, codes in batches]
+    for _, codes in batches:
+        for *_, wave in codes:
+            (Path(folder) / wave).unlink(missing_ok=True)
+    spicerun.run_many(jobs)
+    return [[code_frequency(Path(folder) / wave, expected, vdd) for _, _, expected, wave in codes]
+            for _, codes in batches]
+
+
+def cap_model(f_fast, f_slow):
+    """f(b) = 1 / (A + (63 - b) B) through band 63 and band 0."""
+    a = 1.0 / f_fast
+    b = (1.0 / f_slow - a) / (BANDS - 1)
+    return lambda band: 1.0 / (a + (BANDS - 1 - band) * b)
+
+
+def mosfet_count(path):
+    text = Path(path).read_text()
+    return len(re.findall(r"(?im)^\s*x\S*\s.*\bsg13_lv_(?:n|p)mos\b", text))
+
+
+# ------------------------------------------------------------------------------
+# Tuning for the other benches
+# ------------------------------------------------------------------------------
+def find_code(target_hz, folder):
+    """(band, fine, K_DCO per LSB relative to f, measured Hz) near target_hz at this corner."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = spicerun.corner()["vdd"]
+    runs = [0]
+
+    def run(codes, margin=1.15):
+        runs[0] += 1
+        named = [(b, f, e, f"find{runs[0]}_{i}.txt") for i, (b, f, e) in enumerate(codes)]
+        return measure_codes(named, folder, f"find{runs[0]}", vdd, margin)
+
+    f_fast, f_slow = run([(BANDS - 1, FINE_MID, 1.6e9), (0, FINE_MID, 0.35e9)], PROBE_MARGIN)
+    model = cap_model(f_fast, f_slow)
+    if not (f_slow * 0.97 <= target_hz <= f_fast * 1.03):
+        raise DcoError(f"target {target_hz:.4g} Hz lies outside {f_slow:.4g}..{f_fast:.4g} Hz")
+    guess = min(range(BANDS), key=lambda b: abs(model(b) - target_hz))
+    near = sorted({min(BANDS - 1, max(0, guess + d)) for d in (-1, 0, 1)})
+    mids = run([(b, FINE_MID, model(b)) for b in near])
+    band = near[int(np.argmin([abs(f - target_hz) for f in mids]))]
+    f_mid = mids[near.index(band)]
+    f0, f1 = run([(band, 0, f_mid), (band, FINE_MAX, f_mid)])
+    for _ in range(2):
+        if target_hz < f0 and band > 0:
+            band -= 1
+        elif target_hz > f1 and band < BANDS - 1:
+            band += 1
+        else:
+            break
+        f0, f1 = run([(band, 0, target_hz), (band, FINE_MAX, target_hz)])
+    kdco = (f1 - f0) / FINE_MAX / target_hz
+
+    # interpolation search inside the bracket; the code is monotonic, not linear
+    lo, hi = (0, f0), (FINE_MAX, f1)
+    fine, measured = (0, f0) if abs(f0 - target_hz) < abs(f1 - target_hz) else (FINE_MAX, f1)
+    for _ in range(10):
+        if hi[0] - lo[0] <= 1 or abs(measured / target_hz - 1.0) < kdco:
+            break
+        guess = lo[0] + (target_hz - lo[1]) / (hi[1] - lo[1]) * (hi[0] - lo[0])
+        code = int(round(min(hi[0] - 1, max(lo[0] + 1, guess))))
+        (f,) = run([(band, code, target_hz)])
+        if abs(f - target_hz) < abs(measured - target_hz):
+            fine, measured = code, f
+        if f < target_hz:
+            lo = (code, f)
+        else:
+            hi = (code, f)
+    return band, fine, float(kdco), float(measured)
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+def main():
+    c = spicerun.corner()
+    vdd = c["vdd"]
+    folder = spicerun.run_dir("dco")
+    workers = int(os.environ.get("DUMAQ_JOBS", "4"))
+
+    # probe both ends for the step size of every band
+    probe = [(BANDS - 1, FINE_MAX, 1.6e9, "probe_hi.txt"), (0, 0, 0.35e9, "probe_lo.txt")]
+    f_fast, f_slow = measure_codes(probe, folder, "probe", vdd, PROBE_MARGIN)
+    model = cap_model(f_fast, f_slow)
+
+    codes = [(b, fine) for b in range(BANDS) for fine in (0, FINE_MAX)]
+    groups = max(1, 2 * workers)
+    batches = []
+    for g in range(groups):
+        part = codes[g::groups]
+        batches.append((f"bands{g}", [(b, fine, model(b) * (1.05 if fine else 0.95),
+                                       f"w_{b}_{fine}.txt") for b, fine in part]))
+    results = run_jobs(batches, folder, vdd)
+    table = {}
+    for (_, batch), freqs in zip(batches, results):
+        for (b, fine, _, _), f in zip(batch, freqs):
+            table[(b, fine)] = f
+    f_low = np.array([table[(b, 0)] for b in range(BANDS)])
+    f_high = np.array([table[(b, FINE_MAX)] for b in range(BANDS)])
+
+    # mid-scale at the band nearest 1 GHz and a few others
+    near = int(np.argmin(np.abs(np.sqrt(f_low * f_high) - 1e9)))
+    mid_bands = sorted({0, 21, 42, BANDS - 1, near})
+    mids = measure_codes([(b, FINE_MID, math.sqrt(f_low[b] * f_high[b]), f"w_{b}_mid.txt")
+                          for b in mid_bands], folder, "mid", vdd)
+    f_mid = dict(zip(mid_bands, mids))
+
+    with open(folder / "band_table.csv", "w") as out:
+        out.write("band,f_fine0_hz,f_fine1024_hz,f_fine2047_hz\n")
+        for b in range(BANDS):
+            mid = f"{f_mid[b]:.6e}" if b in f_mid else ""
+            out.write(f"{b},{f_low[b]:.6e},{mid},{f_high[b]:.6e}\n")
+
+    overlap, step = band_figures(f_low, f_high)
+    kdco = (f_high[near] - f_low[near]) / FINE_MAX / f_mid[near] * 1e6
+    print(f"fout_lo_mhz = {f_low.min() / 2e6:.2f}")
+    print(f"fout_hi_mhz = {f_high.max() / 2e6:.2f}")
+    print(f"overlap_min_pct = {overlap:.2f}")
+    print(f"step_max_pct = {step:.3f}")
+    print(f"kdco_ppm = {kdco:.2f}")
+    print(f"mosfets = {mosfet_count(ROOT / 'analog' / 'dco.spice')}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SimulationError, measure.MeasureError, DcoError, OSError) as err:
+        print(f"dco bench failed: {err}", file=sys.stderr)
+        sys.exit(1)

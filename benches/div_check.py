@@ -1,0 +1,187 @@
+# ==============================================================================
+# div_check.py  --  divide-by-2 duty, quadrature and power bench
+# ==============================================================================
+"""Drives div2 from a ring-like 1 GHz source and loads each phase with an outbuf.
+
+Prints ck_duty_pct, quad_err_ps, duty_min_pct, duty_max_pct and power_uw for
+the corner in force, or for each corner named on the command line.
+"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicerun  # noqa: E402
+from measure import average, crossings  # noqa: E402
+
+F_IN = 1.0e9
+SWING = 0.8
+EDGE = 60e-12
+SOURCE_OHMS = 200
+LOAD_F = 0.5e-12
+STOP = 24e-9
+SETTLE = 8e-9
+MAX_STEP = 5e-12
+PHASES = ["i", "q", "ib", "qb"]
+TAP_WN, TAP_WP = 2.4, 3.5  # divm's clock input, carried on every tap
+
+
+# ------------------------------------------------------------------------------
+# Waveform measurements
+# ------------------------------------------------------------------------------
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    lines = Path(path).read_text().splitlines()
+    if len(lines) < 3:
+        raise ValueError(f"{path}: no waveform data")
+    names = lines[0].split()
+    try:
+        rows = np.array([[float(x) for x in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise ValueError(f"{path}: garbled row") from error
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise ValueError(f"{path}: rows do not match the header")
+    return {name.lower(): rows[:, k] for k, name in enumerate(names)}
+
+
+def duty_cycles(time, value, level):
+    """High time over period for every whole cycle, rising edge to rising edge."""
+    rises = crossings(time, value, level, rising=True)
+    falls = crossings(time, value, level, rising=False)
+    if rises.size < 2:
+        raise ValueError("fewer than two rising edges: no whole cycle")
+    duties = []
+    for start, stop in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < stop)]
+        if inside.size != 1:
+            raise ValueError("a cycle without exactly one falling edge")
+        duties.append((inside[0] - start) / (stop - start))
+    return np.array(duties)
+
+
+def quadrature_error(edges, period):
+    """Worst deviation of successive phase spacings from period/4.
+
+    edges holds the rising-edge times of I, Q, IB and QB in that order; each I
+    edge starts a round I->Q->IB->QB->next I.
+    """
+    if len(edges) != 4:
+        raise ValueError("need the rising edges of four phases")
+    if not period > 0:
+        raise ValueError("period must be positive")
+    edges = [np.asarray(e, dtype=float) for e in edges]
+    if edges[0].size < 2:
+        raise ValueError("need two I edges or more")
+    worst = None
+    for start, stop in zip(edges[0][:-1], edges[0][1:]):
+        times = [start]
+        for phase in edges[1:]:
+            after = phase[(phase > times[-1]) & (phase < stop)]
+            if after.size == 0:
+                raise ValueError("a phase has no edge inside an I cycle")
+            times.append(after[0])
+        times.append(stop)
+        deviation = np.max(np.abs(np.diff(times) - period / 4))
+        worst = deviation if worst is None else max(worst, deviation)
+    return worst
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+def mos(name, d, g, s, b, kind, w):
+    return (f"XM{name} {d} {g} {s} {b} sg13_lv_{kind} w={w}u l=0.13u "
+            f"as={w * 0.29:.4g}p ad={w * 0.29:.4g}p ps={2 * (w + 0.29):.4g}u pd={2 * (w + 0.29):.4g}u")
+
+
+def small_inverter(name, node, supply, wn=1.2, wp=1.75):
+    """Next-stage load: an inverter, by default of 1.2u/1.75u, the size of a clock input."""
+    return [mos(name + "n", name + "_o", node, "0", "0", "nmos", wn),
+            mos(name + "p", name + "_o", node, supply, supply, "pmos", wp)]
+
+
+def deck(vdd, table):
+    period = 1 / F_IN
+    low = vdd / 2 - SWING / 2
+    width = period / 2 - EDGE
+    lines = ["* div2 with four output buffers"]
+    lines += spicerun.header_lines()
+    lines += spicerun.netlist_lines(["ckbuf", "latch", "div2", "outbuf"])
+    lines += [
+        ".option method=trap",
+        "Vdiv   vddd 0 {vdd}",
+        "Vout   vddo 0 {vdd}",
+        "Vload  vddl 0 {vdd}",
+        f"Vsrc   src  0 pulse({low:.4f} {low + SWING:.4f} 0 {EDGE} {EDGE} {width} {period})",
+        f"Rsrc   src  in {SOURCE_OHMS}",
+        "Xdut   vddd 0 in i q ib qb ck div2",
+    ]
+    lines += [
+        "* The schematic is exactly symmetric, so its operating point can hold every",
+        "* latch node at VDD/2, where it stays for several ns at the slow corner.",
+        "* The initial condition starts the divider in one of its two real states.",
+        f".ic v(i)=0 v(ib)={vdd} v(q)=0 v(qb)={vdd}",
+    ]
+    lines += small_inverter("ckload", "ck", "vddl")
+    for phase in PHASES:
+        lines.append(f"Xob{phase} vddo 0 {phase} o{phase} t{phase} outbuf")
+        lines.append(f"XCl{phase} o{phase} 0 cparasitic c={LOAD_F}")
+        lines += small_inverter(f"tl{phase}", f"t{phase}", "vddl", TAP_WN, TAP_WP)
+    vectors = "v(xdut.ckp) v(xdut.ckn) " + " ".join(f"v(o{p})" for p in PHASES)
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 1p {STOP} 0 {MAX_STEP}",
+        f"wrdata {table} {vectors} i(vdiv) i(vout)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def measure(columns, vdd):
+    time = columns["time"]
+    keep = time >= SETTLE
+    t = time[keep]
+    level = vdd / 2
+    clock = columns["v(xdut.ckp)"][keep] - columns["v(xdut.ckn)"][keep]
+    ck_duty = 100 * np.mean(duty_cycles(t, clock, 0.0))
+    edges = [crossings(t, columns[f"v(o{p})"][keep], level) for p in PHASES]
+    period = np.mean(np.diff(edges[0]))
+    if abs(period * F_IN / 2 - 1) > 0.01:
+        raise ValueError(f"I runs at {1e-6 / period:.1f} MHz, not at half the input")
+    quad = quadrature_error(edges, period)
+    duties = np.concatenate([duty_cycles(t, columns[f"v(o{p})"][keep], level) for p in PHASES])
+    stop = SETTLE + 14 / F_IN
+    div = -vdd * average(time, columns["i(vdiv)"], SETTLE, stop)
+    out = -vdd * average(time, columns["i(vout)"], SETTLE, stop)
+    return dict(ck_duty_pct=ck_duty, quad_err_ps=quad * 1e12,
+                duty_min_pct=100 * duties.min(), duty_max_pct=100 * duties.max(),
+                power_uw=(div + out) * 1e6, div2_power_uw=div * 1e6, outbuf_power_uw=out * 1e6)
+
+
+def run_corner(name=None):
+    if name:
+        os.environ["DUMAQ_CORNER"] = name
+    corner = spicerun.corner()
+    folder = spicerun.run_dir(f"div_check_{corner['name']}")
+    spicerun.run(deck(corner["vdd"], "div.dat"), folder, "div")
+    return measure(read_table(folder / "div.dat"), corner["vdd"])
+
+
+def main(argv):
+    names = argv or [None]
+    for name in names:
+        values = run_corner(name)
+        if len(names) > 1:
+            print(f"# corner {name}")
+        for key, value in values.items():
+            print(f"{key} = {value:.3f}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,373 @@
+# ==============================================================================
+# tdc_check.py  --  TDC line, samplers, stale flag and counter bench
+# ==============================================================================
+"""Bench of analog/tdc.spice at the corner in force.
+
+Run 1 (sel_ck low): REF at 50 MHz, FB delayed by a different d each REF cycle,
+clk at 500 MHz. The word sampled on FB is decoded into a code; tau comes from
+a linear fit of code against d, DNL from the tap crossings of the line.
+Run 2 (sel_ck high): CK near 1 GHz runs down the line and REF's fall samples
+it; the mean spacing of transitions is T_CK/2 in taps. clk runs at 725 MHz.
+
+Decode rule: odd taps are inverted; the normalised word is a thermometer,
+ones first, and the code is its number of ones (taps REF passed before FB).
+"""
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicerun  # noqa: E402
+
+TAPS = 32
+T_REF = 20e-9
+CLK_DELAY = 1.5e-9
+
+
+class DecodeError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Decoding
+# ------------------------------------------------------------------------------
+def normalise(word):
+    """Undo the line's alternating polarity: odd bits are inverted."""
+    bits = np.asarray(word, dtype=int)
+    if bits.ndim != 1 or not np.all((bits == 0) | (bits == 1)):
+        raise DecodeError("a word is a vector of 0 and 1")
+    return bits ^ (np.arange(bits.size) & 1)
+
+
+def decode_word(word, max_bubbles=1):
+    """Code of a tap word: (ones after normalisation, bubbles).
+
+    bubbles is the Hamming distance to the nearest thermometer 1..10..0.
+    A word further than max_bubbles from every thermometer (a polarity
+    swap, REF's falling edge in the line, a garbled word) raises.
+    """
+    n = normalise(word)
+    size = n.size
+    therms = np.tril(np.ones((size + 1, size), dtype=int), -1)  # row c: c ones
+    distance = np.abs(therms - n).sum(axis=1)
+    bubbles = int(distance.min())
+    if bubbles > max_bubbles:
+        raise DecodeError(f"not a thermometer word (distance {bubbles}): {''.join(map(str, n))}")
+    return int(n.sum()), bubbles
+
+
+def transition_positions(word):
+    """Tap boundaries where the normalised word changes."""
+    n = normalise(word)
+    return np.nonzero(np.diff(n))[0] + 0.5
+
+
+def transition_spacing(words):
+    """Mean distance in taps between adjacent transitions, all polarities.
+
+    Returns (mean spacing, number of spacings). A run of one tap between two
+    transitions inside a word is a bubble, not a half period, and raises.
+    """
+    spacings = []
+    for word in words:
+        gaps = np.diff(transition_positions(word))
+        if np.any(gaps < 2):
+            raise DecodeError("a one-tap run inside a word: bubble")
+        spacings.extend(gaps.tolist())
+    if not spacings:
+        raise DecodeError("no word holds two transitions")
+    return float(np.mean(spacings)), len(spacings)
+
+
+def johnson_value(bits):
+    """Count 0..9 of a Johnson state (odd bits inverted); raises if invalid."""
+    a = normalise(bits)
+    size = a.size
+    for value in range(2 * size):
+        state = np.array([1 if (k < value if value <= size else k >= value - size) else 0
+                          for k in range(size)])
+        if np.array_equal(state, a):
+            return value
+    raise DecodeError(f"not a Johnson state: {''.join(map(str, a))}")
+
+
+# ------------------------------------------------------------------------------
+# Deck pieces
+# ------------------------------------------------------------------------------
+def count_mosfets(lines):
+    """MOSFETs of subcircuit tdc, through its own subcircuits."""
+    text = []
+    for line in lines:
+        m = re.match(r"\.include\s+(\S+)", line)
+        text.append(Path(m.group(1)).read_text() if m else line)
+    subckts, name = {}, None
+    for raw in "\n".join(text).splitlines():
+        line = raw.split("$")[0].strip().lower()
+        if line.startswith(".subckt"):
+            name = line.split()[1]
+            subckts[name] = []
+        elif line.startswith(".ends"):
+            name = None
+        elif name and line.startswith("x"):
+            # the model is an instance's last word without '='
+            subckts[name].append([w for w in line.split() if "=" not in w][-1])
+
+    def count(cell):
+        total = 0
+        for model in subckts[cell]:
+            if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+                total += 1
+            elif model in subckts:
+                total += count(model)
+        return total
+
+    return count("tdc")
+
+
+def source(name, node, wave):
+    """A clock through 200 ohm, as from a driving stage."""
+    return [f"V{name} {node}_s 0 {wave}", f"R{name} {node}_s {node} 200"]
+
+
+def pwl_pulses(rises, width, edge, vdd):
+    points = ["0 0"]
+    for t in rises:
+        points += [f"{t:.5e} 0", f"{t + edge:.5e} {vdd}",
+                   f"{t + edge + width:.5e} {vdd}", f"{t + 2 * edge + width:.5e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def deck(title, vdd, sel_ck, fb_rises, ck_period, clk_period, t_stop, meas):
+    taps = " ".join(f"t{k}" for k in range(TAPS))
+    lines = [f"* {title}", *spicerun.header_lines(), *spicerun.netlist_lines(["tdc"]),
+             "Vdd vdd 0 {vdd}", "Vss vss 0 0",
+             *source("ref", "ref", f"pulse(0 {vdd} 2n 80p 80p 9.92n 20n)"),
+             *source("fb", "fb", pwl_pulses(fb_rises, 4e-9, 80e-12, vdd)),
+             *source("ck", "ck", f"pulse(0 {vdd} 0.3n 40p 40p {ck_period / 2 - 40e-12:.5e} {ck_period:.5e})"),
+             *source("clk", "clk", f"pulse(0 {vdd} {CLK_DELAY:.5e} 40p 40p {clk_period / 2 - 40e-12:.5e} {clk_period:.5e})"),
+             *source("sel", "sel_ck", f"dc {vdd if sel_ck else 0}"),
+             f"Xtdc vdd vss ref fb ck sel_ck clk {taps} c0 c1 c2 c3 c4 stale tdc"]
+    # outputs: wire to the logic's input register
+    for net in [f"t{k}" for k in range(TAPS)] + [f"c{k}" for k in range(5)] + ["stale"]:
+        lines.append(f"XCw_{net} {net} vss cparasitic c=2f")
+    lines += [".option method=trap",
+              f".tran 0.1n {t_stop:.5e} 0 50p", *meas, ".control", "set num_threads=1", "run",
+              "linearize " + " ".join(f"v({n})" for n in
+                                      [f"t{k}" for k in range(TAPS)] + [f"c{k}" for k in range(5)]
+                                      + ["stale", "ref", "fb"]),
+              "set wr_singlescale", "set wr_vecnames",
+              "wrdata waves.txt " + " ".join(f"v({n})" for n in
+                                             [f"t{k}" for k in range(TAPS)] + [f"c{k}" for k in range(5)]
+                                             + ["stale", "ref", "fb"]),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_waves(path):
+    data = np.loadtxt(path, skiprows=1)
+    return data[:, 0], data[:, 1:]
+
+
+def sample(time, table, t):
+    return np.array([np.interp(t, time, table[:, j]) for j in range(table.shape[1])])
+
+
+def bits(volts, vdd):
+    return (volts > vdd / 2).astype(int)
+
+
+def level_margin(volts, vdd):
+    """Smallest distance from VDD/2, as a fraction of VDD/2 (1 = at a rail)."""
+    return float(np.min(np.abs(volts - vdd / 2)) / (vdd / 2))
+
+
+def meas_values(log):
+    return {m.group(1).lower(): float(m.group(2)) for m in
+            re.finditer(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)", log)}
+
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+def clk_edges(t0, t1, clk_period, offset=None):
+    """Rising clk edges (source midpoints) in (t0, t1], and the first edge."""
+    first = (CLK_DELAY if offset is None else offset) + 20e-12
+    k0 = max(np.floor((t0 - first) / clk_period) + 1, 0)
+    k1 = np.floor((t1 - first) / clk_period)
+    return int(max(0, k1 - k0 + 1)), first
+
+
+def count_check(time, table, vdd, reads, clk_period, lag=0.2e-9):
+    """Counter errors: invalid Johnson states and wrong steps between reads.
+
+    A read at mid-period k sees the count sampled about lag after REF rise k.
+    A clk edge within 0.3 ns of a sampling instant allows one count either way.
+    """
+    errors, values = 0, []
+    for t in reads:
+        word = bits(sample(time, table, t)[TAPS:TAPS + 5], vdd)
+        try:
+            values.append(johnson_value(word))
+        except DecodeError:
+            values.append(None)
+            errors += 1
+    for k in range(1, len(reads)):
+        a, b = values[k - 1], values[k]
+        if a is None or b is None:
+            continue
+        s0 = reads[k - 1] - T_REF / 2 + lag
+        s1 = reads[k] - T_REF / 2 + lag
+        n, first = clk_edges(s0, s1, clk_period)
+        near = []
+        for s in (s0, s1):
+            frac = ((s - first) / clk_period) % 1
+            near.append(min(frac, 1 - frac) * clk_period)
+        slack = 1 if min(near) < 0.3e-9 else 0
+        if all(((b - a) - (n + d)) % 10 for d in range(-slack, slack + 1)):
+            errors += 1
+    return errors, values
+
+
+def main():
+    c = spicerun.corner()
+    vdd = c["vdd"]
+    folder = spicerun.run_dir("tdc")
+    mosfets = count_mosfets(spicerun.netlist_lines(["tdc"]))
+
+    # run 1: FB sweep
+    sweep = [round(-0.3 + 0.1 * k, 3) for k in range(20)]
+    # stale probes, each after a late FB so that the word it reads must change
+    stale_probe = [-0.9, -0.8, -0.7, -0.65, -0.6, -0.55, -0.5, -0.45, -0.4, -0.35,
+                   -0.25, -0.15, -0.05, 0.05]
+    delays = [0.8] + sweep + [x for d in stale_probe for x in (1.0, d)]
+    ref_rises = [2e-9 + 20e-9 * (k + 1) for k in range(len(delays))]
+    fb_rises = [r + d * 1e-9 for r, d in zip(ref_rises, delays)]
+    t_stop = ref_rises[-1] + 20e-9
+    t_cross = ref_rises[1]
+    meas = [f".meas tran xr_{k} when v(xtdc.x{k})='vdd/2' cross=1 td={t_cross - 1e-9:.5e}"
+             for k in range(TAPS)]
+    meas += [f".meas tran xf_{k} when v(xtdc.x{k})='vdd/2' cross=1 td={t_cross + 9e-9:.5e}"
+             for k in range(TAPS)]
+    sub1 = Path(folder) / "sweep"
+    _, log = spicerun.run(deck("tdc sweep", vdd, False, fb_rises, 1e-9, 2e-9, t_stop, meas),
+                          sub1, "sweep")
+    mv = meas_values(log)
+    time, table = read_waves(sub1 / "waves.txt")
+
+    codes, bubbles, margins, held_errors, decode_errors = [], 0, [], 0, 0
+    stale_flags, hazards = [], []
+    droop, soft, midlevel = 0.0, 0, 0
+    for k, (r, f, d) in enumerate(zip(ref_rises, fb_rises, delays)):
+        early = sample(time, table, f + 2e-9)
+        late_t = (fb_rises[k + 1] if k + 1 < len(fb_rises) else t_stop) - 0.3e-9
+        late = sample(time, table, late_t)
+        margins.append(level_margin(early[:TAPS], vdd))
+        margins.append(level_margin(late[:TAPS], vdd))
+        if not np.array_equal(bits(early[:TAPS], vdd), bits(late[:TAPS], vdd)):
+            held_errors += 1
+        at_rail = np.abs(early[:TAPS] - vdd / 2) > 0.4 * vdd
+        droop = max(droop, float(np.max(np.abs(late[:TAPS] - early[:TAPS])[at_rail])))
+        soft += int(np.sum(np.abs(late[:TAPS] - vdd / 2) < 0.4 * vdd))
+        midlevel += int(np.sum(np.abs(late[:TAPS] - vdd / 2) < 0.25 * vdd))
+        try:
+            code, bub = decode_word(bits(late[:TAPS], vdd))
+            bubbles += bub
+        except DecodeError:
+            code = None
+            decode_errors += 1
+        codes.append(code)
+        # the logic's read at this REF rise: after an early FB it must hold the new word
+        # (a tap caught mid-swing and held there is not a change)
+        read = sample(time, table, r + 40e-12)[:TAPS]
+        changing = level_margin(read, vdd) < 0.8 <= level_margin(late[:TAPS], vdd)
+        hazards.append(d < 0 and (changing or not np.array_equal(bits(read, vdd),
+                                                                 bits(late[:TAPS], vdd))))
+        stale_flags.append(int(bits(sample(time, table, r + 10e-9)[TAPS + 5:TAPS + 6], vdd)[0]))
+    stale_missed = sum(1 for h, s_ in zip(hazards, stale_flags) if h and not s_)
+    stale_false = sum(1 for d, s_ in zip(delays, stale_flags) if s_ and (d <= -0.8 or d >= 0.2))
+    stale_window = [d for d, s_ in zip(delays, stale_flags) if s_]
+    hazard_window = [d for d, h in zip(delays, hazards) if h]
+
+    d_arr = np.array(delays)
+    code_arr = np.array([np.nan if x is None else x for x in codes], dtype=float)
+    inside = (code_arr > 0) & (code_arr < TAPS)
+    if inside.sum() < 4:
+        raise SystemExit("too few unsaturated codes for a fit")
+    slope, intercept = np.polyfit(d_arr[inside], code_arr[inside], 1)
+    tau_ps = 1e3 / slope
+    inl = np.max(np.abs(code_arr[inside] - (slope * d_arr[inside] + intercept)))
+
+    rise = np.array([mv[f"xr_{k}"] for k in range(TAPS)])
+    fall = np.array([mv[f"xf_{k}"] for k in range(TAPS)])
+    dnl = []
+    for edge in (rise, fall):
+        step = np.diff(edge)
+        dnl.append(np.max(np.abs(step / step.mean() - 1)))
+    line_tau_ps = 1e12 * np.mean([np.diff(rise).mean(), np.diff(fall).mean()])
+
+    count_reads = [r + 10e-9 for r in ref_rises[2:]]
+    count_errors_1, _ = count_check(time, table, vdd, count_reads, 2e-9)
+
+    print(f"corner: {c['name']} {c['process']} {vdd} V {c['temp']} C")
+    print("d_ns  code  stale  hazard")
+    for d, code, st, h in zip(delays, codes, stale_flags, hazards):
+        print(f"{d:6.2f}  {code}  {st}  {int(h)}")
+    print(f"tau_ps = {tau_ps:.2f}")
+    print(f"span_ns = {TAPS * tau_ps / 1e3:.4f}")
+    print(f"line_tau_ps = {line_tau_ps:.2f}")
+    print(f"dnl_max_lsb = {max(dnl):.3f}")
+    print(f"inl_fit_max_lsb = {inl:.3f}")
+    print(f"code_at_0p8ns = {codes[0]}")
+    print(f"code_fit_at_0p8ns = {slope * 0.8 + intercept:.2f}")
+    print(f"code_fit_at_0ns = {intercept:.2f}")
+    print(f"decode_errors = {decode_errors}")
+    print(f"bubbles = {bubbles}")
+    print(f"held_errors = {held_errors}")
+    print(f"level_margin_min = {min(margins):.3f}")
+    print(f"hold_droop_max_v = {droop:.4f}")
+    print(f"soft_taps = {soft}")
+    print(f"midlevel_taps = {midlevel}")
+    print(f"words = {len(delays)}")
+    print(f"stale_missed = {stale_missed}")
+    print(f"stale_false = {stale_false}")
+    if stale_window:
+        print(f"stale_window_early_ns = {min(stale_window):.2f}")
+        print(f"stale_window_late_ns = {max(stale_window):.2f}")
+    if hazard_window:
+        print(f"hazard_window_early_ns = {min(hazard_window):.2f}")
+        print(f"hazard_window_late_ns = {max(hazard_window):.2f}")
+
+    # run 2: normalisation with sel_ck, clk at 725 MHz
+    ck_period = 1.003125e-9
+    clk_period = 1 / 725e6
+    passes = 10
+    ref2 = [2e-9 + 20e-9 * (k + 1) for k in range(passes + 1)]
+    fb2 = [r + 0.8e-9 for r in ref2]
+    sub2 = Path(folder) / "norm"
+    spicerun.run(deck("tdc normalisation", vdd, True, fb2, ck_period, clk_period,
+                      ref2[-1] + 12e-9, []), sub2, "norm")
+    time2, table2 = read_waves(sub2 / "waves.txt")
+    words = [bits(sample(time2, table2, r + 15e-9)[:TAPS], vdd) for r in ref2]
+    spacing, n_spacings = transition_spacing(words)
+    count_reads2 = [r + 10e-9 for r in ref2[1:]]
+    count_errors_2, counts2 = count_check(time2, table2, vdd, count_reads2, clk_period)
+
+    print(f"norm_spacing_taps = {spacing:.3f}")
+    print(f"norm_spacings = {n_spacings}")
+    print(f"norm_half_period_ps = {spacing * tau_ps:.1f}")
+    print(f"ck_half_period_ps = {ck_period / 2 * 1e12:.1f}")
+    print(f"norm_tau_ps = {ck_period / 2 * 1e12 / spacing:.2f}")
+    print(f"count_errors = {count_errors_1 + count_errors_2}")
+    print(f"count_errors_500mhz = {count_errors_1}")
+    print(f"count_errors_725mhz = {count_errors_2}")
+    print(f"counts_725mhz: {counts2}")
+    print(f"mosfets = {mosfets}")
+    failed = (decode_errors or held_errors or stale_missed or stale_false
+              or count_errors_1 or count_errors_2)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

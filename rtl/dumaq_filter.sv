@@ -1,0 +1,83 @@
+// ==============================================================================
+// dumaq_filter.sv  --  PI loop filter with saturating integrator
+// ==============================================================================
+`timescale 1ps/1ps
+
+// Formats
+//   norm      UQ0.20  tau/T_REF
+//   error     SQ3.20  phase error in REF periods
+//   gains     UQ14.2  fine LSB per REF period of error
+//   integral  UQ11.16 fine code with fraction
+
+module dumaq_filter #(
+    parameter int          NTAP       = 32,
+    parameter logic [10:0] FINE_RESET = 11'd1024
+) (
+    input  logic                   clk,
+    input  logic                   rst_n,
+    input  logic                   load,
+    input  logic                   update,
+    input  logic [10:0]            preset,
+    input  logic [$clog2(NTAP):0]  code,
+    input  logic [15:0]            norm,
+    input  logic [15:0]            gain_p,
+    input  logic [15:0]            gain_i,
+    output logic [10:0]            fine
+);
+
+    localparam int MID     = NTAP / 2;
+    localparam int FRAC    = 16;
+    localparam int SHIFT   = 22 - FRAC;
+    localparam int WIDTH   = 44;
+    localparam logic signed [WIDTH-1:0] RAIL = 44'sd2047 <<< FRAC;
+
+    logic signed [7:0]        offset;
+    logic signed [23:0]       error;
+    logic signed [WIDTH-1:0]  proportional;
+    logic signed [WIDTH-1:0]  step;
+    logic signed [WIDTH-1:0]  integral;
+    logic signed [WIDTH-1:0]  integral_next;
+    logic signed [WIDTH-1:0]  output_sum;
+    logic signed [WIDTH-1:0]  rounded;
+
+    // Error in REF periods
+    assign offset = $signed(8'(code)) - $signed(8'(MID));
+    assign error  = offset * $signed({1'b0, norm});
+
+    // Proportional and integral terms
+    assign proportional = (error * $signed({1'b0, gain_p})) >>> SHIFT;
+    assign step         = (error * $signed({1'b0, gain_i})) >>> SHIFT;
+
+    // Integrator clamps at the rails and never wraps
+    always_comb begin
+        integral_next = integral + step;
+        if (integral_next < 0)
+            integral_next = '0;
+        else if (integral_next > RAIL)
+            integral_next = RAIL;
+    end
+
+    // Output code, rounded and clamped
+    always_comb begin
+        output_sum = integral_next + proportional + (44'sd1 <<< (FRAC - 1));
+        rounded    = output_sum >>> FRAC;
+        if (rounded < 0)
+            rounded = '0;
+        else if (rounded > 44'sd2047)
+            rounded = 44'sd2047;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            integral <= {{(WIDTH - 11 - FRAC){1'b0}}, FINE_RESET, {FRAC{1'b0}}};
+            fine     <= FINE_RESET;
+        end else if (load) begin
+            integral <= {{(WIDTH - 11 - FRAC){1'b0}}, preset, {FRAC{1'b0}}};
+            fine     <= preset;
+        end else if (update) begin
+            integral <= integral_next;
+            fine     <= rounded[10:0];
+        end
+    end
+
+endmodule

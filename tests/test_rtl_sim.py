@@ -1,0 +1,82 @@
+# ==============================================================================
+# test_rtl_sim.py  --  Icarus builds and benches of the control logic
+# ==============================================================================
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+
+
+def figures(text):
+    return {m.group(1): int(m.group(2))
+            for m in re.finditer(r"(?m)^(\w+) = (-?\d+)$", text)}
+
+
+def run_bench(top, folder):
+    """Compile one bench of tb/ with the logic and run it; its printed figures."""
+    binary = folder / f"{top}.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(binary), *map(str, RTL),
+                    str(ROOT / "tb" / f"{top}.sv")], check=True)
+    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True,
+                            check=True)
+    return figures(result.stdout)
+
+
+def test_icarus_present():
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not installed"
+
+
+def test_cosim_builds(tmp_path):
+    output = tmp_path / "dumaq.vvp"
+    subprocess.run([str(ROOT / "tb" / "build_cosim.sh"), str(output),
+                    "FINE_RESET=1100", "NORM_RESET=2359", "TRACE=1"], check=True)
+    assert output.stat().st_size > 0
+
+
+def test_reset_leaves_no_unknown_output(tmp_path):
+    values = figures_or_fail(run_bench("reset_tb", tmp_path), "unknown_outputs")
+    assert values["unknown_outputs"] == 0
+
+
+def test_filter_sign_rails_and_lock(tmp_path):
+    values = run_bench("filter_tb", tmp_path)
+    for name in ("decode_errors", "sign_errors", "wraps", "stale_errors", "lock_cycles"):
+        assert name in values, f"{name} not printed"
+    assert values["decode_errors"] == 0
+    assert values["sign_errors"] == 0
+    assert values["fine_late"] > 1024
+    assert values["fine_rail_high"] == 2047
+    assert values["fine_rail_low"] == 0
+    assert values["wraps"] == 0
+    assert values["stale_errors"] == 0
+    assert values["lock_cycles"] == 32
+
+
+def figures_or_fail(values, name):
+    if name not in values:
+        pytest.fail(f"{name} not printed")
+    return values
+
+
+def test_cosim_corrects_in_ngspice(tmp_path):
+    """100 ns of the behavioural loop: d_cosim loads the logic and fine answers the first code."""
+    import sys
+    sys.path.insert(0, str(ROOT / "benches" / "behav"))
+    import run_behav
+
+    params = run_behav.prepare(tmp_path, 1e9, 45e-6, 45e-12, "wide", 10, 100e-9)
+    params["tref0"] = "10.48n"
+    values, _ = run_behav.spicerun.run(run_behav.trial_deck(params), tmp_path, "short")
+    assert "phase0_ps" in values
+    rows = [line.split() for line in (tmp_path / "loop_trace.txt").read_text().splitlines()
+            if not line.startswith("#")]
+    tracking = [(int(r[2]), int(r[3])) for r in rows if r[1] == "3"][1:]
+    assert tracking, "the logic never reached tracking"
+    code, fine = tracking[0]
+    assert code != 16
+    assert (code - 16) * (fine - 1024) > 0, "fine moved against the phase error"

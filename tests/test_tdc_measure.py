@@ -1,0 +1,111 @@
+# ==============================================================================
+# test_tdc_measure.py  --  TDC word decoding and normalisation spacing
+# ==============================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+from tdc_check import (DecodeError, decode_word, johnson_value,  # noqa: E402
+                       normalise, transition_spacing)
+
+TAPS = 32
+
+
+def line_word(code, taps=TAPS):
+    """Tap word after REF's edge passed `code` taps: odd taps inverted."""
+    n = np.array([1 if k < code else 0 for k in range(taps)])
+    return n ^ (np.arange(taps) & 1)
+
+
+def clock_word(half_period, phase, taps=TAPS):
+    """Tap word of a clock of the given half period (in taps) in the line."""
+    n = np.array([int(np.floor((k + phase) / half_period)) % 2 for k in range(taps)])
+    return n ^ (np.arange(taps) & 1)
+
+
+# thermometer decoding
+@pytest.mark.parametrize("code", [0, 1, 5, 16, 17, 31, 32])
+def test_known_word_gives_its_code(code):
+    assert decode_word(line_word(code)) == (code, 0)
+
+
+def test_raw_word_alternates():
+    assert "".join(map(str, line_word(3)[:8])) == "10110101"
+
+
+def test_swapped_polarity_raises():
+    word = 1 - line_word(12)
+    with pytest.raises(DecodeError):
+        decode_word(word)
+
+
+def test_falling_edge_in_line_raises():
+    n = np.array([0] * 10 + [1] * 22)
+    with pytest.raises(DecodeError):
+        decode_word(n ^ (np.arange(TAPS) & 1))
+
+
+def test_garbled_word_raises():
+    rng = np.random.default_rng(7)
+    word = line_word(14)
+    word[rng.choice(TAPS, 6, replace=False)] ^= 1
+    with pytest.raises(DecodeError):
+        decode_word(word)
+
+
+def test_single_bubble_is_flagged():
+    word = line_word(14)
+    word[12] ^= 1
+    code, bubbles = decode_word(word)
+    assert bubbles == 1 and code == 13
+
+
+def test_not_binary_raises():
+    with pytest.raises(DecodeError):
+        normalise([0, 2, 1])
+
+
+# normalisation spacing
+@pytest.mark.parametrize("half_period", [5.0, 7.3, 11.1])
+def test_spacing_of_known_period(half_period):
+    words = [clock_word(half_period, phase) for phase in np.linspace(0, 2 * half_period, 64,
+                                                                    endpoint=False)]
+    spacing, count = transition_spacing(words)
+    assert count > 64
+    assert spacing == pytest.approx(half_period, rel=0.05)
+
+
+def test_spacing_counts_both_polarities():
+    # counting one polarity alone would give the full period
+    spacing, _ = transition_spacing([clock_word(6.0, 0.5)])
+    assert spacing == pytest.approx(6.0, abs=0.01)
+
+
+def test_spacing_needs_normalised_word():
+    # reading the raw word as if it were normalised finds one-tap runs
+    raw = normalise(clock_word(6.0, 0.5))
+    with pytest.raises(DecodeError):
+        transition_spacing([raw])
+
+
+def test_spacing_without_two_transitions_raises():
+    with pytest.raises(DecodeError):
+        transition_spacing([line_word(10)])
+
+
+# Johnson counter states
+def test_johnson_states_count_up():
+    values = []
+    a = np.zeros(5, dtype=int)
+    for _ in range(10):
+        values.append(johnson_value(a ^ (np.arange(5) & 1)))
+        a = np.concatenate(([1 - a[-1]], a[:-1]))
+    assert values == list(range(10))
+
+
+def test_invalid_johnson_state_raises():
+    with pytest.raises(DecodeError):
+        johnson_value(np.array([1, 0, 1, 0, 0]) ^ (np.arange(5) & 1))
