@@ -125,7 +125,7 @@ def run_corner(name=None):
         folder = spicerun.run_dir(f"divm_check_{corner['name']}_m{modulus}")
         text, _ = deck(corner["vdd"], clock_hz, modulus, "divm.dat")
         jobs.append((text, folder, "divm"))
-    spicerun.run_many(jobs, workers=2)
+    spicerun.run_many(jobs)
     errors = 0
     latencies = []
     powers = []

@@ -180,26 +180,30 @@ def ref_number(t):
 
 
 def bias_point(folder, vdd, band, fine):
-    """Bias nodes of the reference and the DCO at the preset code, from an operating point.
+    """Bias nodes of the reference and the DCO, running at the preset code.
 
-    The loop deck starts from these voltages, so the DCO runs near its preset
-    frequency a few nanoseconds after the logic's enable instead of 150 ns.
+    Taken as the mean over the last 20 ns of a 300 ns run of the reference and
+    the DCO alone: an operating point would hold the ring at its metastable
+    point, whose crowbar current sets a different bias. The loop deck starts
+    from these voltages, so the DCO runs near its preset frequency a few
+    nanoseconds after the logic's enable instead of 150 ns.
     """
     codes = {f"b{n}": (band >> n) & 1 for n in range(6)}
     codes.update({f"f{n}": (fine >> n) & 1 for n in range(11)})
-    lines = ["* bias point"] + spicerun.header_lines() + spicerun.netlist_lines(["iref", "dco"]) + [
-        f"vdd vdd 0 {vdd}", "vss vss 0 0", f"ven en 0 {vdd}"]
+    nodes = sorted(BIAS_NODES)
+    lines = ["* bias point"] + spicerun.header_lines() + spicerun.netlist_lines(["iref", "dco", "ckbuf"]) + [
+        f"vdd vdd 0 {vdd}", "vss vss 0 0", f"ven en 0 pwl(0 0 1n 0 1.05n {vdd})"]
     lines += [f"v{name} {name} 0 {vdd * level}" for name, level in codes.items()]
     lines += ["xiref vdd vss en pbias nbias iref",
               "xdco vdd vss en pbias nbias " + " ".join(f"b{n}" for n in range(6)) + " "
               + " ".join(f"f{n}" for n in range(11)) + " osc dco",
-              ".control", "set num_threads=1", "op", "print all", ".endc", ".end"]
-    _, log = spicerun.run("\n".join(lines) + "\n", folder, "bias")
-    found = {}
-    for line in log.splitlines():
-        m = re.match(r"^\s*([\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if m and m.group(1).lower() in BIAS_NODES:
-            found[m.group(1).lower()] = float(m.group(2))
+              "xload vdd vss osc ck ckb ckbuf",
+              f".option {OPTIONS}",
+              ".control", "set num_threads=1", f"tran {STEP:.3e} 300n 0 {STEP:.3e}"]
+    lines += [f"meas tran bias_{n} avg v({node}) from=280n to=300n" for n, node in enumerate(nodes)]
+    lines += ["print " + " ".join(f"bias_{n}" for n in range(len(nodes))), ".endc", ".end"]
+    values, _ = spicerun.run("\n".join(lines) + "\n", folder, "bias")
+    found = {node: values[f"bias_{n}"] for n, node in enumerate(nodes) if f"bias_{n}" in values}
     if set(found) != BIAS_NODES:
         raise LoopError(f"bias point lacks {sorted(BIAS_NODES - set(found))}")
     return found

@@ -1,0 +1,58 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# plots.py  --  datasheet plots from bench run folders
+# ==============================================================================
+"""Writes docs/tuning_typ.png from a dco bench run and docs/lock_typ.png from a loop bench run.
+
+Usage: plots.py DCO_RUN_FOLDER LOOP_RUN_FOLDER
+"""
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+
+
+def tuning(folder):
+    table = np.genfromtxt(Path(folder) / "band_table.csv", delimiter=",", names=True)
+    fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for band, low, high in zip(table["band"], table["f_fine0_hz"], table["f_fine2047_hz"]):
+        ax.plot([band, band], [low / 1e6, high / 1e6], color="tab:blue", lw=2)
+    ax.axhspan(500, 1000, color="tab:green", alpha=0.12, label="DCO range 500-1000 MHz")
+    ax.set_xlabel("band code")
+    ax.set_ylabel("DCO frequency (MHz)")
+    ax.set_title("DCO bands, fine 0 to 2047 (schematic, typical corner)")
+    ax.legend(loc="upper left")
+    fig.tight_layout()
+    fig.savefig(HERE / "tuning_typ.png")
+
+
+def lock(folder):
+    rows = np.array([line.split() for line in (Path(folder) / "loop_trace.txt").read_text().splitlines()
+                     if line and not line.startswith("#")], dtype=float)
+    time_us, state, code, fine, wide, locked = rows.T
+    run = state == 3
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True)
+    top.step(time_us[run] / 1e3, code[run] - 16, where="post")
+    top.set_ylabel("TDC code - 16")
+    top.set_title("Lock from a REF phase step (transistor loop, typical corner)")
+    bottom.step(time_us[run] / 1e3, fine[run], where="post", label="fine code")
+    first = np.nonzero(locked > 0)[0]
+    if len(first):
+        for axis in (top, bottom):
+            axis.axvline(time_us[first[0]] / 1e3, color="tab:red", ls="--", lw=1)
+    bottom.set_ylabel("fine code")
+    bottom.set_xlabel("time (us)")
+    fig.tight_layout()
+    fig.savefig(HERE / "lock_typ.png")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit(__doc__)
+    tuning(sys.argv[1])
+    lock(sys.argv[2])

@@ -1,4 +1,75 @@
 # DUMAQ design failures
 
-Each note gives the symptom, its cause and the fix, in the order the failures were met.
+Each note gives the symptom, its cause and the fix, in the order the failures were met in each block. All
+of them were met on the schematic.
 
+## 1. DCO and current reference
+
+1. The ring ran at half the expected speed (1.5 GHz against 3.0 GHz unloaded). The kit's PSP models
+   penalise single fingers of 40 to 80 um. Every wide device is now split into fingers of 4 um or less.
+2. The ring sped up 30 to 45 % from -40 to 125 C, and the fine span fell from 7 % to 2 % when hot with
+   light starving. The beta-multiplier's current rises with temperature. The fix is moderate starving plus
+   a long NMOS on en beside the main source, whose current falls with temperature.
+3. Thirty-one lower fine steps were worth more than one upper step (-660 ppm at every 32-code carry).
+   Narrow-width effects in 0.28 to 0.56 um mirror units caused it. The lower PMOS units are now
+   0.37 um times 2^k.
+4. A DAC of equal narrow units cut the fine span by a third at slow and -40 C (overlap -11.5 %), because
+   narrow units lose more current there than the wide main source. The DAC went back to binary widths, and
+   a skip of about 65 LSB at the 1023 to 1024 carry is accepted.
+5. The DCO bench's probe failed at slow and 125 C (fewer than four crossings). Its window was sized for
+   0.6 GHz, but band 0 ran at 0.23 GHz. Probes now allow a 2.5 times margin on step and window.
+6. A failed `meas` prints an error that the run helper treats as a failed run, although a probe's measure
+   may fail by design. Frequencies are now computed in Python from `wrdata` files.
+
+## 2. Clock buffer, divider and output buffers
+
+1. CK duty was 56.8 %. The first inverter, sized for a VDD/2 trip point, drove the whole split and rose
+   40 ps slower than it fell with a 0.8 V input swing. A second inverter with a wider PMOS (1.2/2.15 um)
+   now follows it, giving 49.9 to 50.6 % at every corner.
+2. Output duty was 45 % at the slow corner. The last stage rose in 217 ps and fell in 112 ps into 0.5 pF,
+   because the PMOS is weaker under full drive than its trip-point ratio suggests. The last stage is now
+   9.5/38 um and the third 8.5/8.5 um.
+3. At ss and -40 C the divider's outputs sat at VDD/2 for 7 to 14 ns and then toggled with q equal to qb.
+   The schematic is exactly symmetric, so the initial solution puts every latch node at VDD/2. The divider
+   bench sets initial conditions on the outputs (`.nodeset` had no effect). In the loop deck the same
+   initial conditions made the operating point fail (see 5.2), so the loop runs without them.
+4. A first divide-by-M of a five-stage Johnson counter needed 170 MOSFETs. It was replaced by a four-stage
+   shift register whose feedback picks a cycle of M states through 0000 for each M (150 MOSFETs).
+
+## 3. TDC
+
+1. The samplers never opened. A 60 ps pulse was too short for drivers loaded with about 60 fF (the pulse
+   peaked at 0.46 V). The pulse inverters are now at L = 0.2 um (about 150 ps) with 3/6 and 4/8 um drivers.
+2. The counter froze because the read-pulse nodes q1 to q4 shorted onto the counter outputs of the same
+   names. They were renamed r1 to r4.
+3. The code was biased toward the previous code (INL 1.7 LSB at typ). The transmission-gate sampler's
+   held charge kicked the tap when it opened. A clocked-inverter sampler of the same four MOSFETs a tap
+   brought the INL to 0.77 LSB.
+4. The stale flag missed FB at REF - 0.05 ns. Its window was a guess, but the real hazard follows the
+   samplers' 0.45 ns latency. The stretch now starts about 0.35 ns after FB and lasts about 0.5 ns.
+5. Open: at the slow corner (125 C) two of 49 held words each flipped one bit during the hold. A tap caught
+   mid-swing is held at a mid level because the four-MOSFET sampler does not regenerate. A keeper on each
+   sampler (one or two MOSFETs a tap) is the fix, and it is listed in signoff/pending.
+
+## 4. Logic and co-simulation
+
+1. Outputs of the co-simulated logic stayed unknown. A run-time "SORRY" of vvp (`$fstrobe` with an
+   expression) stops the Verilog side while ngspice carries on. The construct is avoided, and the loop
+   bench fails on a SORRY in the log.
+2. The DCO stand-in ran at the bottom rail until the first REF edge, because fine was reset to 0. The
+   asynchronous reset of fine is now FINE_RESET.
+3. Ports wider than 32 bits are silently cut by the Icarus shim, which keeps one 32-bit word a port. The
+   wrapper splits its one input vector and its one output vector into ports of at most 32 bits.
+
+## 5. Loop bench
+
+1. After the logic's enable the DCO started at 1.15 GHz and reached its preset 1 GHz only after about
+   150 ns, while the bias decoupling charged. The loop deck now starts the bias nodes of the reference and
+   the DCO from an operating point at the preset code (`.ic`).
+2. With initial conditions on the divider's outputs as well, the operating point failed ("timestep too
+   small"). Those conditions were dropped; the bias conditions alone converge by source stepping.
+3. The first transistor run started with a phase error of 18 ns. The REF phase step was applied from the
+   REF edge before the first FB edge, which was the divider's release edge itself, so the release moved
+   with REF. The step now starts at the first REF edge after the release.
+4. The MOSFET count of the assembly read 474 instead of 668, because trailing `$` comments were taken for
+   subcircuit names. Comments are now stripped before the count.
