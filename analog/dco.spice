@@ -28,18 +28,17 @@ XMsn3   bot3    ngate   vss     vss  sg13_lv_nmos w=4u     l=0.26u  as=1.16p    
 
 * ---- local bias
 * pgate carries the main current and the fine DAC, and ngate copies it.
-* Ring sources are 27 times the diodes: the ring runs lightly starved.
-XMdp    pgate   pgate   vdd     vdd  sg13_lv_pmos w=3u     l=0.26u  as=0.87p    ad=0.87p    ps=6.58u    pd=6.58u
-XMpn    ngate   pgate   vdd     vdd  sg13_lv_pmos w=4u     l=0.26u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u
-XMdn    ngate   ngate   vss     vss  sg13_lv_nmos w=1.5u   l=0.26u  as=0.435p   ad=0.435p   ps=3.58u    pd=3.58u
-XMmain  pgate   nbias   vss     vss  sg13_lv_nmos w=3.75u  l=2u     as=1.087p   ad=1.087p   ps=8.08u    pd=8.08u    m=12  $ fine code 0 current, PTAT
+* Ring sources are 13 times the diodes: the ring runs lightly starved.
+* The diodes' currents set how fast pgate and ngate follow the fine code
+* (about 1 ns against the ring sources' gates, with no extra decoupling).
+XMdp    pgate   pgate   vdd     vdd  sg13_lv_pmos w=6u     l=0.26u  as=1.74p    ad=1.74p    ps=12.58u   pd=12.58u
+XMpn    ngate   pgate   vdd     vdd  sg13_lv_pmos w=8u     l=0.26u  as=2.32p    ad=2.32p    ps=16.58u   pd=16.58u
+XMdn    ngate   ngate   vss     vss  sg13_lv_nmos w=3u     l=0.26u  as=0.87p    ad=0.87p    ps=6.58u    pd=6.58u
+XMmain  pgate   nbias   vss     vss  sg13_lv_nmos w=3.75u  l=2u     as=1.087p   ad=1.087p   ps=8.08u    pd=8.08u    m=24  $ fine code 0 current, PTAT
 * The reference current rises with temperature and would speed the ring
 * by 30 % from -40 to 125 C. A long device with its gate on en adds a
 * current that falls with temperature, and the sum is nearly flat.
-XMctat  pgate   en      vss     vss  sg13_lv_nmos w=0.5u   l=2u     as=0.145p   ad=0.145p   ps=1.58u    pd=1.58u
-* Decoupling holds the source gates against the ring's kicks.
-XCdp    vdd     pgate   cap_cmim w=15u     l=15u
-XCdn    ngate   vss     cap_cmim w=15u     l=15u
+XMctat  pgate   en      vss     vss  sg13_lv_nmos w=1u     l=2u     as=0.29p    ad=0.29p    ps=2.58u    pd=2.58u
 
 * ---- enable
 * Low en shuts both source gates off, and the ring stops.
@@ -48,41 +47,102 @@ XMep    enb     en      vdd     vdd  sg13_lv_pmos w=1u     l=0.13u  as=0.29p    
 XMpo    pgate   en      vdd     vdd  sg13_lv_pmos w=1u     l=0.13u  as=0.29p    ad=0.29p    ps=2.58u    pd=2.58u
 XMno    ngate   enb     vss     vss  sg13_lv_nmos w=1u     l=0.13u  as=0.29p    ad=0.29p    ps=2.58u    pd=2.58u
 
+* ---- fine DAC bias
+* A local copy of nbias feeds the DAC units, so their switching never
+* reaches the reference's own loop. pdump takes the steered-off current
+* at about the pgate level, so a unit's drain barely moves when it is
+* steered. plow holds one upper unit in a diode 32 lower LSBs wide. A
+* half-width shorted dummy on the opposite phase beside each pgate switch
+* takes back the charge the switch's gate puts on pgate.
+XMlc    nloc    pbias   vdd     vdd  sg13_lv_pmos w=16u     l=2u     as=4.64p     ad=4.64p     ps=32.58u  pd=32.58u   m=2  $ twice the reference branch
+XMln    nloc    nloc    vss     vss  sg13_lv_nmos w=8u      l=2u     as=2.32p     ad=2.32p     ps=16.58u  pd=16.58u   $ same as the reference diode, so units carry twice
+XMst    pdump   nloc    vss     vss  sg13_lv_nmos w=2.99u   l=2u     as=0.8671p   ad=0.8671p   ps=6.56u   pd=6.56u   m=3  $ standing current, keeps pdump biased at full code
+XMpd    pdump   pdump   vdd     vdd  sg13_lv_pmos w=1u      l=0.26u  as=0.29p     ad=0.29p     ps=2.58u   pd=2.58u    $ near pgate at mid code
+XMlo    plow    nloc    vss     vss  sg13_lv_nmos w=0.28u   l=2u     as=0.0812p   ad=0.0812p   ps=1.14u   pd=1.14u    $ one upper unit
+XMpl    plow    plow    vdd     vdd  sg13_lv_pmos w=2.4u    l=2u     as=0.696p    ad=0.696p    ps=5.38u   pd=5.38u   m=4  $ 32 lower LSB units
+XCpl    vdd     plow    cap_cmim w=10u     l=10u  $ holds plow against the steering kicks
+
 * ---- fine DAC, upper bits f5..f10
-* Binary widths of the nbias mirror, each behind its own switch. The
-* full scale is about a quarter of the fine-0 current, and the lightly
-* starved ring turns that into a span near 10 %. The narrow low bits
-* carry less than their width says, so the code is monotonic with a
-* wider step at the top bit's carry.
-XMfu5   fu5     nbias   vss     vss  sg13_lv_nmos w=0.28u  l=2u     as=0.0812p  ad=0.0812p  ps=1.14u    pd=1.14u
-XMfs5   pgate   f5      fu5     vss  sg13_lv_nmos w=0.3u   l=0.13u  as=0.087p   ad=0.087p   ps=1.18u    pd=1.18u
-XMfu6   fu6     nbias   vss     vss  sg13_lv_nmos w=0.56u  l=2u     as=0.1624p  ad=0.1624p  ps=1.7u     pd=1.7u
-XMfs6   pgate   f6      fu6     vss  sg13_lv_nmos w=0.3u   l=0.13u  as=0.087p   ad=0.087p   ps=1.18u    pd=1.18u
-XMfu7   fu7     nbias   vss     vss  sg13_lv_nmos w=1.12u  l=2u     as=0.3248p  ad=0.3248p  ps=2.82u    pd=2.82u
-XMfs7   pgate   f7      fu7     vss  sg13_lv_nmos w=0.6u   l=0.13u  as=0.174p   ad=0.174p   ps=1.78u    pd=1.78u
-XMfu8   fu8     nbias   vss     vss  sg13_lv_nmos w=2.24u  l=2u     as=0.6496p  ad=0.6496p  ps=5.06u    pd=5.06u
-XMfs8   pgate   f8      fu8     vss  sg13_lv_nmos w=0.6u   l=0.13u  as=0.174p   ad=0.174p   ps=1.78u    pd=1.78u
-XMfu9   fu9     nbias   vss     vss  sg13_lv_nmos w=2.24u  l=2u     as=0.6496p  ad=0.6496p  ps=5.06u    pd=5.06u    m=2
-XMfs9   pgate   f9      fu9     vss  sg13_lv_nmos w=1.2u   l=0.13u  as=0.348p   ad=0.348p   ps=2.98u    pd=2.98u
-XMfu10  fu10    nbias   vss     vss  sg13_lv_nmos w=2.99u  l=2u     as=0.8671p  ad=0.8671p  ps=6.56u    pd=6.56u    m=3
-XMfs10  pgate   f10     fu10    vss  sg13_lv_nmos w=1.2u   l=0.13u  as=0.348p   ad=0.348p   ps=2.98u    pd=2.98u
+* Binary NMOS units steered between pgate (bit high) and pdump. Each unit
+* always conducts, so no node swings when a bit changes. The full scale
+* is about a quarter of the fine-0 current, and the lightly starved ring
+* turns that into a span near 10 %. The narrow low bits carry less than
+* their width says, so the code is monotonic with a wider step at the top
+* bit's carry.
+XMfu5   fu5     nloc    vss     vss  sg13_lv_nmos w=0.28u   l=2u     as=0.0812p   ad=0.0812p   ps=1.14u   pd=1.14u  
+XMfs5   pgate   f5      fu5     vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u  
+XMfd5   pdump   fi5     fu5     vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u  
+XMfx5   pgate   fi5     pgate   vss  sg13_lv_nmos w=0.15u   l=0.13u  as=0.0435p   ad=0.0435p   ps=0.88u   pd=0.88u    $ cancels the switch's charge on pgate
+XMfu6   fu6     nloc    vss     vss  sg13_lv_nmos w=0.56u   l=2u     as=0.1624p   ad=0.1624p   ps=1.7u    pd=1.7u   
+XMfs6   pgate   f6      fu6     vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u  
+XMfd6   pdump   fi6     fu6     vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u  
+XMfx6   pgate   fi6     pgate   vss  sg13_lv_nmos w=0.15u   l=0.13u  as=0.0435p   ad=0.0435p   ps=0.88u   pd=0.88u    $ cancels the switch's charge on pgate
+XMfu7   fu7     nloc    vss     vss  sg13_lv_nmos w=1.12u   l=2u     as=0.3248p   ad=0.3248p   ps=2.82u   pd=2.82u  
+XMfs7   pgate   f7      fu7     vss  sg13_lv_nmos w=0.6u    l=0.13u  as=0.174p    ad=0.174p    ps=1.78u   pd=1.78u  
+XMfd7   pdump   fi7     fu7     vss  sg13_lv_nmos w=0.6u    l=0.13u  as=0.174p    ad=0.174p    ps=1.78u   pd=1.78u  
+XMfx7   pgate   fi7     pgate   vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u    $ cancels the switch's charge on pgate
+XMfu8   fu8     nloc    vss     vss  sg13_lv_nmos w=2.24u   l=2u     as=0.6496p   ad=0.6496p   ps=5.06u   pd=5.06u  
+XMfs8   pgate   f8      fu8     vss  sg13_lv_nmos w=0.6u    l=0.13u  as=0.174p    ad=0.174p    ps=1.78u   pd=1.78u  
+XMfd8   pdump   fi8     fu8     vss  sg13_lv_nmos w=0.6u    l=0.13u  as=0.174p    ad=0.174p    ps=1.78u   pd=1.78u  
+XMfx8   pgate   fi8     pgate   vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u    $ cancels the switch's charge on pgate
+XMfu9   fu9     nloc    vss     vss  sg13_lv_nmos w=2.24u   l=2u     as=0.6496p   ad=0.6496p   ps=5.06u   pd=5.06u   m=2
+XMfs9   pgate   f9      fu9     vss  sg13_lv_nmos w=1.2u    l=0.13u  as=0.348p    ad=0.348p    ps=2.98u   pd=2.98u  
+XMfd9   pdump   fi9     fu9     vss  sg13_lv_nmos w=1.2u    l=0.13u  as=0.348p    ad=0.348p    ps=2.98u   pd=2.98u  
+XMfx9   pgate   fi9     pgate   vss  sg13_lv_nmos w=0.6u    l=0.13u  as=0.174p    ad=0.174p    ps=1.78u   pd=1.78u    $ cancels the switch's charge on pgate
+XMfu10  fu10    nloc    vss     vss  sg13_lv_nmos w=2.99u   l=2u     as=0.8671p   ad=0.8671p   ps=6.56u   pd=6.56u   m=3
+XMfs10  pgate   f10     fu10    vss  sg13_lv_nmos w=1.2u    l=0.13u  as=0.348p    ad=0.348p    ps=2.98u   pd=2.98u  
+XMfd10  pdump   fi10    fu10    vss  sg13_lv_nmos w=1.2u    l=0.13u  as=0.348p    ad=0.348p    ps=2.98u   pd=2.98u  
+XMfx10  pgate   fi10    pgate   vss  sg13_lv_nmos w=0.6u    l=0.13u  as=0.174p    ad=0.174p    ps=1.78u   pd=1.78u    $ cancels the switch's charge on pgate
 
 * ---- fine DAC, lower bits f0..f4
-* pbias units summed into a diode and mirrored down by 32, because a unit
-* of the upper DAC at minimum width is already 32 lower steps. The PMOS
-* widths are cut so that the 31 lower steps stay below one upper step.
-XMfl0   fl0     pbias   vdd     vdd  sg13_lv_pmos w=0.37u  l=2u     as=0.1073p  ad=0.1073p  ps=1.32u    pd=1.32u
-XMft0   fl0     f0      nlow    vss  sg13_lv_nmos w=0.3u   l=0.13u  as=0.087p   ad=0.087p   ps=1.18u    pd=1.18u
-XMfl1   fl1     pbias   vdd     vdd  sg13_lv_pmos w=0.74u  l=2u     as=0.2146p  ad=0.2146p  ps=2.06u    pd=2.06u
-XMft1   fl1     f1      nlow    vss  sg13_lv_nmos w=0.3u   l=0.13u  as=0.087p   ad=0.087p   ps=1.18u    pd=1.18u
-XMfl2   fl2     pbias   vdd     vdd  sg13_lv_pmos w=1.48u  l=2u     as=0.4292p  ad=0.4292p  ps=3.54u    pd=3.54u
-XMft2   fl2     f2      nlow    vss  sg13_lv_nmos w=0.3u   l=0.13u  as=0.087p   ad=0.087p   ps=1.18u    pd=1.18u
-XMfl3   fl3     pbias   vdd     vdd  sg13_lv_pmos w=2.96u  l=2u     as=0.8584p  ad=0.8584p  ps=6.5u     pd=6.5u
-XMft3   fl3     f3      nlow    vss  sg13_lv_nmos w=0.3u   l=0.13u  as=0.087p   ad=0.087p   ps=1.18u    pd=1.18u
-XMfl4   fl4     pbias   vdd     vdd  sg13_lv_pmos w=2.96u  l=2u     as=0.8584p  ad=0.8584p  ps=6.5u     pd=6.5u     m=2
-XMft4   fl4     f4      nlow    vss  sg13_lv_nmos w=0.3u   l=0.13u  as=0.087p   ad=0.087p   ps=1.18u    pd=1.18u
-XMdl    nlow    nlow    vss     vss  sg13_lv_nmos w=2.99u  l=2u     as=0.8671p  ad=0.8671p  ps=6.56u    pd=6.56u    m=3
-XMlx    pgate   nlow    vss     vss  sg13_lv_nmos w=0.28u  l=2u     as=0.0812p  ad=0.0812p  ps=1.14u    pd=1.14u
+* Binary PMOS units push into pgate while their bit is low and into pdump
+* while it is high, so a high bit adds ring current. They act at once on
+* pgate, with no mirror of their own between.
+XMfl0   fl0     plow    vdd     vdd  sg13_lv_pmos w=0.3u    l=2u     as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u  
+XMft0   fl0     fi0     pgate   vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u  
+XMfe0   fl0     f0      pdump   vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u  
+XMfx0   pgate   f0      pgate   vss  sg13_lv_nmos w=0.15u   l=0.13u  as=0.0435p   ad=0.0435p   ps=0.88u   pd=0.88u    $ cancels the switch's charge on pgate
+XMfl1   fl1     plow    vdd     vdd  sg13_lv_pmos w=0.6u    l=2u     as=0.174p    ad=0.174p    ps=1.78u   pd=1.78u  
+XMft1   fl1     fi1     pgate   vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u  
+XMfe1   fl1     f1      pdump   vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u  
+XMfx1   pgate   f1      pgate   vss  sg13_lv_nmos w=0.15u   l=0.13u  as=0.0435p   ad=0.0435p   ps=0.88u   pd=0.88u    $ cancels the switch's charge on pgate
+XMfl2   fl2     plow    vdd     vdd  sg13_lv_pmos w=1.2u    l=2u     as=0.348p    ad=0.348p    ps=2.98u   pd=2.98u  
+XMft2   fl2     fi2     pgate   vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u  
+XMfe2   fl2     f2      pdump   vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u  
+XMfx2   pgate   f2      pgate   vss  sg13_lv_nmos w=0.15u   l=0.13u  as=0.0435p   ad=0.0435p   ps=0.88u   pd=0.88u    $ cancels the switch's charge on pgate
+XMfl3   fl3     plow    vdd     vdd  sg13_lv_pmos w=2.4u    l=2u     as=0.696p    ad=0.696p    ps=5.38u   pd=5.38u  
+XMft3   fl3     fi3     pgate   vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u  
+XMfe3   fl3     f3      pdump   vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u  
+XMfx3   pgate   f3      pgate   vss  sg13_lv_nmos w=0.15u   l=0.13u  as=0.0435p   ad=0.0435p   ps=0.88u   pd=0.88u    $ cancels the switch's charge on pgate
+XMfl4   fl4     plow    vdd     vdd  sg13_lv_pmos w=2.4u    l=2u     as=0.696p    ad=0.696p    ps=5.38u   pd=5.38u   m=2
+XMft4   fl4     fi4     pgate   vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u  
+XMfe4   fl4     f4      pdump   vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u  
+XMfx4   pgate   f4      pgate   vss  sg13_lv_nmos w=0.15u   l=0.13u  as=0.0435p   ad=0.0435p   ps=0.88u   pd=0.88u    $ cancels the switch's charge on pgate
+
+* ---- fine bit inverters
+* Each gives its bit's complement next to the steering pair.
+XMin0   fi0     f0      vss     vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u  
+XMip0   fi0     f0      vdd     vdd  sg13_lv_pmos w=0.6u    l=0.13u  as=0.174p    ad=0.174p    ps=1.78u   pd=1.78u  
+XMin1   fi1     f1      vss     vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u  
+XMip1   fi1     f1      vdd     vdd  sg13_lv_pmos w=0.6u    l=0.13u  as=0.174p    ad=0.174p    ps=1.78u   pd=1.78u  
+XMin2   fi2     f2      vss     vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u  
+XMip2   fi2     f2      vdd     vdd  sg13_lv_pmos w=0.6u    l=0.13u  as=0.174p    ad=0.174p    ps=1.78u   pd=1.78u  
+XMin3   fi3     f3      vss     vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u  
+XMip3   fi3     f3      vdd     vdd  sg13_lv_pmos w=0.6u    l=0.13u  as=0.174p    ad=0.174p    ps=1.78u   pd=1.78u  
+XMin4   fi4     f4      vss     vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u  
+XMip4   fi4     f4      vdd     vdd  sg13_lv_pmos w=0.6u    l=0.13u  as=0.174p    ad=0.174p    ps=1.78u   pd=1.78u  
+XMin5   fi5     f5      vss     vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u  
+XMip5   fi5     f5      vdd     vdd  sg13_lv_pmos w=0.6u    l=0.13u  as=0.174p    ad=0.174p    ps=1.78u   pd=1.78u  
+XMin6   fi6     f6      vss     vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u  
+XMip6   fi6     f6      vdd     vdd  sg13_lv_pmos w=0.6u    l=0.13u  as=0.174p    ad=0.174p    ps=1.78u   pd=1.78u  
+XMin7   fi7     f7      vss     vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u  
+XMip7   fi7     f7      vdd     vdd  sg13_lv_pmos w=0.6u    l=0.13u  as=0.174p    ad=0.174p    ps=1.78u   pd=1.78u  
+XMin8   fi8     f8      vss     vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u  
+XMip8   fi8     f8      vdd     vdd  sg13_lv_pmos w=0.6u    l=0.13u  as=0.174p    ad=0.174p    ps=1.78u   pd=1.78u  
+XMin9   fi9     f9      vss     vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u  
+XMip9   fi9     f9      vdd     vdd  sg13_lv_pmos w=0.6u    l=0.13u  as=0.174p    ad=0.174p    ps=1.78u   pd=1.78u  
+XMin10  fi10    f10     vss     vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u  
+XMip10  fi10    f10     vdd     vdd  sg13_lv_pmos w=0.6u    l=0.13u  as=0.174p    ad=0.174p    ps=1.78u   pd=1.78u  
 
 * ---- band bank
 * One inverter a bit drives the three switches of its bit. A capacitor's
@@ -152,5 +212,7 @@ XCwsw4  sw4     vss     cparasitic c=5f  $ about 50 um of Metal1 to three switch
 XCwsw5  sw5     vss     cparasitic c=5f  $ about 50 um of Metal1 to three switches at 0.1 fF/um
 XCwpg   pgate   vss     cparasitic c=5f  $ about 50 um of Metal2 to the top sources at 0.1 fF/um
 XCwng   ngate   vss     cparasitic c=5f  $ about 50 um of Metal2 to the bottom sources at 0.1 fF/um
+XCwpd   pdump   vss     cparasitic c=3f  $ about 30 um of Metal2 along the steering pairs at 0.1 fF/um
+XCwnl   nloc    vss     cparasitic c=3f  $ about 30 um of Metal2 along the upper units at 0.1 fF/um
 
 .ends dco

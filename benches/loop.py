@@ -43,7 +43,8 @@ BIAS_NODES = {"pbias", "nbias", "xiref.rs", "xiref.su", "xdco.pgate", "xdco.ngat
 TSTOP    = 2.0e-6
 TRIAL    = 100e-9
 STEP     = 20e-12                # 50 steps a DCO period
-REF_START = 1e-9                 # first REF rise, just after the logic's reset
+REF_START = 0.3e-9               # first REF rise, just after the logic's reset: the enable
+                                 # follows it, and the bias barely moves before
 OPTIONS  = "method=trap vntol=1e-4"   # 1.4 times faster than 1 uV, edges within 0.3 ps
 
 BUS_IN = ["ref_d", "rst_n_d", "stale_d", "c4_d", "c3_d", "c2_d", "c1_d", "c0_d"] \
@@ -219,7 +220,7 @@ def deck(vdd, tstop, ref, bias, title="dumaq loop on transistors"):
         "vss  vss 0 0",
         f"vref refs 0 {ref}",
         "rref refs ref 200",
-        f"vrst rsts 0 pwl(0 0 0.4n 0 0.5n {vdd})",
+        f"vrst rsts 0 pwl(0 0 0.1n 0 0.15n {vdd})",
         "",
         "* logic, co-simulated",
         "azero zero low",

@@ -17,6 +17,7 @@ gain is that of the transistor loop. Each step starts from a REF phase error
 (a short trial run finds the first FB edge) and prints lock_us, the locked fine
 range, ferr_ppm, its MOSFET count, time points and wall time.
 Usage: swap.py [--folder DIR] [--steps 1 2 3] [--tstop 1.2e-6] [--phase 0.3e-9]
+       swap.py --folder DIR --evaluate TAU_PS   (figures of finished steps again)
 """
 import argparse
 import re

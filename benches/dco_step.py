@@ -1,0 +1,137 @@
+# ==============================================================================
+# dco_step.py  --  DCO frequency response to fine-code steps
+# ==============================================================================
+"""Steps of the fine code at band 53 (near 1 GHz at typ), at the corner in force.
+
+Each step holds code A for HOLD_NS, then changes to code B with real edges, and
+the DCO output is timed period by period. Printed for each step: the final
+frequency change, the time after which the frequency stays within 20 % of it,
+and the largest deviation after 3 ns and the overshoot, as shares of the step.
+The figures step_settle_ns and step_overshoot_pct are the worst of all steps.
+"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import measure, spicerun  # noqa: E402
+
+BAND = 53
+STEPS = [("up40", 1393, 1433), ("down40", 1433, 1393),
+         ("carry1024", 1023, 1024), ("carry1408", 1407, 1408)]
+HOLD_NS = 30.0
+AFTER_NS = 60.0
+FINAL_NS = 15.0          # the final frequency: mean over the last FINAL_NS
+BEFORE_NS = 15.0         # the starting frequency: mean over BEFORE_NS before the step
+AVERAGE_PERIODS = 2      # frequency over this many periods ending at each edge
+TOLERANCE = 0.2
+STEP_PS = 10.0
+EDGE_PS = 40.0
+
+
+def deck(a, b, wave):
+    vdd = spicerun.corner()["vdd"]
+    t0 = HOLD_NS * 1e-9
+    lines = ["* dco fine step", *spicerun.header_lines(),
+             *spicerun.netlist_lines(["iref", "dco", "ckbuf"]),
+             ".option method=trap", "",
+             "Vdd    vdd   0  {vdd}",
+             "Ven    en    0  {vdd}",
+             "Xiref  vdd 0 en pbias nbias iref",
+             "Xdco   vdd 0 en pbias nbias b0 b1 b2 b3 b4 b5",
+             "+      f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 osc dco",
+             "Xload  vdd 0 osc ck ckb ckbuf",
+             "Cck    ck   0 10f",
+             "Cckb   ckb  0 10f"]
+    for k in range(6):
+        lines.append(f"Vb{k}    b{k}  0  dc {vdd * ((BAND >> k) & 1):.3f}")
+    # the code bits through 200 ohm with 40 ps edges, as from a register
+    edge = EDGE_PS * 1e-12
+    for k in range(11):
+        va = vdd * ((a >> k) & 1)
+        vb = vdd * ((b >> k) & 1)
+        lines.append(f"Vf{k}    sf{k} 0  pwl(0 {va:.3f} {t0:.5g} {va:.3f} {t0 + edge:.5g} {vb:.3f})")
+        lines.append(f"Rf{k}    sf{k} f{k} 200")
+    stop = (HOLD_NS + AFTER_NS) * 1e-9
+    step = STEP_PS * 1e-12
+    lines += [".ic v(xdco.n1)=0", ".control", "set wr_singlescale", "set wr_vecnames=false",
+              f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+              f"wrdata {wave} v(ck) v(xdco.pgate) v(xdco.ngate) v(xdco.nloc) v(nbias) v(xdco.pdump) v(xdco.plow) v(xdco.fu7) v(xdco.fl4)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def period_frequency(path, vdd):
+    """Edge times and the frequency over the AVERAGE_PERIODS ending at each."""
+    data = np.loadtxt(path)
+    if data.ndim != 2 or len(data) < 100:
+        raise measure.MeasureError(f"{path}: empty or truncated waveform")
+    edges = measure.crossings(data[:, 0], data[:, 1], vdd / 2, rising=True)
+    n = AVERAGE_PERIODS
+    if len(edges) < 4 * n + 10:
+        raise measure.MeasureError(f"{path}: too few periods")
+    return edges[n:], n / (edges[n:] - edges[:-n]), data[-1, 0]
+
+
+def analyse(path, hold_path, vdd):
+    times, freq, t_end = period_frequency(path, vdd)
+    hold_times, hold_freq, _ = period_frequency(hold_path, vdd)
+    t0 = HOLD_NS * 1e-9
+    f_hold = np.interp(times, hold_times, hold_freq)
+    freq = freq - f_hold + f_hold[times <= t0][-1]
+    t = np.array([t_end])
+    before = freq[(times > t0 - BEFORE_NS * 1e-9) & (times <= t0)]
+    final = freq[times > t[-1] - FINAL_NS * 1e-9]
+    if len(before) < 5 or len(final) < 5:
+        raise measure.MeasureError(f"{path}: too few periods to average")
+    f_a, f_b = before.mean(), final.mean()
+    delta = f_b - f_a
+    after = times > t0
+    share = (freq[after] - f_b) / delta      # deviation from the final, in steps
+    ta = times[after] - t0
+    outside = np.abs(share) > TOLERANCE
+    settle = ta[outside].max() * 1e9 if outside.any() else 0.0
+    late = ta > 3e-9
+    worst = np.abs(share[late]).max()
+    overshoot = max(0.0, share.max())
+    noise = np.std(before) / abs(delta)
+    return dict(f_a=f_a, delta=delta, settle=settle, worst=worst, overshoot=overshoot, noise=noise,
+                series=(ta, freq[after]))
+
+
+def main():
+    vdd = spicerun.corner()["vdd"]
+    folder = spicerun.run_dir("dco_step")
+    jobs = []
+    for name, a, b in STEPS:
+        for run, code in ((name, b), (name + "_hold", a)):
+            (folder / f"{run}.txt").unlink(missing_ok=True)
+            jobs.append((deck(a, code, f"{run}.txt"), folder, run))
+    spicerun.run_many(jobs, int(os.environ.get("DUMAQ_JOBS", "2")))
+    settles, overshoots = [], []
+    for name, a, b in STEPS:
+        r = analyse(folder / f"{name}.txt", folder / f"{name}_hold.txt", vdd)
+        settles.append(r["settle"])
+        overshoots.append(r["overshoot"] * 100)
+        print(f"# {name:<10} {a}->{b}: f {r['f_a'] / 1e6:.3f} MHz, change {r['delta'] / 1e3:+.1f} kHz, "
+              f"within 20 % after {r['settle']:.2f} ns, worst after 3 ns {r['worst'] * 100:.1f} %, "
+              f"overshoot {r['overshoot'] * 100:.1f} %, noise {r['noise'] * 100:.1f} % of the step")
+        ta, f = r["series"]
+        for t_ns in (1, 2, 3, 5, 10, 20, 40):
+            k = np.searchsorted(ta, t_ns * 1e-9)
+            if k < len(f):
+                print(f"#   {t_ns:3d} ns  {(f[k] - r['f_a']) / r['delta'] * 100:7.1f} % of the step")
+    print(f"step_settle_ns = {max(settles):.2f}")
+    print(f"step_overshoot_pct = {max(overshoots):.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except spicerun.SimulationError as err:
+        print(f"dco_step bench failed: {err}", file=sys.stderr)
+        sys.exit(1)
+    except measure.MeasureError as err:
+        print(f"dco_step bench could not measure: {err}", file=sys.stderr)

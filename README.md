@@ -42,7 +42,34 @@ The blocks are hand-written SPICE subcircuits on `sg13_lv_nmos` and `sg13_lv_pmo
 
 RESULTS_TABLE
 
-## 3. Running it
+## 3. Loop and logic
+
+The TDC measures the delay from a REF edge to the FB edge: REF runs down 32 inverter taps and FB's rise
+samples them. The logic decodes the word into a code (odd taps inverted, code 16 in lock) and expresses
+the error in REF periods, e = (code - 16) tau/T_REF, through a normalisation register. The PI filter
+
+    fine[k+1] = fine[k] + g (e[k] - e[k-1]) + k e[k]
+
+is designed in z with the loop's true delay, because the word sampled at FB k is read at REF k+1 and
+moves FB k+2. Its gains per REF cycle are g = 0.35, k = 0.05 in the wide gear (acquisition) and g = 0.16,
+k = 0.004 in the narrow gear, which gives a closed-loop bandwidth of 2.02 MHz with 1.0 dB of peaking
+(model/loop.py, not yet run over M and corners). The registers hold these gains in LSB of the fine code,
+divided by the DCO's measured gain per LSB. The integrator saturates at the fine code's rails and never
+wraps, and the gear shift keeps it. Lock is declared after 32 consecutive REF cycles with |e| of at most
+2 taps.
+
+The logic now starts from preset codes. The start-up sequencer (band search, normalisation with sel_ck,
+the count-window frequency detector on c[4:0]) is not built yet. When it is, these rules hold:
+
+- During start-up an M write is only stored. The latest value is applied when the sequencer reaches the
+  search for the set M, or as a hop after lock, so normalisation always sees the DCO near 1 GHz.
+- After a hop, the band is corrected from the count window's measured error, not by a single step, and
+  the cap model's scale is refitted from it. On loss of lock the band search is repeated.
+- The jitter row is computed from the time-domain loop with the quantised TDC, the logic's integer
+  arithmetic and injected DCO and reference noise, not from the linear model alone, because the TDC's
+  dead zone lets the phase wander across one tap.
+
+## 4. Running it
 
 The tools are the machine's: ngspice 45 with XSPICE `d_cosim` and Icarus Verilog (`ivlng`), the IHP SG13G2
 kit under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`, the sign-off
@@ -60,7 +87,7 @@ The tests and sign-off, as continuous integration runs them:
 `make dco CORNER=slow`, `make div-check`, `make divm-check` and `make tdc-check` run single block benches
 at one corner.
 
-## 4. Layout of the project
+## 5. Layout of the project
 
 | folder | contents |
 |---|---|
