@@ -51,7 +51,7 @@ XMno    ngate   enb     vss     vss  sg13_lv_nmos w=1u     l=0.13u  as=0.29p    
 * A local copy of nbias feeds the DAC units, so their switching never
 * reaches the reference's own loop. pdump takes the steered-off current
 * at about the pgate level, so a unit's drain barely moves when it is
-* steered. plow holds one upper unit in a diode 32 lower LSBs wide. A
+* steered. plow holds one upper unit, so lower steps follow upper ones. A
 * half-width shorted dummy on the opposite phase beside each pgate switch
 * takes back the charge the switch's gate puts on pgate.
 XMlc    nloc    pbias   vdd     vdd  sg13_lv_pmos w=16u     l=2u     as=4.64p     ad=4.64p     ps=32.58u  pd=32.58u   m=2  $ twice the reference branch
@@ -59,7 +59,7 @@ XMln    nloc    nloc    vss     vss  sg13_lv_nmos w=8u      l=2u     as=2.32p   
 XMst    pdump   nloc    vss     vss  sg13_lv_nmos w=2.99u   l=2u     as=0.8671p   ad=0.8671p   ps=6.56u   pd=6.56u   m=3  $ standing current, keeps pdump biased at full code
 XMpd    pdump   pdump   vdd     vdd  sg13_lv_pmos w=1u      l=0.26u  as=0.29p     ad=0.29p     ps=2.58u   pd=2.58u    $ near pgate at mid code
 XMlo    plow    nloc    vss     vss  sg13_lv_nmos w=0.28u   l=2u     as=0.0812p   ad=0.0812p   ps=1.14u   pd=1.14u    $ one upper unit
-XMpl    plow    plow    vdd     vdd  sg13_lv_pmos w=2.4u    l=2u     as=0.696p    ad=0.696p    ps=5.38u   pd=5.38u   m=4  $ 32 lower LSB units
+XMpl    plow    plow    vdd     vdd  sg13_lv_pmos w=2.4u    l=2u     as=0.696p    ad=0.696p    ps=5.38u   pd=5.38u   m=6  $ 48 lower LSB units: the units' higher drain voltage adds a third
 XCpl    vdd     plow    cap_cmim w=10u     l=10u  $ holds plow against the steering kicks
 
 * ---- fine DAC, upper bits f5..f10
@@ -85,11 +85,11 @@ XMfu8   fu8     nloc    vss     vss  sg13_lv_nmos w=2.24u   l=2u     as=0.6496p 
 XMfs8   pgate   f8      fu8     vss  sg13_lv_nmos w=0.6u    l=0.13u  as=0.174p    ad=0.174p    ps=1.78u   pd=1.78u  
 XMfd8   pdump   fi8     fu8     vss  sg13_lv_nmos w=0.6u    l=0.13u  as=0.174p    ad=0.174p    ps=1.78u   pd=1.78u  
 XMfx8   pgate   fi8     pgate   vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u    $ cancels the switch's charge on pgate
-XMfu9   fu9     nloc    vss     vss  sg13_lv_nmos w=2.24u   l=2u     as=0.6496p   ad=0.6496p   ps=5.06u   pd=5.06u   m=2
+XMfu9   fu9     nloc    vss     vss  sg13_lv_nmos w=2.19u   l=2u     as=0.6351p   ad=0.6351p   ps=4.96u   pd=4.96u   m=2  $ trimmed to the narrow lower bits' real sum
 XMfs9   pgate   f9      fu9     vss  sg13_lv_nmos w=1.2u    l=0.13u  as=0.348p    ad=0.348p    ps=2.98u   pd=2.98u  
 XMfd9   pdump   fi9     fu9     vss  sg13_lv_nmos w=1.2u    l=0.13u  as=0.348p    ad=0.348p    ps=2.98u   pd=2.98u  
 XMfx9   pgate   fi9     pgate   vss  sg13_lv_nmos w=0.6u    l=0.13u  as=0.174p    ad=0.174p    ps=1.78u   pd=1.78u    $ cancels the switch's charge on pgate
-XMfu10  fu10    nloc    vss     vss  sg13_lv_nmos w=2.99u   l=2u     as=0.8671p   ad=0.8671p   ps=6.56u   pd=6.56u   m=3
+XMfu10  fu10    nloc    vss     vss  sg13_lv_nmos w=2.85u   l=2u     as=0.8265p   ad=0.8265p   ps=6.28u   pd=6.28u   m=3  $ trimmed to the narrow lower bits' real sum
 XMfs10  pgate   f10     fu10    vss  sg13_lv_nmos w=1.2u    l=0.13u  as=0.348p    ad=0.348p    ps=2.98u   pd=2.98u  
 XMfd10  pdump   fi10    fu10    vss  sg13_lv_nmos w=1.2u    l=0.13u  as=0.348p    ad=0.348p    ps=2.98u   pd=2.98u  
 XMfx10  pgate   fi10    pgate   vss  sg13_lv_nmos w=0.6u    l=0.13u  as=0.174p    ad=0.174p    ps=1.78u   pd=1.78u    $ cancels the switch's charge on pgate

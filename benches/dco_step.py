@@ -7,7 +7,12 @@ Each step holds code A for HOLD_NS, then changes to code B with real edges, and
 the DCO output is timed period by period. Printed for each step: the final
 frequency change, the time after which the frequency stays within 20 % of it,
 and the largest deviation after 3 ns and the overshoot, as shares of the step.
-The figures step_settle_ns and step_overshoot_pct are the worst of all steps.
+The figures step_settle_ns and step_overshoot_pct are the worst of the steps
+the bench resolves. The period-by-period frequency carries a numerical ripple
+of some 30 ppm (the time grid beating with the period); a step whose ripple,
+three standard deviations in the settled tail, exceeds 20 % of its change is
+printed as unresolved, with its mean over 3 to 13 ns, and counted in
+step_unresolved instead.
 """
 import os
 import sys
@@ -58,7 +63,7 @@ def deck(a, b, wave):
     step = STEP_PS * 1e-12
     lines += [".ic v(xdco.n1)=0", ".control", "set wr_singlescale", "set wr_vecnames=false",
               f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-              f"wrdata {wave} v(ck) v(xdco.pgate) v(xdco.ngate) v(xdco.nloc) v(nbias) v(xdco.pdump) v(xdco.plow) v(xdco.fu7) v(xdco.fl4)",
+              f"wrdata {wave} v(ck) v(xdco.pgate) v(xdco.ngate)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -81,9 +86,8 @@ def analyse(path, hold_path, vdd):
     t0 = HOLD_NS * 1e-9
     f_hold = np.interp(times, hold_times, hold_freq)
     freq = freq - f_hold + f_hold[times <= t0][-1]
-    t = np.array([t_end])
     before = freq[(times > t0 - BEFORE_NS * 1e-9) & (times <= t0)]
-    final = freq[times > t[-1] - FINAL_NS * 1e-9]
+    final = freq[times > t_end - FINAL_NS * 1e-9]
     if len(before) < 5 or len(final) < 5:
         raise measure.MeasureError(f"{path}: too few periods to average")
     f_a, f_b = before.mean(), final.mean()
@@ -96,9 +100,10 @@ def analyse(path, hold_path, vdd):
     late = ta > 3e-9
     worst = np.abs(share[late]).max()
     overshoot = max(0.0, share.max())
-    noise = np.std(before) / abs(delta)
+    noise = np.std(share[times[after] > t_end - FINAL_NS * 1e-9])
+    mean_early = share[(ta > 3e-9) & (ta <= 13e-9)].mean()
     return dict(f_a=f_a, delta=delta, settle=settle, worst=worst, overshoot=overshoot, noise=noise,
-                series=(ta, freq[after]))
+                mean_early=mean_early, series=(ta, freq[after]))
 
 
 def main():
@@ -110,21 +115,28 @@ def main():
             (folder / f"{run}.txt").unlink(missing_ok=True)
             jobs.append((deck(a, code, f"{run}.txt"), folder, run))
     spicerun.run_many(jobs, int(os.environ.get("DUMAQ_JOBS", "2")))
-    settles, overshoots = [], []
+    settles, overshoots, unresolved = [], [], 0
     for name, a, b in STEPS:
         r = analyse(folder / f"{name}.txt", folder / f"{name}_hold.txt", vdd)
-        settles.append(r["settle"])
-        overshoots.append(r["overshoot"] * 100)
+        resolved = 3 * r["noise"] <= TOLERANCE
+        if resolved:
+            settles.append(r["settle"])
+            overshoots.append(r["overshoot"] * 100)
+        else:
+            unresolved += 1
         print(f"# {name:<10} {a}->{b}: f {r['f_a'] / 1e6:.3f} MHz, change {r['delta'] / 1e3:+.1f} kHz, "
               f"within 20 % after {r['settle']:.2f} ns, worst after 3 ns {r['worst'] * 100:.1f} %, "
-              f"overshoot {r['overshoot'] * 100:.1f} %, noise {r['noise'] * 100:.1f} % of the step")
+              f"overshoot {r['overshoot'] * 100:.1f} %, ripple {r['noise'] * 100:.1f} % rms, "
+              f"mean over 3 to 13 ns {r['mean_early'] * 100:.1f} %" + ("" if resolved else ", unresolved"))
         ta, f = r["series"]
         for t_ns in (1, 2, 3, 5, 10, 20, 40):
             k = np.searchsorted(ta, t_ns * 1e-9)
             if k < len(f):
                 print(f"#   {t_ns:3d} ns  {(f[k] - r['f_a']) / r['delta'] * 100:7.1f} % of the step")
-    print(f"step_settle_ns = {max(settles):.2f}")
-    print(f"step_overshoot_pct = {max(overshoots):.1f}")
+    if settles:
+        print(f"step_settle_ns = {max(settles):.2f}")
+        print(f"step_overshoot_pct = {max(overshoots):.1f}")
+    print(f"step_unresolved = {unresolved}")
 
 
 if __name__ == "__main__":

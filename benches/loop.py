@@ -38,13 +38,13 @@ LATENCY = 0.25e-9                # the samplers' delay after FB, less than a tap
 LOAD_F = 0.5e-12                 # tile clock tree on each output
 
 PHASE0   = 0.3e-9                # REF phase error at the start (FB late)
-SETTLE   = 3                     # REF cycles from enable to the divider's release
-BIAS_NODES = {"pbias", "nbias", "xiref.rs", "xiref.su", "xdco.pgate", "xdco.ngate", "xdco.nlow"}
+SETTLE   = 8                     # REF cycles from enable to the divider's release: the bias,
+                                 # pulled off during the reset's nanosecond, settles in 150 ns
+BIAS_NODES = {"pbias", "nbias", "xiref.rs", "xiref.su", "xdco.pgate", "xdco.ngate", "xdco.pdump"}
 TSTOP    = 2.0e-6
-TRIAL    = 100e-9
+TRIAL    = 220e-9
 STEP     = 20e-12                # 50 steps a DCO period
-REF_START = 0.3e-9               # first REF rise, just after the logic's reset: the enable
-                                 # follows it, and the bias barely moves before
+REF_START = 1e-9                 # first REF rise, after the logic's reset; the enable follows it
 OPTIONS  = "method=trap vntol=1e-4"   # 1.4 times faster than 1 uV, edges within 0.3 ps
 
 BUS_IN = ["ref_d", "rst_n_d", "stale_d", "c4_d", "c3_d", "c2_d", "c1_d", "c0_d"] \

@@ -40,7 +40,7 @@ from benches.behav import run_behav  # noqa: E402
 # Run settings
 # ------------------------------------------------------------------------------
 TSTOP   = 1.2e-6
-TRIAL   = 100e-9
+TRIAL   = 220e-9
 STEP    = 20e-12                 # 50 steps a DCO period
 OPTIONS = "method=trap vntol=1e-4"
 PHASE0  = 0.3e-9                 # REF phase error at the start (FB late)

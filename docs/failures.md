@@ -21,6 +21,14 @@ of them were met on the schematic.
 6. A failed `meas` prints an error that the run helper treats as a failed run, although a probe's measure
    may fail by design. Frequencies are now computed in Python from `wrdata` files.
 
+7. The first transistor loop did not lock: the TDC code wandered by up to six taps around 16. A step of
+   40 LSB of the fine code (+0.18 % expected) moved the ring by +0.7 % within 10 ns and then rang for about
+   100 ns. The lower fine units, switched at their drains, coupled about 10 mV into the reference's own
+   pbias and nbias at every switch of f3 and f4, and the beta-multiplier passed it on, so within one REF
+   period the DCO moved about three times the phase that the loop expects. The block-by-block swap runs
+   showed the same wander with only the DCO on transistors, and a hand copy of that deck with 20 pF on
+   pbias and nbias locked. FIX_DAC_KICK
+
 ## 2. Clock buffer, divider and output buffers
 
 1. CK duty was 56.8 %. The first inverter, sized for a VDD/2 trip point, drove the whole split and rose
