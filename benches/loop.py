@@ -41,7 +41,7 @@ PHASE0   = 0.3e-9                # REF phase error at the start (FB late)
 SETTLE   = 8                     # REF cycles from enable to the divider's release: the bias,
                                  # pulled off during the reset's nanosecond, settles in 150 ns
 BIAS_NODES = {"pbias", "nbias", "xiref.rs", "xiref.su", "xdco.pgate", "xdco.ngate", "xdco.pdump"}
-TSTOP    = 2.0e-6
+TSTOP    = 1.4e-6
 TRIAL    = 220e-9
 STEP     = 20e-12                # 50 steps a DCO period
 REF_START = 1e-9                 # first REF rise, after the logic's reset; the enable follows it
