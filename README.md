@@ -40,7 +40,46 @@ The blocks are hand-written SPICE subcircuits on `sg13_lv_nmos` and `sg13_lv_pmo
 
 ## 2. Results
 
-RESULTS_TABLE
+The table below gives the figures measured so far against the specification's limits. Every analog figure
+is from the schematic with estimated wire loads; nothing is extracted yet. The run column names the bench
+that made each figure. Sign-off runs the same benches in CI and prints its own table in
+`build/signoff/dumaq/`.
+
+| figure | limit | typ | slow | fast | source, run |
+|---|---|---|---|---|---|
+| lowest output frequency, MHz (-40 / 27 / 125 C) | <= 250 | 156 / 157 / 166 | 105 / 107 / 116 | 225 / 225 / 234 | schematic, bench `dco` |
+| highest output frequency, MHz (-40 / 27 / 125 C) | >= 500 | 778 / 794 / 832 | 558 / 573 / 610 | 1056 / 1066 / 1097 | schematic, bench `dco` |
+| least band overlap, % (-40 / 27 / 125 C) | >= 10 | 52 / 60 / 62 | 29 / 38 / 42 | 70 / 74 / 75 | schematic, bench `dco` |
+| lock from a +0.3 ns REF phase step, us | <= 2 | 0.939 | 0.939 | no figure | schematic, bench `loop` |
+| locked frequency error, ppm | <= 100 | 3.8 | 10.5 | no figure | schematic, bench `loop` |
+| reference spur at 500 MHz, dBc | <= -35 | -71.8 | -72.6 | no figure | schematic, bench `loop` |
+| power at 500 MHz, four outputs on 0.5 pF, mW | <= 20 | 5.45 | | | schematic, bench `loop` (analog supply; the logic's power is not included) |
+| CK duty at the divider, 1 GHz input, % | 50 +- 1 (budget) | 49.93 | 50.26 | 50.12 | schematic, bench `ckbuf`, no mismatch |
+| quadrature error at 500 MHz, ps | <= 15 | 0.07 | 3.48 | 1.97 | schematic, bench `ckbuf`, no mismatch; the specification's row needs the drawn divider |
+| duty of the four phases, % | 48 to 52 | 50.20 to 50.30 | 49.72 to 49.85 | 50.51 to 50.59 | schematic, bench `ckbuf`, no mismatch |
+| divide-by-M wrong periods, M = 5 to 10 | 0 | 0 (500 MHz) | 0 (600 MHz) | 0 (600 MHz) | schematic, bench `divm` |
+| TDC step, ps | | 56.4 | 82.5 | 39.6 | schematic, bench `tdc` |
+| TDC span, ns | >= 1.2 | 1.81 | 2.64 | 1.27 | schematic, bench `tdc` |
+| decoded CK half period in sel_ck mode, error % | <= 5 | 0.3 | 2.2 | 3.4 | schematic, bench `tdc` |
+| held TDC words that changed before the read | 0 | 0 | 2 | 0 | schematic, bench `tdc` |
+| closed-loop bandwidth, narrow gear, MHz | 1.4 to 2.6 | 2.02 | | | model, model/loop.py at its nominal gains, not yet over M and corners |
+| closed-loop peaking, narrow gear, dB | <= 2 | 1.00 | | | model, as above |
+| MOSFETs in the loop deck | about 700 | 728 | | | bench `loop` |
+
+The loop bench starts the transistor loop at M = 10 (1 GHz DCO, 500 MHz outputs) from the code that a short
+DCO sweep at the same corner finds, with the bias nodes at their running values and a REF phase step of
++0.3 ns applied at the first read after the divider's release (measured against the delay the loop
+settled to, the step was +0.43 ns at typ). The loop figures come from the clean-clone run of `.ci/run`
+before this landing (`signoff run`, bench `loop`). At the typical corner the run took 107 103 time points
+and about 50 minutes of one core, so it passes the 30 minutes after which the specification's split
+applies; the split is not built yet. At the fast corner the loop deck's operating point does not converge
+with the bias preset, so that corner gives no loop figure. The lock transient is in docs/lock_typ.png and
+the band table in docs/tuning_typ.png, both drawn by docs/plots.py from those runs' folders. The
+block-by-block swap runs that led to this loop are in docs/swap.md.
+
+The jitter, relock, start-up, bandwidth-over-corners and model-agreement rows need the model bench, and
+the quadrature and duty rows need the drawn divider with mismatch samples. Neither is built yet, and
+`signoff/pending` lists them with every other open item.
 
 ## 3. Loop and logic
 
@@ -76,11 +115,12 @@ kit under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `si
 command that this project needs. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A
 last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-The main job, the whole transistor loop at the typical corner with its figures:
+On a fresh machine, first install the Python packages with `python3 -m pip install -r requirements.txt`.
+The main job, the whole transistor loop at the typical corner with its figures (about an hour):
 
     make loop
 
-The tests and sign-off, as continuous integration runs them:
+The tests and sign-off, as continuous integration runs them (`make test` alone runs the quick tests):
 
     make check
 

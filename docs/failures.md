@@ -27,7 +27,15 @@ of them were met on the schematic.
    pbias and nbias at every switch of f3 and f4, and the beta-multiplier passed it on, so within one REF
    period the DCO moved about three times the phase that the loop expects. The block-by-block swap runs
    showed the same wander with only the DCO on transistors, and a hand copy of that deck with 20 pF on
-   pbias and nbias locked. FIX_DAC_KICK
+   pbias and nbias locked. Every fine unit now conducts all the time and is steered between pgate and a dump
+   node held near the pgate level, the units mirror a local copy of the bias instead of nbias, and the
+   pgate and ngate decaps were removed for poles of about 1 ns. A 40 LSB step now settles within 20 % in
+   2.8 ns with under 2 % overshoot (benches/dco_step.py).
+8. A single-LSB step at a 32-code carry of the lower sub-DAC glitched by about 250 % of the step, from the
+   switch gates' charge on pgate. Half-width shorted dummies on the opposite phase cut it to 8 %.
+9. The lower units carried 1.35 times their nominal current, because their drains sit at 0.83 V against
+   the diode's 0.34 V, so 1407 to 1408 went the wrong way. The lower diode is now 48 units wide.
+10. Open: the 1023 to 1024 carry still glitches by 125 % of its step for about 2 ns (about 1 ps of phase).
 
 ## 2. Clock buffer, divider and output buffers
 
@@ -81,3 +89,6 @@ of them were met on the schematic.
    with REF. The step now starts at the first REF edge after the release.
 4. The MOSFET count of the assembly read 474 instead of 668, because trailing `$` comments were taken for
    subcircuit names. Comments are now stripped before the count.
+5. Open: at the fast corner (ff, 1.26 V, -40 C) the loop deck's operating point fails ("timestep too
+   small") with the bias nodes preset by `.ic`, so the loop bench fails there before its trial run. At the
+   typical corner the same preset converges by source stepping. Not mended yet.

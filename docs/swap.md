@@ -1,6 +1,28 @@
 # Block swap: the loop closed with one more block on transistors at each step
 
-`benches/swap.py` builds the mixed decks. Every figure here is from the schematic at the typical corner
+## 1. With the steered fine DAC
+
+After the DCO's fine DAC was changed to steered units on a local bias copy, every step locks. The runs
+below are `DUMAQ_JOBS=1 benches/swap.py --folder /work/runs/lead/swapfix2 --tstop 1.4e-6`, schematic, typical
+corner, each from a +0.3 ns REF phase step after a 160 ns settle. The DCO code came from `dco.find_code`
+at 1 GHz in the same run (band 53, fine 1439, 43.6 ppm per LSB) and the tap delay from `loop.tap_delay`
+(53.98 ps). The fourth step, the whole transistor loop, is the loop bench itself.
+
+| step | on transistors (rest behavioural) | MOSFETs | lock_us | locked fine range | ferr_ppm | time points | wall time |
+|---|---|---|---|---|---|---|---|
+| 1 | iref, dco, ckbuf as the load on osc | 155 | 0.961 | 1559 to 1572 | 34.3 | 83 700 | 242 s |
+| 2 | + div2, four outbuf on 0.5 pF | 221 | 0.961 | 1555 to 1568 | 5.5 | 112 294 | 705 s |
+| 3 | + divm | 371 | 0.959 | 1556 to 1569 | 77.4 | 111 994 | 1275 s |
+
+The loop kept lock at each swap, settling to the same fine code within a few LSB. The locked fine code
+sits about 120 LSB above the preset, because the ring is still drifting up while the bias and the
+floating band plates settle after the enable. The frequency error is the least-squares slope of the
+output's edges over the locked window (0.44 us), so a one-tap wander of the phase across that window is
+worth about 120 ppm; the figures differ between the steps for that reason.
+
+## 2. Before the fix: no step locked
+
+The first runs below used the first DCO. `benches/swap.py` builds the mixed decks. Every figure here is from the schematic at the typical corner
 (tt, 1.2 V, 27 °C), from the runs named. The DCO code (band 53, fine 1304, 999.968 MHz, 43.84 ppm/LSB, from
 `dco.find_code` at 1 GHz) and the tap delay (53.98 ps, `loop.tap_delay`) were measured in the same run, and
 the logic was built with `loop.presets`. The behavioural TDC uses that tap delay. Each step starts from a
@@ -27,7 +49,7 @@ An earlier run of the same script (/work/runs/swap/step1..3) gave the same outco
 - Step 3: with divm added, the wander grew to −6 to +9 taps, again in the wide gear, so the lock failure seen
   in step 1 carries through every step.
 
-## Why no step locked: the DCO's lower fine bits kick the reference's bias
+### Why no step locked: the DCO's lower fine bits kick the reference's bias
 
 Per REF cycle the ring's frequency swings by ±1 % to ±1.5 % (step 1 after 0.6 µs: −9 400 to +7 200 ppm;
 step 3: −14 900 to +14 600 ppm), while the fine code moves 10 to 40 LSB, worth 400 to 1 800 ppm.
