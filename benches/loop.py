@@ -258,18 +258,17 @@ def deck(vdd, tstop, ref, bias, title="dumaq loop on transistors"):
     return "\n".join(lines) + "\n"
 
 
-def read_waves(path):
-    """wrdata columns: time and value for each vector."""
+def read_waves(path, names=("i", "fb", "ref", "lock", "rst_div", "idd")):
+    """wrdata columns: time and value for each vector, by name."""
     try:
         data = np.loadtxt(path)
     except (OSError, ValueError) as err:
         raise LoopError(f"unreadable waveforms {path}: {err}") from None
-    if data.ndim != 2 or data.shape[1] != 12 or len(data) < 100:
+    if data.ndim != 2 or data.shape[1] != 2 * len(names) or len(data) < 100:
         raise LoopError(f"waveform file {path} has the wrong shape {data.shape}")
     t = data[:, 0]
     keep = np.concatenate(([True], np.diff(t) > 0))
-    return {name: (t[keep], data[keep, 2 * n + 1])
-            for n, name in enumerate(("i", "fb", "ref", "lock", "rst_div", "idd"))}
+    return {name: (t[keep], data[keep, 2 * n + 1]) for n, name in enumerate(names)}
 
 
 def release_time(waves, vdd):

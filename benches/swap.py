@@ -206,15 +206,7 @@ def deck(step, vdd, tstop, ref, bias, tau, title):
 # Waves and figures
 # ------------------------------------------------------------------------------
 def read_waves(path):
-    try:
-        data = np.loadtxt(path)
-    except (OSError, ValueError) as err:
-        raise SwapError(f"unreadable waveforms {path}: {err}") from None
-    if data.ndim != 2 or data.shape[1] != 2 * len(WAVES) or len(data) < 100:
-        raise SwapError(f"waveform file {path} has the wrong shape {data.shape}")
-    t = data[:, 0]
-    keep = np.concatenate(([True], np.diff(t) > 0))
-    return {name: (t[keep], data[keep, 2 * n + 1]) for n, name in enumerate(WAVES)}
+    return loop.read_waves(path, WAVES)
 
 
 def first_phase(waves, vdd, fb_level, tau):
