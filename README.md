@@ -29,7 +29,7 @@ The blocks are hand-written SPICE subcircuits on `sg13_lv_nmos` and `sg13_lv_pmo
 | block | file | MOSFETs | what it is |
 |---|---|---|---|
 | iref | analog/iref.spice | 12 | rppd-biased beta-multiplier with start-up |
-| dco | analog/dco.spice | 75 | three-stage ring starved at both rails, 6-bit cap_cmim band bank, 11-bit current DAC |
+| dco | analog/dco.spice | 123 | three-stage ring starved at both rails, 6-bit cap_cmim band bank, 11-bit steered current DAC on a local bias copy |
 | ckbuf | analog/ckbuf.spice | 20 | complementary clock buffer, first stage trips at mid-swing |
 | latch | analog/latch.spice | 12 | the differential static latch |
 | div2 | analog/div2.spice | 54 | ckbuf and two latches as a toggle flip-flop, CK copy for the TDC with an equal dummy on CKB |
@@ -70,9 +70,9 @@ The loop bench starts the transistor loop at M = 10 (1 GHz DCO, 500 MHz outputs)
 DCO sweep at the same corner finds, with the bias nodes at their running values and a REF phase step of
 +0.3 ns applied at the first read after the divider's release (measured against the delay the loop
 settled to, the step was +0.43 ns at typ). The loop figures come from the clean-clone run of `.ci/run`
-before this landing (`signoff run`, bench `loop`). At the typical corner the run took 107 103 time points
-and about 50 minutes of one core, so it passes the 30 minutes after which the specification's split
-applies; the split is not built yet. At the fast corner the loop deck's operating point does not converge
+before this landing (`signoff run`, bench `loop`). At the typical corner the 1.4 us run took 107 103 time points
+and about 43 minutes on one core, beside the other benches, so it passes the 30 minutes after which the
+specification's split applies; the split is not built yet. At the fast corner the loop deck's operating point does not converge
 with the bias preset, so that corner gives no loop figure. The lock transient is in docs/lock_typ.png and
 the band table in docs/tuning_typ.png, both drawn by docs/plots.py from those runs' folders. The
 block-by-block swap runs that led to this loop are in docs/swap.md.
