@@ -89,6 +89,12 @@ of them were met on the schematic.
    with REF. The step now starts at the first REF edge after the release.
 4. The MOSFET count of the assembly read 474 instead of 668, because trailing `$` comments were taken for
    subcircuit names. Comments are now stripped before the count.
-5. Open: at the fast corner (ff, 1.26 V, -40 C) the loop deck's operating point fails ("timestep too
+5. With the first REF edge at 0.3 ns the logic missed it, so the enable came 20 ns late and the bias,
+   pulled off meanwhile, left the DCO 4 % fast at the divider's release; the first reads saturated. The
+   first REF edge is back at 1 ns, and the divider is released after eight REF cycles (160 ns) of settling.
+6. The first clean-clone sign-off run ended in FAIL. The planted fault's message (`sign_errors`) was printed
+   by the filter bench without the fault too; the fault now looks for "filter bench failed", which only a
+   failing bench prints. The fast corner's loop errors were not yet on the pending list.
+7. Open: at the fast corner (ff, 1.26 V, -40 C) the loop deck's operating point fails ("timestep too
    small") with the bias nodes preset by `.ic`, so the loop bench fails there before its trial run. At the
    typical corner the same preset converges by source stepping. Not mended yet.
