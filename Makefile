@@ -49,9 +49,9 @@ divm-check:
 tdc-check:
 	DUMAQ_CORNER=$(CORNER) $(PYTHON) benches/tdc_check.py
 
-# The DCO bench at every corner and both temperature ends, recorded in docs/
+# The DCO bench at every corner and both temperature ends, recorded in doc/
 dco-sweep:
-	$(PYTHON) benches/sweep_dco.py docs/dco_sweep.md
+	$(PYTHON) benches/sweep_dco.py doc/dco_sweep.md
 
 clean:
 	rm -rf build

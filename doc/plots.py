@@ -2,7 +2,7 @@
 # ==============================================================================
 # plots.py  --  datasheet plots from bench run folders
 # ==============================================================================
-"""Writes docs/tuning_typ.png from a dco bench run and docs/lock_typ.png from a loop bench run.
+"""Writes doc/tuning_typ.png from a dco bench run and doc/lock_typ.png from a loop bench run.
 
 Usage: plots.py DCO_RUN_FOLDER LOOP_RUN_FOLDER
 """

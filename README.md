@@ -73,9 +73,9 @@ settled to, the step was +0.43 ns at typ). The loop figures come from the clean-
 before this landing (`signoff run`, bench `loop`). At the typical corner the 1.4 us run took 107 103 time points
 and about 43 minutes on one core, beside the other benches, so it passes the 30 minutes after which the
 specification's split applies; the split is not built yet. At the fast corner the loop deck's operating point does not converge
-with the bias preset, so that corner gives no loop figure. The lock transient is in docs/lock_typ.png and
-the band table in docs/tuning_typ.png, both drawn by docs/plots.py from those runs' folders. The
-block-by-block swap runs that led to this loop are in docs/swap.md.
+with the bias preset, so that corner gives no loop figure. The lock transient is in doc/lock_typ.png and
+the band table in doc/tuning_typ.png, both drawn by doc/plots.py from those runs' folders. The
+block-by-block swap runs that led to this loop are in doc/swap.md.
 
 The jitter, relock, start-up, bandwidth-over-corners and model-agreement rows need the model bench, and
 the quadrature and duty rows need the drawn divider with mismatch samples. Neither is built yet, and
@@ -138,4 +138,4 @@ at one corner.
 | model/ | the phase-domain loop model |
 | signoff/ | the sign-off configuration, the specification's limits and the pending list |
 | tests/ | pytest: measurements, model, logic |
-| docs/ | review table, design failures, plots |
+| doc/ | review table, design failures, plots |
