@@ -126,6 +126,34 @@ def run(deck, folder, name="deck", timeout=3600):
     return parse_values(log), log
 
 
+def bench_include(folder, params=None, blocks=None):
+    """bench.inc for a committed deck: corner header, block netlist and the deck's parameters."""
+    lines = ["* bench.inc: corner, blocks and parameters of this run"]
+    lines += header_lines() + netlist_lines(blocks)
+    lines += [f".param {name}={value}" for name, value in (params or {}).items()]
+    path = Path(folder) / "bench.inc"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run_deck(deck, folder, params=None, blocks=None, name=None, timeout=3600):
+    """Run a committed deck of benches/decks in folder, with its bench.inc written beside it.
+
+    The deck holds the circuit around the blocks and starts with `.include bench.inc`;
+    only the corner, the netlist and the values of its .param lines come from here.
+    """
+    source = Path(deck)
+    if not source.is_absolute():
+        source = ROOT / "benches" / "decks" / source
+    text = source.read_text()
+    if ".include bench.inc" not in text:
+        raise SimulationError(f"{source} does not include bench.inc")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    bench_include(folder, params, blocks)
+    return run(text, folder, name or source.stem, timeout)
+
+
 def run_many(jobs, workers=None):
     """Run (deck, folder, name) jobs in parallel, each a single-threaded ngspice."""
     # signoff already runs corners side by side, so a bench inside it stays on one core
