@@ -1,5 +1,5 @@
 // ==============================================================================
-// dumaq_lock.sv  --  gear shift, lock and loss-of-lock detection
+// dumaq_lock.sv  --  phase window, gear shift and fine-rail detection
 // ==============================================================================
 `timescale 1ps/1ps
 
@@ -17,62 +17,52 @@ module dumaq_lock #(
     input  logic [$clog2(NTAP):0]  code,
     input  logic [10:0]            fine,
     output logic                   settled,
-    output logic                   lock,
-    output logic                   lost
+    output logic                   held,
+    output logic                   at_rail
 );
 
-    localparam int                    CODE_BITS = $clog2(NTAP) + 1;
+    localparam int                   CODE_BITS = $clog2(NTAP) + 1;
     localparam logic [CODE_BITS-1:0] LOW       = CODE_BITS'(NTAP / 2 - WINDOW);
     localparam logic [CODE_BITS-1:0] HIGH      = CODE_BITS'(NTAP / 2 + WINDOW);
 
     logic       in_window;
-    logic       at_rail;
+    logic       rail;
     logic [5:0] window_count;
     logic [3:0] rail_count;
 
     assign in_window = code >= LOW && code <= HIGH;
-    assign at_rail   = (fine == 11'd0) || (fine == 11'd2047);
+    assign rail      = (fine == 11'd0) || (fine == 11'd2047);
+    assign held      = update && in_window && window_count >= LOCK_CYCLES[5:0] - 6'd1;
+    assign at_rail   = rail_count == RAIL_CYCLES[3:0];
 
-    // Consecutive cycles in_window the window
+    // Consecutive cycles in the window
+    // The count runs on across the gear shift, which changes only the
+    // proportional gain.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             window_count <= '0;
             settled      <= 1'b0;
-            lock         <= 1'b0;
-        end else if (clear || lost) begin
+        end else if (clear) begin
             window_count <= '0;
             settled      <= 1'b0;
-            lock         <= 1'b0;
         end else if (update) begin
             if (!in_window)
                 window_count <= '0;
             else if (window_count != LOCK_CYCLES[5:0])
                 window_count <= window_count + 6'd1;
-
             if (in_window && window_count == SHIFT_CYCLES[5:0] - 6'd1)
                 settled <= 1'b1;
-            if (in_window && window_count == LOCK_CYCLES[5:0] - 6'd1)
-                lock <= 1'b1;
         end
     end
 
     // Fine code held at a rail
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+        if (!rst_n)
             rail_count <= '0;
-            lost       <= 1'b0;
-        end else if (clear) begin
+        else if (clear || (update && !rail))
             rail_count <= '0;
-            lost       <= 1'b0;
-        end else if (update) begin
-            if (!at_rail)
-                rail_count <= '0;
-            else if (rail_count != RAIL_CYCLES[3:0])
-                rail_count <= rail_count + 4'd1;
-            lost <= at_rail && rail_count == RAIL_CYCLES[3:0] - 4'd1;
-        end else begin
-            lost <= 1'b0;
-        end
+        else if (update && rail_count != RAIL_CYCLES[3:0])
+            rail_count <= rail_count + 4'd1;
     end
 
 endmodule

@@ -4,15 +4,17 @@
 `timescale 1ps/1ps
 
 module dumaq_regs #(
-    parameter logic [3:0]  M_RESET          = 4'd10,
-    parameter logic [5:0]  BAND_RESET       = 6'd32,
-    parameter logic [10:0] FINE_RESET       = 11'd1024,
-    parameter logic [15:0] NORM_RESET       = 16'd2359,
+    parameter logic [3:0]  M_RESET             = 4'd10,
+    parameter logic [5:0]  BAND_RESET          = 6'd32,
+    parameter logic [10:0] FINE_RESET          = 11'd1024,
+    parameter logic [15:0] NORM_RESET          = 16'd2359,
     parameter logic [15:0] GAIN_P_WIDE_RESET   = 16'd31111,
     parameter logic [15:0] GAIN_I_WIDE_RESET   = 16'd4444,
     parameter logic [15:0] GAIN_P_NARROW_RESET = 16'd14222,
     parameter logic [15:0] GAIN_I_NARROW_RESET = 16'd356,
-    parameter logic [2:0]  CONTROL_RESET    = 3'd0
+    parameter logic [5:0]  CONTROL_RESET       = 6'd0,
+    parameter logic [15:0] SETTLE_RESET        = 16'd50,
+    parameter logic [15:0] TIMEOUT_RESET       = 16'd150
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -23,10 +25,18 @@ module dumaq_regs #(
     input  logic [15:0] status,
     input  logic [10:0] fine,
     input  logic [6:0]  code,
+    input  logic [5:0]  band_in_use,
+    input  logic [9:0]  window_sum,
+    input  logic        band_store,
+    input  logic [5:0]  band_result,
+    input  logic        norm_store,
+    input  logic [15:0] norm_result,
     output logic        restart,
     output logic        gear_forced,
     output logic        gear_wide,
     output logic        sel_ck_force,
+    output logic        bypass,
+    output logic        band_forced,
     output logic [3:0]  m,
     output logic [5:0]  band,
     output logic [10:0] fine_preset,
@@ -34,7 +44,9 @@ module dumaq_regs #(
     output logic [15:0] gain_p_wide,
     output logic [15:0] gain_i_wide,
     output logic [15:0] gain_p_narrow,
-    output logic [15:0] gain_i_narrow
+    output logic [15:0] gain_i_narrow,
+    output logic [15:0] settle_cycles,
+    output logic [15:0] timeout_cycles
 );
 
     // Addresses
@@ -50,37 +62,50 @@ module dumaq_regs #(
     localparam logic [3:0] STATUS        = 4'h9;
     localparam logic [3:0] FINE          = 4'hA;
     localparam logic [3:0] CODE          = 4'hB;
+    localparam logic [3:0] SETTLE        = 4'hC;
+    localparam logic [3:0] WINDOW        = 4'hD;
+    localparam logic [3:0] TIMEOUT       = 4'hE;
 
-    logic write_control;
+    logic [5:0] control;
 
-    assign write_control = reg_we && reg_addr == CONTROL;
+    assign {band_forced, bypass, sel_ck_force, gear_wide, gear_forced} = {control[5:4], control[2:0]};
 
     // Writes
+    // Calibration stores its band and tau/T_REF in the same registers that a
+    // host writes, so a host can read them back and restart from them later.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            {sel_ck_force, gear_wide, gear_forced} <= CONTROL_RESET;
-            m             <= M_RESET;
-            band          <= BAND_RESET;
-            fine_preset   <= FINE_RESET;
-            norm          <= NORM_RESET;
-            gain_p_wide   <= GAIN_P_WIDE_RESET;
-            gain_i_wide   <= GAIN_I_WIDE_RESET;
-            gain_p_narrow <= GAIN_P_NARROW_RESET;
-            gain_i_narrow <= GAIN_I_NARROW_RESET;
-            restart       <= 1'b0;
+            control        <= CONTROL_RESET;
+            m              <= M_RESET;
+            band           <= BAND_RESET;
+            fine_preset    <= FINE_RESET;
+            norm           <= NORM_RESET;
+            gain_p_wide    <= GAIN_P_WIDE_RESET;
+            gain_i_wide    <= GAIN_I_WIDE_RESET;
+            gain_p_narrow  <= GAIN_P_NARROW_RESET;
+            gain_i_narrow  <= GAIN_I_NARROW_RESET;
+            settle_cycles  <= SETTLE_RESET;
+            timeout_cycles <= TIMEOUT_RESET;
+            restart        <= 1'b0;
         end else begin
-            restart <= write_control && reg_wdata[3];
+            restart <= reg_we && reg_addr == CONTROL && reg_wdata[3];
+            if (band_store && !band_forced)
+                band <= band_result;
+            if (norm_store)
+                norm <= norm_result;
             if (reg_we) begin
                 case (reg_addr)
-                    CONTROL:       {sel_ck_force, gear_wide, gear_forced} <= reg_wdata[2:0];
-                    DIVIDE:        m             <= reg_wdata[3:0];
-                    BAND:          band          <= reg_wdata[5:0];
-                    FINE_PRESET:   fine_preset   <= reg_wdata[10:0];
-                    NORM:          norm          <= reg_wdata;
-                    GAIN_P_WIDE:   gain_p_wide   <= reg_wdata;
-                    GAIN_I_WIDE:   gain_i_wide   <= reg_wdata;
-                    GAIN_P_NARROW: gain_p_narrow <= reg_wdata;
-                    GAIN_I_NARROW: gain_i_narrow <= reg_wdata;
+                    CONTROL:       control        <= {reg_wdata[5:4], 1'b0, reg_wdata[2:0]};
+                    DIVIDE:        m              <= reg_wdata[3:0];
+                    BAND:          band           <= reg_wdata[5:0];
+                    FINE_PRESET:   fine_preset    <= reg_wdata[10:0];
+                    NORM:          norm           <= reg_wdata;
+                    GAIN_P_WIDE:   gain_p_wide    <= reg_wdata;
+                    GAIN_I_WIDE:   gain_i_wide    <= reg_wdata;
+                    GAIN_P_NARROW: gain_p_narrow  <= reg_wdata;
+                    GAIN_I_NARROW: gain_i_narrow  <= reg_wdata;
+                    SETTLE:        settle_cycles  <= reg_wdata;
+                    TIMEOUT:       timeout_cycles <= reg_wdata;
                     default: ;
                 endcase
             end
@@ -90,9 +115,9 @@ module dumaq_regs #(
     // Reads
     always_comb begin
         case (reg_addr)
-            CONTROL:       reg_rdata = {13'd0, sel_ck_force, gear_wide, gear_forced};
+            CONTROL:       reg_rdata = {10'd0, control};
             DIVIDE:        reg_rdata = {12'd0, m};
-            BAND:          reg_rdata = {10'd0, band};
+            BAND:          reg_rdata = {10'd0, band_in_use};
             FINE_PRESET:   reg_rdata = {5'd0, fine_preset};
             NORM:          reg_rdata = norm;
             GAIN_P_WIDE:   reg_rdata = gain_p_wide;
@@ -102,6 +127,9 @@ module dumaq_regs #(
             STATUS:        reg_rdata = status;
             FINE:          reg_rdata = {5'd0, fine};
             CODE:          reg_rdata = {9'd0, code};
+            SETTLE:        reg_rdata = settle_cycles;
+            WINDOW:        reg_rdata = {6'd0, window_sum};
+            TIMEOUT:       reg_rdata = timeout_cycles;
             default:       reg_rdata = 16'd0;
         endcase
     end

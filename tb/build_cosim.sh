@@ -16,5 +16,4 @@ for assignment in "$@"; do
 done
 # shellcheck disable=SC2086
 iverilog -g2012 -s dumaq_cosim -o "$output" $overrides \
-    "$rtl/dumaq_tdc_decode.sv" "$rtl/dumaq_filter.sv" "$rtl/dumaq_lock.sv" \
-    "$rtl/dumaq_regs.sv" "$rtl/dumaq_ctrl.sv" "$here/dumaq_cosim.sv"
+    "$rtl"/*.sv "$here/dumaq_cosim.sv"

@@ -9,19 +9,8 @@
 // SPICE instance lists the nodes exactly as the concatenations below read.
 
 module dumaq_cosim #(
-    parameter int          NTAP                = 32,
-    parameter int          SETTLE_CYCLES       = 50,
-    parameter int          BLANK_READS         = 1,
-    parameter logic [3:0]  M_RESET             = 4'd10,
-    parameter logic [5:0]  BAND_RESET          = 6'd32,
-    parameter logic [10:0] FINE_RESET          = 11'd1024,
-    parameter logic [15:0] NORM_RESET          = 16'd2359,
-    parameter logic [15:0] GAIN_P_WIDE_RESET   = 16'd31111,
-    parameter logic [15:0] GAIN_I_WIDE_RESET   = 16'd4444,
-    parameter logic [15:0] GAIN_P_NARROW_RESET = 16'd14222,
-    parameter logic [15:0] GAIN_I_NARROW_RESET = 16'd356,
-    parameter logic [2:0]  CONTROL_RESET       = 3'd0,
-    parameter bit          TRACE               = 1'b0
+    parameter int NTAP  = 32,
+    parameter bit TRACE = 1'b0
 ) (
     input  logic [7:0]   control_in,
     input  logic [31:0]  taps_in,
@@ -45,24 +34,63 @@ module dumaq_cosim #(
     logic        sel_ck;
     logic        lock;
 
-    assign {clk, rst_n, stale, c}        = control_in;
-    assign {reg_we, reg_addr, reg_wdata} = bus_in;
+    assign {clk, rst_n, stale, c} = control_in;
     assign state_out = {lock, sel_ck, rst_div, en, m, fine, band};
 
-    dumaq_ctrl #(
-        .NTAP                (NTAP),
-        .SETTLE_CYCLES       (SETTLE_CYCLES),
-        .BLANK_READS         (BLANK_READS),
-        .M_RESET             (M_RESET),
-        .BAND_RESET          (BAND_RESET),
-        .FINE_RESET          (FINE_RESET),
-        .NORM_RESET          (NORM_RESET),
-        .GAIN_P_WIDE_RESET   (GAIN_P_WIDE_RESET),
-        .GAIN_I_WIDE_RESET   (GAIN_I_WIDE_RESET),
-        .GAIN_P_NARROW_RESET (GAIN_P_NARROW_RESET),
-        .GAIN_I_NARROW_RESET (GAIN_I_NARROW_RESET),
-        .CONTROL_RESET       (CONTROL_RESET)
-    ) core (
+    // ------------------------------------------------------------------
+    // Host: register writes from host_writes.txt
+    // ------------------------------------------------------------------
+    // One write a REF cycle from the first rising edge after reset, as a
+    // host restarting the clock from stored codes would make them. Lines
+    // hold "ADDR DATA" in hex; any other line (a # comment) is skipped.
+    // Without the file the register bus follows bus_in.
+    localparam int MAX_WRITES = 64;
+
+    logic [3:0]  host_addr [MAX_WRITES];
+    logic [15:0] host_data [MAX_WRITES];
+    int          host_count;
+    int          host_next;
+    logic        host_we;
+
+    initial begin
+        int    file;
+        int    fields;
+        int    addr;
+        int    data;
+        string line;
+        host_count = 0;
+        file = $fopen("host_writes.txt", "r");
+        if (file != 0) begin
+            while (!$feof(file) && host_count < MAX_WRITES) begin
+                line = "";
+                void'($fgets(line, file));
+                if (line.len() > 0) begin
+                    fields = $sscanf(line, "%h %h", addr, data);
+                    if (fields == 2) begin
+                        host_addr[host_count] = 4'(addr);
+                        host_data[host_count] = 16'(data);
+                        host_count++;
+                    end
+                end
+            end
+            $fclose(file);
+            $display("host: %0d register writes", host_count);
+        end
+    end
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            host_next <= 0;
+        else if (host_next < host_count)
+            host_next <= host_next + 1;
+    end
+
+    assign host_we   = rst_n && host_next < host_count;
+    assign reg_we    = host_we ? 1'b1 : bus_in[20];
+    assign reg_addr  = host_we ? host_addr[host_next] : bus_in[19:16];
+    assign reg_wdata = host_we ? host_data[host_next] : bus_in[15:0];
+
+    dumaq_ctrl #(.NTAP(NTAP)) core (
         .clk       (clk),
         .rst_n     (rst_n),
         .th        (taps_in),
@@ -81,23 +109,26 @@ module dumaq_cosim #(
         .lock      (lock)
     );
 
+    // ------------------------------------------------------------------
     // Per-cycle trace for the benches
-    // Written 1 ps after the edge: the code read at this edge and the fine
-    // code, gear and lock that it produced.
+    // ------------------------------------------------------------------
+    // Written 1 ps after the edge: the code read at this edge and what it
+    // produced.
     int trace_file;
 
     initial begin
         if (TRACE) begin
             trace_file = $fopen("loop_trace.txt", "w");
-            $fdisplay(trace_file, "# time_ns state code fine wide lock");
+            $fdisplay(trace_file, "# time_ns state code fine wide lock tracking band m");
         end
     end
 
     always @(posedge clk) begin
         if (TRACE && rst_n) begin
             #1;
-            $fdisplay(trace_file, "%0.3f %0d %0d %0d %0d %0d", $realtime / 1000.0,
-                      core.state, core.filter.code, fine, core.wide, lock);
+            $fdisplay(trace_file, "%0.3f %0d %0d %0d %0d %0d %0d %0d %0d", $realtime / 1000.0,
+                      core.state, core.code, fine, core.wide, lock, core.tracking, band, m);
+            $fflush(trace_file);
         end
     end
 

@@ -35,7 +35,13 @@ module filter_tb;
     int fine_rail_low;
     int restart_seen = 0;
 
-    dumaq_ctrl #(.SETTLE_CYCLES(2)) dut (.*);
+    // Calibration bypassed from reset, and no timeout, so the filter tracks
+    // fixed codes for as long as the bench holds them
+    dumaq_ctrl #(
+        .SETTLE_RESET  (16'd2),
+        .CONTROL_RESET (6'b01_0000),
+        .TIMEOUT_RESET (16'hFFFF)
+    ) dut (.*);
 
     always #10000 clk = !clk;
 
@@ -66,7 +72,7 @@ module filter_tb;
                 decode_errors++;
         end
         th = word(16);
-        wait (dut.state == 2'd3);
+        wait (dut.tracking);
         cycles(2);
 
         // FB late: fine rises every cycle
@@ -96,11 +102,11 @@ module filter_tb;
         fine_previous = fine;
         repeat (400) begin
             cycles(1);
-            if (dut.state != 2'd3)
+            if (!dut.tracking)
                 restart_seen = 1;
-            if (dut.state == 2'd3 && fine < fine_previous && fine_previous > 1500)
+            if (dut.tracking && fine < fine_previous && fine_previous > 1500)
                 wraps++;
-            if (dut.state == 2'd3)
+            if (dut.tracking)
                 fine_previous = fine;
             if (restart_seen)
                 break;
@@ -108,7 +114,7 @@ module filter_tb;
         fine_rail_high = fine_previous;
 
         // Stale read holds the previous code
-        wait (dut.state == 2'd3);
+        wait (dut.tracking);
         cycles(2);
         th = word(16);
         cycles(2);
@@ -126,11 +132,11 @@ module filter_tb;
         fine_previous = fine;
         repeat (400) begin
             cycles(1);
-            if (dut.state != 2'd3)
+            if (!dut.tracking)
                 restart_seen = 1;
-            if (dut.state == 2'd3 && fine > fine_previous && fine_previous < 500)
+            if (dut.tracking && fine > fine_previous && fine_previous < 500)
                 wraps++;
-            if (dut.state == 2'd3)
+            if (dut.tracking)
                 fine_previous = fine;
             if (restart_seen)
                 break;
@@ -138,7 +144,7 @@ module filter_tb;
         fine_rail_low = fine_previous;
 
         // In the window: lock after 32 reads
-        wait (dut.state == 2'd3);
+        wait (dut.tracking);
         th = word(17);
         for (int cycle = 1; cycle <= 64; cycle++) begin
             cycles(1);

@@ -28,7 +28,7 @@ module reset_tb;
     logic [OUTPUT_BITS-1:0] unknown;
     int                     unknown_outputs;
 
-    dumaq_ctrl #(.SETTLE_CYCLES(4)) dut (.*);
+    dumaq_ctrl #(.SETTLE_RESET(16'd4)) dut (.*);
 
     assign outputs = {en, band, fine, m, rst_div, sel_ck, lock, reg_rdata};
 
