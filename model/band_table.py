@@ -19,10 +19,11 @@ from pathlib import Path
 
 BANDS = 64
 
-# C_u / C_min of the band bank: band 63 runs at 1 + 63 r = 4.0 times band 0
-# at the typical corner (the plan's C_max / C_min); the logic refits the scale
-# after every count window, so a few percent of shape error costs one more window
-UNIT_RATIO = 0.0476
+# C_u / C_min of the band bank, from a straight-line fit of 1/f against b to
+# the dco bench's band table at the typical corner (within 1.9 %); slow fits
+# 0.0626 and fast 0.0536. The logic refits the scale after every count
+# window, so a few percent of shape error costs at most one more window.
+UNIT_RATIO = 0.0584
 
 RATIO_FRACTION = 11     # UQ3.11
 INVERSE_FRACTION = 15   # UQ1.15
