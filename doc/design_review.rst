@@ -1,9 +1,13 @@
-DUMAQ design review: second reading of the plan
-===============================================
+DUMAQ design review
+===================
 
-A second reading of the plan and the specification reported four cases. Each was traced through the
-design as it stands. The first review's faults, R-1 to R-7, are in the project's review table. The table
-below gives each case, its severity, the fix or the reason for none, and the test or run that covers it.
+The plan was read three times before and during design. The first reading found seven faults (R-1 to
+R-7), a second reading of the plan and the specification four cases (S-1 to S-4), and a third reading of
+the logic's sequences after the first loop five faults (L-1 to L-5). Each fault was worked through the
+design as it stands. The table gives the failing case, its severity, the fix, and the test or run that
+answers it. A case of the logic bench is named as ``logic:NAME`` (``tb/logic/test_logic.py``, bench
+``logic``, cocotb on Icarus around the plant of ``model/plant.py`` at each corner's table). Where no test
+answers a case yet, the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -14,35 +18,112 @@ below gives each case, its severity, the fix or the reason for none, and the tes
      - severity
      - fix
      - test or run
-   * - S-1
-     - A supply or temperature change after start-up leaves the band predicted by the cap model about
-       8 % slow. The logic steps at most one band, the fine code rails, loss of lock is flagged and nothing
-       acts on it, so the output stays slow.
+   * - R-1
+     - PI gains set from the continuous-time bandwidth ignore the loop's extra cycle of delay (the word
+       sampled at FB k is read at REF k+1 and moves FB k+2), giving 2.9 MHz and 2.3 dB in the narrow gear
+       and an unstable wide gear.
      - high
-     - The sequencer must choose the corrected band from the count window's measured error rather than a
-       single step, refit the cap model's scale from it, and repeat the band search on loss of lock. The
-       band search, hop and recovery are not built yet.
-     - Not built yet. A supply-change case in the model and the logic bench is listed in the pending list.
-   * - S-2
-     - An M write during start-up moves the DCO before normalisation, so the stored tau is half its true
-       value and the narrow bandwidth falls to about 0.9 MHz with no flag.
+     - The PI filter is designed in z with the true delay. Gains per REF cycle are g = 0.16, k = 0.004
+       (narrow) and g = 0.35, k = 0.05 (wide).
+     - ``tests/test_model_loop.py`` (model: narrow 2.02 MHz and 1.0 dB, wide largest pole 0.78);
+       ``logic:phase_step_decays_wide`` and ``logic:phase_step_decays_narrow`` (a phase step in each gear
+       decays). The model rows over M and corners are not built yet.
+   * - R-2
+     - Normalisation taken once at the reset band, at an unknown frequency, scales the loop gain by the
+       ratio of that frequency to 1 GHz.
      - high
-     - During start-up an M write must only be stored, and the latest value applied when the sequencer
-       reaches the search for the set M (or as a hop after lock). The start-up sequence is not built yet.
-     - Not built yet. Writes in every start-up state are a listed case of the logic bench.
-   * - S-3
-     - The linear jitter model treats TDC quantisation as white noise, but the loop holds e = 0 inside the
-       45 ps bin, so the phase wanders across it (about 13 ps rms), for about 16.5 ps in total.
+     - The coarse search at M = 10 comes first, the normalisation runs near 1 GHz in sel_ck mode and stores
+       tau/T_REF, and the error is expressed in REF periods at every M.
+     - ``logic:cold_start_*`` (stored NORM against the plant's tau/T_REF at each corner, M = 10 and 5);
+       ``logic:normalise_at_half_and_one_ghz`` (tap words at 0.5 and 1 GHz); TDC bench row
+       tdc_normalisation at every corner.
+   * - R-3
+     - A 5-bit linear cap bank leaves gaps where f is proportional to 1/C.
      - high
-     - The jitter row must come from the time-domain loop with the quantised TDC, the logic's integer
-       arithmetic and injected DCO and reference noise, integrated from 10 kHz to 25 MHz. The measured
-       TDC step is 54 to 56 ps at the typical corner, above the 45 ps of the budget, which makes the case
-       worse. The jitter model is not built yet.
-     - Not built yet, listed in the pending list.
-   * - S-4
-     - With sel_ck high, REF clocked the samplers and the logic read the word on the same edge, so a read
-       could mix two words and overstate tau.
+     - 6-bit binary band bank; the fine span sized from the largest band step.
+     - Bench ``dco`` at every corner and both temperature ends (band_overlap, step_max_pct).
+   * - R-4
+     - Relock with band re-selection took about 6 us, and after a restart FB lands outside the TDC's
+       span.
+     - high
+     - A Johnson counter of the divm clock is read each REF cycle and summed over 16-cycle windows. A hop
+       predicts the band from the cap model fitted at start-up, measures one window, and moves the band by
+       as many steps as the error needs.
+     - ``logic:hop_m*_to_m*`` (every one-step hop in both directions and the extremes, relock time
+       printed); the model's relock row is not built yet.
+   * - R-5
+     - CK, the counter and the stale flag were not wired to the logic.
+     - high
+     - div2 has a ck port with an equal dummy on CKB; c[4:0], stale, en and sel_ck are in the
+       co-simulation's vectors.
+     - Bench ``loop`` (the transistor loop with the logic co-simulated through ``tb/dumaq_cosim.sv``).
+   * - R-6
+     - Nothing held CK's duty, and the I to Q spacing is CK's high time.
+     - high
+     - Ring starved at both rails, ckbuf's first stage trips at mid-swing.
+     - Bench ``ckbuf`` (rows ck_duty_low and ck_duty_high). Mismatch samples are not run yet.
+   * - R-7
+     - The whole-transistor loop run passes 30 minutes a corner.
      - medium
-     - The TDC samples on REF's falling edge when sel_ck is high, half a period before the read.
-     - The TDC bench runs sel_ck mode at every corner and decodes the half period of a 1 GHz CK (row
-       tdc_normalisation of the sign-off configuration).
+     - Shorter runs that stop at lock plus ten REF cycles; where a corner still passes 30 minutes, the
+       specification's split in CI and the whole run as a recorded make target.
+     - Bench ``loop`` prints mosfets, timepoints and minutes; ``doc/loop_runs.md`` records the whole runs.
+   * - S-1
+     - A supply or temperature change after start-up strands the loop on a wrong band: the fine code
+       rails and nothing acts on it.
+     - high
+     - A hop moves the band by as many steps as the count window's error needs and refits the cap model's
+       scale. Loss of lock (fine at a rail for 8 cycles, or a count window off) reruns the calibration.
+     - ``logic:drift_8pct_then_hop`` (8 % slower DCO while locked, recovery, then a hop).
+   * - S-2
+     - An M write during start-up moves the DCO before normalisation, so the stored tau/T_REF is half its
+       true value.
+     - high
+     - During SETTLE, COARSE and NORMALISE an M write is only stored; the latest value is applied at the
+       search for the set M.
+     - ``logic:m_write_in_settle``, ``logic:m_write_in_coarse``, ``logic:m_write_in_normalise`` (NORM checked
+       after each).
+   * - S-3
+     - TDC quantisation treated as white noise, though the loop's dead zone lets the phase wander across a
+       tap.
+     - high
+     - The jitter row comes from the time-domain loop with the quantised TDC and the logic's integer
+       arithmetic.
+     - Not built yet: the model bench.
+   * - S-4
+     - In sel_ck mode the TDC word changed on the REF edge that reads it.
+     - medium
+     - The samplers are clocked on REF's falling edge in sel_ck mode, half a period before the read.
+     - TDC bench row tdc_normalisation at every corner.
+   * - L-1
+     - Loss of lock fired inside a hop's own correction, so a one-step hop fell back to a full search.
+     - high
+     - Loss of lock is armed only in LOCKED, and lock drops at a hop. Before lock, one timeout (TIMEOUT,
+       150 REF cycles from the start of acquisition) bounds the attempt.
+     - ``logic:hop_without_search_slow`` and every ``logic:hop_*`` case (the state never returns to COARSE
+       during a one-step hop).
+   * - L-2
+     - An M write after the search for the set M has begun is never applied, or truncates the search.
+     - high
+     - From SEARCH until lock, and during a hop, a new M restarts the search with the latest value. Lock
+       needs the applied M to equal the register.
+     - ``logic:m_write_in_search``, ``logic:m_write_in_acquire_wide``, ``logic:m_write_in_acquire_narrow``,
+       ``logic:m_write_in_hop``.
+   * - L-3
+     - The 1 % frequency rule is less than one count at M = 5 and 6, so a counter edge at the sampling
+       instant toggles lock.
+     - medium
+     - Loss of lock needs a window off by at least 2 counts as well as by more than 1 %.
+     - ``logic:counter_edge_at_sampling_m5`` (2000 REF cycles locked at M = 5 with the counter's edge at the
+       sampling instant).
+   * - L-4
+     - Recovery kept the start-up normalisation, though the drift that forced it moved tau too.
+     - medium
+     - Loss of lock or the timeout reruns the coarse search at M = 10 and the normalisation.
+     - ``logic:drift_tau_20pct`` (DCO and tau both 20 % faster; NORM after recovery and the bandwidth
+       from ``model/loop.py`` checked).
+   * - L-5
+     - With the incremental PI form, a gear shift left the wide gear's proportional term in the fine code.
+     - medium
+     - The filter keeps the positional form, I += k e and fine = I + g e, so a shift changes only g.
+     - ``logic:phase_step_across_gear_shift``.

@@ -33,8 +33,7 @@ def test_icarus_present():
 
 def test_cosim_builds(tmp_path):
     output = tmp_path / "dumaq.vvp"
-    subprocess.run([str(ROOT / "tb" / "build_cosim.sh"), str(output),
-                    "FINE_RESET=1100", "NORM_RESET=2359", "TRACE=1"], check=True)
+    subprocess.run([str(ROOT / "tb" / "build_cosim.sh"), str(output), "TRACE=1"], check=True)
     assert output.stat().st_size > 0
 
 
@@ -65,9 +64,7 @@ def figures_or_fail(values, name):
 
 def test_cosim_corrects_in_ngspice(tmp_path):
     """100 ns of the behavioural loop: d_cosim loads the logic and fine answers the first code."""
-    import sys
-    sys.path.insert(0, str(ROOT / "benches" / "behav"))
-    import run_behav
+    from benches.behav import run_behav
 
     params = run_behav.prepare(tmp_path, 1e9, 45e-6, 45e-12, "wide", 10, 100e-9)
     params["tref0"] = "10.48n"
