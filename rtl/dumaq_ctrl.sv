@@ -83,7 +83,7 @@ module dumaq_ctrl #(
     logic [4:0]           expected;
     logic [9:0]           window_acc;
     logic [9:0]           window_sum;
-    logic [9:0]           coarse_sum;
+    logic [10:0]          norm_count;
     logic [19:0]          scale;
     logic                 model_valid;
     logic                 from_bypass;
@@ -116,7 +116,6 @@ module dumaq_ctrl #(
     logic [15:0]          status;
 
     logic [CODE_BITS-1:0] code_now;
-    logic [CODE_BITS-1:0] code_held;
     logic [CODE_BITS-1:0] code;
     logic [4:0]           cycle_count;
     logic                 settled;
@@ -251,13 +250,15 @@ module dumaq_ctrl #(
     );
 
     // tau / T_REF = (T_DCO / 2) / (taps a half period) / T_REF
-    //             = 4 gaps / (coarse_sum span), in UQ0.20
-    dumaq_divide #(.NUM_BITS(34), .DEN_BITS(21), .QUOTIENT_BITS(16)) divider (
+    //             = 16 gaps / (norm_count span), in UQ0.20
+    // norm_count is the divm-clock count over the same 64 words, so the
+    // DCO's frequency and the words come from the same cycles.
+    dumaq_divide #(.NUM_BITS(35), .DEN_BITS(22), .QUOTIENT_BITS(16)) divider (
         .clk         (clk),
         .rst_n       (rst_n),
         .start       (divide_start),
-        .numerator   ({1'b0, gap_sum, 22'd0}),
-        .denominator (21'(coarse_sum) * 21'(span_sum)),
+        .numerator   ({gap_sum, 24'd0}),
+        .denominator (22'(norm_count) * 22'(span_sum)),
         .busy        (divide_busy),
         .done        (divide_done),
         .overflow    (divide_overflow),
@@ -284,7 +285,7 @@ module dumaq_ctrl #(
             expected      <= 5'd5;
             window_acc    <= '0;
             window_sum    <= '0;
-            coarse_sum    <= '0;
+            norm_count    <= '0;
             scale         <= '0;
             model_valid   <= 1'b0;
             from_bypass   <= 1'b0;
@@ -399,7 +400,6 @@ module dumaq_ctrl #(
                                         state      <= NORMALISE;
                                         step       <= WAIT;
                                         count      <= '0;
-                                        coarse_sum <= window_sum;
                                         norm_clear <= 1'b1;
                                     end else begin
                                         if (predicted_band != band_search && !too_fast && !too_slow)
@@ -441,12 +441,14 @@ module dumaq_ctrl #(
                             WAIT: begin
                                 count <= count + 16'd1;
                                 if (count + 16'd1 >= SWITCH_CYCLES) begin
-                                    step  <= MEASURE;
-                                    count <= '0;
+                                    step       <= MEASURE;
+                                    count      <= '0;
+                                    norm_count <= '0;
                                 end
                             end
                             MEASURE: begin
-                                count <= count + 16'd1;
+                                count      <= count + 16'd1;
+                                norm_count <= norm_count + {6'd0, cycle_count};
                                 if (count + 16'd1 >= NORM_WORDS)
                                     step <= DECIDE;
                             end
@@ -579,20 +581,17 @@ module dumaq_ctrl #(
     assign band    = band_forced ? band_register : band_search;
     assign lock    = state == LOCKED;
 
-    // Phase code, held while the read may meet an FB edge
+    // Phase code
+    // A stale read means FB rose just before this REF edge, while REF was
+    // low along the whole line: whatever the word holds as it settles, its
+    // code is 0 (FB early). Reading it so keeps the correction's sign and
+    // never counts such a read as in the lock window.
     dumaq_tdc_decode #(.NTAP(NTAP)) decode (
         .taps (th),
         .code (code_now)
     );
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            code_held <= CODE_BITS'(NTAP / 2);
-        else if (!stale)
-            code_held <= code_now;
-    end
-
-    assign code = stale ? code_held : code_now;
+    assign code = stale ? '0 : code_now;
 
     // Gear
     assign wide = gear_forced ? gear_forced_wide : !settled;

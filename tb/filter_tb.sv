@@ -113,7 +113,7 @@ module filter_tb;
         end
         fine_rail_high = fine_previous;
 
-        // Stale read holds the previous code
+        // Stale read: FB came just before REF, so it reads as early
         wait (dut.tracking);
         cycles(2);
         th = word(16);
@@ -122,7 +122,7 @@ module filter_tb;
         th = word(30);
         fine_previous = fine;
         cycles(3);
-        if (fine != fine_previous)
+        if (fine >= fine_previous)
             stale_errors++;
         stale = 1'b0;
 

@@ -76,6 +76,13 @@ of them were met on the schematic.
    asynchronous reset of fine is now FINE_RESET.
 3. Ports wider than 32 bits are silently cut by the Icarus shim, which keeps one 32-bit word a port. The
    wrapper splits its one input vector and its one output vector into ports of at most 32 bits.
+4. After a hop from M = 6 to 7 the logic bench saw lock declared 861 ppm off frequency. FB sat just before
+   REF, so every read was stale, and the logic reused the last fresh code, which lay in the lock window, for
+   29 cycles: no correction and a false lock. A stale read now counts as code 0 (FB early), which it is,
+   because REF is low along the whole line when FB rises just before REF's edge.
+5. The logic bench's normalisation case read a tau/T_REF half the true value when the DCO ran at half its
+   speed during the normalisation. The logic divided by the count of the coarse search's last window, taken
+   before. It now counts the divm clock over the same 64 words that it measures.
 
 ## 5. Loop bench
 
