@@ -85,28 +85,86 @@ the quadrature and duty rows need the drawn divider with mismatch samples. Neith
 
 The TDC measures the delay from a REF edge to the FB edge: REF runs down 32 inverter taps and FB's rise
 samples them. The logic decodes the word into a code (odd taps inverted, code 16 in lock) and expresses
-the error in REF periods, e = (code - 16) tau/T_REF, through a normalisation register. The PI filter
+the error in REF periods, e = (code - 16) tau/T_REF, through the normalisation register NORM. A read that
+the TDC marks stale (FB rose 0.4 to 0.9 ns before REF) is taken as code 0, because FB then leads REF. The
+PI filter keeps the positional form
 
-    fine[k+1] = fine[k] + g (e[k] - e[k-1]) + k e[k]
+    I[k+1] = I[k] + k e[k],        fine[k+1] = I[k+1] + g e[k]
 
-is designed in z with the loop's true delay, because the word sampled at FB k is read at REF k+1 and
-moves FB k+2. Its gains per REF cycle are g = 0.35, k = 0.05 in the wide gear (acquisition) and g = 0.16,
-k = 0.004 in the narrow gear, which gives a closed-loop bandwidth of 2.02 MHz with 1.0 dB of peaking
-(model/loop.py, not yet run over M and corners). The registers hold these gains in LSB of the fine code,
-divided by the DCO's measured gain per LSB. The integrator saturates at the fine code's rails and never
-wraps, and the gear shift keeps it. Lock is declared after 32 consecutive REF cycles with |e| of at most
-2 taps.
+so a gear shift changes only g. It is designed in z with the loop's true delay, because the word sampled at
+FB k is read at REF k+1 and moves FB k+2. Its gains per REF cycle are g = 0.35, k = 0.05 in the wide gear
+(acquisition) and g = 0.16, k = 0.004 in the narrow gear, which gives a closed-loop bandwidth of 2.02 MHz
+with 1.0 dB of peaking (model/loop.py, not yet run over M and corners). The registers hold the gains in LSB
+of the fine code, divided by the DCO's gain per LSB (45 ppm at the typical corner). The integrator
+saturates at the fine code's rails and never wraps. The wide gear shifts to the narrow one after 8
+consecutive reads within 2 taps of code 16, and lock is declared after 32, provided that the applied M
+equals the DIVIDE register.
 
-The logic now starts from preset codes. The start-up sequencer (band search, normalisation with sel_ck,
-the count-window frequency detector on c[4:0]) is not built yet. When it is, these rules hold:
+### 3.1 Start-up and calibration
 
-- During start-up an M write is only stored. The latest value is applied when the sequencer reaches the
-  search for the set M, or as a hop after lock, so normalisation always sees the DCO near 1 GHz.
-- After a hop, the band is corrected from the count window's measured error, not by a single step, and
-  the cap model's scale is refitted from it. On loss of lock the band search is repeated.
-- The jitter row is computed from the time-domain loop with the quantised TDC, the logic's integer
-  arithmetic and injected DCO and reference noise, not from the linear model alone, because the TDC's
-  dead zone lets the phase wander across one tap.
+After reset the sequencer enables the DCO and runs these steps, each a counted number of REF cycles:
+
+1. SETTLE: the bias settles (SETTLE cycles, 1 us by default), the divider held.
+2. COARSE: the band search at M = 10. The divm clock (the I tap, DCO/2) drives a Johnson counter modulo
+   10, which the TDC samples on each REF rise. The logic differences it every cycle, unwraps each
+   difference to within -5 to +4 of the count that it expects, and sums 16 cycles into a window, so the
+   target at M is 16 M counts (160 at M = 10). Band 0 is measured first, where fewer than 10 counts a
+   cycle are certain at every corner. The band model f(b) = f(0) (1 + 63 r) / (1 + (63 - b) r), with r
+   fitted to the typical corner's band table (rtl/dumaq_band_table.sv, written by model/band_table.py),
+   then predicts the band for the target from the latest window. Each prediction is measured in turn and
+   refits the model's scale, until the prediction is the band just measured (at most six windows).
+3. NORMALISE: with sel_ck the TDC line sees CK near 1 GHz, and REF's fall samples it half a period before
+   the read. Over 64 words the logic sums the distance from the first to the last transition and the
+   number of gaps between transitions, and counts the divm clock over the same cycles. Then
+   tau/T_REF = 16 gaps / (count span), written to NORM.
+4. SEARCH: the latest M is applied, and the band for 16 M counts is predicted, measured and corrected by
+   as many steps as the window's error needs (at most two windows).
+5. ACQUIRE: the divider is released on a REF edge, the filter starts at mid-scale in the wide gear, then
+   shifts to the narrow gear and locks.
+
+In the logic bench the cold start locks in 5.6 to 7.2 us at the three corners' tables and M = 10 and 5
+(bench `logic`, RTL against model/plant.py).
+
+### 3.2 Hops, recovery and failures
+
+- An M write during SETTLE, COARSE or NORMALISE is only stored. From SEARCH on, a new M restarts the
+  search with the latest value, so a write during the search, acquisition or a hop is never lost.
+- A write in LOCKED is a hop: lock drops, the divider is held, and SEARCH runs from the band model that the
+  last window fitted, then ACQUIRE. A hop runs no coarse search.
+- Loss of lock is armed only in LOCKED. Its causes are the fine code at a rail for 8 cycles, or a 16-cycle
+  count window off 16 M by at least 2 counts and by more than 1 %. Either reruns COARSE, NORMALISE and
+  SEARCH, because a drift that outran the fine range has moved tau as well. Before lock, TIMEOUT cycles
+  (150, 3 us) from the start of acquisition bound the attempt, and the same recovery follows.
+- A step that cannot succeed stops in FAILED: the DCO stays enabled at the BAND register's band, fine at
+  mid-scale, the divider held and lock low, and STATUS names the step. CONTROL.restart retries.
+- With CONTROL.bypass set when SETTLE ends, the sequencer skips calibration and starts ACQUIRE from BAND,
+  FINE_PRESET and NORM, as a host restarting from stored codes would. The transistor loop starts this way.
+
+### 3.3 Registers
+
+The register port takes one write a REF cycle. Addresses are in hex.
+
+| addr | register | access | reset | contents |
+|---|---|---|---|---|
+| 0 | CONTROL | rw | 0 | [0] gear forced, [1] forced gear is wide, [2] sel_ck forced, [3] restart (write 1), [4] bypass calibration, [5] band forced |
+| 1 | DIVIDE | rw | 10 | M, 5 to 10 |
+| 2 | BAND | rw | 32 | write: preset or forced band; calibration stores its band here; read: the band in use |
+| 3 | FINE_PRESET | rw | 1024 | fine code at the start of tracking in bypass |
+| 4 | NORM | rw | 2359 | tau/T_REF, UQ0.20; calibration stores it here |
+| 5 to 8 | GAIN_P_WIDE, GAIN_I_WIDE, GAIN_P_NARROW, GAIN_I_NARROW | rw | 31111, 4444, 14222, 356 | g and k in fine LSB per REF period of error, UQ14.2 |
+| 9 | STATUS | ro | | [0] lock, [1] narrow gear reached, [2] wide gear in use, [3] calibration failed, [6:4] failed step (1 counter still, 2 coarse search, 3 normalisation, 4 search for M), [10:7] state, [14:11] applied M, [15] tracking |
+| A | FINE | ro | | fine code in use |
+| B | CODE | ro | | TDC code in use |
+| C | SETTLE | rw | 50 | REF cycles of SETTLE |
+| D | WINDOW | ro | | last 16-cycle count window |
+| E | TIMEOUT | rw | 150 | REF cycles from the start of acquisition to lock before recovery |
+
+The states in STATUS[10:7] are 0 IDLE, 1 SETTLE, 2 COARSE, 3 NORMALISE, 4 SEARCH, 5 ACQUIRE, 6 LOCKED and
+7 FAILED.
+
+The jitter row is to be computed from the time-domain loop with the quantised TDC, the logic's integer
+arithmetic and injected DCO and reference noise, not from the linear model alone, because the TDC's dead
+zone lets the phase wander across one tap.
 
 ## 4. Running it
 
