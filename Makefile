@@ -4,35 +4,56 @@
 PYTHON  ?= python3
 CORNER  ?= typ
 export PYTHONPATH := $(CURDIR)
+REQS    := build/requirements.stamp
 
-.PHONY: all check test signoff loop dco dco-sweep div-check divm-check tdc-check behav cosim clean
+.PHONY: all check test signoff loop dco div-check divm-check tdc-check behav cosim logic plant-tables clean
 
 all: check
+
+# Python packages, installed once on a fresh machine
+$(REQS): requirements.txt
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@mkdir -p $(dir $@)
+	touch $@
 
 # ------------------------------------------------------------------------------
 # Checks (the README's test command)
 # ------------------------------------------------------------------------------
 check: test signoff
 
-test:
+test: $(REQS)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(REQS)
 	@echo "---- signoff/pending"
 	@cat signoff/pending
 	signoff run signoff/dumaq.toml
+	signoff run signoff/div2.toml
 
 # ------------------------------------------------------------------------------
-# Main job: the transistor loop at one corner
+# Main job: the whole transistor loop at one corner, or at all three
 # ------------------------------------------------------------------------------
-loop:
-	DUMAQ_CORNER=$(CORNER) $(PYTHON) benches/loop.py
+# Each run, failed or not, is appended to doc/loop_runs.md with its commit and
+# date. make -j3 loop-all runs the corners side by side (two ngspice each).
+.PHONY: loop-all loop-typ loop-slow loop-fast
+
+loop: $(REQS)
+	DUMAQ_CORNER=$(CORNER) $(PYTHON) benches/loop.py --record doc/loop_runs.md
+
+loop-all: loop-typ loop-slow loop-fast
+
+loop-typ loop-slow loop-fast: $(REQS)
+	DUMAQ_CORNER=$(@:loop-%=%) $(PYTHON) benches/loop.py --record doc/loop_runs.md
 
 behav:
 	$(PYTHON) benches/behav/run_behav.py
 
 cosim:
 	bash tb/build_cosim.sh build/cosim
+
+# The logic bench: cocotb cases around the plant model (failed cases counted)
+logic: $(REQS)
+	$(PYTHON) tb/logic_bench.py
 
 # ------------------------------------------------------------------------------
 # Block benches by hand (one corner)
@@ -49,9 +70,9 @@ divm-check:
 tdc-check:
 	DUMAQ_CORNER=$(CORNER) $(PYTHON) benches/tdc_check.py
 
-# The DCO bench at every corner and both temperature ends, recorded in doc/
-dco-sweep:
-	$(PYTHON) benches/sweep_dco.py doc/dco_sweep.md
+# The plant's corner tables from the dco bench and the TDC's tap delay (about 6 min a corner, 2 cores)
+plant-tables:
+	$(PYTHON) model/make_tables.py --jobs 2
 
 clean:
 	rm -rf build

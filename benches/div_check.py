@@ -12,9 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import spicerun  # noqa: E402
-from measure import average, crossings  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import measure, spicerun  # noqa: E402
 
 F_IN = 1.0e9
 SWING = 0.8
@@ -48,8 +47,8 @@ def read_table(path):
 
 def duty_cycles(time, value, level):
     """High time over period for every whole cycle, rising edge to rising edge."""
-    rises = crossings(time, value, level, rising=True)
-    falls = crossings(time, value, level, rising=False)
+    rises = measure.crossings(time, value, level, rising=True)
+    falls = measure.crossings(time, value, level, rising=False)
     if rises.size < 2:
         raise ValueError("fewer than two rising edges: no whole cycle")
     duties = []
@@ -143,22 +142,22 @@ def deck(vdd, table):
     return "\n".join(lines) + "\n"
 
 
-def measure(columns, vdd):
+def figures(columns, vdd):
     time = columns["time"]
     keep = time >= SETTLE
     t = time[keep]
     level = vdd / 2
     clock = columns["v(xdut.ckp)"][keep] - columns["v(xdut.ckn)"][keep]
     ck_duty = 100 * np.mean(duty_cycles(t, clock, 0.0))
-    edges = [crossings(t, columns[f"v(o{p})"][keep], level) for p in PHASES]
+    edges = [measure.crossings(t, columns[f"v(o{p})"][keep], level) for p in PHASES]
     period = np.mean(np.diff(edges[0]))
     if abs(period * F_IN / 2 - 1) > 0.01:
         raise ValueError(f"I runs at {1e-6 / period:.1f} MHz, not at half the input")
     quad = quadrature_error(edges, period)
     duties = np.concatenate([duty_cycles(t, columns[f"v(o{p})"][keep], level) for p in PHASES])
     stop = SETTLE + 14 / F_IN
-    div = -vdd * average(time, columns["i(vdiv)"], SETTLE, stop)
-    out = -vdd * average(time, columns["i(vout)"], SETTLE, stop)
+    div = -vdd * measure.average(time, columns["i(vdiv)"], SETTLE, stop)
+    out = -vdd * measure.average(time, columns["i(vout)"], SETTLE, stop)
     return dict(ck_duty_pct=ck_duty, quad_err_ps=quad * 1e12,
                 duty_min_pct=100 * duties.min(), duty_max_pct=100 * duties.max(),
                 power_uw=(div + out) * 1e6, div2_power_uw=div * 1e6, outbuf_power_uw=out * 1e6)
@@ -170,7 +169,7 @@ def run_corner(name=None):
     corner = spicerun.corner()
     folder = spicerun.run_dir(f"div_check_{corner['name']}")
     spicerun.run(deck(corner["vdd"], "div.dat"), folder, "div")
-    return measure(read_table(folder / "div.dat"), corner["vdd"])
+    return figures(read_table(folder / "div.dat"), corner["vdd"])
 
 
 def main(argv):

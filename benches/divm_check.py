@@ -13,10 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import spicerun  # noqa: E402
-from div_check import read_table, small_inverter  # noqa: E402
-from measure import average, crossings  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import div_check, measure, spicerun  # noqa: E402
 
 CLOCK_HZ = {"typ": 500e6, "slow": 600e6, "fast": 600e6}
 MODULI = range(5, 11)
@@ -86,7 +84,7 @@ def deck(vdd, clock_hz, modulus, table):
     for k, bit in enumerate(bits):
         lines += [f"Vm{k}    ms{k} 0 {vdd * bit}", f"Rm{k}    ms{k} m{k} 1k"]
     lines += ["Xdut   vddd 0 clk m0 m1 m2 m3 rst fb divm"]
-    lines += small_inverter("fbload", "fb", "vddl")
+    lines += div_check.small_inverter("fbload", "fb", "vddl")
     lines += [
         ".control",
         "set num_threads=1",
@@ -100,18 +98,18 @@ def deck(vdd, clock_hz, modulus, table):
     return "\n".join(lines) + "\n", release
 
 
-def measure(columns, vdd, modulus):
+def figures(columns, vdd, modulus):
     time = columns["time"]
     level = vdd / 2
-    clock_edges = crossings(time, columns["v(clk)"], level, rising=True)
-    release = crossings(time, columns["v(rst)"], level, rising=False)
+    clock_edges = measure.crossings(time, columns["v(clk)"], level, rising=True)
+    release = measure.crossings(time, columns["v(rst)"], level, rising=False)
     if release.size != 1:
         raise ValueError("rst must fall exactly once")
-    fb_edges = crossings(time, columns["v(fb)"], level, rising=True)
+    fb_edges = measure.crossings(time, columns["v(fb)"], level, rising=True)
     errors, latency = check_periods(fb_edges, clock_edges, release[0], modulus, PERIODS)
     power = None
     if fb_edges.size > PERIODS:
-        power = -vdd * average(time, columns["i(vdiv)"], fb_edges[0], fb_edges[PERIODS])
+        power = -vdd * measure.average(time, columns["i(vdiv)"], fb_edges[0], fb_edges[PERIODS])
     return errors, latency, power
 
 
@@ -130,7 +128,7 @@ def run_corner(name=None):
     latencies = []
     powers = []
     for modulus, (_, folder, _) in zip(MODULI, jobs):
-        wrong, latency, power = measure(read_table(Path(folder) / "divm.dat"), corner["vdd"], modulus)
+        wrong, latency, power = figures(div_check.read_table(Path(folder) / "divm.dat"), corner["vdd"], modulus)
         if power is not None:
             powers.append(power)
         errors += wrong

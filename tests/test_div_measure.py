@@ -1,15 +1,10 @@
 # ==============================================================================
 # test_div_measure.py  --  divider bench measurements on synthetic edges
 # ==============================================================================
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import div_check  # noqa: E402
-import divm_check  # noqa: E402
+from benches import div_check, divm_check, measure
 
 VDD = 1.2
 STEP = 1e-12
@@ -45,17 +40,17 @@ def phases(offsets, period=2e-9, stop=20e-9, duty=0.5):
 def test_crossings_interpolate_both_directions():
     time = np.array([0.0, 1.0, 2.0, 3.0])
     value = np.array([0.0, 1.0, 0.0, 1.0])
-    assert np.allclose(div_check.crossings(time, value, 0.25), [0.25, 2.25])
-    assert np.allclose(div_check.crossings(time, value, 0.25, rising=False), [1.75])
+    assert np.allclose(measure.crossings(time, value, 0.25), [0.25, 2.25])
+    assert np.allclose(measure.crossings(time, value, 0.25, rising=False), [1.75])
 
 
 def test_crossings_reject_bad_input():
     with pytest.raises(ValueError):
-        div_check.crossings([0.0, 1.0], [0.0], 0.5)
+        measure.crossings([0.0, 1.0], [0.0], 0.5)
     with pytest.raises(ValueError):
-        div_check.crossings([0.0, 1.0, 0.5], [0.0, 1.0, 0.0], 0.5)
+        measure.crossings([0.0, 1.0, 0.5], [0.0, 1.0, 0.0], 0.5)
     with pytest.raises(ValueError):
-        div_check.crossings([0.0, 1.0], [0.0, np.nan], 0.5)
+        measure.crossings([0.0, 1.0], [0.0, np.nan], 0.5)
 
 
 @pytest.mark.parametrize("duty", [0.3, 0.5, 0.62])
@@ -78,7 +73,7 @@ def test_duty_needs_a_whole_cycle():
 # ------------------------------------------------------------------------------
 def quadrature(offsets):
     time, waves = phases(offsets)
-    edges = [div_check.crossings(time, w, VDD / 2) for w in waves]
+    edges = [measure.crossings(time, w, VDD / 2) for w in waves]
     return div_check.quadrature_error(edges, 2e-9)
 
 
@@ -98,7 +93,7 @@ def test_quadrature_worst_in_both_orders():
 
 def test_quadrature_swapped_phases_are_caught():
     time, waves = phases([0, 0, 0, 0])
-    edges = [div_check.crossings(time, w, VDD / 2) for w in waves]
+    edges = [measure.crossings(time, w, VDD / 2) for w in waves]
     swapped = [edges[0], edges[3], edges[2], edges[1]]
     with pytest.raises(ValueError):
         div_check.quadrature_error(swapped, 2e-9)
@@ -109,7 +104,7 @@ def test_quadrature_swapped_phases_are_caught():
 
 def test_quadrature_rejects_missing_phase():
     time, waves = phases([0, 0, 0, 0])
-    edges = [div_check.crossings(time, w, VDD / 2) for w in waves]
+    edges = [measure.crossings(time, w, VDD / 2) for w in waves]
     with pytest.raises(ValueError):
         div_check.quadrature_error(edges[:3], 2e-9)
     with pytest.raises(ValueError):
@@ -133,7 +128,7 @@ def table(period=2e-9, ck_duty=0.5, offsets=(0, 0, 0, 0), current=-1e-3):
 
 
 def test_measure_known_table():
-    values = div_check.measure(table(ck_duty=0.49, offsets=(0, 5e-12, 0, 0)), VDD)
+    values = div_check.figures(table(ck_duty=0.49, offsets=(0, 5e-12, 0, 0)), VDD)
     assert values["ck_duty_pct"] == pytest.approx(49.0, abs=0.1)
     assert values["quad_err_ps"] == pytest.approx(5.0, abs=0.2)
     assert values["duty_min_pct"] == pytest.approx(50.0, abs=0.1)
@@ -142,7 +137,7 @@ def test_measure_known_table():
 
 def test_measure_rejects_wrong_frequency():
     with pytest.raises(ValueError):
-        div_check.measure(table(period=4e-9), VDD)
+        div_check.figures(table(period=4e-9), VDD)
 
 
 def test_read_table_rejects_garbled_and_truncated(tmp_path):

@@ -17,8 +17,8 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
-sys.path.insert(0, str(HERE.parent))
-import spicerun  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from benches import spicerun  # noqa: E402
 
 T_REF = 20e-9
 NTAP = 32
@@ -30,22 +30,30 @@ GAINS = {"wide": (0.35, 0.05), "narrow": (0.16, 0.004)}
 GEAR_CONTROL = {"auto": 0b000, "narrow": 0b001, "wide": 0b011}
 
 
-def presets(kf, tau, fine=1024, m=10, band=32, gear="auto", settle=2):
-    """Reset defaults of the logic for a DCO of gain kf and a TDC of step tau."""
+REGISTERS = {"CONTROL": 0x0, "DIVIDE": 0x1, "BAND": 0x2, "FINE_PRESET": 0x3, "NORM": 0x4,
+             "GAIN_P_WIDE": 0x5, "GAIN_I_WIDE": 0x6, "GAIN_P_NARROW": 0x7, "GAIN_I_NARROW": 0x8,
+             "SETTLE": 0xC}
+BYPASS = 1 << 4
+
+# Host writes take one REF cycle each, CONTROL the last, so SETTLE outlasts them.
+SETTLE = 10
+
+
+def presets(kf, tau, fine=1024, m=10, band=32, gear="auto", settle=SETTLE):
+    """Register writes of the host for a DCO of gain kf and a TDC of step tau."""
     (p_wide, i_wide), (p_narrow, i_narrow) = GAINS["wide"], GAINS["narrow"]
-    return {
-        "M_RESET": m,
-        "BAND_RESET": band,
-        "FINE_RESET": fine,
-        "NORM_RESET": round(tau / T_REF * 2**20),
-        "GAIN_P_WIDE_RESET": round(p_wide / kf * 4),
-        "GAIN_I_WIDE_RESET": round(i_wide / kf * 4),
-        "GAIN_P_NARROW_RESET": round(p_narrow / kf * 4),
-        "GAIN_I_NARROW_RESET": round(i_narrow / kf * 4),
-        "CONTROL_RESET": GEAR_CONTROL[gear],
-        "SETTLE_CYCLES": settle,
-        "TRACE": 1,
-    }
+    return [
+        ("DIVIDE", m),
+        ("BAND", band),
+        ("FINE_PRESET", fine),
+        ("NORM", round(tau / T_REF * 2**20)),
+        ("GAIN_P_WIDE", round(p_wide / kf * 4)),
+        ("GAIN_I_WIDE", round(i_wide / kf * 4)),
+        ("GAIN_P_NARROW", round(p_narrow / kf * 4)),
+        ("GAIN_I_NARROW", round(i_narrow / kf * 4)),
+        ("SETTLE", settle),
+        ("CONTROL", GEAR_CONTROL[gear] | BYPASS),
+    ]
 
 
 def divm_states(m):
@@ -62,10 +70,11 @@ def divm_states(m):
     return "\n".join(lines) + "\n"
 
 
-def build_logic(folder, values):
-    """Compile the co-simulation wrapper with these reset defaults."""
-    args = [str(ROOT / "tb" / "build_cosim.sh"), str(Path(folder) / "dumaq.vvp")]
-    args += [f"{name}={value}" for name, value in values.items()]
+def build_logic(folder, writes):
+    """Compile the co-simulation wrapper and write its host's register writes."""
+    lines = [f"{REGISTERS[name]:x} {value:04x}  # {name}" for name, value in writes]
+    (Path(folder) / "host_writes.txt").write_text("\n".join(lines) + "\n")
+    args = [str(ROOT / "tb" / "build_cosim.sh"), str(Path(folder) / "dumaq.vvp"), "TRACE=1"]
     subprocess.run(args, check=True)
 
 
@@ -117,14 +126,18 @@ def calibrate(folder, params, phase, base=10.48e-9):
     period. A shift of whole DCO periods changes nothing, so one trial is
     enough when the wanted phase lies in the reachable period.
     """
-    trial = dict(params, tstop=100e-9, tref0=f"{base * 1e9:.4f}n")
+    trial = dict(params, tref0=f"{base * 1e9:.4f}n")
     values, _ = spicerun.run(trial_deck(trial), Path(folder), "calibrate")
     return base + (values["phase0_ps"] - phase * 1e12) * 1e-12
 
 
 def trial_deck(params):
-    """Short deck: no lock is expected, so its measures are only the first edge."""
-    text = deck_text(params)
+    """Short deck: no lock is expected, so its measures are only the first edge.
+
+    It runs at least to the first FB edge after the host's writes and SETTLE.
+    """
+    first_edge = 10.48e-9 + (SETTLE + 3) * T_REF
+    text = deck_text(dict(params, tstop=max(float(params["tstop"]), first_edge)))
     keep = ("release_s", "fb1_s", "ref1_s", "center_ps", "phase0_ps")
     lines = []
     for line in text.splitlines():
@@ -139,28 +152,39 @@ def trial_deck(params):
     return "\n".join(lines) + "\n"
 
 
+def read_trace(path):
+    """Trace rows as dicts, by the header's column names."""
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines or not lines[0].startswith("#"):
+        raise KeyError(f"{path} has no header line")
+    names = lines[0][1:].split()
+    for name in ("time_ns", "code", "fine", "wide", "lock", "tracking"):
+        if name not in names:
+            raise KeyError(f"{path} has no column {name}")
+    return [dict(zip(names, (float(x) for x in line.split()))) for line in lines[1:]]
+
+
 def trace_summary(path, tau):
     """Per-REF-cycle codes: cycles to lock, error and fine spread once locked."""
-    rows = [line.split() for line in path.read_text().splitlines() if not line.startswith("#")]
-    rows = [(float(t), int(s), int(c), int(f), int(w), int(lk)) for t, s, c, f, w, lk in rows]
-    tracking = [r for r in rows if r[1] == 3]
-    locked = [r for r in tracking if r[5]]
+    rows = read_trace(path)
+    tracking = [r for r in rows if r["tracking"]]
+    locked = [r for r in tracking if r["lock"]]
     summary = {"trace_cycles": len(tracking)}
     if tracking:
-        errors = [r[2] - NTAP // 2 for r in tracking[1:]]
+        errors = [r["code"] - NTAP // 2 for r in tracking[1:]]
         summary["code_first"] = errors[0] + NTAP // 2 if errors else -1
         summary["err_max_taps"] = max(abs(e) for e in errors) if errors else -1
-        narrow = [r[0] for r in tracking if r[4] == 0]
+        narrow = [r["time_ns"] for r in tracking if r["wide"] == 0]
         if narrow:
             summary["narrow_us"] = narrow[0] / 1e3
     if locked:
         first = tracking.index(locked[0])
         after = tracking[first:]
-        summary["lock_held"] = int(all(r[5] for r in after))
-        summary["locked_err_max_taps"] = max(abs(r[2] - NTAP // 2) for r in after)
-        summary["locked_fine_min"] = min(r[3] for r in after)
-        summary["locked_fine_max"] = max(r[3] for r in after)
-        summary["locked_err_rms_ps"] = (sum((r[2] - NTAP // 2) ** 2 for r in after)
+        summary["lock_held"] = int(all(r["lock"] for r in after))
+        summary["locked_err_max_taps"] = max(abs(r["code"] - NTAP // 2) for r in after)
+        summary["locked_fine_min"] = min(r["fine"] for r in after)
+        summary["locked_fine_max"] = max(r["fine"] for r in after)
+        summary["locked_err_rms_ps"] = (sum((r["code"] - NTAP // 2) ** 2 for r in after)
                                         / len(after)) ** 0.5 * tau * 1e12
     return summary
 
