@@ -579,7 +579,7 @@ module dumaq_ctrl #(
     assign sel_ck  = sel_ck_force || state == NORMALISE;
     assign m       = m_applied;
     assign band    = band_forced ? band_register : band_search;
-    assign lock    = state == LOCKED;
+    assign lock    = state == LOCKED && m_register == m_applied;
 
     // Phase code
     // A stale read means FB rose just before this REF edge, while REF was

@@ -1,0 +1,174 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# make_tables.py  --  plant tables from the DCO bench and tap delay
+# ==============================================================================
+"""Writes model/tables/CORNER.json for the logic bench's plant.
+
+At each corner: the dco bench (benches/dco.py) in its own run folder gives every
+band at fine 0 and 2047 (band_table.csv); the bands it left without a mid-scale
+point are measured at fine 1024 with the same bench's deck; the TDC step tau
+comes from the loop bench's tap-delay deck. Each table names the command, the
+commit and the hashes of the analog files it was made from.
+"""
+import argparse
+import csv
+import hashlib
+import inspect
+import json
+import math
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import dco, loop, measure, spicerun  # noqa: E402
+
+CORNERS = ("typ", "slow", "fast")
+SOURCES = ("iref.spice", "dco.spice", "ckbuf.spice", "tdc.spice")
+
+
+class TableError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Provenance
+# ------------------------------------------------------------------------------
+def git(*args):
+    out = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
+    if out.returncode != 0:
+        raise TableError(f"git {' '.join(args)} failed: {out.stderr.strip()}")
+    return out.stdout.strip()
+
+
+def provenance():
+    changed = [line[3:] for line in git("status", "--porcelain", "--", "analog").splitlines()]
+    hashes = {name: hashlib.sha1((ROOT / "analog" / name).read_bytes()).hexdigest()
+              for name in SOURCES if (ROOT / "analog" / name).exists()}
+    return dict(commit=git("rev-parse", "HEAD"), analog_changed_since_commit=changed,
+                analog_sha1=hashes)
+
+
+# ------------------------------------------------------------------------------
+# Measurements at one corner
+# ------------------------------------------------------------------------------
+def run_dco_bench(folder, jobs):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), DUMAQ_JOBS=str(jobs))
+    proc = subprocess.run([sys.executable, str(ROOT / "benches" / "dco.py")], cwd=ROOT,
+                          env=env, capture_output=True, text=True)
+    (folder / "dco_bench.log").write_text(proc.stdout + proc.stderr)
+    if proc.returncode != 0:
+        raise TableError(f"dco bench failed: see {folder / 'dco_bench.log'}")
+    figures = spicerun.parse_values(proc.stdout)
+    if "fout_lo_mhz" not in figures:
+        raise TableError("dco bench printed no figures")
+    return figures
+
+
+def read_band_table(path):
+    if not path.exists():
+        raise TableError(f"{path} missing")
+    rows = list(csv.DictReader(path.open()))
+    if [int(r["band"]) for r in rows] != list(range(dco.BANDS)):
+        raise TableError(f"{path}: bands are not 0..{dco.BANDS - 1}")
+    f0 = [float(r["f_fine0_hz"]) for r in rows]
+    f2 = [float(r["f_fine2047_hz"]) for r in rows]
+    fm = [float(r["f_fine1024_hz"]) if r["f_fine1024_hz"] else None for r in rows]
+    return f0, fm, f2
+
+
+def fill_mid(folder, f0, fm, f2, vdd):
+    """Mid-scale points of the bands the bench left out, with the bench's own deck."""
+    missing = [b for b in range(dco.BANDS) if fm[b] is None]
+    groups = 8
+    batches = []
+    for g in range(groups):
+        part = missing[g::groups]
+        if part:
+            batches.append((f"mid{g}", [(b, dco.FINE_MID, math.sqrt(f0[b] * f2[b]), f"m_{b}.txt")
+                                        for b in part]))
+    results = dco.run_jobs(batches, folder, vdd)
+    for (_, codes), freqs in zip(batches, results):
+        for (b, *_), f in zip(codes, freqs):
+            fm[b] = f
+    return fm
+
+
+def tap_delay(folder, vdd):
+    """The loop bench's tap-delay deck (older versions of it also take the supply)."""
+    if len(inspect.signature(loop.tap_delay).parameters) == 1:
+        return loop.tap_delay(folder)
+    return loop.tap_delay(folder, vdd)
+
+
+def check(f0, fm, f2):
+    for b in range(dco.BANDS):
+        if not f0[b] < fm[b] < f2[b]:
+            raise TableError(f"band {b}: fine 0, 1024, 2047 give {f0[b]:.4g}, {fm[b]:.4g}, {f2[b]:.4g} Hz")
+    for b in range(dco.BANDS - 1):
+        if not f0[b] < f0[b + 1]:
+            raise TableError(f"band {b + 1} is not faster than band {b} at fine 0")
+
+
+def make(corner, run_root, jobs, command):
+    os.environ["DUMAQ_CORNER"] = corner
+    os.environ["DUMAQ_JOBS"] = str(jobs)
+    os.environ.pop("SIGNOFF_DIR", None)
+    c = spicerun.corner()
+    folder = (run_root / corner).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    start = time.time()
+    before = provenance()
+
+    figures = run_dco_bench(folder, jobs)
+    f0, fm, f2 = read_band_table(folder / "dco" / "band_table.csv")
+    fm = fill_mid(folder / "dco", f0, fm, f2, c["vdd"])
+    check(f0, fm, f2)
+    tau = tap_delay(folder / "tau", c["vdd"])
+
+    after = provenance()
+    if after != before:
+        raise TableError("the analog sources changed during the run; run again")
+    return dict(
+        corner=corner, process=c["process"], vdd=c["vdd"], temp=c["temp"],
+        command=command, **after,
+        made=time.strftime("%Y-%m-%d %H:%M", time.gmtime()) + " UTC",
+        minutes=round((time.time() - start) / 60, 1),
+        dco_bench={k: figures[k] for k in sorted(figures)},
+        tau_s=tau, tau_source="tap-delay deck of the loop bench (REF rise and fall, taps 3 to 27)",
+        f_fine0_hz=f0, f_fine1024_hz=fm, f_fine2047_hz=f2)
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", nargs="+", default=list(CORNERS), choices=CORNERS)
+    parser.add_argument("--out", default=str(ROOT / "model" / "tables"))
+    parser.add_argument("--run", default=str(ROOT / "build" / "plant_tables"))
+    parser.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args()
+    command = " ".join(["python3", "model/make_tables.py", *sys.argv[1:]])
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for corner in args.corner:
+        table = make(corner, Path(args.run), args.jobs, command)
+        path = out / f"{corner}.json"
+        path.write_text(json.dumps(table, indent=1) + "\n")
+        print(f"{corner}: band 0 {table['f_fine0_hz'][0] / 1e6:.1f}..{table['f_fine2047_hz'][0] / 1e6:.1f} MHz, "
+              f"band 63 {table['f_fine0_hz'][-1] / 1e6:.1f}..{table['f_fine2047_hz'][-1] / 1e6:.1f} MHz, "
+              f"tau {table['tau_s'] * 1e12:.2f} ps, {table['minutes']} min -> {path}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (TableError, spicerun.SimulationError, loop.LoopError, dco.DcoError, measure.MeasureError, OSError) as err:
+        print(f"plant tables failed: {err}", file=sys.stderr)
+        sys.exit(1)

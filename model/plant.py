@@ -1,0 +1,355 @@
+# ==============================================================================
+# plant.py  --  DCO, dividers, counter and TDC around the logic
+# ==============================================================================
+"""The analog plant that the logic controls, one REF cycle at a time.
+
+Times are in seconds, the DCO's phase phi in DCO cycles. Between REF rises
+t[k] and t[k+1] the logic's outputs hold, so
+
+    f[k]        = F(band, fine) * drift                 (0 while en = 0)
+    phi[k+1]    = phi[k] + f[k] (t[k+1] - t[k]) + f[k] n[k]     n ~ N(0, sigma_dco)
+    t[k]        = k T_REF + shift + r[k]                         r ~ N(0, sigma_ref)
+
+F is the corner's table: each band's frequency at fine 0, 1024 and 2047,
+linear in fine on each half. The I tap (DCO / 2) rises where phi crosses an
+even number. The Johnson counter counts I rises modulo 10; the value read at
+REF rise k+1 was sampled at t[k] + t_count (an I rise within t_meta of that
+instant is caught or missed at random). divm is held while rst_div = 1;
+from its release (t_release after the REF rise) the M-th I rise, and every
+M-th one after it, gives an FB rise t_fb later (M reloaded at each FB rise).
+
+TDC: tap i is REF delayed by (i+1) tau, inverted on odd taps, sampled at the
+last FB rise before the reading REF rise, so the code counts the taps REF has
+passed, floor(d / tau) clipped to 0..32 with d = t_FB - t_REF (0 whenever FB
+leads REF: the line's dead zone). The word is marked stale when FB rose 0.4
+to 0.9 ns before the reading REF rise; the bits in flux then read at random.
+With sel_ck = 1 the line carries CK (the DCO, duty 1/2) and REF's fall samples it.
+"""
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+
+# ------------------------------------------------------------------------------
+# Constants
+# ------------------------------------------------------------------------------
+F_REF = 50e6
+T_REF = 1.0 / F_REF
+NTAP = 32
+MID = NTAP // 2
+BANDS = 64
+FINE_MID = 1024
+FINE_MAX = 2047
+DIV2 = 2                          # DCO periods an I-tap period
+M_RANGE = range(5, 11)
+INVERTED_TAPS = int("10" * (NTAP // 2), 2)  # odd taps carry their input inverted
+STALE_EARLY = 0.9e-9
+STALE_LATE = 0.4e-9
+TABLES = Path(__file__).resolve().parent / "tables"
+
+
+class TableError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Corner table
+# ------------------------------------------------------------------------------
+class Table:
+    """Band frequencies at fine 0, 1024 and 2047, and the TDC step tau."""
+
+    def __init__(self, f0, f_mid, f_max, tau, name="table"):
+        self.f0 = np.asarray(f0, dtype=float)
+        self.f_mid = np.asarray(f_mid, dtype=float)
+        self.f_max = np.asarray(f_max, dtype=float)
+        self.tau = float(tau)
+        self.name = name
+        self.validate()
+
+    def validate(self):
+        for column in (self.f0, self.f_mid, self.f_max):
+            if column.shape != (BANDS,):
+                raise TableError(f"{self.name}: a column holds {column.size} bands, not {BANDS}")
+            if not np.all(np.isfinite(column)) or np.any(column <= 0):
+                raise TableError(f"{self.name}: a frequency is not a positive number")
+        if not (np.all(self.f0 < self.f_mid) and np.all(self.f_mid < self.f_max)):
+            raise TableError(f"{self.name}: a band does not rise with its fine code")
+        if np.any(np.diff(self.f0) <= 0) or np.any(np.diff(self.f_max) <= 0):
+            raise TableError(f"{self.name}: the bands are not in order of frequency")
+        if not (math.isfinite(self.tau) and 5e-12 < self.tau < 500e-12):
+            raise TableError(f"{self.name}: tau {self.tau!r} s is not a TDC step")
+
+    def frequency(self, band, fine):
+        """F(band, fine): linear in fine from 0 to 1024 and from 1024 to 2047."""
+        if fine <= FINE_MID:
+            return self.f0[band] + (self.f_mid[band] - self.f0[band]) * fine / FINE_MID
+        return self.f_mid[band] + (self.f_max[band] - self.f_mid[band]) * (fine - FINE_MID) / (FINE_MAX - FINE_MID)
+
+    def scaled(self, factor):
+        """The same table with every frequency times factor."""
+        return Table(self.f0 * factor, self.f_mid * factor, self.f_max * factor, self.tau,
+                     f"{self.name} x{factor:g}")
+
+    def code_for(self, f_target):
+        """(band, fine) nearest f_target, fine closest to mid-scale among the bands that reach it."""
+        best = None
+        for band in range(BANDS):
+            if self.f0[band] <= f_target <= self.f_max[band]:
+                if f_target <= self.f_mid[band]:
+                    fine = (f_target - self.f0[band]) / (self.f_mid[band] - self.f0[band]) * FINE_MID
+                else:
+                    fine = FINE_MID + (f_target - self.f_mid[band]) / (self.f_max[band] - self.f_mid[band]) * (FINE_MAX - FINE_MID)
+                if best is None or abs(fine - FINE_MID) < abs(best[1] - FINE_MID):
+                    best = (band, int(round(fine)))
+        if best is None:
+            raise TableError(f"{self.name}: no band reaches {f_target:.4g} Hz")
+        return best
+
+
+def load_table(source):
+    """A corner's table: a name (typ, slow, fast), a path, or a dict as in model/tables/."""
+    if isinstance(source, dict):
+        data, name = source, source.get("corner", "table")
+    else:
+        path = Path(source)
+        if not path.suffix:
+            path = TABLES / f"{source}.json"
+        if not path.exists():
+            raise TableError(f"table {path} missing")
+        try:
+            data = json.loads(path.read_text())
+        except json.JSONDecodeError as err:
+            raise TableError(f"{path}: not JSON ({err})") from err
+        name = path.stem
+    try:
+        return Table(data["f_fine0_hz"], data["f_fine1024_hz"], data["f_fine2047_hz"],
+                     data["tau_s"], name)
+    except (KeyError, TypeError) as err:
+        raise TableError(f"{name}: missing or malformed field {err}") from err
+
+
+# ------------------------------------------------------------------------------
+# Encodings
+# ------------------------------------------------------------------------------
+def johnson(value):
+    """c[4:0] of count value 0..9: Johnson state, odd bits inverted."""
+    v = value % 10
+    bits = 0
+    for k in range(5):
+        if (k < v) if v <= 5 else (k >= v - 5):
+            bits |= 1 << k
+    return bits ^ 0b01010
+
+
+def johnson_value(c):
+    for v in range(10):
+        if johnson(v) == c:
+            return v
+    raise ValueError(f"c = {c:05b} is not a counter state")
+
+
+def tdc_code(th):
+    """The logic's decode: thermometer count of th ^ inverted taps, 0 when tap 0 reads low."""
+    level = th ^ INVERTED_TAPS
+    return bin(level).count("1") if level & 1 else 0
+
+
+# ------------------------------------------------------------------------------
+# Plant
+# ------------------------------------------------------------------------------
+class Plant:
+    """DCO, div2, Johnson counter, divm and TDC, stepped from one REF rise to the next.
+
+    Live settings a test may change between cycles: drift (DCO speed factor),
+    tau_scale (TDC step factor), table, ck_stuck, counter_stuck, t_count,
+    shift_ref() for a REF phase step, and for the next release of the divider
+    only, first_fb_ahead (the DCO's phase chosen so that the first FB comes
+    this long before a REF rise) and release_ppm (the DCO that far from
+    2 M f_REF, as a band that happens to sit there).
+    """
+
+    def __init__(self, table, seed=1, sigma_dco=0.0, sigma_ref=0.0, t_release=0.3e-9,
+                 t_fb=0.25e-9, t_count=0.2e-9, t_meta=5e-12, duty=0.5):
+        self.table = table
+        self.rng = np.random.default_rng(seed)
+        self.sigma_dco = sigma_dco
+        self.sigma_ref = sigma_ref
+        self.t_release = t_release
+        self.t_fb = t_fb
+        self.t_count = t_count
+        self.t_meta = t_meta
+        self.duty = duty
+        self.drift = 1.0
+        self.tau_scale = 1.0
+        self.ck_stuck = False
+        self.counter_stuck = False
+        self.shift = 0.0
+
+        self.k = 0
+        self.ref = [0.0]                      # REF rises so far
+        self.phi = self.rng.uniform(0.0, 2.0)  # DCO phase at ref[-1]
+        self.i_edges = 0                      # I-tap rises since power-up
+        self.remaining = None                 # divm: I rises to the next FB (None: held)
+        self.held = True
+        self.fb = []                          # FB rises not yet read
+        self.fb_times = []                    # every FB rise
+        self.last_fb = None
+        self.word = 0                         # sampled line levels (before polarity)
+        self.count_sample = 0
+        self.inputs = (INVERTED_TAPS ^ 0, johnson(0), 0)
+        self.first_fb_ahead = None            # next release only
+        self.release_ppm = None               # next release only
+        self.log = dict(t=[0.0], phi=[self.phi], f=[0.0], code=[0], fresh=[0], stale=[0],
+                        fb_delay=[math.nan], count=[0])
+
+    # --------------------------------------------------------------------------
+    @property
+    def tau(self):
+        return self.table.tau * self.tau_scale
+
+    def shift_ref(self, seconds):
+        """REF phase step: every later REF edge moves by seconds (positive: later)."""
+        self.shift += seconds
+
+    def frequency(self, en, band, fine):
+        return self.table.frequency(band, fine) * self.drift if en else 0.0
+
+    def ref_level(self, t):
+        """REF at time t: high for half a period after each rise."""
+        j = np.searchsorted(self.ref, t, side="right") - 1
+        return 1 if j >= 0 and t < self.ref[j] + T_REF / 2 else 0
+
+    def line_levels(self, t_sample):
+        """The line's levels sampled at t_sample (bit i: REF (i+1) tau earlier), before polarity."""
+        return int(sum(self.ref_level(t_sample - (i + 1) * self.tau) << i for i in range(NTAP)))
+
+    # --------------------------------------------------------------------------
+    def step(self, en, band, fine, m, rst_div, sel_ck):
+        """Hold the logic's outputs from REF rise k to k+1; return (th, c, stale) for rise k+1."""
+        t0 = self.ref[-1]
+        t1 = (self.k + 1) * T_REF + self.shift + self.rng.normal(0.0, self.sigma_ref)
+        f = self.frequency(en, band, fine)
+        phi0 = self.phi
+        phi1 = phi0 + f * (t1 - t0)
+        if f > 0 and self.sigma_dco > 0:
+            phi1 += f * self.rng.normal(0.0, self.sigma_dco)
+
+        def time_of(phase):
+            return t0 + (phase - phi0) / (phi1 - phi0) * (t1 - t0)
+
+        def phase_at(t):
+            return phi0 if phi1 == phi0 else phi0 + (phi1 - phi0) * (t - t0) / (t1 - t0)
+
+        # divm: held from t_release after this rise while rst_div = 1
+        m_now = min(max(int(m), M_RANGE.start), M_RANGE.stop - 1)
+        switch = t0 + self.t_release
+        if self.release_ppm is not None and self.held and not rst_div and f > 0:
+            # a band that happens to sit release_ppm from 2 M f_REF at this fine code
+            want = DIV2 * min(max(int(m), M_RANGE.start), M_RANGE.stop - 1) * F_REF * (1 + self.release_ppm * 1e-6)
+            self.drift *= want / f
+            f = want
+            phi1 = phi0 + f * (t1 - t0) + (f * self.rng.normal(0.0, self.sigma_dco) if self.sigma_dco > 0 else 0.0)
+            self.release_ppm = None
+        if self.first_fb_ahead is not None and self.held and not rst_div and f > 0:
+            # The DCO's phase against REF at a release is arbitrary; this one puts the M-th
+            # I rise after the release t_fb before the wanted first FB (or as near as the
+            # divider allows: within one I period of M of them).
+            phi_sw = phi0 + f * (switch - t0)
+            after = DIV2 * m_now - f * (t1 - self.first_fb_ahead - self.t_fb - switch)
+            after = min(max(after, 0.0), DIV2 * (1 - 1e-9))
+            move = DIV2 * math.floor(phi_sw / DIV2) + after - phi_sw
+            if move > 0:
+                move -= DIV2
+            self.i_edges -= math.floor(phi0 / DIV2) - math.floor((phi0 + move) / DIV2)
+            phi0 += move
+            phi1 += move
+            self.first_fb_ahead = None          # once
+
+        # I-tap rises: phi crosses an even number
+        first = math.floor(phi0 / DIV2) + 1
+        last = math.floor(phi1 / DIV2)
+        edges = [time_of(DIV2 * n) for n in range(first, last + 1)]
+        for e in edges:
+            held = self.held if e < switch else bool(rst_div)
+            if held:
+                self.remaining = None
+                continue
+            if self.remaining is None:
+                self.remaining = m_now
+            self.remaining -= 1
+            if self.remaining == 0:
+                self.fb.append(e + self.t_fb)
+                self.fb_times.append(e + self.t_fb)
+                self.remaining = m_now
+        self.held = bool(rst_div)
+        if self.held and self.remaining is not None and not edges:
+            self.remaining = None
+
+        # Johnson counter sampled t_count after this rise, read at the next
+        t_s = t0 + self.t_count
+        count = self.i_edges + sum(1 for e in edges if e <= t_s)
+        if edges:
+            near = min(edges, key=lambda e: abs(e - t_s))
+            # an I rise inside the sampler's aperture is caught or missed at random
+            if abs(near - t_s) < self.t_meta and self.rng.random() < 0.5:
+                count += -1 if near <= t_s else 1
+        if not self.counter_stuck:
+            self.count_sample = count
+        self.i_edges += len(edges)
+
+        # TDC word read at the next rise
+        self.ref.append(t1)
+        tau = self.tau
+        taps = np.arange(1, NTAP + 1) * tau
+        stale = 0
+        if sel_ck:
+            t_fall = t0 + T_REF / 2
+            if self.ck_stuck or f == 0:
+                levels = np.zeros(NTAP, dtype=int)
+            else:
+                phases = np.array([phase_at(t_fall - d) for d in taps])
+                levels = ((phases % 1.0) < self.duty).astype(int)
+            self.word = int(sum(int(b) << i for i, b in enumerate(levels)))
+            word = self.word
+            fb_delay = math.nan
+            self.fb = [x for x in self.fb if x >= t1]
+        else:
+            ready = [x for x in self.fb if x < t1]
+            self.fb = [x for x in self.fb if x >= t1]
+            word = self.word
+            fb_delay = math.nan
+            if ready:
+                t_fb = ready[-1]
+                self.last_fb = t_fb
+                new = self.line_levels(t_fb)
+                if STALE_LATE <= t1 - t_fb <= STALE_EARLY:
+                    stale = 1
+                    flux = new ^ self.word
+                    mask = int(sum(int(b) << i for i, b in enumerate(self.rng.integers(0, 2, NTAP))))
+                    word = (self.word & ~flux) | (new & flux & mask) | (self.word & flux & ~mask)
+                else:
+                    word = new
+                self.word = new
+                j = np.searchsorted(self.ref, t_fb, side="right") - 1
+                fb_delay = t_fb - self.ref[j]
+        th = word ^ INVERTED_TAPS
+        self.inputs = (th, johnson(self.count_sample), stale)
+
+        self.phi = phi1
+        self.k += 1
+        fresh = tdc_code(self.word ^ INVERTED_TAPS)
+        for key, value in (("t", t1), ("phi", phi1), ("f", f), ("code", tdc_code(th)), ("fresh", fresh),
+                           ("stale", stale), ("fb_delay", fb_delay), ("count", self.count_sample)):
+            self.log[key].append(value)
+        return self.inputs
+
+    # --------------------------------------------------------------------------
+    def mean_frequency(self, k0, k1):
+        """DCO frequency averaged from REF rise k0 to k1 (phase over time)."""
+        t, phi = self.log["t"], self.log["phi"]
+        return (phi[k1] - phi[k0]) / (t[k1] - t[k0])
+
+    def phase_taps(self, k):
+        """FB's delay after its REF rise, read at rise k, in taps less the code-16 centre."""
+        return self.log["fb_delay"][k] / self.tau - (MID + 0.5)

@@ -1,0 +1,631 @@
+# ==============================================================================
+# test_logic.py  --  the logic bench's cases
+# ==============================================================================
+"""Each case runs the RTL closed around the plant and prints one line of figures.
+
+Cycle limits bound every wait, so no case hangs: a cold start may take 1500
+REF cycles (30 us), a relock 1000 (20 us), a failure 2000 (40 us).
+"""
+import cocotb
+
+from harness import (CONTROL_BYPASS, CONTROL_RESTART, F_REF, NORM_ONE, S, T_REF, US, Case,
+                     Harness, fmt_us)
+
+START_LIMIT = 1500
+RELOCK_LIMIT = 1000
+FAIL_LIMIT = 2000
+HOLD = 100                      # cycles of lock over which the frequency is averaged
+PPM = 100
+NORM_PCT = 5.0
+ONE_STEP_HOPS = [(5, 6), (6, 7), (7, 8), (8, 9), (9, 10), (10, 9), (9, 8), (8, 7), (7, 6), (6, 5)]
+EXTREME_HOPS = [(5, 10), (10, 5)]
+IN_WINDOW = 2                   # |code - 16| for the gear shift and lock
+
+
+# ------------------------------------------------------------------------------
+# Steps shared by the cases
+# ------------------------------------------------------------------------------
+async def cold_start(h, m=10, limit=START_LIMIT):
+    """Reset, DIVIDE = m during start-up, run to lock; the lock record or None."""
+    await h.start()
+    if m != 10:
+        h.write("DIVIDE", m)
+    return await h.run_until(lambda r: r.lock == 1, limit)
+
+
+async def hold_and_measure(h, case, m, label=""):
+    """HOLD cycles after lock: the lock held, the mean frequency within PPM of 2 M f_REF."""
+    k0 = h.last.k
+    await h.run(HOLD)
+    ppm = h.frequency_ppm(k0, k0 + HOLD, m)
+    drops = sum(1 for r in h.since(k0 + 1) if r.lock != 1)
+    case.check(abs(ppm) <= PPM, f"{label}f error {ppm:.1f} ppm at M = {m}")
+    case.check(drops == 0, f"{label}lock dropped in {drops} of {HOLD} cycles after lock")
+    case.check(h.last.m == m, f"{label}applied M {h.last.m}, register {m}")
+    return ppm
+
+
+async def norm_check(h, case, label=""):
+    norm = await h.peek("NORM")
+    if norm is None:
+        case.check(False, "NORM unreadable")
+        return None, None
+    err = h.norm_error_pct(norm)
+    case.check(abs(err) <= NORM_PCT, f"{label}NORM {norm} is {err:+.1f} % off tau/T_REF "
+                                     f"{h.plant.tau / T_REF * NORM_ONE:.0f}")
+    return norm, err
+
+
+async def relock_after(h, case, limit=RELOCK_LIMIT):
+    """Cycles from the write now queued to lock again (lock must fall first)."""
+    k_write = h.k + 1
+    fell = await h.run_until(lambda r: r.lock == 0, 3)
+    case.check(fell is not None, "lock did not fall at the M write")
+    rec = await h.run_until(lambda r: r.lock == 1, limit)
+    case.check(rec is not None, f"no relock within {limit} cycles")
+    return k_write, rec
+
+
+async def wait_state(h, case, state, limit=START_LIMIT, extra=None):
+    rec = await h.run_until(lambda r: r.state == S[state] and (extra is None or extra(r)), limit)
+    case.check(rec is not None, f"state {state} never seen")
+    return rec
+
+
+def code_now(h):
+    return h.plant.log["code"][-1]
+
+
+# ------------------------------------------------------------------------------
+# Bypass from presets
+# ------------------------------------------------------------------------------
+@cocotb.test()
+async def bypass_from_presets(dut):
+    """CONTROL.bypass: tracking from BAND, FINE_PRESET and NORM after SETTLE."""
+    h = Harness(dut, "bypass_from_presets", "typ")
+    case = Case(h)
+    m = 10
+    band, fine = h.table.code_for(2 * m * F_REF)
+    await h.start()
+    h.write("BAND", band)
+    h.write("FINE_PRESET", fine)
+    h.write("NORM", round(h.plant.tau / T_REF * NORM_ONE))
+    h.write("CONTROL", CONTROL_BYPASS)
+    rec = await h.run_until(lambda r: r.lock == 1, 400)
+    case.check(rec is not None, "no lock within 400 cycles")
+    if rec:
+        seen = h.states_between(h.reset_cycle, rec.k)
+        case.check(not seen & {"COARSE", "NORMALISE"}, f"calibration ran in bypass: {sorted(seen)}")
+        ppm = await hold_and_measure(h, case, m)
+        case.figure(f"lock {fmt_us(rec.k - h.reset_cycle)} from reset, band {band} fine {fine} preset, "
+                    f"f error {ppm:+.1f} ppm")
+    case.done()
+
+
+# ------------------------------------------------------------------------------
+# Cold start at each corner, M = 10 and 5
+# ------------------------------------------------------------------------------
+def cold_start_case(corner, m):
+    async def body(dut):
+        name = f"cold_start_{corner}_m{m}"
+        h = Harness(dut, name, corner)
+        case = Case(h)
+        rec = await cold_start(h, m)
+        case.check(rec is not None, f"no lock within {START_LIMIT} cycles (state {h.last.state_name})")
+        if rec:
+            lock_cycles = rec.k - h.reset_cycle
+            norm, err = await norm_check(h, case)
+            ppm = await hold_and_measure(h, case, m)
+            case.figure(f"lock {fmt_us(lock_cycles)}, f error {ppm:+.1f} ppm, NORM {norm} "
+                        f"({err:+.2f} % of tau/T_REF), band {h.last.band} fine {h.last.fine}")
+        else:
+            case.figure(f"no lock; last state {h.last.state_name}, STATUS {h.last.status}")
+        case.done()
+    body.__name__ = body.__qualname__ = f"cold_start_{corner}_m{m}"
+    return cocotb.test()(body)
+
+
+cold_start_typ_m10 = cold_start_case("typ", 10)
+cold_start_typ_m5 = cold_start_case("typ", 5)
+cold_start_slow_m10 = cold_start_case("slow", 10)
+cold_start_slow_m5 = cold_start_case("slow", 5)
+cold_start_fast_m10 = cold_start_case("fast", 10)
+cold_start_fast_m5 = cold_start_case("fast", 5)
+
+
+# ------------------------------------------------------------------------------
+# Hops over M = 5 to 10
+# ------------------------------------------------------------------------------
+def hop_case(m0, m1):
+    one_step = abs(m1 - m0) == 1
+
+    async def body(dut):
+        name = f"hop_m{m0}_to_m{m1}"
+        h = Harness(dut, name, "typ")
+        case = Case(h)
+        rec = await cold_start(h, m0)
+        case.check(rec is not None, f"no cold-start lock at M = {m0}")
+        if rec:
+            await h.run(50)
+            h.write("DIVIDE", m1)
+            k_write, rec = await relock_after(h, case)
+            if rec:
+                seen = h.states_between(k_write, rec.k)
+                if one_step:
+                    case.check("COARSE" not in seen, f"coarse search during a one-step hop (L-1): {sorted(seen)}")
+                    case.check("NORMALISE" not in seen, f"normalisation during a one-step hop: {sorted(seen)}")
+                ppm = await hold_and_measure(h, case, m1)
+                case.figure(f"relock {fmt_us(rec.k - k_write)}, f error {ppm:+.1f} ppm, "
+                            f"states {'>'.join(s for s in ordered_states(h, k_write, rec.k))}")
+            else:
+                case.figure(f"no relock; last state {h.last.state_name}")
+        case.done()
+    body.__name__ = body.__qualname__ = f"hop_m{m0}_to_m{m1}"
+    return cocotb.test()(body)
+
+
+def ordered_states(h, k0, k1):
+    out = []
+    for r in h.records:
+        if k0 <= r.k <= k1 and (not out or out[-1] != r.state_name):
+            out.append(r.state_name)
+    return out
+
+
+for _m0, _m1 in ONE_STEP_HOPS + EXTREME_HOPS:
+    globals()[f"hop_m{_m0}_to_m{_m1}"] = hop_case(_m0, _m1)
+
+
+# ------------------------------------------------------------------------------
+# M writes in every state (S-2, L-2)
+# ------------------------------------------------------------------------------
+def m_write_case(state, m_new, m_start=10, extra=None, label=None):
+    """M written at the first cycle of state (and extra); the loop must lock at m_new only."""
+    name = f"m_write_in_{label or state.lower()}"
+
+    async def body(dut):
+        h = Harness(dut, name, "typ")
+        case = Case(h)
+        await h.start()
+        if m_start != 10:
+            h.write("DIVIDE", m_start)
+        rec = await wait_state(h, case, state, extra=extra)
+        if rec:
+            h.write("DIVIDE", m_new)
+            k_write = rec.k + 1
+            startup = state in ("SETTLE", "COARSE", "NORMALISE")
+            lock = await h.run_until(lambda r: r.lock == 1, START_LIMIT)
+            case.check(lock is not None, f"no lock within {START_LIMIT} cycles of the write")
+            if startup:
+                # stored only: M = 10 applied until the search for the set M
+                early = [r for r in h.since(k_write) if r.state in (S["COARSE"], S["NORMALISE"])]
+                bad = [r for r in early if r.m != 10]
+                case.check(not bad, f"M applied during start-up (S-2): m = {bad[0].m if bad else ''} "
+                                    f"in {bad[0].state_name if bad else ''} at cycle {bad[0].k if bad else ''}")
+            if lock:
+                norm, err = await norm_check(h, case)
+                ppm = await hold_and_measure(h, case, m_new)
+                case.figure(f"written in {state} at {fmt_us(k_write - h.reset_cycle)}, lock at M = {h.last.m} "
+                            f"after {fmt_us(lock.k - k_write)}, f error {ppm:+.1f} ppm, NORM {err:+.2f} %")
+            else:
+                case.figure(f"no lock; last state {h.last.state_name}, applied M {h.last.m}")
+        case.done()
+    body.__name__ = body.__qualname__ = name
+    return cocotb.test()(body)
+
+
+def wide(r):
+    return r.bit(2) == 1 and r.bit(1) == 0
+
+
+def narrow_unlocked(r):
+    return r.bit(1) == 1 and r.lock == 0
+
+
+m_write_in_settle = m_write_case("SETTLE", 6)
+m_write_in_coarse = m_write_case("COARSE", 5)
+m_write_in_normalise = m_write_case("NORMALISE", 5)
+m_write_in_search = m_write_case("SEARCH", 7)
+m_write_in_acquire_wide = m_write_case("ACQUIRE", 8, extra=wide, label="acquire_wide")
+m_write_in_acquire_narrow = m_write_case("ACQUIRE", 6, extra=narrow_unlocked, label="acquire_narrow")
+
+
+@cocotb.test()
+async def m_write_in_hop(dut):
+    """Locked at 8, hop to 9, then 6 written during the hop's acquisition: lock at 6 only (L-2)."""
+    h = Harness(dut, "m_write_in_hop", "typ")
+    case = Case(h)
+    rec = await cold_start(h, 8)
+    case.check(rec is not None, "no cold-start lock at M = 8")
+    if rec:
+        await h.run(50)
+        h.write("DIVIDE", 9)
+        k_hop = h.k + 1
+        seen = await h.run_until(lambda r: r.state == S["ACQUIRE"] and r.m == 9, 300)
+        if seen is None:
+            seen = h.last
+            case.figure("hop's ACQUIRE at M = 9 not seen; 6 written after 300 cycles")
+        h.write("DIVIDE", 6)
+        k_write = h.k + 1
+        lock = await h.run_until(lambda r: r.lock == 1, RELOCK_LIMIT)
+        case.check(lock is not None, f"no lock within {RELOCK_LIMIT} cycles")
+        if lock:
+            ppm = await hold_and_measure(h, case, 6)
+            case.figure(f"6 written {fmt_us(k_write - k_hop)} into the hop to 9 ({seen.state_name}), "
+                        f"lock at M = {h.last.m} after {fmt_us(lock.k - k_write)}, f error {ppm:+.1f} ppm")
+    case.done()
+
+
+# ------------------------------------------------------------------------------
+# Drift while locked (S-1, L-4)
+# ------------------------------------------------------------------------------
+async def ramp(h, attr, start, stop, cycles):
+    for n in range(1, cycles + 1):
+        setattr(h.plant, attr, start + (stop - start) * n / cycles)
+        await h.cycle()
+
+
+async def wait_stable_lock(h, limit, stable=100):
+    """Cycles until lock has held `stable` cycles; the record where that lock began, or None."""
+    run = 0
+    for _ in range(limit):
+        await h.cycle()
+        run = run + 1 if h.last.lock == 1 else 0
+        if run >= stable:
+            return h.records[-stable]
+    return None
+
+
+@cocotb.test()
+async def drift_8pct_then_hop(dut):
+    """Locked at M = 5, the DCO 8 % slower over 2 us (supply drop), then a hop to 6 (S-1)."""
+    h = Harness(dut, "drift_8pct_then_hop", "typ")
+    case = Case(h)
+    rec = await cold_start(h, 5)
+    case.check(rec is not None, "no cold-start lock at M = 5")
+    if rec:
+        await h.run(50)
+        k_drift = h.k + 1
+        fine_before = h.last.fine
+        await ramp(h, "drift", 1.0, 0.92, 100)
+        lost = any(r.lock == 0 for r in h.since(k_drift))
+        back = await wait_stable_lock(h, START_LIMIT)
+        case.check(back is not None, "no lock after the drift")
+        if back:
+            recovery = "held" if not lost else f"relock {fmt_us(back.k - k_drift)} from the drift's start"
+            fine_drifted = h.last.fine
+            h.write("DIVIDE", 6)
+            k_write, rec = await relock_after(h, case)
+            if rec:
+                ppm = await hold_and_measure(h, case, 6)
+                norm, err = await norm_check(h, case)
+                case.figure(f"drift: lock {recovery}, fine {fine_before} -> {fine_drifted}; hop to 6: relock "
+                            f"{fmt_us(rec.k - k_write)} ({'>'.join(ordered_states(h, k_write, rec.k))}), "
+                            f"f error {ppm:+.1f} ppm")
+    case.done()
+
+
+@cocotb.test()
+async def drift_tau_20pct(dut):
+    """Locked at M = 10, DCO and TDC both 20 % faster: recovery renormalises (L-4), bandwidth kept."""
+    h = Harness(dut, "drift_tau_20pct", "typ")
+    case = Case(h)
+    rec = await cold_start(h, 10)
+    case.check(rec is not None, "no cold-start lock")
+    if rec:
+        norm0 = await h.peek("NORM")
+        await h.run(50)
+        k_drift = h.k + 1
+        for n in range(1, 101):
+            h.plant.drift = 1.0 + 0.2 * n / 100
+            h.plant.tau_scale = 1.0 / h.plant.drift
+            await h.cycle()
+        back = await wait_stable_lock(h, 3 * START_LIMIT)
+        case.check(back is not None, "no stable lock after the drift")
+        if back:
+            seen = h.states_between(k_drift, back.k)
+            case.check("NORMALISE" in seen, f"recovery without normalisation (L-4): {sorted(seen)}")
+            norm, err = await norm_check(h, case)
+            ppm = await hold_and_measure(h, case, 10)
+            if norm:
+                bw, scale = h.bandwidth_mhz(norm)
+                case.check(1.4 <= bw <= 2.6, f"bandwidth {bw:.2f} MHz (gain x{scale:.3f}) outside 1.4..2.6")
+                case.figure(f"relock {fmt_us(back.k - k_drift)} ({'>'.join(ordered_states(h, k_drift, back.k))}), "
+                            f"NORM {norm0} -> {norm} ({err:+.2f} % of the new tau/T_REF), "
+                            f"bandwidth {bw:.2f} MHz, f error {ppm:+.1f} ppm")
+    case.done()
+
+
+# ------------------------------------------------------------------------------
+# Lock at M = 5 with the counter's edge at the sampling instant (L-3)
+# ------------------------------------------------------------------------------
+@cocotb.test()
+async def counter_edge_at_sampling_m5(dut):
+    h = Harness(dut, "counter_edge_at_sampling_m5", "typ")
+    case = Case(h)
+    m = 5
+    rec = await cold_start(h, m)
+    case.check(rec is not None, "no cold-start lock at M = 5")
+    if rec:
+        await h.run(100)
+        # the I rise that ends FB's count sits t_fb before FB; sample the counter there
+        delays = [d for d in h.plant.log["fb_delay"][-50:] if d == d]
+        t_i = T_REF / m                 # one I-tap period at lock
+        edge = (sum(delays) / len(delays) - h.plant.t_fb) % t_i
+        h.plant.t_count = edge
+        k0 = h.k + 1
+        await h.run(2000)
+        counts = h.plant.log["count"][k0 - 1:]
+        steps = [(b - a) for a, b in zip(counts, counts[1:])]
+        off = sum(1 for s in steps if s != m)
+        drops = sum(1 for r in h.since(k0) if r.lock != 1)
+        case.check(off > 0, "the counter never read a count off M: the edge did not meet the sampling instant")
+        case.check(drops == 0, f"lock dropped in {drops} of 2000 cycles (L-3)")
+        case.figure(f"counter sampled {edge * 1e9:.3f} ns after REF: {off} of {len(steps)} steps off M, "
+                    f"lock low in {drops} of 2000 cycles")
+    case.done()
+
+
+# ------------------------------------------------------------------------------
+# A hop that must relock without a band search (L-1)
+# ------------------------------------------------------------------------------
+@cocotb.test()
+async def hop_without_search_slow(dut):
+    """Slow corner, locked at 5, the DCO 2 % faster than the start-up fit, hop to 6: no COARSE."""
+    h = Harness(dut, "hop_without_search_slow", "slow")
+    case = Case(h)
+    rec = await cold_start(h, 5)
+    case.check(rec is not None, "no cold-start lock at M = 5")
+    if rec:
+        await ramp(h, "drift", 1.0, 1.02, 50)
+        back = await wait_stable_lock(h, START_LIMIT, stable=50)
+        case.check(back is not None, "lock lost after a 2 % drift")
+        h.write("DIVIDE", 6)
+        k_write, rec = await relock_after(h, case)
+        if rec:
+            seen = h.states_between(k_write, rec.k)
+            case.check("COARSE" not in seen, f"band search during the hop (L-1): {sorted(seen)}")
+            ppm = await hold_and_measure(h, case, 6)
+            case.figure(f"relock {fmt_us(rec.k - k_write)} ({'>'.join(ordered_states(h, k_write, rec.k))}), "
+                        f"f error {ppm:+.1f} ppm")
+    case.done()
+
+
+# ------------------------------------------------------------------------------
+# Phase steps (L-5, R-1)
+# ------------------------------------------------------------------------------
+@cocotb.test()
+async def phase_step_across_gear_shift(dut):
+    """Wide gear forced through acquisition; a 2-tap step, then the shift to narrow (L-5)."""
+    h = Harness(dut, "phase_step_across_gear_shift", "typ")
+    case = Case(h)
+    await h.start()
+    h.write("CONTROL", 0b11)                       # gear forced, wide
+    run, k_in = 0, None
+    for _ in range(START_LIMIT):
+        await h.cycle()
+        fresh = h.plant.log["fresh"][-1]
+        inside = h.last.state == S["ACQUIRE"] and abs(fresh - 16) <= IN_WINDOW and not h.plant.log["stale"][-1]
+        run = run + 1 if inside else 0
+        if run == 1:
+            k_in = h.k + 1                         # first read of the in-window run
+        if run >= 10 or h.last.lock:
+            break
+    case.check(run >= 10 and not h.last.lock, "no run of 10 in-window reads in the wide gear's ACQUIRE")
+    if run >= 10 and not h.last.lock:
+        # REF earlier: FB reads late, the code moves to the middle of code 18
+        delay = h.plant.log["fb_delay"][-1]
+        h.plant.shift_ref(-(18.5 * h.plant.tau - delay))
+        k_step = h.k + 1
+        await h.run(1)
+        h.write("CONTROL", 0)                      # automatic gear: settled, so narrow
+        k_shift = h.k + 1
+        lock = await h.run_until(lambda r: r.lock == 1, 200)
+        case.check(lock is not None, "no lock after the shift")
+        narrow = [r for r in h.since(k_shift + 1) if r.bit(2) == 0]
+        case.check(bool(narrow), "the gear stayed wide after the force was released")
+        end = lock.k if lock else h.k
+        codes = h.plant.log["fresh"][k_step - 1:end - 1]
+        under = 16 - min(codes)
+        out = [c for c in codes if abs(c - 16) > IN_WINDOW]
+        case.check(under <= 1, f"undershoot of {under} taps after the shift (L-5)")
+        case.check(not out, f"{len(out)} reads outside the lock window after the step: lock count restarted")
+        if lock:
+            case.check(lock.k - k_in <= 36, f"lock {lock.k - k_in} cycles after the in-window run began, "
+                                            f"not 32: the count restarted")
+        case.figure(f"step to code {max(codes)}, shift one cycle later, undershoot {max(under, 0)} taps, "
+                    f"lock {(lock.k - k_in) if lock else 'none'} cycles after the in-window run began")
+    case.done()
+
+
+@cocotb.test()
+async def hop_first_fb_in_stale_window(dut):
+    """Hop 8 to 9, the band 200 ppm fast, the first FB 0.45 ns before a REF rise (stale reads)."""
+    h = Harness(dut, "hop_first_fb_in_stale_window", "typ")
+    case = Case(h)
+    rec = await cold_start(h, 8)
+    case.check(rec is not None, "no cold-start lock at M = 8")
+    if rec:
+        await h.run(50)
+        h.plant.first_fb_ahead = 0.45e-9
+        h.plant.release_ppm = 200
+        h.write("DIVIDE", 9)
+        k_write, rec = await relock_after(h, case)
+        stale = sum(h.plant.log["stale"][k_write - 1:h.k - 1])
+        if rec:
+            ppm = await hold_and_measure(h, case, 9)
+            case.figure(f"relock {fmt_us(rec.k - k_write)}, {stale} stale reads before it, f error {ppm:+.1f} ppm")
+        else:
+            case.figure(f"no relock; {stale} stale reads")
+    case.done()
+
+
+def phase_step_case(gear):
+    name = f"phase_step_decays_{gear}"
+
+    async def body(dut):
+        h = Harness(dut, name, "typ")
+        case = Case(h)
+        rec = await cold_start(h, 10)
+        case.check(rec is not None, "no cold-start lock")
+        if rec:
+            h.write("CONTROL", 0b01 | (0b10 if gear == "wide" else 0))
+            await h.run(50)
+            h.plant.shift_ref(-6 * h.plant.tau)
+            k_step = h.k + 1
+            await h.run(300)
+            errors = [c - 16 for c in h.plant.log["code"][k_step - 1:]]
+            first50 = max(abs(e) for e in errors[:50])
+            last50 = max(abs(e) for e in errors[-50:])
+            settle = next((n for n in range(len(errors)) if all(abs(e) <= 1 for e in errors[n:])), None)
+            case.check(last50 <= 1, f"error still {last50} taps after 250 cycles in the {gear} gear (R-1)")
+            case.check(last50 < first50, f"error did not decay: {first50} then {last50} taps")
+            over = -min(errors)
+            case.figure(f"step +6 taps, peak {first50}, within 1 tap after {fmt_us(settle)}, "
+                        f"overshoot {max(over, 0)} taps, last 50 cycles max {last50}")
+        case.done()
+    body.__name__ = body.__qualname__ = name
+    return cocotb.test()(body)
+
+
+phase_step_decays_wide = phase_step_case("wide")
+phase_step_decays_narrow = phase_step_case("narrow")
+
+
+# ------------------------------------------------------------------------------
+# Calibration that cannot succeed
+# ------------------------------------------------------------------------------
+def squeezed(table):
+    """Bands from about 0.7 to 1.15 GHz: 1 GHz reachable, 0.5 GHz not."""
+    from model.plant import Table
+    f = lambda x: 1e9 * (x / 1e9) ** 0.3  # noqa: E731
+    return Table(f(table.f0), f(table.f_mid), f(table.f_max), table.tau, "squeezed")
+
+
+def failure_case(name, step, fault, heal, m=10):
+    async def body(dut):
+        h = Harness(dut, name, "typ")
+        case = Case(h)
+        fault(h)
+        rec = await cold_start(h, m, limit=FAIL_LIMIT)
+        case.check(rec is None, "lock declared with a calibration that cannot succeed")
+        failed = next((r for r in h.records if r.state == S["FAILED"]), None)
+        case.check(failed is not None, f"FAILED not reached within {FAIL_LIMIT} cycles "
+                                       f"(last state {h.last.state_name}): the sequencer hangs or loops")
+        if failed:
+            await h.run(20)
+            r = h.last
+            band_reg = await h.peek("BAND")
+            case.check(r.state == S["FAILED"], f"left FAILED by itself ({r.state_name})")
+            case.check(r.bit(3) == 1, "STATUS[3] (calibration failed) low in FAILED")
+            case.check(r.failed_step == step, f"STATUS step {r.failed_step}, expected {step}")
+            case.check(r.en == 1, "DCO disabled in FAILED")
+            case.check(r.band == band_reg, f"band output {r.band} is not the BAND register {band_reg}")
+            case.check(r.fine == 1024, f"fine {r.fine} in FAILED, expected 1024")
+            case.check(r.rst_div == 1, "divider not held in FAILED")
+            case.check(all(x.lock == 0 for x in h.records), "lock rose")
+            heal(h)
+            h.write("CONTROL", CONTROL_RESTART)
+            k_restart = h.k + 1
+            left = await h.run_until(lambda x: x.state != S["FAILED"], 5)
+            case.check(left is not None, "CONTROL.restart did not leave FAILED")
+            relock = await h.run_until(lambda x: x.lock == 1, START_LIMIT)
+            case.check(relock is not None, "no lock after the restart with the fault removed")
+            if relock:
+                ppm = await hold_and_measure(h, case, m)
+            case.figure(f"FAILED after {fmt_us(failed.k - h.reset_cycle)} with step {r.failed_step}, "
+                        f"band {r.band} fine {r.fine} en {r.en}; restart: lock "
+                        f"{fmt_us((relock.k - k_restart) if relock else None)}"
+                        + (f", f error {ppm:+.1f} ppm" if relock else ""))
+        else:
+            case.figure(f"no FAILED; last state {h.last.state_name}, STATUS {h.last.status}")
+        case.done()
+    body.__name__ = body.__qualname__ = name
+    return cocotb.test()(body)
+
+
+def _slow_table(h):
+    h.plant.table = h.table.scaled(0.5)
+
+
+def _normal_table(h):
+    h.plant.table = h.table
+
+
+def _squeeze(h):
+    h.plant.table = squeezed(h.table)
+
+
+def _set(attr, value):
+    return lambda h: setattr(h.plant, attr, value)
+
+
+cal_fail_no_band = failure_case("cal_fail_no_band", 2, _slow_table, _normal_table)
+cal_fail_ck_stuck = failure_case("cal_fail_ck_stuck", 3, _set("ck_stuck", True), _set("ck_stuck", False))
+cal_fail_counter_stuck = failure_case("cal_fail_counter_stuck", 1, _set("counter_stuck", True),
+                                      _set("counter_stuck", False))
+cal_fail_search_m5 = failure_case("cal_fail_search_m5", 4, _squeeze, _normal_table, m=5)
+
+
+# ------------------------------------------------------------------------------
+# Reset in the middle of a hop
+# ------------------------------------------------------------------------------
+@cocotb.test()
+async def reset_mid_hop(dut):
+    h = Harness(dut, "reset_mid_hop", "typ")
+    case = Case(h)
+    rec = await cold_start(h, 10)
+    case.check(rec is not None, "no cold-start lock")
+    if rec:
+        await h.run(50)
+        h.write("DIVIDE", 7)
+        await h.run(6)
+        in_hop = h.last.state_name
+        outs = await h.reset_mid_cycle()
+        case.check(None not in outs, "an output unknown in reset")
+        divide = await h.peek("DIVIDE")
+        case.check(divide == 10, f"DIVIDE reads {divide} after reset, not 10")
+        lock = await h.run_until(lambda r: r.lock == 1, START_LIMIT)
+        case.check(lock is not None, "no lock after the reset")
+        if lock:
+            seen = h.states_between(h.reset_cycle, lock.k)
+            case.check({"COARSE", "NORMALISE"} <= seen, f"not a full cold start: {sorted(seen)}")
+            norm, err = await norm_check(h, case)
+            ppm = await hold_and_measure(h, case, 10)
+            case.figure(f"reset in {in_hop} of the hop to 7: outputs in reset en={outs[0]} lock={outs[6]} "
+                        f"rst_div={outs[4]}; cold start lock {fmt_us(lock.k - h.reset_cycle)} at M = {h.last.m}, "
+                        f"f error {ppm:+.1f} ppm, NORM {err:+.2f} %")
+    case.done()
+
+
+# ------------------------------------------------------------------------------
+# Normalisation with CK at 1 and 0.5 GHz (R-2)
+# ------------------------------------------------------------------------------
+@cocotb.test()
+async def normalise_at_half_and_one_ghz(dut):
+    """Two cold starts: CK near 1 GHz in NORMALISE, then the DCO halved through NORMALISE."""
+    h = Harness(dut, "normalise_at_half_and_one_ghz", "typ")
+    case = Case(h)
+    norms, f_ck = [], []
+    for drift in (1.0, 0.5):
+        await (h.start() if not h.records else h.reset_mid_cycle())
+        rec = await wait_state(h, case, "NORMALISE")
+        if rec is None:
+            break
+        h.plant.drift = drift
+        k0 = h.k + 1
+        done = await h.run_until(lambda r: r.state != S["NORMALISE"], 400)
+        case.check(done is not None, "NORMALISE did not end within 400 cycles")
+        f_ck.append(h.plant.mean_frequency(k0 - 1, h.k - 1))
+        h.plant.drift = 1.0
+        lock = await h.run_until(lambda r: r.lock == 1, START_LIMIT)
+        case.check(lock is not None, f"no lock after the normalisation with the DCO x{drift}")
+        norms.append(await h.peek("NORM"))
+    if len(norms) == 2 and None not in norms:
+        ratio = (norms[1] / norms[0] - 1) * 100
+        truth = h.plant.tau / T_REF * NORM_ONE
+        case.check(abs(ratio) <= NORM_PCT, f"NORM {norms[1]} at {f_ck[1] / 1e9:.2f} GHz is {ratio:+.1f} % from "
+                                           f"{norms[0]} at {f_ck[0] / 1e9:.2f} GHz (R-2)")
+        case.figure(f"NORM {norms[0]} with CK at {f_ck[0] / 1e9:.3f} GHz, {norms[1]} at {f_ck[1] / 1e9:.3f} GHz: "
+                    f"{ratio:+.2f} %; tau/T_REF is {truth:.0f}")
+    case.done()

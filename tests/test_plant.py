@@ -1,0 +1,229 @@
+# ==============================================================================
+# test_plant.py  --  known answers of the logic bench's plant
+# ==============================================================================
+import json
+import math
+
+import numpy as np
+import pytest
+
+from model import plant
+
+F_DCO = 1e9                     # band 0 at mid-scale in the flat table
+TAU = 50e-12
+
+
+def flat_table(tau=TAU):
+    """Band b: 0.95, 1.00 and 1.05 GHz at fine 0, 1024, 2047, times 1.01^b."""
+    scale = 1.01 ** np.arange(plant.BANDS)
+    return plant.Table(0.95 * F_DCO * scale, F_DCO * scale, 1.05 * F_DCO * scale, tau, "flat")
+
+
+def table_dict(table):
+    return dict(f_fine0_hz=list(table.f0), f_fine1024_hz=list(table.f_mid),
+                f_fine2047_hz=list(table.f_max), tau_s=table.tau)
+
+
+def running(m=10, cycles=40, ahead=None, **kw):
+    """Band 0 at mid-scale (1 GHz), divider released at the third rise."""
+    p = plant.Plant(flat_table(), seed=3, t_release=0.6e-9, **kw)
+    p.first_fb_ahead = ahead
+    reads = []
+    for k in range(cycles):
+        reads.append(p.step(1, 0, plant.FINE_MID, m, 1 if k < 2 else 0, 0))
+    return p, reads
+
+
+def counter_steps(reads):
+    values = [plant.johnson_value(c) for _, c, _ in reads]
+    return [(b - a) % 10 for a, b in zip(values, values[1:])]
+
+
+def window_error(reads, f_dco, cycles=16):
+    """Counted I rises over a window against f_DCO / 2 per REF period."""
+    steps = counter_steps(reads)[-cycles:]
+    # one REF period holds f / (2 f_REF) rises; the Johnson counter shows it modulo 10
+    expected = f_dco / (2 * plant.F_REF)
+    counted = sum(s + 10 * math.floor(expected / 10) for s in steps)
+    return counted - cycles * expected
+
+
+# ------------------------------------------------------------------------------
+# Known answers
+# ------------------------------------------------------------------------------
+def test_table_interpolates_on_each_half():
+    t = flat_table()
+    assert t.frequency(0, 0) == pytest.approx(0.95e9)
+    assert t.frequency(0, 512) == pytest.approx(0.975e9)
+    assert t.frequency(0, 1024) == pytest.approx(1e9)
+    assert t.frequency(0, 2047) == pytest.approx(1.05e9)
+    assert t.frequency(1, 1024) == pytest.approx(1.01e9)
+
+
+def test_johnson_encoding_round_trip():
+    assert plant.johnson(0) == 0b01010          # all zeros, odd bits inverted
+    assert plant.johnson(5) == 0b11111 ^ 0b01010
+    assert [plant.johnson_value(plant.johnson(v)) for v in range(10)] == list(range(10))
+
+
+def test_counter_counts_i_rises_over_a_window():
+    # 1 GHz: 10 I rises a REF period, so the Johnson state repeats and a step reads 0 mod 10
+    p, reads = running(cycles=30)
+    assert abs(window_error(reads, F_DCO)) <= 1
+    # band 6 (1.0615 GHz): 10.6 rises a period
+    p = plant.Plant(flat_table(), seed=3)
+    reads = [p.step(1, 6, plant.FINE_MID, 10, 1, 0) for _ in range(30)]
+    assert abs(window_error(reads, p.table.frequency(6, plant.FINE_MID))) <= 1
+
+
+def test_counter_is_read_one_cycle_late():
+    p = plant.Plant(flat_table(), seed=3, t_count=0.2e-9)
+    p.step(1, 0, plant.FINE_MID, 10, 1, 0)
+    p.phi = 0.0
+    n0 = p.i_edges
+    _, c, _ = p.step(1, 0, plant.FINE_MID, 10, 1, 0)
+    # sampled 0.2 ns after this period's rise: no I rise yet (phase 0 to 0.2 cycles)
+    assert plant.johnson_value(c) == n0 % 10
+
+
+def test_tdc_code_for_a_known_delay():
+    p = plant.Plant(flat_table(), seed=3)
+    p.ref = [0.0, 20e-9]
+    for d_taps, code in ((16.3, 16), (0.5, 0), (3.99, 3), (31.2, 31), (40.0, 32)):
+        th = p.line_levels(20e-9 + d_taps * TAU) ^ plant.INVERTED_TAPS
+        assert plant.tdc_code(th) == code
+    # FB leading REF reads 0: the line still carries REF's low half
+    th = p.line_levels(20e-9 - 0.2e-9) ^ plant.INVERTED_TAPS
+    assert plant.tdc_code(th) == 0
+
+
+def test_tdc_code_in_the_loop():
+    # first FB 16.3 taps after a REF rise, DCO exactly 2 M f_REF: code 16 at every read after it
+    p, reads = running(cycles=12, ahead=-16.3 * TAU)
+    codes = [plant.tdc_code(th) for th, _, _ in reads[4:]]
+    assert codes == [16] * len(codes)
+    assert not any(s for _, _, s in reads)
+
+
+def test_fb_period_is_two_m_dco_periods():
+    for m in (5, 7, 10):
+        p, _ = running(m=m, cycles=20)
+        gaps = np.diff(p.fb_times)
+        assert len(gaps) > 10
+        assert gaps == pytest.approx(2 * m / F_DCO, rel=1e-9)
+
+
+def test_first_fb_after_release():
+    # released t_release after rise 2: the M-th I rise, then t_fb
+    p = plant.Plant(flat_table(), seed=3)
+    p.step(1, 0, plant.FINE_MID, 10, 1, 0)
+    p.step(1, 0, plant.FINE_MID, 10, 1, 0)
+    t_rel = p.ref[-1] + p.t_release
+    for _ in range(3):
+        p.step(1, 0, plant.FINE_MID, 10, 0, 0)
+    first = p.fb_times[0] - p.t_fb - t_rel
+    assert 9 * 2 / F_DCO < first <= 10 * 2 / F_DCO
+
+
+def test_stale_window():
+    # FB 0.6 ns before the read: stale; 16.3 taps after REF: not stale
+    p, reads = running(cycles=8, ahead=0.6e-9)
+    assert any(s for _, _, s in reads[2:4])
+    p, reads = running(cycles=8, ahead=-16.3 * TAU)
+    assert not any(s for _, _, s in reads)
+
+
+def test_divider_held_gives_no_fb():
+    p = plant.Plant(flat_table(), seed=3)
+    for _ in range(10):
+        p.step(1, 0, plant.FINE_MID, 10, 1, 0)
+    assert p.fb_times == []
+
+
+def test_dco_stopped_while_disabled():
+    p = plant.Plant(flat_table(), seed=3)
+    phi = p.phi
+    for _ in range(5):
+        p.step(0, 0, plant.FINE_MID, 10, 0, 0)
+    assert p.phi == phi and p.fb_times == []
+
+
+def test_sel_ck_word_spacing_is_half_a_dco_period():
+    p = plant.Plant(flat_table(), seed=3)
+    for _ in range(3):
+        th, _, _ = p.step(1, 0, plant.FINE_MID, 10, 1, 1)
+    level = th ^ plant.INVERTED_TAPS
+    bits = [(level >> i) & 1 for i in range(plant.NTAP)]
+    edges = [i for i in range(1, plant.NTAP) if bits[i] != bits[i - 1]]
+    gaps = np.diff(edges)
+    assert len(gaps) >= 1
+    assert np.mean(gaps) == pytest.approx(0.5 / F_DCO / TAU, abs=1.0)
+
+
+def test_drift_scales_the_dco():
+    p = plant.Plant(flat_table(), seed=3)
+    p.drift = 0.92
+    for _ in range(11):
+        p.step(1, 0, plant.FINE_MID, 10, 1, 0)
+    assert p.mean_frequency(1, 11) == pytest.approx(0.92 * F_DCO, rel=1e-9)
+
+
+def test_committed_tables_load_and_name_their_run():
+    for corner in ("typ", "slow", "fast"):
+        t = plant.load_table(corner)
+        data = json.loads((plant.TABLES / f"{corner}.json").read_text())
+        assert data["command"].startswith("python3 model/make_tables.py")
+        assert len(data["commit"]) == 40
+        assert t.f0[0] < 0.5e9 and t.f_max[-1] > 1e9
+
+
+# ------------------------------------------------------------------------------
+# A factor of 2 is caught
+# ------------------------------------------------------------------------------
+def test_i_tap_at_the_dco_rate_is_caught(monkeypatch):
+    monkeypatch.setattr(plant, "DIV2", 1)
+    # band 6 (1.0615 GHz): 21.2 counts a period where 10.6 are due (at 1 GHz the
+    # modulo-10 counter would hide it)
+    p = plant.Plant(flat_table(), seed=3)
+    reads = [p.step(1, 6, plant.FINE_MID, 10, 1, 0) for _ in range(30)]
+    assert abs(window_error(reads, p.table.frequency(6, plant.FINE_MID))) > 1
+    p, _ = running(m=7, cycles=20)
+    assert np.diff(p.fb_times) != pytest.approx(2 * 7 / F_DCO, rel=1e-3)
+
+
+def test_tau_off_by_two_is_caught():
+    p = plant.Plant(flat_table(tau=2 * TAU), seed=3)
+    p.ref = [0.0, 20e-9]
+    th = p.line_levels(20e-9 + 16.3 * TAU) ^ plant.INVERTED_TAPS
+    assert plant.tdc_code(th) != 16
+
+
+# ------------------------------------------------------------------------------
+# A garbled table fails
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("garble", ["short", "nan", "swapped", "unordered", "tau_in_ps", "missing"])
+def test_garbled_table_fails(garble):
+    data = table_dict(flat_table())
+    if garble == "short":
+        data["f_fine1024_hz"] = data["f_fine1024_hz"][:63]
+    elif garble == "nan":
+        data["f_fine0_hz"][10] = float("nan")
+    elif garble == "swapped":
+        data["f_fine0_hz"], data["f_fine2047_hz"] = data["f_fine2047_hz"], data["f_fine0_hz"]
+    elif garble == "unordered":
+        data["f_fine0_hz"][20], data["f_fine0_hz"][21] = data["f_fine0_hz"][21], data["f_fine0_hz"][20]
+    elif garble == "tau_in_ps":
+        data["tau_s"] = 50.0
+    elif garble == "missing":
+        del data["tau_s"]
+    with pytest.raises(plant.TableError):
+        plant.load_table(data)
+
+
+def test_garbled_table_file_fails(tmp_path):
+    path = tmp_path / "typ.json"
+    path.write_text('{"f_fine0_hz": [1, 2,')
+    with pytest.raises(plant.TableError):
+        plant.load_table(path)
+    with pytest.raises(plant.TableError):
+        plant.load_table(tmp_path / "none.json")

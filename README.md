@@ -173,7 +173,7 @@ kit under `$PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `si
 command that this project needs. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A
 last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-On a fresh machine, first install the Python packages with `python3 -m pip install -r requirements.txt`.
+Both commands below install the Python packages of `requirements.txt` first, once, on a fresh machine.
 The main job, the whole transistor loop at the typical corner with its figures (about an hour):
 
     make loop
