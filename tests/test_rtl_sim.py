@@ -70,9 +70,10 @@ def test_cosim_corrects_in_ngspice(tmp_path):
     params["tref0"] = "10.48n"
     values, _ = run_behav.spicerun.run(run_behav.trial_deck(params), tmp_path, "short")
     assert "phase0_ps" in values
-    rows = [line.split() for line in (tmp_path / "loop_trace.txt").read_text().splitlines()
-            if not line.startswith("#")]
-    tracking = [(int(r[2]), int(r[3])) for r in rows if r[1] == "3"][1:]
+    lines = (tmp_path / "loop_trace.txt").read_text().splitlines()
+    columns = lines[0].lstrip("# ").split()
+    rows = [dict(zip(columns, line.split())) for line in lines[1:]]
+    tracking = [(int(r["code"]), int(r["fine"])) for r in rows if r["tracking"] == "1"][1:]
     assert tracking, "the logic never reached tracking"
     code, fine = tracking[0]
     assert code != 16
