@@ -1,19 +1,29 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# loop.py  --  the whole DUMAQ loop on transistors
+# loop.py  --  the DUMAQ loop on transistors, whole or split
 # ==============================================================================
-"""The loop bench: the corner's DCO code and TDC step, then the transistor loop.
+"""The loop bench: the corner's DCO code and TDC step, then the loop.
 
-The DCO is tuned to 1 GHz (M = 10, 500 MHz outputs) by a short sweep, the TDC's
-tap delay is measured, and the logic is compiled with those presets. The whole
-transistor assembly then runs with the logic co-simulated from a REF phase
-error until it has locked and held lock. Prints lock_us, ferr_ppm, spur_dbc and
-power_mw, with the MOSFET and time-step counts of the loop deck.
+The DCO is tuned to 1 GHz (M = 10, 500 MHz outputs) by a short sweep and the
+TDC's tap delay is measured. The logic starts from those presets, written to
+its registers by the co-simulation wrapper's host, and the chip powers up from
+a supply ramp.
+
+Whole (the default): the transistor loop runs twice, from a phase error and
+from a frequency error, each to ten REF cycles after lock. Split (--split): ten
+REF cycles on transistors started in lock, then the settling runs on
+behavioural blocks fitted at the corner. Every figure is printed as
+'name = number', with a line naming the run that made it.
 """
 import argparse
+import datetime
+import os
 import re
+import shutil
 import subprocess
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -27,34 +37,45 @@ from model import loop as model  # noqa: E402
 # ------------------------------------------------------------------------------
 # Operating point
 # ------------------------------------------------------------------------------
-F_REF  = 50e6
-T_REF  = 1.0 / F_REF
-M      = 10
-F_DCO  = 2 * M * F_REF
-F_OUT  = F_DCO / 2
-NTAP   = 32
-CENTER = NTAP / 2 + 0.5          # taps from REF to an FB edge read as code 16
-LATENCY = 0.25e-9                # the samplers' delay after FB, less than a tap's worth of it
-LOAD_F = 0.5e-12                 # tile clock tree on each output
+F_REF   = 50e6
+T_REF   = 1.0 / F_REF
+M       = 10
+F_DCO   = 2 * M * F_REF
+F_OUT   = F_DCO / 2
+NTAP    = 32
+CENTER  = NTAP / 2 + 0.5         # taps from REF to an FB edge read as code 16
+BEHAV_LATENCY = 10e-12           # the behavioural samplers' clock delay
 
-PHASE0   = 0.3e-9                # REF phase error at the start (FB late)
-SETTLE   = 8                     # REF cycles from enable to the divider's release: the bias,
-                                 # pulled off during the reset's nanosecond, settles in 150 ns
-BIAS_NODES = {"pbias", "nbias", "xiref.rs", "xiref.su", "xdco.pgate", "xdco.ngate", "xdco.pdump"}
-TSTOP    = 1.4e-6
-TRIAL    = 220e-9
-STEP     = 20e-12                # 50 steps a DCO period
-REF_START = 1e-9                 # first REF rise, after the logic's reset; the enable follows it
-OPTIONS  = "method=trap vntol=1e-4"   # 1.4 times faster than 1 uV, edges within 0.3 ps
+PHASE0    = 0.3e-9               # FB late at the first read, phase start
+FERR      = 0.02                 # preset fine code off in frequency, frequency start
+EXTRA     = 10                   # REF cycles run after lock
+PRE       = 12                   # REF cycles before the window in lock, split transistor run
+IN_LOCK   = 11                   # FB edges in that window (ten periods)
+AFTER     = 3                    # REF cycles after the REF offset, split transistor run
+OFFSET_TAPS = 3                  # REF offset of the split transistor run, in taps (REF later)
 
-BUS_IN = ["ref_d", "rst_n_d", "stale_d", "c4_d", "c3_d", "c2_d", "c1_d", "c0_d"] \
-    + [f"t{n}_d" for n in range(NTAP - 1, -1, -1)] + ["zero"] * 21
-BUS_OUT = ["lock_d", "sel_ck_d", "rst_div_d", "en_d", "m3_d", "m2_d", "m1_d", "m0_d"] \
-    + [f"f{n}_d" for n in range(10, -1, -1)] + [f"b{n}_d" for n in range(5, -1, -1)] \
-    + [f"r{n}" for n in range(15, -1, -1)]
-DRIVEN = ["sel_ck", "rst_div", "en", "m3", "m2", "m1", "m0"] \
-    + [f"f{n}" for n in range(10, -1, -1)] + [f"b{n}" for n in range(5, -1, -1)]
-SENSED = ["stale", "c4", "c3", "c2", "c1", "c0"] + [f"t{n}" for n in range(NTAP - 1, -1, -1)]
+# Host writes take one REF cycle each from the first REF edge and CONTROL is
+# the ninth, so SETTLE must outlast it. The bias, started from the supply ramp,
+# settles with a 32 ns time constant, and the DCO is within about 100 ppm of
+# its final frequency after 300 ns.
+SETTLE = 16
+
+TRAMP  = 1e-9                    # supply ramp from 0 V
+TRST   = 1.2e-9                  # logic reset release
+TREF0  = 2e-9                    # first REF rise
+TEDGE  = 80e-12                  # REF rise and fall
+STEP   = 20e-12                  # 50 steps a DCO period
+STEP_BEHAV = 50e-12
+TSTOP  = 2.5e-6                  # longest whole run; the limit on lock is 2 us
+TSTOP_BEHAV = 3e-6
+
+REGISTERS = {"CONTROL": 0x0, "BAND": 0x2, "FINE_PRESET": 0x3, "NORM": 0x4, "GAIN_P_WIDE": 0x5,
+             "GAIN_I_WIDE": 0x6, "GAIN_P_NARROW": 0x7, "GAIN_I_NARROW": 0x8, "SETTLE": 0xC}
+BYPASS = 1 << 4
+BAND_FORCED = 1 << 5
+TRACE_COLUMNS = ("time_ns", "code", "fine", "lock", "tracking")
+WAVES = ("i", "fb", "ref", "lock", "rst_div", "idd", "osc", "tapi")
+WAVES_BEHAV = ("fb", "ref", "lock", "rst_div", "tapi")
 
 
 class LoopError(RuntimeError):
@@ -110,155 +131,142 @@ def netlist_text():
 # ------------------------------------------------------------------------------
 # TDC step
 # ------------------------------------------------------------------------------
-def tap_delay(folder, vdd):
-    """Mean tap delay of the TDC line, from REF's rise and fall down taps 3 to 27."""
-    deck = ["* tdc tap delay"] + spicerun.header_lines() + spicerun.netlist_lines(["tdc"]) + [
-        f"vdd vdd 0 {vdd}",
-        "vss vss 0 0",
-        f"vref refs 0 pulse(0 {vdd} 0.5n 80p 80p 4.92n 10n)",
-        "rref refs ref 200",
-        "vfb fb 0 0",
-        "vck ck 0 0",
-        "vsel sel_ck 0 0",
-        "vclk clk 0 0",
-        "xtdc vdd vss ref fb ck sel_ck clk " + " ".join(f"t{n}" for n in range(NTAP))
-        + " c0 c1 c2 c3 c4 stale tdc",
-        ".option method=trap",
-        ".control", "set num_threads=1", "tran 2p 9n",
-        # line nodes x3 and x27 keep the input's polarity (an even number of inversions)
-        f"meas tran a_rise when v(xtdc.x3)={vdd / 2} rise=1",
-        f"meas tran b_rise when v(xtdc.x27)={vdd / 2} rise=1",
-        f"meas tran a_fall when v(xtdc.x3)={vdd / 2} fall=1 td=5n",
-        f"meas tran b_fall when v(xtdc.x27)={vdd / 2} fall=1 td=5n",
-        "let tau_ps = ((b_rise - a_rise) + (b_fall - a_fall)) / 48 * 1e12",
-        "print tau_ps", ".endc", ".end"]
-    values, _ = spicerun.run("\n".join(deck) + "\n", folder, "tau")
-    if "tau_ps" not in values or not 5 < values["tau_ps"] < 500:
-        raise LoopError("tap delay not measured")
-    return values["tau_ps"] * 1e-12
+def tap_delay(folder):
+    """Tap delay of the TDC line, and the FB-after-REF delay that reads as code 16.
+
+    The tap delay is the mean over REF's rise and fall down taps 3 to 27; the
+    lock point adds the line input's delay and takes off the samplers' delay.
+    """
+    values, _ = spicerun.run_deck("loop_tau.sp", folder, blocks=["tdc"])
+    for name in ("tau_ps", "mux_ps", "sample_ps"):
+        if name not in values:
+            raise LoopError(f"the tap delay deck printed no {name}")
+    if not 5 < values["tau_ps"] < 500:
+        raise LoopError(f"tap delay {values['tau_ps']} ps is not plausible")
+    tau = values["tau_ps"] * 1e-12
+    return tau, (values["mux_ps"] + CENTER * values["tau_ps"] - values["sample_ps"]) * 1e-12
+
+
+def lock_point(folder, vdd, tau, estimate, pairs=25):
+    """FB-after-REF delay in the middle of code 16, from a vernier of FB delays.
+
+    The sweep spans three taps either side of the estimate in quarter taps;
+    each word is read 4 ns after its FB edge and decoded as the logic does.
+    """
+    params = dict(dstart=estimate - 3 * tau, dstep=tau / 4, tstep=10e-12, tstop=1e-9 + pairs * 10e-9)
+    spicerun.run_deck("loop_code.sp", folder, params, blocks=["tdc"])
+    waves = read_waves(Path(folder) / "code.txt", ["ref", "fb"] + [f"t{n}" for n in range(NTAP)])
+    ref = measure.crossings(*waves["ref"], vdd / 2)
+    fb = measure.crossings(*waves["fb"], vdd / 2)
+    if len(fb) < pairs or len(ref) < pairs:
+        raise LoopError(f"{len(fb)} FB and {len(ref)} REF edges in the lock-point sweep, not {pairs}")
+    delays, codes = [], []
+    for edge in fb[:pairs]:
+        taps = np.array([np.interp(edge + 4e-9, *waves[f"t{n}"]) > vdd / 2 for n in range(NTAP)])
+        codes.append(int(np.sum(taps ^ (np.arange(NTAP) % 2 == 1))))
+        delays.append(edge - ref[ref < edge][-1])
+    return measure.code_delay(delays, codes, tau)
 
 
 # ------------------------------------------------------------------------------
-# Logic presets and build
+# Logic: register writes and build
 # ------------------------------------------------------------------------------
-def presets(band, fine, kf, tau):
-    """Reset defaults of dumaq_ctrl: codes, tau/T_REF in UQ0.20, gains in UQ14.2 LSB per REF period."""
-    gains = {"GAIN_P_WIDE_RESET": model.WIDE["g"], "GAIN_I_WIDE_RESET": model.WIDE["k"],
-             "GAIN_P_NARROW_RESET": model.NARROW["g"], "GAIN_I_NARROW_RESET": model.NARROW["k"]}
-    values = {name: round(gain / kf * 4) for name, gain in gains.items()}
+def gains(kf):
+    """The four gain registers, UQ14.2 fine LSB per REF period of error."""
+    values = {"GAIN_P_WIDE": model.WIDE["g"], "GAIN_I_WIDE": model.WIDE["k"],
+              "GAIN_P_NARROW": model.NARROW["g"], "GAIN_I_NARROW": model.NARROW["k"]}
+    values = {name: round(gain / kf * 4) for name, gain in values.items()}
     if max(values.values()) >= 2**16:
         raise LoopError(f"DCO gain {kf * 1e6:.1f} ppm per LSB is too small for the gain registers")
-    values.update(M_RESET=M, BAND_RESET=band, FINE_RESET=fine, NORM_RESET=round(tau / T_REF * 2**20),
-                  CONTROL_RESET=0, SETTLE_CYCLES=SETTLE, TRACE=1)
     return values
 
 
-def build_logic(folder, values):
-    args = ["sh", str(ROOT / "tb" / "build_cosim.sh"), str(Path(folder) / "dumaq.vvp")]
-    args += [f"{name}={value}" for name, value in values.items()]
-    subprocess.run(args, check=True)
+def host_writes(band, fine, kf, tau, settle=SETTLE):
+    """Register writes in the order the host makes them, CONTROL (bypass) last.
 
-
-# ------------------------------------------------------------------------------
-# Loop deck
-# ------------------------------------------------------------------------------
-def ref_wave(vdd, tstop, shift_from=None, shift=0.0):
-    """REF edges at T_REF/2 + k T_REF, 80 ps ramps; edges from number shift_from on move by shift."""
-    points, edge, k = ["0 0"], REF_START, 0
-    ramp = 80e-12
-    while edge < tstop + T_REF:
-        rise = edge + (shift if shift_from is not None and k >= shift_from else 0.0)
-        fall = rise + T_REF / 2
-        points += [f"{rise:.6e} 0", f"{rise + ramp:.6e} {vdd}", f"{fall:.6e} {vdd}", f"{fall + ramp:.6e} 0"]
-        edge += T_REF
-        k += 1
-    return "pwl(" + " ".join(points) + ")"
-
-
-def ref_number(t):
-    """Index of the REF rise at (or just after) time t, by ref_wave's numbering."""
-    return int(round((t - REF_START) / T_REF))
-
-
-def bias_point(folder, vdd, band, fine):
-    """Bias nodes of the reference and the DCO, running at the preset code.
-
-    Taken as the mean over the last 20 ns of a 300 ns run of the reference and
-    the DCO alone: an operating point would hold the ring at its metastable
-    point, whose crowbar current sets a different bias. The loop deck starts
-    from these voltages, so the DCO runs near its preset frequency a few
-    nanoseconds after the logic's enable instead of 150 ns.
+    The band is forced from the BAND register as soon as it is written, so the
+    DCO and its bias settle at the preset band during SETTLE: a band switched
+    at the divider's release left the DCO 0.14 % slow, recovering over
+    microseconds.
     """
-    codes = {f"b{n}": (band >> n) & 1 for n in range(6)}
-    codes.update({f"f{n}": (fine >> n) & 1 for n in range(11)})
-    nodes = sorted(BIAS_NODES)
-    lines = ["* bias point"] + spicerun.header_lines() + spicerun.netlist_lines(["iref", "dco", "ckbuf"]) + [
-        f"vdd vdd 0 {vdd}", "vss vss 0 0", f"ven en 0 pwl(0 0 1n 0 1.05n {vdd})"]
-    lines += [f"v{name} {name} 0 {vdd * level}" for name, level in codes.items()]
-    lines += ["xiref vdd vss en pbias nbias iref",
-              "xdco vdd vss en pbias nbias " + " ".join(f"b{n}" for n in range(6)) + " "
-              + " ".join(f"f{n}" for n in range(11)) + " osc dco",
-              "xload vdd vss osc ck ckb ckbuf",
-              f".option {OPTIONS}",
-              ".control", "set num_threads=1", f"tran {STEP:.3e} 300n 0 {STEP:.3e}"]
-    lines += [f"meas tran bias_{n} avg v({node}) from=280n to=300n" for n, node in enumerate(nodes)]
-    lines += ["print " + " ".join(f"bias_{n}" for n in range(len(nodes))), ".endc", ".end"]
-    values, _ = spicerun.run("\n".join(lines) + "\n", folder, "bias")
-    found = {node: values[f"bias_{n}"] for n, node in enumerate(nodes) if f"bias_{n}" in values}
-    if set(found) != BIAS_NODES:
-        raise LoopError(f"bias point lacks {sorted(BIAS_NODES - set(found))}")
-    return found
+    if not 0 <= fine <= 2047 or not 0 <= band <= 63:
+        raise LoopError(f"preset codes out of range: band {band}, fine {fine}")
+    writes = [("BAND", band), ("FINE_PRESET", fine), ("NORM", round(tau / T_REF * 2**20))]
+    writes += list(gains(kf).items())
+    writes += [("SETTLE", settle), ("CONTROL", BYPASS | BAND_FORCED)]
+    return writes
 
 
-def deck(vdd, tstop, ref, bias, title="dumaq loop on transistors"):
-    half = vdd / 2
-    lines = [f"* {title}"] + spicerun.header_lines() + spicerun.netlist_lines() + [
-        f".include {ROOT / 'analog' / 'dumaq.spice'}",
-        "",
-        "* supply and reference",
-        f"vdd  vdd 0 {vdd}",
-        "vss  vss 0 0",
-        f"vref refs 0 {ref}",
-        "rref refs ref 200",
-        f"vrst rsts 0 pwl(0 0 0.1n 0 0.15n {vdd})",
-        "",
-        "* logic, co-simulated",
-        "azero zero low",
-        ".model low d_pulldown",
-        f"asense [ref rsts {' '.join(SENSED)}] [ref_d rst_n_d {' '.join(n + '_d' for n in SENSED)}] sense",
-        f".model sense adc_bridge(in_low={half} in_high={half} rise_delay=1p fall_delay=1p)",
-        f"actrl [{' '.join(BUS_IN)}] [{' '.join(BUS_OUT)}] logic",
-        '.model logic d_cosim simulation="ivlng" sim_args=["dumaq.vvp"] delay=10p',
-        f"adrive [{' '.join(n + '_d' for n in DRIVEN)} lock_d] [{' '.join(DRIVEN)} lock] drive",
-        f".model drive dac_bridge(out_low=0 out_high={vdd} out_undef={half} t_rise=50p t_fall=50p)",
-        "",
-        "* the assembly and its loads",
-        "xtop vdd vss ref en " + " ".join(f"b{n}" for n in range(6)) + " "
-        + " ".join(f"f{n}" for n in range(11)) + " m0 m1 m2 m3 rst_div sel_ck i q ib qb fb "
-        + " ".join(f"t{n}" for n in range(NTAP)) + " c0 c1 c2 c3 c4 stale dumaq",
-    ]
-    for phase in ("i", "q", "ib", "qb"):
-        lines.append(f"XCload_{phase} {phase} vss cparasitic c={LOAD_F:.3e}")
-    lines += [
-        "",
-        "",
-        "* preset voltages: the bias at its operating point",
-        ".ic " + " ".join(f"v(xtop.{node})={value:.5f}" for node, value in sorted(bias.items())),
-        f".option {OPTIONS}",
-        ".save v(i) v(fb) v(ref) v(lock) v(rst_div) i(vdd)",
-        ".control",
-        "set num_threads=1",
-        f"tran {STEP:.3e} {tstop:.5e} 0 {STEP:.3e}",
-        "wrdata loop.txt v(i) v(fb) v(ref) v(lock) v(rst_div) i(vdd)",
-        "rusage traniter trantime",
-        "print length(time)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+def write_host(folder, writes):
+    lines = ["# register writes, one a REF cycle: ADDR DATA (hex)"]
+    lines += [f"{REGISTERS[name]:x} {value:04x}  # {name}" for name, value in writes]
+    (Path(folder) / "host_writes.txt").write_text("\n".join(lines) + "\n")
 
 
-def read_waves(path, names=("i", "fb", "ref", "lock", "rst_div", "idd")):
+def build_logic(folder):
+    """The co-simulation wrapper with its trace on; the presets come through the host."""
+    wrapper = (ROOT / "tb" / "dumaq_cosim.sv").read_text()
+    if "host_writes.txt" not in wrapper:
+        raise LoopError("tb/dumaq_cosim.sv has no host reading host_writes.txt")
+    output = Path(folder) / "dumaq.vvp"
+    subprocess.run(["sh", str(ROOT / "tb" / "build_cosim.sh"), str(output), "TRACE=1"], check=True)
+    return output
+
+
+def read_trace(path):
+    """The wrapper's per-cycle trace, by its header's column names."""
+    try:
+        text = Path(path).read_text()
+    except OSError as err:
+        raise LoopError(f"no trace {path}: {err}") from None
+    return measure.read_columns(text, TRACE_COLUMNS)
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+def prepare(folder, vvp, writes, extra_files=()):
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(vvp, folder / "dumaq.vvp")
+    write_host(folder, writes)
+    for source in extra_files:
+        shutil.copy(source, folder / Path(source).name)
+    return folder
+
+
+def timed_run(deck, folder, params, blocks=None):
+    start = time.monotonic()
+    values, log = spicerun.run_deck(deck, folder, params, blocks, timeout=5 * 3600)
+    minutes = (time.monotonic() - start) / 60
+    if "SORRY" in log:
+        raise LoopError(f"the co-simulated logic stopped (vvp SORRY) in {folder}")
+    for name in ("release", "tfirst", "tlook", "timepoints"):
+        if name not in values:
+            raise LoopError(f"{folder}: the deck printed no {name}")
+    if values["tfirst"] < values["tlook"] + 1e-9:
+        raise LoopError(f"{folder}: the first read's REF edge would fall before the deck placed it")
+    values["minutes"] = minutes
+    return values
+
+
+def loop_params(center, tstop, phase, stopmode, cycles=0, shiftat=100000, shift=0.0):
+    return dict(tramp=TRAMP, trst=TRST, tref0=TREF0, tref=T_REF, tedge=TEDGE, tstep=STEP,
+                tstop=tstop, mdiv=M, center=center, phase0=phase,
+                stopmode=stopmode, extra=EXTRA, cycles=cycles, shiftat=shiftat, shift=shift)
+
+
+def transistor_run(folder, vvp, writes, params):
+    """One run of the transistor deck; its values, waveforms and trace."""
+    folder = prepare(folder, vvp, writes, [ROOT / "analog" / "dumaq.spice"])
+    values = timed_run("loop.sp", folder, params)
+    waves = read_waves(folder / "loop.txt", WAVES)
+    return values, waves, read_trace(folder / "loop_trace.txt")
+
+
+def read_waves(path, names):
     """wrdata columns: time and value for each vector, by name."""
     try:
         data = np.loadtxt(path)
@@ -271,149 +279,309 @@ def read_waves(path, names=("i", "fb", "ref", "lock", "rst_div", "idd")):
     return {name: (t[keep], data[keep, 2 * n + 1]) for n, name in enumerate(names)}
 
 
-def release_time(waves, vdd):
-    falls = measure.crossings(*waves["rst_div"], vdd / 2, rising=False)
-    if len(falls) == 0:
-        raise LoopError("the logic never released the divider")
-    return falls[0]
-
-
-def first_phase(waves, vdd, tau):
-    """FB's first rise after the release against the first REF rise after the release.
-
-    Less the estimated lock point, so a positive phase means FB late. Returns the
-    phase and the number of that REF rise, the first that a shift may move
-    without moving the release itself.
-    """
-    release = release_time(waves, vdd)
-    fb = measure.crossings(*waves["fb"], vdd / 2)
-    ref = measure.crossings(*waves["ref"], vdd / 2)
-    fb = fb[fb > release]
-    ref = ref[ref > release]
-    if len(fb) == 0 or len(ref) == 0:
-        raise LoopError("no FB or REF edge after the divider's release")
-    return fb[0] - ref[0] - (CENTER * tau - LATENCY), ref_number(ref[0])
-
-
-def locked_phase(waves, vdd, start, stop):
-    """Mean FB-after-REF delay over a window: the loop's own lock point."""
-    fb = measure.window(measure.crossings(*waves["fb"], vdd / 2), start, stop)
-    ref = measure.crossings(*waves["ref"], vdd / 2)
-    delays = [f - ref[ref < f][-1] for f in fb if np.any(ref < f)]
-    if len(delays) < 5:
-        raise LoopError("fewer than five FB edges in the locked window")
-    return float(np.mean(delays)), float(np.std(delays))
-
-
-def run_loop(folder, vdd, ref, bias, tstop, name):
-    values, log = spicerun.run(deck(vdd, tstop, ref, bias), folder, name, timeout=4 * 3600)
-    steps = re.search(r"(?im)^\s*Transient iterations\s*=\s*(\d+)", log)
-    points = re.search(r"(?im)^\s*length\(time\)\s*=\s*([0-9.eE+]+)", log)
-    if "SORRY" in log:
-        raise LoopError("the co-simulated logic stopped (vvp SORRY)")
-    waves = read_waves(Path(folder) / "loop.txt")
-    return waves, (int(float(points.group(1))) if points else None), (int(steps.group(1)) if steps else None)
+def parallel(jobs):
+    """Run callables side by side, one ngspice each ($DUMAQ_JOBS, one inside signoff)."""
+    default = "1" if "SIGNOFF_DIR" in os.environ else "2"
+    workers = max(1, int(os.environ.get("DUMAQ_JOBS", default)))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        return [future.result() for future in futures]
 
 
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
-def figures(waves, vdd, tstop):
-    t_lock, lock = waves["lock"]
-    rises = measure.crossings(t_lock, lock, vdd / 2)
+def first_phase(waves, level, center, first):
+    """FB's first rise after the first read's REF edge, against it, less center."""
+    fb = measure.crossings(*waves["fb"], level)
+    ref = measure.crossings(*waves["ref"], level)
+    ref = ref[ref > first - 1e-9]
+    if len(ref) == 0:
+        raise LoopError("no REF edge at the first read")
+    fb = fb[fb > ref[0]]
+    if len(fb) == 0:
+        raise LoopError("no FB edge after the first read's REF edge")
+    return fb[0] - ref[0] - center
+
+
+def lock_time(waves, level):
+    t, lock = waves["lock"]
+    rises = measure.crossings(t, lock, level)
     if len(rises) == 0:
         return None
-    lock_s = rises[0]
-    if np.any(measure.crossings(t_lock, lock, vdd / 2, rising=False) > lock_s):
+    if np.any(measure.crossings(t, lock, level, rising=False) > rises[0]):
         raise LoopError("lock was lost after it was first declared")
-    if tstop - lock_s < 10 * T_REF:
-        raise LoopError("fewer than ten REF cycles of locked window")
-    edges = measure.window(measure.crossings(*waves["i"], vdd / 2), lock_s, tstop)
+    if t[-1] - rises[0] < EXTRA * T_REF - 1e-9:
+        raise LoopError("fewer than ten REF cycles after lock")
+    return rises[0]
+
+
+def settle(trace, start):
+    """Settling of the TDC code to within one tap of its final value, after start.
+
+    start is the first read's REF edge; the read at that edge is blank, so the
+    record begins one REF period later.
+    """
+    times = trace["time_ns"] * 1e-9
+    reads = (trace["tracking"] > 0) & (times > start + T_REF / 2)
+    return measure.settle_time(times[reads], trace["code"][reads], start, tolerance=1.0, tail=EXTRA)
+
+
+def output_figures(waves, vdd, start, stop):
+    """Frequency error, reference spur and supply power of the I output in [start, stop]."""
+    edges = measure.window(measure.crossings(*waves["i"], vdd / 2), start, stop)
     ferr = measure.frequency_error_ppm(edges, F_OUT)
-    spur = measure.spur_dbc(edges, F_REF)
     t, idd = waves["idd"]
-    power = -measure.average(t, idd, lock_s, tstop) * vdd
-    return dict(lock_us=lock_s * 1e6, ferr_ppm=abs(ferr), ferr_signed_ppm=ferr,
-                spur_dbc=spur, power_mw=power * 1e3, locked_window_us=(tstop - lock_s) * 1e6)
+    return dict(ferr_ppm=abs(ferr), ferr_signed_ppm=ferr, spur_dbc=measure.spur_dbc(edges, F_REF),
+                power_mw=-measure.average(t, idd, start, stop) * vdd * 1e3)
 
 
-def trace_summary(folder, tau):
-    rows = [line.split() for line in (Path(folder) / "loop_trace.txt").read_text().splitlines()
-            if line and not line.startswith("#")]
-    rows = [(float(r[0]), int(r[1]), int(r[2]), int(r[3]), int(r[4]), int(r[5])) for r in rows]
-    locked = [r for r in rows if r[5]]
-    out = {"trace_cycles": len(rows)}
-    if locked:
-        out["locked_fine_min"] = min(r[3] for r in locked)
-        out["locked_fine_max"] = max(r[3] for r in locked)
-        out["locked_err_max_taps"] = max(abs(r[2] - NTAP // 2) for r in locked)
-    return out
+def start_figures(values, waves, trace, level, center, suffix=""):
+    """Lock and settling of one start, with the phase its first read met."""
+    lock = lock_time(waves, level)
+    out = {f"release{suffix}_us": values["release"] * 1e6,
+           f"phase0{suffix}_ps": first_phase(waves, level, center, values["tfirst"]) * 1e12}
+    if lock is None:
+        return out, None
+    out[f"lock{suffix}_us"] = lock * 1e6
+    out[f"settle{suffix}_us"] = settle(trace, values["tfirst"]) * 1e6
+    return out, lock
+
+
+# ------------------------------------------------------------------------------
+# Whole transistor loop
+# ------------------------------------------------------------------------------
+def ferr_preset(fine, kf):
+    """The preset fine code FERR off in frequency, towards mid-scale."""
+    step = round(FERR / kf)
+    code = fine + step if fine <= 1024 else fine - step
+    if not 0 <= code <= 2047:
+        raise LoopError(f"a {FERR:.0%} frequency error needs fine {code}, out of range")
+    return code
+
+
+def whole(folder, vvp, vdd, band, fine, kf, tau, center, emit):
+    """Phase and frequency starts of the whole transistor loop, side by side."""
+    fine_ferr = ferr_preset(fine, kf)
+    emit(f"fine_ferr = {fine_ferr}")
+    runs = parallel([
+        lambda: transistor_run(folder / "phase", vvp, host_writes(band, fine, kf, tau),
+                               loop_params(center, TSTOP, PHASE0, 1)),
+        lambda: transistor_run(folder / "ferr", vvp, host_writes(band, fine_ferr, kf, tau),
+                               loop_params(center, TSTOP, 0.0, 1)),
+    ])
+    (values, waves, trace), (values_f, waves_f, trace_f) = runs
+
+    emit("the figures below are from the whole transistor loop (schematic, logic co-simulated)")
+    figures = {"timepoints": values["timepoints"], "minutes": values["minutes"],
+               "timepoints_ferr": values_f["timepoints"], "minutes_ferr": values_f["minutes"]}
+    phase, lock = start_figures(values, waves, trace, vdd / 2, center)
+    ferr, _ = start_figures(values_f, waves_f, trace_f, vdd / 2, center, "_ferr")
+    figures.update(phase)
+    figures.update(ferr)
+    if lock is not None:
+        figures.update(output_figures(waves, vdd, lock, waves["i"][0][-1]))
+    missing = [name for name in ("lock_us", "lock_ferr_us") if name not in figures]
+    return figures, missing
+
+
+# ------------------------------------------------------------------------------
+# Split: ten REF cycles on transistors in lock, settling on fitted blocks
+# ------------------------------------------------------------------------------
+def latencies(waves, level):
+    """DCO to I tap and I tap to FB rising delays, from a running transistor loop."""
+    osc = measure.crossings(*waves["osc"], level)
+    tap = measure.crossings(*waves["tapi"], level)
+    fb = measure.crossings(*waves["fb"], level)
+    fb = fb[fb > tap[0] + 1e-9]
+    tap = tap[tap > osc[0] + 1e-9]
+    if len(fb) < 2 or len(tap) < 10:
+        raise LoopError("too few FB or I-tap edges to fit the dividers' latencies")
+    div2 = np.median([t - osc[osc < t][-1] for t in tap[-10:]])
+    divm = np.median([f - tap[tap < f][-1] for f in fb])
+    return float(div2), float(divm)
+
+
+def locked_run(folder, vvp, vdd, band, code, kf, tau, center):
+    """Transistors started in lock, ten REF cycles measured, then a REF offset.
+
+    The run starts at the swept code with FB placed at code 16. The DCO in the
+    loop runs 0.1 to 0.3 % off the sweep (its load, and the integration's own
+    error at 50 steps a period), so the first PRE cycles let the loop take that
+    up; the ten REF cycles after them give the count, the codes, the output's
+    frequency, spur and power, and the REF offset that follows gives the
+    correction's sign.
+    """
+    shift = OFFSET_TAPS * tau
+    params = loop_params(center, 1.5e-6, 0.0, 0, cycles=PRE + IN_LOCK + AFTER,
+                         shiftat=PRE + IN_LOCK, shift=shift)
+    values, waves, trace = transistor_run(folder, vvp, host_writes(band, code, kf, tau), params)
+    level = vdd / 2
+    first = values["tfirst"]
+    start = first + PRE * T_REF
+    offset_edge = first + (PRE + IN_LOCK) * T_REF + shift
+
+    # count: DCO periods in each FB period of the window
+    fb = measure.window(measure.crossings(*waves["fb"], level), start, offset_edge)
+    counts = measure.counts_between(measure.crossings(*waves["osc"], level), fb)
+    out = {"timepoints": values["timepoints"], "minutes": values["minutes"],
+           "fb_periods": len(counts), "count_errors": int(np.sum(counts != 2 * M)),
+           "phase0_locked_ps": first_phase(waves, level, center, first) * 1e12}
+    if len(counts) < IN_LOCK - 1:
+        raise LoopError(f"only {len(counts)} FB periods in the window before the REF offset")
+
+    # codes read in the window, and the read that meets the offset
+    times = trace["time_ns"] * 1e-9
+    reads = (trace["tracking"] > 0) & (times > start + T_REF / 2)
+    before = reads & (times < offset_edge + T_REF / 2)
+    after = reads & (times > offset_edge + T_REF / 2)
+    if not np.any(before) or not np.any(after):
+        raise LoopError("no tracked read in the window or after the REF offset")
+    codes = trace["code"][before]
+    out.update(code_min=int(codes.min()), code_max=int(codes.max()))
+    hit = np.nonzero(after)[0][0]
+    out["offset_code_step"] = int(trace["code"][hit] - trace["code"][hit - 1])
+    out["correction_lsb"] = int(trace["fine"][hit] - trace["fine"][hit - 1])
+    # REF later: FB reads early, the code falls and the fine code must fall
+    out["correction_wrong"] = int(not (out["offset_code_step"] < 0 and out["correction_lsb"] < 0))
+
+    out.update(output_figures(waves, vdd, fb[0], fb[-1]))
+    out["window_us"] = (fb[-1] - fb[0]) * 1e6
+    return out, waves
+
+
+def divm_states(m):
+    """State table of the behavioural divide-by-M: FB high in state 0, held there by reset."""
+    lines = ["* state output input -> next"]
+    lines += [f"{s} {'1s' if s == 0 else '0s'} 1 -> {(s + 1) % m}" for s in range(m)]
+    return "\n".join(lines) + "\n"
+
+
+def behavioural_run(folder, vvp, writes, params):
+    folder = prepare(folder, vvp, writes, [ROOT / "benches" / "behav" / "blocks.spice"])
+    (folder / "divm_state.txt").write_text(divm_states(M))
+    values = timed_run("loop_split.sp", folder, params, blocks=[])
+    waves = read_waves(folder / "loop.txt", WAVES_BEHAV)
+    return values, waves, read_trace(folder / "loop_trace.txt")
+
+
+def split(folder, vvp, vdd, band, fine, kf, f_found, tau, center, emit):
+    """Ten REF cycles on transistors in lock, then behavioural settling runs."""
+    figures, waves = locked_run(folder / "locked", vvp, vdd, band, fine, kf, tau, center)
+    emit("the figures below are from ten REF cycles on transistors started in lock "
+         "(schematic, logic co-simulated): count, code, correction, frequency, spur, power")
+    emit_figures(figures, emit)
+
+    div2_lat, divm_lat = latencies(waves, vdd / 2)
+    emit(f"div2_latency_ps = {div2_lat * 1e12:.1f}")
+    emit(f"divm_latency_ps = {divm_lat * 1e12:.1f}")
+    behav_center = CENTER * tau - BEHAV_LATENCY
+    base = dict(fcenter=f_found, kf=kf, fine0=fine, band0=band, cunit=0.0476,
+                tau=tau, div2lat=div2_lat, divmlat=divm_lat, trst=TRST, tref0=TREF0,
+                tref=T_REF, tedge=TEDGE, tstep=STEP_BEHAV, tstop=TSTOP_BEHAV, mdiv=M,
+                center=behav_center, extra=EXTRA)
+    fine_ferr = ferr_preset(fine, kf)
+    emit(f"fine_ferr = {fine_ferr}")
+    runs = parallel([
+        lambda: behavioural_run(folder / "behav_phase", vvp, host_writes(band, fine, kf, tau),
+                                dict(base, phase0=PHASE0)),
+        lambda: behavioural_run(folder / "behav_ferr", vvp, host_writes(band, fine_ferr, kf, tau),
+                                dict(base, phase0=0.0)),
+    ])
+    (values, waves_p, trace), (values_f, waves_f, trace_f) = runs
+    emit("the figures below are from the behavioural settling runs (DCO, dividers and TDC "
+         "fitted at this corner, logic co-simulated)")
+    settling = {"minutes_behav": values["minutes"] + values_f["minutes"]}
+    phase, _ = start_figures(values, waves_p, trace, 0.5, behav_center)
+    ferr, _ = start_figures(values_f, waves_f, trace_f, 0.5, behav_center, "_ferr")
+    settling.update(phase)
+    settling.update(ferr)
+    missing = [name for name in ("lock_us", "lock_ferr_us") if name not in settling]
+    return settling, missing
+
+
+# ------------------------------------------------------------------------------
+# Record
+# ------------------------------------------------------------------------------
+def record(path, corner, mode, lines, verdict):
+    """Append one run to the record of make targets, failures too."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                            capture_output=True, text=True).stdout.strip() or "unknown"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    path = Path(path)
+    text = "" if path.exists() else "# DUMAQ loop runs\n"
+    text += (f"\n## {corner['name']} ({corner['process']}, {corner['vdd']} V, {corner['temp']} C), "
+             f"{mode}: {verdict}\n\n"
+             f"Commit {commit}{' with uncommitted changes' if dirty else ''}, {stamp}, "
+             f"schematic, bench `benches/loop.py`.\n\n```\n" + "\n".join(lines) + "\n```\n")
+    # one append a run, so corners run side by side do not overwrite each other
+    with open(path, "a") as out:
+        out.write(text)
 
 
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
-def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--tstop", type=float, default=TSTOP)
-    parser.add_argument("--phase", type=float, default=PHASE0, help="REF phase error at the start, s")
-    args = parser.parse_args()
+def emit_figures(figures, emit):
+    for name, value in figures.items():
+        emit(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
+
+def bench(args, emit):
     c = spicerun.corner()
     vdd = c["vdd"]
-    folder = spicerun.run_dir("loop")
-    print(f"corner {c['name']}: {c['process']} {vdd} V {c['temp']} C")
+    folder = spicerun.run_dir(f"loop_{c['name']}_{'split' if args.split else 'whole'}")
+    emit(f"corner {c['name']}: {c['process']} {vdd} V {c['temp']} C, "
+         f"{'split' if args.split else 'whole transistor loop'}")
 
     band, fine, kf, f_found = dco.find_code(F_DCO, folder / "sweep")
-    tau = tap_delay(folder / "tau", vdd)
-    print(f"dco_band = {band}")
-    print(f"dco_fine = {fine}")
-    print(f"dco_preset_mhz = {f_found / 1e6:.3f}")
-    print(f"kdco_ppm = {kf * 1e6:.3f}")
-    print(f"tau_ps = {tau * 1e12:.2f}")
+    tau, estimate = tap_delay(folder / "tau")
+    center = lock_point(folder / "code", vdd, tau, estimate)
+    emit_figures({"dco_band": band, "dco_fine": fine, "dco_preset_mhz": f_found / 1e6,
+                  "kdco_ppm": kf * 1e6, "tau_ps": tau * 1e12,
+                  "center_estimate_ps": estimate * 1e12, "center_ps": center * 1e12,
+                  "mosfets": mosfet_count(netlist_text())}, emit)
 
-    mosfets = mosfet_count(netlist_text())
-    print(f"mosfets = {mosfets}")
+    vvp = build_logic(folder)
+    if args.split:
+        figures, missing = split(folder, vvp, vdd, band, fine, kf, f_found, tau, center, emit)
+    else:
+        figures, missing = whole(folder, vvp, vdd, band, fine, kf, tau, center, emit)
+    emit_figures(figures, emit)
+    return missing
 
-    build_logic(folder, presets(band, fine, kf, tau))
 
-    # The DCO starts on the logic's enable, itself on a REF edge, so moving REF
-    # moves everything. Instead REF steps in phase at the first read: a short
-    # run finds the first FB edge, and the full run shifts REF from that edge on.
-    bias = bias_point(folder / "bias", vdd, band, fine)
-    waves, _, _ = run_loop(folder, vdd, ref_wave(vdd, TRIAL), bias, TRIAL, "trial")
-    natural, first = first_phase(waves, vdd, tau)
-    shift = natural - args.phase
-    waves, points, steps = run_loop(folder, vdd, ref_wave(vdd, args.tstop, first, shift), bias,
-                                    args.tstop, "loop")
-    phase0, _ = first_phase(waves, vdd, tau)
-    print(f"ref_step_ps = {shift * 1e12:.1f}")
-    if points is None:
-        raise LoopError("ngspice printed no time-point count")
-    print(f"timepoints = {points}")
-    if steps is not None:
-        print(f"iterations = {steps}")
-    for name, value in trace_summary(folder, tau).items():
-        print(f"{name} = {value}")
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--split", action="store_true",
+                        help="ten REF cycles on transistors in lock and behavioural settling runs")
+    parser.add_argument("--record", help="append the run, failures too, to this file")
+    args = parser.parse_args()
 
-    result = figures(waves, vdd, args.tstop)
-    if result is None:
-        print(f"the loop did not lock within {args.tstop * 1e6:.2f} us; no lock figures", file=sys.stderr)
-        return
-    for name, value in result.items():
-        print(f"{name} = {value:.4f}")
+    lines = []
 
-    # the phase error at the start, against the lock point the loop settled to
-    delay, spread = locked_phase(waves, vdd, result["lock_us"] * 1e-6, args.tstop)
-    print(f"locked_delay_ps = {delay * 1e12:.1f}")
-    print(f"locked_delay_spread_ps = {spread * 1e12:.1f}")
-    print(f"phase0_ps = {(phase0 + CENTER * tau - LATENCY - delay) * 1e12:.1f}")
+    def emit(line):
+        print(line, flush=True)
+        lines.append(line)
+
+    corner = spicerun.corner()
+    mode = "split" if args.split else "whole transistor loop"
+    try:
+        missing = bench(args, emit)
+    except (spicerun.SimulationError, measure.MeasureError, dco.DcoError, LoopError,
+            subprocess.CalledProcessError, subprocess.TimeoutExpired, OSError) as err:
+        emit(f"loop bench failed: {err}")
+        if args.record:
+            record(args.record, corner, mode, lines, "failed")
+        return 1
+    if missing:
+        emit(f"loop bench failed: no {', '.join(missing)}")
+    if args.record:
+        record(args.record, corner, mode, lines, "failed" if missing else "ran")
+    return 1 if missing else 0
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spicerun.SimulationError, measure.MeasureError, dco.DcoError, LoopError,
-            subprocess.CalledProcessError, OSError) as err:
-        print(f"loop bench failed: {err}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(main())

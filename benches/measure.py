@@ -104,3 +104,91 @@ def average(t, v, start, stop):
     tt = np.concatenate(([start], t[inside], [stop]))
     vv = np.interp(tt, t, v)
     return float(np.trapezoid(vv, tt) / (stop - start))
+
+
+def settle_time(times, values, start, tolerance=1.0, tail=10):
+    """Time after start from which values stay within tolerance of their final value.
+
+    The final value is the median of the last tail samples. Samples before
+    start are ignored; the answer is the time of the first sample of the run
+    that stays inside, less start.
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape:
+        raise MeasureError("settling record is empty or its time and value columns differ")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise MeasureError("settling record holds values that are not numbers")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("settling record's time does not increase")
+    keep = times >= start
+    times, values = times[keep], values[keep]
+    if len(values) < tail + 1:
+        raise MeasureError(f"fewer than {tail + 1} samples after the start")
+    final = float(np.median(values[-tail:]))
+    outside = np.nonzero(np.abs(values - final) > tolerance)[0]
+    if len(outside) and outside[-1] >= len(values) - tail:
+        raise MeasureError("the record leaves the band within its last samples: not settled")
+    first = outside[-1] + 1 if len(outside) else 0
+    return float(times[first] - start)
+
+
+def counts_between(edges, marks):
+    """Number of edges in each interval [marks[k], marks[k+1])."""
+    edges = np.asarray(edges, dtype=float)
+    marks = np.asarray(marks, dtype=float)
+    if marks.ndim != 1 or len(marks) < 2 or np.any(np.diff(marks) <= 0):
+        raise MeasureError("fewer than two increasing marks")
+    return np.diff(np.searchsorted(np.sort(edges), marks, side="left"))
+
+
+def read_columns(text, need=()):
+    """Columns of a text table whose first line is '# name name ...', by name."""
+    lines = [line for line in text.splitlines() if line.strip()]
+    if not lines or not lines[0].startswith("#"):
+        raise MeasureError("table has no '# name ...' header line")
+    names = lines[0][1:].split()
+    missing = [name for name in need if name not in names]
+    if missing:
+        raise MeasureError(f"table lacks the columns {missing}")
+    rows = []
+    for line in lines[1:]:
+        if line.startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"table line has {len(fields)} fields, not {len(names)}: {line[:60]!r}")
+        try:
+            rows.append([float(x) for x in fields])
+        except ValueError as err:
+            raise MeasureError(f"not a number in table line {line[:60]!r}") from err
+    if not rows:
+        raise MeasureError("table has no rows")
+    data = np.array(rows)
+    return {name: data[:, n] for n, name in enumerate(names)}
+
+
+def code_delay(delays, codes, tau, code=16, lowest=2, highest=30):
+    """FB-after-REF delay at the middle of a TDC code's bin, from a sweep of delays.
+
+    Each read of code n places its delay within half a tap of the middle of
+    bin n; over a sweep spread evenly across whole bins the offsets average
+    out. Saturated reads (outside lowest..highest) are left out.
+    """
+    delays = np.asarray(delays, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if delays.ndim != 1 or delays.shape != codes.shape:
+        raise MeasureError("sweep is empty or its delay and code columns differ")
+    if not (np.all(np.isfinite(delays)) and np.all(np.isfinite(codes))) or not tau > 0:
+        raise MeasureError("sweep holds values that are not numbers, or the tap delay is not positive")
+    keep = (codes >= lowest) & (codes <= highest)
+    if np.count_nonzero(keep) < 8:
+        raise MeasureError("fewer than eight unsaturated reads in the sweep")
+    delays, codes = delays[keep], codes[keep]
+    order = np.argsort(delays)
+    if np.any(np.diff(codes[order]) < 0) or codes.max() - codes.min() < 2:
+        raise MeasureError("the code does not rise with the delay across the sweep")
+    middles = delays - (codes - code) * tau
+    if np.ptp(middles) > 2.5 * tau:
+        raise MeasureError("reads disagree on the lock point by more than two taps")
+    return float(np.mean(middles))

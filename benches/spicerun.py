@@ -78,8 +78,8 @@ def netlist_lines(blocks=None):
 # Run folders
 # ------------------------------------------------------------------------------
 def run_dir(sub):
-    """A run folder: under $SIGNOFF_DIR inside signoff, else build/runs/."""
-    base = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs"))
+    """A run folder: under $SIGNOFF_DIR inside signoff, else $DUMAQ_RUNS or build/runs/."""
+    base = Path(os.environ.get("SIGNOFF_DIR") or os.environ.get("DUMAQ_RUNS") or ROOT / "build" / "runs")
     path = base / sub
     path.mkdir(parents=True, exist_ok=True)
     return path
@@ -121,7 +121,8 @@ def run(deck, folder, name="deck", timeout=3600):
                           capture_output=True, text=True, timeout=timeout)
     log = proc.stdout + proc.stderr
     (folder / f"{name}.log").write_text(log)
-    if proc.returncode != 0 or re.search(r"(?m)^\s*Error|simulation\(s\) aborted|doAnalyses: ", log):
+    # a deck's own `stop when` pauses print "doAnalyses: pause requested"
+    if proc.returncode != 0 or re.search(r"(?m)^\s*Error|simulation\(s\) aborted|doAnalyses: (?!pause)", log):
         raise SimulationError(f"ngspice failed in {path}: see {name}.log")
     return parse_values(log), log
 

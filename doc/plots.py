@@ -31,20 +31,34 @@ def tuning(folder):
     fig.savefig(HERE / "tuning_typ.png")
 
 
+def trace(path):
+    """The logic's per-cycle trace, by its header's column names."""
+    lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
+    names = lines[0].lstrip("#").split()
+    rows = np.array([line.split() for line in lines[1:] if not line.startswith("#")], dtype=float)
+    return dict(zip(names, rows.T))
+
+
 def lock(folder):
-    rows = np.array([line.split() for line in (Path(folder) / "loop_trace.txt").read_text().splitlines()
-                     if line and not line.startswith("#")], dtype=float)
-    time_us, state, code, fine, wide, locked = rows.T
-    run = state == 3
+    """Code and fine code of the whole loop's two starts, from the run folders phase/ and ferr/."""
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True)
-    top.step(time_us[run] / 1e3, code[run] - 16, where="post")
+    for name, label, colour in (("phase", "phase start", "tab:blue"),
+                                ("ferr", "frequency start", "tab:orange")):
+        path = Path(folder) / name / "loop_trace.txt"
+        if not path.exists():
+            continue
+        rows = trace(path)
+        run = rows["tracking"] > 0
+        time_us = rows["time_ns"] / 1e3
+        top.step(time_us[run], rows["code"][run] - 16, where="post", color=colour, label=label)
+        bottom.step(time_us[run], rows["fine"][run], where="post", color=colour)
+        first = np.nonzero(rows["lock"] > 0)[0]
+        if len(first):
+            for axis in (top, bottom):
+                axis.axvline(time_us[first[0]], color=colour, ls="--", lw=1)
     top.set_ylabel("TDC code - 16")
-    top.set_title("Lock from a REF phase step (transistor loop, typical corner)")
-    bottom.step(time_us[run] / 1e3, fine[run], where="post", label="fine code")
-    first = np.nonzero(locked > 0)[0]
-    if len(first):
-        for axis in (top, bottom):
-            axis.axvline(time_us[first[0]] / 1e3, color="tab:red", ls="--", lw=1)
+    top.set_title("Lock from phase and frequency errors (transistor loop, typ)")
+    top.legend(loc="upper right")
     bottom.set_ylabel("fine code")
     bottom.set_xlabel("time (us)")
     fig.tight_layout()

@@ -71,3 +71,119 @@ def test_too_few_edges_fail():
         measure.frequency_hz([1e-9, 2e-9])
     with pytest.raises(measure.MeasureError):
         measure.spur_dbc(np.arange(10) * 2e-9, 50e6)
+
+
+# ------------------------------------------------------------------------------
+# Settling, counts and tables
+# ------------------------------------------------------------------------------
+def reads(codes, period=20e-9, start=0.0):
+    return start + np.arange(len(codes)) * period, np.array(codes, dtype=float)
+
+
+def test_settle_time_known_answer():
+    t, code = reads([24, 21, 19, 18, 17, 18, 16, 15, 16, 17, 16, 16, 15, 16] + [16] * 10)
+    # the last read two taps from 16 is number 5 (18), so the code stays within one tap from read 6
+    assert measure.settle_time(t, code, 0.0) == pytest.approx(6 * 20e-9)
+    assert measure.settle_time(t, code, 40e-9) == pytest.approx(4 * 20e-9)
+
+
+def test_settle_time_catches_a_factor_of_two():
+    slow = [24, 22, 20, 19, 18, 18, 18, 17] + [16] * 16
+    fast = [24, 20, 18, 17] + [16] * 20
+    t_slow = measure.settle_time(*reads(slow), 0.0)
+    t_fast = measure.settle_time(*reads(fast), 0.0)
+    assert t_slow == pytest.approx(7 * 20e-9)
+    assert t_fast == pytest.approx(3 * 20e-9)
+    assert measure.settle_time(*reads(fast, period=40e-9), 0.0) == pytest.approx(2 * t_fast)
+
+
+def test_settle_time_takes_the_final_value_from_the_tail():
+    t, code = reads([8, 10, 11, 12] + [12, 13, 12, 11, 12] * 3)
+    assert measure.settle_time(t, code, 0.0) == pytest.approx(2 * 20e-9)
+
+
+@pytest.mark.parametrize("t, v", [([], []), ([0, 1, 2], [1, 2]), ([0, 2, 1] + list(range(3, 20)), [16] * 20),
+                                  (list(range(20)), [16] * 19 + [np.nan])])
+def test_settle_time_garbled_input_fails(t, v):
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(np.array(t, dtype=float) * 20e-9, v, 0.0)
+
+
+def test_settle_time_fails_when_not_settled():
+    t, code = reads([16] * 20 + [20, 16, 16])
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(t, code, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(*reads([16] * 5), 0.0)
+
+
+def test_counts_between_marks():
+    edges = np.arange(100) * 1e-9 + 0.3e-9
+    marks = np.array([0.0, 20e-9, 40e-9, 59e-9])
+    assert list(measure.counts_between(edges, marks)) == [20, 20, 19]
+    with pytest.raises(measure.MeasureError):
+        measure.counts_between(edges, [1e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.counts_between(edges, [2e-9, 1e-9])
+
+
+def test_read_columns_by_header_name():
+    text = "# time_ns state code fine\n20.001 5 16 1000\n40.001 5 15 998\n"
+    table = measure.read_columns(text, ("code", "fine"))
+    assert list(table["code"]) == [16, 15]
+    assert list(table["fine"]) == [1000, 998]
+    reordered = measure.read_columns("# fine code\n1000 16\n", ("code",))
+    assert reordered["code"][0] == 16
+
+
+@pytest.mark.parametrize("text", ["", "20 5 16\n", "# time_ns code\n20 16 3\n", "# time_ns code\n20 x\n",
+                                  "# time_ns code\n", "# time_ns fine\n20 16\n"])
+def test_read_columns_garbled_fails(text):
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(text, ("code",))
+
+
+# ------------------------------------------------------------------------------
+# Lock point of the TDC
+# ------------------------------------------------------------------------------
+def vernier(center, tau, start=-3.0, step=0.25, pairs=25):
+    delays = center + (start + step * np.arange(pairs)) * tau
+    codes = 16 + np.floor((delays - center) / tau + 0.5)
+    return delays, codes
+
+
+def test_code_delay_known_answer():
+    delays, codes = vernier(600e-12, 54e-12)
+    assert measure.code_delay(delays, codes, 54e-12) == pytest.approx(600e-12, abs=54e-12 / 8)
+    delays, codes = vernier(410e-12, 38e-12, start=-2.0)
+    assert measure.code_delay(delays, codes, 38e-12) == pytest.approx(410e-12, abs=38e-12 / 8)
+
+
+def test_code_delay_catches_a_wrong_tap_delay():
+    delays, codes = vernier(600e-12, 54e-12, start=-1.0)
+    for wrong in (108e-12, 27e-12):
+        with pytest.raises(measure.MeasureError):
+            measure.code_delay(delays, codes, wrong)
+
+
+def test_code_delay_other_code():
+    delays, codes = vernier(600e-12, 54e-12)
+    assert measure.code_delay(delays, codes, 54e-12, code=17) == pytest.approx(654e-12, abs=7e-12)
+
+
+@pytest.mark.parametrize("case", ["short", "lengths", "nan", "falling", "saturated"])
+def test_code_delay_garbled_input_fails(case):
+    delays, codes = vernier(600e-12, 54e-12)
+    if case == "short":
+        delays, codes = delays[:5], codes[:5]
+    elif case == "lengths":
+        codes = codes[:-1]
+    elif case == "nan":
+        codes = codes.copy()
+        codes[3] = np.nan
+    elif case == "falling":
+        codes = codes[::-1]
+    elif case == "saturated":
+        codes = np.where(codes > 0, 32, 0)
+    with pytest.raises(measure.MeasureError):
+        measure.code_delay(delays, codes, 54e-12)

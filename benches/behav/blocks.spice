@@ -28,24 +28,24 @@ aosc ghz osc ring
 * ------------------------------------------------------------------------------
 * Divide by 2: toggle flip-flop held low by rst
 * ------------------------------------------------------------------------------
-.subckt div2_behav clk rst i
+.subckt div2_behav clk rst i delay=20p
 aone one high
 .model high d_pullup
 atoggle one clk null rst i null toggle
-.model toggle d_tff(clk_delay=20p set_delay=20p reset_delay=20p ic=0)
+.model toggle d_tff(clk_delay={delay} set_delay=20p reset_delay=20p ic=0)
 .ends
 
 * ------------------------------------------------------------------------------
 * Divide by M: state machine from divm_state.txt, held in state 0 by rst
 * ------------------------------------------------------------------------------
 * The state file places the first FB rise M clk rises after the release. The
-* 1.2 ns latency stands in for the divider's own, and it puts the first FB
-* edge 0.15 to 1.15 ns after REF, so a start can be set within +-0.3 ns of lock.
-.subckt divm_behav clk rst fb
+* default 1.2 ns latency puts the first FB edge 0.15 to 1.15 ns after REF, so
+* a start can be set within +-0.3 ns of lock; a fitted run gives its own.
+.subckt divm_behav clk rst fb latency=1.2n
 aone one high
 .model high d_pullup
 acount [one] clk rst [fb] counter
-.model counter d_state(clk_delay=1.2n reset_delay=100p state_file="divm_state.txt" reset_state=0)
+.model counter d_state(clk_delay={latency} reset_delay=100p state_file="divm_state.txt" reset_state=0)
 .ends
 
 * ------------------------------------------------------------------------------

@@ -102,6 +102,35 @@ of them were met on the schematic.
 6. The first clean-clone sign-off run ended in FAIL. The planted fault's message (`sign_errors`) was printed
    by the filter bench without the fault too; the fault now looks for "filter bench failed", which only a
    failing bench prints. The fast corner's loop errors were not yet on the pending list.
-7. Open: at the fast corner (ff, 1.26 V, -40 C) the loop deck's operating point fails ("timestep too
-   small") with the bias nodes preset by `.ic`, so the loop bench fails there before its trial run. At the
-   typical corner the same preset converges by source stepping. Not mended yet.
+7. At the fast corner (ff, 1.26 V, -40 C) the loop deck's operating point failed ("timestep too small")
+   with the bias nodes preset by `.ic`, so the loop bench failed there before its trial run. At the typical
+   corner the same preset converged by source stepping. The loop deck now has no operating point: the supply
+   ramps from 0 V in 1 ns and the transient starts from every node at 0 V (`uic`), as the chip powers up.
+   The fast corner starts so, and no device was changed.
+8. A 220 ns trial run found where the first FB edge fell, so that a second run could shift REF. The deck
+   now pauses itself (`stop when`) 12 ns after the divider's release, predicts the first FB rise from the
+   FB fall at the first clock and the clock period, and places the following REF edges with `alter`. The
+   run helper took the pause messages ("doAnalyses: pause requested") for a failure; it now ignores them.
+9. In the split's ten-cycle transistor run started at the fine code of the DCO sweep, the loop pulled by
+   586 ppm over the window at the typical corner. The bias had not settled after ten REF cycles of SETTLE
+   (see 10), and the band was switched at the release (see 11). With both mended, a run of the assembly up
+   to the release (iref, DCO and every load, codes static) still put the DCO 0.21 % (typ) and 0.29 % (slow)
+   below the sweep, and the loop itself ran another 0.08 % below that deck at the same code: at 50 steps a
+   period the trapezoidal integration's own frequency error is of that order and depends on the other
+   events of the deck. No other deck can give the loop's locked code to better than about 0.1 %, so the
+   extra deck was dropped. The split's transistor run now starts at the swept code with FB at code 16, lets
+   the loop take up the offset for 12 REF cycles, and measures the ten that follow.
+10. The host's register writes take one REF cycle each, and CONTROL (bypass) is the ninth, so SETTLE must
+   be at least 10 REF cycles. With 10 cycles the DCO was still 0.34 % fast at the divider's release at the
+   typical corner: from the supply ramp the bias settles with a time constant of about 32 ns (1238 MHz at
+   30 ns, 1026 MHz at 100 ns, 999.5 MHz at 190 ns). SETTLE is now 16 cycles (320 ns).
+11. With the band at its reset value (32) during SETTLE and the preset band applied at the divider's
+   release, the DCO ran 0.14 % slower after the switch than with the preset band from the start (996.4
+   against 997.8 MHz at typ) and recovered by only 60 ppm in 100 ns, because the bias of the ring depends on
+   the band it runs in. The loop bench now writes CONTROL with bypass and band_forced, so the band is the
+   preset one from its register write on.
+12. The lock point CENTER x tau less an assumed 0.25 ns sampling latency was 130 ps off at typ, so the
+   phase start was 0.43 ns instead of 0.3 ns. Computing it from the line input's delay and the sampling
+   pulse's end was still 73 ps (typ) and 97 ps (slow) early. The bench now sweeps FB across the lock point
+   on the TDC alone in quarter taps (benches/decks/loop_code.sp) and takes the middle of code 16's bin.
+
