@@ -184,10 +184,10 @@ def gains(kf):
 def host_writes(band, fine, kf, tau, settle=SETTLE):
     """Register writes in the order the host makes them, CONTROL (bypass) last.
 
-    The band is forced from the BAND register as soon as it is written, so the
-    DCO and its bias settle at the preset band during SETTLE: a band switched
-    at the divider's release left the DCO 0.14 % slow, recovering over
-    microseconds.
+    CONTROL also forces the band from the BAND register, so the DCO and its
+    bias settle at the preset band for the last eight REF cycles of SETTLE: a
+    band switched at the divider's release left the DCO 0.14 % slow,
+    recovering over microseconds.
     """
     if not 0 <= fine <= 2047 or not 0 <= band <= 63:
         raise LoopError(f"preset codes out of range: band {band}, fine {fine}")

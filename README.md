@@ -50,10 +50,14 @@ that made each figure. Sign-off runs the same benches in CI and prints its own t
 | lowest output frequency, MHz (-40 / 27 / 125 C) | <= 250 | 156 / 157 / 166 | 105 / 107 / 116 | 225 / 225 / 234 | schematic, bench `dco` |
 | highest output frequency, MHz (-40 / 27 / 125 C) | >= 500 | 778 / 794 / 832 | 558 / 573 / 610 | 1056 / 1066 / 1097 | schematic, bench `dco` |
 | least band overlap, % (-40 / 27 / 125 C) | >= 10 | 52 / 60 / 62 | 29 / 38 / 42 | 70 / 74 / 75 | schematic, bench `dco` |
-| lock from a +0.3 ns REF phase step, us | <= 2 | 0.939 | 0.939 | no figure | schematic, bench `loop` |
-| locked frequency error, ppm | <= 100 | 3.8 | 10.5 | no figure | schematic, bench `loop` |
-| reference spur at 500 MHz, dBc | <= -35 | -71.8 | -72.6 | no figure | schematic, bench `loop` |
-| power at 500 MHz, four outputs on 0.5 pF, mW | <= 20 | 5.45 | | | schematic, bench `loop` (analog supply; the logic's power is not included) |
+| lock from power-up, phase start, us (release at 0.32 us) | <= 2 | 1.04 | 1.02 | see below | behavioural settling run of the split, bench `loop --split` |
+| lock from power-up, phase start, us | <= 2 | running | 1.06 | running | whole transistor loop, `make loop-all`, doc/loop_runs.md |
+| settling to one TDC step after the first read, us (phase / frequency start) | | 0.20 / 0.30 | 0.14 / 0.22 | | split (typ), whole loop (slow) |
+| lock from a 2 % frequency error, us | | 1.24 | 1.18 | | split (typ), whole loop (slow) |
+| locked frequency error, ppm | <= 100 | 45 | 305 (split), 127 (whole loop) | | ten REF cycles on transistors in lock (split); ten REF cycles after lock (whole loop) |
+| reference spur at 500 MHz, dBc | <= -35 | -79.2 | -72.1 | | ten REF cycles on transistors in lock, split |
+| power at 500 MHz, four outputs on 0.5 pF, mW | <= 20 | 5.44 | 4.58 | | ten REF cycles on transistors in lock, split (analog supply; the logic's power is not included) |
+| FB periods not 2 M DCO periods; corrections of the wrong sign | 0 | 0; 0 | 0; 0 | | split, transistor run |
 | CK duty at the divider, 1 GHz input, % | 50 +- 1 (budget) | 49.93 | 50.26 | 50.12 | schematic, bench `ckbuf`, no mismatch |
 | quadrature error at 500 MHz, ps | <= 15 | 0.07 | 3.48 | 1.97 | schematic, bench `ckbuf`, no mismatch; the specification's row needs the drawn divider |
 | duty of the four phases, % | 48 to 52 | 50.20 to 50.30 | 49.72 to 49.85 | 50.51 to 50.59 | schematic, bench `ckbuf`, no mismatch |
@@ -65,17 +69,26 @@ that made each figure. Sign-off runs the same benches in CI and prints its own t
 | closed-loop bandwidth, narrow gear, MHz | 1.4 to 2.6 | 2.02 | | | model, model/loop.py at its nominal gains, not yet over M and corners |
 | closed-loop peaking, narrow gear, dB | <= 2 | 1.00 | | | model, as above |
 | MOSFETs in the loop deck | about 700 | 728 | | | bench `loop` |
+| highest frequency div2 divides, GHz | >= 1.25 | 3.90 | 2.70 | 5.40 | schematic, bench `div2` (configuration div2) |
+| failed cases of the logic bench (40 cases, each corner's table) | 0 | 0 | | | RTL against model/plant.py, bench `logic` |
+| output bits unknown after reset | 0 | 0 | | | Icarus, bench `reset` |
 
-The loop bench starts the transistor loop at M = 10 (1 GHz DCO, 500 MHz outputs) from the code that a short
-DCO sweep at the same corner finds, with the bias nodes at their running values and a REF phase step of
-+0.3 ns applied at the first read after the divider's release (measured against the delay the loop
-settled to, the step was +0.43 ns at typ). The loop figures come from the clean-clone run of `.ci/run`
-before this landing (`signoff run`, bench `loop`). At the typical corner the 1.4 us run took 107 103 time points
-and about 43 minutes on one core, beside the other benches, so it passes the 30 minutes after which the
-specification's split applies; the split is not built yet. At the fast corner the loop deck's operating point does not converge
-with the bias preset, so that corner gives no loop figure. The lock transient is in doc/lock_typ.png and
-the band table in doc/tuning_typ.png, both drawn by doc/plots.py from those runs' folders. The
-block-by-block swap runs that led to this loop are in doc/swap.md.
+The loop bench powers the assembly up from a 1 ns supply ramp with every node at 0 V (`uic`), as the chip
+starts, so no operating point is solved. The host in the co-simulation wrapper writes the preset codes
+(the DCO sweep's band and fine code at 1 GHz, M = 10), the gains from the measured DCO gain and NORM from the
+measured tap delay, then CONTROL with the calibration bypass, and the logic releases the divider 0.32 us
+after power-up. The whole transistor loop runs until ten REF cycles after lock, once from a REF phase error
+of about +0.3 ns and once from a fine code 2 % off in frequency. It takes 24 to 36 minutes of a core a
+corner, over the 30 minutes after which the specification's split applies, so CI runs the split at every
+corner: the settling runs with the DCO, dividers and TDC behavioural and fitted at the corner (lock,
+settling), and ten REF cycles on transistors started in lock (count, correction sign, frequency, spur and
+power). The typ and slow split figures above are from runs of `benches/loop.py --split` outside CI on the
+commit before this landing's last, and the whole-loop runs are recorded in doc/loop_runs.md with their
+commits; the fast corner's split had not finished when this table was written. A ten-cycle window cannot
+resolve 100 ppm at slow: one tap of phase (78 ps) over 200 ns is 390 ppm, so the locked frequency row is
+missed there in both runs (it was 10.5 ppm over 23 cycles in the first loop). The lock transient is in
+doc/lock_typ.png and the band table in doc/tuning_typ.png, drawn by doc/plots.py. The block-by-block swap
+runs that led to this loop are in doc/swap.md.
 
 The jitter, relock, start-up, bandwidth-over-corners and model-agreement rows need the model bench, and
 the quadrature and duty rows need the drawn divider with mismatch samples. Neither is built yet, and

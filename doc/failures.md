@@ -128,7 +128,7 @@ of them were met on the schematic.
    release, the DCO ran 0.14 % slower after the switch than with the preset band from the start (996.4
    against 997.8 MHz at typ) and recovered by only 60 ppm in 100 ns, because the bias of the ring depends on
    the band it runs in. The loop bench now writes CONTROL with bypass and band_forced, so the band is the
-   preset one from its register write on.
+   preset one from the CONTROL write on, eight REF cycles before the release.
 12. The lock point CENTER x tau less an assumed 0.25 ns sampling latency was 130 ps off at typ, so the
    phase start was 0.43 ns instead of 0.3 ns. Computing it from the line input's delay and the sampling
    pulse's end was still 73 ps (typ) and 97 ps (slow) early. The bench now sweeps FB across the lock point
