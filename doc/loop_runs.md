@@ -1,0 +1,106 @@
+# DUMAQ loop runs
+
+This record holds every run of the whole transistor loop made by `make loop CORNER=...` or `make loop-all`,
+failed runs included, each with the commit it ran on and its date. Runs of the split made outside CI with
+`benches/loop.py --split --record doc/loop_runs.md` are recorded here too. The figures are from the
+schematic with estimated wire loads and the logic co-simulated in Icarus. CI runs the specification's split
+instead (bench `loop` with `--split`), because the whole loop takes over 30 minutes a corner.
+
+Each run powers the chip up from a 1 ns supply ramp with every node at 0 V. The host in the co-simulation
+wrapper writes the preset codes, the gains and SETTLE (16 REF cycles) and then CONTROL with bypass and the
+band forced from its register (eight REF cycles before the release), and the logic releases the divider
+about 0.32 us after power-up. The preset codes are those of the DCO sweep at 1 GHz, so both starts also
+carry the 0.1 to 0.3 % by which the DCO in the loop runs off the sweep. Two runs are made, side by side on two cores. In
+the phase start, REF is placed so that the first read meets FB 0.3 ns late. In the frequency start, the
+preset fine code is 2 % off in frequency and the first read meets FB at the lock point. Each run stops ten
+REF cycles after lock.
+
+The figures are read as follows:
+
+| figure | meaning |
+|---|---|
+| lock_us, lock_ferr_us | lock flag from power-up, so the release time is included |
+| release_us | divider release from power-up |
+| settle_us, settle_ferr_us | from the first read's REF edge until the TDC code stays within one tap of its final value |
+| phase0_ps | FB against REF at the first read, less the lock point (the middle of code 16, from a sweep of the TDC alone) |
+| ferr_ppm, spur_dbc, power_mw | I output over the ten REF cycles after lock, phase start |
+| timepoints, minutes | time points and wall time of each ngspice run (one core each) |
+
+## slow (ss, 1.14 V, 125 C), split: ran
+
+Commit 01cd421, 2026-12-22 21:22 UTC, schematic, bench `benches/loop.py`.
+
+```
+corner slow: ss 1.14 V 125 C, split
+dco_band = 60
+dco_fine = 894
+dco_preset_mhz = 999.9650
+kdco_ppm = 40.4623
+tau_ps = 78.7420
+center_estimate_ps = 806.6705
+center_ps = 904.1675
+mosfets = 728
+the figures below are from ten REF cycles on transistors started in lock (schematic, logic co-simulated): count, code, correction, frequency, spur, power
+timepoints = 53461.0000
+minutes = 19.3709
+fb_periods = 10
+count_errors = 0
+phase0_locked_ps = -87.7923
+code_min = 16
+code_max = 17
+offset_code_step = -3
+correction_lsb = -47
+correction_wrong = 0
+ferr_ppm = 304.9586
+ferr_signed_ppm = -304.9586
+spur_dbc = -72.1023
+power_mw = 4.5823
+window_us = 0.2001
+div2_latency_ps = 645.0
+divm_latency_ps = 451.2
+fine_ferr = 1388
+the figures below are from the behavioural settling runs (DCO, dividers and TDC fitted at this corner, logic co-simulated)
+minutes_behav = 0.0489
+release_us = 0.3221
+phase0_ps = 277.0687
+lock_us = 1.0207
+settle_us = 0.1600
+release_ferr_us = 0.3221
+phase0_ferr_ps = -17.7343
+lock_ferr_us = 1.2011
+settle_ferr_us = 0.3000
+```
+
+## slow (ss, 1.14 V, 125 C), whole transistor loop: ran
+
+Commit 01cd421 with uncommitted changes, 2026-12-22 21:36 UTC, schematic, bench `benches/loop.py`.
+
+```
+corner slow: ss 1.14 V 125 C, whole transistor loop
+dco_band = 60
+dco_fine = 894
+dco_preset_mhz = 999.9650
+kdco_ppm = 40.4623
+tau_ps = 78.7420
+center_estimate_ps = 806.6705
+center_ps = 904.1675
+mosfets = 728
+fine_ferr = 1388
+the figures below are from the whole transistor loop (schematic, logic co-simulated)
+timepoints = 77829.0000
+minutes = 24.2560
+timepoints_ferr = 85512.0000
+minutes_ferr = 36.3057
+release_us = 0.3221
+phase0_ps = 213.1845
+lock_us = 1.0599
+settle_us = 0.1400
+release_ferr_us = 0.3221
+phase0_ferr_ps = -87.7471
+lock_ferr_us = 1.1802
+settle_ferr_us = 0.2200
+ferr_ppm = 127.0243
+ferr_signed_ppm = 127.0243
+spur_dbc = -73.1137
+power_mw = 4.5841
+```
