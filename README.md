@@ -51,7 +51,7 @@ that made each figure. Sign-off runs the same benches in CI and prints its own t
 | highest output frequency, MHz (-40 / 27 / 125 C) | >= 500 | 778 / 794 / 832 | 558 / 573 / 610 | 1056 / 1066 / 1097 | schematic, bench `dco` |
 | least band overlap, % (-40 / 27 / 125 C) | >= 10 | 52 / 60 / 62 | 29 / 38 / 42 | 70 / 74 / 75 | schematic, bench `dco` |
 | lock from power-up, phase start, us (release at 0.32 us) | <= 2 | 1.04 | 1.02 | see below | behavioural settling run of the split, bench `loop --split` |
-| lock from power-up, phase start, us | <= 2 | 1.061 | 1.06 | 1.040 | whole transistor loop, `make loop-all`: slow from doc/loop_runs.md; typ and fast read from the logic's trace of the phase-start run, whose frequency-start run had not finished, so the bench printed no figures |
+| lock from power-up, phase start, us | <= 2 | 1.061 | 1.06 | 1.040 | whole transistor loop, `make loop-all`: typ (2.2 ppm, -63.8 dBc) and slow from doc/loop_runs.md; fast read from the logic's trace of the phase-start run, whose frequency-start run had not finished, so the bench printed no figures |
 | settling to one TDC step after the first read, us (phase / frequency start) | | 0.20 / 0.30 | 0.14 / 0.22 | | split (typ), whole loop (slow) |
 | lock from a 2 % frequency error, us | | 1.24 | 1.18 | | split (typ), whole loop (slow) |
 | locked frequency error, ppm | <= 100 | 45 | 305 (split), 127 (whole loop) | | ten REF cycles on transistors in lock (split); ten REF cycles after lock (whole loop) |

@@ -28,7 +28,8 @@ The figures are read as follows:
 
 ## slow (ss, 1.14 V, 125 C), split: ran
 
-Commit 01cd421, 2026-12-22 21:22 UTC, schematic, bench `benches/loop.py`.
+Started on commit a105c0a with uncommitted changes (the bench as committed in 01cd421), 2026-12-22 20:59 UTC,
+ended 21:22 UTC; schematic, bench `benches/loop.py`.
 
 ```
 corner slow: ss 1.14 V 125 C, split
@@ -73,7 +74,8 @@ settle_ferr_us = 0.3000
 
 ## slow (ss, 1.14 V, 125 C), whole transistor loop: ran
 
-Commit 01cd421 with uncommitted changes, 2026-12-22 21:36 UTC, schematic, bench `benches/loop.py`.
+Started on commit a105c0a with uncommitted changes (the bench as committed in 01cd421), 2026-12-22 20:33 UTC,
+ended 21:36 UTC; schematic, bench `benches/loop.py`.
 
 ```
 corner slow: ss 1.14 V 125 C, whole transistor loop
@@ -103,4 +105,39 @@ ferr_ppm = 127.0243
 ferr_signed_ppm = 127.0243
 spur_dbc = -73.1137
 power_mw = 4.5841
+```
+
+## typ (tt, 1.2 V, 27 C), whole transistor loop: ran
+
+Started on commit a105c0a with uncommitted changes (the bench as committed in 01cd421), 2026-12-22 20:33 UTC,
+ended 22:05 UTC; schematic, bench `benches/loop.py`.
+
+```
+corner typ: tt 1.2 V 27 C, whole transistor loop
+dco_band = 53
+dco_fine = 1439
+dco_preset_mhz = 999.9018
+kdco_ppm = 43.6229
+tau_ps = 54.3401
+center_estimate_ps = 536.2946
+center_ps = 609.3358
+mosfets = 728
+fine_ferr = 981
+the figures below are from the whole transistor loop (schematic, logic co-simulated)
+timepoints = 94349.0000
+minutes = 32.9223
+timepoints_ferr = 118624.0000
+minutes_ferr = 57.0860
+release_us = 0.3221
+phase0_ps = 240.8848
+lock_us = 1.0609
+settle_us = 0.1400
+release_ferr_us = 0.3221
+phase0_ferr_ps = -58.6086
+lock_ferr_us = 1.3812
+settle_ferr_us = 0.4800
+ferr_ppm = 2.1866
+ferr_signed_ppm = -2.1866
+spur_dbc = -63.8251
+power_mw = 5.4467
 ```
