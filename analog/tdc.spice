@@ -8,19 +8,25 @@
 * sampled on REF's rise. stale: FB rose up to about 0.5 ns before REF.
 
 * ------------------------------------------------------------------------------
-* line cell: inverter, wire load, clocked-inverter sampler
+* line cell: inverter, wire load, regenerative sampler
 * ------------------------------------------------------------------------------
-* The sampler is a clocked inverter: the tap sees only its gates, so the held
-* word does not kick the line when the sampler opens. t is held on its own
-* node and the wire to the logic between sampling edges.
-.subckt tdc_tap vdd vss in x p pb t
-XM1     x      in     vss    vss  sg13_lv_nmos w=0.3u l=0.15u as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ long L sets tau, not stage count
-XM2     x      in     vdd    vdd  sg13_lv_pmos w=0.6u l=0.15u as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ twice N: equal rise and fall
+* The sampler is a transmission gate onto a small node s, an inverter from s
+* to the output t, and a clocked inverter from t back to s that closes a latch.
+* The feedback is off from before the gate opens (ke high, keb low) until
+* 0.1 to 0.5 ns after it shuts, so a tap caught mid-swing regenerates to a
+* rail from the level the gate left, not toward the previous word.
+.subckt tdc_tap vdd vss in x p pb ke keb t
+XM1     x      in     vss    vss  sg13_lv_nmos w=0.3u l=0.17u as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ long L sets tau: 1.2 ns span at fast
+XM2     x      in     vdd    vdd  sg13_lv_pmos w=0.6u l=0.17u as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ twice N: equal rise and fall
 XC1     x      vss    cparasitic c=1f  $ about 10 um of Metal1/2 at 0.1 fF/um
-XM3     a      x      vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u as=0.1305p ad=0.1305p ps=1.48u pd=1.48u  $ small: light load on the tap
-XM4     t      pb     a      vdd  sg13_lv_pmos w=0.45u l=0.13u as=0.1305p ad=0.1305p ps=1.48u pd=1.48u  $ open while p is high
-XM5     t      p      b      vss  sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XM6     b      x      vss    vss  sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XM3     s      p      x      vss  sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ gate: p and pb loads as before
+XM4     s      pb     x      vdd  sg13_lv_pmos w=0.45u l=0.13u as=0.1305p ad=0.1305p ps=1.48u pd=1.48u
+XM5     t      s      vss    vss  sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u  $ small: s shares little charge with x
+XM6     t      s      vdd    vdd  sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ twice N: trip near VDD/2
+XM7     k1     t      vdd    vdd  sg13_lv_pmos w=0.15u l=0.3u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u  $ long L: weak while pb opens and ke lags
+XM8     s      ke     k1     vdd  sg13_lv_pmos w=0.15u l=0.3u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XM9     s      keb    k2     vss  sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u  $ minimum: feedback only
+XM10    k2     t      vss    vss  sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 .ends tdc_tap
 
 * ------------------------------------------------------------------------------
@@ -79,38 +85,38 @@ XMm8    mb     sel_ck md     vdd  sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348
 XMm9    m      mb     vss    vss  sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ line input, input polarity
 XMm10   m      mb     vdd    vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 * delay line and samplers
-Xtap0   vdd vss m    x0   p  pb  t0   tdc_tap
-Xtap1   vdd vss x0   x1   p  pb  t1   tdc_tap
-Xtap2   vdd vss x1   x2   p  pb  t2   tdc_tap
-Xtap3   vdd vss x2   x3   p  pb  t3   tdc_tap
-Xtap4   vdd vss x3   x4   p  pb  t4   tdc_tap
-Xtap5   vdd vss x4   x5   p  pb  t5   tdc_tap
-Xtap6   vdd vss x5   x6   p  pb  t6   tdc_tap
-Xtap7   vdd vss x6   x7   p  pb  t7   tdc_tap
-Xtap8   vdd vss x7   x8   p  pb  t8   tdc_tap
-Xtap9   vdd vss x8   x9   p  pb  t9   tdc_tap
-Xtap10  vdd vss x9   x10  p  pb  t10  tdc_tap
-Xtap11  vdd vss x10  x11  p  pb  t11  tdc_tap
-Xtap12  vdd vss x11  x12  p  pb  t12  tdc_tap
-Xtap13  vdd vss x12  x13  p  pb  t13  tdc_tap
-Xtap14  vdd vss x13  x14  p  pb  t14  tdc_tap
-Xtap15  vdd vss x14  x15  p  pb  t15  tdc_tap
-Xtap16  vdd vss x15  x16  p  pb  t16  tdc_tap
-Xtap17  vdd vss x16  x17  p  pb  t17  tdc_tap
-Xtap18  vdd vss x17  x18  p  pb  t18  tdc_tap
-Xtap19  vdd vss x18  x19  p  pb  t19  tdc_tap
-Xtap20  vdd vss x19  x20  p  pb  t20  tdc_tap
-Xtap21  vdd vss x20  x21  p  pb  t21  tdc_tap
-Xtap22  vdd vss x21  x22  p  pb  t22  tdc_tap
-Xtap23  vdd vss x22  x23  p  pb  t23  tdc_tap
-Xtap24  vdd vss x23  x24  p  pb  t24  tdc_tap
-Xtap25  vdd vss x24  x25  p  pb  t25  tdc_tap
-Xtap26  vdd vss x25  x26  p  pb  t26  tdc_tap
-Xtap27  vdd vss x26  x27  p  pb  t27  tdc_tap
-Xtap28  vdd vss x27  x28  p  pb  t28  tdc_tap
-Xtap29  vdd vss x28  x29  p  pb  t29  tdc_tap
-Xtap30  vdd vss x29  x30  p  pb  t30  tdc_tap
-Xtap31  vdd vss x30  x31  p  pb  t31  tdc_tap
+Xtap0   vdd vss m    x0   p  pb  ke keb t0   tdc_tap
+Xtap1   vdd vss x0   x1   p  pb  ke keb t1   tdc_tap
+Xtap2   vdd vss x1   x2   p  pb  ke keb t2   tdc_tap
+Xtap3   vdd vss x2   x3   p  pb  ke keb t3   tdc_tap
+Xtap4   vdd vss x3   x4   p  pb  ke keb t4   tdc_tap
+Xtap5   vdd vss x4   x5   p  pb  ke keb t5   tdc_tap
+Xtap6   vdd vss x5   x6   p  pb  ke keb t6   tdc_tap
+Xtap7   vdd vss x6   x7   p  pb  ke keb t7   tdc_tap
+Xtap8   vdd vss x7   x8   p  pb  ke keb t8   tdc_tap
+Xtap9   vdd vss x8   x9   p  pb  ke keb t9   tdc_tap
+Xtap10  vdd vss x9   x10  p  pb  ke keb t10  tdc_tap
+Xtap11  vdd vss x10  x11  p  pb  ke keb t11  tdc_tap
+Xtap12  vdd vss x11  x12  p  pb  ke keb t12  tdc_tap
+Xtap13  vdd vss x12  x13  p  pb  ke keb t13  tdc_tap
+Xtap14  vdd vss x13  x14  p  pb  ke keb t14  tdc_tap
+Xtap15  vdd vss x14  x15  p  pb  ke keb t15  tdc_tap
+Xtap16  vdd vss x15  x16  p  pb  ke keb t16  tdc_tap
+Xtap17  vdd vss x16  x17  p  pb  ke keb t17  tdc_tap
+Xtap18  vdd vss x17  x18  p  pb  ke keb t18  tdc_tap
+Xtap19  vdd vss x18  x19  p  pb  ke keb t19  tdc_tap
+Xtap20  vdd vss x19  x20  p  pb  ke keb t20  tdc_tap
+Xtap21  vdd vss x20  x21  p  pb  ke keb t21  tdc_tap
+Xtap22  vdd vss x21  x22  p  pb  ke keb t22  tdc_tap
+Xtap23  vdd vss x22  x23  p  pb  ke keb t23  tdc_tap
+Xtap24  vdd vss x23  x24  p  pb  ke keb t24  tdc_tap
+Xtap25  vdd vss x24  x25  p  pb  ke keb t25  tdc_tap
+Xtap26  vdd vss x25  x26  p  pb  ke keb t26  tdc_tap
+Xtap27  vdd vss x26  x27  p  pb  ke keb t27  tdc_tap
+Xtap28  vdd vss x27  x28  p  pb  ke keb t28  tdc_tap
+Xtap29  vdd vss x28  x29  p  pb  ke keb t29  tdc_tap
+Xtap30  vdd vss x29  x30  p  pb  ke keb t30  tdc_tap
+Xtap31  vdd vss x30  x31  p  pb  ke keb t31  tdc_tap
 XMd1    xd     x31    vss    vss  sg13_lv_nmos w=0.3u l=0.15u as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ dummy: last tap loaded as the others
 XMd2    xd     x31    vdd    vdd  sg13_lv_pmos w=0.6u l=0.15u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 * sampling clock: sb = not (fb and not sel_ck or not ref and sel_ck)
@@ -125,23 +131,33 @@ XMk6    kd     selb   vdd    vdd  sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps
 XMk7    sb     refb   kd     vdd  sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMk8    sb     sel_ck kd     vdd  sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 * sampling pulse: p1 = s and not s delayed by three inverters
-XMk9    k1     sb     vss    vss  sg13_lv_nmos w=0.3u l=0.2u as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ L sets the pulse, about 150 ps
-XMk10   k1     sb     vdd    vdd  sg13_lv_pmos w=0.6u l=0.2u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-XMk11   k2     k1     vss    vss  sg13_lv_nmos w=0.3u l=0.2u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMk12   k2     k1     vdd    vdd  sg13_lv_pmos w=0.6u l=0.2u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-XMk13   k3     k2     vss    vss  sg13_lv_nmos w=0.3u l=0.2u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMk14   k3     k2     vdd    vdd  sg13_lv_pmos w=0.6u l=0.2u as=0.174p ad=0.174p ps=1.78u pd=1.78u
-XMk15   p1     sb     vss    vss  sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ drives 9 um of driver gate
+XMk9    k1     sb     vss    vss  sg13_lv_nmos w=0.3u l=0.3u as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ L sets the pulse, about 300 ps
+XMk10   k1     sb     vdd    vdd  sg13_lv_pmos w=0.6u l=0.3u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMk11   k2     k1     vss    vss  sg13_lv_nmos w=0.3u l=0.3u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMk12   k2     k1     vdd    vdd  sg13_lv_pmos w=0.6u l=0.3u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMk13   k3     k2     vss    vss  sg13_lv_nmos w=0.3u l=0.3u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMk14   k3     k2     vdd    vdd  sg13_lv_pmos w=0.6u l=0.3u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMk15   p1     sb     vss    vss  sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ drives 14 um of driver gate
 XMk16   p1     k3     vss    vss  sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 XMk17   k4     sb     vdd    vdd  sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMk18   p1     k3     k4     vdd  sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
-* sampling pulse drivers
-XMk19   pb     p1     vss    vss  sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u  $ 32 pmos gates and the net
-XMk20   pb     p1     vdd    vdd  sg13_lv_pmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u
-XMk21   p      pb     vss    vss  sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ 32 nmos gates and the net
-XMk22   p      pb     vdd    vdd  sg13_lv_pmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+* sampling pulse drivers: pb and p shut the gate together
+XMk19   n1     p1     vss    vss  sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u  $ strong fall: p opens the gate with pb
+XMk20   n1     p1     vdd    vdd  sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u  $ sets when p shuts the gate
+XMk21   p      n1     vss    vss  sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ 32 nmos gates and the net
+XMk22   p      n1     vdd    vdd  sg13_lv_pmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+XMk23   pb     p1     vss    vss  sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u  $ 32 pmos gates and the net
+XMk24   pb     p1     vdd    vdd  sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ weak rise: pb shuts the gate with p, within 12 ps
 XCp     p      vss    cparasitic c=35f  $ spans the line: about 350 um of Metal2 at 0.1 fF/um
 XCpb    pb     vss    cparasitic c=35f  $ spans the line: about 350 um of Metal2 at 0.1 fF/um
+* sampler feedback clocks: off before the gate opens, on after it shuts
+XMk25   keb    p1     vss    vss  sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ strong fall: off with pb
+XMk26   keb    p1     vdd    vdd  sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ weak rise: on 0.1 ns or more after the gate shuts
+XMk27   ke     keb    vss    vss  sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ weak fall: on after keb
+XMk28   ke     keb    vdd    vdd  sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u  $ strong rise: off with p
+XCke    ke     vss    cparasitic c=35f  $ spans the line: about 350 um of Metal2 at 0.1 fF/um
+XCkeb   keb    vss    cparasitic c=35f  $ spans the line: about 350 um of Metal2 at 0.1 fF/um
+
 * read pulse: rp = ref and not ref delayed by three inverters
 XMq1    r1     refb   vss    vss  sg13_lv_nmos w=0.3u l=0.2u as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ as the sampling pulse
 XMq2    r1     refb   vdd    vdd  sg13_lv_pmos w=0.6u l=0.2u as=0.174p ad=0.174p ps=1.78u pd=1.78u

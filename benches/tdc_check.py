@@ -3,11 +3,13 @@
 # ==============================================================================
 """Bench of analog/tdc.spice at the corner in force.
 
-Run 1 (sel_ck low): REF at 50 MHz, FB delayed by a different d each REF cycle,
-clk at 500 MHz. The word sampled on FB is decoded into a code; tau comes from
-a linear fit of code against d, DNL from the tap crossings of the line.
-Run 2 (sel_ck high): CK near 1 GHz runs down the line and REF's fall samples
-it; the mean spacing of transitions is T_CK/2 in taps. clk runs at 725 MHz.
+Run 1 (deck tdc_line.sp, sel_ck low): REF at 50 MHz, FB delayed by a different
+d each REF cycle, clk at 500 MHz. The word sampled on FB is decoded into a
+code; tau comes from a linear fit of code against d, the line's INL and DNL in
+taps from the crossing times of REF's edges at the taps.
+Run 2 (deck tdc_norm.sp, sel_ck high): CK near 1 GHz runs down the line and
+REF's fall samples it; the mean spacing of transitions is T_CK/2 in taps. clk
+runs at 725 MHz.
 
 Decode rule: odd taps are inverted; the normalised word is a thermometer,
 ones first, and the code is its number of ones (taps REF passed before FB).
@@ -18,10 +20,12 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import spicerun  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import spicerun  # noqa: E402
 
 TAPS = 32
+FB_EDGES = 49          # FB edges in the line deck
+MID_BAND = 0.2         # no logic level within 0.2 VDD of VDD/2
 T_REF = 20e-9
 CLK_DELAY = 1.5e-9
 
@@ -93,8 +97,29 @@ def johnson_value(bits):
     raise DecodeError(f"not a Johnson state: {''.join(map(str, a))}")
 
 
+def line_linearity(times):
+    """INL and DNL in taps of one edge's crossing times at successive taps.
+
+    The tap delay is the least-squares slope of time against tap number;
+    INL is each crossing's distance from that line and DNL each step's
+    excess over it, both in taps. Returns (inl, dnl, tau).
+    """
+    t = np.asarray(times, dtype=float)
+    if t.ndim != 1 or t.size < 3:
+        raise DecodeError("a line needs at least three crossing times")
+    if not np.all(np.isfinite(t)):
+        raise DecodeError("a crossing time is missing or not a number")
+    if np.any(np.diff(t) <= 0):
+        raise DecodeError("crossing times do not increase down the line")
+    k = np.arange(t.size)
+    tau, offset = np.polyfit(k, t, 1)
+    inl = (t - (offset + tau * k)) / tau
+    dnl = np.diff(t) / tau - 1
+    return inl, dnl, float(tau)
+
+
 # ------------------------------------------------------------------------------
-# Deck pieces
+# Runs and waveforms
 # ------------------------------------------------------------------------------
 def count_mosfets(lines):
     """MOSFETs of subcircuit tdc, through its own subcircuits."""
@@ -126,45 +151,6 @@ def count_mosfets(lines):
     return count("tdc")
 
 
-def source(name, node, wave):
-    """A clock through 200 ohm, as from a driving stage."""
-    return [f"V{name} {node}_s 0 {wave}", f"R{name} {node}_s {node} 200"]
-
-
-def pwl_pulses(rises, width, edge, vdd):
-    points = ["0 0"]
-    for t in rises:
-        points += [f"{t:.5e} 0", f"{t + edge:.5e} {vdd}",
-                   f"{t + edge + width:.5e} {vdd}", f"{t + 2 * edge + width:.5e} 0"]
-    return "pwl(" + " ".join(points) + ")"
-
-
-def deck(title, vdd, sel_ck, fb_rises, ck_period, clk_period, t_stop, meas):
-    taps = " ".join(f"t{k}" for k in range(TAPS))
-    lines = [f"* {title}", *spicerun.header_lines(), *spicerun.netlist_lines(["tdc"]),
-             "Vdd vdd 0 {vdd}", "Vss vss 0 0",
-             *source("ref", "ref", f"pulse(0 {vdd} 2n 80p 80p 9.92n 20n)"),
-             *source("fb", "fb", pwl_pulses(fb_rises, 4e-9, 80e-12, vdd)),
-             *source("ck", "ck", f"pulse(0 {vdd} 0.3n 40p 40p {ck_period / 2 - 40e-12:.5e} {ck_period:.5e})"),
-             *source("clk", "clk", f"pulse(0 {vdd} {CLK_DELAY:.5e} 40p 40p {clk_period / 2 - 40e-12:.5e} {clk_period:.5e})"),
-             *source("sel", "sel_ck", f"dc {vdd if sel_ck else 0}"),
-             f"Xtdc vdd vss ref fb ck sel_ck clk {taps} c0 c1 c2 c3 c4 stale tdc"]
-    # outputs: wire to the logic's input register
-    for net in [f"t{k}" for k in range(TAPS)] + [f"c{k}" for k in range(5)] + ["stale"]:
-        lines.append(f"XCw_{net} {net} vss cparasitic c=2f")
-    lines += [".option method=trap",
-              f".tran 0.1n {t_stop:.5e} 0 50p", *meas, ".control", "set num_threads=1", "run",
-              "linearize " + " ".join(f"v({n})" for n in
-                                      [f"t{k}" for k in range(TAPS)] + [f"c{k}" for k in range(5)]
-                                      + ["stale", "ref", "fb"]),
-              "set wr_singlescale", "set wr_vecnames",
-              "wrdata waves.txt " + " ".join(f"v({n})" for n in
-                                             [f"t{k}" for k in range(TAPS)] + [f"c{k}" for k in range(5)]
-                                             + ["stale", "ref", "fb"]),
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
 def read_waves(path):
     data = np.loadtxt(path, skiprows=1)
     return data[:, 0], data[:, 1:]
@@ -191,6 +177,17 @@ def meas_values(log):
 # ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
+def word_held(early, late, vdd):
+    """A held word: no tap changes its bit and none sits between the logic levels.
+
+    A tap between 0.3 and 0.7 VDD is read as either value by the logic's
+    input register, so the word it reads may differ from the one held.
+    """
+    early, late = np.asarray(early, dtype=float), np.asarray(late, dtype=float)
+    undefined = [np.any(np.abs(v - vdd / 2) < MID_BAND * vdd) for v in (early, late)]
+    return np.array_equal(bits(early, vdd), bits(late, vdd)) and not any(undefined)
+
+
 def clk_edges(t0, t1, clk_period, offset=None):
     """Rising clk edges (source midpoints) in (t0, t1], and the first edge."""
     first = (CLK_DELAY if offset is None else offset) + 20e-12
@@ -236,23 +233,24 @@ def main():
     folder = spicerun.run_dir("tdc")
     mosfets = count_mosfets(spicerun.netlist_lines(["tdc"]))
 
-    # run 1: FB sweep
+    # run 1: FB sweep (deck tdc_line.sp holds one FB edge a REF cycle)
     sweep = [round(-0.3 + 0.1 * k, 3) for k in range(20)]
     # stale probes, each after a late FB so that the word it reads must change
     stale_probe = [-0.9, -0.8, -0.7, -0.65, -0.6, -0.55, -0.5, -0.45, -0.4, -0.35,
                    -0.25, -0.15, -0.05, 0.05]
     delays = [0.8] + sweep + [x for d in stale_probe for x in (1.0, d)]
+    if len(delays) != FB_EDGES:
+        raise SystemExit(f"the line deck holds {FB_EDGES} FB edges, the sweep {len(delays)}")
     ref_rises = [2e-9 + 20e-9 * (k + 1) for k in range(len(delays))]
     fb_rises = [r + d * 1e-9 for r, d in zip(ref_rises, delays)]
     t_stop = ref_rises[-1] + 20e-9
-    t_cross = ref_rises[1]
-    meas = [f".meas tran xr_{k} when v(xtdc.x{k})='vdd/2' cross=1 td={t_cross - 1e-9:.5e}"
-             for k in range(TAPS)]
-    meas += [f".meas tran xf_{k} when v(xtdc.x{k})='vdd/2' cross=1 td={t_cross + 9e-9:.5e}"
-             for k in range(TAPS)]
+    # crossings on the cycle of the earliest FB: its sampling pulse ends before
+    # REF's edge enters the line, so no sampler is open while the edge runs
+    t_cross = ref_rises[delays.index(min(delays))]
+    params = {f"fb{k + 1}": f"{t:.5e}" for k, t in enumerate(fb_rises)}
+    params.update(tcross=f"{t_cross - 1e-9:.5e}", tstop=f"{t_stop:.5e}")
     sub1 = Path(folder) / "sweep"
-    _, log = spicerun.run(deck("tdc sweep", vdd, False, fb_rises, 1e-9, 2e-9, t_stop, meas),
-                          sub1, "sweep")
+    _, log = spicerun.run_deck("tdc_line.sp", sub1, params, ["tdc"])
     mv = meas_values(log)
     time, table = read_waves(sub1 / "waves.txt")
 
@@ -265,7 +263,7 @@ def main():
         late = sample(time, table, late_t)
         margins.append(level_margin(early[:TAPS], vdd))
         margins.append(level_margin(late[:TAPS], vdd))
-        if not np.array_equal(bits(early[:TAPS], vdd), bits(late[:TAPS], vdd)):
+        if not word_held(early[:TAPS], late[:TAPS], vdd):
             held_errors += 1
         at_rail = np.abs(early[:TAPS] - vdd / 2) > 0.4 * vdd
         droop = max(droop, float(np.max(np.abs(late[:TAPS] - early[:TAPS])[at_rail])))
@@ -301,11 +299,11 @@ def main():
 
     rise = np.array([mv[f"xr_{k}"] for k in range(TAPS)])
     fall = np.array([mv[f"xf_{k}"] for k in range(TAPS)])
-    dnl = []
-    for edge in (rise, fall):
-        step = np.diff(edge)
-        dnl.append(np.max(np.abs(step / step.mean() - 1)))
-    line_tau_ps = 1e12 * np.mean([np.diff(rise).mean(), np.diff(fall).mean()])
+    inl_r, dnl_r, tau_r = line_linearity(rise)
+    inl_f, dnl_f, tau_f = line_linearity(fall)
+    line_tau_ps = 1e12 * (tau_r + tau_f) / 2
+    inl_taps = max(np.max(np.abs(inl_r)), np.max(np.abs(inl_f)))
+    dnl_taps = max(np.max(np.abs(dnl_r)), np.max(np.abs(dnl_f)))
 
     count_reads = [r + 10e-9 for r in ref_rises[2:]]
     count_errors_1, _ = count_check(time, table, vdd, count_reads, 2e-9)
@@ -317,8 +315,9 @@ def main():
     print(f"tau_ps = {tau_ps:.2f}")
     print(f"span_ns = {TAPS * tau_ps / 1e3:.4f}")
     print(f"line_tau_ps = {line_tau_ps:.2f}")
-    print(f"dnl_max_lsb = {max(dnl):.3f}")
-    print(f"inl_fit_max_lsb = {inl:.3f}")
+    print(f"inl_max_taps = {inl_taps:.3f}")
+    print(f"dnl_max_taps = {dnl_taps:.3f}")
+    print(f"inl_code_fit_max_lsb = {inl:.3f}")
     print(f"code_at_0p8ns = {codes[0]}")
     print(f"code_fit_at_0p8ns = {slope * 0.8 + intercept:.2f}")
     print(f"code_fit_at_0ns = {intercept:.2f}")
@@ -344,10 +343,10 @@ def main():
     clk_period = 1 / 725e6
     passes = 10
     ref2 = [2e-9 + 20e-9 * (k + 1) for k in range(passes + 1)]
-    fb2 = [r + 0.8e-9 for r in ref2]
     sub2 = Path(folder) / "norm"
-    spicerun.run(deck("tdc normalisation", vdd, True, fb2, ck_period, clk_period,
-                      ref2[-1] + 12e-9, []), sub2, "norm")
+    spicerun.run_deck("tdc_norm.sp", sub2,
+                      dict(tck=f"{ck_period:.6e}", tclk=f"{clk_period:.6e}",
+                           tstop=f"{ref2[-1] + 12e-9:.5e}"), ["tdc"])
     time2, table2 = read_waves(sub2 / "waves.txt")
     words = [bits(sample(time2, table2, r + 15e-9)[:TAPS], vdd) for r in ref2]
     spacing, n_spacings = transition_spacing(words)

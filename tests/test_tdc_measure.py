@@ -1,15 +1,12 @@
 # ==============================================================================
-# test_tdc_measure.py  --  TDC word decoding and normalisation spacing
+# test_tdc_measure.py  --  TDC word decoding, spacing and line linearity
 # ==============================================================================
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from tdc_check import (DecodeError, decode_word, johnson_value,  # noqa: E402
-                       normalise, transition_spacing)
+from benches.tdc_check import (DecodeError, decode_word, johnson_value,
+                               line_linearity, normalise, transition_spacing,
+                               word_held)
 
 TAPS = 32
 
@@ -109,3 +106,72 @@ def test_johnson_states_count_up():
 def test_invalid_johnson_state_raises():
     with pytest.raises(DecodeError):
         johnson_value(np.array([1, 0, 1, 0, 0]) ^ (np.arange(5) & 1))
+
+
+# held words
+def test_word_at_rails_is_held():
+    w = 1.2 * line_word(9)
+    assert word_held(w, w + 0.01, 1.2)
+
+
+def test_flipped_bit_is_not_held():
+    early = 1.2 * line_word(9).astype(float)
+    late = early.copy()
+    late[9] = 1.2 - late[9]
+    assert not word_held(early, late, 1.2)
+
+
+def test_mid_level_tap_is_not_held():
+    early = 1.2 * line_word(9).astype(float)
+    late = early.copy()
+    early[9] = late[9] = 0.65
+    assert not word_held(early, late, 1.2)
+
+
+# line INL and DNL from crossing times
+TAU = 50e-12
+
+
+def test_uniform_line_has_no_error():
+    inl, dnl, tau = line_linearity(1e-9 + TAU * np.arange(TAPS))
+    assert tau == pytest.approx(TAU, rel=1e-9)
+    assert np.max(np.abs(inl)) < 1e-6 and np.max(np.abs(dnl)) < 1e-6
+
+
+def test_known_step_error():
+    # tap 10 and all after it late by half a tap: one step of 1.5 taps
+    times = TAU * np.arange(TAPS)
+    times[10:] += TAU / 2
+    inl, dnl, tau = line_linearity(times)
+    k = np.arange(TAPS)
+    fit_tau, fit_off = np.polyfit(k, times, 1)
+    assert tau == pytest.approx(fit_tau)
+    assert dnl[9] == pytest.approx(TAU * 1.5 / fit_tau - 1)
+    assert inl == pytest.approx((times - fit_off - fit_tau * k) / fit_tau)
+    # in taps, not in seconds or in halves: a step twice as long reads as DNL 1
+    times2 = TAU * np.arange(TAPS)
+    times2[16:] += TAU
+    _, dnl2, _ = line_linearity(times2)
+    assert np.max(dnl2) == pytest.approx(1.0, abs=0.1)
+    assert np.max(dnl2) > 0.8
+
+
+def test_inl_scales_with_the_error_not_the_tap_delay():
+    times = TAU * np.arange(TAPS)
+    times[20] += 0.25 * TAU
+    inl1 = np.max(np.abs(line_linearity(times)[0]))
+    inl2 = np.max(np.abs(line_linearity(2 * times)[0]))
+    assert inl1 == pytest.approx(inl2)
+    assert inl1 == pytest.approx(0.25, abs=0.03)
+
+
+@pytest.mark.parametrize("times", [
+    TAU * np.arange(TAPS)[::-1],                        # decreasing
+    np.where(np.arange(TAPS) == 7, np.nan, TAU * np.arange(TAPS)),
+    TAU * np.array([0.0, 1.0, 1.0, 2.0]),               # a repeated crossing
+    [1e-9, 2e-9],                                       # too short
+    np.zeros((4, 4)),                                   # not a vector
+])
+def test_garbled_crossings_raise(times):
+    with pytest.raises(DecodeError):
+        line_linearity(times)
