@@ -336,6 +336,9 @@ def output_figures(waves, vdd, start, stop):
                 power_mw=-measure.average(t, idd, start, stop) * vdd * 1e3)
 
 
+NOTES = []
+
+
 def start_figures(values, waves, trace, level, center, suffix=""):
     """Lock and settling of one start, with the phase its first read met."""
     lock = lock_time(waves, level)
@@ -344,7 +347,12 @@ def start_figures(values, waves, trace, level, center, suffix=""):
     if lock is None:
         return out, None
     out[f"lock{suffix}_us"] = lock * 1e6
-    out[f"settle{suffix}_us"] = settle(trace, values["tfirst"]) * 1e6
+    # settle_us has no row: a code that never stays within one tap is said
+    # plainly and leaves the lock figures standing
+    try:
+        out[f"settle{suffix}_us"] = settle(trace, values["tfirst"]) * 1e6
+    except measure.MeasureError as err:
+        NOTES.append(f"settle{suffix}_us not measured: {err}")
     return out, lock
 
 
@@ -503,19 +511,25 @@ def split(folder, vvp, vdd, band, fine, kf, f_found, tau, center, emit):
 # ------------------------------------------------------------------------------
 # Record
 # ------------------------------------------------------------------------------
-def record(path, corner, mode, lines, verdict):
-    """Append one run to the record of make targets, failures too."""
+def source_state():
+    """The commit the run starts on, and whether tracked files differ from it."""
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True).stdout.strip() or "unknown"
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    return f"commit {commit}{' with uncommitted changes' if dirty else ''}, {stamp}"
+
+
+def record(path, corner, mode, lines, verdict, started):
+    """Append one run to the record of make targets, failures too."""
+    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     path = Path(path)
     text = "" if path.exists() else "# DUMAQ loop runs\n"
     text += (f"\n## {corner['name']} ({corner['process']}, {corner['vdd']} V, {corner['temp']} C), "
              f"{mode}: {verdict}\n\n"
-             f"Commit {commit}{' with uncommitted changes' if dirty else ''}, {stamp}, "
-             f"schematic, bench `benches/loop.py`.\n\n```\n" + "\n".join(lines) + "\n```\n")
+             f"Started on {started}, ended {stamp}; schematic, bench `benches/loop.py`.\n\n```\n"
+             + "\n".join(lines) + "\n```\n")
     # one append a run, so corners run side by side do not overwrite each other
     with open(path, "a") as out:
         out.write(text)
@@ -550,6 +564,8 @@ def bench(args, emit):
     else:
         figures, missing = whole(folder, vvp, vdd, band, fine, kf, tau, center, emit)
     emit_figures(figures, emit)
+    for note in NOTES:
+        emit(note)
     return missing
 
 
@@ -568,18 +584,19 @@ def main():
 
     corner = spicerun.corner()
     mode = "split" if args.split else "whole transistor loop"
+    started = source_state()
     try:
         missing = bench(args, emit)
     except (spicerun.SimulationError, measure.MeasureError, dco.DcoError, LoopError,
             subprocess.CalledProcessError, subprocess.TimeoutExpired, OSError) as err:
         emit(f"loop bench failed: {err}")
         if args.record:
-            record(args.record, corner, mode, lines, "failed")
+            record(args.record, corner, mode, lines, "failed", started)
         return 1
     if missing:
         emit(f"loop bench failed: no {', '.join(missing)}")
     if args.record:
-        record(args.record, corner, mode, lines, "failed" if missing else "ran")
+        record(args.record, corner, mode, lines, "failed" if missing else "ran", started)
     return 1 if missing else 0
 
 

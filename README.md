@@ -34,7 +34,7 @@ The blocks are hand-written SPICE subcircuits on `sg13_lv_nmos` and `sg13_lv_pmo
 | latch | analog/latch.spice | 12 | the differential static latch |
 | div2 | analog/div2.spice | 54 | ckbuf and two latches as a toggle flip-flop, CK copy for the TDC with an equal dummy on CKB |
 | divm | analog/divm.spice | 150 | divide-by-M of eight latches, M = 5 to 10 |
-| tdc | analog/tdc.spice | 345 | 32-tap inverter line with clocked-inverter samplers, stale flag, Johnson counter of the divider clock |
+| tdc | analog/tdc.spice | 479 | 32-tap inverter line with regenerative latch samplers, stale flag, Johnson counter of the divider clock |
 | outbuf | analog/outbuf.spice | 8 | tapered inverter chain for 0.5 pF of tile clock tree |
 | logic | rtl/*.sv | | TDC decode, error in REF periods, PI filter with wide and narrow gears, lock detector, registers |
 
@@ -50,25 +50,26 @@ that made each figure. Sign-off runs the same benches in CI and prints its own t
 | lowest output frequency, MHz (-40 / 27 / 125 C) | <= 250 | 156 / 157 / 166 | 105 / 107 / 116 | 225 / 225 / 234 | schematic, bench `dco` |
 | highest output frequency, MHz (-40 / 27 / 125 C) | >= 500 | 778 / 794 / 832 | 558 / 573 / 610 | 1056 / 1066 / 1097 | schematic, bench `dco` |
 | least band overlap, % (-40 / 27 / 125 C) | >= 10 | 52 / 60 / 62 | 29 / 38 / 42 | 70 / 74 / 75 | schematic, bench `dco` |
-| lock from power-up, phase start, us (release at 0.32 us) | <= 2 | 1.04 | 1.02 | see below | behavioural settling run of the split, bench `loop --split` |
-| lock from power-up, phase start, us | <= 2 | 1.061 | 1.06 | 1.040 | whole transistor loop, `make loop-all`: typ (2.2 ppm, -63.8 dBc) and slow from doc/loop_runs.md; fast read from the logic's trace of the phase-start run, whose frequency-start run had not finished, so the bench printed no figures |
+| lock from power-up, phase start, us (release at 0.32 us) | <= 2 | 1.04 | 1.02 | no figure | behavioural settling run of the split, `benches/loop.py --split` by hand on the regenerative TDC; at fast the bench stopped on the settling measure, since mended |
+| lock from power-up, phase start, us | <= 2 | 1.061 | 1.06 | 1.040 | whole transistor loop, `make loop-all`, earlier TDC, doc/loop_runs.md |
 | settling to one TDC step after the first read, us (phase / frequency start) | | 0.20 / 0.30 | 0.14 / 0.22 | | split (typ), whole loop (slow) |
 | lock from a 2 % frequency error, us | | 1.24 | 1.18 | | split (typ), whole loop (slow) |
-| locked frequency error, ppm | <= 100 | 45 | 305 (split), 127 (whole loop) | | ten REF cycles on transistors in lock (split); ten REF cycles after lock (whole loop) |
-| reference spur at 500 MHz, dBc | <= -35 | -79.2 | -72.1 | | ten REF cycles on transistors in lock, split |
-| power at 500 MHz, four outputs on 0.5 pF, mW | <= 20 | 5.44 | 4.58 | | ten REF cycles on transistors in lock, split (analog supply; the logic's power is not included) |
-| FB periods not 2 M DCO periods; corrections of the wrong sign | 0 | 0; 0 | 0; 0 | | split, transistor run |
+| locked frequency error, ppm | <= 100 | 45 | 270 (split), 127 (whole loop) | 111 (split), 2.3 (whole loop) | ten REF cycles on transistors in lock (split, regenerative TDC); ten REF cycles after lock (whole loop, earlier TDC) |
+| reference spur at 500 MHz, dBc | <= -35 | -81.8 | -72.2 | -71.6 | ten REF cycles on transistors in lock, split, regenerative TDC |
+| power at 500 MHz, four outputs on 0.5 pF, mW | <= 20 | 5.45 | 4.59 | 6.62 | ten REF cycles on transistors in lock, split, regenerative TDC (analog supply; the logic's power is not included) |
+| FB periods not 2 M DCO periods; corrections of the wrong sign | 0 | 0; 0 | 0; 0 | 0; 0 | split, transistor run, regenerative TDC |
 | CK duty at the divider, 1 GHz input, % | 50 +- 1 (budget) | 49.93 | 50.26 | 50.12 | schematic, bench `ckbuf`, no mismatch |
 | quadrature error at 500 MHz, ps | <= 15 | 0.07 | 3.48 | 1.97 | schematic, bench `ckbuf`, no mismatch; the specification's row needs the drawn divider |
 | duty of the four phases, % | 48 to 52 | 50.20 to 50.30 | 49.72 to 49.85 | 50.51 to 50.59 | schematic, bench `ckbuf`, no mismatch |
 | divide-by-M wrong periods, M = 5 to 10 | 0 | 0 (500 MHz) | 0 (600 MHz) | 0 (600 MHz) | schematic, bench `divm` |
-| TDC step, ps | | 56.4 | 82.5 | 39.6 | schematic, bench `tdc` |
-| TDC span, ns | >= 1.2 | 1.81 | 2.64 | 1.27 | schematic, bench `tdc` |
-| decoded CK half period in sel_ck mode, error % | <= 5 | 0.3 | 2.2 | 3.4 | schematic, bench `tdc` |
-| held TDC words that changed before the read | 0 | 0 | 2 | 0 | schematic, bench `tdc` |
+| TDC step, ps | | 58.3 | 82.8 | 39.8 | schematic, bench `tdc` (regenerative samplers, run by hand before this landing) |
+| TDC span, ns | >= 1.2 | 1.86 | 2.65 | 1.27 | schematic, bench `tdc`, as above |
+| TDC line INL / DNL, taps | | 0.12 / 0.14 | 0.05 / 0.07 | 0.26 / 0.20 | schematic, bench `tdc`, as above |
+| decoded CK half period in sel_ck mode, error % | <= 5 | 2.5 | 0.9 | 3.9 | schematic, bench `tdc`, as above |
+| held TDC words that changed before the read | 0 | 0 | 0 | 0 | schematic, bench `tdc`, as above (2 at slow with the earlier four-MOSFET samplers) |
 | closed-loop bandwidth, narrow gear, MHz | 1.4 to 2.6 | 2.02 | | | model, model/loop.py at its nominal gains, not yet over M and corners |
 | closed-loop peaking, narrow gear, dB | <= 2 | 1.00 | | | model, as above |
-| MOSFETs in the loop deck | about 700 | 728 | | | bench `loop` |
+| MOSFETs in the loop deck | about 700 | 862 | | | bench `loop` (728 before the regenerative samplers; the whole-loop figures above ran on 728, the split's on 862) |
 | highest frequency div2 divides, GHz | >= 1.25 | 3.90 | 2.70 | 5.40 | schematic, bench `div2` (configuration div2) |
 | failed cases of the logic bench (40 cases, each corner's table) | 0 | 0 | | | RTL against model/plant.py, bench `logic` |
 | output bits unknown after reset | 0 | 0 | | | Icarus, bench `reset` |
@@ -82,11 +83,10 @@ of about +0.3 ns and once from a fine code 2 % off in frequency. It takes 24 to 
 corner, over the 30 minutes after which the specification's split applies, so CI runs the split at every
 corner: the settling runs with the DCO, dividers and TDC behavioural and fitted at the corner (lock,
 settling), and ten REF cycles on transistors started in lock (count, correction sign, frequency, spur and
-power). The typ and slow split figures above are from runs of `benches/loop.py --split` outside CI on the
-commit before this landing's last, and the whole-loop runs are recorded in doc/loop_runs.md with their
-commits; the fast corner's split had not finished when this table was written, and its first figures come from CI. A ten-cycle window cannot
+power). The split figures above are from runs of `benches/loop.py --split` outside CI on this landing's TDC, and
+the whole-loop runs are recorded in doc/loop_runs.md with their commits (on the earlier TDC). A ten-cycle window cannot
 resolve 100 ppm at slow: one tap of phase (78 ps) over 200 ns is 390 ppm, so the locked frequency row is
-missed there in both runs (it was 10.5 ppm over 23 cycles in the first loop). The lock transient is in
+missed at slow and fast in the split and at slow in the whole loop (it was 10.5 ppm over 23 cycles in the first loop). The lock transient is in
 doc/lock_typ.png and the band table in doc/tuning_typ.png, drawn by doc/plots.py. The block-by-block swap
 runs that led to this loop are in doc/swap.md.
 

@@ -63,9 +63,19 @@ of them were met on the schematic.
    brought the INL to 0.77 LSB.
 4. The stale flag missed FB at REF - 0.05 ns. Its window was a guess, but the real hazard follows the
    samplers' 0.45 ns latency. The stretch now starts about 0.35 ns after FB and lasts about 0.5 ns.
-5. Open: at the slow corner (125 C) two of 49 held words each flipped one bit during the hold. A tap caught
-   mid-swing is held at a mid level because the four-MOSFET sampler does not regenerate. A keeper on each
-   sampler (one or two MOSFETs a tap) is the fix, and it is listed in signoff/pending.
+5. At the slow corner (125 C) two of 49 held words each flipped one bit during the hold, and 55 held taps
+   sat within a quarter of VDD of VDD/2. The four-MOSFET clocked-inverter sampler does not regenerate, so a
+   tap caught mid-swing stayed at a mid level and leakage carried it across. A keeper that is always on
+   fights the write and pulls the decision toward the previous word. Each sampler is now a latch: a
+   transmission gate onto a small node, an inverter to the output, and a clocked inverter back whose
+   clocks turn it off before the gate opens and on 0.1 to 0.5 ns after it shuts. No held tap leaves its
+   rail at typ, slow or fast (tdc bench, schematic), and the bench now also counts a word as changed when a
+   held tap lies between 0.3 and 0.7 VDD. The TDC grew from 345 to 479 MOSFETs.
+6. The first transmission-gate samplers paired their codes: p, one inverter behind pb, shut the gate's
+   NMOS 50 to 65 ps after its PMOS, so rising taps were decided earlier than falling ones. pb now comes
+   from p1 through its own inverter with a weak pull-up, and the two halves shut within 10 ps of each other
+   at every corner. With the feedback still on while the gate opened, the held word drove the line and
+   moved its edge by up to two taps; the feedback clocks now switch off before the gate opens.
 
 ## 4. Logic and co-simulation
 
@@ -134,3 +144,10 @@ of them were met on the schematic.
    pulse's end was still 73 ps (typ) and 97 ps (slow) early. The bench now sweeps FB across the lock point
    on the TDC alone in quarter taps (benches/decks/loop_code.sp) and takes the middle of code 16's bin.
 
+13. The run record took the commit at the end of a run, so runs of 20 to 60 minutes were filed under
+   commits made while they ran. The loop bench now takes the commit and the state of the tree when it
+   starts; the first three entries of doc/loop_runs.md were corrected to their start.
+14. The split at the fast corner stopped after its transistor run: in the behavioural settling run the TDC
+   code wandered by more than one tap within the last ten REF cycles, so the settling measure raised and
+   the bench printed no lock figure. The settling time has no row, so a code that never stays within one
+   tap is now printed as a plain line ("settle_us not measured: ...") and the lock figures stand.

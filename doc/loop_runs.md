@@ -10,10 +10,11 @@ Each run powers the chip up from a 1 ns supply ramp with every node at 0 V. The 
 wrapper writes the preset codes, the gains and SETTLE (16 REF cycles) and then CONTROL with bypass and the
 band forced from its register (eight REF cycles before the release), and the logic releases the divider
 about 0.32 us after power-up. The preset codes are those of the DCO sweep at 1 GHz, so both starts also
-carry the 0.1 to 0.3 % by which the DCO in the loop runs off the sweep. Two runs are made, side by side on two cores. In
-the phase start, REF is placed so that the first read meets FB 0.3 ns late. In the frequency start, the
-preset fine code is 2 % off in frequency and the first read meets FB at the lock point. Each run stops ten
-REF cycles after lock.
+carry the 0.1 to 0.3 % by which the DCO in the loop runs off the sweep. Two runs are made, side by side on
+two cores. In the phase start, REF is placed so that the first read meets FB 0.3 ns late. In the frequency
+start, the preset fine code is 2 % off in frequency and the first read meets FB at the lock point. Each run
+stops ten REF cycles after lock. Entries that print mosfets = 728 ran on the TDC with four-MOSFET clocked-
+inverter samplers, and those that print 862 on the TDC with regenerative samplers.
 
 The figures are read as follows:
 
@@ -140,4 +141,39 @@ ferr_ppm = 2.1866
 ferr_signed_ppm = -2.1866
 spur_dbc = -63.8251
 power_mw = 5.4467
+```
+
+## fast (ff, 1.26 V, -40 C), whole transistor loop: ran
+
+Started on commit a105c0a with uncommitted changes (the bench as committed in 01cd421), 2026-12-22 20:33 UTC,
+ended 22:30 UTC; schematic, bench `benches/loop.py`.
+
+```
+corner fast: ff 1.26 V -40 C, whole transistor loop
+dco_band = 43
+dco_fine = 967
+dco_preset_mhz = 1000.0168
+kdco_ppm = 41.0950
+tau_ps = 38.2257
+center_estimate_ps = 364.4498
+center_ps = 416.1022
+mosfets = 728
+fine_ferr = 1454
+the figures below are from the whole transistor loop (schematic, logic co-simulated)
+timepoints = 117991.0000
+minutes = 44.4734
+timepoints_ferr = 152703.0000
+minutes_ferr = 70.5188
+release_us = 0.3221
+phase0_ps = 233.7194
+lock_us = 1.0397
+settle_us = 0.2200
+release_ferr_us = 0.3221
+phase0_ferr_ps = -66.7487
+lock_ferr_us = 1.4000
+settle_ferr_us = 0.4600
+ferr_ppm = 2.3183
+ferr_signed_ppm = -2.3183
+spur_dbc = -62.8882
+power_mw = 6.6080
 ```
