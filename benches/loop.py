@@ -9,10 +9,11 @@ TDC's tap delay is measured. The logic starts from those presets, written to
 its registers by the co-simulation wrapper's host, and the chip powers up from
 a supply ramp.
 
-Whole (the default): the transistor loop runs twice, from a phase error and
-from a frequency error, each to ten REF cycles after lock. Split (--split): ten
-REF cycles on transistors started in lock, then the settling runs on
-behavioural blocks fitted at the corner. Every figure is printed as
+Whole (the default): the transistor loop runs twice, from a phase error to
+LOCKED_WHOLE REF cycles after lock and from a frequency error to ten. Split
+(--split): ten REF cycles on transistors started in lock, then the settling
+runs on behavioural blocks fitted at the corner, held LOCKED_BEHAV REF cycles
+after lock for the locked frequency. Every figure is printed as
 'name = number', with a line naming the run that made it.
 """
 import argparse
@@ -49,6 +50,13 @@ BEHAV_LATENCY = 10e-12           # the behavioural samplers' clock delay
 PHASE0    = 0.3e-9               # FB late at the first read, phase start
 FERR      = 0.02                 # preset fine code off in frequency, frequency start
 EXTRA     = 10                   # REF cycles run after lock
+# The locked frequency is a mean over a window: within lock the phase wanders
+# inside one TDC tap (83 ps at slow) unseen, so a window of W REF periods
+# resolves no better than tau / (W T_REF), 415 ppm over ten. The settling runs
+# hold lock for LOCKED_BEHAV cycles (21 ppm at slow) and the whole loop's
+# phase start for LOCKED_WHOLE (83 ppm at slow).
+LOCKED_BEHAV = 200               # REF cycles after lock, split settling runs
+LOCKED_WHOLE = 50                # REF cycles after lock, whole loop, phase start
 PRE       = 12                   # REF cycles before the window in lock, split transistor run
 IN_LOCK   = 11                   # FB edges in that window (ten periods)
 AFTER     = 3                    # REF cycles after the REF offset, split transistor run
@@ -67,7 +75,7 @@ TEDGE  = 80e-12                  # REF rise and fall
 STEP   = 20e-12                  # 50 steps a DCO period
 STEP_BEHAV = 50e-12
 TSTOP  = 2.5e-6                  # longest whole run; the limit on lock is 2 us
-TSTOP_BEHAV = 3e-6
+TSTOP_BEHAV = TSTOP + LOCKED_BEHAV * T_REF   # lock limit and the locked window
 
 REGISTERS = {"CONTROL": 0x0, "BAND": 0x2, "FINE_PRESET": 0x3, "NORM": 0x4, "GAIN_P_WIDE": 0x5,
              "GAIN_I_WIDE": 0x6, "GAIN_P_NARROW": 0x7, "GAIN_I_NARROW": 0x8, "SETTLE": 0xC}
@@ -252,10 +260,11 @@ def timed_run(deck, folder, params, blocks=None):
     return values
 
 
-def loop_params(center, tstop, phase, stopmode, cycles=0, shiftat=100000, shift=0.0):
+def loop_params(center, tstop, phase, stopmode, cycles=0, shiftat=100000, shift=0.0,
+                extra=EXTRA):
     return dict(tramp=TRAMP, trst=TRST, tref0=TREF0, tref=T_REF, tedge=TEDGE, tstep=STEP,
                 tstop=tstop, mdiv=M, center=center, phase0=phase,
-                stopmode=stopmode, extra=EXTRA, cycles=cycles, shiftat=shiftat, shift=shift)
+                stopmode=stopmode, extra=extra, cycles=cycles, shiftat=shiftat, shift=shift)
 
 
 def transistor_run(folder, vvp, writes, params):
@@ -304,15 +313,15 @@ def first_phase(waves, level, center, first):
     return fb[0] - ref[0] - center
 
 
-def lock_time(waves, level):
+def lock_time(waves, level, extra=EXTRA):
     t, lock = waves["lock"]
     rises = measure.crossings(t, lock, level)
     if len(rises) == 0:
         return None
     if np.any(measure.crossings(t, lock, level, rising=False) > rises[0]):
         raise LoopError("lock was lost after it was first declared")
-    if t[-1] - rises[0] < EXTRA * T_REF - 1e-9:
-        raise LoopError("fewer than ten REF cycles after lock")
+    if t[-1] - rises[0] < extra * T_REF - 1e-9:
+        raise LoopError(f"fewer than {extra} REF cycles after lock")
     return rises[0]
 
 
@@ -327,21 +336,31 @@ def settle(trace, start):
     return measure.settle_time(times[reads], trace["code"][reads], start, tolerance=1.0, tail=EXTRA)
 
 
-def output_figures(waves, vdd, start, stop):
+def output_figures(waves, vdd, start, stop, prefix="ferr"):
     """Frequency error, reference spur and supply power of the I output in [start, stop]."""
     edges = measure.window(measure.crossings(*waves["i"], vdd / 2), start, stop)
     ferr = measure.frequency_error_ppm(edges, F_OUT)
     t, idd = waves["idd"]
-    return dict(ferr_ppm=abs(ferr), ferr_signed_ppm=ferr, spur_dbc=measure.spur_dbc(edges, F_REF),
-                power_mw=-measure.average(t, idd, start, stop) * vdd * 1e3)
+    return {f"{prefix}_ppm": abs(ferr), f"{prefix}_signed_ppm": ferr,
+            "spur_dbc": measure.spur_dbc(edges, F_REF),
+            "power_mw": -measure.average(t, idd, start, stop) * vdd * 1e3}
+
+
+def locked_frequency(edges, start, stop, tau):
+    """Mean frequency error of the I output over [start, stop], and what one tap over it is."""
+    edges = measure.window(edges, start, stop)
+    ferr = measure.frequency_error_ppm(edges, F_OUT)
+    return {"ferr_ppm": abs(ferr), "ferr_signed_ppm": ferr,
+            "ferr_window_us": (edges[-1] - edges[0]) * 1e6,
+            "ferr_one_tap_ppm": tau / (edges[-1] - edges[0]) * 1e6}
 
 
 NOTES = []
 
 
-def start_figures(values, waves, trace, level, center, suffix=""):
+def start_figures(values, waves, trace, level, center, suffix="", extra=EXTRA):
     """Lock and settling of one start, with the phase its first read met."""
-    lock = lock_time(waves, level)
+    lock = lock_time(waves, level, extra)
     out = {f"release{suffix}_us": values["release"] * 1e6,
            f"phase0{suffix}_ps": first_phase(waves, level, center, values["tfirst"]) * 1e12}
     if lock is None:
@@ -374,7 +393,8 @@ def whole(folder, vvp, vdd, band, fine, kf, tau, center, emit):
     emit(f"fine_ferr = {fine_ferr}")
     runs = parallel([
         lambda: transistor_run(folder / "phase", vvp, host_writes(band, fine, kf, tau),
-                               loop_params(center, TSTOP, PHASE0, 1)),
+                               loop_params(center, TSTOP + LOCKED_WHOLE * T_REF, PHASE0, 1,
+                                           extra=LOCKED_WHOLE)),
         lambda: transistor_run(folder / "ferr", vvp, host_writes(band, fine_ferr, kf, tau),
                                loop_params(center, TSTOP, 0.0, 1)),
     ])
@@ -383,12 +403,14 @@ def whole(folder, vvp, vdd, band, fine, kf, tau, center, emit):
     emit("the figures below are from the whole transistor loop (schematic, logic co-simulated)")
     figures = {"timepoints": values["timepoints"], "minutes": values["minutes"],
                "timepoints_ferr": values_f["timepoints"], "minutes_ferr": values_f["minutes"]}
-    phase, lock = start_figures(values, waves, trace, vdd / 2, center)
+    phase, lock = start_figures(values, waves, trace, vdd / 2, center, extra=LOCKED_WHOLE)
     ferr, _ = start_figures(values_f, waves_f, trace_f, vdd / 2, center, "_ferr")
     figures.update(phase)
     figures.update(ferr)
     if lock is not None:
         figures.update(output_figures(waves, vdd, lock, waves["i"][0][-1]))
+        figures.update(locked_frequency(measure.crossings(*waves["i"], vdd / 2),
+                                        lock, waves["i"][0][-1], tau))
     missing = [name for name in ("lock_us", "lock_ferr_us") if name not in figures]
     return figures, missing
 
@@ -453,8 +475,11 @@ def locked_run(folder, vvp, vdd, band, code, kf, tau, center):
     # REF later: FB reads early, the code falls and the fine code must fall
     out["correction_wrong"] = int(not (out["offset_code_step"] < 0 and out["correction_lsb"] < 0))
 
-    out.update(output_figures(waves, vdd, fb[0], fb[-1]))
+    # ten cycles cannot resolve the locked frequency to 100 ppm (one tap over
+    # the window is printed beside it); the settling runs measure it
+    out.update(output_figures(waves, vdd, fb[0], fb[-1], prefix="ferr_ten"))
     out["window_us"] = (fb[-1] - fb[0]) * 1e6
+    out["ferr_ten_one_tap_ppm"] = tau / (fb[-1] - fb[0]) * 1e6
     return out, waves
 
 
@@ -487,7 +512,7 @@ def split(folder, vvp, vdd, band, fine, kf, f_found, tau, center, emit):
     base = dict(fcenter=f_found, kf=kf, fine0=fine, band0=band, cunit=0.0476,
                 tau=tau, div2lat=div2_lat, divmlat=divm_lat, trst=TRST, tref0=TREF0,
                 tref=T_REF, tedge=TEDGE, tstep=STEP_BEHAV, tstop=TSTOP_BEHAV, mdiv=M,
-                center=behav_center, extra=EXTRA)
+                center=behav_center, extra=LOCKED_BEHAV)
     fine_ferr = ferr_preset(fine, kf)
     emit(f"fine_ferr = {fine_ferr}")
     runs = parallel([
@@ -498,12 +523,17 @@ def split(folder, vvp, vdd, band, fine, kf, f_found, tau, center, emit):
     ])
     (values, waves_p, trace), (values_f, waves_f, trace_f) = runs
     emit("the figures below are from the behavioural settling runs (DCO, dividers and TDC "
-         "fitted at this corner, logic co-simulated)")
+         f"fitted at this corner, logic co-simulated); ferr_ppm over the phase start's "
+         f"{LOCKED_BEHAV} REF cycles after lock")
     settling = {"minutes_behav": values["minutes"] + values_f["minutes"]}
-    phase, _ = start_figures(values, waves_p, trace, 0.5, behav_center)
-    ferr, _ = start_figures(values_f, waves_f, trace_f, 0.5, behav_center, "_ferr")
+    phase, lock = start_figures(values, waves_p, trace, 0.5, behav_center, extra=LOCKED_BEHAV)
+    ferr, _ = start_figures(values_f, waves_f, trace_f, 0.5, behav_center, "_ferr",
+                            extra=LOCKED_BEHAV)
     settling.update(phase)
     settling.update(ferr)
+    if lock is not None:
+        settling.update(locked_frequency(measure.crossings(*waves_p["tapi"], 0.5),
+                                         lock, waves_p["tapi"][0][-1], tau))
     missing = [name for name in ("lock_us", "lock_ferr_us") if name not in settling]
     return settling, missing
 

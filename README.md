@@ -51,10 +51,10 @@ that made each figure. Sign-off runs the same benches in CI and prints its own t
 | highest output frequency, MHz (-40 / 27 / 125 C) | >= 500 | 778 / 794 / 832 | 558 / 573 / 610 | 1056 / 1066 / 1097 | schematic, bench `dco` |
 | least band overlap, % (-40 / 27 / 125 C) | >= 10 | 52 / 60 / 62 | 29 / 38 / 42 | 70 / 74 / 75 | schematic, bench `dco` |
 | lock from power-up, phase start, us (release at 0.32 us) | <= 2 | 1.04 | 1.02 | no figure | behavioural settling run of the split, `benches/loop.py --split` by hand on the regenerative TDC; at fast the bench stopped on the settling measure, since mended |
-| lock from power-up, phase start, us | <= 2 | 1.061 | 1.06 | 1.040 | whole transistor loop, `make loop-all`, earlier TDC, doc/loop_runs.md |
+| lock from power-up, phase start, us | <= 2 | 1.061 | 1.08 | 1.040 | whole transistor loop, `make loop-all`, doc/loop_runs.md: slow on the regenerative TDC, typ and fast on the earlier TDC |
 | settling to one TDC step after the first read, us (phase / frequency start) | | 0.20 / 0.30 | 0.14 / 0.22 | | split (typ), whole loop (slow) |
-| lock from a 2 % frequency error, us | | 1.24 | 1.18 | | split (typ), whole loop (slow) |
-| locked frequency error, ppm | <= 100 | 45 | 270 (split), 127 (whole loop) | 111 (split), 2.3 (whole loop) | ten REF cycles on transistors in lock (split, regenerative TDC); ten REF cycles after lock (whole loop, earlier TDC) |
+| lock from a 2 % frequency error, us | | 1.24 | 1.16 | | split (typ), whole loop on the regenerative TDC (slow) |
+| locked frequency error, ppm | <= 100 | CI's run | 3.3 (split, 200 REF cycles after lock), 0.97 (whole loop, 50 REF cycles after lock) | CI's run | behavioural settling run of the split, `benches/loop.py --split` by hand at slow; whole transistor loop, `make loop-slow` on the regenerative TDC (doc/loop_runs.md). Ten REF cycles on transistors in lock give 270 ppm at slow, printed as ferr_ten_ppm beside what one tap over that window is (415 ppm) |
 | reference spur at 500 MHz, dBc | <= -35 | -81.8 | -72.2 | -71.6 | ten REF cycles on transistors in lock, split, regenerative TDC |
 | power at 500 MHz, four outputs on 0.5 pF, mW | <= 20 | 5.45 | 4.59 | 6.62 | ten REF cycles on transistors in lock, split, regenerative TDC (analog supply; the logic's power is not included) |
 | FB periods not 2 M DCO periods; corrections of the wrong sign | 0 | 0; 0 | 0; 0 | 0; 0 | split, transistor run, regenerative TDC |
@@ -78,15 +78,17 @@ The loop bench powers the assembly up from a 1 ns supply ramp with every node at
 starts, so no operating point is solved. The host in the co-simulation wrapper writes the preset codes
 (the DCO sweep's band and fine code at 1 GHz, M = 10), the gains from the measured DCO gain and NORM from the
 measured tap delay, then CONTROL with the calibration bypass, and the logic releases the divider 0.32 us
-after power-up. The whole transistor loop runs until ten REF cycles after lock, once from a REF phase error
-of about +0.3 ns and once from a fine code 2 % off in frequency. It takes 24 to 36 minutes of a core a
+after power-up. The whole transistor loop runs from a REF phase error of about +0.3 ns until 50 REF cycles
+after lock, and from a fine code 2 % off in frequency until ten REF cycles after lock. It takes 24 to 36 minutes of a core a
 corner, over the 30 minutes after which the specification's split applies, so CI runs the split at every
 corner: the settling runs with the DCO, dividers and TDC behavioural and fitted at the corner (lock,
 settling), and ten REF cycles on transistors started in lock (count, correction sign, frequency, spur and
 power). The split figures above are from runs of `benches/loop.py --split` outside CI on this landing's TDC, and
-the whole-loop runs are recorded in doc/loop_runs.md with their commits (on the earlier TDC). A ten-cycle window cannot
-resolve 100 ppm at slow: one tap of phase (78 ps) over 200 ns is 390 ppm, so the locked frequency row is
-missed at slow and fast in the split and at slow in the whole loop (it was 10.5 ppm over 23 cycles in the first loop). The lock transient is in
+the whole-loop runs are recorded in doc/loop_runs.md with their commits. Within lock the phase wanders
+inside one TDC tap unseen, so a window of W REF periods resolves the mean frequency no better than one tap
+over W T_REF (415 ppm over ten cycles at slow). The locked frequency is therefore measured over 200 REF
+cycles after lock in the split's settling run and over 50 in the whole loop's phase start; the ten-cycle
+transistor window prints its own figure (ferr_ten_ppm) beside that bound. The lock transient is in
 doc/lock_typ.png and the band table in doc/tuning_typ.png, drawn by doc/plots.py. The block-by-block swap
 runs that led to this loop are in doc/swap.md.
 

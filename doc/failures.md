@@ -151,3 +151,11 @@ of them were met on the schematic.
    code wandered by more than one tap within the last ten REF cycles, so the settling measure raised and
    the bench printed no lock figure. The settling time has no row, so a code that never stays within one
    tap is now printed as a plain line ("settle_us not measured: ...") and the lock figures stand.
+
+15. The locked frequency missed 100 ppm at slow (270 ppm in the split's ten transistor cycles, 127 ppm in
+   the whole loop stopped ten cycles after lock), a row met in the first loop over 23 cycles. Cause: in lock
+   the phase wanders inside one TDC tap without a code change (the fine code sat still for ten cycles at
+   slow), so a window of W REF periods resolves the mean frequency no better than tau / (W T_REF), 415 ppm
+   over ten cycles. Fix: the split's settling runs hold lock for 200 REF cycles (3.3 ppm at slow) and the
+   whole loop's phase start for 50 (0.97 ppm at slow); the ten-cycle figure is printed as ferr_ten_ppm with
+   that bound beside it.

@@ -177,3 +177,89 @@ ferr_signed_ppm = -2.3183
 spur_dbc = -62.8882
 power_mw = 6.6080
 ```
+
+## slow (ss, 1.14 V, 125 C), split: ran
+
+Started on commit 07f91ce with uncommitted changes, 2026-12-23 01:14 UTC, ended 2026-12-23 01:42 UTC; schematic, bench `benches/loop.py`.
+
+```
+corner slow: ss 1.14 V 125 C, split
+dco_band = 60
+dco_fine = 894
+dco_preset_mhz = 999.9650
+kdco_ppm = 40.4623
+tau_ps = 83.0670
+center_estimate_ps = 648.2353
+center_ps = 698.4512
+mosfets = 862
+the figures below are from ten REF cycles on transistors started in lock (schematic, logic co-simulated): count, code, correction, frequency, spur, power
+timepoints = 53566.0000
+minutes = 22.1697
+fb_periods = 10
+count_errors = 0
+phase0_locked_ps = -86.5850
+code_min = 16
+code_max = 17
+offset_code_step = -3
+correction_lsb = -50
+correction_wrong = 0
+ferr_ten_ppm = 270.4535
+ferr_ten_signed_ppm = -270.4535
+spur_dbc = -72.1529
+power_mw = 4.5917
+window_us = 0.2000
+ferr_ten_one_tap_ppm = 415.2398
+div2_latency_ps = 644.9
+divm_latency_ps = 451.2
+fine_ferr = 1388
+the figures below are from the behavioural settling runs (DCO, dividers and TDC fitted at this corner, logic co-simulated); ferr_ppm over the phase start's 200 REF cycles after lock
+minutes_behav = 0.2163
+release_us = 0.3221
+phase0_ps = 255.6907
+lock_us = 1.0207
+settle_us = 0.0800
+release_ferr_us = 0.3221
+phase0_ferr_ps = -39.1113
+lock_ferr_us = 1.2009
+settle_ferr_us = 0.2800
+ferr_ppm = 3.2929
+ferr_signed_ppm = -3.2929
+ferr_window_us = 3.9980
+ferr_one_tap_ppm = 20.7771
+```
+
+## slow (ss, 1.14 V, 125 C), whole transistor loop: ran
+
+Started on commit 07f91ce with uncommitted changes, 2026-12-23 01:14 UTC, ended 2026-12-23 02:13 UTC; schematic, bench `benches/loop.py`.
+
+```
+corner slow: ss 1.14 V 125 C, whole transistor loop
+dco_band = 60
+dco_fine = 894
+dco_preset_mhz = 999.9650
+kdco_ppm = 40.4623
+tau_ps = 83.0670
+center_estimate_ps = 648.2353
+center_ps = 698.4512
+mosfets = 862
+fine_ferr = 1388
+the figures below are from the whole transistor loop (schematic, logic co-simulated)
+timepoints = 129544.0000
+minutes = 53.5346
+timepoints_ferr = 84435.0000
+minutes_ferr = 35.6155
+release_us = 0.3221
+phase0_ps = 213.8703
+lock_us = 1.0801
+settle_us = 0.1400
+release_ferr_us = 0.3221
+phase0_ferr_ps = -86.5991
+lock_ferr_us = 1.1604
+settle_ferr_us = 0.2200
+ferr_ppm = 0.9663
+ferr_signed_ppm = 0.9663
+spur_dbc = -77.0763
+power_mw = 4.5926
+ferr_window_us = 0.9980
+ferr_one_tap_ppm = 83.2342
+```
