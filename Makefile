@@ -6,7 +6,7 @@ CORNER  ?= typ
 export PYTHONPATH := $(CURDIR)
 REQS    := build/requirements.stamp
 
-.PHONY: all check test signoff loop dco div-check divm-check tdc-check behav cosim logic plant-tables clean
+.PHONY: all check test signoff loop dco div-check phase-shares divm-check tdc-check behav cosim logic plant-tables clean
 
 all: check
 
@@ -63,6 +63,10 @@ dco:
 
 div-check:
 	DUMAQ_CORNER=$(CORNER) $(PYTHON) benches/div_check.py
+
+# the clock-buffer bench's quadrature error under mismatch, block by block
+phase-shares:
+	DUMAQ_CORNER=$(CORNER) $(PYTHON) benches/phase_shares.py --samples 30
 
 divm-check:
 	DUMAQ_CORNER=$(CORNER) $(PYTHON) benches/divm_check.py

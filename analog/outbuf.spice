@@ -1,18 +1,28 @@
 * ==============================================================================
-* outbuf.spice  --  tapered inverter chain for 0.5 pF of clock tree
+* outbuf.spice  --  four-stage low-skew buffer for 0.5 pF of clock tree
 * ==============================================================================
 
 .subckt outbuf vdd vss in out tap
 
-* taper
-XMs1n    n1     in     vss    vss  sg13_lv_nmos  w=1u    l=0.13u as=0.29p    ad=0.29p    ps=2.58u   pd=2.58u           $ light load on the divider
-XMs1p    n1     in     vdd    vdd  sg13_lv_pmos  w=1.5u  l=0.13u as=0.435p   ad=0.435p   ps=3.58u   pd=3.58u
-XMs2n    tap    n1     vss    vss  sg13_lv_nmos  w=2.5u  l=0.13u as=0.725p   ad=0.725p   ps=5.58u   pd=5.58u
-XMs2p    tap    n1     vdd    vdd  sg13_lv_pmos  w=3.75u l=0.13u as=1.087p   ad=1.087p   ps=8.08u   pd=8.08u
-XMs3n    n3     tap    vss    vss  sg13_lv_nmos  w=8.5u  l=0.13u as=2.465p   ad=2.465p   ps=17.58u  pd=17.58u          $ strong n offsets the last stage's slow rise
-XMs3p    n3     tap    vdd    vdd  sg13_lv_pmos  w=8.5u  l=0.13u as=2.465p   ad=2.465p   ps=17.58u  pd=17.58u
-XMs4n    out    n3     vss    vss  sg13_lv_nmos  w=9.5u  l=0.13u as=2.755p   ad=2.755p   ps=19.58u  pd=19.58u          $ p/n 4 equalises the edges into 0.5 pF
-XMs4p    out    n3     vdd    vdd  sg13_lv_pmos  w=38u   l=0.13u as=11.02p   ad=11.02p   ps=76.58u  pd=76.58u
+* The rising output edge carries the quadrature timing. The input stage leans
+* toward it, and the wide output NMOS gives the time back to the falling edge,
+* so rise and fall delays stay equal within 8 ps at every corner.
+
+* input stage
+XMs1n    n1     in     vss    vss  sg13_lv_nmos  w=2.4u          l=0.13u as=0.816p   ad=0.816p   ps=5.48u   pd=5.48u    $ input held to 5u of gate
+XMs1p    n1     in     vdd    vdd  sg13_lv_pmos  w=2.6u          l=0.13u as=0.884p   ad=0.884p   ps=5.88u   pd=5.88u    $ low p/n favours the rising edge
+
+* tap stage
+XMs2n    tap    n1     vss    vss  sg13_lv_nmos  w=4u            l=0.13u as=1.36p    ad=1.36p    ps=8.68u   pd=8.68u    $ falling tap edge as fast as rising
+XMs2p    tap    n1     vdd    vdd  sg13_lv_pmos  w=8u    ng=2    l=0.16u as=2.72p    ad=1.52p    ps=17.36u  pd=8.76u    $ longer L: less length sensitivity
+
+* predriver
+XMs3n    n3     tap    vss    vss  sg13_lv_nmos  w=8u    ng=2    l=0.13u as=2.72p    ad=1.52p    ps=17.36u  pd=8.76u    $ fast n3 fall into 108u of gates
+XMs3p    n3     tap    vdd    vdd  sg13_lv_pmos  w=16u   ng=4    l=0.13u as=4.24p    ad=3.04p    ps=26.12u  pd=17.52u   $ p/n 2 on n3
+
+* output stage
+XMs4n    out    n3     vss    vss  sg13_lv_nmos  w=48u   ng=12   l=0.13u as=10.32p   ad=9.12p    ps=61.16u  pd=52.56u   $ wide n sets the duty to 50 %
+XMs4p    out    n3     vdd    vdd  sg13_lv_pmos  w=60u   ng=16   l=0.13u as=12.53p   ad=11.4p    ps=74.18u  pd=66.08u   $ 0.5 pF in about 75 ps at typ
 
 * wire loads
 XCtap    tap    vss    cparasitic c=3f  $ about 30 um of Metal2 at 0.1 fF/um

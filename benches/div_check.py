@@ -1,10 +1,13 @@
 # ==============================================================================
 # div_check.py  --  divide-by-2 duty, quadrature and power bench
 # ==============================================================================
-"""Drives div2 from a ring-like 1 GHz source and loads each phase with an outbuf.
+"""The clock-buffer bench: benches/decks/ckbuf.sp, div2 driven at 1 GHz.
 
-Prints ck_duty_pct, quad_err_ps, duty_min_pct, duty_max_pct and power_uw for
-the corner in force, or for each corner named on the command line.
+A ring-like source through 200 ohm drives div2 with its clock buffer, and each
+phase drives an output buffer into 0.5 pF. Prints ck_duty_pct, quad_err_ps
+(at the buffers' outputs), quad_ports_ps (at div2's ports), the mean error of
+each spacing, duty_min_pct, duty_max_pct and power_uw for the corner in force,
+or for each corner named on the command line.
 """
 import os
 import sys
@@ -60,11 +63,11 @@ def duty_cycles(time, value, level):
     return np.array(duties)
 
 
-def quadrature_error(edges, period):
-    """Worst deviation of successive phase spacings from period/4.
+def rounds(edges, period):
+    """The four spacings I->Q->IB->QB->next I of every whole I cycle, less period/4.
 
     edges holds the rising-edge times of I, Q, IB and QB in that order; each I
-    edge starts a round I->Q->IB->QB->next I.
+    edge starts a round.
     """
     if len(edges) != 4:
         raise ValueError("need the rising edges of four phases")
@@ -73,7 +76,7 @@ def quadrature_error(edges, period):
     edges = [np.asarray(e, dtype=float) for e in edges]
     if edges[0].size < 2:
         raise ValueError("need two I edges or more")
-    worst = None
+    out = []
     for start, stop in zip(edges[0][:-1], edges[0][1:]):
         times = [start]
         for phase in edges[1:]:
@@ -82,14 +85,27 @@ def quadrature_error(edges, period):
                 raise ValueError("a phase has no edge inside an I cycle")
             times.append(after[0])
         times.append(stop)
-        deviation = np.max(np.abs(np.diff(times) - period / 4))
-        worst = deviation if worst is None else max(worst, deviation)
-    return worst
+        out.append(np.diff(times) - period / 4)
+    return np.array(out)
+
+
+def quadrature_error(edges, period):
+    """Worst deviation of successive phase spacings from period/4."""
+    return float(np.max(np.abs(rounds(edges, period))))
+
+
+def spacings(edges, period):
+    """Mean deviation from period/4 of each spacing I->Q, Q->IB, IB->QB, QB->I."""
+    return np.mean(rounds(edges, period), axis=0)
 
 
 # ------------------------------------------------------------------------------
-# Deck
+# Deck (benches/decks/ckbuf.sp)
 # ------------------------------------------------------------------------------
+DECK = "ckbuf.sp"
+BLOCKS = ["ckbuf", "latch", "div2", "outbuf"]
+
+
 def mos(name, d, g, s, b, kind, w):
     return (f"XM{name} {d} {g} {s} {b} sg13_lv_{kind} w={w}u l=0.13u "
             f"as={w * 0.29:.4g}p ad={w * 0.29:.4g}p ps={2 * (w + 0.29):.4g}u pd={2 * (w + 0.29):.4g}u")
@@ -99,47 +115,6 @@ def small_inverter(name, node, supply, wn=1.2, wp=1.75):
     """Next-stage load: an inverter, by default of 1.2u/1.75u, the size of a clock input."""
     return [mos(name + "n", name + "_o", node, "0", "0", "nmos", wn),
             mos(name + "p", name + "_o", node, supply, supply, "pmos", wp)]
-
-
-def deck(vdd, table):
-    period = 1 / F_IN
-    low = vdd / 2 - SWING / 2
-    width = period / 2 - EDGE
-    lines = ["* div2 with four output buffers"]
-    lines += spicerun.header_lines()
-    lines += spicerun.netlist_lines(["ckbuf", "latch", "div2", "outbuf"])
-    lines += [
-        ".option method=trap",
-        "Vdiv   vddd 0 {vdd}",
-        "Vout   vddo 0 {vdd}",
-        "Vload  vddl 0 {vdd}",
-        f"Vsrc   src  0 pulse({low:.4f} {low + SWING:.4f} 0 {EDGE} {EDGE} {width} {period})",
-        f"Rsrc   src  in {SOURCE_OHMS}",
-        "Xdut   vddd 0 in i q ib qb ck div2",
-    ]
-    lines += [
-        "* The schematic is exactly symmetric, so its operating point can hold every",
-        "* latch node at VDD/2, where it stays for several ns at the slow corner.",
-        "* The initial condition starts the divider in one of its two real states.",
-        f".ic v(i)=0 v(ib)={vdd} v(q)=0 v(qb)={vdd}",
-    ]
-    lines += small_inverter("ckload", "ck", "vddl")
-    for phase in PHASES:
-        lines.append(f"Xob{phase} vddo 0 {phase} o{phase} t{phase} outbuf")
-        lines.append(f"XCl{phase} o{phase} 0 cparasitic c={LOAD_F}")
-        lines += small_inverter(f"tl{phase}", f"t{phase}", "vddl", TAP_WN, TAP_WP)
-    vectors = "v(xdut.ckp) v(xdut.ckn) " + " ".join(f"v(o{p})" for p in PHASES)
-    lines += [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran 1p {STOP} 0 {MAX_STEP}",
-        f"wrdata {table} {vectors} i(vdiv) i(vout)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
 
 
 def figures(columns, vdd):
@@ -154,13 +129,19 @@ def figures(columns, vdd):
     if abs(period * F_IN / 2 - 1) > 0.01:
         raise ValueError(f"I runs at {1e-6 / period:.1f} MHz, not at half the input")
     quad = quadrature_error(edges, period)
+    ports = [measure.crossings(t, columns[f"v({p})"][keep], level) for p in PHASES]
+    quad_ports = quadrature_error(ports, period)
+    spacing = spacings(edges, period)
     duties = np.concatenate([duty_cycles(t, columns[f"v(o{p})"][keep], level) for p in PHASES])
     stop = SETTLE + 14 / F_IN
     div = -vdd * measure.average(time, columns["i(vdiv)"], SETTLE, stop)
     out = -vdd * measure.average(time, columns["i(vout)"], SETTLE, stop)
-    return dict(ck_duty_pct=ck_duty, quad_err_ps=quad * 1e12,
-                duty_min_pct=100 * duties.min(), duty_max_pct=100 * duties.max(),
-                power_uw=(div + out) * 1e6, div2_power_uw=div * 1e6, outbuf_power_uw=out * 1e6)
+    values = dict(ck_duty_pct=ck_duty, quad_err_ps=quad * 1e12, quad_ports_ps=quad_ports * 1e12,
+                  duty_min_pct=100 * duties.min(), duty_max_pct=100 * duties.max())
+    for name, value in zip(("iq", "qib", "ibqb", "qbi"), spacing):
+        values[f"spacing_{name}_ps"] = value * 1e12
+    values.update(power_uw=(div + out) * 1e6, div2_power_uw=div * 1e6, outbuf_power_uw=out * 1e6)
+    return values
 
 
 def run_corner(name=None):
@@ -168,8 +149,8 @@ def run_corner(name=None):
         os.environ["DUMAQ_CORNER"] = name
     corner = spicerun.corner()
     folder = spicerun.run_dir(f"div_check_{corner['name']}")
-    spicerun.run(deck(corner["vdd"], "div.dat"), folder, "div")
-    return figures(read_table(folder / "div.dat"), corner["vdd"])
+    spicerun.run_deck(DECK, folder, dict(tstop=STOP, tmax=MAX_STEP), BLOCKS)
+    return figures(read_table(folder / "ckbuf.dat"), corner["vdd"])
 
 
 def main(argv):

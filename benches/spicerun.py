@@ -48,19 +48,20 @@ def corner():
     return c
 
 
-def header_lines():
-    """Model and corner lines for a deck."""
-    if "SIGNOFF_HEADER" in os.environ:
+def header_lines(seed=None):
+    """Model and corner lines for a deck; with a seed, the kit's mismatch models."""
+    if "SIGNOFF_HEADER" in os.environ and seed is None:
         return [f".include {os.environ['SIGNOFF_HEADER']}"]
     c = corner()
+    mm = "" if seed is None else "_mismatch"
     return [
-        f".lib {MODELS}/cornerMOSlv.lib mos_{c['process']}",
-        f".lib {MODELS}/cornerMOShv.lib mos_{c['process']}",
-        f".lib {MODELS}/cornerRES.lib res_{c['res']}",
-        f".lib {MODELS}/cornerCAP.lib cap_{c['cap']}",
-        f".lib {MODELS}/cornerHBT.lib hbt_{c['hbt']}",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{c['process']}{mm}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{c['process']}{mm}",
+        f".lib {MODELS}/cornerRES.lib res_{c['res']}{mm}",
+        f".lib {MODELS}/cornerCAP.lib cap_{c['cap']}{mm}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{c['hbt']}{mm}",
         f".lib {MODELS}/cornerDIO.lib dio_tt",
-        f".option seed={os.environ.get('SIGNOFF_SEED') or 1}",
+        f".option seed={seed or os.environ.get('SIGNOFF_SEED') or 1}",
         f".temp {c['temp']}",
         f".param vdd={c['vdd']}",
     ]
@@ -127,17 +128,18 @@ def run(deck, folder, name="deck", timeout=3600):
     return parse_values(log), log
 
 
-def bench_include(folder, params=None, blocks=None):
+def bench_include(folder, params=None, blocks=None, header=None, netlist=None):
     """bench.inc for a committed deck: corner header, block netlist and the deck's parameters."""
     lines = ["* bench.inc: corner, blocks and parameters of this run"]
-    lines += header_lines() + netlist_lines(blocks)
+    lines += (header or header_lines()) + (netlist or netlist_lines(blocks))
     lines += [f".param {name}={value}" for name, value in (params or {}).items()]
     path = Path(folder) / "bench.inc"
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def run_deck(deck, folder, params=None, blocks=None, name=None, timeout=3600):
+def run_deck(deck, folder, params=None, blocks=None, name=None, timeout=3600, header=None,
+             netlist=None):
     """Run a committed deck of benches/decks in folder, with its bench.inc written beside it.
 
     The deck holds the circuit around the blocks and starts with `.include bench.inc`;
@@ -151,7 +153,7 @@ def run_deck(deck, folder, params=None, blocks=None, name=None, timeout=3600):
         raise SimulationError(f"{source} does not include bench.inc")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    bench_include(folder, params, blocks)
+    bench_include(folder, params, blocks, header, netlist)
     return run(text, folder, name or source.stem, timeout)
 
 

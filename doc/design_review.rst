@@ -61,7 +61,9 @@ answers a case yet, the table says so.
      - Nothing held CK's duty, and the I to Q spacing is CK's high time.
      - high
      - Ring starved at both rails, ckbuf's first stage trips at mid-swing.
-     - Bench ``ckbuf`` (rows ck_duty_low and ck_duty_high). Mismatch samples are not run yet.
+     - Bench ``ckbuf`` (rows ck_duty_low and ck_duty_high without mismatch, ck_duty_low_mismatch and
+       ck_duty_high_mismatch with 30 samples at every corner, and the crossings' rows). Under mismatch the
+       high row misses at slow (up to 51.40 %); the duty corrector is not built yet.
    * - R-7
      - The whole-transistor loop run passes 30 minutes a corner.
      - medium

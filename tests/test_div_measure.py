@@ -122,6 +122,7 @@ def table(period=2e-9, ck_duty=0.5, offsets=(0, 0, 0, 0), current=-1e-3):
     columns["v(xdut.ckn)"] = VDD - clock
     for phase, offset, k in zip(div_check.PHASES, offsets, range(4)):
         columns[f"v(o{phase})"] = square(time, period, 0.5, 1e-9 + k * period / 4 + offset)
+        columns[f"v({phase})"] = square(time, period, 0.5, 0.9e-9 + k * period / 4)
     columns["i(vdiv)"] = np.full(time.size, current)
     columns["i(vout)"] = np.full(time.size, 2 * current)
     return columns
@@ -133,6 +134,11 @@ def test_measure_known_table():
     assert values["quad_err_ps"] == pytest.approx(5.0, abs=0.2)
     assert values["duty_min_pct"] == pytest.approx(50.0, abs=0.1)
     assert values["power_uw"] == pytest.approx(3 * 1e-3 * VDD * 1e6, rel=1e-6)
+    # Q late by 5 ps at the buffers only: I->Q grows, Q->IB shrinks, the ports are clean
+    assert values["spacing_iq_ps"] == pytest.approx(5.0, abs=0.2)
+    assert values["spacing_qib_ps"] == pytest.approx(-5.0, abs=0.2)
+    assert values["spacing_ibqb_ps"] == pytest.approx(0.0, abs=0.2)
+    assert values["quad_ports_ps"] == pytest.approx(0.0, abs=0.2)
 
 
 def test_measure_rejects_wrong_frequency():

@@ -58,9 +58,9 @@ that made each figure. Sign-off runs the same benches in CI and prints its own t
 | reference spur at 500 MHz, dBc | <= -35 | -81.8 | -72.2 | -71.6 | ten REF cycles on transistors in lock, split, regenerative TDC |
 | power at 500 MHz, four outputs on 0.5 pF, mW | <= 20 | 5.45 | 4.59 | 6.62 | ten REF cycles on transistors in lock, split, regenerative TDC (analog supply; the logic's power is not included) |
 | FB periods not 2 M DCO periods; corrections of the wrong sign | 0 | 0; 0 | 0; 0 | 0; 0 | split, transistor run, regenerative TDC |
-| CK duty at the divider, 1 GHz input, % | 50 +- 1 (budget) | 49.93 | 50.26 | 50.12 | schematic, bench `ckbuf`, no mismatch |
-| quadrature error at 500 MHz, ps | <= 15 | 0.07 | 3.48 | 1.97 | schematic, bench `ckbuf`, no mismatch; the specification's row needs the drawn divider |
-| duty of the four phases, % | 48 to 52 | 50.20 to 50.30 | 49.72 to 49.85 | 50.51 to 50.59 | schematic, bench `ckbuf`, no mismatch |
+| CK duty at the divider, 1 GHz input, % | 50 +- 1 (budget) | 49.88 (49.28 to 50.90) | 50.21 (49.39 to 51.40) | 50.09 (49.66 to 50.88) | schematic, bench `ckbuf` without mismatch (30 samples in brackets, `signoff sim ... ckbuf --samples 30`); at the crossings 48.71 to 51.27 (slow, 1.14 V, -40 C) and 50.03 to 51.68 (fast, 1.14 V, 125 C) |
+| quadrature error at 500 MHz, ps | <= 15 | 0.09 (worst of 30 samples 16.4) | 3.34 (23.2) | 1.96 (14.5) | schematic, bench `ckbuf` without mismatch and with 30 samples as above; crossings: 20.3 (slow, 1.14 V, -40 C) and 24.9 (fast, 1.14 V, 125 C) with samples; the specification's row needs the drawn divider; doc/phase_path.md |
+| duty of the four phases, % | 48 to 52 | 49.81 to 50.64 | 49.77 to 50.76 | 49.76 to 50.41 | schematic, bench `ckbuf`, 30 samples; crossings 50.16 to 51.23 and 49.39 to 50.26 |
 | divide-by-M wrong periods, M = 5 to 10 | 0 | 0 (500 MHz) | 0 (600 MHz) | 0 (600 MHz) | schematic, bench `divm` |
 | TDC step, ps | | 58.3 | 82.8 | 39.8 | schematic, bench `tdc` (regenerative samplers, run by hand before this landing) |
 | TDC span, ns | >= 1.2 | 1.86 | 2.65 | 1.27 | schematic, bench `tdc`, as above |

@@ -52,6 +52,21 @@ of them were met on the schematic.
 4. A first divide-by-M of a five-stage Johnson counter needed 170 MOSFETs. It was replaced by a four-stage
    shift register whose feedback picks a cycle of M states through 0000 for each M (150 MOSFETs).
 
+Phase path under mismatch (doc/phase_path.md):
+
+- The first phase path gave quadrature errors up to 22.8 ps at typ and 29.6 ps at slow over 30 samples.
+  Causes, from mismatch in one block at a time: the output buffer's 38u single-finger PMOS (the kit's PSP
+  models penalise single wide fingers: 130 ps to rise instead of 64 ps as ten fingers), a PMOS delay
+  spread of about 2.4 % of each PMOS stage's delay that no width removes (the kit's per-instance length
+  error), the latch inverters' trip point against a slow input edge, and CK's duty. Fix, attempt 1:
+  output buffers rebuilt in fingers of 4u or less with every stage fast, latches in div2 at twice the width
+  (a width scale on the one latch cell); CK's duty corrector is the next attempt.
+- Widening only the latch's data gates left its share where it was (2.5 ps): the inverters' trip point
+  set it. A longer L on the latch inverters (0.26u) pulled the phases' duty to 49 %.
+- Output buffers skewed toward the rising edge reached 1.5 to 1.9 ps a buffer at slow, but the falling edge
+  lagged by 400 to 700 ps; a longer L on the critical PMOS at 1.7 times the width gave nothing, since the
+  extra gate load slowed the stage before.
+
 ## 3. TDC
 
 1. The samplers never opened. A 60 ps pulse was too short for drivers loaded with about 60 fF (the pulse
