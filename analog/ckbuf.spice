@@ -1,36 +1,70 @@
 * ==============================================================================
-* ckbuf.spice  --  ring node to complementary rail-to-rail clocks
+* ckbuf.spice  --  ring node to CK and CKB, duty corrected
 * ==============================================================================
+* A continuous duty-cycle corrector holds CK's duty at 50 %: CK and CKB are
+* averaged by RC, a two-stage amplifier integrates the difference onto vc, and
+* vc sets the mid stage's extra pull-up and pull-down. From a stopped clock it
+* settles within about 120 ns of the first CK edges, and until then CK's duty
+* is up to about 56 %.
 
 .subckt ckbuf vdd vss in ck ckb
 
 * input stage
-XMinn    x      in     vss    vss  sg13_lv_nmos  w=1.2u  l=0.13u as=0.348p   ad=0.348p   ps=2.98u   pd=2.98u           $ trips at VDD/2 with the gate area of a 1u/2u inverter
-XMinp    x      in     vdd    vdd  sg13_lv_pmos  w=1.75u l=0.13u as=0.5075p  ad=0.5075p  ps=4.08u   pd=4.08u
-XMmidn   y      x      vss    vss  sg13_lv_nmos  w=1.2u  l=0.13u as=0.348p   ad=0.348p   ps=2.98u   pd=2.98u           $ wide p sets CK duty to 50 % at all corners
-XMmidp   y      x      vdd    vdd  sg13_lv_pmos  w=2.15u l=0.13u as=0.6235p  ad=0.6235p  ps=4.88u   pd=4.88u
+XMinn    x      in     vss    vss  sg13_lv_nmos  w=1.2u  l=0.13u as=0.408p   ad=0.408p   ps=3.08u   pd=3.08u           $ trips at VDD/2 with the gate area of a 1u/2u inverter
+XMinp    x      in     vdd    vdd  sg13_lv_pmos  w=1.75u l=0.13u as=0.595p   ad=0.595p   ps=4.18u   pd=4.18u
+
+* mid stage with the corrector's shares
+XMmidn   y      x      vss    vss  sg13_lv_nmos  w=1.2u  l=0.13u as=0.408p   ad=0.408p   ps=3.08u   pd=3.08u           $ wide p centres vc in its range
+XMmidp   y      x      vdd    vdd  sg13_lv_pmos  w=2.15u l=0.13u as=0.731p   ad=0.731p   ps=4.98u   pd=4.98u
+XMcp     up     vc     vdd    vdd  sg13_lv_pmos  w=2u    l=0.13u as=0.68p    ad=0.68p    ps=4.68u   pd=4.68u           $ extra pull-up, less as vc rises
+XMap     y      x      up     vdd  sg13_lv_pmos  w=2u    l=0.13u as=0.68p    ad=0.68p    ps=4.68u   pd=4.68u           $ with XMan: 48 to 54 % over vc
+XMan     y      x      dn     vss  sg13_lv_nmos  w=1.2u  l=0.13u as=0.408p   ad=0.408p   ps=3.08u   pd=3.08u
+XMcn     dn     vc     vss    vss  sg13_lv_nmos  w=1.2u  l=0.13u as=0.408p   ad=0.408p   ps=3.08u   pd=3.08u           $ extra pull-down, more as vc rises
 
 * split by an inverter and an always-on gate
-XMspln   p1     y      vss    vss  sg13_lv_nmos  w=1.2u  l=0.13u as=0.348p   ad=0.348p   ps=2.98u   pd=2.98u
-XMsplp   p1     y      vdd    vdd  sg13_lv_pmos  w=1.75u l=0.13u as=0.5075p  ad=0.5075p  ps=4.08u   pd=4.08u
-XMpassn  y      vdd    t1     vss  sg13_lv_nmos  w=1.2u  l=0.13u as=0.348p   ad=0.348p   ps=2.98u   pd=2.98u           $ matches the inverter's delay
-XMpassp  y      vss    t1     vdd  sg13_lv_pmos  w=1.75u l=0.13u as=0.5075p  ad=0.5075p  ps=4.08u   pd=4.08u
-XMkp1n   t1     p1     vss    vss  sg13_lv_nmos  w=0.4u  l=0.13u as=0.116p   ad=0.116p   ps=1.38u   pd=1.38u           $ weak pair holds the crossing
-XMkp1p   t1     p1     vdd    vdd  sg13_lv_pmos  w=0.6u  l=0.13u as=0.174p   ad=0.174p   ps=1.78u   pd=1.78u
-XMkt1n   p1     t1     vss    vss  sg13_lv_nmos  w=0.4u  l=0.13u as=0.116p   ad=0.116p   ps=1.38u   pd=1.38u
-XMkt1p   p1     t1     vdd    vdd  sg13_lv_pmos  w=0.6u  l=0.13u as=0.174p   ad=0.174p   ps=1.78u   pd=1.78u
+XMspln   p1     y      vss    vss  sg13_lv_nmos  w=1.2u  l=0.13u as=0.408p   ad=0.408p   ps=3.08u   pd=3.08u
+XMsplp   p1     y      vdd    vdd  sg13_lv_pmos  w=1.75u l=0.13u as=0.595p   ad=0.595p   ps=4.18u   pd=4.18u
+XMpassn  y      vdd    t1     vss  sg13_lv_nmos  w=1.2u  l=0.13u as=0.408p   ad=0.408p   ps=3.08u   pd=3.08u           $ matches the inverter's delay
+XMpassp  y      vss    t1     vdd  sg13_lv_pmos  w=1.75u l=0.13u as=0.595p   ad=0.595p   ps=4.18u   pd=4.18u
+XMkp1n   t1     p1     vss    vss  sg13_lv_nmos  w=0.4u  l=0.13u as=0.136p   ad=0.136p   ps=1.48u   pd=1.48u           $ weak pair holds the crossing
+XMkp1p   t1     p1     vdd    vdd  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p   ad=0.204p   ps=1.88u   pd=1.88u
+XMkt1n   p1     t1     vss    vss  sg13_lv_nmos  w=0.4u  l=0.13u as=0.136p   ad=0.136p   ps=1.48u   pd=1.48u
+XMkt1p   p1     t1     vdd    vdd  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p   ad=0.204p   ps=1.88u   pd=1.88u
 
 * drivers
-XMdrkn   ck     p1     vss    vss  sg13_lv_nmos  w=2.4u  l=0.13u as=0.696p   ad=0.696p   ps=5.38u   pd=5.38u           $ about 20 fF of latch and buffer gates
-XMdrkp   ck     p1     vdd    vdd  sg13_lv_pmos  w=3.5u  l=0.13u as=1.015p   ad=1.015p   ps=7.58u   pd=7.58u
-XMdrbn   ckb    t1     vss    vss  sg13_lv_nmos  w=2.4u  l=0.13u as=0.696p   ad=0.696p   ps=5.38u   pd=5.38u
-XMdrbp   ckb    t1     vdd    vdd  sg13_lv_pmos  w=3.5u  l=0.13u as=1.015p   ad=1.015p   ps=7.58u   pd=7.58u
-XMkckn   ckb    ck     vss    vss  sg13_lv_nmos  w=0.6u  l=0.13u as=0.174p   ad=0.174p   ps=1.78u   pd=1.78u           $ weak pair holds the crossing
-XMkckp   ckb    ck     vdd    vdd  sg13_lv_pmos  w=0.9u  l=0.13u as=0.261p   ad=0.261p   ps=2.38u   pd=2.38u
-XMkcbn   ck     ckb    vss    vss  sg13_lv_nmos  w=0.6u  l=0.13u as=0.174p   ad=0.174p   ps=1.78u   pd=1.78u
-XMkcbp   ck     ckb    vdd    vdd  sg13_lv_pmos  w=0.9u  l=0.13u as=0.261p   ad=0.261p   ps=2.38u   pd=2.38u
+XMdrkn   ck     p1     vss    vss  sg13_lv_nmos  w=2.4u  l=0.13u as=0.816p   ad=0.816p   ps=5.48u   pd=5.48u           $ about 20 fF of latch and buffer gates
+XMdrkp   ck     p1     vdd    vdd  sg13_lv_pmos  w=3.5u  l=0.13u as=1.19p    ad=1.19p    ps=7.68u   pd=7.68u
+XMdrbn   ckb    t1     vss    vss  sg13_lv_nmos  w=2.4u  l=0.13u as=0.816p   ad=0.816p   ps=5.48u   pd=5.48u
+XMdrbp   ckb    t1     vdd    vdd  sg13_lv_pmos  w=3.5u  l=0.13u as=1.19p    ad=1.19p    ps=7.68u   pd=7.68u
+XMkckn   ckb    ck     vss    vss  sg13_lv_nmos  w=0.6u  l=0.13u as=0.204p   ad=0.204p   ps=1.88u   pd=1.88u           $ weak pair holds the crossing
+XMkckp   ckb    ck     vdd    vdd  sg13_lv_pmos  w=0.9u  l=0.13u as=0.306p   ad=0.306p   ps=2.48u   pd=2.48u
+XMkcbn   ck     ckb    vss    vss  sg13_lv_nmos  w=0.6u  l=0.13u as=0.204p   ad=0.204p   ps=1.88u   pd=1.88u
+XMkcbp   ck     ckb    vdd    vdd  sg13_lv_pmos  w=0.9u  l=0.13u as=0.306p   ad=0.306p   ps=2.48u   pd=2.48u
 
 * wire loads
 XCck     ck     vss    cparasitic c=3f  $ about 30 um of Metal2 to both latches at 0.1 fF/um
 XCckb    ckb    vss    cparasitic c=3f  $ about 30 um of Metal2 to both latches at 0.1 fF/um
+
+* ---- duty-cycle corrector
+* averaging filter: two poles near 3 ns, the ripple at 500 MHz down 34 dB
+XRf1     ck     ckr    vss  rppd  w=0.5u l=38.46u       $ 20 k
+XRf2     ckb    ckbr   vss  rppd  w=0.5u l=38.46u       $ 20 k
+XCd1     ckr    ckbr   cap_cmim  w=5.77u l=5.77u        $ 50 fF across the pair
+XRg1     ckr    ckf    vss  rppd  w=0.5u l=38.46u       $ 20 k into the input gates
+XRg2     ckbr   ckbf   vss  rppd  w=0.5u l=38.46u       $ 20 k into the input gates
+
+* amplifier, first stage
+XMo1     m      ckbf   tl     vss  sg13_lv_nmos  w=16u   l=2u    ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u       $ 16u/2u: 0.8 mV offset sigma, 0.04 % of duty
+XMo2     o1     ckf    tl     vss  sg13_lv_nmos  w=16u   l=2u    ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMo3     m      m      vdd    vdd  sg13_lv_pmos  w=2u    l=2u    as=0.68p    ad=0.68p    ps=4.68u   pd=4.68u           $ small gates keep the mirror pole fast
+XMo4     o1     m      vdd    vdd  sg13_lv_pmos  w=2u    l=2u    as=0.68p    ad=0.68p    ps=4.68u   pd=4.68u
+XMot     tl     vdd    vss    vss  sg13_lv_nmos  w=0.3u  l=6u    as=0.102p   ad=0.102p   ps=1.28u   pd=1.28u           $ about 4 uA with its gate on vdd
+
+* amplifier, second stage
+XMo7     nb     m      vdd    vdd  sg13_lv_pmos  w=2u    l=2u    as=0.68p    ad=0.68p    ps=4.68u   pd=4.68u           $ copies XMo3's current
+XMob     nb     nb     vss    vss  sg13_lv_nmos  w=1u    l=2u    as=0.34p    ad=0.34p    ps=2.68u   pd=2.68u
+XMo6     vc     nb     vss    vss  sg13_lv_nmos  w=2u    l=2u    as=0.68p    ad=0.68p    ps=4.68u   pd=4.68u           $ twice XMob
+XMo5     vc     o1     vdd    vdd  sg13_lv_pmos  w=2.5u  l=1u    as=0.85p    ad=0.85p    ps=5.68u   pd=5.68u           $ balances XMo6 with o1 at m: no offset
+XCc      vc     cz     cap_cmim  w=8.94u l=8.94u        $ 120 fF integrator, crossover 12 to 23 MHz
+XRz      cz     o1     vss  rppd  w=0.5u l=115.38u      $ 60 k: zero near 22 MHz, 58 to 69 degrees of margin
 .ends ckbuf

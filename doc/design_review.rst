@@ -62,8 +62,11 @@ answers a case yet, the table says so.
      - high
      - Ring starved at both rails, ckbuf's first stage trips at mid-swing.
      - Bench ``ckbuf`` (rows ck_duty_low and ck_duty_high without mismatch, ck_duty_low_mismatch and
-       ck_duty_high_mismatch with 30 samples at every corner, and the crossings' rows). Under mismatch the
-       high row misses at slow (up to 51.40 %); the duty corrector is not built yet.
+       ck_duty_high_mismatch with 30 samples at every corner, and the crossings' rows). ckbuf now has a
+       continuous duty-cycle corrector (an integrator on the RC averages of CK and CKB moving the mid
+       stage): 49.83 to 50.09 % over 30 samples at every corner and at both crossings
+       (``signoff sim signoff/dumaq.toml ckbuf --corner C --samples 30``, schematic); quadrature worst
+       12.7 ps (doc/phase_path.md).
    * - R-7
      - The whole-transistor loop run passes 30 minutes a corner.
      - medium

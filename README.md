@@ -30,7 +30,7 @@ The blocks are hand-written SPICE subcircuits on `sg13_lv_nmos` and `sg13_lv_pmo
 |---|---|---|---|
 | iref | analog/iref.spice | 12 | rppd-biased beta-multiplier with start-up |
 | dco | analog/dco.spice | 123 | three-stage ring starved at both rails, 6-bit cap_cmim band bank, 11-bit steered current DAC on a local bias copy |
-| ckbuf | analog/ckbuf.spice | 20 | complementary clock buffer, first stage trips at mid-swing |
+| ckbuf | analog/ckbuf.spice | 33 | complementary clock buffer, first stage trips at mid-swing; continuous duty-cycle corrector (integrator on the RC averages of CK and CKB moving the mid stage) |
 | latch | analog/latch.spice | 12 | the differential static latch |
 | div2 | analog/div2.spice | 54 | ckbuf and two latches as a toggle flip-flop, CK copy for the TDC with an equal dummy on CKB |
 | divm | analog/divm.spice | 150 | divide-by-M of eight latches, M = 5 to 10 |
@@ -50,17 +50,17 @@ that made each figure. Sign-off runs the same benches in CI and prints its own t
 | lowest output frequency, MHz (-40 / 27 / 125 C) | <= 250 | 156 / 157 / 166 | 105 / 107 / 116 | 225 / 225 / 234 | schematic, bench `dco` |
 | highest output frequency, MHz (-40 / 27 / 125 C) | >= 500 | 778 / 794 / 832 | 558 / 573 / 610 | 1056 / 1066 / 1097 | schematic, bench `dco` |
 | least band overlap, % (-40 / 27 / 125 C) | >= 10 | 52 / 60 / 62 | 29 / 38 / 42 | 70 / 74 / 75 | schematic, bench `dco` |
-| lock from power-up, phase start, us (release at 0.32 us) | <= 2 | 1.04 | 1.02 | no figure | behavioural settling run of the split, `benches/loop.py --split` by hand on the regenerative TDC; at fast the bench stopped on the settling measure, since mended |
+| lock from power-up, phase start, us (release at 0.32 us) | <= 2 | 1.04 | 1.02 | 1.12 | behavioural settling run of the split, bench `loop`: typ from `signoff sim signoff/dumaq.toml loop --corner typ` with the duty corrector, slow and fast from CI's run of commit 1a3116b |
 | lock from power-up, phase start, us | <= 2 | 1.061 | 1.08 | 1.040 | whole transistor loop, `make loop-all`, doc/loop_runs.md: slow on the regenerative TDC, typ and fast on the earlier TDC |
 | settling to one TDC step after the first read, us (phase / frequency start) | | 0.20 / 0.30 | 0.14 / 0.22 | | split (typ), whole loop (slow) |
 | lock from a 2 % frequency error, us | | 1.24 | 1.16 | | split (typ), whole loop on the regenerative TDC (slow) |
-| locked frequency error, ppm | <= 100 | CI's run | 3.3 (split, 200 REF cycles after lock), 0.97 (whole loop, 50 REF cycles after lock) | CI's run | behavioural settling run of the split, `benches/loop.py --split` by hand at slow; whole transistor loop, `make loop-slow` on the regenerative TDC (doc/loop_runs.md). Ten REF cycles on transistors in lock give 270 ppm at slow, printed as ferr_ten_ppm beside what one tap over that window is (415 ppm) |
-| reference spur at 500 MHz, dBc | <= -35 | -81.8 | -72.2 | -71.6 | ten REF cycles on transistors in lock, split, regenerative TDC |
-| power at 500 MHz, four outputs on 0.5 pF, mW | <= 20 | 5.45 | 4.59 | 6.62 | ten REF cycles on transistors in lock, split, regenerative TDC (analog supply; the logic's power is not included) |
-| FB periods not 2 M DCO periods; corrections of the wrong sign | 0 | 0; 0 | 0; 0 | 0; 0 | split, transistor run, regenerative TDC |
-| CK duty at the divider, 1 GHz input, % | 50 +- 1 (budget) | 49.88 (49.28 to 50.90) | 50.21 (49.39 to 51.40) | 50.09 (49.66 to 50.88) | schematic, bench `ckbuf` without mismatch (30 samples in brackets, `signoff sim ... ckbuf --samples 30`); at the crossings 48.71 to 51.27 (slow, 1.14 V, -40 C) and 50.03 to 51.68 (fast, 1.14 V, 125 C) |
-| quadrature error at 500 MHz, ps | <= 15 | 0.09 (worst of 30 samples 16.4) | 3.34 (23.2) | 1.96 (14.5) | schematic, bench `ckbuf` without mismatch and with 30 samples as above; crossings: 20.3 (slow, 1.14 V, -40 C) and 24.9 (fast, 1.14 V, 125 C) with samples; the specification's row needs the drawn divider; doc/phase_path.md |
-| duty of the four phases, % | 48 to 52 | 49.81 to 50.64 | 49.77 to 50.76 | 49.76 to 50.41 | schematic, bench `ckbuf`, 30 samples; crossings 50.16 to 51.23 and 49.39 to 50.26 |
+| locked frequency error, ppm | <= 100 | 17.6 | 1.0 (split), 0.97 (whole loop, 50 REF cycles after lock) | 7.7 | split's settling run, 200 REF cycles after lock, runs as in the lock row; whole transistor loop, `make loop-slow` on the regenerative TDC (doc/loop_runs.md). Ten REF cycles on transistors in lock give 270 ppm at slow, printed as ferr_ten_ppm beside what one tap over that window is (415 ppm) |
+| reference spur at 500 MHz, dBc | <= -35 | -65.3 | -68.2 | -82.5 | ten REF cycles on transistors in lock, split, regenerative TDC; runs as in the lock row |
+| power at 500 MHz, four outputs on 0.5 pF, mW | <= 20 | 6.03 | 5.04 | 7.22 | ten REF cycles on transistors in lock, split; runs as in the lock row (analog supply; the logic's power is not included) |
+| FB periods not 2 M DCO periods; corrections of the wrong sign | 0 | 0; 0 | 0; 0 | 0; 0 | split, transistor run; runs as in the lock row |
+| CK duty at the divider, 1 GHz input, % | 50 +- 1 (budget) | 49.97 (49.85 to 50.07) | 49.95 (49.85 to 50.09) | 49.98 (49.86 to 50.07) | schematic, bench `ckbuf` without mismatch (30 samples in brackets, `signoff sim signoff/dumaq.toml ckbuf --corner C --samples 30`, with the duty corrector); at the crossings 49.86 to 50.09 (slow, 1.14 V, -40 C) and 49.83 to 50.06 (fast, 1.14 V, 125 C) |
+| quadrature error at 500 MHz, ps | <= 15 | 0.64 (worst of 30 samples 9.5) | 0.69 (12.0) | 0.66 (7.8) | schematic, bench `ckbuf` without mismatch and with 30 samples as above; crossings: 12.7 (slow, 1.14 V, -40 C) and 10.3 (fast, 1.14 V, 125 C) with samples; stretch 8 ps met at fast only; the specification's row needs the drawn divider; doc/phase_path.md |
+| duty of the four phases, % | 48 to 52 | 49.79 to 50.58 | 49.74 to 50.71 | 49.75 to 50.36 | schematic, bench `ckbuf`, 30 samples; crossings 50.08 to 51.23 and 49.41 to 50.14 |
 | divide-by-M wrong periods, M = 5 to 10 | 0 | 0 (500 MHz) | 0 (600 MHz) | 0 (600 MHz) | schematic, bench `divm` |
 | TDC step, ps | | 58.3 | 82.8 | 39.8 | schematic, bench `tdc` (regenerative samplers, run by hand before this landing) |
 | TDC span, ns | >= 1.2 | 1.86 | 2.65 | 1.27 | schematic, bench `tdc`, as above |
@@ -69,8 +69,8 @@ that made each figure. Sign-off runs the same benches in CI and prints its own t
 | held TDC words that changed before the read | 0 | 0 | 0 | 0 | schematic, bench `tdc`, as above (2 at slow with the earlier four-MOSFET samplers) |
 | closed-loop bandwidth, narrow gear, MHz | 1.4 to 2.6 | 2.02 | | | model, model/loop.py at its nominal gains, not yet over M and corners |
 | closed-loop peaking, narrow gear, dB | <= 2 | 1.00 | | | model, as above |
-| MOSFETs in the loop deck | about 700 | 862 | | | bench `loop` (728 before the regenerative samplers; the whole-loop figures above ran on 728, the split's on 862) |
-| highest frequency div2 divides, GHz | >= 1.25 | 3.90 | 2.70 | 5.40 | schematic, bench `div2` (configuration div2) |
+| MOSFETs in the loop deck | about 700 | 875 | | | bench `loop` (728 before the regenerative samplers, 862 before the duty corrector; the whole-loop figures above ran on 728 at typ and fast and on 862 at slow) |
+| highest frequency div2 divides, GHz | >= 1.25 | 3.0 | 2.1 | 4.1 | schematic, bench `div2` (configuration div2), `signoff sim signoff/div2.toml div2 --corner C` with the duty corrector (3.9 / 2.7 / 5.4 before it: its series devices on the mid stage slow CK's edges) |
 | failed cases of the logic bench (40 cases, each corner's table) | 0 | 0 | | | RTL against model/plant.py, bench `logic` |
 | output bits unknown after reset | 0 | 0 | | | Icarus, bench `reset` |
 
@@ -83,7 +83,7 @@ after lock, and from a fine code 2 % off in frequency until ten REF cycles after
 corner, over the 30 minutes after which the specification's split applies, so CI runs the split at every
 corner: the settling runs with the DCO, dividers and TDC behavioural and fitted at the corner (lock,
 settling), and ten REF cycles on transistors started in lock (count, correction sign, frequency, spur and
-power). The split figures above are from runs of `benches/loop.py --split` outside CI on this landing's TDC, and
+power). The split figures above name their runs, and
 the whole-loop runs are recorded in doc/loop_runs.md with their commits. Within lock the phase wanders
 inside one TDC tap unseen, so a window of W REF periods resolves the mean frequency no better than one tap
 over W T_REF (415 ppm over ten cycles at slow). The locked frequency is therefore measured over 200 REF

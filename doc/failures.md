@@ -66,6 +66,10 @@ Phase path under mismatch (doc/phase_path.md):
 - Output buffers skewed toward the rising edge reached 1.5 to 1.9 ps a buffer at slow, but the falling edge
   lagged by 400 to 700 ps; a longer L on the critical PMOS at 1.7 times the width gave nothing, since the
   extra gate load slowed the stage before.
+- With CK's duty corrector in, the clock-buffer bench's 24 ns window showed CK at 53 to 56 %: the
+  corrector starts from a stopped clock and takes about 120 ns to settle. The bench now starts its
+  integrator at the typical operating point and measures after 48 ns; CK's duty is then 49.83 to 50.09 %
+  over 30 samples at every corner and crossing.
 
 ## 3. TDC
 

@@ -88,6 +88,61 @@ Without mismatch (`benches/div_check.py`) the phases' duty at slow, 1.14 V, -40 
 (48.6 % before), and the quadrature error is 0.09 / 3.34 / 1.96 ps at typ / slow / fast and 0.42 and 6.57 ps
 at the two crossings, of which CK's duty is all but about 1.2 ps.
 
-So the quadrature rows still miss, with CK's duty the largest share at every corner and the cause of the
-systematic error at fast and hot. The next attempt is the plan's continuous duty-cycle corrector on CK (a
-loop, not a trim), preset in the bench.
+So the quadrature rows still missed, with CK's duty the largest share at every corner and the cause of the
+systematic error at fast and hot. The next attempt was the plan's continuous duty-cycle corrector on CK (a
+loop, not a trim).
+
+## Attempt 2: CK's duty-cycle corrector
+
+- ckbuf: CK and CKB are each averaged by 20 k and 50 fF between them (two poles near 3 ns, the 500 MHz
+  ripple 34 dB down); a two-stage amplifier with a 16u/2u input pair in four fingers (0.8 mV offset sigma,
+  0.04 % of duty) integrates their difference onto vc through 120 fF with a 60 k zero (crossover 12 to
+  23 MHz, 58 to 69 degrees of margin); vc moves an extra pull-up and pull-down on the mid stage, 48 to 54 %
+  of CK duty over its range. 13 MOSFETs, two rppd resistors and two MIM capacitors. From a stopped clock it
+  settles in about 120 ns; until then CK's duty is up to about 56 %, inside the start-up sequence's
+  settling time.
+- Clock-buffer bench: the corrector's integrator and filter nodes start at their typical operating point
+  (an initial condition in benches/decks/ckbuf.sp), the run is 64 ns and the figures are taken over its
+  last 16 ns (48 ns of settling: from the preset, CK's duty is within 0.05 % of its final value by 40 ns
+  at all five conditions without mismatch, in throwaway runs of the same deck on a copy of the tree with
+  the earlier latch and outbuf; the settling from a stopped clock is from the same runs).
+- latch, div2 and outbuf: as in attempt 1.
+- Cost: the corrector's series devices on the mid stage slow CK's edges, so the highest frequency div2
+  divides fell from 3.9 / 2.7 / 5.4 to 3.0 / 2.1 / 4.1 GHz at typ / slow / fast (`signoff sim
+  signoff/div2.toml div2`, limit 1.25 GHz); div2's power at typ rose from 384 to 452 uW (clock-buffer
+  bench, typ, without mismatch).
+
+Shares after attempt 2, `benches/phase_shares.py --samples 30` (schematic; latch and outbuf at slow only,
+their circuits being those of attempt 1):
+
+| corner | mismatch in | quad_err median / worst, ps | at div2's ports, ps | sigma I-Q / Q-IB / IB-QB / QB-I, ps | CK duty, % |
+|---|---|---|---|---|---|
+| typ | all | 4.1 / 9.5 | 2.6 / 6.6 | 3.50 / 3.11 / 3.18 / 2.97 | 49.85 to 50.07 |
+| typ | ckbuf | 0.8 / 2.5 | 0.6 / 2.2 | 0.75 / 0.77 / 0.78 / 0.76 | 49.85 to 50.07 |
+| slow | all | 5.4 / 12.0 | 3.4 / 7.5 | 4.44 / 4.00 / 4.24 / 3.73 | 49.85 to 50.09 |
+| slow | ckbuf | 1.1 / 3.0 | 0.9 / 2.7 | 1.00 / 1.01 / 1.03 / 1.02 | 49.85 to 50.09 |
+| slow | latch | 3.7 / 8.5 | 3.0 / 6.5 | 2.54 / 2.67 / 2.48 / 2.59 | 49.94 to 49.95 |
+| slow | outbuf | 3.5 / 9.7 | 0.8 / 1.2 | 3.35 / 3.53 / 2.58 / 2.86 | 49.95 |
+| fast | all | 3.1 / 7.8 | 2.0 / 5.5 | 2.66 / 2.41 / 2.38 / 2.28 | 49.86 to 50.07 |
+| fast | ckbuf | 0.7 / 2.2 | 0.5 / 2.0 | 0.59 / 0.61 / 0.62 / 0.60 | 49.86 to 50.07 |
+
+The clock buffer's share fell from 5.2 to 1.0 ps at slow; the latches (2.5 ps) and the output buffers
+(2.6 to 3.5 ps) are now the larger shares.
+
+The phase path as a whole after attempt 2, `signoff sim signoff/dumaq.toml ckbuf --corner C --samples 30`
+(schematic, all blocks with mismatch; the crossings from the same command's crossing rows):
+
+| corner | quadrature worst, ps | phases' duty, % | CK duty, % |
+|---|---|---|---|
+| typ | 9.5 | 49.79 to 50.58 | 49.85 to 50.07 |
+| slow | 12.0 | 49.74 to 50.71 | 49.85 to 50.09 |
+| fast | 7.8 | 49.75 to 50.36 | 49.86 to 50.07 |
+| slow, 1.14 V, -40 C | 12.7 | 50.08 to 51.23 | 49.86 to 50.09 |
+| fast, 1.14 V, 125 C | 10.3 | 49.41 to 50.14 | 49.83 to 50.06 |
+
+Without mismatch (`benches/div_check.py`) the quadrature error is 0.64 / 0.69 / 0.66 ps at typ / slow /
+fast and 1.73 and 0.22 ps at the two crossings; CK's duty is 49.95 to 49.98 % at all five.
+
+Every sample now meets 15 ps at every corner and crossing, with the phases' duty within 48 to 52 %. The
+stretch row's 8 ps is met at fast only (9.5 ps at typ, 12.0 at slow, the same sample each time); the
+latches' inverter PMOS and the output buffers' PMOS set that floor, as attempt 1 found.
