@@ -6,7 +6,7 @@ CORNER  ?= typ
 export PYTHONPATH := $(CURDIR)
 REQS    := build/requirements.stamp
 
-.PHONY: all check test signoff loop dco div-check phase-shares divm-check tdc-check behav cosim logic plant-tables clean
+.PHONY: all check test signoff loop dco div-check phase-shares divm-check tdc-check model dco-noise dco-start iref-check behav cosim logic plant-tables clean
 
 all: check
 
@@ -73,6 +73,22 @@ divm-check:
 
 tdc-check:
 	DUMAQ_CORNER=$(CORNER) $(PYTHON) benches/tdc_check.py
+
+# The model bench: block figures at the corner, then the phase-domain model (about 8 min)
+model:
+	DUMAQ_CORNER=$(CORNER) $(PYTHON) benches/model.py
+
+# The DCO's frequency settling after en rises, against a settled run (exits 1 while it misses 100 ppm)
+dco-start:
+	DUMAQ_CORNER=$(CORNER) $(PYTHON) benches/dco_start.py
+
+# The current reference's unit current, bias voltages and start-up
+iref-check:
+	DUMAQ_CORNER=$(CORNER) $(PYTHON) benches/iref_check.py
+
+# The DCO's phase noise by source at 1 GHz, with its plot
+dco-noise:
+	DUMAQ_CORNER=$(CORNER) $(PYTHON) benches/dco_noise.py --plot doc/phase_noise.png
 
 # The plant's corner tables from the dco bench and the TDC's tap delay (about 6 min a corner, 2 cores)
 plant-tables:

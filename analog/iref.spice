@@ -1,9 +1,12 @@
 * ==============================================================================
 * iref.spice  --  rppd beta-multiplier current reference with start-up
 * ==============================================================================
-* Reference current about 11 uA a branch at 27 C (8 to 17 uA over corners).
-* nbias is the gate of an 8u/2u NMOS and pbias the gate of a 16u/2u PMOS at
-* that current, and every source that mirrors them uses L = 2u.
+* Reference current about 88 uA a branch at 27 C (64 to 136 uA over corners).
+* nbias is the gate of eight 8u/2u NMOS and pbias the gate of eight 16u/2u
+* PMOS at that current, about 11 uA a finger, and every source that mirrors
+* them uses L = 2u. The DCO's phase noise at 1 MHz is set by this block's
+* noise, mirrored into the ring: eight times the current (and the gate area)
+* of one unit cuts its share by 9 dB, at the same node voltages.
 
 .subckt iref vdd vss en pbias nbias
 
@@ -13,11 +16,19 @@ XMep   enb   en    vdd   vdd  sg13_lv_pmos w=1u    l=0.13u as=0.29p  ad=0.29p  p
 
 * ---- beta multiplier
 * Long channels keep the mirror ratio clean of channel-length modulation.
-XM1    nbias nbias vss   vss  sg13_lv_nmos w=8u    l=2u    as=2.32p  ad=2.32p  ps=16.58u pd=16.58u
-XM2    pbias nbias rs    vss  sg13_lv_nmos w=32u   l=2u    as=9.28p  ad=9.28p  ps=64.58u pd=64.58u
-XM3    nbias pbias vdd   vdd  sg13_lv_pmos w=16u   l=2u    as=4.64p  ad=4.64p  ps=32.58u pd=32.58u
-XM4    pbias pbias vdd   vdd  sg13_lv_pmos w=16u   l=2u    as=4.64p  ad=4.64p  ps=32.58u pd=32.58u
-XRs    rs    vss   vss  rppd  w=1u    l=40u
+* Eight repeated units: the same current density and voltages as one.
+XM1    nbias nbias vss   vss  sg13_lv_nmos w=8u    l=2u    as=2.32p  ad=2.32p  ps=16.58u pd=16.58u  m=8
+XM2    pbias nbias rs    vss  sg13_lv_nmos w=32u   l=2u    as=9.28p  ad=9.28p  ps=64.58u pd=64.58u  m=8
+XM3    nbias pbias vdd   vdd  sg13_lv_pmos w=16u   l=2u    as=4.64p  ad=4.64p  ps=32.58u pd=32.58u  m=8
+XM4    pbias pbias vdd   vdd  sg13_lv_pmos w=16u   l=2u    as=4.64p  ad=4.64p  ps=32.58u pd=32.58u  m=8
+XRs1   rs    vss   vss  rppd  w=1u    l=40u  $ eight in parallel: R / 8 for eight units
+XRs2   rs    vss   vss  rppd  w=1u    l=40u
+XRs3   rs    vss   vss  rppd  w=1u    l=40u
+XRs4   rs    vss   vss  rppd  w=1u    l=40u
+XRs5   rs    vss   vss  rppd  w=1u    l=40u
+XRs6   rs    vss   vss  rppd  w=1u    l=40u
+XRs7   rs    vss   vss  rppd  w=1u    l=40u
+XRs8   rs    vss   vss  rppd  w=1u    l=40u
 
 * ---- start-up
 * The weak pull-up wins only while nbias is low, and the injector then

@@ -11,6 +11,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -101,88 +102,43 @@ def band_figures(f_low, f_high, lo_hz=RANGE_LO_HZ, hi_hz=RANGE_HI_HZ):
 # Decks
 # ------------------------------------------------------------------------------
 def blocks():
-    names = ["iref", "dco"]
-    if (ROOT / "analog" / "ckbuf.spice").exists():
-        names.append("ckbuf")
-    return names
-
-
-def probe_node():
-    return "ck" if "ckbuf" in blocks() else "osc"
+    return ["iref", "dco", "ckbuf"]
 
 
 def bit_levels(band, fine, vdd):
+    """The code's bits as levels for the DCO decks (vb0..vb5, vf0..vf10)."""
     levels = {f"vb{k}": vdd * ((band >> k) & 1) for k in range(6)}
     levels.update({f"vf{k}": vdd * ((fine >> k) & 1) for k in range(11)})
     return levels
 
 
-def deck(codes, title="dco codes", margin=1.15):
-    """One ngspice process, several (band, fine, expected_hz, wave_file) runs in turn.
-
-    Each run's step and length hold for any frequency within a factor margin
-    of the expected one.
-    """
-    c = spicerun.corner()
-    vdd = c["vdd"]
-    lines = [f"* {title}", *spicerun.header_lines(), *spicerun.netlist_lines(blocks()),
-             ".option method=trap", "",
-             "Vdd    vdd   0  {vdd}",
-             "Ven    en    0  {vdd}",
-             "Xiref  vdd 0 en pbias nbias iref",
-             "Xdco   vdd 0 en pbias nbias b0 b1 b2 b3 b4 b5",
-             "+      f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 osc dco"]
-    if "ckbuf" in blocks():
-        lines += ["Xload  vdd 0 osc ck ckb ckbuf",
-                  "Cck    ck   0 10f",
-                  "Cckb   ckb  0 10f"]
-    else:
-        lines += ["XMloadn ld osc 0   0   sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u",
-                  "XMloadp ld osc vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u",
-                  "Cld    ld   0 5f"]
-    first = bit_levels(*codes[0][:2], vdd)
-    for name in sorted(first):
-        lines.append(f"{name:<6} {name[1:]:<5} 0  dc {first[name]:.3f}")
-    # Holding one ring node low for the operating point starts the ring at once.
-    lines += [".ic v(xdco.n1)=0", ".control", "set wr_singlescale", "set wr_vecnames=false"]
-    node = probe_node()
-    for band, fine, expected, wave in codes:
-        period = 1.0 / expected
-        step = period / STEPS_PER_PERIOD / margin
-        stop = (SETTLE_PERIODS + MEASURE_PERIODS + 2) * period * margin
-        start = SETTLE_PERIODS * period * 0.5 / margin
-        for name, level in sorted(bit_levels(band, fine, vdd).items()):
-            lines.append(f"alter {name} dc = {level:.3f}")
-        lines += [f"tran {step:.4g} {stop:.4g} {start:.4g} {step:.4g}",
-                  f"wrdata {wave} v({node})",
-                  "destroy all"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def measure_codes(codes, folder, name, vdd, margin=1.15):
-    """Run one deck of codes; return the measured frequency of each."""
+def code_frequency(folder, band, fine, expected, vdd, margin=1.15):
+    """The DCO at (band, fine) from benches/decks/dco_code.sp; step and length hold within margin."""
+    period = 1.0 / expected
+    params = bit_levels(band, fine, vdd)
+    params.update(tstep=period / STEPS_PER_PERIOD / margin,
+                  tstop=(SETTLE_PERIODS + MEASURE_PERIODS + 2) * period * margin,
+                  tstart=SETTLE_PERIODS * period * 0.5 / margin)
     folder = Path(folder)
-    for *_, wave in codes:
-        (folder / wave).unlink(missing_ok=True)
-    spicerun.run(deck(codes, name, margin), folder, name)
-    return [code_frequency(folder / wave, expected, vdd, margin) for _, _, expected, wave in codes]
+    (folder / "dco_code.dat").unlink(missing_ok=True)
+    spicerun.run_deck("dco_code.sp", folder, params, blocks=blocks())
+    t, v = read_wave(folder / "dco_code.dat")
+    return oscillation_hz(t, v, vdd / 2, start=t[0] + SETTLE_PERIODS * 0.5 * period / margin)
 
 
-def code_frequency(path, expected, vdd, margin=1.15):
-    t, v = read_wave(path)
-    start = t[0] + SETTLE_PERIODS * 0.5 / expected / margin
-    return oscillation_hz(t, v, vdd / 2, start=start)
+def measure_codes(codes, folder, name, vdd, margin=1.15, workers=None):
+    """(band, fine, expected_hz) codes, each in its own run folder; their measured frequencies."""
+    # signoff already runs corners side by side, so a bench inside it stays on one core
+    default = "1" if "SIGNOFF_DIR" in os.environ else "4"
+    workers = workers or int(os.environ.get("DUMAQ_JOBS", default))
+    folder = Path(folder)
 
+    def one(job):
+        k, (band, fine, expected) = job
+        return code_frequency(folder / f"{name}_{k}", band, fine, expected, vdd, margin)
 
-def run_jobs(batches, folder, vdd):
-    jobs = [(deck(codes, name), folder, name) for name, codes in batches]
-    for _, codes in batches:
-        for *_, wave in codes:
-            (Path(folder) / wave).unlink(missing_ok=True)
-    spicerun.run_many(jobs)
-    return [[code_frequency(Path(folder) / wave, expected, vdd) for _, _, expected, wave in codes]
-            for _, codes in batches]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(one, enumerate(codes)))
 
 
 def cap_model(f_fast, f_slow):
@@ -209,8 +165,7 @@ def find_code(target_hz, folder):
 
     def run(codes, margin=1.15):
         runs[0] += 1
-        named = [(b, f, e, f"find{runs[0]}_{i}.txt") for i, (b, f, e) in enumerate(codes)]
-        return measure_codes(named, folder, f"find{runs[0]}", vdd, margin)
+        return measure_codes(codes, folder, f"find{runs[0]}", vdd, margin)
 
     f_fast, f_slow = run([(BANDS - 1, FINE_MID, 1.6e9), (0, FINE_MID, 0.35e9)], PROBE_MARGIN)
     model = cap_model(f_fast, f_slow)
@@ -250,6 +205,21 @@ def find_code(target_hz, folder):
     return band, fine, float(kdco), float(measured)
 
 
+def add_code_arguments(parser):
+    """--band and --fine for a bench that runs the DCO at one code."""
+    parser.add_argument("--band", type=int, help="band code (default: the code nearest 1 GHz)")
+    parser.add_argument("--fine", type=int, help="fine code (with --band)")
+
+
+def chosen_code(args, folder):
+    """The code the arguments name, or the code find_code() gives for 1 GHz (said in a comment line)."""
+    if args.band is None:
+        band, fine, _, f_meas = find_code(1e9, Path(folder) / "find")
+        print(f"# code for 1 GHz: band {band}, fine {fine} ({f_meas / 1e6:.2f} MHz in the search)")
+        return band, fine
+    return args.band, FINE_MID if args.fine is None else args.fine
+
+
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
@@ -257,33 +227,23 @@ def main():
     c = spicerun.corner()
     vdd = c["vdd"]
     folder = spicerun.run_dir("dco")
-    workers = int(os.environ.get("DUMAQ_JOBS", "4"))
 
     # probe both ends for the step size of every band
-    probe = [(BANDS - 1, FINE_MAX, 1.6e9, "probe_hi.txt"), (0, 0, 0.35e9, "probe_lo.txt")]
+    probe = [(BANDS - 1, FINE_MAX, 1.6e9), (0, 0, 0.35e9)]
     f_fast, f_slow = measure_codes(probe, folder, "probe", vdd, PROBE_MARGIN)
     model = cap_model(f_fast, f_slow)
 
-    codes = [(b, fine) for b in range(BANDS) for fine in (0, FINE_MAX)]
-    groups = max(1, 2 * workers)
-    batches = []
-    for g in range(groups):
-        part = codes[g::groups]
-        batches.append((f"bands{g}", [(b, fine, model(b) * (1.05 if fine else 0.95),
-                                       f"w_{b}_{fine}.txt") for b, fine in part]))
-    results = run_jobs(batches, folder, vdd)
-    table = {}
-    for (_, batch), freqs in zip(batches, results):
-        for (b, fine, _, _), f in zip(batch, freqs):
-            table[(b, fine)] = f
+    codes = [(b, fine, model(b) * (1.05 if fine else 0.95)) for b in range(BANDS) for fine in (0, FINE_MAX)]
+    freqs = measure_codes(codes, folder, "band", vdd)
+    table = {(b, fine): f for (b, fine, _), f in zip(codes, freqs)}
     f_low = np.array([table[(b, 0)] for b in range(BANDS)])
     f_high = np.array([table[(b, FINE_MAX)] for b in range(BANDS)])
 
     # mid-scale at the band nearest 1 GHz and a few others
     near = int(np.argmin(np.abs(np.sqrt(f_low * f_high) - 1e9)))
     mid_bands = sorted({0, 21, 42, BANDS - 1, near})
-    mids = measure_codes([(b, FINE_MID, math.sqrt(f_low[b] * f_high[b]), f"w_{b}_mid.txt")
-                          for b in mid_bands], folder, "mid", vdd)
+    mids = measure_codes([(b, FINE_MID, math.sqrt(f_low[b] * f_high[b])) for b in mid_bands],
+                         folder, "mid", vdd)
     f_mid = dict(zip(mid_bands, mids))
 
     with open(folder / "band_table.csv", "w") as out:

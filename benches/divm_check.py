@@ -9,6 +9,7 @@ still saw rst high.
 """
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -18,8 +19,7 @@ from benches import div_check, measure, spicerun  # noqa: E402
 
 CLOCK_HZ = {"typ": 500e6, "slow": 600e6, "fast": 600e6}
 MODULI = range(5, 11)
-EDGE = 40e-12
-SOURCE_OHMS = 200
+EDGE = 40e-12                    # as the deck's edge
 RESET_CLOCKS = 8
 PERIODS = 4
 STEPS_A_CLOCK = 50
@@ -63,39 +63,16 @@ def check_periods(fb_edges, clock_edges, release, modulus, periods):
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
-def deck(vdd, clock_hz, modulus, table):
+def run_modulus(folder, vdd, clock_hz, modulus):
+    """benches/decks/divm.sp at one M; the waveform table's columns."""
     period = 1 / clock_hz
     release = (RESET_CLOCKS + 0.75) * period
-    stop = release + (modulus * (PERIODS + 1) + 2) * period
-    width = period / 2 - EDGE
-    bits = [(modulus >> k) & 1 for k in range(4)]
-    lines = [f"* divm at M = {modulus}"]
-    lines += spicerun.header_lines()
-    lines += spicerun.netlist_lines(["latch", "divm"])
-    lines += [
-        ".option method=trap",
-        "Vdiv   vddd 0 {vdd}",
-        "Vload  vddl 0 {vdd}",
-        f"Vclk   clks 0 pulse(0 {vdd} 0 {EDGE} {EDGE} {width} {period})",
-        f"Rclk   clks clk {SOURCE_OHMS}",
-        f"Vrst   rsts 0 pwl(0 {vdd} {release} {vdd} {release + EDGE} 0)",
-        f"Rrst   rsts rst {SOURCE_OHMS}",
-    ]
-    for k, bit in enumerate(bits):
-        lines += [f"Vm{k}    ms{k} 0 {vdd * bit}", f"Rm{k}    ms{k} m{k} 1k"]
-    lines += ["Xdut   vddd 0 clk m0 m1 m2 m3 rst fb divm"]
-    lines += div_check.small_inverter("fbload", "fb", "vddl")
-    lines += [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran 1p {stop} 0 {period / STEPS_A_CLOCK}",
-        f"wrdata {table} v(clk) v(rst) v(fb) i(vdiv)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n", release
+    params = dict(tclk=period, thigh=period / 2 - EDGE, trel=release,
+                  tstop=release + (modulus * (PERIODS + 1) + 2) * period,
+                  tmax=period / STEPS_A_CLOCK)
+    params.update({f"vm{k}": vdd * ((modulus >> k) & 1) for k in range(4)})
+    spicerun.run_deck("divm.sp", folder, params, ["latch", "divm"])
+    return div_check.read_table(Path(folder) / "divm.dat")
 
 
 def figures(columns, vdd, modulus):
@@ -118,17 +95,16 @@ def run_corner(name=None):
         os.environ["DUMAQ_CORNER"] = name
     corner = spicerun.corner()
     clock_hz = CLOCK_HZ.get(corner["name"], 600e6)
-    jobs = []
-    for modulus in MODULI:
-        folder = spicerun.run_dir(f"divm_check_{corner['name']}_m{modulus}")
-        text, _ = deck(corner["vdd"], clock_hz, modulus, "divm.dat")
-        jobs.append((text, folder, "divm"))
-    spicerun.run_many(jobs)
+    folders = [spicerun.run_dir(f"divm_check_{corner['name']}_m{modulus}") for modulus in MODULI]
+    default = "1" if "SIGNOFF_DIR" in os.environ else "4"
+    with ThreadPoolExecutor(max_workers=int(os.environ.get("DUMAQ_JOBS", default))) as pool:
+        tables = list(pool.map(lambda job: run_modulus(job[0], corner["vdd"], clock_hz, job[1]),
+                               zip(folders, MODULI)))
     errors = 0
     latencies = []
     powers = []
-    for modulus, (_, folder, _) in zip(MODULI, jobs):
-        wrong, latency, power = figures(div_check.read_table(Path(folder) / "divm.dat"), corner["vdd"], modulus)
+    for modulus, table in zip(MODULI, tables):
+        wrong, latency, power = figures(table, corner["vdd"], modulus)
         if power is not None:
             powers.append(power)
         errors += wrong

@@ -34,6 +34,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import dco, measure, spicerun  # noqa: E402
 from model import loop as model  # noqa: E402
+from model import timeloop  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Operating point
@@ -57,6 +58,9 @@ EXTRA     = 10                   # REF cycles run after lock
 # phase start for LOCKED_WHOLE (83 ppm at slow).
 LOCKED_BEHAV = 200               # REF cycles after lock, split settling runs
 LOCKED_WHOLE = 50                # REF cycles after lock, whole loop, phase start
+STEP_READS = 20                  # reads of the phase start compared with the model (0.4 us)
+MID_CODE  = NTAP // 2
+STEP_PLACES = 16                 # start places across the first read's tap
 PRE       = 12                   # REF cycles before the window in lock, split transistor run
 IN_LOCK   = 11                   # FB edges in that window (ten periods)
 AFTER     = 3                    # REF cycles after the REF offset, split transistor run
@@ -376,6 +380,60 @@ def start_figures(values, waves, trace, level, center, suffix="", extra=EXTRA):
 
 
 # ------------------------------------------------------------------------------
+# Agreement with the model on the phase start
+# ------------------------------------------------------------------------------
+def step_codes(trace, first, reads=STEP_READS):
+    """The TDC codes the logic read from the phase start on, first read included."""
+    times = trace["time_ns"] * 1e-9
+    tracked = trace["code"][(trace["tracking"] > 0) & (times > first + T_REF / 2)]
+    if len(tracked) < reads + 1:
+        raise LoopError(f"{len(tracked)} tracked reads after the first, not {reads + 1}")
+    return tracked[:reads + 1].astype(int)
+
+
+def step_agreement(codes, tau, kf, fine, f_dco, gain_scale=1.0):
+    """RMS difference of the model's and the loop's codes after a phase start, % of the step.
+
+    codes[0] is the loop's first read, the step as its TDC saw it. The model
+    (model/timeloop.py: the logic's filter in integers, the TDC quantised at
+    the measured tau) starts as the loop did: the preset fine code, the wide
+    gear, the DCO's measured gain kf a fine LSB (times gain_scale), and its
+    first FB inside the tap that codes[0] names. The TDC cannot say where in
+    that tap the loop's first FB fell, so the model starts at each of
+    STEP_PLACES places across the tap and the best is taken. The reads after
+    the first are compared, in taps, against the step codes[0] - 16.
+    """
+    step = int(codes[0]) - MID_CODE
+    if step == 0:
+        raise LoopError("the phase start's first read was code 16: no step to compare")
+    regs = gains(kf)
+    narrow = dict(gain_p=regs["GAIN_P_NARROW"], gain_i=regs["GAIN_I_NARROW"])
+    wide = dict(gain_p=regs["GAIN_P_WIDE"], gain_i=regs["GAIN_I_WIDE"])
+    norm = round(tau / T_REF * 2**20)
+    curve = f_dco * (1.0 + kf * gain_scale * (np.arange(2048) - fine))
+    n = len(codes)
+    best = None
+    for place in (np.arange(STEP_PLACES) + 0.5) / STEP_PLACES:
+        out = timeloop.run(tau, curve, 2 * M, norm, narrow, np.zeros(n), np.zeros(n + 1),
+                           preset=fine, first_fb_s=(codes[0] + place) * tau, wide_gains=wide)
+        model = out["code"]
+        if model[0] != codes[0]:
+            raise LoopError(f"the model's first read is {model[0]}, the loop's {codes[0]}")
+        rms = float(np.sqrt(np.mean((model[1:] - codes[1:]).astype(float) ** 2)))
+        if best is None or rms < best[0]:
+            best = (rms, model)
+    return 100 * best[0] / abs(step), best[1]
+
+
+def agreement(trace, first, tau, kf, fine, f_dco):
+    """step_err_pct for the model_agreement row, and the same with twice the DCO gain."""
+    codes = step_codes(trace, first)
+    pct, _ = step_agreement(codes, tau, kf, fine, f_dco)
+    pct2, _ = step_agreement(codes, tau, kf, fine, f_dco, gain_scale=2.0)
+    return {"step_err_pct": pct, "step_err_gain2_pct": pct2, "step_taps": int(codes[0]) - MID_CODE}
+
+
+# ------------------------------------------------------------------------------
 # Whole transistor loop
 # ------------------------------------------------------------------------------
 def ferr_preset(fine, kf):
@@ -387,7 +445,7 @@ def ferr_preset(fine, kf):
     return code
 
 
-def whole(folder, vvp, vdd, band, fine, kf, tau, center, emit):
+def whole(folder, vvp, vdd, band, fine, kf, f_found, tau, center, emit):
     """Phase and frequency starts of the whole transistor loop, side by side."""
     fine_ferr = ferr_preset(fine, kf)
     emit(f"fine_ferr = {fine_ferr}")
@@ -407,6 +465,7 @@ def whole(folder, vvp, vdd, band, fine, kf, tau, center, emit):
     ferr, _ = start_figures(values_f, waves_f, trace_f, vdd / 2, center, "_ferr")
     figures.update(phase)
     figures.update(ferr)
+    figures.update(agreement(trace, values["tfirst"], tau, kf, fine, f_found))
     if lock is not None:
         figures.update(output_figures(waves, vdd, lock, waves["i"][0][-1]))
         figures.update(locked_frequency(measure.crossings(*waves["i"], vdd / 2),
@@ -531,6 +590,7 @@ def split(folder, vvp, vdd, band, fine, kf, f_found, tau, center, emit):
                             extra=LOCKED_BEHAV)
     settling.update(phase)
     settling.update(ferr)
+    settling.update(agreement(trace, values["tfirst"], tau, kf, fine, f_found))
     if lock is not None:
         settling.update(locked_frequency(measure.crossings(*waves_p["tapi"], 0.5),
                                          lock, waves_p["tapi"][0][-1], tau))
@@ -592,7 +652,7 @@ def bench(args, emit):
     if args.split:
         figures, missing = split(folder, vvp, vdd, band, fine, kf, f_found, tau, center, emit)
     else:
-        figures, missing = whole(folder, vvp, vdd, band, fine, kf, tau, center, emit)
+        figures, missing = whole(folder, vvp, vdd, band, fine, kf, f_found, tau, center, emit)
     emit_figures(figures, emit)
     for note in NOTES:
         emit(note)

@@ -30,7 +30,10 @@ BLOCKS = ["iref", "dco", "ckbuf", "latch", "div2", "divm", "tdc", "outbuf"]
 
 
 def corner():
-    """The corner in force: signoff's environment, else DUMAQ_CORNER (default typ)."""
+    """The corner in force: signoff's environment, else DUMAQ_CORNER (default typ).
+
+    DUMAQ_TEMP, DUMAQ_VDD, DUMAQ_RES and DUMAQ_CAP override the named corner's own.
+    """
     if "SIGNOFF_CORNER" in os.environ:
         return dict(name=os.environ["SIGNOFF_CORNER"],
                     process=os.environ["SIGNOFF_PROCESS"],
@@ -45,6 +48,10 @@ def corner():
         c["temp"] = float(os.environ["DUMAQ_TEMP"])
     if "DUMAQ_VDD" in os.environ:
         c["vdd"] = float(os.environ["DUMAQ_VDD"])
+    # passive corners apart
+    for key in ("res", "cap"):
+        if f"DUMAQ_{key.upper()}" in os.environ:
+            c[key] = os.environ[f"DUMAQ_{key.upper()}"]
     return c
 
 

@@ -27,7 +27,10 @@ answers a case yet, the table says so.
        (narrow) and g = 0.35, k = 0.05 (wide).
      - ``tests/test_model_loop.py`` (model: narrow 2.02 MHz and 1.0 dB, wide largest pole 0.78);
        ``logic:phase_step_decays_wide`` and ``logic:phase_step_decays_narrow`` (a phase step in each gear
-       decays). The model rows over M and corners are not built yet.
+       decays); bench ``model`` (``make model CORNER=C``, schematic, by hand on this landing): the narrow
+       gear with the true delay over M = 5 to 10 and the fine code at 0, 1024 and 2047 gives 1.71 to
+       2.39 MHz and at most 1.08 dB at typ, 1.47 to 2.20 MHz and 1.19 dB at slow, 1.62 to 2.04 MHz and
+       1.12 dB at fast.
    * - R-2
      - Normalisation taken once at the reset band, at an unknown frequency, scales the loop gain by the
        ratio of that frequency to 1 GHz.
@@ -41,7 +44,9 @@ answers a case yet, the table says so.
      - A 5-bit linear cap bank leaves gaps where f is proportional to 1/C.
      - high
      - 6-bit binary band bank; the fine span sized from the largest band step.
-     - Bench ``dco`` at every corner and both temperature ends (band_overlap, step_max_pct).
+     - Bench ``dco`` at every corner and both temperature ends (band_overlap, step_max_pct); bench
+       ``model`` measures every band at mid-scale and cold-starts the RTL at every M = 5 to 10 on that
+       table (startup_us 6.34 / 6.86 / 7.30 us at typ / slow / fast, schematic, by hand).
    * - R-4
      - Relock with band re-selection took about 6 us, and after a restart FB lands outside the TDC's
        span.
@@ -50,7 +55,10 @@ answers a case yet, the table says so.
        predicts the band from the cap model fitted at start-up, measures one window, and moves the band by
        as many steps as the error needs.
      - ``logic:hop_m*_to_m*`` (every one-step hop in both directions and the extremes, relock time
-       printed); the model's relock row is not built yet.
+       printed); bench ``model`` (relock_us, the RTL under Icarus around the plant at the run's own
+       table and DCO noise, to 100 ppm on a 1 us frequency count): worst of the ten hops 3.82 / 3.48 /
+       3.12 us at typ / slow / fast (schematic, by hand, the reference as eight units); with the
+       one-unit reference's noise four of the ten hops never held the count within 100 ppm.
    * - R-5
      - CK, the counter and the stale flag were not wired to the logic.
      - high
@@ -94,7 +102,13 @@ answers a case yet, the table says so.
      - high
      - The jitter row comes from the time-domain loop with the quantised TDC and the logic's integer
        arithmetic.
-     - Not built yet: the model bench.
+     - Bench ``model`` prints jitter_ps (one-tap zero zone), jitter_no_dead_zone_ps (a TDC read half a
+       tap off) and linear_jitter_ps: 20.7 / 16.3 / 18.8 ps at typ and 26.0 / 10.6 / 16.6 ps at slow
+       (schematic, by hand, the DCO at -84.5 and -85.9 dBc/Hz at 1 MHz); with the one-unit reference's
+       noise (-79.4 dBc/Hz) the three read 32.0 / 32.1 / 32.4 ps at typ, the DCO swamping the TDC. With a DCO at -95 dBc/Hz (white FM) on the
+       same run's typ table, ``model.timeloop.dead_zone_effect`` run by hand gives 13.9 ps with the zone,
+       5.2 ps without it and 7.3 ps linear: the zone's wander doubles the jitter that a linear model
+       gives, as the case says.
    * - S-4
      - In sel_ck mode the TDC word changed on the REF edge that reads it.
      - medium

@@ -84,17 +84,10 @@ def read_band_table(path):
 def fill_mid(folder, f0, fm, f2, vdd):
     """Mid-scale points of the bands the bench left out, with the bench's own deck."""
     missing = [b for b in range(dco.BANDS) if fm[b] is None]
-    groups = 8
-    batches = []
-    for g in range(groups):
-        part = missing[g::groups]
-        if part:
-            batches.append((f"mid{g}", [(b, dco.FINE_MID, math.sqrt(f0[b] * f2[b]), f"m_{b}.txt")
-                                        for b in part]))
-    results = dco.run_jobs(batches, folder, vdd)
-    for (_, codes), freqs in zip(batches, results):
-        for (b, *_), f in zip(codes, freqs):
-            fm[b] = f
+    freqs = dco.measure_codes([(b, dco.FINE_MID, math.sqrt(f0[b] * f2[b])) for b in missing],
+                              folder, "mid", vdd)
+    for b, f in zip(missing, freqs):
+        fm[b] = f
     return fm
 
 

@@ -15,13 +15,19 @@
 * ------------------------------------------------------------------------------
 .param edge=80p           $ FB, REF and clk edges as from a driving stage
 .param rsrc=200           $ driving stage output resistance
+.param tramp=0.25n        $ supply ramp, up before CK's first edge
 .param fbwidth=4n         $ FB high time
 .option method=trap
 
 * ------------------------------------------------------------------------------
 * Sources
 * ------------------------------------------------------------------------------
-Vdd    vdd   0     {vdd}
+* The counter's TSPC outputs, its read latches and the stale node have no
+* DC path while clk and the read pulse are low, so an operating point rests
+* on junction leakage and fails when cold (ss, -40 C). The run therefore
+* starts from 0 V on every node (uic) with the supply ramping up, as the
+* chip powers up; every input starts low.
+Vdd    vdd   0     pwl(0 0 {tramp} {vdd})
 Vss    vss   0     0
 Vref   refs  0     pulse(0 {vdd} 2n {edge} {edge} {10n-edge} 20n)
 Rref   refs  ref   {rsrc}
@@ -202,7 +208,7 @@ XCwstale  stale  vss cparasitic c=2f
 .meas tran xf_29 when v(xtdc.x29)={vdd/2} cross=1 td={tcross+10n}
 .meas tran xf_30 when v(xtdc.x30)={vdd/2} cross=1 td={tcross+10n}
 .meas tran xf_31 when v(xtdc.x31)={vdd/2} cross=1 td={tcross+10n}
-.tran 0.1n {tstop} 0 50p
+.tran 0.1n {tstop} 0 50p uic
 
 * ------------------------------------------------------------------------------
 * Control

@@ -15,12 +15,18 @@
 .param edge=80p           $ FB and REF edges as from a driving stage
 .param ckedge=40p         $ CK and clk edges near 1 GHz
 .param rsrc=200           $ driving stage output resistance
+.param tramp=0.25n        $ supply ramp, up before CK's first edge
 .option method=trap
 
 * ------------------------------------------------------------------------------
 * Sources
 * ------------------------------------------------------------------------------
-Vdd    vdd   0     {vdd}
+* The counter's TSPC outputs, its read latches and the stale node have no
+* DC path while clk and the read pulse are low, so an operating point rests
+* on junction leakage and fails when cold (ss, -40 C). The run therefore
+* starts from 0 V on every node (uic) with the supply ramping up, as the
+* chip powers up; every input starts low.
+Vdd    vdd   0     pwl(0 0 {tramp} {vdd})
 Vss    vss   0     0
 Vref   refs  0     pulse(0 {vdd} 2n {edge} {edge} {10n-edge} 20n)
 Rref   refs  ref   {rsrc}
@@ -31,7 +37,7 @@ Vck    cks   0     pulse(0 {vdd} 0.3n {ckedge} {ckedge} {tck/2-ckedge} {tck})
 Rck    cks   ck    {rsrc}
 Vclk   clks  0     pulse(0 {vdd} 1.5n {ckedge} {ckedge} {tclk/2-ckedge} {tclk})
 Rclk   clks  clk   {rsrc}
-Vsel   sels  0     {vdd}
+Vsel   sels  0     pwl(0 0 {tramp} {vdd})
 Rsel   sels  sel_ck {rsrc}
 
 * ------------------------------------------------------------------------------
@@ -86,7 +92,7 @@ XCwstale  stale  vss cparasitic c=2f
 * Measures
 * ------------------------------------------------------------------------------
 * none in the deck: the bench decodes the words from waves.txt
-.tran 0.1n {tstop} 0 50p
+.tran 0.1n {tstop} 0 50p uic
 
 * ------------------------------------------------------------------------------
 * Control

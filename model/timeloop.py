@@ -1,0 +1,541 @@
+# ==============================================================================
+# timeloop.py  --  time-domain loop with the quantised TDC
+# ==============================================================================
+"""The locked ADPLL one REF period at a time, for its jitter.
+
+Times are in seconds, the DCO's phase p in DCO cycles. REF rises at
+t[k] = k T + r[k], r ~ N(0, sigma_ref) (white phase). The logic sets fine[k]
+at rise k, and over [t[k], t[k+1]) the DCO runs
+
+    p[k+1] = p[k] + F(fine[k]) (t[k+1] - t[k] + a[k])
+
+where a[k] is the DCO's own advance in period k, in seconds: white FM as
+independent period jitter (variance white_fm T / f^2) plus flicker FM, the
+fractional frequency y with S_y(f) = 2 flicker_fm / (f f_DCO^2) shaped by FFT,
+times T. With L(f) = white_fm / f^2 + flicker_fm / f^3 at the DCO.
+
+FB rises where p crosses a multiple of 2 M. The word read at rise k+1 is the
+TDC's at the last FB in the period, d = t_FB - t[k] after REF k:
+
+    code = min(floor(d / tau), 32),   0 when d >= T/2 (FB leads REF k+1)
+
+and the filter is rtl/dumaq_filter.sv in integers (Filter). Its code 16
+reads as no error over one whole tap, so inside it the phase wanders
+unseen (the dead zone). dead_zone_s sets that zone's width: tau is the line
+itself; 0 is a TDC read half a tap off, with readings +-1/2, +-3/2 taps
+and no zero.
+
+Jitter is the output's time error on the ideal grid, x[k] = p(kT) / f_nom
+- kT, with f_nom = 2 M f_REF; the output (DCO / 2) has the same time error.
+Its PSD at the REF rate (Welch, Hann) holds, folded into 0..25 MHz, what the
+continuous phase holds at all offsets. Between REF rises the model's phase
+is linear, so in 0..f_REF/2 the continuous spectrum is the sampled one times
+sinc^4(f/f_REF) (linear interpolation), which removes the fold. The DCO's
+white FM also wanders inside each period about that line, a Brownian bridge
+independent of the samples, which they cannot see; it is added from the
+coefficient:
+
+    S_bridge(f) = 2 white_fm / f^2 (1 - sinc^2(f/f_REF)) / (2 pi f_DCO)^2.
+
+Both are integrated from 10 kHz to 25 MHz. Flicker FM inside a period is
+negligible there and is not added.
+
+linear_jitter_ps is the same integral of the linear loop (model.loop): DCO
+noise and the fine code's rounding (white, LSB^2/12) through 1/(1 + L), REF
+noise and the TDC's quantisation (white, tau^2/12) through T/(1 + d (z - 1)),
+the output being read at REF and the detector at FB.
+"""
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy import integrate, signal
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+from model import loop, plant  # noqa: E402
+
+F_REF = plant.F_REF
+T_REF = plant.T_REF
+NTAP = plant.NTAP
+MID = plant.MID
+FINE_MID = plant.FINE_MID
+FINE_MAX = plant.FINE_MAX
+
+# Filter formats (rtl/dumaq_filter.sv)
+FRAC = 16                          # integral UQ11.16
+SHIFT = 22 - FRAC                  # error SQ3.20 times gain UQ14.2
+RAIL = FINE_MAX << FRAC
+REG_MAX = 0xFFFF                   # NORM and the gains are 16-bit registers
+
+# Lock window and gear shift (rtl/dumaq_lock.sv)
+LOCK_WINDOW = 2
+SHIFT_CYCLES = 8
+RAIL_CYCLES = 8
+
+SEED = 20240611
+BAND_HZ = (10e3, 25e6)             # the specification's integration band
+WARMUP = 4096                      # REF cycles before the record
+NPERSEG = 2**13                    # Welch segment: 6.1 kHz bins
+LOCK_FRACTION = 0.25               # target above a fine code, in LSB (linear DCO)
+WORDS = ROOT / "tests" / "tdc_words.txt"
+
+
+# ------------------------------------------------------------------------------
+# Logic: the loop filter in integers
+# ------------------------------------------------------------------------------
+class LockLost(ValueError):
+    pass
+
+
+class Filter:
+    """rtl/dumaq_filter.sv: PI filter, one update a REF rise.
+
+    error = (code - 16) norm               SQ3.20
+    p     = (error gain_p) >>> 6           UQ11.16 fine
+    i'    = clamp(i + (error gain_i) >>> 6, 0, 2047 << 16)
+    fine  = clamp((i' + p + 2^15) >>> 16, 0, 2047)
+    """
+
+    def __init__(self, norm, gain_p, gain_i, preset=FINE_MID):
+        for name, value in (("norm", norm), ("gain_p", gain_p), ("gain_i", gain_i)):
+            if not (isinstance(value, (int, np.integer)) and 0 <= value <= REG_MAX):
+                raise ValueError(f"{name} = {value!r} is not a 16-bit register value")
+        self.norm = int(norm)
+        self.gain_p = int(gain_p)
+        self.gain_i = int(gain_i)
+        self.load(preset)
+
+    def load(self, preset):
+        if not 0 <= preset <= FINE_MAX:
+            raise ValueError(f"preset {preset} is not a fine code")
+        self.integral = int(preset) << FRAC
+        self.fine = int(preset)
+
+    def update(self, code, gain_p=None, gain_i=None):
+        if not 0 <= code <= NTAP:
+            raise ValueError(f"code {code} is not a TDC code")
+        return self.update_error((int(code) - MID) * self.norm, gain_p, gain_i)
+
+    def update_error(self, error, gain_p=None, gain_i=None):
+        """One update from the error word itself (SQ3.20 as an integer)."""
+        gain_p = self.gain_p if gain_p is None else int(gain_p)
+        gain_i = self.gain_i if gain_i is None else int(gain_i)
+        proportional = (error * gain_p) >> SHIFT    # Python's >> floors: the RTL's >>>
+        integral = min(max(self.integral + ((error * gain_i) >> SHIFT), 0), RAIL)
+        rounded = (integral + proportional + (1 << (FRAC - 1))) >> FRAC
+        self.integral = integral
+        self.fine = min(max(rounded, 0), FINE_MAX)
+        return self.fine
+
+
+def replay(codes, wide, norm, narrow, wide_gains, preset=FINE_MID):
+    """Fine codes the filter gives for recorded codes, gear by gear (wide[k] = 1: wide)."""
+    filt = Filter(norm, narrow["gain_p"], narrow["gain_i"], preset)
+    fines = []
+    for code, w in zip(codes, wide):
+        gains = wide_gains if w else narrow
+        fines.append(filt.update(code, gains["gain_p"], gains["gain_i"]))
+    return fines
+
+
+# ------------------------------------------------------------------------------
+# TDC
+# ------------------------------------------------------------------------------
+def tdc_code(d, tau_s):
+    """The line: floor(d / tau) clipped to 0..32, 0 when FB leads the next REF rise."""
+    if d < 0.0 or d >= T_REF / 2:
+        return 0
+    return min(int(d // tau_s), NTAP)
+
+
+def reading(d, tau_s, dead_zone_s):
+    """Taps from tap 16 with a zero zone dead_zone_s wide, steps of tau outside it.
+
+    The staircase's steps stay centred on the line y = x, so the zone's width
+    alone changes: with dead_zone_s = tau it is code - 16.
+    """
+    if d < 0.0 or d >= T_REF / 2:
+        return -float(MID)
+    w = dead_zone_s / tau_s
+    x = d / tau_s - (MID + 0.5)
+    if x >= w / 2:
+        r = math.floor(x - w / 2) + 0.5 + w / 2
+    elif x < -w / 2:
+        r = -(math.ceil(-w / 2 - x) - 0.5 + w / 2)
+    else:
+        r = 0.0
+    return min(max(r, -float(MID)), float(MID))
+
+
+# ------------------------------------------------------------------------------
+# DCO noise
+# ------------------------------------------------------------------------------
+def white_sigma(white_fm, f_dco_hz):
+    """Period jitter of white FM over one REF period, seconds."""
+    return math.sqrt(white_fm * T_REF) / f_dco_hz
+
+
+def flicker_advance(rng, n, flicker_fm, f_dco_hz):
+    """Flicker FM's advance a REF period, seconds: y with S_y = 2 flicker_fm / (f f_DCO^2), times T."""
+    if flicker_fm <= 0.0:
+        return np.zeros(n)
+    size = 1 << (n - 1).bit_length()
+    f = np.fft.rfftfreq(size, T_REF)
+    s_y = np.zeros_like(f)
+    s_y[1:] = 2.0 * flicker_fm / (f[1:] * f_dco_hz**2)
+    amplitude = np.sqrt(s_y * size * F_REF / 2.0)
+    spectrum = amplitude * (rng.normal(size=f.size) + 1j * rng.normal(size=f.size)) / math.sqrt(2.0)
+    spectrum[-1] = amplitude[-1] * rng.normal()          # Nyquist bin is real
+    return np.fft.irfft(spectrum, size)[:n] * T_REF
+
+
+def bridge_psd(f, white_fm, f_dco_hz):
+    """Time-error PSD of white FM inside the REF periods, s^2/Hz (one-sided)."""
+    return (2.0 * white_fm / f**2 * (1.0 - np.sinc(f / F_REF) ** 2)) / (2 * np.pi * f_dco_hz) ** 2
+
+
+# ------------------------------------------------------------------------------
+# Loop
+# ------------------------------------------------------------------------------
+def dco_curve(f_dco_hz, kdco_rel=None, table=None):
+    """F(fine) for all 2048 codes, the band (None for a linear DCO) and the code at f_dco_hz."""
+    if table is not None:
+        table = loop.as_table(table)
+        band = loop.band_for(table, f_dco_hz)
+        lock_fine = loop.fine_for(table, band, f_dco_hz)
+        curve = np.array([table.frequency(band, c) for c in range(FINE_MAX + 1)])
+        return curve, band, lock_fine
+    if kdco_rel is None:
+        raise ValueError("give kdco_rel or a table")
+    lock_fine = FINE_MID + LOCK_FRACTION
+    return f_dco_hz * (1.0 + kdco_rel * (np.arange(FINE_MAX + 1) - lock_fine)), None, lock_fine
+
+
+def divide_ratio(f_dco_hz):
+    """2 M for a DCO at 2 M f_REF."""
+    m = round(f_dco_hz / (2 * F_REF))
+    if m not in plant.M_RANGE or abs(f_dco_hz - 2 * m * F_REF) > 1.0:
+        raise ValueError(f"{f_dco_hz:.6g} Hz is not 2 M f_REF with M = 5..10")
+    return 2 * m
+
+
+def run(tau_s, curve, two_m, norm, gains, advance, ref, dead_zone_s=None, preset=None,
+        first_fb_s=None, wide_gains=None):
+    """The loop over len(advance) REF periods.
+
+    Per period: the code and reading (taps) read at its end, the fine code
+    and gear in force, and the DCO's cycles.
+
+    curve: F(fine); advance: the DCO's own advance a period (s); ref: REF's
+    phase noise at each rise (s, one more than the periods). With wide_gains
+    the wide gear runs first and shifts to gains (narrow) as rtl/dumaq_lock.sv
+    does: after eight reads in a row within 16 +- 2.
+    """
+    n = len(advance)
+    exact = dead_zone_s is None or abs(dead_zone_s - tau_s) <= 1e-9 * tau_s
+    fine = int(round(preset if preset is not None else FINE_MID))
+    filt = Filter(norm, gains["gain_p"], gains["gain_i"], fine)
+    period = T_REF + np.diff(ref)
+    first = (MID + 0.5) * tau_s if first_fb_s is None else first_fb_s
+    p = two_m - curve[fine] * first                  # first FB first_fb_s after REF 0
+    code = MID
+    r = 0.0
+    error = 0
+    settled = wide_gains is None
+    in_row = 0
+    codes = np.empty(n, dtype=np.int64)
+    readings = np.empty(n)
+    fines = np.empty(n, dtype=np.int64)
+    wide = np.zeros(n, dtype=np.int8)
+    cycles = np.empty(n)
+    delays = np.full(n, np.nan)                      # FB after REF k at the period's FB, s
+    for k in range(n):
+        t_k = period[k]
+        cyc = curve[fine] * (t_k + advance[k])
+        p_next = p + cyc
+        if p_next >= two_m:
+            j = math.floor(p_next / two_m)
+            d = (j * two_m - p) / cyc * t_k
+            delays[k] = d
+            p_next -= j * two_m
+            if exact:
+                code = tdc_code(d, tau_s)
+                r = float(code - MID)
+                error = (code - MID) * filt.norm
+            else:
+                r = reading(d, tau_s, dead_zone_s)
+                code = min(max(math.floor(r + MID + 0.5), 0), NTAP)
+                error = math.floor(r * filt.norm + 0.5)
+        elif exact:
+            error = (code - MID) * filt.norm           # no FB: the word holds
+        fines[k] = fine
+        cycles[k] = cyc
+        codes[k] = code
+        readings[k] = r
+        if settled:
+            fine = filt.update_error(error)
+        else:
+            wide[k] = 1
+            fine = filt.update_error(error, wide_gains["gain_p"], wide_gains["gain_i"])
+            inside = abs(code - MID) <= LOCK_WINDOW
+            if inside and in_row == SHIFT_CYCLES - 1:
+                settled = True
+            in_row = in_row + 1 if inside else 0
+        p = p_next
+    return dict(code=codes, reading=readings, fine=fines, wide=wide, cycles=cycles, delay=delays)
+
+
+def phase_step(tau_s, f_dco_hz, kdco_rel, preset, two_m, norm, narrow, wide, phase0_s, cycles=50):
+    """FB's phase error after a phase start, as the loop bench starts the loop (seconds a read).
+
+    The DCO is F(fine) = f_dco_hz (1 + kdco_rel (fine - preset)), the filter
+    starts at preset in the wide gear (narrow after eight reads within 16 +- 2),
+    and the first FB comes phase0_s after code 16's middle. The error is each
+    period's FB less code 16's middle, (16 + 1/2) tau after REF.
+    """
+    curve = f_dco_hz * (1.0 + kdco_rel * (np.arange(FINE_MAX + 1) - preset))
+    center = (MID + 0.5) * tau_s
+    out = run(tau_s, curve, two_m, norm, narrow, np.zeros(cycles), np.zeros(cycles + 1),
+              preset=preset, first_fb_s=center + phase0_s, wide_gains=wide)
+    return out["delay"] - center
+
+
+def time_error(cycles, ref, f_nom):
+    """Output time error on the ideal grid at each REF rise after the first, seconds."""
+    phase = np.cumsum(cycles)                          # at rises 1..n
+    rate = cycles / (T_REF + np.diff(ref))
+    r = ref[1:]
+    # p(kT): back from t[k] along period k-1, or on along period k
+    ahead = np.append(rate[1:], rate[-1])
+    phase_grid = phase - r * np.where(r >= 0, rate, ahead)
+    k = np.arange(1, len(cycles) + 1)
+    return phase_grid / f_nom - k * T_REF
+
+
+def held(flags, cycles=RAIL_CYCLES):
+    """Whether flags holds for cycles in a row somewhere."""
+    runs = np.convolve(flags.astype(int), np.ones(cycles, dtype=int), "valid")
+    return bool(runs.size and runs.max() >= cycles)
+
+
+def check_lock(fines, codes, x):
+    """The record is of a locked loop: no fine rail and no code off the line for 8 cycles, no slip."""
+    if held((fines == 0) | (fines == FINE_MAX)):
+        raise LockLost(f"the fine code held a rail for {RAIL_CYCLES} cycles")
+    if held((codes == 0) | (codes == NTAP)):
+        raise LockLost(f"FB stayed off the TDC's line for {RAIL_CYCLES} cycles")
+    if np.ptp(x) > T_REF / 2:
+        raise LockLost(f"the output wandered {np.ptp(x) * 1e9:.2f} ns: FB slipped against REF")
+
+
+def band_integral(f, s, lo=BAND_HZ[0], hi=BAND_HZ[1]):
+    """Integral of s over lo..hi, log-log interpolated at the ends."""
+    inside = (f > lo) & (f < hi)
+    ends = np.exp(np.interp(np.log([lo, hi]), np.log(f[f > 0]), np.log(np.maximum(s[f > 0], 1e-300))))
+    grid = np.concatenate([[lo], f[inside], [hi]])
+    values = np.concatenate([[ends[0]], s[inside], [ends[1]]])
+    return float(np.trapezoid(values, grid))
+
+
+def linear_psd(f, g, k, delta, tau_s, kdco_rel, white_fm, flicker_fm, f_dco_hz, sigma_ref_s):
+    """Output time-error PSD by source of the linear loop at the REF rate, s^2/Hz."""
+    z = np.exp(2j * np.pi * f / F_REF)
+    gain = loop.open_loop(z, g, k, delta)
+    error = np.abs(1.0 / (1.0 + gain)) ** 2
+    follow = np.abs(gain / (1.0 + gain) / (1.0 + delta * (z - 1.0))) ** 2
+    walk = 1.0 / (4.0 * np.sin(np.pi * f / F_REF) ** 2)           # 1 / |1 - z^-1|^2
+    white = 2.0 / F_REF                                            # a white sequence, per unit variance
+    s_y = 2.0 * flicker_fm / (f * f_dco_hz**2)
+    return dict(
+        dco_white=error * walk * white * white_sigma(white_fm, f_dco_hz) ** 2,
+        dco_flicker=error * walk * T_REF**2 * s_y,
+        fine_rounding=error * walk * white * (kdco_rel * T_REF) ** 2 / 12.0,
+        ref=follow * white * sigma_ref_s**2,
+        tdc=follow * white * tau_s**2 / 12.0)
+
+
+def dbc(s_time, f_out_hz):
+    """L(f) of the output in dBc/Hz from its time-error PSD."""
+    with np.errstate(divide="ignore"):                 # a source that is off: -inf
+        return 10 * np.log10((2 * np.pi * f_out_hz) ** 2 * s_time / 2.0)
+
+
+def jitter(tau_s=None, dead_zone_s=None, kdco_rel=None, gains=None, norm=None, white_fm=0.0, flicker_fm=0.0,
+           f_dco_hz=1e9, sigma_ref_s=0.0, seed=SEED, cycles=2**16, table=None, f_osc_hz=None,
+           warmup=WARMUP, nperseg=NPERSEG):
+    """Integrated jitter 10 kHz to 25 MHz at the output (DCO / 2) in the narrow gear.
+
+    tau_s: TDC step (default: the table's); dead_zone_s: width of the
+    zero-error zone (None: tau_s, the line itself); kdco_rel: DCO gain per
+    fine LSB (linear DCO, target a quarter LSB above code 1024) or table: a
+    corner's band table (band nearest f_dco_hz at mid-fine, as the search
+    ends); gains: register values as model.loop.gear_gains takes them
+    (default: narrow reset values); norm: NORM (default tau/T_REF); f_dco_hz:
+    the locked DCO, 2 M f_REF (default 1 GHz, M = 10: the 500 MHz output);
+    white_fm, flicker_fm: L(f) = white_fm/f^2 + flicker_fm/f^3 at f_osc_hz
+    (default f_dco_hz), carried to f_dco_hz at equal time jitter (L as f^2);
+    sigma_ref_s: REF's white phase noise. The record is cycles REF periods
+    after warmup, all in the narrow gear.
+    """
+    if tau_s is None:
+        if table is None:
+            raise ValueError("give tau_s or a table")
+        tau_s = loop.as_table(table).tau
+    if f_osc_hz is not None:
+        white_fm *= (f_dco_hz / f_osc_hz) ** 2
+        flicker_fm *= (f_dco_hz / f_osc_hz) ** 2
+    gains = loop.reset_gains("narrow") if gains is None else loop.gear_gains(gains)
+    norm = loop.norm_register(tau_s) if norm is None else int(norm)
+    two_m = divide_ratio(f_dco_hz)
+    curve, band, lock_fine = dco_curve(f_dco_hz, kdco_rel, table)
+    if table is not None:
+        kdco_rel = loop.kdco_rel(loop.as_table(table), band, int(round(lock_fine)))
+    if nperseg > cycles:
+        raise ValueError(f"record of {cycles} cycles is shorter than a Welch segment ({nperseg})")
+
+    # noise, one stream a source
+    streams = [np.random.default_rng(s) for s in np.random.SeedSequence(seed).spawn(3)]
+    total = warmup + cycles
+    ref = streams[0].normal(0.0, sigma_ref_s, total + 1) if sigma_ref_s > 0 else np.zeros(total + 1)
+    advance = np.zeros(total)
+    if white_fm > 0:
+        advance = streams[1].normal(0.0, white_sigma(white_fm, f_dco_hz), total)
+    advance = advance + flicker_advance(streams[2], total, flicker_fm, f_dco_hz)
+
+    record = run(tau_s, curve, two_m, norm, gains, advance, ref, dead_zone_s,
+                 preset=min(max(round(lock_fine), 0), FINE_MAX))
+    x = time_error(record["cycles"], ref, f_dco_hz)[warmup:]
+    check_lock(record["fine"][warmup:], record["code"][warmup:], x)
+    f, s = signal.welch(x, fs=F_REF, window="hann", nperseg=nperseg, detrend="constant")
+    f, s = f[1:], s[1:]
+    s_cont = s * np.sinc(f / F_REF) ** 4 + bridge_psd(f, white_fm, f_dco_hz)
+
+    # analytic: the bridge alone, and the linear loop
+    bridge = integrate.quad(lambda v: bridge_psd(v, white_fm, f_dco_hz), *BAND_HZ, limit=200)[0]
+    g, k = loop.loop_gains(gains, kdco_rel, norm, tau_s)
+    delta = loop.fb_delay(tau_s)
+    f_lin = np.logspace(math.log10(BAND_HZ[0]), math.log10(BAND_HZ[1]), 4000)
+    sources = linear_psd(f_lin, g, k, delta, tau_s, kdco_rel, white_fm, flicker_fm, f_dco_hz, sigma_ref_s)
+    sinc4 = np.sinc(f_lin / F_REF) ** 4
+    lin_cont = sum(sources.values()) * sinc4 + bridge_psd(f_lin, white_fm, f_dco_hz)
+
+    f_out = f_dco_hz / 2
+    readings = record["reading"][warmup:]
+    return dict(
+        jitter_ps=math.sqrt(band_integral(f, s_cont)) * 1e12,
+        linear_jitter_ps=math.sqrt(float(np.trapezoid(lin_cont, f_lin))) * 1e12,
+        bridge_ps=math.sqrt(bridge) * 1e12,
+        sources_ps={name: math.sqrt(float(np.trapezoid(v * sinc4, f_lin))) * 1e12
+                    for name, v in sources.items()},
+        f_hz=f, l_dbc=dbc(s_cont, f_out),
+        linear_f_hz=f_lin, linear_l_dbc=dbc(lin_cont, f_out),
+        linear_sources_dbc={name: dbc(v * sinc4, f_out) for name, v in sources.items()},
+        f_out_hz=f_out, band=band, lock_fine=lock_fine, kdco_rel=kdco_rel, norm=norm, gains=dict(gains),
+        g=g, k=k, delta=delta, dead_zone_s=tau_s if dead_zone_s is None else dead_zone_s,
+        reading_rms=float(np.std(readings)), fine_span=int(np.ptp(record["fine"][warmup:])),
+        cycles=cycles, seed=seed)
+
+
+def dead_zone_effect(tau_s=None, **kw):
+    """Jitter with the line's dead zone (one tap) and without it (readings +-1/2 tap), same noise."""
+    kw.pop("dead_zone_s", None)
+    if tau_s is None:
+        tau_s = loop.as_table(kw["table"]).tau
+    with_zone = jitter(tau_s, dead_zone_s=tau_s, **kw)
+    without = jitter(tau_s, dead_zone_s=0.0, **kw)
+    return dict(with_ps=with_zone["jitter_ps"], without_ps=without["jitter_ps"],
+                linear_ps=with_zone["linear_jitter_ps"], with_zone=with_zone, without=without)
+
+
+# ------------------------------------------------------------------------------
+# Recorded TDC words for the filter replay
+# ------------------------------------------------------------------------------
+RECORD = dict(words=200, tau_s=54e-12, kdco_rel=45e-6, f_dco_hz=1e9, white_fm=10**-8.5 * 1e12,
+              first_fb_s=T_REF - 0.4e-9, preset_offset=40)
+
+
+def record_words(path=WORDS, seed=SEED):
+    """A seeded acquisition: FB 0.4 ns early, fine 40 LSB fast, wide gear then narrow.
+
+    The DCO's noise is that of -85 dBc/Hz at 1 MHz, so that the locked codes
+    keep moving.
+    """
+    s = RECORD
+    two_m = divide_ratio(s["f_dco_hz"])
+    curve, _, lock_fine = dco_curve(s["f_dco_hz"], s["kdco_rel"])
+    norm = loop.norm_register(s["tau_s"])
+    narrow, wide = loop.reset_gains("narrow"), loop.reset_gains("wide")
+    preset = int(round(lock_fine)) + s["preset_offset"]
+    rng = np.random.default_rng(seed)
+    advance = rng.normal(0.0, white_sigma(s["white_fm"], s["f_dco_hz"]), s["words"])
+    record = run(s["tau_s"], curve, two_m, norm, narrow, advance, np.zeros(s["words"] + 1),
+                 preset=preset, first_fb_s=s["first_fb_s"], wide_gains=wide)
+    lines = ["# " + "=" * 78,
+             "# tdc_words.txt  --  recorded TDC codes for the filter replay",
+             "# " + "=" * 78,
+             "# made by: python3 model/timeloop.py --record tests/tdc_words.txt",
+             f"# seed = {seed}, tau = {s['tau_s']:.4g} s, kdco_rel = {s['kdco_rel']:.4g},"
+             f" DCO {s['f_dco_hz']:.4g} Hz, white_fm = {s['white_fm']:.4g}",
+             f"norm = {norm}",
+             f"preset = {preset}",
+             f"narrow = {narrow['gain_p']} {narrow['gain_i']}",
+             f"wide = {wide['gain_p']} {wide['gain_i']}",
+             "# code wide"]
+    lines += [f"{c} {w}" for c, w in zip(record["code"], record["wide"])]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return record
+
+
+def read_words(path=WORDS):
+    """(settings, codes, wide) of a recorded file."""
+    settings, codes, wide = {}, [], []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        if "=" in line:
+            name, value = (part.strip() for part in line.split("=", 1))
+            settings[name] = [int(v) for v in value.split()]
+            continue
+        fields = line.split()
+        if len(fields) != 2:
+            raise ValueError(f"{path}:{number}: not 'code wide': {line!r}")
+        codes.append(int(fields[0]))
+        wide.append(int(fields[1]))
+    for name in ("norm", "preset", "narrow", "wide"):
+        if name not in settings:
+            raise ValueError(f"{path}: no {name} line")
+    return settings, codes, wide
+
+
+def main():
+    parser = argparse.ArgumentParser(description="time-domain loop of DUMAQ")
+    parser.add_argument("--record", type=Path, help="write the recorded TDC words here")
+    parser.add_argument("--table", default="typ", help="corner table for the jitter figure")
+    parser.add_argument("--l1m", type=float, default=-95.0, help="DCO L at 1 MHz, dBc/Hz (white FM)")
+    parser.add_argument("--sigma-ref", type=float, default=1e-12, help="REF white phase noise, s")
+    parser.add_argument("--cycles", type=int, default=2**16)
+    args = parser.parse_args()
+    if args.record:
+        record_words(args.record)
+        print(f"words = {RECORD['words']}")
+        return
+    table = loop.as_table(args.table)
+    over = loop.bandwidth_over(table)
+    print(f"bw_min_mhz = {over['bw_min_hz'] / 1e6:.3f}")
+    print(f"bw_max_mhz = {over['bw_max_hz'] / 1e6:.3f}")
+    print(f"peaking_db = {over['peaking_db']:.3f}")
+    print(f"# at (M, fine): {over['bw_min_at']}, {over['bw_max_at']}, {over['peaking_at']}")
+    zone = dead_zone_effect(table=table, white_fm=10 ** (args.l1m / 10) * 1e12, f_dco_hz=1e9,
+                            sigma_ref_s=args.sigma_ref, cycles=args.cycles)
+    print(f"jitter_ps = {zone['with_ps']:.3f}")
+    print(f"linear_jitter_ps = {zone['linear_ps']:.3f}")
+    print(f"jitter_no_dead_zone_ps = {zone['without_ps']:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,123 @@
+# ==============================================================================
+# test_model_runs.py  --  cold starts and hops for the model bench
+# ==============================================================================
+"""The logic's own sequences around the plant, at a table the model bench measured.
+
+The RTL runs under cocotb on Icarus; the plant (model/plant.py) is built from
+the table in $MODEL_TABLE, with the DCO's period jitter a REF cycle in
+$MODEL_SIGMA_DCO (seconds, from the bench's phase noise) and REF's in
+$MODEL_SIGMA_REF. Each case appends one JSON line to $MODEL_RESULTS.
+
+Start-up: reset, DIVIDE = M written at once, cycles to LOCK (band search and
+normalisation included). Relock: from lock at M0, DIVIDE = M1; the time from
+the write until a frequency count over a GATE of REF cycles ending there
+reads within PPM of 2 M1 f_REF, and every later such count too, for HOLD
+cycles after the lock is declared again. The count is the DCO's mean
+frequency over the gate. A gate is needed: in lock the proportional path
+moves the DCO by about 430 ppm a TDC step and the phase wanders within a
+step, so a gate of W cycles resolves no better than tau / (W T_REF), 54 ppm
+at typ and 83 ppm at slow over 1 us. The lock's own cycles are recorded
+beside.
+"""
+import json
+import os
+
+import cocotb
+import numpy as np
+
+from harness import F_REF, US, Harness
+from model import plant as plant_model
+
+START_LIMIT = 1500              # 30 us
+RELOCK_LIMIT = 1000             # 20 us
+HOLD = 100
+PPM = 100
+GATE = 50                       # 1 us frequency count
+M_VALUES = range(5, 11)
+ONE_STEP_HOPS = [(m, m + 1) for m in range(5, 10)] + [(m + 1, m) for m in range(5, 10)]
+
+
+def harness(dut, name):
+    table = plant_model.load_table(os.environ["MODEL_TABLE"])
+    return Harness(dut, name, table=table,
+                   sigma_dco=float(os.environ.get("MODEL_SIGMA_DCO", "0")),
+                   sigma_ref=float(os.environ.get("MODEL_SIGMA_REF", "0")))
+
+
+def report(entry):
+    with open(os.environ["MODEL_RESULTS"], "a") as out:
+        out.write(json.dumps(entry) + "\n")
+
+
+def settled_after(errors_ppm, gate=GATE, limit=PPM):
+    """Cycles until every gate's mean error ending there or later is within limit; None if never."""
+    e = np.asarray(errors_ppm, dtype=float)
+    if e.size < gate + 1:
+        return None
+    means = np.convolve(e, np.ones(gate) / gate, "valid")      # means[i] ends at cycle i + gate
+    bad = np.nonzero(np.abs(means) > limit)[0]
+    if bad.size and bad[-1] == means.size - 1:
+        return None
+    return gate + (int(bad[-1]) + 1 if bad.size else 0)
+
+
+async def cold_start(h, m):
+    await h.start()
+    if m != 10:
+        h.write("DIVIDE", m)
+    return await h.run_until(lambda r: r.lock == 1, START_LIMIT)
+
+
+def start_case(m):
+    async def body(dut):
+        name = f"model_start_m{m}"
+        h = harness(dut, name)
+        rec = await cold_start(h, m)
+        entry = dict(name=name, kind="start", m=m, lock_us=None, failures=list(h.violations))
+        if rec is None:
+            entry["failures"].append(f"no lock within {START_LIMIT} cycles")
+        else:
+            entry["lock_us"] = (rec.k - h.reset_cycle) * US
+            await h.run(HOLD)
+            entry["hold_ppm"] = h.frequency_ppm(rec.k, rec.k + HOLD, m)
+            if abs(entry["hold_ppm"]) > PPM:
+                entry["failures"].append(f"f error {entry['hold_ppm']:.1f} ppm after lock")
+        report(entry)
+    body.__name__ = body.__qualname__ = f"model_start_m{m}"
+    return cocotb.test()(body)
+
+
+def hop_case(m0, m1):
+    async def body(dut):
+        name = f"model_hop_m{m0}_to_m{m1}"
+        h = harness(dut, name)
+        entry = dict(name=name, kind="hop", m0=m0, m1=m1, relock_us=None, lock_us=None, failures=[])
+        rec = await cold_start(h, m0)
+        if rec is None:
+            entry["failures"].append(f"no cold-start lock at M = {m0}")
+        else:
+            await h.run(50)
+            h.write("DIVIDE", m1)
+            k_write = h.k + 1
+            back = await h.run_until(lambda r: r.k > k_write and r.lock == 1, RELOCK_LIMIT)
+            if back is None:
+                entry["failures"].append(f"no lock within {RELOCK_LIMIT} cycles of the write")
+            else:
+                entry["lock_us"] = (back.k - k_write) * US
+                await h.run(HOLD)
+                f = np.asarray(h.plant.log["f"][k_write:h.k + 1])
+                settled = settled_after((f / (2 * m1 * F_REF) - 1) * 1e6)
+                if settled is None:
+                    entry["failures"].append(f"a {GATE}-cycle count is off by over {PPM} ppm at the end")
+                else:
+                    entry["relock_us"] = settled * US
+        entry["failures"] += h.violations
+        report(entry)
+    body.__name__ = body.__qualname__ = f"model_hop_m{m0}_to_m{m1}"
+    return cocotb.test()(body)
+
+
+for _m in M_VALUES:
+    globals()[f"model_start_m{_m}"] = start_case(_m)
+for _m0, _m1 in ONE_STEP_HOPS:
+    globals()[f"model_hop_m{_m0}_to_m{_m1}"] = hop_case(_m0, _m1)

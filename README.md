@@ -28,11 +28,11 @@ The blocks are hand-written SPICE subcircuits on `sg13_lv_nmos` and `sg13_lv_pmo
 
 | block | file | MOSFETs | what it is |
 |---|---|---|---|
-| iref | analog/iref.spice | 12 | rppd-biased beta-multiplier with start-up |
+| iref | analog/iref.spice | 12 | rppd-biased beta-multiplier with start-up, its core as eight repeated units (88 uA a branch) for the DCO's phase noise |
 | dco | analog/dco.spice | 123 | three-stage ring starved at both rails, 6-bit cap_cmim band bank, 11-bit steered current DAC on a local bias copy |
 | ckbuf | analog/ckbuf.spice | 33 | complementary clock buffer, first stage trips at mid-swing; continuous duty-cycle corrector (integrator on the RC averages of CK and CKB moving the mid stage) |
 | latch | analog/latch.spice | 12 | the differential static latch |
-| div2 | analog/div2.spice | 54 | ckbuf and two latches as a toggle flip-flop, CK copy for the TDC with an equal dummy on CKB |
+| div2 | analog/div2.spice | 67 | ckbuf and two latches as a toggle flip-flop, CK copy for the TDC with an equal dummy on CKB |
 | divm | analog/divm.spice | 150 | divide-by-M of eight latches, M = 5 to 10 |
 | tdc | analog/tdc.spice | 479 | 32-tap inverter line with regenerative latch samplers, stale flag, Johnson counter of the divider clock |
 | outbuf | analog/outbuf.spice | 8 | tapered inverter chain for 0.5 pF of tile clock tree |
@@ -50,13 +50,13 @@ that made each figure. Sign-off runs the same benches in CI and prints its own t
 | lowest output frequency, MHz (-40 / 27 / 125 C) | <= 250 | 156 / 157 / 166 | 105 / 107 / 116 | 225 / 225 / 234 | schematic, bench `dco` |
 | highest output frequency, MHz (-40 / 27 / 125 C) | >= 500 | 778 / 794 / 832 | 558 / 573 / 610 | 1056 / 1066 / 1097 | schematic, bench `dco` |
 | least band overlap, % (-40 / 27 / 125 C) | >= 10 | 52 / 60 / 62 | 29 / 38 / 42 | 70 / 74 / 75 | schematic, bench `dco` |
-| lock from power-up, phase start, us (release at 0.32 us) | <= 2 | 1.04 | 1.02 | 1.12 | behavioural settling run of the split, bench `loop`: typ from `signoff sim signoff/dumaq.toml loop --corner typ` with the duty corrector, slow and fast from CI's run of commit 1a3116b |
+| lock from power-up, phase start, us (release at 0.32 us) | <= 2 | 1.04 | 1.02 | 1.12 | behavioural settling run of the split, bench `loop`: typ from `signoff sim signoff/dumaq.toml loop --corner typ` on this landing's circuits, slow and fast from CI's run of commit 1a3116b (before the duty corrector and the eight-unit reference) |
 | lock from power-up, phase start, us | <= 2 | 1.061 | 1.08 | 1.040 | whole transistor loop, `make loop-all`, doc/loop_runs.md: slow on the regenerative TDC, typ and fast on the earlier TDC |
 | settling to one TDC step after the first read, us (phase / frequency start) | | 0.20 / 0.30 | 0.14 / 0.22 | | split (typ), whole loop (slow) |
 | lock from a 2 % frequency error, us | | 1.24 | 1.16 | | split (typ), whole loop on the regenerative TDC (slow) |
-| locked frequency error, ppm | <= 100 | 17.6 | 1.0 (split), 0.97 (whole loop, 50 REF cycles after lock) | 7.7 | split's settling run, 200 REF cycles after lock, runs as in the lock row; whole transistor loop, `make loop-slow` on the regenerative TDC (doc/loop_runs.md). Ten REF cycles on transistors in lock give 270 ppm at slow, printed as ferr_ten_ppm beside what one tap over that window is (415 ppm) |
-| reference spur at 500 MHz, dBc | <= -35 | -65.3 | -68.2 | -82.5 | ten REF cycles on transistors in lock, split, regenerative TDC; runs as in the lock row |
-| power at 500 MHz, four outputs on 0.5 pF, mW | <= 20 | 6.03 | 5.04 | 7.22 | ten REF cycles on transistors in lock, split; runs as in the lock row (analog supply; the logic's power is not included) |
+| locked frequency error, ppm | <= 100 | 14.1 | 1.0 (split), 0.97 (whole loop, 50 REF cycles after lock) | 7.7 | split's settling run, 200 REF cycles after lock, runs as in the lock row; whole transistor loop, `make loop-slow` on the regenerative TDC (doc/loop_runs.md). Ten REF cycles on transistors in lock give 270 ppm at slow, printed as ferr_ten_ppm beside what one tap over that window is (415 ppm) |
+| reference spur at 500 MHz, dBc | <= -35 | -70.1 | -68.2 | -82.5 | ten REF cycles on transistors in lock, split, regenerative TDC; runs as in the lock row |
+| power at 500 MHz, four outputs on 0.5 pF, mW | <= 20 | 6.22 | 5.04 | 7.22 | ten REF cycles on transistors in lock, split; runs as in the lock row (analog supply; the logic's power is not included); at typ 5.97 before the duty corrector and the eight-unit reference |
 | FB periods not 2 M DCO periods; corrections of the wrong sign | 0 | 0; 0 | 0; 0 | 0; 0 | split, transistor run; runs as in the lock row |
 | CK duty at the divider, 1 GHz input, % | 50 +- 1 (budget) | 49.97 (49.85 to 50.07) | 49.95 (49.85 to 50.09) | 49.98 (49.86 to 50.07) | schematic, bench `ckbuf` without mismatch (30 samples in brackets, `signoff sim signoff/dumaq.toml ckbuf --corner C --samples 30`, with the duty corrector); at the crossings 49.86 to 50.09 (slow, 1.14 V, -40 C) and 49.83 to 50.06 (fast, 1.14 V, 125 C) |
 | quadrature error at 500 MHz, ps | <= 15 | 0.64 (worst of 30 samples 9.5) | 0.69 (12.0) | 0.66 (7.8) | schematic, bench `ckbuf` without mismatch and with 30 samples as above; crossings: 12.7 (slow, 1.14 V, -40 C) and 10.3 (fast, 1.14 V, 125 C) with samples; stretch 8 ps met at fast only; the specification's row needs the drawn divider; doc/phase_path.md |
@@ -67,8 +67,13 @@ that made each figure. Sign-off runs the same benches in CI and prints its own t
 | TDC line INL / DNL, taps | | 0.12 / 0.14 | 0.05 / 0.07 | 0.26 / 0.20 | schematic, bench `tdc`, as above |
 | decoded CK half period in sel_ck mode, error % | <= 5 | 2.5 | 0.9 | 3.9 | schematic, bench `tdc`, as above |
 | held TDC words that changed before the read | 0 | 0 | 0 | 0 | schematic, bench `tdc`, as above (2 at slow with the earlier four-MOSFET samplers) |
-| closed-loop bandwidth, narrow gear, MHz | 1.4 to 2.6 | 2.02 | | | model, model/loop.py at its nominal gains, not yet over M and corners |
-| closed-loop peaking, narrow gear, dB | <= 2 | 1.00 | | | model, as above |
+| closed-loop bandwidth over M = 5 to 10 and the fine code's place, narrow gear, MHz | 1.4 to 2.6 | 1.71 to 2.39 | 1.47 to 2.20 | 1.62 to 2.04 | model, bench `model` by hand (`make model CORNER=C`) on this landing's circuits, schematic; lowest at M = 10 with fine at 2047, highest at M = 5 with fine at 0 |
+| closed-loop peaking, narrow gear, worst, dB | <= 2 | 1.08 | 1.19 | 1.12 | model, as above |
+| integrated jitter 10 kHz to 25 MHz at 500 MHz, ps | <= 16 | 20.7 (linear estimate 18.8) | 26.0 | 16.8 | model (time-domain loop, quantised TDC, the DCO's simulated phase noise), bench `model` by hand on this landing's circuits, schematic; missed (the row is judged at typ): the DCO's bias noise, see below; 32.0 at typ with the one-unit reference |
+| DCO phase noise at 1 GHz, 1 MHz offset, dBc/Hz | | -84.5 | -85.9 | -85.3 | schematic, the model bench's ISF and .noise runs as above (doc/phase_noise.md): bias -89.0 (thermal) and -86.6 (flicker), ring about -101 at typ; -79.4 with the one-unit reference |
+| relock after a one-step hop to 100 ppm (1 us count), worst, us | <= 4 | 3.82 | 3.48 | 3.12 | model with the RTL under Icarus, as above; with the one-unit reference four of the ten hops never settled |
+| cold start to lock, worst over M = 5 to 10, us | <= 10 | 6.34 | 6.86 | 7.30 | model with the RTL under Icarus, as above |
+| model against the loop on a phase start, RMS of the code difference over 20 reads, % of the step | <= 20 | 12.5 | 14.9 | 5.5 | the split's behavioural phase start against model/timeloop.py: typ from `signoff sim signoff/dumaq.toml loop --corner typ` on this landing's circuits; slow and fast run by hand with the fitted parameters of CI's run of commit 1a3116b; the model with twice the DCO gain gives 39.9 / 50 / 38 |
 | MOSFETs in the loop deck | about 700 | 875 | | | bench `loop` (728 before the regenerative samplers, 862 before the duty corrector; the whole-loop figures above ran on 728 at typ and fast and on 862 at slow) |
 | highest frequency div2 divides, GHz | >= 1.25 | 3.0 | 2.1 | 4.1 | schematic, bench `div2` (configuration div2), `signoff sim signoff/div2.toml div2 --corner C` with the duty corrector (3.9 / 2.7 / 5.4 before it: its series devices on the mid stage slow CK's edges) |
 | failed cases of the logic bench (40 cases, each corner's table) | 0 | 0 | | | RTL against model/plant.py, bench `logic` |
@@ -92,9 +97,12 @@ transistor window prints its own figure (ferr_ten_ppm) beside that bound. The lo
 doc/lock_typ.png and the band table in doc/tuning_typ.png, drawn by doc/plots.py. The block-by-block swap
 runs that led to this loop are in doc/swap.md.
 
-The jitter, relock, start-up, bandwidth-over-corners and model-agreement rows need the model bench, and
-the quadrature and duty rows need the drawn divider with mismatch samples. Neither is built yet, and
-`signoff/pending` lists them with every other open item.
+The jitter, relock, start-up, bandwidth and peaking rows come from the model bench (section 3.4); jitter
+misses at typ (20.7 ps), because the DCO's bias sets its phase noise at -84.5 dBc/Hz at 1 MHz, about
+16 dB above the ring's own. The specification's quadrature and duty rows need the drawn divider with mismatch samples.
+`signoff/pending` lists these with every other open item. The DCO, TDC, reference and clock-buffer
+benches were run once at the crossings that the specification's ranges allow (doc/crossings.md): every
+figure holds there but the TDC's stale flag at slow, 1.14 V, -40 C, which misses 3 reads.
 
 ## 3. Loop and logic
 
@@ -177,9 +185,43 @@ The register port takes one write a REF cycle. Addresses are in hex.
 The states in STATUS[10:7] are 0 IDLE, 1 SETTLE, 2 COARSE, 3 NORMALISE, 4 SEARCH, 5 ACQUIRE, 6 LOCKED and
 7 FAILED.
 
-The jitter row is to be computed from the time-domain loop with the quantised TDC, the logic's integer
-arithmetic and injected DCO and reference noise, not from the linear model alone, because the TDC's dead
-zone lets the phase wander across one tap.
+### 3.4 The model bench
+
+`benches/model.py` (bench `model`, `make model CORNER=...`) measures the blocks at the corner in the same
+run and then runs the phase-domain model; nothing is read from another bench. Its block figures: every
+band's frequency at mid-scale fine and the fine curve (0, 512, 1024, 1536, 2047) at the bands that M = 5, 7
+and 10 use (benches/decks/dco_code.sp, 76 runs; the other bands' curves are their mid-scale frequency times
+the measured shape, interpolated over the band index), the TDC step and lock point (the loop bench's
+decks), div2's delay (benches/decks/ckbuf.sp) and divm's latency (benches/decks/divm.sp), and the DCO's
+phase noise at 1 GHz by source (benches/dco_noise.py: the ring's impulse sensitivity function from 40
+charge kicks in one transient, and `.noise` of the ring's devices at twelve points of the cycle and of the
+bias; doc/phase_noise.md). The figures it prints:
+
+- bw_min_mhz, bw_max_mhz, peaking_db: the narrow gear's closed-loop response in the REF-sampled domain with
+  the loop's true delay (model/loop.py), after normalisation, at the logic's reset gains, over M = 5 to 10
+  and the fine code at 0, 1024 and 2047 of each M's band, with the DCO's measured gain at that code.
+- jitter_ps: the output's time error integrated from 10 kHz to 25 MHz at a 500 MHz output (M = 10), from
+  the time-domain loop (model/timeloop.py: the TDC quantised at its measured step with its one-tap zero
+  zone, the logic's filter in integers, the DCO's white and flicker FM from the phase-noise bench, REF at
+  1 ps rms, 2^16 REF cycles, a fixed seed). linear_jitter_ps is the linear estimate beside it, and
+  jitter_no_dead_zone_ps the same loop with a TDC read half a tap off (no zero zone), for design review
+  S-3. It is an estimate from simulated sensitivities and device noise.
+- startup_us: the logic's RTL under Icarus (tb/logic/test_model_runs.py) around the plant (model/plant.py)
+  at this run's table and DCO noise, from reset to LOCK with the band search and normalisation, worst over
+  M = 5 to 10.
+- relock_us: the same, from lock at M0 to the write of M1 = M0 +- 1 (all ten one-step hops), until a
+  frequency count over a 1 us gate ending there reads within 100 ppm of 2 M1 f_REF, and every later count
+  until 100 REF cycles after the lock is declared again. The gate is needed because in lock the
+  proportional path moves the DCO by about 430 ppm a TDC step while the phase wanders within a step.
+
+The loop bench prints step_err_pct for the model_agreement row: the phase start (FB 0.3 ns late at the
+first read, preset codes, wide gear) run on the loop and on the model (model/timeloop.py with the loop's
+measured DCO gain, tau and the host's register writes, started in the tap that the loop's first read
+names, at the best of 16 places across it), the RMS difference of the two code sequences over the 20
+reads after the first, as a share of the first read's step. In CI the loop is the split's behavioural
+phase start (its DCO, dividers and TDC fitted at the corner from transistor runs, the logic co-simulated);
+`make loop` prints the same figure from the whole transistor loop. step_err_gain2_pct beside it is the
+model with twice the DCO gain, which tests/test_step_agreement.py shows failing the row.
 
 ## 4. Running it
 
@@ -197,8 +239,8 @@ The tests and sign-off, as continuous integration runs them (`make test` alone r
 
     make check
 
-`make dco CORNER=slow`, `make div-check`, `make divm-check` and `make tdc-check` run single block benches
-at one corner.
+`make dco CORNER=slow`, `make div-check`, `make divm-check`, `make tdc-check`, `make iref-check`, `make dco-noise`,
+`make dco-start` and `make model` run single benches at one corner.
 
 ## 5. Layout of the project
 

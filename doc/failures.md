@@ -36,6 +36,30 @@ of them were met on the schematic.
 9. The lower units carried 1.35 times their nominal current, because their drains sit at 0.83 V against
    the diode's 0.34 V, so 1407 to 1408 went the wrong way. The lower diode is now 48 units wide.
 10. Open: the 1023 to 1024 carry still glitches by 125 % of its step for about 2 ns (about 1 ps of phase).
+11. The DCO's phase noise was -79.8 dBc/Hz at 1 MHz at 1 GHz at typ (-80.5 at slow; benches/dco_noise.py,
+   schematic), against about -95 that the specification's integrated jitter needs. The bias set it: the
+   reference's two PMOS, its NMOS diode and its resistor at 11 uA, mirrored about eleven times into pgate
+   (thermal -81.3), and the flicker of the 0.26 um pgate diode (-88.8) and of the ngate copy and diode
+   (-95.6, -97.5). A low-pass filter between the reference and the DCO does not fit the start-up limit: the
+   thin-oxide gates it would feed leak (0.37 nA for the main source at 0.5 V and 27 C, 0.67 nA at 125 C), so
+   the filter resistor drops I_leak R, which appears only after the fast-settle switch opens and then
+   decays with RC. Keeping that within 100 ppm of frequency (about 25 uV) while the resistor's own noise
+   stays below the reference's needs about 45 pF of MIM capacitance. The fix taken: the reference is eight
+   repeated units (88 uA a branch, the same node voltages), which moved the bias's thermal part to -89.4 and
+   the total to -85.1 dBc/Hz (typ; -85.9 at slow). Open: the pgate and ngate diodes' flicker (-87.3 in all)
+   needs about sixteen times their gate area, and a length above 0.26 um shifts the mirror into the ring
+   (1.04 um at the same W/L gave 774 MHz against 1000 MHz at the same code).
+12. Open: after en rises, the DCO's frequency still creeps from +115 to +360 ppm between 200 and 800 ns
+   at typ (+409 ppm left at 1 us; +649 at slow) against a run with en high from the start
+   (benches/dco_start.py, schematic, by hand, before and after the eight-unit reference). The reference's
+   pbias and nbias are within 0.2 mV of their final values by 300 ns; the ring's local pgate and ngate are
+   still 8 to 10 mV off at the end of the run. The cause is not found. The loop bench's runs let the loop
+   take it up before their windows (settling 16 REF cycles, then 12 more in lock), and the logic's
+   acquisition and lock detection run long after it.
+13. The reference bench's settling measure failed at ss and at ff at -40 C: with trapezoidal integration the
+   ammeters' currents rang from step to step by 4 % once the bias had settled. The deck
+   (benches/decks/iref_op.sp) uses Gear integration, and the reference settles within 1 % 50 to 122 ns
+   after en at every corner and crossing (schematic; DUMAQ block benches at the crossings, section 3).
 
 ## 2. Clock buffer, divider and output buffers
 
@@ -95,6 +119,18 @@ Phase path under mismatch (doc/phase_path.md):
    from p1 through its own inverter with a weak pull-up, and the two halves shut within 10 ps of each other
    at every corner. With the feedback still on while the gate opened, the held word drove the line and
    moved its edge by up to two taps; the feedback clocks now switch off before the gate opens.
+7. At ss, 1.14 V and -40 C the TDC bench failed before its first time point ("timestep too small" at
+   node ref, every node NaN after gmin and source stepping). The Johnson counter's TSPC outputs, the count
+   latches' inner nodes and the stale latch's input have no DC path while clk and the read pulse are low,
+   so the operating point rests on junction leakage. At typ it was found only by source stepping, and a
+   copy without the counter and the stale latch solved at that crossing by gmin stepping. Both TDC decks
+   now start from 0 V on every node (`uic`), with the supply ramping up in 0.25 ns and every input low,
+   as the chip powers up. The circuit is unchanged. At typ the step moved from 58.3 to 58.19 ps and the
+   sel_ck error from 2.5 to 2.41 %.
+8. Open: at ss, 1.14 V and -40 C three reads met a changing word without the stale flag (FB 0.45 to
+   0.55 ns before REF, stale_missed = 3). There the flag covers FB up to 0.40 ns before REF, while the
+   sampled word still changes at the read for FB up to 0.55 ns before. The stale window's long-channel
+   delay chain must reach about 0.6 ns at that crossing. The circuit has not been changed.
 
 ## 4. Logic and co-simulation
 
@@ -178,3 +214,28 @@ Phase path under mismatch (doc/phase_path.md):
    over ten cycles. Fix: the split's settling runs hold lock for 200 REF cycles (3.3 ppm at slow) and the
    whole loop's phase start for 50 (0.97 ppm at slow); the ten-cycle figure is printed as ferr_ten_ppm with
    that bound beside it.
+
+## 6. Model bench
+
+1. The charge kicks' phase steps changed by up to 15 % with where the fit window started. Each kick leaves
+   a persistent period change of about -7 ppm (not located in the DCO). Each gap between kicks now gets its
+   own straight-line fit, and a kick's step is the jump between the lines either side of it.
+2. One kick's step read about 10 % off its neighbours: a crossing 1 ps before the next kick fell inside
+   that kick's pulse. Crossings in the 0.02 period before each kick are left out.
+3. The bias's white noise read 6.7 dB low: it was read at 10 MHz, above the bias's cutoff near 5 MHz. It
+   is read at 1 MHz, and the bench prints the cutoff.
+4. The first jitter figure was 32.0 ps at typ against 16. The DCO's phase noise is -79.4 dBc/Hz at 1 MHz,
+   and the bias sets it: the current reference's thermal noise, mirrored about eleven times into pgate
+   (-80.7), and the flicker of the local bias diodes (-85.3), against about -101 from the ring itself.
+   The same noise keeps four of the ten one-step hops from holding a 1 us frequency count within 100 ppm.
+   Fix, attempt 2 (section 1, item 11): the reference as eight units, -84.5 dBc/Hz at typ; every hop then
+   relocks within 3.82 us, but the jitter is still 20.7 ps (open). A bias filter does not fit the
+   start-up limit with thin-oxide gates' leakage.
+5. A relock measured on the DCO's frequency a REF cycle, or averaged over five, never settled within
+   100 ppm: in lock the proportional path moves the DCO by about 430 ppm a TDC step. The integrator's code
+   is no better, since the phase sits half a tap off in lock and the proportional path then carries a
+   steady share. The relock is now a frequency count over a 1 us gate, which the phase's wander within a
+   tap limits to 54 ppm at typ and 83 ppm at slow.
+6. The model compared with itself read 7 % apart when the copy started in the middle of the first read's
+   tap: the TDC cannot say where in that tap the loop's first FB fell, and the trajectories depend on it.
+   The comparison takes the best of 16 places across that tap (under 5 % against itself).
