@@ -50,14 +50,14 @@ that made each figure. Sign-off runs the same benches in CI and prints its own t
 | lowest output frequency, MHz (-40 / 27 / 125 C) | <= 250 | 156 / 157 / 166 | 105 / 107 / 116 | 225 / 225 / 234 | schematic, bench `dco` |
 | highest output frequency, MHz (-40 / 27 / 125 C) | >= 500 | 778 / 794 / 832 | 558 / 573 / 610 | 1056 / 1066 / 1097 | schematic, bench `dco` |
 | least band overlap, % (-40 / 27 / 125 C) | >= 10 | 52 / 60 / 62 | 29 / 38 / 42 | 70 / 74 / 75 | schematic, bench `dco` |
-| lock from power-up, phase start, us (release at 0.32 us) | <= 2 | 1.04 | 1.02 | 1.12 | behavioural settling run of the split, bench `loop`: typ from `signoff sim signoff/dumaq.toml loop --corner typ` on this landing's circuits, slow and fast from CI's run of commit 1a3116b (before the duty corrector and the eight-unit reference) |
+| lock from power-up, phase start, us (release at 0.32 us) | <= 2 | 1.04 | 1.02 | 1.12 | behavioural settling run of the split, bench `loop`, CI's run of commit 5f45550 |
 | lock from power-up, phase start, us | <= 2 | 1.061 | 1.08 | 1.040 | whole transistor loop, `make loop-all`, doc/loop_runs.md: slow on the regenerative TDC, typ and fast on the earlier TDC |
 | settling to one TDC step after the first read, us (phase / frequency start) | | 0.20 / 0.30 | 0.14 / 0.22 | | split (typ), whole loop (slow) |
 | lock from a 2 % frequency error, us | | 1.24 | 1.16 | | split (typ), whole loop on the regenerative TDC (slow) |
-| locked frequency error, ppm | <= 100 | 14.1 | 1.0 (split), 0.97 (whole loop, 50 REF cycles after lock) | 7.7 | split's settling run, 200 REF cycles after lock, runs as in the lock row; whole transistor loop, `make loop-slow` on the regenerative TDC (doc/loop_runs.md). Ten REF cycles on transistors in lock give 270 ppm at slow, printed as ferr_ten_ppm beside what one tap over that window is (415 ppm) |
-| reference spur at 500 MHz, dBc | <= -35 | -70.1 | -68.2 | -82.5 | ten REF cycles on transistors in lock, split, regenerative TDC; runs as in the lock row |
-| power at 500 MHz, four outputs on 0.5 pF, mW | <= 20 | 6.22 | 5.04 | 7.22 | ten REF cycles on transistors in lock, split; runs as in the lock row (analog supply; the logic's power is not included); at typ 5.97 before the duty corrector and the eight-unit reference |
-| FB periods not 2 M DCO periods; corrections of the wrong sign | 0 | 0; 0 | 0; 0 | 0; 0 | split, transistor run; runs as in the lock row |
+| locked frequency error, ppm | <= 100 | 14.1 | 4.1 (split), 0.97 (whole loop, 50 REF cycles after lock) | 9.7 | split's settling run, 200 REF cycles after lock, CI's run of commit 5f45550; whole transistor loop, `make loop-slow` on the regenerative TDC (doc/loop_runs.md). Ten REF cycles on transistors in lock give 270 ppm at slow, printed as ferr_ten_ppm beside what one tap over that window is (415 ppm) |
+| reference spur at 500 MHz, dBc | <= -35 | -70.1 | -58.7 | -82.8 | ten REF cycles on transistors in lock, split, regenerative TDC, CI's run of commit 5f45550 |
+| power at 500 MHz, four outputs on 0.5 pF, mW | <= 20 | 6.22 | | | ten REF cycles on transistors in lock, split, CI's run of commit 5f45550 (analog supply; the logic's power is not included; the row is judged at typ); 5.97 before the duty corrector and the eight-unit reference |
+| FB periods not 2 M DCO periods; corrections of the wrong sign | 0 | 0; 0 | 0; 0 | 0; 0 | split, transistor run, CI's run of commit 5f45550 |
 | CK duty at the divider, 1 GHz input, % | 50 +- 1 (budget) | 49.97 (49.85 to 50.07) | 49.95 (49.85 to 50.09) | 49.98 (49.86 to 50.07) | schematic, bench `ckbuf` without mismatch (30 samples in brackets, `signoff sim signoff/dumaq.toml ckbuf --corner C --samples 30`, with the duty corrector); at the crossings 49.86 to 50.09 (slow, 1.14 V, -40 C) and 49.83 to 50.06 (fast, 1.14 V, 125 C) |
 | quadrature error at 500 MHz, ps | <= 15 | 0.64 (worst of 30 samples 9.5) | 0.69 (12.0) | 0.66 (7.8) | schematic, bench `ckbuf` without mismatch and with 30 samples as above; crossings: 12.7 (slow, 1.14 V, -40 C) and 10.3 (fast, 1.14 V, 125 C) with samples; stretch 8 ps met at fast only; the specification's row needs the drawn divider; doc/phase_path.md |
 | duty of the four phases, % | 48 to 52 | 49.79 to 50.58 | 49.74 to 50.71 | 49.75 to 50.36 | schematic, bench `ckbuf`, 30 samples; crossings 50.08 to 51.23 and 49.41 to 50.14 |
@@ -67,13 +67,13 @@ that made each figure. Sign-off runs the same benches in CI and prints its own t
 | TDC line INL / DNL, taps | | 0.12 / 0.14 | 0.05 / 0.07 | 0.26 / 0.20 | schematic, bench `tdc`, as above |
 | decoded CK half period in sel_ck mode, error % | <= 5 | 2.5 | 0.9 | 3.9 | schematic, bench `tdc`, as above |
 | held TDC words that changed before the read | 0 | 0 | 0 | 0 | schematic, bench `tdc`, as above (2 at slow with the earlier four-MOSFET samplers) |
-| closed-loop bandwidth over M = 5 to 10 and the fine code's place, narrow gear, MHz | 1.4 to 2.6 | 1.71 to 2.39 | 1.47 to 2.20 | 1.62 to 2.04 | model, bench `model` by hand (`make model CORNER=C`) on this landing's circuits, schematic; lowest at M = 10 with fine at 2047, highest at M = 5 with fine at 0 |
-| closed-loop peaking, narrow gear, worst, dB | <= 2 | 1.08 | 1.19 | 1.12 | model, as above |
-| integrated jitter 10 kHz to 25 MHz at 500 MHz, ps | <= 16 | 20.7 (linear estimate 18.8) | 26.0 | 16.8 | model (time-domain loop, quantised TDC, the DCO's simulated phase noise), bench `model` by hand on this landing's circuits, schematic; missed (the row is judged at typ): the DCO's bias noise, see below; 32.0 at typ with the one-unit reference |
-| DCO phase noise at 1 GHz, 1 MHz offset, dBc/Hz | | -84.5 | -85.9 | -85.3 | schematic, the model bench's ISF and .noise runs as above (doc/phase_noise.md): bias -89.0 (thermal) and -86.6 (flicker), ring about -101 at typ; -79.4 with the one-unit reference |
-| relock after a one-step hop to 100 ppm (1 us count), worst, us | <= 4 | 3.82 | 3.48 | 3.12 | model with the RTL under Icarus, as above; with the one-unit reference four of the ten hops never settled |
-| cold start to lock, worst over M = 5 to 10, us | <= 10 | 6.34 | 6.86 | 7.30 | model with the RTL under Icarus, as above |
-| model against the loop on a phase start, RMS of the code difference over 20 reads, % of the step | <= 20 | 12.5 | 14.9 | 5.5 | the split's behavioural phase start against model/timeloop.py: typ from `signoff sim signoff/dumaq.toml loop --corner typ` on this landing's circuits; slow and fast run by hand with the fitted parameters of CI's run of commit 1a3116b; the model with twice the DCO gain gives 39.9 / 50 / 38 |
+| closed-loop bandwidth over M = 5 to 10 and the fine code's place, narrow gear, MHz | 1.4 to 2.6 | 1.71 to 2.39 | 1.47 to 2.20 | 1.62 to 2.04 | model, bench `model`, CI's run of commit 5f45550, schematic; lowest at M = 10 with fine at 2047, highest at M = 5 with fine at 0 |
+| closed-loop peaking, narrow gear, worst, dB | <= 2 | 1.08 | 1.19 | 1.12 | model, CI's run of commit 5f45550 |
+| integrated jitter 10 kHz to 25 MHz at 500 MHz, ps | <= 16 | 20.7 (linear estimate 18.8) | 26.0 | 16.8 | model (time-domain loop, quantised TDC, the DCO's simulated phase noise), CI's run of commit 5f45550, schematic; missed (the row is judged at typ): the DCO's bias noise, see below; 32.0 at typ with the one-unit reference (by hand) |
+| DCO phase noise at 1 GHz, 1 MHz offset, dBc/Hz | | -84.5 | -85.9 | -85.3 | schematic, the model bench's ISF and .noise runs, CI's run of commit 5f45550 (doc/phase_noise.md): bias -89.0 (thermal) and -86.6 (flicker), ring about -101 at typ; -79.4 with the one-unit reference |
+| relock after a one-step hop to 100 ppm (1 us count), worst, us | <= 4 | 3.82 | 3.48 | 3.12 | model with the RTL under Icarus, CI's run of commit 5f45550; with the one-unit reference four of the ten hops never settled (by hand) |
+| cold start to lock, worst over M = 5 to 10, us | <= 10 | 6.34 | 6.86 | 7.30 | model with the RTL under Icarus, CI's run of commit 5f45550 |
+| model against the loop on a phase start, RMS of the code difference over 20 reads, % of the step | <= 20 | 12.5 | 12.9 | 4.5 | the split's behavioural phase start against model/timeloop.py, CI's run of commit 5f45550; the model with twice the DCO gain gives 39.9 / 48.3 / 39.9 |
 | MOSFETs in the loop deck | about 700 | 875 | | | bench `loop` (728 before the regenerative samplers, 862 before the duty corrector; the whole-loop figures above ran on 728 at typ and fast and on 862 at slow) |
 | highest frequency div2 divides, GHz | >= 1.25 | 3.0 | 2.1 | 4.1 | schematic, bench `div2` (configuration div2), `signoff sim signoff/div2.toml div2 --corner C` with the duty corrector (3.9 / 2.7 / 5.4 before it: its series devices on the mid stage slow CK's edges) |
 | failed cases of the logic bench (40 cases, each corner's table) | 0 | 0 | | | RTL against model/plant.py, bench `logic` |
