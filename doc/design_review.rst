@@ -56,7 +56,7 @@ answers a case yet, the table says so.
        as many steps as the error needs.
      - ``logic:hop_m*_to_m*`` (every one-step hop in both directions and the extremes, relock time
        printed); bench ``model`` (relock_us, the RTL under Icarus around the plant at the run's own
-       table and DCO noise, to 100 ppm on a 1 us frequency count): worst of the ten hops 3.82 / 3.48 /
+       table and the DCO's white FM (no flicker FM in the plant), to 100 ppm on a 1 us frequency count): worst of the ten hops 3.82 / 3.48 /
        3.12 us at typ / slow / fast (schematic, by hand, the reference as eight units); with the
        one-unit reference's noise four of the ten hops never held the count within 100 ppm.
    * - R-5

@@ -6,7 +6,8 @@
 The RTL runs under cocotb on Icarus; the plant (model/plant.py) is built from
 the table in $MODEL_TABLE, with the DCO's period jitter a REF cycle in
 $MODEL_SIGMA_DCO (seconds, from the bench's phase noise) and REF's in
-$MODEL_SIGMA_REF. Each case appends one JSON line to $MODEL_RESULTS.
+$MODEL_SIGMA_REF. The plant carries white FM only: the DCO's flicker FM is
+not in these runs. Each case appends one JSON line to $MODEL_RESULTS.
 
 Start-up: reset, DIVIDE = M written at once, cycles to LOCK (band search and
 normalisation included). Relock: from lock at M0, DIVIDE = M1; the time from

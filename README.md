@@ -207,7 +207,7 @@ bias; doc/phase_noise.md). The figures it prints:
   jitter_no_dead_zone_ps the same loop with a TDC read half a tap off (no zero zone), for design review
   S-3. It is an estimate from simulated sensitivities and device noise.
 - startup_us: the logic's RTL under Icarus (tb/logic/test_model_runs.py) around the plant (model/plant.py)
-  at this run's table and DCO noise, from reset to LOCK with the band search and normalisation, worst over
+  at this run's table and the DCO's white FM from this run (the plant carries no flicker FM), from reset to LOCK with the band search and normalisation, worst over
   M = 5 to 10.
 - relock_us: the same, from lock at M0 to the write of M1 = M0 +- 1 (all ten one-step hops), until a
   frequency count over a 1 us gate ending there reads within 100 ppm of 2 M1 f_REF, and every later count
