@@ -8,20 +8,24 @@ Every figure comes from a simulation in this run (corner from signoff's
 environment, or DUMAQ_CORNER, DUMAQ_TEMP, DUMAQ_VDD):
 
   DCO     every band at mid-scale fine (benches/decks/dco_code.sp), and the
-          fine curve (0, 512, 1024, 1536, 2047) at the bands that M = 5, 7
-          and 10 use; the other bands' curves are their mid-scale frequency
-          times the measured curve's shape, interpolated over the band index.
+          fine curve (0, 256, ..., 1792, 2047) at the band that the logic
+          chooses at each M; the plant's table takes the other bands' ends
+          from their mid-scale frequency times the measured curves' shape,
+          interpolated over the band index.
   TDC     the tap delay tau and the lock point (the loop bench's decks).
   div     div2's delay (benches/decks/ckbuf.sp) and divm's FB latency at M = 10.
-  noise   the DCO's phase noise at 1 GHz by source (impulse sensitivity and
-          .noise, benches/dco_noise.py).
+  noise   the DCO's phase noise by source (impulse sensitivity and .noise,
+          benches/dco_noise.py) at the band and fine code where the logic
+          locks at M = 10 in a noiseless cold start around the plant.
 
-Then the model: bandwidth and peaking over M = 5..10 and the fine code's
-place in its band (model/loop.py); integrated jitter at a 500 MHz output from
-the time-domain loop with the quantised TDC and the logic's arithmetic
-(model/timeloop.py); start-up and relock over every one-step hop from the
-logic's RTL under Icarus around the plant at this run's table
-(tb/logic/test_model_runs.py). Prints name = value lines and minutes.
+Then the model: integrated jitter at a 500 MHz output from the time-domain
+loop with the quantised TDC and the logic's arithmetic (model/timeloop.py);
+start-up and relock over every one-step hop from the logic's RTL under
+Icarus around the plant at this run's table (tb/logic/test_model_runs.py),
+each run reading back the band it locked in and the NORM it stored; then
+bandwidth and peaking at the DCO's local gain over every fine code the loop
+may hold in lock, at each of those bands with that NORM (model/loop.py).
+Prints name = value lines and minutes for each part.
 """
 import json
 import math
@@ -42,8 +46,8 @@ from model import plant  # noqa: E402
 F_REF = plant.F_REF
 T_REF = plant.T_REF
 BANDS = plant.BANDS
-FINE_CURVE = (0, 512, 1024, 1536, 2047)
-CURVE_M = (5, 7, 10)             # the bands these M use carry the measured fine curves
+FINE_CURVE = tuple(range(0, plant.FINE_MAX, 256)) + (plant.FINE_MAX,)   # nine codes: the compression shows
+CURVE_M = tuple(plant.M_RANGE)   # the band each M uses carries a measured fine curve
 MARGIN = 1.15                    # step and length hold within this factor of the expected frequency
 SIGMA_REF = 1e-12                # REF jitter, rms an edge, as in the logic bench's plant
 JITTER_SEED = 20240611           # the logic bench's seed, named so in both
@@ -57,41 +61,71 @@ class ModelError(RuntimeError):
 # ------------------------------------------------------------------------------
 # DCO at a code
 # ------------------------------------------------------------------------------
-def dco_survey(folder, vdd, emit):
-    """Mid-scale frequency of every band and the fine curves at three bands."""
-    def run(band, fine, expected, margin=MARGIN):
-        sub = Path(folder) / f"b{band:02d}_f{fine:04d}"
-        return dco.code_frequency(sub, band, fine, expected, vdd, margin)
+class Survey:
+    """The DCO at codes, one benches/decks/dco_code.sp run each, counted and timed."""
 
-    f_top = run(BANDS - 1, 1024, 1.6e9, 2.5)
-    f_bottom = run(0, 1024, 0.35e9, 2.5)
-    guess = dco.cap_model(f_top, f_bottom)
-    f_mid = np.array([f_bottom] + [run(b, 1024, guess(b)) for b in range(1, BANDS - 1)] + [f_top])
-    if np.any(np.diff(f_mid) <= 0):
-        raise ModelError("the bands' mid-scale frequencies are not in order")
-    curves = {}
+    def __init__(self, folder, vdd):
+        self.folder = Path(folder)
+        self.vdd = vdd
+        self.runs = 0
+        self.seconds = 0.0
+        self.f_mid = None
+        self.curves = {}
+
+    def run(self, band, fine, expected, margin=MARGIN):
+        t0 = time.time()
+        f = dco.code_frequency(self.folder / f"b{band:02d}_f{fine:04d}", band, fine, expected, self.vdd, margin)
+        self.runs += 1
+        self.seconds += time.time() - t0
+        return f
+
+    def mids(self):
+        """Every band at mid-scale fine: the plant's band table and the logic's search read them."""
+        f_top = self.run(BANDS - 1, plant.FINE_MID, 1.6e9, 2.5)
+        f_bottom = self.run(0, plant.FINE_MID, 0.35e9, 2.5)
+        guess = dco.cap_model(f_top, f_bottom)
+        f_mid = [f_bottom] + [self.run(b, plant.FINE_MID, guess(b)) for b in range(1, BANDS - 1)] + [f_top]
+        self.f_mid = np.array(f_mid)
+        if np.any(np.diff(self.f_mid) <= 0):
+            raise ModelError("the bands' mid-scale frequencies are not in order")
+        return self.f_mid
+
+    def curve(self, band, emit):
+        """The fine curve at FINE_CURVE of one band (its mid-scale from the survey); measured once."""
+        if band not in self.curves:
+            f = self.f_mid[band]
+            self.curves[band] = np.array([f if fine == plant.FINE_MID else self.run(band, fine, f)
+                                          for fine in FINE_CURVE])
+            f = self.curves[band]
+            per_lsb = np.diff(f) / np.diff(FINE_CURVE) / (0.5 * (f[1:] + f[:-1])) * 1e6
+            emit(f"# band {band}: gain per LSB between the codes {FINE_CURVE[0]}, {FINE_CURVE[1]}, ..., "
+                 f"{FINE_CURVE[-1]}, ppm: " + " ".join(f"{g:.1f}" for g in per_lsb))
+        return self.curves[band]
+
+
+def dco_survey(survey, emit):
+    """Every band at mid-scale, then the fine curve at each M's band.
+
+    The logic's search ends at the band whose mid-scale frequency is nearest
+    2 M f_REF when its band model holds (model/loop.py band_for); a band that
+    the logic's runs lock in without a curve gets one after them.
+    """
+    f_mid = survey.mids()
     for m in CURVE_M:
         band = int(np.argmin(np.abs(f_mid - 2 * m * F_REF)))
-        if band in curves:
-            continue
-        curves[band] = np.array([f_mid[band] if fine == 1024 else run(band, fine, f_mid[band])
-                                 for fine in FINE_CURVE])
         emit(f"dco_band_m{m} = {band}")
-        lower = (curves[band][2] - curves[band][0]) / 1024 / curves[band][2]
-        upper = (curves[band][4] - curves[band][2]) / 1023 / curves[band][2]
-        emit(f"kdco_lower_ppm_band{band} = {lower * 1e6:.2f}")
-        emit(f"kdco_upper_ppm_band{band} = {upper * 1e6:.2f}")
+        survey.curve(band, emit)
     emit(f"dco_band0_mid_mhz = {f_mid[0] / 1e6:.2f}")
     emit(f"dco_band63_mid_mhz = {f_mid[-1] / 1e6:.2f}")
-    emit(f"dco_runs = {BANDS + sum(len(FINE_CURVE) - 1 for _ in curves)}")
-    return f_mid, curves
+    return f_mid, dict(survey.curves)
 
 
 def table_from_survey(f_mid, curves, tau, name):
     """The plant's table: each band's fine 0 and 2047 from the curves' shapes over the band index."""
     bands = sorted(curves)
-    low = [curves[b][0] / curves[b][2] for b in bands]
-    high = [curves[b][4] / curves[b][2] for b in bands]
+    mid = FINE_CURVE.index(plant.FINE_MID)
+    low = [curves[b][0] / curves[b][mid] for b in bands]
+    high = [curves[b][-1] / curves[b][mid] for b in bands]
     index = np.arange(BANDS)
     f0 = f_mid * np.interp(index, bands, low)
     f_max = f_mid * np.interp(index, bands, high)
@@ -153,8 +187,8 @@ def reset_gains():
 # ------------------------------------------------------------------------------
 # Relock and start-up through the RTL
 # ------------------------------------------------------------------------------
-def logic_runs(folder, table_path, sigma_dco, emit):
-    """tb/logic/test_model_runs.py under cocotb on Icarus; the results' lines."""
+def logic_runs(folder, table_path, sigma_dco, sigma_ref, cases=None):
+    """tb/logic/test_model_runs.py under cocotb on Icarus, every case or those named; its entries."""
     from cocotb_tools.runner import get_runner
 
     folder = Path(folder).resolve()
@@ -166,13 +200,17 @@ def logic_runs(folder, table_path, sigma_dco, emit):
                  build_dir=folder / "sim", always=True, log_file=folder / "build.log")
     sys.path.insert(0, str(ROOT / "tb" / "logic"))
     env = dict(MODEL_TABLE=str(table_path), MODEL_SIGMA_DCO=repr(sigma_dco),
-               MODEL_SIGMA_REF=repr(SIGMA_REF), MODEL_RESULTS=str(results))
+               MODEL_SIGMA_REF=repr(sigma_ref), MODEL_RESULTS=str(results))
     runner.test(test_module="test_model_runs", hdl_toplevel="dumaq_ctrl", build_dir=folder / "sim",
                 test_dir=folder, seed=JITTER_SEED, results_xml=str(folder / "results.xml"),
-                extra_env=env, log_file=folder / "runs.log")
+                extra_env=env, log_file=folder / "runs.log", testcase=cases)
     if not results.exists():
         raise ModelError(f"the logic runs wrote no results; see {folder / 'runs.log'}")
-    entries = [json.loads(line) for line in results.read_text().splitlines() if line.strip()]
+    return [json.loads(line) for line in results.read_text().splitlines() if line.strip()]
+
+
+def report_runs(entries, emit):
+    """Each start-up's and hop's figure and failures; (starts, hops, failed names)."""
     starts = [e for e in entries if e["kind"] == "start"]
     hops = [e for e in entries if e["kind"] == "hop"]
     if len(starts) != 6 or len(hops) != 10:
@@ -186,6 +224,27 @@ def logic_runs(folder, table_path, sigma_dco, emit):
     return starts, hops, failed
 
 
+def lock_states(entries):
+    """Every (M, band, NORM) that a run held in lock, once each."""
+    states = {}
+    for e in entries:
+        held = []
+        if e["kind"] == "start" and "band" in e:
+            held.append((e["m"], e))
+        if e["kind"] == "hop":
+            if "start" in e:
+                held.append((e["m0"], e["start"]))
+            if "band" in e:
+                held.append((e["m1"], e))
+        for m, where in held:
+            if where.get("norm") is None:
+                raise ModelError(f"{e['name']}: NORM read back unknown")
+            key = (m, where["band"], where["norm"])
+            states.setdefault(key, dict(m=m, band=where["band"], norm=where["norm"], runs=[]))
+            states[key]["runs"].append(e["name"])
+    return [states[key] for key in sorted(states)]
+
+
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
@@ -196,9 +255,14 @@ def bench(emit):
     folder = spicerun.run_dir(f"model_{corner['name']}")
     emit(f"# corner {corner['name']}: {corner['process']} {vdd} V {corner['temp']} C, schematic")
 
-    # block figures
+    # DCO survey: every band at mid-scale and the fine curve at each M's band
+    survey = Survey(folder / "dco", vdd)
+    f_mid, curves = dco_survey(survey, emit)
+    emit(f"dco_runs = {survey.runs}")
+    emit(f"minutes_dco = {survey.seconds / 60:.2f}")
+
+    # TDC and dividers
     t0 = time.time()
-    f_mid, curves = dco_survey(folder / "dco", vdd, emit)
     tau, center = loop.tap_delay(folder / "tau")
     emit(f"tau_ps = {tau * 1e12:.2f}")
     emit(f"lock_point_ps = {center * 1e12:.1f}")
@@ -211,10 +275,22 @@ def bench(emit):
     emit(f"divm_latency_ps = {dm * 1e12:.1f}")
     emit(f"minutes_blocks = {(time.time() - t0) / 60:.2f}")
 
-    # DCO phase noise at 1 GHz
+    # the logic's code for 1 GHz: a noiseless cold start at M = 10 around the plant
+    t0 = time.time()
+    ran = logic_runs(folder / "code", table_path, 0.0, 0.0, cases=["model_start_m10"])
+    if len(ran) != 1:
+        raise ModelError(f"the noiseless cold start wrote {len(ran)} results; see {folder / 'code' / 'runs.log'}")
+    first = ran[0]
+    if first["failures"] or "band" not in first:
+        raise ModelError(f"the noiseless cold start at M = 10 failed: {'; '.join(first['failures'])}")
+    band, fine = first["band"], first["fine"]
+    emit(f"noise_band = {band}")
+    emit(f"noise_fine = {fine}")
+    emit(f"minutes_code = {(time.time() - t0) / 60:.2f}")
+
+    # DCO phase noise there
     t0 = time.time()
     from benches import dco_noise
-    band, fine = table.code_for(1e9)
     noise = dco_noise.measure(folder / "noise", band, fine, emit)
     f_osc = noise["f_osc_hz"]
     # white FM: L(f) = white_fm / f^2 is a period jitter accumulating as c T, c = white_fm / f_osc^2
@@ -223,15 +299,7 @@ def bench(emit):
     emit(f"sigma_dco_ps = {sigma_dco * 1e12:.3f}")
     emit(f"minutes_noise = {(time.time() - t0) / 60:.2f}")
 
-    # bandwidth and peaking
     gains = reset_gains()
-    over = zloop.bandwidth_over(table, gains)
-    emit(f"bw_min_mhz = {over['bw_min_hz'] / 1e6:.3f}")
-    emit(f"bw_max_mhz = {over['bw_max_hz'] / 1e6:.3f}")
-    emit(f"peaking_db = {over['peaking_db']:.3f}")
-    for key in ("bw_min_at", "bw_max_at", "peaking_at"):
-        if key in over:
-            emit(f"# {key.replace('_', ' ')}: {over[key]}")
 
     # jitter at a 500 MHz output
     from model import timeloop
@@ -246,9 +314,10 @@ def bench(emit):
     emit("# jitter: an estimate from simulated sensitivities and device noise (schematic)")
     emit(f"minutes_jitter = {(time.time() - t0) / 60:.2f}")
 
-    # start-up and relock through the RTL
+    # start-up and relock through the RTL, with the DCO's white FM
     t0 = time.time()
-    starts, hops, failed = logic_runs(folder / "logic", table_path, sigma_dco, emit)
+    entries = logic_runs(folder / "logic", table_path, sigma_dco, SIGMA_REF)
+    starts, hops, failed = report_runs(entries, emit)
     if failed:
         emit(f"# start-up or relock cases that failed: {', '.join(failed)}")
     lock_times = [e["lock_us"] for e in starts]
@@ -258,6 +327,55 @@ def bench(emit):
     if None not in relock_times:
         emit(f"relock_us = {max(relock_times):.3f}")
     emit(f"minutes_logic = {(time.time() - t0) / 60:.2f}")
+
+    # NORM as the logic stored it, against the exact tau/T_REF
+    exact = tau / T_REF * zloop.NORM_ONE
+    for e in sorted(starts, key=lambda e: e["m"]):
+        if e.get("norm") is not None:
+            emit(f"# NORM stored at M = {e['m']}: {e['norm']} against tau/T_REF {exact:.1f} "
+                 f"({(e['norm'] / exact - 1) * 100:+.2f} %)")
+    states = lock_states([first] + entries)
+    norms = [s["norm"] for s in states]
+    emit(f"norm_exact = {exact:.1f}")
+    if norms:
+        emit(f"norm_stored_min = {min(norms)}")
+        emit(f"norm_stored_max = {max(norms)}")
+
+    # bands the runs locked in without a measured curve
+    runs_before, seconds_before = survey.runs, survey.seconds
+    for s in states:
+        survey.curve(s["band"], emit)
+    if survey.runs > runs_before:
+        emit(f"dco_runs_after_logic = {survey.runs - runs_before}")
+        emit(f"minutes_dco_after_logic = {(survey.seconds - seconds_before) / 60:.2f}")
+
+    # bandwidth and peaking at the local gain over every fine code held in lock
+    t0 = time.time()
+    missing = [m for m in plant.M_RANGE if m not in {s["m"] for s in states}]
+    if missing:
+        emit(f"# bandwidth not judged: no run held lock at M = {', '.join(map(str, missing))}")
+    else:
+        curves = {b: (FINE_CURVE, f) for b, f in survey.curves.items()}
+        over = zloop.bandwidth_over_lock(states, curves, tau, gains)
+        low, high = over["fines"][0], over["fines"][1]
+        emit(f"# fine codes held in lock: {low} to {high} (the logic's rail rule), "
+             f"{len(states)} lock states (M, band, NORM) from the runs")
+        for s in over["states"]:
+            emit(f"# M = {s['m']}, band {s['band']}, NORM {s['norm']}: gain {s['kdco_min'] * 1e6:.1f} to "
+                 f"{s['kdco_max'] * 1e6:.1f} ppm/LSB, bandwidth {s['bw_min_hz'] / 1e6:.3f} MHz "
+                 f"(fine {s['bw_min_fine']}) to {s['bw_max_hz'] / 1e6:.3f} MHz (fine {s['bw_max_fine']}), "
+                 f"peaking {s['peaking_db']:.2f} dB (fine {s['peaking_fine']})")
+        if over["stable"]:
+            emit(f"bw_min_mhz = {over['bw_min_hz'] / 1e6:.3f}")
+            emit(f"bw_max_mhz = {over['bw_max_hz'] / 1e6:.3f}")
+            emit(f"peaking_db = {over['peaking_db']:.3f}")
+        else:
+            # an unstable code has no bandwidth: the rows stay unprinted and fail
+            emit("# the loop is unstable at some code held in lock (nan above): no bandwidth or peaking")
+        for key in ("bw_min_at", "bw_max_at", "peaking_at"):
+            w = over[key]
+            emit(f"# {key.replace('_', ' ')}: M = {w['m']}, band {w['band']}, fine {w['fine']}, NORM {w['norm']}")
+    emit(f"minutes_bandwidth = {(time.time() - t0) / 60:.2f}")
     emit(f"minutes = {(time.time() - start) / 60:.2f}")
 
 

@@ -27,10 +27,12 @@ answers a case yet, the table says so.
        (narrow) and g = 0.35, k = 0.05 (wide).
      - ``tests/test_model_loop.py`` (model: narrow 2.02 MHz and 1.0 dB, wide largest pole 0.78);
        ``logic:phase_step_decays_wide`` and ``logic:phase_step_decays_narrow`` (a phase step in each gear
-       decays); bench ``model`` (``make model CORNER=C``, schematic, by hand on this landing): the narrow
-       gear with the true delay over M = 5 to 10 and the fine code at 0, 1024 and 2047 gives 1.71 to
-       2.39 MHz and at most 1.08 dB at typ, 1.47 to 2.20 MHz and 1.19 dB at slow, 1.62 to 2.04 MHz and
-       1.12 dB at fast.
+       decays); bench ``model`` (``make model CORNER=C``, schematic, by hand on this branch, on the DCO
+       of commit 3a84fdc): the narrow gear with the true delay at the DCO's local gain
+       over every fine code held in lock (1 to 2046), at the band that each of the logic's runs locked in
+       at M = 5 to 10 and the NORM that it stored, gives 1.464 to 2.794 MHz and at most 1.20 dB at typ,
+       and 1.171 to 2.686 MHz and 1.38 dB at slow, lowest at M = 10 with fine at 2046 and highest at M = 5
+       with fine at 1; both corners miss the bandwidth limits. Fast was not run on this evaluation.
    * - R-2
      - Normalisation taken once at the reset band, at an unknown frequency, scales the loop gain by the
        ratio of that frequency to 1 GHz.

@@ -30,6 +30,14 @@ and the TDC's normalisation (NORM, UQ0.20, against the true tau/T_REF):
 M enters only through the band and fine code in use: the DCO runs at
 2 M f_REF and FB is the DCO divided by 2 M, so a relative change u of the
 DCO is the same relative change of FB, and FB's phase moves by -u a period.
+
+The DCO's gain is local: with F(fine) the band's measured fine curve (its
+slope from second-order differences at the measured codes, local_gain),
+
+    kdco_rel(fine) = F'(fine) / F(fine)
+
+and the loop is judged at every fine code that it may hold in lock, at each
+M's band and the NORM that the logic stored (bandwidth_over_lock).
 """
 import re
 from pathlib import Path
@@ -45,6 +53,7 @@ M_RANGE = plant.M_RANGE
 NORM_ONE = 1 << 20                 # NORM, UQ0.20
 GAIN_ONE = 4                       # gain registers, UQ14.2
 RTL_CTRL = Path(__file__).resolve().parent.parent / "rtl" / "dumaq_ctrl.sv"
+RTL_LOCK = Path(__file__).resolve().parent.parent / "rtl" / "dumaq_lock.sv"
 
 # ------------------------------------------------------------------------------
 # Gears (relative frequency per reference period of phase error, per cycle)
@@ -226,9 +235,10 @@ def bandwidth_over(table_like, gains=None, m_values=M_RANGE, fine_positions=None
     At each M the band is band_for(2 M f_REF); each fine position is a code
     in that band. Returns bw_min_hz, bw_max_hz, peaking_db, each with the
     (M, position) that gave it, and every case (with lock_fine, where 2 M f_REF
-    falls in the band; the positions bound it, since the code drifts anywhere
-    inside the band while the loop stays locked). An unstable case gives a
-    bandwidth of nan and infinite peaking.
+    falls in the band). An unstable case gives a bandwidth of nan and
+    infinite peaking. The table's gain is each half's mean, which a
+    compressed fine curve makes optimistic at the rails: the model bench
+    judges the loop with bandwidth_over_lock at the measured local gain.
     """
     table = as_table(table_like)
     gains = reset_gains("narrow") if gains is None else gear_gains(gains)
@@ -261,3 +271,140 @@ def bandwidth_over(table_like, gains=None, m_values=M_RANGE, fine_positions=None
                 peaking_db=peak["peaking_db"], peaking_at=(peak["m"], peak["position"]),
                 stable=not unstable, norm=norm, tau_s=tau_s, delta=delta, gains=dict(gains),
                 cases=cases)
+
+
+# ------------------------------------------------------------------------------
+# Local DCO gain over the codes the loop may hold in lock
+# ------------------------------------------------------------------------------
+RAIL_TERM = re.compile(r"^\(?\s*fine\s*(==|<=|>=|<|>)\s*11'd(\d+)\s*\)?$")
+COMPARE = {"==": lambda n, v: n == v, "<=": lambda n, v: n <= v, ">=": lambda n, v: n >= v,
+           "<": lambda n, v: n < v, ">": lambda n, v: n > v}
+
+
+def lock_fine_codes(path=RTL_LOCK):
+    """The fine codes the loop may hold in lock: every code the logic's rail rule spares.
+
+    In LOCKED the logic bounds the fine code only by the rail rule of
+    rtl/dumaq_lock.sv (fine at a rail for RAIL_CYCLES reads drops lock);
+    rtl/dumaq_ctrl.sv's count window watches the frequency, which is
+    2 M f_REF wherever the code sits. A drift can carry the code to any code
+    that is not a rail and the loop stays locked there. The rule is read
+    from the RTL (terms "fine OP 11'dN" joined by ||), so that a narrower
+    rule in the logic narrows the range; anything else is an error.
+    """
+    text = Path(path).read_text()
+    found = re.search(r"assign\s+rail\s*=\s*(.+?);", text, re.S)
+    if not found:
+        raise ValueError(f"{path}: no rail rule (assign rail = ...)")
+    terms = []
+    for term in found.group(1).split("||"):
+        term = term.strip()
+        while term.startswith("(") and term.endswith(")") and term.count("(") == 1:
+            term = term[1:-1].strip()
+        match = RAIL_TERM.match(term)
+        if not match:
+            raise ValueError(f"{path}: rail term {term!r} is not fine OP 11'dN")
+        terms.append((COMPARE[match.group(1)], int(match.group(2))))
+    codes = np.array([n for n in range(plant.FINE_MAX + 1) if not any(op(n, v) for op, v in terms)])
+    if codes.size == 0:
+        raise ValueError(f"{path}: the rail rule leaves no fine code")
+    return codes
+
+
+def local_gain(codes, freqs, fine):
+    """kdco_rel(fine) = F'(fine) / F(fine), relative per fine LSB, from one band's measured curve.
+
+    F' at each measured code is the second-order difference of the curve
+    there (one-sided at the ends; exact for a parabola), and F and F' are
+    linear between the measured codes. A smooth compression shows at the
+    ends, where the loop's code sits when it is worst, while a weight error
+    of one DAC bit enters only as the difference it makes to the slopes.
+    """
+    codes = np.asarray(codes, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if codes.size < 3 or np.any(np.diff(codes) <= 0):
+        raise ValueError("a fine curve needs three or more codes in rising order")
+    if not np.all(np.isfinite(freqs)) or np.any(freqs <= 0):
+        raise ValueError("a fine curve holds a frequency that is not a positive number")
+    slope = np.gradient(freqs, codes, edge_order=2)
+    fine = np.asarray(fine, dtype=float)
+    if np.any(fine < codes[0]) or np.any(fine > codes[-1]):
+        raise ValueError("a fine code lies outside the measured curve")
+    return np.interp(fine, codes, slope) / np.interp(fine, codes, freqs)
+
+
+def loop_figures(g, k, delta=0.0, f_ref=F_REF, points=20000, chunk=256):
+    """Bandwidth (Hz), peaking (dB) and stability of each (g, k): as bandwidth_hz and peaking_db.
+
+    g and k are arrays of one length; an unstable case gives nan and inf.
+    """
+    g = np.atleast_1d(np.asarray(g, dtype=float))
+    k = np.atleast_1d(np.asarray(k, dtype=float))
+    stable = np.array([np.abs(poles(gi, ki, delta)).max() < 1.0 for gi, ki in zip(g, k)], dtype=bool)
+    freq = np.logspace(4, np.log10(f_ref / 2), points)
+    z = np.exp(2j * np.pi * freq / f_ref)[None, :]
+    bw = np.full(g.size, np.nan)
+    peak = np.full(g.size, np.inf)
+    for at in range(0, g.size, chunk):
+        part = slice(at, at + chunk)
+        mag = 20 * np.log10(np.abs(closed_loop(z, g[part, None], k[part, None], delta)))
+        below = mag < -3.0
+        first = np.where(below.any(axis=1), freq[below.argmax(axis=1)], np.nan)
+        ok = stable[part]
+        bw[part] = np.where(ok, first, np.nan)
+        peak[part] = np.where(ok, np.maximum(0.0, mag.max(axis=1)), np.inf)
+    return bw, peak, stable
+
+
+def bandwidth_over_lock(states, curves, tau_s, gains=None, fines=None, delta=None):
+    """Narrow-gear bandwidth and peaking at the DCO's local gain over every code held in lock.
+
+    states: the lock states that the logic reached, dict(m, band, norm) each
+    (the band it locked in at M and the NORM register it stored);
+    curves: {band: (codes, Hz)}, each band's measured fine curve; tau_s: the
+    TDC step; gains: register values (default: narrow reset values); fines:
+    the codes the loop may hold in lock (default: lock_fine_codes()); delta:
+    FB after REF at lock in REF periods (default: the middle of tap 16).
+    At each state and code
+
+        kdco_rel = F'(fine) / F(fine)
+        G, K     = loop_gains(gains, kdco_rel, norm, tau_s)
+
+    Returns bw_min_hz, bw_max_hz and peaking_db, each with where it sits
+    (m, band, fine, norm), stable, and per state its own extremes.
+    """
+    gains = reset_gains("narrow") if gains is None else gear_gains(gains)
+    fines = lock_fine_codes() if fines is None else np.asarray(fines, dtype=int)
+    delta = fb_delay(tau_s) if delta is None else float(delta)
+    if not states:
+        raise ValueError("no lock state to evaluate")
+    per_state = []
+    for state in states:
+        m, band, norm = int(state["m"]), int(state["band"]), int(state["norm"])
+        if band not in curves:
+            raise ValueError(f"no measured fine curve at band {band} (M = {m})")
+        gain = local_gain(*curves[band], fines)
+        g, k = loop_gains(gains, gain, norm, tau_s)
+        bw, peak, stable = loop_figures(g, k, delta)
+        # an unstable code, or one whose loop never falls 3 dB, is the worst of both bandwidths
+        low = int(np.argmin(np.where(stable, bw, -np.inf)))
+        high = int(np.argmax(np.where(stable, bw, np.inf)))
+        top = int(np.argmax(peak))
+        per_state.append(dict(m=m, band=band, norm=norm, stable=bool(stable.all()),
+                              kdco_min=float(gain.min()), kdco_max=float(gain.max()),
+                              bw_min_hz=float(bw[low]), bw_min_fine=int(fines[low]),
+                              bw_max_hz=float(bw[high]), bw_max_fine=int(fines[high]),
+                              peaking_db=float(peak[top]), peaking_fine=int(fines[top])))
+
+    def where(s, key):
+        return dict(m=s["m"], band=s["band"], fine=s[f"{key}_fine"], norm=s["norm"])
+
+    low = min(per_state, key=lambda s: -np.inf if np.isnan(s["bw_min_hz"]) else s["bw_min_hz"])
+    high = max(per_state, key=lambda s: np.inf if np.isnan(s["bw_max_hz"]) else s["bw_max_hz"])
+    top = max(per_state, key=lambda s: s["peaking_db"])
+    return dict(bw_min_hz=low["bw_min_hz"], bw_min_at=where(low, "bw_min"),
+                bw_max_hz=high["bw_max_hz"], bw_max_at=where(high, "bw_max"),
+                peaking_db=top["peaking_db"], peaking_at=where(top, "peaking"),
+                stable=all(s["stable"] for s in per_state),
+                fines=(int(fines.min()), int(fines.max()), int(fines.size)),
+                tau_s=tau_s, delta=delta, gains=dict(gains), states=per_state)

@@ -33,3 +33,67 @@ def test_step_settles_with_the_right_sign():
 
 def test_unstable_gains_are_seen():
     assert np.abs(loop.poles(g=1.4, k=0.8)).max() > 1.0
+
+
+# ------------------------------------------------------------------------------
+# Local DCO gain over the codes held in lock
+# ------------------------------------------------------------------------------
+CODES = np.array([0, 256, 512, 768, 1024, 1280, 1536, 1792, 2047])
+TAU = 80e-12
+
+
+def quadratic(a, b, f0=1e9):
+    """F(n) = f0 (1 + a (n - 1024) - b (n - 1024)^2): its local gain is known."""
+    def f(n):
+        x = np.asarray(n, dtype=float) - 1024
+        return f0 * (1 + a * x - b * x * x)
+
+    def gain(n):
+        x = np.asarray(n, dtype=float) - 1024
+        return f0 * (a - 2 * b * x) / f(n)
+    return f, gain
+
+
+def one_state(norm=None, m=10, band=60):
+    return [dict(m=m, band=band, norm=loop.norm_register(TAU) if norm is None else norm)]
+
+
+def test_a_known_local_gain_gives_its_bandwidth():
+    f, gain = quadratic(40e-6, 6e-9)
+    fines = [1, 700, 1024, 1900, 2046]
+    assert loop.local_gain(CODES, f(CODES), fines) == pytest.approx(gain(fines), rel=1e-4)
+    result = loop.bandwidth_over_lock(one_state(), {60: (CODES, f(CODES))}, TAU, fines=fines)
+    low = result["bw_min_at"]["fine"]
+    g, k = loop.loop_gains(loop.reset_gains("narrow"), gain(low), loop.norm_register(TAU), TAU)
+    assert low == 2046 and result["bw_max_at"]["fine"] == 1
+    assert result["bw_min_hz"] == pytest.approx(loop.bandwidth_hz(g, k, delta=loop.fb_delay(TAU)), rel=1e-3)
+
+
+def test_a_compressed_curve_is_judged_below_its_mean_gain():
+    f, _ = quadratic(40e-6, 6e-9)
+    result = loop.bandwidth_over_lock(one_state(), {60: (CODES, f(CODES))}, TAU, fines=[1, 1024, 1800, 2046])
+    mean = (f(2047) - f(1024)) / 1023 / f(2047)        # the upper half's mean gain at the top code
+    g, k = loop.loop_gains(loop.reset_gains("narrow"), mean, loop.norm_register(TAU), TAU)
+    assert result["bw_min_hz"] < 0.9 * loop.bandwidth_hz(g, k, delta=loop.fb_delay(TAU))
+
+
+def test_the_stored_norm_scales_the_loop():
+    f, _ = quadratic(40e-6, 0.0)
+    exact = loop.norm_register(TAU)
+    one = loop.bandwidth_over_lock(one_state(exact), {60: (CODES, f(CODES))}, TAU, fines=[1024])
+    low = loop.bandwidth_over_lock(one_state(int(exact * 0.9)), {60: (CODES, f(CODES))}, TAU, fines=[1024])
+    assert low["bw_min_hz"] < 0.95 * one["bw_min_hz"]
+    with pytest.raises(ValueError):
+        loop.bandwidth_over_lock(one_state(band=61), {60: (CODES, f(CODES))}, TAU, fines=[1024])
+
+
+def test_lock_codes_follow_the_logics_rail_rule(tmp_path):
+    codes = loop.lock_fine_codes()
+    assert codes[0] == 1 and codes[-1] == 2046 and len(codes) == 2046
+    narrow = tmp_path / "lock.sv"
+    narrow.write_text("assign rail = (fine < 11'd128) || (fine > 11'd1919);\n")
+    codes = loop.lock_fine_codes(narrow)
+    assert codes[0] == 128 and codes[-1] == 1919
+    narrow.write_text("assign rail = fine[10:4] == 7'd0;\n")
+    with pytest.raises(ValueError):
+        loop.lock_fine_codes(narrow)

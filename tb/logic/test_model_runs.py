@@ -19,6 +19,11 @@ moves the DCO by about 430 ppm a TDC step and the phase wanders within a
 step, so a gate of W cycles resolves no better than tau / (W T_REF), 54 ppm
 at typ and 83 ppm at slow over 1 us. The lock's own cycles are recorded
 beside.
+
+Each case also records where the logic left the loop in lock: the band, the
+fine code (median over HOLD cycles after lock) and the NORM register read
+back (with the plant's exact tau/T_REF in the same unit beside it). The
+model bench judges the loop's bandwidth there.
 """
 import json
 import os
@@ -26,7 +31,7 @@ import os
 import cocotb
 import numpy as np
 
-from harness import F_REF, US, Harness
+from harness import F_REF, NORM_ONE, US, Harness
 from model import plant as plant_model
 
 START_LIMIT = 1500              # 30 us
@@ -48,6 +53,13 @@ def harness(dut, name):
 def report(entry):
     with open(os.environ["MODEL_RESULTS"], "a") as out:
         out.write(json.dumps(entry) + "\n")
+
+
+async def lock_state(h, k0):
+    """Band, median fine code from rise k0 on, NORM as read back, and the exact tau/T_REF in NORM's unit."""
+    held = [r for r in h.records if r.k >= k0]
+    return dict(band=held[-1].band, fine=int(np.median([r.fine for r in held])),
+                norm=await h.peek("NORM"), norm_exact=h.plant.tau / plant_model.T_REF * NORM_ONE)
 
 
 def settled_after(errors_ppm, gate=GATE, limit=PPM):
@@ -80,6 +92,7 @@ def start_case(m):
         else:
             entry["lock_us"] = (rec.k - h.reset_cycle) * US
             await h.run(HOLD)
+            entry.update(await lock_state(h, rec.k))
             entry["hold_ppm"] = h.frequency_ppm(rec.k, rec.k + HOLD, m)
             if abs(entry["hold_ppm"]) > PPM:
                 entry["failures"].append(f"f error {entry['hold_ppm']:.1f} ppm after lock")
@@ -98,6 +111,7 @@ def hop_case(m0, m1):
             entry["failures"].append(f"no cold-start lock at M = {m0}")
         else:
             await h.run(50)
+            entry["start"] = await lock_state(h, rec.k)
             h.write("DIVIDE", m1)
             k_write = h.k + 1
             back = await h.run_until(lambda r: r.k > k_write and r.lock == 1, RELOCK_LIMIT)
@@ -106,6 +120,7 @@ def hop_case(m0, m1):
             else:
                 entry["lock_us"] = (back.k - k_write) * US
                 await h.run(HOLD)
+                entry.update(await lock_state(h, back.k))
                 f = np.asarray(h.plant.log["f"][k_write:h.k + 1])
                 settled = settled_after((f / (2 * m1 * F_REF) - 1) * 1e6)
                 if settled is None:

@@ -189,17 +189,29 @@ The states in STATUS[10:7] are 0 IDLE, 1 SETTLE, 2 COARSE, 3 NORMALISE, 4 SEARCH
 
 `benches/model.py` (bench `model`, `make model CORNER=...`) measures the blocks at the corner in the same
 run and then runs the phase-domain model; nothing is read from another bench. Its block figures: every
-band's frequency at mid-scale fine and the fine curve (0, 512, 1024, 1536, 2047) at the bands that M = 5, 7
-and 10 use (benches/decks/dco_code.sp, 76 runs; the other bands' curves are their mid-scale frequency times
-the measured shape, interpolated over the band index), the TDC step and lock point (the loop bench's
-decks), div2's delay (benches/decks/ckbuf.sp) and divm's latency (benches/decks/divm.sp), and the DCO's
-phase noise at 1 GHz by source (benches/dco_noise.py: the ring's impulse sensitivity function from 40
-charge kicks in one transient, and `.noise` of the ring's devices at twelve points of the cycle and of the
-bias; doc/phase_noise.md). The figures it prints:
+band's frequency at mid-scale fine, and the fine curve at nine codes (0, 256, ..., 1792, 2047) at the band
+whose mid-scale frequency is nearest 2 M f_REF for each M = 5 to 10, where the logic's search ends when
+its band model holds (benches/decks/dco_code.sp, 112 runs when the six bands differ; the plant's table
+takes the other bands' ends from their mid-scale frequency times the measured shape, interpolated over the
+band index); the TDC step and lock point (the loop bench's decks), div2's delay (benches/decks/ckbuf.sp)
+and divm's latency (benches/decks/divm.sp); and the DCO's phase noise by source (benches/dco_noise.py: the
+ring's impulse sensitivity function from 40 charge kicks in one transient, and `.noise` of the ring's
+devices at twelve points of the cycle and of the bias; doc/phase_noise.md) at the band and fine code where
+the logic locks at M = 10 in a noiseless cold start around the plant. The start-up and relock runs follow
+with the DCO's white FM from that noise, and the bandwidth comes last, at the lock states those runs
+reached. The figures it prints:
 
 - bw_min_mhz, bw_max_mhz, peaking_db: the narrow gear's closed-loop response in the REF-sampled domain with
-  the loop's true delay (model/loop.py), after normalisation, at the logic's reset gains, over M = 5 to 10
-  and the fine code at 0, 1024 and 2047 of each M's band, with the DCO's measured gain at that code.
+  the loop's true delay (model/loop.py, bandwidth_over_lock), at the logic's reset gains, at every lock
+  state that the logic's runs reached (M, the band locked in, and NORM as the logic stored it, read back
+  from the register), over every fine code that the loop may hold in lock. The logic bounds the fine code
+  in lock only by its rail rule (fine at 0 or 2047 for 8 reads drops lock, rtl/dumaq_lock.sv, from which the
+  model reads the rule), so the codes are 1 to 2046. The DCO's gain at each code is local, F'(fine)/F(fine),
+  from the band's nine measured codes (second-order differences at the codes, linear between them). The
+  bench prints where each figure sits (M, band, fine code, NORM) and, beside them, NORM as stored at each M
+  against the exact tau/T_REF (norm_exact, norm_stored_min, norm_stored_max). A band that a run locked in
+  without a measured curve is measured after the runs (dco_runs_after_logic); an unstable code leaves the
+  three rows unprinted.
 - jitter_ps: the output's time error integrated from 10 kHz to 25 MHz at a 500 MHz output (M = 10), from
   the time-domain loop (model/timeloop.py: the TDC quantised at its measured step with its one-tap zero
   zone, the logic's filter in integers, the DCO's white and flicker FM from the phase-noise bench, REF at
@@ -213,6 +225,11 @@ bias; doc/phase_noise.md). The figures it prints:
   frequency count over a 1 us gate ending there reads within 100 ppm of 2 M1 f_REF, and every later count
   until 100 REF cycles after the lock is declared again. The gate is needed because in lock the
   proportional path moves the DCO by about 430 ppm a TDC step while the phase wanders within a step.
+
+The bench prints its minutes for each part (minutes_dco, minutes_blocks, minutes_code, minutes_noise,
+minutes_jitter, minutes_logic, minutes_bandwidth and the whole). By hand on this branch it took 9.7 minutes
+of one core at slow, 5.7 of them in the DCO survey's 112 runs and 2.4 in the phase noise, and 11.3 at typ,
+where the runs locked in three bands besides the six predicted ones and their curves took 24 runs more.
 
 The loop bench prints step_err_pct for the model_agreement row: the phase start (FB 0.3 ns late at the
 first read, preset codes, wide gear) run on the loop and on the model (model/timeloop.py with the loop's

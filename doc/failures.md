@@ -239,3 +239,13 @@ Phase path under mismatch (doc/phase_path.md):
 6. The model compared with itself read 7 % apart when the copy started in the middle of the first read's
    tap: the TDC cannot say where in that tap the loop's first FB fell, and the trajectories depend on it.
    The comparison takes the best of 16 places across that tap (under 5 % against itself).
+7. The lowest bandwidth was read 1.47 MHz at slow, at fine 0, 1024 and 2047 with each half's mean DCO
+   gain and NORM taken as exact, while the fine curve compresses toward its top: at slow, band 60, the gain
+   per LSB falls from 50.9 ppm between fine 0 and 256 to 30.6 ppm between 1792 and 2047, and the local gain
+   at fine 2046 is 28.2 ppm. The loop may hold any code from 1 to 2046 in lock (the logic drops lock only at
+   a rail), so the mean hid the code where it is slowest. Fix: the model bench measures the curve at nine
+   codes at each M's band, and judges bandwidth and peaking at the local gain over every code from 1 to 2046,
+   at the band and the NORM that the logic's own runs stored. On the same DCO this reads 1.171 to 2.686 MHz
+   at slow and 1.464 to 2.794 MHz at typ (model bench, schematic, by hand on this branch; lowest at M = 10
+   with fine at 2046, highest at M = 5 with fine at 1), which misses the limits at both corners (open: the
+   fine DAC's compression).
