@@ -365,13 +365,15 @@ def bench(emit):
                  f"{s['kdco_max'] * 1e6:.1f} ppm/LSB, bandwidth {s['bw_min_hz'] / 1e6:.3f} MHz "
                  f"(fine {s['bw_min_fine']}) to {s['bw_max_hz'] / 1e6:.3f} MHz (fine {s['bw_max_fine']}), "
                  f"peaking {s['peaking_db']:.2f} dB (fine {s['peaking_fine']})")
-        if over["stable"]:
-            emit(f"bw_min_mhz = {over['bw_min_hz'] / 1e6:.3f}")
-            emit(f"bw_max_mhz = {over['bw_max_hz'] / 1e6:.3f}")
-            emit(f"peaking_db = {over['peaking_db']:.3f}")
-        else:
-            # an unstable code has no bandwidth: the rows stay unprinted and fail
-            emit("# the loop is unstable at some code held in lock (nan above): no bandwidth or peaking")
+        # a code where the DCO's gain is not positive reads a bandwidth of 0; an unstable code
+        # leaves its figures unprinted, and their rows fail
+        for name, value, scale in (("bw_min_mhz", over["bw_min_hz"], 1e-6),
+                                   ("bw_max_mhz", over["bw_max_hz"], 1e-6),
+                                   ("peaking_db", over["peaking_db"], 1.0)):
+            if math.isfinite(value):
+                emit(f"{name} = {value * scale:.3f}")
+            else:
+                emit(f"# {name} unprinted: the loop is unstable at a code held in lock")
         for key in ("bw_min_at", "bw_max_at", "peaking_at"):
             w = over[key]
             emit(f"# {key.replace('_', ' ')}: M = {w['m']}, band {w['band']}, fine {w['fine']}, NORM {w['norm']}")

@@ -371,7 +371,9 @@ def bandwidth_over_lock(states, curves, tau_s, gains=None, fines=None, delta=Non
         G, K     = loop_gains(gains, kdco_rel, norm, tau_s)
 
     Returns bw_min_hz, bw_max_hz and peaking_db, each with where it sits
-    (m, band, fine, norm), stable, and per state its own extremes.
+    (m, band, fine, norm), stable, and per state its own extremes. A code
+    where the DCO's gain is not positive has a bandwidth of 0 and infinite
+    peaking; an unstable code with a positive gain a bandwidth of nan.
     """
     gains = reset_gains("narrow") if gains is None else gear_gains(gains)
     fines = lock_fine_codes() if fines is None else np.asarray(fines, dtype=int)
@@ -386,9 +388,14 @@ def bandwidth_over_lock(states, curves, tau_s, gains=None, fines=None, delta=Non
         gain = local_gain(*curves[band], fines)
         g, k = loop_gains(gains, gain, norm, tau_s)
         bw, peak, stable = loop_figures(g, k, delta)
-        # an unstable code, or one whose loop never falls 3 dB, is the worst of both bandwidths
-        low = int(np.argmin(np.where(stable, bw, -np.inf)))
-        high = int(np.argmax(np.where(stable, bw, np.inf)))
+        # where the DCO's gain is not positive the loop does not track: no bandwidth at all;
+        # where a positive gain is unstable there is no bandwidth figure (nan), the worst of both
+        tracks = gain > 0
+        bw = np.where(tracks, bw, 0.0)
+        runaway = tracks & ~stable
+        bw[runaway] = np.nan
+        low = int(np.argmin(np.where(runaway, -np.inf, bw)))
+        high = int(np.argmax(np.where(runaway, np.inf, bw)))
         top = int(np.argmax(peak))
         per_state.append(dict(m=m, band=band, norm=norm, stable=bool(stable.all()),
                               kdco_min=float(gain.min()), kdco_max=float(gain.max()),

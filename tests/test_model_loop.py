@@ -97,3 +97,14 @@ def test_lock_codes_follow_the_logics_rail_rule(tmp_path):
     narrow.write_text("assign rail = fine[10:4] == 7'd0;\n")
     with pytest.raises(ValueError):
         loop.lock_fine_codes(narrow)
+
+
+def test_a_curve_that_steps_back_has_no_bandwidth_there():
+    f, _ = quadratic(40e-6, 0.0)
+    # the top bit under half its weight: from fine 1024 up the curve falls back by 600 codes
+    freqs = np.where(CODES < 1024, f(CODES), f(CODES - 600))
+    assert loop.local_gain(CODES, freqs, 900) < 0
+    result = loop.bandwidth_over_lock(one_state(), {60: (CODES, freqs)}, TAU, fines=[1, 900, 2046])
+    assert result["bw_min_hz"] == 0.0 and result["bw_min_at"]["fine"] == 900
+    assert result["peaking_db"] == np.inf and not result["stable"]
+    assert np.isfinite(result["bw_max_hz"])

@@ -210,8 +210,8 @@ reached. The figures it prints:
   from the band's nine measured codes (second-order differences at the codes, linear between them). The
   bench prints where each figure sits (M, band, fine code, NORM) and, beside them, NORM as stored at each M
   against the exact tau/T_REF (norm_exact, norm_stored_min, norm_stored_max). A band that a run locked in
-  without a measured curve is measured after the runs (dco_runs_after_logic); an unstable code leaves the
-  three rows unprinted.
+  without a measured curve is measured after the runs (dco_runs_after_logic). A code where the DCO's gain
+  is not positive does not track and reads a bandwidth of 0; an unstable code leaves its rows unprinted.
 - jitter_ps: the output's time error integrated from 10 kHz to 25 MHz at a 500 MHz output (M = 10), from
   the time-domain loop (model/timeloop.py: the TDC quantised at its measured step with its one-tap zero
   zone, the logic's filter in integers, the DCO's white and flicker FM from the phase-noise bench, REF at
