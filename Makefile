@@ -2,7 +2,7 @@
 # Makefile  --  DUMAQ builds, benches and checks
 # ==============================================================================
 PYTHON  ?= python3
-CORNER  ?= typ
+CORNER  ?= $(or $(DUMAQ_CORNER),typ)
 export PYTHONPATH := $(CURDIR)
 REQS    := build/requirements.stamp
 
@@ -74,7 +74,7 @@ divm-check:
 tdc-check:
 	DUMAQ_CORNER=$(CORNER) $(PYTHON) benches/tdc_check.py
 
-# The model bench: block figures at the corner, then the phase-domain model (about 8 min)
+# The model bench: block figures at the corner, then the phase-domain model (about 10 to 12 min)
 model:
 	DUMAQ_CORNER=$(CORNER) $(PYTHON) benches/model.py
 
