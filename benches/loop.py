@@ -45,7 +45,7 @@ M       = 10
 F_DCO   = 2 * M * F_REF
 F_OUT   = F_DCO / 2
 NTAP    = 32
-CENTER  = NTAP / 2 + 0.5         # taps from REF to an FB edge read as code 16
+CENTER  = NTAP / 2               # taps from REF to the lock point, the 15/16 boundary
 BEHAV_LATENCY = 10e-12           # the behavioural samplers' clock delay
 
 PHASE0    = 0.3e-9               # FB late at the first read, phase start
@@ -144,7 +144,7 @@ def netlist_text():
 # TDC step
 # ------------------------------------------------------------------------------
 def tap_delay(folder):
-    """Tap delay of the TDC line, and the FB-after-REF delay that reads as code 16.
+    """Tap delay of the TDC line, and an estimate of the lock point (the 15/16 boundary).
 
     The tap delay is the mean over REF's rise and fall down taps 3 to 27; the
     lock point adds the line input's delay and takes off the samplers' delay.
@@ -160,10 +160,12 @@ def tap_delay(folder):
 
 
 def lock_point(folder, vdd, tau, estimate, pairs=25):
-    """FB-after-REF delay in the middle of code 16, from a vernier of FB delays.
+    """FB-after-REF delay at the 15/16 boundary, from a vernier of FB delays.
 
-    The sweep spans three taps either side of the estimate in quarter taps;
-    each word is read 4 ns after its FB edge and decoded as the logic does.
+    The logic reads e = (code - 16 + 1/2) tau/T_REF, so the loop locks where
+    the code turns from 15 to 16. The sweep spans three taps either side of
+    the estimate in quarter taps; each word is read 4 ns after its FB edge
+    and decoded as the logic does.
     """
     params = dict(dstart=estimate - 3 * tau, dstep=tau / 4, tstep=10e-12, tstop=1e-9 + pairs * 10e-9)
     spicerun.run_deck("loop_code.sp", folder, params, blocks=["tdc"])
@@ -177,7 +179,7 @@ def lock_point(folder, vdd, tau, estimate, pairs=25):
         taps = np.array([np.interp(edge + 4e-9, *waves[f"t{n}"]) > vdd / 2 for n in range(NTAP)])
         codes.append(int(np.sum(taps ^ (np.arange(NTAP) % 2 == 1))))
         delays.append(edge - ref[ref < edge][-1])
-    return measure.code_delay(delays, codes, tau)
+    return measure.code_boundary(delays, codes, tau)
 
 
 # ------------------------------------------------------------------------------
@@ -347,6 +349,7 @@ def output_figures(waves, vdd, start, stop, prefix="ferr"):
     t, idd = waves["idd"]
     return {f"{prefix}_ppm": abs(ferr), f"{prefix}_signed_ppm": ferr,
             "spur_dbc": measure.spur_dbc(edges, F_REF),
+            "spur_half_dbc": measure.spur_dbc(edges, F_REF / 2),
             "power_mw": -measure.average(t, idd, start, stop) * vdd * 1e3}
 
 
@@ -391,6 +394,11 @@ def step_codes(trace, first, reads=STEP_READS):
     return tracked[:reads + 1].astype(int)
 
 
+def read_taps(code):
+    """The error the logic reads from a code, in taps: a tap boundary, code - 16 + 1/2."""
+    return int(code) - MID_CODE + 0.5
+
+
 def step_agreement(codes, tau, kf, fine, f_dco, gain_scale=1.0):
     """RMS difference of the model's and the loop's codes after a phase start, % of the step.
 
@@ -401,11 +409,14 @@ def step_agreement(codes, tau, kf, fine, f_dco, gain_scale=1.0):
     first FB inside the tap that codes[0] names. The TDC cannot say where in
     that tap the loop's first FB fell, so the model starts at each of
     STEP_PLACES places across the tap and the best is taken. The reads after
-    the first are compared, in taps, against the step codes[0] - 16.
+    the first are compared, in taps, against the step as the logic reads it,
+    codes[0] - 16 + 1/2 (a tap boundary). A first read of 15 or 16 is the
+    lock point's own toggle, not a step.
     """
-    step = int(codes[0]) - MID_CODE
-    if step == 0:
-        raise LoopError("the phase start's first read was code 16: no step to compare")
+    step = read_taps(codes[0])
+    if abs(step) < 1.0:
+        raise LoopError(f"the phase start's first read was code {int(codes[0])}, at the lock point: "
+                        "no step to compare")
     regs = gains(kf)
     narrow = dict(gain_p=regs["GAIN_P_NARROW"], gain_i=regs["GAIN_I_NARROW"])
     wide = dict(gain_p=regs["GAIN_P_WIDE"], gain_i=regs["GAIN_I_WIDE"])
@@ -430,7 +441,7 @@ def agreement(trace, first, tau, kf, fine, f_dco):
     codes = step_codes(trace, first)
     pct, _ = step_agreement(codes, tau, kf, fine, f_dco)
     pct2, _ = step_agreement(codes, tau, kf, fine, f_dco, gain_scale=2.0)
-    return {"step_err_pct": pct, "step_err_gain2_pct": pct2, "step_taps": int(codes[0]) - MID_CODE}
+    return {"step_err_pct": pct, "step_err_gain2_pct": pct2, "step_taps": read_taps(codes[0])}
 
 
 # ------------------------------------------------------------------------------
@@ -494,11 +505,12 @@ def latencies(waves, level):
 def locked_run(folder, vvp, vdd, band, code, kf, tau, center):
     """Transistors started in lock, ten REF cycles measured, then a REF offset.
 
-    The run starts at the swept code with FB placed at code 16. The DCO in the
-    loop runs 0.1 to 0.3 % off the sweep (its load, and the integration's own
-    error at 50 steps a period), so the first PRE cycles let the loop take that
-    up; the ten REF cycles after them give the count, the codes, the output's
-    frequency, spur and power, and the REF offset that follows gives the
+    The run starts at the swept code with FB placed at the lock point, the
+    15/16 boundary, where the read toggles in lock. The DCO in the loop runs
+    0.1 to 0.3 % off the sweep (its load, and the integration's own error at
+    50 steps a period), so the first PRE cycles let the loop take that up; the
+    ten REF cycles after them give the count, the codes, the output's
+    frequency, spurs and power, and the REF offset that follows gives the
     correction's sign.
     """
     shift = OFFSET_TAPS * tau
@@ -563,6 +575,9 @@ def split(folder, vvp, vdd, band, fine, kf, f_found, tau, center, emit):
     emit("the figures below are from ten REF cycles on transistors started in lock "
          "(schematic, logic co-simulated): count, code, correction, frequency, spur, power")
     emit_figures(figures, emit)
+    emit("spur_half_dbc is the sideband at f_REF/2, 25 MHz from the output, where a read that "
+         "alternates 15 and 16 about the lock point's tap boundary each REF cycle would put its tone; "
+         "no row holds it")
 
     div2_lat, divm_lat = latencies(waves, vdd / 2)
     emit(f"div2_latency_ps = {div2_lat * 1e12:.1f}")
@@ -594,8 +609,20 @@ def split(folder, vvp, vdd, band, fine, kf, f_found, tau, center, emit):
     if lock is not None:
         settling.update(locked_frequency(measure.crossings(*waves_p["tapi"], 0.5),
                                          lock, waves_p["tapi"][0][-1], tau))
+        settling.update(locked_reads(trace, lock))
     missing = [name for name in ("lock_us", "lock_ferr_us") if name not in settling]
     return settling, missing
+
+
+def locked_reads(trace, lock):
+    """The codes read after lock and their mean error as the logic reads it, in taps."""
+    times = trace["time_ns"] * 1e-9
+    codes = trace["code"][(trace["tracking"] > 0) & (times > lock + T_REF / 2)].astype(int)
+    if len(codes) < 2:
+        raise LoopError("fewer than two reads after lock")
+    return {"locked_code_min": int(codes.min()), "locked_code_max": int(codes.max()),
+            "locked_read_mean_taps": float(np.mean([read_taps(c) for c in codes])),
+            "locked_reads": len(codes)}
 
 
 # ------------------------------------------------------------------------------

@@ -76,9 +76,9 @@ def time_interval_error(edges):
 
 
 def spur_dbc(edges, f_ref):
-    """Reference spur from the TIE of an output's rising edges.
+    """Sideband at offset f_ref (the reference spur, or f_REF/2) from the TIE of rising edges.
 
-    The TIE is projected on f_ref over a whole number of reference periods; the
+    The TIE is projected on f_ref over a whole number of its periods; the
     phase deviation beta = 2 pi f_out |TIE(f_ref)| gives sidebands of beta/2.
     """
     tie, period = time_interval_error(edges)
@@ -192,3 +192,25 @@ def code_delay(delays, codes, tau, code=16, lowest=2, highest=30):
     if np.ptp(middles) > 2.5 * tau:
         raise MeasureError("reads disagree on the lock point by more than two taps")
     return float(np.mean(middles))
+
+
+def code_boundary(delays, codes, tau, code=16, lowest=2, highest=30):
+    """FB-after-REF delay at the lower edge of a code's bin (its boundary with code - 1).
+
+    From a sweep of delays: the straight line through every unsaturated read
+    (each read of code n lies in [b_n, b_n + tau), so delay - (n - code + 1/2)
+    tau averages to the line's b_code), held inside the bracket that the sweep
+    itself gives, between the latest read below code and the earliest read at
+    or above it. The bracket carries the bin's own offset from the line.
+    """
+    middle = code_delay(delays, codes, tau, code, lowest, highest)
+    delays = np.asarray(delays, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    below = delays[codes < code]
+    above = delays[codes >= code]
+    if not len(below) or not len(above):
+        raise MeasureError(f"the sweep does not cross the boundary below code {code}")
+    low, high = below.max(), above.min()
+    if low >= high:
+        raise MeasureError(f"reads below code {code} lie after reads at or above it")
+    return float(min(max(middle - tau / 2, low), high))

@@ -236,13 +236,15 @@ def bench(emit):
     # jitter at a 500 MHz output
     from model import timeloop
     t0 = time.time()
-    zone = timeloop.dead_zone_effect(table=table, gains=gains, white_fm=noise["white_fm"],
-                                     flicker_fm=noise["flicker_fm"], f_osc_hz=f_osc,
-                                     sigma_ref_s=SIGMA_REF, seed=JITTER_SEED)
-    emit(f"jitter_ps = {zone['with_ps']:.3f}")
-    emit(f"linear_jitter_ps = {zone['linear_ps']:.3f}")
-    # design review S-3: the TDC's zero-error zone of one tap against readings half a tap off
-    emit(f"jitter_no_dead_zone_ps = {zone['without_ps']:.3f}")
+    reads = timeloop.read_effect(table=table, gains=gains, white_fm=noise["white_fm"],
+                                 flicker_fm=noise["flicker_fm"], f_osc_hz=f_osc,
+                                 sigma_ref_s=SIGMA_REF, seed=JITTER_SEED)
+    emit(f"jitter_ps = {reads['boundary_ps']:.3f}")
+    emit(f"linear_jitter_ps = {reads['linear_ps']:.3f}")
+    # design review M-2: the earlier mid-tread read, code 16 as no error over a whole tap
+    emit(f"jitter_mid_tread_ps = {reads['mid_tread_ps']:.3f}")
+    emit("# jitter_ps: the logic's read of a tap boundary, e = (code - 16 + 1/2) tau/T_REF; "
+         "jitter_mid_tread_ps: the same loop and noise with e = (code - 16) tau/T_REF")
     emit("# jitter: an estimate from simulated sensitivities and device noise (schematic)")
     emit(f"minutes_jitter = {(time.time() - t0) / 60:.2f}")
 

@@ -45,7 +45,7 @@ STEP    = 20e-12                 # 50 steps a DCO period
 OPTIONS = "method=trap vntol=1e-4"
 PHASE0  = 0.3e-9                 # REF phase error at the start (FB late)
 NTAP    = loop.NTAP
-CENTER  = NTAP / 2 + 0.5         # behavioural TDC: code 16 at 16.5 taps, no sampling latency
+CENTER  = NTAP / 2               # behavioural TDC: the lock point, the 15/16 boundary, at 16 taps
 LOAD_F  = 0.5e-12                # tile clock tree on each output
 TAIL    = 0.5e-6                 # closing window, locked or not
 
@@ -266,7 +266,7 @@ def trace_summary(folder, tstop):
         after = rows[first:]
         out["locked_fine_min"] = min(r[3] for r in after)
         out["locked_fine_max"] = max(r[3] for r in after)
-        out["locked_err_max_taps"] = max(abs(r[2] - NTAP // 2) for r in after)
+        out["locked_err_max_taps"] = max(abs(r[2] - NTAP // 2 + 0.5) for r in after)
     tracking = [r for r in rows if r[1] == 3]
     if tracking:
         out["fine_min_tracking"] = min(r[3] for r in tracking)

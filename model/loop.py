@@ -12,9 +12,10 @@ FB's phase integrates -u:
 
 The word sampled at FB k is read at REF k+1 (rtl/dumaq_ctrl.sv: the filter's
 fine register takes the code at the REF rise that reads it) and moves the DCO
-from REF k+1 on. FB k+1 rises d REF periods after REF k+1 (d = 16.5 tau/T_REF
-at lock, code 16), so the new frequency already runs for the fraction d of
-the interval that ends at FB k+1 and for 1 - d of the one that ends at FB k+2:
+from REF k+1 on. FB k+1 rises d REF periods after REF k+1 (d = 16 tau/T_REF
+at lock, the 15/16 boundary that the read locks on), so the new frequency
+already runs for the fraction d of the interval that ends at FB k+1 and for
+1 - d of the one that ends at FB k+2:
 
     L(z) = ((G + K) z - G) (1 + d (z - 1)) / (z (z - 1)^2)
 
@@ -155,8 +156,8 @@ def norm_register(tau_s):
 
 
 def fb_delay(tau_s):
-    """FB after REF at lock in REF periods: the middle of tap 16."""
-    return (MID + 0.5) * tau_s / T_REF
+    """FB after REF at lock in REF periods: the 15/16 boundary that the read locks on."""
+    return MID * tau_s / T_REF
 
 
 def loop_gains(gains, kdco_rel, norm, tau_s):
@@ -222,7 +223,7 @@ def bandwidth_over(table_like, gains=None, m_values=M_RANGE, fine_positions=None
     (GAIN_P_NARROW, ...; the narrow gear is taken); default: the reset values.
     norm: NORM register (default: tau/T_REF exact, as the normalisation aims at).
     tau_s: the TDC step (default: the table's); delta: FB after REF at lock in REF
-    periods (default: the middle of tap 16).
+    periods (default: the 15/16 boundary).
     At each M the band is band_for(2 M f_REF); each fine position is a code
     in that band. Returns bw_min_hz, bw_max_hz, peaking_db, each with the
     (M, position) that gave it, and every case (with lock_fine, where 2 M f_REF

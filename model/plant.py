@@ -351,5 +351,9 @@ class Plant:
         return (phi[k1] - phi[k0]) / (t[k1] - t[k0])
 
     def phase_taps(self, k):
-        """FB's delay after its REF rise, read at rise k, in taps less the code-16 centre."""
-        return self.log["fb_delay"][k] / self.tau - (MID + 0.5)
+        """FB's delay after its REF rise, read at rise k, in taps from the lock point.
+
+        The logic reads a tap boundary, e = (code - 16 + 1/2) tau/T_REF, so the
+        lock point is the 15/16 boundary, 16 tau after REF.
+        """
+        return self.log["fb_delay"][k] / self.tau - MID

@@ -19,11 +19,12 @@ TDC's at the last FB in the period, d = t_FB - t[k] after REF k:
 
     code = min(floor(d / tau), 32),   0 when d >= T/2 (FB leads REF k+1)
 
-and the filter is rtl/dumaq_filter.sv in integers (Filter). Its code 16
-reads as no error over one whole tap, so inside it the phase wanders
-unseen (the dead zone). dead_zone_s sets that zone's width: tau is the line
-itself; 0 is a TDC read half a tap off, with readings +-1/2, +-3/2 taps
-and no zero.
+and the filter is rtl/dumaq_filter.sv in integers (Filter). The logic reads
+a tap boundary, e = (code - 16 + 1/2) tau/T_REF: readings +-1/2, +-3/2 taps
+and no zero, so the loop locks on the 15/16 boundary (FB 16 tau after REF)
+and its read toggles there. read="mid_tread" is the earlier read,
+e = (code - 16) tau/T_REF, kept for comparison: code 16 reads as no error
+over a whole tap, and inside it the phase wanders unseen.
 
 Jitter is the output's time error on the ideal grid, x[k] = p(kT) / f_nom
 - kT, with f_nom = 2 M f_REF; the output (DCO / 2) has the same time error.
@@ -67,12 +68,19 @@ FINE_MAX = plant.FINE_MAX
 
 # Filter formats (rtl/dumaq_filter.sv)
 FRAC = 16                          # integral UQ11.16
-SHIFT = 22 - FRAC                  # error SQ3.20 times gain UQ14.2
+SHIFT = 23 - FRAC                  # error SQ2.21 times gain UQ14.2
 RAIL = FINE_MAX << FRAC
 REG_MAX = 0xFFFF                   # NORM and the gains are 16-bit registers
 
-# Lock window and gear shift (rtl/dumaq_lock.sv)
+# TDC reads: offset in half taps, 2 code - HALF_TAPS[read]
+READS = ("boundary", "mid_tread")
+HALF_TAPS = dict(boundary=2 * MID - 1, mid_tread=2 * MID)
+
+# Lock window and gear shift (rtl/dumaq_lock.sv): codes LOCK_LOW..LOCK_HIGH,
+# symmetric about the 15/16 boundary
 LOCK_WINDOW = 2
+LOCK_LOW = MID - LOCK_WINDOW
+LOCK_HIGH = MID + LOCK_WINDOW - 1
 SHIFT_CYCLES = 8
 RAIL_CYCLES = 8
 
@@ -94,9 +102,9 @@ class LockLost(ValueError):
 class Filter:
     """rtl/dumaq_filter.sv: PI filter, one update a REF rise.
 
-    error = (code - 16) norm               SQ3.20
-    p     = (error gain_p) >>> 6           UQ11.16 fine
-    i'    = clamp(i + (error gain_i) >>> 6, 0, 2047 << 16)
+    error = (2 code - 31) norm             SQ2.21 (half taps)
+    p     = (error gain_p) >>> 7           UQ11.16 fine
+    i'    = clamp(i + (error gain_i) >>> 7, 0, 2047 << 16)
     fine  = clamp((i' + p + 2^15) >>> 16, 0, 2047)
     """
 
@@ -115,13 +123,17 @@ class Filter:
         self.integral = int(preset) << FRAC
         self.fine = int(preset)
 
-    def update(self, code, gain_p=None, gain_i=None):
+    def error(self, code, read="boundary"):
+        """The error word of a code (SQ2.21 as an integer); read="mid_tread" is the earlier read."""
         if not 0 <= code <= NTAP:
             raise ValueError(f"code {code} is not a TDC code")
-        return self.update_error((int(code) - MID) * self.norm, gain_p, gain_i)
+        return (2 * int(code) - HALF_TAPS[read]) * self.norm
+
+    def update(self, code, gain_p=None, gain_i=None):
+        return self.update_error(self.error(code), gain_p, gain_i)
 
     def update_error(self, error, gain_p=None, gain_i=None):
-        """One update from the error word itself (SQ3.20 as an integer)."""
+        """One update from the error word itself (SQ2.21 as an integer)."""
         gain_p = self.gain_p if gain_p is None else int(gain_p)
         gain_i = self.gain_i if gain_i is None else int(gain_i)
         proportional = (error * gain_p) >> SHIFT    # Python's >> floors: the RTL's >>>
@@ -152,23 +164,21 @@ def tdc_code(d, tau_s):
     return min(int(d // tau_s), NTAP)
 
 
-def reading(d, tau_s, dead_zone_s):
-    """Taps from tap 16 with a zero zone dead_zone_s wide, steps of tau outside it.
+def reading(d, tau_s, read="boundary"):
+    """The error the logic reads, in taps: code - 16 + 1/2 (boundary) or code - 16 (mid_tread)."""
+    return (2 * tdc_code(d, tau_s) - HALF_TAPS[read]) / 2.0
 
-    The staircase's steps stay centred on the line y = x, so the zone's width
-    alone changes: with dead_zone_s = tau it is code - 16.
-    """
-    if d < 0.0 or d >= T_REF / 2:
-        return -float(MID)
-    w = dead_zone_s / tau_s
-    x = d / tau_s - (MID + 0.5)
-    if x >= w / 2:
-        r = math.floor(x - w / 2) + 0.5 + w / 2
-    elif x < -w / 2:
-        r = -(math.ceil(-w / 2 - x) - 0.5 + w / 2)
-    else:
-        r = 0.0
-    return min(max(r, -float(MID)), float(MID))
+
+def lock_delay(tau_s, read="boundary"):
+    """FB after REF where the read's mean error is zero: the 15/16 boundary, or code 16's middle."""
+    if read not in READS:
+        raise ValueError(f"read {read!r} is neither of {READS}")
+    return (MID if read == "boundary" else MID + 0.5) * tau_s
+
+
+def in_window(code):
+    """The code counts toward the gear shift and lock (rtl/dumaq_lock.sv)."""
+    return LOCK_LOW <= code <= LOCK_HIGH
 
 
 # ------------------------------------------------------------------------------
@@ -223,7 +233,7 @@ def divide_ratio(f_dco_hz):
     return 2 * m
 
 
-def run(tau_s, curve, two_m, norm, gains, advance, ref, dead_zone_s=None, preset=None,
+def run(tau_s, curve, two_m, norm, gains, advance, ref, read="boundary", preset=None,
         first_fb_s=None, wide_gains=None):
     """The loop over len(advance) REF periods.
 
@@ -231,20 +241,19 @@ def run(tau_s, curve, two_m, norm, gains, advance, ref, dead_zone_s=None, preset
     and gear in force, and the DCO's cycles.
 
     curve: F(fine); advance: the DCO's own advance a period (s); ref: REF's
-    phase noise at each rise (s, one more than the periods). With wide_gains
-    the wide gear runs first and shifts to gains (narrow) as rtl/dumaq_lock.sv
-    does: after eight reads in a row within 16 +- 2.
+    phase noise at each rise (s, one more than the periods); read: the
+    logic's read, "boundary" (the design) or "mid_tread" (the earlier one);
+    first_fb_s: the first FB after REF 0 (default: the read's lock point).
+    With wide_gains the wide gear runs first and shifts to gains (narrow) as
+    rtl/dumaq_lock.sv does: after eight reads in a row in the lock window.
     """
     n = len(advance)
-    exact = dead_zone_s is None or abs(dead_zone_s - tau_s) <= 1e-9 * tau_s
     fine = int(round(preset if preset is not None else FINE_MID))
     filt = Filter(norm, gains["gain_p"], gains["gain_i"], fine)
     period = T_REF + np.diff(ref)
-    first = (MID + 0.5) * tau_s if first_fb_s is None else first_fb_s
+    first = lock_delay(tau_s, read) if first_fb_s is None else first_fb_s
     p = two_m - curve[fine] * first                  # first FB first_fb_s after REF 0
-    code = MID
-    r = 0.0
-    error = 0
+    code = tdc_code(first, tau_s)
     settled = wide_gains is None
     in_row = 0
     codes = np.empty(n, dtype=np.int64)
@@ -262,26 +271,19 @@ def run(tau_s, curve, two_m, norm, gains, advance, ref, dead_zone_s=None, preset
             d = (j * two_m - p) / cyc * t_k
             delays[k] = d
             p_next -= j * two_m
-            if exact:
-                code = tdc_code(d, tau_s)
-                r = float(code - MID)
-                error = (code - MID) * filt.norm
-            else:
-                r = reading(d, tau_s, dead_zone_s)
-                code = min(max(math.floor(r + MID + 0.5), 0), NTAP)
-                error = math.floor(r * filt.norm + 0.5)
-        elif exact:
-            error = (code - MID) * filt.norm           # no FB: the word holds
+            code = tdc_code(d, tau_s)
+        # no FB in the period: the word holds
+        error = filt.error(code, read)
         fines[k] = fine
         cycles[k] = cyc
         codes[k] = code
-        readings[k] = r
+        readings[k] = error / (2.0 * filt.norm) if filt.norm else 0.0
         if settled:
             fine = filt.update_error(error)
         else:
             wide[k] = 1
             fine = filt.update_error(error, wide_gains["gain_p"], wide_gains["gain_i"])
-            inside = abs(code - MID) <= LOCK_WINDOW
+            inside = in_window(code)
             if inside and in_row == SHIFT_CYCLES - 1:
                 settled = True
             in_row = in_row + 1 if inside else 0
@@ -293,12 +295,12 @@ def phase_step(tau_s, f_dco_hz, kdco_rel, preset, two_m, norm, narrow, wide, pha
     """FB's phase error after a phase start, as the loop bench starts the loop (seconds a read).
 
     The DCO is F(fine) = f_dco_hz (1 + kdco_rel (fine - preset)), the filter
-    starts at preset in the wide gear (narrow after eight reads within 16 +- 2),
-    and the first FB comes phase0_s after code 16's middle. The error is each
-    period's FB less code 16's middle, (16 + 1/2) tau after REF.
+    starts at preset in the wide gear (narrow after eight reads in the lock
+    window), and the first FB comes phase0_s after the lock point. The error
+    is each period's FB less the lock point, the 15/16 boundary 16 tau after REF.
     """
     curve = f_dco_hz * (1.0 + kdco_rel * (np.arange(FINE_MAX + 1) - preset))
-    center = (MID + 0.5) * tau_s
+    center = lock_delay(tau_s)
     out = run(tau_s, curve, two_m, norm, narrow, np.zeros(cycles), np.zeros(cycles + 1),
               preset=preset, first_fb_s=center + phase0_s, wide_gains=wide)
     return out["delay"] - center
@@ -364,13 +366,14 @@ def dbc(s_time, f_out_hz):
         return 10 * np.log10((2 * np.pi * f_out_hz) ** 2 * s_time / 2.0)
 
 
-def jitter(tau_s=None, dead_zone_s=None, kdco_rel=None, gains=None, norm=None, white_fm=0.0, flicker_fm=0.0,
+def jitter(tau_s=None, read="boundary", kdco_rel=None, gains=None, norm=None, white_fm=0.0, flicker_fm=0.0,
            f_dco_hz=1e9, sigma_ref_s=0.0, seed=SEED, cycles=2**16, table=None, f_osc_hz=None,
            warmup=WARMUP, nperseg=NPERSEG):
     """Integrated jitter 10 kHz to 25 MHz at the output (DCO / 2) in the narrow gear.
 
-    tau_s: TDC step (default: the table's); dead_zone_s: width of the
-    zero-error zone (None: tau_s, the line itself); kdco_rel: DCO gain per
+    tau_s: TDC step (default: the table's); read: the logic's read,
+    "boundary" (the design) or "mid_tread" (the earlier read with its zero
+    zone a tap wide); kdco_rel: DCO gain per
     fine LSB (linear DCO, target a quarter LSB above code 1024) or table: a
     corner's band table (band nearest f_dco_hz at mid-fine, as the search
     ends); gains: register values as model.loop.gear_gains takes them
@@ -406,7 +409,7 @@ def jitter(tau_s=None, dead_zone_s=None, kdco_rel=None, gains=None, norm=None, w
         advance = streams[1].normal(0.0, white_sigma(white_fm, f_dco_hz), total)
     advance = advance + flicker_advance(streams[2], total, flicker_fm, f_dco_hz)
 
-    record = run(tau_s, curve, two_m, norm, gains, advance, ref, dead_zone_s,
+    record = run(tau_s, curve, two_m, norm, gains, advance, ref, read,
                  preset=min(max(round(lock_fine), 0), FINE_MAX))
     x = time_error(record["cycles"], ref, f_dco_hz)[warmup:]
     check_lock(record["fine"][warmup:], record["code"][warmup:], x)
@@ -435,20 +438,20 @@ def jitter(tau_s=None, dead_zone_s=None, kdco_rel=None, gains=None, norm=None, w
         linear_f_hz=f_lin, linear_l_dbc=dbc(lin_cont, f_out),
         linear_sources_dbc={name: dbc(v * sinc4, f_out) for name, v in sources.items()},
         f_out_hz=f_out, band=band, lock_fine=lock_fine, kdco_rel=kdco_rel, norm=norm, gains=dict(gains),
-        g=g, k=k, delta=delta, dead_zone_s=tau_s if dead_zone_s is None else dead_zone_s,
+        g=g, k=k, delta=delta, read=read,
         reading_rms=float(np.std(readings)), fine_span=int(np.ptp(record["fine"][warmup:])),
         cycles=cycles, seed=seed)
 
 
-def dead_zone_effect(tau_s=None, **kw):
-    """Jitter with the line's dead zone (one tap) and without it (readings +-1/2 tap), same noise."""
-    kw.pop("dead_zone_s", None)
+def read_effect(tau_s=None, **kw):
+    """Jitter with the boundary read (the design) and the earlier mid-tread read, same noise."""
+    kw.pop("read", None)
     if tau_s is None:
         tau_s = loop.as_table(kw["table"]).tau
-    with_zone = jitter(tau_s, dead_zone_s=tau_s, **kw)
-    without = jitter(tau_s, dead_zone_s=0.0, **kw)
-    return dict(with_ps=with_zone["jitter_ps"], without_ps=without["jitter_ps"],
-                linear_ps=with_zone["linear_jitter_ps"], with_zone=with_zone, without=without)
+    boundary = jitter(tau_s, read="boundary", **kw)
+    mid_tread = jitter(tau_s, read="mid_tread", **kw)
+    return dict(boundary_ps=boundary["jitter_ps"], mid_tread_ps=mid_tread["jitter_ps"],
+                linear_ps=boundary["linear_jitter_ps"], boundary=boundary, mid_tread=mid_tread)
 
 
 # ------------------------------------------------------------------------------
@@ -530,11 +533,11 @@ def main():
     print(f"bw_max_mhz = {over['bw_max_hz'] / 1e6:.3f}")
     print(f"peaking_db = {over['peaking_db']:.3f}")
     print(f"# at (M, fine): {over['bw_min_at']}, {over['bw_max_at']}, {over['peaking_at']}")
-    zone = dead_zone_effect(table=table, white_fm=10 ** (args.l1m / 10) * 1e12, f_dco_hz=1e9,
-                            sigma_ref_s=args.sigma_ref, cycles=args.cycles)
-    print(f"jitter_ps = {zone['with_ps']:.3f}")
-    print(f"linear_jitter_ps = {zone['linear_ps']:.3f}")
-    print(f"jitter_no_dead_zone_ps = {zone['without_ps']:.3f}")
+    reads = read_effect(table=table, white_fm=10 ** (args.l1m / 10) * 1e12, f_dco_hz=1e9,
+                        sigma_ref_s=args.sigma_ref, cycles=args.cycles)
+    print(f"jitter_ps = {reads['boundary_ps']:.3f}")
+    print(f"linear_jitter_ps = {reads['linear_ps']:.3f}")
+    print(f"jitter_mid_tread_ps = {reads['mid_tread_ps']:.3f}")
 
 
 if __name__ == "__main__":

@@ -5,9 +5,15 @@
 
 // Formats
 //   norm      UQ0.20  tau/T_REF
-//   error     SQ3.20  phase error in REF periods
+//   error     SQ2.21  phase error in REF periods
 //   gains     UQ14.2  fine LSB per REF period of error
 //   integral  UQ11.16 fine code with fraction
+//
+// The read is a tap boundary: e = (code - 16 + 1/2) tau/T_REF, so the lock
+// point is the 15/16 boundary and no code reads zero. The offset is counted
+// in half taps, 2 code - 31 (-31 to +33), which keeps the half exact: the
+// error is (2 code - 31) norm in units of 2^-21 REF periods, at most
+// 33 x (2^16 - 1) < 2^22 in magnitude, so 24 signed bits hold it.
 
 module dumaq_filter #(
     parameter int          NTAP       = 32,
@@ -27,7 +33,7 @@ module dumaq_filter #(
 
     localparam int MID     = NTAP / 2;
     localparam int FRAC    = 16;
-    localparam int SHIFT   = 22 - FRAC;
+    localparam int SHIFT   = 23 - FRAC;
     localparam int WIDTH   = 44;
     localparam logic signed [WIDTH-1:0] RAIL = 44'sd2047 <<< FRAC;
 
@@ -40,8 +46,8 @@ module dumaq_filter #(
     logic signed [WIDTH-1:0]  output_sum;
     logic signed [WIDTH-1:0]  rounded;
 
-    // Error in REF periods
-    assign offset = $signed(8'(code)) - $signed(8'(MID));
+    // Error in REF periods, from the offset in half taps
+    assign offset = $signed(8'({code, 1'b0})) - $signed(8'(2 * MID - 1));
     assign error  = offset * $signed({1'b0, norm});
 
     // Proportional and integral terms

@@ -21,9 +21,14 @@ module dumaq_lock #(
     output logic                   at_rail
 );
 
+    // Window symmetric about the 15/16 boundary that the read locks on:
+    // codes 14 to 17, |code + 1/2 - 16| <= 1.5 taps, the phase within two
+    // taps of the lock point. At the fast corner (tau 38 ps) the model's
+    // locked reads span 14 to 17 at the DCO's noise; 13 to 18 would count
+    // reads three taps off as settled.
     localparam int                   CODE_BITS = $clog2(NTAP) + 1;
     localparam logic [CODE_BITS-1:0] LOW       = CODE_BITS'(NTAP / 2 - WINDOW);
-    localparam logic [CODE_BITS-1:0] HIGH      = CODE_BITS'(NTAP / 2 + WINDOW);
+    localparam logic [CODE_BITS-1:0] HIGH      = CODE_BITS'(NTAP / 2 + WINDOW - 1);
 
     logic       in_window;
     logic       rail;

@@ -29,6 +29,9 @@ module filter_tb;
     int wraps = 0;
     int lock_cycles = -1;
     int stale_errors = 0;
+    int boundary_errors = 0;
+    int window_errors = 0;
+    longint integral_previous;
     int fine_previous;
     int fine_late;
     int fine_rail_high;
@@ -73,7 +76,21 @@ module filter_tb;
         end
         th = word(16);
         wait (dut.tracking);
-        cycles(2);
+
+        // The read is a tap boundary: code 16 adds half a tap to the
+        // integrator and code 15 takes half a tap off, exactly (wide gear at
+        // the reset NORM 2359 and GAIN_I_WIDE 4444: (+-2359 x 4444) >>> 7)
+        cycles(1);
+        integral_previous = dut.filter.integral;
+        cycles(1);
+        if (dut.filter.integral - integral_previous != 64'sd81901)
+            boundary_errors++;
+        th = word(15);
+        cycles(1);
+        integral_previous = dut.filter.integral;
+        cycles(1);
+        if (dut.filter.integral - integral_previous != -64'sd81902)
+            boundary_errors++;
 
         // FB late: fine rises every cycle
         th = word(20);
@@ -143,10 +160,24 @@ module filter_tb;
         end
         fine_rail_low = fine_previous;
 
-        // In the window: lock after 32 reads
+        // Outside the window (codes 14 to 17): no lock
         wait (dut.tracking);
-        th = word(17);
+        th = word(13);
+        repeat (40) begin
+            cycles(1);
+            if (lock)
+                window_errors++;
+        end
+        th = word(18);
+        repeat (40) begin
+            cycles(1);
+            if (lock)
+                window_errors++;
+        end
+
+        // In the window, both ends: lock after 32 reads
         for (int cycle = 1; cycle <= 64; cycle++) begin
+            th = word(cycle % 2 ? 14 : 17);
             cycles(1);
             if (lock && lock_cycles < 0)
                 lock_cycles = cycle;
@@ -159,6 +190,8 @@ module filter_tb;
         $display("fine_rail_low = %0d", fine_rail_low);
         $display("wraps = %0d", wraps);
         $display("stale_errors = %0d", stale_errors);
+        $display("boundary_errors = %0d", boundary_errors);
+        $display("window_errors = %0d", window_errors);
         $display("lock_cycles = %0d", lock_cycles);
         $finish;
     end

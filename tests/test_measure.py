@@ -52,6 +52,19 @@ def test_spur_tells_half_the_modulation():
     assert measure.spur_dbc(edges, 50e6) == pytest.approx(-36, abs=0.3)
 
 
+def test_spur_at_half_the_reference():
+    # phase modulation at 25 MHz: seen at f_REF/2, not at f_REF, and the other way round
+    beta = 2 * 10 ** (-40 / 20)
+    half = measure.crossings(*clock(500e6, 1000, pm_amp=beta, f_mod=25e6, dt_count=200), 0.0)
+    assert measure.spur_dbc(half, 25e6) == pytest.approx(-40, abs=0.3)
+    assert measure.spur_dbc(half, 50e6) < -80
+    full = measure.crossings(*clock(500e6, 1000, pm_amp=beta, dt_count=200), 0.0)
+    assert measure.spur_dbc(full, 25e6) < -80
+    # the split's window: ten REF cycles of edges hold four whole periods of 25 MHz
+    ten = measure.window(half, 3e-9, 203e-9)
+    assert measure.spur_dbc(ten, 25e6) == pytest.approx(-40, abs=0.5)
+
+
 def test_average_of_a_known_current():
     t = np.linspace(0, 1e-6, 1001)
     v = np.where(t < 0.5e-6, 1e-3, 3e-3)
@@ -187,3 +200,43 @@ def test_code_delay_garbled_input_fails(case):
         codes = np.where(codes > 0, 32, 0)
     with pytest.raises(measure.MeasureError):
         measure.code_delay(delays, codes, 54e-12)
+
+
+def uneven_line(first_edge, tau, widths):
+    """Bin edges from code 2 on: widths in taps (DNL), the 15/16 boundary at first_edge."""
+    edges = np.concatenate(([0.0], np.cumsum(widths))) * tau
+    return first_edge + edges - edges[14]
+
+
+def read_line(edges, delays):
+    return 2 + np.searchsorted(edges, delays, side="right") - 1
+
+
+def test_code_boundary_known_answer():
+    tau = 54e-12
+    # an even line, boundary 600 ps: the line's estimate, held in the sweep's bracket
+    delays = 600e-12 + (-3.0 + 0.25 * np.arange(25) + 0.1) * tau
+    codes = 16 + np.floor((delays - 600e-12) / tau)
+    assert measure.code_boundary(delays, codes, tau) == pytest.approx(600e-12, abs=tau / 16)
+    # code 15's bin 0.3 taps narrow: the boundary moves 0.3 taps, the line far less
+    widths = np.ones(30)
+    widths[13] = 0.7
+    edges = uneven_line(600e-12, tau, widths)
+    delays = 590e-12 + (-3.0 + 0.125 * np.arange(49)) * tau
+    codes = read_line(edges, delays)
+    assert 16 in codes and 15 in codes
+    found = measure.code_boundary(delays, codes, tau)
+    assert found == pytest.approx(600e-12, abs=tau / 8)
+    assert found < delays[codes >= 16].min() + 1e-18 and found > delays[codes < 16].max() - 1e-18
+
+
+def test_code_boundary_is_half_a_tap_before_the_middle():
+    delays, codes = vernier(600e-12, 54e-12)
+    assert measure.code_boundary(delays, codes, 54e-12) == pytest.approx(573e-12, abs=54e-12 / 8)
+
+
+def test_code_boundary_needs_both_sides():
+    delays, codes = vernier(600e-12, 54e-12, start=0.6, pairs=20)
+    assert codes.min() >= 16
+    with pytest.raises(measure.MeasureError):
+        measure.code_boundary(delays, codes, 54e-12)

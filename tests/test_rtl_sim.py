@@ -44,10 +44,13 @@ def test_reset_leaves_no_unknown_output(tmp_path):
 
 def test_filter_sign_rails_and_lock(tmp_path):
     values = run_bench("filter_tb", tmp_path)
-    for name in ("decode_errors", "sign_errors", "wraps", "stale_errors", "lock_cycles"):
+    for name in ("decode_errors", "sign_errors", "wraps", "stale_errors", "boundary_errors",
+                 "window_errors", "lock_cycles"):
         assert name in values, f"{name} not printed"
     assert values["decode_errors"] == 0
     assert values["sign_errors"] == 0
+    assert values["boundary_errors"] == 0          # codes 16 and 15 read +-1/2 tap exactly
+    assert values["window_errors"] == 0            # codes 13 and 18 never lock
     assert values["fine_late"] > 1024
     assert values["fine_rail_high"] == 2047
     assert values["fine_rail_low"] == 0
@@ -76,5 +79,5 @@ def test_cosim_corrects_in_ngspice(tmp_path):
     tracking = [(int(r["code"]), int(r["fine"])) for r in rows if r["tracking"] == "1"][1:]
     assert tracking, "the logic never reached tracking"
     code, fine = tracking[0]
-    assert code != 16
-    assert (code - 16) * (fine - 1024) > 0, "fine moved against the phase error"
+    # the read is a tap boundary: code - 16 + 1/2 is never zero
+    assert (2 * code - 31) * (fine - 1024) > 0, "fine moved against the phase error"

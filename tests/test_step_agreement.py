@@ -28,12 +28,13 @@ def loop_codes(kf=KF, phase0=0.3e-9):
     curve = F_DCO * (1.0 + kf * (np.arange(2048) - FINE))
     n = loop.STEP_READS + 1
     out = timeloop.run(TAU, curve, 2 * loop.M, norm, narrow, np.zeros(n), np.zeros(n + 1),
-                       preset=FINE, first_fb_s=(16.5 * TAU) + phase0, wide_gains=wide)
+                       preset=FINE, first_fb_s=timeloop.lock_delay(TAU) + phase0, wide_gains=wide)
     return out["code"]
 
 
 def test_same_loop_agrees():
-    # the loop's first FB sits at 22.01 taps, the model's nearest start place at 22.03
+    # the loop's first FB sits at 21.51 taps (0.3 ns after the 15/16 boundary), the
+    # model's nearest start place at 21.53
     pct, _ = loop.step_agreement(loop_codes(), TAU, KF, FINE, F_DCO)
     assert pct < 5.0
 
@@ -53,7 +54,14 @@ def test_a_loop_with_twice_the_gain_is_told_apart():
     assert pct > 20.0
 
 
-def test_no_step_is_refused():
-    codes = np.full(loop.STEP_READS + 1, 16)
+@pytest.mark.parametrize("code", [15, 16])
+def test_no_step_is_refused(code):
+    # 15 and 16 are the lock point's own toggle, half a tap either side of it
+    codes = np.full(loop.STEP_READS + 1, code)
     with pytest.raises(loop.LoopError):
         loop.step_agreement(codes, TAU, KF, FINE, F_DCO)
+
+
+def test_step_is_read_from_the_tap_boundary():
+    assert loop.read_taps(21) == 5.5 and loop.read_taps(15) == -0.5
+    assert loop_codes()[0] == 21

@@ -3,6 +3,7 @@
 # ==============================================================================
 import math
 import os
+import re
 import shutil
 import xml.etree.ElementTree as ET
 from pathlib import Path
@@ -188,12 +189,21 @@ def test_flicker_generator_falls_as_one_over_f():
 
 
 @pytest.mark.parametrize("tau, near", [(56e-12, 14.0), (40e-12, 10.5)])
-def test_jitter_near_the_earlier_loop(tau, near):
-    result = timeloop.jitter(tau, **JITTER)
+def test_mid_tread_read_near_the_earlier_loop(tau, near):
+    # the earlier quick estimate had the mid-tread read with its zero zone a tap wide
+    result = timeloop.jitter(tau, read="mid_tread", **JITTER)
     assert result["jitter_ps"] == pytest.approx(near, rel=0.15)
     assert result["linear_jitter_ps"] < result["jitter_ps"]
     assert math.isfinite(result["linear_jitter_ps"])
     assert len(result["f_hz"]) == len(result["l_dbc"])
+
+
+@pytest.mark.parametrize("tau", [56e-12, 40e-12])
+def test_boundary_read_is_below_the_linear_estimate(tau):
+    # in lock the read toggles about the boundary instead of adding white quantisation
+    result = timeloop.jitter(tau, **JITTER)
+    assert result["read"] == "boundary"
+    assert 0.5 * result["linear_jitter_ps"] < result["jitter_ps"] < result["linear_jitter_ps"]
 
 
 def test_fine_tdc_agrees_with_the_linear_loop():
@@ -228,19 +238,57 @@ def test_jitter_refuses_a_dco_off_the_grid():
 
 
 # ------------------------------------------------------------------------------
-# (d) The dead zone
+# (d) The read: a tap boundary against the earlier mid-tread read
 # ------------------------------------------------------------------------------
-def test_dead_zone_changes_the_jitter():
-    result = timeloop.dead_zone_effect(56e-12, cycles=2**15, **JITTER)
-    assert result["with_ps"] > 1.5 * result["without_ps"]
-    # the wander inside the zone is what the linear estimate misses
-    assert result["with_ps"] > 1.5 * result["linear_ps"]
+def test_boundary_read_lowers_the_jitter():
+    result = timeloop.read_effect(56e-12, cycles=2**15, **JITTER)
+    assert result["mid_tread_ps"] > 2.0 * result["boundary_ps"]
+    # the wander inside the mid-tread zone is what the linear estimate misses
+    assert result["mid_tread_ps"] > 1.5 * result["linear_ps"]
 
 
-def test_reading_without_the_zone_never_reads_zero():
+def test_boundary_read_never_reads_zero():
     tau = 56e-12
     d = (14.0013 + np.arange(500) / 100) * tau           # off the tap edges
-    line = [timeloop.tdc_code(v, tau) - plant.MID for v in d]
-    assert line == [timeloop.reading(v, tau, tau) for v in d]
-    assert all(timeloop.reading(v, tau, 0.0) != 0 for v in d)
-    assert timeloop.reading(-1e-12, tau, 0.0) == -plant.MID
+    codes = [timeloop.tdc_code(v, tau) for v in d]
+    assert [timeloop.reading(v, tau) for v in d] == [c - plant.MID + 0.5 for c in codes]
+    assert [timeloop.reading(v, tau, "mid_tread") for v in d] == [c - plant.MID for c in codes]
+    assert all(timeloop.reading(v, tau) != 0 for v in d)
+    # the sign turns at the 15/16 boundary, 16 tau after REF
+    assert timeloop.reading(16 * tau - 1e-15, tau) == -0.5
+    assert timeloop.reading(16 * tau + 1e-15, tau) == 0.5
+    assert timeloop.lock_delay(tau) == pytest.approx(16 * tau)
+    assert timeloop.reading(-1e-12, tau) == -plant.MID + 0.5
+
+
+def test_filter_error_in_half_taps():
+    filt = timeloop.Filter(2359, 14222, 356)
+    assert filt.error(16) == 2359 and filt.error(15) == -2359
+    assert filt.error(0) == -31 * 2359 and filt.error(32) == 33 * 2359
+    assert filt.error(16, "mid_tread") == 0 and filt.error(17, "mid_tread") == 2 * 2359
+    # the largest error word fits the RTL's 24 signed bits
+    assert 33 * timeloop.REG_MAX < 2**23
+
+
+def test_locked_read_toggles_about_the_boundary():
+    # noiseless, the boundary read's limit cycle: codes 15 and 16, mean error zero
+    # (four reads of each at these gains); the mid-tread read sits in code 16
+    tau = 54e-12
+    curve, _, lock_fine = timeloop.dco_curve(1e9, kdco_rel=45e-6)
+    n = 400
+    out = timeloop.run(tau, curve, 20, loop.norm_register(tau), loop.reset_gains("narrow"),
+                       np.zeros(n), np.zeros(n + 1), preset=round(lock_fine))
+    codes = out["code"][100:]
+    assert set(codes) == {15, 16}
+    assert abs(np.mean(out["reading"][100:])) < 0.1
+    mid = timeloop.run(tau, curve, 20, loop.norm_register(tau), loop.reset_gains("narrow"),
+                       np.zeros(n), np.zeros(n + 1), "mid_tread", preset=round(lock_fine))
+    assert np.mean(mid["code"][100:] == 16) > 0.9
+
+
+def test_lock_window_is_the_rtls():
+    text = (ROOT / "rtl" / "dumaq_lock.sv").read_text()
+    window = int(re.search(r"parameter int WINDOW\s*=\s*(\d+)", text).group(1))
+    assert "NTAP / 2 - WINDOW)" in text and "NTAP / 2 + WINDOW - 1)" in text
+    assert (timeloop.LOCK_LOW, timeloop.LOCK_HIGH) == (plant.MID - window, plant.MID + window - 1)
+    assert [c for c in range(plant.NTAP + 1) if timeloop.in_window(c)] == [14, 15, 16, 17]

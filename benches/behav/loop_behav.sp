@@ -83,7 +83,7 @@ meas tran fine_min  min v(xdco.code) from=$&release_s to=$&tstop
 let ref1_s = release_s + tref_period
 let lock_us      = lock_s * 1e6
 let release_us   = release_s * 1e6
-let center_ps    = 16.5 * tau * 1e12
+let center_ps    = 16 * tau * 1e12
 let phase0_ps    = (fb1_s - ref1_s) * 1e12 - center_ps
 let phase_end_ps = (fbend_s - refend_s) * 1e12 - center_ps
 print lock_us release_us phase0_ps phase_end_ps lock_end band_end fine_end fine_min fine_max

@@ -171,8 +171,9 @@ def trace_summary(path, tau):
     locked = [r for r in tracking if r["lock"]]
     summary = {"trace_cycles": len(tracking)}
     if tracking:
-        errors = [r["code"] - NTAP // 2 for r in tracking[1:]]
-        summary["code_first"] = errors[0] + NTAP // 2 if errors else -1
+        # the logic reads a tap boundary: code - 16 + 1/2 taps
+        errors = [r["code"] - NTAP // 2 + 0.5 for r in tracking[1:]]
+        summary["code_first"] = tracking[1]["code"] if errors else -1
         summary["err_max_taps"] = max(abs(e) for e in errors) if errors else -1
         narrow = [r["time_ns"] for r in tracking if r["wide"] == 0]
         if narrow:
@@ -181,10 +182,11 @@ def trace_summary(path, tau):
         first = tracking.index(locked[0])
         after = tracking[first:]
         summary["lock_held"] = int(all(r["lock"] for r in after))
-        summary["locked_err_max_taps"] = max(abs(r["code"] - NTAP // 2) for r in after)
+        summary["locked_err_max_taps"] = max(abs(r["code"] - NTAP // 2 + 0.5) for r in after)
+        summary["locked_err_mean_taps"] = sum(r["code"] - NTAP // 2 + 0.5 for r in after) / len(after)
         summary["locked_fine_min"] = min(r["fine"] for r in after)
         summary["locked_fine_max"] = max(r["fine"] for r in after)
-        summary["locked_err_rms_ps"] = (sum((r["code"] - NTAP // 2) ** 2 for r in after)
+        summary["locked_err_rms_ps"] = (sum((r["code"] - NTAP // 2 + 0.5) ** 2 for r in after)
                                         / len(after)) ** 0.5 * tau * 1e12
     return summary
 

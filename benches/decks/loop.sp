@@ -17,7 +17,7 @@
 *   trst      logic reset release              tref      REF period
 *   tedge     REF rise and fall                tstep     largest time step
 *   tstop     longest run                      mdiv      divide ratio M
-*   center    FB-after-REF delay read as code 16
+*   center    FB-after-REF delay at the lock point, the 15/16 boundary
 *   phase0    FB phase at the first read against center (FB late positive)
 *   stopmode  1: stop extra REF cycles after lock, 0: cycles after the first read
 *   extra     REF cycles after lock            cycles    REF cycles after the first read

@@ -20,7 +20,7 @@
 *   trst      logic reset release              tref0     first REF rise
 *   tref      REF period                       tedge     REF rise and fall
 *   tstep     largest time step                tstop     longest run
-*   mdiv      divide ratio M                   center    FB-after-REF delay read as code 16
+*   mdiv      divide ratio M                   center    FB-after-REF delay, 15/16 boundary
 *   phase0    FB phase at the first read against center (FB late positive)
 *   extra     REF cycles after lock
 .csparam tref0    = {tref0}

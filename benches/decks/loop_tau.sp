@@ -42,8 +42,8 @@ xtdc   vdd vss ref fb ck sel_ck clk
 * Line nodes x3 and x27 keep the input's polarity (an even number of
 * inversions), so 24 stages lie between them, each way. Tap i is node m, the
 * line's input, delayed by i + 1 stages, and a tap is held when the sampling
-* pulse p ends, so code 16 reads FB at REF + (m after REF) + 16.5 stages less
-* (p's end after FB).
+* pulse p ends, so the 15/16 boundary, the lock point, reads FB at REF + (m
+* after REF) + 16 stages less (p's end after FB).
 .save v(xtdc.x3) v(xtdc.x27) v(ref) v(fb) v(xtdc.m) v(xtdc.p)
 
 * ------------------------------------------------------------------------------

@@ -40,7 +40,9 @@ CONTROL_RESTART = 1 << 3
 CONTROL_BYPASS = 1 << 4
 NORM_ONE = 1 << 20                 # NORM is tau/T_REF in UQ0.20
 OUTPUTS = ("en", "band", "fine", "m", "rst_div", "sel_ck", "lock")
-LOCK_WINDOW = 2                    # |code - 16| that counts toward lock
+# Codes that count toward lock (rtl/dumaq_lock.sv): 14 to 17, symmetric about the
+# 15/16 boundary that the logic's read locks on, e = (code - 16 + 1/2) tau/T_REF
+LOCK_LOW, LOCK_HIGH = 14, 17
 
 # Plant noise: DCO -95 dBc/Hz at 1 MHz at 1 GHz is 2.5 ps a REF cycle; REF 1 ps rms
 SIGMA_DCO = 2.5e-12
@@ -247,10 +249,10 @@ class Harness:
         log = self.plant.log
         reads = range(max(k - 30, 0), k - 1)
         stale = sum(log["stale"][j] for j in reads)
-        out = [log["fresh"][j] for j in reads if abs(log["fresh"][j] - plant_model.MID) > LOCK_WINDOW]
+        out = [log["fresh"][j] for j in reads if not LOCK_LOW <= log["fresh"][j] <= LOCK_HIGH]
         if stale or out:
             self.violation(f"lock declared at cycle {k} on {stale} stale reads and {len(out)} fresh codes "
-                           f"outside 16 +- {LOCK_WINDOW} among the 29 before it")
+                           f"outside {LOCK_LOW} to {LOCK_HIGH} among the 29 before it")
 
     def violation(self, text):
         if len(self.violations) < 20:

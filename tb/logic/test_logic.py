@@ -8,18 +8,19 @@ REF cycles (30 us), a relock 1000 (20 us), a failure 2000 (40 us).
 """
 import cocotb
 
-from harness import (CONTROL_BYPASS, CONTROL_RESTART, F_REF, NORM_ONE, S, T_REF, US, Case,
-                     Harness, fmt_us)
+from harness import (CONTROL_BYPASS, CONTROL_RESTART, F_REF, LOCK_HIGH, LOCK_LOW, NORM_ONE, S, T_REF,
+                     US, Case, Harness, fmt_us)
 
 START_LIMIT = 1500
 RELOCK_LIMIT = 1000
 FAIL_LIMIT = 2000
 HOLD = 100                      # cycles of lock over which the frequency is averaged
+HOLD_READS = 400                # reads in lock for the boundary read's statistics
 PPM = 100
 NORM_PCT = 5.0
 ONE_STEP_HOPS = [(5, 6), (6, 7), (7, 8), (8, 9), (9, 10), (10, 9), (9, 8), (8, 7), (7, 6), (6, 5)]
 EXTREME_HOPS = [(5, 10), (10, 5)]
-IN_WINDOW = 2                   # |code - 16| for the gear shift and lock
+TOGGLE = 0.5                    # the read in lock, +-1/2 tap about the 15/16 boundary
 
 
 # ------------------------------------------------------------------------------
@@ -74,6 +75,15 @@ async def wait_state(h, case, state, limit=START_LIMIT, extra=None):
 
 def code_now(h):
     return h.plant.log["code"][-1]
+
+
+def read(code):
+    """The error the logic reads from a code, in taps: a tap boundary, code - 16 + 1/2."""
+    return code - 16 + 0.5
+
+
+def in_window(code):
+    return LOCK_LOW <= code <= LOCK_HIGH
 
 
 # ------------------------------------------------------------------------------
@@ -396,7 +406,7 @@ async def hop_without_search_slow(dut):
 # ------------------------------------------------------------------------------
 @cocotb.test()
 async def phase_step_across_gear_shift(dut):
-    """Wide gear forced through acquisition; a 2-tap step, then the shift to narrow (L-5)."""
+    """Wide gear forced through acquisition; a step to the window's edge, then the shift to narrow (L-5)."""
     h = Harness(dut, "phase_step_across_gear_shift", "typ")
     case = Case(h)
     await h.start()
@@ -405,7 +415,7 @@ async def phase_step_across_gear_shift(dut):
     for _ in range(START_LIMIT):
         await h.cycle()
         fresh = h.plant.log["fresh"][-1]
-        inside = h.last.state == S["ACQUIRE"] and abs(fresh - 16) <= IN_WINDOW and not h.plant.log["stale"][-1]
+        inside = h.last.state == S["ACQUIRE"] and in_window(fresh) and not h.plant.log["stale"][-1]
         run = run + 1 if inside else 0
         if run == 1:
             k_in = h.k + 1                         # first read of the in-window run
@@ -413,9 +423,11 @@ async def phase_step_across_gear_shift(dut):
             break
     case.check(run >= 10 and not h.last.lock, "no run of 10 in-window reads in the wide gear's ACQUIRE")
     if run >= 10 and not h.last.lock:
-        # REF earlier: FB reads late, the code moves to the middle of code 18
-        delay = h.plant.log["fb_delay"][-1]
-        h.plant.shift_ref(-(18.5 * h.plant.tau - delay))
+        # REF earlier: FB reads late, at code 17, the window's edge. In lock the
+        # boundary read keeps FB moving by up to about half a tap a cycle, so the
+        # next FB is placed from the last two, a quarter tap into code 17.
+        delay, before = h.plant.log["fb_delay"][-1], h.plant.log["fb_delay"][-2]
+        h.plant.shift_ref(-(17.25 * h.plant.tau - (2 * delay - before)))
         k_step = h.k + 1
         await h.run(1)
         h.write("CONTROL", 0)                      # automatic gear: settled, so narrow
@@ -426,14 +438,16 @@ async def phase_step_across_gear_shift(dut):
         case.check(bool(narrow), "the gear stayed wide after the force was released")
         end = lock.k if lock else h.k
         codes = h.plant.log["fresh"][k_step - 1:end - 1]
-        under = 16 - min(codes)
-        out = [c for c in codes if abs(c - 16) > IN_WINDOW]
-        case.check(under <= 1, f"undershoot of {under} taps after the shift (L-5)")
+        under = -read(min(codes))
+        out = [c for c in codes if not in_window(c)]
+        # no read below the lock point's own toggle (code 15): the wide gear's
+        # proportional term left in fine reads 1.5 taps under
+        case.check(under <= TOGGLE, f"undershoot of {under} taps after the shift (L-5)")
         case.check(not out, f"{len(out)} reads outside the lock window after the step: lock count restarted")
         if lock:
             case.check(lock.k - k_in <= 36, f"lock {lock.k - k_in} cycles after the in-window run began, "
                                             f"not 32: the count restarted")
-        case.figure(f"step to code {max(codes)}, shift one cycle later, undershoot {max(under, 0)} taps, "
+        case.figure(f"step to code {max(codes)}, shift one cycle later, undershoot {max(under, 0):.1f} taps, "
                     f"lock {(lock.k - k_in) if lock else 'none'} cycles after the in-window run began")
     case.done()
 
@@ -474,15 +488,17 @@ def phase_step_case(gear):
             h.plant.shift_ref(-6 * h.plant.tau)
             k_step = h.k + 1
             await h.run(300)
-            errors = [c - 16 for c in h.plant.log["code"][k_step - 1:]]
+            # the read in lock toggles +-1/2 tap; within one tap beyond that counts as settled
+            errors = [read(c) for c in h.plant.log["code"][k_step - 1:]]
             first50 = max(abs(e) for e in errors[:50])
             last50 = max(abs(e) for e in errors[-50:])
-            settle = next((n for n in range(len(errors)) if all(abs(e) <= 1 for e in errors[n:])), None)
-            case.check(last50 <= 1, f"error still {last50} taps after 250 cycles in the {gear} gear (R-1)")
+            near = TOGGLE + 1
+            settle = next((n for n in range(len(errors)) if all(abs(e) <= near for e in errors[n:])), None)
+            case.check(last50 <= near, f"error still {last50} taps after 250 cycles in the {gear} gear (R-1)")
             case.check(last50 < first50, f"error did not decay: {first50} then {last50} taps")
-            over = -min(errors)
-            case.figure(f"step +6 taps, peak {first50}, within 1 tap after {fmt_us(settle)}, "
-                        f"overshoot {max(over, 0)} taps, last 50 cycles max {last50}")
+            over = -min(errors) - TOGGLE
+            case.figure(f"step +6 taps, peak {first50} taps read, within {near} after {fmt_us(settle)}, "
+                        f"overshoot {max(over, 0)} taps beyond the toggle, last 50 cycles max {last50}")
         case.done()
     body.__name__ = body.__qualname__ = name
     return cocotb.test()(body)
@@ -490,6 +506,37 @@ def phase_step_case(gear):
 
 phase_step_decays_wide = phase_step_case("wide")
 phase_step_decays_narrow = phase_step_case("narrow")
+
+
+# ------------------------------------------------------------------------------
+# The read in lock: a tap boundary (design review M-2)
+# ------------------------------------------------------------------------------
+@cocotb.test()
+async def boundary_read_in_lock(dut):
+    """Locked at M = 10: the code toggles between 15 and 16 and the mean error is about zero."""
+    h = Harness(dut, "boundary_read_in_lock", "typ")
+    case = Case(h)
+    rec = await cold_start(h, 10)
+    case.check(rec is not None, "no cold-start lock")
+    if rec:
+        await h.run(50)
+        k0 = h.k + 1
+        await h.run(HOLD_READS)
+        codes = h.plant.log["code"][k0 - 1:h.k - 1]
+        delays = [d for d in h.plant.log["fb_delay"][k0 - 1:h.k - 1] if d == d]
+        share = {c: codes.count(c) / len(codes) for c in sorted(set(codes))}
+        mean = sum(read(c) for c in codes) / len(codes)
+        # FB's mean place against the lock point, in taps
+        phase = sum(delays) / len(delays) / h.plant.tau - 16
+        case.check(share.get(15, 0) >= 0.3 and share.get(16, 0) >= 0.3,
+                   f"the code does not toggle between 15 and 16: shares {share}")
+        case.check(all(in_window(c) for c in codes), f"a read left the lock window: {sorted(set(codes))}")
+        case.check(abs(mean) <= 0.1, f"mean error {mean:+.3f} taps, not about zero")
+        case.check(abs(phase) <= 0.25, f"FB sits {phase:+.2f} taps from the 15/16 boundary")
+        case.figure(f"{len(codes)} reads in lock: "
+                    + ", ".join(f"code {c} {100 * x:.0f} %" for c, x in share.items())
+                    + f"; mean error {mean:+.3f} taps, FB {phase:+.2f} taps from the boundary")
+    case.done()
 
 
 # ------------------------------------------------------------------------------
