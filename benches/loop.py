@@ -51,9 +51,10 @@ BEHAV_LATENCY = 10e-12           # the behavioural samplers' clock delay
 PHASE0    = 0.3e-9               # FB late at the first read, phase start
 FERR      = 0.02                 # preset fine code off in frequency, frequency start
 EXTRA     = 10                   # REF cycles run after lock
-# The locked frequency is a mean over a window: within lock the phase wanders
-# inside one TDC tap (83 ps at slow) unseen, so a window of W REF periods
-# resolves no better than tau / (W T_REF), 415 ppm over ten. The settling runs
+# The locked frequency is a mean over a window: within lock the phase moves by
+# about one TDC tap (83 ps at slow) as the read toggles about the lock point,
+# so a window of W REF periods resolves no better than tau / (W T_REF), 415 ppm
+# over ten. The settling runs
 # hold lock for LOCKED_BEHAV cycles (21 ppm at slow) and the whole loop's
 # phase start for LOCKED_WHOLE (83 ppm at slow).
 LOCKED_BEHAV = 200               # REF cycles after lock, split settling runs

@@ -50,13 +50,13 @@ def lock(folder):
         rows = trace(path)
         run = rows["tracking"] > 0
         time_us = rows["time_ns"] / 1e3
-        top.step(time_us[run], rows["code"][run] - 16, where="post", color=colour, label=label)
+        top.step(time_us[run], rows["code"][run] - 15.5, where="post", color=colour, label=label)
         bottom.step(time_us[run], rows["fine"][run], where="post", color=colour)
         first = np.nonzero(rows["lock"] > 0)[0]
         if len(first):
             for axis in (top, bottom):
                 axis.axvline(time_us[first[0]], color=colour, ls="--", lw=1)
-    top.set_ylabel("TDC code - 16")
+    top.set_ylabel("read, code - 16 + 1/2 (taps)")
     top.set_title("Lock from phase and frequency errors (transistor loop, typ)")
     top.legend(loc="upper right")
     bottom.set_ylabel("fine code")

@@ -89,9 +89,9 @@ corner, over the 30 minutes after which the specification's split applies, so CI
 corner: the settling runs with the DCO, dividers and TDC behavioural and fitted at the corner (lock,
 settling), and ten REF cycles on transistors started in lock (count, correction sign, frequency, spur and
 power). The split figures above name their runs, and
-the whole-loop runs are recorded in doc/loop_runs.md with their commits. Within lock the phase wanders
-inside one TDC tap unseen, so a window of W REF periods resolves the mean frequency no better than one tap
-over W T_REF (415 ppm over ten cycles at slow). The locked frequency is therefore measured over 200 REF
+the whole-loop runs are recorded in doc/loop_runs.md with their commits. Within lock the phase moves
+by about a tap about the lock point, finer than any read resolves, so a window of W REF periods resolves
+the mean frequency no better than one tap over W T_REF (415 ppm over ten cycles at slow). The locked frequency is therefore measured over 200 REF
 cycles after lock in the split's settling run and over 50 in the whole loop's phase start; the ten-cycle
 transistor window prints its own figure (ferr_ten_ppm) beside that bound. The lock transient is in
 doc/lock_typ.png and the band table in doc/tuning_typ.png, drawn by doc/plots.py. The block-by-block swap
@@ -107,8 +107,12 @@ figure holds there but the TDC's stale flag at slow, 1.14 V, -40 C, which misses
 ## 3. Loop and logic
 
 The TDC measures the delay from a REF edge to the FB edge: REF runs down 32 inverter taps and FB's rise
-samples them. The logic decodes the word into a code (odd taps inverted, code 16 in lock) and expresses
-the error in REF periods, e = (code - 16) tau/T_REF, through the normalisation register NORM. A read that
+samples them. The logic decodes the word into a code (odd taps inverted) and reads a tap boundary: it
+expresses the error in REF periods as e = (code - 16 + 1/2) tau/T_REF, through the normalisation register
+NORM, counting the offset in half taps (2 code - 31) so that the half is exact. No code reads zero, so the
+loop locks on the boundary between codes 15 and 16, FB 16 tau after REF, and in lock its read toggles
+between them with a mean error near zero. The earlier read, e = (code - 16) tau/T_REF, took a whole tap as
+no error, and inside it the phase wandered unseen, which set the jitter (doc/failures.md, section 4). A read that
 the TDC marks stale (FB rose 0.4 to 0.9 ns before REF) is taken as code 0, because FB then leads REF. The
 PI filter keeps the positional form
 
@@ -119,9 +123,13 @@ FB k is read at REF k+1 and moves FB k+2. Its gains per REF cycle are g = 0.35, 
 (acquisition) and g = 0.16, k = 0.004 in the narrow gear, which gives a closed-loop bandwidth of 2.02 MHz
 with 1.0 dB of peaking (model/loop.py, not yet run over M and corners). The registers hold the gains in LSB
 of the fine code, divided by the DCO's gain per LSB (45 ppm at the typical corner). The integrator
-saturates at the fine code's rails and never wraps. The wide gear shifts to the narrow one after 8
-consecutive reads within 2 taps of code 16, and lock is declared after 32, provided that the applied M
-equals the DIVIDE register.
+saturates at the fine code's rails and never wraps. The error's scale is unchanged by the boundary read
+(one tap is tau/T_REF), so are the gains; the lock point moves half a tap earlier, which moves the
+bandwidth by less than 0.1 %. The wide gear shifts to the narrow one after 8 consecutive reads in the lock
+window, codes 14 to 17 (within 1.5 taps of the boundary as read, the phase within two taps of it), and lock
+is declared after 32, provided that the applied M equals the DIVIDE register. The window is symmetric
+about the boundary; at the fast corner, where the tap is shortest (38 ps), the model's locked reads span
+codes 14 to 17 at the DCO's simulated noise.
 
 ### 3.1 Start-up and calibration
 
@@ -201,18 +209,20 @@ bias; doc/phase_noise.md). The figures it prints:
   the loop's true delay (model/loop.py), after normalisation, at the logic's reset gains, over M = 5 to 10
   and the fine code at 0, 1024 and 2047 of each M's band, with the DCO's measured gain at that code.
 - jitter_ps: the output's time error integrated from 10 kHz to 25 MHz at a 500 MHz output (M = 10), from
-  the time-domain loop (model/timeloop.py: the TDC quantised at its measured step with its one-tap zero
-  zone, the logic's filter in integers, the DCO's white and flicker FM from the phase-noise bench, REF at
-  1 ps rms, 2^16 REF cycles, a fixed seed). linear_jitter_ps is the linear estimate beside it, and
-  jitter_no_dead_zone_ps the same loop with a TDC read half a tap off (no zero zone), for design review
-  S-3. It is an estimate from simulated sensitivities and device noise.
+  the time-domain loop (model/timeloop.py: the TDC quantised at its measured step and read at a tap
+  boundary as the logic reads it, the logic's filter in integers, the DCO's white and flicker FM from the
+  phase-noise bench, REF at 1 ps rms, 2^16 REF cycles, a fixed seed). linear_jitter_ps is the linear
+  estimate beside it, and jitter_mid_tread_ps the same loop and noise with the earlier read,
+  e = (code - 16) tau/T_REF, whose zero zone a tap wide the phase wandered across unseen (design review
+  S-3 and M-2). It is an estimate from simulated sensitivities and device noise.
 - startup_us: the logic's RTL under Icarus (tb/logic/test_model_runs.py) around the plant (model/plant.py)
   at this run's table and the DCO's white FM from this run (the plant carries no flicker FM), from reset to LOCK with the band search and normalisation, worst over
   M = 5 to 10.
 - relock_us: the same, from lock at M0 to the write of M1 = M0 +- 1 (all ten one-step hops), until a
   frequency count over a 1 us gate ending there reads within 100 ppm of 2 M1 f_REF, and every later count
   until 100 REF cycles after the lock is declared again. The gate is needed because in lock the
-  proportional path moves the DCO by about 430 ppm a TDC step while the phase wanders within a step.
+  proportional path moves the DCO by about 430 ppm a TDC step while the read toggles about the lock
+  point's tap boundary.
 
 The loop bench prints step_err_pct for the model_agreement row: the phase start (FB 0.3 ns late at the
 first read, preset codes, wide gear) run on the loop and on the model (model/timeloop.py with the loop's
