@@ -148,6 +148,19 @@ Phase path under mismatch (doc/phase_path.md):
 5. The logic bench's normalisation case read a tau/T_REF half the true value when the DCO ran at half its
    speed during the normalisation. The logic divided by the count of the coarse search's last window, taken
    before. It now counts the divm clock over the same 64 words that it measures.
+6. The jitter row missed at typ, and the model's time-domain loop gave 20.7 ps where its linear estimate
+   gave 18.8 (CI's run of commit 5f45550). The logic read e = (code - 16) tau/T_REF, so code 16 read as no
+   error over a whole tap: in lock the phase wandered across that zero zone unseen until it left it. The
+   logic now reads a tap boundary, e = (code - 16 + 1/2) tau/T_REF, as (2 code - 31) NORM in half taps so
+   that the half is exact. No code reads zero, the loop locks on the 15/16 boundary and its read toggles
+   between 15 and 16 there; the lock window is codes 14 to 17, symmetric about it. Bench `model` at typ
+   (by hand on this branch, model on the schematic's figures, the DCO at -84.5 dBc/Hz at 1 MHz): jitter_ps
+   16.3 with the boundary read against jitter_mid_tread_ps 20.7 with the earlier read (linear 18.8). The
+   row still misses by 0.3 ps, which the DCO's bias noise sets (section 6, item 4). The loop bench now
+   places FB at the 15/16 boundary from its sweep of the TDC alone. The split at typ (by hand on this
+   branch, schematic): in the ten transistor cycles the reads are 15 and 16, spur_dbc -64.4 and
+   spur_half_dbc (the sideband at f_REF/2) -54.2; in the behavioural settling run the 200 reads after lock
+   are 15 and 16 with a mean error of +0.005 taps, and ferr_ppm is 0.11.
 
 ## 5. Loop bench
 
