@@ -91,8 +91,8 @@ settling), and ten REF cycles on transistors started in lock (count, correction 
 power). The split figures above name their runs, and
 the whole-loop runs are recorded in doc/loop_runs.md with their commits. Within lock the phase moves
 by about a tap about the lock point, finer than any read resolves, so a window of W REF periods resolves
-the mean frequency no better than one tap over W T_REF (415 ppm over ten cycles at slow). The locked frequency is therefore measured over 200 REF
-cycles after lock in the split's settling run and over 50 in the whole loop's phase start; the ten-cycle
+the mean frequency no better than one tap over W T_REF (415 ppm over ten cycles at slow). The locked
+frequency is therefore measured over 200 REF cycles after lock in the split's settling run and over 50 in the whole loop's phase start; the ten-cycle
 transistor window prints its own figure (ferr_ten_ppm) beside that bound. The lock transient is in
 doc/lock_typ.png and the band table in doc/tuning_typ.png, drawn by doc/plots.py. The block-by-block swap
 runs that led to this loop are in doc/swap.md.
@@ -111,8 +111,9 @@ samples them. The logic decodes the word into a code (odd taps inverted) and rea
 expresses the error in REF periods as e = (code - 16 + 1/2) tau/T_REF, through the normalisation register
 NORM, counting the offset in half taps (2 code - 31) so that the half is exact. No code reads zero, so the
 loop locks on the boundary between codes 15 and 16, FB 16 tau after REF, and in lock its read toggles
-between them with a mean error near zero. The earlier read, e = (code - 16) tau/T_REF, took a whole tap as
-no error, and inside it the phase wandered unseen, which set the jitter (doc/failures.md, section 4). A read that
+between them with a mean error near zero. The earlier read, e = (code - 16) tau/T_REF, took a whole tap
+as no error, and inside it the phase wandered unseen, which set the jitter (doc/failures.md, section 4,
+item 6). A read that
 the TDC marks stale (FB rose 0.4 to 0.9 ns before REF) is taken as code 0, because FB then leads REF. The
 PI filter keeps the positional form
 
