@@ -160,7 +160,10 @@ Phase path under mismatch (doc/phase_path.md):
    places FB at the 15/16 boundary from its sweep of the TDC alone. The split at typ (by hand on this
    branch, schematic): in the ten transistor cycles the reads are 15 and 16, spur_dbc -64.4 and
    spur_half_dbc (the sideband at f_REF/2) -54.2; in the behavioural settling run the 200 reads after lock
-   are 15 and 16 with a mean error of +0.005 taps, and ferr_ppm is 0.11.
+   are 15 and 16 with a mean error of +0.005 taps, and ferr_ppm is 0.11. At slow the same run gives -71.1
+   and -50.4 dBc, reads 15 and 16 with a mean error of -0.035 taps, and 1.09 ppm. In both ten-cycle windows
+   the loop was still taking up the DCO's offset from its sweep (a run of 16s, then of 15s), so the
+   sideband at f_REF/2 there is that step's, not a toggle's.
 
 ## 5. Loop bench
 
