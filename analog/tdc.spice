@@ -5,7 +5,7 @@
 * even taps carry the line's input polarity, odd taps are inverted.
 * Sampling edge: FB rising (sel_ck low), REF falling (sel_ck high).
 * c0..c4: five-stage Johnson count of clk, modulo 10, odd bits inverted,
-* sampled on REF's rise. stale: FB rose up to about 0.5 ns before REF.
+* sampled on REF's rise. stale: the samplers' word may be changing.
 
 * ------------------------------------------------------------------------------
 * line cell: inverter, wire load, regenerative sampler
@@ -171,30 +171,25 @@ XMq9    r4     refb   vdd    vdd  sg13_lv_pmos w=1.8u l=0.13u as=0.522p ad=0.522
 XMq10   rp1    r3     r4     vdd  sg13_lv_pmos w=1.8u l=0.13u as=0.522p ad=0.522p ps=4.18u pd=4.18u
 XMq11   rpb    rp1    vss    vss  sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
 XMq12   rpb    rp1    vdd    vdd  sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
-XMq13   rp     rpb    vss    vss  sg13_lv_nmos w=0.9u l=0.13u as=0.261p ad=0.261p ps=2.38u pd=2.38u  $ six latches and the net
+XMq13   rp     rpb    vss    vss  sg13_lv_nmos w=0.9u l=0.13u as=0.261p ad=0.261p ps=2.38u pd=2.38u  $ five latches and the net
 XMq14   rp     rpb    vdd    vdd  sg13_lv_pmos w=1.8u l=0.13u as=0.522p ad=0.522p ps=4.18u pd=4.18u
 XCrp    rp     vss    cparasitic c=4f  $ about 40 um of Metal2 over the counter
 XCrpb   rpb    vss    cparasitic c=4f  $ about 40 um of Metal2 over the counter
-* stale: stb low from about 0.4 ns to 0.9 ns after fb rises (the window
-* in which a new word can meet the read), sampled on ref's rise
-XMf1    f1     fb     vss    vss  sg13_lv_nmos w=0.15u l=0.4u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u  $ long L: start delay
-XMf2    f1     fb     vdd    vdd  sg13_lv_pmos w=0.3u l=0.4u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMf3    f2     f1     vss    vss  sg13_lv_nmos w=0.15u l=0.4u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMf4    f2     f1     vdd    vdd  sg13_lv_pmos w=0.3u l=0.4u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMf5    f3     f2     vss    vss  sg13_lv_nmos w=0.15u l=0.62u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u  $ long L: window width
-XMf6    f3     f2     vdd    vdd  sg13_lv_pmos w=0.3u l=0.62u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMf7    f4     f3     vss    vss  sg13_lv_nmos w=0.15u l=0.62u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMf8    f4     f3     vdd    vdd  sg13_lv_pmos w=0.3u l=0.62u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMf9    f5     f4     vss    vss  sg13_lv_nmos w=0.15u l=0.62u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XMf10   f5     f4     vdd    vdd  sg13_lv_pmos w=0.3u l=0.62u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMf15   stb    f2     f6     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ minimum: one latch
-XMf16   f6     f5     vss    vss  sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMf17   stb    f2     vdd    vdd  sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMf18   stb    f5     vdd    vdd  sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMf11   stb    rp     ss     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMf12   stb    rpb    ss     vdd  sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMf13   stale  ss     vss    vss  sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMf14   stale  ss     vdd    vdd  sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
+* stale: high from one gate after sb falls until a replica of the samplers'
+* regeneration ends, so the logic reads it with the word that it qualifies.
+* sa is pulled low with the pulse, holds on its 20 fF until ke falls, and is
+* then charged by a copy of a sampler's feedback stack, so the end follows the
+* samplers' own devices: stale = not ((sb or k3) and sa).
+XMf1    sa     p1     vss    vss  sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u  $ empties 20 fF within the pulse at slow and cold, before k3 rises
+XMf2    sg     vss    vdd    vdd  sg13_lv_pmos w=0.15u l=0.3u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u  $ as M7 with t low
+XMf3    sa     ke     sg     vdd  sg13_lv_pmos w=0.15u l=0.3u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u  $ as M8: on with the samplers' feedback
+XCsa    sa     vss    cap_cmim w=3.6u l=3.6u  $ about 20 fF: sets the window's end
+XMf4    sn     sa     vss    vss  sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ minimum: the end is not timed
+XMf5    stale  sb     sn     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMf6    stale  k3     sn     vss  sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMf7    sp     sb     vdd    vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u  $ the start: one gate after sb
+XMf8    stale  k3     sp     vdd  sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u
+XMf9    stale  sa     vdd    vdd  sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u  $ holds stale past FB's fall
 * Johnson counter: five inverting stages in a ring
 * Stage 2 takes not q1 and (q0 or q2): the ten Johnson states are unchanged,
 * and the other 22 states fall into them within ten clk edges.
