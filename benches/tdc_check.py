@@ -7,6 +7,13 @@ Run 1 (deck tdc_line.sp, sel_ck low): REF at 50 MHz, FB delayed by a different
 d each REF cycle, clk at 500 MHz. The word sampled on FB is decoded into a
 code; tau comes from a linear fit of code against d, the line's INL and DNL in
 taps from the crossing times of REF's edges at the taps.
+
+Stale: the word and the flag are read together where the logic reads them,
+at REF's rise (the ref pin crossing VDD/2). A read meets a changing word when
+its taps are neither all at the word held before FB nor all at the word after
+it; such a read without the flag is missed. The flag's window (its rise and
+fall after FB's) and the word's flux window (the first tap leaving the old
+word, the last reaching the new one) are measured on every FB edge.
 Run 2 (deck tdc_norm.sp, sel_ck high): CK near 1 GHz runs down the line and
 REF's fall samples it; the mean spacing of transitions is T_CK/2 in taps. clk
 runs at 725 MHz.
@@ -16,6 +23,7 @@ ones first, and the code is its number of ones (taps REF passed before FB).
 """
 import re
 import sys
+import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -26,6 +34,7 @@ from benches import spicerun  # noqa: E402
 TAPS = 32
 FB_EDGES = 49          # FB edges in the line deck
 MID_BAND = 0.2         # no logic level within 0.2 VDD of VDD/2
+SETTLED = 0.1          # a tap within 0.1 VDD of a word's level has reached it
 T_REF = 20e-9
 CLK_DELAY = 1.5e-9
 
@@ -169,6 +178,56 @@ def level_margin(volts, vdd):
     return float(np.min(np.abs(volts - vdd / 2)) / (vdd / 2))
 
 
+def crossing(time, volts, level, t0, t1, rising=True):
+    """First time in [t0, t1] at which volts crosses level upward (or downward); None if none."""
+    i0, i1 = np.searchsorted(time, t0), np.searchsorted(time, t1, side="right")
+    t, v = time[i0:i1], volts[i0:i1] - level
+    hit = np.nonzero((v[:-1] < 0) & (v[1:] >= 0) if rising else (v[:-1] > 0) & (v[1:] <= 0))[0]
+    if hit.size == 0:
+        return None
+    i = hit[0]
+    return float(t[i] - v[i] * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
+
+
+def flux_window(time, taps, old, new, t0, t1, vdd):
+    """(first, last) of a word's change between t0 and t1, or None if no tap moved.
+
+    first: a tap leaves its level in the old word by more than SETTLED VDD;
+    last: the last instant a tap is still that far from its level in the new word.
+    """
+    i0, i1 = np.searchsorted(time, t0), np.searchsorted(time, t1, side="right")
+    t, w = time[i0:i1], taps[i0:i1]
+    limit = SETTLED * vdd
+    away_old = np.max(np.abs(w - np.asarray(old)), axis=1) - limit
+    away_new = np.max(np.abs(w - np.asarray(new)), axis=1) - limit
+    moved = np.nonzero(away_old > 0)[0]
+    if moved.size == 0:
+        return None
+    i = moved[0]
+    first = t[i] if i == 0 else t[i - 1] - away_old[i - 1] * (t[i] - t[i - 1]) / (away_old[i] - away_old[i - 1])
+    late = np.nonzero(away_new > 0)[0]
+    j = late[-1]
+    if j + 1 >= t.size:
+        last = t[j]
+    else:
+        last = t[j] - away_new[j] * (t[j + 1] - t[j]) / (away_new[j + 1] - away_new[j])
+    return float(first), float(last)
+
+
+def word_changing(read, old, new, vdd):
+    """A read meets a changing word: its taps are neither all at the old word nor all at the new.
+
+    A tap is at a word when within SETTLED VDD of that word's level on it. A read
+    of the old word, before any sampler has moved, is the word of the FB before,
+    and FB's own word waits for the next REF rise.
+    """
+    read = np.asarray(read, dtype=float)
+    limit = SETTLED * vdd
+    at_old = np.all(np.abs(read - np.asarray(old, dtype=float)) <= limit)
+    at_new = np.all(np.abs(read - np.asarray(new, dtype=float)) <= limit)
+    return not (at_old or at_new)
+
+
 def meas_values(log):
     return {m.group(1).lower(): float(m.group(2)) for m in
             re.finditer(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)", log)}
@@ -228,6 +287,7 @@ def count_check(time, table, vdd, reads, clk_period, lag=0.2e-9):
 
 
 def main():
+    start = clock.monotonic()
     c = spicerun.corner()
     vdd = c["vdd"]
     folder = spicerun.run_dir("tdc")
@@ -255,12 +315,14 @@ def main():
     time, table = read_waves(sub1 / "waves.txt")
 
     codes, bubbles, margins, held_errors, decode_errors = [], 0, [], 0, 0
-    stale_flags, hazards = [], []
     droop, soft, midlevel = 0.0, 0, 0
+    v_ref, v_fb, v_stale = table[:, TAPS + 6], table[:, TAPS + 7], table[:, TAPS + 5]
+    taps_v = table[:, :TAPS]
+    rows, windows = [], []
     for k, (r, f, d) in enumerate(zip(ref_rises, fb_rises, delays)):
+        t_next = (fb_rises[k + 1] if k + 1 < len(fb_rises) else t_stop) - 0.3e-9
         early = sample(time, table, f + 2e-9)
-        late_t = (fb_rises[k + 1] if k + 1 < len(fb_rises) else t_stop) - 0.3e-9
-        late = sample(time, table, late_t)
+        late = sample(time, table, t_next)
         margins.append(level_margin(early[:TAPS], vdd))
         margins.append(level_margin(late[:TAPS], vdd))
         if not word_held(early[:TAPS], late[:TAPS], vdd):
@@ -276,17 +338,37 @@ def main():
             code = None
             decode_errors += 1
         codes.append(code)
-        # the logic's read at this REF rise: after an early FB it must hold the new word
-        # (a tap caught mid-swing and held there is not a change)
-        read = sample(time, table, r + 40e-12)[:TAPS]
-        changing = level_margin(read, vdd) < 0.8 <= level_margin(late[:TAPS], vdd)
-        hazards.append(d < 0 and (changing or not np.array_equal(bits(read, vdd),
-                                                                 bits(late[:TAPS], vdd))))
-        stale_flags.append(int(bits(sample(time, table, r + 10e-9)[TAPS + 5:TAPS + 6], vdd)[0]))
-    stale_missed = sum(1 for h, s_ in zip(hazards, stale_flags) if h and not s_)
-    stale_false = sum(1 for d, s_ in zip(delays, stale_flags) if s_ and (d <= -0.8 or d >= 0.2))
-    stale_window = [d for d, s_ in zip(delays, stale_flags) if s_]
-    hazard_window = [d for d, h in zip(delays, hazards) if h]
+        # the logic's read: word and flag together at REF's rise on the ref pin
+        t_ref = crossing(time, v_ref, vdd / 2, r - 0.2e-9, r + 0.5e-9)
+        t_fb = crossing(time, v_fb, vdd / 2, f - 0.2e-9, f + 0.5e-9)
+        if t_ref is None or t_fb is None:
+            raise SystemExit(f"REF or FB edge {k} not found in the waves")
+        read = sample(time, table, t_ref)
+        old = sample(time, table, t_fb - 0.3e-9)[:TAPS]
+        changing = word_changing(read[:TAPS], old, late[:TAPS], vdd)
+        flagged = bool(read[TAPS + 5] > vdd / 2)
+        on_old = (not changing and t_fb < t_ref
+                  and not np.array_equal(bits(read[:TAPS], vdd), bits(late[:TAPS], vdd)))
+        # the flag's window and the word's flux after this FB
+        rise = crossing(time, v_stale, vdd / 2, t_fb - 0.1e-9, t_fb + 2e-9)
+        fall = None if rise is None else crossing(time, v_stale, vdd / 2, rise, t_next, rising=False)
+        flux = flux_window(time, taps_v, old, late[:TAPS], t_fb, t_next, vdd)
+        windows.append((None if rise is None else rise - t_fb, None if fall is None else fall - t_fb,
+                        None if flux is None else (flux[0] - t_fb, flux[1] - t_fb)))
+        rows.append(dict(d=d, fb_before_ref=t_ref - t_fb, code=code, flagged=flagged,
+                         changing=changing, on_old=on_old))
+    stale_missed = sum(1 for x in rows if x["changing"] and not x["flagged"])
+    # a flag on a read whose FB came after REF throws away a measured word
+    stale_false = sum(1 for x in rows if x["flagged"] and x["fb_before_ref"] < 0)
+    reads_old_word = sum(1 for x in rows if x["on_old"] and not x["flagged"])
+    stale_window = [x["d"] for x in rows if x["flagged"]]
+    hazard_window = [x["d"] for x in rows if x["changing"]]
+    starts = [w[0] for w in windows if w[0] is not None]
+    ends = [w[1] for w in windows if w[1] is not None]
+    fluxes = [w[2] for w in windows if w[2] is not None]
+    flag_absent = sum(1 for w in windows if w[0] is None or w[1] is None)
+    leads = [w[2][0] - w[0] for w in windows if w[0] is not None and w[2] is not None]
+    tails = [w[1] - w[2][1] for w in windows if w[1] is not None and w[2] is not None]
 
     d_arr = np.array(delays)
     code_arr = np.array([np.nan if x is None else x for x in codes], dtype=float)
@@ -309,9 +391,11 @@ def main():
     count_errors_1, _ = count_check(time, table, vdd, count_reads, 2e-9)
 
     print(f"corner: {c['name']} {c['process']} {vdd} V {c['temp']} C")
-    print("d_ns  code  stale  hazard")
-    for d, code, st, h in zip(delays, codes, stale_flags, hazards):
-        print(f"{d:6.2f}  {code}  {st}  {int(h)}")
+    print("d_ns  code  stale  changing  stale_ps  flux_ps  (at the read; after FB's rise)")
+    for x, (st, en, fl) in zip(rows, windows):
+        flag = "none" if st is None else f"{1e12 * st:.0f}..{'none' if en is None else f'{1e12 * en:.0f}'}"
+        flux = "none" if fl is None else f"{1e12 * fl[0]:.0f}..{1e12 * fl[1]:.0f}"
+        print(f"{x['d']:6.2f}  {x['code']}  {int(x['flagged'])}  {int(x['changing'])}  {flag}  {flux}")
     print(f"tau_ps = {tau_ps:.2f}")
     print(f"span_ns = {TAPS * tau_ps / 1e3:.4f}")
     print(f"line_tau_ps = {line_tau_ps:.2f}")
@@ -331,6 +415,17 @@ def main():
     print(f"words = {len(delays)}")
     print(f"stale_missed = {stale_missed}")
     print(f"stale_false = {stale_false}")
+    print(f"reads_old_word = {reads_old_word}")
+    print(f"stale_flag_absent = {flag_absent}")
+    if starts and ends:
+        print(f"stale_start_ps = {1e12 * max(starts):.0f}")
+        print(f"stale_end_ps = {1e12 * min(ends):.0f}")
+    if fluxes:
+        print(f"flux_start_ps = {1e12 * min(f[0] for f in fluxes):.0f}")
+        print(f"flux_end_ps = {1e12 * max(f[1] for f in fluxes):.0f}")
+    if leads and tails:
+        print(f"stale_lead_ps = {1e12 * min(leads):.0f}")
+        print(f"stale_tail_ps = {1e12 * min(tails):.0f}")
     if stale_window:
         print(f"stale_window_early_ns = {min(stale_window):.2f}")
         print(f"stale_window_late_ns = {max(stale_window):.2f}")
@@ -352,6 +447,11 @@ def main():
     spacing, n_spacings = transition_spacing(words)
     count_reads2 = [r + 10e-9 for r in ref2[1:]]
     count_errors_2, counts2 = count_check(time2, table2, vdd, count_reads2, clk_period)
+    # REF's fall samples here, so the flag must be down again at each REF rise
+    reads2 = [crossing(time2, table2[:, TAPS + 6], vdd / 2, r - 0.2e-9, r + 0.5e-9) for r in ref2[1:]]
+    if None in reads2:
+        raise SystemExit("a REF edge of the sel_ck run not found in the waves")
+    stale_false_sel_ck = sum(int(sample(time2, table2, t)[TAPS + 5] > vdd / 2) for t in reads2)
 
     print(f"norm_spacing_taps = {spacing:.3f}")
     print(f"norm_spacings = {n_spacings}")
@@ -363,7 +463,9 @@ def main():
     print(f"count_errors_500mhz = {count_errors_1}")
     print(f"count_errors_725mhz = {count_errors_2}")
     print(f"counts_725mhz: {counts2}")
+    print(f"stale_false_sel_ck = {stale_false_sel_ck}")
     print(f"mosfets = {mosfets}")
+    print(f"minutes = {(clock.monotonic() - start) / 60:.2f}")
     # the figures are judged by their rows; only a failed simulation fails the run
     return 0
 

@@ -4,9 +4,9 @@
 import numpy as np
 import pytest
 
-from benches.tdc_check import (DecodeError, decode_word, johnson_value,
-                               line_linearity, normalise, transition_spacing,
-                               word_held)
+from benches.tdc_check import (DecodeError, crossing, decode_word, flux_window,
+                               johnson_value, line_linearity, normalise,
+                               transition_spacing, word_changing, word_held)
 
 TAPS = 32
 
@@ -175,3 +175,36 @@ def test_inl_scales_with_the_error_not_the_tap_delay():
 def test_garbled_crossings_raise(times):
     with pytest.raises(DecodeError):
         line_linearity(times)
+
+
+# the stale check at the logic's read
+VDD = 1.2
+
+
+def test_crossing_is_interpolated():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 0.0, 1.2, 1.2])
+    assert crossing(t, v, 0.6, 0.0, 3.0) == pytest.approx(1.5)
+    assert crossing(t, v, 0.6, 0.0, 3.0, rising=False) is None
+
+
+def test_old_and_new_words_are_not_changing():
+    old, new = np.array([0.0, 1.2, 0.0]), np.array([1.2, 1.2, 0.0])
+    assert not word_changing(old + 0.05, old, new, VDD)
+    assert not word_changing(new - 0.05, old, new, VDD)
+
+
+def test_mixed_or_mid_level_word_is_changing():
+    old, new = np.array([0.0, 0.0, 1.2]), np.array([1.2, 1.2, 0.0])
+    assert word_changing(np.array([1.2, 0.0, 1.2]), old, new, VDD)
+    assert word_changing(np.array([0.6, 0.0, 1.2]), old, new, VDD)
+
+
+def test_flux_window_spans_the_first_move_to_the_last_settling():
+    t = np.arange(0.0, 10.0, 1.0)
+    a = np.array([0, 0, 0, 1.2, 1.2, 1.2, 1.2, 1.2, 1.2, 1.2])      # moves between 2 and 3
+    b = np.array([0, 0, 0, 0, 0, 0.6, 0.9, 1.2, 1.2, 1.2])          # settles between 6 and 7
+    first, last = flux_window(t, np.stack([a, b], axis=1), [0, 0], [1.2, 1.2], 0.0, 9.0, VDD)
+    assert first == pytest.approx(2.1)
+    assert last == pytest.approx(6.6)
+    assert flux_window(t, np.stack([a * 0, b * 0], axis=1), [0, 0], [0, 0], 0.0, 9.0, VDD) is None

@@ -16,14 +16,14 @@
 .param edge=80p           $ FB, REF and clk edges as from a driving stage
 .param rsrc=200           $ driving stage output resistance
 .param tramp=0.25n        $ supply ramp, up before CK's first edge
-.param fbwidth=4n         $ FB high time
+.param fbwidth=2n         $ FB high time: one divider clock at 500 MHz, as at M = 10 in lock
 .option method=trap
 
 * ------------------------------------------------------------------------------
 * Sources
 * ------------------------------------------------------------------------------
-* The counter's TSPC outputs, its read latches and the stale node have no
-* DC path while clk and the read pulse are low, so an operating point rests
+* The counter's TSPC outputs and its read latches have no DC path while
+* clk and the read pulse are low, so an operating point rests
 * on junction leakage and fails when cold (ss, -40 C). The run therefore
 * starts from 0 V on every node (uic) with the supply ramping up, as the
 * chip powers up; every input starts low.
@@ -216,7 +216,7 @@ XCwstale  stale  vss cparasitic c=2f
 .control
 set num_threads=1
 run
-linearize v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24) v(t25) v(t26) v(t27) v(t28) v(t29) v(t30) v(t31) v(c0) v(c1) v(c2) v(c3) v(c4) v(stale) v(ref) v(fb)
+* the solver's own time points: the stale and flux windows want their edges
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24) v(t25) v(t26) v(t27) v(t28) v(t29) v(t30) v(t31) v(c0) v(c1) v(c2) v(c3) v(c4) v(stale) v(ref) v(fb)

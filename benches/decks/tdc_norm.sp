@@ -21,8 +21,8 @@
 * ------------------------------------------------------------------------------
 * Sources
 * ------------------------------------------------------------------------------
-* The counter's TSPC outputs, its read latches and the stale node have no
-* DC path while clk and the read pulse are low, so an operating point rests
+* The counter's TSPC outputs and its read latches have no DC path while
+* clk and the read pulse are low, so an operating point rests
 * on junction leakage and fails when cold (ss, -40 C). The run therefore
 * starts from 0 V on every node (uic) with the supply ramping up, as the
 * chip powers up; every input starts low.
