@@ -21,8 +21,10 @@ M-th one after it, gives an FB rise t_fb later (M reloaded at each FB rise).
 TDC: tap i is REF delayed by (i+1) tau, inverted on odd taps, sampled at the
 last FB rise before the reading REF rise, so the code counts the taps REF has
 passed, floor(d / tau) clipped to 0..32 with d = t_FB - t_REF (0 whenever FB
-leads REF: the line's dead zone). The word is marked stale when FB rose 0.4
-to 0.9 ns before the reading REF rise; the bits in flux then read at random.
+leads REF: the line's dead zone). For FB a before the reading REF rise, the
+flag is up while a lies in the flag's window and the word is in flux while
+a lies in the flux window (the bits in flux then read at random); before the
+flux, the read takes the word held before and the next read takes FB's.
 With sel_ck = 1 the line carries CK (the DCO, duty 1/2) and REF's fall samples it.
 """
 import json
@@ -44,8 +46,14 @@ FINE_MAX = 2047
 DIV2 = 2                          # DCO periods an I-tap period
 M_RANGE = range(5, 11)
 INVERTED_TAPS = int("10" * (NTAP // 2), 2)  # odd taps carry their input inverted
-STALE_EARLY = 0.9e-9
-STALE_LATE = 0.4e-9
+# Stale flag and word after FB's rise, s: the flag's latest rise and earliest
+# fall, the first tap to move and the last to settle (schematic, benches/tdc_check.py
+# at each corner, by hand on this branch). Tables not named for a corner take typ's.
+STALE = {
+    "typ":  dict(flag=(0.199e-9, 2.948e-9), flux=(0.328e-9, 1.013e-9)),
+    "slow": dict(flag=(0.279e-9, 4.824e-9), flux=(0.468e-9, 1.613e-9)),
+    "fast": dict(flag=(0.146e-9, 1.898e-9), flux=(0.236e-9, 0.879e-9)),
+}
 TABLES = Path(__file__).resolve().parent / "tables"
 
 
@@ -200,8 +208,9 @@ class Plant:
         self.inputs = (INVERTED_TAPS ^ 0, johnson(0), 0)
         self.first_fb_ahead = None            # next release only
         self.release_ppm = None               # next release only
+        self.stale = STALE.get(table.name, STALE["typ"])
         self.log = dict(t=[0.0], phi=[self.phi], f=[0.0], code=[0], fresh=[0], stale=[0],
-                        fb_delay=[math.nan], count=[0])
+                        flux=[0], fb_delay=[math.nan], count=[0])
 
     # --------------------------------------------------------------------------
     @property
@@ -302,7 +311,7 @@ class Plant:
         self.ref.append(t1)
         tau = self.tau
         taps = np.arange(1, NTAP + 1) * tau
-        stale = 0
+        stale = flux = 0
         if sel_ck:
             t_fall = t0 + T_REF / 2
             if self.ck_stuck or f == 0:
@@ -323,11 +332,16 @@ class Plant:
                 t_fb = ready[-1]
                 self.last_fb = t_fb
                 new = self.line_levels(t_fb)
-                if STALE_LATE <= t1 - t_fb <= STALE_EARLY:
-                    stale = 1
-                    flux = new ^ self.word
+                old = self.line_levels(ready[-2]) if len(ready) > 1 else self.word
+                ahead = t1 - t_fb
+                stale = int(self.stale["flag"][0] <= ahead < self.stale["flag"][1])
+                if ahead < self.stale["flux"][0]:
+                    word = old
+                elif ahead < self.stale["flux"][1]:
+                    flux = 1
+                    moving = new ^ old
                     mask = int(sum(int(b) << i for i, b in enumerate(self.rng.integers(0, 2, NTAP))))
-                    word = (self.word & ~flux) | (new & flux & mask) | (self.word & flux & ~mask)
+                    word = (old & ~moving) | (new & moving & mask) | (old & moving & ~mask)
                 else:
                     word = new
                 self.word = new
@@ -340,7 +354,8 @@ class Plant:
         self.k += 1
         fresh = tdc_code(self.word ^ INVERTED_TAPS)
         for key, value in (("t", t1), ("phi", phi1), ("f", f), ("code", tdc_code(th)), ("fresh", fresh),
-                           ("stale", stale), ("fb_delay", fb_delay), ("count", self.count_sample)):
+                           ("stale", stale), ("flux", flux), ("fb_delay", fb_delay),
+                           ("count", self.count_sample)):
             self.log[key].append(value)
         return self.inputs
 

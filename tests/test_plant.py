@@ -133,6 +133,40 @@ def test_stale_window():
     assert not any(s for _, _, s in reads)
 
 
+@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
+def test_flux_lies_inside_the_flag(corner):
+    w = plant.STALE[corner]
+    assert w["flag"][0] < w["flux"][0] < w["flux"][1] < w["flag"][1]
+
+
+def read_after_step(ahead):
+    """Locked 16.3 taps late, then REF moved so that the next FB comes ahead before it."""
+    p, reads = running(cycles=8, ahead=-16.3 * TAU)
+    assert plant.tdc_code(reads[-1][0]) == 16
+    p.shift_ref(16.3 * TAU + ahead)
+    th, _, stale = p.step(1, 0, plant.FINE_MID, 10, 0, 0)
+    return p, plant.tdc_code(th), stale, p.log["flux"][-1]
+
+
+def test_read_before_the_flux_takes_the_word_before():
+    _, code, stale, flux = read_after_step(0.5 * plant.STALE["typ"]["flag"][0])
+    assert (code, stale, flux) == (16, 0, 0)
+
+
+def test_read_in_the_flux_is_stale():
+    w = plant.STALE["typ"]["flux"]
+    _, _, stale, flux = read_after_step(0.5 * (w[0] + w[1]))
+    assert (stale, flux) == (1, 1)
+
+
+def test_read_after_the_flux_is_code_zero():
+    w = plant.STALE["typ"]
+    _, code, stale, flux = read_after_step(0.5 * (w["flux"][1] + w["flag"][1]))
+    assert (code, stale, flux) == (0, 1, 0)
+    _, code, stale, flux = read_after_step(w["flag"][1] + 1e-9)
+    assert (code, stale, flux) == (0, 0, 0)
+
+
 def test_divider_held_gives_no_fb():
     p = plant.Plant(flat_table(), seed=3)
     for _ in range(10):

@@ -9,8 +9,9 @@ plant runs one REF period under those outputs. Register writes go one a cycle
 through the RTL's bus. Every cycle is recorded and checked for unknown outputs,
 lock at an M the register does not hold (one REF cycle after the write is
 allowed for the answer), a running divider at a bad M, a stale read's word in
-use (CODE must read the previous code or 0, FB early), and lock declared on
-reads that were stale or outside the lock window.
+use (CODE must read the previous code or 0, FB early), a word read while in
+flux in use (CODE must read 0), and lock declared on reads that were stale or
+outside the lock window.
 """
 import json
 import math
@@ -94,6 +95,7 @@ class Harness:
         self.writes = deque()
         self.m_reg = 10
         self.records = []
+        self.codes = []                  # CODE in use at each record's rise
         self.violations = []
         self.reset_cycle = None          # first REF rise after rst_n's release
         self.in_reset = True
@@ -157,6 +159,7 @@ class Harness:
         self.writes.clear()
         await Timer(1, "ns")
         outs = self.outputs("in reset, 1 ns after rst_n fell")
+        self.codes.append(None)
         await self._finish_cycle(outs, None)
         for _ in range(hold_cycles):
             await self.cycle()
@@ -200,8 +203,11 @@ class Harness:
         if stale and not self.in_reset and code not in (0, self.code_used):
             self.violation(f"stale read used: CODE {code} at cycle {self.k + 1}, "
                            f"neither the previous code {self.code_used} nor 0")
+        if self.plant.log["flux"][-1] and not self.in_reset and code != 0:
+            self.violation(f"a word in flux used: CODE {code} at cycle {self.k + 1}")
         if not self.in_reset:
             self.code_used = code
+        self.codes.append(code)
         await self._finish_cycle(outs, status)
 
     async def _finish_cycle(self, outs, status):

@@ -20,6 +20,7 @@ NORM_PCT = 5.0
 ONE_STEP_HOPS = [(5, 6), (6, 7), (7, 8), (8, 9), (9, 10), (10, 9), (9, 8), (8, 7), (7, 6), (6, 5)]
 EXTREME_HOPS = [(5, 10), (10, 5)]
 IN_WINDOW = 2                   # |code - 16| for the gear shift and lock
+FB_AHEAD_NS = (0.1, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)   # FB before REF after a REF step (typ: flux 0.33 to 1.01)
 
 
 # ------------------------------------------------------------------------------
@@ -457,6 +458,52 @@ async def hop_first_fb_in_stale_window(dut):
             case.figure(f"relock {fmt_us(rec.k - k_write)}, {stale} stale reads before it, f error {ppm:+.1f} ppm")
         else:
             case.figure(f"no relock; {stale} stale reads")
+    case.done()
+
+
+@cocotb.test()
+async def fb_just_before_ref(dut):
+    """Locked at M = 10, REF moved so that FB comes 0.1 to 0.9 ns before it (old word, stale and flux reads).
+
+    No read may use a code of a word in flux, the first new code must be 0 and slow the DCO
+    (FB early), and the loop must return to the lock window.
+    """
+    h = Harness(dut, "fb_just_before_ref", "typ")
+    case = Case(h)
+    rec = await cold_start(h, 10)
+    case.check(rec is not None, "no cold-start lock at M = 10")
+    flux_codes, stale_total, slowest, firsts = [], 0, 0, []
+    if rec:
+        for ahead in FB_AHEAD_NS:
+            await h.run(50)
+            delay = next(d for d in reversed(h.plant.log["fb_delay"]) if d == d)
+            fine_before, code_before = h.last.fine, h.codes[-1]
+            h.plant.shift_ref(delay + ahead * 1e-9)
+            k0 = len(h.records) + 1                  # the first read after the step
+            await h.run(150)
+            codes = h.codes[k0:]
+            flux = h.plant.log["flux"][k0:k0 + len(codes)]
+            used = [c for c, x in zip(codes, flux) if x]
+            flux_codes += used
+            stale_total += sum(h.plant.log["stale"][k0:k0 + len(codes)])
+            case.check(all(c == 0 for c in used),
+                       f"FB {ahead} ns early: a code of a word in flux used ({used})")
+            first = next((i for i, c in enumerate(codes) if c != code_before), None)
+            case.check(first is not None and codes[first] == 0,
+                       f"FB {ahead} ns early: the first new code is {None if first is None else codes[first]}, not 0")
+            fine_after = min(r.fine for r in h.records[k0:k0 + (first or 0) + 3])
+            case.check(fine_after < fine_before, f"FB {ahead} ns early: fine {fine_before} -> {fine_after}, "
+                                                 "not slowed")
+            last = codes[-30:]
+            case.check(all(abs(c - 16) <= IN_WINDOW for c in last),
+                       f"FB {ahead} ns early: codes {last} after 120 cycles, not back in the lock window")
+            back = next((i for i in range(len(codes)) if all(abs(c - 16) <= IN_WINDOW for c in codes[i:])),
+                        len(codes))
+            slowest = max(slowest, back)
+            firsts.append(f"{ahead}: {' '.join(map(str, codes[:3]))}")
+        case.check(flux_codes, "no read met a word in flux")
+        case.figure(f"first codes {'; '.join(firsts)}; {stale_total} stale reads, {len(flux_codes)} in flux "
+                    f"(codes used {sorted(set(flux_codes))}); back in the lock window within {fmt_us(slowest)}")
     case.done()
 
 
