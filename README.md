@@ -34,7 +34,7 @@ The blocks are hand-written SPICE subcircuits on `sg13_lv_nmos` and `sg13_lv_pmo
 | latch | analog/latch.spice | 12 | the differential static latch |
 | div2 | analog/div2.spice | 67 | ckbuf and two latches as a toggle flip-flop, CK copy for the TDC with an equal dummy on CKB |
 | divm | analog/divm.spice | 150 | divide-by-M of eight latches, M = 5 to 10 |
-| tdc | analog/tdc.spice | 479 | 32-tap inverter line with regenerative latch samplers, stale flag, Johnson counter of the divider clock |
+| tdc | analog/tdc.spice | 470 | 32-tap inverter line with regenerative latch samplers, stale flag as a level from FB's rise to the end of a replica of the samplers' regeneration, Johnson counter of the divider clock |
 | outbuf | analog/outbuf.spice | 8 | tapered inverter chain for 0.5 pF of tile clock tree |
 | logic | rtl/*.sv | | TDC decode, error in REF periods, PI filter with wide and narrow gears, lock detector, registers |
 
@@ -62,11 +62,13 @@ that made each figure. Sign-off runs the same benches in CI and prints its own t
 | quadrature error at 500 MHz, ps | <= 15 | 0.64 (worst of 30 samples 9.5) | 0.69 (12.0) | 0.66 (7.8) | schematic, bench `ckbuf` without mismatch and with 30 samples as above; crossings: 12.7 (slow, 1.14 V, -40 C) and 10.3 (fast, 1.14 V, 125 C) with samples; stretch 8 ps met at fast only; the specification's row needs the drawn divider; doc/phase_path.md |
 | duty of the four phases, % | 48 to 52 | 49.79 to 50.58 | 49.74 to 50.71 | 49.75 to 50.36 | schematic, bench `ckbuf`, 30 samples; crossings 50.08 to 51.23 and 49.41 to 50.14 |
 | divide-by-M wrong periods, M = 5 to 10 | 0 | 0 (500 MHz) | 0 (600 MHz) | 0 (600 MHz) | schematic, bench `divm` |
-| TDC step, ps | | 58.3 | 82.8 | 39.8 | schematic, bench `tdc` (regenerative samplers, run by hand before this landing) |
-| TDC span, ns | >= 1.2 | 1.86 | 2.65 | 1.27 | schematic, bench `tdc`, as above |
-| TDC line INL / DNL, taps | | 0.12 / 0.14 | 0.05 / 0.07 | 0.26 / 0.20 | schematic, bench `tdc`, as above |
-| decoded CK half period in sel_ck mode, error % | <= 5 | 2.5 | 0.9 | 3.9 | schematic, bench `tdc`, as above |
+| TDC step, ps | | 56.9 | 83.0 | 40.3 | schematic, bench `tdc` with the level stale flag, `make tdc-check CORNER=C`, by hand on this branch (58.2 at typ before it: the code fit moves by a tap's quantisation, the line's own step is 55.7 ps in both) |
+| TDC span, ns | >= 1.2 | 1.82 | 2.66 | 1.29 | schematic, bench `tdc`, as above |
+| TDC line INL / DNL, taps | | 0.12 / 0.14 | 0.06 / 0.08 | 0.25 / 0.20 | schematic, bench `tdc`, as above |
+| decoded CK half period in sel_ck mode, error % | <= 5 | 0.18 | 1.14 | 2.71 | schematic, bench `tdc`, as above |
 | held TDC words that changed before the read | 0 | 0 | 0 | 0 | schematic, bench `tdc`, as above (2 at slow with the earlier four-MOSFET samplers) |
+| reads at REF's rise that meet a changing TDC word without the stale flag | 0 | 0 | 0 | 0 | schematic, bench `tdc`, as above; 0 at slow, 1.14 V, -40 C; the earlier flag sampled by the read pulse missed 2 at typ and 2 at that crossing on the same bench |
+| stale flag's window / the word's flux after FB's rise, ns | | 0.20 to 2.95 / 0.33 to 1.01 | 0.28 to 4.82 / 0.47 to 1.61 | 0.15 to 1.90 / 0.24 to 0.88 | schematic, bench `tdc`, as above (latest rise and earliest fall of the flag over 49 FB edges; 0.26 to 3.55 / 0.46 to 1.57 at slow, 1.14 V, -40 C) |
 | closed-loop bandwidth over M = 5 to 10 and the fine code's place, narrow gear, MHz | 1.4 to 2.6 | 1.71 to 2.39 | 1.47 to 2.20 | 1.62 to 2.04 | model, bench `model`, CI's run of commit 5f45550, schematic; lowest at M = 10 with fine at 2047, highest at M = 5 with fine at 0 |
 | closed-loop peaking, narrow gear, worst, dB | <= 2 | 1.08 | 1.19 | 1.12 | model, CI's run of commit 5f45550 |
 | integrated jitter 10 kHz to 25 MHz at 500 MHz, ps | <= 16 | 20.7 (linear estimate 18.8) | 26.0 | 16.8 | model (time-domain loop, quantised TDC, the DCO's simulated phase noise), CI's run of commit 5f45550, schematic; missed (the row is judged at typ): the DCO's bias noise, see below; 32.0 at typ with the one-unit reference (by hand) |
@@ -74,9 +76,9 @@ that made each figure. Sign-off runs the same benches in CI and prints its own t
 | relock after a one-step hop to 100 ppm (1 us count), worst, us | <= 4 | 3.82 | 3.48 | 3.12 | model with the RTL under Icarus, CI's run of commit 5f45550; with the one-unit reference four of the ten hops never settled (by hand) |
 | cold start to lock, worst over M = 5 to 10, us | <= 10 | 6.34 | 6.86 | 7.30 | model with the RTL under Icarus, CI's run of commit 5f45550 |
 | model against the loop on a phase start, RMS of the code difference over 20 reads, % of the step | <= 20 | 12.5 | 12.9 | 4.5 | the split's behavioural phase start against model/timeloop.py, CI's run of commit 5f45550; the model with twice the DCO gain gives 39.9 / 48.3 / 39.9 |
-| MOSFETs in the loop deck | about 700 | 875 | | | bench `loop` (728 before the regenerative samplers, 862 before the duty corrector; the whole-loop figures above ran on 728 at typ and fast and on 862 at slow) |
+| MOSFETs in the loop deck | about 700 | 866 | | | counted from analog/*.spice on this branch, as bench `loop` counts them (875 before the level stale flag, 728 before the regenerative samplers, 862 before the duty corrector; the whole-loop figures above ran on 728 at typ and fast and on 862 at slow) |
 | highest frequency div2 divides, GHz | >= 1.25 | 3.0 | 2.1 | 4.1 | schematic, bench `div2` (configuration div2), `signoff sim signoff/div2.toml div2 --corner C` with the duty corrector (3.9 / 2.7 / 5.4 before it: its series devices on the mid stage slow CK's edges) |
-| failed cases of the logic bench (40 cases, each corner's table) | 0 | 0 | | | RTL against model/plant.py, bench `logic` |
+| failed cases of the logic bench (41 cases, each corner's table) | 0 | 0 | | | RTL against model/plant.py, bench `logic` |
 | output bits unknown after reset | 0 | 0 | | | Icarus, bench `reset` |
 
 The loop bench powers the assembly up from a 1 ns supply ramp with every node at 0 V (`uic`), as the chip
@@ -102,14 +104,18 @@ misses at typ (20.7 ps), because the DCO's bias sets its phase noise at -84.5 dB
 16 dB above the ring's own. The specification's quadrature and duty rows need the drawn divider with mismatch samples.
 `signoff/pending` lists these with every other open item. The DCO, TDC, reference and clock-buffer
 benches were run once at the crossings that the specification's ranges allow (doc/crossings.md): every
-figure holds there but the TDC's stale flag at slow, 1.14 V, -40 C, which misses 3 reads.
+figure holds there. The TDC's stale flag, which missed 3 reads at slow, 1.14 V, -40 C, now holds there
+too (its own row, tdc_stale_slow_cold; bench `tdc`, schematic, by hand on this branch).
 
 ## 3. Loop and logic
 
 The TDC measures the delay from a REF edge to the FB edge: REF runs down 32 inverter taps and FB's rise
 samples them. The logic decodes the word into a code (odd taps inverted, code 16 in lock) and expresses
-the error in REF periods, e = (code - 16) tau/T_REF, through the normalisation register NORM. A read that
-the TDC marks stale (FB rose 0.4 to 0.9 ns before REF) is taken as code 0, because FB then leads REF. The
+the error in REF periods, e = (code - 16) tau/T_REF, through the normalisation register NORM. The logic
+takes the word and the stale flag together at REF's rise. The flag rises 0.15 to 0.28 ns after FB, at
+least 0.1 ns before any sampler moves, and falls 1.9 to 4.8 ns after it, when a replica of the samplers'
+regeneration ends, 1.0 ns or more after the last tap has settled (bench `tdc`). A stale read is taken
+as code 0, because FB then leads REF, and REF is low along the whole line for 10 ns before its rise. The
 PI filter keeps the positional form
 
     I[k+1] = I[k] + k e[k],        fine[k+1] = I[k+1] + g e[k]

@@ -88,19 +88,27 @@ last tenth of the run equals that of the tenth before the middle at every crossi
 ## 4. TDC
 
 The TDC bench sweeps FB across the line (run 1, 49 REF cycles) and then decodes CK near 1 GHz in sel_ck mode
-(run 2). Tau is from the code fit, INL and DNL from the line's crossing times.
+(run 2). Tau is from the code fit, INL and DNL from the line's crossing times. The columns up to (c2) are
+from the bench as it was, which read the word 40 ps and the stale flag 10 ns after REF. The last two
+columns are runs at (a) on the bench that reads both at REF's rise, where the logic reads them: first on
+the earlier circuit, whose flag the read pulse sampled, then on the circuit with the flag as a level
+(section 6.2). That bench counts a read as meeting a changing word when its taps are neither all at the
+word held before FB nor all at the word after it.
 
-| figure | limit | typ | slow | fast | (a) as found | (a) | (b) | (c1) | (c2) |
-|---|---|---|---|---|---|---|---|---|---|
-| TDC step, ps | | 58.3 | 82.8 | 39.8 | none | 73.47 | 55.21 | 80.67 | 42.62 |
-| span, ns | >= 1.2 | 1.86 | 2.65 | 1.27 | none | 2.351 | 1.767 | 2.582 | 1.364 |
-| line INL / DNL, taps | | 0.12 / 0.14 | 0.05 / 0.07 | 0.26 / 0.20 | none | 0.103 / 0.125 | 0.150 / 0.141 | 0.055 / 0.090 | 0.294 / 0.186 |
-| sel_ck half-period error, % | <= 5 | 2.5 | 0.9 | 3.9 | none | 1.03 | 2.60 | 1.74 | 0.03 |
-| held words that changed | 0 | 0 | 0 | 0 | none | 0 | 0 | 0 | 0 |
-| counter errors | 0 | | | | none | 0 | 0 | 0 | 0 |
-| reads of a changing word without stale | 0 | | | | none | **3** | 0 | 0 | 0 |
-| stale flag, FB before REF (negative: after), ns | | | | | none | 0.40 to −0.10 | 0.55 to 0.00 | 0.70 to 0.00 | 0.30 to 0.00 |
-| changing word at the read, FB before REF, ns | | | | | none | 0.55 to 0.05 | 0.45 to 0.05 | 0.60 to 0.05 | 0.30 to 0.05 |
+| figure | limit | typ | slow | fast | (a) as found | (a) | (b) | (c1) | (c2) | (a) earlier flag, read at REF | (a) level flag |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| TDC step, ps | | 58.3 | 82.8 | 39.8 | none | 73.47 | 55.21 | 80.67 | 42.62 | 73.47 | 74.14 |
+| span, ns | >= 1.2 | 1.86 | 2.65 | 1.27 | none | 2.351 | 1.767 | 2.582 | 1.364 | 2.351 | 2.373 |
+| line INL / DNL, taps | | 0.12 / 0.14 | 0.05 / 0.07 | 0.26 / 0.20 | none | 0.103 / 0.125 | 0.150 / 0.141 | 0.055 / 0.090 | 0.294 / 0.186 | 0.092 / 0.123 | 0.088 / 0.109 |
+| sel_ck half-period error, % | <= 5 | 2.5 | 0.9 | 3.9 | none | 1.03 | 2.60 | 1.74 | 0.03 | 1.03 | 0.23 |
+| held words that changed | 0 | 0 | 0 | 0 | none | 0 | 0 | 0 | 0 | 0 | 0 |
+| counter errors | 0 | | | | none | 0 | 0 | 0 | 0 | 0 | 0 |
+| reads of a changing word without stale | 0 | | | | none | **3** | 0 | 0 | 0 | **2** | 0 |
+| stale flag, FB before REF (negative: after), ns | | | | | none | 0.40 to −0.10 | 0.55 to 0.00 | 0.70 to 0.00 | 0.30 to 0.00 | 0.20 to −1.00 | 0.90 to 0.30 |
+| changing word at the read, FB before REF, ns | | | | | none | 0.55 to 0.05 | 0.45 to 0.05 | 0.60 to 0.05 | 0.30 to 0.05 | 0.55 to 0.50 | 0.55 to 0.50 |
+| stale flag after FB's rise (latest rise, earliest fall), ns | | | | | | | | | | 1.15 to 20.5 | 0.26 to 3.55 |
+| word's flux after FB's rise (first tap moving, last settled), ns | | | | | | | | | | 0.44 to 1.74 | 0.46 to 1.57 |
+| bench time, minutes of a core | | | | | | | | | | 16.5 | 12.3 |
 
 The typ, slow and fast columns are from the decks as they were, which solved an operating point at those
 corners. The mended decks at typ (section 6.1) give a step of 58.19 ps, a span of 1.862 ns, INL and DNL of
@@ -110,8 +118,11 @@ At (a) the bench did not start as found: the operating point of the line deck fa
 at node ref, every node NaN after gmin and source stepping). Once mended (section 6.1), every row holds at
 (a) except the stale flag's: three reads, with FB 0.55, 0.50 and 0.45 ns before REF, met a word still
 changing without the flag. The flag covers FB from 0.40 ns before REF to 0.10 ns after it, while the
-samplers' word is still changing at the read for FB up to 0.55 ns before REF. That row fails at (a) and
-stays open (section 6.2).
+samplers' word is still changing at the read for FB up to 0.55 ns before REF. Read where the logic reads
+it, the earlier flag was worse: it reached the logic about 0.3 ns after REF's rise and stayed until the
+next read, so it was up at only 2 of the 16 reads whose FB came before REF, and at 8 reads whose FB came
+after REF. With the flag as a level (section 6.2) the row holds at (a): the flag rises
+at least 0.21 ns before the first tap moves and falls at least 1.98 ns after the last one settles.
 
 ## 5. Clock buffer and divider
 
@@ -155,11 +166,17 @@ to the digits of the results table.
 
 ### 6.2 Stale flag at slow and cold
 
-Open. At (a) the stale flag misses three reads of a changing word (stale_missed = 3 against 0), because the
-samplers' word settles later after FB than the flag's window reaches there (section 4). The fix belongs
-in the TDC's circuit (a stale window that reaches at least 0.6 ns of FB before REF at slow and cold, set by
-its long-channel delay chain) and has not been made. Until it is, the tdc_stale row fails at slow and
-cold.
+At (a) the stale flag missed three reads of a changing word (stale_missed = 3 against 0), because the
+samplers' word settled later after FB than the flag's window reached there (section 4), and the flag,
+sampled by the read pulse after REF's rise, qualified the read after the one it was computed for. The flag
+is now a level that rises one gate after the sampling clock falls and falls when a replica of a sampler's
+feedback, clocked by the samplers' own feedback clock, has charged 20 fF; its end follows the samplers
+over process, supply and temperature. The bench reads the word and the flag together at REF's rise. At
+(a) no read is missed, and the crossing is its own row of the sign-off configuration,
+tdc_stale_slow_cold. The run, on the schematic and by hand on this branch, was
+
+    DUMAQ_CORNER=slow DUMAQ_TEMP=-40 DUMAQ_JOBS=1 DUMAQ_RUNS=/work/runs/stale/slow_cold \
+        python3 benches/tdc_check.py
 
 ### 6.3 Reference bench
 

@@ -127,10 +127,21 @@ Phase path under mismatch (doc/phase_path.md):
    now start from 0 V on every node (`uic`), with the supply ramping up in 0.25 ns and every input low,
    as the chip powers up. The circuit is unchanged. At typ the step moved from 58.3 to 58.19 ps and the
    sel_ck error from 2.5 to 2.41 %.
-8. Open: at ss, 1.14 V and -40 C three reads met a changing word without the stale flag (FB 0.45 to
+8. At ss, 1.14 V and -40 C three reads met a changing word without the stale flag (FB 0.45 to
    0.55 ns before REF, stale_missed = 3). There the flag covers FB up to 0.40 ns before REF, while the
    sampled word still changes at the read for FB up to 0.55 ns before. The stale window's long-channel
-   delay chain must reach about 0.6 ns at that crossing. The circuit has not been changed.
+   delay chain must reach about 0.6 ns at that crossing. Closed by 9.
+9. The stale flag qualified the read after the one it was computed for. Its window (0.4 to 0.9 ns after
+   FB) was sampled by the read pulse, which rises about 0.25 ns after REF, so the flag reached the logic
+   about 0.3 ns after REF's rise and stayed until the next read: the logic decoded a changing word with
+   the last read's flag and zeroed the next, settled word. The bench hid it, reading the word 40 ps and the
+   flag 10 ns after REF. The bench now reads both at REF's rise, as the logic does, and found 2 misses at
+   typ and 2 at ss, 1.14 V, -40 C on the old circuit. The flag is now a level: one gate after the
+   sampling clock sb falls (0.15 to 0.28 ns after FB, at least 0.1 ns before any sampler moves) until a
+   replica of a sampler's feedback, clocked by ke and charging 20 fF, ends (1.9 to 4.8 ns after FB, at
+   least 1.0 ns after the last tap settles). The read-pulse latch and the long-channel chain went: the
+   TDC has 470 MOSFETs instead of 479, and no stale read is missed at typ, slow, fast or that crossing
+   (bench `tdc`, schematic, by hand on this branch).
 
 ## 4. Logic and co-simulation
 
