@@ -97,7 +97,7 @@ the mean frequency no better than one tap over W T_REF (415 ppm over ten cycles 
 frequency is therefore measured over 200 REF cycles after lock in the split's settling run and over 50 in the whole loop's phase start; the ten-cycle
 transistor window prints its own figure (ferr_ten_ppm) beside that bound. The lock transient is in
 doc/lock_typ.png and the band table in doc/tuning_typ.png, drawn by doc/plots.py. The block-by-block swap
-runs that led to this loop are in doc/swap.md.
+runs that led to this loop are recorded in doc/swap.md (their bench has since been removed).
 
 The jitter, relock, start-up, bandwidth and peaking rows come from the model bench (section 3.4); jitter
 misses at typ (20.7 ps), because the DCO's bias sets its phase noise at -84.5 dBc/Hz at 1 MHz, about

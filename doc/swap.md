@@ -1,5 +1,9 @@
 # Block swap: the loop closed with one more block on transistors at each step
 
+The bench that made these runs, benches/swap.py, was removed after commit 771c44f: it wrote its
+mixed decks in Python, and the loop bench's interfaces had moved on from it (it could no longer run
+since commit 01cd421). The whole transistor loop and the split of the loop bench replaced it.
+
 ## 1. With the steered fine DAC
 
 After the DCO's fine DAC was changed to steered units on a local bias copy, every step locks. The runs
