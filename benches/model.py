@@ -304,9 +304,13 @@ def bench(emit):
     # jitter at a 500 MHz output
     from model import timeloop
     t0 = time.time()
-    reads = timeloop.read_effect(table=table, gains=gains, white_fm=noise["white_fm"],
+    # at the band, measured fine curve and NORM of the logic's own noiseless lock at M = 10
+    reads = timeloop.read_effect(tau, band=band, points=(FINE_CURVE, survey.curve(band, emit)),
+                                 norm=first.get("norm"), gains=gains, white_fm=noise["white_fm"],
                                  flicker_fm=noise["flicker_fm"], f_osc_hz=f_osc,
                                  sigma_ref_s=SIGMA_REF, seed=JITTER_SEED)
+    emit(f"# jitter at band {band}, fine {reads['boundary']['lock_fine']:.0f}, "
+         f"{reads['boundary']['kdco_rel'] * 1e6:.2f} ppm/LSB, NORM {reads['boundary']['norm']}")
     emit(f"jitter_ps = {reads['boundary_ps']:.3f}")
     emit(f"linear_jitter_ps = {reads['linear_ps']:.3f}")
     # design review M-2: the earlier mid-tread read, code 16 as no error over a whole tap

@@ -211,8 +211,20 @@ def bridge_psd(f, white_fm, f_dco_hz):
 # ------------------------------------------------------------------------------
 # Loop
 # ------------------------------------------------------------------------------
-def dco_curve(f_dco_hz, kdco_rel=None, table=None):
-    """F(fine) for all 2048 codes, the band (None for a linear DCO) and the code at f_dco_hz."""
+def dco_curve(f_dco_hz, kdco_rel=None, table=None, band=None, points=None):
+    """F(fine) for all 2048 codes, the band (None for a linear DCO) and the code at f_dco_hz.
+
+    points: a band's measured fine curve (codes, frequencies), taken as straight
+    between the measured codes, at the given band (the one the logic locks in).
+    """
+    if points is not None:
+        codes, freqs = (np.asarray(v, dtype=float) for v in points)
+        if codes[0] != 0 or codes[-1] != FINE_MAX or np.any(np.diff(freqs) <= 0):
+            raise ValueError("a measured fine curve must rise from code 0 to the top code")
+        if not freqs[0] <= f_dco_hz <= freqs[-1]:
+            raise ValueError(f"{f_dco_hz / 1e6:.3f} MHz lies outside the measured curve")
+        curve = np.interp(np.arange(FINE_MAX + 1), codes, freqs)
+        return curve, band, float(np.interp(f_dco_hz, freqs, codes))
     if table is not None:
         table = loop.as_table(table)
         band = loop.band_for(table, f_dco_hz)
@@ -368,7 +380,7 @@ def dbc(s_time, f_out_hz):
 
 def jitter(tau_s=None, read="boundary", kdco_rel=None, gains=None, norm=None, white_fm=0.0, flicker_fm=0.0,
            f_dco_hz=1e9, sigma_ref_s=0.0, seed=SEED, cycles=2**16, table=None, f_osc_hz=None,
-           warmup=WARMUP, nperseg=NPERSEG):
+           warmup=WARMUP, nperseg=NPERSEG, band=None, points=None):
     """Integrated jitter 10 kHz to 25 MHz at the output (DCO / 2) in the narrow gear.
 
     tau_s: TDC step (default: the table's); read: the logic's read,
@@ -381,8 +393,10 @@ def jitter(tau_s=None, read="boundary", kdco_rel=None, gains=None, norm=None, wh
     the locked DCO, 2 M f_REF (default 1 GHz, M = 10: the 500 MHz output);
     white_fm, flicker_fm: L(f) = white_fm/f^2 + flicker_fm/f^3 at f_osc_hz
     (default f_dco_hz), carried to f_dco_hz at equal time jitter (L as f^2);
-    sigma_ref_s: REF's white phase noise. The record is cycles REF periods
-    after warmup, all in the narrow gear.
+    sigma_ref_s: REF's white phase noise; band and points: the band the
+    logic locks in and its measured fine curve (codes, frequencies), which
+    take the table's place for the DCO and set kdco_rel at the lock code.
+    The record is cycles REF periods after warmup, all in the narrow gear.
     """
     if tau_s is None:
         if table is None:
@@ -394,8 +408,10 @@ def jitter(tau_s=None, read="boundary", kdco_rel=None, gains=None, norm=None, wh
     gains = loop.reset_gains("narrow") if gains is None else loop.gear_gains(gains)
     norm = loop.norm_register(tau_s) if norm is None else int(norm)
     two_m = divide_ratio(f_dco_hz)
-    curve, band, lock_fine = dco_curve(f_dco_hz, kdco_rel, table)
-    if table is not None:
+    curve, band, lock_fine = dco_curve(f_dco_hz, kdco_rel, table, band, points)
+    if points is not None:
+        kdco_rel = float(loop.local_gain(*points, lock_fine))
+    elif table is not None:
         kdco_rel = loop.kdco_rel(loop.as_table(table), band, int(round(lock_fine)))
     if nperseg > cycles:
         raise ValueError(f"record of {cycles} cycles is shorter than a Welch segment ({nperseg})")

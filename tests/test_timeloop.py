@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 WORDS = Path(__file__).resolve().parent / "tdc_words.txt"
 L_95 = 10 ** (-95 / 10) * 1e12      # white_fm of -95 dBc/Hz at 1 MHz
 JITTER = dict(kdco_rel=45e-6, white_fm=L_95, f_dco_hz=1e9, sigma_ref_s=0.0)
+PLAIN = dict(white_fm=L_95, f_dco_hz=1e9, sigma_ref_s=0.0)
 
 
 def flat_table(kdco, tau=54e-12):
@@ -225,6 +226,30 @@ def test_jitter_from_the_typ_table():
     assert result["band"] == loop.band_for(plant.load_table("typ"), 1e9)
     assert 0 < result["lock_fine"] < plant.FINE_MAX
     assert 5 < result["jitter_ps"] < 30
+
+
+def test_jitter_on_a_measured_curve_takes_its_local_gain():
+    # a straight curve through nine codes runs as the linear DCO of the same gain;
+    # the same codes compressed at the top give the lower gain where the loop locks
+    codes = np.array(list(range(0, 2048, 256)) + [2047], dtype=float)
+    straight = 1e9 * (1.0 + 45e-6 * (codes - 1280))
+    result = timeloop.jitter(56e-12, band=40, points=(codes, straight), cycles=2**14, **PLAIN)
+    linear = timeloop.jitter(56e-12, kdco_rel=45e-6 / (1 + 45e-6 * (1280 - 1024)), cycles=2**14, **PLAIN)
+    assert result["band"] == 40
+    assert result["lock_fine"] == pytest.approx(1280, abs=0.5)
+    assert result["kdco_rel"] == pytest.approx(45e-6, rel=1e-3)
+    assert result["jitter_ps"] == pytest.approx(linear["jitter_ps"], rel=0.1)
+    bent = straight - 1e9 * 20e-6 * np.maximum(codes - 1024, 0) ** 2 / 1024
+    squeezed = timeloop.jitter(56e-12, band=40, points=(codes, bent), cycles=2**14, **PLAIN)
+    assert squeezed["kdco_rel"] < 0.8 * result["kdco_rel"]
+
+
+def test_jitter_refuses_a_target_off_the_measured_curve():
+    codes = np.array(list(range(0, 2048, 256)) + [2047], dtype=float)
+    with pytest.raises(ValueError):
+        timeloop.jitter(56e-12, band=40, points=(codes, 0.9e9 + codes), cycles=2**14, **PLAIN)
+    with pytest.raises(ValueError):
+        timeloop.jitter(56e-12, band=40, points=(codes[::-1], 1e9 + codes), cycles=2**14, **PLAIN)
 
 
 def test_jitter_of_an_open_loop_is_refused():

@@ -72,6 +72,8 @@ as4 q4 ref null null c4 null stage
 * ------------------------------------------------------------------------------
 * Stage 0 is a buffer and every later stage an inverter, so tap i carries REF
 * delayed by (i+1)*tau and inverted on the odd taps, as the decode expects.
+* It has no stale flag: its word settles 10 ps after FB, so a FB that leads
+* REF reads code 0 from the settled word, as the flagged read does.
 .subckt tdc_behav ref fb
 + t31 t30 t29 t28 t27 t26 t25 t24 t23 t22 t21 t20 t19 t18 t17 t16
 + t15 t14 t13 t12 t11 t10 t9  t8  t7  t6  t5  t4  t3  t2  t1  t0

@@ -9,8 +9,8 @@ plant runs one REF period under those outputs. Register writes go one a cycle
 through the RTL's bus. Every cycle is recorded and checked for unknown outputs,
 lock at an M the register does not hold (one REF cycle after the write is
 allowed for the answer), a running divider at a bad M, a stale read's word in
-use (CODE must read the previous code or 0, FB early), a word read while in
-flux in use (CODE must read 0), and lock declared on reads that were stale or
+use (CODE must read 0, FB early), a word read while in flux in use (CODE
+must read 0), and lock declared on reads that were stale or
 outside the lock window.
 """
 import json
@@ -202,9 +202,8 @@ class Harness:
         value = d.reg_rdata.value
         code = int(value) & 0x3F if known(value) else None
         stale = int(d.stale.value)
-        if stale and not self.in_reset and code not in (0, self.code_used):
-            self.violation(f"stale read used: CODE {code} at cycle {self.k + 1}, "
-                           f"neither the previous code {self.code_used} nor 0")
+        if stale and not self.in_reset and code != 0:
+            self.violation(f"stale read used: CODE {code} at cycle {self.k + 1}, not 0")
         if self.plant.log["flux"][-1] and not self.in_reset and code != 0:
             self.violation(f"a word in flux used: CODE {code} at cycle {self.k + 1}")
         if not self.in_reset:

@@ -15,9 +15,9 @@ the write until a frequency count over a GATE of REF cycles ending there
 reads within PPM of 2 M1 f_REF, and every later such count too, for HOLD
 cycles after the lock is declared again. The count is the DCO's mean
 frequency over the gate. A gate is needed: in lock the proportional path
-moves the DCO by about 430 ppm a TDC step and the phase wanders within a
-step, so a gate of W cycles resolves no better than tau / (W T_REF), 54 ppm
-at typ and 83 ppm at slow over 1 us. The lock's own cycles are recorded
+moves the DCO by about 430 ppm a TDC step and the read toggles about the
+15/16 boundary, so a gate of W cycles resolves the phase no better than a
+tap, tau / (W T_REF): 54 ppm at typ and 83 ppm at slow over 1 us. The lock's own cycles are recorded
 beside.
 
 Each case also records where the logic left the loop in lock: the band, the
