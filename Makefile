@@ -78,7 +78,8 @@ tdc-check:
 model:
 	DUMAQ_CORNER=$(CORNER) $(PYTHON) benches/model.py
 
-# The DCO's frequency settling after en rises, against a settled run (exits 1 while it misses 100 ppm)
+# The DCO's drift from 200 ns to 2 us after en rises and after a one-band step, each against the run's
+# own last 200 ns (drift_enable_ppm, drift_band_ppm; sign-off holds them to 50 ppm)
 dco-start:
 	DUMAQ_CORNER=$(CORNER) $(PYTHON) benches/dco_start.py
 

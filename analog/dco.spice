@@ -61,6 +61,7 @@ XMpd    pdump   pdump   vdd     vdd  sg13_lv_pmos w=1u      l=0.26u  as=0.29p   
 XMlo    plow    nloc    vss     vss  sg13_lv_nmos w=0.28u   l=2u     as=0.0812p   ad=0.0812p   ps=1.14u   pd=1.14u    $ one upper unit
 XMpl    plow    plow    vdd     vdd  sg13_lv_pmos w=2.4u    l=2u     as=0.696p    ad=0.696p    ps=5.38u   pd=5.38u   m=6  $ 48 lower LSB units: the units' higher drain voltage adds a third
 XCpl    vdd     plow    cap_cmim w=10u     l=10u  $ holds plow against the steering kicks
+XMplo   plow    enb     vss     vss  sg13_lv_nmos w=0.5u    l=0.13u  as=0.145p    ad=0.145p    ps=1.58u   pd=1.58u    $ plow low while en is low: it settles from below, at the diode's own current
 
 * ---- fine DAC, upper bits f5..f10
 * Binary NMOS units steered between pgate (bit high) and pdump. Each unit
@@ -145,9 +146,12 @@ XMin10  fi10    f10     vss     vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p  
 XMip10  fi10    f10     vdd     vdd  sg13_lv_pmos w=0.6u    l=0.13u  as=0.174p    ad=0.174p    ps=1.78u   pd=1.78u  
 
 * ---- band bank
-* One inverter a bit drives the three switches of its bit. A capacitor's
-* bottom plate floats while its switch is off. Switch widths keep R_on * C
-* near 25 ps for every bit.
+* One inverter a bit drives the three switches of its bit. Switch widths
+* keep R_on * C near 25 ps for every bit. While a switch is off, a small
+* transmission gate that its bit turns on holds the plate at vmid, so the
+* plate swings about VDD/2 and never creeps by leakage. Gate sizes keep
+* R_hold * C under 30 ns at slow (bit 5: 27 kohm, 0.59 pF, 16 ns) with
+* under 0.2 fF of junction on a plate.
 XMbn0   sw0     b0      vss     vss  sg13_lv_nmos w=0.5u   l=0.13u  as=0.145p   ad=0.145p   ps=1.58u    pd=1.58u
 XMbp0   sw0     b0      vdd     vdd  sg13_lv_pmos w=1u     l=0.13u  as=0.29p    ad=0.29p    ps=2.58u    pd=2.58u
 XMbn1   sw1     b1      vss     vss  sg13_lv_nmos w=0.5u   l=0.13u  as=0.145p   ad=0.145p   ps=1.58u    pd=1.58u
@@ -162,43 +166,91 @@ XMbn5   sw5     b5      vss     vss  sg13_lv_nmos w=0.5u   l=0.13u  as=0.145p   
 XMbp5   sw5     b5      vdd     vdd  sg13_lv_pmos w=1u     l=0.13u  as=0.29p    ad=0.29p    ps=2.58u    pd=2.58u
 XCb10   n1      p10     cap_cmim w=3.464u  l=3.464u
 XMs10   p10     sw0     vss     vss  sg13_lv_nmos w=1u     l=0.13u  as=0.29p    ad=0.29p    ps=2.58u    pd=2.58u
+XMhn10  p10     b0      vmid    vss  sg13_lv_nmos w=0.15u    l=1.2u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMhp10  p10     sw0     vmid    vdd  sg13_lv_pmos w=0.15u    l=1.2u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XCb20   n2      p20     cap_cmim w=3.464u  l=3.464u
 XMs20   p20     sw0     vss     vss  sg13_lv_nmos w=1u     l=0.13u  as=0.29p    ad=0.29p    ps=2.58u    pd=2.58u
+XMhn20  p20     b0      vmid    vss  sg13_lv_nmos w=0.15u    l=1.2u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMhp20  p20     sw0     vmid    vdd  sg13_lv_pmos w=0.15u    l=1.2u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XCb30   osc     p30     cap_cmim w=3.464u  l=3.464u
 XMs30   p30     sw0     vss     vss  sg13_lv_nmos w=1u     l=0.13u  as=0.29p    ad=0.29p    ps=2.58u    pd=2.58u
+XMhn30  p30     b0      vmid    vss  sg13_lv_nmos w=0.15u    l=1.2u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMhp30  p30     sw0     vmid    vdd  sg13_lv_pmos w=0.15u    l=1.2u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XCb11   n1      p11     cap_cmim w=4.899u  l=4.899u
 XMs11   p11     sw1     vss     vss  sg13_lv_nmos w=2u     l=0.13u  as=0.58p    ad=0.58p    ps=4.58u    pd=4.58u
+XMhn11  p11     b1      vmid    vss  sg13_lv_nmos w=0.15u    l=1.2u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMhp11  p11     sw1     vmid    vdd  sg13_lv_pmos w=0.15u    l=1.2u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XCb21   n2      p21     cap_cmim w=4.899u  l=4.899u
 XMs21   p21     sw1     vss     vss  sg13_lv_nmos w=2u     l=0.13u  as=0.58p    ad=0.58p    ps=4.58u    pd=4.58u
+XMhn21  p21     b1      vmid    vss  sg13_lv_nmos w=0.15u    l=1.2u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMhp21  p21     sw1     vmid    vdd  sg13_lv_pmos w=0.15u    l=1.2u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XCb31   osc     p31     cap_cmim w=4.899u  l=4.899u
 XMs31   p31     sw1     vss     vss  sg13_lv_nmos w=2u     l=0.13u  as=0.58p    ad=0.58p    ps=4.58u    pd=4.58u
+XMhn31  p31     b1      vmid    vss  sg13_lv_nmos w=0.15u    l=1.2u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMhp31  p31     sw1     vmid    vdd  sg13_lv_pmos w=0.15u    l=1.2u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XCb12   n1      p12     cap_cmim w=6.928u  l=6.928u
 XMs12   p12     sw2     vss     vss  sg13_lv_nmos w=4u     l=0.13u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u
+XMhn12  p12     b2      vmid    vss  sg13_lv_nmos w=0.15u    l=1.2u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMhp12  p12     sw2     vmid    vdd  sg13_lv_pmos w=0.15u    l=1.2u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XCb22   n2      p22     cap_cmim w=6.928u  l=6.928u
 XMs22   p22     sw2     vss     vss  sg13_lv_nmos w=4u     l=0.13u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u
+XMhn22  p22     b2      vmid    vss  sg13_lv_nmos w=0.15u    l=1.2u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMhp22  p22     sw2     vmid    vdd  sg13_lv_pmos w=0.15u    l=1.2u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XCb32   osc     p32     cap_cmim w=6.928u  l=6.928u
 XMs32   p32     sw2     vss     vss  sg13_lv_nmos w=4u     l=0.13u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u
+XMhn32  p32     b2      vmid    vss  sg13_lv_nmos w=0.15u    l=1.2u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMhp32  p32     sw2     vmid    vdd  sg13_lv_pmos w=0.15u    l=1.2u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XCb13   n1      p13     cap_cmim w=9.798u  l=9.798u
 XMs13   p13     sw3     vss     vss  sg13_lv_nmos w=4u     l=0.13u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u    m=2
+XMhn13  p13     b3      vmid    vss  sg13_lv_nmos w=0.15u    l=0.6u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMhp13  p13     sw3     vmid    vdd  sg13_lv_pmos w=0.15u    l=0.6u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XCb23   n2      p23     cap_cmim w=9.798u  l=9.798u
 XMs23   p23     sw3     vss     vss  sg13_lv_nmos w=4u     l=0.13u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u    m=2
+XMhn23  p23     b3      vmid    vss  sg13_lv_nmos w=0.15u    l=0.6u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMhp23  p23     sw3     vmid    vdd  sg13_lv_pmos w=0.15u    l=0.6u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XCb33   osc     p33     cap_cmim w=9.798u  l=9.798u
 XMs33   p33     sw3     vss     vss  sg13_lv_nmos w=4u     l=0.13u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u    m=2
+XMhn33  p33     b3      vmid    vss  sg13_lv_nmos w=0.15u    l=0.6u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMhp33  p33     sw3     vmid    vdd  sg13_lv_pmos w=0.15u    l=0.6u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XCb14   n1      p14     cap_cmim w=13.86u  l=13.86u
 XMs14   p14     sw4     vss     vss  sg13_lv_nmos w=4u     l=0.13u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u    m=4
+XMhn14  p14     b4      vmid    vss  sg13_lv_nmos w=0.15u    l=0.3u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMhp14  p14     sw4     vmid    vdd  sg13_lv_pmos w=0.15u    l=0.3u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XCb24   n2      p24     cap_cmim w=13.86u  l=13.86u
 XMs24   p24     sw4     vss     vss  sg13_lv_nmos w=4u     l=0.13u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u    m=4
+XMhn24  p24     b4      vmid    vss  sg13_lv_nmos w=0.15u    l=0.3u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMhp24  p24     sw4     vmid    vdd  sg13_lv_pmos w=0.15u    l=0.3u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XCb34   osc     p34     cap_cmim w=13.86u  l=13.86u
 XMs34   p34     sw4     vss     vss  sg13_lv_nmos w=4u     l=0.13u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u    m=4
+XMhn34  p34     b4      vmid    vss  sg13_lv_nmos w=0.15u    l=0.3u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
+XMhp34  p34     sw4     vmid    vdd  sg13_lv_pmos w=0.15u    l=0.3u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XCb15   n1      p15     cap_cmim w=19.6u   l=19.6u
 XMs15   p15     sw5     vss     vss  sg13_lv_nmos w=4u     l=0.13u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u    m=8
+XMhn15  p15     b5      vmid    vss  sg13_lv_nmos w=0.3u    l=0.3u   as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMhp15  p15     sw5     vmid    vdd  sg13_lv_pmos w=0.3u    l=0.3u   as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XCb25   n2      p25     cap_cmim w=19.6u   l=19.6u
 XMs25   p25     sw5     vss     vss  sg13_lv_nmos w=4u     l=0.13u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u    m=8
+XMhn25  p25     b5      vmid    vss  sg13_lv_nmos w=0.3u    l=0.3u   as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMhp25  p25     sw5     vmid    vdd  sg13_lv_pmos w=0.3u    l=0.3u   as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XCb35   osc     p35     cap_cmim w=19.6u   l=19.6u
 XMs35   p35     sw5     vss     vss  sg13_lv_nmos w=4u     l=0.13u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u    m=8
+XMhn35  p35     b5      vmid    vss  sg13_lv_nmos w=0.3u    l=0.3u   as=0.087p ad=0.087p ps=1.18u pd=1.18u
+XMhp35  p35     sw5     vmid    vdd  sg13_lv_pmos w=0.3u    l=0.3u   as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XCf1    n1      vss     cap_cmim w=7.071u  l=7.071u  $ sets C_min
 XCf2    n2      vss     cap_cmim w=7.071u  l=7.071u  $ sets C_min
 XCf3    osc     vss     cap_cmim w=7.071u  l=7.071u  $ sets C_min
+
+* ---- plate hold level
+* vmid sits where a PMOS and an NMOS diode carry the same current, near
+* VDD/2 at every corner, while en is high (none flows while it is low).
+* Their output resistance, a few kohm, settles it within some 20 ns of en
+* and keeps the plates' rectified currents from moving it; the decap takes
+* their harmonic currents.
+XMvs    vmt     enb     vdd     vdd  sg13_lv_pmos w=3u     l=0.13u  as=0.87p    ad=0.87p    ps=6.58u    pd=6.58u
+XMvp    vmid    vmid    vmt     vdd  sg13_lv_pmos w=3u     l=0.5u   as=0.87p    ad=0.87p    ps=6.58u    pd=6.58u
+XMvn    vmid    vmid    vmb     vss  sg13_lv_nmos w=1u     l=0.5u   as=0.29p    ad=0.29p    ps=2.58u    pd=2.58u
+XMve    vmb     en      vss     vss  sg13_lv_nmos w=1u     l=0.13u  as=0.29p    ad=0.29p    ps=2.58u    pd=2.58u
+XCvm    vmid    vss     cap_cmim w=20u     l=20u
 
 * ---- wire loads
 XCwn1   n1      vss     cparasitic c=8f  $ about 70 um of Metal2 along the bank at 0.11 fF/um

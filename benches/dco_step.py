@@ -3,6 +3,8 @@
 # ==============================================================================
 """Steps of the fine code at band 53 (near 1 GHz at typ), at the corner in force.
 
+With --linearity it measures the fine DAC's local gain instead (see linearity()).
+
 Each step holds code A for HOLD_NS, then changes to code B with real edges, and
 the DCO output is timed period by period. Printed for each step: the final
 frequency change, the time after which the frequency stays within 20 % of it,
@@ -14,14 +16,16 @@ three standard deviations in the settled tail, exceeds 20 % of its change is
 printed as unresolved, with its mean over 3 to 13 ns, and counted in
 step_unresolved instead.
 """
+import argparse
 import os
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches import measure, spicerun  # noqa: E402
+from benches import dco, measure, spicerun  # noqa: E402
 
 BAND = 53
 STEPS = [("up40", 1393, 1433), ("down40", 1433, 1393),
@@ -34,6 +38,10 @@ AVERAGE_PERIODS = 2      # frequency over this many periods ending at each edge
 TOLERANCE = 0.2
 STEP_PS = 10.0
 EDGE_PS = 40.0
+GAIN_CODES = tuple(range(0, 2048, 256)) + (2047,)   # the local gain is judged at these
+GAIN_SPAN = 128                                     # over +-GAIN_SPAN codes about each
+GAIN_M = (5, 7, 10)                                 # at the bands these M use
+F_REF = 50e6
 
 
 def deck(a, b, wave):
@@ -106,7 +114,59 @@ def analyse(path, hold_path, vdd):
                 mean_early=mean_early, series=(ta, freq[after]))
 
 
+def local_gains(codes, freqs):
+    """Gain per LSB relative to f at each of GAIN_CODES, over +-GAIN_SPAN (one-sided at the ends)."""
+    f = dict(zip(codes, freqs))
+    gains = []
+    for c in GAIN_CODES:
+        lo, hi = max(0, c - GAIN_SPAN), min(dco.FINE_MAX, c + GAIN_SPAN)
+        if lo == c:
+            hi = c + GAIN_SPAN
+        if hi == c:
+            lo = c - GAIN_SPAN
+        gains.append((f[hi] - f[lo]) / (hi - lo) / f[c])
+    return np.array(gains)
+
+
+def linearity():
+    """The fine DAC's local gain per LSB at nine codes in the bands that M = 5, 7 and 10 use.
+
+    Each band is the one whose mid-scale frequency lies nearest 2 M f_REF (the
+    code search of benches/dco.py). The DCO runs at every GAIN_SPAN code of the
+    band (benches/decks/dco_code.sp); the gain at each judged code is the slope
+    over +-GAIN_SPAN codes about it, relative to its frequency. Prints each
+    band's gains and their worst ratio to the band's mean, and the worst over
+    the bands as fine_gain_dev_pct (|gain / mean - 1|, percent).
+    """
+    t0 = time.time()
+    c = spicerun.corner()
+    vdd = c["vdd"]
+    folder = spicerun.run_dir("dco_linearity")
+    codes = sorted(set(range(0, 2048, GAIN_SPAN)) | {dco.FINE_MAX, dco.FINE_MAX - GAIN_SPAN})
+    worst = 0.0
+    print(f"# corner {c['name']}, schematic; local gain over +-{GAIN_SPAN} codes, ppm per LSB")
+    for m in GAIN_M:
+        band, _, _, f_meas = dco.find_code(2 * m * F_REF, folder / f"find_m{m}")
+        freqs = dco.measure_codes([(band, code, f_meas) for code in codes], folder, f"m{m}", vdd)
+        if np.any(np.diff(freqs) <= 0):
+            print(f"# M = {m}, band {band}: the fine curve is not monotonic over these codes")
+        gains = local_gains(codes, freqs)
+        dev = np.abs(gains / gains.mean() - 1.0) * 100
+        worst = max(worst, float(dev.max()))
+        print(f"# M = {m}, band {band}: f {freqs[0] / 1e6:.2f} to {freqs[-1] / 1e6:.2f} MHz "
+              f"({(freqs[-1] / freqs[0] - 1) * 100:.2f} %), gains "
+              + " ".join(f"{g * 1e6:.1f}" for g in gains) + f", mean {gains.mean() * 1e6:.2f}")
+        print(f"fine_gain_dev_pct_m{m} = {dev.max():.1f}")
+    print(f"fine_gain_dev_pct = {worst:.1f}")
+    print(f"minutes = {(time.time() - t0) / 60:.2f}")
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--linearity", action="store_true", help="the fine DAC's local gain instead")
+    if parser.parse_args().linearity:
+        linearity()
+        return
     vdd = spicerun.corner()["vdd"]
     folder = spicerun.run_dir("dco_step")
     jobs = []
@@ -142,8 +202,9 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except spicerun.SimulationError as err:
+    except (spicerun.SimulationError, dco.DcoError) as err:
         print(f"dco_step bench failed: {err}", file=sys.stderr)
         sys.exit(1)
     except measure.MeasureError as err:
         print(f"dco_step bench could not measure: {err}", file=sys.stderr)
+        sys.exit(1)

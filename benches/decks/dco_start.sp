@@ -1,9 +1,11 @@
 * ==============================================================================
-* dco_start.sp  --  DCO start-up from en rising
+* dco_start.sp  --  DCO after en rises or after a band change
 * ==============================================================================
-* Set by the bench script in bench.inc: corner, cells, the code's bit levels
-* (vb0..vb5, vf0..vf10), en's level before the edge (ven0: 0 for the start-up
-* run, vdd for the settled run), the edge time ten, tstop and tmax.
+* Set by the bench script in bench.inc: corner, cells, the fine code's bit
+* levels (vf0..vf10), the band's bit levels before (vb0..vb5) and after
+* (vc0..vc5) its edge at tband, en's level before its edge (ven0: 0 when the
+* run starts the DCO, vdd when it starts enabled), en's edge time ten, tstop
+* and tmax.
 
 * ------------------------------------------------------------------------------
 * Include
@@ -13,8 +15,8 @@
 * ------------------------------------------------------------------------------
 * Parameters
 * ------------------------------------------------------------------------------
-.param tedge=40p          $ en from a register
-.param ren=200            $ its driver's output resistance
+.param tedge=40p          $ en and band bits from a register
+.param rdrv=200           $ its drivers' output resistance
 .csparam tstop={tstop}
 .csparam tmax={tmax}
 .option method=trap
@@ -24,13 +26,19 @@
 * ------------------------------------------------------------------------------
 Vdd    vdd   0  {vdd}
 Vens   ens   0  pwl(0 {ven0} {ten} {ven0} {ten+tedge} {vdd})
-Ren    ens   en {ren}
-Vbit0  b0    0  dc {vb0}
-Vbit1  b1    0  dc {vb1}
-Vbit2  b2    0  dc {vb2}
-Vbit3  b3    0  dc {vb3}
-Vbit4  b4    0  dc {vb4}
-Vbit5  b5    0  dc {vb5}
+Ren    ens   en {rdrv}
+Vbs0   bs0   0  pwl(0 {vb0} {tband} {vb0} {tband+tedge} {vc0})
+Vbs1   bs1   0  pwl(0 {vb1} {tband} {vb1} {tband+tedge} {vc1})
+Vbs2   bs2   0  pwl(0 {vb2} {tband} {vb2} {tband+tedge} {vc2})
+Vbs3   bs3   0  pwl(0 {vb3} {tband} {vb3} {tband+tedge} {vc3})
+Vbs4   bs4   0  pwl(0 {vb4} {tband} {vb4} {tband+tedge} {vc4})
+Vbs5   bs5   0  pwl(0 {vb5} {tband} {vb5} {tband+tedge} {vc5})
+Rb0    bs0   b0 {rdrv}
+Rb1    bs1   b1 {rdrv}
+Rb2    bs2   b2 {rdrv}
+Rb3    bs3   b3 {rdrv}
+Rb4    bs4   b4 {rdrv}
+Rb5    bs5   b5 {rdrv}
 Vfin0  f0    0  dc {vf0}
 Vfin1  f1    0  dc {vf1}
 Vfin2  f2    0  dc {vf2}
@@ -62,8 +70,9 @@ Cckb   ckb   0  10f
 * ------------------------------------------------------------------------------
 * Measures
 * ------------------------------------------------------------------------------
-* CK for the frequency; the bias nodes to show how they settle.
-.save v(ck) v(pbias) v(nbias) v(xdco.pgate) v(xdco.ngate)
+* CK for the frequency; the bias nodes and one plate of each of the two
+* largest bits, to show how they settle.
+.save v(ck) v(pbias) v(nbias) v(xdco.pgate) v(xdco.ngate) v(xdco.vmid) v(xdco.p15) v(xdco.p14)
 
 * ------------------------------------------------------------------------------
 * Control
@@ -73,6 +82,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran $&tmax $&tstop 0 $&tmax
-wrdata dco_start.dat v(ck) v(pbias) v(nbias) v(xdco.pgate) v(xdco.ngate)
+wrdata dco_start.dat v(ck) v(pbias) v(nbias) v(xdco.pgate) v(xdco.ngate) v(xdco.vmid) v(xdco.p15) v(xdco.p14)
 .endc
 .end

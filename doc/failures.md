@@ -49,17 +49,31 @@ of them were met on the schematic.
    the total to -85.1 dBc/Hz (typ; -85.9 at slow). Open: the pgate and ngate diodes' flicker (-87.3 in all)
    needs about sixteen times their gate area, and a length above 0.26 um shifts the mirror into the ring
    (1.04 um at the same W/L gave 774 MHz against 1000 MHz at the same code).
-12. Open: after en rises, the DCO's frequency still creeps from +115 to +360 ppm between 200 and 800 ns
+12. After en rises, the DCO's frequency crept from +115 to +360 ppm between 200 and 800 ns
    at typ (+409 ppm left at 1 us; +649 at slow) against a run with en high from the start
    (benches/dco_start.py, schematic, by hand, before and after the eight-unit reference). The reference's
    pbias and nbias are within 0.2 mV of their final values by 300 ns; the ring's local pgate and ngate are
-   still 8 to 10 mV off at the end of the run. The cause is not found. The loop bench's runs let the loop
+   still 8 to 10 mV off at the end of the run. Cause and fix: item 14. The loop bench's runs let the loop
    take it up before their windows (settling 16 REF cycles, then 12 more in lock), and the logic's
    acquisition and lock detection run long after it.
 13. The reference bench's settling measure failed at ss and at ff at -40 C: with trapezoidal integration the
    ammeters' currents rang from step to step by 4 % once the bias had settled. The deck
    (benches/decks/iref_op.sp) uses Gear integration, and the reference settles within 1 % 50 to 122 ns
    after en at every corner and crossing (schematic; DUMAQ block benches at the crossings, section 3).
+14. The DCO crept for microseconds after every band change and after enable: at typ, band 53, fine 1434
+   it sat 293 ppm from its 1 us frequency 200 ns after en (item 12). An off band capacitor's switched plate
+   floated, and its mean level climbed by leakage (0.287 V at 100 ns, 0.365 V at 990 ns), which moved the
+   off switch's junction capacitance. Each switched plate is now held at a local level vmid (a PMOS and an
+   NMOS diode in series, gated by en, 0.55 V at typ) by a small transmission gate that its bit turns on
+   (R_hold C at most 16 ns at slow, bit 5), so the plate swings about vmid and its mean holds. The first
+   vmid, at 1 um / 1 um, settled with about 50 ns from en and left 184 ppm at 200 ns (typ); the stack is
+   now three times wider at half the length. At slow the lower fine DAC's diode (plow) then still slewed
+   down from VDD on about 1 uA for some 300 ns (14 mV off at 200 ns, 76 ppm); it is held low while en is
+   low and settles from below at the diode's own current. The DCO start bench now reads the drift from
+   200 ns to 2 us after en and after a one-band step into the code for 1 GHz against the same run's last
+   200 ns: 12.4 and 12.3 ppm at typ, 18.7 and 6.4 at slow, 19.1 and 10.7 at fast (benches/dco_start.py,
+   schematic, by hand on this branch), against the project's 50 ppm rows. Holding the plates at
+   0.55 V instead of about 0.3 V lowers their junction capacitance, so the same code runs 2.2 % faster.
 
 ## 2. Clock buffer, divider and output buffers
 
