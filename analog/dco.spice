@@ -11,29 +11,32 @@
 
 * ---- ring
 * Inverters at minimum length: at twice it the slowest corner misses 1 GHz.
-* The starving sources run at twice minimum length and set the current at
-* both rails, so the swing centres on VDD/2.
+* The starving sources set the current at both rails, so the swing centres
+* on VDD/2. They and the bias diodes run at four times minimum length, at
+* twice the width, for a quarter of the flicker of their bias.
 XMp1    n1      osc     top1    vdd  sg13_lv_pmos w=4u     l=0.13u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u    m=10
 XMn1    n1      osc     bot1    vss  sg13_lv_nmos w=4u     l=0.13u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u    m=5
-XMsp1   top1    pgate   vdd     vdd  sg13_lv_pmos w=4u     l=0.26u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u    m=20
-XMsn1   bot1    ngate   vss     vss  sg13_lv_nmos w=4u     l=0.26u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u    m=10
+XMsp1   top1    pgate   vdd     vdd  sg13_lv_pmos w=4u     l=0.52u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u    m=40
+XMsn1   bot1    ngate   vss     vss  sg13_lv_nmos w=4u     l=0.52u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u    m=20
 XMp2    n2      n1      top2    vdd  sg13_lv_pmos w=4u     l=0.13u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u    m=10
 XMn2    n2      n1      bot2    vss  sg13_lv_nmos w=4u     l=0.13u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u    m=5
-XMsp2   top2    pgate   vdd     vdd  sg13_lv_pmos w=4u     l=0.26u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u    m=20
-XMsn2   bot2    ngate   vss     vss  sg13_lv_nmos w=4u     l=0.26u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u    m=10
+XMsp2   top2    pgate   vdd     vdd  sg13_lv_pmos w=4u     l=0.52u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u    m=40
+XMsn2   bot2    ngate   vss     vss  sg13_lv_nmos w=4u     l=0.52u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u    m=20
 XMp3    osc     n2      top3    vdd  sg13_lv_pmos w=4u     l=0.13u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u    m=10
 XMn3    osc     n2      bot3    vss  sg13_lv_nmos w=4u     l=0.13u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u    m=5
-XMsp3   top3    pgate   vdd     vdd  sg13_lv_pmos w=4u     l=0.26u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u    m=20
-XMsn3   bot3    ngate   vss     vss  sg13_lv_nmos w=4u     l=0.26u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u    m=10
+XMsp3   top3    pgate   vdd     vdd  sg13_lv_pmos w=4u     l=0.52u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u    m=40
+XMsn3   bot3    ngate   vss     vss  sg13_lv_nmos w=4u     l=0.52u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u    m=20
 
 * ---- local bias
 * pgate carries the main current and the fine DAC, and ngate copies it.
 * Ring sources are 13 times the diodes: the ring runs lightly starved.
 * The diodes' currents set how fast pgate and ngate follow the fine code
-* (about 1 ns against the ring sources' gates, with no extra decoupling).
-XMdp    pgate   pgate   vdd     vdd  sg13_lv_pmos w=6u     l=0.26u  as=1.74p    ad=1.74p    ps=12.58u   pd=12.58u
-XMpn    ngate   pgate   vdd     vdd  sg13_lv_pmos w=8u     l=0.26u  as=2.32p    ad=2.32p    ps=16.58u   pd=16.58u
-XMdn    ngate   ngate   vss     vss  sg13_lv_nmos w=3u     l=0.26u  as=0.87p    ad=0.87p    ps=6.58u    pd=6.58u
+* (a few ns against the ring sources' gates, with no extra decoupling).
+* No RC filter: the thin-oxide sources' gate leakage would move a filtered
+* node for tens of microseconds after any bypass opened.
+XMdp    pgate   pgate   vdd     vdd  sg13_lv_pmos w=4u     l=0.52u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u    m=3
+XMpn    ngate   pgate   vdd     vdd  sg13_lv_pmos w=4u     l=0.52u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u    m=4
+XMdn    ngate   ngate   vss     vss  sg13_lv_nmos w=3u     l=0.52u  as=0.87p    ad=0.87p    ps=6.58u    pd=6.58u    m=2
 XMmain  pgate   nbias   vss     vss  sg13_lv_nmos w=3.75u  l=2u     as=1.087p   ad=1.087p   ps=8.08u    pd=8.08u    m=24  $ fine code 0 current, PTAT
 * The reference current rises with temperature and would speed the ring
 * by 30 % from -40 to 125 C. A long device with its gate on en adds a
@@ -48,16 +51,20 @@ XMpo    pgate   en      vdd     vdd  sg13_lv_pmos w=1u     l=0.13u  as=0.29p    
 XMno    ngate   enb     vss     vss  sg13_lv_nmos w=1u     l=0.13u  as=0.29p    ad=0.29p    ps=2.58u    pd=2.58u
 
 * ---- fine DAC bias
-* A local copy of nbias feeds the DAC units, so their switching never
-* reaches the reference's own loop. pdump takes the steered-off current
+* The units mirror nloc, whose diode carries a fixed share of pgate's own
+* current, so each LSB is a fixed share of the ring current at every code:
+* the DCO's gain per LSB relative to f holds across the fine range (a unit
+* current fixed by the reference fell by a third from code 0 to 2047). The
+* loop this closes has a gain of about 0.23 at full code. The units' switching
+* never reaches the reference's own loop. pdump takes the steered-off current
 * at about the pgate level, so a unit's drain barely moves when it is
 * steered. plow holds one upper unit, so lower steps follow upper ones. A
 * half-width shorted dummy on the opposite phase beside each pgate switch
 * takes back the charge the switch's gate puts on pgate.
-XMlc    nloc    pbias   vdd     vdd  sg13_lv_pmos w=16u     l=2u     as=4.64p     ad=4.64p     ps=32.58u  pd=32.58u   m=2  $ twice the reference branch
-XMln    nloc    nloc    vss     vss  sg13_lv_nmos w=8u      l=2u     as=2.32p     ad=2.32p     ps=16.58u  pd=16.58u   $ same as the reference diode, so units carry twice
+XMlc    nloc    pgate   vdd     vdd  sg13_lv_pmos w=1.8u    l=0.52u  as=0.522p    ad=0.522p    ps=4.18u   pd=4.18u    $ 0.15 of pgate's diode current
+XMln    nloc    nloc    vss     vss  sg13_lv_nmos w=8u      l=2u     as=2.32p     ad=2.32p     ps=16.58u  pd=16.58u   $ the units' diode
 XMst    pdump   nloc    vss     vss  sg13_lv_nmos w=2.99u   l=2u     as=0.8671p   ad=0.8671p   ps=6.56u   pd=6.56u   m=3  $ standing current, keeps pdump biased at full code
-XMpd    pdump   pdump   vdd     vdd  sg13_lv_pmos w=1u      l=0.26u  as=0.29p     ad=0.29p     ps=2.58u   pd=2.58u    $ near pgate at mid code
+XMpd    pdump   pdump   vdd     vdd  sg13_lv_pmos w=2u      l=0.52u  as=0.58p     ad=0.58p     ps=4.58u   pd=4.58u    $ near pgate at mid code
 XMlo    plow    nloc    vss     vss  sg13_lv_nmos w=0.28u   l=2u     as=0.0812p   ad=0.0812p   ps=1.14u   pd=1.14u    $ one upper unit
 XMpl    plow    plow    vdd     vdd  sg13_lv_pmos w=2.4u    l=2u     as=0.696p    ad=0.696p    ps=5.38u   pd=5.38u   m=6  $ 48 lower LSB units: the units' higher drain voltage adds a third
 XCpl    vdd     plow    cap_cmim w=10u     l=10u  $ holds plow against the steering kicks
@@ -150,7 +157,7 @@ XMip10  fi10    f10     vdd     vdd  sg13_lv_pmos w=0.6u    l=0.13u  as=0.174p  
 * keep R_on * C near 25 ps for every bit. While a switch is off, a small
 * transmission gate that its bit turns on holds the plate at vmid, so the
 * plate swings about VDD/2 and never creeps by leakage. Gate sizes keep
-* R_hold * C under 30 ns at slow (bit 5: 27 kohm, 0.59 pF, 16 ns) with
+* R_hold * C under 30 ns at slow (bit 5: 27 kohm, 0.65 pF, 18 ns) with
 * under 0.2 fF of junction on a plate.
 XMbn0   sw0     b0      vss     vss  sg13_lv_nmos w=0.5u   l=0.13u  as=0.145p   ad=0.145p   ps=1.58u    pd=1.58u
 XMbp0   sw0     b0      vdd     vdd  sg13_lv_pmos w=1u     l=0.13u  as=0.29p    ad=0.29p    ps=2.58u    pd=2.58u
@@ -164,75 +171,75 @@ XMbn4   sw4     b4      vss     vss  sg13_lv_nmos w=0.5u   l=0.13u  as=0.145p   
 XMbp4   sw4     b4      vdd     vdd  sg13_lv_pmos w=1u     l=0.13u  as=0.29p    ad=0.29p    ps=2.58u    pd=2.58u
 XMbn5   sw5     b5      vss     vss  sg13_lv_nmos w=0.5u   l=0.13u  as=0.145p   ad=0.145p   ps=1.58u    pd=1.58u
 XMbp5   sw5     b5      vdd     vdd  sg13_lv_pmos w=1u     l=0.13u  as=0.29p    ad=0.29p    ps=2.58u    pd=2.58u
-XCb10   n1      p10     cap_cmim w=3.464u  l=3.464u
+XCb10   n1      p10     cap_cmim w=3.633u  l=3.633u
 XMs10   p10     sw0     vss     vss  sg13_lv_nmos w=1u     l=0.13u  as=0.29p    ad=0.29p    ps=2.58u    pd=2.58u
 XMhn10  p10     b0      vmid    vss  sg13_lv_nmos w=0.15u    l=1.2u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMhp10  p10     sw0     vmid    vdd  sg13_lv_pmos w=0.15u    l=1.2u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XCb20   n2      p20     cap_cmim w=3.464u  l=3.464u
+XCb20   n2      p20     cap_cmim w=3.633u  l=3.633u
 XMs20   p20     sw0     vss     vss  sg13_lv_nmos w=1u     l=0.13u  as=0.29p    ad=0.29p    ps=2.58u    pd=2.58u
 XMhn20  p20     b0      vmid    vss  sg13_lv_nmos w=0.15u    l=1.2u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMhp20  p20     sw0     vmid    vdd  sg13_lv_pmos w=0.15u    l=1.2u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XCb30   osc     p30     cap_cmim w=3.464u  l=3.464u
+XCb30   osc     p30     cap_cmim w=3.633u  l=3.633u
 XMs30   p30     sw0     vss     vss  sg13_lv_nmos w=1u     l=0.13u  as=0.29p    ad=0.29p    ps=2.58u    pd=2.58u
 XMhn30  p30     b0      vmid    vss  sg13_lv_nmos w=0.15u    l=1.2u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMhp30  p30     sw0     vmid    vdd  sg13_lv_pmos w=0.15u    l=1.2u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XCb11   n1      p11     cap_cmim w=4.899u  l=4.899u
+XCb11   n1      p11     cap_cmim w=5.138u  l=5.138u
 XMs11   p11     sw1     vss     vss  sg13_lv_nmos w=2u     l=0.13u  as=0.58p    ad=0.58p    ps=4.58u    pd=4.58u
 XMhn11  p11     b1      vmid    vss  sg13_lv_nmos w=0.15u    l=1.2u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMhp11  p11     sw1     vmid    vdd  sg13_lv_pmos w=0.15u    l=1.2u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XCb21   n2      p21     cap_cmim w=4.899u  l=4.899u
+XCb21   n2      p21     cap_cmim w=5.138u  l=5.138u
 XMs21   p21     sw1     vss     vss  sg13_lv_nmos w=2u     l=0.13u  as=0.58p    ad=0.58p    ps=4.58u    pd=4.58u
 XMhn21  p21     b1      vmid    vss  sg13_lv_nmos w=0.15u    l=1.2u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMhp21  p21     sw1     vmid    vdd  sg13_lv_pmos w=0.15u    l=1.2u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XCb31   osc     p31     cap_cmim w=4.899u  l=4.899u
+XCb31   osc     p31     cap_cmim w=5.138u  l=5.138u
 XMs31   p31     sw1     vss     vss  sg13_lv_nmos w=2u     l=0.13u  as=0.58p    ad=0.58p    ps=4.58u    pd=4.58u
 XMhn31  p31     b1      vmid    vss  sg13_lv_nmos w=0.15u    l=1.2u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMhp31  p31     sw1     vmid    vdd  sg13_lv_pmos w=0.15u    l=1.2u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XCb12   n1      p12     cap_cmim w=6.928u  l=6.928u
+XCb12   n1      p12     cap_cmim w=7.266u  l=7.266u
 XMs12   p12     sw2     vss     vss  sg13_lv_nmos w=4u     l=0.13u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u
 XMhn12  p12     b2      vmid    vss  sg13_lv_nmos w=0.15u    l=1.2u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMhp12  p12     sw2     vmid    vdd  sg13_lv_pmos w=0.15u    l=1.2u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XCb22   n2      p22     cap_cmim w=6.928u  l=6.928u
+XCb22   n2      p22     cap_cmim w=7.266u  l=7.266u
 XMs22   p22     sw2     vss     vss  sg13_lv_nmos w=4u     l=0.13u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u
 XMhn22  p22     b2      vmid    vss  sg13_lv_nmos w=0.15u    l=1.2u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMhp22  p22     sw2     vmid    vdd  sg13_lv_pmos w=0.15u    l=1.2u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XCb32   osc     p32     cap_cmim w=6.928u  l=6.928u
+XCb32   osc     p32     cap_cmim w=7.266u  l=7.266u
 XMs32   p32     sw2     vss     vss  sg13_lv_nmos w=4u     l=0.13u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u
 XMhn32  p32     b2      vmid    vss  sg13_lv_nmos w=0.15u    l=1.2u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMhp32  p32     sw2     vmid    vdd  sg13_lv_pmos w=0.15u    l=1.2u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XCb13   n1      p13     cap_cmim w=9.798u  l=9.798u
+XCb13   n1      p13     cap_cmim w=10.28u  l=10.28u
 XMs13   p13     sw3     vss     vss  sg13_lv_nmos w=4u     l=0.13u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u    m=2
 XMhn13  p13     b3      vmid    vss  sg13_lv_nmos w=0.15u    l=0.6u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMhp13  p13     sw3     vmid    vdd  sg13_lv_pmos w=0.15u    l=0.6u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XCb23   n2      p23     cap_cmim w=9.798u  l=9.798u
+XCb23   n2      p23     cap_cmim w=10.28u  l=10.28u
 XMs23   p23     sw3     vss     vss  sg13_lv_nmos w=4u     l=0.13u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u    m=2
 XMhn23  p23     b3      vmid    vss  sg13_lv_nmos w=0.15u    l=0.6u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMhp23  p23     sw3     vmid    vdd  sg13_lv_pmos w=0.15u    l=0.6u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XCb33   osc     p33     cap_cmim w=9.798u  l=9.798u
+XCb33   osc     p33     cap_cmim w=10.28u  l=10.28u
 XMs33   p33     sw3     vss     vss  sg13_lv_nmos w=4u     l=0.13u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u    m=2
 XMhn33  p33     b3      vmid    vss  sg13_lv_nmos w=0.15u    l=0.6u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMhp33  p33     sw3     vmid    vdd  sg13_lv_pmos w=0.15u    l=0.6u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XCb14   n1      p14     cap_cmim w=13.86u  l=13.86u
+XCb14   n1      p14     cap_cmim w=14.54u  l=14.54u
 XMs14   p14     sw4     vss     vss  sg13_lv_nmos w=4u     l=0.13u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u    m=4
 XMhn14  p14     b4      vmid    vss  sg13_lv_nmos w=0.15u    l=0.3u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMhp14  p14     sw4     vmid    vdd  sg13_lv_pmos w=0.15u    l=0.3u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XCb24   n2      p24     cap_cmim w=13.86u  l=13.86u
+XCb24   n2      p24     cap_cmim w=14.54u  l=14.54u
 XMs24   p24     sw4     vss     vss  sg13_lv_nmos w=4u     l=0.13u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u    m=4
 XMhn24  p24     b4      vmid    vss  sg13_lv_nmos w=0.15u    l=0.3u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMhp24  p24     sw4     vmid    vdd  sg13_lv_pmos w=0.15u    l=0.3u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XCb34   osc     p34     cap_cmim w=13.86u  l=13.86u
+XCb34   osc     p34     cap_cmim w=14.54u  l=14.54u
 XMs34   p34     sw4     vss     vss  sg13_lv_nmos w=4u     l=0.13u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u    m=4
 XMhn34  p34     b4      vmid    vss  sg13_lv_nmos w=0.15u    l=0.3u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
 XMhp34  p34     sw4     vmid    vdd  sg13_lv_pmos w=0.15u    l=0.3u   as=0.0435p ad=0.0435p ps=0.88u pd=0.88u
-XCb15   n1      p15     cap_cmim w=19.6u   l=19.6u
+XCb15   n1      p15     cap_cmim w=20.56u  l=20.56u
 XMs15   p15     sw5     vss     vss  sg13_lv_nmos w=4u     l=0.13u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u    m=8
 XMhn15  p15     b5      vmid    vss  sg13_lv_nmos w=0.3u    l=0.3u   as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMhp15  p15     sw5     vmid    vdd  sg13_lv_pmos w=0.3u    l=0.3u   as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XCb25   n2      p25     cap_cmim w=19.6u   l=19.6u
+XCb25   n2      p25     cap_cmim w=20.56u  l=20.56u
 XMs25   p25     sw5     vss     vss  sg13_lv_nmos w=4u     l=0.13u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u    m=8
 XMhn25  p25     b5      vmid    vss  sg13_lv_nmos w=0.3u    l=0.3u   as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMhp25  p25     sw5     vmid    vdd  sg13_lv_pmos w=0.3u    l=0.3u   as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XCb35   osc     p35     cap_cmim w=19.6u   l=19.6u
+XCb35   osc     p35     cap_cmim w=20.56u  l=20.56u
 XMs35   p35     sw5     vss     vss  sg13_lv_nmos w=4u     l=0.13u  as=1.16p    ad=1.16p    ps=8.58u    pd=8.58u    m=8
 XMhn35  p35     b5      vmid    vss  sg13_lv_nmos w=0.3u    l=0.3u   as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMhp35  p35     sw5     vmid    vdd  sg13_lv_pmos w=0.3u    l=0.3u   as=0.087p ad=0.087p ps=1.18u pd=1.18u

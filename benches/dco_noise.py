@@ -60,7 +60,7 @@ RING = ("xmp1", "xmn1", "xmsp1", "xmsn1")
 COPY = {"xmp": "xmp1", "xmn": "xmn1", "xmsp": "xmsp1", "xmsn": "xmsn1"}
 BIAS_DEVICES = {"xmdp", "xmpn", "xmdn", "xmmain", "xmctat", "xmlc", "xmln",
                 "xmei", "xmep", "xmpo", "xmno"}
-DAC_DEVICES = re.compile(r"^xm(st|pd|lo|pl|fu\d+|fs\d+|fd\d+|fx\d+|fl\d+|ft\d+|fe\d+|in\d+|ip\d+)$")
+DAC_DEVICES = re.compile(r"^xm(st|pd|lo|pl|plo|fu\d+|fs\d+|fd\d+|fx\d+|fl\d+|ft\d+|fe\d+|in\d+|ip\d+)$")
 WAVE_COLUMNS = ["v(xdco.n1)", "v(xdco.n2)", "v(osc)", "v(xdco.top1)", "v(xdco.bot1)",
                 "v(xdco.pgate)", "v(xdco.ngate)"]
 

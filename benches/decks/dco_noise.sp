@@ -66,8 +66,8 @@ Cckb   ckb   0  10f
 .subckt ringcopy vdd vss in out pg ng
 XMp    out  in   top  vdd  sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=10
 XMn    out  in   bot  vss  sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=5
-XMsp   top  pg   vdd  vdd  sg13_lv_pmos w=4u l=0.26u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=20
-XMsn   bot  ng   vss  vss  sg13_lv_nmos w=4u l=0.26u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=10
+XMsp   top  pg   vdd  vdd  sg13_lv_pmos w=4u l=0.52u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=40
+XMsn   bot  ng   vss  vss  sg13_lv_nmos w=4u l=0.52u as=1.16p ad=1.16p ps=8.58u pd=8.58u m=20
 .ends ringcopy
 
 * Unity buffers give the copies the DCO's pgate and ngate, with their noise,

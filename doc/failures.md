@@ -64,7 +64,7 @@ of them were met on the schematic.
    it sat 293 ppm from its 1 us frequency 200 ns after en (item 12). An off band capacitor's switched plate
    floated, and its mean level climbed by leakage (0.287 V at 100 ns, 0.365 V at 990 ns), which moved the
    off switch's junction capacitance. Each switched plate is now held at a local level vmid (a PMOS and an
-   NMOS diode in series, gated by en, 0.55 V at typ) by a small transmission gate that its bit turns on
+   NMOS diode in series, gated by en: 0.55 V and 19 uA at typ, 12 to 33 uA over the corners) by a small transmission gate that its bit turns on
    (R_hold C at most 16 ns at slow, bit 5), so the plate swings about vmid and its mean holds. The first
    vmid, at 1 um / 1 um, settled with about 50 ns from en and left 184 ppm at 200 ns (typ); the stack is
    now three times wider at half the length. At slow the lower fine DAC's diode (plow) then still slewed
@@ -74,6 +74,44 @@ of them were met on the schematic.
    200 ns: 12.4 and 12.3 ppm at typ, 18.7 and 6.4 at slow, 19.1 and 10.7 at fast (benches/dco_start.py,
    schematic, by hand on this branch), against the project's 50 ppm rows. Holding the plates at
    0.55 V instead of about 0.3 V lowers their junction capacitance, so the same code runs 2.2 % faster.
+15. The DCO's phase noise was -85.1 dBc/Hz at 1 MHz at 1 GHz (typ, band 53, fine 1434) against the plan's
+   -92: the reference's thermal noise mirrored into pgate (-89.4) and the flicker of the pgate diode (-88.8
+   alone) and of the ngate copy and diode (-95.6, -97.5). Two fixes were weighed (section 6, item 7): an RC
+   filter of the bias with a start-up bypass, which failed the drift rows by simulation, and the diodes and
+   ring sources scaled in length together, which was taken. The starving sources and the pgate diode, the
+   ngate copy and diode and the dump diode now run at 0.52 um and twice the width (the same ratios, four
+   times the gate area), and with item 16's fine DAC and item 17's band bank the DCO gives -88.3 dBc/Hz
+   at typ (band 50, fine 1311), -88.6 at slow and -88.8 at fast (benches/dco_noise.py, schematic, by
+   hand on this branch). The flicker of the bias fell 5 dB (-92.2); its thermal part is now the largest
+   (-90.9, the reference alone -91.3), and no scaling inside the DCO removes it. Open: -92 is missed by
+   3.7 dB at typ.
+16. The fine DAC compressed near full scale: at slow the local gain per LSB fell from 50.9 to 32.1 ppm across
+   the fine range at band 40 (M = 5), 23.8 % from its mean at worst (benches/dco_step.py --linearity,
+   schematic, by hand on this branch, on item 14's DCO). Its units mirrored a fixed current from the
+   reference, so each LSB was a fixed current while the ring's current rose by a quarter over the range
+   (the gain relative to f fell as 1/I), the ring's own sensitivity to current fell by about a tenth, and
+   the last 128 codes lost a further 8 % to the dump node. The units' diode now takes a fixed share
+   (0.15) of pgate's own current, so each LSB is a share of the ring current at every code (a positive
+   loop of gain 0.23 at full code). The worst deviation of the local gain from its band's mean over the
+   bands of M = 5, 7 and 10 is now 11.0 % at slow (the last 128 codes, still short by about a tenth at
+   the dump node), 6.3 % at typ and 4.0 % at fast, with fine ranges of 7.5 to 8.8 % (slow), 10.5 to
+   12.0 % (typ) and 13.4 to 15.2 % (fast) (`make dco-linearity`, 3.5 to 6 minutes). A copy of 0.18
+   gave ranges of 9 to 10.5 % at slow but 13 to 15 % at typ. Half the copy with half the old reference unit held the
+   gains at fast lower (44.5 to 60 ppm) but deviated by 14.2 % at slow, with 29.7 ppm at its lowest.
+   Open: the gain now spreads more over the corners than before (31 ppm at slow and 125 C to
+   72 ppm at fast, against 27 to 51 ppm over codes and corners before), because the ring's sensitivity
+   to its current differs by corner and a share of the ring's own current no longer offsets it; the
+   model bench's bandwidth over the corners has not been run on this DCO.
+17. With the bias of items 15 and 16 the lowest band ran faster: the dco bench gave 249.1 MHz at fast and
+   27 C against the specification's 250 MHz (schematic, by hand on this branch). The band capacitors are
+   now 10 % larger (bit 5 20.56 um square, R_hold C 18 ns at slow). The dco bench at 27, -40 and 125 C:
+   typ 157.9 to 163.0 MHz lowest, 971.9 to 985.4 MHz highest, 57.6 to 64.5 % least overlap; slow 107.7
+   to 112.9, 672.2 to 693.0, 29.3 to 39.1 %; fast 226.2 to 230.1, 1361.2 to 1391.6, 71.8 to 78.2 %
+   (`signoff sim signoff/dumaq.toml dco --corner C`, and by hand for fast at -40 and 125 C). The band
+   model's r, refitted to the typical corner's table (model/band_table.py --fit, bands up to 1.25 GHz),
+   is 0.0785 (0.0584 before), within 1.3 % of every band. The drift rows on this final DCO: 11.1 and
+   10.7 ppm at typ (band 50, fine 1311), 7.7 and 7.2 at slow (58, 928), 11.0 and 10.8 at fast (38, 1157)
+   (`signoff sim signoff/dumaq.toml dco_start --corner C`, 14 to 15 minutes each on one core).
 
 ## 2. Clock buffer, divider and output buffers
 
@@ -253,3 +291,21 @@ Phase path under mismatch (doc/phase_path.md):
 6. The model compared with itself read 7 % apart when the copy started in the middle of the first read's
    tap: the TDC cannot say where in that tap the loop's first FB fell, and the trajectories depend on it.
    The comparison takes the best of 16 places across that tap (under 5 % against itself).
+7. The jitter, third attempt: the DCO's bias noise (section 1, items 11 and 15). The first choice, an RC
+   filter where the ring sources take their bias, was checked against the DCO's 50 ppm drift rows. The
+   frequency moves 1.22 ppm per microvolt on either source gate (typ, by simulation), far less than the
+   source's gm/I suggests, so the resistor's own noise is small (R = 30 kohm with 20 pF would already sit
+   near -106 dBc/Hz at 1 MHz a side). But the thin-oxide sources' gates leak (0.32 nA a stage on the PMOS
+   side at typ, 0.85 nA at fast; about 1 nA in all on the NMOS side at fast), so once the bypass opens the
+   filtered node ramps at I_leak / C whatever R is. With 400 kohm and 20 pF on both gates and the bypass
+   opened 1 us after en (fast, band 42, fine 1033, a hand deck on this branch) both nodes moved about 50 uV
+   a microsecond and the DCO 120 ppm between 1.1 and 1.95 us. Meeting 50 ppm needs over 100 pF a side,
+   or a total offset I_leak R under about 40 ppm, which leaves a corner near 300 kHz and still fails at
+   fast by a few ppm with 40 pF a side. The static offset of that filter at slow and 125 C is I_leak R
+   times 1.22 ppm/uV: about 0.34 nA through 400 kohm, 170 ppm, on the PMOS side. A filter at the main
+   source's gate instead leaks less (57 pA, 1 Mohm, 20 pF: 57 uV, about 180 ppm, static at slow), but its
+   capacitor must charge from the reference at enable: at slow (band 59, fine 1709, hand deck) the DCO was
+   still -10 600 ppm off at 500 ns and -540 ppm at 800 ns. The diodes and ring sources scaled in length
+   together were taken (section 1, item 15): -88.3 dBc/Hz at typ, 3.7 dB short of the plan's budget, now
+   set by the reference's thermal noise (-91.3). Open: a quieter reference (more units), or a filter whose
+   leakage ramp and start-up meet the drift rows.

@@ -8,7 +8,7 @@ holds the equations.
 
 ## What is run
 
-The bench runs three ngspice jobs on the schematic: iref, dco and the clock buffer as its load (168
+The bench runs three ngspice jobs on the schematic: iref, dco and the clock buffer as its load (209
 MOSFETs; the noise deck adds 48 in its stage copies), with `trap`. The code is held by DC bit sources.
 
 1. **Unkicked ring** (`benches/decks/dco_isf.sp`, no charge): 25 ns of settling and 12 ns more, at 4 ps
@@ -27,7 +27,7 @@ MOSFETs; the noise deck adds 48 in its stage copies), with `trap`. The code is h
    copy's input and output are held at one bias point, and its sources sit on the DCO's own pgate and
    ngate through unity buffers. The current in the output's holding source is the noise that each device
    puts into n1 at that point. The DCO's own ring sits at its metastable operating point, which leaves
-   its local bias where it is in oscillation (pgate 0.3670 V both ways at typ). A weighted sum of the
+   its local bias where it is in oscillation (pgate 0.3870 V in oscillation, 0.3869 V held, at typ). A weighted sum of the
    copies' currents, with weights 3 Gamma(x_k) / (12 q_max omega_0), is the ring's relative frequency
    change. Its `.noise` gives each bias and fine-DAC device's frequency noise with the device's
    correlations kept.
@@ -42,7 +42,7 @@ stands for all three stages, and the ring's sources count three times.
 | ring NMOS | inverter NMOS and NMOS starving source, channel and other white noise | Gamma_eff,rms, white |
 | ring PMOS | inverter PMOS and PMOS starving source, white | Gamma_eff,rms, white |
 | ring flicker | flicker of the four ring devices | Gamma_eff,dc, 1/f^3 |
-| bias thermal | iref (beta multiplier and its resistor), pgate/ngate diodes, main source, CTAT source, local copy of nbias | relative frequency noise, white |
+| bias thermal | iref (beta multiplier and its resistor), pgate/ngate diodes, main source, CTAT source, the fine DAC units' diode and its copy of pgate | relative frequency noise, white |
 | bias flicker | the same devices' flicker | relative frequency noise, 1/f^3 |
 | fine DAC | DAC units, steering switches, dump and lower-DAC bias (they carry current at every code) | relative frequency noise, both |
 
@@ -50,41 +50,47 @@ White noise is read at 1 MHz and flicker at 10 kHz (as K = S f). Every PSD is si
 L = S_phi / 2. The ring devices' PSDs at the twelve points are interpolated, as amplitudes, onto 240
 phases of the cycle, where the fitted ISF is evaluated for Gamma_eff.
 
-## Figures at typ (schematic)
+## Figures (schematic)
 
-Run by hand: `python3 benches/dco_noise.py --plot doc/phase_noise.png` at typ (`make dco-noise`), on this
-landing's circuits (the reference as eight units, the clock buffer with its duty corrector). Its code
-search (`find_code(1e9)`) gave band 53, fine 1434. The PNG is the model's L(f) from the coefficients
-below, at 1.000 GHz.
+Run by hand on this branch: `python3 benches/dco_noise.py --plot doc/phase_noise.png` at typ (`make dco-noise`),
+and the same command at slow and fast (`DUMAQ_CORNER=slow`, `fast`), each at the code that its own search
+(`find_code(1e9)`) gave. The circuit is the DCO with its starving sources and bias diodes at 0.52 um and
+twice the width, and the fine DAC's units on a fixed share of pgate's current (doc/failures.md, section 1,
+items 15 to 17). The PNG is the model's L(f) at typ from the coefficients below.
 
-| | L at 1 MHz (dBc/Hz) | with the one-unit reference |
-|---|---|---|
-| ring NMOS | -111.3 | -111.3 |
-| ring PMOS | -108.6 | -108.6 |
-| ring flicker | -102.4 | -102.4 |
-| bias thermal | -89.4 | -81.1 |
-| bias flicker | -87.3 | -85.9 |
-| fine DAC | -109.1 | -109.2 |
-| **total** | **-85.1** | **-79.8** |
+| L at 1 MHz (dBc/Hz) | typ | slow | fast | typ before |
+|---|---|---|---|---|
+| code (band, fine) | 50, 1311 | 58, 928 | 38, 1157 | 53, 1434 |
+| ring NMOS | -111.3 | -108.6 | -113.7 | -111.3 |
+| ring PMOS | -108.9 | -106.4 | -110.9 | -108.6 |
+| ring flicker | -103.7 | -101.0 | -106.3 | -102.4 |
+| bias thermal | -90.9 | -90.9 | -91.8 | -89.4 |
+| bias flicker | -92.2 | -93.6 | -92.2 | -87.3 |
+| fine DAC | -108.9 | -111.2 | -108.7 | -109.1 |
+| **total** | **-88.3** | **-88.6** | **-88.8** | **-85.1** |
 
-white_fm = 1.18e3 Hz, flicker_fm = 1.94e9 Hz^2 (L(f) = white_fm / f^2 + flicker_fm / f^3), q_max = 418 fC,
-Gamma_rms = 0.820, Gamma_dc = 0.042. measure() took 2.6 minutes of one core (3.2 with the code search).
-The right-hand column is the same command on the one-unit reference (11 uA a branch), before the fix in
-doc/failures.md section 1, item 11. The model bench's own runs (by hand, this landing) gave -84.5, -85.9
+At typ white_fm = 8.47e2 Hz and flicker_fm = 6.43e8 Hz^2 (L(f) = white_fm / f^2 + flicker_fm / f^3),
+q_max = 425 fC, Gamma_rms = 0.829, Gamma_dc = 0.018; measure() took 3.4 minutes of one core (3.2 and 3.5
+at slow and fast). The right-hand column is the same command on the DCO before these changes (band 53,
+fine 1434 given, by hand on this branch). The model bench's own runs of that earlier DCO gave -84.5, -85.9
 and -85.3 dBc/Hz at typ, slow and fast.
 
 ![phase noise by source](phase_noise.png)
 
-The bias still sets the DCO's noise. Its white part is the current reference (its two PMOS, its NMOS
-diode and its resistor), mirrored into pgate, now at eight times the current; its flicker comes mostly
-from the 0.26 um pgate diode (about -89 alone) and the ngate copy and diode in the DCO's local bias. The
-bias's white noise falls above about 5 MHz, through the reference's and the mirrors' poles; white_fm
-holds it flat, which overstates the bias above that offset. A low-pass filter between the reference and
-the DCO does not fit the start-up limit (doc/failures.md section 1, item 11).
+The bias still sets the DCO's noise, 3.7 dB short of the plan's -92 dBc/Hz at typ. By device at typ (the
+same run's `.noise` of the weighted sum, read one device at a time): the reference's beta multiplier gives
+-91.3 in all (its two PMOS -96.6 and -96.7, its NMOS diode -98.2, its resistors -101.5), mirrored into
+pgate by the main source; the pgate diode's flicker gives -94.6 and its thermal noise -102.8; the fine
+DAC's copy of pgate -101.5; the ngate copy and diode -102.9 and -103.7; the main source -103.4. The
+bias's white noise falls above about 14 MHz, through the reference's and the mirrors' poles; white_fm
+holds it flat, which overstates the bias above that offset. An RC filter of the bias does not fit the
+DCO's 50 ppm drift rows (doc/failures.md, section 6, item 7): the reference's own thermal noise is now
+the largest share, and only a quieter reference or a filter that passes those rows removes it.
 
 ## Checks
 
-- A DC current of 1 uA drawn from pgate, in a hand copy of the two decks, moved the transient ring by
+- On the DCO before section 1, items 14 to 17, of doc/failures.md: a DC current of 1 uA drawn from pgate,
+  in a hand copy of the two decks, moved the transient ring by
   +2560 ppm. The weighted sum of the noise deck predicted +2442 ppm (band 54, fine 620, typ), 5 % apart.
 - The kicks' phase steps moved by less than 0.4 % of the largest step as the fit window started 1.5 to
   3 periods after each kick. The lines' residual is 0.2 fs rms, against steps of up to 1.0 ps.
@@ -96,6 +102,8 @@ the DCO does not fit the start-up limit (doc/failures.md section 1, item 11).
   oscillation, the capacitance at the internal source node shunts part of a starving source's noise,
   so this reading overstates it somewhat.
 - Not counted: the noise of the band bank's switches (the on-resistance in series with each band
-  capacitor), the clock buffer's, and the supply's.
+  capacitor) and of the plate holds and their vmid level (about 1 % of a ring device's noise current
+  by hand, from 4kT/R of a 16 kohm hold against the ring's transconductance), the clock buffer's, and
+  the supply's.
 - Each kick leaves a small persistent change in the ring's period: about -7 fs a kick (7 ppm) at typ.
   Its slow state has not been located. The per-window lines take it out of the phase steps.
