@@ -6,7 +6,7 @@ CORNER  ?= typ
 export PYTHONPATH := $(CURDIR)
 REQS    := build/requirements.stamp
 
-.PHONY: all check test signoff loop dco div-check phase-shares divm-check tdc-check model dco-noise dco-start iref-check behav cosim logic plant-tables clean
+.PHONY: all check test signoff loop dco div-check phase-shares divm-check tdc-check model dco-noise dco-start dco-linearity iref-check behav cosim logic plant-tables clean
 
 all: check
 
@@ -82,6 +82,10 @@ model:
 # own last 200 ns (drift_enable_ppm, drift_band_ppm; sign-off holds them to 50 ppm)
 dco-start:
 	DUMAQ_CORNER=$(CORNER) $(PYTHON) benches/dco_start.py
+
+# The fine DAC's local gain per LSB at nine codes in the bands of M = 5, 7 and 10 (fine_gain_dev_pct)
+dco-linearity:
+	DUMAQ_CORNER=$(CORNER) $(PYTHON) benches/dco_step.py --linearity
 
 # The current reference's unit current, bias voltages and start-up
 iref-check:

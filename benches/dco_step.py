@@ -120,10 +120,8 @@ def local_gains(codes, freqs):
     gains = []
     for c in GAIN_CODES:
         lo, hi = max(0, c - GAIN_SPAN), min(dco.FINE_MAX, c + GAIN_SPAN)
-        if lo == c:
-            hi = c + GAIN_SPAN
         if hi == c:
-            lo = c - GAIN_SPAN
+            lo = max(x for x in f if x < c)
         gains.append((f[hi] - f[lo]) / (hi - lo) / f[c])
     return np.array(gains)
 
@@ -133,8 +131,9 @@ def linearity():
 
     Each band is the one whose mid-scale frequency lies nearest 2 M f_REF (the
     code search of benches/dco.py). The DCO runs at every GAIN_SPAN code of the
-    band (benches/decks/dco_code.sp); the gain at each judged code is the slope
-    over +-GAIN_SPAN codes about it, relative to its frequency. Prints each
+    band and at full scale (benches/decks/dco_code.sp); the gain at each judged
+    code is the slope over +-GAIN_SPAN codes about it (one-sided at the ends),
+    relative to its frequency. Prints each
     band's gains and their worst ratio to the band's mean, and the worst over
     the bands as fine_gain_dev_pct (|gain / mean - 1|, percent).
     """
@@ -142,7 +141,7 @@ def linearity():
     c = spicerun.corner()
     vdd = c["vdd"]
     folder = spicerun.run_dir("dco_linearity")
-    codes = sorted(set(range(0, 2048, GAIN_SPAN)) | {dco.FINE_MAX, dco.FINE_MAX - GAIN_SPAN})
+    codes = sorted(set(range(0, 2048, GAIN_SPAN)) | {dco.FINE_MAX})
     worst = 0.0
     print(f"# corner {c['name']}, schematic; local gain over +-{GAIN_SPAN} codes, ppm per LSB")
     for m in GAIN_M:

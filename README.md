@@ -29,7 +29,7 @@ The blocks are hand-written SPICE subcircuits on `sg13_lv_nmos` and `sg13_lv_pmo
 | block | file | MOSFETs | what it is |
 |---|---|---|---|
 | iref | analog/iref.spice | 12 | rppd-biased beta-multiplier with start-up, its core as eight repeated units (88 uA a branch) for the DCO's phase noise |
-| dco | analog/dco.spice | 123 | three-stage ring starved at both rails, 6-bit cap_cmim band bank, 11-bit steered current DAC on a local bias copy |
+| dco | analog/dco.spice | 164 | three-stage ring starved at both rails by sources and bias diodes at 0.52 um for low flicker, 6-bit cap_cmim band bank whose off plates are held at a local mid level (vmid, about 19 uA), 11-bit steered current DAC whose units carry a fixed share of the ring's own bias current, so its gain per LSB holds across the code |
 | ckbuf | analog/ckbuf.spice | 33 | complementary clock buffer, first stage trips at mid-swing; continuous duty-cycle corrector (integrator on the RC averages of CK and CKB moving the mid stage) |
 | latch | analog/latch.spice | 12 | the differential static latch |
 | div2 | analog/div2.spice | 67 | ckbuf and two latches as a toggle flip-flop, CK copy for the TDC with an equal dummy on CKB |

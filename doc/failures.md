@@ -112,6 +112,12 @@ of them were met on the schematic.
    is 0.0785 (0.0584 before), within 1.3 % of every band. The drift rows on this final DCO: 11.1 and
    10.7 ppm at typ (band 50, fine 1311), 7.7 and 7.2 at slow (58, 928), 11.0 and 10.8 at fast (38, 1157)
    (`signoff sim signoff/dumaq.toml dco_start --corner C`, 14 to 15 minutes each on one core).
+18. Open: the fine code's step is slower on this DCO. A 40 LSB step at band 53 (typ) settles within 20 %
+   after 8.7 to 9.5 ns, against 2.8 ns before, and the 1023 to 1024 carry overshoots by 86 % for about
+   14 ns (benches/dco_step.py, schematic, by hand on this branch, 1.7 minutes on three cores). pgate now
+   carries four times the sources' gate area, and the fine DAC's units follow pgate through nloc. The
+   loop acts once a REF period (20 ns), so this adds a few nanoseconds to its delay; the model bench and
+   the loop bench have not been run on this DCO.
 
 ## 2. Clock buffer, divider and output buffers
 
