@@ -240,7 +240,7 @@ The tests and sign-off, as continuous integration runs them (`make test` alone r
     make check
 
 `make dco CORNER=slow`, `make div-check`, `make divm-check`, `make tdc-check`, `make iref-check`, `make dco-noise`,
-`make dco-start` and `make model` run single benches at one corner.
+`make dco-start`, `make dco-linearity` and `make model` run single benches at one corner.
 
 ## 5. Layout of the project
 

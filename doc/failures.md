@@ -101,7 +101,11 @@ of them were met on the schematic.
    Open: the gain now spreads more over the corners than before (31 ppm at slow and 125 C to
    72 ppm at fast, against 27 to 51 ppm over codes and corners before), because the ring's sensitivity
    to its current differs by corner and a share of the ring's own current no longer offsets it; the
-   model bench's bandwidth over the corners has not been run on this DCO.
+   model bench's bandwidth over the corners has not been run on this DCO. The planted fault
+   tests/faults/fine_dac_top_bit.patch (the top bit's unit at half its width) still applies, and on this
+   DCO it takes the gain between fine 0 and 1024 from 34.9 to 16.4 ppm per LSB at slow, band 58 (fine 0,
+   512, 1024, 1536, 2047: 967.6, 985.3, 984.1, 1002.3, 1020.4 MHz against 967.6, 985.3, 1003.5, 1022.0,
+   1040.2 MHz; benches/decks/dco_code.sp on a patched copy, by hand on this branch).
 17. With the bias of items 15 and 16 the lowest band ran faster: the dco bench gave 249.1 MHz at fast and
    27 C against the specification's 250 MHz (schematic, by hand on this branch). The band capacitors are
    now 10 % larger (bit 5 20.56 um square, R_hold C 18 ns at slow). The dco bench at 27, -40 and 125 C:
