@@ -92,10 +92,15 @@ def fill_mid(folder, f0, fm, f2, vdd):
 
 
 def tap_delay(folder, vdd):
-    """The loop bench's tap-delay deck (older versions of it also take the supply)."""
+    """The loop bench's tap-delay deck (older versions of it also take the supply).
+
+    Newer versions return the tap delay with a lock-point estimate; the table keeps the delay.
+    """
     if len(inspect.signature(loop.tap_delay).parameters) == 1:
-        return loop.tap_delay(folder)
-    return loop.tap_delay(folder, vdd)
+        tau = loop.tap_delay(folder)
+    else:
+        tau = loop.tap_delay(folder, vdd)
+    return tau[0] if isinstance(tau, (tuple, list)) else tau
 
 
 def check(f0, fm, f2):
