@@ -19,12 +19,14 @@ environment, or DUMAQ_CORNER, DUMAQ_TEMP, DUMAQ_VDD):
           locks at M = 10 in a noiseless cold start around the plant.
 
 Then the model: integrated jitter at a 500 MHz output from the time-domain
-loop with the quantised TDC and the logic's arithmetic (model/timeloop.py);
+loop with the quantised TDC and the logic's arithmetic (model/timeloop.py),
+at the NORM and gains that the logic stored in the noiseless cold start;
 start-up and relock over every one-step hop from the logic's RTL under
 Icarus around the plant at this run's table (tb/logic/test_model_runs.py),
-each run reading back the band it locked in and the NORM it stored; then
-bandwidth and peaking at the DCO's local gain over every fine code the loop
-may hold in lock, at each of those bands with that NORM (model/loop.py).
+each run reading back the band it locked in and the NORM and gains it
+stored; then bandwidth and peaking at the DCO's local gain over every fine
+code the loop may hold in lock, at each of those bands with that NORM and
+those gains (model/loop.py).
 Prints name = value lines and minutes for each part.
 """
 import json
@@ -168,20 +170,32 @@ def divm_latency(folder, vdd):
 
 
 # ------------------------------------------------------------------------------
-# Logic's reset gains
+# Gains the logic stored
 # ------------------------------------------------------------------------------
-def reset_gains():
-    """The gain registers' reset values, read from rtl/dumaq_ctrl.sv."""
-    text = (ROOT / "rtl" / "dumaq_ctrl.sv").read_text()
-    gains = {}
-    for name in GAIN_REGISTERS:
-        key = f"{name}_RESET"
-        at = text.find(key)
-        if at < 0:
-            raise ModelError(f"rtl/dumaq_ctrl.sv has no {key}")
-        value = text[at:at + 80].split("=", 1)[1].split(",", 1)[0].strip()
-        gains[name] = int(value.split("'d")[1]) if "'d" in value else int(value)
-    return gains
+def stored_gains(entry, name):
+    """The four gain registers that a run read back; every one must be known."""
+    gains = entry.get("gains")
+    if not gains or any(gains.get(g) is None for g in GAIN_REGISTERS):
+        raise ModelError(f"{name}: the gains read back unknown ({gains})")
+    return {g: int(gains[g]) for g in GAIN_REGISTERS}
+
+
+def report_gains(entries, table, emit):
+    """Each start's stored gains against reset x design gain / the table's gain at its calibration band."""
+    worst = 0.0
+    for e in sorted((e for e in entries if e["kind"] == "start" and "band" in e), key=lambda e: e["m"]):
+        gains, band = stored_gains(e, e["name"]), e.get("gain_band")
+        if band is None:
+            raise ModelError(f"{e['name']}: no gain calibration seen")
+        ideal = zloop.ideal_gains(table, band)
+        errors = [(gains[g] / ideal[g] - 1) * 100 for g in GAIN_REGISTERS]
+        err = max(errors, key=abs)
+        worst = err if abs(err) > abs(worst) else worst
+        emit(f"# gains stored at M = {e['m']}, calibrated at band {band} "
+             f"({zloop.calibration_gain(table, band) * 1e6:.2f} ppm/LSB): "
+             + "/".join(str(gains[g]) for g in GAIN_REGISTERS) + " against "
+             + "/".join(f"{ideal[g]:.0f}" for g in GAIN_REGISTERS) + f" ({err:+.2f} %)")
+    emit(f"gain_stored_err_pct = {worst:.2f}")
 
 
 # ------------------------------------------------------------------------------
@@ -225,7 +239,7 @@ def report_runs(entries, emit):
 
 
 def lock_states(entries):
-    """Every (M, band, NORM) that a run held in lock, once each."""
+    """Every (M, band, NORM, gains) that a run held in lock, once each."""
     states = {}
     for e in entries:
         held = []
@@ -239,8 +253,9 @@ def lock_states(entries):
         for m, where in held:
             if where.get("norm") is None:
                 raise ModelError(f"{e['name']}: NORM read back unknown")
-            key = (m, where["band"], where["norm"])
-            states.setdefault(key, dict(m=m, band=where["band"], norm=where["norm"], runs=[]))
+            gains = stored_gains(where, e["name"])
+            key = (m, where["band"], where["norm"], tuple(gains[g] for g in GAIN_REGISTERS))
+            states.setdefault(key, dict(m=m, band=where["band"], norm=where["norm"], gains=gains, runs=[]))
             states[key]["runs"].append(e["name"])
     return [states[key] for key in sorted(states)]
 
@@ -284,6 +299,7 @@ def bench(emit):
     if first["failures"] or "band" not in first:
         raise ModelError(f"the noiseless cold start at M = 10 failed: {'; '.join(first['failures'])}")
     band, fine = first["band"], first["fine"]
+    first_gains = stored_gains(first, "the noiseless cold start at M = 10")
     emit(f"noise_band = {band}")
     emit(f"noise_fine = {fine}")
     emit(f"minutes_code = {(time.time() - t0) / 60:.2f}")
@@ -299,14 +315,13 @@ def bench(emit):
     emit(f"sigma_dco_ps = {sigma_dco * 1e12:.3f}")
     emit(f"minutes_noise = {(time.time() - t0) / 60:.2f}")
 
-    gains = reset_gains()
-
     # jitter at a 500 MHz output
     from model import timeloop
     t0 = time.time()
-    # at the band, measured fine curve and NORM of the logic's own noiseless lock at M = 10
+    # at the band, measured fine curve, NORM and gains of the logic's own noiseless lock at M = 10
+    emit("# jitter at the gains stored at M = 10: " + "/".join(str(first_gains[g]) for g in GAIN_REGISTERS))
     reads = timeloop.read_effect(tau, band=band, points=(FINE_CURVE, survey.curve(band, emit)),
-                                 norm=first.get("norm"), gains=gains, white_fm=noise["white_fm"],
+                                 norm=first.get("norm"), gains=first_gains, white_fm=noise["white_fm"],
                                  flicker_fm=noise["flicker_fm"], f_osc_hz=f_osc,
                                  sigma_ref_s=SIGMA_REF, seed=JITTER_SEED)
     emit(f"# jitter at band {band}, fine {reads['boundary']['lock_fine']:.0f}, "
@@ -340,6 +355,7 @@ def bench(emit):
         if e.get("norm") is not None:
             emit(f"# NORM stored at M = {e['m']}: {e['norm']} against tau/T_REF {exact:.1f} "
                  f"({(e['norm'] / exact - 1) * 100:+.2f} %)")
+    report_gains(entries, table, emit)
     states = lock_states([first] + entries)
     norms = [s["norm"] for s in states]
     emit(f"norm_exact = {exact:.1f}")
@@ -362,12 +378,13 @@ def bench(emit):
         emit(f"# bandwidth not judged: no run held lock at M = {', '.join(map(str, missing))}")
     else:
         curves = {b: (FINE_CURVE, f) for b, f in survey.curves.items()}
-        over = zloop.bandwidth_over_lock(states, curves, tau, gains)
+        over = zloop.bandwidth_over_lock(states, curves, tau)
         low, high = over["fines"][0], over["fines"][1]
         emit(f"# fine codes held in lock: {low} to {high} (the logic's rail rule), "
              f"{len(states)} lock states (M, band, NORM) from the runs")
         for s in over["states"]:
-            emit(f"# M = {s['m']}, band {s['band']}, NORM {s['norm']}: gain {s['kdco_min'] * 1e6:.1f} to "
+            emit(f"# M = {s['m']}, band {s['band']}, NORM {s['norm']}, narrow gains {s['gains']['gain_p']}/"
+                 f"{s['gains']['gain_i']}: gain {s['kdco_min'] * 1e6:.1f} to "
                  f"{s['kdco_max'] * 1e6:.1f} ppm/LSB, bandwidth {s['bw_min_hz'] / 1e6:.3f} MHz "
                  f"(fine {s['bw_min_fine']}) to {s['bw_max_hz'] / 1e6:.3f} MHz (fine {s['bw_max_fine']}), "
                  f"peaking {s['peaking_db']:.2f} dB (fine {s['peaking_fine']})")
@@ -382,7 +399,8 @@ def bench(emit):
                 emit(f"# {name} unprinted: the loop is unstable at a code held in lock")
         for key in ("bw_min_at", "bw_max_at", "peaking_at"):
             w = over[key]
-            emit(f"# {key.replace('_', ' ')}: M = {w['m']}, band {w['band']}, fine {w['fine']}, NORM {w['norm']}")
+            emit(f"# {key.replace('_', ' ')}: M = {w['m']}, band {w['band']}, fine {w['fine']}, NORM {w['norm']}, "
+                 f"narrow gains {w['gains']['gain_p']}/{w['gains']['gain_i']}")
     emit(f"minutes_bandwidth = {(time.time() - t0) / 60:.2f}")
     emit(f"minutes = {(time.time() - start) / 60:.2f}")
 

@@ -38,7 +38,13 @@ slope from second-order differences at the measured codes, local_gain),
     kdco_rel(fine) = F'(fine) / F(fine)
 
 and the loop is judged at every fine code that it may hold in lock, at each
-M's band and the NORM that the logic stored (bandwidth_over_lock).
+M's band and the NORM and gains that the logic stored (bandwidth_over_lock).
+
+The registers' reset values are the gears' g and k at the design gain
+DESIGN_GAIN. At start-up the logic measures the DCO's gain per LSB at
+M = 10's band, (N2047 - N0) / (2047 x 64 x 10) from divm-clock counts over 64
+REF cycles at fine 0 and at 2047, and stores each gain as its reset value x
+DESIGN_GAIN / that gain (calibrated_gains, in the logic's own arithmetic).
 """
 import re
 from pathlib import Path
@@ -59,8 +65,17 @@ RTL_LOCK = Path(__file__).resolve().parent.parent / "rtl" / "dumaq_lock.sv"
 # ------------------------------------------------------------------------------
 # Gears (relative frequency per reference period of phase error, per cycle)
 # ------------------------------------------------------------------------------
-NARROW = dict(g=0.16, k=0.004)
+# The narrow gear's bandwidth at the calibrated gain is 1.85 MHz, below the
+# middle of 1.4 to 2.6 MHz: the local gain over M = 5 to 10 and every fine
+# code held in lock runs from 0.88 to 1.23 of the gain measured at M = 10's
+# band (the low bands that M = 5 uses have the larger gain), and the
+# bandwidth grows about as the 1.3th power of the gain.
+NARROW = dict(g=0.148, k=0.0037)
 WIDE = dict(g=0.35, k=0.05)
+DESIGN_GAIN = 48e-6                # relative DCO gain per fine LSB that the reset gains assume
+GAIN_CAL_WINDOW = 64               # REF cycles of each count in the gain calibration
+GAIN_CAL_M = 10                    # the band it counts at: the coarse search's, for M = 10
+GAIN_CAL_FRAC = 14                 # the ratio DESIGN_GAIN / measured gain, UQ2.14
 
 # Fine codes where the gain is taken: the band's ends and its middle
 FINE_POSITIONS = dict(low=0, mid=plant.FINE_MID, high=plant.FINE_MAX)
@@ -157,6 +172,43 @@ def gear_gains(gains, gear="narrow"):
         return dict(gain_p=named[f"gain_p_{gear}"], gain_i=named[f"gain_i_{gear}"])
     except KeyError as err:
         raise ValueError(f"gains {sorted(gains)} hold no {gear} gear") from err
+
+
+def gain_numerator(path=RTL_CTRL):
+    """GAIN_NUMERATOR of the logic: DESIGN_GAIN x 2047 x 64 x 10 x 2^14, rounded."""
+    found = re.search(r"\bGAIN_NUMERATOR\s*=\s*\d+'d(\d+)", Path(path).read_text())
+    if not found:
+        raise ValueError(f"{path}: no GAIN_NUMERATOR")
+    return int(found.group(1))
+
+
+def calibrated_gains(span, path=RTL_CTRL):
+    """The four gain registers that the logic stores for a span of counts N2047 - N0.
+
+    ratio = GAIN_NUMERATOR // span (the divider's quotient, UQ2.14), then each
+    register = (reset x ratio + 2^13) >> 14, clamped to 16 bits.
+    """
+    if span <= 0:
+        raise ValueError(f"span {span} is not a count of a working fine DAC")
+    ratio = gain_numerator(path) // int(span)
+    regs = reset_registers(path)
+    half = 1 << (GAIN_CAL_FRAC - 1)
+    return {name: min((regs[name.lower()] * ratio + half) >> GAIN_CAL_FRAC, 0xFFFF)
+            for name in ("GAIN_P_WIDE", "GAIN_I_WIDE", "GAIN_P_NARROW", "GAIN_I_NARROW")}
+
+
+def calibration_gain(table, band, m=GAIN_CAL_M):
+    """The DCO's gain per LSB that the calibration measures at band: (F(2047) - F(0)) / 2047 / (2 M f_REF)."""
+    table = as_table(table)
+    return float((table.f_max[band] - table.f0[band]) / plant.FINE_MAX / (2 * m * F_REF))
+
+
+def ideal_gains(table, band, path=RTL_CTRL):
+    """Each gain register at reset x DESIGN_GAIN / the band's true gain (unrounded)."""
+    scale = DESIGN_GAIN / calibration_gain(table, band)
+    regs = reset_registers(path)
+    return {name: regs[name.lower()] * scale
+            for name in ("GAIN_P_WIDE", "GAIN_I_WIDE", "GAIN_P_NARROW", "GAIN_I_NARROW")}
 
 
 def norm_register(tau_s):
@@ -361,9 +413,11 @@ def bandwidth_over_lock(states, curves, tau_s, gains=None, fines=None, delta=Non
     """Narrow-gear bandwidth and peaking at the DCO's local gain over every code held in lock.
 
     states: the lock states that the logic reached, dict(m, band, norm) each
-    (the band it locked in at M and the NORM register it stored);
+    (the band it locked in at M and the NORM register it stored), and with
+    gains (the four registers as read back) where the logic stored them;
     curves: {band: (codes, Hz)}, each band's measured fine curve; tau_s: the
-    TDC step; gains: register values (default: narrow reset values); fines:
+    TDC step; gains: register values for a state without its own (default:
+    narrow reset values); fines:
     the codes the loop may hold in lock (default: lock_fine_codes()); delta:
     FB after REF at lock in REF periods (default: the middle of tap 16).
     At each state and code
@@ -376,7 +430,7 @@ def bandwidth_over_lock(states, curves, tau_s, gains=None, fines=None, delta=Non
     where the DCO's gain is not positive has a bandwidth of 0 and infinite
     peaking; an unstable code with a positive gain a bandwidth of nan.
     """
-    gains = reset_gains("narrow") if gains is None else gear_gains(gains)
+    default = reset_gains("narrow") if gains is None else gear_gains(gains)
     fines = lock_fine_codes() if fines is None else np.asarray(fines, dtype=int)
     delta = fb_delay(tau_s) if delta is None else float(delta)
     if not states:
@@ -386,8 +440,9 @@ def bandwidth_over_lock(states, curves, tau_s, gains=None, fines=None, delta=Non
         m, band, norm = int(state["m"]), int(state["band"]), int(state["norm"])
         if band not in curves:
             raise ValueError(f"no measured fine curve at band {band} (M = {m})")
+        narrow = gear_gains(state["gains"]) if state.get("gains") else default
         gain = local_gain(*curves[band], fines)
-        g, k = loop_gains(gains, gain, norm, tau_s)
+        g, k = loop_gains(narrow, gain, norm, tau_s)
         bw, peak, stable = loop_figures(g, k, delta)
         # where the DCO's gain is not positive the loop does not track: no bandwidth at all;
         # where a positive gain is unstable there is no bandwidth figure (nan), the worst of both
@@ -398,14 +453,14 @@ def bandwidth_over_lock(states, curves, tau_s, gains=None, fines=None, delta=Non
         low = int(np.argmin(np.where(runaway, -np.inf, bw)))
         high = int(np.argmax(np.where(runaway, np.inf, bw)))
         top = int(np.argmax(peak))
-        per_state.append(dict(m=m, band=band, norm=norm, stable=bool(stable.all()),
+        per_state.append(dict(m=m, band=band, norm=norm, gains=dict(narrow), stable=bool(stable.all()),
                               kdco_min=float(gain.min()), kdco_max=float(gain.max()),
                               bw_min_hz=float(bw[low]), bw_min_fine=int(fines[low]),
                               bw_max_hz=float(bw[high]), bw_max_fine=int(fines[high]),
                               peaking_db=float(peak[top]), peaking_fine=int(fines[top])))
 
     def where(s, key):
-        return dict(m=s["m"], band=s["band"], fine=s[f"{key}_fine"], norm=s["norm"])
+        return dict(m=s["m"], band=s["band"], fine=s[f"{key}_fine"], norm=s["norm"], gains=s["gains"])
 
     low = min(per_state, key=lambda s: -np.inf if np.isnan(s["bw_min_hz"]) else s["bw_min_hz"])
     high = max(per_state, key=lambda s: np.inf if np.isnan(s["bw_max_hz"]) else s["bw_max_hz"])
@@ -415,4 +470,4 @@ def bandwidth_over_lock(states, curves, tau_s, gains=None, fines=None, delta=Non
                 peaking_db=top["peaking_db"], peaking_at=where(top, "peaking"),
                 stable=all(s["stable"] for s in per_state),
                 fines=(int(fines.min()), int(fines.max()), int(fines.size)),
-                tau_s=tau_s, delta=delta, gains=dict(gains), states=per_state)
+                tau_s=tau_s, delta=delta, gains=dict(default), states=per_state)

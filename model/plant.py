@@ -11,7 +11,9 @@ t[k] and t[k+1] the logic's outputs hold, so
     t[k]        = k T_REF + shift + r[k]                         r ~ N(0, sigma_ref)
 
 F is the corner's table: each band's frequency at fine 0, 1024 and 2047,
-linear in fine on each half. The I tap (DCO / 2) rises where phi crosses an
+linear in fine on each half, so the divm clock's counts carry the band's fine
+gain (the logic's gain calibration counts them at fine 0 and 2047). A dead
+fine DAC (fine_dead) holds every code at mid-scale's frequency. The I tap (DCO / 2) rises where phi crosses an
 even number. The Johnson counter counts I rises modulo 10; the value read at
 REF rise k+1 was sampled at t[k] + t_count (an I rise within t_meta of that
 instant is caught or missed at random). divm is held while rst_div = 1;
@@ -170,7 +172,7 @@ class Plant:
     """DCO, div2, Johnson counter, divm and TDC, stepped from one REF rise to the next.
 
     Live settings a test may change between cycles: drift (DCO speed factor),
-    tau_scale (TDC step factor), table, ck_stuck, counter_stuck, t_count,
+    tau_scale (TDC step factor), table, ck_stuck, counter_stuck, fine_dead, t_count,
     shift_ref() for a REF phase step, and for the next release of the divider
     only, first_fb_ahead (the DCO's phase chosen so that the first FB comes
     this long before a REF rise) and release_ppm (the DCO that far from
@@ -192,6 +194,7 @@ class Plant:
         self.tau_scale = 1.0
         self.ck_stuck = False
         self.counter_stuck = False
+        self.fine_dead = False
         self.shift = 0.0
 
         self.k = 0
@@ -222,6 +225,8 @@ class Plant:
         self.shift += seconds
 
     def frequency(self, en, band, fine):
+        if self.fine_dead:
+            fine = FINE_MID
         return self.table.frequency(band, fine) * self.drift if en else 0.0
 
     def ref_level(self, t):

@@ -10,10 +10,12 @@ module dumaq_ctrl #(
     parameter logic [5:0]  BAND_RESET          = 6'd32,
     parameter logic [10:0] FINE_RESET          = 11'd1024,
     parameter logic [15:0] NORM_RESET          = 16'd2359,
-    parameter logic [15:0] GAIN_P_WIDE_RESET   = 16'd31111,
-    parameter logic [15:0] GAIN_I_WIDE_RESET   = 16'd4444,
-    parameter logic [15:0] GAIN_P_NARROW_RESET = 16'd14222,
-    parameter logic [15:0] GAIN_I_NARROW_RESET = 16'd356,
+    // g and k at the design gain of 48 ppm per fine LSB (UQ14.2 fine LSB per
+    // REF period of error): wide 0.35 and 0.05, narrow 0.148 and 0.0037
+    parameter logic [15:0] GAIN_P_WIDE_RESET   = 16'd29167,
+    parameter logic [15:0] GAIN_I_WIDE_RESET   = 16'd4167,
+    parameter logic [15:0] GAIN_P_NARROW_RESET = 16'd12333,
+    parameter logic [15:0] GAIN_I_NARROW_RESET = 16'd308,
     parameter logic [5:0]  CONTROL_RESET       = 6'd0,
     parameter logic [15:0] SETTLE_RESET        = 16'd50,
     parameter logic [15:0] TIMEOUT_RESET       = 16'd150
@@ -38,12 +40,29 @@ module dumaq_ctrl #(
 
     localparam int          CODE_BITS     = $clog2(NTAP) + 1;
     localparam int          SWITCH_CYCLES = 2;
+    localparam int          FINE_CYCLES   = 3;
     localparam int          WINDOW_CYCLES = 16;
     localparam int          NORM_WORDS    = 64;
+    localparam int          GAIN_WINDOW   = NORM_WORDS;
+    localparam int          GAIN_FRAC     = 14;
     localparam int          MAX_COARSE    = 6;
     localparam int          MAX_SEARCH    = 2;
     localparam logic [3:0]  COARSE_M      = 4'd10;
     localparam logic [10:0] FINE_MID      = 11'd1024;
+    localparam logic [10:0] FINE_TOP      = 11'd2047;
+
+    // Gain calibration at M = 10's band
+    // The divm clock counts N0 over NORMALISE's 64 words with the fine code
+    // at 0 and N2047 over 64 cycles at 2047, so the DCO's gain per LSB is
+    // (N2047 - N0) / (2047 x 64 x 10) against 2 M f_REF, and each gain is
+    // its reset value x 48 ppm / that gain = reset x ratio, with
+    //   ratio = 48e-6 x 2047 x 64 x 10 / (N2047 - N0), UQ2.14 from the divider.
+    // One count is 2.2 % of the span at slow (about 46 counts), 1.2 % at fast.
+    // A span outside half to twice the design's 62.9 counts (a gain under 24
+    // or over 96 ppm per LSB, a dead fine DAC) cannot be calibrated.
+    localparam logic [34:0] GAIN_NUMERATOR = 35'd1030289;
+    localparam logic [11:0] SPAN_MIN       = 12'd32;
+    localparam logic [11:0] SPAN_MAX       = 12'd125;
 
     // Sequencer states (STATUS[10:7])
     typedef enum logic [3:0] {
@@ -54,17 +73,19 @@ module dumaq_ctrl #(
         SEARCH    = 4'd4,
         ACQUIRE   = 4'd5,
         LOCKED    = 4'd6,
-        FAILED    = 4'd7
+        FAILED    = 4'd7,
+        GAIN      = 4'd8
     } state_t;
 
-    // Steps inside COARSE, NORMALISE and SEARCH
+    // Steps inside COARSE, NORMALISE, GAIN and SEARCH
     typedef enum logic [2:0] {
         WAIT    = 3'd0,
         MEASURE = 3'd1,
         FIT     = 3'd2,
         PREDICT = 3'd3,
         DECIDE  = 3'd4,
-        DIVIDE  = 3'd5
+        DIVIDE  = 3'd5,
+        SCALE   = 3'd6
     } step_t;
 
     // Failed steps (STATUS[6:4])
@@ -72,6 +93,7 @@ module dumaq_ctrl #(
     localparam logic [2:0] FAIL_COARSE    = 3'd2;
     localparam logic [2:0] FAIL_NORMALISE = 3'd3;
     localparam logic [2:0] FAIL_SEARCH    = 3'd4;
+    localparam logic [2:0] FAIL_GAIN      = 3'd5;
 
     state_t               state;
     step_t                step;
@@ -84,6 +106,10 @@ module dumaq_ctrl #(
     logic [9:0]           window_acc;
     logic [9:0]           window_sum;
     logic [10:0]          norm_count;
+    logic [10:0]          gain_count;
+    logic                 gain_store;
+    logic [1:0]           gain_select;
+    logic [15:0]          gain_result;
     logic [19:0]          scale;
     logic                 model_valid;
     logic                 from_bypass;
@@ -141,6 +167,13 @@ module dumaq_ctrl #(
     logic [9:0]           window_next;
     logic [9:0]           window_error;
     logic [4:0]           expected_next;
+    logic [10:0]          preset;
+    logic [11:0]          span;
+    logic                 span_plausible;
+    logic [1:0]           gain_index;
+    logic [15:0]          gain_reset;
+    logic [31:0]          gain_product;
+    logic [17:0]          gain_scaled;
 
     dumaq_regs #(
         .M_RESET             (M_RESET),
@@ -170,6 +203,9 @@ module dumaq_ctrl #(
         .band_result    (band_search),
         .norm_store     (norm_store),
         .norm_result    (quotient),
+        .gain_store     (gain_store),
+        .gain_select    (gain_select),
+        .gain_result    (gain_result),
         .restart        (restart),
         .gear_forced    (gear_forced),
         .gear_wide      (gear_forced_wide),
@@ -252,18 +288,41 @@ module dumaq_ctrl #(
     // tau / T_REF = (T_DCO / 2) / (taps a half period) / T_REF
     //             = 16 gaps / (norm_count span), in UQ0.20
     // norm_count is the divm-clock count over the same 64 words, so the
-    // DCO's frequency and the words come from the same cycles.
+    // DCO's frequency and the words come from the same cycles. In GAIN the
+    // same divider gives the gain ratio.
     dumaq_divide #(.NUM_BITS(35), .DEN_BITS(22), .QUOTIENT_BITS(16)) divider (
         .clk         (clk),
         .rst_n       (rst_n),
         .start       (divide_start),
-        .numerator   ({gap_sum, 24'd0}),
-        .denominator (22'(norm_count) * 22'(span_sum)),
+        .numerator   (state == GAIN ? GAIN_NUMERATOR : {gap_sum, 24'd0}),
+        .denominator (state == GAIN ? 22'(span) : 22'(norm_count) * 22'(span_sum)),
         .busy        (divide_busy),
         .done        (divide_done),
         .overflow    (divide_overflow),
         .quotient    (quotient)
     );
+
+    // ------------------------------------------------------------------
+    // Gain calibration: span of counts, and one gain a cycle
+    // ------------------------------------------------------------------
+    assign span           = {1'b0, gain_count} - {1'b0, norm_count};
+    assign span_plausible = !span[11] && span >= SPAN_MIN && span <= SPAN_MAX;
+
+    assign gain_index = count[1:0];
+
+    always_comb begin
+        case (gain_index)
+            2'd0:    gain_reset = GAIN_P_WIDE_RESET;
+            2'd1:    gain_reset = GAIN_I_WIDE_RESET;
+            2'd2:    gain_reset = GAIN_P_NARROW_RESET;
+            default: gain_reset = GAIN_I_NARROW_RESET;
+        endcase
+    end
+
+    // reset x ratio, rounded; clamped to the register (the span's bounds keep
+    // the ratio under 2, so the clamp is a guard)
+    assign gain_product = 32'(gain_reset) * 32'(quotient);
+    assign gain_scaled  = 18'((gain_product + (32'd1 << (GAIN_FRAC - 1))) >> GAIN_FRAC);
 
     // ------------------------------------------------------------------
     // Sequencer
@@ -296,12 +355,17 @@ module dumaq_ctrl #(
             band_store    <= 1'b0;
             norm_store    <= 1'b0;
             norm_clear    <= 1'b0;
+            gain_count    <= '0;
+            gain_store    <= 1'b0;
+            gain_select   <= '0;
+            gain_result   <= '0;
         end else begin
             predict_start <= 1'b0;
             divide_start  <= 1'b0;
             band_store    <= 1'b0;
             norm_store    <= 1'b0;
             norm_clear    <= 1'b0;
+            gain_store    <= 1'b0;
 
             if (restart) begin
                 state     <= SETTLE;
@@ -435,12 +499,13 @@ module dumaq_ctrl #(
                         end
                     end
 
-                    // Normalisation near 1 GHz: 64 words of CK, then divide
+                    // Normalisation near 1 GHz: 64 words of CK, then divide.
+                    // The fine code is at 0, so the count is gain's N0.
                     NORMALISE: begin
                         case (step)
                             WAIT: begin
                                 count <= count + 16'd1;
-                                if (count + 16'd1 >= SWITCH_CYCLES) begin
+                                if (count + 16'd1 >= FINE_CYCLES) begin
                                     step       <= MEASURE;
                                     count      <= '0;
                                     norm_count <= '0;
@@ -470,13 +535,68 @@ module dumaq_ctrl #(
                                         fail_step <= FAIL_NORMALISE;
                                     end else begin
                                         norm_store <= 1'b1;
-                                        state      <= SEARCH;
-                                        m_applied  <= m_register;
-                                        windows    <= '0;
+                                        state      <= GAIN;
+                                        step       <= WAIT;
                                         count      <= '0;
-                                        predict_start <= 1'b1;
-                                        step       <= PREDICT;
                                     end
+                                end
+                            end
+                            default: step <= WAIT;
+                        endcase
+                    end
+
+                    // Gain calibration: 64 cycles at fine 2047, the ratio,
+                    // then the four gains, one a cycle
+                    GAIN: begin
+                        case (step)
+                            WAIT: begin
+                                count <= count + 16'd1;
+                                if (count + 16'd1 >= FINE_CYCLES) begin
+                                    step       <= MEASURE;
+                                    count      <= '0;
+                                    gain_count <= '0;
+                                end
+                            end
+                            MEASURE: begin
+                                count      <= count + 16'd1;
+                                gain_count <= gain_count + {6'd0, cycle_count};
+                                if (count + 16'd1 >= GAIN_WINDOW)
+                                    step <= DECIDE;
+                            end
+                            DECIDE: begin
+                                if (!span_plausible) begin
+                                    state     <= FAILED;
+                                    failed    <= 1'b1;
+                                    fail_step <= FAIL_GAIN;
+                                end else begin
+                                    divide_start <= 1'b1;
+                                    step         <= DIVIDE;
+                                end
+                            end
+                            DIVIDE: begin
+                                if (divide_done) begin
+                                    if (divide_overflow || quotient == '0) begin
+                                        state     <= FAILED;
+                                        failed    <= 1'b1;
+                                        fail_step <= FAIL_GAIN;
+                                    end else begin
+                                        step  <= SCALE;
+                                        count <= '0;
+                                    end
+                                end
+                            end
+                            SCALE: begin
+                                gain_store  <= 1'b1;
+                                gain_select <= gain_index;
+                                gain_result <= gain_scaled > 18'hFFFF ? 16'hFFFF : gain_scaled[15:0];
+                                count       <= count + 16'd1;
+                                if (gain_index == 2'd3) begin
+                                    state         <= SEARCH;
+                                    m_applied     <= m_register;
+                                    windows       <= '0;
+                                    count         <= '0;
+                                    predict_start <= 1'b1;
+                                    step          <= PREDICT;
                                 end
                             end
                             default: step <= WAIT;
@@ -577,6 +697,9 @@ module dumaq_ctrl #(
     assign en      = state != IDLE;
     assign rst_div = !(state == ACQUIRE || state == LOCKED);
     assign sel_ck  = sel_ck_force || state == NORMALISE;
+    assign preset  = state == NORMALISE ? 11'd0
+                   : state == GAIN      ? FINE_TOP
+                   : from_bypass        ? fine_preset : FINE_MID;
     assign m       = m_applied;
     assign band    = band_forced ? band_register : band_search;
     assign lock    = state == LOCKED && m_register == m_applied;
@@ -602,7 +725,7 @@ module dumaq_ctrl #(
         .rst_n  (rst_n),
         .load   (!tracking),
         .update (tracking),
-        .preset (from_bypass ? fine_preset : FINE_MID),
+        .preset (preset),
         .code   (code),
         .norm   (norm),
         .gain_p (wide ? gain_p_wide : gain_p_narrow),

@@ -31,6 +31,9 @@ module dumaq_regs #(
     input  logic [5:0]  band_result,
     input  logic        norm_store,
     input  logic [15:0] norm_result,
+    input  logic        gain_store,
+    input  logic [1:0]  gain_select,
+    input  logic [15:0] gain_result,
     output logic        restart,
     output logic        gear_forced,
     output logic        gear_wide,
@@ -71,8 +74,8 @@ module dumaq_regs #(
     assign {band_forced, bypass, sel_ck_force, gear_wide, gear_forced} = {control[5:4], control[2:0]};
 
     // Writes
-    // Calibration stores its band and tau/T_REF in the same registers that a
-    // host writes, so a host can read them back and restart from them later.
+    // Calibration stores its band, tau/T_REF and gains in the same registers
+    // that a host writes, so a host can read them back and restart from them.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             control        <= CONTROL_RESET;
@@ -93,6 +96,14 @@ module dumaq_regs #(
                 band <= band_result;
             if (norm_store)
                 norm <= norm_result;
+            if (gain_store) begin
+                case (gain_select)
+                    2'd0: gain_p_wide   <= gain_result;
+                    2'd1: gain_i_wide   <= gain_result;
+                    2'd2: gain_p_narrow <= gain_result;
+                    2'd3: gain_i_narrow <= gain_result;
+                endcase
+            end
             if (reg_we) begin
                 case (reg_addr)
                     CONTROL:       control        <= {reg_wdata[5:4], 1'b0, reg_wdata[2:0]};

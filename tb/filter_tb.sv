@@ -39,11 +39,13 @@ module filter_tb;
     int restart_seen = 0;
 
     // Calibration bypassed from reset, and no timeout, so the filter tracks
-    // fixed codes for as long as the bench holds them
+    // fixed codes for as long as the bench holds them; the wide gear's
+    // integral gain fixed here for the boundary check's arithmetic
     dumaq_ctrl #(
-        .SETTLE_RESET  (16'd2),
-        .CONTROL_RESET (6'b01_0000),
-        .TIMEOUT_RESET (16'hFFFF)
+        .SETTLE_RESET      (16'd2),
+        .CONTROL_RESET     (6'b01_0000),
+        .TIMEOUT_RESET     (16'hFFFF),
+        .GAIN_I_WIDE_RESET (16'd4444)
     ) dut (.*);
 
     always #10000 clk = !clk;
@@ -79,7 +81,7 @@ module filter_tb;
 
         // The read is a tap boundary: code 16 adds half a tap to the
         // integrator and code 15 takes half a tap off, exactly (wide gear at
-        // the reset NORM 2359 and GAIN_I_WIDE 4444: (+-2359 x 4444) >>> 7)
+        // the reset NORM 2359 and the bench's GAIN_I_WIDE 4444: (+-2359 x 4444) >>> 7)
         cycles(1);
         integral_previous = dut.filter.integral;
         cycles(1);

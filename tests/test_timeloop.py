@@ -122,17 +122,17 @@ def test_filter_holds_its_rails():
 # ------------------------------------------------------------------------------
 def test_reset_gains_are_the_narrow_gear():
     gains = loop.reset_gains("narrow")
-    assert gains == dict(gain_p=14222, gain_i=356)
-    g, k = loop.loop_gains(gains, 45e-6, loop.norm_register(54e-12), 54e-12)
+    assert gains == dict(gain_p=12333, gain_i=308)
+    g, k = loop.loop_gains(gains, loop.DESIGN_GAIN, loop.norm_register(54e-12), 54e-12)
     assert g == pytest.approx(loop.NARROW["g"], rel=2e-3)
     assert k == pytest.approx(loop.NARROW["k"], rel=2e-3)
 
 
 def test_bandwidth_over_matches_the_nominal_narrow_gear():
-    result = loop.bandwidth_over(flat_table(45e-6), delta=0.0, fine_positions=dict(mid=1024))
+    result = loop.bandwidth_over(flat_table(loop.DESIGN_GAIN), delta=0.0, fine_positions=dict(mid=1024))
     assert result["bw_min_hz"] == pytest.approx(loop.bandwidth_hz(**loop.NARROW), rel=0.01)
     assert result["peaking_db"] == pytest.approx(loop.peaking_db(**loop.NARROW), abs=0.05)
-    assert result["bw_min_hz"] == pytest.approx(2.0e6, rel=0.05)
+    assert result["bw_min_hz"] == pytest.approx(1.85e6, rel=0.03)
 
 
 def test_fb_delay_inside_the_period_is_a_small_change():

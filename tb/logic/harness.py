@@ -35,8 +35,9 @@ US = 1e6 * T_REF                   # microseconds a REF cycle
 REG = dict(CONTROL=0x0, DIVIDE=0x1, BAND=0x2, FINE_PRESET=0x3, NORM=0x4, GAIN_P_WIDE=0x5,
            GAIN_I_WIDE=0x6, GAIN_P_NARROW=0x7, GAIN_I_NARROW=0x8, STATUS=0x9, FINE=0xA,
            CODE=0xB, SETTLE=0xC, WINDOW=0xD, TIMEOUT=0xE)
-STATES = ["IDLE", "SETTLE", "COARSE", "NORMALISE", "SEARCH", "ACQUIRE", "LOCKED", "FAILED"]
+STATES = ["IDLE", "SETTLE", "COARSE", "NORMALISE", "SEARCH", "ACQUIRE", "LOCKED", "FAILED", "GAIN"]
 S = {name: n for n, name in enumerate(STATES)}
+GAINS = ("GAIN_P_WIDE", "GAIN_I_WIDE", "GAIN_P_NARROW", "GAIN_I_NARROW")
 CONTROL_RESTART = 1 << 3
 CONTROL_BYPASS = 1 << 4
 NORM_ONE = 1 << 20                 # NORM is tau/T_REF in UQ0.20
@@ -293,11 +294,32 @@ class Harness:
     def norm_error_pct(self, norm):
         return (norm / NORM_ONE / (self.plant.tau / T_REF) - 1) * 100
 
-    def bandwidth_mhz(self, norm):
-        """Narrow-gear bandwidth of the z-domain loop with gains scaled by NORM / true tau/T_REF."""
-        scale = norm / NORM_ONE / (self.plant.tau / T_REF)
-        g, k = zloop.NARROW["g"] * scale, zloop.NARROW["k"] * scale
-        return zloop.bandwidth_hz(g, k) / 1e6, scale
+    async def gains(self):
+        """The four gain registers as read back, by name; None if one reads unknown."""
+        values = {name: await self.peek(name) for name in GAINS}
+        return None if None in values.values() else values
+
+    def gain_band(self):
+        """The band in use during the latest gain calibration (state GAIN), or None."""
+        return next((r.band for r in reversed(self.records) if r.state == S["GAIN"]), None)
+
+    def ideal_gains(self, band):
+        """Each register at reset x design gain / the plant's gain per LSB at band (fine 0 to 2047, M = 10).
+
+        The gain is measured against 2 M f_REF, so the plant's drift scales it.
+        """
+        return zloop.ideal_gains(self.plant.table.scaled(self.plant.drift), band)
+
+    def calibration_span(self, band):
+        """Counts N2047 - N0 that the calibration expects at band: the quantisation's scale."""
+        table = self.plant.table.scaled(self.plant.drift)
+        return zloop.calibration_gain(table, band) * plant_model.FINE_MAX * zloop.GAIN_CAL_WINDOW * zloop.GAIN_CAL_M
+
+    def bandwidth_mhz(self, norm, gains, band, fine):
+        """Narrow-gear bandwidth of the z-domain loop at the stored NORM and gains, the plant's gain at (band, fine)."""
+        kdco = zloop.kdco_rel(self.plant.table, band, fine)
+        g, k = zloop.loop_gains(zloop.gear_gains(gains), kdco, norm, self.plant.tau)
+        return zloop.bandwidth_hz(g, k) / 1e6, g / zloop.NARROW["g"]
 
     def write_trace(self):
         """trace_CASE.txt in the run folder when LOGIC_TRACE is set: one line a REF cycle."""

@@ -8,8 +8,9 @@ REF cycles (30 us), a relock 1000 (20 us), a failure 2000 (40 us).
 """
 import cocotb
 
-from harness import (CONTROL_BYPASS, CONTROL_RESTART, F_REF, LOCK_HIGH, LOCK_LOW, NORM_ONE, S, T_REF,
-                     US, Case, Harness, fmt_us)
+from harness import (CONTROL_BYPASS, CONTROL_RESTART, F_REF, GAINS, LOCK_HIGH, LOCK_LOW, NORM_ONE, S,
+                     T_REF, US, Case, Harness, fmt_us)
+from model.plant import Table
 
 START_LIMIT = 1500
 RELOCK_LIMIT = 1000
@@ -23,6 +24,11 @@ EXTREME_HOPS = [(5, 10), (10, 5)]
 TOGGLE = 0.5                    # the read in lock, +-1/2 tap about the 15/16 boundary
 LOCK_CODES = range(14, 18)      # the lock window, two codes each side of the 15/16 boundary
 FB_AHEAD_NS = (0.1, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)   # FB before REF after a REF step (typ: flux 0.33 to 1.01)
+CK_HALF = 0.52e9                # CK at fine 0 in the normalisation's second start: the counter's unwrap about
+                                # the coarse search's 10 counts a cycle reads 5 to 14, and CK at a multiple of
+                                # f_REF would show the line every word at one phase
+GAIN_COUNTS = 2                 # the span's quantisation: a count at the ends of each of its two windows
+GAIN_ROUNDING = 0.005           # the ratio's and the registers' rounding, with margin
 
 
 # ------------------------------------------------------------------------------
@@ -57,6 +63,30 @@ async def norm_check(h, case, label=""):
     case.check(abs(err) <= NORM_PCT, f"{label}NORM {norm} is {err:+.1f} % off tau/T_REF "
                                      f"{h.plant.tau / T_REF * NORM_ONE:.0f}")
     return norm, err
+
+
+async def gain_check(h, case, label=""):
+    """The gains read back against reset x design gain / the plant's gain at the calibration's band.
+
+    The tolerance is the span's quantisation, GAIN_COUNTS over the counts expected
+    there, and the rounding. Returns (gains, worst error %, tolerance %, band).
+    """
+    band = h.gain_band()
+    gains = await h.gains()
+    if band is None or gains is None:
+        case.check(False, f"{label}no gain calibration seen" if band is None else f"{label}gains unreadable")
+        return gains, None, None, band
+    ideal = h.ideal_gains(band)
+    tol = 100 * (GAIN_COUNTS / h.calibration_span(band) + GAIN_ROUNDING)
+    errors = {name: (gains[name] / ideal[name] - 1) * 100 for name in GAINS}
+    worst = max(errors.values(), key=abs)
+    case.check(abs(worst) <= tol, f"{label}gains {[gains[n] for n in GAINS]} against ideal "
+                                  f"{[round(ideal[n]) for n in GAINS]}: {worst:+.2f} %, over {tol:.1f} %")
+    return gains, worst, tol, band
+
+
+def gains_text(gains):
+    return "/".join(str(gains[n]) for n in GAINS)
 
 
 async def relock_after(h, case, limit=RELOCK_LIMIT):
@@ -107,7 +137,7 @@ async def bypass_from_presets(dut):
     case.check(rec is not None, "no lock within 400 cycles")
     if rec:
         seen = h.states_between(h.reset_cycle, rec.k)
-        case.check(not seen & {"COARSE", "NORMALISE"}, f"calibration ran in bypass: {sorted(seen)}")
+        case.check(not seen & {"COARSE", "NORMALISE", "GAIN"}, f"calibration ran in bypass: {sorted(seen)}")
         ppm = await hold_and_measure(h, case, m)
         case.figure(f"lock {fmt_us(rec.k - h.reset_cycle)} from reset, band {band} fine {fine} preset, "
                     f"f error {ppm:+.1f} ppm")
@@ -159,6 +189,7 @@ def hop_case(m0, m1):
         case.check(rec is not None, f"no cold-start lock at M = {m0}")
         if rec:
             await h.run(50)
+            before = await h.gains()
             h.write("DIVIDE", m1)
             k_write, rec = await relock_after(h, case)
             if rec:
@@ -166,6 +197,9 @@ def hop_case(m0, m1):
                 if one_step:
                     case.check("COARSE" not in seen, f"coarse search during a one-step hop (L-1): {sorted(seen)}")
                     case.check("NORMALISE" not in seen, f"normalisation during a one-step hop: {sorted(seen)}")
+                    case.check("GAIN" not in seen, f"gain calibration during a one-step hop: {sorted(seen)}")
+                    after = await h.gains()
+                    case.check(after == before, f"gains changed in the hop: {before} -> {after}")
                 ppm = await hold_and_measure(h, case, m1)
                 case.figure(f"relock {fmt_us(rec.k - k_write)}, f error {ppm:+.1f} ppm, "
                             f"states {'>'.join(s for s in ordered_states(h, k_write, rec.k))}")
@@ -205,12 +239,12 @@ def m_write_case(state, m_new, m_start=10, extra=None, label=None):
         if rec:
             h.write("DIVIDE", m_new)
             k_write = rec.k + 1
-            startup = state in ("SETTLE", "COARSE", "NORMALISE")
+            startup = state in ("SETTLE", "COARSE", "NORMALISE", "GAIN")
             lock = await h.run_until(lambda r: r.lock == 1, START_LIMIT)
             case.check(lock is not None, f"no lock within {START_LIMIT} cycles of the write")
             if startup:
                 # stored only: M = 10 applied until the search for the set M
-                early = [r for r in h.since(k_write) if r.state in (S["COARSE"], S["NORMALISE"])]
+                early = [r for r in h.since(k_write) if r.state in (S["COARSE"], S["NORMALISE"], S["GAIN"])]
                 bad = [r for r in early if r.m != 10]
                 case.check(not bad, f"M applied during start-up (S-2): m = {bad[0].m if bad else ''} "
                                     f"in {bad[0].state_name if bad else ''} at cycle {bad[0].k if bad else ''}")
@@ -237,6 +271,7 @@ def narrow_unlocked(r):
 m_write_in_settle = m_write_case("SETTLE", 6)
 m_write_in_coarse = m_write_case("COARSE", 5)
 m_write_in_normalise = m_write_case("NORMALISE", 5)
+m_write_in_gain = m_write_case("GAIN", 6)
 m_write_in_search = m_write_case("SEARCH", 7)
 m_write_in_acquire_wide = m_write_case("ACQUIRE", 8, extra=wide, label="acquire_wide")
 m_write_in_acquire_narrow = m_write_case("ACQUIRE", 6, extra=narrow_unlocked, label="acquire_narrow")
@@ -337,11 +372,14 @@ async def drift_tau_20pct(dut):
         if back:
             seen = h.states_between(k_drift, back.k)
             case.check("NORMALISE" in seen, f"recovery without normalisation (L-4): {sorted(seen)}")
+            case.check("GAIN" in seen, f"recovery without gain calibration: {sorted(seen)}")
             norm, err = await norm_check(h, case)
+            gains, _, _, _ = await gain_check(h, case)
             ppm = await hold_and_measure(h, case, 10)
-            if norm:
-                bw, scale = h.bandwidth_mhz(norm)
-                case.check(1.4 <= bw <= 2.6, f"bandwidth {bw:.2f} MHz (gain x{scale:.3f}) outside 1.4..2.6")
+            if norm and gains:
+                bw, scale = h.bandwidth_mhz(norm, gains, h.last.band, h.last.fine)
+                case.check(1.4 <= bw <= 2.6, f"bandwidth {bw:.2f} MHz (g x{scale:.3f} of the design's) "
+                                             "outside 1.4..2.6")
                 case.figure(f"relock {fmt_us(back.k - k_drift)} ({'>'.join(ordered_states(h, k_drift, back.k))}), "
                             f"NORM {norm0} -> {norm} ({err:+.2f} % of the new tau/T_REF), "
                             f"bandwidth {bw:.2f} MHz, f error {ppm:+.1f} ppm")
@@ -590,11 +628,18 @@ async def boundary_read_in_lock(dut):
 # ------------------------------------------------------------------------------
 # Calibration that cannot succeed
 # ------------------------------------------------------------------------------
+def spread(table, factor, anchor="mid"):
+    """Each band's fine span times factor about its mid-scale frequency, or its fine-0 one."""
+    at = table.f_mid if anchor == "mid" else table.f0
+    return Table(at - factor * (at - table.f0), at - factor * (at - table.f_mid),
+                 at - factor * (at - table.f_max), table.tau, f"{table.name} fine x{factor:g}")
+
+
 def squeezed(table):
-    """Bands from about 0.7 to 1.15 GHz: 1 GHz reachable, 0.5 GHz not."""
-    from model.plant import Table
+    """Bands from about 0.7 to 1.15 GHz: 1 GHz reachable, 0.5 GHz not; each band's fine gain kept."""
     f = lambda x: 1e9 * (x / 1e9) ** 0.3  # noqa: E731
-    return Table(f(table.f0), f(table.f_mid), f(table.f_max), table.tau, "squeezed")
+    mid = f(table.f_mid)
+    return Table(mid * table.f0 / table.f_mid, mid, mid * table.f_max / table.f_mid, table.tau, "squeezed")
 
 
 def failure_case(name, step, fault, heal, m=10):
@@ -660,6 +705,7 @@ cal_fail_ck_stuck = failure_case("cal_fail_ck_stuck", 3, _set("ck_stuck", True),
 cal_fail_counter_stuck = failure_case("cal_fail_counter_stuck", 1, _set("counter_stuck", True),
                                       _set("counter_stuck", False))
 cal_fail_search_m5 = failure_case("cal_fail_search_m5", 4, _squeeze, _normal_table, m=5)
+cal_fail_dead_fine_dac = failure_case("cal_fail_dead_fine_dac", 5, _set("fine_dead", True), _set("fine_dead", False))
 
 
 # ------------------------------------------------------------------------------
@@ -684,7 +730,7 @@ async def reset_mid_hop(dut):
         case.check(lock is not None, "no lock after the reset")
         if lock:
             seen = h.states_between(h.reset_cycle, lock.k)
-            case.check({"COARSE", "NORMALISE"} <= seen, f"not a full cold start: {sorted(seen)}")
+            case.check({"COARSE", "NORMALISE", "GAIN"} <= seen, f"not a full cold start: {sorted(seen)}")
             norm, err = await norm_check(h, case)
             ppm = await hold_and_measure(h, case, 10)
             case.figure(f"reset in {in_hop} of the hop to 7: outputs in reset en={outs[0]} lock={outs[6]} "
@@ -698,23 +744,32 @@ async def reset_mid_hop(dut):
 # ------------------------------------------------------------------------------
 @cocotb.test()
 async def normalise_at_half_and_one_ghz(dut):
-    """Two cold starts: CK near 1 GHz in NORMALISE, then the DCO halved through NORMALISE."""
+    """Two cold starts: CK near 1 GHz in NORMALISE, then the DCO slowed to CK_HALF through NORMALISE."""
     h = Harness(dut, "normalise_at_half_and_one_ghz", "typ")
     case = Case(h)
     norms, f_ck = [], []
-    for drift in (1.0, 0.5):
+    for half in (False, True):
         await (h.start() if not h.records else h.reset_mid_cycle())
         rec = await wait_state(h, case, "NORMALISE")
         if rec is None:
             break
+        # NORMALISE runs at fine 0. The gain calibration counts fine 0 over its
+        # words and fine 2047 after them: the slowed DCO keeps its fine span in
+        # Hz through both (fine 0's frequency as slowed), so that it reads the
+        # span of counts that it reads at full speed.
+        drift = CK_HALF / h.table.frequency(rec.band, 0) if half else 1.0
         h.plant.drift = drift
+        h.plant.table = spread(h.table, 1.0 / drift, anchor="low")
         k0 = h.k + 1
         done = await h.run_until(lambda r: r.state != S["NORMALISE"], 400)
         case.check(done is not None, "NORMALISE did not end within 400 cycles")
         f_ck.append(h.plant.mean_frequency(k0 - 1, h.k - 1))
+        done = await h.run_until(lambda r: r.state != S["GAIN"], 200)
+        case.check(done is not None, "GAIN did not end within 200 cycles")
         h.plant.drift = 1.0
+        h.plant.table = h.table
         lock = await h.run_until(lambda r: r.lock == 1, START_LIMIT)
-        case.check(lock is not None, f"no lock after the normalisation with the DCO x{drift}")
+        case.check(lock is not None, f"no lock after the normalisation with the DCO x{drift:.3f}")
         norms.append(await h.peek("NORM"))
     if len(norms) == 2 and None not in norms:
         ratio = (norms[1] / norms[0] - 1) * 100
@@ -723,4 +778,108 @@ async def normalise_at_half_and_one_ghz(dut):
                                            f"{norms[0]} at {f_ck[0] / 1e9:.2f} GHz (R-2)")
         case.figure(f"NORM {norms[0]} with CK at {f_ck[0] / 1e9:.3f} GHz, {norms[1]} at {f_ck[1] / 1e9:.3f} GHz: "
                     f"{ratio:+.2f} %; tau/T_REF is {truth:.0f}")
+    case.done()
+
+
+# ------------------------------------------------------------------------------
+# Gain calibration at M = 10's band
+# ------------------------------------------------------------------------------
+def gain_calibration_case(corner):
+    name = f"gain_calibration_{corner}"
+
+    async def body(dut):
+        """Cold start at M = 10: NORMALISE counts at fine 0, GAIN at 2047, then the gains stored."""
+        h = Harness(dut, name, corner)
+        case = Case(h)
+        rec = await cold_start(h, 10)
+        case.check(rec is not None, f"no lock within {START_LIMIT} cycles (state {h.last.state_name})")
+        if rec:
+            order = ordered_states(h, h.reset_cycle, rec.k)
+            case.check(order[:6] == ["SETTLE", "COARSE", "NORMALISE", "GAIN", "SEARCH", "ACQUIRE"],
+                       f"sequence {'>'.join(order)}")
+            normalise = [r.fine for r in h.records if r.state == S["NORMALISE"]][1:]
+            gain = [r.fine for r in h.records if r.state == S["GAIN"]][1:]
+            case.check(set(normalise) == {0}, f"fine {sorted(set(normalise))} in NORMALISE, not 0")
+            case.check(set(gain) == {2047}, f"fine {sorted(set(gain))} in GAIN, not 2047")
+            coarse = next(r.band for r in reversed(h.records) if r.state == S["COARSE"])
+            case.check(h.gain_band() == coarse, f"GAIN at band {h.gain_band()}, the coarse search's {coarse}")
+            gains, worst, tol, band = await gain_check(h, case)
+            norm = await h.peek("NORM")
+            ppm = await hold_and_measure(h, case, 10)
+            if gains and worst is not None:
+                ideal = h.ideal_gains(band)
+                kdco = h.calibration_span(band) / (2047 * 64 * 10)
+                bw, _ = h.bandwidth_mhz(norm, gains, h.last.band, h.last.fine)
+                case.figure(f"lock {fmt_us(rec.k - h.reset_cycle)}, GAIN at band {band} ({kdco * 1e6:.1f} ppm/LSB, "
+                            f"{h.calibration_span(band):.1f} counts), gains {gains_text(gains)} against "
+                            f"{'/'.join(f'{ideal[n]:.0f}' for n in GAINS)} ({worst:+.2f} %, within {tol:.1f} %), "
+                            f"bandwidth {bw:.2f} MHz at fine {h.last.fine}, f error {ppm:+.1f} ppm")
+        case.done()
+    body.__name__ = body.__qualname__ = name
+    return cocotb.test()(body)
+
+
+gain_calibration_typ = gain_calibration_case("typ")
+gain_calibration_slow = gain_calibration_case("slow")
+gain_calibration_fast = gain_calibration_case("fast")
+
+
+@cocotb.test()
+async def bypass_keeps_host_gains(dut):
+    """Slow corner: in bypass the host's gains stand; a restart without bypass calibrates them."""
+    h = Harness(dut, "bypass_keeps_host_gains", "slow")
+    case = Case(h)
+    m = 10
+    band, fine = h.table.code_for(2 * m * F_REF)
+    host = {name: value for name, value in zip(GAINS, (30001, 4501, 13001, 331))}
+    await h.start()
+    h.write("BAND", band)
+    h.write("FINE_PRESET", fine)
+    h.write("NORM", round(h.plant.tau / T_REF * NORM_ONE))
+    for name, value in host.items():
+        h.write(name, value)
+    h.write("CONTROL", CONTROL_BYPASS)
+    rec = await h.run_until(lambda r: r.lock == 1, 400)
+    case.check(rec is not None, "no lock in bypass within 400 cycles")
+    kept = await h.gains()
+    case.check(kept == host, f"gains {kept} in bypass, the host wrote {host}")
+    seen = h.states_between(h.reset_cycle, h.k)
+    case.check(not seen & {"COARSE", "NORMALISE", "GAIN"}, f"calibration ran in bypass: {sorted(seen)}")
+    h.write("CONTROL", CONTROL_RESTART)
+    k_restart = h.k + 1
+    lock = await h.run_until(lambda r: r.k > k_restart + 2 and r.lock == 1, START_LIMIT)
+    case.check(lock is not None, "no lock after the restart without bypass")
+    if lock:
+        case.check("GAIN" in h.states_between(k_restart, lock.k), "no gain calibration after the restart")
+        gains, worst, tol, band = await gain_check(h, case, "after the restart: ")
+        if gains and worst is not None:
+            case.figure(f"bypass: gains {gains_text(kept)} kept; restart: {gains_text(gains)} at band {band} "
+                        f"({worst:+.2f} % of ideal, within {tol:.1f} %)")
+    case.done()
+
+
+@cocotb.test()
+async def lost_lock_recalibrates_gain(dut):
+    """Locked at M = 10; the fine DAC's gain 30 % up and the DCO 8 % slower: recovery stores the new gains."""
+    h = Harness(dut, "lost_lock_recalibrates_gain", "typ")
+    case = Case(h)
+    rec = await cold_start(h, 10)
+    case.check(rec is not None, "no cold-start lock")
+    if rec:
+        before = await h.gains()
+        await h.run(50)
+        k_drift = h.k + 1
+        h.plant.table = spread(h.table, 1.3)
+        await ramp(h, "drift", 1.0, 0.92, 100)
+        back = await wait_stable_lock(h, 3 * START_LIMIT)
+        case.check(back is not None, "no stable lock after the change")
+        if back:
+            order = ordered_states(h, k_drift, back.k)
+            case.check("GAIN" in order, f"recovery without gain calibration: {'>'.join(order)}")
+            gains, worst, tol, band = await gain_check(h, case)
+            ppm = await hold_and_measure(h, case, 10)
+            if gains and before and worst is not None:
+                case.figure(f"relock {fmt_us(back.k - k_drift)} ({'>'.join(order)}), gains {gains_text(before)} -> "
+                            f"{gains_text(gains)} at band {band} ({worst:+.2f} % of ideal, within {tol:.1f} %), "
+                            f"f error {ppm:+.1f} ppm")
     case.done()

@@ -21,9 +21,10 @@ tap, tau / (W T_REF): 54 ppm at typ and 83 ppm at slow over 1 us. The lock's own
 beside.
 
 Each case also records where the logic left the loop in lock: the band, the
-fine code (median over HOLD cycles after lock) and the NORM register read
-back (with the plant's exact tau/T_REF in the same unit beside it). The
-model bench judges the loop's bandwidth there.
+fine code (median over HOLD cycles after lock), the NORM register read back
+(with the plant's exact tau/T_REF in the same unit beside it), the four gain
+registers read back and the band of the latest gain calibration. The model
+bench judges the loop's bandwidth there, at the gains the logic stored.
 """
 import json
 import os
@@ -31,7 +32,7 @@ import os
 import cocotb
 import numpy as np
 
-from harness import F_REF, NORM_ONE, US, Harness
+from harness import F_REF, GAINS, NORM_ONE, US, Harness
 from model import plant as plant_model
 
 START_LIMIT = 1500              # 30 us
@@ -56,10 +57,13 @@ def report(entry):
 
 
 async def lock_state(h, k0):
-    """Band, median fine code from rise k0 on, NORM as read back, and the exact tau/T_REF in NORM's unit."""
+    """Band, median fine code from rise k0 on, NORM and the gains as read back, the exact tau/T_REF in
+    NORM's unit, and the band of the latest gain calibration."""
     held = [r for r in h.records if r.k >= k0]
+    gains = {name: await h.peek(name) for name in GAINS}
     return dict(band=held[-1].band, fine=int(np.median([r.fine for r in held])),
-                norm=await h.peek("NORM"), norm_exact=h.plant.tau / plant_model.T_REF * NORM_ONE)
+                norm=await h.peek("NORM"), norm_exact=h.plant.tau / plant_model.T_REF * NORM_ONE,
+                gains=gains, gain_band=h.gain_band())
 
 
 def settled_after(errors_ppm, gate=GATE, limit=PPM):
