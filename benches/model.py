@@ -381,7 +381,7 @@ def bench(emit):
         over = zloop.bandwidth_over_lock(states, curves, tau)
         low, high = over["fines"][0], over["fines"][1]
         emit(f"# fine codes held in lock: {low} to {high} (the logic's rail rule), "
-             f"{len(states)} lock states (M, band, NORM) from the runs")
+             f"{len(states)} lock states (M, band, NORM, gains) from the runs")
         for s in over["states"]:
             emit(f"# M = {s['m']}, band {s['band']}, NORM {s['norm']}, narrow gains {s['gains']['gain_p']}/"
                  f"{s['gains']['gain_i']}: gain {s['kdco_min'] * 1e6:.1f} to "

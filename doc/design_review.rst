@@ -40,7 +40,7 @@ answers a case yet, the table says so.
      - The coarse search at M = 10 comes first, the normalisation runs near 1 GHz in sel_ck mode and stores
        tau/T_REF, and the error is expressed in REF periods at every M.
      - ``logic:cold_start_*`` (stored NORM against the plant's tau/T_REF at each corner, M = 10 and 5);
-       ``logic:normalise_at_half_and_one_ghz`` (tap words at 0.5 and 1 GHz); TDC bench row
+       ``logic:normalise_at_half_and_one_ghz`` (tap words at 0.52 and 0.94 GHz); TDC bench row
        tdc_normalisation at every corner.
    * - R-3
      - A 5-bit linear cap bank leaves gaps where f is proportional to 1/C.
@@ -94,10 +94,10 @@ answers a case yet, the table says so.
      - An M write during start-up moves the DCO before normalisation, so the stored tau/T_REF is half its
        true value.
      - high
-     - During SETTLE, COARSE and NORMALISE an M write is only stored; the latest value is applied at the
-       search for the set M.
-     - ``logic:m_write_in_settle``, ``logic:m_write_in_coarse``, ``logic:m_write_in_normalise`` (NORM checked
-       after each).
+     - During SETTLE, COARSE, NORMALISE and GAIN an M write is only stored; the latest value is applied at
+       the search for the set M.
+     - ``logic:m_write_in_settle``, ``logic:m_write_in_coarse``, ``logic:m_write_in_normalise``,
+       ``logic:m_write_in_gain`` (NORM checked after each).
    * - S-3
      - TDC quantisation treated as white noise, though the loop's dead zone lets the phase wander across a
        tap.

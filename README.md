@@ -78,7 +78,7 @@ that made each figure. Sign-off runs the same benches in CI and prints its own t
 | model against the loop on a phase start, RMS of the code difference over 20 reads, % of the step | <= 20 | 12.5 | 12.9 | 4.5 | the split's behavioural phase start against model/timeloop.py, CI's run of commit 5f45550; the model with twice the DCO gain gives 39.9 / 48.3 / 39.9 |
 | MOSFETs in the loop deck | about 700 | 866 | | | counted from analog/*.spice on this branch, as bench `loop` counts them (875 before the level stale flag, 728 before the regenerative samplers, 862 before the duty corrector; the whole-loop figures above ran on 728 at typ and fast and on 862 at slow) |
 | highest frequency div2 divides, GHz | >= 1.25 | 3.0 | 2.1 | 4.1 | schematic, bench `div2` (configuration div2), `signoff sim signoff/div2.toml div2 --corner C` with the duty corrector (3.9 / 2.7 / 5.4 before it: its series devices on the mid stage slow CK's edges) |
-| failed cases of the logic bench (41 cases, each corner's table) | 0 | 0 | | | RTL against model/plant.py, bench `logic` |
+| failed cases of the logic bench (49 cases, each corner's table) | 0 | 0 | | | RTL against model/plant.py, bench `logic`, by hand on this branch |
 | output bits unknown after reset | 0 | 0 | | | Icarus, bench `reset` |
 
 The loop bench powers the assembly up from a 1 ns supply ramp with every node at 0 V (`uic`), as the chip
@@ -127,9 +127,18 @@ PI filter keeps the positional form
 
 so a gear shift changes only g. It is designed in z with the loop's true delay, because the word sampled at
 FB k is read at REF k+1 and moves FB k+2. Its gains per REF cycle are g = 0.35, k = 0.05 in the wide gear
-(acquisition) and g = 0.16, k = 0.004 in the narrow gear, which gives a closed-loop bandwidth of 2.02 MHz
-with 1.0 dB of peaking (model/loop.py, not yet run over M and corners). The registers hold the gains in LSB
-of the fine code, divided by the DCO's gain per LSB (45 ppm at the typical corner). The integrator
+(acquisition) and g = 0.148, k = 0.0037 in the narrow gear, which gives a closed-loop bandwidth of 1.81 MHz
+with 1.05 dB of peaking at the DCO's gain that the logic measured (model/loop.py, with the typical
+corner's FB delay). The registers hold the gains in LSB of the fine code: their reset values divide g and
+k by a design gain of 48 ppm per LSB (the typical corner's at M = 10's band), and the start-up's gain
+calibration (section 3.1) stores them divided by the DCO's own gain instead. The DCO's gain per LSB
+differs by corner far more than the loop allows (about 31 to 43 ppm at slow, 46 to 58 at typ, 61 to 73
+at fast), and at one corner it is higher at the low bands that M = 5 uses, about 15 % above M = 10's band.
+The calibration measures it at M = 10's band only, so over M = 5 to 10 and every fine code held in lock
+the local gain runs from 0.88 to 1.23 of the gain calibrated (the model bench's curves at the three
+corners), and the bandwidth, which grows about as the 1.3th power of the gain, from 1.56 to 2.37 MHz.
+The design point for the calibrated band is therefore below the middle of 1.4 to 2.6 MHz, with about
+10 % of margin at each end for the calibration's quantisation and NORM. The integrator
 saturates at the fine code's rails and never wraps. The error's scale is unchanged by the boundary read
 (one tap is tau/T_REF), so are the gains; the lock point moves half a tap earlier, which moves the
 bandwidth by less than 0.1 %. The wide gear shifts to the narrow one after 8 consecutive reads in the lock
@@ -151,32 +160,43 @@ After reset the sequencer enables the DCO and runs these steps, each a counted n
    fitted to the typical corner's band table (rtl/dumaq_band_table.sv, written by model/band_table.py),
    then predicts the band for the target from the latest window. Each prediction is measured in turn and
    refits the model's scale, until the prediction is the band just measured (at most six windows).
-3. NORMALISE: with sel_ck the TDC line sees CK near 1 GHz, and REF's fall samples it half a period before
+3. NORMALISE: the fine code goes to 0, and after a REF cycle for the DAC to settle (it settles in about
+   10 ns), with sel_ck the TDC line sees CK near 1 GHz, and REF's fall samples it half a period before
    the read. Over 64 words the logic sums the distance from the first to the last transition and the
-   number of gaps between transitions, and counts the divm clock over the same cycles. Then
-   tau/T_REF = 16 gaps / (count span), written to NORM.
-4. SEARCH: the latest M is applied, and the band for 16 M counts is predicted, measured and corrected by
+   number of gaps between transitions, and counts the divm clock over the same cycles (N0). Then
+   tau/T_REF = 16 gaps / (N0 span), written to NORM.
+4. GAIN: at the same band, the fine code goes to 2047 and, after the same settling, the divm clock is
+   counted over 64 REF cycles (N2047). The DCO's gain per LSB against 2 M f_REF is
+   (N2047 - N0) / (2047 x 64 x 10), so the divider gives ratio = 48 ppm x 2047 x 64 x 10 / (N2047 - N0)
+   (UQ2.14), and one multiplier stores a gain a cycle: each register = its reset value x ratio, rounded
+   and held to 16 bits, written as a host would write it. A span outside 32 to 125 counts, a gain under
+   24 or over 96 ppm per LSB (a dead fine DAC reads about 0), fails the step. One count of quantisation
+   at each window's ends is 2.2 % of the span at slow (about 46 counts), 1.6 % at typ and 1.2 % at fast;
+   the fine-0 window is NORMALISE's own words, so the cold start grows by about 1.9 us rather than 3.2.
+5. SEARCH: the latest M is applied, and the band for 16 M counts is predicted, measured and corrected by
    as many steps as the window's error needs (at most two windows).
-5. ACQUIRE: the divider is released on a REF edge, the filter starts at mid-scale in the wide gear, then
+6. ACQUIRE: the divider is released on a REF edge, the filter starts at mid-scale in the wide gear, then
    shifts to the narrow gear and locks.
 
-In the logic bench the cold start locks in 5.6 to 7.2 us at the three corners' tables and M = 10 and 5
-(bench `logic`, RTL against model/plant.py).
+In the logic bench the cold start locks in 7.4 to 7.5 us at the three corners' tables and M = 10 and 5,
+and the gains stored lie within 1.4 % of reset x 48 ppm / the table's gain at the calibrated band
+(bench `logic`, RTL against model/plant.py, by hand on this branch).
 
 ### 3.2 Hops, recovery and failures
 
-- An M write during SETTLE, COARSE or NORMALISE is only stored. From SEARCH on, a new M restarts the
+- An M write during SETTLE, COARSE, NORMALISE or GAIN is only stored. From SEARCH on, a new M restarts the
   search with the latest value, so a write during the search, acquisition or a hop is never lost.
 - A write in LOCKED is a hop: lock drops, the divider is held, and SEARCH runs from the band model that the
-  last window fitted, then ACQUIRE. A hop runs no coarse search.
+  last window fitted, then ACQUIRE. A hop runs no coarse search and no calibration: NORM and the gains stay.
 - Loss of lock is armed only in LOCKED. Its causes are the fine code at a rail for 8 cycles, or a 16-cycle
-  count window off 16 M by at least 2 counts and by more than 1 %. Either reruns COARSE, NORMALISE and
-  SEARCH, because a drift that outran the fine range has moved tau as well. Before lock, TIMEOUT cycles
+  count window off 16 M by at least 2 counts and by more than 1 %. Either reruns COARSE, NORMALISE, GAIN
+  and SEARCH, because a drift that outran the fine range has moved tau and the DCO's gain as well. Before lock, TIMEOUT cycles
   (150, 3 us) from the start of acquisition bound the attempt, and the same recovery follows.
 - A step that cannot succeed stops in FAILED: the DCO stays enabled at the BAND register's band, fine at
   mid-scale, the divider held and lock low, and STATUS names the step. CONTROL.restart retries.
 - With CONTROL.bypass set when SETTLE ends, the sequencer skips calibration and starts ACQUIRE from BAND,
-  FINE_PRESET and NORM, as a host restarting from stored codes would. The transistor loop starts this way.
+  FINE_PRESET, NORM and the gain registers as the host left them, as a host restarting from stored codes
+  would. The transistor loop starts this way.
 
 ### 3.3 Registers
 
@@ -189,16 +209,16 @@ The register port takes one write a REF cycle. Addresses are in hex.
 | 2 | BAND | rw | 32 | write: preset or forced band; calibration stores its band here; read: the band in use |
 | 3 | FINE_PRESET | rw | 1024 | fine code at the start of tracking in bypass |
 | 4 | NORM | rw | 2359 | tau/T_REF, UQ0.20; calibration stores it here |
-| 5 to 8 | GAIN_P_WIDE, GAIN_I_WIDE, GAIN_P_NARROW, GAIN_I_NARROW | rw | 31111, 4444, 14222, 356 | g and k in fine LSB per REF period of error, UQ14.2 |
-| 9 | STATUS | ro | | [0] lock, [1] narrow gear reached, [2] wide gear in use, [3] calibration failed, [6:4] failed step (1 counter still, 2 coarse search, 3 normalisation, 4 search for M), [10:7] state, [14:11] applied M, [15] tracking |
+| 5 to 8 | GAIN_P_WIDE, GAIN_I_WIDE, GAIN_P_NARROW, GAIN_I_NARROW | rw | 29167, 4167, 12333, 308 | g and k in fine LSB per REF period of error, UQ14.2, the reset values at 48 ppm per LSB; calibration stores them here |
+| 9 | STATUS | ro | | [0] lock, [1] narrow gear reached, [2] wide gear in use, [3] calibration failed, [6:4] failed step (1 counter still, 2 coarse search, 3 normalisation, 4 search for M, 5 gain calibration), [10:7] state, [14:11] applied M, [15] tracking |
 | A | FINE | ro | | fine code in use |
 | B | CODE | ro | | TDC code in use |
 | C | SETTLE | rw | 50 | REF cycles of SETTLE |
 | D | WINDOW | ro | | last 16-cycle count window |
 | E | TIMEOUT | rw | 150 | REF cycles from the start of acquisition to lock before recovery |
 
-The states in STATUS[10:7] are 0 IDLE, 1 SETTLE, 2 COARSE, 3 NORMALISE, 4 SEARCH, 5 ACQUIRE, 6 LOCKED and
-7 FAILED.
+The states in STATUS[10:7] are 0 IDLE, 1 SETTLE, 2 COARSE, 3 NORMALISE, 4 SEARCH, 5 ACQUIRE, 6 LOCKED,
+7 FAILED and 8 GAIN (numbered after the others, so that the earlier codes keep their values).
 
 ### 3.4 The model bench
 
@@ -217,26 +237,29 @@ with the DCO's white FM from that noise, and the bandwidth comes last, at the lo
 reached. The figures it prints:
 
 - bw_min_mhz, bw_max_mhz, peaking_db: the narrow gear's closed-loop response in the REF-sampled domain with
-  the loop's true delay (model/loop.py, bandwidth_over_lock), at the logic's reset gains, at every lock
-  state that the logic's runs reached (M, the band locked in, and NORM as the logic stored it, read back
-  from the register), over every fine code that the loop may hold in lock. The logic bounds the fine code
+  the loop's true delay (model/loop.py, bandwidth_over_lock), at every lock state that the logic's runs
+  reached (M, the band locked in, and NORM and the narrow gains as the logic stored them, read back from
+  the registers), over every fine code that the loop may hold in lock. The logic bounds the fine code
   in lock only by its rail rule (fine at 0 or 2047 for 8 reads drops lock, rtl/dumaq_lock.sv, from which the
   model reads the rule), so the codes are 1 to 2046. The DCO's gain at each code is local, F'(fine)/F(fine),
   from the band's nine measured codes (second-order differences at the codes, linear between them). The
-  bench prints where each figure sits (M, band, fine code, NORM) and, beside them, NORM as stored at each M
-  against the exact tau/T_REF (norm_exact, norm_stored_min, norm_stored_max). A band that a run locked in
+  bench prints where each figure sits (M, band, fine code, NORM, gains) and, beside them, NORM as stored at
+  each M against the exact tau/T_REF (norm_exact, norm_stored_min, norm_stored_max), and each cold start's
+  stored gains against reset x 48 ppm / the table's gain at the band it calibrated at (gain_stored_err_pct,
+  the worst). A band that a run locked in
   without a measured curve is measured after the runs (dco_runs_after_logic). A code where the DCO's gain
   is not positive does not track and reads a bandwidth of 0; an unstable code leaves its rows unprinted.
 - jitter_ps: the output's time error integrated from 10 kHz to 25 MHz at a 500 MHz output (M = 10), from
   the time-domain loop (model/timeloop.py: the TDC quantised at its measured step and read at a tap
   boundary as the logic reads it, the logic's filter in integers, the DCO's white and flicker FM from the
-  phase-noise bench, REF at 1 ps rms, 2^16 REF cycles, a fixed seed). linear_jitter_ps is the linear
+  phase-noise bench, REF at 1 ps rms, 2^16 REF cycles, a fixed seed), at the NORM and gains that the logic
+  stored in the noiseless cold start at M = 10. linear_jitter_ps is the linear
   estimate beside it, and jitter_mid_tread_ps the same loop and noise with the earlier read,
   e = (code - 16) tau/T_REF, whose zero zone a tap wide the phase wandered across unseen (design review
   S-3 and M-2). It is an estimate from simulated sensitivities and device noise.
 - startup_us: the logic's RTL under Icarus (tb/logic/test_model_runs.py) around the plant (model/plant.py)
-  at this run's table and the DCO's white FM from this run (the plant carries no flicker FM), from reset to LOCK with the band search and normalisation, worst over
-  M = 5 to 10.
+  at this run's table and the DCO's white FM from this run (the plant carries no flicker FM), from reset to
+  LOCK with the band search, normalisation and gain calibration, worst over M = 5 to 10.
 - relock_us: the same, from lock at M0 to the write of M1 = M0 +- 1 (all ten one-step hops), until a
   frequency count over a 1 us gate ending there reads within 100 ppm of 2 M1 f_REF, and every later count
   until 100 REF cycles after the lock is declared again. The gate is needed because in lock the
