@@ -202,6 +202,33 @@ def test_drift_scales_the_dco():
     assert p.mean_frequency(1, 11) == pytest.approx(0.92 * F_DCO, rel=1e-9)
 
 
+def counted(p, band, fine, cycles):
+    """I rises counted as the logic counts them over cycles REF periods at one code (after one to settle)."""
+    p.step(1, band, fine, 10, 1, 0)
+    reads = [p.step(1, band, fine, 10, 1, 0) for _ in range(cycles + 1)]
+    expected = p.frequency(1, band, fine) / (2 * plant.F_REF)
+    return sum(s + 10 * round((expected - s) / 10) for s in counter_steps(reads))
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
+def test_counts_carry_the_fine_gain(corner):
+    # the gain calibration's span: N2047 - N0 over 64 cycles at M = 10 is 2047 x 64 x 10 times the gain
+    # per LSB against 1 GHz, within a count at each end of each window
+    t = plant.load_table(corner)
+    band = int(np.argmin(np.abs(t.f_mid - 1e9)))
+    p = plant.Plant(t, seed=5)
+    span = counted(p, band, plant.FINE_MAX, 64) - counted(p, band, 0, 64)
+    gain = (t.f_max[band] - t.f0[band]) / plant.FINE_MAX / 1e9
+    assert 30 < span < 100
+    assert span == pytest.approx(gain * plant.FINE_MAX * 64 * 10, abs=2.0)
+
+
+def test_dead_fine_dac_counts_no_span():
+    p = plant.Plant(flat_table(), seed=5)
+    p.fine_dead = True
+    assert abs(counted(p, 0, plant.FINE_MAX, 64) - counted(p, 0, 0, 64)) <= 2
+
+
 def test_committed_tables_load_and_name_their_run():
     for corner in ("typ", "slow", "fast"):
         t = plant.load_table(corner)
