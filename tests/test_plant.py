@@ -1,6 +1,7 @@
 # ==============================================================================
 # test_plant.py  --  known answers of the logic bench's plant
 # ==============================================================================
+import hashlib
 import json
 import math
 
@@ -236,6 +237,20 @@ def test_committed_tables_load_and_name_their_run():
         assert data["command"].startswith("python3 model/make_tables.py")
         assert len(data["commit"]) == 40
         assert t.f0[0] < 0.5e9 and t.f_max[-1] > 1e9
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
+def test_committed_tables_match_the_analog_netlists(corner):
+    # a table is the DCO, TDC, reference and clock buffer it was simulated on:
+    # an analog change leaves the logic bench judging the old blocks until
+    # make plant-tables is run again
+    data = json.loads((plant.TABLES / f"{corner}.json").read_text())
+    analog = plant.TABLES.parent.parent / "analog"
+    assert data["analog_changed_since_commit"] == []
+    assert data["analog_sha1"], "the table names no netlists"
+    for name, sha1 in data["analog_sha1"].items():
+        now = hashlib.sha1((analog / name).read_bytes()).hexdigest()
+        assert now == sha1, f"{corner} table: analog/{name} changed since the table was made"
 
 
 # ------------------------------------------------------------------------------
