@@ -48,7 +48,7 @@ NTAP    = 32
 CENTER  = NTAP / 2               # taps from REF to the lock point, the 15/16 boundary
 BEHAV_LATENCY = 10e-12           # the behavioural samplers' clock delay
 
-PHASE0    = 0.3e-9               # FB late at the first read, phase start
+PHASE0    = 0.45e-9              # FB late at the first read, phase start: 4.5 taps at slow, 12 at fast
 FERR      = 0.02                 # preset fine code off in frequency, frequency start
 EXTRA     = 10                   # REF cycles run after lock
 # The locked frequency is a mean over a window: within lock the phase moves by
@@ -62,16 +62,17 @@ LOCKED_WHOLE = 50                # REF cycles after lock, whole loop, phase star
 STEP_READS = 20                  # reads of the phase start compared with the model (0.4 us)
 MID_CODE  = NTAP // 2
 STEP_PLACES = 16                 # start places across the first read's tap
-PRE       = 12                   # REF cycles before the window in lock, split transistor run
+PRE       = 6                    # REF cycles before the window in lock, split transistor run
 IN_LOCK   = 11                   # FB edges in that window (ten periods)
 AFTER     = 3                    # REF cycles after the REF offset, split transistor run
 OFFSET_TAPS = 3                  # REF offset of the split transistor run, in taps (REF later)
 
-# Host writes take one REF cycle each from the first REF edge and CONTROL is
-# the ninth, so SETTLE must outlast it. The bias, started from the supply ramp,
-# settles with a 32 ns time constant, and the DCO is within about 100 ppm of
-# its final frequency after 300 ns.
-SETTLE = 16
+# Host writes take one REF cycle each from the first REF edge, nine in all,
+# so SETTLE must outlast them. CONTROL goes second, so the preset band is in
+# force from the second REF cycle on. The DCO, its band plates held, is
+# within about 11 ppm of its final frequency 200 ns after enable and after a
+# band step (bench dco_start).
+SETTLE = 10
 
 TRAMP  = 1e-9                    # supply ramp from 0 V
 TRST   = 1.2e-9                  # logic reset release
@@ -197,18 +198,19 @@ def gains(kf):
 
 
 def host_writes(band, fine, kf, tau, settle=SETTLE):
-    """Register writes in the order the host makes them, CONTROL (bypass) last.
+    """Register writes in the order the host makes them, CONTROL (bypass) second.
 
-    CONTROL also forces the band from the BAND register, so the DCO and its
-    bias settle at the preset band for the last eight REF cycles of SETTLE: a
-    band switched at the divider's release left the DCO 0.14 % slow,
-    recovering over microseconds.
+    CONTROL also forces the band from the BAND register, so the DCO settles at
+    the preset band from the second REF cycle of SETTLE on. The bypass is read
+    when SETTLE ends, after the last write.
     """
     if not 0 <= fine <= 2047 or not 0 <= band <= 63:
         raise LoopError(f"preset codes out of range: band {band}, fine {fine}")
-    writes = [("BAND", band), ("FINE_PRESET", fine), ("NORM", round(tau / T_REF * 2**20))]
+    writes = [("BAND", band), ("CONTROL", BYPASS | BAND_FORCED), ("SETTLE", settle),
+              ("FINE_PRESET", fine), ("NORM", round(tau / T_REF * 2**20))]
     writes += list(gains(kf).items())
-    writes += [("SETTLE", settle), ("CONTROL", BYPASS | BAND_FORCED)]
+    if settle <= len(writes):
+        raise LoopError(f"SETTLE of {settle} REF cycles ends before the host's {len(writes)} writes")
     return writes
 
 

@@ -1,9 +1,10 @@
 DUMAQ design review
 ===================
 
-The plan was read three times before and during design. The first reading found seven faults (R-1 to
-R-7), a second reading of the plan and the specification four cases (S-1 to S-4), and a third reading of
-the logic's sequences after the first loop five faults (L-1 to L-5). Each fault was worked through the
+The plan was read four times before and during design. The first reading found seven faults (R-1 to
+R-7), a second reading of the plan and the specification four cases (S-1 to S-4), a third reading of
+the logic's sequences after the first loop five faults (L-1 to L-5), and a fourth reading of the blocks,
+the model and the logic after the model eight faults between the parts (M-1 to M-8). Each fault was worked through the
 design as it stands. The table gives the failing case, its severity, the fix, and the test or run that
 answers it. A case of the logic bench is named as ``logic:NAME`` (``tb/logic/test_logic.py``, bench
 ``logic``, cocotb on Icarus around the plant of ``model/plant.py`` at each corner's table). Where no test
@@ -27,12 +28,11 @@ answers a case yet, the table says so.
        (narrow) and g = 0.35, k = 0.05 (wide).
      - ``tests/test_model_loop.py`` (model: narrow 2.02 MHz and 1.0 dB, wide largest pole 0.78);
        ``logic:phase_step_decays_wide`` and ``logic:phase_step_decays_narrow`` (a phase step in each gear
-       decays); bench ``model`` (``make model CORNER=C``, schematic, by hand on this branch, on the DCO
-       of commit 3a84fdc): the narrow gear with the true delay at the DCO's local gain
-       over every fine code held in lock (1 to 2046), at the band that each of the logic's runs locked in
-       at M = 5 to 10 and the NORM that it stored, gives 1.464 to 2.794 MHz and at most 1.20 dB at typ,
-       and 1.171 to 2.686 MHz and 1.38 dB at slow, lowest at M = 10 with fine at 2046 and highest at M = 5
-       with fine at 1; both corners miss the bandwidth limits. Fast was not run on this evaluation.
+       decays); bench ``model`` (``make model CORNER=C``, model on the schematic's figures, by hand on
+       commit 1bc4b62): the narrow gear with the true delay at the DCO's local gain over every fine code
+       held in lock (1 to 2046), at the band that each of the logic's runs locked in at M = 5 to 10 and the
+       NORM and gains that it stored after its gain calibration, gives 1.731 to 2.319 MHz and at most
+       1.07 dB at typ, 1.527 to 2.364 MHz and 1.15 dB at slow, and 1.792 to 2.269 MHz and 1.06 dB at fast.
    * - R-2
      - Normalisation taken once at the reset band, at an unknown frequency, scales the loop gain by the
        ratio of that frequency to 1 GHz.
@@ -48,7 +48,8 @@ answers a case yet, the table says so.
      - 6-bit binary band bank; the fine span sized from the largest band step.
      - Bench ``dco`` at every corner and both temperature ends (band_overlap, step_max_pct); bench
        ``model`` measures every band at mid-scale and cold-starts the RTL at every M = 5 to 10 on that
-       table (startup_us 6.34 / 6.86 / 7.30 us at typ / slow / fast, schematic, by hand).
+       table (startup_us 8.16 / 7.54 / 7.62 us at typ / slow / fast with the gain calibration, model on
+       the schematic's figures, by hand on commit 1bc4b62).
    * - R-4
      - Relock with band re-selection took about 6 us, and after a restart FB lands outside the TDC's
        span.
@@ -58,9 +59,9 @@ answers a case yet, the table says so.
        as many steps as the error needs.
      - ``logic:hop_m*_to_m*`` (every one-step hop in both directions and the extremes, relock time
        printed); bench ``model`` (relock_us, the RTL under Icarus around the plant at the run's own
-       table and the DCO's white FM (no flicker FM in the plant), to 100 ppm on a 1 us frequency count): worst of the ten hops 3.82 / 3.48 /
-       3.12 us at typ / slow / fast (schematic, by hand, the reference as eight units); with the
-       one-unit reference's noise four of the ten hops never held the count within 100 ppm.
+       table and the DCO's white FM (no flicker FM in the plant), to 100 ppm on a 1 us frequency count): worst of the ten hops 2.94 / 2.58 /
+       2.70 us at typ / slow / fast (model on the schematic's figures, by hand on commit 1bc4b62); with
+       the first, one-unit reference's noise four of the ten hops never held the count within 100 ppm.
    * - R-5
      - CK, the counter and the stale flag were not wired to the logic.
      - high
@@ -104,13 +105,13 @@ answers a case yet, the table says so.
      - high
      - The jitter row comes from the time-domain loop with the quantised TDC and the logic's integer
        arithmetic.
-     - Bench ``model`` prints jitter_ps (one-tap zero zone), jitter_no_dead_zone_ps (a TDC read half a
-       tap off) and linear_jitter_ps: 20.7 / 16.3 / 18.8 ps at typ and 26.0 / 10.6 / 16.6 ps at slow
-       (schematic, by hand, the DCO at -84.5 and -85.9 dBc/Hz at 1 MHz); with the one-unit reference's
-       noise (-79.4 dBc/Hz) the three read 32.0 / 32.1 / 32.4 ps at typ, the DCO swamping the TDC. With a DCO at -95 dBc/Hz (white FM) on the
-       same run's typ table, ``model.timeloop.dead_zone_effect`` run by hand gives 13.9 ps with the zone,
-       5.2 ps without it and 7.3 ps linear: the zone's wander doubles the jitter that a linear model
-       gives, as the case says.
+     - Bench ``model`` prints jitter_ps (the logic's tap-boundary read, M-2), jitter_mid_tread_ps (the
+       earlier read, whose zero zone is a tap wide) and linear_jitter_ps: 8.80 / 17.20 / 12.44 ps at typ,
+       8.62 / 24.25 / 13.43 at slow and 9.20 / 13.13 / 11.37 at fast (model on the schematic's figures,
+       the DCO at -88.3 / -88.6 / -88.8 dBc/Hz at 1 MHz, by hand on commit 1bc4b62): the zone's wander
+       doubles the jitter at typ, as the case says. ``model.timeloop.read_effect`` gives the same
+       comparison at a chosen phase noise. Before the DCO's repair (-84.5 dBc/Hz at typ, CI's run of
+       commit 5f45550, mid-tread read) the time-domain loop gave 20.7 ps against 18.8 linear.
    * - S-4
      - In sel_ck mode the TDC word changed on the REF edge that reads it.
      - medium
@@ -148,3 +149,81 @@ answers a case yet, the table says so.
      - medium
      - The filter keeps the positional form, I += k e and fine = I + g e, so a shift changes only g.
      - ``logic:phase_step_across_gear_shift``.
+   * - M-1
+     - The TDC's stale flag qualified the read after the one it was computed for: the logic took the word
+       and the flag at REF's rise, the flag from the earlier read, so a changing word was decoded and the
+       next settled one zeroed; the TDC bench read the two 10 ns apart and the plant's window was 0.4 to
+       0.9 ns where the transistors give 0 to 0.55 ns.
+     - high
+     - The flag is a level from the sampling clock's fall to the end of a replica of the samplers'
+       regeneration, so it reaches the logic with the word it qualifies; the plant takes each corner's
+       window from the transistors.
+     - Bench ``tdc`` reads the word and the flag at REF's rise, as the logic does: stale_missed 0 at typ,
+       slow and fast and at slow, 1.14 V, -40 C (row tdc_stale_slow_cold), schematic, by hand on this
+       branch; ``logic:fb_just_before_ref`` (FB 0.1 to 0.9 ns before REF: every stale read is code 0);
+       ``logic:hop_first_fb_in_stale_window``.
+   * - M-2
+     - The TDC's zero zone set the jitter: with the mid-tread read the phase wandered across a tap unseen.
+     - high
+     - The logic, the model and the plant read a tap boundary, e = (code - 16 + 1/2) tau/T_REF, as
+       (2 code - 31) NORM in half taps; the loop locks on the 15/16 boundary.
+     - Bench ``model`` prints jitter_ps with the boundary read and jitter_mid_tread_ps with the earlier
+       one: 8.80 / 17.20 ps at typ, 8.62 / 24.25 at slow, 9.20 / 13.13 at fast (model on the schematic's
+       figures, the DCO at -88.3 / -88.6 / -88.8 dBc/Hz at 1 MHz, by hand on commit 1bc4b62);
+       ``logic:boundary_read_in_lock`` (399 reads in lock, codes 15 and 16 half each); bench ``loop``
+       (split) prints spur_dbc, spur_half_dbc and ferr_ppm with the new read (figures in the README's
+       results).
+   * - M-3
+     - The DCO crept for microseconds after every band change, as the off band plates charged by leakage.
+     - high
+     - Each switched plate is held at the stage's local mid-supply by a transmission gate that its bit's
+       complement turns on.
+     - Bench ``dco_start``, rows dco_drift_enable and dco_drift_band (drift from 200 ns to 2 us, at most
+       50 ppm): 11.1 / 10.7 ppm at typ, 7.7 / 7.2 at slow, 11.0 / 10.8 at fast (schematic, by hand on this
+       branch).
+   * - M-4
+     - The bias filter was rejected at the wrong node: the DCO's own pgate and ngate diodes set its
+       flicker noise, downstream of the reference.
+     - high
+     - A filter at the ring sources' gates was simulated and rejected again, for the gates' leakage ramp
+       against the drift rows (doc/failures.md, section 6, item 8); the ring sources and the bias diodes
+       were scaled in length together (0.52 um, twice the width).
+     - DCO noise by source (doc/phase_noise.md, bench ``model``'s noise part): bias flicker -92.2 dBc/Hz
+       at 1 MHz at typ (-86.6 before), the whole DCO -88.3, now set by the reference's thermal noise
+       (-90.9); the jitter row as in M-2.
+   * - M-5
+     - The lowest bandwidth was taken at a half-range mean of the DCO's gain, where the local gain at the
+       fine code's top is lower.
+     - high
+     - The model judges bandwidth and peaking at the local gain over every fine code the loop may hold
+       (1 to 2046), at each band and NORM the logic stored. The DCO's gain per LSB then still spread from
+       31 to 73 ppm over the corners, so the logic calibrates it at start-up (step GAIN: the divm count at
+       fine 0 and 2047 at M = 10's band) and stores the four gains scaled to it.
+     - Bench ``model``, bw_min_mhz / bw_max_mhz / peaking_db: 1.731 / 2.319 / 1.07 at typ, 1.527 / 2.364
+       / 1.15 at slow, 1.792 / 2.269 / 1.06 at fast (model on the schematic's figures, by hand on commit
+       1bc4b62; 1.30 to 4.13 MHz with the fixed gains in CI's run of commit 12d527f);
+       ``logic:cal_fail_dead_fine_dac``, the cold starts' stored gains (gain_stored_err_pct, at most
+       1.8 %); planted fault fine_dac_top_bit fails bandwidth_low.
+   * - M-6
+     - The model's agreement was judged against a behavioural copy of itself, blind to a DCO gain measured
+       wrong.
+     - high
+     - Open: the transistor run continuing after its REF offset and the model compared with those codes
+       is the next repair. Until then step_err_pct still compares the model with the split's behavioural
+       run.
+     - None yet: the case is open, and the row model_agreement is judged as before.
+   * - M-7
+     - Relock was timed on the commanded frequency, with no flicker FM in the plant.
+     - medium
+     - Open: relock timed on the output's edges, and the plant carrying the DCO's flicker FM, are the next
+       repair.
+     - None yet: relock_us is still the count of the commanded frequency with white FM only.
+   * - M-8
+     - Three logic features that no bench case reached (the acquisition timeout, FAILED's band load, the
+       fine-rail rule), an illegal counter read dropping lock, DIVIDE applying 4 or 12, the plant's
+       tables older than the TDC, and the reset bench stopping in the band search.
+     - medium
+     - In part: the plant's tables were made again on the present blocks (model/tables, commit 93c6f0c),
+       and tests/test_plant.py fails when a table's netlist hashes differ from analog/. The cases, the
+       counter and DIVIDE rules and the reset bench's run past lock are the next repair.
+     - ``tests/test_plant.py::test_committed_tables_match_the_analog_netlists``; the rest none yet.

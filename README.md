@@ -82,10 +82,12 @@ that made each figure. Sign-off runs the same benches in CI and prints its own t
 | output bits unknown after reset | 0 | 0 | | | Icarus, bench `reset` |
 
 The loop bench powers the assembly up from a 1 ns supply ramp with every node at 0 V (`uic`), as the chip
-starts, so no operating point is solved. The host in the co-simulation wrapper writes the preset codes
-(the DCO sweep's band and fine code at 1 GHz, M = 10), the gains from the measured DCO gain and NORM from the
-measured tap delay, then CONTROL with the calibration bypass, and the logic releases the divider 0.32 us
-after power-up. The whole transistor loop runs from a REF phase error of about +0.3 ns until 50 REF cycles
+starts, so no operating point is solved. The host in the co-simulation wrapper writes, one a REF cycle,
+the preset band, then CONTROL with the calibration bypass and the band forced (so the DCO runs in the
+preset band from the second REF cycle on), SETTLE (10 REF cycles), the preset fine code (the DCO sweep's
+code at 1 GHz, M = 10), NORM from the measured tap delay and the gains from the measured DCO gain; the
+logic releases the divider 0.20 us after power-up. The whole transistor loop runs from a REF phase error
+of about +0.45 ns (4.5 taps at slow, 12 at fast) until 50 REF cycles
 after lock, and from a fine code 2 % off in frequency until ten REF cycles after lock. It takes 24 to 36 minutes of a core a
 corner, over the 30 minutes after which the specification's split applies, so CI runs the split at every
 corner: the settling runs with the DCO, dividers and TDC behavioural and fitted at the corner (lock,
@@ -95,13 +97,18 @@ the whole-loop runs are recorded in doc/loop_runs.md with their commits. Within 
 by about a tap about the lock point, finer than any read resolves, so a window of W REF periods resolves
 the mean frequency no better than one tap over W T_REF (415 ppm over ten cycles at slow). The locked
 frequency is therefore measured over 200 REF cycles after lock in the split's settling run and over 50 in the whole loop's phase start; the ten-cycle
-transistor window prints its own figure (ferr_ten_ppm) beside that bound. The lock transient is in
-doc/lock_typ.png and the band table in doc/tuning_typ.png, drawn by doc/plots.py. The block-by-block swap
+transistor window prints its own figure (ferr_ten_ppm) beside that bound. The band table is in
+doc/tuning_typ.png (the dco bench at typ and 27 C on the DCO of commit 8a8f4fb, schematic) and a lock
+transient in doc/lock_typ.png (a whole transistor loop at typ drawn on 2026-12-22, on the first TDC and
+DCO, with the mid-tread read; not redrawn since), both by doc/plots.py. The block-by-block swap
 runs that led to this loop are recorded in doc/swap.md (their bench has since been removed).
 
-The jitter, relock, start-up, bandwidth and peaking rows come from the model bench (section 3.4); jitter
-misses at typ (20.7 ps), because the DCO's bias sets its phase noise at -84.5 dBc/Hz at 1 MHz, about
-16 dB above the ring's own. The specification's quadrature and duty rows need the drawn divider with mismatch samples.
+The jitter, relock, start-up, bandwidth and peaking rows come from the model bench (section 3.4). The
+jitter is met at typ with the logic's tap-boundary read (design review M-2) and the DCO's bias devices
+scaled in length (M-4): its phase noise is now set by the reference's thermal noise, about 1.4 dB above the
+bias flicker and 13 dB above the ring's own (doc/phase_noise.md). The bandwidth holds over the corners only
+because the start-up calibrates the DCO's gain per LSB, which differs by corner by more than a factor of
+two (section 3.1). The specification's quadrature and duty rows need the drawn divider with mismatch samples.
 `signoff/pending` lists these with every other open item. The DCO, TDC, reference and clock-buffer
 benches were run once at the crossings that the specification's ranges allow (doc/crossings.md): every
 figure holds there. The TDC's stale flag, which missed 3 reads at slow, 1.14 V, -40 C, now holds there
@@ -267,11 +274,12 @@ reached. The figures it prints:
   point's tap boundary.
 
 The bench prints its minutes for each part (minutes_dco, minutes_blocks, minutes_code, minutes_noise,
-minutes_jitter, minutes_logic, minutes_bandwidth and the whole). By hand on this branch it took 9.7 minutes
-of one core at slow, 5.7 of them in the DCO survey's 112 runs and 2.4 in the phase noise, and 11.3 at typ,
-where the runs locked in three bands besides the six predicted ones and their curves took 24 runs more.
+minutes_jitter, minutes_logic, minutes_bandwidth and the whole). By hand on commit 1bc4b62, three
+corners side by side with the split's three, it took 17.4 / 15.9 / 16.8 minutes of one core at typ / slow
+/ fast, about 10 of them in the DCO survey's 112 runs and 3.6 to 3.8 in the phase noise; at typ and fast
+the runs locked in bands besides the six predicted ones, whose curves took 16 and 8 runs more.
 
-The loop bench prints step_err_pct for the model_agreement row: the phase start (FB 0.3 ns late at the
+The loop bench prints step_err_pct for the model_agreement row: the phase start (FB 0.45 ns late at the
 first read, preset codes, wide gear) run on the loop and on the model (model/timeloop.py with the loop's
 measured DCO gain, tau and the host's register writes, started in the tap that the loop's first read
 names, at the best of 16 places across it), the RMS difference of the two code sequences over the 20

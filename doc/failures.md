@@ -237,6 +237,13 @@ Phase path under mismatch (doc/phase_path.md):
    and -50.4 dBc, reads 15 and 16 with a mean error of -0.035 taps, and 1.09 ppm. In both ten-cycle windows
    the loop was still taking up the DCO's offset from its sweep (a run of 16s, then of 15s), so the
    sideband at f_REF/2 there is that step's, not a toggle's.
+7. CI's run of commit 12d527f failed two logic-bench cases: fb_just_before_ref (FB 0.1 ns early read 15
+   as its first new code, not 0) and normalise_at_half_and_one_ghz (NORM 16 % apart between 0.49 and
+   0.98 GHz). The plant's tables had been made on commit a52ef33, before the level stale flag and the DCO's
+   held plates and longer bias devices, and nothing compared them with the netlists, so the logic was
+   judged against blocks that no longer existed. The tables were made again on the new blocks
+   (`make plant-tables`), and tests/test_plant.py now fails when a table's netlist hashes differ from
+   analog/ as it stands. Both cases pass on the new tables (bench `logic`, by hand on this branch).
 
 ## 5. Loop bench
 
@@ -303,6 +310,25 @@ Phase path under mismatch (doc/phase_path.md):
    over ten cycles. Fix: the split's settling runs hold lock for 200 REF cycles (3.3 ppm at slow) and the
    whole loop's phase start for 50 (0.97 ppm at slow); the ten-cycle figure is printed as ferr_ten_ppm with
    that bound beside it.
+16. CI's run of commit 12d527f failed model_agreement at slow: step_err_pct 23.7 % against 20 (13.1 at
+   typ, 7.9 at fast). With FB 0.3 ns late the slow corner's 83 ps taps give a first read only 3.6 taps
+   from the lock point, and the codes are integers, so a single code's difference over the 20 reads is
+   already a large share of that step: the figure had a floor set by quantisation, not by the model.
+   The phase start now places FB 0.45 ns late (4.5 taps at slow, 7.5 at typ, 11.5 at fast). The split
+   (by hand on commit 1bc4b62 with this change) gives 8.4 / 12.2 / 4.3 % at typ / slow / fast, and the
+   model with twice the DCO gain still fails the row (41.7 / 42.2 / 40.2 %).
+17. The same CI run took 96.6 minutes on a clean clone, over the 90 allowed: signoff's spec stage took
+   70 minutes, led by the split's transistor run at fast (60 minutes of a core; 50 at typ and 43 at slow),
+   and the faults 26. The host now writes CONTROL (bypass, band forced) second instead of ninth, so the
+   preset band is in force from the second REF cycle; SETTLE is 10 REF cycles instead of 16, as the DCO
+   with its band plates held is within about 11 ppm of its final frequency 200 ns after enable and after
+   a band step (bench dco_start); and the transistor run holds 6 REF cycles before its window instead of
+   12. The bench checks that SETTLE outlasts the host's writes. The split's transistor runs then took
+   32.9 / 27.9 / 36.9 minutes at typ / slow / fast (one core each, three side by side with the model
+   bench's three corners), with count_errors and correction_wrong 0, spur_dbc -62.4 / -57.8 / -73.5 and
+   power_mw 6.55 / 5.45 / 8.13. At slow the ten-cycle window now reads codes 16 to 18, because after 6
+   cycles the loop is still taking up the DCO's offset from its sweep (ferr_ten_ppm 1041, against the
+   one-tap bound of 416): the window is in lock by the logic's rule but not yet settled.
 
 ## 6. Model bench
 
@@ -356,3 +382,15 @@ Phase path under mismatch (doc/phase_path.md):
    together were taken (section 1, item 15): -88.3 dBc/Hz at typ, 3.7 dB short of the plan's budget, now
    set by the reference's thermal noise (-91.3). Open: a quieter reference (more units), or a filter whose
    leakage ramp and start-up meet the drift rows.
+9. CI's run of commit 12d527f, the first on the repaired DCO, failed both bandwidth rows: 1.30 MHz at
+   slow and 4.13 MHz at fast, with the fixed gains of 48 ppm per LSB. The fine DAC's units now take a
+   share of the ring's own current, so its gain per LSB follows the ring's speed: about 31 to 43 ppm at
+   slow, 46 to 58 at typ and 61 to 73 at fast, and the bandwidth grows about as the 1.3th power of it.
+   Fix: the logic calibrates the gain at start-up (step GAIN after NORMALISE: the divm clock counted at
+   fine 0 and at fine 2047 over 64 REF cycles each at M = 10's band) and stores the four gains scaled by
+   48 ppm over the gain measured; the narrow gear's design point is 1.85 MHz at the calibrated gain, so
+   the spread over M and the fine code leaves margin at both limits (README, section 3). Bench model (by
+   hand on commit 1bc4b62, model on the schematic's figures): 1.731 to 2.319 MHz and 1.07 dB at typ,
+   1.527 to 2.364 and 1.15 at slow, 1.792 to 2.269 and 1.06 at fast; start-up 8.16 / 7.54 / 7.62 us,
+   relock 2.94 / 2.58 / 2.70 us. The same runs give jitter_ps 8.80 / 8.62 / 9.20 ps, so the jitter row
+   (16 ps, judged at typ) is met at the third attempt (items 4 and 8).

@@ -7,11 +7,12 @@ schematic with estimated wire loads and the logic co-simulated in Icarus. CI run
 instead (bench `loop` with `--split`), because the whole loop takes over 30 minutes a corner.
 
 Each run powers the chip up from a 1 ns supply ramp with every node at 0 V. The host in the co-simulation
-wrapper writes the preset codes, the gains and SETTLE (16 REF cycles) and then CONTROL with bypass and the
-band forced from its register (eight REF cycles before the release), and the logic releases the divider
-about 0.32 us after power-up. The preset codes are those of the DCO sweep at 1 GHz, so both starts also
+wrapper writes the preset band, then CONTROL with bypass and the band forced from its register, then
+SETTLE (10 REF cycles), the preset fine code, NORM and the gains, and the logic releases the divider about
+0.20 us after power-up (entries on commits up to efcd624: CONTROL last, SETTLE 16, release at 0.32 us). The preset codes are those of the DCO sweep at 1 GHz, so both starts also
 carry the 0.1 to 0.3 % by which the DCO in the loop runs off the sweep. Two runs are made, side by side on
-two cores. In the phase start, REF is placed so that the first read meets FB 0.3 ns late. In the frequency
+two cores. In the phase start, REF is placed so that the first read meets FB 0.45 ns late (0.3 ns in the
+entries on commits up to efcd624). In the frequency
 start, the preset fine code is 2 % off in frequency and the first read meets FB at the lock point. Each run
 stops ten REF cycles after lock. Entries that print mosfets = 728 ran on the TDC with four-MOSFET clocked-
 inverter samplers, and those that print 862 on the TDC with regenerative samplers.
