@@ -320,19 +320,27 @@ def bench(emit):
     t0 = time.time()
     # at the band, measured fine curve, NORM and gains of the logic's own noiseless lock at M = 10
     emit("# jitter at the gains stored at M = 10: " + "/".join(str(first_gains[g]) for g in GAIN_REGISTERS))
-    reads = timeloop.read_effect(tau, band=band, points=(FINE_CURVE, survey.curve(band, emit)),
-                                 norm=first.get("norm"), gains=first_gains, white_fm=noise["white_fm"],
-                                 flicker_fm=noise["flicker_fm"], f_osc_hz=f_osc,
-                                 sigma_ref_s=SIGMA_REF, seed=JITTER_SEED)
-    emit(f"# jitter at band {band}, fine {reads['boundary']['lock_fine']:.0f}, "
-         f"{reads['boundary']['kdco_rel'] * 1e6:.2f} ppm/LSB, NORM {reads['boundary']['norm']}")
-    emit(f"jitter_ps = {reads['boundary_ps']:.3f}")
-    emit(f"linear_jitter_ps = {reads['linear_ps']:.3f}")
-    # design review M-2: the earlier mid-tread read, code 16 as no error over a whole tap
-    emit(f"jitter_mid_tread_ps = {reads['mid_tread_ps']:.3f}")
-    emit("# jitter_ps: the logic's read of a tap boundary, e = (code - 16 + 1/2) tau/T_REF; "
-         "jitter_mid_tread_ps: the same loop and noise with e = (code - 16) tau/T_REF")
-    emit("# jitter: an estimate from simulated sensitivities and device noise (schematic)")
+    # A fine curve that falls back somewhere (a weak DAC bit) has no single code for the frequency and
+    # no loop to time: the jitter is left unprinted, like an unstable bandwidth below, and its row fails,
+    # while the start-up, relock and bandwidth parts still run and print what they find.
+    try:
+        reads = timeloop.read_effect(tau, band=band, points=(FINE_CURVE, survey.curve(band, emit)),
+                                     norm=first.get("norm"), gains=first_gains, white_fm=noise["white_fm"],
+                                     flicker_fm=noise["flicker_fm"], f_osc_hz=f_osc,
+                                     sigma_ref_s=SIGMA_REF, seed=JITTER_SEED)
+    except ValueError as err:   # timeloop.LockLost is one too
+        emit(f"# jitter_ps unprinted: {err}")
+        reads = None
+    if reads is not None:
+        emit(f"# jitter at band {band}, fine {reads['boundary']['lock_fine']:.0f}, "
+             f"{reads['boundary']['kdco_rel'] * 1e6:.2f} ppm/LSB, NORM {reads['boundary']['norm']}")
+        emit(f"jitter_ps = {reads['boundary_ps']:.3f}")
+        emit(f"linear_jitter_ps = {reads['linear_ps']:.3f}")
+        # design review M-2: the earlier mid-tread read, code 16 as no error over a whole tap
+        emit(f"jitter_mid_tread_ps = {reads['mid_tread_ps']:.3f}")
+        emit("# jitter_ps: the logic's read of a tap boundary, e = (code - 16 + 1/2) tau/T_REF; "
+             "jitter_mid_tread_ps: the same loop and noise with e = (code - 16) tau/T_REF")
+        emit("# jitter: an estimate from simulated sensitivities and device noise (schematic)")
     emit(f"minutes_jitter = {(time.time() - t0) / 60:.2f}")
 
     # start-up and relock through the RTL, with the DCO's white FM

@@ -394,3 +394,11 @@ Phase path under mismatch (doc/phase_path.md):
    1.527 to 2.364 and 1.15 at slow, 1.792 to 2.269 and 1.06 at fast; start-up 8.16 / 7.54 / 7.62 us,
    relock 2.94 / 2.58 / 2.70 us. The same runs give jitter_ps 8.80 / 8.62 / 9.20 ps, so the jitter row
    (16 ps, judged at typ) is met at the third attempt (items 4 and 8).
+10. CI's run of commit 1ef2c17 failed the planted fault fine_dac_top_bit: with the fine DAC's top bit at
+   half weight the model bench stopped with an error at every corner instead of printing a failing
+   bandwidth. Since the jitter is timed at the logic's own band on its measured fine curve, the jitter
+   part needs the curve to rise from code 0 to 2047 to find the code for 1 GHz, and it ran before the
+   bandwidth, so the bench ended before the row that the fault aims at. A curve that falls back has no
+   single code for the frequency and no loop to time: the jitter is now left unprinted with its reason,
+   as an unstable bandwidth already was (its row then fails for want of a figure), and the start-up,
+   relock and bandwidth parts run on and print what they find.
