@@ -34,6 +34,7 @@ import math
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -53,6 +54,7 @@ CURVE_M = tuple(plant.M_RANGE)   # the band each M uses carries a measured fine 
 MARGIN = 1.15                    # step and length hold within this factor of the expected frequency
 SIGMA_REF = 1e-12                # REF jitter, rms an edge, as in the logic bench's plant
 JITTER_SEED = 20240611           # the logic bench's seed, named so in both
+SURVEY_JOBS = int(os.environ.get("DUMAQ_JOBS", "4"))   # DCO survey runs side by side (Survey)
 GAIN_REGISTERS = ("GAIN_P_WIDE", "GAIN_I_WIDE", "GAIN_P_NARROW", "GAIN_I_NARROW")
 
 
@@ -64,29 +66,46 @@ class ModelError(RuntimeError):
 # DCO at a code
 # ------------------------------------------------------------------------------
 class Survey:
-    """The DCO at codes, one benches/decks/dco_code.sp run each, counted and timed."""
+    """The DCO at codes, one benches/decks/dco_code.sp run each, counted and timed.
+
+    The runs are short, independent and one thread each, and they are most of
+    the bench's time, so up to SURVEY_JOBS of them run side by side even
+    inside signoff (DUMAQ_JOBS sets another number): the faults stage runs
+    this bench at three corners with cores to spare. Each run has its own
+    folder and the same inputs give the same frequency in any order.
+    """
 
     def __init__(self, folder, vdd):
         self.folder = Path(folder)
         self.vdd = vdd
         self.runs = 0
-        self.seconds = 0.0
+        self.seconds = 0.0   # wall time of the runs
         self.f_mid = None
         self.curves = {}
 
-    def run(self, band, fine, expected, margin=MARGIN):
+    def run_many(self, jobs):
+        """Frequencies at (band, fine, expected, margin) jobs, in their order."""
+        def one(job):
+            band, fine, expected, margin = job
+            return dco.code_frequency(self.folder / f"b{band:02d}_f{fine:04d}", band, fine, expected,
+                                      self.vdd, margin)
         t0 = time.time()
-        f = dco.code_frequency(self.folder / f"b{band:02d}_f{fine:04d}", band, fine, expected, self.vdd, margin)
-        self.runs += 1
+        with ThreadPoolExecutor(max_workers=max(1, min(SURVEY_JOBS, len(jobs)))) as pool:
+            out = list(pool.map(one, jobs))
+        self.runs += len(jobs)
         self.seconds += time.time() - t0
-        return f
+        return out
+
+    def run(self, band, fine, expected, margin=MARGIN):
+        return self.run_many([(band, fine, expected, margin)])[0]
 
     def mids(self):
         """Every band at mid-scale fine: the plant's band table and the logic's search read them."""
-        f_top = self.run(BANDS - 1, plant.FINE_MID, 1.6e9, 2.5)
-        f_bottom = self.run(0, plant.FINE_MID, 0.35e9, 2.5)
+        f_top, f_bottom = self.run_many([(BANDS - 1, plant.FINE_MID, 1.6e9, 2.5),
+                                         (0, plant.FINE_MID, 0.35e9, 2.5)])
         guess = dco.cap_model(f_top, f_bottom)
-        f_mid = [f_bottom] + [self.run(b, plant.FINE_MID, guess(b)) for b in range(1, BANDS - 1)] + [f_top]
+        inner = self.run_many([(b, plant.FINE_MID, guess(b), MARGIN) for b in range(1, BANDS - 1)])
+        f_mid = [f_bottom] + inner + [f_top]
         self.f_mid = np.array(f_mid)
         if np.any(np.diff(self.f_mid) <= 0):
             raise ModelError("the bands' mid-scale frequencies are not in order")
@@ -96,8 +115,9 @@ class Survey:
         """The fine curve at FINE_CURVE of one band (its mid-scale from the survey); measured once."""
         if band not in self.curves:
             f = self.f_mid[band]
-            self.curves[band] = np.array([f if fine == plant.FINE_MID else self.run(band, fine, f)
-                                          for fine in FINE_CURVE])
+            others = self.run_many([(band, fine, f, MARGIN) for fine in FINE_CURVE if fine != plant.FINE_MID])
+            it = iter(others)
+            self.curves[band] = np.array([f if fine == plant.FINE_MID else next(it) for fine in FINE_CURVE])
             f = self.curves[band]
             per_lsb = np.diff(f) / np.diff(FINE_CURVE) / (0.5 * (f[1:] + f[:-1])) * 1e6
             emit(f"# band {band}: gain per LSB between the codes {FINE_CURVE[0]}, {FINE_CURVE[1]}, ..., "

@@ -401,4 +401,6 @@ Phase path under mismatch (doc/phase_path.md):
    bandwidth, so the bench ended before the row that the fault aims at. A curve that falls back has no
    single code for the frequency and no loop to time: the jitter is now left unprinted with its reason,
    as an unstable bandwidth already was (its row then fails for want of a figure), and the start-up,
-   relock and bandwidth parts run on and print what they find.
+   relock and bandwidth parts run on and print what they find. With the fault at typ (model bench on a
+   patched copy of commit b6aebec, by hand) the bench prints bw_min_mhz = 0.000 at M = 5, band 26, fine
+   753, where the curve falls back, leaves peaking and jitter unprinted with their reasons, and ends.
