@@ -47,18 +47,18 @@ that made each figure. Sign-off runs the same benches in CI and prints its own t
 
 | figure | limit | typ | slow | fast | source, run |
 |---|---|---|---|---|---|
-| lowest output frequency, MHz (-40 / 27 / 125 C) | <= 250 | 159 / 158 / 163 | 108 / 108 / 113 | 230 / 226 / 230 | schematic, bench `dco`, CI's run of commit 1ef2c17 (clean clone, this machine) |
-| highest output frequency, MHz (-40 / 27 / 125 C) | >= 500 | 978 / 972 / 985 | 674 / 672 / 693 | 1392 / 1373 / 1361 | schematic, bench `dco`, CI's run of commit 1ef2c17 (clean clone, this machine) |
-| least band overlap, % (-40 / 27 / 125 C) | >= 10 | 64 / 62 / 58 | 39 / 37 / 29 | 78 / 77 / 72 | schematic, bench `dco`, CI's run of commit 1ef2c17 (clean clone, this machine) |
-| DCO drift from 200 ns to 2 us after enable / after a one-band step, ppm | <= 50 | 11.1 / 10.7 | 7.7 / 7.2 | 11.0 / 10.8 | schematic, bench `dco_start`, CI's run of commit 1ef2c17 (clean clone, this machine) |
-| lock from power-up, phase start, us (release at 0.20 us) | <= 2 | 1.04 | 0.92 | 1.10 | behavioural settling run of the split, bench `loop`, CI's run of commit 1ef2c17 (clean clone, this machine) |
+| lowest output frequency, MHz (-40 / 27 / 125 C) | <= 250 | 159 / 158 / 163 | 108 / 108 / 113 | 230 / 226 / 230 | schematic, bench `dco`, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
+| highest output frequency, MHz (-40 / 27 / 125 C) | >= 500 | 978 / 972 / 985 | 674 / 672 / 693 | 1392 / 1373 / 1361 | schematic, bench `dco`, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
+| least band overlap, % (-40 / 27 / 125 C) | >= 10 | 64 / 62 / 58 | 39 / 37 / 29 | 78 / 77 / 72 | schematic, bench `dco`, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
+| DCO drift from 200 ns to 2 us after enable / after a one-band step, ppm | <= 50 | 11.1 / 10.7 | 7.7 / 7.2 | 11.0 / 10.8 | schematic, bench `dco_start`, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
+| lock from power-up, phase start, us (release at 0.20 us) | <= 2 | 1.04 | 0.92 | 1.10 | behavioural settling run of the split, bench `loop`, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
 | lock from power-up, phase start, us | <= 2 | 1.061 | 1.08 | 1.040 | whole transistor loop, `make loop-all`, doc/loop_runs.md: slow on the regenerative TDC, typ and fast on the earlier TDC, all on the earlier DCO with the mid-tread read; not rerun since |
-| settling to one TDC step after the first read, us (phase / frequency start) | | 0.30 / 0.28 | 0.86 / 0.86 | 0.26 / 0.54 | behavioural settling runs of the split, CI's run of commit 1ef2c17 (clean clone, this machine) |
-| lock from a 2 % frequency error, us | | 1.12 | 1.10 | 1.38 | behavioural settling run of the split, CI's run of commit 1ef2c17 (clean clone, this machine) |
-| locked frequency error, ppm | <= 100 | 0.50 | 5.67 | 0.08 | split's settling run, 200 REF cycles after lock, CI's run of commit 1ef2c17 (clean clone, this machine). Ten REF cycles on transistors give 326 / 1041 / 193 ppm (ferr_ten_ppm; one tap over that window is 272 / 416 / 189 ppm); at slow the window, 6 REF cycles after the start, still holds the loop taking up the DCO's offset from the sweep (doc/failures.md, section 5, item 17) |
-| reference spur at 500 MHz, dBc | <= -35 | -62.4 | -57.8 | -73.5 | ten REF cycles on transistors in lock, split, CI's run of commit 1ef2c17 (clean clone, this machine); the sideband at f_REF/2 -55.9 / -48.5 / -63.4 (no row) |
-| power at 500 MHz, four outputs on 0.5 pF, mW | <= 20 | 6.55 | 5.45 | 8.13 | ten REF cycles on transistors in lock, split, CI's run of commit 1ef2c17 (clean clone, this machine) (analog supply; the logic's power is not included; the row is judged at typ) |
-| FB periods not 2 M DCO periods; corrections of the wrong sign | 0 | 0; 0 | 0; 0 | 0; 0 | split, transistor run, CI's run of commit 1ef2c17 (clean clone, this machine) |
+| settling to one TDC step after the first read, us (phase / frequency start) | | 0.30 / 0.28 | 0.86 / 0.86 | 0.26 / 0.54 | behavioural settling runs of the split, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
+| lock from a 2 % frequency error, us | | 1.12 | 1.10 | 1.38 | behavioural settling run of the split, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
+| locked frequency error, ppm | <= 100 | 0.50 | 5.67 | 0.08 | split's settling run, 200 REF cycles after lock, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures). Ten REF cycles on transistors give 326 / 1041 / 193 ppm (ferr_ten_ppm; one tap over that window is 272 / 416 / 189 ppm); at slow the window, 6 REF cycles after the start, still holds the loop taking up the DCO's offset from the sweep (doc/failures.md, section 5, item 17) |
+| reference spur at 500 MHz, dBc | <= -35 | -62.4 | -57.8 | -73.5 | ten REF cycles on transistors in lock, split, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures); the sideband at f_REF/2 -55.9 / -48.5 / -63.4 (no row) |
+| power at 500 MHz, four outputs on 0.5 pF, mW | <= 20 | 6.55 | 5.45 | 8.13 | ten REF cycles on transistors in lock, split, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) (analog supply; the logic's power is not included; the row is judged at typ) |
+| FB periods not 2 M DCO periods; corrections of the wrong sign | 0 | 0; 0 | 0; 0 | 0; 0 | split, transistor run, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
 | CK duty at the divider, 1 GHz input, % | 50 +- 1 (budget) | 49.97 (49.85 to 50.07) | 49.95 (49.85 to 50.09) | 49.98 (49.86 to 50.07) | schematic, bench `ckbuf` without mismatch (30 samples in brackets, `signoff sim signoff/dumaq.toml ckbuf --corner C --samples 30`, with the duty corrector); at the crossings 49.86 to 50.09 (slow, 1.14 V, -40 C) and 49.83 to 50.06 (fast, 1.14 V, 125 C) |
 | quadrature error at 500 MHz, ps | <= 15 | 0.64 (worst of 30 samples 9.5) | 0.69 (12.0) | 0.66 (7.8) | schematic, bench `ckbuf` without mismatch and with 30 samples as above; crossings: 12.7 (slow, 1.14 V, -40 C) and 10.3 (fast, 1.14 V, 125 C) with samples; stretch 8 ps met at fast only; the specification's row needs the drawn divider; doc/phase_path.md |
 | duty of the four phases, % | 48 to 52 | 49.79 to 50.58 | 49.74 to 50.71 | 49.75 to 50.36 | schematic, bench `ckbuf`, 30 samples; crossings 50.08 to 51.23 and 49.41 to 50.14 |
@@ -70,17 +70,17 @@ that made each figure. Sign-off runs the same benches in CI and prints its own t
 | held TDC words that changed before the read | 0 | 0 | 0 | 0 | schematic, bench `tdc`, as above (2 at slow with the earlier four-MOSFET samplers) |
 | reads at REF's rise that meet a changing TDC word without the stale flag | 0 | 0 | 0 | 0 | schematic, bench `tdc`, as above; 0 at slow, 1.14 V, -40 C; the earlier flag sampled by the read pulse missed 2 at typ and 2 at that crossing on the same bench |
 | stale flag's window / the word's flux after FB's rise, ns | | 0.20 to 2.95 / 0.33 to 1.01 | 0.28 to 4.82 / 0.47 to 1.61 | 0.15 to 1.90 / 0.24 to 0.88 | schematic, bench `tdc`, as above (latest rise and earliest fall of the flag over 49 FB edges; 0.26 to 3.55 / 0.46 to 1.57 at slow, 1.14 V, -40 C) |
-| closed-loop bandwidth over M = 5 to 10 and the fine code's place, narrow gear, MHz | 1.4 to 2.6 | 1.731 to 2.319 | 1.527 to 2.364 | 1.792 to 2.269 | model, bench `model`, CI's run of commit 1ef2c17 (clean clone, this machine), schematic figures; at the DCO's local gain over fine 1 to 2046 at each band, NORM and gains that the logic's runs stored after the gain calibration (1.30 to 4.13 MHz with fixed gains in CI's run of commit 12d527f) |
-| closed-loop peaking, narrow gear, worst, dB | <= 2 | 1.07 | 1.15 | 1.06 | model, CI's run of commit 1ef2c17 (clean clone, this machine) |
-| integrated jitter 10 kHz to 25 MHz at 500 MHz, ps | <= 16 | 8.80 (linear estimate 12.44; mid-tread read 17.20) | 8.62 | 9.20 | model (time-domain loop, quantised TDC read at a tap boundary, the DCO's simulated phase noise, REF at 1 ps rms as an assumption of the system), CI's run of commit 1ef2c17 (clean clone, this machine), schematic figures; the row is judged at typ; 20.7 ps on the earlier DCO and read (CI's run of commit 5f45550) |
-| DCO phase noise at 1 GHz, 1 MHz offset, dBc/Hz | | -88.3 | -88.6 | -88.8 | schematic, the model bench's ISF and .noise runs, CI's run of commit 1ef2c17 (clean clone, this machine) (doc/phase_noise.md): bias thermal -90.9 and bias flicker -92.2 at typ, ring about -103; -84.5 before the bias devices were lengthened; the plan's budget of -92 is missed by 3.7 dB |
-| relock after a one-step hop to 100 ppm (1 us count), worst, us | <= 4 | 2.94 | 2.58 | 2.70 | model with the RTL under Icarus, the DCO's white FM only, CI's run of commit 1ef2c17 (clean clone, this machine) |
-| cold start to lock, worst over M = 5 to 10, us | <= 10 | 8.16 | 7.54 | 7.62 | model with the RTL under Icarus, gain calibration included, CI's run of commit 1ef2c17 (clean clone, this machine) |
-| model against the loop on a phase start, RMS of the code difference over 20 reads, % of the step | <= 20 | 8.4 | 12.2 | 4.3 | the split's behavioural phase start (FB 0.45 ns late) against model/timeloop.py, CI's run of commit 1ef2c17 (clean clone, this machine); the model with twice the DCO gain gives 41.7 / 42.2 / 40.2; the comparison is not yet with transistors (design review M-6) |
+| closed-loop bandwidth over M = 5 to 10 and the fine code's place, narrow gear, MHz | 1.4 to 2.6 | 1.731 to 2.319 | 1.527 to 2.364 | 1.792 to 2.269 | model, bench `model`, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures), schematic figures; at the DCO's local gain over fine 1 to 2046 at each band, NORM and gains that the logic's runs stored after the gain calibration (1.30 to 4.13 MHz with fixed gains in CI's run of commit 12d527f) |
+| closed-loop peaking, narrow gear, worst, dB | <= 2 | 1.07 | 1.15 | 1.06 | model, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
+| integrated jitter 10 kHz to 25 MHz at 500 MHz, ps | <= 16 | 8.80 (linear estimate 12.44; mid-tread read 17.20) | 8.62 | 9.20 | model (time-domain loop, quantised TDC read at a tap boundary, the DCO's simulated phase noise, REF at 1 ps rms as an assumption of the system), CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures), schematic figures; the row is judged at typ; 20.7 ps on the earlier DCO and read (CI's run of commit 5f45550) |
+| DCO phase noise at 1 GHz, 1 MHz offset, dBc/Hz | | -88.3 | -88.6 | -88.8 | schematic, the model bench's ISF and .noise runs, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) (doc/phase_noise.md): bias thermal -90.9 and bias flicker -92.2 at typ, ring about -103; -84.5 before the bias devices were lengthened; the plan's budget of -92 is missed by 3.7 dB |
+| relock after a one-step hop to 100 ppm (1 us count), worst, us | <= 4 | 2.94 | 2.58 | 2.70 | model with the RTL under Icarus, the DCO's white FM only, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
+| cold start to lock, worst over M = 5 to 10, us | <= 10 | 8.16 | 7.54 | 7.62 | model with the RTL under Icarus, gain calibration included, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
+| model against the loop on a phase start, RMS of the code difference over 20 reads, % of the step | <= 20 | 8.4 | 12.2 | 4.3 | the split's behavioural phase start (FB 0.45 ns late) against model/timeloop.py, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures); the model with twice the DCO gain gives 41.7 / 42.2 / 40.2; the comparison is not yet with transistors (design review M-6) |
 | MOSFETs in the loop deck | about 700 | 907 | | | counted from analog/*.spice on this branch, as bench `loop` counts them (DCO 164, TDC 470; 866 before the DCO's held plates and fine DAC switches; the whole-loop figures above ran on 728 at typ and fast and on 862 at slow) |
 | highest frequency div2 divides, GHz | >= 1.25 | 3.0 | 2.1 | 4.1 | schematic, bench `div2` (configuration div2), `signoff sim signoff/div2.toml div2 --corner C` with the duty corrector (3.9 / 2.7 / 5.4 before it: its series devices on the mid stage slow CK's edges) |
-| failed cases of the logic bench (49 cases, each corner's table) | 0 | 0 | | | RTL against model/plant.py, bench `logic`, CI's run of commit 1ef2c17 (clean clone, this machine) |
-| output bits unknown after reset | 0 | 0 | | | Icarus, bench `reset`, CI's run of commit 1ef2c17 (clean clone, this machine) |
+| failed cases of the logic bench (49 cases, each corner's table) | 0 | 0 | | | RTL against model/plant.py, bench `logic`, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
+| output bits unknown after reset | 0 | 0 | | | Icarus, bench `reset`, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
 
 The loop bench powers the assembly up from a 1 ns supply ramp with every node at 0 V (`uic`), as the chip
 starts, so no operating point is solved. The host in the co-simulation wrapper writes, one a REF cycle,
@@ -278,7 +278,10 @@ The bench prints its minutes for each part (minutes_dco, minutes_blocks, minutes
 minutes_jitter, minutes_logic, minutes_bandwidth and the whole). By hand on commit 1bc4b62, three
 corners side by side with the split's three, it took 17.4 / 15.9 / 16.8 minutes of one core at typ / slow
 / fast, about 10 of them in the DCO survey's 112 runs and 3.6 to 3.8 in the phase noise; at typ and fast
-the runs locked in bands besides the six predicted ones, whose curves took 16 and 8 runs more.
+the runs locked in bands besides the six predicted ones, whose curves took 16 and 8 runs more. The
+survey's runs now go four side by side (DUMAQ_JOBS sets another number), inside signoff too: under
+signoff's faults stage on a clean clone of commit cec1e09 the survey took 3.1 to 3.2 minutes and the
+bench 8.7.
 
 Without noise the narrow gear settles into a limit cycle: the read toggles between codes 15 and 16 in a
 pattern whose largest tone sits 7.1 to 7.6 MHz from the 500 MHz output at -41.4 dBc at typ and slow and

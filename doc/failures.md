@@ -329,6 +329,19 @@ Phase path under mismatch (doc/phase_path.md):
    power_mw 6.55 / 5.45 / 8.13. At slow the ten-cycle window now reads codes 16 to 18, because after 6
    cycles the loop is still taking up the DCO's offset from its sweep (ferr_ten_ppm 1041, against the
    one-tap bound of 416): the window is in lock by the logic's rule but not yet settled.
+18. Two clean-clone CI runs on this machine after those cuts: commit 1ef2c17 took 84.3 minutes (spec stage
+   60.3, faults 23.6, but the top-bit fault's model bench stopped early, section 6, item 10) and commit
+   b6aebec 94.8 minutes (spec 60.6, faults 30.2; a by-hand model bench at typ ran beside its first 16
+   minutes), both over the 90 allowed or at its edge. The faults stage runs four benches at a time, so
+   the model bench's three corners under the top-bit fault, 16 minutes each, came after the TDC bench's
+   first two corners. Most of the model bench is its DCO survey, 112 short runs one after another (about
+   10 minutes). The survey now runs four side by side, inside signoff too: under the fault at typ the
+   bench printed the same figures and lines as the serial run of section 6, item 10 and took 8.7 minutes
+   instead of 16 (survey 3.2 instead of 9.6), and the faults stage alone (`signoff run signoff/dumaq.toml
+   --only faults` on a clean clone of commit cec1e09) ran its fault benches in 21.6 minutes, against
+   30.2 in the run of b6aebec; the TDC bench's fast corner is now its last. (Run alone, that command then
+   starts a clean baseline of every row at two cores, which was stopped.) A whole CI run on that commit
+   was not made here; from the two stages it should take about 86 minutes.
 
 ## 6. Model bench
 
