@@ -48,7 +48,7 @@ NTAP    = 32
 CENTER  = NTAP / 2               # taps from REF to the lock point, the 15/16 boundary
 BEHAV_LATENCY = 10e-12           # the behavioural samplers' clock delay
 
-PHASE0    = 0.45e-9              # FB late at the first read, phase start: 4.5 taps at slow, 12 at fast
+PHASE0    = 0.45e-9              # FB late at the first read, phase start: 8.3 taps at typ, 5.4 at slow, 11.9 at fast
 FERR      = 0.02                 # preset fine code off in frequency, frequency start
 EXTRA     = 10                   # REF cycles run after lock
 # The locked frequency is a mean over a window: within lock the phase moves by

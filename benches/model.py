@@ -343,8 +343,10 @@ def bench(emit):
     # A fine curve that falls back somewhere (a weak DAC bit) has no single code for the frequency and
     # no loop to time: the jitter is left unprinted, like an unstable bandwidth below, and its row fails,
     # while the start-up, relock and bandwidth parts still run and print what they find.
+    # the curve is measured outside the try: a failed simulation stops the bench, as everywhere here
+    points = (FINE_CURVE, survey.curve(band, emit))
     try:
-        reads = timeloop.read_effect(tau, band=band, points=(FINE_CURVE, survey.curve(band, emit)),
+        reads = timeloop.read_effect(tau, band=band, points=points,
                                      norm=first.get("norm"), gains=first_gains, white_fm=noise["white_fm"],
                                      flicker_fm=noise["flicker_fm"], f_osc_hz=f_osc,
                                      sigma_ref_s=SIGMA_REF, seed=JITTER_SEED)

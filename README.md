@@ -88,7 +88,7 @@ the preset band, then CONTROL with the calibration bypass and the band forced (s
 preset band from the second REF cycle on), SETTLE (10 REF cycles), the preset fine code (the DCO sweep's
 code at 1 GHz, M = 10), NORM from the measured tap delay and the gains from the measured DCO gain; the
 logic releases the divider 0.20 us after power-up. The whole transistor loop runs from a REF phase error
-of about +0.45 ns (4.5 taps at slow, 12 at fast) until 50 REF cycles
+of about +0.45 ns (5.4 taps at slow, 11.9 at fast) until 50 REF cycles
 after lock, and from a fine code 2 % off in frequency until ten REF cycles after lock. It takes 24 to 36 minutes of a core a
 corner, over the 30 minutes after which the specification's split applies, so CI runs the split at every
 corner: the settling runs with the DCO, dividers and TDC behavioural and fitted at the corner (lock,

@@ -314,7 +314,7 @@ Phase path under mismatch (doc/phase_path.md):
    typ, 7.9 at fast). With FB 0.3 ns late the slow corner's 83 ps taps give a first read only 3.6 taps
    from the lock point, and the codes are integers, so a single code's difference over the 20 reads is
    already a large share of that step: the figure had a floor set by quantisation, not by the model.
-   The phase start now places FB 0.45 ns late (4.5 taps at slow, 7.5 at typ, 11.5 at fast). The split
+   The phase start now places FB 0.45 ns late (the first read then 4.5 taps from the boundary at slow, 7.5 at typ, 11.5 at fast, the split's step_taps). The split
    (by hand on commit 1bc4b62 with this change) gives 8.4 / 12.2 / 4.3 % at typ / slow / fast, and the
    model with twice the DCO gain still fails the row (41.7 / 42.2 / 40.2 %).
 17. The same CI run took 96.6 minutes on a clean clone, over the 90 allowed: signoff's spec stage took
@@ -417,3 +417,9 @@ Phase path under mismatch (doc/phase_path.md):
    relock and bandwidth parts run on and print what they find. With the fault at typ (model bench on a
    patched copy of commit b6aebec, by hand) the bench prints bw_min_mhz = 0.000 at M = 5, band 26, fine
    753, where the curve falls back, leaves peaking and jitter unprinted with their reasons, and ends.
+11. Read once more at the end of the session: the model bench measured the jitter's fine curve inside the
+   guard that leaves the jitter unprinted (item 10), so a failed DCO simulation there would have been
+   reported as an unprinted jitter with the bench ending normally. The curve is now measured before the
+   guard, and a failed simulation stops the bench as everywhere else in it. The loop bench's comment on
+   the phase start gave 4.5 taps at slow for 0.45 ns, which is the first read's distance from the
+   boundary; 0.45 ns is 5.4 of slow's taps, 8.3 of typ's and 11.9 of fast's, and the comment says so.
