@@ -42,9 +42,18 @@ module dumaq_count (
         endcase
     end
 
+    // Over an illegal read the count is taken as expected, and the previous
+    // value is advanced by it, so that the next legal read's step is one
+    // cycle's and not two cycles' aliased into one.
+    logic [4:0] advanced;
+
+    assign advanced = {1'b0, previous} + {1'b0, expected_mod};
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             previous <= '0;
+        else if (invalid)
+            previous <= advanced >= 5'd10 ? 4'(advanced - 5'd10) : advanced[3:0];
         else
             previous <= value;
     end
