@@ -76,6 +76,7 @@ module dumaq_regs #(
     // Writes
     // Calibration stores its band, tau/T_REF and gains in the same registers
     // that a host writes, so a host can read them back and restart from them.
+    // A DIVIDE write outside M = 5 to 10 is ignored.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             control        <= CONTROL_RESET;
@@ -107,7 +108,8 @@ module dumaq_regs #(
             if (reg_we) begin
                 case (reg_addr)
                     CONTROL:       control        <= {reg_wdata[5:4], 1'b0, reg_wdata[2:0]};
-                    DIVIDE:        m              <= reg_wdata[3:0];
+                    DIVIDE:        if (reg_wdata >= 16'd5 && reg_wdata <= 16'd10)
+                                       m <= reg_wdata[3:0];
                     BAND:          band           <= reg_wdata[5:0];
                     FINE_PRESET:   fine_preset    <= reg_wdata[10:0];
                     NORM:          norm           <= reg_wdata;
