@@ -384,3 +384,40 @@ def fmt_us(cycles):
 
 def is_nan(x):
     return x is None or (isinstance(x, float) and math.isnan(x))
+
+
+# ------------------------------------------------------------------------------
+# Inputs and writes that the plant and the bus do not make by themselves
+# ------------------------------------------------------------------------------
+# c[4:0] whose state, after undoing the odd stages' inversion, is 00101: no
+# state of the Johnson counter, as a sampler caught mid-swing may read
+ILLEGAL_COUNT = 0b00101 ^ 0b01010
+
+
+async def illegal_count_read(h):
+    """The next REF rise reads ILLEGAL_COUNT in place of the plant's counter; that rise's record.
+
+    c is set 1 ns before the rise, away from the clock's own edge; the plant's
+    next value follows from the rise after it.
+    """
+    h.dut.c.value = ILLEGAL_COUNT
+    await Timer(1, "ns")
+    await h.cycle()
+    return h.last
+
+
+async def write_ignored(h, name, value):
+    """A write that the register must ignore, through the bus; its rise's record.
+
+    The write is taken at the second rise from now. The harness follows every
+    DIVIDE write as the register's value (lock is checked against it), so its
+    copy is set back to what the register keeps.
+    """
+    if h.writes:
+        raise RuntimeError("write_ignored needs an empty write queue")
+    kept = h.m_reg
+    h.write(name, value)
+    await h.run(2)
+    h.m_reg = kept
+    h.last.m_reg = kept
+    return h.last

@@ -8,8 +8,8 @@ REF cycles (30 us), a relock 1000 (20 us), a failure 2000 (40 us).
 """
 import cocotb
 
-from harness import (CONTROL_BYPASS, CONTROL_RESTART, F_REF, GAINS, LOCK_HIGH, LOCK_LOW, NORM_ONE, S,
-                     T_REF, US, Case, Harness, fmt_us)
+from harness import (CONTROL_BYPASS, CONTROL_RESTART, F_REF, GAINS, ILLEGAL_COUNT, LOCK_HIGH, LOCK_LOW,
+                     NORM_ONE, S, T_REF, US, Case, Harness, fmt_us, illegal_count_read, write_ignored)
 from model.plant import Table
 
 START_LIMIT = 1500
@@ -29,6 +29,14 @@ CK_HALF = 0.52e9                # CK at fine 0 in the normalisation's second sta
                                 # f_REF would show the line every word at one phase
 GAIN_COUNTS = 2                 # the span's quantisation: a count at the ends of each of its two windows
 GAIN_ROUNDING = 0.005           # the ratio's and the registers' rounding, with margin
+BAND_RESET = 32                 # BAND's reset value
+FINE_RAILS = (0, 2047)
+TIMEOUT_HOP = 200               # TIMEOUT written before the hop whose target the fine code cannot reach
+DRIFT_OUT_OF_RANGE = 1.10       # the DCO 10 % fast from the hop's ACQUIRE on, twice the fine code's half range
+FAILED_BAND = 20                # BAND written before a cold start that cannot succeed
+RAIL_DRIFT = 0.06               # the DCO 6 % slower ...
+RAIL_RAMP = 1000                # ... over 1000 REF cycles (20 us), slow beside the loop's 0.1 us
+RAIL_DROP = 25                  # cycles from the fine code's first rail to lock's fall
 
 
 # ------------------------------------------------------------------------------
@@ -222,6 +230,57 @@ for _m0, _m1 in ONE_STEP_HOPS + EXTREME_HOPS:
     globals()[f"hop_m{_m0}_to_m{_m1}"] = hop_case(_m0, _m1)
 
 
+@cocotb.test()
+async def timeout_after_hop_out_of_range(dut):
+    """Locked at 10, TIMEOUT = 200, hop to 9 with the DCO 10 % fast from the hop's ACQUIRE on.
+
+    The fine code cannot reach the target, so COARSE must follow exactly TIMEOUT
+    cycles after ACQUIRE began, and the recovery must lock at 9 in a new band.
+    """
+    h = Harness(dut, "timeout_after_hop_out_of_range", "typ")
+    case = Case(h)
+    rec = await cold_start(h, 10)
+    case.check(rec is not None, "no cold-start lock at M = 10")
+    if rec:
+        await h.run(50)
+        h.write("TIMEOUT", TIMEOUT_HOP)
+        await h.run(3)
+        timeout = await h.peek("TIMEOUT")
+        case.check(timeout == TIMEOUT_HOP, f"TIMEOUT reads {timeout}, {TIMEOUT_HOP} written")
+        h.write("DIVIDE", 9)
+        k_write = h.k + 1
+        acquire = await h.run_until(lambda r: r.state == S["ACQUIRE"] and r.m == 9, 300)
+        case.check(acquire is not None, "the hop's ACQUIRE at M = 9 not seen within 300 cycles")
+        if acquire and timeout:
+            band = acquire.band
+            h.plant.drift = DRIFT_OUT_OF_RANGE
+            left = await h.run_until(lambda r: r.state != S["ACQUIRE"], timeout + 50)
+            case.check(left is not None, f"ACQUIRE still running {timeout + 50} cycles after it began")
+            if left is None:
+                case.figure(f"ACQUIRE at band {band} still running {h.k - acquire.k} cycles after it began "
+                            f"(TIMEOUT {timeout}), fine {h.last.fine}, lock {h.last.lock}")
+            else:
+                cycles = left.k - acquire.k
+                in_acquire = [r for r in h.records if acquire.k <= r.k < left.k]
+                railed = sum(1 for r in in_acquire if r.fine in FINE_RAILS)
+                case.check(left.state == S["COARSE"], f"ACQUIRE left for {left.state_name}, not COARSE")
+                case.check(cycles == timeout, f"COARSE {cycles} cycles after ACQUIRE began, TIMEOUT is {timeout}")
+                case.check(all(r.lock == 0 for r in in_acquire), "lock declared with the target out of reach")
+                lock = await h.run_until(lambda r: r.lock == 1, START_LIMIT)
+                case.check(lock is not None, f"no lock within {START_LIMIT} cycles of the recovery")
+                ppm = None
+                if lock:
+                    ppm = await hold_and_measure(h, case, 9)
+                case.figure(f"ACQUIRE at band {band} from {fmt_us(acquire.k - k_write)} after the write, "
+                            f"{left.state_name} {cycles} cycles later (TIMEOUT {timeout}), fine at a rail "
+                            f"{railed} of {cycles} cycles; recovery: "
+                            + (f"lock at M = {h.last.m} in band {h.last.band} {fmt_us(lock.k - left.k)} later, "
+                               f"f error {ppm:+.1f} ppm" if lock else "no lock"))
+        else:
+            case.figure(f"no hop ACQUIRE; last state {h.last.state_name}")
+    case.done()
+
+
 # ------------------------------------------------------------------------------
 # M writes in every state (S-2, L-2)
 # ------------------------------------------------------------------------------
@@ -300,6 +359,38 @@ async def m_write_in_hop(dut):
             ppm = await hold_and_measure(h, case, 6)
             case.figure(f"6 written {fmt_us(k_write - k_hop)} into the hop to 9 ({seen.state_name}), "
                         f"lock at M = {h.last.m} after {fmt_us(lock.k - k_write)}, f error {ppm:+.1f} ppm")
+    case.done()
+
+
+@cocotb.test()
+async def divide_ignores_out_of_range(dut):
+    """Locked at 7: DIVIDE writes of 4, 12 and 21 are ignored (read-back, divider, lock); 8 then hops."""
+    h = Harness(dut, "divide_ignores_out_of_range", "typ")
+    case = Case(h)
+    rec = await cold_start(h, 7)
+    case.check(rec is not None, "no cold-start lock at M = 7")
+    if rec:
+        await h.run(50)
+        seen = []
+        for value in (4, 12, 21):
+            taken = await write_ignored(h, "DIVIDE", value)
+            await h.run(20)
+            divide = await h.peek("DIVIDE")
+            after = h.since(taken.k)
+            moved = [r for r in after if r.m != 7 or r.rst_div != 0 or r.lock != 1 or r.state != S["LOCKED"]]
+            case.check(divide == 7, f"DIVIDE reads {divide} after a write of {value}, not 7")
+            case.check(not moved, f"after a write of {value}: M {moved[0].m}, rst_div {moved[0].rst_div}, "
+                                  f"lock {moved[0].lock}, {moved[0].state_name} at cycle {moved[0].k}"
+                       if moved else "")
+            seen.append(f"{value}: DIVIDE {divide}, M {sorted({r.m for r in after})}, "
+                        f"lock low {sum(1 for r in after if r.lock != 1)} of {len(after)}")
+        h.write("DIVIDE", 8)
+        k_write, lock = await relock_after(h, case)
+        ppm = None
+        if lock:
+            ppm = await hold_and_measure(h, case, 8)
+        case.figure("writes " + "; ".join(seen) + "; then 8: "
+                    + (f"relock {fmt_us(lock.k - k_write)}, f error {ppm:+.1f} ppm" if lock else "no relock"))
     case.done()
 
 
@@ -386,6 +477,48 @@ async def drift_tau_20pct(dut):
     case.done()
 
 
+@cocotb.test()
+async def drift_rails_fine_in_lock(dut):
+    """Locked at M = 10, the DCO 6 % slower over 1000 cycles: lock drops within 25 cycles of fine's rail."""
+    h = Harness(dut, "drift_rails_fine_in_lock", "typ")
+    case = Case(h)
+    rec = await cold_start(h, 10)
+    case.check(rec is not None, "no cold-start lock at M = 10")
+    if rec:
+        await h.run(50)
+        k0 = h.k + 1
+        fine0 = h.last.fine
+        for n in range(1, RAIL_RAMP + 1):
+            h.plant.drift = 1.0 - RAIL_DRIFT * n / RAIL_RAMP
+            await h.cycle()
+            if h.last.lock != 1:
+                break
+        if h.last.lock == 1:
+            await h.run_until(lambda r: r.lock != 1, 1000)
+        rail = next((r for r in h.since(k0) if r.fine in FINE_RAILS), None)
+        drop = next((r for r in h.since(k0) if r.lock != 1), None)
+        case.check(rail is not None, "the fine code never reached a rail")
+        case.check(drop is not None, f"lock held {h.k - k0} cycles of drift")
+        if rail and drop:
+            delay = drop.k - rail.k
+            drift_pct = RAIL_DRIFT * min(rail.k - k0 + 1, RAIL_RAMP) / RAIL_RAMP * 100
+            # the plant's entry k is cycle k; at the drop's rise the recovery's band is already out
+            ppm = (h.plant.log["f"][drop.k - 1] / (2 * 10 * F_REF) - 1) * 1e6
+            case.check(0 <= delay <= RAIL_DROP, f"lock fell {delay} cycles after the fine code's first rail, "
+                                                f"not within {RAIL_DROP}")
+            back = await wait_stable_lock(h, 3 * START_LIMIT)
+            case.check(back is not None, "no stable lock after the recovery")
+            case.figure(f"fine {fine0} to {rail.fine} at cycle {rail.k - k0} of the drift "
+                        f"(the DCO {drift_pct:.2f} % slower), "
+                        f"lock low {delay} cycles later with the DCO {ppm:+.0f} ppm off; "
+                        + (f"relock {fmt_us(back.k - drop.k)} ({'>'.join(ordered_states(h, drop.k, back.k))})"
+                           if back else "no relock"))
+        else:
+            case.figure(f"rail at {None if rail is None else rail.k - k0}, lock low at "
+                        f"{None if drop is None else drop.k - k0} cycles into the drift")
+    case.done()
+
+
 # ------------------------------------------------------------------------------
 # Lock at M = 5 with the counter's edge at the sampling instant (L-3)
 # ------------------------------------------------------------------------------
@@ -414,6 +547,41 @@ async def counter_edge_at_sampling_m5(dut):
         case.figure(f"counter sampled {edge * 1e9:.3f} ns after REF: {off} of {len(steps)} steps off M, "
                     f"lock low in {drops} of 2000 cycles")
     case.done()
+
+
+# ------------------------------------------------------------------------------
+# One illegal counter read in lock
+# ------------------------------------------------------------------------------
+def illegal_count_case(m):
+    name = f"illegal_count_read_m{m}"
+
+    async def body(dut):
+        """Locked at M: one read of a state no Johnson counter holds; lock holds and the windows read 16 M."""
+        h = Harness(dut, name, "typ")
+        case = Case(h)
+        rec = await cold_start(h, m)
+        case.check(rec is not None, f"no cold-start lock at M = {m}")
+        if rec:
+            await h.run(50)
+            bad = await illegal_count_read(h)
+            windows = []
+            for _ in range(3 * 16):
+                await h.cycle()
+                windows.append(await h.peek("WINDOW"))
+            await h.run(50)
+            drops = sum(1 for r in h.since(bad.k) if r.lock != 1)
+            sums = sorted({w for w in windows if w is not None})
+            case.check(drops == 0, f"lock low in {drops} of {h.k - bad.k + 1} cycles after the illegal read")
+            case.check(sums == [16 * m], f"windows {sums} after the illegal read, not {16 * m}")
+            case.figure(f"c = {ILLEGAL_COUNT:05b} read at cycle {bad.k} in lock: windows after it {sums} "
+                        f"(target {16 * m}), lock low in {drops} of {h.k - bad.k + 1} cycles")
+        case.done()
+    body.__name__ = body.__qualname__ = name
+    return cocotb.test()(body)
+
+
+for _m in range(5, 11):
+    globals()[f"illegal_count_read_m{_m}"] = illegal_count_case(_m)
 
 
 # ------------------------------------------------------------------------------
@@ -655,12 +823,15 @@ def failure_case(name, step, fault, heal, m=10):
         if failed:
             await h.run(20)
             r = h.last
-            band_reg = await h.peek("BAND")
             case.check(r.state == S["FAILED"], f"left FAILED by itself ({r.state_name})")
             case.check(r.bit(3) == 1, "STATUS[3] (calibration failed) low in FAILED")
             case.check(r.failed_step == step, f"STATUS step {r.failed_step}, expected {step}")
             case.check(r.en == 1, "DCO disabled in FAILED")
-            case.check(r.band == band_reg, f"band output {r.band} is not the BAND register {band_reg}")
+            # BAND's read-back is the band in use, so the check is against the value that
+            # the register holds: its reset, as nothing wrote it
+            bands = {x.band for x in h.since(failed.k + 1)}
+            case.check(bands == {BAND_RESET}, f"band output {sorted(bands)} in FAILED, the BAND register holds "
+                                              f"{BAND_RESET}")
             case.check(r.fine == 1024, f"fine {r.fine} in FAILED, expected 1024")
             case.check(r.rst_div == 1, "divider not held in FAILED")
             case.check(all(x.lock == 0 for x in h.records), "lock rose")
@@ -706,6 +877,31 @@ cal_fail_counter_stuck = failure_case("cal_fail_counter_stuck", 1, _set("counter
                                       _set("counter_stuck", False))
 cal_fail_search_m5 = failure_case("cal_fail_search_m5", 4, _squeeze, _normal_table, m=5)
 cal_fail_dead_fine_dac = failure_case("cal_fail_dead_fine_dac", 5, _set("fine_dead", True), _set("fine_dead", False))
+
+
+@cocotb.test()
+async def failed_holds_band_register(dut):
+    """BAND = 20 written before a cold start that cannot succeed (DCO at half speed): FAILED drives band 20."""
+    h = Harness(dut, "failed_holds_band_register", "typ")
+    case = Case(h)
+    _slow_table(h)
+    await h.start()
+    h.write("BAND", FAILED_BAND)
+    failed = await h.run_until(lambda r: r.state == S["FAILED"], FAIL_LIMIT)
+    case.check(failed is not None, f"FAILED not reached within {FAIL_LIMIT} cycles (last state {h.last.state_name})")
+    if failed:
+        searched = failed.band
+        await h.run(20)
+        held = h.since(failed.k + 1)
+        bands = sorted({r.band for r in held})
+        case.check(bands == [FAILED_BAND], f"band output {bands} in FAILED, BAND written {FAILED_BAND}")
+        case.check(all(r.state == S["FAILED"] for r in held), f"left FAILED by itself ({h.last.state_name})")
+        case.check(h.last.failed_step == 2, f"STATUS step {h.last.failed_step}, expected 2 (coarse search)")
+        case.check(all(r.en == 1 and r.fine == 1024 and r.rst_div == 1 and r.lock == 0 for r in held),
+                   "in FAILED the DCO is not on at mid-scale with the divider held and lock low")
+        case.figure(f"FAILED after {fmt_us(failed.k - h.reset_cycle)}, the search's last band {searched}, "
+                    f"band {bands} over {len(held)} cycles in FAILED (BAND written {FAILED_BAND})")
+    case.done()
 
 
 # ------------------------------------------------------------------------------
