@@ -1,9 +1,10 @@
 #!/bin/sh
 # ==============================================================================
-# reset_bench.sh  --  the reset bench: every output known after reset
+# reset_bench.sh  --  the reset bench: every output known from reset through lock
 # ==============================================================================
 # Builds tb/reset_tb.sv with Icarus against every rtl/*.sv, runs it and prints
-# unknown_outputs = N. Fails on a build error, a run error, SORRY or a missing figure.
+# unknown_outputs = N, the REF cycle of lock and the figures beside it. Fails on
+# a build error, a run error, SORRY, a missing figure or a run that never locked.
 set -eu
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/.." && pwd)
@@ -30,9 +31,12 @@ if grep -q "SORRY" "$work/run.log"; then
     echo "reset bench failed: vvp reported SORRY" >&2
     exit 1
 fi
+# the run must reach lock and lock again after its hop, or it did not run past lock
+for name in lock_cycle hop_lock_cycles lock_drops sweep_changes unknown_outputs; do
+    if ! grep -q "^$name = [0-9][0-9]*$" "$work/run.log"; then
+        echo "reset bench failed: $name not printed" >&2
+        exit 1
+    fi
+done
 value=$(sed -n 's/^unknown_outputs = \([0-9][0-9]*\)$/\1/p' "$work/run.log")
-if [ -z "$value" ]; then
-    echo "reset bench failed: unknown_outputs not printed" >&2
-    exit 1
-fi
 echo "unknown_outputs = $value"

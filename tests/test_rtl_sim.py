@@ -38,8 +38,15 @@ def test_cosim_builds(tmp_path):
 
 
 def test_reset_leaves_no_unknown_output(tmp_path):
-    values = figures_or_fail(run_bench("reset_tb", tmp_path), "unknown_outputs")
+    """From reset through lock, a hop and the register sweep: every output known, lock held."""
+    values = run_bench("reset_tb", tmp_path)
+    for name in ("unknown_outputs", "cycles", "lock_cycle", "hop_lock_cycles", "lock_drops", "sweep_changes"):
+        figures_or_fail(values, name)
     assert values["unknown_outputs"] == 0
+    assert values["cycles"] >= 400
+    assert values["lock_cycle"] < 200, "no lock before the hop at REF cycle 200"
+    assert values["lock_drops"] == 0
+    assert values["sweep_changes"] == 0
 
 
 def test_filter_sign_rails_and_lock(tmp_path):
