@@ -200,6 +200,9 @@ and the gains stored lie within 1.4 % of reset x 48 ppm / the table's gain at th
   count window off 16 M by at least 2 counts and by more than 1 %. Either reruns COARSE, NORMALISE, GAIN
   and SEARCH, because a drift that outran the fine range has moved tau and the DCO's gain as well. Before lock, TIMEOUT cycles
   (150, 3 us) from the start of acquisition bound the attempt, and the same recovery follows.
+- A counter read that is no state of the Johnson counter (a sampler caught mid-swing) counts as the count
+  expected, and the counter's previous value advances by that count, so the next read's step is one
+  cycle's and one such read leaves the window at 16 M.
 - A step that cannot succeed stops in FAILED: the DCO stays enabled at the BAND register's band, fine at
   mid-scale, the divider held and lock low, and STATUS names the step. CONTROL.restart retries.
 - With CONTROL.bypass set when SETTLE ends, the sequencer skips calibration and starts ACQUIRE from BAND,
@@ -213,7 +216,7 @@ The register port takes one write a REF cycle. Addresses are in hex.
 | addr | register | access | reset | contents |
 |---|---|---|---|---|
 | 0 | CONTROL | rw | 0 | [0] gear forced, [1] forced gear is wide, [2] sel_ck forced, [3] restart (write 1), [4] bypass calibration, [5] band forced |
-| 1 | DIVIDE | rw | 10 | M, 5 to 10 |
+| 1 | DIVIDE | rw | 10 | M, 5 to 10; a write of any other value is ignored |
 | 2 | BAND | rw | 32 | write: preset or forced band; calibration stores its band here; read: the band in use |
 | 3 | FINE_PRESET | rw | 1024 | fine code at the start of tracking in bypass |
 | 4 | NORM | rw | 2359 | tau/T_REF, UQ0.20; calibration stores it here |
@@ -299,6 +302,63 @@ reads after the first, as a share of the first read's step. In CI the loop is th
 phase start (its DCO, dividers and TDC fitted at the corner from transistor runs, the logic co-simulated);
 `make loop` prints the same figure from the whole transistor loop. step_err_gain2_pct beside it is the
 model with twice the DCO gain, which tests/test_step_agreement.py shows failing the row.
+
+### 3.5 The logic bench and the reset bench
+
+`python3 tb/logic_bench.py` (bench `logic`) runs the cases of tb/logic/test_logic.py with cocotb on Icarus:
+the RTL closed around the plant (model/plant.py) at each corner's table, one line of figures a case, and
+failures = N. `sh tb/reset_bench.sh` (bench `reset`) is a plain four-valued Icarus run of tb/reset_tb.sv.
+`sh tb/filter_check.sh` checks the filter's decode, sign, rails and lock count.
+
+Besides the cold starts, hops, M writes, drifts, phase steps, calibration failures and gain calibration,
+the logic bench holds these cases:
+
+- timeout_after_hop_out_of_range: locked at M = 10, TIMEOUT written 200, a hop to 9 with the DCO made 10 %
+  fast when the hop's ACQUIRE begins, twice the fine code's half range. COARSE must follow exactly TIMEOUT
+  cycles after ACQUIRE began, without lock, and the recovery must lock at 9.
+- failed_holds_band_register: BAND written 20 before a cold start with the DCO at half speed, which no band
+  brings to 1 GHz. In FAILED the band output must be 20. BAND's read-back is the band in use, so the five
+  cal_fail cases also compare the band output with the value that the register holds (its reset, 32), not
+  with the read-back.
+- drift_rails_fine_in_lock: locked at M = 10, the DCO 6 % slower over 1000 REF cycles. Lock must fall
+  within 25 cycles of the fine code's first rail.
+- illegal_count_read_m5 to m10: locked at each M, one read of a counter state that no Johnson counter holds.
+  Lock must hold, and WINDOW must read 16 M over the 48 cycles after it.
+- divide_ignores_out_of_range: locked at M = 7, DIVIDE written 4, 12 and 21. DIVIDE's read-back, the M
+  output, the divider's release and lock must stay as they were; a write of 8 then hops.
+
+All 59 cases pass in 0.8 minutes (bench `logic`, RTL against model/plant.py, by hand on this branch). Each
+new case was run once against a copy of the RTL with its feature removed (copies outside the project, no
+patch in tests/faults):
+
+| case | the copy removes | what the case printed on the copy |
+|---|---|---|
+| timeout_after_hop_out_of_range | ACQUIRE's timeout | FAIL: ACQUIRE at band 47 still running 250 cycles after it began (TIMEOUT 200), fine 0, lock 0 |
+| failed_holds_band_register | FAILED's load of BAND into the band in use | FAIL: band 63 (the search's last) over 20 cycles in FAILED, BAND written 20 |
+| cal_fail_no_band, _ck_stuck, _counter_stuck, _search_m5, _dead_fine_dac | the same | FAIL: band 63, 50, 0, 0 and 50 in FAILED, BAND holds 32 |
+| drift_rails_fine_in_lock | the fine-rail cause of loss of lock | FAIL: fine at 2047 after 587 cycles of drift, lock low 146 cycles later with the DCO 18739 ppm slow |
+| illegal_count_read_m5 to m8 | the counter's previous value kept in step (held over the read, as before) | FAIL: lock low in 86 of 99 cycles after the read; the window after it 16 M - 5, - 4, - 3 and - 2 (75, 92, 109, 126) |
+| illegal_count_read_m9 | the same | FAIL: lock held, windows 143 and 144 against 144 |
+| illegal_count_read_m10 | the same | pass: two cycles' step at M = 10 is 20, 0 modulo 10, which the unwrap about 10 reads as 10, so the copy counts as the product does; this case cannot tell them apart |
+| divide_ignores_out_of_range | DIVIDE's range (any write's low four bits applied, as before) | FAIL: DIVIDE reads 4 after a write of 4 and lock falls; 12 and 21 are applied too (21 as 5) |
+
+On the product RTL the new cases print: COARSE 200 cycles after the hop's ACQUIRE began (TIMEOUT 200), the
+fine code at a rail in 84 of them, and lock at M = 9 in band 45 6.58 us later; band 20 in FAILED after the
+search ended in band 63; the fine code at 2047 after 587 cycles of drift (the DCO 3.53 % slow) and lock
+low 9 cycles later; every window 16 M after the illegal read at each M, lock never low; DIVIDE 7, M 7 and
+lock held after each of the three writes.
+
+The reset bench holds reset for three REF rises, checking every output bit, releases it, and starts from
+the reset codes in bypass at M = 7 (DIVIDE and CONTROL written during SETTLE). The counter steps each REF
+cycle by the count that the divider gives at the M in use, and the TDC word toggles between codes 16 and
+15, the lock point's two reads. Lock comes at REF cycle 84 after reset's release (lock_cycle); at cycle 200
+DIVIDE is written 5, a hop that runs the search and locks again 64 cycles later (hop_lock_cycles). After
+400 cycles every register address is read, written back with what it read (a read-only or unused address
+ignores the write) and read again, one address a cycle, and the run goes on 32 cycles. Every output bit is
+checked at each REF cycle and after each address is set: unknown_outputs = 0, lock_drops = 0 outside the
+hop, sweep_changes = 0 (read-write registers that read otherwise after the write-back), 464 REF cycles
+(bench `reset`, by hand on this branch). The bench fails when it does not reach lock or the hop's lock,
+and a copy of the RTL without the reset of the band in use read unknown_outputs = 6.
 
 ## 4. Running it
 

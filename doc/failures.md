@@ -244,6 +244,23 @@ Phase path under mismatch (doc/phase_path.md):
    judged against blocks that no longer existed. The tables were made again on the new blocks
    (`make plant-tables`), and tests/test_plant.py now fails when a table's netlist hashes differ from
    analog/ as it stands. Both cases pass on the new tables (bench `logic`, by hand on this branch).
+8. One illegal counter read in lock dropped lock at M = 5 to 8 (design review M-8). Over the read the
+   counter took the count expected but held its previous value, so the next legal read's step spanned two
+   cycles, 2 M modulo 10, which the unwrap about M read as 2 M - 10: the window came out 10 - M counts
+   short, at least 2 counts and over 1 % at M = 5 to 8. The previous value now advances by the count
+   expected over an illegal read. Cases illegal_count_read_m5 to m10 pass; on a copy with the value held they
+   fail at M = 5 to 9 (at 9 on the window alone) and pass at 10 (bench `logic`, by hand on this branch).
+9. DIVIDE took the low four bits of any write, so a write of 4 or 12 from lock started a search at that M,
+   and 21 applied 5. The register now ignores a write outside 5 to 10 (case divide_ignores_out_of_range).
+10. No case reached the acquisition timeout, FAILED's band or the fine-rail cause of loss of lock: copies of
+   the RTL without each passed 40 of 40 cases (design review M-8), because the failure cases compared the band
+   output in FAILED with BAND's read-back, which is the band in use, and no case drifted the DCO past the
+   fine range in lock or kept it out of reach in acquisition. Cases for each were added, the failure cases
+   now compare the band with the value that BAND holds, and every one fails on its copy (DUMAQ, section
+   3.5).
+11. The reset bench fed a counter state that is no Johnson state and stopped in the band search, so
+   nothing after it was checked for unknown outputs. It now runs in bypass with a legal counter through
+   lock, a hop and a sweep of every register address (DUMAQ, section 3.5).
 
 ## 5. Loop bench
 
