@@ -56,6 +56,11 @@ def seed_of(name):
     return (BASE_SEED + zlib.crc32(name.encode())) % 2**32
 
 
+
+def divide_value(word, held):
+    """DIVIDE after a write of word: M = 5 to 10 is taken, any other word is ignored."""
+    return word if 5 <= word <= 10 else held
+
 class Record:
     __slots__ = ("k", "en", "band", "fine", "m", "rst_div", "sel_ck", "lock", "status", "m_reg")
 
@@ -153,7 +158,7 @@ class Harness:
         d.clk.value = 1
         await Timer(1, "ns")
         if d.reg_we.value == 1 and int(d.reg_addr.value) == REG["DIVIDE"]:
-            self.m_reg = int(d.reg_wdata.value) & 0xF
+            self.m_reg = divide_value(int(d.reg_wdata.value), self.m_reg)
         d.reg_we.value = 0
         d.reg_addr.value = REG["STATUS"]
         await Timer(2, "ns")
@@ -188,7 +193,7 @@ class Harness:
         d.clk.value = 1
         await Timer(1, "ns")
         if d.reg_we.value == 1 and int(d.reg_addr.value) == REG["DIVIDE"] and not self.in_reset:
-            self.m_reg = int(d.reg_wdata.value) & 0xF
+            self.m_reg = divide_value(int(d.reg_wdata.value), self.m_reg)
         d.reg_we.value = 0
         d.reg_addr.value = REG["STATUS"]
         await Timer(1, "ps")
@@ -409,15 +414,11 @@ async def illegal_count_read(h):
 async def write_ignored(h, name, value):
     """A write that the register must ignore, through the bus; its rise's record.
 
-    The write is taken at the second rise from now. The harness follows every
-    DIVIDE write as the register's value (lock is checked against it), so its
-    copy is set back to what the register keeps.
+    The write is taken at the second rise from now; the harness's copy of
+    DIVIDE follows the register's range rule (divide_value).
     """
     if h.writes:
         raise RuntimeError("write_ignored needs an empty write queue")
-    kept = h.m_reg
     h.write(name, value)
     await h.run(2)
-    h.m_reg = kept
-    h.last.m_reg = kept
     return h.last
