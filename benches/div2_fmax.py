@@ -6,7 +6,8 @@
 The input steps up a fixed list (1.0 GHz in 0.1 GHz steps) and stops at the
 first frequency where the four phases are not I, Q, IB, QB in that order at
 half the input, each swinging rail to rail. Prints fmax_ghz, the last frequency
-divided correctly, at the corner in force; 0 if even the first one fails.
+divided correctly, at the corner in force; 0 if even the first one fails; its
+minutes last.
 """
 import sys
 import time
@@ -110,7 +111,8 @@ def main():
             print(f"# divides up to the list's top, {FREQS_GHZ[-1]:.1f} GHz: fmax is at least that")
         print(f"fmax_ghz = {fmax:.2f}")
     finally:
-        print(f"# {runs} runs at {corner['name']} in {time.monotonic() - start:.1f} s", flush=True)
+        print(f"# {runs} runs at {corner['name']}")
+        print(f"minutes = {(time.monotonic() - start) / 60:.2f}", flush=True)
 
 
 if __name__ == "__main__":

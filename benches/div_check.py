@@ -7,10 +7,11 @@ A ring-like source through 200 ohm drives div2 with its clock buffer, and each
 phase drives an output buffer into 0.5 pF. Prints ck_duty_pct, quad_err_ps
 (at the buffers' outputs), quad_ports_ps (at div2's ports), the mean error of
 each spacing, duty_min_pct, duty_max_pct and power_uw for the corner in force,
-or for each corner named on the command line.
+or for each corner named on the command line, and its minutes last.
 """
 import os
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -25,7 +26,8 @@ SOURCE_OHMS = 200
 LOAD_F = 0.5e-12
 STOP = 64e-9
 SETTLE = 48e-9
-MAX_STEP = 5e-12
+MAX_STEP = 5e-12         # the model bench's div2 delay run
+BENCH_STEP = 10e-12      # this bench: 100 steps an input period, 0.08 ps of quad_err_ps from 2.5 ps steps
 PHASES = ["i", "q", "ib", "qb"]
 TAP_WN, TAP_WP = 2.4, 3.5  # divm's clock input, carried on every tap
 
@@ -149,11 +151,12 @@ def run_corner(name=None):
         os.environ["DUMAQ_CORNER"] = name
     corner = spicerun.corner()
     folder = spicerun.run_dir(f"div_check_{corner['name']}")
-    spicerun.run_deck(DECK, folder, dict(tstop=STOP, tmax=MAX_STEP), BLOCKS)
+    spicerun.run_deck(DECK, folder, dict(tstop=STOP, tmax=BENCH_STEP), BLOCKS)
     return figures(read_table(folder / "ckbuf.dat"), corner["vdd"])
 
 
 def main(argv):
+    started = time.monotonic()
     names = argv or [None]
     for name in names:
         values = run_corner(name)
@@ -161,6 +164,7 @@ def main(argv):
             print(f"# corner {name}")
         for key, value in values.items():
             print(f"{key} = {value:.3f}")
+    print(f"minutes = {(time.monotonic() - started) / 60:.2f}")
 
 
 if __name__ == "__main__":

@@ -5,10 +5,11 @@
 
 Prints count_errors (wrong or missing FB periods over all M), and the latency
 of the first FB edge beyond M clocks, counted from the last clock edge that
-still saw rst high.
+still saw rst high; its minutes last.
 """
 import os
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -123,10 +124,12 @@ def run_corner(name=None):
 
 
 def main(argv):
+    started = time.monotonic()
     for name in argv or [None]:
         if len(argv) > 1:
             print(f"# corner {name}")
         run_corner(name)
+    print(f"minutes = {(time.monotonic() - started) / 60:.2f}")
 
 
 if __name__ == "__main__":

@@ -214,3 +214,28 @@ def test_counter_rejects_missing_clock():
     fb, _, release = counter_edges(5)
     with pytest.raises(ValueError):
         divm_check.check_periods(fb, np.array([0.0, CLOCK]), release, 5, 4)
+
+
+# ------------------------------------------------------------------------------
+# Printed minutes
+# ------------------------------------------------------------------------------
+def test_clock_buffer_bench_prints_minutes_last(monkeypatch, capsys):
+    monkeypatch.setattr(div_check, "run_corner", lambda name=None: dict(quad_err_ps=1.0))
+    div_check.main([])
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "quad_err_ps = 1.000"
+    assert lines[-1].startswith("minutes = ")
+
+
+def test_divm_bench_prints_minutes_last(monkeypatch, capsys):
+    monkeypatch.setattr(divm_check, "run_corner", lambda name=None: print("count_errors = 0"))
+    divm_check.main([])
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "count_errors = 0"
+    assert lines[-1].startswith("minutes = ")
+
+
+def test_clock_buffer_bench_steps_finer_than_its_edges():
+    # 100 steps a period of the 1 GHz input or more; the model bench's delay run keeps 5 ps
+    assert div_check.BENCH_STEP <= 0.01 / div_check.F_IN
+    assert div_check.MAX_STEP == 5e-12
