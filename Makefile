@@ -24,11 +24,24 @@ check: test signoff
 test: $(REQS)
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations side by side: dumaq on every core (CORES), div2's three
+# runs one at a time beside it (DIV2_CORES), so CI's time is not their sum.
+# div2's output follows dumaq's, and each run keeps its exit status.
+CORES      ?= $(shell nproc)
+DIV2_CORES ?= 1
+
 signoff: $(REQS)
 	@echo "---- signoff/pending"
 	@cat signoff/pending
-	signoff run signoff/dumaq.toml
-	signoff run signoff/div2.toml
+	@mkdir -p build
+	@echo "signoff run -j $(CORES) signoff/dumaq.toml, with signoff run -j $(DIV2_CORES) signoff/div2.toml beside it"
+	@signoff run -j $(DIV2_CORES) signoff/div2.toml > build/signoff-div2.out 2>&1 & div2=$$!; \
+	signoff run -j $(CORES) signoff/dumaq.toml; dumaq_status=$$?; \
+	wait $$div2; div2_status=$$?; \
+	echo "---- signoff run -j $(DIV2_CORES) signoff/div2.toml"; \
+	cat build/signoff-div2.out; \
+	echo "---- exit status: signoff/dumaq.toml $$dumaq_status, signoff/div2.toml $$div2_status"; \
+	test $$dumaq_status -eq 0 && test $$div2_status -eq 0
 
 # ------------------------------------------------------------------------------
 # Main job: the whole transistor loop at one corner, or at all three

@@ -121,3 +121,38 @@ def test_garbled_and_truncated_tables_fail(tmp_path):
     columns = div_check.read_table(cut)
     with pytest.raises(measure.MeasureError):
         check(columns["time"], [columns[f"v({p})"] for p in div2_fmax.PHASES])
+
+
+# ------------------------------------------------------------------------------
+# The bench's last lines, and where CI runs it
+# ------------------------------------------------------------------------------
+def test_bench_stops_at_first_failure_and_prints_minutes_last(monkeypatch, capsys, tmp_path):
+    monkeypatch.setenv("DUMAQ_RUNS", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    tried = []
+
+    def point(f_ghz, vdd, base):
+        tried.append(f_ghz)
+        return "I has 3 rising edges, not 4" if f_ghz >= 1.3 else ""
+
+    monkeypatch.setattr(div2_fmax, "run_point", point)
+    div2_fmax.main()
+    lines = capsys.readouterr().out.splitlines()
+    assert tried == [1.0, 1.1, 1.2, 1.3]
+    assert "fmax_ghz = 1.20" in lines
+    assert lines[-1].startswith("minutes = ")
+
+
+def test_ci_runs_both_configurations_through_the_readme_command():
+    from pathlib import Path
+    import subprocess
+    root = Path(__file__).resolve().parent.parent
+    assert "make check" in (root / ".ci" / "run").read_text()
+    assert "\n    make check\n" in (root / "README.md").read_text()
+    plan = subprocess.run(["make", "-n", "-C", str(root), "signoff", "REQS=", "CORES=8"],
+                          capture_output=True, text=True, check=True).stdout
+    div2 = plan.index("signoff run -j 1 signoff/div2.toml")
+    dumaq = plan.index("signoff run -j 8 signoff/dumaq.toml;")
+    assert div2 < dumaq and "&" in plan[div2:dumaq]
+    assert "wait" in plan[dumaq:]
