@@ -59,9 +59,9 @@ that made each figure. Sign-off runs the same benches in CI and prints its own t
 | reference spur at 500 MHz, dBc | <= -35 | -62.4 | -57.8 | -73.5 | ten REF cycles on transistors in lock, split, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures); the sideband at f_REF/2 -55.9 / -48.5 / -63.4 (no row) |
 | power at 500 MHz, four outputs on 0.5 pF, mW | <= 20 | 6.55 | 5.45 | 8.13 | ten REF cycles on transistors in lock, split, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) (analog supply; the logic's power is not included; the row is judged at typ) |
 | FB periods not 2 M DCO periods; corrections of the wrong sign | 0 | 0; 0 | 0; 0 | 0; 0 | split, transistor run, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
-| CK duty at the divider, 1 GHz input, % | 50 +- 1 (budget) | 49.97 (49.85 to 50.07) | 49.95 (49.85 to 50.09) | 49.98 (49.86 to 50.07) | schematic, bench `ckbuf` without mismatch (30 samples in brackets, `signoff sim signoff/dumaq.toml ckbuf --corner C --samples 30`, with the duty corrector); at the crossings 49.86 to 50.09 (slow, 1.14 V, -40 C) and 49.83 to 50.06 (fast, 1.14 V, 125 C) |
-| quadrature error at 500 MHz, ps | <= 15 | 0.64 (worst of 30 samples 9.5) | 0.69 (12.0) | 0.66 (7.8) | schematic, bench `ckbuf` without mismatch and with 30 samples as above; crossings: 12.7 (slow, 1.14 V, -40 C) and 10.3 (fast, 1.14 V, 125 C) with samples; stretch 8 ps met at fast only; the specification's row needs the drawn divider; doc/phase_path.md |
-| duty of the four phases, % | 48 to 52 | 49.79 to 50.58 | 49.74 to 50.71 | 49.75 to 50.36 | schematic, bench `ckbuf`, 30 samples; crossings 50.08 to 51.23 and 49.41 to 50.14 |
+| CK duty at the divider, 1 GHz input, % | 50 +- 1 (budget) | 49.97 (49.85 to 50.07) | 49.95 (49.85 to 50.09) | 49.98 (49.86 to 50.07) | schematic, bench `ckbuf` at 5 ps steps (section 4.1) without mismatch (30 samples in brackets, `signoff sim signoff/dumaq.toml ckbuf --corner C --samples 30`, with the duty corrector); at the crossings 49.86 to 50.09 (slow, 1.14 V, -40 C) and 49.83 to 50.06 (fast, 1.14 V, 125 C) |
+| quadrature error at 500 MHz, ps | <= 15 | 0.64 (worst of 30 samples 9.5) | 0.69 (12.0) | 0.66 (7.8) | schematic, bench `ckbuf` at 5 ps steps (section 4.1) without mismatch and with 30 samples as above; crossings: 12.7 (slow, 1.14 V, -40 C) and 10.3 (fast, 1.14 V, 125 C) with samples; stretch 8 ps met at fast only; the specification's row needs the drawn divider; doc/phase_path.md |
+| duty of the four phases, % | 48 to 52 | 49.79 to 50.58 | 49.74 to 50.71 | 49.75 to 50.36 | schematic, bench `ckbuf` at 5 ps steps (section 4.1), 30 samples; crossings 50.08 to 51.23 and 49.41 to 50.14 |
 | divide-by-M wrong periods, M = 5 to 10 | 0 | 0 (500 MHz) | 0 (600 MHz) | 0 (600 MHz) | schematic, bench `divm` |
 | TDC step, ps | | 56.9 | 83.0 | 40.3 | schematic, bench `tdc` with the level stale flag, `make tdc-check CORNER=C`, by hand on this branch (58.2 at typ before it: the code fit moves by a tap's quantisation, the line's own step is 55.7 ps in both) |
 | TDC span, ns | >= 1.2 | 1.82 | 2.66 | 1.29 | schematic, bench `tdc`, as above |
@@ -316,8 +316,42 @@ The tests and sign-off, as continuous integration runs them (`make test` alone r
 
     make check
 
+It runs both sign-off configurations side by side (section 4.1).
+
 `make dco CORNER=slow`, `make div-check`, `make divm-check`, `make tdc-check`, `make iref-check`, `make dco-noise`,
 `make dco-start`, `make dco-linearity` and `make model` run single benches at one corner.
+
+### 4.1 Continuous integration and its time
+
+`.ci/run` checks the tools, installs the Python packages and calls `make check`: the quick tests, then
+`signoff run -j 8 signoff/dumaq.toml` with `signoff run -j 1 signoff/div2.toml` beside it (`CORES` and
+`DIV2_CORES`; `CORES` is the machine's), so that CI's time is not the sum of the two. div2's output
+follows dumaq's, both exit statuses are printed, and `make check` fails if either run fails. After it,
+pass or fail, `.ci/run` lists the last `minutes = ` line of every bench run's log, or says that a run
+printed none. The benches `ckbuf`, `dco_start`, `divm` and `div2` print their whole minutes last.
+
+signoff runs each bench at each corner and mismatch sample as one job on one core, queued in the order of
+the rows that first need it: the locked rows, then the project's own in file order. The project's rows
+put the longest runs first (dco_start, tdc, divm, then the clock-buffer bench's 153 short runs), so the
+short runs fill the cores at the end. Each bench's `minutes` is its run's time-out, about twice the
+minutes that a run takes.
+
+| bench | runs in CI | minutes a run | run |
+|---|---|---|---|
+| `ckbuf` | 3 corners without mismatch, 30 samples at each corner and at both crossings (153) | 0.21 to 0.30 (0.4 to 0.6 with 5 ps steps) | `signoff sim signoff/dumaq.toml ckbuf` with 2 samples at typ and at both crossings, one core, on this branch |
+| `dco_start` | 3 | 14.6 at typ: the search for the code of 1 GHz 1.3 (11 runs), then the two 2 us runs, 6.3 each | by hand on this branch, typ |
+| `divm` | 3 | 0.94 at typ (six runs, M = 5 to 10) | by hand on this branch, typ |
+| `div2` (configuration div2) | 3 | 2.2 at typ (21 frequencies of about 6 s); 12 at slow and 32 at fast | by hand on this branch, typ |
+
+The clock-buffer bench steps at most 10 ps (100 steps a period of its 1 GHz input) instead of 5 ps.
+Against 5 ps steps, in the nine runs compared (typ without mismatch, samples 1 and 2 at typ, and sample 1
+at slow, fast, both crossings, and typ at -40 C and at 1.14 V, 125 C), quad_err_ps moved by 0.07 ps at
+most, the phases' duty by 0.011 % and CK's duty by 0.002 % (0.628 against 0.642 ps at typ, 8.645 against
+8.607 ps at slow, 1.14 V, -40 C, and 5.232 against 5.290 ps at fast, 1.14 V, 125 C, at sample 1); from 5
+to 2.5 ps steps quad_err_ps moved by 0.02 ps at that crossing. Its window stays 48 to 64 ns: at slow the
+duty corrector still rings at 48 ns, and moving the window by 4 ns moves quad_err_ps by up to 0.5 ps. The
+other benches keep their steps: dco_start at 25 steps a DCO period read a drift after enable of 184 ppm
+at typ (11.1 at 50 steps), and divm at 25 steps a clock moved its latency by 12 ps.
 
 ## 5. Layout of the project
 

@@ -156,6 +156,14 @@ Phase path under mismatch (doc/phase_path.md):
   corrector starts from a stopped clock and takes about 120 ns to settle. The bench now starts its
   integrator at the typical operating point and measures after 48 ns; CK's duty is then 49.83 to 50.09 %
   over 30 samples at every corner and crossing.
+- The clock-buffer bench took about an hour of CI's core time: 153 runs (three corners, and 30 samples at
+  each of them and at both crossings) of 22 to 38 s each. Each run stepped 5 ps over 64 ns, 13 600 points
+  of about 3.2 Newton iterations, of which the first 48 ns only let the duty corrector settle; ngspice's
+  start and model loading take 0.6 s. The window cannot start earlier, since at slow the corrector still
+  rings at 48 ns (a window 4 ns earlier moves quad_err_ps by up to 0.5 ps), and 20 ps steps moved
+  quad_err_ps by 0.07 to 0.28 ps. The bench now steps at most 10 ps: 7 400 points, 0.24 to 0.29 minutes a
+  run under signoff at typ against about 0.5, with quad_err_ps within 0.07 ps and the phases' duty within
+  0.011 % of the 5 ps runs at typ and at sample 1 of every corner and crossing (README, section 4.1).
 
 ## 3. TDC
 
@@ -342,6 +350,14 @@ Phase path under mismatch (doc/phase_path.md):
    30.2 in the run of b6aebec; the TDC bench's fast corner is now its last. (Run alone, that command then
    starts a clean baseline of every row at two cores, which was stopped.) A whole CI run on that commit
    was not made here; from the two stages it should take about 86 minutes.
+19. In CI's queue the project's own rows ran the dco_start bench, 14.6 minutes a run at typ, after the
+   clock-buffer bench's 153 runs, so its three runs could end after the loop's and lengthen the spec
+   stage, and the div2 configuration ran only after the whole dumaq run, adding its slowest corner (32
+   frequencies at fast). The project's rows now put the longest runs first (dco_start, tdc, divm, then the
+   clock-buffer bench), unchanged but for their order, and `make check` runs the div2 configuration beside
+   the dumaq one with each exit status kept. Coarser steps for dco_start and divm were refused: at 25
+   steps a DCO period the drift after enable read 184 ppm at typ against 11.1 at 50, a numerical error and
+   not a drift, and divm at 25 steps a clock moved its latency from 214 to 226 ps.
 
 ## 6. Model bench
 
