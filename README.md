@@ -328,7 +328,7 @@ It runs both sign-off configurations side by side (section 4.1).
 `DIV2_CORES`; `CORES` is the machine's), so that CI's time is not the sum of the two. div2's output
 follows dumaq's, both exit statuses are printed, and `make check` fails if either run fails. After it,
 pass or fail, `.ci/run` lists the last `minutes = ` line of every bench run's log, or says that a run
-printed none. The benches `ckbuf`, `dco_start`, `divm` and `div2` print their whole minutes last.
+printed none, and then each bench's runs, longest run and sum. The benches `ckbuf`, `dco_start`, `divm` and `div2` print their whole minutes last.
 
 signoff runs each bench at each corner and mismatch sample as one job on one core, queued in the order of
 the rows that first need it: the locked rows, then the project's own in file order. The project's rows
