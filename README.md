@@ -340,18 +340,23 @@ minutes that a run takes.
 |---|---|---|---|
 | `ckbuf` | 3 corners without mismatch, 30 samples at each corner and at both crossings (153) | 0.21 to 0.30 (0.4 to 0.6 with 5 ps steps) | `signoff sim signoff/dumaq.toml ckbuf` with 2 samples at typ and at both crossings, one core, on this branch |
 | `dco_start` | 3 | 14.6 at typ: the search for the code of 1 GHz 1.3 (11 runs), then the two 2 us runs, 6.3 each | by hand on this branch, typ |
-| `divm` | 3 | 0.94 at typ (six runs, M = 5 to 10) | by hand on this branch, typ |
-| `div2` (configuration div2) | 3 | 2.2 at typ (21 frequencies of about 6 s); 12 at slow and 32 at fast | by hand on this branch, typ |
+| `divm` | 3 | 0.76 to 0.94 at typ (six runs, M = 5 to 10) | by hand on this branch, typ, twice |
+| `div2` (configuration div2) | 3 | 2.0 to 2.2 at typ (22 frequencies of about 6 s each); 13 frequencies at slow and 33 at fast | by hand on this branch, typ, twice |
 
 The clock-buffer bench steps at most 10 ps (100 steps a period of its 1 GHz input) instead of 5 ps.
 Against 5 ps steps, in the nine runs compared (typ without mismatch, samples 1 and 2 at typ, and sample 1
 at slow, fast, both crossings, and typ at -40 C and at 1.14 V, 125 C), quad_err_ps moved by 0.07 ps at
 most, the phases' duty by 0.011 % and CK's duty by 0.002 % (0.628 against 0.642 ps at typ, 8.645 against
 8.607 ps at slow, 1.14 V, -40 C, and 5.232 against 5.290 ps at fast, 1.14 V, 125 C, at sample 1); from 5
-to 2.5 ps steps quad_err_ps moved by 0.02 ps at that crossing. Its window stays 48 to 64 ns: at slow the
-duty corrector still rings at 48 ns, and moving the window by 4 ns moves quad_err_ps by up to 0.5 ps. The
-other benches keep their steps: dco_start at 25 steps a DCO period read a drift after enable of 184 ppm
-at typ (11.1 at 50 steps), and divm at 25 steps a clock moved its latency by 12 ps.
+to 2.5 ps steps quad_err_ps moved by 0.02 ps at that crossing. With 30 samples and 10 ps steps
+(benches/phase_shares.py --groups all, by hand on this branch), typ, slow and slow at 1.14 V, -40 C gave
+worst quad_err_ps 9.5 / 12.0 / 12.7 ps, CK's duty 49.85 to 50.07 / 49.85 to 50.09 / 49.86 to 50.09 % and
+the phases' duty 49.79 to 50.57 / 49.74 to 50.70 / 50.07 to 51.21 %, against the table's 9.5 / 12.0 /
+12.7 ps, the same CK duty, and 49.79 to 50.58 / 49.74 to 50.71 / 50.08 to 51.23 % at 5 ps steps. Its
+window stays 48 to 64 ns: at slow the duty corrector still rings at 48 ns, and moving the window by 4 ns
+moves quad_err_ps by up to 0.5 ps. The other benches keep their steps: dco_start at 25 steps a DCO period
+read a drift after enable of 184 ppm at typ (11.1 at 50 steps), and divm at 25 steps a clock moved its
+latency by 12 ps.
 
 ## 5. Layout of the project
 

@@ -352,7 +352,7 @@ Phase path under mismatch (doc/phase_path.md):
    was not made here; from the two stages it should take about 86 minutes.
 19. In CI's queue the project's own rows ran the dco_start bench, 14.6 minutes a run at typ, after the
    clock-buffer bench's 153 runs, so its three runs could end after the loop's and lengthen the spec
-   stage, and the div2 configuration ran only after the whole dumaq run, adding its slowest corner (32
+   stage, and the div2 configuration ran only after the whole dumaq run, adding its slowest corner (33
    frequencies at fast). The project's rows now put the longest runs first (dco_start, tdc, divm, then the
    clock-buffer bench), unchanged but for their order, and `make check` runs the div2 configuration beside
    the dumaq one with each exit status kept. Coarser steps for dco_start and divm were refused: at 25
