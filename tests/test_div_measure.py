@@ -235,7 +235,7 @@ def test_divm_bench_prints_minutes_last(monkeypatch, capsys):
     assert lines[-1].startswith("minutes = ")
 
 
-def test_clock_buffer_bench_steps_finer_than_its_edges():
+def test_clock_buffer_bench_step_apart_from_the_model_benchs():
     # 100 steps a period of the 1 GHz input or more; the model bench's delay run keeps 5 ps
     assert div_check.BENCH_STEP <= 0.01 / div_check.F_IN
     assert div_check.MAX_STEP == 5e-12
