@@ -346,13 +346,14 @@ minutes that a run takes.
 The clock-buffer bench steps at most 10 ps (100 steps a period of its 1 GHz input) instead of 5 ps.
 Against 5 ps steps, in the nine runs compared (typ without mismatch, samples 1 and 2 at typ, and sample 1
 at slow, fast, both crossings, and typ at -40 C and at 1.14 V, 125 C), quad_err_ps moved by 0.07 ps at
-most, the phases' duty by 0.011 % and CK's duty by 0.002 % (0.628 against 0.642 ps at typ, 8.645 against
-8.607 ps at slow, 1.14 V, -40 C, and 5.232 against 5.290 ps at fast, 1.14 V, 125 C, at sample 1); from 5
-to 2.5 ps steps quad_err_ps moved by 0.02 ps at that crossing. With 30 samples and 10 ps steps
-(benches/phase_shares.py --groups all, by hand on this branch), typ, slow and slow at 1.14 V, -40 C gave
-worst quad_err_ps 9.5 / 12.0 / 12.7 ps, CK's duty 49.85 to 50.07 / 49.85 to 50.09 / 49.86 to 50.09 % and
-the phases' duty 49.79 to 50.57 / 49.74 to 50.70 / 50.07 to 51.21 %, against the table's 9.5 / 12.0 /
-12.7 ps, the same CK duty, and 49.79 to 50.58 / 49.74 to 50.71 / 50.08 to 51.23 % at 5 ps steps. Its
+most, the phases' duty by 0.011 % and CK's duty by 0.002 % (0.628 against 0.642 ps at typ without
+mismatch). With 30 samples (benches/phase_shares.py --groups all, seeds 1 to 30 as signoff's, by hand on
+this branch) the worst sample at typ, slow, fast, slow at 1.14 V, -40 C and fast at 1.14 V, 125 C, sample
+16 at each, gave 9.50 / 11.95 / 7.81 / 12.67 / 10.18 ps against 9.52 / 12.02 / 7.83 / 12.75 / 10.27 ps
+with 5 ps steps: the coarser step reads 0.02 to 0.09 ps low, and from 5 to 2.5 ps steps the figure rose
+by 0.02 ps more (sample 1, fast, 1.14 V, 125 C). Over the 30 samples CK's duty was 49.85 to 50.07 / 49.85
+to 50.09 / 49.87 to 50.07 / 49.86 to 50.09 / 49.84 to 50.06 % and the phases' duty 49.79 to 50.57 / 49.74
+to 50.70 / 49.75 to 50.35 / 50.07 to 51.21 / 49.40 to 50.13 %, each within 0.02 % of the table's. The
 window stays 48 to 64 ns: at slow the duty corrector still rings at 48 ns, and moving the window by 4 ns
 moves quad_err_ps by up to 0.5 ps. The other benches keep their steps: dco_start at 25 steps a DCO period
 read a drift after enable of 184 ppm at typ (11.1 at 50 steps), and divm at 25 steps a clock moved its

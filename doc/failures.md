@@ -163,7 +163,8 @@ Phase path under mismatch (doc/phase_path.md):
   rings at 48 ns (a window 4 ns earlier moves quad_err_ps by up to 0.5 ps), and 20 ps steps moved
   quad_err_ps by 0.07 to 0.28 ps. The bench now steps at most 10 ps: 7 400 points, 0.24 to 0.29 minutes a
   run under signoff at typ against about 0.5, with quad_err_ps within 0.07 ps and the phases' duty within
-  0.011 % of the 5 ps runs at typ and at sample 1 of every corner and crossing (README, section 4.1).
+  0.011 % of the 5 ps runs at typ and at sample 1 of every corner and crossing; the worst of 30 samples
+  reads 0.02 to 0.09 ps low (README, section 4.1).
 
 ## 3. TDC
 
