@@ -7,8 +7,11 @@
 At each corner: the dco bench (benches/dco.py) in its own run folder gives every
 band at fine 0 and 2047 (band_table.csv); the bands it left without a mid-scale
 point are measured at fine 1024 with the same bench's deck; the TDC step tau
-comes from the loop bench's tap-delay deck. Each table names the command, the
-commit and the hashes of the analog files it was made from.
+comes from the loop bench's tap-delay deck; the DCO's white and flicker FM come
+from the phase-noise bench (benches/dco_noise.py) at the band whose mid-scale
+frequency is nearest 1 GHz, where the logic's search ends at M = 10, and the
+fine code for 1 GHz in it. Each table names the command, the commit and the
+hashes of the analog files it was made from.
 """
 import argparse
 import csv
@@ -25,9 +28,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import dco, loop, measure, spicerun  # noqa: E402
+from benches import dco, dco_noise, loop, measure, spicerun  # noqa: E402
+from model import loop as zloop  # noqa: E402
+from model import plant  # noqa: E402
 
 CORNERS = ("typ", "slow", "fast")
+NOISE_HZ = 1e9                     # the DCO at M = 10, where the jitter row is judged
 SOURCES = ("iref.spice", "dco.spice", "ckbuf.spice", "tdc.spice")
 
 
@@ -112,6 +118,19 @@ def check(f0, fm, f2):
             raise TableError(f"band {b + 1} is not faster than band {b} at fine 0")
 
 
+def dco_phase_noise(folder, f0, fm, f2, tau):
+    """White and flicker FM at the band the search ends in for 1 GHz, at the fine code for 1 GHz."""
+    table = plant.Table(f0, fm, f2, tau, "new")
+    band = zloop.band_for(table, NOISE_HZ)
+    fine = int(round(zloop.fine_for(table, band, NOISE_HZ)))
+    if not 0 <= fine <= plant.FINE_MAX:
+        raise TableError(f"band {band} does not reach {NOISE_HZ / 1e9:g} GHz (fine {fine})")
+    r = dco_noise.measure(folder, band, fine)
+    return dict(band=band, fine=fine, f_osc_hz=r["f_osc_hz"], white_fm=r["white_fm"],
+                flicker_fm=r["flicker_fm"], l1m_dbc=round(r["l1m_dbc"], 2),
+                source="benches/dco_noise.py (impulse sensitivity and .noise, schematic)")
+
+
 def make(corner, run_root, jobs, command):
     os.environ["DUMAQ_CORNER"] = corner
     os.environ["DUMAQ_JOBS"] = str(jobs)
@@ -127,6 +146,7 @@ def make(corner, run_root, jobs, command):
     fm = fill_mid(folder / "dco", f0, fm, f2, c["vdd"])
     check(f0, fm, f2)
     tau = tap_delay(folder / "tau", c["vdd"])
+    noise = dco_phase_noise(folder / "noise", f0, fm, f2, tau)
 
     after = provenance()
     if after != before:
@@ -138,7 +158,7 @@ def make(corner, run_root, jobs, command):
         minutes=round((time.time() - start) / 60, 1),
         dco_bench={k: figures[k] for k in sorted(figures)},
         tau_s=tau, tau_source="tap-delay deck of the loop bench (REF rise and fall, taps 3 to 27)",
-        f_fine0_hz=f0, f_fine1024_hz=fm, f_fine2047_hz=f2)
+        dco_noise=noise, f_fine0_hz=f0, f_fine1024_hz=fm, f_fine2047_hz=f2)
 
 
 # ------------------------------------------------------------------------------
@@ -160,13 +180,15 @@ def main():
         path.write_text(json.dumps(table, indent=1) + "\n")
         print(f"{corner}: band 0 {table['f_fine0_hz'][0] / 1e6:.1f}..{table['f_fine2047_hz'][0] / 1e6:.1f} MHz, "
               f"band 63 {table['f_fine0_hz'][-1] / 1e6:.1f}..{table['f_fine2047_hz'][-1] / 1e6:.1f} MHz, "
-              f"tau {table['tau_s'] * 1e12:.2f} ps, {table['minutes']} min -> {path}", flush=True)
+              f"tau {table['tau_s'] * 1e12:.2f} ps, DCO {table['dco_noise']['l1m_dbc']:.2f} dBc/Hz at 1 MHz, "
+              f"{table['minutes']} min -> {path}", flush=True)
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (TableError, spicerun.SimulationError, loop.LoopError, dco.DcoError, measure.MeasureError, OSError) as err:
+    except (TableError, plant.TableError, spicerun.SimulationError, loop.LoopError, dco.DcoError,
+            measure.MeasureError, OSError) as err:
         print(f"plant tables failed: {err}", file=sys.stderr)
         sys.exit(1)
