@@ -7,8 +7,17 @@ Times are in seconds, the DCO's phase phi in DCO cycles. Between REF rises
 t[k] and t[k+1] the logic's outputs hold, so
 
     f[k]        = F(band, fine) * drift                 (0 while en = 0)
-    phi[k+1]    = phi[k] + f[k] (t[k+1] - t[k]) + f[k] n[k]     n ~ N(0, sigma_dco)
+    phi[k+1]    = phi[k] + f[k] (t[k+1] - t[k] + a[k])
+    a[k]        = n[k] + y[k] T_REF                              n ~ N(0, sigma_dco)
     t[k]        = k T_REF + shift + r[k]                         r ~ N(0, sigma_ref)
+
+a[k] is the DCO's own advance over period k, in seconds: white FM as
+independent period jitter n (sigma_dco = sqrt(white_fm T_REF) / f_osc), and
+flicker FM as the fractional frequency y with S_y(f) = 2 flicker_fm / (f f_osc^2),
+drawn by FFT in blocks of FLICKER_BLOCK periods from its own seeded stream
+(model/timeloop.py draws it the same way). white_fm and flicker_fm are the
+coefficients of L(f) = white_fm / f^2 + flicker_fm / f^3 at f_osc; the time
+jitter they give holds at every frequency the DCO runs at.
 
 F is the corner's table: each band's frequency at fine 0, 1024 and 2047,
 linear in fine on each half, so the divm clock's counts carry the band's fine
@@ -29,6 +38,7 @@ a lies in the flux window (the bits in flux then read at random); before the
 flux, the read takes the word held before and the next read takes FB's.
 With sel_ck = 1 the line carries CK (the DCO, duty 1/2) and REF's fall samples it.
 """
+import hashlib
 import json
 import math
 from pathlib import Path
@@ -57,6 +67,13 @@ STALE = {
     "fast": dict(flag=(0.146e-9, 1.898e-9), flux=(0.236e-9, 0.879e-9)),
 }
 TABLES = Path(__file__).resolve().parent / "tables"
+ANALOG = Path(__file__).resolve().parent.parent / "analog"
+# DCO noise: flicker FM drawn FLICKER_BLOCK REF periods at a time (1.3 ms, below
+# 1 kHz, far under the loop's bandwidth), from a stream of its own beside the
+# plant's seed, so that white-FM-only runs keep their random draws
+FLICKER_BLOCK = 1 << 16
+FLICKER_STREAM = 1
+NOISE_FIELDS = ("white_fm", "flicker_fm", "f_osc_hz")
 
 
 class TableError(ValueError):
@@ -67,14 +84,19 @@ class TableError(ValueError):
 # Corner table
 # ------------------------------------------------------------------------------
 class Table:
-    """Band frequencies at fine 0, 1024 and 2047, and the TDC step tau."""
+    """Band frequencies at fine 0, 1024 and 2047, the TDC step tau, and the DCO's noise.
 
-    def __init__(self, f0, f_mid, f_max, tau, name="table"):
+    noise: dict(white_fm, flicker_fm, f_osc_hz) as the phase-noise bench measured
+    them at the corner, or None for a table without it.
+    """
+
+    def __init__(self, f0, f_mid, f_max, tau, name="table", noise=None):
         self.f0 = np.asarray(f0, dtype=float)
         self.f_mid = np.asarray(f_mid, dtype=float)
         self.f_max = np.asarray(f_max, dtype=float)
         self.tau = float(tau)
         self.name = name
+        self.noise = None if noise is None else {key: float(noise[key]) for key in NOISE_FIELDS}
         self.validate()
 
     def validate(self):
@@ -89,6 +111,12 @@ class Table:
             raise TableError(f"{self.name}: the bands are not in order of frequency")
         if not (math.isfinite(self.tau) and 5e-12 < self.tau < 500e-12):
             raise TableError(f"{self.name}: tau {self.tau!r} s is not a TDC step")
+        if self.noise is not None:
+            n = self.noise
+            if not all(math.isfinite(v) for v in n.values()) or n["white_fm"] <= 0 or n["flicker_fm"] < 0 \
+                    or not 1e8 < n["f_osc_hz"] < 1e10:
+                raise TableError(f"{self.name}: the DCO noise {n} is not white_fm > 0, flicker_fm >= 0 "
+                                 f"at an oscillator frequency")
 
     def frequency(self, band, fine):
         """F(band, fine): linear in fine from 0 to 1024 and from 1024 to 2047."""
@@ -99,7 +127,7 @@ class Table:
     def scaled(self, factor):
         """The same table with every frequency times factor."""
         return Table(self.f0 * factor, self.f_mid * factor, self.f_max * factor, self.tau,
-                     f"{self.name} x{factor:g}")
+                     f"{self.name} x{factor:g}", self.noise)
 
     def code_for(self, f_target):
         """(band, fine) nearest f_target, fine closest to mid-scale among the bands that reach it."""
@@ -134,9 +162,61 @@ def load_table(source):
         name = path.stem
     try:
         return Table(data["f_fine0_hz"], data["f_fine1024_hz"], data["f_fine2047_hz"],
-                     data["tau_s"], name)
-    except (KeyError, TypeError) as err:
+                     data["tau_s"], name, data.get("dco_noise"))
+    except (KeyError, TypeError, ValueError) as err:
         raise TableError(f"{name}: missing or malformed field {err}") from err
+
+
+def check_sources(corner, analog=ANALOG):
+    """A committed table matches the netlists it was simulated on: the hashes it records.
+
+    Raises TableError naming the first file that differs; a table that records
+    no hashes, or was made with changed netlists, fails too.
+    """
+    path = TABLES / f"{corner}.json"
+    if not path.exists():
+        raise TableError(f"table {path} missing")
+    data = json.loads(path.read_text())
+    if data.get("analog_changed_since_commit"):
+        raise TableError(f"{corner} table: made with {data['analog_changed_since_commit']} changed "
+                         f"since its commit")
+    hashes = data.get("analog_sha1")
+    if not hashes:
+        raise TableError(f"{corner} table names no netlists")
+    for name, sha1 in sorted(hashes.items()):
+        netlist = Path(analog) / name
+        if not netlist.exists():
+            raise TableError(f"{corner} table: analog/{name} missing")
+        if hashlib.sha1(netlist.read_bytes()).hexdigest() != sha1:
+            raise TableError(f"{corner} table: analog/{name} changed since the table was made; "
+                             f"run model/make_tables.py")
+
+
+def white_sigma(white_fm, f_osc_hz):
+    """White FM's period jitter over one REF period, seconds: sqrt(white_fm T_REF) / f_osc."""
+    return math.sqrt(white_fm * T_REF) / f_osc_hz
+
+
+def noise_settings(table):
+    """The plant's DCO noise settings from a table's measured noise; TableError without it."""
+    if table.noise is None:
+        raise TableError(f"{table.name}: the table carries no DCO noise (dco_noise); "
+                         f"run model/make_tables.py")
+    n = table.noise
+    return dict(sigma_dco=white_sigma(n["white_fm"], n["f_osc_hz"]), flicker_fm=n["flicker_fm"],
+                f_noise_hz=n["f_osc_hz"])
+
+
+def flicker_fractional(rng, n, flicker_fm, f_osc_hz):
+    """n REF periods of flicker FM's fractional frequency y, S_y(f) = 2 flicker_fm / (f f_osc^2)."""
+    size = 1 << (n - 1).bit_length()
+    f = np.fft.rfftfreq(size, T_REF)
+    s_y = np.zeros_like(f)
+    s_y[1:] = 2.0 * flicker_fm / (f[1:] * f_osc_hz ** 2)
+    amplitude = np.sqrt(s_y * size * F_REF / 2.0)
+    spectrum = amplitude * (rng.normal(size=f.size) + 1j * rng.normal(size=f.size)) / math.sqrt(2.0)
+    spectrum[-1] = amplitude[-1] * rng.normal()          # the Nyquist bin is real
+    return np.fft.irfft(spectrum, size)[:n]
 
 
 # ------------------------------------------------------------------------------
@@ -179,12 +259,16 @@ class Plant:
     2 M f_REF, as a band that happens to sit there).
     """
 
-    def __init__(self, table, seed=1, sigma_dco=0.0, sigma_ref=0.0, t_release=0.3e-9,
-                 t_fb=0.25e-9, t_count=0.2e-9, t_meta=5e-12, duty=0.5):
+    def __init__(self, table, seed=1, sigma_dco=0.0, sigma_ref=0.0, flicker_fm=0.0, f_noise_hz=1e9,
+                 t_release=0.3e-9, t_fb=0.25e-9, t_count=0.2e-9, t_meta=5e-12, duty=0.5):
         self.table = table
         self.rng = np.random.default_rng(seed)
         self.sigma_dco = sigma_dco
         self.sigma_ref = sigma_ref
+        self.flicker_fm = flicker_fm
+        self.f_noise_hz = f_noise_hz
+        self.flicker_rng = np.random.default_rng([seed, FLICKER_STREAM])
+        self.flicker_y = np.zeros(0)
         self.t_release = t_release
         self.t_fb = t_fb
         self.t_count = t_count
@@ -220,6 +304,20 @@ class Plant:
     def tau(self):
         return self.table.tau * self.tau_scale
 
+    def flicker(self, k):
+        """Flicker FM's fractional frequency over REF period k (0 without flicker)."""
+        if self.flicker_fm <= 0.0:
+            return 0.0
+        while k >= self.flicker_y.size:
+            block = flicker_fractional(self.flicker_rng, FLICKER_BLOCK, self.flicker_fm, self.f_noise_hz)
+            self.flicker_y = np.concatenate([self.flicker_y, block])
+        return float(self.flicker_y[k])
+
+    def advance(self):
+        """The DCO's own advance over this REF period, s: white FM's period jitter and flicker FM."""
+        white = self.rng.normal(0.0, self.sigma_dco) if self.sigma_dco > 0 else 0.0
+        return white + self.flicker(self.k) * T_REF
+
     def shift_ref(self, seconds):
         """REF phase step: every later REF edge moves by seconds (positive: later)."""
         self.shift += seconds
@@ -246,8 +344,8 @@ class Plant:
         f = self.frequency(en, band, fine)
         phi0 = self.phi
         phi1 = phi0 + f * (t1 - t0)
-        if f > 0 and self.sigma_dco > 0:
-            phi1 += f * self.rng.normal(0.0, self.sigma_dco)
+        if f > 0:
+            phi1 += f * self.advance()
 
         def time_of(phase):
             return t0 + (phase - phi0) / (phi1 - phi0) * (t1 - t0)
@@ -263,7 +361,7 @@ class Plant:
             want = DIV2 * min(max(int(m), M_RANGE.start), M_RANGE.stop - 1) * F_REF * (1 + self.release_ppm * 1e-6)
             self.drift *= want / f
             f = want
-            phi1 = phi0 + f * (t1 - t0) + (f * self.rng.normal(0.0, self.sigma_dco) if self.sigma_dco > 0 else 0.0)
+            phi1 = phi0 + f * (t1 - t0 + self.advance())
             self.release_ppm = None
         if self.first_fb_ahead is not None and self.held and not rst_div and f > 0:
             # The DCO's phase against REF at a release is arbitrary; this one puts the M-th

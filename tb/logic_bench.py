@@ -5,7 +5,10 @@
 """Builds rtl/*.sv with Icarus, runs the cases of tb/logic/ under cocotb with a
 fixed seed, and prints each case's result and figure, failures = N and
 minutes. Failed cases are counted; the run itself fails (non-zero exit) only
-when it cannot run: a missing table, a build error, a crash, or no case run.
+when it cannot run: a missing table, a table without the DCO's noise, a table
+whose recorded netlist hashes differ from analog/ as it stands (it would judge
+the logic on blocks that are no longer there), a build error, a crash, or no
+case run.
 
     python3 tb/logic_bench.py [--out DIR] [--case NAME ...]
 """
@@ -46,11 +49,12 @@ def main():
     folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    # tables
+    # tables: each made on the netlists as they stand, with the DCO's measured noise
     for corner in CORNERS:
         try:
-            plant.load_table(corner)
-        except plant.TableError as err:
+            plant.noise_settings(plant.load_table(corner))
+            plant.check_sources(corner)
+        except (plant.TableError, OSError, ValueError) as err:
             fail(str(err))
 
     from cocotb_tools.runner import get_runner

@@ -253,6 +253,89 @@ def test_committed_tables_match_the_analog_netlists(corner):
         assert now == sha1, f"{corner} table: analog/{name} changed since the table was made"
 
 
+def test_committed_tables_carry_the_dco_noise():
+    for corner in ("typ", "slow", "fast"):
+        t = plant.load_table(corner)
+        kw = plant.noise_settings(t)
+        # the phase-noise bench's DCO: -80 to -100 dBc/Hz at 1 MHz near 1 GHz, flicker FM in it
+        l1m = 10 * math.log10(t.noise["white_fm"] / 1e12 + t.noise["flicker_fm"] / 1e18)
+        assert -100 < l1m < -80
+        assert t.noise["flicker_fm"] > 0
+        assert 1e-12 < kw["sigma_dco"] < 20e-12
+
+
+def test_sources_check_sees_a_changed_netlist(tmp_path):
+    analog = plant.TABLES.parent.parent / "analog"
+    copy = tmp_path / "analog"
+    copy.mkdir()
+    for f in analog.glob("*.spice"):
+        (copy / f.name).write_bytes(f.read_bytes())
+    plant.check_sources("typ", copy)
+    (copy / "dco.spice").write_text((copy / "dco.spice").read_text() + "* one more line\n")
+    with pytest.raises(plant.TableError, match="dco.spice"):
+        plant.check_sources("typ", copy)
+    (copy / "tdc.spice").unlink()
+    with pytest.raises(plant.TableError):
+        plant.check_sources("slow", copy)
+
+
+def test_a_table_without_noise_gives_the_plant_none():
+    with pytest.raises(plant.TableError, match="no DCO noise"):
+        plant.noise_settings(flat_table())
+
+
+@pytest.mark.parametrize("bad", [dict(white_fm=-1.0), dict(flicker_fm=float("nan")), dict(f_osc_hz=1.0)])
+def test_garbled_noise_fails(bad):
+    data = table_dict(flat_table())
+    data["dco_noise"] = dict(dict(white_fm=850.0, flicker_fm=6.4e8, f_osc_hz=1e9), **bad)
+    with pytest.raises(plant.TableError):
+        plant.load_table(data)
+
+
+# ------------------------------------------------------------------------------
+# The DCO's noise
+# ------------------------------------------------------------------------------
+def test_flicker_fm_has_its_spectrum():
+    # S_y(f) = 2 flicker_fm / (f f_osc^2): one decade apart the PSD falls tenfold
+    from scipy import signal
+    flicker_fm = 6.4e8
+    rng = np.random.default_rng(7)
+    y = plant.flicker_fractional(rng, 1 << 18, flicker_fm, 1e9)
+    f, s = signal.welch(y, fs=plant.F_REF, nperseg=1 << 14)
+    for f_at in (1e5, 1e6):
+        band = (f > 0.8 * f_at) & (f < 1.25 * f_at)
+        assert np.mean(s[band] * f[band]) == pytest.approx(2 * flicker_fm / 1e18, rel=0.15)
+
+
+def white_phase(p, cycles=400):
+    """The phase after cycles REF periods at 1 GHz with the divider held."""
+    for _ in range(cycles):
+        p.step(1, 0, plant.FINE_MID, 10, 1, 0)
+    return np.asarray(p.log["phi"])
+
+
+def test_flicker_leaves_the_white_draws_alone():
+    # the flicker has its own stream: the white period jitter and every other draw are unchanged
+    a = white_phase(plant.Plant(flat_table(), seed=9, sigma_dco=4e-12))
+    b = white_phase(plant.Plant(flat_table(), seed=9, sigma_dco=4e-12, flicker_fm=6.4e8))
+    c = white_phase(plant.Plant(flat_table(), seed=9, sigma_dco=4e-12, flicker_fm=6.4e8))
+    assert np.array_equal(b, c)
+    y = plant.flicker_fractional(np.random.default_rng([9, plant.FLICKER_STREAM]), plant.FLICKER_BLOCK,
+                                 6.4e8, 1e9)
+    # b - a is flicker's y T at each period, times the DCO's frequency
+    moved = np.diff(b - a) / F_DCO / plant.T_REF
+    assert moved == pytest.approx(y[:moved.size], rel=1e-6, abs=1e-12)
+
+
+def test_white_fm_period_jitter():
+    # sigma_dco a REF period: the cycles a period spread by f sigma_dco
+    p = plant.Plant(flat_table(), seed=11, sigma_dco=4e-12)
+    phi = white_phase(p, 2000)
+    cycles = np.diff(phi[1:])
+    assert np.std(cycles) == pytest.approx(F_DCO * 4e-12, rel=0.08)
+    assert plant.white_sigma(846.6, 1e9) == pytest.approx(4.115e-12, rel=1e-3)
+
+
 # ------------------------------------------------------------------------------
 # A factor of 2 is caught
 # ------------------------------------------------------------------------------

@@ -46,8 +46,9 @@ OUTPUTS = ("en", "band", "fine", "m", "rst_div", "sel_ck", "lock")
 # 15/16 boundary that the logic's read locks on, e = (code - 16 + 1/2) tau/T_REF
 LOCK_LOW, LOCK_HIGH = 14, 17
 
-# Plant noise: DCO -95 dBc/Hz at 1 MHz at 1 GHz is 2.5 ps a REF cycle; REF 1 ps rms
-SIGMA_DCO = 2.5e-12
+# Plant noise: the DCO's white and flicker FM as each corner's table records them
+# (the phase-noise bench at that corner, model/make_tables.py); REF at 1 ps rms an
+# edge, white, an assumption of the system (the reference is not designed here)
 SIGMA_REF = 1e-12
 BASE_SEED = 20240611
 
@@ -92,7 +93,7 @@ class Harness:
         self.dut = dut
         self.name = name
         self.table = table if table is not None else plant_model.load_table(corner)
-        kw = dict(sigma_dco=SIGMA_DCO, sigma_ref=SIGMA_REF) if noise else {}
+        kw = dict(plant_model.noise_settings(self.table), sigma_ref=SIGMA_REF) if noise else {}
         kw.update(plant_kw)
         self.plant = plant_model.Plant(self.table, seed=seed_of(name), **kw)
         self.writes = deque()
