@@ -12,14 +12,22 @@ FB's phase integrates -u:
 
 The word sampled at FB k is read at REF k+1 (rtl/dumaq_ctrl.sv: the filter's
 fine register takes the code at the REF rise that reads it) and moves the DCO
-from REF k+1 on. FB k+1 rises d REF periods after REF k+1 (d = 16 tau/T_REF
-at lock, the 15/16 boundary that the read locks on), so the new frequency
-already runs for the fraction d of the interval that ends at FB k+1 and for
-1 - d of the one that ends at FB k+2:
+from REF k+1 on. FB k+1 comes from the DCO edge that rose d REF periods after
+REF k+1, so the new frequency already runs for the fraction d of the interval
+that ends at FB k+1 and for 1 - d of the one that ends at FB k+2:
 
     L(z) = ((G + K) z - G) (1 + d (z - 1)) / (z (z - 1)^2)
 
 With d = 0 this is the delay of one whole cycle beyond the two integrators.
+FB reaches the TDC at the lock point, the 15/16 boundary, and the DCO edge
+behind it rose div2's delay and divm's latency before, so (loop_delay)
+
+    d = (t_lock - t_div2 - t_divm) / T_REF
+
+from the model bench's measurements at the corner. An edge before REF
+(d < 0) moves the frequency's first effect to the interval after: with
+d = n + r, n = floor(d), the factor is z^n (1 + r (z - 1)). Where nothing is
+measured, d defaults to the lock point's 16 taps alone (fb_delay).
 
 Gains in these units come from the logic's registers (UQ14.2 fine LSB per REF
 period of error), the DCO's relative gain per fine LSB where the code sits,
@@ -84,8 +92,15 @@ FINE_POSITIONS = dict(low=0, mid=plant.FINE_MID, high=plant.FINE_MAX)
 # ------------------------------------------------------------------------------
 # z-domain loop
 # ------------------------------------------------------------------------------
+def split_delay(delta):
+    """d = n + r with n = floor(d) whole REF periods and 0 <= r < 1."""
+    whole = int(np.floor(delta))
+    return whole, float(delta) - whole
+
+
 def open_loop(z, g, k, delta=0.0):
-    return ((g + k) * z - g) * (1.0 + delta * (z - 1.0)) / (z * (z - 1.0) ** 2)
+    whole, r = split_delay(delta)
+    return ((g + k) * z - g) * z ** whole * (1.0 + r * (z - 1.0)) / (z * (z - 1.0) ** 2)
 
 
 def closed_loop(z, g, k, delta=0.0):
@@ -94,10 +109,23 @@ def closed_loop(z, g, k, delta=0.0):
     return gain / (1.0 + gain)
 
 
+def characteristic(g, k, delta=0.0):
+    """The loop's characteristic polynomial as (plant part, filter part), their sum the whole:
+    z (z - 1)^2 + ((g + k) z - g) (r z + 1 - r) z^n, d = n + r (times z^-n for n < 0)."""
+    whole, r = split_delay(delta)
+    plant_part = np.polymul([1.0, 0.0], np.polymul([1.0, -1.0], [1.0, -1.0]))
+    filter_part = np.polymul([g + k, -g], [r, 1.0 - r])
+    if whole >= 0:
+        filter_part = np.polymul(filter_part, [1.0] + [0.0] * whole)
+    else:
+        plant_part = np.polymul(plant_part, [1.0] + [0.0] * -whole)
+    size = max(plant_part.size, filter_part.size)
+    return (np.pad(plant_part, (size - plant_part.size, 0)), np.pad(filter_part, (size - filter_part.size, 0)))
+
+
 def poles(g, k, delta=0.0):
-    """Roots of z (z - 1)^2 + ((g + k) z - g) (d z + 1 - d)."""
-    return np.roots([1.0, -2.0 + (g + k) * delta, 1.0 + (g + k) * (1.0 - delta) - g * delta,
-                     -g * (1.0 - delta)])
+    """The closed loop's poles: the roots of the characteristic polynomial."""
+    return np.roots(np.sum(characteristic(g, k, delta), axis=0))
 
 
 def response(g, k, f_ref=F_REF, points=20000, delta=0.0):
@@ -217,8 +245,13 @@ def norm_register(tau_s):
 
 
 def fb_delay(tau_s):
-    """FB after REF at lock in REF periods: the 15/16 boundary that the read locks on."""
+    """The loop's delay d where nothing is measured: the 15/16 boundary's 16 taps, in REF periods."""
     return MID * tau_s / T_REF
+
+
+def loop_delay(lock_point_s, div2_s, divm_s):
+    """d in REF periods: the DCO edge behind FB at lock, after REF (lock point less both dividers)."""
+    return (lock_point_s - div2_s - divm_s) / T_REF
 
 
 def loop_gains(gains, kdco_rel, norm, tau_s):
@@ -283,8 +316,8 @@ def bandwidth_over(table_like, gains=None, m_values=M_RANGE, fine_positions=None
     gains: register values, dict(gain_p, gain_i) or the four registers by name
     (GAIN_P_NARROW, ...; the narrow gear is taken); default: the reset values.
     norm: NORM register (default: tau/T_REF exact, as the normalisation aims at).
-    tau_s: the TDC step (default: the table's); delta: FB after REF at lock in REF
-    periods (default: the 15/16 boundary).
+    tau_s: the TDC step (default: the table's); delta: the loop's delay d in REF
+    periods (default: fb_delay, the 15/16 boundary's taps alone).
     At each M the band is band_for(2 M f_REF); each fine position is a code
     in that band. Returns bw_min_hz, bw_max_hz, peaking_db, each with the
     (M, position) that gave it, and every case (with lock_fine, where 2 M f_REF
@@ -409,6 +442,44 @@ def loop_figures(g, k, delta=0.0, f_ref=F_REF, points=20000, chunk=256):
     return bw, peak, stable
 
 
+def scaled_figures(g1, k1, scales, delta=0.0, f_ref=F_REF, points=20000, chunk=512):
+    """loop_figures of (g1 s, k1 s) for each scale s, from one evaluation of the loop's shape.
+
+    With L(z) = s B(z), |H|^2 = s^2 |B|^2 / (1 + 2 s Re B + s^2 |B|^2), so the
+    closed loop is below -3 dB at a frequency exactly while s is under the
+    positive root of (1 - c) |B|^2 s^2 - 2 c Re B s - c, c = 10^-0.3: the
+    bandwidth is the first grid frequency whose root exceeds s, the same grid
+    point that bandwidth_hz finds. Peaking is the largest |H| on that grid.
+    """
+    scales = np.atleast_1d(np.asarray(scales, dtype=float))
+    plant_part, filter_part = characteristic(g1, k1, delta)
+    polys = plant_part[None, :] + scales[:, None] * filter_part[None, :]
+    if np.any(polys[:, 0] == 0.0):
+        raise ValueError("the characteristic polynomial loses its degree at a scale")
+    # the poles as the eigenvalues of each polynomial's companion matrix, all scales at once
+    degree = polys.shape[1] - 1
+    companion = np.zeros((scales.size, degree, degree))
+    companion[:, 0, :] = -polys[:, 1:] / polys[:, :1]
+    companion[:, np.arange(1, degree), np.arange(degree - 1)] = 1.0
+    stable = np.abs(np.linalg.eigvals(companion)).max(axis=1) < 1.0
+    freq = np.logspace(4, np.log10(f_ref / 2), points)
+    shape = open_loop(np.exp(2j * np.pi * freq / f_ref), g1, k1, delta)
+    b2, br = np.abs(shape) ** 2, shape.real
+    c = 10.0 ** -0.3
+    root = (c * br + np.sqrt(c * c * br * br + c * (1.0 - c) * b2)) / ((1.0 - c) * b2)
+    first = np.searchsorted(np.maximum.accumulate(root), scales, side="right")
+    bw = np.where(first < points, freq[np.minimum(first, points - 1)], np.nan)
+    peak = np.empty(scales.size)
+    for at in range(0, scales.size, chunk):
+        s = scales[at:at + chunk, None]
+        mag2 = s * s * b2 / (1.0 + 2.0 * s * br + s * s * b2)
+        with np.errstate(divide="ignore"):            # a scale of 0: no loop, |H| = 0
+            peak[at:at + chunk] = np.maximum(0.0, 10 * np.log10(mag2.max(axis=1)))
+    bw = np.where(stable, bw, np.nan)
+    peak = np.where(stable, peak, np.inf)
+    return bw, peak, stable
+
+
 def bandwidth_over_lock(states, curves, tau_s, gains=None, fines=None, delta=None):
     """Narrow-gear bandwidth and peaking at the DCO's local gain over every code held in lock.
 
@@ -419,7 +490,8 @@ def bandwidth_over_lock(states, curves, tau_s, gains=None, fines=None, delta=Non
     TDC step; gains: register values for a state without its own (default:
     narrow reset values); fines:
     the codes the loop may hold in lock (default: lock_fine_codes()); delta:
-    FB after REF at lock in REF periods (default: the middle of tap 16).
+    the loop's delay d in REF periods (loop_delay from the measured lock point
+    and dividers; default: fb_delay, the 15/16 boundary's taps alone).
     At each state and code
 
         kdco_rel = F'(fine) / F(fine)
@@ -442,8 +514,8 @@ def bandwidth_over_lock(states, curves, tau_s, gains=None, fines=None, delta=Non
             raise ValueError(f"no measured fine curve at band {band} (M = {m})")
         narrow = gear_gains(state["gains"]) if state.get("gains") else default
         gain = local_gain(*curves[band], fines)
-        g, k = loop_gains(narrow, gain, norm, tau_s)
-        bw, peak, stable = loop_figures(g, k, delta)
+        g1, k1 = loop_gains(narrow, 1.0, norm, tau_s)      # G and K per unit of DCO gain
+        bw, peak, stable = scaled_figures(g1, k1, gain, delta)
         # where the DCO's gain is not positive the loop does not track: no bandwidth at all;
         # where a positive gain is unstable there is no bandwidth figure (nan), the worst of both
         tracks = gain > 0

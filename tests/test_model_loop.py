@@ -109,3 +109,44 @@ def test_a_curve_that_steps_back_has_no_bandwidth_there():
     assert result["bw_min_hz"] == 0.0 and result["bw_min_at"]["fine"] == 900
     assert result["peaking_db"] == np.inf and not result["stable"]
     assert np.isfinite(result["bw_max_hz"])
+
+
+# ------------------------------------------------------------------------------
+# The loop's delay and the figures over many gains
+# ------------------------------------------------------------------------------
+def test_loop_delay_is_the_lock_point_less_the_dividers():
+    # typ, by hand: lock point 325.7 ps, div2 82.3 ps, divm 213.9 ps: the DCO edge 29.5 ps after REF
+    assert loop.loop_delay(325.7e-12, 82.3e-12, 213.9e-12) == pytest.approx(29.5e-12 / loop.T_REF)
+    assert loop.fb_delay(54.4e-12) == pytest.approx(16 * 54.4e-12 / loop.T_REF)
+
+
+def test_an_edge_before_ref_moves_the_first_effect_a_period_on():
+    # d = -0.02: the new frequency first reaches FB k+2, for 0.98 of its interval
+    z = np.exp(2j * np.pi * np.array([1e5, 2e6, 1.2e7]) / loop.F_REF)
+    g, k = loop.NARROW["g"], loop.NARROW["k"]
+    expected = ((g + k) * z - g) * (1 + 0.98 * (z - 1)) / (z * z * (z - 1) ** 2)
+    assert loop.open_loop(z, g, k, -0.02) == pytest.approx(expected)
+    assert len(loop.poles(g, k, -0.02)) == 4
+    assert len(loop.poles(g, k, 0.3)) == 3
+    # a small delay either side of REF gives nearly the same loop
+    assert loop.bandwidth_hz(g, k, delta=-0.001) == pytest.approx(loop.bandwidth_hz(g, k, delta=0.001), rel=1e-3)
+
+
+@pytest.mark.parametrize("delta", [0.0435, 0.0015, -0.02, 0.6])
+def test_scaled_figures_match_the_direct_ones(delta):
+    rng = np.random.default_rng(3)
+    g1, k1 = loop.NARROW["g"] / 48e-6, loop.NARROW["k"] / 48e-6
+    scales = np.concatenate([rng.uniform(20e-6, 80e-6, 60), [-5e-6, 0.0, 1e-3]])
+    fast = loop.scaled_figures(g1, k1, scales, delta)
+    with np.errstate(divide="ignore"):
+        direct = loop.loop_figures(g1 * scales, k1 * scales, delta)
+    for a, b in zip(fast, direct):
+        assert np.allclose(a, b, rtol=1e-12, equal_nan=True)
+
+
+def test_the_measured_delay_reaches_the_bandwidth():
+    f, gain = quadratic(40e-6, 0.0)
+    one = loop.bandwidth_over_lock(one_state(), {60: (CODES, f(CODES))}, TAU, fines=[1024], delta=0.0015)
+    g, k = loop.loop_gains(loop.reset_gains("narrow"), gain(1024), loop.norm_register(TAU), TAU)
+    assert one["bw_min_hz"] == pytest.approx(loop.bandwidth_hz(g, k, delta=0.0015), rel=1e-9)
+    assert one["delta"] == 0.0015
