@@ -5,34 +5,44 @@
 """The phase-domain model of DUMAQ, fed by block benches run here at the corner.
 
 Every figure comes from a simulation in this run (corner from signoff's
-environment, or DUMAQ_CORNER, DUMAQ_TEMP, DUMAQ_VDD):
+environment, or DUMAQ_CORNER, DUMAQ_TEMP, DUMAQ_VDD). The ngspice runs go up
+to DUMAQ_JOBS side by side (4 unset), in one queue:
 
-  DCO     every band at mid-scale fine (benches/decks/dco_code.sp), and the
-          fine curve (0, 256, ..., 1792, 2047) at the band that the logic
-          chooses at each M; the plant's table takes the other bands' ends
-          from their mid-scale frequency times the measured curves' shape,
-          interpolated over the band index.
+  DCO     the codes the logic's runs use and no others (benches/decks/dco_code.sp):
+          bands 0 and 63 at mid-scale fine, then every band that a run ran in at
+          mid-scale, and the fine curve (0, 256, ..., 1792, 2047) of every band
+          a run tracked in or calibrated at. The plant's table takes the bands
+          no run used from the band model through bands 0 and 63, corrected by
+          the measured bands, and their ends from the measured curves' shape
+          over the band index; the runs are repeated until every band they use
+          is measured, so no figure rests on an estimate.
   TDC     the tap delay tau and the lock point (the loop bench's decks).
   div     div2's delay (benches/decks/ckbuf.sp) and divm's FB latency at M = 10.
   noise   the DCO's phase noise by source (impulse sensitivity and .noise,
           benches/dco_noise.py) at the band and fine code where the logic
-          locks at M = 10 in a noiseless cold start around the plant.
+          locks at M = 10 in a noiseless cold start around the plant; it runs
+          while the remaining codes are measured.
 
 Then the model: integrated jitter at a 500 MHz output from the time-domain
 loop with the quantised TDC and the logic's arithmetic (model/timeloop.py),
 at the NORM and gains that the logic stored in the noiseless cold start;
 start-up and relock over every one-step hop from the logic's RTL under
-Icarus around the plant at this run's table (tb/logic/test_model_runs.py),
-each run reading back the band it locked in and the NORM and gains it
-stored; then bandwidth and peaking at the DCO's local gain over every fine
-code the loop may hold in lock, at each of those bands with that NORM and
-those gains (model/loop.py).
-Prints name = value lines and minutes for each part.
+Icarus around the plant at this run's table with the DCO's white and flicker
+FM (tb/logic/test_model_runs.py), timed on the output's own cycles counted
+over 1 us gates, each run reading back the band it locked in and the NORM
+and gains it stored; then bandwidth and peaking at the DCO's local gain over
+every fine code the loop may hold in lock, at each of those bands with that
+NORM and those gains and the loop's delay from the measured lock point and
+dividers (model/loop.py). REF's jitter, 1 ps rms an edge, is an assumption
+of the system, not a simulation.
+Prints name = value lines, core minutes for each kind of run, and the
+bench's minutes last.
 """
 import json
 import math
 import os
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -41,6 +51,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tb" / "logic"))   # the simulator's Python path is this process's
 
 from benches import dco, divm_check, div_check, loop, measure, spicerun  # noqa: E402
 from model import loop as zloop  # noqa: E402
@@ -50,11 +61,23 @@ F_REF = plant.F_REF
 T_REF = plant.T_REF
 BANDS = plant.BANDS
 FINE_CURVE = tuple(range(0, plant.FINE_MAX, 256)) + (plant.FINE_MAX,)   # nine codes: the compression shows
-CURVE_M = tuple(plant.M_RANGE)   # the band each M uses carries a measured fine curve
 MARGIN = 1.15                    # step and length hold within this factor of the expected frequency
-SIGMA_REF = 1e-12                # REF jitter, rms an edge, as in the logic bench's plant
+END_MARGIN = 2.5                 # bands 0 and 63, before anything is known
+END_GUESS_HZ = {0: 0.35e9, BANDS - 1: 1.6e9}
+SHAPE_GUESS = (0.95, 1.05)       # fine 0 and 2047 against mid-scale before any curve is measured
+# REF's jitter, rms an edge, white: an assumption of the system (the reference
+# is not designed here), as in the logic bench's plant
+SIGMA_REF = 1e-12
 JITTER_SEED = 20240611           # the logic bench's seed, named so in both
-SURVEY_JOBS = int(os.environ.get("DUMAQ_JOBS", "4"))   # DCO survey runs side by side (Survey)
+JOBS = int(os.environ.get("DUMAQ_JOBS", "4"))   # ngspice runs side by side, inside signoff too
+ROUNDS = 8                       # logic runs until every band they use is measured
+START_CASES = [f"model_start_m{m}" for m in plant.M_RANGE]
+HOP_CASES = ([f"model_hop_m{m}_to_m{m + 1}" for m in range(5, 10)]
+             + [f"model_hop_m{m + 1}_to_m{m}" for m in range(5, 10)])
+# A first guess of the DCO's noise (the typical corner's, -88.3 dBc/Hz at 1 GHz), used
+# only while the noise is simulated, to find early the bands that the noisy runs will use;
+# no figure comes from it: the runs are repeated with the measured noise
+GUESS_NOISE = dict(sigma_dco=plant.white_sigma(850.0, 1e9), flicker_fm=6.4e8, f_noise_hz=1e9, sigma_ref=SIGMA_REF)
 GAIN_REGISTERS = ("GAIN_P_WIDE", "GAIN_I_WIDE", "GAIN_P_NARROW", "GAIN_I_NARROW")
 
 
@@ -63,100 +86,119 @@ class ModelError(RuntimeError):
 
 
 # ------------------------------------------------------------------------------
-# DCO at a code
+# Runs side by side
+# ------------------------------------------------------------------------------
+class Queue:
+    """Every simulation of the bench, at most JOBS at once, with each kind's core time.
+
+    The runs are independent and one thread each, and each has its own folder,
+    so the same inputs give the same figures in any order. The logic's runs
+    (one Icarus process) take a place in the queue too.
+    """
+
+    def __init__(self, jobs):
+        self.pool = ThreadPoolExecutor(max_workers=max(1, jobs))
+        self.lock = threading.Lock()
+        self.seconds = {}
+        self.runs = {}
+
+    def submit(self, kind, fn, *args):
+        def timed():
+            t0 = time.time()
+            try:
+                return fn(*args)
+            finally:
+                with self.lock:
+                    self.seconds[kind] = self.seconds.get(kind, 0.0) + time.time() - t0
+                    self.runs[kind] = self.runs.get(kind, 0) + 1
+        return self.pool.submit(timed)
+
+    def core_minutes(self, kind):
+        return self.seconds.get(kind, 0.0) / 60
+
+    def close(self):
+        self.pool.shutdown(wait=True, cancel_futures=True)
+
+
+# ------------------------------------------------------------------------------
+# DCO at the codes the logic uses
 # ------------------------------------------------------------------------------
 class Survey:
-    """The DCO at codes, one benches/decks/dco_code.sp run each, counted and timed.
+    """The DCO's mid-scale frequency at the bands measured, and the fine curves measured."""
 
-    The runs are short, independent and one thread each, and they are most of
-    the bench's time, so up to SURVEY_JOBS of them run side by side even
-    inside signoff (DUMAQ_JOBS sets another number): the faults stage runs
-    this bench at three corners with cores to spare. Each run has its own
-    folder and the same inputs give the same frequency in any order.
-    """
-
-    def __init__(self, folder, vdd):
+    def __init__(self, queue, folder, vdd):
+        self.queue = queue
         self.folder = Path(folder)
         self.vdd = vdd
-        self.runs = 0
-        self.seconds = 0.0   # wall time of the runs
-        self.f_mid = None
+        self.mid = {}
         self.curves = {}
 
-    def run_many(self, jobs):
-        """Frequencies at (band, fine, expected, margin) jobs, in their order."""
-        def one(job):
-            band, fine, expected, margin = job
-            return dco.code_frequency(self.folder / f"b{band:02d}_f{fine:04d}", band, fine, expected,
-                                      self.vdd, margin)
-        t0 = time.time()
-        with ThreadPoolExecutor(max_workers=max(1, min(SURVEY_JOBS, len(jobs)))) as pool:
-            out = list(pool.map(one, jobs))
-        self.runs += len(jobs)
-        self.seconds += time.time() - t0
-        return out
+    def run(self, band, fine, expected, margin):
+        return dco.code_frequency(self.folder / f"b{band:02d}_f{fine:04d}", band, fine, expected, self.vdd, margin)
 
-    def run(self, band, fine, expected, margin=MARGIN):
-        return self.run_many([(band, fine, expected, margin)])[0]
+    def ends(self):
+        """Bands 0 and 63 at mid-scale, before anything else is known."""
+        jobs = {b: self.queue.submit("dco", self.run, b, plant.FINE_MID, f, END_MARGIN)
+                for b, f in END_GUESS_HZ.items()}
+        return jobs
 
-    def mids(self):
-        """Every band at mid-scale fine: the plant's band table and the logic's search read them."""
-        f_top, f_bottom = self.run_many([(BANDS - 1, plant.FINE_MID, 1.6e9, 2.5),
-                                         (0, plant.FINE_MID, 0.35e9, 2.5)])
-        guess = dco.cap_model(f_top, f_bottom)
-        inner = self.run_many([(b, plant.FINE_MID, guess(b), MARGIN) for b in range(1, BANDS - 1)])
-        f_mid = [f_bottom] + inner + [f_top]
-        self.f_mid = np.array(f_mid)
-        if np.any(np.diff(self.f_mid) <= 0):
+    def estimate_mid(self):
+        """Every band at mid-scale: measured, else the band model through bands 0 and 63
+        times the measured bands' ratio to it, interpolated over the band index."""
+        model = dco.cap_model(self.mid[BANDS - 1], self.mid[0])
+        index = np.arange(BANDS)
+        bands = sorted(self.mid)
+        ratio = np.log([self.mid[b] / model(b) for b in bands])
+        f = np.array([model(b) for b in index]) * np.exp(np.interp(index, bands, ratio))
+        if np.any(np.diff(f) <= 0):
             raise ModelError("the bands' mid-scale frequencies are not in order")
-        return self.f_mid
+        return f
 
-    def curve(self, band, emit):
-        """The fine curve at FINE_CURVE of one band (its mid-scale from the survey); measured once."""
-        if band not in self.curves:
-            f = self.f_mid[band]
-            others = self.run_many([(band, fine, f, MARGIN) for fine in FINE_CURVE if fine != plant.FINE_MID])
-            it = iter(others)
-            self.curves[band] = np.array([f if fine == plant.FINE_MID else next(it) for fine in FINE_CURVE])
-            f = self.curves[band]
-            per_lsb = np.diff(f) / np.diff(FINE_CURVE) / (0.5 * (f[1:] + f[:-1])) * 1e6
-            emit(f"# band {band}: gain per LSB between the codes {FINE_CURVE[0]}, {FINE_CURVE[1]}, ..., "
-                 f"{FINE_CURVE[-1]}, ppm: " + " ".join(f"{g:.1f}" for g in per_lsb))
-        return self.curves[band]
+    def measure(self, mids=(), curves=(), first=(), emit=None):
+        """Missing mid-scale points (a curve's band's too), then missing curves, side by side.
 
+        Bands in first go to the head of the queue.
+        """
+        def order(bands):
+            return sorted(bands, key=lambda b: (b not in first, b))
+        want_mid = order((set(mids) | set(curves)) - set(self.mid))
+        if want_mid:
+            # the run's time step and length follow the expected frequency, so it comes from bands
+            # 0 and 63 alone: a band's figure does not depend on which bands were measured before it
+            guess = dco.cap_model(self.mid[BANDS - 1], self.mid[0])
+            jobs = {b: self.queue.submit("dco", self.run, b, plant.FINE_MID, guess(b), MARGIN) for b in want_mid}
+            self.mid.update({b: job.result() for b, job in jobs.items()})
+            self.estimate_mid()
+        want_curve = order(set(curves) - set(self.curves))
+        jobs = {(b, fine): self.queue.submit("dco", self.run, b, fine, self.mid[b], MARGIN)
+                for b in want_curve for fine in FINE_CURVE if fine != plant.FINE_MID}
+        for b in want_curve:
+            f = np.array([self.mid[b] if fine == plant.FINE_MID else jobs[(b, fine)].result()
+                          for fine in FINE_CURVE])
+            self.curves[b] = f
+            if emit:
+                per_lsb = np.diff(f) / np.diff(FINE_CURVE) / (0.5 * (f[1:] + f[:-1])) * 1e6
+                emit(f"# band {b}: gain per LSB between the codes {FINE_CURVE[0]}, {FINE_CURVE[1]}, ..., "
+                     f"{FINE_CURVE[-1]}, ppm: " + " ".join(f"{g:.1f}" for g in per_lsb))
 
-def dco_survey(survey, emit):
-    """Every band at mid-scale, then the fine curve at each M's band.
-
-    The logic's search ends at the band whose mid-scale frequency is nearest
-    2 M f_REF when its band model holds (model/loop.py band_for); a band that
-    the logic's runs lock in without a curve gets one after them.
-    """
-    f_mid = survey.mids()
-    for m in CURVE_M:
-        band = int(np.argmin(np.abs(f_mid - 2 * m * F_REF)))
-        emit(f"dco_band_m{m} = {band}")
-        survey.curve(band, emit)
-    emit(f"dco_band0_mid_mhz = {f_mid[0] / 1e6:.2f}")
-    emit(f"dco_band63_mid_mhz = {f_mid[-1] / 1e6:.2f}")
-    return f_mid, dict(survey.curves)
-
-
-def table_from_survey(f_mid, curves, tau, name):
-    """The plant's table: each band's fine 0 and 2047 from the curves' shapes over the band index."""
-    bands = sorted(curves)
-    mid = FINE_CURVE.index(plant.FINE_MID)
-    low = [curves[b][0] / curves[b][mid] for b in bands]
-    high = [curves[b][-1] / curves[b][mid] for b in bands]
-    index = np.arange(BANDS)
-    f0 = f_mid * np.interp(index, bands, low)
-    f_max = f_mid * np.interp(index, bands, high)
-    return plant.Table(f0, f_mid, f_max, tau, name)
+    def table(self, tau, name):
+        """The plant's table: measured bands as measured, the others estimated (no run uses them)."""
+        f_mid = self.estimate_mid()
+        index = np.arange(BANDS)
+        if self.curves:
+            bands = sorted(self.curves)
+            mid = FINE_CURVE.index(plant.FINE_MID)
+            low = np.interp(index, bands, [self.curves[b][0] / self.curves[b][mid] for b in bands])
+            high = np.interp(index, bands, [self.curves[b][-1] / self.curves[b][mid] for b in bands])
+        else:
+            low, high = (np.full(BANDS, r) for r in SHAPE_GUESS)
+        return plant.Table(f_mid * low, f_mid, f_mid * high, tau, name)
 
 
-def table_json(table, corner):
+def table_json(table, corner, survey):
     return {"corner": corner["name"], "process": corner["process"], "vdd": corner["vdd"],
-            "temp": corner["temp"], "made_by": "benches/model.py (this run's DCO survey and TDC step)",
+            "temp": corner["temp"], "made_by": "benches/model.py (this run's DCO codes and TDC step)",
+            "measured_mid_bands": sorted(survey.mid), "measured_curve_bands": sorted(survey.curves),
             "tau_s": table.tau, "f_fine0_hz": table.f0.tolist(), "f_fine1024_hz": table.f_mid.tolist(),
             "f_fine2047_hz": table.f_max.tolist()}
 
@@ -221,8 +263,11 @@ def report_gains(entries, table, emit):
 # ------------------------------------------------------------------------------
 # Relock and start-up through the RTL
 # ------------------------------------------------------------------------------
-def logic_runs(folder, table_path, sigma_dco, sigma_ref, cases=None):
-    """tb/logic/test_model_runs.py under cocotb on Icarus, every case or those named; its entries."""
+def logic_runs(folder, table_path, noise, cases=None):
+    """tb/logic/test_model_runs.py under cocotb on Icarus, every case or those named; its entries.
+
+    noise: dict(sigma_dco, flicker_fm, f_noise_hz, sigma_ref) for the plant (zeros: noiseless).
+    """
     from cocotb_tools.runner import get_runner
 
     folder = Path(folder).resolve()
@@ -232,15 +277,79 @@ def logic_runs(folder, table_path, sigma_dco, sigma_ref, cases=None):
     runner = get_runner("icarus")
     runner.build(sources=sorted((ROOT / "rtl").glob("*.sv")), hdl_toplevel="dumaq_ctrl",
                  build_dir=folder / "sim", always=True, log_file=folder / "build.log")
-    sys.path.insert(0, str(ROOT / "tb" / "logic"))
-    env = dict(MODEL_TABLE=str(table_path), MODEL_SIGMA_DCO=repr(sigma_dco),
-               MODEL_SIGMA_REF=repr(sigma_ref), MODEL_RESULTS=str(results))
+    env = dict(MODEL_TABLE=str(table_path), MODEL_SIGMA_DCO=repr(noise["sigma_dco"]),
+               MODEL_FLICKER_FM=repr(noise["flicker_fm"]), MODEL_F_NOISE_HZ=repr(noise["f_noise_hz"]),
+               MODEL_SIGMA_REF=repr(noise["sigma_ref"]), MODEL_RESULTS=str(results))
     runner.test(test_module="test_model_runs", hdl_toplevel="dumaq_ctrl", build_dir=folder / "sim",
                 test_dir=folder, seed=JITTER_SEED, results_xml=str(folder / "results.xml"),
                 extra_env=env, log_file=folder / "runs.log", testcase=cases)
     if not results.exists():
         raise ModelError(f"the logic runs wrote no results; see {folder / 'runs.log'}")
-    return [json.loads(line) for line in results.read_text().splitlines() if line.strip()]
+    entries = [json.loads(line) for line in results.read_text().splitlines() if line.strip()]
+    if cases is not None and sorted(e["name"] for e in entries) != sorted(cases):
+        raise ModelError(f"the logic runs wrote {len(entries)} results for {len(cases)} cases; "
+                         f"see {folder / 'runs.log'}")
+    return entries
+
+
+def bands_of(entry):
+    """(every band the run's DCO ran in, the bands it ran in at other codes than mid-scale)."""
+    for key in ("bands_mid", "bands_curve"):
+        if key not in entry:
+            raise ModelError(f"{entry['name']}: no record of the bands it ran in")
+    return set(entry["bands_mid"]) | set(entry["bands_curve"]), set(entry["bands_curve"])
+
+
+def logic_groups(queue, folder, table_path, noise, cases, groups):
+    """The cases split into up to groups Icarus runs side by side in the queue; all entries."""
+    parts = [cases[i::groups] for i in range(min(groups, len(cases)))]
+    jobs = [queue.submit("logic", logic_runs, Path(folder) / f"g{i}", table_path, noise, part)
+            for i, part in enumerate(parts)]
+    return [e for job in jobs for e in job.result()]
+
+
+def until_measured(queue, survey, tau, corner, folder, name, noise, cases, emit, urgent=None, on_final=None,
+                   groups=1, rounds=ROUNDS, stop=None):
+    """The logic's runs, repeated until every band they ran in is measured; their entries.
+
+    After each round the bands that the runs used and the survey lacks are
+    measured: mid-scale first, and a band's curve once every band of that run
+    is measured at mid-scale (the searches run at mid-scale, so the path is then
+    the one that stands). on_final(entry) is called for each run as soon as all
+    that it used is measured: its figures can no longer change. The bands of
+    the run named urgent are measured first. With stop, the rounds end as soon
+    as stop() holds, and the entries are None if the runs still used
+    unmeasured bands then.
+    """
+    told = set()
+    for round_ in range(1, rounds + 1):
+        table = survey.table(tau, corner["name"])
+        # named for the corner: the plant takes that corner's stale window by the table's name
+        path = folder / f"{name}{round_}" / f"{corner['name']}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(table_json(table, corner, survey), indent=1) + "\n")
+        entries = logic_groups(queue, path.parent, path, noise, cases, groups)
+        mids, curves, first, done = set(), set(), set(), True
+        for e in entries:
+            if e["name"] == urgent:
+                first = bands_of(e)[0]
+            used, tracked = bands_of(e)
+            mids |= used
+            if used <= set(survey.mid):
+                curves |= tracked
+                if tracked <= set(survey.curves):
+                    if on_final and e["name"] not in told:
+                        told.add(e["name"])
+                        on_final(e, path)
+                    continue
+            done = False
+        if done:
+            emit(f"# {name}: {len(entries)} runs on measured codes only after {round_} round(s)")
+            return entries, path
+        survey.measure(mids, curves, first=first, emit=emit)
+        if stop and stop():
+            return None, path
+    raise ModelError(f"{name}: the runs still used unmeasured bands after {rounds} rounds")
 
 
 def report_runs(entries, emit):
@@ -249,10 +358,15 @@ def report_runs(entries, emit):
     hops = [e for e in entries if e["kind"] == "hop"]
     if len(starts) != 6 or len(hops) != 10:
         raise ModelError(f"{len(starts)} start-ups and {len(hops)} hops ran, not 6 and 10")
+
+    def us(value):
+        return "none" if value is None else f"{value:.2f} us"
     for e in entries:
-        figure = e.get("lock_us") if e["kind"] == "start" else e.get("relock_us")
-        emit(f"# {e['name']}: {'none' if figure is None else f'{figure:.2f} us'}"
-             f"{'; ' + '; '.join(e['failures']) if e['failures'] else ''}")
+        if e["kind"] == "start":
+            text = f"{us(e.get('startup_us'))} (lock {us(e.get('lock_us'))}, count {us(e.get('count_us'))})"
+        else:
+            text = f"{us(e.get('relock_us'))} (lock {us(e.get('lock_us'))})"
+        emit(f"# {e['name']}: {text}{'; ' + '; '.join(e['failures']) if e['failures'] else ''}")
     failed = [e["name"] for e in entries if e["failures"]]
     emit(f"logic_run_failures = {len(failed)}")
     return starts, hops, failed
@@ -280,60 +394,94 @@ def lock_states(entries):
     return [states[key] for key in sorted(states)]
 
 
+def linear_jitter_at(reads, tau, delta, white_fm, flicker_fm, f_osc_hz, sigma_ref):
+    """The linear estimate of the jitter (model/timeloop.py's) at the loop's delay delta."""
+    from model import timeloop
+    b = reads["boundary"]
+    f_dco = 2 * b["f_out_hz"]
+    white, flicker = (c * (f_dco / f_osc_hz) ** 2 for c in (white_fm, flicker_fm))
+    f = np.logspace(math.log10(timeloop.BAND_HZ[0]), math.log10(timeloop.BAND_HZ[1]), 4000)
+    sources = timeloop.linear_psd(f, b["g"], b["k"], delta, tau, b["kdco_rel"], white, flicker, f_dco, sigma_ref)
+    s = sum(sources.values()) * np.sinc(f / F_REF) ** 4 + timeloop.bridge_psd(f, white, f_dco)
+    return math.sqrt(float(np.trapezoid(s, f))) * 1e12
+
+
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
-def bench(emit):
+def bench(emit, queue):
     start = time.time()
     corner = spicerun.corner()
     vdd = corner["vdd"]
     folder = spicerun.run_dir(f"model_{corner['name']}")
-    emit(f"# corner {corner['name']}: {corner['process']} {vdd} V {corner['temp']} C, schematic")
+    emit(f"# corner {corner['name']}: {corner['process']} {vdd} V {corner['temp']} C, schematic; "
+         f"up to {JOBS} simulations side by side")
+    emit("# REF: 1 ps rms an edge, white, in the jitter, start-up and relock: an assumption of the system, "
+         "not a simulation")
 
-    # DCO survey: every band at mid-scale and the fine curve at each M's band
-    survey = Survey(folder / "dco", vdd)
-    f_mid, curves = dco_survey(survey, emit)
-    emit(f"dco_runs = {survey.runs}")
-    emit(f"minutes_dco = {survey.seconds / 60:.2f}")
-
-    # TDC and dividers
-    t0 = time.time()
-    tau, center = loop.tap_delay(folder / "tau")
+    # the TDC, the dividers and the band ends side by side
+    tau_job = queue.submit("blocks", loop.tap_delay, folder / "tau")
+    survey = Survey(queue, folder / "dco", vdd)
+    ends = survey.ends()
+    div2_job = queue.submit("blocks", div2_delay, folder / "div2", vdd)
+    divm_job = queue.submit("blocks", divm_latency, folder / "divm", vdd)
+    survey.mid.update({b: job.result() for b, job in ends.items()})
+    emit(f"dco_band0_mid_mhz = {survey.mid[0] / 1e6:.2f}")
+    emit(f"dco_band63_mid_mhz = {survey.mid[BANDS - 1] / 1e6:.2f}")
+    tau, center = tau_job.result()
     emit(f"tau_ps = {tau * 1e12:.2f}")
     emit(f"lock_point_ps = {center * 1e12:.1f}")
-    table = table_from_survey(f_mid, curves, tau, f"model {corner['name']}")
-    table_path = folder / "table.json"
-    table_path.write_text(json.dumps(table_json(table, corner), indent=1) + "\n")
-    d2 = div2_delay(folder / "div2", vdd)
-    dm = divm_latency(folder / "divm", vdd)
-    emit(f"div2_delay_ps = {d2 * 1e12:.1f}")
-    emit(f"divm_latency_ps = {dm * 1e12:.1f}")
-    emit(f"minutes_blocks = {(time.time() - t0) / 60:.2f}")
 
-    # the logic's code for 1 GHz: a noiseless cold start at M = 10 around the plant
+    # noiseless cold starts at every M until every code they use is measured; the DCO's noise
+    # at M = 10's lock starts as soon as that run stands
     t0 = time.time()
-    ran = logic_runs(folder / "code", table_path, 0.0, 0.0, cases=["model_start_m10"])
-    if len(ran) != 1:
-        raise ModelError(f"the noiseless cold start wrote {len(ran)} results; see {folder / 'code' / 'runs.log'}")
-    first = ran[0]
-    if first["failures"] or "band" not in first:
-        raise ModelError(f"the noiseless cold start at M = 10 failed: {'; '.join(first['failures'])}")
-    band, fine = first["band"], first["fine"]
+    noise_job, noise_lines, first_box = {}, [], {}
+
+    def final(entry, path):
+        if entry["name"] != "model_start_m10" or noise_job:
+            return
+        if entry["failures"] or "band" not in entry:
+            raise ModelError(f"the noiseless cold start at M = 10 failed: {'; '.join(entry['failures'])}")
+        from benches import dco_noise
+        first_box["entry"] = entry
+        noise_job["t0"] = time.time()
+        noise_job["job"] = queue.submit("noise", dco_noise.measure, folder / "noise", entry["band"],
+                                        entry["fine"], noise_lines.append)
+
+    quiet = dict(sigma_dco=0.0, flicker_fm=0.0, f_noise_hz=1e9, sigma_ref=0.0)
+    until_measured(queue, survey, tau, corner, folder, "code_m10", quiet, ["model_start_m10"], emit,
+                   on_final=final)
+    if "job" not in noise_job:
+        raise ModelError("the noiseless cold start at M = 10 never stood on measured codes")
+    # while the noise is simulated: the noisy runs at a guess of it, for the bands they will use
+    until_measured(queue, survey, tau, corner, folder, "guess", GUESS_NOISE, START_CASES + HOP_CASES,
+                   emit, groups=JOBS, stop=noise_job["job"].done)
+    first = first_box["entry"]
     first_gains = stored_gains(first, "the noiseless cold start at M = 10")
-    emit(f"noise_band = {band}")
-    emit(f"noise_fine = {fine}")
+    emit(f"noise_band = {first['band']}")
+    emit(f"noise_fine = {first['fine']}")
     emit(f"minutes_code = {(time.time() - t0) / 60:.2f}")
 
+    d2 = div2_job.result()
+    dm = divm_job.result()
+    delta = zloop.loop_delay(center, d2, dm)
+    emit(f"div2_delay_ps = {d2 * 1e12:.1f}")
+    emit(f"divm_latency_ps = {dm * 1e12:.1f}")
+    emit(f"loop_delay_ps = {delta * T_REF * 1e12:.1f}")
+    emit(f"# loop delay: the DCO edge behind FB at lock comes lock point - div2 - divm = {delta * T_REF * 1e12:.1f} ps "
+         f"after REF ({delta:.4f} REF periods; the lock point's 16 taps alone would be "
+         f"{zloop.fb_delay(tau):.4f}); the logic's and the fine DAC's own delays are not in it")
+
     # DCO phase noise there
-    t0 = time.time()
-    from benches import dco_noise
-    noise = dco_noise.measure(folder / "noise", band, fine, emit)
+    noise = noise_job["job"].result()
+    for line in noise_lines:
+        emit(line)
     f_osc = noise["f_osc_hz"]
     # white FM: L(f) = white_fm / f^2 is a period jitter accumulating as c T, c = white_fm / f_osc^2
-    sigma_dco = math.sqrt(noise["white_fm"] / f_osc ** 2 * T_REF)
+    sigma_dco = plant.white_sigma(noise["white_fm"], f_osc)
     emit(f"l1m_dbc = {noise['l1m_dbc']:.2f}")
     emit(f"sigma_dco_ps = {sigma_dco * 1e12:.3f}")
-    emit(f"minutes_noise = {(time.time() - t0) / 60:.2f}")
+    emit(f"minutes_noise = {(time.time() - noise_job['t0']) / 60:.2f}")
 
     # jitter at a 500 MHz output
     from model import timeloop
@@ -343,10 +491,9 @@ def bench(emit):
     # A fine curve that falls back somewhere (a weak DAC bit) has no single code for the frequency and
     # no loop to time: the jitter is left unprinted, like an unstable bandwidth below, and its row fails,
     # while the start-up, relock and bandwidth parts still run and print what they find.
-    # the curve is measured outside the try: a failed simulation stops the bench, as everywhere here
-    points = (FINE_CURVE, survey.curve(band, emit))
+    points = (FINE_CURVE, survey.curves[first["band"]])
     try:
-        reads = timeloop.read_effect(tau, band=band, points=points,
+        reads = timeloop.read_effect(tau, band=first["band"], points=points,
                                      norm=first.get("norm"), gains=first_gains, white_fm=noise["white_fm"],
                                      flicker_fm=noise["flicker_fm"], f_osc_hz=f_osc,
                                      sigma_ref_s=SIGMA_REF, seed=JITTER_SEED)
@@ -354,29 +501,43 @@ def bench(emit):
         emit(f"# jitter_ps unprinted: {err}")
         reads = None
     if reads is not None:
-        emit(f"# jitter at band {band}, fine {reads['boundary']['lock_fine']:.0f}, "
+        emit(f"# jitter at band {first['band']}, fine {reads['boundary']['lock_fine']:.0f}, "
              f"{reads['boundary']['kdco_rel'] * 1e6:.2f} ppm/LSB, NORM {reads['boundary']['norm']}")
         emit(f"jitter_ps = {reads['boundary_ps']:.3f}")
         emit(f"linear_jitter_ps = {reads['linear_ps']:.3f}")
+        emit(f"linear_jitter_delay_ps = "
+             f"{linear_jitter_at(reads, tau, delta, noise['white_fm'], noise['flicker_fm'], f_osc, SIGMA_REF):.3f}")
         # design review M-2: the earlier mid-tread read, code 16 as no error over a whole tap
         emit(f"jitter_mid_tread_ps = {reads['mid_tread_ps']:.3f}")
         emit("# jitter_ps: the logic's read of a tap boundary, e = (code - 16 + 1/2) tau/T_REF; "
              "jitter_mid_tread_ps: the same loop and noise with e = (code - 16) tau/T_REF")
-        emit("# jitter: an estimate from simulated sensitivities and device noise (schematic)")
+        emit("# jitter_ps and linear_jitter_ps place the DCO edge behind FB at the lock point itself "
+             "(model/timeloop.py); linear_jitter_delay_ps is the linear estimate at the measured loop delay")
+        emit("# jitter: an estimate from simulated sensitivities and device noise (schematic), "
+             "with REF at 1 ps rms as an assumption of the system")
     emit(f"minutes_jitter = {(time.time() - t0) / 60:.2f}")
 
-    # start-up and relock through the RTL, with the DCO's white FM
+    # start-up and relock through the RTL, with the DCO's white and flicker FM
     t0 = time.time()
-    entries = logic_runs(folder / "logic", table_path, sigma_dco, SIGMA_REF)
+    noisy = dict(sigma_dco=sigma_dco, flicker_fm=noise["flicker_fm"], f_noise_hz=f_osc, sigma_ref=SIGMA_REF)
+    entries, _ = until_measured(queue, survey, tau, corner, folder, "logic", noisy, START_CASES + HOP_CASES,
+                                emit, groups=JOBS)
     starts, hops, failed = report_runs(entries, emit)
+    for e in sorted(starts, key=lambda e: e["m"]):
+        if "band" in e:
+            emit(f"dco_band_m{e['m']} = {e['band']}")
     if failed:
         emit(f"# start-up or relock cases that failed: {', '.join(failed)}")
-    lock_times = [e["lock_us"] for e in starts]
-    relock_times = [e["relock_us"] for e in hops]
-    if None not in lock_times:
-        emit(f"startup_us = {max(lock_times):.3f}")
-    if None not in relock_times:
-        emit(f"relock_us = {max(relock_times):.3f}")
+    startup = [e.get("startup_us") for e in starts]
+    relock = [e.get("relock_us") for e in hops]
+    if None not in startup:
+        emit(f"startup_us = {max(startup):.3f}")
+        emit(f"startup_lock_us = {max(e['lock_us'] for e in starts):.3f}")
+        emit(f"startup_count_us = {max(e['count_us'] for e in starts):.3f}")
+    if None not in relock:
+        emit(f"relock_us = {max(relock):.3f}")
+    emit("# startup_us: the later of LOCK and the last 1 us count of the output's cycles off its target by over "
+         "100 ppm; relock_us: from the write of M until every later 1 us count is within 100 ppm")
     emit(f"minutes_logic = {(time.time() - t0) / 60:.2f}")
 
     # NORM as the logic stored it, against the exact tau/T_REF
@@ -385,6 +546,7 @@ def bench(emit):
         if e.get("norm") is not None:
             emit(f"# NORM stored at M = {e['m']}: {e['norm']} against tau/T_REF {exact:.1f} "
                  f"({(e['norm'] / exact - 1) * 100:+.2f} %)")
+    table = survey.table(tau, corner["name"])
     report_gains(entries, table, emit)
     states = lock_states([first] + entries)
     norms = [s["norm"] for s in states]
@@ -392,14 +554,9 @@ def bench(emit):
     if norms:
         emit(f"norm_stored_min = {min(norms)}")
         emit(f"norm_stored_max = {max(norms)}")
-
-    # bands the runs locked in without a measured curve
-    runs_before, seconds_before = survey.runs, survey.seconds
-    for s in states:
-        survey.curve(s["band"], emit)
-    if survey.runs > runs_before:
-        emit(f"dco_runs_after_logic = {survey.runs - runs_before}")
-        emit(f"minutes_dco_after_logic = {(survey.seconds - seconds_before) / 60:.2f}")
+    emit(f"dco_runs = {queue.runs.get('dco', 0)}")
+    emit(f"dco_mid_bands = {len(survey.mid)}")
+    emit(f"dco_curve_bands = {len(survey.curves)}")
 
     # bandwidth and peaking at the local gain over every fine code held in lock
     t0 = time.time()
@@ -408,10 +565,10 @@ def bench(emit):
         emit(f"# bandwidth not judged: no run held lock at M = {', '.join(map(str, missing))}")
     else:
         curves = {b: (FINE_CURVE, f) for b, f in survey.curves.items()}
-        over = zloop.bandwidth_over_lock(states, curves, tau)
+        over = zloop.bandwidth_over_lock(states, curves, tau, delta=delta)
         low, high = over["fines"][0], over["fines"][1]
         emit(f"# fine codes held in lock: {low} to {high} (the logic's rail rule), "
-             f"{len(states)} lock states (M, band, NORM, gains) from the runs")
+             f"{len(states)} lock states (M, band, NORM, gains) from the runs, loop delay {delta:.4f} REF periods")
         for s in over["states"]:
             emit(f"# M = {s['m']}, band {s['band']}, NORM {s['norm']}, narrow gains {s['gains']['gain_p']}/"
                  f"{s['gains']['gain_i']}: gain {s['kdco_min'] * 1e6:.1f} to "
@@ -427,21 +584,33 @@ def bench(emit):
                 emit(f"{name} = {value * scale:.3f}")
             else:
                 emit(f"# {name} unprinted: the loop is unstable at a code held in lock")
+        taps = zloop.bandwidth_over_lock(states, curves, tau)
+        emit(f"# with the lock point's 16 taps alone as the loop's delay ({zloop.fb_delay(tau):.4f}): "
+             f"bandwidth {taps['bw_min_hz'] / 1e6:.3f} to {taps['bw_max_hz'] / 1e6:.3f} MHz, "
+             f"peaking {taps['peaking_db']:.3f} dB")
+        (folder / "lock_states.json").write_text(json.dumps(dict(
+            tau_s=tau, delta=delta, states=states, codes=FINE_CURVE,
+            curves={str(b): f.tolist() for b, f in survey.curves.items()}), indent=1) + "\n")
         for key in ("bw_min_at", "bw_max_at", "peaking_at"):
             w = over[key]
             emit(f"# {key.replace('_', ' ')}: M = {w['m']}, band {w['band']}, fine {w['fine']}, NORM {w['norm']}, "
                  f"narrow gains {w['gains']['gain_p']}/{w['gains']['gain_i']}")
     emit(f"minutes_bandwidth = {(time.time() - t0) / 60:.2f}")
+    for kind in ("dco", "blocks", "noise", "logic"):
+        emit(f"core_minutes_{kind} = {queue.core_minutes(kind):.2f}")
     emit(f"minutes = {(time.time() - start) / 60:.2f}")
 
 
 def main():
+    queue = Queue(JOBS)
     try:
-        bench(lambda line: print(line, flush=True))
+        bench(lambda line: print(line, flush=True), queue)
     except (ModelError, measure.MeasureError, spicerun.SimulationError, loop.LoopError,
             plant.TableError) as err:
         print(f"model bench failed: {err}", file=sys.stderr)
         return 1
+    finally:
+        queue.close()
     return 0
 
 

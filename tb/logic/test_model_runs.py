@@ -4,27 +4,36 @@
 """The logic's own sequences around the plant, at a table the model bench measured.
 
 The RTL runs under cocotb on Icarus; the plant (model/plant.py) is built from
-the table in $MODEL_TABLE, with the DCO's period jitter a REF cycle in
-$MODEL_SIGMA_DCO (seconds, from the bench's phase noise) and REF's in
-$MODEL_SIGMA_REF. The plant carries white FM only: the DCO's flicker FM is
-not in these runs. Each case appends one JSON line to $MODEL_RESULTS.
+the table in $MODEL_TABLE, with the DCO's white FM as its period jitter a REF
+cycle in $MODEL_SIGMA_DCO (seconds) and its flicker FM as $MODEL_FLICKER_FM
+at $MODEL_F_NOISE_HZ (L(f) = flicker_fm / f^3 there), both from the bench's
+phase noise, and REF's jitter in $MODEL_SIGMA_REF. Each case appends one JSON
+line to $MODEL_RESULTS.
 
-Start-up: reset, DIVIDE = M written at once, cycles to LOCK (band search and
-normalisation included). Relock: from lock at M0, DIVIDE = M1; the time from
-the write until a frequency count over a GATE of REF cycles ending there
-reads within PPM of 2 M1 f_REF, and every later such count too, for HOLD
-cycles after the lock is declared again. The count is the DCO's mean
-frequency over the gate. A gate is needed: in lock the proportional path
-moves the DCO by about 430 ppm a TDC step and the read toggles about the
-15/16 boundary, so a gate of W cycles resolves the phase no better than a
-tap, tau / (W T_REF): 54 ppm at typ and 83 ppm at slow over 1 us. The lock's own cycles are recorded
-beside.
+Both figures are timed on the output's own edges, never on the commanded
+frequency: a count of the output's cycles (the DCO's phase over 2, with its
+fraction, as a reciprocal counter reads it) over a GATE of REF cycles, against
+the GATE M f_REF that M wants. A gate is needed: in lock the proportional path
+moves the DCO by about 430 ppm a TDC step and the read toggles about the 15/16
+boundary, so a gate of W cycles resolves the phase no better than a tap,
+tau / (W T_REF): 54 ppm at typ and 83 ppm at slow over 1 us.
+
+Start-up: reset, DIVIDE = M written at once, until LOCK (band search,
+normalisation and gain calibration included) and until every gate's count
+that ends from there to HOLD cycles after lock is within PPM of its target;
+the later of the two. Relock: from lock at M0, DIVIDE = M1; the time from the
+write until every gate's count starting after the write and ending up to HOLD
+cycles after the lock is declared again is within PPM of 2 M1 f_REF. The lock's
+own cycles are recorded beside.
 
 Each case also records where the logic left the loop in lock: the band, the
 fine code (median over HOLD cycles after lock), the NORM register read back
 (with the plant's exact tau/T_REF in the same unit beside it), the four gain
-registers read back and the band of the latest gain calibration. The model
-bench judges the loop's bandwidth there, at the gains the logic stored.
+registers read back and the band of the latest gain calibration; and every
+band the DCO ran in, split into those only at mid-scale fine (the searches'
+windows) and those at other codes (tracking, normalisation and gain
+calibration), so that the bench can see that its table measured them. The
+model bench judges the loop's bandwidth there, at the gains the logic stored.
 """
 import json
 import os
@@ -32,7 +41,7 @@ import os
 import cocotb
 import numpy as np
 
-from harness import F_REF, GAINS, NORM_ONE, US, Harness
+from harness import GAINS, NORM_ONE, US, Harness
 from model import plant as plant_model
 
 START_LIMIT = 1500              # 30 us
@@ -46,8 +55,10 @@ ONE_STEP_HOPS = [(m, m + 1) for m in range(5, 10)] + [(m + 1, m) for m in range(
 
 def harness(dut, name):
     table = plant_model.load_table(os.environ["MODEL_TABLE"])
-    return Harness(dut, name, table=table,
+    return Harness(dut, name, table=table, noise=False,
                    sigma_dco=float(os.environ.get("MODEL_SIGMA_DCO", "0")),
+                   flicker_fm=float(os.environ.get("MODEL_FLICKER_FM", "0")),
+                   f_noise_hz=float(os.environ.get("MODEL_F_NOISE_HZ", "1e9")),
                    sigma_ref=float(os.environ.get("MODEL_SIGMA_REF", "0")))
 
 
@@ -64,6 +75,27 @@ async def lock_state(h, k0):
     return dict(band=held[-1].band, fine=int(np.median([r.fine for r in held])),
                 norm=await h.peek("NORM"), norm_exact=h.plant.tau / plant_model.T_REF * NORM_ONE,
                 gains=gains, gain_band=h.gain_band())
+
+
+def bands_used(h):
+    """Bands the DCO ran in: (only at mid-scale fine, at other codes), each sorted."""
+    codes = {}
+    for r in h.records:
+        if r.en and r.band is not None and r.fine is not None:
+            codes.setdefault(r.band, set()).add(r.fine)
+    mid = sorted(b for b, fines in codes.items() if fines == {plant_model.FINE_MID})
+    return mid, sorted(b for b in codes if b not in mid)
+
+
+def cycle_errors_ppm(h, k0, k1, m):
+    """Output cycles over each REF period starting at rises k0 to k1, against M, in ppm.
+
+    The output is the DCO over 2, so a period holds M of its cycles at
+    2 M f_REF; the plant's phase counts DCO cycles with their fraction, between
+    REF's own (jittered) rises, as a counter gated by REF reads them.
+    """
+    phi = np.asarray(h.plant.log["phi"][k0 - 1:k1 + 1], dtype=float)   # the plant's rise 0 is the first cycle
+    return (np.diff(phi) / 2 / m - 1) * 1e6
 
 
 def settled_after(errors_ppm, gate=GATE, limit=PPM):
@@ -90,7 +122,8 @@ def start_case(m):
         name = f"model_start_m{m}"
         h = harness(dut, name)
         rec = await cold_start(h, m)
-        entry = dict(name=name, kind="start", m=m, lock_us=None, failures=list(h.violations))
+        entry = dict(name=name, kind="start", m=m, lock_us=None, count_us=None, startup_us=None,
+                     failures=[])
         if rec is None:
             entry["failures"].append(f"no lock within {START_LIMIT} cycles")
         else:
@@ -98,8 +131,14 @@ def start_case(m):
             await h.run(HOLD)
             entry.update(await lock_state(h, rec.k))
             entry["hold_ppm"] = h.frequency_ppm(rec.k, rec.k + HOLD, m)
-            if abs(entry["hold_ppm"]) > PPM:
-                entry["failures"].append(f"f error {entry['hold_ppm']:.1f} ppm after lock")
+            settled = settled_after(cycle_errors_ppm(h, h.reset_cycle, h.k, m))
+            if settled is None:
+                entry["failures"].append(f"a {GATE}-cycle count is off by over {PPM} ppm at the end")
+            else:
+                entry["count_us"] = settled * US
+                entry["startup_us"] = max(entry["lock_us"], entry["count_us"])
+        entry["bands_mid"], entry["bands_curve"] = bands_used(h)
+        entry["failures"] += h.violations
         report(entry)
     body.__name__ = body.__qualname__ = f"model_start_m{m}"
     return cocotb.test()(body)
@@ -125,12 +164,12 @@ def hop_case(m0, m1):
                 entry["lock_us"] = (back.k - k_write) * US
                 await h.run(HOLD)
                 entry.update(await lock_state(h, back.k))
-                f = np.asarray(h.plant.log["f"][k_write:h.k + 1])
-                settled = settled_after((f / (2 * m1 * F_REF) - 1) * 1e6)
+                settled = settled_after(cycle_errors_ppm(h, k_write, h.k, m1))
                 if settled is None:
                     entry["failures"].append(f"a {GATE}-cycle count is off by over {PPM} ppm at the end")
                 else:
                     entry["relock_us"] = settled * US
+        entry["bands_mid"], entry["bands_curve"] = bands_used(h)
         entry["failures"] += h.violations
         report(entry)
     body.__name__ = body.__qualname__ = f"model_hop_m{m0}_to_m{m1}"
