@@ -432,9 +432,8 @@ def bench(emit, queue):
     emit(f"tau_ps = {tau * 1e12:.2f}")
     emit(f"lock_point_ps = {center * 1e12:.1f}")
 
-    # noiseless cold starts at every M until every code they use is measured; the DCO's noise
-    # at M = 10's lock starts as soon as that run stands
-    t0 = time.time()
+    # the noiseless cold start at M = 10 until every code it uses is measured; the DCO's noise
+    # at its lock starts as soon as it stands
     noise_job, noise_lines, first_box = {}, [], {}
 
     def final(entry, path):
@@ -453,14 +452,14 @@ def bench(emit, queue):
                    on_final=final)
     if "job" not in noise_job:
         raise ModelError("the noiseless cold start at M = 10 never stood on measured codes")
-    # while the noise is simulated: the noisy runs at a guess of it, for the bands they will use
-    until_measured(queue, survey, tau, corner, folder, "guess", GUESS_NOISE, START_CASES + HOP_CASES,
-                   emit, groups=JOBS, stop=noise_job["job"].done)
     first = first_box["entry"]
     first_gains = stored_gains(first, "the noiseless cold start at M = 10")
     emit(f"noise_band = {first['band']}")
     emit(f"noise_fine = {first['fine']}")
-    emit(f"minutes_code = {(time.time() - t0) / 60:.2f}")
+    emit(f"minutes_code = {(time.time() - start) / 60:.2f}")
+    # while the noise is simulated: the noisy runs at a guess of it, for the bands they will use
+    until_measured(queue, survey, tau, corner, folder, "guess", GUESS_NOISE, START_CASES + HOP_CASES,
+                   emit, groups=JOBS, stop=noise_job["job"].done)
 
     d2 = div2_job.result()
     dm = divm_job.result()
