@@ -70,16 +70,16 @@ that made each figure. Sign-off runs the same benches in CI and prints its own t
 | held TDC words that changed before the read | 0 | 0 | 0 | 0 | schematic, bench `tdc`, as above (2 at slow with the earlier four-MOSFET samplers) |
 | reads at REF's rise that meet a changing TDC word without the stale flag | 0 | 0 | 0 | 0 | schematic, bench `tdc`, as above; 0 at slow, 1.14 V, -40 C; the earlier flag sampled by the read pulse missed 2 at typ and 2 at that crossing on the same bench |
 | stale flag's window / the word's flux after FB's rise, ns | | 0.20 to 2.95 / 0.33 to 1.01 | 0.28 to 4.82 / 0.47 to 1.61 | 0.15 to 1.90 / 0.24 to 0.88 | schematic, bench `tdc`, as above (latest rise and earliest fall of the flag over 49 FB edges; 0.26 to 3.55 / 0.46 to 1.57 at slow, 1.14 V, -40 C) |
-| closed-loop bandwidth over M = 5 to 10 and the fine code's place, narrow gear, MHz | 1.4 to 2.6 | 1.731 to 2.319 | 1.527 to 2.364 | 1.792 to 2.269 | model, bench `model`, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures), schematic figures; at the DCO's local gain over fine 1 to 2046 at each band, NORM and gains that the logic's runs stored after the gain calibration (1.30 to 4.13 MHz with fixed gains in CI's run of commit 12d527f) |
-| closed-loop peaking, narrow gear, worst, dB | <= 2 | 1.07 | 1.15 | 1.06 | model, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
-| integrated jitter 10 kHz to 25 MHz at 500 MHz, ps | <= 16 | 8.80 (linear estimate 12.44; mid-tread read 17.20) | 8.62 | 9.20 | model (time-domain loop, quantised TDC read at a tap boundary, the DCO's simulated phase noise, REF at 1 ps rms as an assumption of the system), CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures), schematic figures; the row is judged at typ; 20.7 ps on the earlier DCO and read (CI's run of commit 5f45550) |
+| closed-loop bandwidth over M = 5 to 10 and the fine code's place, narrow gear, MHz | 1.4 to 2.6 | 1.720 to 2.397 | 1.545 to 2.416 | 1.807 to 2.312 | model, model bench by hand on this branch (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures; at the DCO's local gain over fine 1 to 2046 at each band, NORM and gains that the logic's runs stored after the gain calibration, and the loop's delay from the measured lock point and dividers (1.703 to 2.360 / 1.527 to 2.364 / 1.792 to 2.287 with the lock point's 16 taps as the delay; 1.731 to 2.319 / 1.527 to 2.364 / 1.792 to 2.269 in CI's runs of commits 1ef2c17 and b6aebec) |
+| closed-loop peaking, narrow gear, worst, dB | <= 2 | 1.09 | 1.16 | 1.06 | model, model bench by hand on this branch (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures |
+| integrated jitter 10 kHz to 25 MHz at 500 MHz, ps | <= 16 | 8.80 (linear estimate 12.44; mid-tread read 17.20) | 8.62 | 9.20 | model (time-domain loop, quantised TDC read at a tap boundary, the DCO's simulated white and flicker FM at the band the logic locks in, NORM and gains as the logic stored them, REF at 1 ps rms as an assumption of the system), model bench by hand on this branch (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures (the same figures as CI's runs of commits 1ef2c17 and b6aebec); the row is judged at typ; 20.7 ps on the earlier DCO and read (CI's run of commit 5f45550) |
 | DCO phase noise at 1 GHz, 1 MHz offset, dBc/Hz | | -88.3 | -88.6 | -88.8 | schematic, the model bench's ISF and .noise runs, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) (doc/phase_noise.md): bias thermal -90.9 and bias flicker -92.2 at typ, ring about -103; -84.5 before the bias devices were lengthened; the plan's budget of -92 is missed by 3.7 dB |
-| relock after a one-step hop to 100 ppm (1 us count), worst, us | <= 4 | 2.94 | 2.58 | 2.70 | model with the RTL under Icarus, the DCO's white FM only, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
-| cold start to lock, worst over M = 5 to 10, us | <= 10 | 8.16 | 7.54 | 7.62 | model with the RTL under Icarus, gain calibration included, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
+| relock after a one-step hop to 100 ppm (the output's cycles counted over 1 us), worst, us | <= 4 | 2.82 | 2.34 | 2.68 | model with the RTL under Icarus, the DCO's white and flicker FM, model bench by hand on this branch (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures (2.94 / 2.58 / 2.70 timed on the commanded frequency with white FM only, CI's runs of commits 1ef2c17 and b6aebec) |
+| cold start to lock, worst over M = 5 to 10, us | <= 10 | 8.54 | 8.00 | 7.86 | model with the RTL under Icarus, gain calibration included, the later of LOCK and the output's 1 us count within 100 ppm, model bench by hand on this branch (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures (LOCK alone 8.26 / 7.56 / 7.54; 8.16 / 7.54 / 7.62 to LOCK with white FM only in CI's runs of commits 1ef2c17 and b6aebec) |
 | model against the loop on a phase start, RMS of the code difference over 20 reads, % of the step | <= 20 | 8.4 | 12.2 | 4.3 | the split's behavioural phase start (FB 0.45 ns late) against model/timeloop.py, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures); the model with twice the DCO gain gives 41.7 / 42.2 / 40.2; the comparison is not yet with transistors (design review M-6) |
 | MOSFETs in the loop deck | about 700 | 907 | | | counted from analog/*.spice on this branch, as bench `loop` counts them (DCO 164, TDC 470; 866 before the DCO's held plates and fine DAC switches; the whole-loop figures above ran on 728 at typ and fast and on 862 at slow) |
 | highest frequency div2 divides, GHz | >= 1.25 | 3.0 | 2.1 | 4.1 | schematic, bench `div2` (configuration div2), `signoff sim signoff/div2.toml div2 --corner C` with the duty corrector (3.9 / 2.7 / 5.4 before it: its series devices on the mid stage slow CK's edges) |
-| failed cases of the logic bench (49 cases, each corner's table) | 0 | 0 | | | RTL against model/plant.py, bench `logic`, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
+| failed cases of the logic bench (49 cases, each corner's table) | 0 | 1 | | | RTL against model/plant.py with each table's measured DCO noise, bench `logic`, by hand on this branch (commit 73a7590): fb_just_before_ref, whose premise the noise exposes (doc/failures.md, section 4, item 8); 0 with the earlier typed noise in CI's runs of commits 1ef2c17 and b6aebec |
 | output bits unknown after reset | 0 | 0 | | | Icarus, bench `reset`, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
 
 The loop bench powers the assembly up from a 1 ns supply ramp with every node at 0 V (`uic`), as the chip
@@ -186,9 +186,9 @@ After reset the sequencer enables the DCO and runs these steps, each a counted n
 6. ACQUIRE: the divider is released on a REF edge, the filter starts at mid-scale in the wide gear, then
    shifts to the narrow gear and locks.
 
-In the logic bench the cold start locks in 7.4 to 7.5 us at the three corners' tables and M = 10 and 5,
+In the logic bench the cold start locks in 7.4 to 7.6 us at the three corners' tables and M = 10 and 5,
 and the gains stored lie within 1.4 % of reset x 48 ppm / the table's gain at the calibrated band
-(bench `logic`, RTL against model/plant.py, by hand on this branch).
+(bench `logic`, RTL against model/plant.py with each table's measured DCO noise, by hand on this branch).
 
 ### 3.2 Hops, recovery and failures
 
@@ -231,57 +231,92 @@ The states in STATUS[10:7] are 0 IDLE, 1 SETTLE, 2 COARSE, 3 NORMALISE, 4 SEARCH
 ### 3.4 The model bench
 
 `benches/model.py` (bench `model`, `make model CORNER=...`) measures the blocks at the corner in the same
-run and then runs the phase-domain model; nothing is read from another bench. Its block figures: every
-band's frequency at mid-scale fine, and the fine curve at nine codes (0, 256, ..., 1792, 2047) at the band
-whose mid-scale frequency is nearest 2 M f_REF for each M = 5 to 10, where the logic's search ends when
-its band model holds (benches/decks/dco_code.sp, 112 runs when the six bands differ; the plant's table
-takes the other bands' ends from their mid-scale frequency times the measured shape, interpolated over the
-band index); the TDC step and lock point (the loop bench's decks), div2's delay (benches/decks/ckbuf.sp)
-and divm's latency (benches/decks/divm.sp); and the DCO's phase noise by source (benches/dco_noise.py: the
-ring's impulse sensitivity function from 40 charge kicks in one transient, and `.noise` of the ring's
-devices at twelve points of the cycle and of the bias; doc/phase_noise.md) at the band and fine code where
-the logic locks at M = 10 in a noiseless cold start around the plant. The start-up and relock runs follow
-with the DCO's white FM from that noise, and the bandwidth comes last, at the lock states those runs
-reached. The figures it prints:
+run and then runs the phase-domain model; nothing is read from another bench. It measures the DCO only at
+the codes that the model uses (benches/decks/dco_code.sp): bands 0 and 63 at mid-scale fine, every band
+that the logic's runs ran in at mid-scale (the searches' windows), and the fine curve at nine codes
+(0, 256, ..., 1792, 2047) of every band that a run tracked in or calibrated its gain at. The plant's table
+takes the bands that no run used from the band model through bands 0 and 63, corrected by the measured
+bands and interpolated over the band index, and their ends from the measured curves' shape; each run
+records the bands it used, and the runs are repeated until every one of them is measured, so no figure
+rests on an estimated band (a run's band search is fixed once its mid-scale bands are measured, so a curve
+is measured only then). The bench also measures the TDC step and lock point (the loop bench's decks),
+div2's delay (benches/decks/ckbuf.sp) and divm's latency (benches/decks/divm.sp), and the DCO's phase
+noise by source (benches/dco_noise.py: the ring's impulse sensitivity function from 40 charge kicks in
+one transient, and `.noise` of the ring's devices at twelve points of the cycle and of the bias;
+doc/phase_noise.md) at the band and fine code where the logic locks at M = 10 in a noiseless cold start
+around the plant. The noise starts as soon as that run stands on measured codes and runs beside the rest;
+meanwhile the start-up and relock runs go once with a first guess of the noise (the typical corner's), only
+to find the bands they will use, and are then run with the measured noise until every band they use is
+measured. Up to DUMAQ_JOBS simulations run side by side (four when it is unset, inside signoff too), the
+logic's Icarus runs among them. The figures it prints:
 
-- bw_min_mhz, bw_max_mhz, peaking_db: the narrow gear's closed-loop response in the REF-sampled domain with
-  the loop's true delay (model/loop.py, bandwidth_over_lock), at every lock state that the logic's runs
-  reached (M, the band locked in, and NORM and the narrow gains as the logic stored them, read back from
-  the registers), over every fine code that the loop may hold in lock. The logic bounds the fine code
-  in lock only by its rail rule (fine at 0 or 2047 for 8 reads drops lock, rtl/dumaq_lock.sv, from which the
-  model reads the rule), so the codes are 1 to 2046. The DCO's gain at each code is local, F'(fine)/F(fine),
-  from the band's nine measured codes (second-order differences at the codes, linear between them). The
-  bench prints where each figure sits (M, band, fine code, NORM, gains) and, beside them, NORM as stored at
-  each M against the exact tau/T_REF (norm_exact, norm_stored_min, norm_stored_max), and each cold start's
-  stored gains against reset x 48 ppm / the table's gain at the band it calibrated at (gain_stored_err_pct,
-  the worst). A band that a run locked in
-  without a measured curve is measured after the runs (dco_runs_after_logic). A code where the DCO's gain
-  is not positive does not track and reads a bandwidth of 0; an unstable code leaves its rows unprinted.
+- bw_min_mhz, bw_max_mhz, peaking_db: the narrow gear's closed-loop response in the REF-sampled domain
+  (model/loop.py, bandwidth_over_lock), at every lock state that the logic's runs reached (M, the band
+  locked in, and NORM and the narrow gains as the logic stored them from its own decode and gain
+  calibration, read back from the registers), over every fine code that the loop may hold in lock. The
+  loop's delay is measured: the DCO edge behind FB at lock rises the lock point less div2's delay and
+  divm's latency after REF (loop_delay_ps; 29 ps at typ, where the lock point's 16 taps alone would be
+  870 ps); the logic's own clock-to-output and the fine DAC's settling are not in it. The logic bounds
+  the fine code in lock only by its rail rule (fine at 0 or 2047 for 8 reads drops lock,
+  rtl/dumaq_lock.sv, from which the model reads the rule), so the codes are 1 to 2046. The DCO's gain at
+  each code is local, F'(fine)/F(fine), from the band's nine measured codes (second-order differences at
+  the codes, linear between them). The bench prints where each figure sits (M, band, fine code, NORM,
+  gains), the same figures with the lock point's 16 taps as the delay, NORM as stored at each M against
+  the exact tau/T_REF (norm_exact, norm_stored_min, norm_stored_max), and each cold start's stored gains
+  against reset x 48 ppm / the table's gain at the band it calibrated at (gain_stored_err_pct, the worst).
+  A code where the DCO's gain is not positive does not track and reads a bandwidth of 0; an unstable code
+  leaves its rows unprinted.
 - jitter_ps: the output's time error integrated from 10 kHz to 25 MHz at a 500 MHz output (M = 10), from
   the time-domain loop (model/timeloop.py: the TDC quantised at its measured step and read at a tap
   boundary as the logic reads it, the logic's filter in integers, the DCO's white and flicker FM from the
-  phase-noise bench, REF at 1 ps rms, 2^16 REF cycles, a fixed seed), at the NORM and gains that the logic
-  stored in the noiseless cold start at M = 10. linear_jitter_ps is the linear
-  estimate beside it, and jitter_mid_tread_ps the same loop and noise with the earlier read,
-  e = (code - 16) tau/T_REF, whose zero zone a tap wide the phase wandered across unseen (design review
-  S-3 and M-2). It is an estimate from simulated sensitivities and device noise.
+  phase-noise bench, REF at 1 ps rms, 2^16 REF cycles, a fixed seed), at the band the logic chose, its
+  measured fine curve, and the NORM and gains that the logic stored in the noiseless cold start at M = 10.
+  REF's 1 ps rms an edge (white) is an assumption of the system: the reference is not designed here, and
+  the same figure enters the start-up and relock runs. linear_jitter_ps is the linear estimate beside it,
+  and jitter_mid_tread_ps the same loop and noise with the earlier read, e = (code - 16) tau/T_REF, whose
+  zero zone a tap wide the phase wandered across unseen (design review S-3 and M-2). The time-domain loop
+  places the DCO edge behind FB at the lock point itself; linear_jitter_delay_ps is the linear estimate at
+  the measured delay (12.49 against 12.44 ps at typ). It is an estimate from simulated sensitivities and
+  device noise.
 - startup_us: the logic's RTL under Icarus (tb/logic/test_model_runs.py) around the plant (model/plant.py)
-  at this run's table and the DCO's white FM from this run (the plant carries no flicker FM), from reset to
-  LOCK with the band search, normalisation and gain calibration, worst over M = 5 to 10.
-- relock_us: the same, from lock at M0 to the write of M1 = M0 +- 1 (all ten one-step hops), until a
-  frequency count over a 1 us gate ending there reads within 100 ppm of 2 M1 f_REF, and every later count
-  until 100 REF cycles after the lock is declared again. The gate is needed because in lock the
-  proportional path moves the DCO by about 430 ppm a TDC step while the read toggles about the lock
-  point's tap boundary.
+  at this run's table and the DCO's white and flicker FM from this run, from reset, with the band search,
+  normalisation and gain calibration, to the later of LOCK and the end of the last 1 us count of the
+  output's cycles that is more than 100 ppm off its target, worst over M = 5 to 10 (startup_lock_us and
+  startup_count_us are the two parts' worst).
+- relock_us: the same, from lock at M0 to the write of M1 = M0 +- 1 (all ten one-step hops), until the
+  output's cycles counted over a 1 us gate read within 100 ppm of M1 x 50 MHz x 1 us, and every later
+  count until 100 REF cycles after the lock is declared again. Both are timed on the output's own edges
+  (the DCO's phase over 2, with its fraction, counted between REF's rises, as a reciprocal counter reads
+  it), never on the frequency that the logic commands: in lock the commanded frequency wanders with the
+  proportional path, which moves the DCO by about 430 ppm a TDC step while the read toggles about the lock
+  point's tap boundary, and with the flicker FM that the plant now carries (design review M-7). The gate
+  resolves the phase no better than a tap over 1 us (54 ppm at typ, 83 at slow).
 
-The bench prints its minutes for each part (minutes_dco, minutes_blocks, minutes_code, minutes_noise,
-minutes_jitter, minutes_logic, minutes_bandwidth and the whole). By hand on commit 1bc4b62, three
-corners side by side with the split's three, it took 17.4 / 15.9 / 16.8 minutes of one core at typ / slow
-/ fast, about 10 of them in the DCO survey's 112 runs and 3.6 to 3.8 in the phase noise; at typ and fast
-the runs locked in bands besides the six predicted ones, whose curves took 16 and 8 runs more. The
-survey's runs now go four side by side (DUMAQ_JOBS sets another number), inside signoff too: under
-signoff's faults stage on a clean clone of commit cec1e09 the survey took 3.1 to 3.2 minutes and the
-bench 8.7.
+The plant (model/plant.py) carries the DCO's noise as its own advance a REF period: white FM as period
+jitter, sigma = sqrt(white_fm T_REF) / f_osc, and flicker FM as the fractional frequency y with
+S_y(f) = 2 flicker_fm / (f f_osc^2), drawn by FFT in blocks of 2^16 REF periods from its own seeded stream
+beside the plant's seed (as model/timeloop.py draws it). The logic bench's plant takes both from its
+corner's table: model/make_tables.py runs the phase-noise bench at the band whose mid-scale frequency is
+nearest 1 GHz and the fine code for 1 GHz in it, and stores white_fm, flicker_fm and f_osc with the table
+(-88.26 / -88.62 / -88.83 dBc/Hz at 1 MHz at typ / slow / fast; the tables rebuilt on commit 1d36fe4,
+schematic, with frequencies and tau unchanged). The logic bench fails, as a check that cannot run, when a
+table carries no noise or when the netlist hashes it records differ from analog/ as it stands.
+
+The bench prints the core minutes of each kind of simulation (core_minutes_dco, core_minutes_blocks,
+core_minutes_noise, core_minutes_logic; they overlap in time), the wall minutes of its stages
+(minutes_code from the start until the noise starts, minutes_noise, minutes_jitter, minutes_logic, minutes_bandwidth),
+and its whole minutes last. By hand on this branch with two places (DUMAQ_JOBS=2, commits 7339541 and
+e7ef5e3) it took 5.50 / 4.83 / 4.62 minutes at typ / slow / fast, with 77 / 57 / 67 DCO runs (13 / 9 / 11
+bands at mid-scale, 8 / 6 / 7 curves) and 10.3 / 9.0 / 8.7 core minutes in all, of which the noise took
+3.1 / 3.4 / 3.0. The full survey took 112 runs and 16 more after the logic at typ, and the bench 15.9 to
+17.4 minutes on one core (commit 1bc4b62), or 8.7 inside signoff's faults stage with four places (commit
+cec1e09). With four places the noise, a chain of three runs, sets the length: it starts about a minute
+after the bench (1.05 to 1.07 minutes at fast and at typ with the top-bit fault, with two places), so
+about 5 minutes a corner are expected inside signoff; that figure is an estimate, not a signoff run.
+With the planted top-bit fault (tests/faults/fine_dac_top_bit.patch on a copy of commit e7ef5e3, typ, by
+hand) the bench prints bw_min_mhz = 0.000 at M = 5, band 26, fine 753, where the curve falls back, leaves
+jitter_ps and peaking_db unprinted with their reasons (the curve does not rise; the loop is unstable at a
+code held in lock), and ends in 4.64 minutes, so bandwidth_low fails.
 
 Without noise the narrow gear settles into a limit cycle: the read toggles between codes 15 and 16 in a
 pattern whose largest tone sits 7.1 to 7.6 MHz from the 500 MHz output at -41.4 dBc at typ and slow and

@@ -244,6 +244,16 @@ Phase path under mismatch (doc/phase_path.md):
    judged against blocks that no longer existed. The tables were made again on the new blocks
    (`make plant-tables`), and tests/test_plant.py now fails when a table's netlist hashes differ from
    analog/ as it stands. Both cases pass on the new tables (bench `logic`, by hand on this branch).
+8. With the plant's DCO noise taken from the tables (the phase-noise bench's white and flicker FM, -88.3
+   dBc/Hz at typ, where the harness had typed -95 dBc/Hz as white FM), fb_just_before_ref fails again: at
+   0.1 ns its first new code is 16, not 0. The RTL reads as it should. The word that FB samples is read
+   at the next REF rise, so the first read after REF is moved holds the last FB from before the move, a
+   lock read of 15 or 16 as the toggle falls, and only the next read holds the late FB's word (0). The
+   case counts a code as new when it differs from the code in use before the move, so it passes when the
+   last two lock reads are both 16 (as under the typed noise, bench `logic` on commit 1d36fe4) and fails
+   when they read 15 then 16 (commit 73a7590, by hand on this branch, its trace: codes 15, 16, then 0).
+   Open: the case's premise, not the logic; it stays in as a listed miss until the case judges the first
+   read of the late FB's own word.
 
 ## 5. Loop bench
 
@@ -423,3 +433,34 @@ Phase path under mismatch (doc/phase_path.md):
    guard, and a failed simulation stops the bench as everywhere else in it. The loop bench's comment on
    the phase start gave 4.5 taps at slow for 0.45 ns, which is the first read's distance from the
    boundary; 0.45 ns is 5.4 of slow's taps, 8.3 of typ's and 11.9 of fast's, and the comment says so.
+12. Relock was timed on the frequency that the logic commands, and the plant carried no flicker FM
+   (design review M-7). In lock at typ the commanded frequency's 1 us means wander 34 to 37 ppm rms with
+   white FM alone and 171 to 185 ppm with the DCO's flicker FM, over half of them past 100 ppm, while the
+   output's own edges counted over the same gates wander 29 to 30 ppm: the relock figure judged a signal
+   that no counter sees, and judged it without the noise that moves it most. Fix: the plant carries the
+   DCO's flicker FM beside its white FM (y with S_y(f) = 2 flicker_fm / (f f_osc^2), seeded, its own
+   stream), and start-up and relock are counted on the output's cycles over 1 us gates between REF's
+   rises. Model bench, by hand on this branch (commits 7339541 and e7ef5e3), schematic figures, at typ /
+   slow / fast: relock 2.82 / 2.34 / 2.68 us, start-up 8.54 / 8.00 / 7.86 us (the count settles 0.32 to
+   0.46 us after LOCK at every M, so the start-up is now the count's), all ten hops and six starts pass.
+13. The model bench's plant took the typical corner's stale window at every corner: its table was written
+   as table.json, and the plant picks the flag's and flux's window by the table's name, falling back to
+   typ's. The bench's tables are now named for their corner.
+14. The logic bench's plant had a typed DCO noise, -95 dBc/Hz at 1 MHz as white FM (2.5 ps a REF period),
+   against the schematic's -88.3 dBc/Hz with flicker FM (4.1 ps a period of white FM alone at typ). The
+   tables now carry the phase-noise bench's white and flicker FM at each corner and the harness uses them;
+   the logic bench also fails when a table's recorded netlist hashes differ from analog/, as the plant
+   tests already did.
+15. The model bench took about 12 minutes a corner inside signoff, and the faults stage runs it at three
+   corners for the top-bit fault. Most of it measured codes the model never reads: every band at mid-scale
+   (64 runs) where the logic's searches visit three to five bands an M, and the six predicted bands' curves
+   before the runs had shown which bands they lock in (16 more runs after them at typ and fast). The phase
+   noise (3 to 4 minutes, three runs in a chain) waited for all of it. Fix: the bench measures bands 0 and
+   63, then runs the logic and measures only the bands its runs used (mid-scale where they searched, the
+   nine-code curve where they tracked or calibrated), repeating the runs until every band they use is
+   measured; the noise starts as soon as the cold start at M = 10 stands and runs beside the rest, and a
+   pass of the noisy runs at a guessed noise finds their bands meanwhile; every simulation, the logic's
+   included, shares one queue of DUMAQ_JOBS places. The loop's bandwidth over 2046 codes takes one
+   evaluation of the loop's shape per lock state (the -3 dB point solved per frequency as a quadratic in the
+   DCO's gain), giving the same grid points. By hand with two places: 77 / 57 / 67 DCO runs, 5.50 / 4.83 /
+   4.62 minutes at typ / slow / fast, against 112 to 128 runs and 16 to 17 minutes of one core before.
