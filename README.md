@@ -312,7 +312,9 @@ bands at mid-scale, 8 / 6 / 7 curves) and 10.3 / 9.0 / 8.7 core minutes in all, 
 17.4 minutes on one core (commit 1bc4b62), or 8.7 inside signoff's faults stage with four places (commit
 cec1e09). With four places the noise, a chain of three runs, sets the length: it starts about a minute
 after the bench (1.05 to 1.07 minutes at fast and at typ with the top-bit fault, with two places), so
-about 5 minutes a corner are expected inside signoff; that figure is an estimate, not a signoff run.
+about 5 minutes a corner are expected inside signoff with four; that figure is an estimate. Inside
+signoff with one place (`signoff sim signoff/dumaq.toml model --corner typ` with DUMAQ_JOBS=1, on commit
+e7ef5e3's bench) it printed the same figures at typ as by hand, every model row met, in 9.77 minutes.
 With the planted top-bit fault (tests/faults/fine_dac_top_bit.patch on a copy of commit e7ef5e3, typ, by
 hand) the bench prints bw_min_mhz = 0.000 at M = 5, band 26, fine 753, where the curve falls back, leaves
 jitter_ps and peaking_db unprinted with their reasons (the curve does not rise; the loop is unstable at a
