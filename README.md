@@ -75,7 +75,7 @@ that made each figure. Sign-off runs the same benches in CI and prints its own t
 | integrated jitter 10 kHz to 25 MHz at 500 MHz, ps | <= 16 | 8.80 (linear estimate 12.44; mid-tread read 17.20) | 8.62 | 9.20 | model (time-domain loop, quantised TDC read at a tap boundary, the DCO's simulated white and flicker FM at the band the logic locks in, NORM and gains as the logic stored them, REF at 1 ps rms as an assumption of the system), model bench by hand on this branch (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures (the same figures as CI's runs of commits 1ef2c17 and b6aebec); the row is judged at typ; 20.7 ps on the earlier DCO and read (CI's run of commit 5f45550) |
 | DCO phase noise at 1 GHz, 1 MHz offset, dBc/Hz | | -88.3 | -88.6 | -88.8 | schematic, the model bench's ISF and .noise runs, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) (doc/phase_noise.md): bias thermal -90.9 and bias flicker -92.2 at typ, ring about -103; -84.5 before the bias devices were lengthened; the plan's budget of -92 is missed by 3.7 dB |
 | relock after a one-step hop to 100 ppm (the output's cycles counted over 1 us), worst, us | <= 4 | 2.82 | 2.34 | 2.68 | model with the RTL under Icarus, the DCO's white and flicker FM, model bench by hand on this branch (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures (2.94 / 2.58 / 2.70 timed on the commanded frequency with white FM only, CI's runs of commits 1ef2c17 and b6aebec) |
-| cold start to lock, worst over M = 5 to 10, us | <= 10 | 8.54 | 8.00 | 7.86 | model with the RTL under Icarus, gain calibration included, the later of LOCK and the output's 1 us count within 100 ppm, model bench by hand on this branch (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures (LOCK alone 8.26 / 7.56 / 7.54; 8.16 / 7.54 / 7.62 to LOCK with white FM only in CI's runs of commits 1ef2c17 and b6aebec) |
+| cold start to lock, worst over M = 5 to 10, us | <= 10 | 8.54 | 8.00 | 7.86 | model with the RTL under Icarus, gain calibration included, the later of LOCK and the output's 1 us count within 100 ppm, model bench by hand on this branch (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures (LOCK alone 8.18 / 7.56 / 7.54; 8.16 / 7.54 / 7.62 to LOCK with white FM only in CI's runs of commits 1ef2c17 and b6aebec) |
 | model against the loop on a phase start, RMS of the code difference over 20 reads, % of the step | <= 20 | 8.4 | 12.2 | 4.3 | the split's behavioural phase start (FB 0.45 ns late) against model/timeloop.py, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures); the model with twice the DCO gain gives 41.7 / 42.2 / 40.2; the comparison is not yet with transistors (design review M-6) |
 | MOSFETs in the loop deck | about 700 | 907 | | | counted from analog/*.spice on this branch, as bench `loop` counts them (DCO 164, TDC 470; 866 before the DCO's held plates and fine DAC switches; the whole-loop figures above ran on 728 at typ and fast and on 862 at slow) |
 | highest frequency div2 divides, GHz | >= 1.25 | 3.0 | 2.1 | 4.1 | schematic, bench `div2` (configuration div2), `signoff sim signoff/div2.toml div2 --corner C` with the duty corrector (3.9 / 2.7 / 5.4 before it: its series devices on the mid stage slow CK's edges) |
