@@ -686,8 +686,8 @@ async def hop_first_fb_in_stale_window(dut):
 async def fb_just_before_ref(dut):
     """Locked at M = 10, REF moved so that FB comes 0.1 to 0.9 ns before it (old word, stale and flux reads).
 
-    No read may use a code of a word in flux, the first new code must be 0 and slow the DCO
-    (FB early), and the loop must return to the lock window.
+    No read may use a code of a word in flux, the first read that takes a late FB's word must
+    be code 0 and slow the DCO (FB early), and the loop must return to the lock window.
     """
     h = Harness(dut, "fb_just_before_ref", "typ")
     case = Case(h)
@@ -709,9 +709,18 @@ async def fb_just_before_ref(dut):
             stale_total += sum(h.plant.log["stale"][k0:k0 + len(codes)])
             case.check(all(c == 0 for c in used),
                        f"FB {ahead} ns early: a code of a word in flux used ({used})")
-            first = next((i for i, c in enumerate(codes) if c != code_before), None)
+            # The first read that takes a late FB's word, whole or in flux. Reads
+            # before it hold an earlier FB's settled word: the lock reads from
+            # before the move, or, with FB under the samplers' delay ahead of
+            # REF, the word of the FB before.
+            log = h.plant.log
+            end = k0 + len(codes)
+            late = [d == d and d > T_REF / 2 for d in log["fb_delay"][k0:end]]
+            took = [x or c == f for x, c, f in zip(log["flux"][k0:end], codes, log["fresh"][k0:end])]
+            first = next((i for i, (a, b) in enumerate(zip(late, took)) if a and b), None)
             case.check(first is not None and codes[first] == 0,
-                       f"FB {ahead} ns early: the first new code is {None if first is None else codes[first]}, not 0")
+                       f"FB {ahead} ns early: the first read of a late FB's word is code "
+                       f"{None if first is None else codes[first]}, not 0")
             fine_after = min(r.fine for r in h.records[k0:k0 + (first or 0) + 3])
             case.check(fine_after < fine_before, f"FB {ahead} ns early: fine {fine_before} -> {fine_after}, "
                                                  "not slowed")

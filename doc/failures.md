@@ -278,8 +278,11 @@ Phase path under mismatch (doc/phase_path.md):
    case counts a code as new when it differs from the code in use before the move, so it passes when the
    last two lock reads are both 16 (as under the typed noise, bench `logic` on commit 1d36fe4) and fails
    when they read 15 then 16 (commit 73a7590, by hand on this branch, its trace: codes 15, 16, then 0).
-   Open: the case's premise, not the logic; it stays in as a listed miss until the case judges the first
-   read of the late FB's own word.
+   The case's premise was wrong, not the logic. The case now judges the first read that takes a late FB's
+   word, whole or in flux (the plant's log of each read's FB delay and newest word); the reads before it
+   hold an earlier FB's settled word. It passes with the tables' noise (first codes at 0.1 ns: 16, 0, 0,
+   the 16 being the word of the FB before, as FB came under the samplers' delay ahead of REF; bench
+   `logic`, by hand on the merged tree).
 
 ## 5. Loop bench
 
