@@ -215,15 +215,29 @@ answers a case yet, the table says so.
    * - M-7
      - Relock was timed on the commanded frequency, with no flicker FM in the plant.
      - medium
-     - Open: relock timed on the output's edges, and the plant carrying the DCO's flicker FM, are the next
-       repair.
-     - None yet: relock_us is still the count of the commanded frequency with white FM only.
+     - The plant carries the DCO's flicker FM beside its white FM, both from its corner's table (the
+       phase-noise bench's figures at the band the logic locks in at M = 10). Start-up and relock are
+       counted on the output's own cycles over 1 us gates against the target, to 100 ppm. The model takes
+       NORM and the gains from the logic's registers and, for bandwidth and peaking, the loop delay from the
+       measured lock point less div2's and divm's latencies. The reference's 1 ps rms is an assumption of
+       the system, and the bench prints it as one.
+     - Bench ``model``, ten one-step hops and six start-ups at each corner: relock_us 2.82 / 2.34 / 2.68
+       and startup_us 8.54 / 8.00 / 7.86 at typ / slow / fast (model on the schematic's figures, by hand
+       on commits 7339541 and e7ef5e3); CI's figures in the README's results.
    * - M-8
      - Three logic features that no bench case reached (the acquisition timeout, FAILED's band load, the
        fine-rail rule), an illegal counter read dropping lock, DIVIDE applying 4 or 12, the plant's
        tables older than the TDC, and the reset bench stopping in the band search.
      - medium
-     - In part: the plant's tables were made again on the present blocks (model/tables, commit 93c6f0c),
-       and tests/test_plant.py fails when a table's netlist hashes differ from analog/. The cases, the
-       counter and DIVIDE rules and the reset bench's run past lock are the next repair.
-     - ``tests/test_plant.py::test_committed_tables_match_the_analog_netlists``; the rest none yet.
+     - The counter's previous value advances by the count expected over an illegal read; DIVIDE ignores a
+       write outside 5 to 10; cases for each feature, each run once on an RTL copy without it (README,
+       section 3.5); the plant's tables were made again on the present blocks with the DCO's measured
+       noise, and both pytest and the logic bench fail on a table whose netlist hashes differ from
+       analog/; the reset bench runs in bypass through lock, a hop and a sweep of every register.
+     - ``logic:timeout_after_hop_out_of_range``, ``logic:failed_holds_band_register`` and the five
+       ``logic:cal_fail_*``, ``logic:drift_rails_fine_in_lock``, ``logic:illegal_count_read_m5`` to
+       ``_m10``, ``logic:divide_ignores_out_of_range``: each fails on its copy, but for the illegal read
+       at M = 10, where the old and new counters read alike (recorded so); bench ``reset`` (lock at REF
+       cycle 84, unknown_outputs 0 through 464 cycles);
+       ``tests/test_plant.py::test_committed_tables_match_the_analog_netlists`` and bench ``logic``'s own
+       hash check.
