@@ -1,16 +1,20 @@
 # ==============================================================================
 # dco.py  --  DCO band table, range, overlap and gain
 # ==============================================================================
-"""The dco bench: every band at fine 0 and 2047, a few at 1024, at the corner in force.
+"""The dco bench: every band at fine 0 and 2047, and the band nearest 1 GHz at 1024.
 
 Run as a command it prints fout_lo_mhz, fout_hi_mhz, overlap_min_pct, step_max_pct,
-kdco_ppm and mosfets, and writes band_table.csv in its run folder. find_code() tunes
-the DCO to a target frequency with a short search, for the other benches.
+kdco_ppm and mosfets, and writes band_table.csv in its run folder. The bands run
+eight to a deck (benches/decks/dco_bands.sp): the ring starts once and steps from
+band to band, each held for its settling and a short count. find_code() and
+code_frequency() tune the DCO one code a run (benches/decks/dco_code.sp), for the
+other benches.
 """
 import math
 import os
 import re
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -29,6 +33,24 @@ MEASURE_PERIODS = 8
 PROBE_MARGIN = 2.5
 RANGE_LO_HZ = 500e6
 RANGE_HI_HZ = 1000e6
+
+# The band sweep (dco_bands.sp): eight bands a run in reflected Gray order from
+# the block's top band, so each step changes one band bit. A capacitor switched
+# in settles within a period; one switched out waits for its plate to reach
+# vmid through the hold gate, longer for the wider bits. Settling in periods
+# of the new band, the count over SWEEP_WINDOW periods after it.
+SWEEP_SLOTS = 8
+SWEEP_STEPS = 50          # time steps a period at the block's fastest band
+SWEEP_MARGIN = 1.05       # on the estimated period, for the step
+SWEEP_WINDOW = 3.1        # periods counted: at least three rising edges
+SETTLE_START = 8          # periods after the operating point
+SETTLE_IN = 1             # after a capacitor switched in
+SETTLE_OUT = {0: 1, 1: 2, 2: 4}   # after bit k's capacitor switched out
+SWEEP_TRIES = 3           # a block whose estimate missed runs again on its measured periods
+FIRST_MARGIN = 1.3        # the first block's estimate is a guess from the process
+GUESS_HZ = {"tt": (316e6, 1750e6), "ss": (216e6, 1150e6), "ff": (460e6, 2500e6)}   # bands 0 and 63 at fine 0
+GUESS_SPAN = 1.12         # fine 2047 over fine 0
+SPAN_MARGIN = 1.08        # on that guess, before a block at fine 2047 is measured
 
 
 class DcoError(RuntimeError):
@@ -221,30 +243,152 @@ def chosen_code(args, folder):
 
 
 # ------------------------------------------------------------------------------
+# Band sweep
+# ------------------------------------------------------------------------------
+def gray_block(base):
+    """The eight bands of base..base+7 from the top one, one band bit changed a step."""
+    return [base + ((SWEEP_SLOTS - 1) ^ (i ^ (i >> 1))) for i in range(SWEEP_SLOTS)]
+
+
+def settle_periods(previous, band):
+    """Periods to wait in band after previous (None: after the operating point)."""
+    if previous is None:
+        return SETTLE_START
+    changed = previous ^ band
+    if changed & (changed - 1):
+        raise DcoError(f"bands {previous} and {band} differ in more than one bit")
+    bit = changed.bit_length() - 1
+    if band & changed:           # bit high: its capacitor switched out
+        if bit not in SETTLE_OUT:
+            raise DcoError(f"no settling time for band bit {bit} switched out")
+        return SETTLE_OUT[bit]
+    return SETTLE_IN
+
+
+def sweep_plan(bands, periods):
+    """(start, count from, end) of each band's slot in seconds, from estimated periods."""
+    slots, t, previous = [], 0.0, None
+    for band, period in zip(bands, periods):
+        settle = settle_periods(previous, band) * period
+        end = t + settle + SWEEP_WINDOW * period
+        slots.append((t, t + settle, end))
+        t, previous = end, band
+    return slots
+
+
+def read_sweep_wave(path):
+    """Time and CK of a sweep, keeping strictly increasing time (printed digits may tie)."""
+    t, v = read_wave(path)
+    keep = np.concatenate([[True], np.diff(t) > 0])
+    return t[keep], v[keep]
+
+
+def sweep_run(folder, bands, fine, periods, vdd, margin=SWEEP_MARGIN):
+    """One dco_bands.sp run through bands at fine; per band (frequency or None, rough period).
+
+    A band's frequency is None when its estimate missed: fewer than three rising
+    edges in its count, fewer than SWEEP_STEPS steps a period, or a settling
+    shorter than planned by more than a tenth.
+    """
+    if not 1 <= len(bands) <= SWEEP_SLOTS:
+        raise DcoError(f"a sweep holds 1 to {SWEEP_SLOTS} bands, not {len(bands)}")
+    slots = sweep_plan(bands, periods)
+    tstop = slots[-1][2]
+    tstep = min(periods) / SWEEP_STEPS / margin
+    params = {k: v for k, v in bit_levels(0, fine, vdd).items() if k.startswith("vf")}
+    padded = list(bands) + [bands[-1]] * (SWEEP_SLOTS - len(bands))
+    for i, band in enumerate(padded):
+        for k in range(6):
+            params[f"vb{k}_{i}"] = vdd * ((band >> k) & 1)
+        if i:
+            params[f"t{i}"] = slots[i][0] if i < len(bands) else tstop * (1 + i)
+    params.update(tstep=tstep, tstop=tstop)
+    folder = Path(folder)
+    (folder / "dco_bands.dat").unlink(missing_ok=True)
+    spicerun.run_deck("dco_bands.sp", folder, params, blocks=blocks())
+    t, v = read_sweep_wave(folder / "dco_bands.dat")
+    rising = measure.crossings(t, v, vdd / 2, rising=True)
+    out = []
+    for (start, count, end), period, band in zip(slots, periods, bands):
+        edges = measure.window(rising, count, end)
+        every = measure.window(rising, start, end)
+        rough = float(np.median(np.diff(every))) if len(every) >= 3 else None
+        if len(edges) < 3:
+            out.append((None, rough))
+            continue
+        f = measure.frequency_hz(edges)
+        ok = 1.0 / f >= SWEEP_STEPS * tstep * (1 - 1e-9) and f * period >= 0.9
+        out.append((f if ok else None, rough))
+    return out
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+def guess_periods(bands, fine, table, process):
+    """Estimated periods of bands at fine, from the bands measured so far or a guess."""
+    low = {b: f for (b, k), f in table.items() if k == 0}
+    if fine == 0 and len(low) >= 2:
+        # 1/f is close to linear in the band: fit the nearest measured bands
+        near = sorted(low, key=lambda b: min(abs(b - x) for x in bands))[:SWEEP_SLOTS]
+        slope, offset = np.polyfit(near, [1.0 / low[b] for b in near], 1)
+        return [offset + slope * b for b in bands], SWEEP_MARGIN
+    if fine:
+        high = {b: f for (b, k), f in table.items() if k == fine}
+        span = float(np.median([high[b] / low[b] for b in high])) if high else GUESS_SPAN
+        if all(b in low for b in bands):
+            return [1.0 / (low[b] * span) for b in bands], SWEEP_MARGIN if high else SPAN_MARGIN
+    f0, f63 = GUESS_HZ.get(process, GUESS_HZ["tt"])
+    model = cap_model(f63, f0)
+    return [1.0 / (model(b) * (GUESS_SPAN if fine else 1.0)) for b in bands], FIRST_MARGIN
+
+
+def sweep(folder, name, bands, fine, table, vdd, process):
+    """Frequencies of bands at fine into table, rerunning a block whose estimate missed."""
+    periods, margin = guess_periods(bands, fine, table, process)
+    # a guessed period may be long or short: step and windows take the margin both ways
+    periods = [p * margin if margin > SWEEP_MARGIN else p for p in periods]
+    step_margin = margin * margin if margin > SWEEP_MARGIN else margin
+    for attempt in range(SWEEP_TRIES):
+        result = sweep_run(Path(folder) / f"{name}_{attempt}", bands, fine, periods, vdd, step_margin)
+        if all(f is not None for f, _ in result):
+            for band, (f, _) in zip(bands, result):
+                table[(band, fine)] = f
+            return attempt + 1
+        if any(rough is None for _, rough in result):
+            raise DcoError(f"{name}: a band gave no oscillation to measure")
+        periods = [rough if f is None else 1.0 / f for f, rough in result]
+        step_margin = SWEEP_MARGIN
+    raise DcoError(f"{name}: the estimated periods missed {SWEEP_TRIES} times")
+
+
+# ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
 def main():
+    start = time.monotonic()
     c = spicerun.corner()
     vdd = c["vdd"]
     folder = spicerun.run_dir("dco")
 
-    # probe both ends for the step size of every band
-    probe = [(BANDS - 1, FINE_MAX, 1.6e9), (0, 0, 0.35e9)]
-    f_fast, f_slow = measure_codes(probe, folder, "probe", vdd, PROBE_MARGIN)
-    model = cap_model(f_fast, f_slow)
-
-    codes = [(b, fine, model(b) * (1.05 if fine else 0.95)) for b in range(BANDS) for fine in (0, FINE_MAX)]
-    freqs = measure_codes(codes, folder, "band", vdd)
-    table = {(b, fine): f for (b, fine, _), f in zip(codes, freqs)}
+    # every band at both ends, eight bands a run, fine 0 first (its table guides fine 2047)
+    table, runs = {}, 0
+    for fine in (0, FINE_MAX):
+        for base in range(0, BANDS, SWEEP_SLOTS):
+            runs += sweep(folder, f"f{fine}_b{base:02d}", gray_block(base), fine, table, vdd, c["process"])
     f_low = np.array([table[(b, 0)] for b in range(BANDS)])
     f_high = np.array([table[(b, FINE_MAX)] for b in range(BANDS)])
 
-    # mid-scale at the band nearest 1 GHz and a few others
+    # mid-scale at the band nearest 1 GHz, for the gain
     near = int(np.argmin(np.abs(np.sqrt(f_low * f_high) - 1e9)))
-    mid_bands = sorted({0, 21, 42, BANDS - 1, near})
-    mids = measure_codes([(b, FINE_MID, math.sqrt(f_low[b] * f_high[b])) for b in mid_bands],
-                         folder, "mid", vdd)
-    f_mid = dict(zip(mid_bands, mids))
+    f_near = math.sqrt(f_low[near] * f_high[near])
+    result = sweep_run(folder / "mid", [near], FINE_MID, [1.0 / f_near], vdd)
+    if result[0][0] is None:
+        result = sweep_run(folder / "mid_1", [near], FINE_MID, [result[0][1] or 1.0 / f_near], vdd)
+    runs += 1
+    f_mid = {near: result[0][0]}
+    if f_mid[near] is None:
+        raise DcoError(f"band {near} at fine {FINE_MID}: the count missed twice")
 
     with open(folder / "band_table.csv", "w") as out:
         out.write("band,f_fine0_hz,f_fine1024_hz,f_fine2047_hz\n")
@@ -254,12 +398,14 @@ def main():
 
     overlap, step = band_figures(f_low, f_high)
     kdco = (f_high[near] - f_low[near]) / FINE_MAX / f_mid[near] * 1e6
+    print(f"# {runs} runs of benches/decks/dco_bands.sp; band {near} is nearest 1 GHz")
     print(f"fout_lo_mhz = {f_low.min() / 2e6:.2f}")
     print(f"fout_hi_mhz = {f_high.max() / 2e6:.2f}")
     print(f"overlap_min_pct = {overlap:.2f}")
     print(f"step_max_pct = {step:.3f}")
     print(f"kdco_ppm = {kdco:.2f}")
     print(f"mosfets = {mosfet_count(ROOT / 'analog' / 'dco.spice')}")
+    print(f"minutes = {(time.monotonic() - start) / 60:.2f}")
 
 
 if __name__ == "__main__":

@@ -108,3 +108,33 @@ def test_cap_model_passes_both_ends():
     assert model(63) == pytest.approx(2.0e9)
     assert model(0) == pytest.approx(0.5e9)
     assert model(0) < model(31) < model(63)
+
+
+def test_gray_block_visits_every_band_one_bit_a_step():
+    for base in range(0, dco.BANDS, dco.SWEEP_SLOTS):
+        bands = dco.gray_block(base)
+        assert sorted(bands) == list(range(base, base + dco.SWEEP_SLOTS))
+        assert bands[0] == base + dco.SWEEP_SLOTS - 1
+        for a, b in zip(bands, bands[1:]):
+            assert bin(a ^ b).count("1") == 1
+
+
+def test_settling_waits_longer_for_a_plate_switched_out():
+    assert dco.settle_periods(None, 7) == dco.SETTLE_START
+    assert dco.settle_periods(7, 6) == dco.SETTLE_IN          # bit 0 low: capacitor in
+    assert dco.settle_periods(0, 2) == dco.SETTLE_OUT[1]      # bit 1 high: capacitor out
+    with pytest.raises(dco.DcoError):
+        dco.settle_periods(1, 2)                              # two bits at once
+
+
+def test_sweep_slots_follow_the_periods():
+    bands = dco.gray_block(8)
+    periods = [1e-9 * (1 + 0.01 * k) for k in range(len(bands))]
+    slots = dco.sweep_plan(bands, periods)
+    assert slots[0][0] == 0.0
+    for (start, count, end), nxt in zip(slots, slots[1:] + [None]):
+        assert start < count < end
+        if nxt:
+            assert nxt[0] == end
+    for (start, count, end), p in zip(slots, periods):
+        assert (end - count) == pytest.approx(dco.SWEEP_WINDOW * p)
