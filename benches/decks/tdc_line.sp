@@ -17,6 +17,7 @@
 .param rsrc=200           $ driving stage output resistance
 .param tramp=0.25n        $ supply ramp, up before CK's first edge
 .param fbwidth=2n         $ FB high time: one divider clock at 500 MHz, as at M = 10 in lock
+.csparam tstop={tstop}
 .option method=trap
 
 * ------------------------------------------------------------------------------
@@ -208,14 +209,14 @@ XCwstale  stale  vss cparasitic c=2f
 .meas tran xf_29 when v(xtdc.x29)={vdd/2} cross=1 td={tcross+10n}
 .meas tran xf_30 when v(xtdc.x30)={vdd/2} cross=1 td={tcross+10n}
 .meas tran xf_31 when v(xtdc.x31)={vdd/2} cross=1 td={tcross+10n}
-.tran 0.1n {tstop} 0 50p uic
 
 * ------------------------------------------------------------------------------
 * Control
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
-run
+* the analysis here only: a .tran line beside it would run a second time in batch mode
+tran 0.1n $&tstop 0 50p uic
 * the solver's own time points: the stale and flux windows want their edges
 set wr_singlescale
 set wr_vecnames

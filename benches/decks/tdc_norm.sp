@@ -16,6 +16,7 @@
 .param ckedge=40p         $ CK and clk edges near 1 GHz
 .param rsrc=200           $ driving stage output resistance
 .param tramp=0.25n        $ supply ramp, up before CK's first edge
+.csparam tstop={tstop}
 .option method=trap
 
 * ------------------------------------------------------------------------------
@@ -92,14 +93,14 @@ XCwstale  stale  vss cparasitic c=2f
 * Measures
 * ------------------------------------------------------------------------------
 * none in the deck: the bench decodes the words from waves.txt
-.tran 0.1n {tstop} 0 50p uic
 
 * ------------------------------------------------------------------------------
 * Control
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
-run
+* the analysis here only: a .tran line beside it would run a second time in batch mode
+tran 0.1n $&tstop 0 50p uic
 linearize v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24) v(t25) v(t26) v(t27) v(t28) v(t29) v(t30) v(t31) v(c0) v(c1) v(c2) v(c3) v(c4) v(stale) v(ref) v(fb)
 set wr_singlescale
 set wr_vecnames
