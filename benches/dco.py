@@ -309,7 +309,7 @@ def sweep_run(folder, bands, fine, periods, vdd, margin=SWEEP_MARGIN):
     t, v = read_sweep_wave(folder / "dco_bands.dat")
     rising = measure.crossings(t, v, vdd / 2, rising=True)
     out = []
-    for (start, count, end), period, band in zip(slots, periods, bands):
+    for (start, count, end), period in zip(slots, periods):
         edges = measure.window(rising, count, end)
         every = measure.window(rising, start, end)
         rough = float(np.median(np.diff(every))) if len(every) >= 3 else None

@@ -18,9 +18,13 @@ Run 2 (deck tdc_norm.sp, sel_ck high): CK near 1 GHz runs down the line and
 REF's fall samples it; the mean spacing of transitions is T_CK/2 in taps. clk
 runs at 725 MHz.
 
+With --hold only run 1's first FB and sweep run (21 REF cycles, no stale
+probes) and only the held-word figures are printed.
+
 Decode rule: odd taps are inverted; the normalised word is a thermometer,
 ones first, and the code is its number of ones (taps REF passed before FB).
 """
+import argparse
 import re
 import sys
 import time as clock
@@ -286,7 +290,12 @@ def count_check(time, table, vdd, reads, clk_period, lag=0.2e-9):
     return errors, values
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--hold", action="store_true",
+                        help="the first FB and the sweep only, for the held words: no stale probes, "
+                             "no sel_ck run, and only the hold figures printed")
+    args = parser.parse_args(argv)
     start = clock.monotonic()
     c = spicerun.corner()
     vdd = c["vdd"]
@@ -298,8 +307,8 @@ def main():
     # stale probes, each after a late FB so that the word it reads must change
     stale_probe = [-0.9, -0.8, -0.7, -0.65, -0.6, -0.55, -0.5, -0.45, -0.4, -0.35,
                    -0.25, -0.15, -0.05, 0.05]
-    delays = [0.8] + sweep + [x for d in stale_probe for x in (1.0, d)]
-    if len(delays) != FB_EDGES:
+    delays = [0.8] + sweep + ([] if args.hold else [x for d in stale_probe for x in (1.0, d)])
+    if len(delays) != (1 + len(sweep) if args.hold else FB_EDGES):
         raise SystemExit(f"the line deck holds {FB_EDGES} FB edges, the sweep {len(delays)}")
     ref_rises = [2e-9 + 20e-9 * (k + 1) for k in range(len(delays))]
     fb_rises = [r + d * 1e-9 for r, d in zip(ref_rises, delays)]
@@ -308,6 +317,8 @@ def main():
     # REF's edge enters the line, so no sampler is open while the edge runs
     t_cross = ref_rises[delays.index(min(delays))]
     params = {f"fb{k + 1}": f"{t:.5e}" for k, t in enumerate(fb_rises)}
+    # FB edges of the deck past the run's end
+    params.update({f"fb{k + 1}": f"{t_stop + 20e-9 * (k + 1):.5e}" for k in range(len(delays), FB_EDGES)})
     params.update(tcross=f"{t_cross - 1e-9:.5e}", tstop=f"{t_stop:.5e}")
     sub1 = Path(folder) / "sweep"
     _, log = spicerun.run_deck("tdc_line.sp", sub1, params, ["tdc"])
@@ -369,6 +380,19 @@ def main():
     flag_absent = sum(1 for w in windows if w[0] is None or w[1] is None)
     leads = [w[2][0] - w[0] for w in windows if w[0] is not None and w[2] is not None]
     tails = [w[1] - w[2][1] for w in windows if w[1] is not None and w[2] is not None]
+
+    if args.hold:
+        print(f"corner: {c['name']} {c['process']} {vdd} V {c['temp']} C (hold only)")
+        print(f"decode_errors = {decode_errors}")
+        print(f"bubbles = {bubbles}")
+        print(f"held_errors = {held_errors}")
+        print(f"level_margin_min = {min(margins):.3f}")
+        print(f"hold_droop_max_v = {droop:.4f}")
+        print(f"soft_taps = {soft}")
+        print(f"midlevel_taps = {midlevel}")
+        print(f"words = {len(delays)}")
+        print(f"minutes = {(clock.monotonic() - start) / 60:.2f}")
+        return 0
 
     d_arr = np.array(delays)
     code_arr = np.array([np.nan if x is None else x for x in codes], dtype=float)

@@ -122,6 +122,18 @@ of them were met on the schematic.
    carries four times the sources' gate area, and the fine DAC's units follow pgate through nloc. The
    loop acts once a REF period (20 ns), so this adds a few nanoseconds to its delay; the model bench and
    the loop bench have not been run on this DCO.
+19. The dco bench took about 10 minutes a corner (CI's runs of commit b970614), nine runs of it at the
+   head of sign-off. It ran each of its 135 codes from its own operating point for 16 periods, and a run's
+   time was the ring's own transient (about 0.9 s of ngspice's start against 4 to 5 s of simulation a
+   code). The ring's first ten or so periods drift by 0.1 to 0.3 %: at the operating point, with one ring
+   node held low, the plates switched out sit far from the level they keep in oscillation and settle
+   through their hold gates (R_hold C of 10 to 30 ns), and the earlier bench counted across that drift.
+   Stepping the band in one run is no quicker unless the steps are chosen: a step that switches several
+   plates out (31 to 32, 47 to 48) leaves the frequency 0.5 to 1 % low for tens of nanoseconds, while a
+   plate switched in settles within a period and bit 0's or bit 1's plate switched out within two. The
+   bench now runs eight bands a deck in reflected Gray order from the block's top band (one bit a step,
+   bit 2's plate never switched out), 17 runs a corner, 2.5 to 2.9 minutes by hand on this branch, with
+   the figures of README section 3.5.
 
 ## 2. Clock buffer, divider and output buffers
 
@@ -204,6 +216,12 @@ Phase path under mismatch (doc/phase_path.md):
    least 1.0 ns after the last tap settles). The read-pulse latch and the long-channel chain went: the
    TDC has 470 MOSFETs instead of 479, and no stale read is missed at typ, slow, fast or that crossing
    (bench `tdc`, schematic, by hand on this branch).
+10. The tdc bench took about 11 minutes a corner in CI, and the planted fault tdc_no_regeneration reran it
+   at every corner. Each of its decks held its transient twice, in a `.tran` line and in the control
+   section's `run`, and batch ngspice ran the deck again after the control section; nothing read the
+   second run. The transient is now in the control section only: 9.6 minutes at typ by hand on this
+   branch on a shared machine, with the same figures. Smoother clock sources and fewer REF cycles would
+   cut it further but moved the code fit's step by 0.4 to 3.5 % (README section 3.5).
 
 ## 4. Logic and co-simulation
 
