@@ -35,15 +35,20 @@ RANGE_LO_HZ = 500e6
 RANGE_HI_HZ = 1000e6
 
 # The band sweep (dco_bands.sp): eight bands a run in reflected Gray order from
-# the block's top band, so each step changes one band bit. A capacitor switched
-# in settles within a period; one switched out waits for its plate to reach
-# vmid through the hold gate, longer for the wider bits. Settling in periods
-# of the new band, the count over SWEEP_WINDOW periods after it.
+# the block's top band, so each step changes one band bit, and the top band
+# again at the end: its first slot only starts the ring, whose held plates
+# start off their level at the operating point. A capacitor switched in
+# settles within a period; one switched out waits for its plate to reach vmid
+# through the hold gate, longer for the wider bits. Settling in periods of the
+# new band, the count over SWEEP_WINDOW periods after it.
 SWEEP_SLOTS = 8
+DECK_SLOTS = 9            # the block and its top band again
 SWEEP_STEPS = 50          # time steps a period at the block's fastest band
 SWEEP_MARGIN = 1.05       # on the estimated period, for the step
 SWEEP_WINDOW = 3.1        # periods counted: at least three rising edges
-SETTLE_START = 8          # periods after the operating point
+SETTLE_START = 8          # periods after the operating point, before a count
+SETTLE_WARM = 4           # periods after the operating point, in a slot not counted
+SETTLE_MID = 30           # before the one count at mid-scale, from the operating point
 SETTLE_IN = 1             # after a capacitor switched in
 SETTLE_OUT = {0: 1, 1: 2, 2: 4}   # after bit k's capacitor switched out
 SWEEP_TRIES = 3           # a block whose estimate missed runs again on its measured periods
@@ -265,11 +270,20 @@ def settle_periods(previous, band):
     return SETTLE_IN
 
 
-def sweep_plan(bands, periods):
-    """(start, count from, end) of each band's slot in seconds, from estimated periods."""
+def sweep_plan(bands, periods, warm=False, first=None):
+    """(start, count from, end) of each band's slot in seconds, from estimated periods.
+
+    With warm the first slot only starts the ring and has no count; first sets
+    the periods before the first slot's count.
+    """
     slots, t, previous = [], 0.0, None
     for band, period in zip(bands, periods):
-        settle = settle_periods(previous, band) * period
+        if previous is None and warm:
+            slots.append((t, t + SETTLE_WARM * period, t + SETTLE_WARM * period))
+            t, previous = slots[-1][2], band
+            continue
+        periods_settle = first if previous is None and first else settle_periods(previous, band)
+        settle = periods_settle * period
         end = t + settle + SWEEP_WINDOW * period
         slots.append((t, t + settle, end))
         t, previous = end, band
@@ -283,20 +297,21 @@ def read_sweep_wave(path):
     return t[keep], v[keep]
 
 
-def sweep_run(folder, bands, fine, periods, vdd, margin=SWEEP_MARGIN):
+def sweep_run(folder, bands, fine, periods, vdd, margin=SWEEP_MARGIN, warm=False, first=None):
     """One dco_bands.sp run through bands at fine; per band (frequency or None, rough period).
 
     A band's frequency is None when its estimate missed: fewer than three rising
     edges in its count, fewer than SWEEP_STEPS steps a period, or a settling
-    shorter than planned by more than a tenth.
+    shorter than planned by more than a tenth. With warm the first band is
+    only the ring's start and its entry is (None, None).
     """
-    if not 1 <= len(bands) <= SWEEP_SLOTS:
-        raise DcoError(f"a sweep holds 1 to {SWEEP_SLOTS} bands, not {len(bands)}")
-    slots = sweep_plan(bands, periods)
+    if not 1 <= len(bands) <= DECK_SLOTS:
+        raise DcoError(f"a sweep holds 1 to {DECK_SLOTS} bands, not {len(bands)}")
+    slots = sweep_plan(bands, periods, warm, first)
     tstop = slots[-1][2]
     tstep = min(periods) / SWEEP_STEPS / margin
     params = {k: v for k, v in bit_levels(0, fine, vdd).items() if k.startswith("vf")}
-    padded = list(bands) + [bands[-1]] * (SWEEP_SLOTS - len(bands))
+    padded = list(bands) + [bands[-1]] * (DECK_SLOTS - len(bands))
     for i, band in enumerate(padded):
         for k in range(6):
             params[f"vb{k}_{i}"] = vdd * ((band >> k) & 1)
@@ -309,7 +324,10 @@ def sweep_run(folder, bands, fine, periods, vdd, margin=SWEEP_MARGIN):
     t, v = read_sweep_wave(folder / "dco_bands.dat")
     rising = measure.crossings(t, v, vdd / 2, rising=True)
     out = []
-    for (start, count, end), period in zip(slots, periods):
+    for k, ((start, count, end), period) in enumerate(zip(slots, periods)):
+        if warm and k == 0:
+            out.append((None, None))
+            continue
         edges = measure.window(rising, count, end)
         every = measure.window(rising, start, end)
         rough = float(np.median(np.diff(every))) if len(every) >= 3 else None
@@ -349,15 +367,19 @@ def sweep(folder, name, bands, fine, table, vdd, process):
     # a guessed period may be long or short: step and windows take the margin both ways
     periods = [p * margin if margin > SWEEP_MARGIN else p for p in periods]
     step_margin = margin * margin if margin > SWEEP_MARGIN else margin
+    # the top band first starts the ring and is counted at the end
+    run_bands, periods = list(bands) + [bands[0]], list(periods) + [periods[0]]
     for attempt in range(SWEEP_TRIES):
-        result = sweep_run(Path(folder) / f"{name}_{attempt}", bands, fine, periods, vdd, step_margin)
+        result = sweep_run(Path(folder) / f"{name}_{attempt}", run_bands, fine, periods, vdd, step_margin,
+                           warm=True)[1:]
         if all(f is not None for f, _ in result):
-            for band, (f, _) in zip(bands, result):
+            for band, (f, _) in zip(run_bands[1:], result):
                 table[(band, fine)] = f
             return attempt + 1
         if any(rough is None for _, rough in result):
             raise DcoError(f"{name}: a band gave no oscillation to measure")
-        periods = [rough if f is None else 1.0 / f for f, rough in result]
+        periods = [periods[0]] + [rough if f is None else 1.0 / f for f, rough in result]
+        periods[0] = periods[-1]
         step_margin = SWEEP_MARGIN
     raise DcoError(f"{name}: the estimated periods missed {SWEEP_TRIES} times")
 
@@ -382,9 +404,10 @@ def main():
     # mid-scale at the band nearest 1 GHz, for the gain
     near = int(np.argmin(np.abs(np.sqrt(f_low * f_high) - 1e9)))
     f_near = math.sqrt(f_low[near] * f_high[near])
-    result = sweep_run(folder / "mid", [near], FINE_MID, [1.0 / f_near], vdd)
+    result = sweep_run(folder / "mid", [near], FINE_MID, [1.0 / f_near], vdd, first=SETTLE_MID)
     if result[0][0] is None:
-        result = sweep_run(folder / "mid_1", [near], FINE_MID, [result[0][1] or 1.0 / f_near], vdd)
+        result = sweep_run(folder / "mid_1", [near], FINE_MID, [result[0][1] or 1.0 / f_near], vdd,
+                           first=SETTLE_MID)
     runs += 1
     f_mid = {near: result[0][0]}
     if f_mid[near] is None:

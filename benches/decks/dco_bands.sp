@@ -1,9 +1,9 @@
 * ==============================================================================
-* dco_bands.sp  --  the DCO through up to eight bands in one run
+* dco_bands.sp  --  the DCO through up to nine band codes in one run
 * ==============================================================================
 * Set by the bench script in bench.inc: corner, cells, the fine code's bits
 * (vf0..vf10, levels in volts, held for the run), the band bits of each of
-* eight slots (vbK_I: bit K in slot I), the slots' starts t1..t7 (slot 0
+* nine slots (vbK_I: bit K in slot I), the slots' starts t1..t8 (slot 0
 * starts at 0; a slot past tstop is never reached), tstep and tstop.
 
 * ------------------------------------------------------------------------------
@@ -33,7 +33,8 @@ Vb0    b0    0  pwl(0 {vb0_0}
 +      {t4} {vb0_3} {t4+edge} {vb0_4}
 +      {t5} {vb0_4} {t5+edge} {vb0_5}
 +      {t6} {vb0_5} {t6+edge} {vb0_6}
-+      {t7} {vb0_6} {t7+edge} {vb0_7})
++      {t7} {vb0_6} {t7+edge} {vb0_7}
++      {t8} {vb0_7} {t8+edge} {vb0_8})
 Vb1    b1    0  pwl(0 {vb1_0}
 +      {t1} {vb1_0} {t1+edge} {vb1_1}
 +      {t2} {vb1_1} {t2+edge} {vb1_2}
@@ -41,7 +42,8 @@ Vb1    b1    0  pwl(0 {vb1_0}
 +      {t4} {vb1_3} {t4+edge} {vb1_4}
 +      {t5} {vb1_4} {t5+edge} {vb1_5}
 +      {t6} {vb1_5} {t6+edge} {vb1_6}
-+      {t7} {vb1_6} {t7+edge} {vb1_7})
++      {t7} {vb1_6} {t7+edge} {vb1_7}
++      {t8} {vb1_7} {t8+edge} {vb1_8})
 Vb2    b2    0  pwl(0 {vb2_0}
 +      {t1} {vb2_0} {t1+edge} {vb2_1}
 +      {t2} {vb2_1} {t2+edge} {vb2_2}
@@ -49,7 +51,8 @@ Vb2    b2    0  pwl(0 {vb2_0}
 +      {t4} {vb2_3} {t4+edge} {vb2_4}
 +      {t5} {vb2_4} {t5+edge} {vb2_5}
 +      {t6} {vb2_5} {t6+edge} {vb2_6}
-+      {t7} {vb2_6} {t7+edge} {vb2_7})
++      {t7} {vb2_6} {t7+edge} {vb2_7}
++      {t8} {vb2_7} {t8+edge} {vb2_8})
 Vb3    b3    0  pwl(0 {vb3_0}
 +      {t1} {vb3_0} {t1+edge} {vb3_1}
 +      {t2} {vb3_1} {t2+edge} {vb3_2}
@@ -57,7 +60,8 @@ Vb3    b3    0  pwl(0 {vb3_0}
 +      {t4} {vb3_3} {t4+edge} {vb3_4}
 +      {t5} {vb3_4} {t5+edge} {vb3_5}
 +      {t6} {vb3_5} {t6+edge} {vb3_6}
-+      {t7} {vb3_6} {t7+edge} {vb3_7})
++      {t7} {vb3_6} {t7+edge} {vb3_7}
++      {t8} {vb3_7} {t8+edge} {vb3_8})
 Vb4    b4    0  pwl(0 {vb4_0}
 +      {t1} {vb4_0} {t1+edge} {vb4_1}
 +      {t2} {vb4_1} {t2+edge} {vb4_2}
@@ -65,7 +69,8 @@ Vb4    b4    0  pwl(0 {vb4_0}
 +      {t4} {vb4_3} {t4+edge} {vb4_4}
 +      {t5} {vb4_4} {t5+edge} {vb4_5}
 +      {t6} {vb4_5} {t6+edge} {vb4_6}
-+      {t7} {vb4_6} {t7+edge} {vb4_7})
++      {t7} {vb4_6} {t7+edge} {vb4_7}
++      {t8} {vb4_7} {t8+edge} {vb4_8})
 Vb5    b5    0  pwl(0 {vb5_0}
 +      {t1} {vb5_0} {t1+edge} {vb5_1}
 +      {t2} {vb5_1} {t2+edge} {vb5_2}
@@ -73,7 +78,8 @@ Vb5    b5    0  pwl(0 {vb5_0}
 +      {t4} {vb5_3} {t4+edge} {vb5_4}
 +      {t5} {vb5_4} {t5+edge} {vb5_5}
 +      {t6} {vb5_5} {t6+edge} {vb5_6}
-+      {t7} {vb5_6} {t7+edge} {vb5_7})
++      {t7} {vb5_6} {t7+edge} {vb5_7}
++      {t8} {vb5_7} {t8+edge} {vb5_8})
 Vf0     f0    0  {vf0}
 Vf1     f1    0  {vf1}
 Vf2     f2    0  {vf2}
