@@ -138,3 +138,13 @@ def test_sweep_slots_follow_the_periods():
             assert nxt[0] == end
     for (start, count, end), p in zip(slots, periods):
         assert (end - count) == pytest.approx(dco.SWEEP_WINDOW * p)
+
+
+def test_warm_slot_has_no_count_and_the_top_band_comes_back():
+    bands = dco.gray_block(16) + [dco.gray_block(16)[0]]
+    periods = [1e-9] * len(bands)
+    slots = dco.sweep_plan(bands, periods, warm=True)
+    assert slots[0][1] == slots[0][2]                        # no count after the operating point
+    assert slots[0][2] == pytest.approx(dco.SETTLE_WARM * 1e-9)
+    assert dco.settle_periods(bands[-2], bands[-1]) == dco.SETTLE_OUT[2]
+    assert len(bands) == dco.DECK_SLOTS

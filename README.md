@@ -304,11 +304,13 @@ model with twice the DCO gain, which tests/test_step_agreement.py shows failing 
 
 `benches/dco.py` (bench `dco`, `make dco CORNER=...`) measures every band at fine 0 and 2047 and the band
 nearest 1 GHz at fine 1024. The bands run eight to a deck (benches/decks/dco_bands.sp): the ring starts
-once from its operating point, runs 8 periods, and then steps through its block of eight bands in
-reflected Gray order from the top one, so that each step changes one band bit. Each band is held for its
-settling, one period after a capacitor is switched in or bit 0's is switched out and two after bit 1's
-(a plate switched out reaches vmid through its hold gate), and its frequency is the count of CK's rising
-edges over the next 3.1 periods. The time step is a 50th of the block's shortest period, estimated from
+once from its operating point in the block's top band, runs 10 periods there uncounted, steps through the
+block in reflected Gray order, so that each step changes one band bit, and ends on the top band again,
+which is counted there: no count follows the operating point, where the plates switched out start off
+their level. Each band is held for its settling, one period after a capacitor is switched in or bit 0's
+is switched out, two after bit 1's and four after bit 2's (a plate switched out reaches vmid through its
+hold gate), and its frequency is the count of CK's rising edges over the next 3.1 periods. The mid-scale
+point has a run of its own, counted after 30 periods. The time step is a 50th of the block's shortest period, estimated from
 the bands already measured; the first block starts from a guess with 30 % of margin both ways, and a block
 whose estimate missed (fewer than three edges, fewer than 50 steps a period, or a settling shorter than
 planned) runs again on its measured periods. That makes 17 runs a corner against 135 runs of one code
@@ -320,35 +322,42 @@ runs side by side; new: by hand on this branch, one core of a machine shared wit
 | corner | bench | fout_lo_mhz | fout_hi_mhz | overlap_min_pct | step_max_pct | kdco_ppm | minutes |
 |---|---|---|---|---|---|---|---|
 | typ, 27 C | earlier | 157.89 | 971.91 | 62.44 | 3.950 | 48.87 | 10.3 |
-| typ, 27 C | new | 157.97 | 971.25 | 62.50 | 3.965 | 49.25 | 2.79 |
+| typ, 27 C | new | 157.97 | 973.53 | 62.49 | 3.963 | 49.09 | 2.87 |
 | slow, 125 C | earlier | 112.88 | 693.03 | 29.26 | 5.412 | 35.43 | 10.1 |
-| slow, 125 C | new | 112.90 | 692.70 | 28.83 | 5.434 | 35.44 | 2.54 |
+| slow, 125 C | new | 112.94 | 692.72 | 28.84 | 5.435 | 35.44 | 2.98 |
 | fast, -40 C | earlier | 230.06 | 1391.60 | 78.21 | 2.905 | 61.70 | 10.2 |
-| fast, -40 C | new | 230.18 | 1390.61 | 77.37 | 3.004 | 61.83 | 2.94 |
+| fast, -40 C | new | 230.20 | 1394.62 | 78.06 | 2.959 | 61.80 | 3.16 |
 
 A band's frequency in simulation is defined to about 0.2 %: a plate switched out settles to vmid with
 R_hold C of 10 to 30 ns, and it starts off its level at the operating point too. Against runs of single
 codes held 120 ns (their last 12 periods; eight codes at typ, 27 C), the earlier bench read 0.02 to
-0.17 % low, as it counted from the second period after its operating point, and this one reads 0.14 % low
-to 0.13 % high. Band by band the two benches differ by 0.05 to 0.16 % rms (0.37 % at most); the earlier
-bench's own count differs from its runs' last four periods by as much (0.05 to 0.12 % rms, 0.38 % at
-most). The least overlap and the largest step come from the same pair of bands in both. Through a span
-of about 10 % such differences reach about 1 point of overlap and 1 % of K_DCO.
+0.17 % low, as it counted from about the fourth period after its operating point, and this one reads
+0.00 to 0.13 % high; at fast, -40 C four codes around the least overlap read 0.13 to 0.21 % low on the
+earlier bench and 0.08 % low to 0.13 % high on this one. Band by band the two benches differ by 0.05 to
+0.18 % rms (0.41 % at most); the earlier bench's own count differs from its runs' last four periods by
+nearly as much (0.05 to 0.12 % rms, 0.38 % at most). The least overlap and the largest step come from
+the same pair of bands in both. Through a span of about 10 % such differences reach about half a point
+of overlap and 1 % of K_DCO. The six other corner and temperature pairs were run on a version that
+counted each block's top band after the operating point (2.3 to 2.6 minutes each); it read that band
+0.1 % low, which took the least overlap at fast 1.4 to 1.7 points under the earlier bench's, and the
+other figures within 0.7 points of overlap and 0.2 % of frequency.
 
 `benches/tdc_check.py` (bench `tdc`, `make tdc-check CORNER=...`) runs its two decks once each. Their
 transient used to sit both in a `.tran` line and in the control section's `run`, and batch ngspice then
 ran each deck a second time after the control section, whose results nothing read: half the bench's time.
 Its figures are those of the earlier runs, by construction and as run at typ (step 56.92 ps, span
 1.8214 ns, sel_ck error 0.18 %, no held word changed, no counter error, no stale read missed; 9.6 minutes
-by hand on this branch on a shared machine, against about 11 minutes in CI's earlier runs with both
-analyses). Two further cuts were run at typ and left out because they move the step: CK as a smooth
+by hand on this branch on a shared machine). Two further cuts were run at typ and left out because they move the step: CK as a smooth
 source instead of a pulse (7.1 or 6.4 minutes: the pulse's corners set a third of the line run's time
 steps, and without them the line's own step read 1.5 to 1.7 % longer, three or four sweep codes one lower
 and the fit's step 0.4 to 0.8 % longer), and with it the stale probes after the sweep's own late FBs
 instead of a 1.0 ns FB each (35 REF cycles instead of 49, 5.9 minutes: sweep cycles that follow a probe,
 whose word is near code 0, read up to one code lower than after their neighbouring sweep point, and the
 fit's step came out 3.5 % longer). Both would need the step limit and the line's pattern dependence
-looked at first.
+looked at first. `python3 benches/tdc_check.py --hold` runs the first FB and the sweep only (21 REF
+cycles, no stale probes, no sel_ck run) and prints the held-word figures: 2.4 minutes at typ with no held
+word changed, and with the planted fault tdc_no_regeneration held_errors = 3 in 1.7 minutes (the whole
+bench on the same patched copy: held_errors = 3, 5.5 minutes; by hand on this branch). No row reads it.
 
 ## 4. Running it
 

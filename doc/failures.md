@@ -128,12 +128,21 @@ of them were met on the schematic.
    code). The ring's first ten or so periods drift by 0.1 to 0.3 %: at the operating point, with one ring
    node held low, the plates switched out sit far from the level they keep in oscillation and settle
    through their hold gates (R_hold C of 10 to 30 ns), and the earlier bench counted across that drift.
-   Stepping the band in one run is no quicker unless the steps are chosen: a step that switches several
-   plates out (31 to 32, 47 to 48) leaves the frequency 0.5 to 1 % low for tens of nanoseconds, while a
-   plate switched in settles within a period and bit 0's or bit 1's plate switched out within two. The
-   bench now runs eight bands a deck in reflected Gray order from the block's top band (one bit a step,
-   bit 2's plate never switched out), 17 runs a corner, 2.5 to 2.9 minutes by hand on this branch, with
-   the figures of README section 3.5.
+   Stepping through the bands in one run saves those periods only if each step settles quickly: a step
+   that switches a wide bit's plate out (bit 5 from band 31 to 32, bit 4 from 47 to 48) leaves the
+   frequency 0.8 % low at first and 0.1 % low 15 periods later, while a plate switched in settles within
+   a period and bit 0's or bit 1's plate switched out within two. The bench now runs eight bands a deck
+   in reflected Gray order from the block's top band (one bit a step,
+   bit 2's plate switched out only on the last step, back to the top band, which is counted there and
+   not after the operating point), 17 runs a corner, 2.9 to 3.2 minutes by hand on this branch, with the
+   figures of README section 3.5. A first version counted the top band after the operating point; it
+   read 0.1 % lower than the other bands against 120 ns runs of single codes, and as each block's top
+   band meets the next block's lowest at the largest carries, the least overlap at fast came out 1.4 to
+   1.7 points below the earlier bench's; counted 4 periods after the start, the next band read 0.24 %
+   low at fast, -40 C, so the start now runs 10 periods. With the planted fault fine_dac_top_bit
+   (patched copy of this branch) the bench reads overlap_min_pct = 48.01 and kdco_ppm = 35.92 at typ and
+   27 C (2.9 minutes), which band_overlap passes, and overlap_min_pct = 2.43 at slow and 125 C (2.9
+   minutes), which it fails.
 
 ## 2. Clock buffer, divider and output buffers
 
@@ -221,7 +230,9 @@ Phase path under mismatch (doc/phase_path.md):
    section's `run`, and batch ngspice ran the deck again after the control section; nothing read the
    second run. The transient is now in the control section only: 9.6 minutes at typ by hand on this
    branch on a shared machine, with the same figures. Smoother clock sources and fewer REF cycles would
-   cut it further but moved the code fit's step by 0.4 to 3.5 % (README section 3.5).
+   cut it further but moved the code fit's step by 0.4 to 3.5 % (README section 3.5). The planted fault
+   still fails its row: on a patched copy of this branch the bench gives held_errors = 3 at typ (5.5
+   minutes), all three within the sweep's first 21 REF cycles (`--hold`, 1.7 minutes).
 
 ## 4. Logic and co-simulation
 
