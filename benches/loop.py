@@ -11,10 +11,12 @@ a supply ramp.
 
 Whole (the default): the transistor loop runs twice, from a phase error to
 LOCKED_WHOLE REF cycles after lock and from a frequency error to ten. Split
-(--split): ten REF cycles on transistors started in lock, then the settling
-runs on behavioural blocks fitted at the corner, held LOCKED_BEHAV REF cycles
-after lock for the locked frequency. Every figure is printed as
-'name = number', with a line naming the run that made it.
+(--split): two transistor runs side by side, started in lock, ten REF cycles
+in lock in one and a REF offset with the reads that follow it in the other,
+whose codes the model follows from the same start; then the settling runs on
+behavioural blocks fitted at the corner, held LOCKED_BEHAV REF cycles after
+lock for the locked frequency. Every figure is printed as 'name = number',
+with a line naming the run that made it.
 """
 import argparse
 import datetime
@@ -59,13 +61,19 @@ EXTRA     = 10                   # REF cycles run after lock
 # phase start for LOCKED_WHOLE (83 ppm at slow).
 LOCKED_BEHAV = 200               # REF cycles after lock, split settling runs
 LOCKED_WHOLE = 50                # REF cycles after lock, whole loop, phase start
-STEP_READS = 20                  # reads of the phase start compared with the model (0.4 us)
+PHASE_READS = 20                 # reads of the whole loop's phase start compared with the model
 MID_CODE  = NTAP // 2
-STEP_PLACES = 16                 # start places across the first read's tap
-PRE       = 6                    # REF cycles before the window in lock, split transistor run
+STEP_PLACES = 16                 # start places across the whole loop's first read's tap
+PRE       = 2                    # REF cycles before the window in lock, split transistor run
 IN_LOCK   = 11                   # FB edges in that window (ten periods)
-AFTER     = 3                    # REF cycles after the REF offset, split transistor run
-OFFSET_TAPS = 3                  # REF offset of the split transistor run, in taps (REF later)
+# The REF offset's run: PRE_OFFSET REF cycles in lock, the offset, then the
+# reads compared with the model. The model alone shows the choice (README,
+# section 3.4): a step of ten taps and ten reads after the first keep the
+# model at twice and at half the DCO gain above the row and at the measured
+# gain far below it, for any place of the phase in the tap.
+PRE_OFFSET  = 2                  # REF cycles from the first read to the REF offset
+OFFSET_TAPS = 10                 # REF offset, in taps (REF later)
+STEP_READS  = 10                 # reads compared after the offset's first read (0.2 us)
 
 # Host writes take one REF cycle each from the first REF edge, nine in all,
 # so SETTLE must outlast them. CONTROL goes second, so the preset band is in
@@ -73,6 +81,12 @@ OFFSET_TAPS = 3                  # REF offset of the split transistor run, in ta
 # within about 11 ppm of its final frequency 200 ns after enable and after a
 # band step (bench dco_start).
 SETTLE = 10
+# The split's transistor runs force the narrow gear, so the wide gains are
+# not written, and the deck itself writes FINE_PRESET on the bus, trimmed
+# from its own DCO, in the last REF cycle of SETTLE, as late as it can to
+# let the DCO settle before it is measured.
+SETTLE_LOCKED = 8
+TRIM_AT = SETTLE_LOCKED - 1      # REF edge of that write, after the host's six
 
 TRAMP  = 1e-9                    # supply ramp from 0 V
 TRST   = 1.2e-9                  # logic reset release
@@ -85,6 +99,7 @@ TSTOP_BEHAV = TSTOP + LOCKED_BEHAV * T_REF   # lock limit and the locked window
 
 REGISTERS = {"CONTROL": 0x0, "BAND": 0x2, "FINE_PRESET": 0x3, "NORM": 0x4, "GAIN_P_WIDE": 0x5,
              "GAIN_I_WIDE": 0x6, "GAIN_P_NARROW": 0x7, "GAIN_I_NARROW": 0x8, "SETTLE": 0xC}
+GEAR_FORCED = 1 << 0             # with bit 1 low: the narrow gear
 BYPASS = 1 << 4
 BAND_FORCED = 1 << 5
 TRACE_COLUMNS = ("time_ns", "code", "fine", "lock", "tracking")
@@ -161,26 +176,39 @@ def tap_delay(folder):
     return tau, (values["mux_ps"] + CENTER * values["tau_ps"] - values["sample_ps"]) * 1e-12
 
 
-def lock_point(folder, vdd, tau, estimate, pairs=25):
+def lock_point(folder, vdd, tau, estimate, pairs=25, parts=2):
     """FB-after-REF delay at the 15/16 boundary, from a vernier of FB delays.
 
     The logic reads e = (code - 16 + 1/2) tau/T_REF, so the loop locks where
     the code turns from 15 to 16. The sweep spans three taps either side of
-    the estimate in quarter taps; each word is read 4 ns after its FB edge
-    and decoded as the logic does.
+    the estimate in quarter taps, in parts decks side by side; each word is
+    read 4 ns after its FB edge and decoded as the logic does.
     """
-    params = dict(dstart=estimate - 3 * tau, dstep=tau / 4, tstep=10e-12, tstop=1e-9 + pairs * 10e-9)
-    spicerun.run_deck("loop_code.sp", folder, params, blocks=["tdc"])
-    waves = read_waves(Path(folder) / "code.txt", ["ref", "fb"] + [f"t{n}" for n in range(NTAP)])
-    ref = measure.crossings(*waves["ref"], vdd / 2)
-    fb = measure.crossings(*waves["fb"], vdd / 2)
-    if len(fb) < pairs or len(ref) < pairs:
-        raise LoopError(f"{len(fb)} FB and {len(ref)} REF edges in the lock-point sweep, not {pairs}")
-    delays, codes = [], []
-    for edge in fb[:pairs]:
-        taps = np.array([np.interp(edge + 4e-9, *waves[f"t{n}"]) > vdd / 2 for n in range(NTAP)])
-        codes.append(int(np.sum(taps ^ (np.arange(NTAP) % 2 == 1))))
-        delays.append(edge - ref[ref < edge][-1])
+    sizes = [len(chunk) for chunk in np.array_split(np.arange(pairs), parts)]
+    firsts = np.concatenate(([0], np.cumsum(sizes)[:-1]))
+
+    def part(k):
+        sub = Path(folder) / f"part{k}"
+        params = dict(dstart=estimate + (firsts[k] / 4 - 3) * tau, dstep=tau / 4, tstep=10e-12,
+                      tstop=1e-9 + sizes[k] * 10e-9)
+        spicerun.run_deck("loop_code.sp", sub, params, blocks=["tdc"])
+        waves = read_waves(sub / "code.txt", ["ref", "fb"] + [f"t{n}" for n in range(NTAP)])
+        ref = measure.crossings(*waves["ref"], vdd / 2)
+        fb = measure.crossings(*waves["fb"], vdd / 2)
+        if len(fb) < sizes[k] or len(ref) < sizes[k]:
+            raise LoopError(f"{len(fb)} FB and {len(ref)} REF edges in the lock-point sweep's part {k}, "
+                            f"not {sizes[k]}")
+        delays, codes = [], []
+        for edge in fb[:sizes[k]]:
+            taps = np.array([np.interp(edge + 4e-9, *waves[f"t{n}"]) > vdd / 2 for n in range(NTAP)])
+            codes.append(int(np.sum(taps ^ (np.arange(NTAP) % 2 == 1))))
+            delays.append(edge - ref[ref < edge][-1])
+        return delays, codes
+
+    with ThreadPoolExecutor(max_workers=parts) as pool:
+        results = list(pool.map(part, range(parts)))
+    delays = [d for result in results for d in result[0]]
+    codes = [c for result in results for c in result[1]]
     return measure.code_boundary(delays, codes, tau)
 
 
@@ -211,6 +239,24 @@ def host_writes(band, fine, kf, tau, settle=SETTLE):
     writes += list(gains(kf).items())
     if settle <= len(writes):
         raise LoopError(f"SETTLE of {settle} REF cycles ends before the host's {len(writes)} writes")
+    return writes
+
+
+def locked_writes(band, kf, tau, settle=SETTLE_LOCKED):
+    """Writes for a run started in lock: the narrow gear forced, FINE_PRESET left to the deck.
+
+    The deck writes the trimmed FINE_PRESET itself at REF edge TRIM_AT, after
+    these, and SETTLE must outlast that write as well.
+    """
+    if not 0 <= band <= 63:
+        raise LoopError(f"preset band {band} out of range")
+    regs = gains(kf)
+    writes = [("BAND", band), ("CONTROL", BYPASS | BAND_FORCED | GEAR_FORCED), ("SETTLE", settle),
+              ("NORM", round(tau / T_REF * 2**20)),
+              ("GAIN_P_NARROW", regs["GAIN_P_NARROW"]), ("GAIN_I_NARROW", regs["GAIN_I_NARROW"])]
+    if not len(writes) <= TRIM_AT < settle:
+        raise LoopError(f"SETTLE of {settle} REF cycles ends before the trim's write at REF edge "
+                        f"{TRIM_AT}, or the host's {len(writes)} writes run into it")
     return writes
 
 
@@ -270,10 +316,14 @@ def timed_run(deck, folder, params, blocks=None):
 
 
 def loop_params(center, tstop, phase, stopmode, cycles=0, shiftat=100000, shift=0.0,
-                extra=EXTRA):
+                extra=EXTRA, trim=None):
+    """The deck's parameters; trim: (trimat, fmid, ffound, finefound, kf) for the fine trim."""
+    trimat, fmid, ffound, finefound, kf = trim or (0, F_DCO, F_DCO, 1024, 1e-4)
     return dict(tramp=TRAMP, trst=TRST, tref0=TREF0, tref=T_REF, tedge=TEDGE, tstep=STEP,
                 tstop=tstop, mdiv=M, center=center, phase0=phase,
-                stopmode=stopmode, extra=extra, cycles=cycles, shiftat=shiftat, shift=shift)
+                stopmode=stopmode, extra=extra, cycles=cycles, shiftat=shiftat, shift=shift,
+                trim=int(trim is not None), trimat=trimat, fmid=fmid, ffound=ffound,
+                finefound=finefound, kf=kf, ftarget=F_DCO)
 
 
 def transistor_run(folder, vvp, writes, params):
@@ -298,9 +348,11 @@ def read_waves(path, names):
 
 
 def parallel(jobs):
-    """Run callables side by side, one ngspice each ($DUMAQ_JOBS, one inside signoff)."""
-    default = "1" if "SIGNOFF_DIR" in os.environ else "2"
-    workers = max(1, int(os.environ.get("DUMAQ_JOBS", default)))
+    """Run callables side by side, one ngspice each ($DUMAQ_JOBS, else two).
+
+    Inside signoff too: the split's two transistor runs set the bench's time.
+    """
+    workers = max(1, int(os.environ.get("DUMAQ_JOBS", "2")))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(job) for job in jobs]
         return [future.result() for future in futures]
@@ -386,10 +438,78 @@ def start_figures(values, waves, trace, level, center, suffix="", extra=EXTRA):
 
 
 # ------------------------------------------------------------------------------
-# Agreement with the model on the phase start
+# Agreement with the model
 # ------------------------------------------------------------------------------
-def step_codes(trace, first, reads=STEP_READS):
-    """The TDC codes the logic read from the phase start on, first read included."""
+def read_taps(code):
+    """The error the logic reads from a code, in taps: a tap boundary, code - 16 + 1/2."""
+    return int(code) - MID_CODE + 0.5
+
+
+def narrow_registers(kf):
+    regs = gains(kf)
+    return dict(gain_p=regs["GAIN_P_NARROW"], gain_i=regs["GAIN_I_NARROW"])
+
+
+def offset_agreement(start, codes, tau, kf, gain_scale=1.0):
+    """RMS difference of the model's and the transistors' codes after the REF offset, % of the step.
+
+    start: the transistor run's own state at the offset (offset_start):
+    the fine code and code of the read at the offset's REF edge, whose word
+    was taken before it, and the first FB after that edge against the lock
+    point. codes: the reads that follow, the first being that FB's. The
+    model (model/timeloop.py: the logic's filter in integers, the TDC
+    quantised at tau) starts in lock from that state, in the narrow gear, at
+    the DCO's measured gain kf a fine LSB (times gain_scale), with the NORM
+    and gains the host wrote; nothing is fitted. The reads after the first
+    are compared, in taps, against the step as the logic read it,
+    codes[0] - 16 + 1/2.
+    """
+    codes = np.asarray(codes, dtype=int)
+    step = read_taps(codes[0])
+    if abs(step) < 1.0:
+        raise LoopError(f"the first read after the REF offset was code {int(codes[0])}, "
+                        "at the lock point: no step to compare")
+    norm = round(tau / T_REF * 2**20)
+    model = timeloop.from_lock(tau, F_DCO, kf * gain_scale, start["fine"], start["code"], 2 * M,
+                               norm, narrow_registers(kf),
+                               timeloop.lock_delay(tau) + start["phase_s"], len(codes))
+    rms = float(np.sqrt(np.mean((model[1:] - codes[1:]).astype(float) ** 2)))
+    return 100 * rms / abs(step), model
+
+
+def offset_start(trace, waves, level, center, offset_edge):
+    """The state the model starts from, read off the transistor run at its REF offset.
+
+    The read at the offset's REF edge (its word taken before the offset)
+    gives the code and the fine code that the logic then holds; the first
+    FB after that edge, against it, less center, places the model's first
+    FB. Also the reads after the edge, the first being that FB's.
+    """
+    times = trace["time_ns"] * 1e-9
+    tracked = trace["tracking"] > 0
+    after = np.nonzero(tracked & (times > offset_edge + T_REF / 2))[0]
+    if len(after) < STEP_READS + 1:
+        raise LoopError(f"{len(after)} tracked reads after the REF offset, not {STEP_READS + 1}")
+    hit = after[0]
+    if not tracked[hit - 1] or abs(times[hit - 1] - offset_edge) > T_REF / 4:
+        raise LoopError("no tracked read at the REF offset's edge")
+    start = {"code": int(trace["code"][hit - 1]), "fine": int(trace["fine"][hit - 1]),
+             "phase_s": first_phase(waves, level, center, offset_edge)}
+    return start, trace["code"][after[:STEP_READS + 1]].astype(int), hit
+
+
+def agreement(start, codes, tau, kf):
+    """step_err_pct for the model_agreement row, the model at twice and at half the DCO gain; the model's codes."""
+    pct, model = offset_agreement(start, codes, tau, kf)
+    pct2, _ = offset_agreement(start, codes, tau, kf, gain_scale=2.0)
+    pct05, _ = offset_agreement(start, codes, tau, kf, gain_scale=0.5)
+    return {"step_err_pct": pct, "step_err_gain2_pct": pct2, "step_err_gain05_pct": pct05,
+            "step_taps": read_taps(codes[0]), "step_start_taps": start["phase_s"] / tau,
+            "step_fine_held": start["fine"], "step_code_held": start["code"]}, model
+
+
+def phase_start_codes(trace, first, reads=PHASE_READS):
+    """The TDC codes the logic read from a phase start on, first read included."""
     times = trace["time_ns"] * 1e-9
     tracked = trace["code"][(trace["tracking"] > 0) & (times > first + T_REF / 2)]
     if len(tracked) < reads + 1:
@@ -397,24 +517,13 @@ def step_codes(trace, first, reads=STEP_READS):
     return tracked[:reads + 1].astype(int)
 
 
-def read_taps(code):
-    """The error the logic reads from a code, in taps: a tap boundary, code - 16 + 1/2."""
-    return int(code) - MID_CODE + 0.5
+def phase_start_agreement(codes, tau, kf, fine, f_dco, gain_scale=1.0):
+    """The whole loop's phase start against the model, RMS code difference, % of the first step.
 
-
-def step_agreement(codes, tau, kf, fine, f_dco, gain_scale=1.0):
-    """RMS difference of the model's and the loop's codes after a phase start, % of the step.
-
-    codes[0] is the loop's first read, the step as its TDC saw it. The model
-    (model/timeloop.py: the logic's filter in integers, the TDC quantised at
-    the measured tau) starts as the loop did: the preset fine code, the wide
-    gear, the DCO's measured gain kf a fine LSB (times gain_scale), and its
-    first FB inside the tap that codes[0] names. The TDC cannot say where in
-    that tap the loop's first FB fell, so the model starts at each of
-    STEP_PLACES places across the tap and the best is taken. The reads after
-    the first are compared, in taps, against the step as the logic reads it,
-    codes[0] - 16 + 1/2 (a tap boundary). A first read of 15 or 16 is the
-    lock point's own toggle, not a step.
+    The model starts as the loop did (preset fine code, wide gear) with its
+    first FB at the best of STEP_PLACES places across the tap that codes[0]
+    names, as the TDC cannot say where in it the loop's first FB fell. It
+    has no row: the model_agreement row is judged on the split's REF offset.
     """
     step = read_taps(codes[0])
     if abs(step) < 1.0:
@@ -437,14 +546,6 @@ def step_agreement(codes, tau, kf, fine, f_dco, gain_scale=1.0):
         if best is None or rms < best[0]:
             best = (rms, model)
     return 100 * best[0] / abs(step), best[1]
-
-
-def agreement(trace, first, tau, kf, fine, f_dco):
-    """step_err_pct for the model_agreement row, and the same with twice the DCO gain."""
-    codes = step_codes(trace, first)
-    pct, _ = step_agreement(codes, tau, kf, fine, f_dco)
-    pct2, _ = step_agreement(codes, tau, kf, fine, f_dco, gain_scale=2.0)
-    return {"step_err_pct": pct, "step_err_gain2_pct": pct2, "step_taps": read_taps(codes[0])}
 
 
 # ------------------------------------------------------------------------------
@@ -473,13 +574,16 @@ def whole(folder, vvp, vdd, band, fine, kf, f_found, tau, center, emit):
     (values, waves, trace), (values_f, waves_f, trace_f) = runs
 
     emit("the figures below are from the whole transistor loop (schematic, logic co-simulated)")
-    figures = {"timepoints": values["timepoints"], "minutes": values["minutes"],
+    figures = {"timepoints": values["timepoints"], "minutes_phase": values["minutes"],
                "timepoints_ferr": values_f["timepoints"], "minutes_ferr": values_f["minutes"]}
     phase, lock = start_figures(values, waves, trace, vdd / 2, center, extra=LOCKED_WHOLE)
     ferr, _ = start_figures(values_f, waves_f, trace_f, vdd / 2, center, "_ferr")
     figures.update(phase)
     figures.update(ferr)
-    figures.update(agreement(trace, values["tfirst"], tau, kf, fine, f_found))
+    codes = phase_start_codes(trace, values["tfirst"])
+    figures["phase_start_err_pct"], _ = phase_start_agreement(codes, tau, kf, fine, f_found)
+    figures["phase_start_err_gain2_pct"], _ = phase_start_agreement(codes, tau, kf, fine, f_found,
+                                                                    gain_scale=2.0)
     if lock is not None:
         figures.update(output_figures(waves, vdd, lock, waves["i"][0][-1]))
         figures.update(locked_frequency(measure.crossings(*waves["i"], vdd / 2),
@@ -505,56 +609,72 @@ def latencies(waves, level):
     return float(div2), float(divm)
 
 
-def locked_run(folder, vvp, vdd, band, code, kf, tau, center):
-    """Transistors started in lock, ten REF cycles measured, then a REF offset.
+def locked_run(folder, vvp, vdd, band, kf, tau, center, trim, cycles, shiftat=100000, shift=0.0):
+    """Transistors started in lock: the narrow gear forced, the fine code trimmed in the deck.
 
-    The run starts at the swept code with FB placed at the lock point, the
-    15/16 boundary, where the read toggles in lock. The DCO in the loop runs
-    0.1 to 0.3 % off the sweep (its load, and the integration's own error at
-    50 steps a period), so the first PRE cycles let the loop take that up; the
-    ten REF cycles after them give the count, the codes, the output's
-    frequency, spurs and power, and the REF offset that follows gives the
-    correction's sign.
+    The DCO in the loop runs 0.1 to 0.3 % off the bare sweep (its loads and
+    the integration's own error at 50 steps a period), so the deck measures
+    its own DCO at fine 1024 before the release and writes FINE_PRESET from
+    that (trim), and FB is placed at the lock point, the 15/16 boundary.
     """
-    shift = OFFSET_TAPS * tau
-    params = loop_params(center, 1.5e-6, 0.0, 0, cycles=PRE + IN_LOCK + AFTER,
-                         shiftat=PRE + IN_LOCK, shift=shift)
-    values, waves, trace = transistor_run(folder, vvp, host_writes(band, code, kf, tau), params)
+    params = loop_params(center, 1.5e-6, 0.0, 0, cycles=cycles, shiftat=shiftat, shift=shift,
+                         trim=trim)
+    values, waves, trace = transistor_run(folder, vvp, locked_writes(band, kf, tau), params)
+    for name in ("fdeck", "trimcode"):
+        if name not in values:
+            raise LoopError(f"{folder}: the deck printed no {name}")
+    return values, waves, trace
+
+
+def window_figures(values, waves, trace, vdd, tau, center):
+    """Count, codes, frequency, spur and power over the ten REF cycles in lock."""
     level = vdd / 2
     first = values["tfirst"]
     start = first + PRE * T_REF
-    offset_edge = first + (PRE + IN_LOCK) * T_REF + shift
+    stop = first + (PRE + IN_LOCK) * T_REF
 
     # count: DCO periods in each FB period of the window
-    fb = measure.window(measure.crossings(*waves["fb"], level), start, offset_edge)
+    fb = measure.window(measure.crossings(*waves["fb"], level), start, stop)
     counts = measure.counts_between(measure.crossings(*waves["osc"], level), fb)
-    out = {"timepoints": values["timepoints"], "minutes": values["minutes"],
+    out = {"timepoints_locked": values["timepoints"], "minutes_locked": values["minutes"],
+           "fdeck_mhz": values["fdeck"] / 1e6, "fine_trimmed": int(values["trimcode"]),
            "fb_periods": len(counts), "count_errors": int(np.sum(counts != 2 * M)),
            "phase0_locked_ps": first_phase(waves, level, center, first) * 1e12}
     if len(counts) < IN_LOCK - 1:
-        raise LoopError(f"only {len(counts)} FB periods in the window before the REF offset")
+        raise LoopError(f"only {len(counts)} FB periods in the window in lock")
 
-    # codes read in the window, and the read that meets the offset
     times = trace["time_ns"] * 1e-9
-    reads = (trace["tracking"] > 0) & (times > start + T_REF / 2)
-    before = reads & (times < offset_edge + T_REF / 2)
-    after = reads & (times > offset_edge + T_REF / 2)
-    if not np.any(before) or not np.any(after):
-        raise LoopError("no tracked read in the window or after the REF offset")
-    codes = trace["code"][before]
-    out.update(code_min=int(codes.min()), code_max=int(codes.max()))
-    hit = np.nonzero(after)[0][0]
-    out["offset_code_step"] = int(trace["code"][hit] - trace["code"][hit - 1])
-    out["correction_lsb"] = int(trace["fine"][hit] - trace["fine"][hit - 1])
-    # REF later: FB reads early, the code falls and the fine code must fall
-    out["correction_wrong"] = int(not (out["offset_code_step"] < 0 and out["correction_lsb"] < 0))
+    reads = (trace["tracking"] > 0) & (times > start + T_REF / 2) & (times < stop + T_REF / 2)
+    if not np.any(reads):
+        raise LoopError("no tracked read in the window in lock")
+    codes = trace["code"][reads]
+    fines = trace["fine"][reads]
+    out.update(code_min=int(codes.min()), code_max=int(codes.max()),
+               fine_min=int(fines.min()), fine_max=int(fines.max()))
 
     # ten cycles cannot resolve the locked frequency to 100 ppm (one tap over
     # the window is printed beside it); the settling runs measure it
     out.update(output_figures(waves, vdd, fb[0], fb[-1], prefix="ferr_ten"))
     out["window_us"] = (fb[-1] - fb[0]) * 1e6
     out["ferr_ten_one_tap_ppm"] = tau / (fb[-1] - fb[0]) * 1e6
-    return out, waves
+    return out
+
+
+def offset_figures(values, waves, trace, vdd, tau, kf, center, shift):
+    """The correction's sign after the REF offset, and the model against those reads."""
+    level = vdd / 2
+    offset_edge = values["tfirst"] + PRE_OFFSET * T_REF + shift
+    start, codes, hit = offset_start(trace, waves, level, center, offset_edge)
+    out = {"timepoints_offset": values["timepoints"], "minutes_offset": values["minutes"],
+           "fine_trimmed_offset": int(values["trimcode"]),
+           "phase0_offset_ps": first_phase(waves, level, center, values["tfirst"]) * 1e12}
+    out["offset_code_step"] = int(trace["code"][hit] - trace["code"][hit - 1])
+    out["correction_lsb"] = int(trace["fine"][hit] - trace["fine"][hit - 1])
+    # REF later: FB reads early, the code falls and the fine code must fall
+    out["correction_wrong"] = int(not (out["offset_code_step"] < 0 and out["correction_lsb"] < 0))
+    figures, model = agreement(start, codes, tau, kf)
+    out.update(figures)
+    return out, codes, model
 
 
 def divm_states(m):
@@ -572,15 +692,32 @@ def behavioural_run(folder, vvp, writes, params):
     return values, waves, read_trace(folder / "loop_trace.txt")
 
 
-def split(folder, vvp, vdd, band, fine, kf, f_found, tau, center, emit):
-    """Ten REF cycles on transistors in lock, then behavioural settling runs."""
-    figures, waves = locked_run(folder / "locked", vvp, vdd, band, fine, kf, tau, center)
-    emit("the figures below are from ten REF cycles on transistors started in lock "
-         "(schematic, logic co-simulated): count, code, correction, frequency, spur, power")
+def split(folder, vvp, vdd, band, fine, kf, f_found, f_mid, tau, center, emit):
+    """Two transistor runs in lock side by side, then behavioural settling runs."""
+    trim = (TRIM_AT, f_mid, f_found, fine, kf)
+    shift = OFFSET_TAPS * tau
+    runs = parallel([
+        lambda: locked_run(folder / "locked", vvp, vdd, band, kf, tau, center, trim, PRE + IN_LOCK),
+        lambda: locked_run(folder / "offset", vvp, vdd, band, kf, tau, center, trim,
+                           PRE_OFFSET + STEP_READS + 1, PRE_OFFSET, shift),
+    ])
+    (values, waves, trace), (values_o, waves_o, trace_o) = runs
+    emit("the figures below are from two runs on transistors started in lock, side by side "
+         "(schematic, logic co-simulated, the narrow gear forced, FINE_PRESET trimmed in the deck "
+         "from its own DCO at fine 1024): ten REF cycles in lock for count, code, frequency, spur "
+         f"and power; a REF offset of {OFFSET_TAPS} taps for the correction and the model's agreement")
+    figures = window_figures(values, waves, trace, vdd, tau, center)
     emit_figures(figures, emit)
     emit("spur_half_dbc is the sideband at f_REF/2, 25 MHz from the output, where a read that "
          "alternates 15 and 16 about the lock point's tap boundary each REF cycle would put its tone; "
          "no row holds it")
+    offset, codes, model = offset_figures(values_o, waves_o, trace_o, vdd, tau, kf, center, shift)
+    emit_figures(offset, emit)
+    emit(f"codes after the REF offset, transistors: {' '.join(str(c) for c in codes)}")
+    emit(f"codes after the REF offset, model:       {' '.join(str(c) for c in model)}")
+    emit("step_err_pct compares the model, started in lock from the transistor run's own state at "
+         f"the offset, with the {STEP_READS} reads after the offset's first; "
+         "step_err_gain2_pct and step_err_gain05_pct are the model at twice and at half the DCO gain")
 
     div2_lat, divm_lat = latencies(waves, vdd / 2)
     emit(f"div2_latency_ps = {div2_lat * 1e12:.1f}")
@@ -608,7 +745,6 @@ def split(folder, vvp, vdd, band, fine, kf, f_found, tau, center, emit):
                             extra=LOCKED_BEHAV)
     settling.update(phase)
     settling.update(ferr)
-    settling.update(agreement(trace, values["tfirst"], tau, kf, fine, f_found))
     if lock is not None:
         settling.update(locked_frequency(measure.crossings(*waves_p["tapi"], 0.5),
                                          lock, waves_p["tapi"][0][-1], tau))
@@ -663,38 +799,117 @@ def emit_figures(figures, emit):
         emit(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
 
+def preamble(folder):
+    """The corner's DCO code and TDC step: the sweep beside the tap delay and lock point decks.
+
+    Returns band, fine, kf and the frequency found, the sweep's frequency at
+    fine 1024 in that band (the deck's trim measures its own DCO there), tau
+    and the lock point.
+    """
+    vdd = spicerun.corner()["vdd"]
+
+    def dco_code():
+        band, fine, kf, f_found = dco.find_code(F_DCO, folder / "sweep")
+        f_mid = dco.code_frequency(folder / "sweep" / "mid", band, dco.FINE_MID, f_found, vdd)
+        return band, fine, kf, f_found, f_mid
+
+    def tdc_step():
+        tau, estimate = tap_delay(folder / "tau")
+        return tau, estimate, lock_point(folder / "code", vdd, tau, estimate)
+
+    # two decks at a time for a few minutes, inside signoff too
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        code_job, tdc_job = pool.submit(dco_code), pool.submit(tdc_step)
+        return code_job.result() + tdc_job.result()
+
+
 def bench(args, emit):
+    started = time.monotonic()
     c = spicerun.corner()
     vdd = c["vdd"]
     folder = spicerun.run_dir(f"loop_{c['name']}_{'split' if args.split else 'whole'}")
     emit(f"corner {c['name']}: {c['process']} {vdd} V {c['temp']} C, "
          f"{'split' if args.split else 'whole transistor loop'}")
 
-    band, fine, kf, f_found = dco.find_code(F_DCO, folder / "sweep")
-    tau, estimate = tap_delay(folder / "tau")
-    center = lock_point(folder / "code", vdd, tau, estimate)
+    band, fine, kf, f_found, f_mid, tau, estimate, center = preamble(folder)
     emit_figures({"dco_band": band, "dco_fine": fine, "dco_preset_mhz": f_found / 1e6,
-                  "kdco_ppm": kf * 1e6, "tau_ps": tau * 1e12,
+                  "dco_mid_mhz": f_mid / 1e6, "kdco_ppm": kf * 1e6, "tau_ps": tau * 1e12,
                   "center_estimate_ps": estimate * 1e12, "center_ps": center * 1e12,
-                  "mosfets": mosfet_count(netlist_text())}, emit)
+                  "mosfets": mosfet_count(netlist_text()),
+                  "minutes_preamble": (time.monotonic() - started) / 60}, emit)
 
     vvp = build_logic(folder)
     if args.split:
-        figures, missing = split(folder, vvp, vdd, band, fine, kf, f_found, tau, center, emit)
+        figures, missing = split(folder, vvp, vdd, band, fine, kf, f_found, f_mid, tau, center, emit)
     else:
         figures, missing = whole(folder, vvp, vdd, band, fine, kf, f_found, tau, center, emit)
     emit_figures(figures, emit)
     for note in NOTES:
         emit(note)
+    emit(f"minutes = {(time.monotonic() - started) / 60:.4f}")
     return missing
+
+
+# ------------------------------------------------------------------------------
+# The metric on the model alone
+# ------------------------------------------------------------------------------
+# tau and the DCO gain a fine LSB of the split's runs at typ, slow and fast
+# (CI's runs of commits 1ef2c17 and b6aebec)
+CHECK_CORNERS = {"typ": (54.4e-12, 48.2e-6), "slow": (83.1e-12, 35.5e-6), "fast": (37.8e-12, 61.2e-6)}
+CHECK_SCALES = (0.5, 0.7, 1.0, 2.0)
+
+
+def model_check(offset_taps=OFFSET_TAPS, reads=STEP_READS, corners=CHECK_CORNERS):
+    """step_err_pct of the model at each gain scale against the model at the measured gain.
+
+    The "transistors" are the model at the measured gain, started as the
+    model is at seven places of the phase across the lock point's two taps,
+    and perturbed in turn: its start a quarter tap either way, its DCO 2 LSB
+    off lock either way, or the DCO's white FM at -88 dBc/Hz at 1 MHz (three
+    seeds). Returns (lowest, highest) per corner and scale.
+    """
+    out = {}
+    for name, (tau, kf) in corners.items():
+        norm = round(tau / T_REF * 2**20)
+        regs = narrow_registers(kf)
+        for scale in CHECK_SCALES:
+            values = []
+            for phase in np.linspace(-0.9, 0.9, 7):
+                held = MID_CODE if phase > 0 else MID_CODE - 1
+                first = timeloop.lock_delay(tau) + (phase - offset_taps) * tau
+                start = {"code": held, "fine": 1024, "phase_s": first - timeloop.lock_delay(tau)}
+                integral = timeloop.Filter(norm, regs["gain_p"], regs["gain_i"]).hold(1024, held)
+                for shift, off_lock, seed in ((0.25, 0, None), (-0.25, 0, None), (0, 2, None),
+                                              (0, -2, None), (0, 0, 1), (0, 0, 2), (0, 0, 3)):
+                    curve = F_DCO * (1.0 + kf * (np.arange(2048) - integral - off_lock))
+                    advance = np.zeros(reads + 1)
+                    if seed is not None:
+                        white = 10 ** (-88 / 10) * 1e12
+                        advance = np.random.default_rng(seed).normal(
+                            0.0, timeloop.white_sigma(white, F_DCO), reads + 1)
+                    codes = timeloop.run(tau, curve, 2 * M, norm, regs, advance, np.zeros(reads + 2),
+                                         preset=1024, first_fb_s=first + shift * tau,
+                                         held_code=held)["code"]
+                    values.append(offset_agreement(start, codes, tau, kf, scale)[0])
+            out[name, scale] = (min(values), max(values))
+    return out
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--split", action="store_true",
-                        help="ten REF cycles on transistors in lock and behavioural settling runs")
+                        help="two transistor runs in lock and behavioural settling runs")
     parser.add_argument("--record", help="append the run, failures too, to this file")
+    parser.add_argument("--model-check", action="store_true",
+                        help="the agreement metric on the model alone, no simulation")
+    parser.add_argument("--offset-taps", type=int, default=OFFSET_TAPS, help="with --model-check")
+    parser.add_argument("--reads", type=int, default=STEP_READS, help="with --model-check")
     args = parser.parse_args()
+
+    if args.model_check:
+        for (name, scale), (low, high) in model_check(args.offset_taps, args.reads).items():
+            print(f"{name} gain x{scale}: step_err_pct {low:.1f} to {high:.1f}")
+        return 0
 
     lines = []
 

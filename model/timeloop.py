@@ -123,6 +123,18 @@ class Filter:
         self.integral = int(preset) << FRAC
         self.fine = int(preset)
 
+    def hold(self, fine, code, gain_p=None):
+        """The state after the update that read code and gave fine.
+
+        The integral is fine less the proportional part of that read, the
+        middle of the integrals that round to fine.
+        """
+        self.load(fine)
+        gain_p = self.gain_p if gain_p is None else int(gain_p)
+        proportional = (self.error(code) * gain_p) >> SHIFT
+        self.integral = min(max(self.integral - proportional, 0), RAIL)
+        return self.integral / (1 << FRAC)
+
     def error(self, code, read="boundary"):
         """The error word of a code (SQ2.21 as an integer); read="mid_tread" is the earlier read."""
         if not 0 <= code <= NTAP:
@@ -246,7 +258,7 @@ def divide_ratio(f_dco_hz):
 
 
 def run(tau_s, curve, two_m, norm, gains, advance, ref, read="boundary", preset=None,
-        first_fb_s=None, wide_gains=None):
+        first_fb_s=None, wide_gains=None, held_code=None):
     """The loop over len(advance) REF periods.
 
     Per period: the code and reading (taps) read at its end, the fine code
@@ -258,10 +270,14 @@ def run(tau_s, curve, two_m, norm, gains, advance, ref, read="boundary", preset=
     first_fb_s: the first FB after REF 0 (default: the read's lock point).
     With wide_gains the wide gear runs first and shifts to gains (narrow) as
     rtl/dumaq_lock.sv does: after eight reads in a row in the lock window.
+    held_code: the filter starts as the logic holds it after reading that
+    code and setting preset, rather than loaded with preset.
     """
     n = len(advance)
     fine = int(round(preset if preset is not None else FINE_MID))
     filt = Filter(norm, gains["gain_p"], gains["gain_i"], fine)
+    if held_code is not None:
+        filt.hold(fine, held_code, (wide_gains or gains)["gain_p"])
     period = T_REF + np.diff(ref)
     first = lock_delay(tau_s, read) if first_fb_s is None else first_fb_s
     p = two_m - curve[fine] * first                  # first FB first_fb_s after REF 0
@@ -316,6 +332,24 @@ def phase_step(tau_s, f_dco_hz, kdco_rel, preset, two_m, norm, narrow, wide, pha
     out = run(tau_s, curve, two_m, norm, narrow, np.zeros(cycles), np.zeros(cycles + 1),
               preset=preset, first_fb_s=center + phase0_s, wide_gains=wide)
     return out["delay"] - center
+
+
+def from_lock(tau_s, f_dco_hz, kdco_rel, fine, held_code, two_m, norm, gains, first_fb_s, reads):
+    """Codes read after a REF offset, the loop started in lock in the narrow gear.
+
+    The filter holds fine after reading held_code, the last read before the
+    offset, and the DCO runs at f_dco_hz (2 M f_REF) at the integral's code,
+    where a locked loop holds it, with kdco_rel a fine LSB about it. The
+    first FB comes first_fb_s after the first REF rise that carries the
+    offset; the codes are the reads that follow, the first being that FB's.
+    """
+    integral = Filter(norm, gains["gain_p"], gains["gain_i"]).hold(fine, held_code)
+    curve = f_dco_hz * (1.0 + kdco_rel * (np.arange(FINE_MAX + 1) - integral))
+    if np.any(curve <= 0):
+        raise ValueError(f"a DCO gain of {kdco_rel:.3g} a LSB leaves no frequency at some code")
+    out = run(tau_s, curve, two_m, norm, gains, np.zeros(reads), np.zeros(reads + 1),
+              preset=fine, first_fb_s=first_fb_s, held_code=held_code)
+    return out["code"]
 
 
 def time_error(cycles, ref, f_nom):

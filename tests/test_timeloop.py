@@ -317,3 +317,33 @@ def test_lock_window_is_the_rtls():
     assert "NTAP / 2 - WINDOW)" in text and "NTAP / 2 + WINDOW - 1)" in text
     assert (timeloop.LOCK_LOW, timeloop.LOCK_HIGH) == (plant.MID - window, plant.MID + window - 1)
     assert [c for c in range(plant.NTAP + 1) if timeloop.in_window(c)] == [14, 15, 16, 17]
+
+
+def test_held_filter_gives_the_fine_code_back():
+    # the integral that hold() leaves, with that read's proportional part, rounds to fine
+    filt = timeloop.Filter(2852, 12333, 308)
+    for code, fine in ((15, 1326), (16, 1300), (5, 900)):
+        integral = filt.hold(fine, code)
+        p = (filt.error(code) * filt.gain_p) >> timeloop.SHIFT
+        assert (filt.integral + p + (1 << (timeloop.FRAC - 1))) >> timeloop.FRAC == fine
+        assert integral == pytest.approx(fine - p / 2**timeloop.FRAC)
+    assert filt.hold(1326, 15) > 1326 > filt.hold(1326, 16)
+
+
+def test_from_lock_holds_lock_without_an_offset():
+    # started at the boundary, the read toggles 15/16 and the fine code stays about the integral
+    tau = 54.4e-12
+    codes = timeloop.from_lock(tau, 1e9, 48e-6, 1326, 15, 20, loop.norm_register(tau),
+                               dict(gain_p=12333, gain_i=308), timeloop.lock_delay(tau) + 0.1 * tau, 40)
+    assert set(codes) <= {15, 16}
+
+
+def test_from_lock_follows_an_offset_back():
+    # REF six taps later: the first read is six taps down and the loop pulls it back
+    tau = 54.4e-12
+    codes = timeloop.from_lock(tau, 1e9, 48e-6, 1326, 15, 20, loop.norm_register(tau),
+                               dict(gain_p=12333, gain_i=308), timeloop.lock_delay(tau) - 5.7 * tau, 30)
+    assert codes[0] == 10 and set(codes[-10:]) <= {15, 16}
+    slow = timeloop.from_lock(tau, 1e9, 24e-6, 1326, 15, 20, loop.norm_register(tau),
+                              dict(gain_p=12333, gain_i=308), timeloop.lock_delay(tau) - 5.7 * tau, 30)
+    assert np.sum(slow[:8]) < np.sum(codes[:8]) - 4

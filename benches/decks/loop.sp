@@ -23,6 +23,12 @@
 *   extra     REF cycles after lock            cycles    REF cycles after the first read
 *   shiftat   REF cycles from the first read to the REF offset
 *   shift     REF offset (REF later positive)
+*   trim      1: the host writes FINE_PRESET at REF edge trimat, from the
+*             DCO measured here at fine 1024 before it; 0: no such write
+*   trimat    REF edge of that write (the first is 0)
+*   fmid      the DCO sweep's frequency at fine 1024 in the preset band
+*   ffound    the sweep's frequency at its code finefound, kf its gain a
+*             fine LSB (relative), ftarget the frequency wanted
 .csparam supply   = {vdd}
 .csparam tref0    = {tref0}
 .csparam tref     = {tref}
@@ -37,6 +43,13 @@
 .csparam cycles   = {cycles}
 .csparam shiftat  = {shiftat}
 .csparam shift    = {shift}
+.csparam trim     = {trim}
+.csparam trimat   = {trimat}
+.csparam fmid     = {fmid}
+.csparam ffound   = {ffound}
+.csparam finefound = {finefound}
+.csparam kf       = {kf}
+.csparam ftarget  = {ftarget}
 
 * ------------------------------------------------------------------------------
 * Sources
@@ -56,6 +69,24 @@ Vrefb  refb  refa  pulse(0 {vdd} {2*tstop} {tedge} {tedge} {tref/2-tedge} {tref}
 Vrefc  refs  refb  pulse(0 {vdd} {2*tstop} {tedge} {tedge} {tref/2-tedge} {tref})
 Rref   refs  ref   200
 
+* The host's late write on the register bus: write enable, address 3
+* (FINE_PRESET) and the eleven data bits, idle at 0 V until the control
+* section sets the code and the write's REF cycle.
+Vbwe   bwe   0     pulse(0 0 {2*tstop} 50p 50p 1n 1)
+Vba1   ba1   0     pulse(0 0 {2*tstop} 50p 50p 1n 1)
+Vba0   ba0   0     pulse(0 0 {2*tstop} 50p 50p 1n 1)
+Vbd10  bd10  0     pulse(0 0 {2*tstop} 50p 50p 1n 1)
+Vbd9   bd9   0     pulse(0 0 {2*tstop} 50p 50p 1n 1)
+Vbd8   bd8   0     pulse(0 0 {2*tstop} 50p 50p 1n 1)
+Vbd7   bd7   0     pulse(0 0 {2*tstop} 50p 50p 1n 1)
+Vbd6   bd6   0     pulse(0 0 {2*tstop} 50p 50p 1n 1)
+Vbd5   bd5   0     pulse(0 0 {2*tstop} 50p 50p 1n 1)
+Vbd4   bd4   0     pulse(0 0 {2*tstop} 50p 50p 1n 1)
+Vbd3   bd3   0     pulse(0 0 {2*tstop} 50p 50p 1n 1)
+Vbd2   bd2   0     pulse(0 0 {2*tstop} 50p 50p 1n 1)
+Vbd1   bd1   0     pulse(0 0 {2*tstop} 50p 50p 1n 1)
+Vbd0   bd0   0     pulse(0 0 {2*tstop} 50p 50p 1n 1)
+
 * ------------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------------
@@ -70,10 +101,14 @@ asense [ref rsts stale c4 c3 c2 c1 c0
 +       t15_d t14_d t13_d t12_d t11_d t10_d t9_d  t8_d  t7_d  t6_d  t5_d  t4_d  t3_d  t2_d  t1_d  t0_d]
 +      sense
 .model sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+abus   [bwe ba1 ba0 bd10 bd9 bd8 bd7 bd6 bd5 bd4 bd3 bd2 bd1 bd0]
++      [bwe_d ba1_d ba0_d bd10_d bd9_d bd8_d bd7_d bd6_d bd5_d bd4_d bd3_d bd2_d bd1_d bd0_d]
++      sense
 actrl  [ref_d rst_n_d stale_d c4_d c3_d c2_d c1_d c0_d
 +       t31_d t30_d t29_d t28_d t27_d t26_d t25_d t24_d t23_d t22_d t21_d t20_d t19_d t18_d t17_d t16_d
 +       t15_d t14_d t13_d t12_d t11_d t10_d t9_d  t8_d  t7_d  t6_d  t5_d  t4_d  t3_d  t2_d  t1_d  t0_d
-+       zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero]
++       bwe_d zero zero ba1_d ba0_d zero zero zero zero zero
++       bd10_d bd9_d bd8_d bd7_d bd6_d bd5_d bd4_d bd3_d bd2_d bd1_d bd0_d]
 +      [lock_d sel_ck_d rst_div_d en_d m3_d m2_d m1_d m0_d
 +       f10_d f9_d f8_d f7_d f6_d f5_d f4_d f3_d f2_d f1_d f0_d b5_d b4_d b3_d b2_d b1_d b0_d
 +       r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0]
@@ -116,6 +151,81 @@ let tup = tref0 + tref / 2
 stop when time > $&tup
 tran $&tstep $&tstop 0 $&tstep uic
 delete all
+
+* The fine trim: the DCO runs at fine 1024 in the preset band from REF edge
+* 1 on. Over the 50 ns before the write its frequency against the sweep's
+* at that code gives this deck's own offset (its loads and its integration),
+* and the code for ftarget is the sweep's, moved by that offset.
+if trim > 0.5
+  let twrite = tref0 + trimat * tref
+  let tm1 = twrite - 6n
+  let tm0 = tm1 - 50n
+  stop when time > $&tm1
+  resume
+  delete all
+  meas tran osca when v(xtop.osc)=$&half rise=1 td=$&tm0
+  meas tran oscb when v(xtop.osc)=$&half rise=last
+  let crossings = floor((oscb - osca) * fmid + 0.5)
+  let fdeck = crossings / (oscb - osca)
+  let trimcode = floor(finefound + (ftarget * fmid / fdeck - ffound) / (kf * ftarget) + 0.5)
+  if trimcode < 0
+    let trimcode = 0
+  end
+  if trimcode > 2047
+    let trimcode = 2047
+  end
+  let rest = trimcode
+  let tpulse = twrite - 5n
+  let wpulse = 10n
+  let vwe = supply
+  alter @vbwe[pulse] = [ 0 $&vwe $&tpulse 50p 50p $&wpulse 1 ]
+  alter @vba1[pulse] = [ 0 $&vwe $&tpulse 50p 50p $&wpulse 1 ]
+  alter @vba0[pulse] = [ 0 $&vwe $&tpulse 50p 50p $&wpulse 1 ]
+  let bit = rest - 2 * floor(rest / 2)
+  let level = bit * supply
+  alter @vbd0[pulse] = [ 0 $&level $&tpulse 50p 50p $&wpulse 1 ]
+  let rest = floor(rest / 2)
+  let bit = rest - 2 * floor(rest / 2)
+  let level = bit * supply
+  alter @vbd1[pulse] = [ 0 $&level $&tpulse 50p 50p $&wpulse 1 ]
+  let rest = floor(rest / 2)
+  let bit = rest - 2 * floor(rest / 2)
+  let level = bit * supply
+  alter @vbd2[pulse] = [ 0 $&level $&tpulse 50p 50p $&wpulse 1 ]
+  let rest = floor(rest / 2)
+  let bit = rest - 2 * floor(rest / 2)
+  let level = bit * supply
+  alter @vbd3[pulse] = [ 0 $&level $&tpulse 50p 50p $&wpulse 1 ]
+  let rest = floor(rest / 2)
+  let bit = rest - 2 * floor(rest / 2)
+  let level = bit * supply
+  alter @vbd4[pulse] = [ 0 $&level $&tpulse 50p 50p $&wpulse 1 ]
+  let rest = floor(rest / 2)
+  let bit = rest - 2 * floor(rest / 2)
+  let level = bit * supply
+  alter @vbd5[pulse] = [ 0 $&level $&tpulse 50p 50p $&wpulse 1 ]
+  let rest = floor(rest / 2)
+  let bit = rest - 2 * floor(rest / 2)
+  let level = bit * supply
+  alter @vbd6[pulse] = [ 0 $&level $&tpulse 50p 50p $&wpulse 1 ]
+  let rest = floor(rest / 2)
+  let bit = rest - 2 * floor(rest / 2)
+  let level = bit * supply
+  alter @vbd7[pulse] = [ 0 $&level $&tpulse 50p 50p $&wpulse 1 ]
+  let rest = floor(rest / 2)
+  let bit = rest - 2 * floor(rest / 2)
+  let level = bit * supply
+  alter @vbd8[pulse] = [ 0 $&level $&tpulse 50p 50p $&wpulse 1 ]
+  let rest = floor(rest / 2)
+  let bit = rest - 2 * floor(rest / 2)
+  let level = bit * supply
+  alter @vbd9[pulse] = [ 0 $&level $&tpulse 50p 50p $&wpulse 1 ]
+  let rest = floor(rest / 2)
+  let bit = rest - 2 * floor(rest / 2)
+  let level = bit * supply
+  alter @vbd10[pulse] = [ 0 $&level $&tpulse 50p 50p $&wpulse 1 ]
+  print fdeck trimcode
+end
 
 * the divider's release
 stop when v(rst_div) < $&half
