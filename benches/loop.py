@@ -815,10 +815,13 @@ def preamble(folder):
 
     def tdc_step():
         tau, estimate = tap_delay(folder / "tau")
-        return tau, estimate, lock_point(folder / "code", vdd, tau, estimate)
+        parts = 2 if jobs >= 3 else 1
+        return tau, estimate, lock_point(folder / "code", vdd, tau, estimate, parts=parts)
 
-    # two decks at a time for a few minutes, inside signoff too
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # three decks at a time for a few minutes, inside signoff too; fewer
+    # when $DUMAQ_JOBS says so
+    jobs = max(1, int(os.environ.get("DUMAQ_JOBS", "3")))
+    with ThreadPoolExecutor(max_workers=min(2, jobs)) as pool:
         code_job, tdc_job = pool.submit(dco_code), pool.submit(tdc_step)
         return code_job.result() + tdc_job.result()
 
