@@ -374,6 +374,24 @@ def first_phase(waves, level, center, first):
     return fb[0] - ref[0] - center
 
 
+def sampled_phase(waves, level, center, edge):
+    """The FB edge that REF's edge at edge samples, against it, less center.
+
+    After a REF offset FB may rise before REF itself (the line's input is
+    later than REF's edge), so the FB taken is the one nearest center after
+    the REF edge, not the first after it.
+    """
+    ref = measure.crossings(*waves["ref"], level)
+    ref = ref[ref > edge - 1e-9]
+    if len(ref) == 0:
+        raise LoopError("no REF edge at the REF offset")
+    fb = measure.crossings(*waves["fb"], level) - ref[0] - center
+    fb = fb[np.abs(fb) < T_REF / 2]
+    if len(fb) != 1:
+        raise LoopError(f"{len(fb)} FB edges within half a REF period of the lock point at the offset")
+    return float(fb[0])
+
+
 def lock_time(waves, level, extra=EXTRA):
     t, lock = waves["lock"]
     rises = measure.crossings(t, lock, level)
@@ -494,7 +512,7 @@ def offset_start(trace, waves, level, center, offset_edge):
     if not tracked[hit - 1] or abs(times[hit - 1] - offset_edge) > T_REF / 4:
         raise LoopError("no tracked read at the REF offset's edge")
     start = {"code": int(trace["code"][hit - 1]), "fine": int(trace["fine"][hit - 1]),
-             "phase_s": first_phase(waves, level, center, offset_edge)}
+             "phase_s": sampled_phase(waves, level, center, offset_edge)}
     return start, trace["code"][after[:STEP_READS + 1]].astype(int), hit
 
 

@@ -111,6 +111,15 @@ def test_start_is_the_read_at_the_offset_edge():
     assert len(codes) == loop.STEP_READS + 1 and codes[0] == 5 and hit == 4
 
 
+def test_fb_before_ref_is_the_one_sampled():
+    # ten taps of REF offset put FB before REF's own edge when the lock point
+    # is under ten taps after it: that FB, not the next one, is the start
+    center = 0.4e-9
+    trace, waves = fake_run(fb_after=-0.15e-9)
+    start, _, _ = loop.offset_start(trace, waves, 0.5, center, 300e-9)
+    assert start["phase_s"] == pytest.approx(-0.15e-9 - center, abs=2e-12)
+
+
 def test_too_few_reads_after_the_offset_fail():
     trace, waves = fake_run(reads=loop.STEP_READS - 1)
     with pytest.raises(loop.LoopError):
