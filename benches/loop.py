@@ -84,8 +84,8 @@ SETTLE = 10
 # The split's transistor runs force the narrow gear, so the wide gains are
 # not written, and the deck itself writes FINE_PRESET on the bus, trimmed
 # from its own DCO, in the last REF cycle of SETTLE, as late as it can to
-# let the DCO settle before it is measured.
-SETTLE_LOCKED = 8
+# let the DCO settle before it is measured (180 ns after enable).
+SETTLE_LOCKED = 10
 TRIM_AT = SETTLE_LOCKED - 1      # REF edge of that write, after the host's six
 
 TRAMP  = 1e-9                    # supply ramp from 0 V

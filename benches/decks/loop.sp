@@ -153,13 +153,15 @@ tran $&tstep $&tstop 0 $&tstep uic
 delete all
 
 * The fine trim: the DCO runs at fine 1024 in the preset band from REF edge
-* 1 on. Over the 50 ns before the write its frequency against the sweep's
+* 1 on. Over the 30 ns before the write its frequency against the sweep's
 * at that code gives this deck's own offset (its loads and its integration),
-* and the code for ftarget is the sweep's, moved by that offset.
+* and the code for ftarget is the sweep's, moved by that offset. The window
+* starts late because the ring's bias settles with a time constant of about
+* 15 ns at slow: at 86 to 136 ns it still read 0.57 % low there.
 if trim > 0.5
   let twrite = tref0 + trimat * tref
   let tm1 = twrite - 6n
-  let tm0 = tm1 - 50n
+  let tm0 = tm1 - 30n
   stop when time > $&tm1
   resume
   delete all
