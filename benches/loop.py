@@ -70,9 +70,12 @@ IN_LOCK   = 11                   # FB edges in that window (ten periods)
 # reads compared with the model. The model alone shows the choice (README,
 # section 3.4): a step of ten taps and ten reads after the first keep the
 # model at twice and at half the DCO gain above the row and at the measured
-# gain far below it, for any place of the phase in the tap.
+# gain far below it, for any place of the phase in the tap. REF moves
+# earlier, so FB reads late: the lock point is only about seven taps after
+# REF's edge, and REF ten taps later would put FB before REF, where the read
+# at the offset's edge meets the stale flag.
 PRE_OFFSET  = 2                  # REF cycles from the first read to the REF offset
-OFFSET_TAPS = 10                 # REF offset, in taps (REF later)
+OFFSET_TAPS = 10                 # REF offset, in taps (REF earlier)
 STEP_READS  = 10                 # reads compared after the offset's first read (0.2 us)
 
 # Host writes take one REF cycle each from the first REF edge, nine in all,
@@ -688,8 +691,8 @@ def offset_figures(values, waves, trace, vdd, tau, kf, center, shift):
            "phase0_offset_ps": first_phase(waves, level, center, values["tfirst"]) * 1e12}
     out["offset_code_step"] = int(trace["code"][hit] - trace["code"][hit - 1])
     out["correction_lsb"] = int(trace["fine"][hit] - trace["fine"][hit - 1])
-    # REF later: FB reads early, the code falls and the fine code must fall
-    out["correction_wrong"] = int(not (out["offset_code_step"] < 0 and out["correction_lsb"] < 0))
+    # REF earlier: FB reads late, the code rises and the fine code must rise
+    out["correction_wrong"] = int(not (out["offset_code_step"] > 0 and out["correction_lsb"] > 0))
     figures, model = agreement(start, codes, tau, kf)
     out.update(figures)
     return out, codes, model
@@ -713,7 +716,7 @@ def behavioural_run(folder, vvp, writes, params):
 def split(folder, vvp, vdd, band, fine, kf, f_found, f_mid, tau, center, emit):
     """Two transistor runs in lock side by side, then behavioural settling runs."""
     trim = (TRIM_AT, f_mid, f_found, fine, kf)
-    shift = OFFSET_TAPS * tau
+    shift = -OFFSET_TAPS * tau
     runs = parallel([
         lambda: locked_run(folder / "locked", vvp, vdd, band, kf, tau, center, trim, PRE + IN_LOCK),
         lambda: locked_run(folder / "offset", vvp, vdd, band, kf, tau, center, trim,
@@ -723,7 +726,7 @@ def split(folder, vvp, vdd, band, fine, kf, f_found, f_mid, tau, center, emit):
     emit("the figures below are from two runs on transistors started in lock, side by side "
          "(schematic, logic co-simulated, the narrow gear forced, FINE_PRESET trimmed in the deck "
          "from its own DCO at fine 1024): ten REF cycles in lock for count, code, frequency, spur "
-         f"and power; a REF offset of {OFFSET_TAPS} taps for the correction and the model's agreement")
+         f"and power; REF {OFFSET_TAPS} taps earlier for the correction and the model's agreement")
     figures = window_figures(values, waves, trace, vdd, tau, center)
     emit_figures(figures, emit)
     emit("spur_half_dbc is the sideband at f_REF/2, 25 MHz from the output, where a read that "
@@ -897,7 +900,7 @@ def model_check(offset_taps=OFFSET_TAPS, reads=STEP_READS, corners=CHECK_CORNERS
             values = []
             for phase in np.linspace(-0.9, 0.9, 7):
                 held = MID_CODE if phase > 0 else MID_CODE - 1
-                first = timeloop.lock_delay(tau) + (phase - offset_taps) * tau
+                first = timeloop.lock_delay(tau) + (phase + offset_taps) * tau
                 start = {"code": held, "fine": 1024, "phase_s": first - timeloop.lock_delay(tau)}
                 integral = timeloop.Filter(norm, regs["gain_p"], regs["gain_i"]).hold(1024, held)
                 for shift, off_lock, seed in ((0.25, 0, None), (-0.25, 0, None), (0, 2, None),

@@ -21,7 +21,7 @@ HELD = 15
 
 def loop_codes(kf=KF, phase_taps=-0.3, held=HELD, offset=loop.OFFSET_TAPS):
     """Reads after a REF offset of a loop at DCO gain kf, the bench's start beside them."""
-    start = {"code": held, "fine": FINE, "phase_s": (phase_taps - offset) * TAU}
+    start = {"code": held, "fine": FINE, "phase_s": (phase_taps + offset) * TAU}
     norm = round(TAU / loop.T_REF * 2**20)
     codes = timeloop.from_lock(TAU, loop.F_DCO, kf, FINE, held, 2 * loop.M, norm,
                                loop.narrow_registers(KF), timeloop.lock_delay(TAU) + start["phase_s"],
@@ -57,11 +57,11 @@ def test_seven_tenths_of_the_gain_is_seen_below_the_row():
     assert 8.0 < pct < 20.0
 
 
-def test_offset_reads_fall_and_recover():
-    # REF ten taps later: FB reads ten taps early, then the loop pulls it back
+def test_offset_reads_rise_and_recover():
+    # REF ten taps earlier: FB reads ten taps late, then the loop pulls it back
     _, codes = loop_codes()
-    assert codes[0] == 15 - loop.OFFSET_TAPS
-    assert codes[-1] >= 14 and np.all(np.diff(codes[:4]) >= 0)
+    assert codes[0] == 15 + loop.OFFSET_TAPS
+    assert codes[-1] <= 17 and np.all(np.diff(codes[:4]) <= 0)
 
 
 @pytest.mark.parametrize("code", [15, 16])
