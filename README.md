@@ -55,10 +55,10 @@ that made each figure. Sign-off runs the same benches in CI and prints its own t
 | lock from power-up, phase start, us | <= 2 | 1.061 | 1.08 | 1.040 | whole transistor loop, `make loop-all`, doc/loop_runs.md: slow on the regenerative TDC, typ and fast on the earlier TDC, all on the earlier DCO with the mid-tread read; not rerun since |
 | settling to one TDC step after the first read, us (phase / frequency start) | | 0.30 / 0.28 | 0.86 / 0.86 | 0.26 / 0.54 | behavioural settling runs of the split, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
 | lock from a 2 % frequency error, us | | 1.12 | 1.10 | 1.38 | behavioural settling run of the split, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
-| locked frequency error, ppm | <= 100 | 0.50 | 5.67 | 0.08 | split's settling run, 200 REF cycles after lock, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures). Ten REF cycles on transistors give 326 / 1041 / 193 ppm (ferr_ten_ppm; one tap over that window is 272 / 416 / 189 ppm); at slow the window, 6 REF cycles after the start, still holds the loop taking up the DCO's offset from the sweep (doc/failures.md, section 5, item 17) |
-| reference spur at 500 MHz, dBc | <= -35 | -62.4 | -57.8 | -73.5 | ten REF cycles on transistors in lock, split, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures); the sideband at f_REF/2 -55.9 / -48.5 / -63.4 (no row) |
-| power at 500 MHz, four outputs on 0.5 pF, mW | <= 20 | 6.55 | 5.45 | 8.13 | ten REF cycles on transistors in lock, split, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) (analog supply; the logic's power is not included; the row is judged at typ) |
-| FB periods not 2 M DCO periods; corrections of the wrong sign | 0 | 0; 0 | 0; 0 | 0; 0 | split, transistor run, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
+| locked frequency error, ppm | <= 100 | 0.50 | 5.67 | 0.08 | split's settling run, 200 REF cycles after lock, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures). Ten REF cycles on transistors give 486 / 67 / 192 ppm (ferr_ten_ppm; one tap over that window is 272 / 415 / 189 ppm), split, by hand on this branch (commit 90f6b16, corners one after another, one core each), schematic |
+| reference spur at 500 MHz, dBc | <= -35 | -95.7 | -57.2 | -80.4 | ten REF cycles on transistors in lock, split, by hand on this branch (commit 90f6b16, corners one after another, one core each), schematic; the sideband at f_REF/2 -81.1 / -65.8 / -71.1 (no row); -62.4 / -57.8 / -73.5 in CI's runs of commits 1ef2c17 and b6aebec, whose window began six REF cycles after a wide-gear start |
+| power at 500 MHz, four outputs on 0.5 pF, mW | <= 20 | 6.55 | 5.44 | 8.13 | ten REF cycles on transistors in lock, split, by hand on this branch (commit 90f6b16, corners one after another, one core each), schematic (analog supply; the logic's power is not included; the row is judged at typ) |
+| FB periods not 2 M DCO periods; corrections of the wrong sign | 0 | 0; 0 | 0; 0 | 0; 0 | split, by hand on this branch (commit 90f6b16, corners one after another, one core each), schematic; the correction after REF ten taps earlier +86 / +178 / +43 LSB |
 | CK duty at the divider, 1 GHz input, % | 50 +- 1 (budget) | 49.97 (49.85 to 50.07) | 49.95 (49.85 to 50.09) | 49.98 (49.86 to 50.07) | schematic, bench `ckbuf` without mismatch (30 samples in brackets, `signoff sim signoff/dumaq.toml ckbuf --corner C --samples 30`, with the duty corrector); at the crossings 49.86 to 50.09 (slow, 1.14 V, -40 C) and 49.83 to 50.06 (fast, 1.14 V, 125 C) |
 | quadrature error at 500 MHz, ps | <= 15 | 0.64 (worst of 30 samples 9.5) | 0.69 (12.0) | 0.66 (7.8) | schematic, bench `ckbuf` without mismatch and with 30 samples as above; crossings: 12.7 (slow, 1.14 V, -40 C) and 10.3 (fast, 1.14 V, 125 C) with samples; stretch 8 ps met at fast only; the specification's row needs the drawn divider; doc/phase_path.md |
 | duty of the four phases, % | 48 to 52 | 49.79 to 50.58 | 49.74 to 50.71 | 49.75 to 50.36 | schematic, bench `ckbuf`, 30 samples; crossings 50.08 to 51.23 and 49.41 to 50.14 |
@@ -76,7 +76,7 @@ that made each figure. Sign-off runs the same benches in CI and prints its own t
 | DCO phase noise at 1 GHz, 1 MHz offset, dBc/Hz | | -88.3 | -88.6 | -88.8 | schematic, the model bench's ISF and .noise runs, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) (doc/phase_noise.md): bias thermal -90.9 and bias flicker -92.2 at typ, ring about -103; -84.5 before the bias devices were lengthened; the plan's budget of -92 is missed by 3.7 dB |
 | relock after a one-step hop to 100 ppm (1 us count), worst, us | <= 4 | 2.94 | 2.58 | 2.70 | model with the RTL under Icarus, the DCO's white FM only, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
 | cold start to lock, worst over M = 5 to 10, us | <= 10 | 8.16 | 7.54 | 7.62 | model with the RTL under Icarus, gain calibration included, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
-| model against the loop on a phase start, RMS of the code difference over 20 reads, % of the step | <= 20 | 8.4 | 12.2 | 4.3 | the split's behavioural phase start (FB 0.45 ns late) against model/timeloop.py, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures); the model with twice the DCO gain gives 41.7 / 42.2 / 40.2; the comparison is not yet with transistors (design review M-6) |
+| model against the transistors after a REF offset, RMS of the code difference over 10 reads, % of the step | <= 20 | 10.4 | 12.9 | 8.8 | the split's transistor run with REF ten taps earlier against model/timeloop.py started in lock from that run's own state (section 3.4), split, by hand on this branch (commit 90f6b16, corners one after another, one core each), schematic; the model at twice the DCO gain 32.2 / 34.9 / 26.8 and at half 28.1 / 25.1 / 31.2; a DCO gain 0.7 times the model's cannot fail the row (doc/failures.md, section 5, item 20) |
 | MOSFETs in the loop deck | about 700 | 907 | | | counted from analog/*.spice on this branch, as bench `loop` counts them (DCO 164, TDC 470; 866 before the DCO's held plates and fine DAC switches; the whole-loop figures above ran on 728 at typ and fast and on 862 at slow) |
 | highest frequency div2 divides, GHz | >= 1.25 | 3.0 | 2.1 | 4.1 | schematic, bench `div2` (configuration div2), `signoff sim signoff/div2.toml div2 --corner C` with the duty corrector (3.9 / 2.7 / 5.4 before it: its series devices on the mid stage slow CK's edges) |
 | failed cases of the logic bench (49 cases, each corner's table) | 0 | 0 | | | RTL against model/plant.py, bench `logic`, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
@@ -92,9 +92,31 @@ of about +0.45 ns (5.4 taps at slow, 11.9 at fast) until 50 REF cycles
 after lock, and from a fine code 2 % off in frequency until ten REF cycles after lock. It takes 24 to 36 minutes of a core a
 corner, over the 30 minutes after which the specification's split applies, so CI runs the split at every
 corner: the settling runs with the DCO, dividers and TDC behavioural and fitted at the corner (lock,
-settling), and ten REF cycles on transistors started in lock (count, correction sign, frequency, spur and
-power). The split figures above name their runs, and
-the whole-loop runs are recorded in doc/loop_runs.md with their commits. Within lock the phase moves
+settling), and two runs on transistors side by side, each started in lock: ten REF cycles in lock (count,
+frequency, spur and power) and a REF offset (the correction's sign and the model's agreement, section
+3.4). The split figures above name their runs, and
+the whole-loop runs are recorded in doc/loop_runs.md with their commits.
+
+The split's transistor runs start as a host restarting from stored codes would, with the narrow gear
+forced (CONTROL bit 0), so the loop tracks in its locked gear from the first read. The host writes six
+registers (BAND, CONTROL, SETTLE of ten REF cycles, NORM and the two narrow gains), and the deck writes
+FINE_PRESET itself at the last REF edge of SETTLE. Before that write it measures its own DCO over 30 ns
+at fine 1024, which the logic holds during SETTLE, and moves the sweep's code for 1 GHz by the ratio of
+that frequency to the sweep's at fine 1024, so the assembly's loads and the integration's own frequency
+error are in the preset (the DCO in the loop runs 0.1 to 0.3 % off the bare sweep). FB is placed at the
+lock point at the first read, the window in lock starts two REF cycles later, and the REF offset comes
+two REF cycles after the first read in the other run. The DCO sweep runs beside the tap-delay deck and
+the lock-point vernier (two decks side by side unless DUMAQ_JOBS is lower), and the two transistor runs
+side by side (DUMAQ_JOBS, default two, inside signoff too). The bench prints minutes_preamble,
+minutes_locked, minutes_offset and minutes_behav, with their time points, and its whole time last as
+minutes. By hand on commit 90f6b16, the three corners side by side on one core each (so each corner's
+two runs one after the other), the preamble took 3.8 / 4.0 / 3.8 minutes at typ / slow / fast, the run
+in lock 20.6 / 16.0 / 23.1 minutes (48 665 / 40 019 / 55 208 time points) and the offset run 21.2 /
+17.6 / 23.9 (48 669 / 40 098 / 55 302): 45.9 / 37.8 / 51.1 minutes of a core a corner, about 25 ms of
+a core a time point on a machine with every core busy. With the two runs side by side (typ, commit
+fd66dc5, same decks and time points, preamble's vernier in one deck) the bench took 24.6 minutes. At
+typ the deck trims FINE_PRESET to 1331 against the sweep's 1311, at slow to 1029 against 928 and at fast
+to 1154 against 1157. Within lock the phase moves
 by about a tap about the lock point, finer than any read resolves, so a window of W REF periods resolves
 the mean frequency no better than one tap over W T_REF (415 ppm over ten cycles at slow). The locked
 frequency is therefore measured over 200 REF cycles after lock in the split's settling run and over 50 in the whole loop's phase start; the ten-cycle
@@ -291,14 +313,31 @@ by hand on commit 1ef2c17). With the DCO's noise from the model bench and REF at
 shows no tone between 3 and 12 MHz above -100.5 dBc/Hz, so the noise dithers the cycle away. No row of the
 specification holds tones away from f_REF; a DCO much quieter than this one would bring it back.
 
-The loop bench prints step_err_pct for the model_agreement row: the phase start (FB 0.45 ns late at the
-first read, preset codes, wide gear) run on the loop and on the model (model/timeloop.py with the loop's
-measured DCO gain, tau and the host's register writes, started in the tap that the loop's first read
-names, at the best of 16 places across it), the RMS difference of the two code sequences over the 20
-reads after the first, as a share of the first read's step. In CI the loop is the split's behavioural
-phase start (its DCO, dividers and TDC fitted at the corner from transistor runs, the logic co-simulated);
-`make loop` prints the same figure from the whole transistor loop. step_err_gain2_pct beside it is the
-model with twice the DCO gain, which tests/test_step_agreement.py shows failing the row.
+The loop bench prints step_err_pct for the model_agreement row from the split's REF-offset run on
+transistors. Two REF cycles after its first read REF moves ten taps earlier, and the run goes on for
+eleven reads. REF moves earlier because the lock point is only about seven taps after REF's edge: ten
+taps later would put FB before REF, where the read at the offset's edge meets the stale flag
+(doc/failures.md, section 5, item 24). The model (model/timeloop.py, from_lock: the logic's filter in integers, the TDC quantised at the
+measured tau, the DCO linear at the measured gain a fine LSB) starts from that run's own state at the
+offset, and nothing is fitted. The filter holds the fine code of the read at the offset's REF edge, its
+integral being that code less the read's proportional part; the DCO runs at 2 M f_REF at the integral's
+code, as a locked loop holds it; and the model's first FB falls where the run's FB sampled by that edge
+fell against the measured lock point. NORM and the narrow gains are the ones the host wrote. step_err_pct
+is the RMS difference of the two code sequences over the ten reads after the offset's first, as a share
+of the step as the logic read it (|code - 16 + 1/2| of that first read). step_err_gain2_pct and
+step_err_gain05_pct are the model at twice and at half the DCO gain against the same reads, and the bench
+prints both code sequences. `make loop` prints the whole loop's phase start against the model as
+phase_start_err_pct (best of 16 start places, no row).
+
+The step and the window were chosen on the model alone (`python3 benches/loop.py --model-check`), with
+the model at the measured gain standing in for the transistors, started at seven places across the lock
+point's two taps and perturbed in turn by a quarter tap in its start, by 2 LSB off lock or by the DCO's
+white FM at -88 dBc/Hz at 1 MHz (three seeds), at the three corners' tau and DCO gain. With ten taps and
+ten reads the figure reads 0 to 6.7 % at the measured gain, 21.6 to 29.5 % at half the gain and 24.5 to
+33.8 % at twice the gain. At 0.7 times the gain it reads 11.0 to 18.2 %: the metric tells that gain from
+the measured one but cannot fail the row with it, at any step from 3 to 12 taps and any window from 4 to
+20 reads tried (doc/failures.md, section 5, item 20). A DCO gain 30 % off passes the model_agreement row.
+tests/test_step_agreement.py holds the metric's cases.
 
 ## 4. Running it
 

@@ -343,6 +343,64 @@ Phase path under mismatch (doc/phase_path.md):
    starts a clean baseline of every row at two cores, which was stopped.) A whole CI run on that commit
    was not made here; from the two stages it should take about 86 minutes.
 
+19. The model's agreement was judged against a behavioural copy of itself (design review M-6). CI's
+   step_err_pct compared the model with the split's behavioural phase start, which is built from the same
+   DCO gain, tau, NORM and gains, so a DCO gain measured twice too high halved the written gains in both
+   and the figure did not move while the transistor loop ran at half its gain. The split's second
+   transistor run now steps REF ten taps earlier two REF cycles after its first read and goes on for
+   eleven reads (item 24 gives the direction). The model starts in lock from that run's own state at the offset (the fine code and code of the
+   read at the offset's REF edge, and its first FB where the run's fell against the measured lock point),
+   with the measured DCO gain, tau, NORM and the narrow gains the host wrote, and nothing is fitted.
+   step_err_pct is the RMS difference of the two code sequences over the ten reads after the first, as a
+   share of the step; the model at twice and at half the DCO gain is compared with the same reads.
+20. The metric cannot fail a DCO gain 0.7 times the one the model takes. On the model alone (`python3
+   benches/loop.py --model-check`, the model at the measured gain standing in for the transistors, seven
+   start places across the lock point's two taps, each perturbed by a quarter tap, by 2 LSB off lock or by
+   the DCO's white FM), the 0.7 times model reads 11.0 to 18.2 % with a ten-tap step and ten reads,
+   against 0 to 6.7 % at the measured gain. Over steps of 3, 4, 5, 6, 8, 10 and 12 taps and windows of 4 to 20 reads
+   (even, and 15) its lowest reading over those starts is always under 20 %. At three taps, the step
+   before, one code of quantisation spreads the measured gain's own figure to 25 % and lets twice the gain
+   read as little as 19.5 %, so the step is now ten taps and the window ten reads, where twice and half the
+   gain read 21.6 to 33.8 %. This is open: a 30 % error in the DCO gain that the host's gains are built from
+   passes the model_agreement row.
+21. In its first version the new start read the model's first FB as the first FB after the offset's REF
+   edge, 19.5 ns late at typ: after a ten-tap offset FB rises before REF's own edge, because the lock point
+   is only about seven taps of line delay after it. The start now takes the FB edge within half a REF
+   period of the lock point after that REF edge.
+22. The split's transistor run took about 30 minutes of a core a corner and the bench about 40 inside
+   signoff, against a CI that needs the bench near 28 minutes a corner: 8 minutes of preamble (the DCO
+   sweep, the tap-delay deck and the lock-point vernier one after another) and 31 REF cycles on
+   transistors at about 2 000 time points a cycle, of which 6 let the loop take up the DCO's offset from
+   its sweep, the DCO in the loop running 0.1 to 0.3 % off the bare sweep. The transistor part is now two
+   runs side by side, each started in lock: ten REF cycles in lock for count, frequency, spur and power,
+   and the REF offset for the correction's sign and the model's agreement. Each forces the narrow gear, so
+   the host writes six registers, and the deck writes FINE_PRESET itself in the last cycle of SETTLE from
+   its own DCO at fine 1024 (the logic holds mid-scale during SETTLE), measured over the 30 ns before the
+   write against the sweep's frequency at that code, so the assembly's loads and the integration's own
+   error are in the preset. The window in lock now starts two REF cycles after the first read. The sweep
+   runs beside the tap-delay deck and the lock-point vernier, which runs as two decks side by side (2.2
+   minutes at typ against about 8). By hand on commit 90f6b16, one core a corner, the two runs took 20.6
+   and 21.2 minutes at typ, 16.0 and 17.6 at slow and 23.1 and 23.9 at fast (48 665 to 55 302 time
+   points each, about 25 ms a point with every core of the machine busy); side by side at typ (commit
+   fd66dc5) the bench took 24.6 minutes of wall time. Its core time, 38 to 51 minutes a corner under that
+   load, is still over the 35 wanted: each run repeats the ten REF cycles from power-up to the first read.
+23. The trim's first window, 86 to 136 ns after power-up, read the DCO 0.57 % low at slow: the ring's bias
+   there settles with a time constant of about 15 ns after the band is set at 22 ns (983, 996, 999, 999.7
+   and 999.9 MHz in the 20 ns windows from 80 ns). The trimmed code, 1187 against the sweep's 928,
+   left the loop running fast, and with the narrow gear forced its reads fell from 14 to 8 over 13 REF
+   cycles. SETTLE is now ten REF cycles for these runs and the window is the 30 ns before the write at
+   REF edge 9 (146 to 176 ns).
+
+24. With REF ten taps later, the split at slow (by hand on commit fd66dc5) printed correction_wrong = 1:
+   the read at the offset's REF edge was code 0 and set the fine code 270 LSB down, and the next read, 5,
+   moved it back up, so the check saw a rise. The lock point is only about seven taps after REF's edge
+   (397 ps at typ, 606 ps at slow, 262 ps at fast), so REF ten taps later comes 0.14 to 0.27 ns after FB,
+   and the read at its edge met the stale flag that FB had just raised (it rises 0.15 to 0.28 ns after
+   FB) and was taken as FB leading REF, as the logic takes a stale read. At typ the same edge read 16 and
+   the figures held (step_err_pct 6.4, twice and half the gain 30.2 and 33.7 %). REF now moves ten taps
+   earlier, which puts FB 26 taps down the line, about 1 ns after REF's edge and far from the next one;
+   the check is that the code and the fine code both rise.
+
 ## 6. Model bench
 
 1. The charge kicks' phase steps changed by up to 15 % with where the fit window started. Each kick leaves
