@@ -24,10 +24,13 @@ check: test signoff
 test: $(REQS)
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations side by side: dumaq on every core (CORES), div2's three
-# runs one at a time beside it (DIV2_CORES), so CI's time is not their sum.
-# div2's output follows dumaq's, and each run keeps its exit status.
-CORES      ?= $(shell nproc)
+# Both configurations side by side: dumaq on every core and one more (CORES),
+# div2's three runs one at a time beside it (DIV2_CORES), so CI's time is not
+# their sum. signoff's faults stage gives each fault a third of -j: nine on
+# eight cores gives three, so fine_dac_top_bit's three model benches run in
+# one round instead of two. div2's output follows dumaq's, and each run keeps
+# its exit status.
+CORES      ?= $(shell echo $$(( $$(nproc) + 1 )))
 DIV2_CORES ?= 1
 
 signoff: $(REQS)
@@ -87,7 +90,7 @@ divm-check:
 tdc-check:
 	DUMAQ_CORNER=$(CORNER) $(PYTHON) benches/tdc_check.py
 
-# The model bench: block figures at the corner, then the phase-domain model (about 10 to 12 min)
+# The model bench: block figures at the corner, then the phase-domain model (about 5 min with four simulations side by side)
 model:
 	DUMAQ_CORNER=$(CORNER) $(PYTHON) benches/model.py
 
@@ -108,7 +111,7 @@ iref-check:
 dco-noise:
 	DUMAQ_CORNER=$(CORNER) $(PYTHON) benches/dco_noise.py --plot doc/phase_noise.png
 
-# The plant's corner tables from the dco bench and the TDC's tap delay (about 6 min a corner, 2 cores)
+# The plant's corner tables from the dco bench and the TDC's tap delay (about 12 to 14 min a corner, 2 cores)
 plant-tables:
 	$(PYTHON) model/make_tables.py --jobs 2
 

@@ -208,10 +208,16 @@ answers a case yet, the table says so.
      - The model's agreement was judged against a behavioural copy of itself, blind to a DCO gain measured
        wrong.
      - high
-     - Open: the transistor run continuing after its REF offset and the model compared with those codes
-       is the next repair. Until then step_err_pct still compares the model with the split's behavioural
-       run.
-     - None yet: the case is open, and the row model_agreement is judged as before.
+     - The split's second transistor run, started in lock, moves REF ten taps earlier and runs eleven reads
+       on; the model (model/timeloop.py) starts in lock from that run's own state at the offset (the fine
+       code and code read there and the sampled FB's measured phase), with the measured DCO gain, tau, and
+       the NORM and gains the host wrote, and nothing fitted. step_err_pct is the RMS difference of the
+       codes over the ten reads after the first, as a share of the step; the same reads judge the model at
+       twice and at half the DCO gain. A gain 0.7 times the model's cannot be made to fail the row with any
+       step (3 to 12 taps) or window (4 to 20 reads) tried, and the README says so.
+     - Bench ``loop`` (split), step_err_pct 10.4 / 12.9 / 8.8 at typ / slow / fast, at twice the gain
+       32.2 / 34.9 / 26.8 (failing the row), at half 28.1 / 25.1 / 31.2 (schematic, by hand on commit
+       90f6b16); ``tests/test_step_agreement.py``; CI's figures in the README's results.
    * - M-7
      - Relock was timed on the commanded frequency, with no flicker FM in the plant.
      - medium

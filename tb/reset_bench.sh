@@ -6,6 +6,7 @@
 # unknown_outputs = N, the REF cycle of lock and the figures beside it. Fails on
 # a build error, a run error, SORRY, a missing figure or a run that never locked.
 set -eu
+start=$(date +%s)
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/.." && pwd)
 work=${1:-${SIGNOFF_DIR:-$root/build}/reset}
@@ -40,3 +41,4 @@ for name in lock_cycle hop_lock_cycles lock_drops sweep_changes unknown_outputs;
 done
 value=$(sed -n 's/^unknown_outputs = \([0-9][0-9]*\)$/\1/p' "$work/run.log")
 echo "unknown_outputs = $value"
+echo "minutes = $(awk -v s="$start" -v e="$(date +%s)" 'BEGIN { printf "%.2f", (e - s) / 60 }')"

@@ -76,7 +76,7 @@ that made each figure. Sign-off runs the same benches in CI and prints its own t
 | DCO phase noise at 1 GHz, 1 MHz offset, dBc/Hz | | -88.3 | -88.6 | -88.8 | schematic, the model bench's ISF and .noise runs, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) (doc/phase_noise.md): bias thermal -90.9 and bias flicker -92.2 at typ, ring about -103; -84.5 before the bias devices were lengthened; the plan's budget of -92 is missed by 3.7 dB |
 | relock after a one-step hop to 100 ppm (the output's cycles counted over 1 us), worst, us | <= 4 | 2.82 | 2.34 | 2.68 | model with the RTL under Icarus, the DCO's white and flicker FM, model bench by hand on this branch (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures (2.94 / 2.58 / 2.70 timed on the commanded frequency with white FM only, CI's runs of commits 1ef2c17 and b6aebec) |
 | cold start to lock, worst over M = 5 to 10, us | <= 10 | 8.54 | 8.00 | 7.86 | model with the RTL under Icarus, gain calibration included, the later of LOCK and the output's 1 us count within 100 ppm, model bench by hand on this branch (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures (LOCK alone 8.18 / 7.56 / 7.54; 8.16 / 7.54 / 7.62 to LOCK with white FM only in CI's runs of commits 1ef2c17 and b6aebec) |
-| model against the transistors after a REF offset, RMS of the code difference over 10 reads, % of the step | <= 20 | 10.4 | 12.9 | 8.8 | the split's transistor run with REF ten taps earlier against model/timeloop.py started in lock from that run's own state (section 3.4), split, by hand on this branch (commit 90f6b16, corners one after another, one core each), schematic; the model at twice the DCO gain 32.2 / 34.9 / 26.8 and at half 28.1 / 25.1 / 31.2; a DCO gain 0.7 times the model's cannot fail the row (doc/failures.md, section 5, item 20) |
+| model against the transistors after a REF offset, RMS of the code difference over 10 reads, % of the step | <= 20 | 10.4 | 12.9 | 8.8 | the split's transistor run with REF ten taps earlier against model/timeloop.py started in lock from that run's own state (section 3.4), split, by hand on this branch (commit 90f6b16, corners one after another, one core each), schematic; the model at twice the DCO gain 32.2 / 34.9 / 26.8 and at half 28.1 / 25.1 / 31.2; a DCO gain 0.7 times the model's cannot fail the row (doc/failures.md, section 5, item 21) |
 | MOSFETs in the loop deck | about 700 | 907 | | | counted from analog/*.spice on this branch, as bench `loop` counts them (DCO 164, TDC 470; 866 before the DCO's held plates and fine DAC switches; the whole-loop figures above ran on 728 at typ and fast and on 862 at slow) |
 | highest frequency div2 divides, GHz | >= 1.25 | 3.0 | 2.1 | 4.1 | schematic, bench `div2` (configuration div2), `signoff sim signoff/div2.toml div2 --corner C` with the duty corrector (3.9 / 2.7 / 5.4 before it: its series devices on the mid stage slow CK's edges) |
 | failed cases of the logic bench (49 cases, each corner's table) | 0 | 1 | | | RTL against model/plant.py with each table's measured DCO noise, bench `logic`, by hand on this branch (commit 73a7590): fb_just_before_ref, whose premise the noise exposes (doc/failures.md, section 4, item 8); 0 with the earlier typed noise in CI's runs of commits 1ef2c17 and b6aebec |
@@ -357,7 +357,7 @@ The loop bench prints step_err_pct for the model_agreement row from the split's 
 transistors. Two REF cycles after its first read REF moves ten taps earlier, and the run goes on for
 eleven reads. REF moves earlier because the lock point is only about seven taps after REF's edge: ten
 taps later would put FB before REF, where the read at the offset's edge meets the stale flag
-(doc/failures.md, section 5, item 24). The model (model/timeloop.py, from_lock: the logic's filter in integers, the TDC quantised at the
+(doc/failures.md, section 5, item 25). The model (model/timeloop.py, from_lock: the logic's filter in integers, the TDC quantised at the
 measured tau, the DCO linear at the measured gain a fine LSB) starts from that run's own state at the
 offset, and nothing is fitted. The filter holds the fine code of the read at the offset's REF edge, its
 integral being that code less the read's proportional part; the DCO runs at 2 M f_REF at the integral's
@@ -376,7 +376,7 @@ white FM at -88 dBc/Hz at 1 MHz (three seeds), at the three corners' tau and DCO
 ten reads the figure reads 0 to 6.7 % at the measured gain, 21.6 to 29.5 % at half the gain and 24.5 to
 33.8 % at twice the gain. At 0.7 times the gain it reads 11.0 to 18.2 %: the metric tells that gain from
 the measured one but cannot fail the row with it, at any step from 3 to 12 taps and any window from 4 to
-20 reads tried (doc/failures.md, section 5, item 20). A DCO gain 30 % off passes the model_agreement row.
+20 reads tried (doc/failures.md, section 5, item 21). A DCO gain 30 % off passes the model_agreement row.
 tests/test_step_agreement.py holds the metric's cases.
 
 ### 3.5 The logic bench and the reset bench
@@ -518,11 +518,13 @@ It runs both sign-off configurations side by side (section 4.1).
 ### 4.1 Continuous integration and its time
 
 `.ci/run` checks the tools, installs the Python packages and calls `make check`: the quick tests, then
-`signoff run -j 8 signoff/dumaq.toml` with `signoff run -j 1 signoff/div2.toml` beside it (`CORES` and
-`DIV2_CORES`; `CORES` is the machine's), so that CI's time is not the sum of the two. div2's output
+`signoff run -j 9 signoff/dumaq.toml` with `signoff run -j 1 signoff/div2.toml` beside it (`CORES` and
+`DIV2_CORES`; `CORES` is the machine's cores and one more, so that signoff's faults stage, which gives
+each fault a third of -j, runs the model bench's three corners under fine_dac_top_bit in one round), so
+that CI's time is not the sum of the two. div2's output
 follows dumaq's, both exit statuses are printed, and `make check` fails if either run fails. After it,
 pass or fail, `.ci/run` lists the last `minutes = ` line of every bench run's log, or says that a run
-printed none, and then each bench's runs, longest run and sum. The benches `ckbuf`, `dco_start`, `divm` and `div2` print their whole minutes last.
+printed none, and then each bench's runs, longest run and sum. Every bench prints its whole minutes last.
 
 signoff runs each bench at each corner and mismatch sample as one job on one core, queued in the order of
 the rows that first need it: the locked rows, then the project's own in file order. The project's rows

@@ -419,7 +419,7 @@ Phase path under mismatch (doc/phase_path.md):
    steps a DCO period the drift after enable read 184 ppm at typ against 11.1 at 50, a numerical error and
    not a drift, and divm at 25 steps a clock moved its latency from 214 to 226 ps.
 
-19. The model's agreement was judged against a behavioural copy of itself (design review M-6). CI's
+20. The model's agreement was judged against a behavioural copy of itself (design review M-6). CI's
    step_err_pct compared the model with the split's behavioural phase start, which is built from the same
    DCO gain, tau, NORM and gains, so a DCO gain measured twice too high halved the written gains in both
    and the figure did not move while the transistor loop ran at half its gain. The split's second
@@ -429,7 +429,7 @@ Phase path under mismatch (doc/phase_path.md):
    with the measured DCO gain, tau, NORM and the narrow gains the host wrote, and nothing is fitted.
    step_err_pct is the RMS difference of the two code sequences over the ten reads after the first, as a
    share of the step; the model at twice and at half the DCO gain is compared with the same reads.
-20. The metric cannot fail a DCO gain 0.7 times the one the model takes. On the model alone (`python3
+21. The metric cannot fail a DCO gain 0.7 times the one the model takes. On the model alone (`python3
    benches/loop.py --model-check`, the model at the measured gain standing in for the transistors, seven
    start places across the lock point's two taps, each perturbed by a quarter tap, by 2 LSB off lock or by
    the DCO's white FM), the 0.7 times model reads 11.0 to 18.2 % with a ten-tap step and ten reads,
@@ -439,11 +439,11 @@ Phase path under mismatch (doc/phase_path.md):
    read as little as 19.5 %, so the step is now ten taps and the window ten reads, where twice and half the
    gain read 21.6 to 33.8 %. This is open: a 30 % error in the DCO gain that the host's gains are built from
    passes the model_agreement row.
-21. In its first version the new start read the model's first FB as the first FB after the offset's REF
+22. In its first version the new start read the model's first FB as the first FB after the offset's REF
    edge, 19.5 ns late at typ: after a ten-tap offset FB rises before REF's own edge, because the lock point
    is only about seven taps of line delay after it. The start now takes the FB edge within half a REF
    period of the lock point after that REF edge.
-22. The split's transistor run took about 30 minutes of a core a corner and the bench about 40 inside
+23. The split's transistor run took about 30 minutes of a core a corner and the bench about 40 inside
    signoff, against a CI that needs the bench near 28 minutes a corner: 8 minutes of preamble (the DCO
    sweep, the tap-delay deck and the lock-point vernier one after another) and 31 REF cycles on
    transistors at about 2 000 time points a cycle, of which 6 let the loop take up the DCO's offset from
@@ -460,14 +460,14 @@ Phase path under mismatch (doc/phase_path.md):
    points each, about 25 ms a point with every core of the machine busy); side by side at typ (commit
    fd66dc5) the bench took 24.6 minutes of wall time. Its core time, 38 to 51 minutes a corner under that
    load, is still over the 35 wanted: each run repeats the ten REF cycles from power-up to the first read.
-23. The trim's first window, 86 to 136 ns after power-up, read the DCO 0.57 % low at slow: the ring's bias
+24. The trim's first window, 86 to 136 ns after power-up, read the DCO 0.57 % low at slow: the ring's bias
    there settles with a time constant of about 15 ns after the band is set at 22 ns (983, 996, 999, 999.7
    and 999.9 MHz in the 20 ns windows from 80 ns). The trimmed code, 1187 against the sweep's 928,
    left the loop running fast, and with the narrow gear forced its reads fell from 14 to 8 over 13 REF
    cycles. SETTLE is now ten REF cycles for these runs and the window is the 30 ns before the write at
    REF edge 9 (146 to 176 ns).
 
-24. With REF ten taps later, the split at slow (by hand on commit fd66dc5) printed correction_wrong = 1:
+25. With REF ten taps later, the split at slow (by hand on commit fd66dc5) printed correction_wrong = 1:
    the read at the offset's REF edge was code 0 and set the fine code 270 LSB down, and the next read, 5,
    moved it back up, so the check saw a rise. The lock point is only about seven taps after REF's edge
    (397 ps at typ, 606 ps at slow, 262 ps at fast), so REF ten taps later comes 0.14 to 0.27 ns after FB,
