@@ -424,7 +424,7 @@ Phase path under mismatch (doc/phase_path.md):
    DCO gain, tau, NORM and gains, so a DCO gain measured twice too high halved the written gains in both
    and the figure did not move while the transistor loop ran at half its gain. The split's second
    transistor run now steps REF ten taps earlier two REF cycles after its first read and goes on for
-   eleven reads (item 24 gives the direction). The model starts in lock from that run's own state at the offset (the fine code and code of the
+   eleven reads (item 25 gives the direction). The model starts in lock from that run's own state at the offset (the fine code and code of the
    read at the offset's REF edge, and its first FB where the run's fell against the measured lock point),
    with the measured DCO gain, tau, NORM and the narrow gains the host wrote, and nothing is fitted.
    step_err_pct is the RMS difference of the two code sequences over the ten reads after the first, as a
