@@ -55,31 +55,31 @@ that made each figure. Sign-off runs the same benches in CI and prints its own t
 | lock from power-up, phase start, us | <= 2 | 1.061 | 1.08 | 1.040 | whole transistor loop, `make loop-all`, doc/loop_runs.md: slow on the regenerative TDC, typ and fast on the earlier TDC, all on the earlier DCO with the mid-tread read; not rerun since |
 | settling to one TDC step after the first read, us (phase / frequency start) | | 0.30 / 0.28 | 0.86 / 0.86 | 0.26 / 0.54 | behavioural settling runs of the split, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
 | lock from a 2 % frequency error, us | | 1.12 | 1.10 | 1.38 | behavioural settling run of the split, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
-| locked frequency error, ppm | <= 100 | 0.50 | 5.67 | 0.08 | split's settling run, 200 REF cycles after lock, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures). Ten REF cycles on transistors give 486 / 67 / 192 ppm (ferr_ten_ppm; one tap over that window is 272 / 415 / 189 ppm), split, by hand on this branch (commit 90f6b16, corners one after another, one core each), schematic |
-| reference spur at 500 MHz, dBc | <= -35 | -95.7 | -57.2 | -80.4 | ten REF cycles on transistors in lock, split, by hand on this branch (commit 90f6b16, corners one after another, one core each), schematic; the sideband at f_REF/2 -81.1 / -65.8 / -71.1 (no row); -62.4 / -57.8 / -73.5 in CI's runs of commits 1ef2c17 and b6aebec, whose window began six REF cycles after a wide-gear start |
-| power at 500 MHz, four outputs on 0.5 pF, mW | <= 20 | 6.55 | 5.44 | 8.13 | ten REF cycles on transistors in lock, split, by hand on this branch (commit 90f6b16, corners one after another, one core each), schematic (analog supply; the logic's power is not included; the row is judged at typ) |
-| FB periods not 2 M DCO periods; corrections of the wrong sign | 0 | 0; 0 | 0; 0 | 0; 0 | split, by hand on this branch (commit 90f6b16, corners one after another, one core each), schematic; the correction after REF ten taps earlier +86 / +178 / +43 LSB |
+| locked frequency error, ppm | <= 100 | 0.50 | 5.67 | 0.08 | split's settling run, 200 REF cycles after lock, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures). Ten REF cycles on transistors give 486 / 67 / 192 ppm (ferr_ten_ppm; one tap over that window is 272 / 415 / 189 ppm), split, by hand on a work branch before its merge (commit 90f6b16, corners one after another, one core each), schematic |
+| reference spur at 500 MHz, dBc | <= -35 | -95.7 | -57.2 | -80.4 | ten REF cycles on transistors in lock, split, by hand on a work branch before its merge (commit 90f6b16, corners one after another, one core each), schematic; the sideband at f_REF/2 -81.1 / -65.8 / -71.1 (no row); -62.4 / -57.8 / -73.5 in CI's runs of commits 1ef2c17 and b6aebec, whose window began six REF cycles after a wide-gear start |
+| power at 500 MHz, four outputs on 0.5 pF, mW | <= 20 | 6.55 | 5.44 | 8.13 | ten REF cycles on transistors in lock, split, by hand on a work branch before its merge (commit 90f6b16, corners one after another, one core each), schematic (analog supply; the logic's power is not included; the row is judged at typ) |
+| FB periods not 2 M DCO periods; corrections of the wrong sign | 0 | 0; 0 | 0; 0 | 0; 0 | split, by hand on a work branch before its merge (commit 90f6b16, corners one after another, one core each), schematic; the correction after REF ten taps earlier +86 / +178 / +43 LSB |
 | CK duty at the divider, 1 GHz input, % | 50 +- 1 (budget) | 49.97 (49.85 to 50.07) | 49.95 (49.85 to 50.09) | 49.98 (49.86 to 50.07) | schematic, bench `ckbuf` at 5 ps steps (section 4.1) without mismatch (30 samples in brackets, `signoff sim signoff/dumaq.toml ckbuf --corner C --samples 30`, with the duty corrector); at the crossings 49.86 to 50.09 (slow, 1.14 V, -40 C) and 49.83 to 50.06 (fast, 1.14 V, 125 C) |
 | quadrature error at 500 MHz, ps | <= 15 | 0.64 (worst of 30 samples 9.5) | 0.69 (12.0) | 0.66 (7.8) | schematic, bench `ckbuf` at 5 ps steps (section 4.1) without mismatch and with 30 samples as above; crossings: 12.7 (slow, 1.14 V, -40 C) and 10.3 (fast, 1.14 V, 125 C) with samples; stretch 8 ps met at fast only; the specification's row needs the drawn divider; doc/phase_path.md |
 | duty of the four phases, % | 48 to 52 | 49.79 to 50.58 | 49.74 to 50.71 | 49.75 to 50.36 | schematic, bench `ckbuf` at 5 ps steps (section 4.1), 30 samples; crossings 50.08 to 51.23 and 49.41 to 50.14 |
 | divide-by-M wrong periods, M = 5 to 10 | 0 | 0 (500 MHz) | 0 (600 MHz) | 0 (600 MHz) | schematic, bench `divm` |
-| TDC step, ps | | 56.9 | 83.0 | 40.3 | schematic, bench `tdc` with the level stale flag, `make tdc-check CORNER=C`, by hand on this branch (58.2 at typ before it: the code fit moves by a tap's quantisation, the line's own step is 55.7 ps in both) |
+| TDC step, ps | | 56.9 | 83.0 | 40.3 | schematic, bench `tdc` with the level stale flag, `make tdc-check CORNER=C`, by hand on a work branch before its merge (58.2 at typ before it: the code fit moves by a tap's quantisation, the line's own step is 55.7 ps in both) |
 | TDC span, ns | >= 1.2 | 1.82 | 2.66 | 1.29 | schematic, bench `tdc`, as above |
 | TDC line INL / DNL, taps | | 0.12 / 0.14 | 0.06 / 0.08 | 0.25 / 0.20 | schematic, bench `tdc`, as above |
 | decoded CK half period in sel_ck mode, error % | <= 5 | 0.18 | 1.14 | 2.71 | schematic, bench `tdc`, as above |
 | held TDC words that changed before the read | 0 | 0 | 0 | 0 | schematic, bench `tdc`, as above (2 at slow with the earlier four-MOSFET samplers) |
 | reads at REF's rise that meet a changing TDC word without the stale flag | 0 | 0 | 0 | 0 | schematic, bench `tdc`, as above; 0 at slow, 1.14 V, -40 C; the earlier flag sampled by the read pulse missed 2 at typ and 2 at that crossing on the same bench |
 | stale flag's window / the word's flux after FB's rise, ns | | 0.20 to 2.95 / 0.33 to 1.01 | 0.28 to 4.82 / 0.47 to 1.61 | 0.15 to 1.90 / 0.24 to 0.88 | schematic, bench `tdc`, as above (latest rise and earliest fall of the flag over 49 FB edges; 0.26 to 3.55 / 0.46 to 1.57 at slow, 1.14 V, -40 C) |
-| closed-loop bandwidth over M = 5 to 10 and the fine code's place, narrow gear, MHz | 1.4 to 2.6 | 1.720 to 2.397 | 1.545 to 2.416 | 1.807 to 2.312 | model, model bench by hand on this branch (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures; at the DCO's local gain over fine 1 to 2046 at each band, NORM and gains that the logic's runs stored after the gain calibration, and the loop's delay from the measured lock point and dividers (1.703 to 2.360 / 1.527 to 2.364 / 1.792 to 2.287 with the lock point's 16 taps as the delay; 1.731 to 2.319 / 1.527 to 2.364 / 1.792 to 2.269 in CI's runs of commits 1ef2c17 and b6aebec) |
-| closed-loop peaking, narrow gear, worst, dB | <= 2 | 1.09 | 1.16 | 1.06 | model, model bench by hand on this branch (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures |
-| integrated jitter 10 kHz to 25 MHz at 500 MHz, ps | <= 16 | 8.80 (linear estimate 12.44; mid-tread read 17.20) | 8.62 | 9.20 | model (time-domain loop, quantised TDC read at a tap boundary, the DCO's simulated white and flicker FM at the band the logic locks in, NORM and gains as the logic stored them, REF at 1 ps rms as an assumption of the system), model bench by hand on this branch (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures (the same figures as CI's runs of commits 1ef2c17 and b6aebec); the row is judged at typ; 20.7 ps on the earlier DCO and read (CI's run of commit 5f45550) |
+| closed-loop bandwidth over M = 5 to 10 and the fine code's place, narrow gear, MHz | 1.4 to 2.6 | 1.720 to 2.397 | 1.545 to 2.416 | 1.807 to 2.312 | model, model bench by hand on a work branch before its merge (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures; at the DCO's local gain over fine 1 to 2046 at each band, NORM and gains that the logic's runs stored after the gain calibration, and the loop's delay from the measured lock point and dividers (1.703 to 2.360 / 1.527 to 2.364 / 1.792 to 2.287 with the lock point's 16 taps as the delay; 1.731 to 2.319 / 1.527 to 2.364 / 1.792 to 2.269 in CI's runs of commits 1ef2c17 and b6aebec) |
+| closed-loop peaking, narrow gear, worst, dB | <= 2 | 1.09 | 1.16 | 1.06 | model, model bench by hand on a work branch before its merge (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures |
+| integrated jitter 10 kHz to 25 MHz at 500 MHz, ps | <= 16 | 8.80 (linear estimate 12.44; mid-tread read 17.20) | 8.62 | 9.20 | model (time-domain loop, quantised TDC read at a tap boundary, the DCO's simulated white and flicker FM at the band the logic locks in, NORM and gains as the logic stored them, REF at 1 ps rms as an assumption of the system), model bench by hand on a work branch before its merge (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures (the same figures as CI's runs of commits 1ef2c17 and b6aebec); the row is judged at typ; 20.7 ps on the earlier DCO and read (CI's run of commit 5f45550) |
 | DCO phase noise at 1 GHz, 1 MHz offset, dBc/Hz | | -88.3 | -88.6 | -88.8 | schematic, the model bench's ISF and .noise runs, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) (doc/phase_noise.md): bias thermal -90.9 and bias flicker -92.2 at typ, ring about -103; -84.5 before the bias devices were lengthened; the plan's budget of -92 is missed by 3.7 dB |
-| relock after a one-step hop to 100 ppm (the output's cycles counted over 1 us), worst, us | <= 4 | 2.82 | 2.34 | 2.68 | model with the RTL under Icarus, the DCO's white and flicker FM, model bench by hand on this branch (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures (2.94 / 2.58 / 2.70 timed on the commanded frequency with white FM only, CI's runs of commits 1ef2c17 and b6aebec) |
-| cold start to lock, worst over M = 5 to 10, us | <= 10 | 8.54 | 8.00 | 7.86 | model with the RTL under Icarus, gain calibration included, the later of LOCK and the output's 1 us count within 100 ppm, model bench by hand on this branch (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures (LOCK alone 8.18 / 7.56 / 7.54; 8.16 / 7.54 / 7.62 to LOCK with white FM only in CI's runs of commits 1ef2c17 and b6aebec) |
-| model against the transistors after a REF offset, RMS of the code difference over 10 reads, % of the step | <= 20 | 10.4 | 12.9 | 8.8 | the split's transistor run with REF ten taps earlier against model/timeloop.py started in lock from that run's own state (section 3.4), split, by hand on this branch (commit 90f6b16, corners one after another, one core each), schematic; the model at twice the DCO gain 32.2 / 34.9 / 26.8 and at half 28.1 / 25.1 / 31.2; a DCO gain 0.7 times the model's cannot fail the row (doc/failures.md, section 5, item 21) |
-| MOSFETs in the loop deck | about 700 | 907 | | | counted from analog/*.spice on this branch, as bench `loop` counts them (DCO 164, TDC 470; 866 before the DCO's held plates and fine DAC switches; the whole-loop figures above ran on 728 at typ and fast and on 862 at slow) |
+| relock after a one-step hop to 100 ppm (the output's cycles counted over 1 us), worst, us | <= 4 | 2.82 | 2.34 | 2.68 | model with the RTL under Icarus, the DCO's white and flicker FM, model bench by hand on a work branch before its merge (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures (2.94 / 2.58 / 2.70 timed on the commanded frequency with white FM only, CI's runs of commits 1ef2c17 and b6aebec) |
+| cold start to lock, worst over M = 5 to 10, us | <= 10 | 8.54 | 8.00 | 7.86 | model with the RTL under Icarus, gain calibration included, the later of LOCK and the output's 1 us count within 100 ppm, model bench by hand on a work branch before its merge (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures (LOCK alone 8.18 / 7.56 / 7.54; 8.16 / 7.54 / 7.62 to LOCK with white FM only in CI's runs of commits 1ef2c17 and b6aebec) |
+| model against the transistors after a REF offset, RMS of the code difference over 10 reads, % of the step | <= 20 | 10.4 | 12.9 | 8.8 | the split's transistor run with REF ten taps earlier against model/timeloop.py started in lock from that run's own state (section 3.4), split, by hand on a work branch before its merge (commit 90f6b16, corners one after another, one core each), schematic; the model at twice the DCO gain 32.2 / 34.9 / 26.8 and at half 28.1 / 25.1 / 31.2; a DCO gain 0.7 times the model's cannot fail the row (doc/failures.md, section 5, item 21) |
+| MOSFETs in the loop deck | about 700 | 907 | | | counted from analog/*.spice, as bench `loop` counts them (DCO 164, TDC 470; 866 before the DCO's held plates and fine DAC switches; the whole-loop figures above ran on 728 at typ and fast and on 862 at slow) |
 | highest frequency div2 divides, GHz | >= 1.25 | 3.0 | 2.1 | 4.1 | schematic, bench `div2` (configuration div2), `signoff sim signoff/div2.toml div2 --corner C` with the duty corrector (3.9 / 2.7 / 5.4 before it: its series devices on the mid stage slow CK's edges) |
-| failed cases of the logic bench (49 cases, each corner's table) | 0 | 1 | | | RTL against model/plant.py with each table's measured DCO noise, bench `logic`, by hand on this branch (commit 73a7590): fb_just_before_ref, whose premise the noise exposes (doc/failures.md, section 4, item 8); 0 with the earlier typed noise in CI's runs of commits 1ef2c17 and b6aebec |
+| failed cases of the logic bench (49 cases, each corner's table) | 0 | 1 | | | RTL against model/plant.py with each table's measured DCO noise, bench `logic`, by hand on a work branch before its merge (commit 73a7590): fb_just_before_ref, whose premise the noise exposes (doc/failures.md, section 4, item 8); 0 with the earlier typed noise in CI's runs of commits 1ef2c17 and b6aebec |
 | output bits unknown after reset | 0 | 0 | | | Icarus, bench `reset`, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
 
 The loop bench powers the assembly up from a 1 ns supply ramp with every node at 0 V (`uic`), as the chip
@@ -135,7 +135,7 @@ two (section 3.1). The specification's quadrature and duty rows need the drawn d
 `signoff/pending` lists these with every other open item. The DCO, TDC, reference and clock-buffer
 benches were run once at the crossings that the specification's ranges allow (doc/crossings.md): every
 figure holds there. The TDC's stale flag, which missed 3 reads at slow, 1.14 V, -40 C, now holds there
-too (its own row, tdc_stale_slow_cold; bench `tdc`, schematic, by hand on this branch).
+too (its own row, tdc_stale_slow_cold; bench `tdc`, schematic, by hand on a work branch before its merge).
 
 ## 3. Loop and logic
 
@@ -210,7 +210,7 @@ After reset the sequencer enables the DCO and runs these steps, each a counted n
 
 In the logic bench the cold start locks in 7.4 to 7.6 us at the three corners' tables and M = 10 and 5,
 and the gains stored lie within 1.4 % of reset x 48 ppm / the table's gain at the calibrated band
-(bench `logic`, RTL against model/plant.py with each table's measured DCO noise, by hand on this branch).
+(bench `logic`, RTL against model/plant.py with each table's measured DCO noise, by hand on a work branch before its merge).
 
 ### 3.2 Hops, recovery and failures
 
@@ -330,7 +330,7 @@ table carries no noise or when the netlist hashes it records differ from analog/
 The bench prints the core minutes of each kind of simulation (core_minutes_dco, core_minutes_blocks,
 core_minutes_noise, core_minutes_logic; they overlap in time), the wall minutes of its stages
 (minutes_code from the start until the noise starts, minutes_noise, minutes_jitter, minutes_logic, minutes_bandwidth),
-and its whole minutes last. By hand on this branch with two places (DUMAQ_JOBS=2, commits 7339541 and
+and its whole minutes last. By hand on a work branch before its merge with two places (DUMAQ_JOBS=2, commits 7339541 and
 e7ef5e3) it took 5.50 / 4.83 / 4.62 minutes at typ / slow / fast, with 77 / 57 / 67 DCO runs (13 / 9 / 11
 bands at mid-scale, 8 / 6 / 7 curves) and 10.3 / 9.0 / 8.7 core minutes in all, of which the noise took
 3.1 / 3.4 / 3.0. The full survey took 112 runs and 16 more after the logic at typ, and the bench 15.9 to
@@ -403,7 +403,7 @@ the logic bench holds these cases:
 - divide_ignores_out_of_range: locked at M = 7, DIVIDE written 4, 12 and 21. DIVIDE's read-back, the M
   output, the divider's release and lock must stay as they were; a write of 8 then hops.
 
-All 59 cases pass in 0.8 minutes (bench `logic`, RTL against model/plant.py, by hand on this branch). Each
+All 59 cases pass in 0.8 minutes (bench `logic`, RTL against model/plant.py, by hand on a work branch before its merge). Each
 new case was run once against a copy of the RTL with its feature removed (copies outside the project, no
 patch in tests/faults):
 
@@ -433,7 +433,7 @@ DIVIDE is written 5, a hop that runs the search and locks again 64 cycles later 
 ignores the write) and read again, one address a cycle, and the run goes on 32 cycles. Every output bit is
 checked at each REF cycle and after each address is set: unknown_outputs = 0, lock_drops = 0 outside the
 hop, sweep_changes = 0 (read-write registers that read otherwise after the write-back), 464 REF cycles
-(bench `reset`, by hand on this branch). The bench fails when it does not reach lock or the hop's lock,
+(bench `reset`, by hand on a work branch before its merge). The bench fails when it does not reach lock or the hop's lock,
 and a copy of the RTL without the reset of the band in use read unknown_outputs = 6.
 ### 3.6 The dco and tdc benches
 
@@ -452,7 +452,7 @@ planned) runs again on its measured periods. That makes 17 runs a corner against
 each from its own operating point, which spent most of their time in the ring's first periods. The band
 table keeps the mid-scale point of that one band; model/make_tables.py measures the others itself. The
 figures against the earlier bench's (schematic; earlier: CI's runs of commit b970614, clean clone, eight
-runs side by side; new: by hand on this branch, one core of a machine shared with other runs):
+runs side by side; new: by hand on a work branch before its merge, one core of a machine shared with other runs):
 
 | corner | bench | fout_lo_mhz | fout_hi_mhz | overlap_min_pct | step_max_pct | kdco_ppm | minutes |
 |---|---|---|---|---|---|---|---|
@@ -482,7 +482,7 @@ transient used to sit both in a `.tran` line and in the control section's `run`,
 ran each deck a second time after the control section, whose results nothing read: half the bench's time.
 Its figures are those of the earlier runs, by construction and as run at typ (step 56.92 ps, span
 1.8214 ns, sel_ck error 0.18 %, no held word changed, no counter error, no stale read missed; 9.6 minutes
-by hand on this branch on a shared machine). Two further cuts were run at typ and left out because they move the step: CK as a smooth
+by hand on a work branch before its merge on a shared machine). Two further cuts were run at typ and left out because they move the step: CK as a smooth
 source instead of a pulse (7.1 or 6.4 minutes: the pulse's corners set a third of the line run's time
 steps, and without them the line's own step read 1.5 to 1.7 % longer, three or four sweep codes one lower
 and the fit's step 0.4 to 0.8 % longer), and with it the stale probes after the sweep's own late FBs
@@ -492,7 +492,7 @@ fit's step came out 3.5 % longer). Both would need the step limit and the line's
 looked at first. `python3 benches/tdc_check.py --hold` runs the first FB and the sweep only (21 REF
 cycles, no stale probes, no sel_ck run) and prints the held-word figures: 2.4 minutes at typ with no held
 word changed, and with the planted fault tdc_no_regeneration held_errors = 3 in 1.7 minutes (the whole
-bench on the same patched copy: held_errors = 3, 5.5 minutes; by hand on this branch). No row reads it.
+bench on the same patched copy: held_errors = 3, 5.5 minutes; by hand on a work branch before its merge). No row reads it.
 
 ## 4. Running it
 
@@ -534,17 +534,17 @@ minutes that a run takes.
 
 | bench | runs in CI | minutes a run | run |
 |---|---|---|---|
-| `ckbuf` | 3 corners without mismatch, 30 samples at each corner and at both crossings (153) | 0.21 to 0.30 (0.4 to 0.6 with 5 ps steps) | `signoff sim signoff/dumaq.toml ckbuf` with 2 samples at typ and at both crossings, one core, on this branch |
-| `dco_start` | 3 | 14.6 at typ: the search for the code of 1 GHz 1.3 (11 runs), then the two 2 us runs, 6.3 each | by hand on this branch, typ |
-| `divm` | 3 | 0.76 to 0.94 at typ (six runs, M = 5 to 10) | by hand on this branch, typ, twice |
-| `div2` (configuration div2) | 3 | 2.0 to 2.2 at typ (22 frequencies of about 6 s each); 13 frequencies at slow and 33 at fast | by hand on this branch, typ, twice |
+| `ckbuf` | 3 corners without mismatch, 30 samples at each corner and at both crossings (153) | 0.21 to 0.30 (0.4 to 0.6 with 5 ps steps) | `signoff sim signoff/dumaq.toml ckbuf` with 2 samples at typ and at both crossings, one core, on a work branch before its merge |
+| `dco_start` | 3 | 14.6 at typ: the search for the code of 1 GHz 1.3 (11 runs), then the two 2 us runs, 6.3 each | by hand on a work branch before its merge, typ |
+| `divm` | 3 | 0.76 to 0.94 at typ (six runs, M = 5 to 10) | by hand on a work branch before its merge, typ, twice |
+| `div2` (configuration div2) | 3 | 2.0 to 2.2 at typ (22 frequencies of about 6 s each); 13 frequencies at slow and 33 at fast | by hand on a work branch before its merge, typ, twice |
 
 The clock-buffer bench steps at most 10 ps (100 steps a period of its 1 GHz input) instead of 5 ps.
 Against 5 ps steps, in the nine runs compared (typ without mismatch, samples 1 and 2 at typ, and sample 1
 at slow, fast, both crossings, and typ at -40 C and at 1.14 V, 125 C), quad_err_ps moved by 0.07 ps at
 most, the phases' duty by 0.011 % and CK's duty by 0.002 % (0.628 against 0.642 ps at typ without
 mismatch). With 30 samples (benches/phase_shares.py --groups all, seeds 1 to 30 as signoff's, by hand on
-this branch) the worst sample at typ, slow, fast, slow at 1.14 V, -40 C and fast at 1.14 V, 125 C, sample
+a work branch before its merge) the worst sample at typ, slow, fast, slow at 1.14 V, -40 C and fast at 1.14 V, 125 C, sample
 16 at each, gave 9.50 / 11.95 / 7.81 / 12.67 / 10.18 ps against 9.52 / 12.02 / 7.83 / 12.75 / 10.27 ps
 with 5 ps steps: the coarser step reads 0.02 to 0.09 ps low, and from 5 to 2.5 ps steps the figure rose
 by 0.02 ps more (sample 1, fast, 1.14 V, 125 C). Over the 30 samples CK's duty was 49.85 to 50.07 / 49.85

@@ -173,7 +173,7 @@ is now a level that rises one gate after the sampling clock falls and falls when
 feedback, clocked by the samplers' own feedback clock, has charged 20 fF; its end follows the samplers
 over process, supply and temperature. The bench reads the word and the flag together at REF's rise. At
 (a) no read is missed, and the crossing is its own row of the sign-off configuration,
-tdc_stale_slow_cold. The run, on the schematic and by hand on this branch, was
+tdc_stale_slow_cold. The run, on the schematic and by hand on a work branch before its merge, was
 
     DUMAQ_CORNER=slow DUMAQ_TEMP=-40 DUMAQ_JOBS=1 DUMAQ_RUNS=/work/runs/stale/slow_cold \
         python3 benches/tdc_check.py

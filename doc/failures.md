@@ -72,7 +72,7 @@ of them were met on the schematic.
    low and settles from below at the diode's own current. The DCO start bench now reads the drift from
    200 ns to 2 us after en and after a one-band step into the code for 1 GHz against the same run's last
    200 ns: 12.4 and 12.3 ppm at typ, 18.7 and 6.4 at slow, 19.1 and 10.7 at fast (benches/dco_start.py,
-   schematic, by hand on this branch), against the project's 50 ppm rows. Holding the plates at
+   schematic, by hand on a work branch before its merge), against the project's 50 ppm rows. Holding the plates at
    0.55 V instead of about 0.3 V lowers their junction capacitance, so the same code runs 2.2 % faster.
 15. The DCO's phase noise was -85.1 dBc/Hz at 1 MHz at 1 GHz (typ, band 53, fine 1434) against the plan's
    -92: the reference's thermal noise mirrored into pgate (-89.4) and the flicker of the pgate diode (-88.8
@@ -82,12 +82,12 @@ of them were met on the schematic.
    ngate copy and diode and the dump diode now run at 0.52 um and twice the width (the same ratios, four
    times the gate area), and with item 16's fine DAC and item 17's band bank the DCO gives -88.3 dBc/Hz
    at typ (band 50, fine 1311), -88.6 at slow and -88.8 at fast (benches/dco_noise.py, schematic, by
-   hand on this branch). The flicker of the bias fell 5 dB (-92.2); its thermal part is now the largest
+   hand on a work branch before its merge). The flicker of the bias fell 5 dB (-92.2); its thermal part is now the largest
    (-90.9, the reference alone -91.3), and no scaling inside the DCO removes it. Open: -92 is missed by
    3.7 dB at typ.
 16. The fine DAC compressed near full scale: at slow the local gain per LSB fell from 50.9 to 32.1 ppm across
    the fine range at band 40 (M = 5), 23.8 % from its mean at worst (benches/dco_step.py --linearity,
-   schematic, by hand on this branch, on item 14's DCO). Its units mirrored a fixed current from the
+   schematic, by hand on a work branch before its merge, on item 14's DCO). Its units mirrored a fixed current from the
    reference, so each LSB was a fixed current while the ring's current rose by a quarter over the range
    (the gain relative to f fell as 1/I), the ring's own sensitivity to current fell by about a tenth, and
    the last 128 codes lost a further 8 % to the dump node. The units' diode now takes a fixed share
@@ -105,9 +105,9 @@ of them were met on the schematic.
    tests/faults/fine_dac_top_bit.patch (the top bit's unit at half its width) still applies, and on this
    DCO it takes the gain between fine 0 and 1024 from 34.9 to 16.4 ppm per LSB at slow, band 58 (fine 0,
    512, 1024, 1536, 2047: 967.6, 985.3, 984.1, 1002.3, 1020.4 MHz against 967.6, 985.3, 1003.5, 1022.0,
-   1040.2 MHz; benches/decks/dco_code.sp on a patched copy, by hand on this branch).
+   1040.2 MHz; benches/decks/dco_code.sp on a patched copy, by hand on a work branch before its merge).
 17. With the bias of items 15 and 16 the lowest band ran faster: the dco bench gave 249.1 MHz at fast and
-   27 C against the specification's 250 MHz (schematic, by hand on this branch). The band capacitors are
+   27 C against the specification's 250 MHz (schematic, by hand on a work branch before its merge). The band capacitors are
    now 10 % larger (bit 5 20.56 um square, R_hold C 18 ns at slow). The dco bench at 27, -40 and 125 C:
    typ 157.9 to 163.0 MHz lowest, 971.9 to 985.4 MHz highest, 57.6 to 64.5 % least overlap; slow 107.7
    to 112.9, 672.2 to 693.0, 29.3 to 39.1 %; fast 226.2 to 230.1, 1361.2 to 1391.6, 71.8 to 78.2 %
@@ -118,7 +118,7 @@ of them were met on the schematic.
    (`signoff sim signoff/dumaq.toml dco_start --corner C`, 14 to 15 minutes each on one core).
 18. Open: the fine code's step is slower on this DCO. A 40 LSB step at band 53 (typ) settles within 20 %
    after 8.7 to 9.5 ns, against 2.8 ns before, and the 1023 to 1024 carry overshoots by 86 % for about
-   14 ns (benches/dco_step.py, schematic, by hand on this branch, 1.7 minutes on three cores). pgate now
+   14 ns (benches/dco_step.py, schematic, by hand on a work branch before its merge, 1.7 minutes on three cores). pgate now
    carries four times the sources' gate area, and the fine DAC's units follow pgate through nloc. The
    loop acts once a REF period (20 ns), so this adds a few nanoseconds to its delay; the model bench and
    the loop bench have not been run on this DCO.
@@ -134,13 +134,13 @@ of them were met on the schematic.
    a period and bit 0's or bit 1's plate switched out within two. The bench now runs eight bands a deck
    in reflected Gray order from the block's top band (one bit a step,
    bit 2's plate switched out only on the last step, back to the top band, which is counted there and
-   not after the operating point), 17 runs a corner, 2.9 to 3.2 minutes by hand on this branch, with the
+   not after the operating point), 17 runs a corner, 2.9 to 3.2 minutes by hand on a work branch before its merge, with the
    figures of README section 3.6. A first version counted the top band after the operating point; it
    read 0.1 % lower than the other bands against 120 ns runs of single codes, and as each block's top
    band meets the next block's lowest at the largest carries, the least overlap at fast came out 1.4 to
    1.7 points below the earlier bench's; counted 4 periods after the start, the next band read 0.24 %
    low at fast, -40 C, so the start now runs 10 periods. With the planted fault fine_dac_top_bit
-   (patched copy of this branch) the bench reads overlap_min_pct = 48.01 and kdco_ppm = 35.92 at typ and
+   (patched copy of a work branch before its merge) the bench reads overlap_min_pct = 48.01 and kdco_ppm = 35.92 at typ and
    27 C (2.9 minutes), which band_overlap passes, and overlap_min_pct = 2.43 at slow and 125 C (2.9
    minutes), which it fails.
 
@@ -233,14 +233,14 @@ Phase path under mismatch (doc/phase_path.md):
    replica of a sampler's feedback, clocked by ke and charging 20 fF, ends (1.9 to 4.8 ns after FB, at
    least 1.0 ns after the last tap settles). The read-pulse latch and the long-channel chain went: the
    TDC has 470 MOSFETs instead of 479, and no stale read is missed at typ, slow, fast or that crossing
-   (bench `tdc`, schematic, by hand on this branch).
+   (bench `tdc`, schematic, by hand on a work branch before its merge).
 10. The tdc bench took about 11 minutes a corner in CI, and the planted fault tdc_no_regeneration reran it
    at every corner. Each of its decks held its transient twice, in a `.tran` line and in the control
    section's `run`, and batch ngspice ran the deck again after the control section; nothing read the
    second run. The transient is now in the control section only: 9.6 minutes at typ by hand on this
    branch on a shared machine, with the same figures. Smoother clock sources and fewer REF cycles would
    cut it further but moved the code fit's step by 0.4 to 3.5 % (README section 3.6). The planted fault
-   still fails its row: on a patched copy of this branch the bench gives held_errors = 3 at typ (5.5
+   still fails its row: on a patched copy of a work branch before its merge the bench gives held_errors = 3 at typ (5.5
    minutes), all three within the sweep's first 21 REF cycles (`--hold`, 1.7 minutes).
 
 ## 4. Logic and co-simulation
@@ -265,7 +265,7 @@ Phase path under mismatch (doc/phase_path.md):
    logic now reads a tap boundary, e = (code - 16 + 1/2) tau/T_REF, as (2 code - 31) NORM in half taps so
    that the half is exact. No code reads zero, the loop locks on the 15/16 boundary and its read toggles
    between 15 and 16 there; the lock window is codes 14 to 17, symmetric about it. Bench `model` at typ
-   (by hand on this branch, model on the schematic's figures, the DCO at -84.5 dBc/Hz at 1 MHz): jitter_ps
+   (by hand on a work branch before its merge, model on the schematic's figures, the DCO at -84.5 dBc/Hz at 1 MHz): jitter_ps
    16.3 with the boundary read against jitter_mid_tread_ps 20.7 with the earlier read (linear 18.8). The
    row still misses by 0.3 ps, which the DCO's bias noise sets (section 6, item 4). The loop bench now
    places FB at the 15/16 boundary from its sweep of the TDC alone. The split at typ (by hand on this
@@ -281,13 +281,13 @@ Phase path under mismatch (doc/phase_path.md):
    held plates and longer bias devices, and nothing compared them with the netlists, so the logic was
    judged against blocks that no longer existed. The tables were made again on the new blocks
    (`make plant-tables`), and tests/test_plant.py now fails when a table's netlist hashes differ from
-   analog/ as it stands. Both cases pass on the new tables (bench `logic`, by hand on this branch).
+   analog/ as it stands. Both cases pass on the new tables (bench `logic`, by hand on a work branch before its merge).
 8. One illegal counter read in lock dropped lock at M = 5 to 8 (design review M-8). Over the read the
    counter took the count expected but held its previous value, so the next legal read's step spanned two
    cycles, 2 M modulo 10, which the unwrap about M read as 2 M - 10: the window came out 10 - M counts
    short, at least 2 counts and over 1 % at M = 5 to 8. The previous value now advances by the count
    expected over an illegal read. Cases illegal_count_read_m5 to m10 pass; on a copy with the value held they
-   fail at M = 5 to 9 (at 9 on the window alone) and pass at 10 (bench `logic`, by hand on this branch).
+   fail at M = 5 to 9 (at 9 on the window alone) and pass at 10 (bench `logic`, by hand on a work branch before its merge).
 9. DIVIDE took the low four bits of any write, so a write of 4 or 12 from lock started a search at that M,
    and 21 applied 5. The register now ignores a write outside 5 to 10 (case divide_ignores_out_of_range).
 10. No case reached the acquisition timeout, FAILED's band or the fine-rail cause of loss of lock: copies of
@@ -306,7 +306,7 @@ Phase path under mismatch (doc/phase_path.md):
    lock read of 15 or 16 as the toggle falls, and only the next read holds the late FB's word (0). The
    case counts a code as new when it differs from the code in use before the move, so it passes when the
    last two lock reads are both 16 (as under the typed noise, bench `logic` on commit 1d36fe4) and fails
-   when they read 15 then 16 (commit 73a7590, by hand on this branch, its trace: codes 15, 16, then 0).
+   when they read 15 then 16 (commit 73a7590, by hand on a work branch before its merge, its trace: codes 15, 16, then 0).
    The case's premise was wrong, not the logic. The case now judges the first read that takes a late FB's
    word, whole or in flux (the plant's log of each read's FB delay and newest word); the reads before it
    hold an earlier FB's settled word. It passes with the tables' noise (first codes at 0.1 ns: 16, 0, 0,
@@ -508,7 +508,7 @@ Phase path under mismatch (doc/phase_path.md):
    a rail), so the mean hid the code where it is slowest. Fix: the model bench measures the curve at nine
    codes at each M's band, and judges bandwidth and peaking at the local gain over every code from 1 to 2046,
    at the band and the NORM that the logic's own runs stored. On the same DCO this reads 1.171 to 2.686 MHz
-   at slow and 1.464 to 2.794 MHz at typ (model bench, schematic, by hand on this branch; lowest at M = 10
+   at slow and 1.464 to 2.794 MHz at typ (model bench, schematic, by hand on a work branch before its merge; lowest at M = 10
    with fine at 2046, highest at M = 5 with fine at 1), which misses the limits at both corners (open: the
    fine DAC's compression).
 8. The jitter, third attempt: the DCO's bias noise (section 1, items 11 and 15). The first choice, an RC
@@ -518,7 +518,7 @@ Phase path under mismatch (doc/phase_path.md):
    near -106 dBc/Hz at 1 MHz a side). But the thin-oxide sources' gates leak (0.32 nA a stage on the PMOS
    side at typ, 0.85 nA at fast; about 1 nA in all on the NMOS side at fast), so once the bypass opens the
    filtered node ramps at I_leak / C whatever R is. With 400 kohm and 20 pF on both gates and the bypass
-   opened 1 us after en (fast, band 42, fine 1033, a hand deck on this branch) both nodes moved about 50 uV
+   opened 1 us after en (fast, band 42, fine 1033, a hand deck on a work branch) both nodes moved about 50 uV
    a microsecond and the DCO 120 ppm between 1.1 and 1.95 us. Meeting 50 ppm needs over 100 pF a side,
    or a total offset I_leak R under about 40 ppm, which leaves a corner near 300 kHz and still fails at
    fast by a few ppm with 40 pF a side. The static offset of that filter at slow and 125 C is I_leak R
@@ -564,7 +564,7 @@ Phase path under mismatch (doc/phase_path.md):
    that no counter sees, and judged it without the noise that moves it most. Fix: the plant carries the
    DCO's flicker FM beside its white FM (y with S_y(f) = 2 flicker_fm / (f f_osc^2), seeded, its own
    stream), and start-up and relock are counted on the output's cycles over 1 us gates between REF's
-   rises. Model bench, by hand on this branch (commits 7339541 and e7ef5e3), schematic figures, at typ /
+   rises. Model bench, by hand on a work branch before its merge (commits 7339541 and e7ef5e3), schematic figures, at typ /
    slow / fast: relock 2.82 / 2.34 / 2.68 us, start-up 8.54 / 8.00 / 7.86 us (the count settles 0.32 to
    0.46 us after LOCK at every M, so the start-up is now the count's), all ten hops and six starts pass.
 13. The model bench's plant took the typical corner's stale window at every corner: its table was written

@@ -52,7 +52,7 @@ phases of the cycle, where the fitted ISF is evaluated for Gamma_eff.
 
 ## Figures (schematic)
 
-Run by hand on this branch: `python3 benches/dco_noise.py --plot doc/phase_noise.png` at typ (`make dco-noise`),
+Run by hand on a work branch before its merge: `python3 benches/dco_noise.py --plot doc/phase_noise.png` at typ (`make dco-noise`),
 and the same command at slow and fast (`DUMAQ_CORNER=slow`, `fast`), each at the code that its own search
 (`find_code(1e9)`) gave. The circuit is the DCO with its starving sources and bias diodes at 0.52 um and
 twice the width, and the fine DAC's units on a fixed share of pgate's current (doc/failures.md, section 1,
@@ -72,7 +72,7 @@ items 15 to 17). The PNG is the model's L(f) at typ from the coefficients below.
 At typ white_fm = 8.47e2 Hz and flicker_fm = 6.43e8 Hz^2 (L(f) = white_fm / f^2 + flicker_fm / f^3),
 q_max = 425 fC, Gamma_rms = 0.829, Gamma_dc = 0.018; measure() took 3.4 minutes of one core (3.2 and 3.5
 at slow and fast). The right-hand column is the same command on the DCO before these changes (band 53,
-fine 1434 given, by hand on this branch). The model bench's own runs of that earlier DCO gave -84.5, -85.9
+fine 1434 given, by hand on a work branch before its merge). The model bench's own runs of that earlier DCO gave -84.5, -85.9
 and -85.3 dBc/Hz at typ, slow and fast.
 
 ![phase noise by source](phase_noise.png)
