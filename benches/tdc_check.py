@@ -381,16 +381,12 @@ def main(argv=None):
     leads = [w[2][0] - w[0] for w in windows if w[0] is not None and w[2] is not None]
     tails = [w[1] - w[2][1] for w in windows if w[1] is not None and w[2] is not None]
 
+    held = [f"decode_errors = {decode_errors}", f"bubbles = {bubbles}", f"held_errors = {held_errors}",
+            f"level_margin_min = {min(margins):.3f}", f"hold_droop_max_v = {droop:.4f}",
+            f"soft_taps = {soft}", f"midlevel_taps = {midlevel}", f"words = {len(delays)}"]
     if args.hold:
         print(f"corner: {c['name']} {c['process']} {vdd} V {c['temp']} C (hold only)")
-        print(f"decode_errors = {decode_errors}")
-        print(f"bubbles = {bubbles}")
-        print(f"held_errors = {held_errors}")
-        print(f"level_margin_min = {min(margins):.3f}")
-        print(f"hold_droop_max_v = {droop:.4f}")
-        print(f"soft_taps = {soft}")
-        print(f"midlevel_taps = {midlevel}")
-        print(f"words = {len(delays)}")
+        print("\n".join(held))
         print(f"minutes = {(clock.monotonic() - start) / 60:.2f}")
         return 0
 
@@ -429,14 +425,7 @@ def main(argv=None):
     print(f"code_at_0p8ns = {codes[0]}")
     print(f"code_fit_at_0p8ns = {slope * 0.8 + intercept:.2f}")
     print(f"code_fit_at_0ns = {intercept:.2f}")
-    print(f"decode_errors = {decode_errors}")
-    print(f"bubbles = {bubbles}")
-    print(f"held_errors = {held_errors}")
-    print(f"level_margin_min = {min(margins):.3f}")
-    print(f"hold_droop_max_v = {droop:.4f}")
-    print(f"soft_taps = {soft}")
-    print(f"midlevel_taps = {midlevel}")
-    print(f"words = {len(delays)}")
+    print("\n".join(held))
     print(f"stale_missed = {stale_missed}")
     print(f"stale_false = {stale_false}")
     print(f"reads_old_word = {reads_old_word}")

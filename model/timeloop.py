@@ -205,14 +205,7 @@ def flicker_advance(rng, n, flicker_fm, f_dco_hz):
     """Flicker FM's advance a REF period, seconds: y with S_y = 2 flicker_fm / (f f_DCO^2), times T."""
     if flicker_fm <= 0.0:
         return np.zeros(n)
-    size = 1 << (n - 1).bit_length()
-    f = np.fft.rfftfreq(size, T_REF)
-    s_y = np.zeros_like(f)
-    s_y[1:] = 2.0 * flicker_fm / (f[1:] * f_dco_hz**2)
-    amplitude = np.sqrt(s_y * size * F_REF / 2.0)
-    spectrum = amplitude * (rng.normal(size=f.size) + 1j * rng.normal(size=f.size)) / math.sqrt(2.0)
-    spectrum[-1] = amplitude[-1] * rng.normal()          # Nyquist bin is real
-    return np.fft.irfft(spectrum, size)[:n] * T_REF
+    return plant.flicker_fractional(rng, n, flicker_fm, f_dco_hz) * T_REF
 
 
 def bridge_psd(f, white_fm, f_dco_hz):
