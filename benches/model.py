@@ -394,18 +394,6 @@ def lock_states(entries):
     return [states[key] for key in sorted(states)]
 
 
-def linear_jitter_at(reads, tau, delta, white_fm, flicker_fm, f_osc_hz, sigma_ref):
-    """The linear estimate of the jitter (model/timeloop.py's) at the loop's delay delta."""
-    from model import timeloop
-    b = reads["boundary"]
-    f_dco = 2 * b["f_out_hz"]
-    white, flicker = (c * (f_dco / f_osc_hz) ** 2 for c in (white_fm, flicker_fm))
-    f = np.logspace(math.log10(timeloop.BAND_HZ[0]), math.log10(timeloop.BAND_HZ[1]), 4000)
-    sources = timeloop.linear_psd(f, b["g"], b["k"], delta, tau, b["kdco_rel"], white, flicker, f_dco, sigma_ref)
-    s = sum(sources.values()) * np.sinc(f / F_REF) ** 4 + timeloop.bridge_psd(f, white, f_dco)
-    return math.sqrt(float(np.trapezoid(s, f))) * 1e12
-
-
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
@@ -495,7 +483,7 @@ def bench(emit, queue):
         reads = timeloop.read_effect(tau, band=first["band"], points=points,
                                      norm=first.get("norm"), gains=first_gains, white_fm=noise["white_fm"],
                                      flicker_fm=noise["flicker_fm"], f_osc_hz=f_osc,
-                                     sigma_ref_s=SIGMA_REF, seed=JITTER_SEED)
+                                     sigma_ref_s=SIGMA_REF, seed=JITTER_SEED, loop_delay_s=delta * T_REF)
     except ValueError as err:   # timeloop.LockLost is one too
         emit(f"# jitter_ps unprinted: {err}")
         reads = None
@@ -504,14 +492,12 @@ def bench(emit, queue):
              f"{reads['boundary']['kdco_rel'] * 1e6:.2f} ppm/LSB, NORM {reads['boundary']['norm']}")
         emit(f"jitter_ps = {reads['boundary_ps']:.3f}")
         emit(f"linear_jitter_ps = {reads['linear_ps']:.3f}")
-        emit(f"linear_jitter_delay_ps = "
-             f"{linear_jitter_at(reads, tau, delta, noise['white_fm'], noise['flicker_fm'], f_osc, SIGMA_REF):.3f}")
         # design review M-2: the earlier mid-tread read, code 16 as no error over a whole tap
         emit(f"jitter_mid_tread_ps = {reads['mid_tread_ps']:.3f}")
         emit("# jitter_ps: the logic's read of a tap boundary, e = (code - 16 + 1/2) tau/T_REF; "
              "jitter_mid_tread_ps: the same loop and noise with e = (code - 16) tau/T_REF")
-        emit("# jitter_ps and linear_jitter_ps place the DCO edge behind FB at the lock point itself "
-             "(model/timeloop.py); linear_jitter_delay_ps is the linear estimate at the measured loop delay")
+        emit("# jitter_ps and linear_jitter_ps take the DCO edge behind FB at the measured loop delay "
+             "(loop_delay_ps: the lock point less div2's and divm's latencies)")
         emit("# jitter: an estimate from simulated sensitivities and device noise (schematic), "
              "with REF at 1 ps rms as an assumption of the system")
     emit(f"minutes_jitter = {(time.time() - t0) / 60:.2f}")

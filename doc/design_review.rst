@@ -224,8 +224,9 @@ answers a case yet, the table says so.
      - The plant carries the DCO's flicker FM beside its white FM, both from its corner's table (the
        phase-noise bench's figures at the band the logic locks in at M = 10). Start-up and relock are
        counted on the output's own cycles over 1 us gates against the target, to 100 ppm. The model takes
-       NORM and the gains from the logic's registers and, for bandwidth and peaking, the loop delay from the
-       measured lock point less div2's and divm's latencies. The reference's 1 ps rms is an assumption of
+       NORM and the gains from the logic's registers and, for bandwidth, peaking and jitter, the loop delay
+       from the measured lock point less div2's and divm's latencies (the time-domain loop carries FB that
+       latency behind the DCO's edge). The reference's 1 ps rms is an assumption of
        the system, and the bench prints it as one.
      - Bench ``model``, ten one-step hops and six start-ups at each corner: relock_us 2.82 / 2.34 / 2.68
        and startup_us 8.54 / 8.00 / 7.86 at typ / slow / fast (model on the schematic's figures, by hand

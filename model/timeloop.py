@@ -251,7 +251,7 @@ def divide_ratio(f_dco_hz):
 
 
 def run(tau_s, curve, two_m, norm, gains, advance, ref, read="boundary", preset=None,
-        first_fb_s=None, wide_gains=None, held_code=None):
+        first_fb_s=None, wide_gains=None, held_code=None, latency_s=0.0):
     """The loop over len(advance) REF periods.
 
     Per period: the code and reading (taps) read at its end, the fine code
@@ -264,7 +264,9 @@ def run(tau_s, curve, two_m, norm, gains, advance, ref, read="boundary", preset=
     With wide_gains the wide gear runs first and shifts to gains (narrow) as
     rtl/dumaq_lock.sv does: after eight reads in a row in the lock window.
     held_code: the filter starts as the logic holds it after reading that
-    code and setting preset, rather than loaded with preset.
+    code and setting preset, rather than loaded with preset. latency_s: the
+    dividers' delay from the DCO's edge to FB (under a REF period); the
+    fine code in force when the DCO's edge passes is the one that counts.
     """
     n = len(advance)
     fine = int(round(preset if preset is not None else FINE_MID))
@@ -273,7 +275,15 @@ def run(tau_s, curve, two_m, norm, gains, advance, ref, read="boundary", preset=
         filt.hold(fine, held_code, (wide_gains or gains)["gain_p"])
     period = T_REF + np.diff(ref)
     first = lock_delay(tau_s, read) if first_fb_s is None else first_fb_s
-    p = two_m - curve[fine] * first                  # first FB first_fb_s after REF 0
+    if not 0.0 <= latency_s < T_REF:
+        raise ValueError(f"a dividers' latency of {latency_s:.3g} s is not within a REF period")
+    # the DCO's edge behind the first FB; pending: an FB due in the next period
+    pending = None
+    if first >= latency_s:
+        p = two_m - curve[fine] * (first - latency_s)
+    else:
+        p = curve[fine] * (latency_s - first)
+        pending = first
     code = tdc_code(first, tau_s)
     settled = wide_gains is None
     in_row = 0
@@ -287,12 +297,18 @@ def run(tau_s, curve, two_m, norm, gains, advance, ref, read="boundary", preset=
         t_k = period[k]
         cyc = curve[fine] * (t_k + advance[k])
         p_next = p + cyc
+        fb, pending = pending, None
         if p_next >= two_m:
             j = math.floor(p_next / two_m)
-            d = (j * two_m - p) / cyc * t_k
-            delays[k] = d
+            d = (j * two_m - p) / cyc * t_k + latency_s      # FB behind the DCO's edge
             p_next -= j * two_m
-            code = tdc_code(d, tau_s)
+            if d < t_k:
+                fb = d
+            else:
+                pending = d - t_k
+        if fb is not None:
+            delays[k] = fb
+            code = tdc_code(fb, tau_s)
         # no FB in the period: the word holds
         error = filt.error(code, read)
         fines[k] = fine
@@ -407,7 +423,7 @@ def dbc(s_time, f_out_hz):
 
 def jitter(tau_s=None, read="boundary", kdco_rel=None, gains=None, norm=None, white_fm=0.0, flicker_fm=0.0,
            f_dco_hz=1e9, sigma_ref_s=0.0, seed=SEED, cycles=2**16, table=None, f_osc_hz=None,
-           warmup=WARMUP, nperseg=NPERSEG, band=None, points=None):
+           warmup=WARMUP, nperseg=NPERSEG, band=None, points=None, loop_delay_s=None):
     """Integrated jitter 10 kHz to 25 MHz at the output (DCO / 2) in the narrow gear.
 
     tau_s: TDC step (default: the table's); read: the logic's read,
@@ -423,7 +439,10 @@ def jitter(tau_s=None, read="boundary", kdco_rel=None, gains=None, norm=None, wh
     sigma_ref_s: REF's white phase noise; band and points: the band the
     logic locks in and its measured fine curve (codes, frequencies), which
     take the table's place for the DCO and set kdco_rel at the lock code.
-    The record is cycles REF periods after warmup, all in the narrow gear.
+    loop_delay_s: the DCO's edge behind FB at lock, after REF (the lock point
+    less the dividers' latencies; default the read's lock point itself, no
+    latency). The record is cycles REF periods after warmup, all in the
+    narrow gear.
     """
     if tau_s is None:
         if table is None:
@@ -452,8 +471,9 @@ def jitter(tau_s=None, read="boundary", kdco_rel=None, gains=None, norm=None, wh
         advance = streams[1].normal(0.0, white_sigma(white_fm, f_dco_hz), total)
     advance = advance + flicker_advance(streams[2], total, flicker_fm, f_dco_hz)
 
+    latency = 0.0 if loop_delay_s is None else lock_delay(tau_s, read) - loop_delay_s
     record = run(tau_s, curve, two_m, norm, gains, advance, ref, read,
-                 preset=min(max(round(lock_fine), 0), FINE_MAX))
+                 preset=min(max(round(lock_fine), 0), FINE_MAX), latency_s=latency)
     x = time_error(record["cycles"], ref, f_dco_hz)[warmup:]
     check_lock(record["fine"][warmup:], record["code"][warmup:], x)
     f, s = signal.welch(x, fs=F_REF, window="hann", nperseg=nperseg, detrend="constant")
@@ -463,7 +483,7 @@ def jitter(tau_s=None, read="boundary", kdco_rel=None, gains=None, norm=None, wh
     # analytic: the bridge alone, and the linear loop
     bridge = integrate.quad(lambda v: bridge_psd(v, white_fm, f_dco_hz), *BAND_HZ, limit=200)[0]
     g, k = loop.loop_gains(gains, kdco_rel, norm, tau_s)
-    delta = loop.fb_delay(tau_s)
+    delta = loop.fb_delay(tau_s) if loop_delay_s is None else loop_delay_s / T_REF
     f_lin = np.logspace(math.log10(BAND_HZ[0]), math.log10(BAND_HZ[1]), 4000)
     sources = linear_psd(f_lin, g, k, delta, tau_s, kdco_rel, white_fm, flicker_fm, f_dco_hz, sigma_ref_s)
     sinc4 = np.sinc(f_lin / F_REF) ** 4

@@ -347,3 +347,47 @@ def test_from_lock_follows_an_offset_back():
     slow = timeloop.from_lock(tau, 1e9, 24e-6, 1326, 15, 20, loop.norm_register(tau),
                               dict(gain_p=12333, gain_i=308), timeloop.lock_delay(tau) - 5.7 * tau, 30)
     assert np.sum(slow[:8]) < np.sum(codes[:8]) - 4
+
+
+# ------------------------------------------------------------------------------
+# The dividers' latency between the DCO's edge and FB
+# ------------------------------------------------------------------------------
+def locked_run(latency_s, periods=400, tau=54e-12):
+    curve = 1e9 * (1.0 + 45e-6 * (np.arange(timeloop.FINE_MAX + 1) - 1024))
+    norm = loop.norm_register(tau)
+    gains = loop.gear_gains(loop.reset_gains("narrow"))
+    return timeloop.run(tau, curve, 20, norm, gains, np.zeros(periods), np.zeros(periods + 1),
+                        preset=1030, latency_s=latency_s)
+
+
+@pytest.mark.parametrize("latency", [0.0, 0.3e-9, 0.9e-9])
+def test_latency_keeps_fb_at_the_lock_point(latency):
+    # FB still settles at the 15/16 boundary whatever the latency, also when the DCO's edge
+    # that makes it comes before REF (0.9 ns against a lock point of 0.86 ns)
+    out = locked_run(latency)
+    assert set(out["code"][-100:]) <= {15, 16}
+    fb = out["delay"][-100:]
+    assert np.nanmean(fb) == pytest.approx(timeloop.lock_delay(54e-12), abs=54e-12)
+
+
+def test_latency_outside_a_period_fails():
+    with pytest.raises(ValueError):
+        locked_run(-1e-12)
+    with pytest.raises(ValueError):
+        locked_run(timeloop.T_REF)
+
+
+def test_jitter_takes_the_measured_delay_in_its_linear_estimate():
+    here = timeloop.jitter(54e-12, cycles=2**13, nperseg=2**11, loop_delay_s=30e-12, **JITTER)
+    assert here["delta"] == pytest.approx(30e-12 / timeloop.T_REF)
+    plain = timeloop.jitter(54e-12, cycles=2**13, nperseg=2**11, **JITTER)
+    assert plain["delta"] == pytest.approx(loop.fb_delay(54e-12))
+
+
+def test_latency_moves_the_settling():
+    # the fine code in force when the DCO's edge passes counts, so FB's times from an off
+    # preset differ with the latency (by under a picosecond here), though both lock
+    plain, late = locked_run(0.0), locked_run(0.9e-9)
+    moved = np.abs(plain["delay"][:60] - late["delay"][:60])
+    assert np.nanmax(moved) > 1e-15
+    assert np.nanmax(moved) < 54e-12

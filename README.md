@@ -299,10 +299,11 @@ logic's Icarus runs among them. The figures it prints:
   REF's 1 ps rms an edge (white) is an assumption of the system: the reference is not designed here, and
   the same figure enters the start-up and relock runs. linear_jitter_ps is the linear estimate beside it,
   and jitter_mid_tread_ps the same loop and noise with the earlier read, e = (code - 16) tau/T_REF, whose
-  zero zone a tap wide the phase wandered across unseen (design review S-3 and M-2). The time-domain loop
-  places the DCO edge behind FB at the lock point itself; linear_jitter_delay_ps is the linear estimate at
-  the measured delay (12.49 against 12.44 ps at typ). It is an estimate from simulated sensitivities and
-  device noise.
+  zero zone a tap wide the phase wandered across unseen (design review S-3 and M-2). Both take the DCO's edge behind
+  FB at the measured loop delay (loop_delay_ps, the lock point less div2's and divm's latencies): the
+  time-domain loop carries FB that latency behind the DCO's edge, so the fine code in force when that edge
+  passes counts (the linear estimate moved from 12.44 to 12.49 ps at typ with it, model bench by hand at
+  commit 7339541). It is an estimate from simulated sensitivities and device noise.
 - startup_us: the logic's RTL under Icarus (tb/logic/test_model_runs.py) around the plant (model/plant.py)
   at this run's table and the DCO's white and flicker FM from this run, from reset, with the band search,
   normalisation and gain calibration, to the later of LOCK and the end of the last 1 us count of the
