@@ -191,18 +191,21 @@ def lock_point(folder, vdd, tau, estimate, pairs=25, parts=2):
     firsts = np.concatenate(([0], np.cumsum(sizes)[:-1]))
 
     def part(k):
+        # each deck's first pair only starts the line and samplers from the
+        # operating point (it read a code low at slow and fast) and is left out
         sub = Path(folder) / f"part{k}"
-        params = dict(dstart=estimate + (firsts[k] / 4 - 3) * tau, dstep=tau / 4, tstep=10e-12,
-                      tstop=1e-9 + sizes[k] * 10e-9)
+        n = sizes[k] + 1
+        params = dict(dstart=estimate + ((firsts[k] - 1) / 4 - 3) * tau, dstep=tau / 4, tstep=10e-12,
+                      tstop=1e-9 + n * 10e-9)
         spicerun.run_deck("loop_code.sp", sub, params, blocks=["tdc"])
         waves = read_waves(sub / "code.txt", ["ref", "fb"] + [f"t{n}" for n in range(NTAP)])
         ref = measure.crossings(*waves["ref"], vdd / 2)
         fb = measure.crossings(*waves["fb"], vdd / 2)
-        if len(fb) < sizes[k] or len(ref) < sizes[k]:
+        if len(fb) < n or len(ref) < n:
             raise LoopError(f"{len(fb)} FB and {len(ref)} REF edges in the lock-point sweep's part {k}, "
-                            f"not {sizes[k]}")
+                            f"not {n}")
         delays, codes = [], []
-        for edge in fb[:sizes[k]]:
+        for edge in fb[1:n]:
             taps = np.array([np.interp(edge + 4e-9, *waves[f"t{n}"]) > vdd / 2 for n in range(NTAP)])
             codes.append(int(np.sum(taps ^ (np.arange(NTAP) % 2 == 1))))
             delays.append(edge - ref[ref < edge][-1])

@@ -477,6 +477,14 @@ Phase path under mismatch (doc/phase_path.md):
    earlier, which puts FB 26 taps down the line, about 1 ns after REF's edge and far from the next one;
    the check is that the code and the fine code both rise.
 
+26. CI's clean-clone run of commit d27f859 ended in ERROR after 51.1 minutes: the loop bench stopped at slow
+   and fast in its lock-point vernier ("the code does not rise with the delay across the sweep"). The
+   vernier had been split into two decks side by side, checked at typ only; the second deck's first read
+   came a code low (14 after part one's last 15 at slow), because each deck's first pair starts the line
+   and samplers from the operating point. Each deck now runs one pair more and leaves its first out; the
+   lock point reads 397.363 / 605.931 / 261.839 ps at typ / slow / fast, as the single deck did (by hand
+   on the main line, 2.3 to 2.5 minutes each with the tap-delay deck).
+
 ## 6. Model bench
 
 1. The charge kicks' phase steps changed by up to 15 % with where the fit window started. Each kick leaves
