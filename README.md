@@ -79,7 +79,7 @@ that made each figure. Sign-off runs the same benches in CI and prints its own t
 | model against the transistors after a REF offset, RMS of the code difference over 10 reads, % of the step | <= 20 | 10.4 | 12.9 | 8.8 | the split's transistor run with REF ten taps earlier against model/timeloop.py started in lock from that run's own state (section 3.4), split, by hand on a work branch before its merge (commit 90f6b16, corners one after another, one core each), schematic; the model at twice the DCO gain 32.2 / 34.9 / 26.8 and at half 28.1 / 25.1 / 31.2; a DCO gain 0.7 times the model's cannot fail the row (doc/failures.md, section 5, item 21) |
 | MOSFETs in the loop deck | about 700 | 907 | | | counted from analog/*.spice, as bench `loop` counts them (DCO 164, TDC 470; 866 before the DCO's held plates and fine DAC switches; the whole-loop figures above ran on 728 at typ and fast and on 862 at slow) |
 | highest frequency div2 divides, GHz | >= 1.25 | 3.0 | 2.1 | 4.1 | schematic, bench `div2` (configuration div2), `signoff sim signoff/div2.toml div2 --corner C` with the duty corrector (3.9 / 2.7 / 5.4 before it: its series devices on the mid stage slow CK's edges) |
-| failed cases of the logic bench (49 cases, each corner's table) | 0 | 1 | | | RTL against model/plant.py with each table's measured DCO noise, bench `logic`, by hand on a work branch before its merge (commit 73a7590): fb_just_before_ref, whose premise the noise exposes (doc/failures.md, section 4, item 8); 0 with the earlier typed noise in CI's runs of commits 1ef2c17 and b6aebec |
+| failed cases of the logic bench (59 cases, each corner's table) | 0 | 0 | | | RTL against model/plant.py with each table's measured DCO noise, bench `logic`, by hand on the main line at commit 9d5848c (0.5 minutes); fb_just_before_ref failed on the merged tables' noise until its check judged the first read that takes a late FB's word (doc/failures.md, section 4, item 12) |
 | output bits unknown after reset | 0 | 0 | | | Icarus, bench `reset`, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
 
 The loop bench powers the assembly up from a 1 ns supply ramp with every node at 0 V (`uic`), as the chip
@@ -539,6 +539,18 @@ minutes that a run takes.
 | `dco_start` | 3 | 14.6 at typ: the search for the code of 1 GHz 1.3 (11 runs), then the two 2 us runs, 6.3 each | by hand on a work branch before its merge, typ |
 | `divm` | 3 | 0.76 to 0.94 at typ (six runs, M = 5 to 10) | by hand on a work branch before its merge, typ, twice |
 | `div2` (configuration div2) | 3 | 2.0 to 2.2 at typ (22 frequencies of about 6 s each); 13 frequencies at slow and 33 at fast | by hand on a work branch before its merge, typ, twice |
+
+CI's clean-clone run of commit d27f859 (this machine, 8 cores, empty HOME) ended in ERROR after 51.1
+minutes: the loop bench stopped at slow and fast in its lock-point vernier (doc/failures.md, section 5,
+item 26, mended since), so those two corners freed their cores early. Its stages: spec 42.9 minutes,
+faults about 8 (fine_dac_top_bit's model benches 6.4 to 6.6 minutes, side by side; tdc_no_regeneration's
+tdc benches 7.5 to 7.9). Each bench's minutes a run, with nine to eleven simulations on the eight cores:
+dco 3.8 to 4.7; model 9.6 to 9.9; loop at typ 38.8 (preamble 6.3, the two transistor runs side by side
+31.2 and 32.3, against about 21 with the machine less loaded); dco_start 21.9 to 22.3; tdc 12.3 to 13.3;
+divm 1.0 to 1.3; ckbuf 0.30 to 0.50; logic 1.2; div2 up to 7.4. The loop bench at typ is the longest path,
+and the cores are full for most of the spec stage, so the core time of dco_start (66 minutes), ckbuf (53)
+and tdc (51) lengthens the loop's own runs. With the loop at all three corners, CI takes more than 50
+minutes on this machine: a CI within 50 needs the spec stage's core time cut by about a fifth more.
 
 The clock-buffer bench steps at most 10 ps (100 steps a period of its 1 GHz input) instead of 5 ps.
 Against 5 ps steps, in the nine runs compared (typ without mismatch, samples 1 and 2 at typ, and sample 1
