@@ -217,7 +217,7 @@ answers a case yet, the table says so.
        step (3 to 12 taps) or window (4 to 20 reads) tried, and the README says so.
      - Bench ``loop`` (split), step_err_pct 10.4 / 12.9 / 8.8 at typ / slow / fast, at twice the gain
        32.2 / 34.9 / 26.8 (failing the row), at half 28.1 / 25.1 / 31.2 (schematic, by hand on commit
-       90f6b16); ``tests/test_step_agreement.py``; CI's figures in the README's results.
+       90f6b16); ``tests/test_step_agreement.py``.
    * - M-7
      - Relock was timed on the commanded frequency, with no flicker FM in the plant.
      - medium
@@ -230,7 +230,7 @@ answers a case yet, the table says so.
        the system, and the bench prints it as one.
      - Bench ``model``, ten one-step hops and six start-ups at each corner: relock_us 2.82 / 2.34 / 2.68
        and startup_us 8.54 / 8.00 / 7.86 at typ / slow / fast (model on the schematic's figures, by hand
-       on commits 7339541 and e7ef5e3); CI's figures in the README's results.
+       on commits 7339541 and e7ef5e3).
    * - M-8
      - Three logic features that no bench case reached (the acquisition timeout, FAILED's band load, the
        fine-rail rule), an illegal counter read dropping lock, DIVIDE applying 4 or 12, the plant's
