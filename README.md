@@ -530,8 +530,9 @@ printed none, and then each bench's runs, longest run and sum. Every bench print
 signoff runs each bench at each corner and mismatch sample as one job on one core, queued in the order of
 the rows that first need it: the locked rows, then the project's own in file order. The project's rows
 put the longest runs first (dco_start, tdc, divm, then the clock-buffer bench's 153 short runs), so the
-short runs fill the cores at the end. Each bench's `minutes` is its run's time-out, about twice the
-minutes that a run takes.
+short runs fill the cores at the end. Each bench's `minutes` is its run's time-out, over the minutes that a run
+took in CI with the cores full (section 4.1): time-outs of about twice a run's time on a lighter machine
+stopped the loop bench at fast and the div2 bench at fast in CI's run of commit 8eb88e9.
 
 | bench | runs in CI | minutes a run | run |
 |---|---|---|---|
@@ -549,8 +550,16 @@ dco 3.8 to 4.7; model 9.6 to 9.9; loop at typ 38.8 (preamble 6.3, the two transi
 31.2 and 32.3, against about 21 with the machine less loaded); dco_start 21.9 to 22.3; tdc 12.3 to 13.3;
 divm 1.0 to 1.3; ckbuf 0.30 to 0.50; logic 1.2; div2 up to 7.4. The loop bench at typ is the longest path,
 and the cores are full for most of the spec stage, so the core time of dco_start (66 minutes), ckbuf (53)
-and tdc (51) lengthens the loop's own runs. With the loop at all three corners, CI takes more than 50
-minutes on this machine: a CI within 50 needs the spec stage's core time cut by about a fifth more.
+and tdc (51) lengthens the loop's own runs.
+
+CI's clean-clone run of commit 8eb88e9, with the vernier mended and the loop at all three corners, took 65
+minutes and ended in FAIL: the loop bench at fast and div2 at fast passed their time-outs (doc/failures.md,
+section 5, item 27; the time-outs are now over that run's minutes). Its spec stage took 55.1 minutes and
+its faults 9.4 (3 of 3 caught). Longest run and core minutes of each bench: loop 46.8 (typ; slow 43.5;
+fast over 50), sum of the two finished 90.3; dco_start 27.2, 79.9; tdc 15.5, 60.2; ckbuf 0.52, 56.1 over
+153 runs; dco 5.8, 45.0; model 11.4, 33.3; div2 3.3 (fast over 8); under the faults, model 7.7 and tdc 9.3.
+With the loop at all three corners CI takes more than 50 minutes on this machine; a CI within 50 needs
+the spec stage's core time cut by about a third (dco_start, ckbuf and tdc are the next places).
 
 The clock-buffer bench steps at most 10 ps (100 steps a period of its 1 GHz input) instead of 5 ps.
 Against 5 ps steps, in the nine runs compared (typ without mismatch, samples 1 and 2 at typ, and sample 1

@@ -485,6 +485,16 @@ Phase path under mismatch (doc/phase_path.md):
    lock point reads 397.363 / 605.931 / 261.839 ps at typ / slow / fast, as the single deck did (by hand
    on the main line, 2.3 to 2.5 minutes each with the tap-delay deck).
 
+27. CI's clean-clone run of commit 8eb88e9 ended in FAIL after 65 minutes (spec stage 55.1, faults 9.4,
+   all three faults caught): the loop bench at fast and the div2 bench at fast passed their time-outs
+   (50 and 8 minutes), which had been set at about twice each run's time on a lighter machine. With nine to
+   eleven simulations on eight cores the runs took half as long again or more (loop 43.5 at slow and
+   46.8 at typ, the two transistor runs 34.5 to 40.0 each side by side; div2 3.3 at typ). Every other row
+   ran and passed or stood as pending. The time-outs are now over the minutes of that run (loop 80, model
+   25, dco 12, dco_start 40, div2 20), as before this session for the loop and div2. The run also shows
+   that CI's 50 minutes are out of reach with the loop at all three corners on this machine (README,
+   section 4.1).
+
 ## 6. Model bench
 
 1. The charge kicks' phase steps changed by up to 15 % with where the fit window started. Each kick leaves
