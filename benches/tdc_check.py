@@ -28,6 +28,7 @@ import argparse
 import re
 import sys
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -290,6 +291,23 @@ def count_check(time, table, vdd, reads, clk_period, lag=0.2e-9):
     return errors, values
 
 
+# run 2: CK near 1 GHz down the line in sel_ck mode, REF's fall sampling it
+CK_PERIOD = 1.003125e-9
+CLK_PERIOD = 1 / 725e6
+NORM_PASSES = 10
+
+
+def norm_refs():
+    return [2e-9 + 20e-9 * (k + 1) for k in range(NORM_PASSES + 1)]
+
+
+def norm_deck(folder):
+    """Run 2's deck (tdc_norm.sp), clk at 725 MHz."""
+    return spicerun.run_deck("tdc_norm.sp", folder,
+                             dict(tck=f"{CK_PERIOD:.6e}", tclk=f"{CLK_PERIOD:.6e}",
+                                  tstop=f"{norm_refs()[-1] + 12e-9:.5e}"), ["tdc"])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--hold", action="store_true",
@@ -320,8 +338,16 @@ def main(argv=None):
     # FB edges of the deck past the run's end
     params.update({f"fb{k + 1}": f"{t_stop + 20e-9 * (k + 1):.5e}" for k in range(len(delays), FB_EDGES)})
     params.update(tcross=f"{t_cross - 1e-9:.5e}", tstop=f"{t_stop:.5e}")
+    # run 2 (below) needs nothing from run 1, so its deck runs beside run 1's
+    # in the full bench: two cores for the bench's length, the same core time
+    pool = ThreadPoolExecutor(max_workers=1)
+    norm_run = None if args.hold else pool.submit(norm_deck, Path(folder) / "norm")
     sub1 = Path(folder) / "sweep"
-    _, log = spicerun.run_deck("tdc_line.sp", sub1, params, ["tdc"])
+    try:
+        _, log = spicerun.run_deck("tdc_line.sp", sub1, params, ["tdc"])
+    except BaseException:
+        pool.shutdown(wait=True, cancel_futures=True)
+        raise
     mv = meas_values(log)
     time, table = read_waves(sub1 / "waves.txt")
 
@@ -385,6 +411,7 @@ def main(argv=None):
             f"level_margin_min = {min(margins):.3f}", f"hold_droop_max_v = {droop:.4f}",
             f"soft_taps = {soft}", f"midlevel_taps = {midlevel}", f"words = {len(delays)}"]
     if args.hold:
+        pool.shutdown(wait=True)
         print(f"corner: {c['name']} {c['process']} {vdd} V {c['temp']} C (hold only)")
         print("\n".join(held))
         print(f"minutes = {(clock.monotonic() - start) / 60:.2f}")
@@ -446,20 +473,15 @@ def main(argv=None):
         print(f"hazard_window_early_ns = {min(hazard_window):.2f}")
         print(f"hazard_window_late_ns = {max(hazard_window):.2f}")
 
-    # run 2: normalisation with sel_ck, clk at 725 MHz
-    ck_period = 1.003125e-9
-    clk_period = 1 / 725e6
-    passes = 10
-    ref2 = [2e-9 + 20e-9 * (k + 1) for k in range(passes + 1)]
-    sub2 = Path(folder) / "norm"
-    spicerun.run_deck("tdc_norm.sp", sub2,
-                      dict(tck=f"{ck_period:.6e}", tclk=f"{clk_period:.6e}",
-                           tstop=f"{ref2[-1] + 12e-9:.5e}"), ["tdc"])
-    time2, table2 = read_waves(sub2 / "waves.txt")
+    # run 2: normalisation with sel_ck, clk at 725 MHz (started beside run 1)
+    norm_run.result()
+    pool.shutdown(wait=True)
+    ref2 = norm_refs()
+    time2, table2 = read_waves(Path(folder) / "norm" / "waves.txt")
     words = [bits(sample(time2, table2, r + 15e-9)[:TAPS], vdd) for r in ref2]
     spacing, n_spacings = transition_spacing(words)
     count_reads2 = [r + 10e-9 for r in ref2[1:]]
-    count_errors_2, counts2 = count_check(time2, table2, vdd, count_reads2, clk_period)
+    count_errors_2, counts2 = count_check(time2, table2, vdd, count_reads2, CLK_PERIOD)
     # REF's fall samples here, so the flag must be down again at each REF rise
     reads2 = [crossing(time2, table2[:, TAPS + 6], vdd / 2, r - 0.2e-9, r + 0.5e-9) for r in ref2[1:]]
     if None in reads2:
@@ -469,9 +491,9 @@ def main(argv=None):
     print(f"norm_spacing_taps = {spacing:.3f}")
     print(f"norm_spacings = {n_spacings}")
     print(f"norm_half_period_ps = {spacing * tau_ps:.1f}")
-    print(f"ck_half_period_ps = {ck_period / 2 * 1e12:.1f}")
-    print(f"norm_tau_ps = {ck_period / 2 * 1e12 / spacing:.2f}")
-    print(f"norm_err_pct = {abs(spacing * tau_ps / (ck_period / 2 * 1e12) - 1) * 100:.2f}")
+    print(f"ck_half_period_ps = {CK_PERIOD / 2 * 1e12:.1f}")
+    print(f"norm_tau_ps = {CK_PERIOD / 2 * 1e12 / spacing:.2f}")
+    print(f"norm_err_pct = {abs(spacing * tau_ps / (CK_PERIOD / 2 * 1e12) - 1) * 100:.2f}")
     print(f"count_errors = {count_errors_1 + count_errors_2}")
     print(f"count_errors_500mhz = {count_errors_1}")
     print(f"count_errors_725mhz = {count_errors_2}")

@@ -527,11 +527,14 @@ follows dumaq's, both exit statuses are printed, and `make check` fails if eithe
 pass or fail, `.ci/run` lists the last `minutes = ` line of every bench run's log, or says that a run
 printed none, and then each bench's runs, longest run and sum. Every bench prints its whole minutes last.
 
-signoff runs each bench at each corner and mismatch sample as one job on one core, queued in the order of
-the rows that first need it: the locked rows, then the project's own in file order. The project's rows
-put the longest runs first (dco_start, tdc, divm, then the clock-buffer bench's 153 short runs), so the
-short runs fill the cores at the end. Each bench's `minutes` is its run's time-out, over the minutes that a run
-took in CI with the cores full (section 4.1): time-outs of about twice a run's time on a lighter machine
+signoff runs each bench at each corner and mismatch sample as one job, queued in the order of the rows
+that first need it: the locked rows, then the project's own in file order. The project's rows put the
+longest runs first (dco_start, tdc, divm, then the clock-buffer bench's 153 short runs), so the short runs
+fill the cores at the end. The loop bench is the longest path (a preamble of 3 to 7 minutes, then two
+transistor runs of about 21 minutes side by side), so it runs at the normal priority and every other bench
+runs under `nice -n 10`: the loop's runs keep a core each, and the others share what is left and fill in
+after it. Each bench's `minutes` is its run's time-out, over the minutes that a run took in CI, with room
+for a niced bench's wait behind the loop: time-outs of about twice a run's time on a lighter machine
 stopped the loop bench at fast and the div2 bench at fast in CI's run of commit 8eb88e9.
 
 | bench | runs in CI | minutes a run | run |
@@ -554,12 +557,38 @@ and tdc (51) lengthens the loop's own runs.
 
 CI's clean-clone run of commit 8eb88e9, with the vernier mended and the loop at all three corners, took 65
 minutes and ended in FAIL: the loop bench at fast and div2 at fast passed their time-outs (doc/failures.md,
-section 5, item 27; the time-outs are now over that run's minutes). Its spec stage took 55.1 minutes and
-its faults 9.4 (3 of 3 caught). Longest run and core minutes of each bench: loop 46.8 (typ; slow 43.5;
-fast over 50), sum of the two finished 90.3; dco_start 27.2, 79.9; tdc 15.5, 60.2; ckbuf 0.52, 56.1 over
-153 runs; dco 5.8, 45.0; model 11.4, 33.3; div2 3.3 (fast over 8); under the faults, model 7.7 and tdc 9.3.
-With the loop at all three corners CI takes more than 50 minutes on this machine; a CI within 50 needs
-the spec stage's core time cut by about a third (dco_start, ckbuf and tdc are the next places).
+section 5, item 27). Its spec stage took 55.1 minutes and its faults 9.4 (3 of 3 caught). Longest run and
+sum of minutes of each bench: loop 46.8 (typ; slow 43.5; fast over 50), 90.3 for the two that finished;
+dco_start 27.2, 79.9; tdc 15.5, 60.2; ckbuf 0.52, 56.1 over 153 runs; dco 5.8, 45.0; model 11.4, 33.3.
+The loop's transistor runs took 40 minutes there against about 21 alone, and it started 5 minutes late,
+behind the dco bench's nine runs, so the spec stage ended with the loop alone on half the cores.
+
+CI's clean-clone run of commit 7d241be, the first with the loop at priority, passed (SIGNOFF OPEN for both
+configurations) in 58.5 minutes: spec stage 47.7, faults 10.5 (3 of 3 caught; tdc_no_regeneration's tdc
+benches 10.1 to 10.5 minutes a run, fine_dac_top_bit's model benches 8.2 to 8.6). The loop bench took
+23.3, 27.5 and 31.7 minutes at slow, typ and fast, its transistor runs 20.0 and 20.6 at slow, as alone.
+The niced benches waited behind it: dco_start 36.7 to 38.7 minutes a run, model 25.5 to 25.9, tdc 12.9
+to 14.2, dco up to 6.3, ckbuf at most 0.47, and div2 up to 21.1 beside the dumaq run; the clock-buffer
+bench's short runs filled the last 12 minutes of the spec stage. Since then the tdc bench runs its
+normalisation deck beside its line deck (the same core time), so that its three runs under
+tdc_no_regeneration no longer end the faults stage 2 minutes after the model benches. By hand at typ with that change, the bench printed the same 42 figures as in CI's run of 7d241be, in
+7.96 minutes (user CPU 10.2 minutes).
+
+CI's time on 8 cores is now set by the core time of what it runs. User CPU minutes of one run at typ, by
+hand at commit 5acd617 (five benches side by side): dco_start 14.6, model 12.2, tdc 8.8, dco 3.7, divm 0.9,
+ckbuf 0.28, and about 48 for the loop at a corner (two transistor runs of about 21 and a preamble of about
+6, from runs by hand). Over the runs CI makes, that is about 345 core minutes in the spec stage (loop 144,
+dco_start 44, ckbuf 43, model 37, tdc 35, dco 33, div2 5, divm 3, logic 1) and about 63 under the faults
+(three tdc and three model benches): 408 core minutes, or 51 minutes of 8 cores at full use before the
+installation and the stages' tails. A CI within 50 minutes would need about a fifth of that work cut, and
+with every row run at every corner where it runs today no such cut is left: the DCO's drift rows need
+their 2 us at 50 steps a DCO period (at 25 steps dco_start read a drift after enable of 184 ppm at typ,
+against 11.1); the clock-buffer bench's mismatch rows need their 150 samples, and a window starting at
+32 ns instead of 48 moves a sample's quad_err_ps by up to 0.7 ps at slow; the loop's transistor runs
+start in lock only once the DCO has settled after en and the band's setting, which the deck's trim of
+the fine code waits for: at slow its frequency was still 360 ppm low 140 ns into the run and came within
+100 ppm only after 160 ns (the locked run at slow in CI's run of commit 5acd617), so a trim three REF
+cycles earlier would save about a tenth of those runs at typ and fast and nothing at slow. `signoff/pending` lists this as ci_time.
 
 The clock-buffer bench steps at most 10 ps (100 steps a period of its 1 GHz input) instead of 5 ps.
 Against 5 ps steps, in the nine runs compared (typ without mismatch, samples 1 and 2 at typ, and sample 1
