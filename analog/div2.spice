@@ -23,9 +23,6 @@ XMdmcp   dm2    dm1    vdd    vdd  sg13_lv_pmos  w=1.75u l=0.13u as=0.5075p  ad=
 XMdmln   dm3    dm2    vss    vss  sg13_lv_nmos  w=1.2u  l=0.13u as=0.348p   ad=0.348p   ps=2.98u   pd=2.98u           $ stands for the TDC's ck input
 XMdmlp   dm3    dm2    vdd    vdd  sg13_lv_pmos  w=1.75u l=0.13u as=0.5075p  ad=0.5075p  ps=4.08u   pd=4.08u
 
-* wire loads
-XCi      i      vss    cparasitic c=5f  $ about 50 um of Metal2 to the output buffer at 0.1 fF/um
-XCq      q      vss    cparasitic c=5f  $ about 50 um of Metal2 to the output buffer at 0.1 fF/um
-XCib     ib     vss    cparasitic c=5f  $ about 50 um of Metal2 to the output buffer at 0.1 fF/um
-XCqb     qb     vss    cparasitic c=5f  $ about 50 um of Metal2 to the output buffer at 0.1 fF/um
+* The phases' wires to the output buffers lie outside the drawn block: the
+* assembly carries them.
 .ends div2
