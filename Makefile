@@ -33,7 +33,7 @@ test: $(REQS)
 CORES      ?= $(shell echo $$(( $$(nproc) + 1 )))
 DIV2_CORES ?= 1
 
-signoff: $(REQS)
+signoff: $(REQS) layout
 	@echo "---- signoff/pending"
 	@cat signoff/pending
 	@mkdir -p build
@@ -45,6 +45,22 @@ signoff: $(REQS)
 	cat build/signoff-div2.out; \
 	echo "---- exit status: signoff/dumaq.toml $$dumaq_status, signoff/div2.toml $$div2_status"; \
 	test $$dumaq_status -eq 0 && test $$div2_status -eq 0
+
+# ------------------------------------------------------------------------------
+# Layout: div2 drawn from its script, the GDS in build/ only
+# ------------------------------------------------------------------------------
+.PHONY: layout layout-png
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: build/layout/div2.gds
+
+build/layout/div2.gds: layout/div2.py
+	@mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/div2.py
+
+# generates doc/div2_layout.png from the GDS
+layout-png: build/layout/div2.gds
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/div2_png.py
 
 # ------------------------------------------------------------------------------
 # Main job: the whole transistor loop at one corner, or at all three

@@ -1,0 +1,558 @@
+# ==============================================================================
+# div2.py  --  layout of div2 with its clock buffer and latches
+# ==============================================================================
+# klayout -zz -r layout/div2.py, with KLAYOUT_PATH at the kit's klayout folder.
+# Writes build/layout/div2.gds (DIV2_GDS overrides it).
+#
+# Every row is an NMOS row under a PMOS row. Each row feeds two channels of
+# horizontal Metal3 tracks: sources and drains on one side, gates on the other,
+# reached by vertical Metal2 stubs; Metal4 verticals join a net's tracks across
+# channels and rows. Sources on a rail reach its tap strip on Metal1.
+import os
+
+import pya
+
+OUT = os.environ.get("DIV2_GDS", "build/layout/div2.gds")
+
+ly = pya.Layout()
+ly.dbu = 0.001
+ly.technology_name = "sg13g2"
+top = ly.create_cell("div2")
+
+LAYER = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
+         "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
+         "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0)}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+SPACE = {"Metal1": 180, "Metal2": 210, "Metal3": 210, "Metal4": 210, "Metal5": 210}
+drawn = {name: [] for name in METALS}   # (net, box) of every wire, for the short check at the end
+
+
+def rect(layer, x0, y0, x1, y1, net=None):
+    b = pya.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+    top.shapes(ly.layer(*LAYER[layer])).insert(b)
+    if net is not None and layer in drawn:
+        drawn[layer].append((net, b))
+
+
+def via(level, x, y, net):
+    """A via from Metal{level} to the metal above, with pads of both metals' least area."""
+    rect(f"Via{level}", x - 95, y - 95, x + 95, y + 95)
+    rect(METALS[level - 1], x - 195, y - 195, x + 195, y + 195, net)
+    rect(METALS[level], x - 195, y - 195, x + 195, y + 195, net)
+
+
+def stub(x, ya, yb, toward, net):
+    """A vertical Metal2 stub from ya to yb (0.05 end caps), stretched toward its device to Metal2's least area."""
+    lo, hi = min(ya, yb) - 145, max(ya, yb) + 145
+    if hi - lo < 720:
+        if toward > 0:
+            hi = lo + 720
+        else:
+            lo = hi - 720
+    rect("Metal2", x - 100, lo, x + 100, hi, net)
+
+
+def stack(x, y, lo, hi, net):
+    for level in range(lo, hi):
+        via(level, x, y, net)
+
+
+def pcell(name, params, x, y, rot=0):
+    cell = ly.create_cell(name, "SG13_dev", params)
+    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(rot, False, x, y)))
+    return cell
+
+
+def um(nm):
+    return f"{nm / 1000:g}u"
+
+
+# ------------------------------------------------------------------------------
+# Rows and channels
+# ------------------------------------------------------------------------------
+PITCH = 500          # Metal3 track pitch
+GAP = 300            # Activ gap between devices: stubs of neighbours 0.6 um apart
+RAIL_GAP = 700       # outermost track to its tap strip
+tracks = {}          # (channel, net): y
+points = {}          # (channel, net): [x of each via onto the track]
+
+
+class Row:
+    """An NMOS row under a PMOS row, with their four channels and two tap strips.
+
+    chan: {"nsd": [...], "ng": [...], "pg": [...], "psd": [...]}, each channel's
+    nets from the row outwards (nsd and ng from the NMOS row, pg and psd from
+    the PMOS row)."""
+
+    def __init__(self, name, y, nmax, pmax, chan, x0, x1):
+        self.name, self.x0, self.x1 = name, x0, x1
+        self.ptap = y                                    # bottom of the ptap strip
+        nsd = chan.get("nsd", [])
+        base = y + 1000 + RAIL_GAP                       # outermost N source/drain track
+        for k, net in enumerate(reversed(nsd)):
+            self.set("nsd", net, base + k * PITCH)
+        self.yn = base + max(len(nsd) - 1, 0) * PITCH + 700   # NMOS active bottom
+        ng = chan.get("ng", [])
+        first = self.yn + nmax + 1000
+        for k, net in enumerate(ng):
+            self.set("ng", net, first + k * PITCH)
+        pg = chan.get("pg", [])
+        last = first + max(len(ng) - 1, 0) * PITCH + 800   # first P gate track, from below
+        for k, net in enumerate(reversed(pg)):
+            self.set("pg", net, last + k * PITCH)
+        self.yp = last + max(len(pg) - 1, 0) * PITCH + 1000    # PMOS active bottom
+        psd = chan.get("psd", [])
+        base = self.yp + pmax + 850
+        for k, net in enumerate(psd):
+            self.set("psd", net, base + k * PITCH)
+        self.ntap = base + max(len(psd) - 1, 0) * PITCH + RAIL_GAP   # bottom of the ntap strip
+        self.top = self.ntap + 1000 + 240
+        # tap strips: the rails (Metal1 of the kit's tap cells)
+        pcell("ptap1", {"w": um(x1 - x0), "l": "1u"}, x0, self.ptap)
+        pcell("ntap1", {"w": um(x1 - x0), "l": "1u"}, x0, self.ntap)
+        drawn["Metal1"].append(("vss", pya.Box(x0 + 160, self.ptap + 30, x1 - 160, self.ptap + 970)))
+        drawn["Metal1"].append(("vdd", pya.Box(x0 + 160, self.ntap + 30, x1 - 160, self.ntap + 970)))
+        # one well over the PMOS row, its gate pads and its channel, joined to the ntap's
+        rect("NWell", x0 - 240, self.yp - 900, x1 + 240, self.ntap + 500)
+
+    def set(self, chan, entry, y):
+        """A track's nets: one, or a tuple of nets whose spans do not overlap."""
+        for net in (entry if isinstance(entry, tuple) else (entry,)):
+            tracks[(self.name + chan, net)] = y
+
+    def track(self, chan, net):
+        return tracks[(self.name + chan, net)]
+
+
+def mos(row, kind, x, fw, l, stripes, gate):
+    """One kit transistor at x (Activ's left edge), fingers fw wide.
+
+    stripes: the net of each source/drain stripe from left to right (so a
+    mirrored device lists them reversed); gate: the gate's net. A stripe on
+    the row's rail goes to its tap on Metal1; others go by Metal2 to their
+    track. A device whose every net is the rail is a dummy: its gate is tied
+    to its first stripe on Metal1."""
+    ng = len(stripes) - 1
+    rail = "vss" if kind == "n" else "vdd"
+    y0 = row.yn if kind == "n" else row.yp
+    pcell("nmos" if kind == "n" else "pmos", {"w": um(fw * ng), "l": um(l), "ng": ng}, x, y0)
+    step = 380 + l
+    yt = y0 + fw
+    for i, net in enumerate(stripes):
+        c = x + 150 + i * step
+        drawn["Metal1"].append((net, pya.Box(c - 80, y0, c + 80, yt)))
+        if net == rail:
+            if kind == "n":
+                rect("Metal1", c - 80, row.ptap + 500, c + 80, y0 + 10, net)
+            else:
+                rect("Metal1", c - 80, yt - 10, c + 80, row.ntap + 500, net)
+            continue
+        if kind == "n":
+            yv, ytr = y0 - 100, row.track("nsd", net)
+        else:
+            yv, ytr = yt + 100, row.track("psd", net)
+        rect("Metal1", c - 130, yv - 150, c + 130, yv + 150, net)
+        rect("Via1", c - 95, yv - 95, c + 95, yv + 95)
+        stub(c, yv, ytr, 1 if kind == "n" else -1, net)
+        rect("Via2", c - 95, ytr - 95, c + 95, ytr + 95)
+        points.setdefault((row.name + ("nsd" if kind == "n" else "psd"), net), []).append(c)
+    dummy = all(net == rail for net in stripes) and gate == rail
+    half = max(150, l // 2)
+    for j in range(ng):
+        g = x + 150 + 80 + 110 + j * step + l // 2      # gate centre
+        if kind == "n":
+            p0, p1 = yt, yt + 500                     # poly from the active to the pad's top
+            pad = (yt + 200, yt + 500)
+        else:
+            p0, p1 = y0 - 500, y0
+            pad = (y0 - 500, y0 - 200)
+        rect("GatPoly", g - l // 2, p0, g + l // 2, p1)
+        rect("GatPoly", g - half, pad[0], g + half, pad[1])
+        yc = (pad[0] + pad[1]) // 2
+        rect("Cont", g - 80, yc - 80, g + 80, yc + 80)
+        # the Metal1 pad reaches 60 nm past the poly pad, for Metal1's least area
+        m1 = (pad[0], pad[1] + 60) if kind == "n" else (pad[0] - 60, pad[1])
+        rect("Metal1", g - 130, m1[0], g + 130, m1[1], gate)
+        if dummy:
+            s = x + 150                                 # tie the gate to the first stripe
+            if kind == "n":
+                rect("Metal1", s - 80, yt - 10, s + 80, pad[1], gate)
+                rect("Metal1", s - 80, pad[0], g, pad[1], gate)
+            else:
+                rect("Metal1", s - 80, pad[0], s + 80, y0 + 10, gate)
+                rect("Metal1", s - 80, pad[0], g, pad[1], gate)
+            continue
+        rect("Via1", g - 95, yc - 95, g + 95, yc + 95)
+        chan = "ng" if kind == "n" else "pg"
+        ytr = row.track(chan, gate)
+        stub(g, yc, ytr, -1 if kind == "n" else 1, gate)
+        rect("Via2", g - 95, ytr - 95, g + 95, ytr + 95)
+        points.setdefault((row.name + chan, gate), []).append(g)
+    return x + 300 + ng * step
+
+
+def place(row, kind, x, devices):
+    """Devices side by side from x, each (finger width, l, stripes, gate); returns the right end."""
+    for fw, l, stripes, gate in devices:
+        x = mos(row, kind, x, fw, l, stripes, gate) + GAP
+    return x - GAP
+
+
+def width(devices):
+    return sum(300 + (len(s) - 1) * (380 + l) for _, l, s, _ in devices) + GAP * (len(devices) - 1)
+
+
+def mirrored(devices, names=None):
+    """The same devices in the opposite order, each drawn mirrored, with nets renamed."""
+    names = names or {}
+    return [(fw, l, [names.get(n, n) for n in reversed(s)], names.get(g, g)) for fw, l, s, g in reversed(devices)]
+
+
+def vertical(net, x, ends):
+    """A Metal4 line at x joining the net's tracks at the given (row, channel) ends, or y values."""
+    ys = []
+    for end in ends:
+        if isinstance(end, int):
+            ys.append(end)
+            continue
+        row, chan = end
+        y = row.track(chan, net)
+        rect("Via3", x - 95, y - 95, x + 95, y + 95)
+        rect("Metal4", x - 105, y - 145, x + 105, y + 145, net)
+        points.setdefault((row.name + chan, net), []).append(x)
+        ys.append(y)
+    rect("Metal4", x - 100, min(ys) - 145, x + 100, max(ys) + 145, net)
+
+
+def to_rail(net, x, row, chan):
+    """A gate track on a supply: Metal4 from the track to the row's tap strip."""
+    rail = (row.ptap if net == "vss" else row.ntap) + 500
+    stack(x, rail, 1, 4, net)
+    vertical(net, x, [(row, chan), rail])
+
+
+def draw_tracks():
+    for (chan, net), xs in points.items():
+        y = tracks[(chan, net)]
+        x0, x1 = min(xs) - 145, max(xs) + 145
+        if x1 - x0 < 800:
+            x0, x1 = (x0 + x1) // 10 * 5 - 400, (x0 + x1) // 10 * 5 + 400
+        rect("Metal3", x0, y - 100, x1, y + 100, net)
+
+
+# ------------------------------------------------------------------------------
+# Block outline and common devices
+# ------------------------------------------------------------------------------
+X0, X1 = -26400, 26400          # every row's tap strips span the block
+L = 130
+
+
+def dummy(kind, fw, l=L):
+    rail = "vss" if kind == "n" else "vdd"
+    return (fw, l, [rail, rail], rail)
+
+
+def centred(row, kind, devices, shift=0):
+    """Place a row's devices centred on x = shift."""
+    return place(row, kind, shift - width(devices) // 20 * 10, devices)
+
+
+# ------------------------------------------------------------------------------
+# Duty corrector's resistors and capacitors (bottom)
+# ------------------------------------------------------------------------------
+# Resistors lie across the block, one above the other, each 38.46 um of rppd
+# (Rz as three in series). CK's filter pair and CKB's are interleaved as
+# Rg1 Rf1 Rf2 Rg2, so the two averages that the corrector compares share a
+# centroid; a shorted dummy strip closes the stack at each end.
+RLEN = 38460
+RPITCH = 1500
+R_BASE = 1240 + 800
+R_ROWS = ["dummy", "rz3", "rz2", "rz1", "rg1", "rf1", "rf2", "rg2", "dummy"]
+R_ENDS = {"rz3": ("rz2", "o1"), "rz2": ("rz2", "rz1"), "rz1": ("cz", "rz1"), "rg1": ("ckf", "ckr"),
+          "rf1": ("ckp", "ckr"), "rf2": ("ckbr", "ckn"), "rg2": ("ckbr", "ckbf"), "dummy": ("vss", "vss")}
+HEAD = RLEN // 2 + 280          # centre of each head's Metal1, either side
+rmid = {}                       # resistor: y of its centre line
+pcell("ptap1", {"w": um(X1 - X0), "l": "1u"}, X0, 0)
+drawn["Metal1"].append(("vss", pya.Box(X0 + 160, 30, X1 - 160, 970)))
+for k, name in enumerate(R_ROWS):
+    y = R_BASE + k * RPITCH
+    pcell("rppd", {"w": "0.5u", "l": um(RLEN), "b": 0}, RLEN // 2, y, rot=1)
+    rmid[name if name != "dummy" else f"dummy{k}"] = y + 250
+    for side, net in zip((-1, 1), R_ENDS[name]):
+        drawn["Metal1"].append((net, pya.Box(side * HEAD - 150, y + 20, side * HEAD + 150, y + 480)))
+R_TOP = R_BASE + (len(R_ROWS) - 1) * RPITCH + 700
+
+
+def heads_joined(net, side, a, b):
+    """Metal1 between the heads of two neighbouring resistors on one side."""
+    x = side * HEAD
+    rect("Metal1", x - 150, rmid[a], x + 150, rmid[b], net)
+
+
+heads_joined("rz1", 1, "rz2", "rz1")
+heads_joined("rz2", -1, "rz3", "rz2")
+heads_joined("ckr", 1, "rg1", "rf1")
+heads_joined("ckbr", -1, "rf2", "rg2")
+# the dummies' heads: the lower to the tap strip under the stack, the upper to the amplifier row's
+for side in (-1, 1):
+    rect("Metal1", side * HEAD - 150, 500, side * HEAD + 150, rmid["dummy0"], "vss")
+
+# MIM capacitors over the resistor stack (Metal5 and TopMetal1 only)
+CC = 8940                       # Cc, 120 fF: integrator, vc on top, cz below
+CD = 5770                       # Cd1, 50 fF: across the filter's pair, ckr on top, ckbr below
+CC_X, CC_Y = -15000, R_BASE + 1600
+CD_X, CD_Y = 7000, R_BASE + 4500
+pcell("cmim", {"w": um(CC), "l": um(CC)}, CC_X, CC_Y)
+pcell("cmim", {"w": um(CD), "l": um(CD)}, CD_X, CD_Y)
+drawn["Metal5"].append(("cz", pya.Box(CC_X - 600, CC_Y - 600, CC_X + CC + 600, CC_Y + CC + 600)))
+drawn["Metal5"].append(("ckbr", pya.Box(CD_X - 600, CD_Y - 600, CD_X + CD + 600, CD_Y + CD + 600)))
+
+
+def top_plate(net, x, y, size):
+    """TopMetal1 from a MIM's top plate to a TopVia1 on a Metal5 island beside it; returns the island's via point."""
+    tx = x + size + 600 + 1400                  # TopVia1 centre, clear of the bottom plate
+    ty = y + size // 2
+    rect("TopMetal1", x + size // 2, ty - 820, tx + 820, ty + 820)
+    rect("TopVia1", tx - 210, ty - 210, tx + 210, ty + 210)
+    rect("Metal5", tx - 310, ty - 310, tx + 310 + 600, ty + 310, net)
+    via(4, tx + 600, ty, net)
+    return tx + 600, ty
+
+
+def path(layer, net, pts):
+    """A 0.2 um wire through the points, each leg horizontal or vertical."""
+    for (xa, ya), (xb, yb) in zip(pts, pts[1:]):
+        rect(layer, min(xa, xb) - 100, min(ya, yb) - 100, max(xa, xb) + 100, max(ya, yb) + 100, net)
+
+
+# ------------------------------------------------------------------------------
+# Amplifier of the duty corrector
+# ------------------------------------------------------------------------------
+# The input pair is four fingers each, ABBA ABBA, with dummies of the same
+# size at the row's ends; the mirror loads are ABBA too.
+AMP = Row("amp", R_TOP + 600, 4000, 2500, {
+    "nsd": ["tl", "m", "o1", "nb", "vc"],
+    "ng": ["ckbf", "ckf", "nb", "vdd"],
+    "pg": ["m", "o1"],
+    "psd": ["m", "o1", "nb", "vc"]}, X0, X1)
+A = (4000, 2000, ["tl", "m"], "ckbf")          # XMo1: m, gate ckbf
+B = (4000, 2000, ["tl", "o1"], "ckf")          # XMo2: o1, gate ckf
+pair = [A, mirrored([B])[0], B, mirrored([A])[0]]
+amp_n = [dummy("n", 4000, 2000)] + pair + pair + [dummy("n", 4000, 2000)]
+tail_n = [dummy("n", 1000, 2000), (1000, 2000, ["vc", "vss"], "nb"), (1000, 2000, ["vss", "nb"], "nb"),
+          (1000, 2000, ["vss", "vc"], "nb"), (300, 6000, ["tl", "vss"], "vdd"), dummy("n", 1000, 2000)]
+right = centred(AMP, "n", amp_n + tail_n)
+amp_p = [dummy("p", 1000, 2000), (1000, 2000, ["m", "vdd"], "m"), (1000, 2000, ["vdd", "o1"], "m"),
+         (1000, 2000, ["o1", "vdd"], "m"), (1000, 2000, ["vdd", "m"], "m"),
+         (2000, 2000, ["vdd", "nb"], "m"), (2500, 1000, ["vc", "vdd"], "o1"), dummy("p", 1000, 2000)]
+centred(AMP, "p", amp_p)
+
+# ------------------------------------------------------------------------------
+# Clock buffer and the CK copy (middle)
+# ------------------------------------------------------------------------------
+# CK's driver, keeper and copy on the left, CKB's driver, keeper and dummy
+# chain mirrored on the right, so CK and CKB see the same drains, gates and
+# wire; the input stage and the splitter sit between them.
+CKB_ROW = Row("ck", AMP.top + 600, 2400, 2150, {
+    "nsd": [("ck1", "y", "dm1"), ("ckp", "ckn"), ("p1", "t1", "dm2"), ("ck", "x", "dn", "dm3")],
+    "ng": [("ck1", "y", "dm2"), "ckp", "t1", "p1", "ckn", ("in", "x", "vc", "vdd", "dm1")],
+    "pg": [("ck1", "y", "dm2"), "ckp", "t1", "p1", "ckn", ("in", "x", "vc", "vss", "dm1")],
+    "psd": [("ck1", "y", "dm1"), ("ckp", "ckn"), ("p1", "t1", "dm2"), ("ck", "x", "up", "dm3")]}, X0, X1)
+ck_n = [dummy("n", 1200), (1200, L, ["ck", "vss"], "ck1"), (600, L, ["vss", "ck1"], "ckp"),
+        (1200, L, ["vss", "ckp", "vss"], "p1"), (600, L, ["ckp", "vss"], "ckn"),
+        (1200, L, ["vss", "p1"], "y"), (400, L, ["p1", "vss"], "t1"),
+        (1200, L, ["vss", "x"], "in"), (1200, L, ["y", "vss"], "x"), (1200, L, ["y", "dn"], "x"), (1200, L, ["dn", "vss"], "vc"),
+        (400, L, ["vss", "t1"], "p1"), (1200, L, ["t1", "y"], "vdd"),
+        (600, L, ["vss", "ckn"], "ckp"), (1200, L, ["vss", "ckn", "vss"], "t1"), (600, L, ["dm1", "vss"], "ckn"),
+        (1200, L, ["vss", "dm2"], "dm1"), (1200, L, ["dm3", "vss"], "dm2"), dummy("n", 1200)]
+ck_p = [dummy("p", 1750), (1750, L, ["ck", "vdd"], "ck1"), (900, L, ["vdd", "ck1"], "ckp"),
+        (1750, L, ["vdd", "ckp", "vdd"], "p1"), (900, L, ["ckp", "vdd"], "ckn"),
+        (1750, L, ["vdd", "p1"], "y"), (600, L, ["p1", "vdd"], "t1"),
+        (1750, L, ["vdd", "x"], "in"), (2150, L, ["y", "vdd"], "x"), (2000, L, ["y", "up"], "x"), (2000, L, ["up", "vdd"], "vc"),
+        (600, L, ["vdd", "t1"], "p1"), (1750, L, ["t1", "y"], "vss"),
+        (900, L, ["vdd", "ckn"], "ckp"), (1750, L, ["vdd", "ckn", "vdd"], "t1"), (900, L, ["dm1", "vdd"], "ckn"),
+        (1750, L, ["vdd", "dm2"], "dm1"), (1750, L, ["dm3", "vdd"], "dm2"), dummy("p", 1750)]
+centred(CKB_ROW, "n", ck_n)
+centred(CKB_ROW, "p", ck_p)
+
+# ------------------------------------------------------------------------------
+# The latches: master left, slave right, mirrored about x = 0 (top)
+# ------------------------------------------------------------------------------
+# Each latch's pairs (data gates, hold gates, inverters of the two sides) are
+# common-centroid in one row: side a's fingers at the latch's ends, side b's in
+# its middle, so a gradient along the row moves both sides of every pair alike.
+N_DAT, N_INV, N_HOLD = 800, 1000, 500           # fingers: each latch device in two halves
+P_DAT, P_INV, P_HOLD = 1200, 1500, 750
+
+
+def latch_half(kind, d, db, ck, ckb, q, qb, a, ab):
+    """One half of a latch row, left to right: side a then side b."""
+    if kind == "n":
+        return [(N_DAT, L, [d, a], ck), (N_HOLD, L, [a, q], ckb), (N_INV, L, ["vss", qb], a),
+                (N_INV, L, [q, "vss"], ab), (N_HOLD, L, [qb, ab], ckb), (N_DAT, L, [ab, db], ck)]
+    return [(P_DAT, L, [d, a], ckb), (P_HOLD, L, [a, q], ck), (P_INV, L, ["vdd", qb], a),
+            (P_INV, L, [q, "vdd"], ab), (P_HOLD, L, [qb, ab], ck), (P_DAT, L, [ab, db], ckb)]
+
+
+def latch_row(kind, d, db, ck, ckb, q, qb, a, ab):
+    half = latch_half(kind, d, db, ck, ckb, q, qb, a, ab)
+    return half + mirrored(half)
+
+
+MASTER = dict(d="qb", db="q", ck="ckp", ckb="ckn", q="i", qb="ib", a="ma", ab="mab")
+SLAVE = dict(d="i", db="ib", ck="ckn", ckb="ckp", q="q", qb="qb", a="sa", ab="sab")
+SLAVE_OF = {MASTER[k]: SLAVE[k] for k in MASTER}
+
+CENTRE = 1400         # half the gap between the latches: room for the CK and CKB lines
+LAT = Row("lat", CKB_ROW.top + 600, N_INV, P_INV, {
+    "nsd": ["ib", ("ma", "sab"), "i", "q", ("mab", "sa"), "qb"],
+    "ng": ["ckp", ("ma", "sab"), ("mab", "sa"), "ckn"],
+    "pg": ["ckn", ("mab", "sa"), ("ma", "sab"), "ckp"],
+    "psd": ["qb", ("mab", "sa"), "q", "i", ("ma", "sab"), "ib"]}, X0, X1)
+# The master's a shares a track with the slave's ab, and the master's ab with
+# the slave's a: mirrored about x = 0 the track order then maps onto itself,
+# so I and Q, IB and QB, CK and CKB have mirror-image neighbours; no phase
+# runs beside its complement. The PMOS side takes the NMOS side's order
+# reversed, so each pair's stubs add up to the same length.
+
+for kind, fw in (("n", N_INV), ("p", P_INV)):
+    left = [dummy(kind, fw)] + latch_row(kind, **MASTER)
+    place(LAT, kind, -CENTRE - width(left), left)
+    place(LAT, kind, CENTRE, mirrored(left, SLAVE_OF))
+LAT_LEFT = -CENTRE - width([dummy("n", N_INV)] + latch_row("n", **MASTER))    # the master's outer end
+
+# ------------------------------------------------------------------------------
+# Lines between channels and rows (Metal4)
+# ------------------------------------------------------------------------------
+BLOCK_TOP = LAT.top
+ALL = ("nsd", "ng", "pg", "psd")
+# CK and CKB: a symmetric pair from the filter's resistors up to the latches
+CK_X = 700
+vertical("ckp", -CK_X, [rmid["rf1"], (CKB_ROW, "nsd"), (CKB_ROW, "ng"), (CKB_ROW, "pg"), (CKB_ROW, "psd"),
+                        (LAT, "ng"), (LAT, "pg")])
+vertical("ckn", CK_X, [rmid["rf2"], (CKB_ROW, "nsd"), (CKB_ROW, "ng"), (CKB_ROW, "pg"), (CKB_ROW, "psd"),
+                       (LAT, "ng"), (LAT, "pg")])
+# each latch's inner nodes: one line each near the latch's middle, mirrored
+MID = (LAT_LEFT - CENTRE) // 2
+for net, x in (("ma", MID - 300), ("mab", MID + 300)):
+    vertical(net, x, [(LAT, c) for c in ALL])
+    vertical(SLAVE_OF[net], -x, [(LAT, c) for c in ALL])
+# the clock buffer's nodes, each on one line through the row's channels
+for net, x, chans in (("ck", -10200, ("nsd", "psd")), ("ck1", -8700, ALL), ("p1", -5100, ALL), ("y", -3900, ALL),
+                      ("in", -2400, ("ng", "pg")), ("x", -1500, ALL), ("t1", 4600, ALL),
+                      ("dm1", 7600, ALL), ("dm2", 9000, ALL), ("dm3", 9900, ("nsd", "psd"))):
+    vertical(net, x, [(CKB_ROW, c) for c in chans])
+to_rail("vdd", 2600, CKB_ROW, "ng")             # the always-on gate of the splitter's pass pair
+to_rail("vss", 3400, CKB_ROW, "pg")
+to_rail("vdd", 18700, AMP, "ng")                # the amplifier's tail, gate on vdd
+# the amplifier's nodes
+vertical("m", -5500, [(AMP, "nsd"), (AMP, "pg"), (AMP, "psd")])
+vertical("nb", 10000, [(AMP, "nsd"), (AMP, "ng"), (AMP, "psd")])
+
+# the duty corrector's loop: vc from the integrator's capacitor to the amplifier's output and the mid stage
+cc_top = top_plate("vc", CC_X, CC_Y, CC)
+via(3, *cc_top, "vc")
+path("Metal3", "vc", [cc_top, (1700, cc_top[1])])
+via(3, 1700, cc_top[1], "vc")
+vertical("vc", 1700, [cc_top[1], (AMP, "nsd"), (AMP, "psd"), (CKB_ROW, "ng"), (CKB_ROW, "pg")])
+# o1 from the integrator's zero resistor to the amplifier
+o1_head = (HEAD, rmid["rz3"])
+stack(*o1_head, 1, 3, "o1")
+path("Metal3", "o1", [o1_head, (2800, o1_head[1])])
+via(3, 2800, o1_head[1], "o1")
+vertical("o1", 2800, [o1_head[1], (AMP, "nsd"), (AMP, "pg"), (AMP, "psd")])
+# cz: the zero resistor to the capacitor's bottom plate
+stack(-HEAD, rmid["rz1"], 1, 3, "cz")
+stack(CC_X, rmid["rz1"], 3, 5, "cz")
+path("Metal3", "cz", [(-HEAD, rmid["rz1"]), (CC_X, rmid["rz1"])])
+# the filter: CK and CKB in, the averages out to the amplifier's gates
+for net, side, row in (("ckp", -1, "rf1"), ("ckn", 1, "rf2")):
+    stack(side * HEAD, rmid[row], 1, 3, net)
+    via(3, side * CK_X, rmid[row], net)
+    path("Metal3", net, [(side * HEAD, rmid[row]), (side * CK_X, rmid[row])])
+for net, side, row in (("ckf", -1, "rg1"), ("ckbf", 1, "rg2")):
+    stack(side * HEAD, rmid[row], 1, 4, net)
+    vertical(net, side * HEAD, [rmid[row], (AMP, "ng")])
+stack(-HEAD, rmid["rg2"], 1, 3, "ckbr")
+stack(CD_X, rmid["rg2"], 3, 5, "ckbr")
+path("Metal3", "ckbr", [(-HEAD, rmid["rg2"]), (CD_X, rmid["rg2"])])
+cd_top = top_plate("ckr", CD_X, CD_Y, CD)
+via(3, cd_top[0], rmid["rf1"], "ckr")
+rect("Metal4", cd_top[0] - 100, rmid["rf1"] - 145, cd_top[0] + 100, cd_top[1] + 145, "ckr")
+stack(HEAD, rmid["rf1"], 1, 3, "ckr")
+path("Metal3", "ckr", [(cd_top[0], rmid["rf1"]), (HEAD, rmid["rf1"])])
+# the upper dummy resistor's heads to the amplifier row's tap strip
+for side in (-1, 1):
+    rect("Metal1", side * HEAD - 150, rmid["dummy8"], side * HEAD + 150, AMP.ptap + 500, "vss")
+
+# ------------------------------------------------------------------------------
+# Supplies: every tap strip joined by Metal4 at both edges
+# ------------------------------------------------------------------------------
+RAILS = {"vss": [500] + [row.ptap + 500 for row in (AMP, CKB_ROW, LAT)],
+         "vdd": [row.ntap + 500 for row in (AMP, CKB_ROW, LAT)]}
+for net, inset in (("vss", 400), ("vdd", 1100)):
+    for x in (X0 + inset, X1 - inset):
+        for y in RAILS[net]:
+            stack(x, y, 1, 4, net)
+        vertical(net, x, RAILS[net])
+
+# the four phases leave at the top edge from the latches' outer ends, mirrored,
+# each line as long as the others: from the outermost output track to the edge
+EXIT = -LAT_LEFT + 700
+LOWEST = min(LAT.track("nsd", n) for n in ("i", "ib", "q", "qb"))
+OUTS = {"i": -EXIT, "ib": -EXIT + 1500, "qb": EXIT - 1500, "q": EXIT}
+vertical("i", OUTS["i"], [(LAT, "nsd"), (LAT, "psd"), LOWEST, BLOCK_TOP])
+vertical("ib", OUTS["ib"], [(LAT, "nsd"), (LAT, "psd"), LOWEST, BLOCK_TOP])
+vertical("qb", OUTS["qb"], [(LAT, "nsd"), (LAT, "psd"), LOWEST, BLOCK_TOP])
+vertical("q", OUTS["q"], [(LAT, "nsd"), (LAT, "psd"), LOWEST, BLOCK_TOP])
+# ------------------------------------------------------------------------------
+# Ports: labels on metal in the top cell
+# ------------------------------------------------------------------------------
+LABEL = {"Metal1": (8, 25), "Metal3": (30, 25), "Metal4": (50, 25)}
+
+
+def label(net, layer, x, y):
+    top.shapes(ly.layer(*LABEL[layer])).insert(pya.Text(net, x, y))
+
+
+# in (from the DCO) and ck (to the TDC) leave at the left edge on their tracks
+for net, chan in (("in", "ng"), ("ck", "nsd")):
+    points[("ck" + chan, net)].append(X0 + 145)
+    label(net, "Metal3", X0 + 200, CKB_ROW.track(chan, net))
+for net, x in OUTS.items():
+    label(net, "Metal4", x, BLOCK_TOP - 200)
+label("vdd", "Metal1", 0, LAT.ntap + 500)
+label("vss", "Metal1", 0, 500)
+
+draw_tracks()
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+
+def check_shorts():
+    """No two nets' wires closer than their metal's spacing (the drawing's own check)."""
+    bad = 0
+    for layer, shapes in drawn.items():
+        nets = {}
+        for net, b in shapes:
+            nets.setdefault(net, pya.Region()).insert(b)
+        names = sorted(nets)
+        for i, a in enumerate(names):
+            for b in names[i + 1:]:
+                pairs = nets[a].merged().separation_check(nets[b].merged(), SPACE[layer])
+                touching = nets[a].merged() & nets[b].merged()
+                if pairs.count() or not touching.is_empty():
+                    bad += 1
+                    where = (touching.bbox() if not touching.is_empty() else pairs.bbox())
+                    print(f"short or too close on {layer}: {a} and {b} near {where}")
+    return bad
+
+
+bad = check_shorts()
+if bad:
+    raise RuntimeError(f"{bad} pairs of nets too close; no GDS written")
+os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
+ly.write(OUT)
+print(f"wrote {OUT}: {top.bbox().width() / 1000:.2f} x {top.bbox().height() / 1000:.2f} um")
