@@ -8,6 +8,13 @@
 # horizontal Metal3 tracks: sources and drains on one side, gates on the other,
 # reached by vertical Metal2 stubs; Metal4 verticals join a net's tracks across
 # channels and rows. Sources on a rail reach its tap strip on Metal1.
+#
+# The NMOS and PMOS gates get a channel each, rather than sharing one between
+# the rows: then only one row's stubs ever enter a channel, so stubs of two
+# nets never meet in a lane and every wire is placed by rule, not searched for.
+# It costs height and some wire, which the extraction carries. From the bottom:
+# the corrector's resistors and capacitors, its amplifier, the clock buffer
+# with the CK copy, and the latches, whose phases leave at the top edge.
 import os
 
 import pya
@@ -72,6 +79,9 @@ def um(nm):
 # ------------------------------------------------------------------------------
 PITCH = 500          # Metal3 track pitch
 GAP = 300            # Activ gap between devices: stubs of neighbours 0.6 um apart
+# Devices share no diffusion: each stripe needs its own stub lane, and a
+# shared stripe between two nets' fingers would have none. The extraction's
+# junction areas include the extra diffusion.
 RAIL_GAP = 700       # outermost track to its tap strip
 tracks = {}          # (channel, net): y
 points = {}          # (channel, net): [x of each via onto the track]
@@ -263,7 +273,10 @@ def centred(row, kind, devices, shift=0):
 # Resistors lie across the block, one above the other, each 38.46 um of rppd
 # (Rz as three in series). CK's filter pair and CKB's are interleaved as
 # Rg1 Rf1 Rf2 Rg2, so the two averages that the corrector compares share a
-# centroid; a shorted dummy strip closes the stack at each end.
+# centroid; a shorted dummy strip closes the stack at each end. CK enters its
+# filter at the left end and CKB at the right, so each reaches its resistor
+# by a mirror image of the other's wire. The MIM capacitors sit over the
+# stack: they use only Metal5 and TopMetal1, which nothing else here needs.
 RLEN = 38460
 RPITCH = 1500
 R_BASE = 1240 + 800
@@ -329,7 +342,8 @@ def path(layer, net, pts):
 # Amplifier of the duty corrector
 # ------------------------------------------------------------------------------
 # The input pair is four fingers each, ABBA ABBA, with dummies of the same
-# size at the row's ends; the mirror loads are ABBA too.
+# size at the row's ends; the mirror loads are ABBA too. This row of 2 um
+# gates sets the block's width; the long tail device goes at its right end.
 AMP = Row("amp", R_TOP + 600, 4000, 2500, {
     "nsd": ["tl", "m", "o1", "nb", "vc"],
     "ng": ["ckbf", "ckf", "nb", "vdd"],
@@ -341,7 +355,7 @@ pair = [A, mirrored([B])[0], B, mirrored([A])[0]]
 amp_n = [dummy("n", 4000, 2000)] + pair + pair + [dummy("n", 4000, 2000)]
 tail_n = [dummy("n", 1000, 2000), (1000, 2000, ["vc", "vss"], "nb"), (1000, 2000, ["vss", "nb"], "nb"),
           (1000, 2000, ["vss", "vc"], "nb"), (300, 6000, ["tl", "vss"], "vdd"), dummy("n", 1000, 2000)]
-right = centred(AMP, "n", amp_n + tail_n)
+centred(AMP, "n", amp_n + tail_n)
 amp_p = [dummy("p", 1000, 2000), (1000, 2000, ["m", "vdd"], "m"), (1000, 2000, ["vdd", "o1"], "m"),
          (1000, 2000, ["o1", "vdd"], "m"), (1000, 2000, ["vdd", "m"], "m"),
          (2000, 2000, ["vdd", "nb"], "m"), (2500, 1000, ["vc", "vdd"], "o1"), dummy("p", 1000, 2000)]
@@ -352,7 +366,10 @@ centred(AMP, "p", amp_p)
 # ------------------------------------------------------------------------------
 # CK's driver, keeper and copy on the left, CKB's driver, keeper and dummy
 # chain mirrored on the right, so CK and CKB see the same drains, gates and
-# wire; the input stage and the splitter sit between them.
+# wire; the input stage and the splitter sit between them. Nets whose spans do
+# not overlap share a track. In the gate channels CK's track lies beside t1 and
+# CKB's beside p1, the drivers' inputs that move with them, and the two are
+# kept apart: a complement beside a clock would load it twice its coupling.
 CKB_ROW = Row("ck", AMP.top + 600, 2400, 2150, {
     "nsd": [("ck1", "y", "dm1"), ("ckp", "ckn"), ("p1", "t1", "dm2"), ("ck", "x", "dn", "dm3")],
     "ng": [("ck1", "y", "dm2"), "ckp", "t1", "p1", "ckn", ("in", "x", "vc", "vdd", "dm1")],
@@ -404,6 +421,8 @@ SLAVE = dict(d="i", db="ib", ck="ckn", ckb="ckp", q="q", qb="qb", a="sa", ab="sa
 SLAVE_OF = {MASTER[k]: SLAVE[k] for k in MASTER}
 
 CENTRE = 1400         # half the gap between the latches: room for the CK and CKB lines
+# Each latch has a dummy at both of its ends, the inner ones too: the gap
+# would otherwise leave its inner data-gate fingers unlike its outer ones.
 LAT = Row("lat", CKB_ROW.top + 600, N_INV, P_INV, {
     "nsd": ["ib", ("ma", "sab"), "i", "q", ("mab", "sa"), "qb"],
     "ng": ["ckp", ("ma", "sab"), ("mab", "sa"), "ckn"],
@@ -416,17 +435,19 @@ LAT = Row("lat", CKB_ROW.top + 600, N_INV, P_INV, {
 # reversed, so each pair's stubs add up to the same length.
 
 for kind, fw in (("n", N_INV), ("p", P_INV)):
-    left = [dummy(kind, fw)] + latch_row(kind, **MASTER)
+    left = [dummy(kind, fw)] + latch_row(kind, **MASTER) + [dummy(kind, fw)]
     place(LAT, kind, -CENTRE - width(left), left)
     place(LAT, kind, CENTRE, mirrored(left, SLAVE_OF))
-LAT_LEFT = -CENTRE - width([dummy("n", N_INV)] + latch_row("n", **MASTER))    # the master's outer end
+LAT_LEFT = -CENTRE - width([dummy("n", N_INV)] * 2 + latch_row("n", **MASTER))    # the master's outer end
 
 # ------------------------------------------------------------------------------
 # Lines between channels and rows (Metal4)
 # ------------------------------------------------------------------------------
 BLOCK_TOP = LAT.top
 ALL = ("nsd", "ng", "pg", "psd")
-# CK and CKB: a symmetric pair from the filter's resistors up to the latches
+# CK and CKB: a symmetric pair from the filter's resistors up to the latches.
+# The filter taps the same two lines that clock the latches, so the duty it
+# holds is the duty that the latches see, wire and all.
 CK_X = 700
 vertical("ckp", -CK_X, [rmid["rf1"], (CKB_ROW, "nsd"), (CKB_ROW, "ng"), (CKB_ROW, "pg"), (CKB_ROW, "psd"),
                         (LAT, "ng"), (LAT, "pg")])
@@ -497,7 +518,8 @@ for net, inset in (("vss", 400), ("vdd", 1100)):
         vertical(net, x, RAILS[net])
 
 # the four phases leave at the top edge from the latches' outer ends, mirrored,
-# each line as long as the others: from the outermost output track to the edge
+# each line as long as the others: every line runs from the outermost output
+# track to the edge, past its own track where that lies further in
 EXIT = -LAT_LEFT + 700
 LOWEST = min(LAT.track("nsd", n) for n in ("i", "ib", "q", "qb"))
 OUTS = {"i": -EXIT, "ib": -EXIT + 1500, "qb": EXIT - 1500, "q": EXIT}
