@@ -94,14 +94,14 @@ class Row:
     nets from the row outwards (nsd and ng from the NMOS row, pg and psd from
     the PMOS row)."""
 
-    def __init__(self, name, y, nmax, pmax, chan, x0, x1):
+    def __init__(self, name, y, nmax, pmax, chan, x0, x1, sd_pitch=PITCH):
         self.name, self.x0, self.x1 = name, x0, x1
         self.ptap = y                                    # bottom of the ptap strip
         nsd = chan.get("nsd", [])
         base = y + 1000 + RAIL_GAP                       # outermost N source/drain track
         for k, net in enumerate(reversed(nsd)):
-            self.set("nsd", net, base + k * PITCH)
-        self.yn = base + max(len(nsd) - 1, 0) * PITCH + 700   # NMOS active bottom
+            self.set("nsd", net, base + k * sd_pitch)
+        self.yn = base + max(len(nsd) - 1, 0) * sd_pitch + 700   # NMOS active bottom
         ng = chan.get("ng", [])
         first = self.yn + nmax + 1000
         for k, net in enumerate(ng):
@@ -114,8 +114,8 @@ class Row:
         psd = chan.get("psd", [])
         base = self.yp + pmax + 850
         for k, net in enumerate(psd):
-            self.set("psd", net, base + k * PITCH)
-        self.ntap = base + max(len(psd) - 1, 0) * PITCH + RAIL_GAP   # bottom of the ntap strip
+            self.set("psd", net, base + k * sd_pitch)
+        self.ntap = base + max(len(psd) - 1, 0) * sd_pitch + RAIL_GAP   # bottom of the ntap strip
         self.top = self.ntap + 1000 + 240
         # tap strips: the rails (Metal1 of the kit's tap cells)
         pcell("ptap1", {"w": um(x1 - x0), "l": "1u"}, x0, self.ptap)
@@ -427,12 +427,14 @@ LAT = Row("lat", CKB_ROW.top + 600, N_INV, P_INV, {
     "nsd": ["ib", ("ma", "sab"), "i", "q", ("mab", "sa"), "qb"],
     "ng": ["ckp", ("ma", "sab"), ("mab", "sa"), "ckn"],
     "pg": ["ckn", ("mab", "sa"), ("ma", "sab"), "ckp"],
-    "psd": ["qb", ("mab", "sa"), "q", "i", ("ma", "sab"), "ib"]}, X0, X1)
+    "psd": ["qb", ("mab", "sa"), "q", "i", ("ma", "sab"), "ib"]}, X0, X1, sd_pitch=1000)
 # The master's a shares a track with the slave's ab, and the master's ab with
 # the slave's a: mirrored about x = 0 the track order then maps onto itself,
 # so I and Q, IB and QB, CK and CKB have mirror-image neighbours; no phase
 # runs beside its complement. The PMOS side takes the NMOS side's order
-# reversed, so each pair's stubs add up to the same length.
+# reversed, so each pair's stubs add up to the same length. These channels
+# take twice the usual track pitch: coupling between the tracks, not their
+# length, made the four phases' loads differ.
 
 for kind, fw in (("n", N_INV), ("p", P_INV)):
     left = [dummy(kind, fw)] + latch_row(kind, **MASTER) + [dummy(kind, fw)]
@@ -448,7 +450,7 @@ ALL = ("nsd", "ng", "pg", "psd")
 # CK and CKB: a symmetric pair from the filter's resistors up to the latches.
 # The filter taps the same two lines that clock the latches, so the duty it
 # holds is the duty that the latches see, wire and all.
-CK_X = 700
+CK_X = 1100
 vertical("ckp", -CK_X, [rmid["rf1"], (CKB_ROW, "nsd"), (CKB_ROW, "ng"), (CKB_ROW, "pg"), (CKB_ROW, "psd"),
                         (LAT, "ng"), (LAT, "pg")])
 vertical("ckn", CK_X, [rmid["rf2"], (CKB_ROW, "nsd"), (CKB_ROW, "ng"), (CKB_ROW, "pg"), (CKB_ROW, "psd"),
@@ -460,7 +462,7 @@ for net, x in (("ma", MID - 300), ("mab", MID + 300)):
     vertical(SLAVE_OF[net], -x, [(LAT, c) for c in ALL])
 # the clock buffer's nodes, each on one line through the row's channels
 for net, x, chans in (("ck", -10200, ("nsd", "psd")), ("ck1", -8700, ALL), ("p1", -5100, ALL), ("y", -3900, ALL),
-                      ("in", -2400, ("ng", "pg")), ("x", -1500, ALL), ("t1", 4600, ALL),
+                      ("in", -2900, ("ng", "pg")), ("x", -1700, ALL), ("t1", 4600, ALL),
                       ("dm1", 7600, ALL), ("dm2", 9000, ALL), ("dm3", 9900, ("nsd", "psd"))):
     vertical(net, x, [(CKB_ROW, c) for c in chans])
 to_rail("vdd", 2600, CKB_ROW, "ng")             # the always-on gate of the splitter's pass pair
@@ -473,9 +475,10 @@ vertical("nb", 10000, [(AMP, "nsd"), (AMP, "ng"), (AMP, "psd")])
 # the duty corrector's loop: vc from the integrator's capacitor to the amplifier's output and the mid stage
 cc_top = top_plate("vc", CC_X, CC_Y, CC)
 via(3, *cc_top, "vc")
-path("Metal3", "vc", [cc_top, (1700, cc_top[1])])
-via(3, 1700, cc_top[1], "vc")
-vertical("vc", 1700, [cc_top[1], (AMP, "nsd"), (AMP, "psd"), (CKB_ROW, "ng"), (CKB_ROW, "pg")])
+VC_X = 2100                     # clear of CKB's line: vc runs beside it for the whole amplifier row
+path("Metal3", "vc", [cc_top, (VC_X, cc_top[1])])
+via(3, VC_X, cc_top[1], "vc")
+vertical("vc", VC_X, [cc_top[1], (AMP, "nsd"), (AMP, "psd"), (CKB_ROW, "ng"), (CKB_ROW, "pg")])
 # o1 from the integrator's zero resistor to the amplifier
 o1_head = (HEAD, rmid["rz3"])
 stack(*o1_head, 1, 3, "o1")
