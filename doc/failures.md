@@ -606,3 +606,25 @@ Phase path under mismatch (doc/phase_path.md):
    evaluation of the loop's shape per lock state (the -3 dB point solved per frequency as a quadratic in the
    DCO's gain), giving the same grid points. By hand with two places: 77 / 57 / 67 DCO runs, 5.50 / 4.83 /
    4.62 minutes at typ / slow / fast, against 112 to 128 runs and 16 to 17 minutes of one core before.
+
+## 7. Drawn divider
+
+These were met on the drawn div2 (layout/div2.py), in DRC, LVS and the extraction.
+
+1. The first extraction of the whole block did not end: Magic ran at full load for 10 minutes on its
+   netlist and was stopped. The amplifier's NMOS row (its 4 um fingers of 2 um gates) was 51.4 um wide
+   and ran about 0.1 um past both ends of the 51.2 um tap strips. Cut into pieces, only the pieces holding
+   that row's ends hung. The block was widened to 52.8 um so that every row lies inside its strips; the
+   extraction now takes seconds. What in the overhang held Magic was not found.
+2. The extraction found vc and o1 open between the duty corrector's capacitor and resistor and the
+   amplifier: their Metal3 legs ended under Metal4 lines with no via between. The script's own check of
+   wire spacing cannot see a missing via; the vias were added, and the extraction matches.
+3. The first drawn wires put each complement beside its partner: CK's and CKB's gate tracks side by side
+   in the latches' channels, and I beside IB, Q beside QB. The extraction gave 15 fF between CK and CKB
+   and 11 to 12 fF between each phase and its complement, a load that switching doubles, and the four
+   phases' wiring differed by up to 7.6 fF. The tracks were reordered so that no signal runs beside its
+   complement (CK beside the drivers' inputs that move with it), the latches' tracks so that their order
+   maps onto itself mirrored about the axis, with the PMOS side's order reversed, at twice the track
+   pitch; the CK and CKB lines were spread apart and moved clear of vc. Now CK to CKB is 6.0 fF, each
+   phase to its complement 4.2 fF, the four phases' wiring 16.2 to 19.8 fF, CK's 32.6 fF and CKB's
+   34.0 fF (signoff extract, capacitance only, each net's capacitors summed, by hand on this branch).
