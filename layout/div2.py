@@ -145,7 +145,7 @@ def mos(row, kind, x, fw, l, stripes, gate):
     ng = len(stripes) - 1
     rail = "vss" if kind == "n" else "vdd"
     y0 = row.yn if kind == "n" else row.yp
-    pcell("nmos" if kind == "n" else "pmos", {"w": um(fw * ng), "l": um(l), "ng": ng}, x, y0)
+    pcell("nmos" if kind == "n" else "pmos", {"w": um(fw * ng), "l": um(l), "ng": str(ng)}, x, y0)
     step = 380 + l
     yt = y0 + fw
     for i, net in enumerate(stripes):
@@ -289,7 +289,7 @@ pcell("ptap1", {"w": um(X1 - X0), "l": "1u"}, X0, 0)
 drawn["Metal1"].append(("vss", pya.Box(X0 + 160, 30, X1 - 160, 970)))
 for k, name in enumerate(R_ROWS):
     y = R_BASE + k * RPITCH
-    pcell("rppd", {"w": "0.5u", "l": um(RLEN), "b": 0}, RLEN // 2, y, rot=1)
+    pcell("rppd", {"w": "0.5u", "l": um(RLEN), "b": "0"}, RLEN // 2, y, rot=1)
     rmid[name if name != "dummy" else f"dummy{k}"] = y + 250
     for side, net in zip((-1, 1), R_ENDS[name]):
         drawn["Metal1"].append((net, pya.Box(side * HEAD - 150, y + 20, side * HEAD + 150, y + 480)))
