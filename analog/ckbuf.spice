@@ -41,9 +41,8 @@ XMkckp   ckb    ck     vdd    vdd  sg13_lv_pmos  w=0.9u  l=0.13u as=0.306p   ad=
 XMkcbn   ck     ckb    vss    vss  sg13_lv_nmos  w=0.6u  l=0.13u as=0.204p   ad=0.204p   ps=1.88u   pd=1.88u
 XMkcbp   ck     ckb    vdd    vdd  sg13_lv_pmos  w=0.9u  l=0.13u as=0.306p   ad=0.306p   ps=2.48u   pd=2.48u
 
-* wire loads
-XCck     ck     vss    cparasitic c=3f  $ about 30 um of Metal2 to both latches at 0.1 fF/um
-XCckb    ckb    vss    cparasitic c=3f  $ about 30 um of Metal2 to both latches at 0.1 fF/um
+* CK's and CKB's wires to the latches are drawn (layout/div2.py) and come
+* with the extracted div2; a bench that loads the buffer alone adds its own.
 
 * ---- duty-cycle corrector
 * averaging filter: two poles near 3 ns, the ripple at 500 MHz down 34 dB
