@@ -146,12 +146,18 @@ def figures(columns, vdd):
     return values
 
 
+def run_deck(folder, tmax):
+    """The deck in folder, with the duty corrector's start for the div2 in use."""
+    spicerun.div2_start(folder)
+    return spicerun.run_deck(DECK, folder, dict(tstop=STOP, tmax=tmax), BLOCKS)
+
+
 def run_corner(name=None):
     if name:
         os.environ["DUMAQ_CORNER"] = name
     corner = spicerun.corner()
     folder = spicerun.run_dir(f"div_check_{corner['name']}")
-    spicerun.run_deck(DECK, folder, dict(tstop=STOP, tmax=BENCH_STEP), BLOCKS)
+    run_deck(folder, BENCH_STEP)
     return figures(read_table(folder / "ckbuf.dat"), corner["vdd"])
 
 

@@ -208,8 +208,7 @@ def table_json(table, corner, survey):
 # ------------------------------------------------------------------------------
 def div2_delay(folder, vdd):
     """div2's delay from the ring node's rise to the I phase's edge, at 1 GHz."""
-    spicerun.run_deck(div_check.DECK, folder, dict(tstop=div_check.STOP, tmax=div_check.MAX_STEP),
-                      div_check.BLOCKS)
+    div_check.run_deck(folder, div_check.MAX_STEP)
     columns = div_check.read_table(Path(folder) / "ckbuf.dat")
     time_s = columns["time"]
     ck = measure.crossings(time_s, columns["v(xdut.ckp)"] - columns["v(xdut.ckn)"], 0.0, rising=True)

@@ -66,6 +66,7 @@ def netlist_copy(folder, group):
 def sample(folder, group, seed):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    spicerun.div2_start(folder)
     spicerun.run_deck(div_check.DECK, folder, dict(tstop=div_check.STOP, tmax=div_check.BENCH_STEP),
                       header=spicerun.header_lines(seed), netlist=netlist_copy(folder, group))
     return div_check.figures(div_check.read_table(folder / "ckbuf.dat"), spicerun.corner()["vdd"])

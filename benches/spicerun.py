@@ -82,6 +82,20 @@ def netlist_lines(blocks=None):
     return [f".include {ROOT / 'analog' / (n + '.spice')}" for n in names]
 
 
+def div2_drawn():
+    """True when signoff's netlist holds div2 extracted from its layout."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    return bool(path) and "* div2, extracted" in Path(path).read_text()
+
+
+def div2_start(folder):
+    """Copy the duty corrector's start (.ic) for the div2 in use into folder as div2_start.inc."""
+    kind = "drawn" if div2_drawn() else "schematic"
+    text = (ROOT / "benches" / "decks" / f"div2_start_{kind}.inc").read_text()
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    (Path(folder) / "div2_start.inc").write_text(text)
+
+
 # ------------------------------------------------------------------------------
 # Run folders
 # ------------------------------------------------------------------------------

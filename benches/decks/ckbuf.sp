@@ -40,10 +40,9 @@ Xdut   vddd 0 in i q ib qb ck div2
 * latch node at VDD/2. The initial condition starts it in one real state.
 .ic v(i)=0 v(ib)={vdd} v(q)=0 v(qb)={vdd}
 
-* The duty corrector's integrator starts at its typical operating point, so
-* that the window sees it settled after the mismatch sample's own offset.
-.ic v(xdut.xbuf.vc)=0.68 v(xdut.xbuf.o1)=0.63 v(xdut.xbuf.cz)=0.63 v(xdut.xbuf.m)=0.63
-.ic v(xdut.xbuf.ckr)={vdd/2} v(xdut.xbuf.ckbr)={vdd/2} v(xdut.xbuf.ckf)={vdd/2} v(xdut.xbuf.ckbf)={vdd/2}
+* The duty corrector's integrator starts at its typical operating point
+* (div2_start.inc: the bench copies the schematic's or the drawn block's).
+.include div2_start.inc
 
 * CK load: the TDC's clock input
 XMckn  ckl  ck   0    0    sg13_lv_nmos w=1.2u  l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u

@@ -1,0 +1,7 @@
+* ==============================================================================
+* div2_start_schematic.inc  --  duty corrector's start, schematic div2 as xdut
+* ==============================================================================
+* The duty corrector's integrator starts at its typical operating point, so
+* that a bench's window sees it settled after the sample's own offset.
+.ic v(xdut.xbuf.vc)=0.68 v(xdut.xbuf.o1)=0.63 v(xdut.xbuf.cz)=0.63 v(xdut.xbuf.m)=0.63
+.ic v(xdut.xbuf.ckr)={vdd/2} v(xdut.xbuf.ckbr)={vdd/2} v(xdut.xbuf.ckf)={vdd/2} v(xdut.xbuf.ckbf)={vdd/2}
