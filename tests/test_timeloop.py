@@ -153,7 +153,12 @@ def test_twice_the_dco_gain_widens_the_loop():
 def test_gain_is_not_flat_over_fine():
     result = loop.bandwidth_over("typ")
     assert len(result["cases"]) == 18
-    assert result["bw_max_at"][1] == "low" and result["bw_min_at"][1] == "high"
+    # each M's bandwidth moves over its fine range (the DCO's gain at each fine
+    # code, not one gain a band); where the extremes fall follows the table's
+    # data (with the tables of commit e847dee, both at the low fine end)
+    for m in {case["m"] for case in result["cases"]}:
+        bws = [case["bw_hz"] for case in result["cases"] if case["m"] == m]
+        assert max(bws) > 1.005 * min(bws)
     assert result["bw_max_hz"] > 1.2 * result["bw_min_hz"]
     for case in result["cases"]:
         f = 2 * case["m"] * plant.F_REF

@@ -324,8 +324,9 @@ S_y(f) = 2 flicker_fm / (f f_osc^2), drawn by FFT in blocks of 2^16 REF periods 
 beside the plant's seed (as model/timeloop.py draws it). The logic bench's plant takes both from its
 corner's table: model/make_tables.py runs the phase-noise bench at the band whose mid-scale frequency is
 nearest 1 GHz and the fine code for 1 GHz in it, and stores white_fm, flicker_fm and f_osc with the table
-(-88.26 / -88.62 / -88.83 dBc/Hz at 1 MHz at typ / slow / fast; the tables rebuilt on commit 1d36fe4,
-schematic, with frequencies and tau unchanged). The logic bench fails, as a check that cannot run, when a
+(-88.20 / -88.62 / -88.80 dBc/Hz at 1 MHz at typ / slow / fast; the tables rebuilt on commit e847dee,
+schematic, after the clock buffer's CK and CKB wire loads left its netlist for the drawn div2: the dco
+bench's band frequencies moved by 0.42 % at most, the gain by 0.4 %, and tau not at all). The logic bench fails, as a check that cannot run, when a
 table carries no noise or when the netlist hashes it records differ from analog/ as it stands.
 
 The bench prints the core minutes of each kind of simulation (core_minutes_dco, core_minutes_blocks,
