@@ -424,18 +424,18 @@ CENTRE = 1400         # half the gap between the latches: room for the CK and CK
 # Each latch has a dummy at both of its ends, the inner ones too: the gap
 # would otherwise leave its inner data-gate fingers unlike its outer ones.
 LAT = Row("lat", CKB_ROW.top + 600, N_INV, P_INV, {
-    "nsd": ["ib", ("ma", "sab"), "i", "q", ("mab", "sa"), "qb"],
+    "nsd": ["i", "q", ("ma", "sab"), ("mab", "sa"), "qb", "ib"],
     "ng": ["ckp", ("ma", "sab"), ("mab", "sa"), "ckn"],
-    "pg": ["ckn", ("mab", "sa"), ("ma", "sab"), "ckp"],
-    "psd": ["qb", ("mab", "sa"), "q", "i", ("ma", "sab"), "ib"]}, X0, X1, sd_pitch=1000)
-# The master's a shares a track with the slave's ab, and the master's ab with
-# the slave's a: mirrored about x = 0 the track order then maps onto itself,
-# so I and Q, IB and QB, CK and CKB have mirror-image neighbours; no phase
-# runs beside its complement. The PMOS side takes the NMOS side's order
-# reversed, so each pair's stubs add up to the same length. These channels
-# take twice the usual track pitch: coupling between the tracks, not their
-# length, made the four phases' loads differ.
-
+    "pg": ["ckn", ("ma", "sab"), ("mab", "sa"), "ckp"],
+    "psd": ["ib", "qb", ("mab", "sa"), ("ma", "sab"), "q", "i"]}, X0, X1, sd_pitch=1000)
+# Each channel's order maps onto itself reversed when every net is swapped for
+# its complement (i and ib, q and qb, a and ab), and the PMOS side takes the
+# NMOS side's order reversed: a true net near a row has its complement near
+# that channel's rail, its neighbours are its complement's mirrored, and each
+# pair's stubs add up to the same length. In the gate channels a lies beside
+# its latch's data clock on the NMOS side and beside the hold clock on the
+# PMOS side, ab the other way round, so an edge of CK and CKB kicks a and ab
+# alike. These channels take twice the usual track pitch.
 for kind, fw in (("n", N_INV), ("p", P_INV)):
     left = [dummy(kind, fw)] + latch_row(kind, **MASTER) + [dummy(kind, fw)]
     place(LAT, kind, -CENTRE - width(left), left)
@@ -530,6 +530,16 @@ vertical("i", OUTS["i"], [(LAT, "nsd"), (LAT, "psd"), LOWEST, BLOCK_TOP])
 vertical("ib", OUTS["ib"], [(LAT, "nsd"), (LAT, "psd"), LOWEST, BLOCK_TOP])
 vertical("qb", OUTS["qb"], [(LAT, "nsd"), (LAT, "psd"), LOWEST, BLOCK_TOP])
 vertical("q", OUTS["q"], [(LAT, "nsd"), (LAT, "psd"), LOWEST, BLOCK_TOP])
+# each phase's tracks run the latches' whole width, and each latch's a and ab
+# tracks the same span, so true and complement wires are equally long
+for chan in ("nsd", "psd"):
+    for net in OUTS:
+        points[("lat" + chan, net)] += [-EXIT, EXIT]
+for chan in ALL:
+    for pair in (("ma", "mab"), ("sa", "sab")):
+        xs = sum((points[("lat" + chan, n)] for n in pair), [])
+        for n in pair:
+            points[("lat" + chan, n)] += [min(xs), max(xs)]
 # ------------------------------------------------------------------------------
 # Ports: labels on metal in the top cell
 # ------------------------------------------------------------------------------
