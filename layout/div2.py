@@ -432,10 +432,12 @@ LAT = Row("lat", CKB_ROW.top + 600, N_INV, P_INV, {
 # its complement (i and ib, q and qb, a and ab), and the PMOS side takes the
 # NMOS side's order reversed: a true net near a row has its complement near
 # that channel's rail, its neighbours are its complement's mirrored, and each
-# pair's stubs add up to the same length. In the gate channels a lies beside
-# its latch's data clock on the NMOS side and beside the hold clock on the
-# PMOS side, ab the other way round, so an edge of CK and CKB kicks a and ab
-# alike. These channels take twice the usual track pitch.
+# pair's stubs add up to the same length; no phase runs beside its complement.
+# In the gate channels a lies beside its latch's data clock on the NMOS side
+# and beside the hold clock on the PMOS side, ab the other way round, so an
+# edge of CK and CKB kicks a and ab alike (a's gate stubs are then one pitch
+# shorter than ab's). These channels take twice the usual track pitch.
+
 for kind, fw in (("n", N_INV), ("p", P_INV)):
     left = [dummy(kind, fw)] + latch_row(kind, **MASTER) + [dummy(kind, fw)]
     place(LAT, kind, -CENTRE - width(left), left)

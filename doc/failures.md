@@ -628,3 +628,27 @@ These were met on the drawn div2 (layout/div2.py), in DRC, LVS and the extractio
    pitch; the CK and CKB lines were spread apart and moved clear of vc. Now CK to CKB is 6.0 fF, each
    phase to its complement 4.2 fF, the four phases' wiring 16.2 to 19.8 fF, CK's 32.6 fF and CKB's
    34.0 fF (signoff extract, capacitance only, each net's capacitors summed, by hand on this branch).
+4. On the extracted block the clock-buffer bench's quadrature error was 19.8 ps at typ, 30.5 at slow and
+   13.9 at fast (21.8, 32.9 and 15.3 at div2's ports), against 0.6 ps on the schematic: the rising edges
+   of IB and QB came 18 to 19 ps late at typ (spacings I->Q, Q->IB, IB->QB, QB->I +0.9, +19.5, -2.3,
+   -18.1 ps; bench `ckbuf` without mismatch, extracted, commit 18396e7). The latches' channels had been
+   ordered to map onto themselves mirrored from master to slave, not from each net to its complement.
+   In both gate channels each latch's a lay beside its data clock and ab beside its hold clock (a 2.1 to
+   2.8 fF to one clock, 0.4 to 0.6 fF to the other), so an edge of CK and CKB kicked a and ab apart, and
+   in the source-drain channels a lay beside its own inverter's output (IB) while ab did not; the
+   common-centroid rows also left the a and ab tracks, and the four phases' tracks, of unequal lengths
+   (a 16.8 fF against ab 13.5 fF). Grounding every coupling capacitor between the latch nodes and the
+   clocks in the extracted netlist took the error to 5.7 ps, and dropping all the latch nodes' wire
+   capacitance to 2.0 ps (by hand on a work branch, extracted, typ). Each channel's order now maps onto
+   itself reversed when every net is swapped for its complement, with the PMOS side's order the NMOS
+   side's reversed; in the gate channels a lies beside its data clock on the NMOS side and its hold clock
+   on the PMOS side, ab the other way round; the four phases' tracks run the latches' whole width, and
+   a's and ab's tracks the same span. Now a and ab each carry 17.2 to 17.7 fF with 1.5 to 1.7 fF to
+   each clock, and the phases 17.9 to 20.7 fF. The error is 8.0 ps at typ, 10.9 at slow and 5.7 at
+   fast (7.3, 10.0 and 5.3 at the ports; spacings at typ +3.8, -5.2, +7.7, -6.4 ps; phase duty 50.52 to
+   50.89 %; same bench, extracted, commit 6bafb60). What is left is Q and QB against I and IB: the
+   slave's outputs have the inner tracks, beside the latches' nodes, and the master's the outer ones,
+   so Q and QB carry about 2 fF more. toggle_fmax at slow fell from 1.4 to 1.3 GHz on the longer
+   tracks (bench `div2`, extracted, commit 6bafb60). With 30 mismatch samples at typ the worst is still
+   25.7 ps, 3 of 30 over the specification's 15 ps (24.9 at -40 C, 28.4 at 125 C and 1.14 V; same bench,
+   extracted, by hand on this branch), so the specification's row is not met yet.
