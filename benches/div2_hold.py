@@ -1,0 +1,201 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# div2_hold.py  --  div2 holds its state with the clock stopped
+# ==============================================================================
+"""The div2 hold bench: benches/decks/div2_hold.sp at 1 GHz.
+
+div2 is driven as in the div2 bench (0.8 V swing through 200 ohm, 60 ps
+edges), each phase on an output buffer into 0.5 pF. The clock runs RUN
+cycles, stops high for HOLD, runs RUN cycles from a fall, stops low for HOLD
+and runs RUN cycles from a rise. A static divider keeps its four outputs at
+their rails through each stop and takes its next state at the first edge
+after it. Counted as hold_errors:
+
+- an output more than MARGIN of VDD from its rail in a stop, or a stop whose
+  state is not two complementary pairs (one error each);
+- a stop whose first output change after the clock restarts is not the next
+  state of the sequence I, Q, IB, QB, or does not follow the first input edge
+  by the divider's delay before the stop within a quarter input period;
+- a running stretch (before, between and after the stops) that is not a
+  correct divide-by-2 (benches/div2_fmax.py's check).
+
+Prints hold_errors, hold_droop_mv (the worst distance from a rail in a stop),
+the delay, and its minutes last, at the corner in force.
+"""
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import div2_fmax, div_bench, div_check, measure, spicerun  # noqa: E402
+
+DECK = "div2_hold.sp"
+BLOCKS = ["ckbuf", "latch", "div2", "outbuf"]
+PHASES = ["i", "q", "ib", "qb"]
+F_IN = 1.0e9
+RUN = 12                  # input cycles in each running stretch
+HOLD = 1.0e-6             # each stop, from the stop's time to the next edge
+HOLD_SETTLE = 5e-9        # from the stop's time to the start of its hold check
+RUN_SETTLE = 1            # input cycles after a restart before the divide check
+MARGIN = 0.05             # of VDD, from the rail an output holds
+TMAX = 1e-9               # the largest step: the clock's corners and the error control set it while it runs
+
+
+# ------------------------------------------------------------------------------
+# Timing
+# ------------------------------------------------------------------------------
+def plan(f_in=F_IN, run=RUN, hold=HOLD):
+    """Times of the stops: thi (in a high half), tgo1 (next edge, a fall), tlo, tgo2 (a rise), tstop."""
+    period = 1.0 / f_in
+    thi = (run + 0.25) * period
+    tgo1 = thi + hold
+    tlo = tgo1 + (run + 0.25) * period
+    tgo2 = tlo + hold
+    tstop = tgo2 + (run + 0.25) * period
+    return dict(thi=thi, tgo1=tgo1, tlo=tlo, tgo2=tgo2, tstop=tstop)
+
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+NEXT = {(0, 0): ("i", True), (1, 0): ("q", True), (1, 1): ("i", False), (0, 1): ("q", False)}
+
+
+def divider_delay(time_s, vin, waves, vdd, start, stop):
+    """Median delay from an input crossing to the I or Q change that follows it, in [start, stop]."""
+    level = vdd / 2
+    keep = (time_s >= start) & (time_s <= stop)
+    t = time_s[keep]
+    inputs = np.sort(np.concatenate([measure.crossings(t, vin[keep], level, rising=r) for r in (True, False)]))
+    events = np.sort(np.concatenate([measure.crossings(t, waves[k][keep], level, rising=r)
+                                     for k in (0, 1) for r in (True, False)]))
+    delays = [e - inputs[inputs < e][-1] for e in events if np.any(inputs < e)]
+    if len(delays) < 4:
+        raise measure.MeasureError("fewer than four output changes after an input edge")
+    return float(np.median(delays))
+
+
+def hold_check(time_s, vin, waves, vdd, begin, end, delay, f_in=F_IN, margin=MARGIN):
+    """(errors, droop in V, notes) for one stop: held from begin to end, the clock's next edge at end."""
+    time_s = np.asarray(time_s, dtype=float)
+    waves = [np.asarray(w, dtype=float) for w in waves]
+    if not time_s[0] <= begin < end < time_s[-1]:
+        raise measure.MeasureError("the stop lies outside the waveform")
+    inside = (time_s >= begin) & (time_s <= end)
+    if np.count_nonzero(inside) < 3:
+        raise measure.MeasureError("fewer than three points in the stop")
+    errors, notes, droop = 0, [], 0.0
+    state = []
+    for name, wave in zip(PHASES, waves):
+        held = wave[inside]
+        high = held[0] > vdd / 2
+        off = float(np.max(vdd - held) if high else np.max(held))
+        droop = max(droop, off)
+        state.append(int(high))
+        if off > margin * vdd:
+            errors += 1
+            notes.append(f"{name.upper()} {off * 1e3:.0f} mV from its rail")
+    if state[0] == state[2] or state[1] == state[3]:
+        errors += 1
+        notes.append(f"held state I Q IB QB = {state}: not two complementary pairs")
+    # the first change of I or Q after the stop
+    level = vdd / 2
+    after = time_s >= begin
+    t = time_s[after]
+    changes = []
+    for name, wave in zip(PHASES[:2], waves[:2]):
+        for rising in (True, False):
+            found = measure.crossings(t, wave[after], level, rising=rising)
+            if found.size:
+                changes.append((float(found[0]), name, rising))
+    edges = np.sort(np.concatenate([measure.crossings(t, np.asarray(vin)[after], level, rising=r)
+                                    for r in (True, False)]))
+    edges = edges[edges > end - 0.25 / f_in]   # the next edge starts at end
+    if not changes or not edges.size:
+        return errors + 1, droop, notes + ["no output change or no input edge after the stop"]
+    when, name, rising = min(changes)
+    expected = NEXT[(state[0], state[1])]
+    if (name, rising) != expected:
+        errors += 1
+        notes.append(f"first change after the stop is {name.upper()} {'rising' if rising else 'falling'}, "
+                     f"not {expected[0].upper()} {'rising' if expected[1] else 'falling'}")
+    late = when - edges[0] - delay
+    if abs(late) > 0.25 / f_in:
+        errors += 1
+        notes.append(f"first change {(when - edges[0]) * 1e12:.0f} ps after the first input edge, "
+                     f"against the delay of {delay * 1e12:.0f} ps")
+    return errors, droop, notes
+
+
+def stretch_check(time_s, waves, vdd, start, stop, f_in=F_IN):
+    """div2_fmax's divide check on [start, stop] alone ("" when it divides)."""
+    time_s = np.asarray(time_s, dtype=float)
+    keep = (time_s >= start) & (time_s <= stop)
+    return div2_fmax.check_division(time_s[keep], [np.asarray(w)[keep] for w in waves], f_in, vdd, start)
+
+
+def judge(columns, vdd, times, f_in=F_IN):
+    """(hold_errors, worst droop in V, delay in s, comment lines) of a div2_hold.dat table."""
+    t = columns["time"]
+    vin = columns["v(in)"]
+    waves = [columns[f"v({p})"] for p in PHASES]
+    period = 1.0 / f_in
+    stretches = [("before the stops", RUN_SETTLE * period, times["thi"]),
+                 ("after the stop high", times["tgo1"] + RUN_SETTLE * period, times["tlo"]),
+                 ("after the stop low", times["tgo2"] + RUN_SETTLE * period, times["tstop"])]
+    errors, lines = 0, []
+    for name, start, stop in stretches:
+        failure = stretch_check(t, waves, vdd, start, stop, f_in)
+        if failure:
+            errors += 1
+        lines.append(f"# running {name}: " + (failure or "divides"))
+    delay = divider_delay(t, vin, waves, vdd, RUN_SETTLE * period, times["thi"])
+    droop = 0.0
+    for name, begin, end in (("high", times["thi"] + HOLD_SETTLE, times["tgo1"]),
+                             ("low", times["tlo"] + HOLD_SETTLE, times["tgo2"])):
+        found, off, notes = hold_check(t, vin, waves, vdd, begin, end, delay, f_in)
+        errors += found
+        droop = max(droop, off)
+        lines.append(f"# stop {name} for {(end - begin + HOLD_SETTLE) * 1e9:.0f} ns: worst {off * 1e3:.2f} mV "
+                     f"from a rail; " + ("; ".join(notes) or "held, and the next state at the first edge"))
+    return errors, droop, delay, lines
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+def main():
+    started = time.monotonic()
+    corner = spicerun.corner()
+    folder = spicerun.run_dir(f"div2_hold_{corner['name']}")
+    (folder / "div2_hold.dat").unlink(missing_ok=True)
+    times = plan()
+    params = {k: f"{v:.9g}" for k, v in times.items()}
+    params.update(fin=f"{F_IN:.6g}", tmax=f"{TMAX:.6g}")
+    div_bench.run_paused(DECK, folder, params, BLOCKS, "stops_done = ")
+    columns = div_check.read_table(folder / "div2_hold.dat")
+    errors, droop, delay, lines = judge(columns, corner["vdd"], times)
+    print(f"# corner {corner['name']}, {columns['time'].size} time points, stops of {HOLD * 1e6:.2f} us, "
+          f"margin {MARGIN * 100:.0f} % of VDD")
+    for line in lines:
+        print(line)
+    print(f"delay_ps = {delay * 1e12:.1f}")
+    print(f"hold_droop_mv = {droop * 1e3:.3f}")
+    print(f"hold_errors = {errors}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"core_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+    print(f"minutes = {(time.monotonic() - started) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except spicerun.SimulationError as err:
+        print(f"div2 hold bench failed: {err}", file=sys.stderr)
+        sys.exit(1)
+    except (measure.MeasureError, ValueError, OSError) as err:
+        print(f"div2 hold bench could not measure: {err}", file=sys.stderr)
+        sys.exit(1)
