@@ -187,6 +187,23 @@ Phase path under mismatch (doc/phase_path.md):
   0.011 % of the 5 ps runs at typ and at sample 1 of every corner and crossing; the worst of 30 samples
   reads 0.02 to 0.09 ps low (README, section 4.1).
 
+Divider bench (bench div) and div2 hold bench:
+
+- Every run of both decks was refused by the benches' log check: ngspice reported the transient's first
+  pause (the deck's own `stop when`) as "doAnalyses: Too many iterations without convergence", where later
+  pauses say "pause requested". The operating point needs gmin stepping (as the dco_start deck's does), and
+  the first pause reports the direct Newton attempt's stale code; the runs were whole. Neither more Newton
+  iterations, source stepping nor a nodeset on the bias let the direct attempt converge. Fix: the two
+  benches accept that one report at the first pause only, and only when the run printed its last line
+  (div_bench.run_paused); any other error still fails the run.
+- With the ring started from its output held low (div.sp), CK sat low at the operating point and the duty
+  corrector took about 120 ns at typ and 160 ns at slow to settle. Held high, it settled about 40 ns sooner
+  at both (--trace, no mismatch).
+- A window from 96 ns, chosen on runs without mismatch (settled within 0.3 ps from 91 ns at slow), read
+  slow's sample 29 at 15.9 ps and sample 1 at 15.8 ps, over the 15 ps limit. Under mismatch the corrector
+  moves further and settles later: sample 29 read 14.0 to 14.2 ps from 131 to 183 ns. The window now starts
+  at 132 ns, which costs about a third more time points.
+
 ## 3. TDC
 
 1. The samplers never opened. A 60 ps pulse was too short for drivers loaded with about 60 fF (the pulse
