@@ -495,6 +495,66 @@ cycles, no stale probes, no sel_ck run) and prints the held-word figures: 2.4 mi
 word changed, and with the planted fault tdc_no_regeneration held_errors = 3 in 1.7 minutes (the whole
 bench on the same patched copy: held_errors = 3, 5.5 minutes; by hand on a work branch before its merge). No row reads it.
 
+### 3.7 The divider bench
+
+`benches/div_bench.py` (bench `div`) runs benches/decks/div.sp: the schematic reference and DCO drive div2
+as in the assembly (its wire loads on the ring's output, the phases and the taps, each tap carrying divm's
+clock input and the TDC counter's clock gates, CK's copy the TDC's input), and each phase drives an output
+buffer into 0.5 pF; 293 MOSFETs. Every run tunes its own DCO to 1 GHz inside its one transient, so a
+mismatch sample is tuned on its own mismatch: the ring starts at once from an operating point with its
+output held high, at the band that a rough guess by process gives (dco.GUESS_HZ) and fine 1024; over 8
+periods from 2.3 ns the deck reads its frequency, picks the band by the band model and a fine code by the
+design gain of 48 ppm per LSB, and writes them through the register's drivers at 15 ns; two more readings
+(at 25 and 45 ns, each 10 ns after a write) move the fine code by the gain that the readings give, the last
+write at 55 ns. The first reading is 2 to 4 % off the settled frequency (the band plates start off their
+level at the operating point), so the band picked can be one from the nearest; the two corrections absorb
+it. The duty corrector settles meanwhile, so the search costs no time of its own. The figures are taken over
+132 to 148 ns at 20 ps steps: quad_err_ps at the output buffers (the clock-buffer bench's rounds,
+div_check.quadrature_error), quad_ports_ps at div2's ports, duty_min_pct and duty_max_pct of the buffered
+phases, ck_duty_pct at div2's CK copy port (after its two inverters, so about 1 % lower than the clock
+buffer's own CK at slow; no row reads it), f_dco_mhz and f_err_pct over the window, and the search's three
+readings. Only div2's ports and the deck's own nets are probed, so the extracted block runs unchanged. A run
+tuned more than 0.5 % off 1 GHz fails.
+
+The window's start was measured (`--trace NS` prints the figures over 16 ns windows every 4 ns): without
+mismatch quad_err_ps came within the 0.3 ps that it wanders by later from 67 ns at typ, 75 ns at fast and
+91 ns at slow, with the ring started from its output held low about 40 ns later; under mismatch slow's worst
+sample read 15.9 ps from 96 ns and 14.0 to 14.2 ps from 131 to 183 ns, so the window starts at 132 ns. 10 ps
+steps read quad_err_ps up to 0.4 ps lower than 20 ps steps at slow, the duties within 0.03 %, at twice the
+time points. A run is about 7 900 time points (293 MOSFETs at about 16 us a MOSFET a step: 0.6 minutes of
+a core, and the operating point): 0.75 to 1.07 minutes of a core at slow and 0.81 to 1.17 at typ under signoff with three runs side
+by side on a machine shared with other runs (0.54 to 0.63 for the 112 ns runs alone). CI runs it 93
+times, about 80 to 90 core minutes. By hand without
+mismatch (96 ns window, schematic, this branch) quad_err_ps read 1.17 / 1.27 / 1.63 ps at typ / slow / fast,
+the phases' duty 49.43 to 49.59 / 49.33 to 49.52 / 49.56 to 49.72 %, the DCO 0.075 / 0.017 / 0.038 % off
+1 GHz, in 0.62 / 0.54 / 0.63 minutes of a core. Over 30 samples (`signoff sim signoff/dumaq.toml div
+--corner C --samples 30`, schematic, this branch) the window from 132 ns gave at slow quad_err_ps 0.80
+to 14.00 ps (sample 1; sample 29 14.0), the phases' duty 48.75 to 49.99 %, CK's copy 47.69 to 49.12 %, the
+DCO within 0.15 % of 1 GHz; at typ 0.98 to 11.02 ps (sample 13), the duty 48.98 to 49.95 %, CK's copy 48.56 to
+49.55 %, the DCO within 0.19 %. The earlier window from 96 ns gave at typ 0.79 to 10.97 ps (sample 29),
+duty 48.98 to 49.95 %, and at fast 1.71 to 8.12 ps (sample 13), duty 49.20 to 49.96 %, the DCO within
+0.19 % and 0.14 %; at slow it read 15.94 and 15.82 ps (samples 29 and 1), unsettled. The worst samples
+differ from the clock-buffer bench's (its 9.5 / 12.0 / 7.8 ps): a seed need not draw the same mismatch
+for div2 in a deck that holds other devices before it, and here the DCO's ring output drives it. The specification's rows stay listed in signoff/pending
+until div2's layout is given its key, when the same bench runs the extracted block.
+
+### 3.8 The div2 hold bench
+
+`benches/div2_hold.py` (bench `div2_hold`, configuration div2) drives div2 as the div2 bench does (0.8 V
+swing through 200 ohm, 60 ps edges, 1 GHz, the four phases on output buffers into 0.5 pF) and stops the
+clock twice: after 12 cycles it stays high for 1 us, restarts with a fall, runs 12 cycles, stays low for
+1 us and restarts with a rise for 12 more (benches/decks/div2_hold.sp; the control section stops the pulse
+and restarts it by its next edge). hold_errors counts an output more than 5 % of VDD from its rail during a
+stop (from 5 ns after it), a held state that is not two complementary pairs, a first change after the
+restart that is not the next state of I, Q, IB, QB or does not follow the first input edge by the
+divider's delay measured before the stops (within a quarter input period), and a running stretch that is
+not a correct divide-by-2 (the div2 bench's check). The deck's largest step is 1 ns, so the stopped clock
+costs few points: 3 700 to 4 000 time points and 0.12 to 0.20 minutes a corner. On the schematic (by hand,
+this branch) hold_errors = 0 at typ, slow and fast, the outputs within 0.011 mV of their rails, the delay
+322 / 428 / 227 ps at typ / slow / fast; `signoff sim signoff/div2.toml div2_hold --corner typ` printed the
+same in 0.17 minutes. Only div2's ports and the deck's own nets are probed. Its row,
+hold_errors (max 0), is the project's own in signoff/div2.toml.
+
 ## 4. Running it
 
 The tools are the machine's: ngspice 45 with XSPICE `d_cosim` and Icarus Verilog (`ivlng`), the IHP SG13G2
