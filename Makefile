@@ -133,3 +133,13 @@ plant-tables:
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# The divider bench and div2's static hold, by hand at one corner
+# ------------------------------------------------------------------------------
+.PHONY: div-bench div2-hold
+div-bench:
+	DUMAQ_CORNER=$(CORNER) $(PYTHON) benches/div_bench.py
+
+div2-hold:
+	DUMAQ_CORNER=$(CORNER) $(PYTHON) benches/div2_hold.py

@@ -524,8 +524,9 @@ sample read 15.9 ps from 96 ns and 14.0 to 14.2 ps from 131 to 183 ns, so the wi
 steps read quad_err_ps up to 0.4 ps lower than 20 ps steps at slow, the duties within 0.03 %, at twice the
 time points. A run is about 7 900 time points (293 MOSFETs at about 16 us a MOSFET a step: 0.6 minutes of
 a core, and the operating point): 0.75 to 1.07 minutes of a core at slow and 0.81 to 1.17 at typ under signoff with three runs side
-by side on a machine shared with other runs (0.54 to 0.63 for the 112 ns runs alone). CI runs it 93
-times, about 80 to 90 core minutes. By hand without
+by side on a machine shared with other runs (0.54 to 0.63 for the 112 ns runs alone). At the specification's 93 runs
+that is about 80 to 90 core minutes; the bench is not yet listed in signoff/dumaq.toml (see below), so
+CI does not run it and `make div-bench` runs it at one corner. By hand without
 mismatch (96 ns window, schematic, this branch) quad_err_ps read 1.17 / 1.27 / 1.63 ps at typ / slow / fast,
 the phases' duty 49.43 to 49.59 / 49.33 to 49.52 / 49.56 to 49.72 %, the DCO 0.075 / 0.017 / 0.038 % off
 1 GHz, in 0.62 / 0.54 / 0.63 minutes of a core. Over 30 samples (`signoff sim signoff/dumaq.toml div
@@ -536,8 +537,11 @@ DCO within 0.15 % of 1 GHz; at typ 0.98 to 11.02 ps (sample 13), the duty 48.98 
 duty 48.98 to 49.95 %, and at fast 1.71 to 8.12 ps (sample 13), duty 49.20 to 49.96 %, the DCO within
 0.19 % and 0.14 %; at slow it read 15.94 and 15.82 ps (samples 29 and 1), unsettled. The worst samples
 differ from the clock-buffer bench's (its 9.5 / 12.0 / 7.8 ps): a seed need not draw the same mismatch
-for div2 in a deck that holds other devices before it, and here the DCO's ring output drives it. The specification's rows stay listed in signoff/pending
-until div2's layout is given its key, when the same bench runs the extracted block.
+for div2 in a deck that holds other devices before it, and here the DCO's ring output drives it. The specification's rows stay listed in signoff/pending,
+and the bench out of the dumaq configuration, until the drawn div2 holds quadrature and is given its
+layout key there: on the extracted block (layout of commit 924ba90) the clock-buffer bench reads 8.0 /
+10.9 / 5.7 ps at typ / slow / fast without mismatch and 25.7 ps worst of 30 samples at typ (by hand on a
+work branch; doc/failures.md, section 7).
 
 ### 3.8 The div2 hold bench
 

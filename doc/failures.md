@@ -669,3 +669,10 @@ These were met on the drawn div2 (layout/div2.py), in DRC, LVS and the extractio
    tracks (bench `div2`, extracted, commit 6bafb60). With 30 mismatch samples at typ the worst is still
    25.7 ps, 3 of 30 over the specification's 15 ps (24.9 at -40 C, 28.4 at 125 C and 1.14 V; same bench,
    extracted, by hand on this branch), so the specification's row is not met yet.
+
+5. div2's hold bench on the extracted block at slow. Symptom: hold_errors = 2; the outputs held
+   within 0.02 mV of the rails through both 1 us stops, but the first change after each restart came
+   681 and 676 ps after the first input edge, against 175 ps while running (signoff sim, by hand at
+   commit 772871b; met at typ and fast, and on the schematic at all three). Cause: not found yet; the
+   delay is half an input period more, so the first edge after a stop is lost. Fix: open, listed in
+   signoff/pending.
