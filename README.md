@@ -655,6 +655,13 @@ the fine code waits for: at slow its frequency was still 360 ppm low 140 ns into
 100 ppm only after 160 ns (the locked run at slow in CI's run of commit 5acd617), so a trim three REF
 cycles earlier would save about a tenth of those runs at typ and fast and nothing at slow. `signoff/pending` lists this as ci_time.
 
+CI's clean-clone run of commit 80c21db, with div2 drawn by `make layout` before sign-off and its own
+configuration running DRC, LVS, extraction, toggle_fmax and the hold bench on the drawn block, passed
+(SIGNOFF OPEN for both configurations) in 56.4 minutes: dumaq's spec stage 48.5 minutes, its faults 7.4
+(3 of 3 caught; the tdc benches under tdc_no_regeneration no longer end the stage), div2's checks 28
+minutes beside it (its layout fault caught in 6 s). The loop bench took 25.8 to 34.2 minutes a corner. The clock-buffer bench, still on the schematic div2 and now without the clock
+buffer's estimated CK and CKB loads, read at worst 11.06 ps over its 90 samples (slow, sample 16).
+
 The clock-buffer bench steps at most 10 ps (100 steps a period of its 1 GHz input) instead of 5 ps.
 Against 5 ps steps, in the nine runs compared (typ without mismatch, samples 1 and 2 at typ, and sample 1
 at slow, fast, both crossings, and typ at -40 C and at 1.14 V, 125 C), quad_err_ps moved by 0.07 ps at
