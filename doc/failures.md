@@ -644,7 +644,7 @@ These were met on the drawn div2 (layout/div2.py), in DRC, LVS and the extractio
    maps onto itself mirrored about the axis, with the PMOS side's order reversed, at twice the track
    pitch; the CK and CKB lines were spread apart and moved clear of vc. Now CK to CKB is 6.0 fF, each
    phase to its complement 4.2 fF, the four phases' wiring 16.2 to 19.8 fF, CK's 32.6 fF and CKB's
-   34.0 fF (signoff extract, capacitance only, each net's capacitors summed, by hand on this branch).
+   34.0 fF (signoff extract, capacitance only, each net's capacitors summed, by hand on a work branch before its merge).
 4. On the extracted block the clock-buffer bench's quadrature error was 19.8 ps at typ, 30.5 at slow and
    13.9 at fast (21.8, 32.9 and 15.3 at div2's ports), against 0.6 ps on the schematic: the rising edges
    of IB and QB came 18 to 19 ps late at typ (spacings I->Q, Q->IB, IB->QB, QB->I +0.9, +19.5, -2.3,
@@ -668,11 +668,13 @@ These were met on the drawn div2 (layout/div2.py), in DRC, LVS and the extractio
    so Q and QB carry about 2 fF more. toggle_fmax at slow fell from 1.4 to 1.3 GHz on the longer
    tracks (bench `div2`, extracted, commit 6bafb60). With 30 mismatch samples at typ the worst is still
    25.7 ps, 3 of 30 over the specification's 15 ps (24.9 at -40 C, 28.4 at 125 C and 1.14 V; same bench,
-   extracted, by hand on this branch), so the specification's row is not met yet.
+   extracted, by hand on a work branch before its merge), so the specification's row is not met yet.
 
 5. div2's hold bench on the extracted block at slow. Symptom: hold_errors = 2; the outputs held
    within 0.02 mV of the rails through both 1 us stops, but the first change after each restart came
    681 and 676 ps after the first input edge, against 175 ps while running (signoff sim, by hand at
-   commit 772871b; met at typ and fast, and on the schematic at all three). Cause: not found yet; the
-   delay is half an input period more, so the first edge after a stop is lost. Fix: open, listed in
-   signoff/pending.
+   commit 772871b; met at typ and fast, and on the schematic at all three; the same in CI's run of
+   commit 80c21db). Cause: not found yet; the delay is half an input period more, so the first edge
+   after a stop is lost. Not yet tried: the bench's 1 ns largest step made smaller, and the duty
+   corrector's integrator watched through the stop (it may leave its range while CK is held). Fix: open,
+   listed in signoff/pending.
