@@ -32,10 +32,10 @@ XMkt1n   p1     t1     vss    vss  sg13_lv_nmos  w=0.4u  l=0.13u as=0.136p   ad=
 XMkt1p   p1     t1     vdd    vdd  sg13_lv_pmos  w=0.6u  l=0.13u as=0.204p   ad=0.204p   ps=1.88u   pd=1.88u
 
 * drivers
-XMdrkn   ck     p1     vss    vss  sg13_lv_nmos  w=2.4u  l=0.13u as=0.816p   ad=0.816p   ps=5.48u   pd=5.48u           $ about 20 fF of latch and buffer gates
-XMdrkp   ck     p1     vdd    vdd  sg13_lv_pmos  w=3.5u  l=0.13u as=1.19p    ad=1.19p    ps=7.68u   pd=7.68u
-XMdrbn   ckb    t1     vss    vss  sg13_lv_nmos  w=2.4u  l=0.13u as=0.816p   ad=0.816p   ps=5.48u   pd=5.48u
-XMdrbp   ckb    t1     vdd    vdd  sg13_lv_pmos  w=3.5u  l=0.13u as=1.19p    ad=1.19p    ps=7.68u   pd=7.68u
+XMdrkn   ck     p1     vss    vss  sg13_lv_nmos  w=3.6u  l=0.13u ng=2 as=1.224p ad=0.684p ps=8.56u  pd=4.28u $ about 40 fF of wire and the k = 6 latches' gates
+XMdrkp   ck     p1     vdd    vdd  sg13_lv_pmos  w=5.2u  l=0.13u ng=2 as=1.768p ad=0.988p ps=11.76u pd=5.88u 
+XMdrbn   ckb    t1     vss    vss  sg13_lv_nmos  w=3.6u  l=0.13u ng=2 as=1.224p ad=0.684p ps=8.56u  pd=4.28u 
+XMdrbp   ckb    t1     vdd    vdd  sg13_lv_pmos  w=5.2u  l=0.13u ng=2 as=1.768p ad=0.988p ps=11.76u pd=5.88u 
 XMkckn   ckb    ck     vss    vss  sg13_lv_nmos  w=0.6u  l=0.13u as=0.204p   ad=0.204p   ps=1.88u   pd=1.88u           $ weak pair holds the crossing
 XMkckp   ckb    ck     vdd    vdd  sg13_lv_pmos  w=0.9u  l=0.13u as=0.306p   ad=0.306p   ps=2.48u   pd=2.48u
 XMkcbn   ck     ckb    vss    vss  sg13_lv_nmos  w=0.6u  l=0.13u as=0.204p   ad=0.204p   ps=1.88u   pd=1.88u

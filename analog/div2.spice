@@ -8,8 +8,8 @@
 Xbuf    vdd vss in  ckp ckn  ckbuf
 
 * toggle flip-flop
-Xmaster vdd vss qb  q   ckp ckn i  ib  latch k=2
-Xslave  vdd vss i   ib  ckn ckp q  qb  latch k=2
+Xmaster vdd vss qb  q   ckp ckn i  ib  latch k=6
+Xslave  vdd vss i   ib  ckn ckp q  qb  latch k=6
 
 * clock copy and its dummy
 XMckan   ck1    ckp    vss    vss  sg13_lv_nmos  w=0.6u  l=0.13u as=0.174p   ad=0.174p   ps=1.78u   pd=1.78u           $ loads CK like a third of a latch

@@ -9,12 +9,12 @@
 * so rise and fall delays stay equal within 8 ps at every corner.
 
 * input stage
-XMs1n    n1     in     vss    vss  sg13_lv_nmos  w=2.4u          l=0.13u as=0.816p   ad=0.816p   ps=5.48u   pd=5.48u    $ input held to 5u of gate
-XMs1p    n1     in     vdd    vdd  sg13_lv_pmos  w=2.6u          l=0.13u as=0.884p   ad=0.884p   ps=5.88u   pd=5.88u    $ low p/n favours the rising edge
+XMs1n    n1     in     vss    vss  sg13_lv_nmos  w=4.8u  ng=2    l=0.13u as=1.632p   ad=0.912p   ps=10.96u  pd=5.48u    $ input held to 5u of gate
+XMs1p    n1     in     vdd    vdd  sg13_lv_pmos  w=5.2u  ng=2    l=0.13u as=1.768p   ad=0.988p   ps=11.76u  pd=5.88u    $ low p/n favours the rising edge
 
 * tap stage
-XMs2n    tap    n1     vss    vss  sg13_lv_nmos  w=4u            l=0.13u as=1.36p    ad=1.36p    ps=8.68u   pd=8.68u    $ falling tap edge as fast as rising
-XMs2p    tap    n1     vdd    vdd  sg13_lv_pmos  w=8u    ng=2    l=0.16u as=2.72p    ad=1.52p    ps=17.36u  pd=8.76u    $ longer L: less length sensitivity
+XMs2n    tap    n1     vss    vss  sg13_lv_nmos  w=8u    ng=2    l=0.13u as=2.72p    ad=1.52p    ps=17.36u  pd=8.76u    $ falling tap edge as fast as rising
+XMs2p    tap    n1     vdd    vdd  sg13_lv_pmos  w=16u   ng=4    l=0.16u as=4.24p    ad=3.04p    ps=26.12u  pd=17.52u    $ longer L: less length sensitivity
 
 * predriver
 XMs3n    n3     tap    vss    vss  sg13_lv_nmos  w=8u    ng=2    l=0.13u as=2.72p    ad=1.52p    ps=17.36u  pd=8.76u    $ fast n3 fall into 108u of gates

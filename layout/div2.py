@@ -92,15 +92,17 @@ class Row:
 
     chan: {"nsd": [...], "ng": [...], "pg": [...], "psd": [...]}, each channel's
     nets from the row outwards (nsd and ng from the NMOS row, pg and psd from
-    the PMOS row)."""
+    the PMOS row). sd_shift moves the source/drain channels' tracks, not the
+    rows: two rows side by side whose tracks lie half a pitch apart can run
+    their tracks into the gap between them at any x."""
 
-    def __init__(self, name, y, nmax, pmax, chan, x0, x1, sd_pitch=PITCH):
+    def __init__(self, name, y, nmax, pmax, chan, x0, x1, sd_pitch=PITCH, sd_shift=0):
         self.name, self.x0, self.x1 = name, x0, x1
         self.ptap = y                                    # bottom of the ptap strip
         nsd = chan.get("nsd", [])
         base = y + 1000 + RAIL_GAP                       # outermost N source/drain track
         for k, net in enumerate(reversed(nsd)):
-            self.set("nsd", net, base + k * sd_pitch)
+            self.set("nsd", net, base + k * sd_pitch + sd_shift)
         self.yn = base + max(len(nsd) - 1, 0) * sd_pitch + 700   # NMOS active bottom
         ng = chan.get("ng", [])
         first = self.yn + nmax + 1000
@@ -114,7 +116,7 @@ class Row:
         psd = chan.get("psd", [])
         base = self.yp + pmax + 850
         for k, net in enumerate(psd):
-            self.set("psd", net, base + k * sd_pitch)
+            self.set("psd", net, base + k * sd_pitch + sd_shift)
         self.ntap = base + max(len(psd) - 1, 0) * sd_pitch + RAIL_GAP   # bottom of the ntap strip
         self.top = self.ntap + 1000 + 240
         # tap strips: the rails (Metal1 of the kit's tap cells)
@@ -370,24 +372,24 @@ centred(AMP, "p", amp_p)
 # not overlap share a track. In the gate channels CK's track lies beside t1 and
 # CKB's beside p1, the drivers' inputs that move with them, and the two are
 # kept apart: a complement beside a clock would load it twice its coupling.
-CKB_ROW = Row("ck", AMP.top + 600, 2400, 2150, {
+CKB_ROW = Row("ck", AMP.top + 600, 2400, 2600, {
     "nsd": [("ck1", "y", "dm1"), ("ckp", "ckn"), ("p1", "t1", "dm2"), ("ck", "x", "dn", "dm3")],
     "ng": [("ck1", "y", "dm2"), "ckp", "t1", "p1", "ckn", ("in", "x", "vc", "vdd", "dm1")],
     "pg": [("ck1", "y", "dm2"), "ckp", "t1", "p1", "ckn", ("in", "x", "vc", "vss", "dm1")],
     "psd": [("ck1", "y", "dm1"), ("ckp", "ckn"), ("p1", "t1", "dm2"), ("ck", "x", "up", "dm3")]}, X0, X1)
 ck_n = [dummy("n", 1200), (1200, L, ["ck", "vss"], "ck1"), (600, L, ["vss", "ck1"], "ckp"),
-        (1200, L, ["vss", "ckp", "vss"], "p1"), (600, L, ["ckp", "vss"], "ckn"),
+        (1800, L, ["vss", "ckp", "vss"], "p1"), (600, L, ["ckp", "vss"], "ckn"),
         (1200, L, ["vss", "p1"], "y"), (400, L, ["p1", "vss"], "t1"),
         (1200, L, ["vss", "x"], "in"), (1200, L, ["y", "vss"], "x"), (1200, L, ["y", "dn"], "x"), (1200, L, ["dn", "vss"], "vc"),
         (400, L, ["vss", "t1"], "p1"), (1200, L, ["t1", "y"], "vdd"),
-        (600, L, ["vss", "ckn"], "ckp"), (1200, L, ["vss", "ckn", "vss"], "t1"), (600, L, ["dm1", "vss"], "ckn"),
+        (600, L, ["vss", "ckn"], "ckp"), (1800, L, ["vss", "ckn", "vss"], "t1"), (600, L, ["dm1", "vss"], "ckn"),
         (1200, L, ["vss", "dm2"], "dm1"), (1200, L, ["dm3", "vss"], "dm2"), dummy("n", 1200)]
 ck_p = [dummy("p", 1750), (1750, L, ["ck", "vdd"], "ck1"), (900, L, ["vdd", "ck1"], "ckp"),
-        (1750, L, ["vdd", "ckp", "vdd"], "p1"), (900, L, ["ckp", "vdd"], "ckn"),
+        (2600, L, ["vdd", "ckp", "vdd"], "p1"), (900, L, ["ckp", "vdd"], "ckn"),
         (1750, L, ["vdd", "p1"], "y"), (600, L, ["p1", "vdd"], "t1"),
         (1750, L, ["vdd", "x"], "in"), (2150, L, ["y", "vdd"], "x"), (2000, L, ["y", "up"], "x"), (2000, L, ["up", "vdd"], "vc"),
         (600, L, ["vdd", "t1"], "p1"), (1750, L, ["t1", "y"], "vss"),
-        (900, L, ["vdd", "ckn"], "ckp"), (1750, L, ["vdd", "ckn", "vdd"], "t1"), (900, L, ["dm1", "vdd"], "ckn"),
+        (900, L, ["vdd", "ckn"], "ckp"), (2600, L, ["vdd", "ckn", "vdd"], "t1"), (900, L, ["dm1", "vdd"], "ckn"),
         (1750, L, ["vdd", "dm2"], "dm1"), (1750, L, ["dm3", "vdd"], "dm2"), dummy("p", 1750)]
 centred(CKB_ROW, "n", ck_n)
 centred(CKB_ROW, "p", ck_p)
@@ -398,12 +400,17 @@ centred(CKB_ROW, "p", ck_p)
 # Each latch's pairs (data gates, hold gates, inverters of the two sides) are
 # common-centroid in one row: side a's fingers at the latch's ends, side b's in
 # its middle, so a gradient along the row moves both sides of every pair alike.
-N_DAT, N_INV, N_HOLD = 800, 1000, 500           # fingers: each latch device in two halves
-P_DAT, P_INV, P_HOLD = 1200, 1500, 750
+K = 6                                           # the latch's k in analog/div2.spice
+N_DAT, N_INV, N_HOLD = 400 * K, 500 * K, 250 * K  # fingers: each latch device in two halves
+P_DAT, P_INV, P_HOLD = 600 * K, 750 * K, 375 * K
+
+
+LL = 130
 
 
 def latch_half(kind, d, db, ck, ckb, q, qb, a, ab):
     """One half of a latch row, left to right: side a then side b."""
+    L = LL
     if kind == "n":
         return [(N_DAT, L, [d, a], ck), (N_HOLD, L, [a, q], ckb), (N_INV, L, ["vss", qb], a),
                 (N_INV, L, [q, "vss"], ab), (N_HOLD, L, [qb, ab], ckb), (N_DAT, L, [ab, db], ck)]
@@ -412,6 +419,7 @@ def latch_half(kind, d, db, ck, ckb, q, qb, a, ab):
 
 
 def latch_row(kind, d, db, ck, ckb, q, qb, a, ab):
+    L = LL
     half = latch_half(kind, d, db, ck, ckb, q, qb, a, ab)
     return half + mirrored(half)
 
@@ -420,48 +428,80 @@ MASTER = dict(d="qb", db="q", ck="ckp", ckb="ckn", q="i", qb="ib", a="ma", ab="m
 SLAVE = dict(d="i", db="ib", ck="ckn", ckb="ckp", q="q", qb="qb", a="sa", ab="sab")
 SLAVE_OF = {MASTER[k]: SLAVE[k] for k in MASTER}
 
-CENTRE = 1400         # half the gap between the latches: room for the CK and CKB lines
-# Each latch has a dummy at both of its ends, the inner ones too: the gap
-# would otherwise leave its inner data-gate fingers unlike its outer ones.
-LAT = Row("lat", CKB_ROW.top + 600, N_INV, P_INV, {
-    "nsd": ["i", "q", ("ma", "sab"), ("mab", "sa"), "qb", "ib"],
-    "ng": ["ckp", ("ma", "sab"), ("mab", "sa"), "ckn"],
-    "pg": ["ckn", ("ma", "sab"), ("mab", "sa"), "ckp"],
-    "psd": ["ib", "qb", ("mab", "sa"), ("ma", "sab"), "q", "i"]}, X0, X1, sd_pitch=1000)
-# Each channel's order maps onto itself reversed when every net is swapped for
-# its complement (i and ib, q and qb, a and ab), and the PMOS side takes the
-# NMOS side's order reversed: a true net near a row has its complement near
-# that channel's rail, its neighbours are its complement's mirrored, and each
-# pair's stubs add up to the same length; no phase runs beside its complement.
-# In the gate channels a lies beside its latch's data clock on the NMOS side
-# and beside the hold clock on the PMOS side, ab the other way round, so an
-# edge of CK and CKB kicks a and ab alike (a's gate stubs are then one pitch
-# shorter than ab's). These channels take twice the usual track pitch.
 
-for kind, fw in (("n", N_INV), ("p", P_INV)):
-    left = [dummy(kind, fw)] + latch_row(kind, **MASTER) + [dummy(kind, fw)]
-    place(LAT, kind, -CENTRE - width(left), left)
-    place(LAT, kind, CENTRE, mirrored(left, SLAVE_OF))
-LAT_LEFT = -CENTRE - width([dummy("n", N_INV)] * 2 + latch_row("n", **MASTER))    # the master's outer end
+def latch_channels(d, db, ck, ckb, q, qb, a, ab):
+    """A latch's four channels, each from its row outwards.
+
+    Source/drain: own output, input, storage, a supply shield, storage,
+    input, own complement output on the NMOS side, and the same reversed on
+    the PMOS side, so each net is the nearer of its pair on one side and the
+    outer on the other, and true and complement (a and ab, q and qb, d and
+    db) carry stubs of one length. Each storage node lies beside the input
+    that its data gate passes, the shield keeps a and ab apart, and no output
+    runs beside its complement. Gates: the clocks keep one
+    level in both latches, so their tracks run straight through the gap; a
+    lies beside its data clock on the NMOS side and beside its hold clock on
+    the PMOS side, ab the other way round, so an edge of CK and CKB kicks a
+    and ab alike; a shield keeps a and ab apart here too (their coupling
+    counts twice, as they move in opposite directions)."""
+    first, second = (a, ab) if ck == "ckp" else (ab, a)
+    return {"nsd": [q, d, a, "vss", ab, db, qb], "ng": ["ckp", first, "vss", second, "ckn"],
+            "pg": ["ckn", first, "vdd", second, "ckp"], "psd": [qb, db, ab, "vdd", a, d, q]}
+
+
+CENTRE = 2800         # half the gap between the latches: CK and CKB, and the four phases' jumpers
+SD_PITCH = 1000       # source/drain tracks: twice the usual pitch, for less coupling
+LAT_Y = CKB_ROW.top + 600
+
+
+def latch(side, names):
+    """One latch over its own span: the master at side -1 (left), the slave at side +1.
+
+    The slave is the master mirrored about x = 0 with its nets renamed, so the
+    two latches are one drawing. Each has a dummy at both of its ends, the
+    inner ones too: the gap would otherwise leave its inner data-gate fingers
+    unlike its outer ones. Returns the row and the latch's outer end."""
+    x0, x1 = (X0, 0) if side < 0 else (0, X1)
+    row = Row("lat" + names["a"], LAT_Y, N_INV, P_INV, latch_channels(**names), x0, x1,
+              sd_pitch=SD_PITCH)
+    for kind, fw in (("n", N_INV), ("p", P_INV)):
+        devices = [dummy(kind, fw, LL)] + latch_row(kind, **names) + [dummy(kind, fw, LL)]
+        if side < 0:
+            place(row, kind, -CENTRE - width(devices), devices)
+        else:
+            place(row, kind, CENTRE, mirrored(devices))
+    outer = side * (CENTRE + width([dummy("n", N_INV, LL)] * 2 + latch_row("n", **names)))
+    # the shields: to their rails over the inner dummies, along the whole latch
+    x = side * (CENTRE + 500)
+    for net, chans, rail in (("vss", ("nsd", "ng"), row.ptap + 500), ("vdd", ("psd", "pg"), row.ntap + 500)):
+        stack(x, rail, 1, 4, net)
+        vertical(net, x, [(row, c) for c in chans] + [rail])
+        for chan in chans:
+            points[(row.name + chan, net)].append(outer - side * 200)
+    return row, outer
+
+
+LATM, LAT_LEFT = latch(-1, MASTER)
+LATS, _ = latch(1, SLAVE)
 
 # ------------------------------------------------------------------------------
 # Lines between channels and rows (Metal4)
 # ------------------------------------------------------------------------------
-BLOCK_TOP = LAT.top
+BLOCK_TOP = LATM.top
 ALL = ("nsd", "ng", "pg", "psd")
 # CK and CKB: a symmetric pair from the filter's resistors up to the latches.
 # The filter taps the same two lines that clock the latches, so the duty it
 # holds is the duty that the latches see, wire and all.
 CK_X = 1100
 vertical("ckp", -CK_X, [rmid["rf1"], (CKB_ROW, "nsd"), (CKB_ROW, "ng"), (CKB_ROW, "pg"), (CKB_ROW, "psd"),
-                        (LAT, "ng"), (LAT, "pg")])
+                        (LATM, "ng"), (LATM, "pg"), (LATS, "ng"), (LATS, "pg")])
 vertical("ckn", CK_X, [rmid["rf2"], (CKB_ROW, "nsd"), (CKB_ROW, "ng"), (CKB_ROW, "pg"), (CKB_ROW, "psd"),
-                       (LAT, "ng"), (LAT, "pg")])
+                       (LATM, "ng"), (LATM, "pg"), (LATS, "ng"), (LATS, "pg")])
 # each latch's inner nodes: one line each near the latch's middle, mirrored
 MID = (LAT_LEFT - CENTRE) // 2
-for net, x in (("ma", MID - 300), ("mab", MID + 300)):
-    vertical(net, x, [(LAT, c) for c in ALL])
-    vertical(SLAVE_OF[net], -x, [(LAT, c) for c in ALL])
+for net, x in (("ma", MID - 700), ("mab", MID + 700)):
+    vertical(net, x, [(LATM, c) for c in ALL])
+    vertical(SLAVE_OF[net], -x, [(LATS, c) for c in ALL])
 # the clock buffer's nodes, each on one line through the row's channels
 for net, x, chans in (("ck", -10200, ("nsd", "psd")), ("ck1", -8700, ALL), ("p1", -5100, ALL), ("y", -3900, ALL),
                       ("in", -2900, ("ng", "pg")), ("x", -1700, ALL), ("t1", 4600, ALL),
@@ -514,34 +554,78 @@ for side in (-1, 1):
 # ------------------------------------------------------------------------------
 # Supplies: every tap strip joined by Metal4 at both edges
 # ------------------------------------------------------------------------------
-RAILS = {"vss": [500] + [row.ptap + 500 for row in (AMP, CKB_ROW, LAT)],
-         "vdd": [row.ntap + 500 for row in (AMP, CKB_ROW, LAT)]}
+RAILS = {"vss": [500] + [row.ptap + 500 for row in (AMP, CKB_ROW, LATM)],
+         "vdd": [row.ntap + 500 for row in (AMP, CKB_ROW, LATM)]}
 for net, inset in (("vss", 400), ("vdd", 1100)):
     for x in (X0 + inset, X1 - inset):
         for y in RAILS[net]:
             stack(x, y, 1, 4, net)
         vertical(net, x, RAILS[net])
 
-# the four phases leave at the top edge from the latches' outer ends, mirrored,
-# each line as long as the others: every line runs from the outermost output
-# track to the edge, past its own track where that lies further in
+# The cross pairs. Each phase's jumper is one Metal4 line in the gap, from the
+# lowest source/drain track to the highest; it takes its own output's tracks
+# where they run into the gap, on their levels (the outermost and innermost:
+# I and Q meet one level from the left and the right, IB and QB the other).
+# An input's tracks leave its latch on their own levels and step at the
+# latch's edge, by a short Metal4 line, onto levels of the gap that the
+# latches' storage nodes and shields leave free there, one for each input,
+# on which they run to their jumpers. So all four cross alike in both
+# channels, and the slave's gap is the master's mirrored; only the four free
+# levels differ, half a pitch apart. The jumpers are mirrored, I and Q
+# beside CK and CKB, IB and QB outside them.
+JUMP = {"i": -1700, "q": 1700, "ib": -2300, "qb": 2300}
+STEP_X = 2750                   # the inputs' steps, at each latch's edge
+RUN = {"qb": 2.0, "i": 2.5, "q": 3.5, "ib": 4.0}     # the inputs' gap levels, NMOS side; the PMOS side's reversed
+RECEIVER = {"qb": (LATM, -1), "q": (LATM, -1), "i": (LATS, 1), "ib": (LATS, 1)}
+
+
+def gap_level(chan, k):
+    """y of level k (from the row outwards, fractions allowed) of a latch channel."""
+    first = latch_channels(**MASTER)[chan]
+    y0, y1 = LATM.track(chan, first[0]), LATM.track(chan, first[1])
+    return round(y0 + k * (y1 - y0))
+
+
+def via34(x, y, net):
+    rect("Via3", x - 95, y - 95, x + 95, y + 95)
+    rect("Metal4", x - 105, y - 145, x + 105, y + 145, net)
+
+
+ends = [gap_level(c, k) for c in ("nsd", "psd") for k in (0, 6)]
+for net, x in JUMP.items():
+    own = LATS if net in ("q", "qb") else LATM
+    row, side = RECEIVER[net]
+    runs = [gap_level("nsd", RUN[net]), gap_level("psd", 6 - RUN[net])]
+    vertical(net, x, [(own, "nsd"), (own, "psd"), min(ends), max(ends)])
+    for chan, y in zip(("nsd", "psd"), runs):
+        xs = side * STEP_X
+        rect("Metal3", min(x, xs) - 145, y - 100, max(x, xs) + 145, y + 100, net)
+        via34(x, y, net)
+        via34(xs, y, net)
+        vertical(net, xs, [(row, chan), y])
+
+# The four phases leave at the top edge from the latches' outer ends,
+# mirrored. The jumpers already join each output's two tracks, so an exit
+# starts on the PMOS side's track; each starts at the lower of the two own
+# outputs' levels, so all four are as long as each other.
 EXIT = -LAT_LEFT + 700
-LOWEST = min(LAT.track("nsd", n) for n in ("i", "ib", "q", "qb"))
+LOWEST = min(LATM.track("psd", n) for n in ("i", "ib"))
 OUTS = {"i": -EXIT, "ib": -EXIT + 1500, "qb": EXIT - 1500, "q": EXIT}
-vertical("i", OUTS["i"], [(LAT, "nsd"), (LAT, "psd"), LOWEST, BLOCK_TOP])
-vertical("ib", OUTS["ib"], [(LAT, "nsd"), (LAT, "psd"), LOWEST, BLOCK_TOP])
-vertical("qb", OUTS["qb"], [(LAT, "nsd"), (LAT, "psd"), LOWEST, BLOCK_TOP])
-vertical("q", OUTS["q"], [(LAT, "nsd"), (LAT, "psd"), LOWEST, BLOCK_TOP])
-# each phase's tracks run the latches' whole width, and each latch's a and ab
-# tracks the same span, so true and complement wires are equally long
-for chan in ("nsd", "psd"):
-    for net in OUTS:
-        points[("lat" + chan, net)] += [-EXIT, EXIT]
-for chan in ALL:
-    for pair in (("ma", "mab"), ("sa", "sab")):
-        xs = sum((points[("lat" + chan, n)] for n in pair), [])
-        for n in pair:
-            points[("lat" + chan, n)] += [min(xs), max(xs)]
+for net, x in OUTS.items():
+    own = LATM if x < 0 else LATS
+    vertical(net, x, [(own, "psd"), LOWEST, BLOCK_TOP])
+# true and complement wires equally long: in each latch its own outputs'
+# tracks span the same x, its inputs' the same (d reaches the data gates at
+# the latch's ends, db those in its middle), and so do a's and ab's
+for row, pairs in ((LATM, (("i", "ib"), ("qb", "q"), ("ma", "mab"))), (LATS, (("q", "qb"), ("i", "ib"), ("sa", "sab")))):
+    for chan in ALL:
+        for pair in pairs:
+            keys = [(row.name + chan, n) for n in pair]
+            if not all(k in points for k in keys):
+                continue
+            xs = sum((points[k] for k in keys), [])
+            for k in keys:
+                points[k] += [min(xs), max(xs)]
 # ------------------------------------------------------------------------------
 # Ports: labels on metal in the top cell
 # ------------------------------------------------------------------------------
@@ -558,7 +642,7 @@ for net, chan in (("in", "ng"), ("ck", "nsd")):
     label(net, "Metal3", X0 + 200, CKB_ROW.track(chan, net))
 for net, x in OUTS.items():
     label(net, "Metal4", x, BLOCK_TOP - 200)
-label("vdd", "Metal1", 0, LAT.ntap + 500)
+label("vdd", "Metal1", -10000, LATM.ntap + 500)
 label("vss", "Metal1", 0, 500)
 
 draw_tracks()
