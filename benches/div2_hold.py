@@ -9,18 +9,32 @@ edges), each phase on an output buffer into 0.5 pF. The clock runs RUN
 cycles, stops high for HOLD, runs RUN cycles from a fall, stops low for HOLD
 and runs RUN cycles from a rise. A static divider keeps its four outputs at
 their rails through each stop and takes its next state at the first edge
-after it. Counted as hold_errors:
+after it.
+
+CK follows the input, the master (I, IB) is transparent while CK is high and
+the slave (Q, QB) while it is low: an I change follows an input rise and a Q
+change an input fall. Each output change is timed from the last input edge
+of its own sign, so a delay longer than half the input period reads whole.
+Counted as hold_errors:
 
 - an output more than MARGIN of VDD from its rail in a stop, or a stop whose
   state is not two complementary pairs (one error each);
 - a stop whose first output change after the clock restarts is not the next
   state of the sequence I, Q, IB, QB, or does not follow the first input edge
-  by the divider's delay before the stop within a quarter input period;
+  of its sign after the restart (a rise for I, a fall for Q) by the divider's
+  delay before the stop within a quarter input period;
 - a running stretch (before, between and after the stops) that is not a
   correct divide-by-2 (benches/div2_fmax.py's check).
 
+restart_quad_ps is the worst quadrature spacing error at the output buffers'
+outputs over the whole I cycles in the RESTART_WINDOW after each restart
+(benches/div_check.py's rounds against the output period 2 / F_IN), the
+worse of the two restarts; restart_quad_ports_ps is the same at div2's ports,
+and restart_ck_duty_min_pct / _max_pct are the duties of the whole cycles of
+div2's CK copy port in the same windows.
+
 Prints hold_errors, hold_droop_mv (the worst distance from a rail in a stop),
-the delay, and its minutes last, at the corner in force.
+the delay, the restart figures, and its minutes last, at the corner in force.
 """
 import resource
 import sys
@@ -36,12 +50,14 @@ DECK = "div2_hold.sp"
 BLOCKS = ["ckbuf", "latch", "div2", "outbuf"]
 PHASES = ["i", "q", "ib", "qb"]
 F_IN = 1.0e9
-RUN = 12                  # input cycles in each running stretch
+RUN = 24                  # input cycles in each running stretch: the restart window and 4 more
 HOLD = 1.0e-6             # each stop, from the stop's time to the next edge
 HOLD_SETTLE = 5e-9        # from the stop's time to the start of its hold check
 RUN_SETTLE = 1            # input cycles after a restart before the divide check
 MARGIN = 0.05             # of VDD, from the rail an output holds
 TMAX = 1e-9               # the largest step: the clock's corners and the error control set it while it runs
+RESTART_WINDOW = 20e-9    # from each restart, where the restart figures are read
+OUTPUTS = ["oi", "oq", "oib", "oqb"]   # the output buffers' outputs, in the order of PHASES
 
 
 # ------------------------------------------------------------------------------
@@ -62,17 +78,31 @@ def plan(f_in=F_IN, run=RUN, hold=HOLD):
 # Checks
 # ------------------------------------------------------------------------------
 NEXT = {(0, 0): ("i", True), (1, 0): ("q", True), (1, 1): ("i", False), (0, 1): ("q", False)}
+# The input edge that makes each output change: a rise for I (master transparent while CK is high), a fall
+# for Q (slave transparent while CK is low).
+TRIGGER = {"i": True, "q": False}
+
+
+def sign(rising):
+    return "rise" if rising else "fall"
 
 
 def divider_delay(time_s, vin, waves, vdd, start, stop):
-    """Median delay from an input crossing to the I or Q change that follows it, in [start, stop]."""
+    """Median delay in [start, stop] from an input edge to the output change it makes.
+
+    Each I change is timed from the last input rise before it and each Q
+    change from the last input fall before it.
+    """
     level = vdd / 2
+    time_s = np.asarray(time_s, dtype=float)
     keep = (time_s >= start) & (time_s <= stop)
     t = time_s[keep]
-    inputs = np.sort(np.concatenate([measure.crossings(t, vin[keep], level, rising=r) for r in (True, False)]))
-    events = np.sort(np.concatenate([measure.crossings(t, waves[k][keep], level, rising=r)
-                                     for k in (0, 1) for r in (True, False)]))
-    delays = [e - inputs[inputs < e][-1] for e in events if np.any(inputs < e)]
+    delays = []
+    for name, wave in zip(PHASES[:2], waves[:2]):
+        inputs = measure.crossings(t, np.asarray(vin)[keep], level, rising=TRIGGER[name])
+        events = np.concatenate([measure.crossings(t, np.asarray(wave)[keep], level, rising=r)
+                                 for r in (True, False)])
+        delays += [e - inputs[inputs < e][-1] for e in events if np.any(inputs < e)]
     if len(delays) < 4:
         raise measure.MeasureError("fewer than four output changes after an input edge")
     return float(np.median(delays))
@@ -111,22 +141,24 @@ def hold_check(time_s, vin, waves, vdd, begin, end, delay, f_in=F_IN, margin=MAR
             found = measure.crossings(t, wave[after], level, rising=rising)
             if found.size:
                 changes.append((float(found[0]), name, rising))
-    edges = np.sort(np.concatenate([measure.crossings(t, np.asarray(vin)[after], level, rising=r)
-                                    for r in (True, False)]))
-    edges = edges[edges > end - 0.25 / f_in]   # the next edge starts at end
-    if not changes or not edges.size:
-        return errors + 1, droop, notes + ["no output change or no input edge after the stop"]
+    if not changes:
+        return errors + 1, droop, notes + ["no output change after the stop"]
     when, name, rising = min(changes)
     expected = NEXT[(state[0], state[1])]
     if (name, rising) != expected:
         errors += 1
         notes.append(f"first change after the stop is {name.upper()} {'rising' if rising else 'falling'}, "
                      f"not {expected[0].upper()} {'rising' if expected[1] else 'falling'}")
+    # timed from the first input edge of the sign that makes it; the next edge starts at end
+    edges = measure.crossings(t, np.asarray(vin)[after], level, rising=TRIGGER[name])
+    edges = edges[edges > end - 0.25 / f_in]
+    if not edges.size:
+        return errors + 1, droop, notes + [f"no input {sign(TRIGGER[name])} after the stop"]
     late = when - edges[0] - delay
     if abs(late) > 0.25 / f_in:
         errors += 1
-        notes.append(f"first change {(when - edges[0]) * 1e12:.0f} ps after the first input edge, "
-                     f"against the delay of {delay * 1e12:.0f} ps")
+        notes.append(f"first change {(when - edges[0]) * 1e12:.0f} ps after the first input "
+                     f"{sign(TRIGGER[name])}, against the delay of {delay * 1e12:.0f} ps")
     return errors, droop, notes
 
 
@@ -164,6 +196,43 @@ def judge(columns, vdd, times, f_in=F_IN):
     return errors, droop, delay, lines
 
 
+def window_quadrature(columns, vdd, names, start, f_in=F_IN, window=RESTART_WINDOW):
+    """Worst quadrature spacing error of the phases names (I, Q, IB, QB) over the whole I cycles in
+    [start, start + window], against the output period 2 / f_in."""
+    t = np.asarray(columns["time"], dtype=float)
+    keep = (t >= start) & (t <= start + window)
+    if np.count_nonzero(keep) < 10:
+        raise measure.MeasureError(f"no waveform in the window from {start * 1e9:.1f} ns")
+    edges = [measure.crossings(t[keep], np.asarray(columns[f"v({n})"])[keep], vdd / 2) for n in names]
+    return div_check.quadrature_error(edges, 2.0 / f_in)
+
+
+def window_duties(columns, vdd, name, start, window=RESTART_WINDOW):
+    """Duties of the whole cycles of v(name) in [start, start + window]."""
+    t = np.asarray(columns["time"], dtype=float)
+    keep = (t >= start) & (t <= start + window)
+    return div_check.duty_cycles(t[keep], np.asarray(columns[f"v({name})"])[keep], vdd / 2)
+
+
+def restart_figures(columns, vdd, times, f_in=F_IN, window=RESTART_WINDOW):
+    """(figures, comment lines) over the window after each restart: the quadrature error at the output
+    buffers and at the ports, and CK's duty, each the worse of the two restarts."""
+    quad, ports, duties, lines = [], [], [], []
+    for name, start in (("a fall", times["tgo1"]), ("a rise", times["tgo2"])):
+        quad.append(window_quadrature(columns, vdd, OUTPUTS, start, f_in, window))
+        ports.append(window_quadrature(columns, vdd, PHASES, start, f_in, window))
+        duty = window_duties(columns, vdd, "ck", start, window)
+        duties.append(duty)
+        lines.append(f"# {window * 1e9:.0f} ns from the restart with {name}: quadrature error "
+                     f"{quad[-1] * 1e12:.2f} ps at the buffers, {ports[-1] * 1e12:.2f} ps at the ports; "
+                     f"CK duty {100 * duty.min():.2f} to {100 * duty.max():.2f} %")
+    duties = np.concatenate(duties)
+    figures = dict(restart_quad_ps=max(quad) * 1e12, restart_quad_ports_ps=max(ports) * 1e12,
+                   restart_ck_duty_min_pct=100 * float(duties.min()),
+                   restart_ck_duty_max_pct=100 * float(duties.max()))
+    return figures, lines
+
+
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
@@ -178,13 +247,16 @@ def main():
     div_bench.run_paused(DECK, folder, params, BLOCKS, "stops_done = ")
     columns = div_check.read_table(folder / "div2_hold.dat")
     errors, droop, delay, lines = judge(columns, corner["vdd"], times)
+    restart, restart_lines = restart_figures(columns, corner["vdd"], times)
     print(f"# corner {corner['name']}, {columns['time'].size} time points, stops of {HOLD * 1e6:.2f} us, "
           f"margin {MARGIN * 100:.0f} % of VDD")
-    for line in lines:
+    for line in lines + restart_lines:
         print(line)
     print(f"delay_ps = {delay * 1e12:.1f}")
     print(f"hold_droop_mv = {droop * 1e3:.3f}")
     print(f"hold_errors = {errors}")
+    for key, value in restart.items():
+        print(f"{key} = {value:.3f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"core_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
     print(f"minutes = {(time.monotonic() - started) / 60:.2f}")

@@ -10,6 +10,9 @@ VDD = 1.2
 STEP = 2e-12
 EDGE = 30e-12
 DELAY = 150e-12
+LONG_DELAY = 650e-12      # over half the 1 ns input period, as the extracted block at slow
+BUFFER = 40e-12           # the output buffers' delay
+CK_DELAY = 100e-12        # from the input to the CK copy port
 HOLD = 20e-9
 
 
@@ -42,11 +45,14 @@ def input_edges(times):
     return [e for e in edges if e[0] < times["tstop"]]
 
 
-def table(skip_after=None, extra_after=None):
+def table(skip_after=None, extra_after=None, delay=DELAY, q_skew=0.0, skew=(0.0, np.inf)):
     """div2_hold.dat of a static divider: a rise sets I to not Q, a fall sets Q to I.
 
     skip_after drops the first input edge after that time (a missed edge);
     extra_after adds a toggle of Q right after that time (a lost state).
+    Each phase reaches its output buffer's output BUFFER later; q_skew delays
+    the buffered Q and QB edges inside the span skew by that much (a spacing
+    error). The CK copy port follows the input by CK_DELAY.
     """
     times = div2_hold.plan(hold=HOLD)
     time = np.arange(0, times["tstop"] + 1e-9, STEP)
@@ -60,10 +66,10 @@ def table(skip_after=None, extra_after=None):
             continue
         if rising:
             i = 1 - q
-            i_events.append((t + DELAY, i))
+            i_events.append((t + delay, i))
         else:
             q = i
-            q_events.append((t + DELAY, q))
+            q_events.append((t + delay, q))
     if extra_after is not None:
         q_events.append((extra_after + 1e-9, 1 - [lv for tt, lv in q_events if tt < extra_after][-1]))
         q_events.sort()
@@ -71,6 +77,12 @@ def table(skip_after=None, extra_after=None):
            "v(i)": ramp(time, i_events, 0), "v(q)": ramp(time, q_events, 0)}
     out["v(ib)"] = VDD - out["v(i)"]
     out["v(qb)"] = VDD - out["v(q)"]
+    skewed = [(t + BUFFER + (q_skew if skew[0] <= t < skew[1] else 0.0), lv) for t, lv in q_events]
+    out["v(oi)"] = ramp(time, [(t + BUFFER, lv) for t, lv in i_events], 0)
+    out["v(oq)"] = ramp(time, skewed, 0)
+    out["v(oib)"] = VDD - out["v(oi)"]
+    out["v(oqb)"] = VDD - out["v(oq)"]
+    out["v(ck)"] = ramp(time, [(t + CK_DELAY, int(r)) for t, r in edges], 0)
     return out, times
 
 
@@ -87,12 +99,32 @@ def test_plan_holds_each_stop_for_the_hold():
     assert times["tgo2"] - times["tlo"] >= 1e-6
 
 
-def test_static_divider_passes():
-    columns, times = table()
-    errors, droop, delay, lines = div2_hold.judge(columns, VDD, times)
+@pytest.mark.parametrize("delay", [DELAY, LONG_DELAY])
+def test_static_divider_passes(delay):
+    columns, times = table(delay=delay)
+    errors, droop, measured, lines = div2_hold.judge(columns, VDD, times)
     assert errors == 0, lines
     assert droop < 1e-6
-    assert delay == pytest.approx(DELAY, abs=2e-12)
+    assert measured == pytest.approx(delay, abs=2e-12)
+
+
+@pytest.mark.parametrize("stop", ["high", "low"])
+def test_long_delay_restarts_at_the_first_edge_of_its_sign(stop):
+    # stopped high, the restart's fall moves Q; stopped low, its rise moves I; each LONG_DELAY later
+    columns, times = table(delay=LONG_DELAY)
+    waves = [columns[f"v({p})"] for p in div2_hold.PHASES]
+    begin, end = (times["thi"], times["tgo1"]) if stop == "high" else (times["tlo"], times["tgo2"])
+    errors, _, notes = div2_hold.hold_check(columns["time"], columns["v(in)"], waves, VDD,
+                                            begin + div2_hold.HOLD_SETTLE, end, LONG_DELAY)
+    assert errors == 0, notes
+
+
+def test_delay_pairs_i_with_rises_and_q_with_falls():
+    # with the long delay, the last input edge of either sign before a change is the wrong one
+    columns, times = table(delay=LONG_DELAY)
+    waves = [columns[f"v({p})"] for p in div2_hold.PHASES]
+    measured = div2_hold.divider_delay(columns["time"], columns["v(in)"], waves, VDD, 1e-9, times["thi"])
+    assert measured == pytest.approx(LONG_DELAY, abs=2e-12)
 
 
 def test_droop_in_a_stop_is_counted():
@@ -107,17 +139,20 @@ def test_droop_in_a_stop_is_counted():
     assert droop == pytest.approx(0.1, abs=1e-6)
 
 
-def test_state_lost_in_a_stop_is_counted():
-    columns, times = table(extra_after=times_of()["tlo"] + 6e-9)
+@pytest.mark.parametrize("delay", [DELAY, LONG_DELAY])
+def test_state_lost_in_a_stop_is_counted(delay):
+    columns, times = table(extra_after=times_of()["tlo"] + 6e-9, delay=delay)
     errors, _, _, lines = div2_hold.judge(columns, VDD, times)
     assert errors >= 2, lines
 
 
-def test_missed_edge_after_a_stop_is_counted():
-    columns, times = table(skip_after=times_of()["tgo1"] - 1e-12)
+@pytest.mark.parametrize("delay", [DELAY, LONG_DELAY])
+@pytest.mark.parametrize("stop", ["tgo1", "tgo2"])
+def test_missed_edge_after_a_stop_is_counted(delay, stop):
+    columns, times = table(skip_after=times_of()[stop] - 1e-12, delay=delay)
     errors, _, _, lines = div2_hold.judge(columns, VDD, times)
     assert errors >= 1, lines
-    assert any("after the first input edge" in line for line in lines), lines
+    assert any("after the first input" in line for line in lines), lines
 
 
 def test_flip_late_in_a_stop_is_counted():
@@ -138,3 +173,61 @@ def test_stuck_output_fails_the_divide_check():
 
 def times_of():
     return div2_hold.plan(hold=HOLD)
+
+
+# ------------------------------------------------------------------------------
+# Restart figures
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("delay", [DELAY, LONG_DELAY])
+def test_restart_quadrature_of_a_clean_divider_is_nil(delay):
+    columns, times = table(delay=delay)
+    figures, lines = div2_hold.restart_figures(columns, VDD, times)
+    assert figures["restart_quad_ps"] < 0.5, lines
+    assert figures["restart_quad_ports_ps"] < 0.5, lines
+    assert figures["restart_ck_duty_min_pct"] == pytest.approx(50, abs=0.1)
+    assert figures["restart_ck_duty_max_pct"] == pytest.approx(50, abs=0.1)
+    assert len(lines) == 2
+
+
+@pytest.mark.parametrize("delay", [DELAY, LONG_DELAY])
+def test_restart_quadrature_reads_a_known_spacing_error(delay):
+    # Q and QB 12 ps late at the buffers after the second restart only: I->Q +12 ps, Q->IB -12 ps
+    columns, times = table(delay=delay, q_skew=12e-12, skew=(times_of()["tgo2"], np.inf))
+    figures, lines = div2_hold.restart_figures(columns, VDD, times)
+    assert figures["restart_quad_ps"] == pytest.approx(12, abs=0.5), lines
+    assert figures["restart_quad_ports_ps"] < 0.5, lines
+    assert "error 0.00 ps at the buffers" in lines[0], lines
+    assert "error 12.00 ps at the buffers" in lines[1], lines
+
+
+def test_restart_quadrature_takes_the_worse_restart():
+    # 20 ps after the first restart, 8 ps after the second
+    first, second = times_of()["tgo1"], times_of()["tgo2"]
+    columns, times = table(q_skew=20e-12, skew=(first, first + div2_hold.RESTART_WINDOW))
+    figures, lines = div2_hold.restart_figures(columns, VDD, times)
+    assert figures["restart_quad_ps"] == pytest.approx(20, abs=0.5), lines
+    columns, times = table(q_skew=8e-12, skew=(second, np.inf))
+    figures, lines = div2_hold.restart_figures(columns, VDD, times)
+    assert figures["restart_quad_ps"] == pytest.approx(8, abs=0.5), lines
+
+
+def test_restart_quadrature_leaves_out_what_follows_the_window():
+    # a spacing error from 21 ns after the first restart to the second stop lies outside the windows
+    start = times_of()["tgo1"] + div2_hold.RESTART_WINDOW + 1e-9
+    columns, times = table(q_skew=30e-12, skew=(start, times_of()["tlo"]))
+    figures, lines = div2_hold.restart_figures(columns, VDD, times)
+    assert figures["restart_quad_ps"] < 0.5, lines
+
+
+def test_restart_quadrature_of_a_stuck_phase_cannot_be_read():
+    columns, times = table()
+    t = columns["time"]
+    columns["v(oq)"] = np.where(t > times["tgo2"], 0.0, columns["v(oq)"])
+    with pytest.raises(ValueError):
+        div2_hold.restart_figures(columns, VDD, times)
+
+
+def test_restart_window_fits_before_the_next_stop():
+    times = div2_hold.plan()
+    assert times["tgo1"] + div2_hold.RESTART_WINDOW < times["tlo"]
+    assert times["tgo2"] + div2_hold.RESTART_WINDOW < times["tstop"]

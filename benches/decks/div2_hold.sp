@@ -78,9 +78,9 @@ XMtqbp tlqb tqb  vddl vddl sg13_lv_pmos w=3.5u l=0.13u as=1.015p ad=1.015p ps=7.
 * ------------------------------------------------------------------------------
 * Measures
 * ------------------------------------------------------------------------------
-* The clock at div2's input and its four phases at its ports, judged by the
-* bench script.
-.save v(in) v(i) v(q) v(ib) v(qb)
+* The clock at div2's input, its four phases at its ports and at the output
+* buffers' outputs, and its CK copy port, judged by the bench script.
+.save v(in) v(i) v(q) v(ib) v(qb) v(oi) v(oq) v(oib) v(oqb) v(ck)
 
 * ------------------------------------------------------------------------------
 * Control
@@ -102,7 +102,7 @@ delete all
 * stopped low until tgo2, then running from a rise
 alter @vsrc[pulse] = [ $&vlow $&vhigh $&tgo2 $&tedge $&tedge $&thalf $&tper ]
 resume
-wrdata div2_hold.dat v(in) v(i) v(q) v(ib) v(qb)
+wrdata div2_hold.dat v(in) v(i) v(q) v(ib) v(qb) v(oi) v(oq) v(oib) v(oqb) v(ck)
 echo "stops_done = 2"
 .endc
 .end
