@@ -547,18 +547,45 @@ work branch; doc/failures.md, section 7).
 
 `benches/div2_hold.py` (bench `div2_hold`, configuration div2) drives div2 as the div2 bench does (0.8 V
 swing through 200 ohm, 60 ps edges, 1 GHz, the four phases on output buffers into 0.5 pF) and stops the
-clock twice: after 12 cycles it stays high for 1 us, restarts with a fall, runs 12 cycles, stays low for
-1 us and restarts with a rise for 12 more (benches/decks/div2_hold.sp; the control section stops the pulse
-and restarts it by its next edge). hold_errors counts an output more than 5 % of VDD from its rail during a
-stop (from 5 ns after it), a held state that is not two complementary pairs, a first change after the
-restart that is not the next state of I, Q, IB, QB or does not follow the first input edge by the
-divider's delay measured before the stops (within a quarter input period), and a running stretch that is
-not a correct divide-by-2 (the div2 bench's check). The deck's largest step is 1 ns, so the stopped clock
-costs few points: 3 700 to 4 000 time points and 0.12 to 0.20 minutes a corner. On the schematic (by hand,
-this branch) hold_errors = 0 at typ, slow and fast, the outputs within 0.011 mV of their rails, the delay
-322 / 428 / 227 ps at typ / slow / fast; `signoff sim signoff/div2.toml div2_hold --corner typ` printed the
-same in 0.17 minutes. Only div2's ports and the deck's own nets are probed. Its row,
-hold_errors (max 0), is the project's own in signoff/div2.toml.
+clock twice: after 24 cycles it stays high for 1 us, restarts with a fall, runs 24 cycles, stays low for 1
+us and restarts with a rise for 24 more (benches/decks/div2_hold.sp; the control section stops the pulse and
+restarts it by its next edge). CK follows the input; the master latch (I, IB) is transparent while CK is
+high and the slave (Q, QB) while it is low, so an I change follows an input rise and a Q change an input
+fall. The bench times each I change from the last input rise before it and each Q change from the last fall,
+both for the running delay and for the first change after each restart (I from the first rise after the
+restart, Q from the first fall). The delay may so exceed the 500 ps half period, as it does on the extracted
+block at slow: paired with the last input edge of either sign, as the bench first did, it read 175 ps there
+and counted both restarts late (hold_errors = 2, signoff sim at commit 772871b). hold_errors counts an
+output more than 5 % of VDD from its rail during a stop (from 5 ns after it), a held state that is not two
+complementary pairs, a first change after the restart that is not the next state of I, Q, IB, QB or does not
+follow the first input edge of its sign by the divider's delay measured before the stops (within a quarter
+input period), and a running stretch that is not a correct divide-by-2 (the div2 bench's check).
+restart_quad_ps is the quadrature spacing error at the output buffers' outputs over the whole I cycles of
+the first 20 ns after each restart, the worse of the two restarts, by the clock-buffer bench's edge code
+(benches/div_check.py) against the 2 ns output period; restart_quad_ports_ps is the same at div2's ports,
+and restart_ck_duty_min_pct and restart_ck_duty_max_pct give the duty of div2's CK copy port over the same
+windows. The deck's largest step is 1 ns, so the stopped clock costs few points: 5 200 to 5 800 time points
+and 0.34 to 0.41 minutes a corner. On the extracted block (`signoff sim signoff/div2.toml div2_hold --corner
+C`, this branch, typ and slow side by side, fast alone):
+
+| corner | hold_errors | delay_ps | restart_quad_ps (after the fall / the rise) | restart_quad_ports_ps | CK duty after the fall / the rise |
+|---|---|---|---|---|---|
+| typ | 0 | 485.6 | 62.6 (33.1 / 62.6) | 58.9 (31.1 / 58.9) | 45.9 to 46.8 % / 52.8 to 54.0 % |
+| slow | 0 | 654.1 | 88.5 (38.4 / 88.5) | 89.0 (40.7 / 89.0) | 44.8 to 45.6 % / 53.0 to 56.4 % |
+| fast | 0 | 355.9 | 52.6 (21.9 / 52.6) | 48.8 (24.5 / 48.8) | 47.0 to 48.4 % / 51.7 to 53.8 % |
+
+The outputs held within 0.03 mV of their rails through both stops. The restart figures miss their row's 15
+ps at every corner, the restart from the stop low the worse. CK's duty over the windows reads 44.8 to 48.4 %
+after the stop high and 51.7 to 56.4 % after the stop low, as the duty corrector's integrator would give had
+it run towards a rail while CK was held (vc is not probed in this deck). The restart figures move by up to 6
+ps with the largest step: at slow, on the same extracted netlist by hand on this branch, a largest step of
+10 ps (208 174 time points, 5.6 minutes) read restart_quad_ps 91.7 ps (42.3 / 91.7), restart_quad_ports_ps
+91.1 ps, CK's duty 44.5 to 56.7 % and the delay 651.8 ps, and one of 100 ps (0.9 minutes) 85.5 ps (40.6 /
+85.5), 89.0 ps, 44.8 to 56.4 % and 652.9 ps; hold_errors = 0 in both. On the schematic (by hand, the bench's
+earlier 12-cycle stretches) hold_errors = 0 at typ, slow and fast, the delay 322 / 428 / 227 ps at typ /
+slow / fast, each under the half period. Only div2's ports and the deck's own nets are probed. Its rows,
+hold_errors (max 0) and restart_quadrature (restart_quad_ps, max 15 ps), are the project's own in
+signoff/div2.toml.
 
 ## 4. Running it
 

@@ -674,7 +674,12 @@ These were met on the drawn div2 (layout/div2.py), in DRC, LVS and the extractio
    within 0.02 mV of the rails through both 1 us stops, but the first change after each restart came
    681 and 676 ps after the first input edge, against 175 ps while running (signoff sim, by hand at
    commit 772871b; met at typ and fast, and on the schematic at all three; the same in CI's run of
-   commit 80c21db). Cause: not found yet; the delay is half an input period more, so the first edge
-   after a stop is lost. Not yet tried: the bench's 1 ns largest step made smaller, and the duty
-   corrector's integrator watched through the stop (it may leave its range while CK is held). Fix: open,
-   listed in signoff/pending.
+   commit 80c21db). Cause: the bench, not the divider. It timed each output change from the last input
+   edge of either sign, so it read the divider's delay less the 500 ps half period whenever the delay
+   exceeded it: at slow the extracted block's delay is about 650 ps (an I change follows an input rise,
+   a Q change an input fall, each about 650 ps later), which the bench read as 175 ps while running and
+   in full after each restart, where it took the restart's first edge. Fix: the bench times I changes from
+   input rises and Q changes from input falls, in the running delay and after each restart; its tests
+   hold a synthetic divider of 650 ps delay at 1 GHz through both stops. hold_errors = 0 at typ, slow
+   and fast, the delay 485.6 / 654.1 / 355.9 ps (signoff sim, extracted, on a work branch; README,
+   section 3.8).
