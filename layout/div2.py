@@ -277,14 +277,17 @@ def centred(row, kind, devices, shift=0):
 # Rg1 Rf1 Rf2 Rg2, so the two averages that the corrector compares share a
 # centroid; a shorted dummy strip closes the stack at each end. CK enters its
 # filter at the left end and CKB at the right, so each reaches its resistor
-# by a mirror image of the other's wire. The MIM capacitors sit over the
-# stack: they use only Metal5 and TopMetal1, which nothing else here needs.
+# by a mirror image of the other's wire. The missing-edge detector's two
+# timers (Rta, Rtb) close the stack, each with its MIM on its own side. The
+# MIM capacitors sit over the stack: they use only Metal5 and TopMetal1,
+# which nothing else here needs.
 RLEN = 38460
 RPITCH = 1500
 R_BASE = 1240 + 800
-R_ROWS = ["dummy", "rz3", "rz2", "rz1", "rg1", "rf1", "rf2", "rg2", "dummy"]
+R_ROWS = ["dummy", "rz3", "rz2", "rz1", "rg1", "rf1", "rf2", "rg2", "rta", "rtb", "dummy"]
 R_ENDS = {"rz3": ("rz2", "o1"), "rz2": ("rz2", "rz1"), "rz1": ("cz", "rz1"), "rg1": ("ckf", "ckr"),
-          "rf1": ("ckp", "ckr"), "rf2": ("ckbr", "ckn"), "rg2": ("ckbr", "ckbf"), "dummy": ("vss", "vss")}
+          "rf1": ("ckp", "ckr"), "rf2": ("ckbr", "ckn"), "rg2": ("ckbr", "ckbf"), "rta": ("ta", "tap"),
+          "rtb": ("tbp", "tb"), "dummy": ("vss", "vss")}
 HEAD = RLEN // 2 + 280          # centre of each head's Metal1, either side
 rmid = {}                       # resistor: y of its centre line
 pcell("ptap1", {"w": um(X1 - X0), "l": "1u"}, X0, 0)
@@ -315,12 +318,21 @@ for side in (-1, 1):
 # MIM capacitors over the resistor stack (Metal5 and TopMetal1 only)
 CC = 8940                       # Cc, 120 fF: integrator, vc on top, cz below
 CD = 5770                       # Cd1, 50 fF: across the filter's pair, ckr on top, ckbr below
-CC_X, CC_Y = -15000, R_BASE + 1600
+CC_X, CC_Y = -14100, R_BASE + 1600
 CD_X, CD_Y = 7000, R_BASE + 4500
 pcell("cmim", {"w": um(CC), "l": um(CC)}, CC_X, CC_Y)
 pcell("cmim", {"w": um(CD), "l": um(CD)}, CD_X, CD_Y)
 drawn["Metal5"].append(("cz", pya.Box(CC_X - 600, CC_Y - 600, CC_X + CC + 600, CC_Y + CC + 600)))
 drawn["Metal5"].append(("ckbr", pya.Box(CD_X - 600, CD_Y - 600, CD_X + CD + 600, CD_Y + CD + 600)))
+# the detector's: Cta and Ctb (75 fF, the timers) at the block's edges, and
+# Cr (40 fF, the release) above Ctb, their bottom plates on the vss lines at
+# the edges; TopMetal1's wide spacing sets where each island goes
+CT, CR = 7070, 5160
+CTA_X, CTB_X, CT_Y = X0 + 700, X1 - 700 - CT, R_BASE + 500
+CR_X, CR_Y = X1 - 700 - CR, R_BASE + 10160
+for x, y, size in ((CTA_X, CT_Y, CT), (CTB_X, CT_Y, CT), (CR_X, CR_Y, CR)):
+    pcell("cmim", {"w": um(size), "l": um(size)}, x, y)
+    drawn["Metal5"].append(("vss", pya.Box(x - 600, y - 600, x + size + 600, y + size + 600)))
 
 
 def top_plate(net, x, y, size):
@@ -332,6 +344,17 @@ def top_plate(net, x, y, size):
     rect("Metal5", tx - 310, ty - 310, tx + 310 + 600, ty + 310, net)
     via(4, tx + 600, ty, net)
     return tx + 600, ty
+
+
+def top_plate_left(net, x, y, size):
+    """As top_plate, with the island on the capacitor's left."""
+    tx = x - 600 - 1400
+    ty = y + size // 2
+    rect("TopMetal1", tx - 820, ty - 820, x + size // 2, ty + 820)
+    rect("TopVia1", tx - 210, ty - 210, tx + 210, ty + 210)
+    rect("Metal5", tx - 310 - 600, ty - 310, tx + 310, ty + 310, net)
+    via(4, tx - 600, ty, net)
+    return tx - 600, ty
 
 
 def path(layer, net, pts):
@@ -347,21 +370,44 @@ def path(layer, net, pts):
 # size at the row's ends; the mirror loads are ABBA too. This row of 2 um
 # gates sets the block's width; the long tail device goes at its right end.
 AMP = Row("amp", R_TOP + 600, 4000, 2500, {
-    "nsd": ["tl", "m", "o1", "nb", "vc"],
-    "ng": ["ckbf", "ckf", "nb", "vdd"],
-    "pg": ["m", "o1"],
-    "psd": ["m", "o1", "nb", "vc"]}, X0, X1)
+    "nsd": ["tl", "m", "oa", "nb", "vc"],
+    "ng": ["ckbf", "ckf", "nb"],
+    "pg": ["m", "o1", "vss"],
+    "psd": ["m", "oa", "nb", "vc"]}, X0, X1)
 A = (4000, 2000, ["tl", "m"], "ckbf")          # XMo1: m, gate ckbf
-B = (4000, 2000, ["tl", "o1"], "ckf")          # XMo2: o1, gate ckf
+B = (4000, 2000, ["tl", "oa"], "ckf")          # XMo2: oa, gate ckf
 pair = [A, mirrored([B])[0], B, mirrored([A])[0]]
 amp_n = [dummy("n", 4000, 2000)] + pair + pair + [dummy("n", 4000, 2000)]
 tail_n = [dummy("n", 1000, 2000), (1000, 2000, ["vc", "vss"], "nb"), (1000, 2000, ["vss", "nb"], "nb"),
-          (1000, 2000, ["vss", "vc"], "nb"), (300, 6000, ["tl", "vss"], "vdd"), dummy("n", 1000, 2000)]
+          (1000, 2000, ["vss", "vc"], "nb"), (1000, 2000, ["tl", "vss"], "nb"), (1000, 2000, ["vss", "tl"], "nb"),
+          dummy("n", 1000, 2000)]
 centred(AMP, "n", amp_n + tail_n)
-amp_p = [dummy("p", 1000, 2000), (1000, 2000, ["m", "vdd"], "m"), (1000, 2000, ["vdd", "o1"], "m"),
-         (1000, 2000, ["o1", "vdd"], "m"), (1000, 2000, ["vdd", "m"], "m"),
-         (2000, 2000, ["vdd", "nb"], "m"), (2500, 1000, ["vc", "vdd"], "o1"), dummy("p", 1000, 2000)]
+amp_p = [dummy("p", 1000, 2000), (1000, 2000, ["m", "vdd"], "m"), (1000, 2000, ["vdd", "oa"], "m"),
+         (1000, 2000, ["oa", "vdd"], "m"), (1000, 2000, ["vdd", "m"], "m"),
+         (300, 4000, ["vdd", "nb"], "vss"), (2500, 1000, ["vc", "vdd"], "o1"), dummy("p", 1000, 2000)]
 centred(AMP, "p", amp_p)
+
+# ------------------------------------------------------------------------------
+# The corrector's hold: switch, missing-edge detector and release
+# ------------------------------------------------------------------------------
+# Between the amplifier and the clock buffer: the hold switch between the
+# first stage (oa) and the integrator (o1), the filter's ties, the two
+# timers' devices, the NOR and the release. CK and CKB gate one timer each,
+# an NMOS and a PMOS of the same sizes, so the two clocks stay equally loaded.
+CTL = Row("ctl", AMP.top + 600, 1000, 2000, {
+    "nsd": ["o1", "oa", "ta", "tb", "sn", "rb", "rn"],
+    "ng": ["rn", "ckn", "ckp", "ta", "tb", "nb", "rb"],
+    "pg": ["sn", "ckn", "ckp", "ta", "tb", "rb"],
+    "psd": ["ckr", "ckbr", "ckf", "ckbf", "tap", "tbp", "nx", "sn", "rb", "rn"]}, X0, X1)
+ctl_n = [dummy("n", 1000), (300, L, ["o1", "oa"], "rn"), (1000, L, ["ta", "vss"], "ckn"),
+         (1000, L, ["vss", "tb"], "ckp"), (1000, L, ["sn", "vss"], "ta"), (1000, L, ["vss", "sn"], "tb"),
+         (500, 4000, ["rb", "vss"], "nb"), (500, L, ["vss", "rn"], "rb"), dummy("n", 1000)]
+ctl_p = [dummy("p", 2000), (2000, L, ["ckr", "ckbr", "ckr"], "sn"), (2000, L, ["ckf", "ckbf"], "sn"),
+         (500, L, ["tap", "vdd"], "ckn"), (500, L, ["vdd", "tbp"], "ckp"), (2000, L, ["nx", "vdd"], "ta"),
+         (2000, L, ["sn", "nx"], "tb"), (2000, L, ["vdd", "rb"], "sn"), (1000, L, ["rn", "vdd"], "rb"),
+         dummy("p", 2000)]
+centred(CTL, "n", ctl_n)
+centred(CTL, "p", ctl_p)
 
 # ------------------------------------------------------------------------------
 # Clock buffer and the CK copy (middle)
@@ -372,7 +418,7 @@ centred(AMP, "p", amp_p)
 # not overlap share a track. In the gate channels CK's track lies beside t1 and
 # CKB's beside p1, the drivers' inputs that move with them, and the two are
 # kept apart: a complement beside a clock would load it twice its coupling.
-CKB_ROW = Row("ck", AMP.top + 600, 2400, 2600, {
+CKB_ROW = Row("ck", CTL.top + 600, 2400, 2600, {
     "nsd": [("ck1", "y", "dm1"), ("ckp", "ckn"), ("p1", "t1", "dm2"), ("ck", "x", "dn", "dm3")],
     "ng": [("ck1", "y", "dm2"), "ckp", "t1", "p1", "ckn", ("in", "x", "vc", "vdd", "dm1")],
     "pg": [("ck1", "y", "dm2"), "ckp", "t1", "p1", "ckn", ("in", "x", "vc", "vss", "dm1")],
@@ -493,9 +539,9 @@ ALL = ("nsd", "ng", "pg", "psd")
 # The filter taps the same two lines that clock the latches, so the duty it
 # holds is the duty that the latches see, wire and all.
 CK_X = 1100
-vertical("ckp", -CK_X, [rmid["rf1"], (CKB_ROW, "nsd"), (CKB_ROW, "ng"), (CKB_ROW, "pg"), (CKB_ROW, "psd"),
+vertical("ckp", -CK_X, [rmid["rf1"], (CTL, "ng"), (CTL, "pg"), (CKB_ROW, "nsd"), (CKB_ROW, "ng"), (CKB_ROW, "pg"), (CKB_ROW, "psd"),
                         (LATM, "ng"), (LATM, "pg"), (LATS, "ng"), (LATS, "pg")])
-vertical("ckn", CK_X, [rmid["rf2"], (CKB_ROW, "nsd"), (CKB_ROW, "ng"), (CKB_ROW, "pg"), (CKB_ROW, "psd"),
+vertical("ckn", CK_X, [rmid["rf2"], (CTL, "ng"), (CTL, "pg"), (CKB_ROW, "nsd"), (CKB_ROW, "ng"), (CKB_ROW, "pg"), (CKB_ROW, "psd"),
                        (LATM, "ng"), (LATM, "pg"), (LATS, "ng"), (LATS, "pg")])
 # each latch's inner nodes: one line each near the latch's middle, mirrored
 MID = (LAT_LEFT - CENTRE) // 2
@@ -509,10 +555,11 @@ for net, x, chans in (("ck", -10200, ("nsd", "psd")), ("ck1", -8700, ALL), ("p1"
     vertical(net, x, [(CKB_ROW, c) for c in chans])
 to_rail("vdd", 2600, CKB_ROW, "ng")             # the always-on gate of the splitter's pass pair
 to_rail("vss", 3400, CKB_ROW, "pg")
-to_rail("vdd", 18700, AMP, "ng")                # the amplifier's tail, gate on vdd
+to_rail("vss", 12000, AMP, "pg")                # the bias reference, gate on vss
 # the amplifier's nodes
 vertical("m", -5500, [(AMP, "nsd"), (AMP, "pg"), (AMP, "psd")])
-vertical("nb", 10000, [(AMP, "nsd"), (AMP, "ng"), (AMP, "psd")])
+vertical("nb", 10000, [(AMP, "nsd"), (AMP, "ng"), (AMP, "psd"), (CTL, "ng")])
+vertical("oa", 3500, [(AMP, "nsd"), (AMP, "psd"), (CTL, "nsd")])
 
 # the duty corrector's loop: vc from the integrator's capacitor to the amplifier's output and the mid stage
 cc_top = top_plate("vc", CC_X, CC_Y, CC)
@@ -526,7 +573,7 @@ o1_head = (HEAD, rmid["rz3"])
 stack(*o1_head, 1, 3, "o1")
 path("Metal3", "o1", [o1_head, (2800, o1_head[1])])
 via(3, 2800, o1_head[1], "o1")
-vertical("o1", 2800, [o1_head[1], (AMP, "nsd"), (AMP, "pg"), (AMP, "psd")])
+vertical("o1", 2800, [o1_head[1], (AMP, "pg"), (CTL, "nsd")])
 # cz: the zero resistor to the capacitor's bottom plate
 stack(-HEAD, rmid["rz1"], 1, 3, "cz")
 stack(CC_X, rmid["rz1"], 3, 5, "cz")
@@ -538,7 +585,7 @@ for net, side, row in (("ckp", -1, "rf1"), ("ckn", 1, "rf2")):
     path("Metal3", net, [(side * HEAD, rmid[row]), (side * CK_X, rmid[row])])
 for net, side, row in (("ckf", -1, "rg1"), ("ckbf", 1, "rg2")):
     stack(side * HEAD, rmid[row], 1, 4, net)
-    vertical(net, side * HEAD, [rmid[row], (AMP, "ng")])
+    vertical(net, side * HEAD, [rmid[row], (AMP, "ng"), (CTL, "psd")])
 stack(-HEAD, rmid["rg2"], 1, 3, "ckbr")
 stack(CD_X, rmid["rg2"], 3, 5, "ckbr")
 path("Metal3", "ckbr", [(-HEAD, rmid["rg2"]), (CD_X, rmid["rg2"])])
@@ -547,15 +594,45 @@ via(3, cd_top[0], rmid["rf1"], "ckr")
 rect("Metal4", cd_top[0] - 100, rmid["rf1"] - 145, cd_top[0] + 100, cd_top[1] + 145, "ckr")
 stack(HEAD, rmid["rf1"], 1, 3, "ckr")
 path("Metal3", "ckr", [(cd_top[0], rmid["rf1"]), (HEAD, rmid["rf1"])])
+# the filter's nodes up to their ties in the hold row
+CKBR_X, CKR_X = -17500, 17000
+via(3, CKBR_X, rmid["rg2"], "ckbr")
+vertical("ckbr", CKBR_X, [rmid["rg2"], (CTL, "psd")])
+path("Metal3", "ckr", [(HEAD, rmid["rf1"]), (CKR_X, rmid["rf1"])])
+via(3, CKR_X, rmid["rf1"], "ckr")
+vertical("ckr", CKR_X, [rmid["rf1"], (CTL, "psd")])
+# the detector: each timer's resistor head and capacitor to its devices
+TA_X, TAP_X = -16030, 14500
+ta_top = top_plate("ta", CTA_X, CT_Y, CT)
+tb_top = top_plate_left("tb", CTB_X, CT_Y, CT)
+for net, head_side, row, x, plate in (("ta", -1, "rta", TA_X, ta_top), ("tb", 1, "rtb", -TA_X, tb_top)):
+    stack(head_side * HEAD, rmid[row], 1, 3, net)
+    path("Metal3", net, [(head_side * HEAD, rmid[row]), (x, rmid[row])])
+    via(3, x, rmid[row], net)
+    vertical(net, x, [plate[1], rmid[row], (CTL, "nsd"), (CTL, "ng"), (CTL, "pg")])
+for net, head_side, row, x in (("tap", 1, "rta", TAP_X), ("tbp", -1, "rtb", -TAP_X)):
+    stack(head_side * HEAD, rmid[row], 1, 3, net)
+    path("Metal3", net, [(head_side * HEAD, rmid[row]), (x, rmid[row])])
+    via(3, x, rmid[row], net)
+    vertical(net, x, [rmid[row], (CTL, "psd")])
+# the release: Cr's top plate up to the hold row; its bottom plate, and the
+# timers', on vss
+rb_top = top_plate_left("rb", CR_X, CR_Y, CR)
+vertical("rb", rb_top[0], [rb_top[1], (CTL, "nsd"), (CTL, "ng"), (CTL, "pg"), (CTL, "psd")])
+for x, y in ((X0 + 400, CT_Y + CT // 2), (X1 - 400, CT_Y + CT // 2), (X1 - 400, CR_Y + CR // 2)):
+    via(4, x, y, "vss")
+# the hold row's own nodes
+vertical("sn", -8000, [(CTL, "nsd"), (CTL, "pg"), (CTL, "psd")])
+vertical("rn", -9000, [(CTL, "nsd"), (CTL, "ng"), (CTL, "psd")])
 # the upper dummy resistor's heads to the amplifier row's tap strip
 for side in (-1, 1):
-    rect("Metal1", side * HEAD - 150, rmid["dummy8"], side * HEAD + 150, AMP.ptap + 500, "vss")
+    rect("Metal1", side * HEAD - 150, rmid[f"dummy{len(R_ROWS) - 1}"], side * HEAD + 150, AMP.ptap + 500, "vss")
 
 # ------------------------------------------------------------------------------
 # Supplies: every tap strip joined by Metal4 at both edges
 # ------------------------------------------------------------------------------
-RAILS = {"vss": [500] + [row.ptap + 500 for row in (AMP, CKB_ROW, LATM)],
-         "vdd": [row.ntap + 500 for row in (AMP, CKB_ROW, LATM)]}
+RAILS = {"vss": [500] + [row.ptap + 500 for row in (AMP, CTL, CKB_ROW, LATM)],
+         "vdd": [row.ntap + 500 for row in (AMP, CTL, CKB_ROW, LATM)]}
 for net, inset in (("vss", 400), ("vdd", 1100)):
     for x in (X0 + inset, X1 - inset):
         for y in RAILS[net]:
