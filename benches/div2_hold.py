@@ -50,12 +50,14 @@ DECK = "div2_hold.sp"
 BLOCKS = ["ckbuf", "latch", "div2", "outbuf"]
 PHASES = ["i", "q", "ib", "qb"]
 F_IN = 1.0e9
-RUN = 24                  # input cycles in each running stretch: the restart window and 4 more
+RUN = 200                 # input cycles a running stretch: the duty corrector settles from its start
+                          # (within about 130 ns at slow) before the first stop, and the restart window fits
 HOLD = 1.0e-6             # each stop, from the stop's time to the next edge
 HOLD_SETTLE = 5e-9        # from the stop's time to the start of its hold check
 RUN_SETTLE = 1            # input cycles after a restart before the divide check
 MARGIN = 0.05             # of VDD, from the rail an output holds
-TMAX = 1e-9               # the largest step: the clock's corners and the error control set it while it runs
+TMAX = 20e-12             # the largest step, 50 a clock period, as the divider bench: the restart window's
+                          # edges need it (a 1 ns step read restart_quad_ps up to 6 ps off); the stops take as many
 RESTART_WINDOW = 20e-9    # from each restart, where the restart figures are read
 OUTPUTS = ["oi", "oq", "oib", "oqb"]   # the output buffers' outputs, in the order of PHASES
 
@@ -226,8 +228,14 @@ def restart_figures(columns, vdd, times, f_in=F_IN, window=RESTART_WINDOW):
         lines.append(f"# {window * 1e9:.0f} ns from the restart with {name}: quadrature error "
                      f"{quad[-1] * 1e12:.2f} ps at the buffers, {ports[-1] * 1e12:.2f} ps at the ports; "
                      f"CK duty {100 * duty.min():.2f} to {100 * duty.max():.2f} %")
+    # the reference: the same window just before each stop, with the clock running
+    before = [window_quadrature(columns, vdd, OUTPUTS, stop - window, f_in, window)
+              for stop in (times["thi"], times["tlo"])]
+    lines.append(f"# {window * 1e9:.0f} ns before each stop, running: quadrature error "
+                 f"{before[0] * 1e12:.2f} and {before[1] * 1e12:.2f} ps at the buffers")
     duties = np.concatenate(duties)
-    figures = dict(restart_quad_ps=max(quad) * 1e12, restart_quad_ports_ps=max(ports) * 1e12,
+    figures = dict(restart_quad_ps=max(quad) * 1e12, running_quad_ps=max(before) * 1e12,
+                   restart_quad_ports_ps=max(ports) * 1e12,
                    restart_ck_duty_min_pct=100 * float(duties.min()),
                    restart_ck_duty_max_pct=100 * float(duties.max()))
     return figures, lines

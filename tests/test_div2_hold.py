@@ -14,6 +14,7 @@ LONG_DELAY = 650e-12      # over half the 1 ns input period, as the extracted bl
 BUFFER = 40e-12           # the output buffers' delay
 CK_DELAY = 100e-12        # from the input to the CK copy port
 HOLD = 20e-9
+RUN = 24                  # input cycles a running stretch: the restart window and 4 more (the bench runs longer)
 
 
 # ------------------------------------------------------------------------------
@@ -34,13 +35,13 @@ def input_edges(times):
     """The input's mid-level crossings, (time, rising), with the plan's two stops."""
     period = 1 / div2_hold.F_IN
     edges = []
-    for k in range(div2_hold.RUN + 1):
+    for k in range(RUN + 1):
         edges += [(k * period, True), ((k + 0.5) * period, False)]
     edges = [e for e in edges if e[0] < times["thi"]]
-    for k in range(div2_hold.RUN + 1):
+    for k in range(RUN + 1):
         edges += [(times["tgo1"] + k * period, False), (times["tgo1"] + (k + 0.5) * period, True)]
     edges = [e for e in edges if e[0] < times["tlo"]]
-    for k in range(div2_hold.RUN + 1):
+    for k in range(RUN + 1):
         edges += [(times["tgo2"] + k * period, True), (times["tgo2"] + (k + 0.5) * period, False)]
     return [e for e in edges if e[0] < times["tstop"]]
 
@@ -54,7 +55,7 @@ def table(skip_after=None, extra_after=None, delay=DELAY, q_skew=0.0, skew=(0.0,
     the buffered Q and QB edges inside the span skew by that much (a spacing
     error). The CK copy port follows the input by CK_DELAY.
     """
-    times = div2_hold.plan(hold=HOLD)
+    times = div2_hold.plan(run=RUN, hold=HOLD)
     time = np.arange(0, times["tstop"] + 1e-9, STEP)
     edges = input_edges(times)
     vin = ramp(time, [(t, int(r)) for t, r in edges], 0)
@@ -172,7 +173,7 @@ def test_stuck_output_fails_the_divide_check():
 
 
 def times_of():
-    return div2_hold.plan(hold=HOLD)
+    return div2_hold.plan(run=RUN, hold=HOLD)
 
 
 # ------------------------------------------------------------------------------
@@ -186,7 +187,7 @@ def test_restart_quadrature_of_a_clean_divider_is_nil(delay):
     assert figures["restart_quad_ports_ps"] < 0.5, lines
     assert figures["restart_ck_duty_min_pct"] == pytest.approx(50, abs=0.1)
     assert figures["restart_ck_duty_max_pct"] == pytest.approx(50, abs=0.1)
-    assert len(lines) == 2
+    assert len(lines) == 3
 
 
 @pytest.mark.parametrize("delay", [DELAY, LONG_DELAY])
