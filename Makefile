@@ -58,6 +58,16 @@ build/layout/div2.gds: layout/div2.py
 	@mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/div2.py
 
+# the drawn div2's capacitance-only netlist, for the benches run by hand
+.PHONY: extract
+extract: build/layout/div2.gds
+	signoff extract signoff/div2.toml
+
+# the extraction's capacitance table, into the layout notes
+.PHONY: caps
+caps: extract
+	$(PYTHON) layout/cap_table.py --into doc/div2_layout.md
+
 # generates doc/div2_layout.png from the GDS
 layout-png: build/layout/div2.gds
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/div2_png.py
@@ -69,13 +79,14 @@ layout-png: build/layout/div2.gds
 # date. make -j3 loop-all runs the corners side by side (two ngspice each).
 .PHONY: loop-all loop-typ loop-slow loop-fast
 
-loop: $(REQS)
-	DUMAQ_CORNER=$(CORNER) $(PYTHON) benches/loop.py --record doc/loop_runs.md
+# the whole loop by hand simulates the drawn div2, as signoff's benches do
+loop: $(REQS) extract
+	DUMAQ_CORNER=$(CORNER) DUMAQ_DIV2=build/extracted/div2.spice $(PYTHON) benches/loop.py --record doc/loop_runs.md
 
 loop-all: loop-typ loop-slow loop-fast
 
-loop-typ loop-slow loop-fast: $(REQS)
-	DUMAQ_CORNER=$(@:loop-%=%) $(PYTHON) benches/loop.py --record doc/loop_runs.md
+loop-typ loop-slow loop-fast: $(REQS) extract
+	DUMAQ_CORNER=$(@:loop-%=%) DUMAQ_DIV2=build/extracted/div2.spice $(PYTHON) benches/loop.py --record doc/loop_runs.md
 
 behav:
 	$(PYTHON) benches/behav/run_behav.py

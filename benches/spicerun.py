@@ -75,16 +75,24 @@ def header_lines(seed=None):
 
 
 def netlist_lines(blocks=None):
-    """The blocks' subcircuits: signoff's netlist, else the files in analog/."""
+    """The blocks' subcircuits: signoff's netlist, else the files in analog/.
+
+    By hand, $DUMAQ_DIV2 names an extracted div2 (make extract writes
+    build/extracted/div2.spice) to take in place of analog/div2.spice, as
+    signoff takes it where div2 has its layout key."""
     if "SIGNOFF_NETLIST" in os.environ:
         return [f".include {os.environ['SIGNOFF_NETLIST']}"]
     names = BLOCKS if blocks is None else blocks
-    return [f".include {ROOT / 'analog' / (n + '.spice')}" for n in names]
+    drawn = os.environ.get("DUMAQ_DIV2")
+    if drawn and not Path(drawn).is_file():
+        raise FileNotFoundError(f"DUMAQ_DIV2 names {drawn}, which does not exist")
+    return [f".include {Path(drawn).resolve() if n == 'div2' and drawn else ROOT / 'analog' / (n + '.spice')}"
+            for n in names]
 
 
 def div2_drawn():
-    """True when signoff's netlist holds div2 extracted from its layout."""
-    path = os.environ.get("SIGNOFF_NETLIST")
+    """True when the netlist in use holds div2 extracted from its layout."""
+    path = os.environ.get("SIGNOFF_NETLIST") or os.environ.get("DUMAQ_DIV2")
     return bool(path) and "* div2, extracted" in Path(path).read_text()
 
 
