@@ -30,9 +30,9 @@ The blocks are hand-written SPICE subcircuits on `sg13_lv_nmos` and `sg13_lv_pmo
 |---|---|---|---|
 | iref | analog/iref.spice | 12 | rppd-biased beta-multiplier with start-up, its core as eight repeated units (88 uA a branch) for the DCO's phase noise |
 | dco | analog/dco.spice | 164 | three-stage ring starved at both rails by sources and bias diodes at 0.52 um for low flicker, 6-bit cap_cmim band bank whose off plates are held at a local mid level (vmid, about 19 uA), 11-bit steered current DAC whose units carry a fixed share of the ring's own bias current, so its gain per LSB holds across the code |
-| ckbuf | analog/ckbuf.spice | 33 | complementary clock buffer, first stage trips at mid-swing; continuous duty-cycle corrector (integrator on the RC averages of CK and CKB moving the mid stage) |
+| ckbuf | analog/ckbuf.spice | 48 | complementary clock buffer, first stage trips at mid-swing; continuous duty-cycle corrector (integrator on the RC averages of CK and CKB moving the mid stage), held by a missing-edge detector while the clock is stopped |
 | latch | analog/latch.spice | 12 | the differential static latch |
-| div2 | analog/div2.spice | 67 | ckbuf and two latches as a toggle flip-flop, CK copy for the TDC with an equal dummy on CKB |
+| div2 | analog/div2.spice | 82 | ckbuf and two latches as a toggle flip-flop, CK copy for the TDC with an equal dummy on CKB |
 | divm | analog/divm.spice | 150 | divide-by-M of eight latches, M = 5 to 10 |
 | tdc | analog/tdc.spice | 470 | 32-tap inverter line with regenerative latch samplers, stale flag as a level from FB's rise to the end of a replica of the samplers' regeneration, Johnson counter of the divider clock |
 | outbuf | analog/outbuf.spice | 8 | tapered inverter chain for 0.5 pF of tile clock tree |
@@ -59,9 +59,9 @@ that made each figure. Sign-off runs the same benches in CI and prints its own t
 | reference spur at 500 MHz, dBc | <= -35 | -95.7 | -57.2 | -80.4 | ten REF cycles on transistors in lock, split, by hand on a work branch before its merge (commit 90f6b16, corners one after another, one core each), schematic; the sideband at f_REF/2 -81.1 / -65.8 / -71.1 (no row); -62.4 / -57.8 / -73.5 in CI's runs of commits 1ef2c17 and b6aebec, whose window began six REF cycles after a wide-gear start |
 | power at 500 MHz, four outputs on 0.5 pF, mW | <= 20 | 6.55 | 5.44 | 8.13 | ten REF cycles on transistors in lock, split, by hand on a work branch before its merge (commit 90f6b16, corners one after another, one core each), schematic (analog supply; the logic's power is not included; the row is judged at typ) |
 | FB periods not 2 M DCO periods; corrections of the wrong sign | 0 | 0; 0 | 0; 0 | 0; 0 | split, by hand on a work branch before its merge (commit 90f6b16, corners one after another, one core each), schematic; the correction after REF ten taps earlier +86 / +178 / +43 LSB |
-| CK duty at the divider, 1 GHz input, % | 50 +- 1 (budget) | 49.97 (49.85 to 50.07) | 49.95 (49.85 to 50.09) | 49.98 (49.86 to 50.07) | schematic, bench `ckbuf` at 5 ps steps (section 4.1) without mismatch (30 samples in brackets, `signoff sim signoff/dumaq.toml ckbuf --corner C --samples 30`, with the duty corrector); at the crossings 49.86 to 50.09 (slow, 1.14 V, -40 C) and 49.83 to 50.06 (fast, 1.14 V, 125 C) |
-| quadrature error at 500 MHz, ps | <= 15 | 0.64 (worst of 30 samples 9.5) | 0.69 (12.0) | 0.66 (7.8) | schematic, bench `ckbuf` at 5 ps steps (section 4.1) without mismatch and with 30 samples as above; crossings: 12.7 (slow, 1.14 V, -40 C) and 10.3 (fast, 1.14 V, 125 C) with samples; stretch 8 ps met at fast only; the specification's row needs the drawn divider; doc/phase_path.md |
-| duty of the four phases, % | 48 to 52 | 49.79 to 50.58 | 49.74 to 50.71 | 49.75 to 50.36 | schematic, bench `ckbuf` at 5 ps steps (section 4.1), 30 samples; crossings 50.08 to 51.23 and 49.41 to 50.14 |
+| CK duty at the divider, 1 GHz input, % | 50 +- 1 (budget) | 49.96 (49.84 to 50.04) | 49.91 (49.80 to 50.02) | 49.97 (49.86 to 50.05) | schematic, bench `ckbuf` (10 ps steps) without mismatch and with 30 samples in brackets, `signoff sim signoff/dumaq.toml ckbuf --corner typ,slow,fast`, by hand on a work branch, with the duty corrector and its hold; at the crossings 49.85 to 50.03 (slow, 1.14 V, -40 C) and 49.83 to 50.10 (fast, 1.14 V, 125 C) |
+| quadrature error at 500 MHz, ps | <= 15 | 0.54 (worst of 30 samples 11.0) | 0.16 (13.6) | 0.57 (8.5) | schematic, bench `ckbuf` (10 ps steps) without mismatch and with 30 samples in brackets, `signoff sim signoff/dumaq.toml ckbuf --corner typ,slow,fast`, by hand on a work branch, with the duty corrector and its hold; crossings: 14.4 (slow, 1.14 V, -40 C) and 11.5 (fast, 1.14 V, 125 C) with samples; the hold's devices change every later device's mismatch draw, and the corrector before the hold with 15 inert devices in their places read 13.9 (slow) and 14.8 (slow, -40 C) on the same draws; stretch 8 ps missed; the specification's row needs the drawn divider; doc/phase_path.md |
+| duty of the four phases, % | 48 to 52 | 49.86 to 50.74 | 49.84 to 50.88 | 49.77 to 50.46 | schematic, bench `ckbuf` (10 ps steps) without mismatch and with 30 samples in brackets, `signoff sim signoff/dumaq.toml ckbuf --corner typ,slow,fast`, by hand on a work branch, with the duty corrector and its hold, 30 samples; crossings 50.23 to 51.39 and 49.35 to 50.30 |
 | divide-by-M wrong periods, M = 5 to 10 | 0 | 0 (500 MHz) | 0 (600 MHz) | 0 (600 MHz) | schematic, bench `divm` |
 | TDC step, ps | | 56.9 | 83.0 | 40.3 | schematic, bench `tdc` with the level stale flag, `make tdc-check CORNER=C`, by hand on a work branch before its merge (58.2 at typ before it: the code fit moves by a tap's quantisation, the line's own step is 55.7 ps in both) |
 | TDC span, ns | >= 1.2 | 1.82 | 2.66 | 1.29 | schematic, bench `tdc`, as above |
@@ -77,7 +77,7 @@ that made each figure. Sign-off runs the same benches in CI and prints its own t
 | relock after a one-step hop to 100 ppm (the output's cycles counted over 1 us), worst, us | <= 4 | 2.82 | 2.34 | 2.68 | model with the RTL under Icarus, the DCO's white and flicker FM, model bench by hand on a work branch before its merge (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures (2.94 / 2.58 / 2.70 timed on the commanded frequency with white FM only, CI's runs of commits 1ef2c17 and b6aebec) |
 | cold start to lock, worst over M = 5 to 10, us | <= 10 | 8.54 | 8.00 | 7.86 | model with the RTL under Icarus, gain calibration included, the later of LOCK and the output's 1 us count within 100 ppm, model bench by hand on a work branch before its merge (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures (LOCK alone 8.18 / 7.56 / 7.54; 8.16 / 7.54 / 7.62 to LOCK with white FM only in CI's runs of commits 1ef2c17 and b6aebec) |
 | model against the transistors after a REF offset, RMS of the code difference over 10 reads, % of the step | <= 20 | 10.4 | 12.9 | 8.8 | the split's transistor run with REF ten taps earlier against model/timeloop.py started in lock from that run's own state (section 3.4), split, by hand on a work branch before its merge (commit 90f6b16, corners one after another, one core each), schematic; the model at twice the DCO gain 32.2 / 34.9 / 26.8 and at half 28.1 / 25.1 / 31.2; a DCO gain 0.7 times the model's cannot fail the row (doc/failures.md, section 5, item 21) |
-| MOSFETs in the loop deck | about 700 | 907 | | | counted from analog/*.spice, as bench `loop` counts them (DCO 164, TDC 470; 866 before the DCO's held plates and fine DAC switches; the whole-loop figures above ran on 728 at typ and fast and on 862 at slow) |
+| MOSFETs in the loop deck | about 700 | 922 | | | counted from analog/*.spice, as bench `loop` counts them (DCO 164, TDC 470, clock buffer 48; 907 before the clock buffer's hold, 866 before the DCO's held plates and fine DAC switches; the whole-loop figures above ran on 728 at typ and fast and on 862 at slow) |
 | highest frequency div2 divides, GHz | >= 1.25 | 3.0 | 2.1 | 4.1 | schematic, bench `div2` (configuration div2), `signoff sim signoff/div2.toml div2 --corner C` with the duty corrector (3.9 / 2.7 / 5.4 before it: its series devices on the mid stage slow CK's edges) |
 | failed cases of the logic bench (59 cases, each corner's table) | 0 | 0 | | | RTL against model/plant.py with each table's measured DCO noise, bench `logic`, by hand on the main line at commit 9d5848c (0.5 minutes); fb_just_before_ref failed on the merged tables' noise until its check judged the first read that takes a late FB's word (doc/failures.md, section 4, item 12) |
 | output bits unknown after reset | 0 | 0 | | | Icarus, bench `reset`, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
@@ -501,7 +501,7 @@ bench on the same patched copy: held_errors = 3, 5.5 minutes; by hand on a work 
 `benches/div_bench.py` (bench `div`) runs benches/decks/div.sp: the schematic reference and DCO drive div2
 as in the assembly (its wire loads on the ring's output, the phases and the taps, each tap carrying divm's
 clock input and the TDC counter's clock gates, CK's copy the TDC's input), and each phase drives an output
-buffer into 0.5 pF; 293 MOSFETs. Every run tunes its own DCO to 1 GHz inside its one transient, so a
+buffer into 0.5 pF; 308 MOSFETs (293 before the clock buffer's hold). Every run tunes its own DCO to 1 GHz inside its one transient, so a
 mismatch sample is tuned on its own mismatch: the ring starts at once from an operating point with its
 output held high, at the band that a rough guess by process gives (dco.GUESS_HZ) and fine 1024; over 8
 periods from 2.3 ns the deck reads its frequency, picks the band by the band model and a fine code by the
@@ -520,7 +520,11 @@ tuned more than 0.5 % off 1 GHz fails.
 The window's start was measured (`--trace NS` prints the figures over 16 ns windows every 4 ns): without
 mismatch quad_err_ps came within the 0.3 ps that it wanders by later from 67 ns at typ, 75 ns at fast and
 91 ns at slow, with the ring started from its output held low about 40 ns later; under mismatch slow's worst
-sample read 15.9 ps from 96 ns and 14.0 to 14.2 ps from 131 to 183 ns, so the window starts at 132 ns. 10 ps
+sample read 15.9 ps from 96 ns and 14.0 to 14.2 ps from 131 to 183 ns, so the window starts at 132 ns. Since
+the duty corrector's hold (doc/failures.md, section 2) the corrector starts only when its detector
+releases, 20 to 54 ns after the ring runs: without mismatch at slow quad_err_ps came within 1.3 ps from
+127 ns against 87 ns before (--trace, schematic, by hand on a work branch); the window has not been
+measured again under mismatch. 10 ps
 steps read quad_err_ps up to 0.4 ps lower than 20 ps steps at slow, the duties within 0.03 %, at twice the
 time points. A run is about 7 900 time points (293 MOSFETs at about 16 us a MOSFET a step: 0.6 minutes of
 a core, and the operating point): 0.75 to 1.07 minutes of a core at slow and 0.81 to 1.17 at typ under signoff with three runs side

@@ -203,6 +203,40 @@ Divider bench (bench div) and div2 hold bench:
   slow's sample 29 at 15.9 ps and sample 1 at 15.8 ps, over the 15 ps limit. Under mismatch the corrector
   moves further and settles later: sample 29 read 14.0 to 14.2 ps from 131 to 183 ns. The window now starts
   at 132 ns, which costs about a third more time points.
+- After every clock stop the buffered phases were tens of ps off quadrature (fifth review, N-3). Symptom,
+  on the schematic at the base of this branch (commit 847fd8c; div2_hold.sp in a copy by hand with
+  64-cycle running stretches, the corrector started from div2_start_schematic.inc, 20 ps steps): in the
+  1 us stops vc ran to 1.200 V (stopped high) and 0.000 V (stopped low) at typ, 1.138 and 0.000 V at slow;
+  over the first 20 ns after the restarts CK's duty was 48.1 and 53.6 % at typ, 47.5 and 55.1 % at slow,
+  and the buffered phases 18.9 and 39.1 ps off quadrature at typ, 26.3 and 57.1 ps at slow. Cause: the
+  integrator went on integrating the averaging filter, whose outputs run to the rails while CK stands
+  still. Fix: a missing-edge detector in ckbuf (two rppd-MIM timers that charge while CK, or CKB, stays
+  high, a NOR, a slow release) opens the first stage's output from the Miller node o1 through a switch;
+  o1, Rz, Cc and the second stage then hold their charge. The second stage's current now comes from a
+  fixed reference (XMor), since the copy of the first stage's mirror moved with the pair's balance and
+  would have moved vc. Two tries failed on the way. With the switch alone, reclosed 33 ns after the
+  restart at typ, vc ran 200 mV off after the reclosing: the filter's gates recover from the rails with
+  a slow mode of about 10 ns (the 16u/2u pair's gate capacitance behind Rf and Rg), not the 3 ns of its
+  small-signal poles, and the first stage was still railed. Tying the gates together while stopped
+  fixed that, but left CK's first cycles after a restart up to 0.4 % off at slow (6.9 ps), because Rf1
+  and Rf2, from ckr and ckbr at 0.9 and 0.3 V, loaded CK and CKB unevenly until the filter settled. Now
+  both ckr-ckbr and the gates are tied while stopped (about 28 uA through Rf1 and Rf2 at typ), and the
+  switch recloses 20 / 33 / 54 ns after the restart at fast / typ / slow. Same runs on this branch:
+  the detector trips 1.38 to 1.42 / 1.74 to 1.80 / 2.20 to 2.28 ns after the last CK edge at fast /
+  typ / slow (1.45 to 1.51 at fast, 1.14 V, 125 C; a 500 MHz clock lifts the timers to 0.58 V at fast
+  against a trip near 0.70 V); vc held within 1.2 to 4.7 mV of its value before the stop and moved
+  0.2 to 4.8 mV in a 1 us stop (4.8 at slow, stopped high); over the first 20 ns after the restarts
+  the buffered phases were 0.43 and 0.62 / 0.75 and 0.83 / 1.39 and 1.01 ps off quadrature, and at most
+  2.0 ps over the 44 ns after that. With mismatch (two seeds at slow, the hand header's) the first 20 ns
+  read 4.7 and 4.3, and 3.3 and 4.0 ps, as the same samples read while running. Costs: div2 draws
+  42 / 32 / 56 uA while stopped at typ / slow / fast (0.2 to 12 uA before, at typ and slow) and 44 uA
+  more while running at typ; and from the operating point, where the clock is stopped, the corrector
+  starts only after the release time: the divider bench at slow (--trace, no mismatch) settles to
+  1.3 ps from 127 ns against 87 ns before. The clock-buffer bench's rows hold over 30 samples (signoff
+  sim, ckbuf, typ / slow / fast with their crossings, schematic, this branch): CK's duty 49.80 to
+  50.10 %, quadrature at worst 14.4 ps (slow, -40 C). The new devices change every later device's
+  mismatch draw; the corrector before the hold with 15 inert devices in their places read 14.8 ps
+  there on the same draws.
 
 ## 3. TDC
 
