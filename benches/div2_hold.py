@@ -252,6 +252,7 @@ def main():
     times = plan()
     params = {k: f"{v:.9g}" for k, v in times.items()}
     params.update(fin=f"{F_IN:.6g}", tmax=f"{TMAX:.6g}")
+    spicerun.div2_start(folder)
     div_bench.run_paused(DECK, folder, params, BLOCKS, "stops_done = ")
     columns = div_check.read_table(folder / "div2_hold.dat")
     errors, droop, delay, lines = judge(columns, corner["vdd"], times)

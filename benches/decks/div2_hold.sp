@@ -51,6 +51,11 @@ Xdut   vddd 0 in i q ib qb ck div2
 * latch node at VDD/2. The initial condition starts it in one real state.
 .ic v(i)=0 v(ib)={vdd} v(q)=0 v(qb)={vdd}
 
+* The duty corrector starts at its typical operating point, so that it has
+* settled before the first stop (div2_start.inc: the bench copies the
+* schematic's or the drawn block's).
+.include div2_start.inc
+
 * CK load: the TDC's clock input
 XMckn  ckl  ck   0    0    sg13_lv_nmos w=1.2u  l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u
 XMckp  ckl  ck   vddl vddl sg13_lv_pmos w=1.75u l=0.13u as=0.5075p ad=0.5075p ps=4.08u pd=4.08u
