@@ -221,6 +221,7 @@ def main(argv=None):
     folder = spicerun.run_dir(f"div_{corner['name']}" + ("_trace" if args.trace else ""))
     (folder / "div.dat").unlink(missing_ok=True)
     params = deck_params(corner, stop, args.tmax * 1e-12)
+    spicerun.div2_start(folder)
     values = run_paused(DECK, folder, params, BLOCKS, "search_fine = ")
     columns = div_check.read_table(folder / "div.dat")
     print(f"# corner {corner['name']}, first band {first_band(corner['process'])}, "

@@ -1,10 +1,12 @@
 DUMAQ design review
 ===================
 
-The plan was read four times before and during design. The first reading found seven faults (R-1 to
+The plan was read five times before and during design. The first reading found seven faults (R-1 to
 R-7), a second reading of the plan and the specification four cases (S-1 to S-4), a third reading of
-the logic's sequences after the first loop five faults (L-1 to L-5), and a fourth reading of the blocks,
-the model and the logic after the model eight faults between the parts (M-1 to M-8). Each fault was worked through the
+the logic's sequences after the first loop five faults (L-1 to L-5), a fourth reading of the blocks,
+the model and the logic after the model eight faults between the parts (M-1 to M-8), and a fifth
+reading of the drawn divider, the model's comparison and the logic's last gaps eight more (N-1 to N-8;
+N-5 to N-8 are not answered yet, and their rows say so). Each fault was worked through the
 design as it stands. The table gives the failing case, its severity, the fix, and the test or run that
 answers it. A case of the logic bench is named as ``logic:NAME`` (``tb/logic/test_logic.py``, bench
 ``logic``, cocotb on Icarus around the plant of ``model/plant.py`` at each corner's table). Where no test

@@ -105,14 +105,18 @@ Xiref  vdd 0 en pbias nbias iref
 Xdco   vdd 0 en pbias nbias b0 b1 b2 b3 b4 b5
 +      f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 osc dco
 XCosc  osc   0  cparasitic c=4f     $ about 40 um of Metal2 from the ring to div2
-Xdiv2  vdd 0 osc di dq dib dqb ck div2
+Xdut   vdd 0 osc di dq dib dqb ck div2
 
 * The ring's output held high for the operating point starts the ring at once.
-* CK is then high until the ring runs, and the duty corrector leaves the rail
-* that this gives it about 40 ns sooner than from CK low (--trace at typ and
-* slow). div2's schematic is exactly symmetric: its ports start it in one
-* real state.
+* div2's schematic is exactly symmetric: its ports start it in one real state.
 .ic v(osc)={vdd} v(di)=0 v(dib)={vdd} v(dq)=0 v(dqb)={vdd}
+
+* The duty corrector's integrator starts at its typical operating point and
+* its missing-edge detector released (div2_start.inc: the bench copies the
+* schematic's or the drawn block's); from the operating point, where CK is
+* stopped, the detector would hold the integrator wherever the operating
+* point left it until its release, 20 to 54 ns after the ring runs.
+.include div2_start.inc
 
 * output buffers on 0.5 pF of tile clock tree
 XCdi   di    0  cparasitic c=6f     $ about 60 um of Metal2 from div2 to each output buffer

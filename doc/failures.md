@@ -717,3 +717,41 @@ These were met on the drawn div2 (layout/div2.py), in DRC, LVS and the extractio
    hold a synthetic divider of 650 ps delay at 1 GHz through both stops. hold_errors = 0 at typ, slow
    and fast, the delay 485.6 / 654.1 / 355.9 ps (signoff sim, extracted, on a work branch; README,
    section 3.8).
+
+6. The drawn divider's quadrature, second attempt (the fifth review's N-1, N-2 and N-4; the first attempt
+   is item 4). Symptom: on the first drawing the slave's outputs ran beside its own storage nodes
+   (q-sab 1.56 fF against i-mab 0.37), every latch net carried 17 to 21 fF of wire, and the clock-buffer
+   bench read 8.0 ps at typ without mismatch and 25.7 ps worst of 30 samples. Cause: the latch rows were
+   drawn as one row over both latches, with tracks shared between master and slave, and the latches and
+   output buffers were sized for the schematic's estimated loads. Fix, in steps, each measured on the
+   clock-buffer bench on the extracted block by hand on this branch (typ without mismatch, worst of 30
+   samples where given):
+   - One latch drawn by one function over its own span and placed twice, mirrored, nets renamed, with the
+     review's channel order; at first the two latches' source/drain tracks lay half a pitch apart so
+     that all four phases could cross the gap on their own levels: 4.2 ps (worst 17.8, latches at k = 2). The half-pitch
+     shift itself loaded the slave's and the master's outputs unlike (QB about 1.3 fF over the others).
+   - Shields (vss and vdd tracks) between a and ab in the gate channels, and their lines further apart:
+     a to ab fell from 4.9 to 1.4 fF.
+   - Without the shift, a channel can take only two of the four crossings on their own levels (four
+     would need each track past another's jumper). Splitting the crossings between the NMOS and PMOS
+     sides treated either I and Q or true and complement unlike: 1.8 to 6.3 ps depending on the split.
+     The inputs now step at each latch's edge onto levels that the storage nodes and shields leave free
+     in the gap, so all four cross alike in both channels; with the inputs' tracks of one span and the
+     exits started on the PMOS side's track: 3.9 ps (worst 18.8, latches at k = 3).
+   - Sizing for the extracted load: with about 30 fF of wire on each output and 20 fF on each storage
+     node the latch's delay, and with it its random share, is set by the wire. k = 3 / 4 / 6 gave a
+     worst of 30 at typ of 13.4 (4 samples) / 11.1 / 10.8 ps; at slow k = 4 read 17.0 and k = 6 14.7
+     (spacing RMS over the 30 samples 5.4 and 4.2 ps). A drawn length of 0.18 um in the latch did not
+     help (15.1 at slow, spacing RMS 5.1) and was not kept.
+   - Where the rest comes from, at slow, 30 samples (mismatch switched off by device group with the
+     kit's mm_ok): spacing RMS 5.1 ps with everything, 3.9 without the latches' mismatch, 4.7 without
+     the clock buffer's, and 3.4 with the output buffers' mismatch alone; one sample read 8.7 ps at the
+     buffers and 2.1 at div2's ports. The kit's mismatch gives every device instance a 2 nm sigma on its
+     drawn length whatever its width, so a wider device does not average it: doubling the output
+     buffer's first two stages moved the worst of 30 at typ from 11.1 to 10.6 ps, and a length of
+     0.16 um in its last two stages did not move it (10.6).
+   - toggle_fmax at slow: 1.4 GHz with k = 6 (row 1.25); wider CK drivers (2x) gave 1.3 and 1.5x 1.4,
+     so the latch's wire, not the clock, sets it; the 1.5 GHz aim is not reached.
+   Kept: k = 6 latches, CK drivers 3.6u / 5.2u, the output buffer's first two stages doubled. The
+   specification's rows are judged on the divider bench (section 3.7 of the README for its figures); a
+   row still missed there stays in signoff/pending with its worst figure, on this second attempt.
