@@ -250,3 +250,71 @@ answers a case yet, the table says so.
        cycle 84, unknown_outputs 0 through 464 cycles);
        ``tests/test_plant.py::test_committed_tables_match_the_analog_netlists`` and bench ``logic``'s own
        hash check.
+   * - N-1
+     - The latch row's channel order loaded the slave's outputs with its own storage nodes (q-sab 1.56 fF
+       against i-mab 0.37), so on the extracted block the slave's rising outputs came 4 to 7 ps behind
+       the master's (7.95 ps at typ without mismatch).
+     - high
+     - One latch drawn by one function over its own span and placed twice, mirrored about the block's
+       axis with its nets renamed; channels in the order own output, input, storage, supply shield,
+       storage, input, own complement output, the PMOS side reversed; a shield between a and ab in the
+       gate channels too; the cross pairs as mirrored Metal4 jumpers in the gap, the inputs stepping onto
+       free levels of the gap so that all four phases cross alike; CK and CKB lines mirrored, each with a
+       phase jumper beside it (doc/div2_layout.md).
+     - The extraction's capacitance table in doc/div2_layout.md (``make caps``, layout/cap_table.py):
+       own output to its held storage node 3.57 / 3.57 / 3.65 / 3.64 fF for I, Q, IB, QB, input to the
+       storage node beside it 5.00 / 4.99 / 5.08 / 5.09 fF; bench ``ckbuf`` on the extracted block
+       without mismatch, 2.50 / 3.88 / 2.85 ps at typ / slow / fast (by hand on the main line before its
+       CI run, doc/failures.md, section 7, item 6), and bench ``div`` in CI.
+   * - N-2
+     - The wire on every latch net (17 to 21 fF on the first drawing) doubled the latch's delay and its
+       random share: 25.7 ps worst of 30 samples at typ on the extracted block.
+     - high
+     - Each latch's tracks run over that latch alone; the latches at k = 6 (three times the first
+       drawing's widths), the CK drivers at 3.6u / 5.2u, the output buffer's first two stages doubled.
+     - Bench ``div`` (the specification's quadrature row, 30 samples at every corner on the extracted
+       block) in CI: met at typ and fast, missed at slow (pending, with its worst figure and the attempt
+       count in doc/failures.md, section 7, item 6); by hand at slow, spacing RMS over 30 samples 5.1 ps
+       with all mismatch, 3.4 ps with the output buffers' alone.
+   * - N-3
+     - The duty corrector's integrator ran to a rail whenever the clock stopped, so for tens of ns after
+       a restart CK's duty was 45 to 58 % and the phases 35 to 87 ps off quadrature; the hold bench paired
+       each output change with the last input edge of either sign.
+     - high
+     - A missing-edge detector in the clock buffer (two rppd-MIM timers, a NOR, a slow release) opens a
+       switch between the first stage and the Miller integrator, which holds its charge; ties keep the
+       averaging filter at its average while stopped. The hold bench pairs I changes with input rises and
+       Q changes with input falls, lets the corrector settle before the first stop, and reads the
+       quadrature over the first 20 ns after each restart.
+     - Bench ``div2_hold`` (configuration div2): rows hold_errors and restart_quadrature at every corner,
+       restart_quad_ps 3.8 / 10.0 / 3.2 ps at typ / slow / fast on the extracted block (signoff sim, by
+       hand on the main line before its CI run), and CI; ``tests/test_div2_hold.py`` with a synthetic
+       divider of 650 ps delay at 1 GHz through both stop orders, which the first pairing failed.
+   * - N-4
+     - The extracted latch's rise and fall differed threefold, so the phases' duty sat at the row's edge
+       (51.92 % at slow, 1.14 V, -40 C).
+     - medium
+     - The latches sized for the extracted load (k = 6) and the output buffer's first two stages doubled.
+     - Bench ``div`` (duty_low and duty_high, 30 samples at every corner) and bench ``ckbuf``'s crossing
+       rows (slow, 1.14 V, -40 C and fast, 1.14 V, 125 C, 30 samples each) in CI.
+   * - N-5
+     - The model's comparison with the transistors cannot fail for plant errors that move the bandwidth
+       (ten narrow-gear reads).
+     - high
+     - The split's REF-offset run in the wide gear (plan amended).
+     - No test answers it yet.
+   * - N-6
+     - GAIN's span limits and the acquisition's retries are untested or unbounded.
+     - medium
+     - Cases inside and outside each span limit; TIMEOUT's least value and a bounded retry.
+     - No test answers it yet.
+   * - N-7
+     - The reset bench fails on neither a lock drop nor a register change; nothing reads back a register.
+     - medium
+     - The reset bench fails on both; a read-back case for every rw register.
+     - No test answers it yet.
+   * - N-8
+     - The plant's stale and flux windows, latencies and lock point are typed.
+     - medium
+     - The tables take them from the TDC and loop benches' decks with their source hashes.
+     - No test answers it yet.

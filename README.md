@@ -41,8 +41,10 @@ The blocks are hand-written SPICE subcircuits on `sg13_lv_nmos` and `sg13_lv_pmo
 ## 2. Results
 
 The table below gives the figures measured so far against the specification's limits. Every analog figure
-is from the schematic with estimated wire loads; nothing is extracted yet. The run column names the bench
-that made each figure. Sign-off runs the same benches in CI and prints its own table in
+is from the schematic with estimated wire loads, except where a row says extracted: div2 (the clock
+buffer, its duty corrector and the two latches) is drawn (layout/div2.py, doc/div2_layout.md) and every
+bench that uses it in CI simulates its capacitance-only extraction; the divider's rows give the schematic's
+figures and the extracted block's side by side. The run column names the bench that made each figure. Sign-off runs the same benches in CI and prints its own table in
 `build/signoff/dumaq/`.
 
 | figure | limit | typ | slow | fast | source, run |
@@ -529,9 +531,10 @@ steps read quad_err_ps up to 0.4 ps lower than 20 ps steps at slow, the duties w
 time points. A run is about 7 900 time points (293 MOSFETs at about 16 us a MOSFET a step: 0.6 minutes of
 a core, and the operating point): 0.75 to 1.07 minutes of a core at slow and 0.81 to 1.17 at typ under signoff with three runs side
 by side on a machine shared with other runs (0.54 to 0.63 for the 112 ns runs alone). At the specification's 93 runs
-that is about 80 to 90 core minutes; the bench is not yet listed in signoff/dumaq.toml (see below), so
-CI does not run it and `make div-bench` runs it at one corner. By hand without
-mismatch (96 ns window, schematic, this branch) quad_err_ps read 1.17 / 1.27 / 1.63 ps at typ / slow / fast,
+that is about 80 to 90 core minutes on the schematic div2, and about 1.0 to 1.5 on the extracted block with the
+duty corrector's hold (signoff sim at typ, by hand on the main line): the bench is listed in signoff/dumaq.toml
+with 30 samples at every corner, and `make div-bench` runs it at one corner. On the schematic div2, by hand without
+mismatch (96 ns window, on a work branch before its merge) quad_err_ps read 1.17 / 1.27 / 1.63 ps at typ / slow / fast,
 the phases' duty 49.43 to 49.59 / 49.33 to 49.52 / 49.56 to 49.72 %, the DCO 0.075 / 0.017 / 0.038 % off
 1 GHz, in 0.62 / 0.54 / 0.63 minutes of a core. Over 30 samples (`signoff sim signoff/dumaq.toml div
 --corner C --samples 30`, schematic, this branch) the window from 132 ns gave at slow quad_err_ps 0.80
@@ -541,18 +544,31 @@ DCO within 0.15 % of 1 GHz; at typ 0.98 to 11.02 ps (sample 13), the duty 48.98 
 duty 48.98 to 49.95 %, and at fast 1.71 to 8.12 ps (sample 13), duty 49.20 to 49.96 %, the DCO within
 0.19 % and 0.14 %; at slow it read 15.94 and 15.82 ps (samples 29 and 1), unsettled. The worst samples
 differ from the clock-buffer bench's (its 9.5 / 12.0 / 7.8 ps): a seed need not draw the same mismatch
-for div2 in a deck that holds other devices before it, and here the DCO's ring output drives it. The specification's rows stay listed in signoff/pending,
-and the bench out of the dumaq configuration, until the drawn div2 holds quadrature and is given its
-layout key there: on the extracted block (layout of commit 924ba90) the clock-buffer bench reads 8.0 /
-10.9 / 5.7 ps at typ / slow / fast without mismatch and 25.7 ps worst of 30 samples at typ (by hand on a
-work branch; doc/failures.md, section 7).
+for div2 in a deck that holds other devices before it, and here the DCO's ring output drives it.
+
+Since the duty corrector holds while the clock is stopped, the deck starts the corrector's integrator at its
+typical operating point with its detector released (benches/decks/div2_start_*.inc, as the clock-buffer
+bench does): from the operating point, where CK is stopped, the detector held the integrator wherever the
+operating point had left it until its release, 54 ns after the ring ran at slow, and at slow the window
+from 132 ns read 7.7 to 31.5 ps over 30 samples, CK's copy down to 45.5 % (extracted, by hand on the main
+line before its CI run); with the start, the three worst of those samples read 8.9, 9.0 and 6.6 ps.
+
+The specification's rows are judged here on the extracted div2 (layout/div2.py, doc/div2_layout.md). The
+first drawing missed quadrature (the clock-buffer bench read 8.0 / 10.9 / 5.7 ps at typ / slow / fast
+without mismatch and 25.7 ps worst of 30 samples at typ); the second, with one latch drawn once and placed
+twice, mirrored, and sized for its extracted load, reads 2.50 / 3.88 / 2.85 ps without mismatch on the
+clock-buffer bench (by hand on the main line). The divider bench at slow read 3.2 to 18.2 ps over the first
+20 of its 30 samples (signoff sim, extracted, by hand on the main line; the run was stopped there), sample
+5's 18.2 ps being 10.8 ps at div2's ports and the rest in the output buffers, so the quadrature row is
+missed at slow on this second attempt and stands in signoff/pending with the figure of CI's run; its
+history is in doc/failures.md, section 7, items 4 and 6.
 
 ### 3.8 The div2 hold bench
 
 `benches/div2_hold.py` (bench `div2_hold`, configuration div2) drives div2 as the div2 bench does (0.8 V
 swing through 200 ohm, 60 ps edges, 1 GHz, the four phases on output buffers into 0.5 pF) and stops the
-clock twice: after 24 cycles it stays high for 1 us, restarts with a fall, runs 24 cycles, stays low for 1
-us and restarts with a rise for 24 more (benches/decks/div2_hold.sp; the control section stops the pulse and
+clock twice: after 200 cycles it stays high for 1 us, restarts with a fall, runs 200 cycles, stays low for 1
+us and restarts with a rise for 200 more (benches/decks/div2_hold.sp; the control section stops the pulse and
 restarts it by its next edge). CK follows the input; the master latch (I, IB) is transparent while CK is
 high and the slave (Q, QB) while it is low, so an I change follows an input rise and a Q change an input
 fall. The bench times each I change from the last input rise before it and each Q change from the last fall,
@@ -568,28 +584,31 @@ restart_quad_ps is the quadrature spacing error at the output buffers' outputs o
 the first 20 ns after each restart, the worse of the two restarts, by the clock-buffer bench's edge code
 (benches/div_check.py) against the 2 ns output period; restart_quad_ports_ps is the same at div2's ports,
 and restart_ck_duty_min_pct and restart_ck_duty_max_pct give the duty of div2's CK copy port over the same
-windows. The deck's largest step is 1 ns, so the stopped clock costs few points: 5 200 to 5 800 time points
-and 0.34 to 0.41 minutes a corner. On the extracted block (`signoff sim signoff/div2.toml div2_hold --corner
-C`, this branch, typ and slow side by side, fast alone):
+windows. The duty corrector starts at its typical operating point (div2_start.inc, as in the clock-buffer bench)
+and its 200 running cycles before the first stop let it settle; running_quad_ps is the same figure over
+the 20 ns before each stop, for reference. The deck's largest step is 20 ps, 50 a clock period, in the stops
+too: with a 1 ns step the restart figures moved by up to 6 ps (at slow, 88.5 ps against 91.7 at 10 ps, on the
+first drawing). A corner takes 5.6 to 6.2 minutes of a core.
 
-| corner | hold_errors | delay_ps | restart_quad_ps (after the fall / the rise) | restart_quad_ports_ps | CK duty after the fall / the rise |
+On the first drawing, whose corrector ran to a rail while the clock was stopped, the restart figures were
+53 to 89 ps (62.6 / 88.5 / 52.6 at typ / slow / fast, CK's copy 44.8 to 56.4 % after the restarts;
+hold_errors = 0 with the present pairing and delays of 485.6 / 654.1 / 355.9 ps; signoff sim, on a work
+branch before its merge, the bench's earlier 24-cycle stretches and 1 ns steps). With the corrector's
+hold (doc/failures.md, section 2) on the second drawing, extracted, by hand on the main line before its CI
+run (`signoff sim signoff/div2.toml div2_hold --corner C`):
+
+| corner | hold_errors | delay_ps | restart_quad_ps (after the fall / the rise) | running before the stops | run |
 |---|---|---|---|---|---|
-| typ | 0 | 485.6 | 62.6 (33.1 / 62.6) | 58.9 (31.1 / 58.9) | 45.9 to 46.8 % / 52.8 to 54.0 % |
-| slow | 0 | 654.1 | 88.5 (38.4 / 88.5) | 89.0 (40.7 / 89.0) | 44.8 to 45.6 % / 53.0 to 56.4 % |
-| fast | 0 | 355.9 | 52.6 (21.9 / 52.6) | 48.8 (24.5 / 48.8) | 47.0 to 48.4 % / 51.7 to 53.8 % |
+| typ | 0 | 458.0 | 3.8 (2.65 / 3.82) | not printed | 200-cycle stretches, the corrector from the operating point |
+| slow | 0 | 629.1 | 10.0 (3.53 / 9.99) | 4.00 / 4.21 | 200-cycle stretches, the corrector from div2_start.inc |
+| fast | 0 | 330.4 | 3.2 (3.24 / 1.98) | not printed | 200-cycle stretches, the corrector from the operating point |
 
-The outputs held within 0.03 mV of their rails through both stops. The restart figures miss their row's 15
-ps at every corner, the restart from the stop low the worse. CK's duty over the windows reads 44.8 to 48.4 %
-after the stop high and 51.7 to 56.4 % after the stop low, as the duty corrector's integrator would give had
-it run towards a rail while CK was held (vc is not probed in this deck). The restart figures move by up to 6
-ps with the largest step: at slow, on the same extracted netlist by hand on this branch, a largest step of
-10 ps (208 174 time points, 5.6 minutes) read restart_quad_ps 91.7 ps (42.3 / 91.7), restart_quad_ports_ps
-91.1 ps, CK's duty 44.5 to 56.7 % and the delay 651.8 ps, and one of 100 ps (0.9 minutes) 85.5 ps (40.6 /
-85.5), 89.0 ps, 44.8 to 56.4 % and 652.9 ps; hold_errors = 0 in both. On the schematic (by hand, the bench's
-earlier 12-cycle stretches) hold_errors = 0 at typ, slow and fast, the delay 322 / 428 / 227 ps at typ /
-slow / fast, each under the half period. Only div2's ports and the deck's own nets are probed. Its rows,
-hold_errors (max 0) and restart_quadrature (restart_quad_ps, max 15 ps), are the project's own in
-signoff/div2.toml.
+The outputs held within 0.002 mV of their rails through both stops. At slow the restart after the stop low
+reads about 6 ps over the running figure, the restart after the stop high none; on the schematic (a copy of
+the deck by hand, doc/failures.md, section 2) both restarts read as the running phases did. CI's run gives
+the figures at every corner with the corrector's start. Only div2's ports, the buffers' outputs and the
+deck's own nets are probed. Its rows, hold_errors (max 0) and restart_quadrature (restart_quad_ps, max
+15 ps), are the project's own in signoff/div2.toml.
 
 ## 4. Running it
 
