@@ -597,7 +597,7 @@ def whole(folder, vvp, vdd, band, fine, kf, f_found, tau, center, emit):
     ])
     (values, waves, trace), (values_f, waves_f, trace_f) = runs
 
-    emit("the figures below are from the whole transistor loop (schematic, logic co-simulated)")
+    emit(f"the figures below are from the whole transistor loop ({netlist_kind()}, logic co-simulated)")
     figures = {"timepoints": values["timepoints"], "minutes_phase": values["minutes"],
                "timepoints_ferr": values_f["timepoints"], "minutes_ferr": values_f["minutes"]}
     phase, lock = start_figures(values, waves, trace, vdd / 2, center, extra=LOCKED_WHOLE)
@@ -801,6 +801,12 @@ def source_state():
     return f"commit {commit}{' with uncommitted changes' if dirty else ''}, {stamp}"
 
 
+def netlist_kind():
+    """What the run simulates: the schematics, or div2's extraction with the other blocks' schematics."""
+    return ("div2 extracted (capacitance only), the other blocks schematic" if spicerun.div2_drawn()
+            else "schematic")
+
+
 def record(path, corner, mode, lines, verdict, started):
     """Append one run to the record of make targets, failures too."""
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
@@ -808,7 +814,7 @@ def record(path, corner, mode, lines, verdict, started):
     text = "" if path.exists() else "# DUMAQ loop runs\n"
     text += (f"\n## {corner['name']} ({corner['process']}, {corner['vdd']} V, {corner['temp']} C), "
              f"{mode}: {verdict}\n\n"
-             f"Started on {started}, ended {stamp}; schematic, bench `benches/loop.py`.\n\n```\n"
+             f"Started on {started}, ended {stamp}; {netlist_kind()}, bench `benches/loop.py`.\n\n```\n"
              + "\n".join(lines) + "\n```\n")
     # one append a run, so corners run side by side do not overwrite each other
     with open(path, "a") as out:

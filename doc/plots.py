@@ -57,7 +57,7 @@ def lock(folder):
             for axis in (top, bottom):
                 axis.axvline(time_us[first[0]], color=colour, ls="--", lw=1)
     top.set_ylabel("read, code - 16 + 1/2 (taps)")
-    top.set_title("Lock from phase and frequency errors (transistor loop, typ)")
+    top.set_title("Lock from phase and frequency errors (typ, div2 extracted)", fontsize=10)
     top.legend(loc="upper right")
     bottom.set_ylabel("fine code")
     bottom.set_xlabel("time (us)")

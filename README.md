@@ -55,15 +55,19 @@ figures and the extracted block's side by side. The run column names the bench t
 | DCO drift from 200 ns to 2 us after enable / after a one-band step, ppm | <= 50 | 11.1 / 10.7 | 7.7 / 7.2 | 11.0 / 10.8 | schematic, bench `dco_start`, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
 | lock from power-up, phase start, us (release at 0.20 us) | <= 2 | 1.04 | 0.92 | 1.10 | behavioural settling run of the split, bench `loop`, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
 | lock from power-up, phase start, us | <= 2 | 1.061 | 1.08 | 1.040 | whole transistor loop, `make loop-all`, doc/loop_runs.md: slow on the regenerative TDC, typ and fast on the earlier TDC, all on the earlier DCO with the mid-tread read; not rerun since |
+| lock from power-up, phase start, us, extracted div2 | <= 2 | 1.081 (frequency start 1.241) | | | whole transistor loop with div2 extracted, `make loop CORNER=typ` started on commit 48f99a4 (2026-12-25, doc/loop_runs.md, doc/lock_typ.png); in lock 3.6 ppm, spur -77.4 dBc, power 7.27 mW, 983 MOSFETs, 106 minutes of a core beside CI and other runs |
 | settling to one TDC step after the first read, us (phase / frequency start) | | 0.30 / 0.28 | 0.86 / 0.86 | 0.26 / 0.54 | behavioural settling runs of the split, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
 | lock from a 2 % frequency error, us | | 1.12 | 1.10 | 1.38 | behavioural settling run of the split, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
 | locked frequency error, ppm | <= 100 | 0.50 | 5.67 | 0.08 | split's settling run, 200 REF cycles after lock, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures). Ten REF cycles on transistors give 486 / 67 / 192 ppm (ferr_ten_ppm; one tap over that window is 272 / 415 / 189 ppm), split, by hand on a work branch before its merge (commit 90f6b16, corners one after another, one core each), schematic |
 | reference spur at 500 MHz, dBc | <= -35 | -95.7 | -57.2 | -80.4 | ten REF cycles on transistors in lock, split, by hand on a work branch before its merge (commit 90f6b16, corners one after another, one core each), schematic; the sideband at f_REF/2 -81.1 / -65.8 / -71.1 (no row); -62.4 / -57.8 / -73.5 in CI's runs of commits 1ef2c17 and b6aebec, whose window began six REF cycles after a wide-gear start |
 | power at 500 MHz, four outputs on 0.5 pF, mW | <= 20 | 6.55 | 5.44 | 8.13 | ten REF cycles on transistors in lock, split, by hand on a work branch before its merge (commit 90f6b16, corners one after another, one core each), schematic (analog supply; the logic's power is not included; the row is judged at typ) |
 | FB periods not 2 M DCO periods; corrections of the wrong sign | 0 | 0; 0 | 0; 0 | 0; 0 | split, by hand on a work branch before its merge (commit 90f6b16, corners one after another, one core each), schematic; the correction after REF ten taps earlier +86 / +178 / +43 LSB |
-| CK duty at the divider, 1 GHz input, % | 50 +- 1 (budget) | 49.96 (49.84 to 50.04) | 49.91 (49.80 to 50.02) | 49.97 (49.86 to 50.05) | schematic, bench `ckbuf` (10 ps steps) without mismatch and with 30 samples in brackets, `signoff sim signoff/dumaq.toml ckbuf --corner typ,slow,fast`, by hand on a work branch, with the duty corrector and its hold; at the crossings 49.85 to 50.03 (slow, 1.14 V, -40 C) and 49.83 to 50.10 (fast, 1.14 V, 125 C) |
-| quadrature error at 500 MHz, ps | <= 15 | 0.54 (worst of 30 samples 11.0) | 0.16 (13.6) | 0.57 (8.5) | schematic, bench `ckbuf` (10 ps steps) without mismatch and with 30 samples in brackets, `signoff sim signoff/dumaq.toml ckbuf --corner typ,slow,fast`, by hand on a work branch, with the duty corrector and its hold; crossings: 14.4 (slow, 1.14 V, -40 C) and 11.5 (fast, 1.14 V, 125 C) with samples; the hold's devices change every later device's mismatch draw, and the corrector before the hold with 15 inert devices in their places read 13.9 (slow) and 14.8 (slow, -40 C) on the same draws; stretch 8 ps missed; the specification's row needs the drawn divider; doc/phase_path.md |
-| duty of the four phases, % | 48 to 52 | 49.86 to 50.74 | 49.84 to 50.88 | 49.77 to 50.46 | schematic, bench `ckbuf` (10 ps steps) without mismatch and with 30 samples in brackets, `signoff sim signoff/dumaq.toml ckbuf --corner typ,slow,fast`, by hand on a work branch, with the duty corrector and its hold, 30 samples; crossings 50.23 to 51.39 and 49.35 to 50.30 |
+| CK duty at the divider, 1 GHz input, % | 50 +- 1 (budget) | 49.96 (49.84 to 50.04) | 49.91 (49.80 to 50.02) | 49.97 (49.86 to 50.05) | schematic as first sized (latches at k = 2, CK drivers 2.4u / 3.5u), bench `ckbuf` (10 ps steps) without mismatch and with 30 samples in brackets, `signoff sim signoff/dumaq.toml ckbuf --corner typ,slow,fast`, by hand on a work branch, with the duty corrector and its hold; at the crossings 49.85 to 50.03 (slow, 1.14 V, -40 C) and 49.83 to 50.10 (fast, 1.14 V, 125 C) |
+| CK duty at the divider, 1 GHz input, %, extracted div2 | 50 +- 1 (budget) | CKTYP | CKSLOW | CKFAST | extracted div2 (second drawing, layout/div2.py), bench `ckbuf`, 30 samples, CI's run of commit 2deba5b (clean clone, this machine); CKCROSS |
+| quadrature error at 500 MHz, ps | <= 15 | 0.54 (worst of 30 samples 11.0) | 0.16 (13.6) | 0.57 (8.5) | schematic as first sized (latches at k = 2), bench `ckbuf` (10 ps steps) without mismatch and with 30 samples in brackets, `signoff sim signoff/dumaq.toml ckbuf --corner typ,slow,fast`, by hand on a work branch, with the duty corrector and its hold; crossings: 14.4 (slow, 1.14 V, -40 C) and 11.5 (fast, 1.14 V, 125 C) with samples; the hold's devices change every later device's mismatch draw, and the corrector before the hold with 15 inert devices in their places read 13.9 (slow) and 14.8 (slow, -40 C) on the same draws; stretch 8 ps missed; doc/phase_path.md |
+| quadrature error at 500 MHz, ps, extracted div2 (the specification's row) | <= 15 | worst of 30 samples 11.1 | 18.2 (one sample of 30 over; the next 13.4) | 9.2 | extracted div2 (second drawing), bench `div` (the DCO tuned to 1 GHz drives div2, buffers on 0.5 pF), 30 samples, CI's run of commit 2deba5b (clean clone, this machine); missed at slow, pending (doc/failures.md, section 7, item 6); the clock-buffer bench on the same block: QCKBUF; without mismatch 2.50 / 3.88 / 2.85 (clock-buffer bench, by hand on the main line); the first drawing read 8.0 / 10.9 / 5.7 without mismatch and 25.7 worst of 30 at typ |
+| duty of the four phases, % | 48 to 52 | 49.86 to 50.74 | 49.84 to 50.88 | 49.77 to 50.46 | schematic as first sized (latches at k = 2), bench `ckbuf` (10 ps steps) without mismatch and with 30 samples in brackets, `signoff sim signoff/dumaq.toml ckbuf --corner typ,slow,fast`, by hand on a work branch, with the duty corrector and its hold, 30 samples; crossings 50.23 to 51.39 and 49.35 to 50.30 |
+| duty of the four phases, %, extracted div2 (the specification's rows) | 48 to 52 | 49.53 to 50.49 | 49.42 to 50.73 | 49.57 to 50.32 | extracted div2, bench `div`, 30 samples, CI's run of commit 2deba5b (clean clone, this machine); CK's copy for the TDC 47.3 to 49.1 / 46.7 to 48.9 / 48.3 to 49.5 % (no row); the clock-buffer bench's crossings DUTYCROSS |
 | divide-by-M wrong periods, M = 5 to 10 | 0 | 0 (500 MHz) | 0 (600 MHz) | 0 (600 MHz) | schematic, bench `divm` |
 | TDC step, ps | | 56.9 | 83.0 | 40.3 | schematic, bench `tdc` with the level stale flag, `make tdc-check CORNER=C`, by hand on a work branch before its merge (58.2 at typ before it: the code fit moves by a tap's quantisation, the line's own step is 55.7 ps in both) |
 | TDC span, ns | >= 1.2 | 1.82 | 2.66 | 1.29 | schematic, bench `tdc`, as above |
@@ -79,8 +83,10 @@ figures and the extracted block's side by side. The run column names the bench t
 | relock after a one-step hop to 100 ppm (the output's cycles counted over 1 us), worst, us | <= 4 | 2.82 | 2.34 | 2.68 | model with the RTL under Icarus, the DCO's white and flicker FM, model bench by hand on a work branch before its merge (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures (2.94 / 2.58 / 2.70 timed on the commanded frequency with white FM only, CI's runs of commits 1ef2c17 and b6aebec) |
 | cold start to lock, worst over M = 5 to 10, us | <= 10 | 8.54 | 8.00 | 7.86 | model with the RTL under Icarus, gain calibration included, the later of LOCK and the output's 1 us count within 100 ppm, model bench by hand on a work branch before its merge (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures (LOCK alone 8.18 / 7.56 / 7.54; 8.16 / 7.54 / 7.62 to LOCK with white FM only in CI's runs of commits 1ef2c17 and b6aebec) |
 | model against the transistors after a REF offset, RMS of the code difference over 10 reads, % of the step | <= 20 | 10.4 | 12.9 | 8.8 | the split's transistor run with REF ten taps earlier against model/timeloop.py started in lock from that run's own state (section 3.4), split, by hand on a work branch before its merge (commit 90f6b16, corners one after another, one core each), schematic; the model at twice the DCO gain 32.2 / 34.9 / 26.8 and at half 28.1 / 25.1 / 31.2; a DCO gain 0.7 times the model's cannot fail the row (doc/failures.md, section 5, item 21) |
-| MOSFETs in the loop deck | about 700 | 922 | | | counted from analog/*.spice, as bench `loop` counts them (DCO 164, TDC 470, clock buffer 48; 907 before the clock buffer's hold, 866 before the DCO's held plates and fine DAC switches; the whole-loop figures above ran on 728 at typ and fast and on 862 at slow) |
-| highest frequency div2 divides, GHz | >= 1.25 | 3.0 | 2.1 | 4.1 | schematic, bench `div2` (configuration div2), `signoff sim signoff/div2.toml div2 --corner C` with the duty corrector (3.9 / 2.7 / 5.4 before it: its series devices on the mid stage slow CK's edges) |
+| MOSFETs in the loop deck | about 700 | 983 | | | as bench `loop` counts them with the extracted div2, its drawn dummies included (922 from analog/*.spice; DCO 164, TDC 470, clock buffer 48; 907 before the clock buffer's hold, 866 before the DCO's held plates and fine DAC switches; the whole-loop figures above ran on 728 at typ and fast and on 862 at slow) |
+| highest frequency div2 divides, GHz | >= 1.25 | 3.0 | 2.1 | 4.1 | schematic as first sized (latches at k = 2), bench `div2` (configuration div2), `signoff sim signoff/div2.toml div2 --corner C` with the duty corrector (3.9 / 2.7 / 5.4 before it: its series devices on the mid stage slow CK's edges) |
+| highest frequency div2 divides, GHz, extracted | >= 1.25 | 2.0 | 1.4 | 2.9 | extracted div2 (second drawing), bench `div2` (configuration div2), CI's run of commit 2deba5b (clean clone, this machine); 1.3 at slow on the first drawing; the 1.5 GHz aim at slow is not reached (doc/failures.md, section 7, item 6) |
+| quadrature error over the first 20 ns after a 1 us clock stop, ps (the project's row) | <= 15 | RQTYP | RQSLOW | RQFAST | extracted div2, bench `div2_hold` (configuration div2), the worse of the restarts after a stop high and a stop low, CI's run of commit 2deba5b (clean clone, this machine); 53 to 89 ps on the first drawing, whose duty corrector ran to a rail while stopped; hold_errors 0 at every corner |
 | failed cases of the logic bench (59 cases, each corner's table) | 0 | 0 | | | RTL against model/plant.py with each table's measured DCO noise, bench `logic`, by hand on the main line at commit 9d5848c (0.5 minutes); fb_just_before_ref failed on the merged tables' noise until its check judged the first read that takes a late FB's word (doc/failures.md, section 4, item 12) |
 | output bits unknown after reset | 0 | 0 | | | Icarus, bench `reset`, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
 
@@ -124,8 +130,7 @@ the mean frequency no better than one tap over W T_REF (415 ppm over ten cycles 
 frequency is therefore measured over 200 REF cycles after lock in the split's settling run and over 50 in the whole loop's phase start; the ten-cycle
 transistor window prints its own figure (ferr_ten_ppm) beside that bound. The band table is in
 doc/tuning_typ.png (the dco bench at typ and 27 C on the DCO of commit 8a8f4fb, schematic) and a lock
-transient in doc/lock_typ.png (a whole transistor loop at typ drawn on 2026-12-22, on the first TDC and
-DCO, with the mid-tread read; not redrawn since), both by doc/plots.py. The block-by-block swap
+transient in doc/lock_typ.png (the whole transistor loop at typ with the extracted div2, `make loop`, 2026-12-25, started on commit 48f99a4, doc/loop_runs.md; lock at 1.08 / 1.24 us from the phase / frequency start), both by doc/plots.py. The block-by-block swap
 runs that led to this loop are recorded in doc/swap.md (their bench has since been removed).
 
 The jitter, relock, start-up, bandwidth and peaking rows come from the model bench (section 3.4). The

@@ -264,3 +264,45 @@ power_mw = 4.5926
 ferr_window_us = 0.9980
 ferr_one_tap_ppm = 83.2342
 ```
+
+## typ (tt, 1.2 V, 27 C), whole transistor loop: ran
+
+Started on commit 48f99a4 with uncommitted changes (the Makefile's and spicerun's DUMAQ_DIV2, no circuit or drawing), 2026-12-25 04:34 UTC, ended 2026-12-25 06:22 UTC; div2 extracted (capacitance only, `make loop` by DUMAQ_DIV2), the other blocks schematic, bench `benches/loop.py`; the line below that says schematic was printed before the bench named the extracted div2.
+
+```
+corner typ: tt 1.2 V 27 C, whole transistor loop
+dco_band = 50
+dco_fine = 1311
+dco_preset_mhz = 999.9040
+dco_mid_mhz = 985.9644
+kdco_ppm = 48.1762
+tau_ps = 54.4012
+center_estimate_ps = 325.6804
+center_ps = 397.3631
+mosfets = 983
+minutes_preamble = 2.3689
+fine_ferr = 896
+the figures below are from the whole transistor loop (schematic, logic co-simulated)
+timepoints = 219159.0000
+minutes_phase = 106.1762
+timepoints_ferr = 151379.0000
+minutes_ferr = 73.7111
+release_us = 0.2021
+phase0_ps = 387.0634
+lock_us = 1.0807
+settle_us = 0.7200
+release_ferr_us = 0.2021
+phase0_ferr_ps = -62.6888
+lock_ferr_us = 1.2412
+settle_ferr_us = 0.4000
+phase_start_err_pct = 15.7840
+phase_start_err_gain2_pct = 52.0846
+ferr_ppm = 3.6083
+ferr_signed_ppm = -3.6083
+spur_dbc = -77.3707
+spur_half_dbc = -71.9394
+power_mw = 7.2737
+ferr_window_us = 0.9980
+ferr_one_tap_ppm = 54.5098
+minutes = 108.5533
+```
