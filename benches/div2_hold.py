@@ -241,6 +241,20 @@ def restart_figures(columns, vdd, times, f_in=F_IN, window=RESTART_WINDOW):
     return figures, lines
 
 
+def strictly_increasing(columns):
+    """The table without the repeated time points that a resumed run may write where it stopped.
+
+    Of points at one time, the last is kept: it is the state the run went on from."""
+    t = np.asarray(columns["time"], dtype=float)
+    if t.size < 2:
+        raise measure.MeasureError("fewer than two time points")
+    step = np.diff(t)
+    if np.any(step < 0):
+        raise measure.MeasureError("waveform time runs backwards")
+    keep = np.append(step > 0, True)
+    return {name: np.asarray(values)[keep] for name, values in columns.items()}
+
+
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
@@ -254,7 +268,7 @@ def main():
     params.update(fin=f"{F_IN:.6g}", tmax=f"{TMAX:.6g}")
     spicerun.div2_start(folder)
     div_bench.run_paused(DECK, folder, params, BLOCKS, "stops_done = ")
-    columns = div_check.read_table(folder / "div2_hold.dat")
+    columns = strictly_increasing(div_check.read_table(folder / "div2_hold.dat"))
     errors, droop, delay, lines = judge(columns, corner["vdd"], times)
     restart, restart_lines = restart_figures(columns, corner["vdd"], times)
     print(f"# corner {corner['name']}, {columns['time'].size} time points, stops of {HOLD * 1e6:.2f} us, "

@@ -232,3 +232,15 @@ def test_restart_window_fits_before_the_next_stop():
     times = div2_hold.plan()
     assert times["tgo1"] + div2_hold.RESTART_WINDOW < times["tlo"]
     assert times["tgo2"] + div2_hold.RESTART_WINDOW < times["tstop"]
+
+
+def test_repeated_time_points_of_a_resumed_run_are_dropped():
+    columns = {"time": np.array([0.0, 1.0, 2.0, 2.0, 3.0]), "v(i)": np.array([0.0, 0.1, 0.2, 0.3, 0.4])}
+    kept = div2_hold.strictly_increasing(columns)
+    assert list(kept["time"]) == [0.0, 1.0, 2.0, 3.0]
+    assert list(kept["v(i)"]) == [0.0, 0.1, 0.3, 0.4]
+
+
+def test_time_running_backwards_fails():
+    with pytest.raises(div2_hold.measure.MeasureError):
+        div2_hold.strictly_increasing({"time": np.array([0.0, 2.0, 1.0, 3.0])})

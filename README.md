@@ -63,11 +63,11 @@ figures and the extracted block's side by side. The run column names the bench t
 | power at 500 MHz, four outputs on 0.5 pF, mW | <= 20 | 6.55 | 5.44 | 8.13 | ten REF cycles on transistors in lock, split, by hand on a work branch before its merge (commit 90f6b16, corners one after another, one core each), schematic (analog supply; the logic's power is not included; the row is judged at typ) |
 | FB periods not 2 M DCO periods; corrections of the wrong sign | 0 | 0; 0 | 0; 0 | 0; 0 | split, by hand on a work branch before its merge (commit 90f6b16, corners one after another, one core each), schematic; the correction after REF ten taps earlier +86 / +178 / +43 LSB |
 | CK duty at the divider, 1 GHz input, % | 50 +- 1 (budget) | 49.96 (49.84 to 50.04) | 49.91 (49.80 to 50.02) | 49.97 (49.86 to 50.05) | schematic as first sized (latches at k = 2, CK drivers 2.4u / 3.5u), bench `ckbuf` (10 ps steps) without mismatch and with 30 samples in brackets, `signoff sim signoff/dumaq.toml ckbuf --corner typ,slow,fast`, by hand on a work branch, with the duty corrector and its hold; at the crossings 49.85 to 50.03 (slow, 1.14 V, -40 C) and 49.83 to 50.10 (fast, 1.14 V, 125 C) |
-| CK duty at the divider, 1 GHz input, %, extracted div2 | 50 +- 1 (budget) | CKTYP | CKSLOW | CKFAST | extracted div2 (second drawing, layout/div2.py), bench `ckbuf`, 30 samples, CI's run of commit 2deba5b (clean clone, this machine); CKCROSS |
+| CK duty at the divider, 1 GHz input, %, extracted div2 | 50 +- 1 (budget) | not yet read | 49.83 (49.27 to 50.44) | not yet read | extracted div2 (second drawing, layout/div2.py), bench `ckbuf` without mismatch and with 30 samples in brackets, `signoff sim` by hand on the main line at commit 5089ecd's drawing; at slow, 1.14 V, -40 C 48.78 to 50.39, one sample under 49 % (pending); CI's run of commit 2deba5b had not reached typ and fast when this was written |
 | quadrature error at 500 MHz, ps | <= 15 | 0.54 (worst of 30 samples 11.0) | 0.16 (13.6) | 0.57 (8.5) | schematic as first sized (latches at k = 2), bench `ckbuf` (10 ps steps) without mismatch and with 30 samples in brackets, `signoff sim signoff/dumaq.toml ckbuf --corner typ,slow,fast`, by hand on a work branch, with the duty corrector and its hold; crossings: 14.4 (slow, 1.14 V, -40 C) and 11.5 (fast, 1.14 V, 125 C) with samples; the hold's devices change every later device's mismatch draw, and the corrector before the hold with 15 inert devices in their places read 13.9 (slow) and 14.8 (slow, -40 C) on the same draws; stretch 8 ps missed; doc/phase_path.md |
-| quadrature error at 500 MHz, ps, extracted div2 (the specification's row) | <= 15 | worst of 30 samples 11.1 | 18.2 (one sample of 30 over; the next 13.4) | 9.2 | extracted div2 (second drawing), bench `div` (the DCO tuned to 1 GHz drives div2, buffers on 0.5 pF), 30 samples, CI's run of commit 2deba5b (clean clone, this machine); missed at slow, pending (doc/failures.md, section 7, item 6); the clock-buffer bench on the same block: QCKBUF; without mismatch 2.50 / 3.88 / 2.85 (clock-buffer bench, by hand on the main line); the first drawing read 8.0 / 10.9 / 5.7 without mismatch and 25.7 worst of 30 at typ |
+| quadrature error at 500 MHz, ps, extracted div2 (the specification's row) | <= 15 | worst of 30 samples 11.1 | 18.2 (one sample of 30 over; the next 13.4) | 9.2 | extracted div2 (second drawing), bench `div` (the DCO tuned to 1 GHz drives div2, buffers on 0.5 pF), 30 samples, CI's run of commit 2deba5b (clean clone, this machine); missed at slow, pending (doc/failures.md, section 7, item 6); the clock-buffer bench on the same block 18.4 at slow and 20.0 at slow, 1.14 V, -40 C, 30 samples (signoff sim by hand at commit 5089ecd's drawing; pending); without mismatch 2.50 / 3.88 / 2.85 (clock-buffer bench, by hand on the main line); the first drawing read 8.0 / 10.9 / 5.7 without mismatch and 25.7 worst of 30 at typ |
 | duty of the four phases, % | 48 to 52 | 49.86 to 50.74 | 49.84 to 50.88 | 49.77 to 50.46 | schematic as first sized (latches at k = 2), bench `ckbuf` (10 ps steps) without mismatch and with 30 samples in brackets, `signoff sim signoff/dumaq.toml ckbuf --corner typ,slow,fast`, by hand on a work branch, with the duty corrector and its hold, 30 samples; crossings 50.23 to 51.39 and 49.35 to 50.30 |
-| duty of the four phases, %, extracted div2 (the specification's rows) | 48 to 52 | 49.53 to 50.49 | 49.42 to 50.73 | 49.57 to 50.32 | extracted div2, bench `div`, 30 samples, CI's run of commit 2deba5b (clean clone, this machine); CK's copy for the TDC 47.3 to 49.1 / 46.7 to 48.9 / 48.3 to 49.5 % (no row); the clock-buffer bench's crossings DUTYCROSS |
+| duty of the four phases, %, extracted div2 (the specification's rows) | 48 to 52 | 49.53 to 50.49 | 49.42 to 50.73 | 49.57 to 50.32 | extracted div2, bench `div`, 30 samples, CI's run of commit 2deba5b (clean clone, this machine); CK's copy for the TDC 47.3 to 49.1 / 46.7 to 48.9 / 48.3 to 49.5 % (no row); the clock-buffer bench's phases at slow 49.69 to 50.97 and at slow, 1.14 V, -40 C 49.96 to 51.45 (30 samples, by hand as above) |
 | divide-by-M wrong periods, M = 5 to 10 | 0 | 0 (500 MHz) | 0 (600 MHz) | 0 (600 MHz) | schematic, bench `divm` |
 | TDC step, ps | | 56.9 | 83.0 | 40.3 | schematic, bench `tdc` with the level stale flag, `make tdc-check CORNER=C`, by hand on a work branch before its merge (58.2 at typ before it: the code fit moves by a tap's quantisation, the line's own step is 55.7 ps in both) |
 | TDC span, ns | >= 1.2 | 1.82 | 2.66 | 1.29 | schematic, bench `tdc`, as above |
@@ -86,7 +86,7 @@ figures and the extracted block's side by side. The run column names the bench t
 | MOSFETs in the loop deck | about 700 | 983 | | | as bench `loop` counts them with the extracted div2, its drawn dummies included (922 from analog/*.spice; DCO 164, TDC 470, clock buffer 48; 907 before the clock buffer's hold, 866 before the DCO's held plates and fine DAC switches; the whole-loop figures above ran on 728 at typ and fast and on 862 at slow) |
 | highest frequency div2 divides, GHz | >= 1.25 | 3.0 | 2.1 | 4.1 | schematic as first sized (latches at k = 2), bench `div2` (configuration div2), `signoff sim signoff/div2.toml div2 --corner C` with the duty corrector (3.9 / 2.7 / 5.4 before it: its series devices on the mid stage slow CK's edges) |
 | highest frequency div2 divides, GHz, extracted | >= 1.25 | 2.0 | 1.4 | 2.9 | extracted div2 (second drawing), bench `div2` (configuration div2), CI's run of commit 2deba5b (clean clone, this machine); 1.3 at slow on the first drawing; the 1.5 GHz aim at slow is not reached (doc/failures.md, section 7, item 6) |
-| quadrature error over the first 20 ns after a 1 us clock stop, ps (the project's row) | <= 15 | RQTYP | RQSLOW | RQFAST | extracted div2, bench `div2_hold` (configuration div2), the worse of the restarts after a stop high and a stop low, CI's run of commit 2deba5b (clean clone, this machine); 53 to 89 ps on the first drawing, whose duty corrector ran to a rail while stopped; hold_errors 0 at every corner |
+| quadrature error over the first 20 ns after a 1 us clock stop, ps (the project's row) | <= 15 | 3.8 (running 3.1) | 10.0 (running 4.2) | 2.8 (running 3.1) | extracted div2, bench `div2_hold` (configuration div2), the worse of the restarts after a stop high and a stop low, CI's run of commit 2deba5b (clean clone, this machine) at typ and slow; at fast that run's bench stopped on a time point that the deck's resume repeats, and 2.8 is its waveform judged again by the bench's present code, which drops the repeat (section 3.8); 53 to 89 ps on the first drawing, whose duty corrector ran to a rail while stopped; hold_errors 0 at every corner |
 | failed cases of the logic bench (59 cases, each corner's table) | 0 | 0 | | | RTL against model/plant.py with each table's measured DCO noise, bench `logic`, by hand on the main line at commit 9d5848c (0.5 minutes); fb_just_before_ref failed on the merged tables' noise until its check judged the first read that takes a late FB's word (doc/failures.md, section 4, item 12) |
 | output bits unknown after reset | 0 | 0 | | | Icarus, bench `reset`, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
 
@@ -610,8 +610,11 @@ run (`signoff sim signoff/div2.toml div2_hold --corner C`):
 
 The outputs held within 0.002 mV of their rails through both stops. At slow the restart after the stop low
 reads about 6 ps over the running figure, the restart after the stop high none; on the schematic (a copy of
-the deck by hand, doc/failures.md, section 2) both restarts read as the running phases did. CI's run gives
-the figures at every corner with the corrector's start. Only div2's ports, the buffers' outputs and the
+the deck by hand, doc/failures.md, section 2) both restarts read as the running phases did. CI's run of commit 2deba5b read
+restart_quad_ps 3.8 / 10.0 ps and running_quad_ps 3.1 / 4.2 ps at typ / slow; at fast its bench stopped with "waveform time
+does not increase": the deck's resume after a stop may write the stop's time point twice, which the bench
+now drops (benches/div2_hold.py, strictly_increasing, with two tests); that run's fast waveform judged by
+the present code reads hold_errors 0, restart_quad_ps 2.8 and running_quad_ps 3.1 ps. Only div2's ports, the buffers' outputs and the
 deck's own nets are probed. Its rows, hold_errors (max 0) and restart_quadrature (restart_quad_ps, max
 15 ps), are the project's own in signoff/div2.toml.
 

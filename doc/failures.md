@@ -755,3 +755,12 @@ These were met on the drawn div2 (layout/div2.py), in DRC, LVS and the extractio
    Kept: k = 6 latches, CK drivers 3.6u / 5.2u, the output buffer's first two stages doubled. The
    specification's rows are judged on the divider bench (section 3.7 of the README for its figures); a
    row still missed there stays in signoff/pending with its worst figure, on this second attempt.
+
+7. CI's run of commit 2deba5b ended the div2 configuration with an error: at fast the hold bench printed
+   "could not measure: waveform time does not increase". Cause: after the control section's stop and
+   resume, ngspice wrote the stop's time point twice (2.442 us, at the restart from the stop low); the
+   edge code refuses a repeated time, as it should for a broken table. The deck had not met it at fast
+   before the corrector's start file and the 20 ps steps. Fix: the bench drops an exactly repeated time
+   point, keeping the later sample, and still fails on time that runs backwards (two tests in
+   tests/test_div2_hold.py); that run's waveform judged again reads hold_errors 0 and restart_quad_ps
+   2.8 ps. CI has not been run again on the fix.
