@@ -650,6 +650,14 @@ follows dumaq's, both exit statuses are printed, and `make check` fails if eithe
 pass or fail, `.ci/run` lists the last `minutes = ` line of every bench run's log, or says that a run
 printed none, and then each bench's runs, longest run and sum. Every bench prints its whole minutes last.
 
+With div2 keyed as its extraction, the divider bench listed (93 runs of 1.0 to 1.5 minutes of a core) and
+the hold bench at 20 ps steps (10 to 28 minutes a corner beside the rest), CI grew. Its run of commit
+2deba5b on a clean clone (started 05:28 UTC on 2026-12-25, with `make loop` on one core beside it for its
+first hour) ended the div2 configuration at 62 minutes with an error (the hold bench at fast, doc/failures.md,
+section 7, item 7, fixed since without a new run), and had its dumaq configuration still in the clock-buffer
+bench's runs at 64 minutes; how long the whole run takes on this machine is not known yet, and the 75
+minutes that it must keep to is likely exceeded.
+
 signoff runs each bench at each corner and mismatch sample as one job, queued in the order of the rows
 that first need it: the locked rows, then the project's own in file order. The project's rows put the
 longest runs first (dco_start, tdc, divm, then the clock-buffer bench's 153 short runs), so the short runs
