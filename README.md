@@ -63,7 +63,7 @@ figures and the extracted block's side by side. The run column names the bench t
 | power at 500 MHz, four outputs on 0.5 pF, mW | <= 20 | 6.55 | 5.44 | 8.13 | ten REF cycles on transistors in lock, split, by hand on a work branch before its merge (commit 90f6b16, corners one after another, one core each), schematic (analog supply; the logic's power is not included; the row is judged at typ) |
 | FB periods not 2 M DCO periods; corrections of the wrong sign | 0 | 0; 0 | 0; 0 | 0; 0 | split, by hand on a work branch before its merge (commit 90f6b16, corners one after another, one core each), schematic; the correction after REF ten taps earlier +86 / +178 / +43 LSB |
 | CK duty at the divider, 1 GHz input, % | 50 +- 1 (budget) | 49.96 (49.84 to 50.04) | 49.91 (49.80 to 50.02) | 49.97 (49.86 to 50.05) | schematic as first sized (latches at k = 2, CK drivers 2.4u / 3.5u), bench `ckbuf` (10 ps steps) without mismatch and with 30 samples in brackets, `signoff sim signoff/dumaq.toml ckbuf --corner typ,slow,fast`, by hand on a work branch, with the duty corrector and its hold; at the crossings 49.85 to 50.03 (slow, 1.14 V, -40 C) and 49.83 to 50.10 (fast, 1.14 V, 125 C) |
-| CK duty at the divider, 1 GHz input, %, extracted div2 | 50 +- 1 (budget) | not yet read | 49.83 (49.27 to 50.44) | not yet read | extracted div2 (second drawing, layout/div2.py), bench `ckbuf` without mismatch and with 30 samples in brackets, `signoff sim` by hand on the main line at commit 5089ecd's drawing; at slow, 1.14 V, -40 C 48.78 to 50.39, one sample under 49 % (pending); CI's run of commit 2deba5b had not reached typ and fast when this was written |
+| CK duty at the divider, 1 GHz input, %, extracted div2 | 50 +- 1 (budget) | 49.88 (49.71 to 50.43) | 49.83 (49.27 to 50.44) | 50.02 (49.84 to 50.12) | extracted div2 (second drawing, layout/div2.py), bench `ckbuf` without mismatch and with 30 samples in brackets, CI's run of commit 2deba5b (clean clone, this machine); at slow, 1.14 V, -40 C 48.78 to 50.39, one sample under 49 % (pending); clock-buffer bench's quadrature 11.5 / 18.4 / 9.3 ps worst of 30 at typ / slow / fast in that run |
 | quadrature error at 500 MHz, ps | <= 15 | 0.54 (worst of 30 samples 11.0) | 0.16 (13.6) | 0.57 (8.5) | schematic as first sized (latches at k = 2), bench `ckbuf` (10 ps steps) without mismatch and with 30 samples in brackets, `signoff sim signoff/dumaq.toml ckbuf --corner typ,slow,fast`, by hand on a work branch, with the duty corrector and its hold; crossings: 14.4 (slow, 1.14 V, -40 C) and 11.5 (fast, 1.14 V, 125 C) with samples; the hold's devices change every later device's mismatch draw, and the corrector before the hold with 15 inert devices in their places read 13.9 (slow) and 14.8 (slow, -40 C) on the same draws; stretch 8 ps missed; doc/phase_path.md |
 | quadrature error at 500 MHz, ps, extracted div2 (the specification's row) | <= 15 | worst of 30 samples 11.1 | 18.2 (one sample of 30 over; the next 13.4) | 9.2 | extracted div2 (second drawing), bench `div` (the DCO tuned to 1 GHz drives div2, buffers on 0.5 pF), 30 samples, CI's run of commit 2deba5b (clean clone, this machine); missed at slow, pending (doc/failures.md, section 7, item 6); the clock-buffer bench on the same block 18.4 at slow and 20.0 at slow, 1.14 V, -40 C, 30 samples (signoff sim by hand at commit 5089ecd's drawing; pending); without mismatch 2.50 / 3.88 / 2.85 (clock-buffer bench, by hand on the main line); the first drawing read 8.0 / 10.9 / 5.7 without mismatch and 25.7 worst of 30 at typ |
 | duty of the four phases, % | 48 to 52 | 49.86 to 50.74 | 49.84 to 50.88 | 49.77 to 50.46 | schematic as first sized (latches at k = 2), bench `ckbuf` (10 ps steps) without mismatch and with 30 samples in brackets, `signoff sim signoff/dumaq.toml ckbuf --corner typ,slow,fast`, by hand on a work branch, with the duty corrector and its hold, 30 samples; crossings 50.23 to 51.39 and 49.35 to 50.30 |
@@ -654,9 +654,8 @@ With div2 keyed as its extraction, the divider bench listed (93 runs of 1.0 to 1
 the hold bench at 20 ps steps (10 to 28 minutes a corner beside the rest), CI grew. Its run of commit
 2deba5b on a clean clone (started 05:28 UTC on 2026-12-25, with `make loop` on one core beside it for its
 first hour) ended the div2 configuration at 62 minutes with an error (the hold bench at fast, doc/failures.md,
-section 7, item 7, fixed since without a new run), and had its dumaq configuration still in the clock-buffer
-bench's runs at 64 minutes; how long the whole run takes on this machine is not known yet, and the 75
-minutes that it must keep to is likely exceeded.
+section 7, item 7, fixed since without a new run), and ended dumaq's spec stage OPEN after 74 minutes (4438 s: every row met but those in signoff/pending),
+its faults stage still running at the end of the session; the 75 minutes that CI must keep to is exceeded.
 
 signoff runs each bench at each corner and mismatch sample as one job, queued in the order of the rows
 that first need it: the locked rows, then the project's own in file order. The project's rows put the
