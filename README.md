@@ -655,7 +655,7 @@ the hold bench at 20 ps steps (10 to 28 minutes a corner beside the rest), CI gr
 2deba5b on a clean clone (started 05:28 UTC on 2026-12-25, with `make loop` on one core beside it for its
 first hour) ended the div2 configuration at 62 minutes with an error (the hold bench at fast, doc/failures.md,
 section 7, item 7, fixed since without a new run), and ended dumaq's spec stage OPEN after 74 minutes (4438 s: every row met but those in signoff/pending),
-its faults stage still running at the end of the session; the 75 minutes that CI must keep to is exceeded.
+its faults stage passing (3 of 3) for SIGNOFF OPEN; the whole run took 83 minutes, over the 75 that CI must keep to, and failed on div2.
 
 signoff runs each bench at each corner and mismatch sample as one job, queued in the order of the rows
 that first need it: the locked rows, then the project's own in file order. The project's rows put the
