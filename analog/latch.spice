@@ -1,9 +1,10 @@
 * ==============================================================================
 * latch.spice  --  differential static latch, transmission-gate data and feedback
 * ==============================================================================
-* k scales every width (and junction) of the cell: 1 in the divide-by-M, 2 in
+* k scales every width (and junction) of the cell: 1 in the divide-by-M, 6 in
 * div2, whose phases it times under mismatch (the trip point of each
-* inverter against its input slope; both fall as one over the square root of k).
+* inverter against its input slope) and whose drawn latch nets carry 18 to
+* 34 fF of wire, which sets its delay and with it its random share.
 
 .subckt latch vdd vss d db ck ckb q qb k=1
 

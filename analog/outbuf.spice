@@ -9,7 +9,7 @@
 * so rise and fall delays stay equal within 8 ps at every corner.
 
 * input stage
-XMs1n    n1     in     vss    vss  sg13_lv_nmos  w=4.8u  ng=2    l=0.13u as=1.632p   ad=0.912p   ps=10.96u  pd=5.48u    $ input held to 5u of gate
+XMs1n    n1     in     vss    vss  sg13_lv_nmos  w=4.8u  ng=2    l=0.13u as=1.632p   ad=0.912p   ps=10.96u  pd=5.48u    $ 10u of gate on the latch: twice the first sizing, for its random share
 XMs1p    n1     in     vdd    vdd  sg13_lv_pmos  w=5.2u  ng=2    l=0.13u as=1.768p   ad=0.988p   ps=11.76u  pd=5.88u    $ low p/n favours the rising edge
 
 * tap stage

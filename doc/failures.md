@@ -764,3 +764,10 @@ These were met on the drawn div2 (layout/div2.py), in DRC, LVS and the extractio
    point, keeping the later sample, and still fails on time that runs backwards (two tests in
    tests/test_div2_hold.py); that run's waveform judged again reads hold_errors 0 and restart_quad_ps
    2.8 ps. CI has not been run again on the fix.
+
+8. Read once more at the end of the session: the clock buffer's comment gives the detector's threshold
+   (1.4 / 1.7 / 2.2 ns) and release (20 / 33 / 54 ns) as measured on the schematic with 30 k and 50 fF
+   timers (section 2). The drawn block's timers are 20 k and 75 fF, the same RC, so that they lie in the
+   resistor stack; the threshold was not measured again on them. The restart figures of the hold bench
+   (README, section 3.8) are on the 20 k timers. The comment is left as it is because the plant tables
+   hash analog/ckbuf.spice; it is to be corrected with the next table run.
