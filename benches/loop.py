@@ -25,6 +25,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -306,9 +307,76 @@ def prepare(folder, vvp, writes, extra_files=()):
     return folder
 
 
+# ------------------------------------------------------------------------------
+# Progress: a line a minute of wall time while the bench runs
+# ------------------------------------------------------------------------------
+STATES = ("IDLE", "SETTLE", "COARSE", "NORMALISE", "SEARCH", "ACQUIRE", "LOCKED", "FAILED", "GAIN")
+PROGRESS_S = 60                  # wall seconds between progress lines
+SLOPE_READS = 8                  # reads whose phase slope gives the frequency error
+
+
+def trace_progress(path, tau):
+    """One co-simulated run's last REF cycle: simulated time, state, band, fine, lock, error.
+
+    The frequency error is the slope of the last SLOPE_READS tracked phase
+    reads: a read one tap later each REF cycle is a DCO tau/T_REF slow.
+    """
+    try:
+        rows = [line.split() for line in path.read_text().splitlines()[1:] if line.strip()]
+        rows = [[float(x) for x in row] for row in rows if len(row) == 9]
+    except (OSError, ValueError):
+        rows = []
+    if not rows:
+        return f"{path.parent.name}: no REF cycle yet"
+    time_ns, state, code, fine, _, lock, _, band, _ = rows[-1]
+    name = STATES[int(state)] if int(state) < len(STATES) else str(int(state))
+    text = (f"{path.parent.name}: {time_ns / 1e3:.3f} us simulated, {name}, band {int(band)}, "
+            f"fine {int(fine)}, code {int(code)}, lock {int(lock)}")
+    last = rows[-SLOPE_READS:]
+    if tau and len(last) == SLOPE_READS and all(row[6] > 0 for row in last):
+        slope = np.polyfit(np.arange(SLOPE_READS), [row[2] for row in last], 1)[0]
+        text += f", frequency error {-slope * tau / T_REF * 1e6:+.0f} ppm"
+    return text
+
+
+class Progress:
+    """Prints, once a minute of wall time, the bench's stage and each running deck's last REF cycle."""
+
+    def __init__(self):
+        self.started = time.monotonic()
+        self.stage = "preamble (DCO code search, TDC tap delay and lock point)"
+        self.runs = []
+        self.tau = None
+        self.done = threading.Event()
+        self.thread = threading.Thread(target=self.run, daemon=True)
+
+    def __enter__(self):
+        self.thread.start()
+        return self
+
+    def __exit__(self, *exc):
+        self.done.set()
+        self.thread.join()
+
+    def run(self):
+        while not self.done.wait(PROGRESS_S):
+            minutes = (time.monotonic() - self.started) / 60
+            lines = [f"progress at {minutes:.1f} minutes: {self.stage}"]
+            lines += [f"progress   {trace_progress(folder / 'loop_trace.txt', self.tau)}"
+                      for folder in list(self.runs)]
+            print("\n".join(lines), flush=True)
+
+
+PROGRESS = Progress()
+
+
 def timed_run(deck, folder, params, blocks=None):
     start = time.monotonic()
-    values, log = spicerun.run_deck(deck, folder, params, blocks, timeout=5 * 3600)
+    PROGRESS.runs.append(Path(folder))
+    try:
+        values, log = spicerun.run_deck(deck, folder, params, blocks, timeout=5 * 3600)
+    finally:
+        PROGRESS.runs.remove(Path(folder))
     minutes = (time.monotonic() - start) / 60
     if "SORRY" in log:
         raise LoopError(f"the co-simulated logic stopped (vvp SORRY) in {folder}")
@@ -865,6 +933,8 @@ def bench(args, emit):
          f"{'split' if args.split else 'whole transistor loop'}")
 
     band, fine, kf, f_found, f_mid, tau, estimate, center = preamble(folder)
+    PROGRESS.tau = tau
+    PROGRESS.stage = "loop runs with the co-simulated logic"
     emit_figures({"dco_band": band, "dco_fine": fine, "dco_preset_mhz": f_found / 1e6,
                   "dco_mid_mhz": f_mid / 1e6, "kdco_ppm": kf * 1e6, "tau_ps": tau * 1e12,
                   "center_estimate_ps": estimate * 1e12, "center_ps": center * 1e12,
@@ -954,7 +1024,8 @@ def main():
     mode = "split" if args.split else "whole transistor loop"
     started = source_state()
     try:
-        missing = bench(args, emit)
+        with PROGRESS:
+            missing = bench(args, emit)
     except (spicerun.SimulationError, measure.MeasureError, dco.DcoError, LoopError,
             subprocess.CalledProcessError, subprocess.TimeoutExpired, OSError) as err:
         emit(f"loop bench failed: {err}")
