@@ -47,6 +47,22 @@ module dumaq_ctrl #(
     localparam int          GAIN_FRAC     = 14;
     localparam int          MAX_COARSE    = 6;
     localparam int          MAX_SEARCH    = 2;
+    localparam int          LOCK_CYCLES   = 32;
+
+    // Acquisition's bounds
+    // The shortest acquisition: ACQUIRE's first read is blanked (BLANK_READS)
+    // and lock is declared on the 32nd consecutive read in the lock window
+    // (LOCK_CYCLES), so lock comes at the earliest on ACQUIRE's 33rd REF cycle,
+    // the cycle on which a TIMEOUT of 33 ends the attempt. A TIMEOUT under that
+    // ends every attempt before lock can be declared, and the recovery would
+    // run again and again; the register ignores such a write.
+    // An attempt that times out reruns the coarse search, the normalisation and
+    // the gain calibration before the next. The third consecutive timeout
+    // without a lock between (the first attempt and two recoveries, each from a
+    // fresh calibration) stops in FAILED with step 6: the fault does not go
+    // away with calibration, and the host must act.
+    localparam logic [15:0] TIMEOUT_MIN   = 16'(BLANK_READS + LOCK_CYCLES);
+    localparam logic [1:0]  MAX_ACQUIRE   = 2'd3;
     localparam logic [3:0]  COARSE_M      = 4'd10;
     localparam logic [10:0] FINE_MID      = 11'd1024;
     localparam logic [10:0] FINE_TOP      = 11'd2047;
@@ -94,11 +110,13 @@ module dumaq_ctrl #(
     localparam logic [2:0] FAIL_NORMALISE = 3'd3;
     localparam logic [2:0] FAIL_SEARCH    = 3'd4;
     localparam logic [2:0] FAIL_GAIN      = 3'd5;
+    localparam logic [2:0] FAIL_ACQUIRE   = 3'd6;
 
     state_t               state;
     step_t                step;
     logic [15:0]          count;
     logic [15:0]          attempt;
+    logic [1:0]           timeouts;
     logic [3:0]           windows;
     logic [3:0]           m_applied;
     logic [5:0]           band_search;
@@ -186,7 +204,8 @@ module dumaq_ctrl #(
         .GAIN_I_NARROW_RESET (GAIN_I_NARROW_RESET),
         .CONTROL_RESET       (CONTROL_RESET),
         .SETTLE_RESET        (SETTLE_RESET),
-        .TIMEOUT_RESET       (TIMEOUT_RESET)
+        .TIMEOUT_RESET       (TIMEOUT_RESET),
+        .TIMEOUT_MIN         (TIMEOUT_MIN)
     ) registers (
         .clk            (clk),
         .rst_n          (rst_n),
@@ -338,6 +357,7 @@ module dumaq_ctrl #(
             step          <= WAIT;
             count         <= '0;
             attempt       <= '0;
+            timeouts      <= '0;
             windows       <= '0;
             m_applied     <= COARSE_M;
             band_search   <= BAND_RESET;
@@ -370,6 +390,7 @@ module dumaq_ctrl #(
             if (restart) begin
                 state     <= SETTLE;
                 count     <= '0;
+                timeouts  <= '0;
                 failed    <= 1'b0;
                 fail_step <= '0;
             end else begin
@@ -623,17 +644,25 @@ module dumaq_ctrl #(
                         end else if (held) begin
                             state      <= LOCKED;
                             count      <= '0;
+                            timeouts   <= '0;
                             window_acc <= '0;
                             expected   <= 5'(m_applied);
                         end else if (attempt + 16'd1 >= timeout_cycles) begin
-                            state       <= COARSE;
-                            step        <= WAIT;
-                            count       <= '0;
-                            windows     <= '0;
-                            m_applied   <= COARSE_M;
-                            band_search <= 6'd0;
-                            expected    <= 5'd5;
                             from_bypass <= 1'b0;
+                            if (timeouts + 2'd1 >= MAX_ACQUIRE) begin
+                                state     <= FAILED;
+                                failed    <= 1'b1;
+                                fail_step <= FAIL_ACQUIRE;
+                            end else begin
+                                state       <= COARSE;
+                                step        <= WAIT;
+                                count       <= '0;
+                                windows     <= '0;
+                                timeouts    <= timeouts + 2'd1;
+                                m_applied   <= COARSE_M;
+                                band_search <= 6'd0;
+                                expected    <= 5'd5;
+                            end
                         end
                     end
 
@@ -733,7 +762,7 @@ module dumaq_ctrl #(
         .fine   (fine)
     );
 
-    dumaq_lock #(.NTAP(NTAP)) detector (
+    dumaq_lock #(.NTAP(NTAP), .LOCK_CYCLES(LOCK_CYCLES)) detector (
         .clk     (clk),
         .rst_n   (rst_n),
         .clear   (!tracking),

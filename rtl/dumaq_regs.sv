@@ -14,7 +14,9 @@ module dumaq_regs #(
     parameter logic [15:0] GAIN_I_NARROW_RESET = 16'd356,
     parameter logic [5:0]  CONTROL_RESET       = 6'd0,
     parameter logic [15:0] SETTLE_RESET        = 16'd50,
-    parameter logic [15:0] TIMEOUT_RESET       = 16'd150
+    parameter logic [15:0] TIMEOUT_RESET       = 16'd150,
+    // the shortest acquisition in REF cycles (dumaq_ctrl derives it)
+    parameter logic [15:0] TIMEOUT_MIN         = 16'd33
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -76,7 +78,8 @@ module dumaq_regs #(
     // Writes
     // Calibration stores its band, tau/T_REF and gains in the same registers
     // that a host writes, so a host can read them back and restart from them.
-    // A DIVIDE write outside M = 5 to 10 is ignored.
+    // A DIVIDE write outside M = 5 to 10 is ignored, and so is a TIMEOUT
+    // write under the shortest acquisition, which no attempt could outlast.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             control        <= CONTROL_RESET;
@@ -118,7 +121,8 @@ module dumaq_regs #(
                     GAIN_P_NARROW: gain_p_narrow  <= reg_wdata;
                     GAIN_I_NARROW: gain_i_narrow  <= reg_wdata;
                     SETTLE:        settle_cycles  <= reg_wdata;
-                    TIMEOUT:       timeout_cycles <= reg_wdata;
+                    TIMEOUT:       if (reg_wdata >= TIMEOUT_MIN)
+                                       timeout_cycles <= reg_wdata;
                     default: ;
                 endcase
             end

@@ -4,7 +4,9 @@
 # ==============================================================================
 # Builds tb/reset_tb.sv with Icarus against every rtl/*.sv, runs it and prints
 # unknown_outputs = N, the REF cycle of lock and the figures beside it. Fails on
-# a build error, a run error, SORRY, a missing figure or a run that never locked.
+# a build error, a run error, SORRY, a missing figure, a run that never locked,
+# a lock drop outside the hop (lock_drops) and a read-write register that reads
+# otherwise after its own value is written back (sweep_changes).
 set -eu
 start=$(date +%s)
 here=$(cd "$(dirname "$0")" && pwd)
@@ -41,4 +43,12 @@ for name in lock_cycle hop_lock_cycles lock_drops sweep_changes unknown_outputs;
 done
 value=$(sed -n 's/^unknown_outputs = \([0-9][0-9]*\)$/\1/p' "$work/run.log")
 echo "unknown_outputs = $value"
+status=0
+for name in lock_drops sweep_changes; do
+    if [ "$(sed -n "s/^$name = \([0-9][0-9]*\)$/\1/p" "$work/run.log")" != 0 ]; then
+        echo "reset bench failed: $name is not 0" >&2
+        status=1
+    fi
+done
 echo "minutes = $(awk -v s="$start" -v e="$(date +%s)" 'BEGIN { printf "%.2f", (e - s) / 60 }')"
+exit $status

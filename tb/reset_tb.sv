@@ -3,14 +3,16 @@
 // ==============================================================================
 `timescale 1ps/1ps
 
-// Reset, then a start from the reset codes in bypass at M = 7, lock, a hop to
-// M = 5 and lock again, 400 REF cycles from reset's release in all; then every
-// register address is read and written back with what it read. The counter
+// Reset, then a start from the reset codes in bypass at M = 7 with TIMEOUT at
+// its floor (33, the shortest acquisition), lock, a hop to M = 5 and lock
+// again, 400 REF cycles from reset's release in all; then every register
+// address is read and written back with what it read. The counter
 // steps each cycle by the count that the divider gives at the M in use, and
 // the TDC word toggles between codes 16 and 15, the lock point's two reads.
 // Every output bit is checked at each REF cycle's fall and after each address
 // is set. Prints unknown_outputs, lock_cycle (REF rises from reset's release
-// to lock), hop_lock_cycles, lock_drops and sweep_changes.
+// to lock), hop_lock_cycles, lock_drops and sweep_changes; reset_bench.sh
+// fails unless the last two are 0.
 
 module reset_tb;
 
@@ -23,6 +25,8 @@ module reset_tb;
     localparam logic [31:0] INVERTED    = 32'hAAAA_AAAA;   // odd taps carry REF inverted
     localparam logic [3:0]  CONTROL     = 4'h0;
     localparam logic [3:0]  DIVIDE      = 4'h1;
+    localparam logic [3:0]  TIMEOUT     = 4'hE;
+    localparam logic [15:0] TIMEOUT_MIN = 16'd33;     // the shortest acquisition
     localparam logic [3:0]  STATUS      = 4'h9;
 
     logic        clk = 1'b0;
@@ -132,9 +136,12 @@ module reset_tb;
         #1000;
         check();
 
-        // M, bypass, then the run past lock and a hop
+        // M, bypass, TIMEOUT at its floor, then the run past lock and a hop:
+        // with every read in the lock window, each acquisition locks on the
+        // last cycle that the floor allows
         step(1'b1, DIVIDE, 16'(M_START));
         step(1'b1, CONTROL, BYPASS);
+        step(1'b1, TIMEOUT, TIMEOUT_MIN);
         while (cycle < RUN_CYCLES) begin
             if (cycle == HOP_CYCLE - 1) begin
                 in_hop = 1'b1;

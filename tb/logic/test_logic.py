@@ -10,6 +10,7 @@ import cocotb
 
 from harness import (CONTROL_BYPASS, CONTROL_RESTART, F_REF, GAINS, ILLEGAL_COUNT, LOCK_HIGH, LOCK_LOW,
                      NORM_ONE, S, T_REF, US, Case, Harness, fmt_us, illegal_count_read, write_ignored)
+from model.loop import reset_registers
 from model.plant import Table
 
 START_LIMIT = 1500
@@ -37,6 +38,17 @@ FAILED_BAND = 20                # BAND written before a cold start that cannot s
 RAIL_DRIFT = 0.06               # the DCO 6 % slower ...
 RAIL_RAMP = 1000                # ... over 1000 REF cycles (20 us), slow beside the loop's 0.1 us
 RAIL_DROP = 25                  # cycles from the fine code's first rail to lock's fall
+# The gain calibration's span of counts, N2047 - N0 over 64 REF cycles at M = 10 (rtl/dumaq_ctrl.sv):
+# 32 to 125 are calibrated, any other span fails the step. A span reads within 2 counts of the DCO's
+# (a count at the ends of each window), so each case sits 2.5 counts from its limit.
+SPAN_MIN, SPAN_MAX = 32, 125
+SPAN_CASES = dict(inside_min=SPAN_MIN + 2.5, outside_min=SPAN_MIN - 2.5,
+                  inside_max=SPAN_MAX - 2.5, outside_max=SPAN_MAX + 2.5)
+TIMEOUT_RESET = 150             # TIMEOUT's reset value
+TIMEOUT_MIN = 33                # the shortest acquisition: one blanked read and 32 in the lock window
+TIMEOUT_SHORT = (20, 32, 0)     # writes under the floor, the first the design review's
+MAX_ACQUIRE = 3                 # consecutive timed-out attempts that end in FAILED
+FAIL_ACQUIRE = 6                # STATUS[6:4] for the acquisition
 
 
 # ------------------------------------------------------------------------------
@@ -278,6 +290,161 @@ async def timeout_after_hop_out_of_range(dut):
                                f"f error {ppm:+.1f} ppm" if lock else "no lock"))
         else:
             case.figure(f"no hop ACQUIRE; last state {h.last.state_name}")
+    case.done()
+
+
+@cocotb.test()
+async def timeout_ignores_short_writes(dut):
+    """TIMEOUT written 20, 32 and 0 in SETTLE: each ignored, and the cold start runs COARSE and GAIN once.
+
+    With 20 taken, every attempt ended before lock could be declared, and the
+    sequencer ran COARSE and GAIN again and again. Once locked, 32 is ignored and
+    33, the floor, is taken.
+    """
+    h = Harness(dut, "timeout_ignores_short_writes", "typ")
+    case = Case(h)
+    await h.start()
+    reads = []
+    for value in TIMEOUT_SHORT:
+        await write_ignored(h, "TIMEOUT", value)
+        reads.append(await h.peek("TIMEOUT"))
+    case.check(reads == [TIMEOUT_RESET] * len(TIMEOUT_SHORT),
+               f"TIMEOUT reads {reads} after writes of {list(TIMEOUT_SHORT)}, not {TIMEOUT_RESET}")
+    lock = await h.run_until(lambda r: r.lock == 1, START_LIMIT)
+    case.check(lock is not None, f"no lock within {START_LIMIT} cycles (last state {h.last.state_name})")
+    await h.run(FAIL_LIMIT - (h.k - h.reset_cycle))
+    order = ordered_states(h, h.reset_cycle, h.k)
+    coarse, gain = order.count("COARSE"), order.count("GAIN")
+    case.check(coarse == 1 and gain == 1, f"COARSE {coarse} and GAIN {gain} times in {FAIL_LIMIT} cycles, not once")
+    case.check("FAILED" not in order, "FAILED reached")
+    floor = []
+    if lock:
+        k0 = h.k + 1
+        for value in (TIMEOUT_MIN - 1, TIMEOUT_MIN, TIMEOUT_RESET):
+            await write_ignored(h, "TIMEOUT", value)
+            floor.append(await h.peek("TIMEOUT"))
+        case.check(floor == [TIMEOUT_RESET, TIMEOUT_MIN, TIMEOUT_RESET],
+                   f"TIMEOUT reads {floor} after writes of {TIMEOUT_MIN - 1}, {TIMEOUT_MIN} and {TIMEOUT_RESET}")
+        drops = sum(1 for r in h.since(k0) if r.lock != 1)
+        case.check(drops == 0, f"lock low in {drops} cycles of the TIMEOUT writes")
+    case.figure(f"TIMEOUT {reads} after writes of {list(TIMEOUT_SHORT)}; lock "
+                f"{fmt_us(lock.k - h.reset_cycle) if lock else 'none'}, COARSE {coarse} and GAIN {gain} times in "
+                f"{FAIL_LIMIT} cycles ({'>'.join(order)}); in lock TIMEOUT {floor} after writes of "
+                f"{TIMEOUT_MIN - 1}, {TIMEOUT_MIN}, {TIMEOUT_RESET}")
+    case.done()
+
+
+def acquire_entries(h, k0, k1):
+    """Records at which ACQUIRE began, from rise k0 to k1."""
+    out = []
+    for before, r in zip(h.records, h.records[1:]):
+        if k0 <= r.k <= k1 and r.state == S["ACQUIRE"] and before.state != S["ACQUIRE"]:
+            out.append(r)
+    return out
+
+
+@cocotb.test()
+async def acquire_retries_end_in_failed(dut):
+    """Cold start with the DCO 10 % fast whenever the divider runs: three timed-out attempts, then FAILED.
+
+    COARSE, NORMALISE, GAIN and SEARCH see the DCO as it is and succeed; each
+    ACQUIRE meets a target that the fine code cannot reach. The third timeout
+    must end in FAILED with step 6 (acquisition) in STATUS[6:4], the DCO on at
+    the band that BAND holds (the last search's), fine at mid-scale, the divider
+    held; a restart with the fault gone must lock.
+    """
+    h = Harness(dut, "acquire_retries_end_in_failed", "typ")
+    case = Case(h)
+    await h.start()
+    failed = None
+    for _ in range(FAIL_LIMIT):
+        h.plant.drift = DRIFT_OUT_OF_RANGE if h.last.rst_div == 0 else 1.0
+        await h.cycle()
+        if h.last.state == S["FAILED"]:
+            failed = h.last
+            break
+    h.plant.drift = 1.0
+    case.check(failed is not None, f"FAILED not reached within {FAIL_LIMIT} cycles (last state "
+                                   f"{h.last.state_name}): the attempts do not end")
+    entries = acquire_entries(h, h.reset_cycle, h.k)
+    order = ordered_states(h, h.reset_cycle, h.k)
+    case.check(all(r.lock == 0 for r in h.records), "lock declared with the target out of reach")
+    if failed:
+        lengths = []
+        for r in entries:
+            end = next((x for x in h.since(r.k) if x.state != S["ACQUIRE"]), None)
+            lengths.append(None if end is None else end.k - r.k)
+        case.check(len(entries) == MAX_ACQUIRE, f"{len(entries)} attempts before FAILED, not {MAX_ACQUIRE}")
+        case.check(all(n == TIMEOUT_RESET for n in lengths), f"attempts of {lengths} cycles, TIMEOUT is "
+                                                               f"{TIMEOUT_RESET}")
+        case.check(order.count("GAIN") == MAX_ACQUIRE, f"{order.count('GAIN')} gain calibrations, one for each "
+                                                       f"attempt expected")
+        last_band = entries[-1].band if entries else None
+        await h.run(20)
+        held = h.since(failed.k + 1)
+        r = h.last
+        case.check(all(x.state == S["FAILED"] for x in held), f"left FAILED by itself ({r.state_name})")
+        case.check(r.bit(3) == 1, "STATUS[3] (calibration failed) low in FAILED")
+        case.check(r.failed_step == FAIL_ACQUIRE, f"STATUS step {r.failed_step}, expected {FAIL_ACQUIRE}")
+        bands = sorted({x.band for x in held})
+        case.check(bands == [last_band], f"band output {bands} in FAILED, BAND holds the last search's {last_band}")
+        case.check(all(x.en == 1 and x.fine == 1024 and x.rst_div == 1 and x.lock == 0 for x in held),
+                   "in FAILED the DCO is not on at mid-scale with the divider held and lock low")
+        h.write("CONTROL", CONTROL_RESTART)
+        k_restart = h.k + 1
+        relock = await h.run_until(lambda x: x.k > k_restart + 2 and x.lock == 1, START_LIMIT)
+        case.check(relock is not None, "no lock after the restart with the fault removed")
+        ppm = await hold_and_measure(h, case, 10) if relock else None
+        case.figure(f"{len(entries)} attempts of {lengths} cycles, FAILED {fmt_us(failed.k - h.reset_cycle)} "
+                    f"after reset with step {r.failed_step}, band {bands} (the last search's {last_band}) fine "
+                    f"{r.fine}; restart: lock {fmt_us((relock.k - k_restart) if relock else None)}"
+                    + (f", f error {ppm:+.1f} ppm" if relock else ""))
+    else:
+        case.figure(f"no FAILED in {FAIL_LIMIT} cycles: {len(entries)} attempts, COARSE "
+                    f"{order.count('COARSE')} and GAIN {order.count('GAIN')} times")
+    case.done()
+
+
+@cocotb.test()
+async def acquire_timeouts_cleared_by_lock(dut):
+    """Three hops in turn whose first acquisition times out (DCO 10 % fast in it): each recovery locks.
+
+    A lock between them clears the count of timed-out attempts, so the third
+    hop's timeout leads to a recovery, not to FAILED.
+    """
+    h = Harness(dut, "acquire_timeouts_cleared_by_lock", "typ")
+    case = Case(h)
+    rec = await cold_start(h, 10)
+    case.check(rec is not None, "no cold-start lock at M = 10")
+    results = []
+    if rec:
+        m = 10
+        for _ in range(MAX_ACQUIRE):
+            await h.run(50)
+            m = 9 if m == 10 else 10
+            h.write("DIVIDE", m)
+            acquire = await h.run_until(lambda r: r.state == S["ACQUIRE"] and r.m == m, 300)
+            if acquire is None:
+                case.check(False, f"the hop's ACQUIRE at M = {m} not seen within 300 cycles")
+                break
+            h.plant.drift = DRIFT_OUT_OF_RANGE
+            left = await h.run_until(lambda r: r.state != S["ACQUIRE"], TIMEOUT_RESET + 50)
+            h.plant.drift = 1.0
+            if left is None or left.state != S["COARSE"]:
+                case.check(False, f"the hop to {m}'s ACQUIRE ended in "
+                                  f"{'nothing' if left is None else left.state_name}, not COARSE")
+                break
+            lock = await h.run_until(lambda r: r.lock == 1 or r.state == S["FAILED"], START_LIMIT)
+            if lock is None or lock.lock != 1:
+                case.check(False, f"no lock after the hop to {m}'s timeout "
+                                  f"({'limit' if lock is None else lock.state_name})")
+                break
+            results.append(f"{m}: COARSE {left.k - acquire.k} cycles into ACQUIRE, lock "
+                           f"{fmt_us(lock.k - left.k)} later")
+        case.check(len(results) == MAX_ACQUIRE, f"{len(results)} of {MAX_ACQUIRE} hops relocked")
+        if len(results) == MAX_ACQUIRE:
+            await hold_and_measure(h, case, m)
+    case.figure("hops " + "; ".join(results) if results else "no hop relocked")
     case.done()
 
 
@@ -1029,6 +1196,80 @@ gain_calibration_slow = gain_calibration_case("slow")
 gain_calibration_fast = gain_calibration_case("fast")
 
 
+def gain_span_case(label, span):
+    """Cold start at M = 10 with the fine span of every band set about its mid-scale so that the
+    calibration's band reads span counts; inside 32 to 125 it must calibrate and lock, outside it
+    must stop in FAILED with step 5 and store no gain."""
+    name = f"gain_span_{label}"
+    inside = SPAN_MIN <= span <= SPAN_MAX
+
+    async def body(dut):
+        h = Harness(dut, name, "typ")
+        case = Case(h)
+        await h.start()
+        # the coarse search runs at mid-scale, which the spread leaves where it was
+        rec = await wait_state(h, case, "NORMALISE")
+        if rec is None:
+            case.done()
+            return
+        band = rec.band
+        factor = span / h.calibration_span(band)
+        h.plant.table = spread(h.table, factor)
+        expect = h.calibration_span(band)
+        gain_ppm = expect / (2047 * 64 * 10) * 1e6
+        if inside:
+            lock = await h.run_until(lambda r: r.lock == 1 or r.state == S["FAILED"], START_LIMIT)
+            case.check(lock is not None and lock.lock == 1,
+                       f"no lock with a span of {expect:.1f} counts "
+                       f"({'limit' if lock is None else lock.state_name}, step {h.last.failed_step})")
+            if lock is not None and lock.lock == 1:
+                case.check(h.gain_band() == band, f"GAIN at band {h.gain_band()}, the coarse search's {band}")
+                gains, worst, tol, _ = await gain_check(h, case)
+                ppm = await hold_and_measure(h, case, 10)
+                if gains and worst is not None:
+                    case.figure(f"band {band}, span {expect:.1f} counts ({gain_ppm:.1f} ppm/LSB, fine x{factor:.3f}): "
+                                f"gains {gains_text(gains)} ({worst:+.2f} % of ideal, within {tol:.1f} %), lock "
+                                f"{fmt_us(lock.k - h.reset_cycle)}, f error {ppm:+.1f} ppm")
+        else:
+            failed = await h.run_until(lambda r: r.lock == 1 or r.state == S["FAILED"], FAIL_LIMIT)
+            case.check(failed is not None and failed.state == S["FAILED"],
+                       f"no FAILED with a span of {expect:.1f} counts "
+                       f"({'limit, ' + h.last.state_name if failed is None else 'lock'})")
+            stored = await h.gains()
+            if failed is not None and failed.state == S["FAILED"]:
+                await h.run(20)
+                r = h.last
+                case.check(r.state == S["FAILED"], f"left FAILED by itself ({r.state_name})")
+                case.check(r.bit(3) == 1 and r.failed_step == 5,
+                           f"STATUS[3] {r.bit(3)}, step {r.failed_step}, expected 1 and 5 (gain calibration)")
+                case.check("SEARCH" not in ordered_states(h, rec.k, h.k), "SEARCH ran after the gain calibration")
+                reset = {name: value for name, value in reset_registers().items() if name.upper() in GAINS}
+                reset = {name.upper(): value for name, value in reset.items()}
+                case.check(stored == reset, f"gains {stored} stored by a failed calibration, reset {reset}")
+                case.check(all(x.fine == 1024 and x.rst_div == 1 and x.lock == 0 for x in h.since(failed.k + 1)),
+                           "in FAILED fine is not at mid-scale with the divider held and lock low")
+                h.plant.table = h.table
+                h.write("CONTROL", CONTROL_RESTART)
+                k_restart = h.k + 1
+                relock = await h.run_until(lambda x: x.k > k_restart + 2 and x.lock == 1, START_LIMIT)
+                case.check(relock is not None, "no lock after the restart with the span restored")
+                case.figure(f"band {band}, span {expect:.1f} counts ({gain_ppm:.1f} ppm/LSB, fine x{factor:.3f}): "
+                            f"FAILED {fmt_us(failed.k - h.reset_cycle)} after reset, step {r.failed_step}, gains "
+                            f"{gains_text(stored) if stored else 'unreadable'}; restart: lock "
+                            f"{fmt_us((relock.k - k_restart) if relock else None)}")
+            else:
+                case.figure(f"band {band}, span {expect:.1f} counts ({gain_ppm:.1f} ppm/LSB): "
+                            + ("lock" if failed is not None else f"no FAILED, state {h.last.state_name}")
+                            + (f", gains {gains_text(stored)}" if stored else ""))
+        case.done()
+    body.__name__ = body.__qualname__ = name
+    return cocotb.test()(body)
+
+
+for _label, _span in SPAN_CASES.items():
+    globals()[f"gain_span_{_label}"] = gain_span_case(_label, _span)
+
+
 @cocotb.test()
 async def bypass_keeps_host_gains(dut):
     """Slow corner: in bypass the host's gains stand; a restart without bypass calibrates them."""
@@ -1087,4 +1328,117 @@ async def lost_lock_recalibrates_gain(dut):
                 case.figure(f"relock {fmt_us(back.k - k_drift)} ({'>'.join(order)}), gains {gains_text(before)} -> "
                             f"{gains_text(gains)} at band {band} ({worst:+.2f} % of ideal, within {tol:.1f} %), "
                             f"f error {ppm:+.1f} ppm")
+    case.done()
+
+
+# ------------------------------------------------------------------------------
+# Registers: every read-write register written and read back
+# ------------------------------------------------------------------------------
+# Each read-write register with patterns over its whole field and what it must
+# read after each (the README's register table): CONTROL stores bits [5:4] and
+# [2:0] (restart is a strobe, never stored), DIVIDE takes 5 to 10 only, BAND
+# reads the band in use, which is BAND itself while CONTROL.band_forced is set,
+# TIMEOUT takes its floor (33) and over. SETTLE is held at 0xFFFF meanwhile, so
+# the sequencer stays in SETTLE and nothing but the bus moves a register.
+HOLD_SETTLE = 0xFFFF
+CONTROL_BAND_FORCED = 1 << 5
+RW_PATTERNS = [
+    ("CONTROL", 0xFFF7, 0x0037), ("CONTROL", 0x0015, 0x0015), ("CONTROL", 0x0022, 0x0022),
+    ("DIVIDE", 5, 5), ("DIVIDE", 6, 6), ("DIVIDE", 7, 7), ("DIVIDE", 8, 8), ("DIVIDE", 9, 9), ("DIVIDE", 10, 10),
+    ("FINE_PRESET", 0x0555, 0x0555), ("FINE_PRESET", 0x02AA, 0x02AA), ("FINE_PRESET", 0xFFFF, 0x07FF),
+    ("FINE_PRESET", 0x0001, 0x0001),
+    ("SETTLE", 0x5555, 0x5555), ("SETTLE", 0xAAAA, 0xAAAA), ("SETTLE", HOLD_SETTLE, HOLD_SETTLE),
+    ("TIMEOUT", 0x5555, 0x5555), ("TIMEOUT", 0xAAAA, 0xAAAA), ("TIMEOUT", 0xFFFF, 0xFFFF),
+    ("TIMEOUT", TIMEOUT_MIN, TIMEOUT_MIN),
+] + [(name, value, value) for name in ("NORM",) + GAINS for value in (0x5555, 0xAAAA, 0xFFFF, 0x0001)]
+BAND_PATTERNS = [(0x002A, 0x2A), (0x0015, 0x15), (0xFFFF, 0x3F), (0x0000, 0x00)]
+RO_ADDRESSES = dict(STATUS=0x9, FINE=0xA, CODE=0xB, WINDOW=0xD, UNUSED=0xF)
+RW_NAMES = ("CONTROL", "DIVIDE", "BAND", "FINE_PRESET", "NORM") + GAINS + ("SETTLE", "TIMEOUT")
+
+
+@cocotb.test()
+async def registers_write_read_back(dut):
+    """Every read-write register written over its field and read back; read-only addresses ignore writes.
+
+    In SETTLE (held by SETTLE = 0xFFFF): each pattern of RW_PATTERNS and BAND's
+    with the band forced, then BAND without it (the band in use), then every
+    register back at its reset value and SETTLE 50: the cold start must lock.
+    In lock at M = 10: each read-only address and the unused one written with
+    its own value inverted; each must still read its source (STATUS the state,
+    FINE the fine output, CODE the code of the word at the inputs, WINDOW 16 M,
+    the unused address 0), every read-write register must read as before, and lock must hold.
+    """
+    h = Harness(dut, "registers_write_read_back", "typ")
+    case = Case(h)
+    await h.start()
+    resets = {}
+    for name in RW_NAMES:
+        resets[name] = await h.peek(name)
+    h.write("SETTLE", HOLD_SETTLE)
+    await h.run(2)
+    wrong = []
+
+    async def write_read(name, value, expect):
+        h.write(name, value)
+        await h.run(2)
+        got = await h.peek(name)
+        if got != expect:
+            wrong.append(f"{name} {got} after {value:#06x}, not {expect:#06x}")
+
+    for name, value, expect in RW_PATTERNS:
+        await write_read(name, value, expect)
+    h.write("CONTROL", CONTROL_BAND_FORCED)
+    await h.run(2)
+    for value, expect in BAND_PATTERNS:
+        await write_read("BAND", value, expect)
+    h.write("BAND", 0x2A)
+    h.write("CONTROL", 0)
+    await h.run(3)
+    band_read = await h.peek("BAND")
+    if band_read != h.last.band:
+        wrong.append(f"BAND reads {band_read} without band_forced, the band in use is {h.last.band}")
+    left = [r.state_name for r in h.since(h.reset_cycle) if r.state != S["SETTLE"]]
+    case.check(not left, f"the sequencer left SETTLE during the writes ({left[0] if left else ''})")
+    written = len(RW_PATTERNS) + len(BAND_PATTERNS) + 1
+    # back to the reset values, SETTLE last: a cold start from there
+    for name in RW_NAMES:
+        if name != "SETTLE":
+            h.write(name, resets[name])
+    h.write("SETTLE", resets["SETTLE"])
+    await h.run(len(RW_NAMES) + 1)
+    restored = {name: await h.peek(name) for name in RW_NAMES if name != "BAND"}
+    case.check(restored == {n: v for n, v in resets.items() if n != "BAND"},
+               f"registers {restored} after the writes of their reset values {resets}")
+    lock = await h.run_until(lambda r: r.lock == 1, START_LIMIT)
+    case.check(lock is not None, f"no lock after the register writes (last state {h.last.state_name})")
+    ro_text = []
+    if lock:
+        await h.run(50)
+        k0 = h.k + 1
+        before = {name: await h.peek(name) for name in RW_NAMES}
+        for label, addr in RO_ADDRESSES.items():
+            was = await h.peek(addr)
+            if was is None:
+                wrong.append(f"{label} unreadable")
+                continue
+            h.write(addr, was ^ 0xFFFF)
+            await h.run(2)
+            got = await h.peek(addr)
+            # CODE follows the word at the logic's inputs: the plant's next read (0 when stale)
+            code_next = 0 if h.plant.log["stale"][-1] else h.plant.log["code"][-1]
+            source = {"STATUS": h.last.status, "FINE": h.last.fine, "CODE": code_next, "WINDOW": 16 * 10,
+                      "UNUSED": 0}[label]
+            if got != source:
+                wrong.append(f"{label} ({addr:#x}) reads {got} after a write of {was ^ 0xFFFF:#06x}, "
+                             f"its source {source}")
+            ro_text.append(f"{label} {got}")
+        after = {name: await h.peek(name) for name in RW_NAMES}
+        changed = {n: (before[n], after[n]) for n in RW_NAMES if before[n] != after[n]}
+        case.check(not changed, f"read-write registers changed by writes to read-only addresses: {changed}")
+        drops = sum(1 for r in h.since(k0) if r.lock != 1 or r.state != S["LOCKED"])
+        case.check(drops == 0, f"lock low or LOCKED left in {drops} cycles of the read-only writes")
+    case.check(not wrong, "; ".join(wrong[:6]) + (f"; {len(wrong)} in all" if len(wrong) > 6 else ""))
+    case.figure(f"{written} writes to read-write registers, {len(wrong)} read back otherwise; "
+                f"lock {fmt_us(lock.k - h.reset_cycle) if lock else 'none'} after the reset values; "
+                f"in lock after writes to the read-only addresses: {', '.join(ro_text)}")
     case.done()
