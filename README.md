@@ -87,8 +87,8 @@ figures and the extracted block's side by side. The run column names the bench t
 | highest frequency div2 divides, GHz | >= 1.25 | 3.0 | 2.1 | 4.1 | schematic as first sized (latches at k = 2), bench `div2` (configuration div2), `signoff sim signoff/div2.toml div2 --corner C` with the duty corrector (3.9 / 2.7 / 5.4 before it: its series devices on the mid stage slow CK's edges) |
 | highest frequency div2 divides, GHz, extracted | >= 1.25 | 2.0 | 1.4 | 2.9 | extracted div2 (second drawing), bench `div2` (configuration div2), CI's run of commit 2deba5b (clean clone, this machine); 1.3 at slow on the first drawing; the 1.5 GHz aim at slow is not reached (doc/failures.md, section 7, item 6) |
 | quadrature error over the first 20 ns after a 1 us clock stop, ps (the project's row) | <= 15 | 3.8 (running 3.1) | 10.0 (running 4.2) | 2.8 (running 3.1) | extracted div2, bench `div2_hold` (configuration div2), the worse of the restarts after a stop high and a stop low, CI's run of commit 2deba5b (clean clone, this machine) at typ and slow; at fast that run's bench stopped on a time point that the deck's resume repeats, and 2.8 is its waveform judged again by the bench's present code, which drops the repeat (section 3.8); 53 to 89 ps on the first drawing, whose duty corrector ran to a rail while stopped; hold_errors 0 at every corner |
-| failed cases of the logic bench (59 cases, each corner's table) | 0 | 0 | | | RTL against model/plant.py with each table's measured DCO noise, bench `logic`, by hand on the main line at commit 9d5848c (0.5 minutes); fb_just_before_ref failed on the merged tables' noise until its check judged the first read that takes a late FB's word (doc/failures.md, section 4, item 12) |
-| output bits unknown after reset | 0 | 0 | | | Icarus, bench `reset`, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
+| failed cases of the logic bench (67 cases, each corner's table) | 0 | 0 | | | RTL against model/plant.py with each table's measured DCO noise, bench `logic`, by hand on a work branch at commit e934f3c (1.0 minutes; the 59 cases run before it print the figures that they printed on commit 11c7524); fb_just_before_ref failed on the merged tables' noise until its check judged the first read that takes a late FB's word (doc/failures.md, section 4, item 12) |
+| output bits unknown after reset | 0 | 0 | | | Icarus, bench `reset`, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures); 0 by hand at commit e934f3c, where the bench also fails on a lock drop or a register sweep change (section 3.5) |
 
 The loop bench powers the assembly up from a 1 ns supply ramp with every node at 0 V (`uic`), as the chip
 starts, so no operating point is solved. The host in the co-simulation wrapper writes, one a REF cycle,
@@ -229,11 +229,20 @@ and the gains stored lie within 1.4 % of reset x 48 ppm / the table's gain at th
   count window off 16 M by at least 2 counts and by more than 1 %. Either reruns COARSE, NORMALISE, GAIN
   and SEARCH, because a drift that outran the fine range has moved tau and the DCO's gain as well. Before lock, TIMEOUT cycles
   (150, 3 us) from the start of acquisition bound the attempt, and the same recovery follows.
+- TIMEOUT ignores a write under 33, the shortest acquisition: ACQUIRE's first read is blanked and lock is
+  declared on the 32nd consecutive read in the window, so lock comes at the earliest on ACQUIRE's 33rd REF
+  cycle, the cycle on which a TIMEOUT of 33 ends the attempt. Under that no attempt could lock, and the
+  recovery ran again and again (with TIMEOUT written 20, COARSE and GAIN seven times in 2000 cycles,
+  section 3.5).
+- The third timed-out attempt in a row, with no lock between them, stops in FAILED with step 6
+  (acquisition): the first attempt and two recoveries, each from a fresh search, normalisation and gain
+  calibration, have failed, so the fault outlasts calibration. A lock, a restart or a reset clears the count.
 - A counter read that is no state of the Johnson counter (a sampler caught mid-swing) counts as the count
   expected, and the counter's previous value advances by that count, so the next read's step is one
   cycle's and one such read leaves the window at 16 M.
-- A step that cannot succeed stops in FAILED: the DCO stays enabled at the BAND register's band, fine at
-  mid-scale, the divider held and lock low, and STATUS names the step. CONTROL.restart retries.
+- A step that cannot succeed stops in FAILED: the DCO stays enabled at the BAND register's band (after an
+  acquisition's failure, the band that the last search stored there), fine at mid-scale, the divider held
+  and lock low, and STATUS names the step. CONTROL.restart retries.
 - With CONTROL.bypass set when SETTLE ends, the sequencer skips calibration and starts ACQUIRE from BAND,
   FINE_PRESET, NORM and the gain registers as the host left them, as a host restarting from stored codes
   would. The transistor loop starts this way.
@@ -250,12 +259,17 @@ The register port takes one write a REF cycle. Addresses are in hex.
 | 3 | FINE_PRESET | rw | 1024 | fine code at the start of tracking in bypass |
 | 4 | NORM | rw | 2359 | tau/T_REF, UQ0.20; calibration stores it here |
 | 5 to 8 | GAIN_P_WIDE, GAIN_I_WIDE, GAIN_P_NARROW, GAIN_I_NARROW | rw | 29167, 4167, 12333, 308 | g and k in fine LSB per REF period of error, UQ14.2, the reset values at 48 ppm per LSB; calibration stores them here |
-| 9 | STATUS | ro | | [0] lock, [1] narrow gear reached, [2] wide gear in use, [3] calibration failed, [6:4] failed step (1 counter still, 2 coarse search, 3 normalisation, 4 search for M, 5 gain calibration), [10:7] state, [14:11] applied M, [15] tracking |
+| 9 | STATUS | ro | | [0] lock, [1] narrow gear reached, [2] wide gear in use, [3] calibration failed (FAILED), [6:4] failed step (1 counter still, 2 coarse search, 3 normalisation, 4 search for M, 5 gain calibration, 6 acquisition: three timed-out attempts in a row), [10:7] state, [14:11] applied M, [15] tracking |
 | A | FINE | ro | | fine code in use |
 | B | CODE | ro | | TDC code in use |
 | C | SETTLE | rw | 50 | REF cycles of SETTLE |
 | D | WINDOW | ro | | last 16-cycle count window |
-| E | TIMEOUT | rw | 150 | REF cycles from the start of acquisition to lock before recovery |
+| E | TIMEOUT | rw | 150 | REF cycles from the start of acquisition to lock before recovery, 33 to 65535; a write under 33, the shortest acquisition (section 3.2), is ignored |
+
+A read-write register reads what was last written to it over its field (CONTROL's restart, bit 3, is a
+strobe and reads 0) or stored by calibration; a write that DIVIDE or TIMEOUT ignores leaves it as it was.
+BAND reads the band in use, which is the register itself while CONTROL.band_forced is set. A read-only
+address (9, A, B, D) and the unused F ignore writes; F reads 0.
 
 The states in STATUS[10:7] are 0 IDLE, 1 SETTLE, 2 COARSE, 3 NORMALISE, 4 SEARCH, 5 ACQUIRE, 6 LOCKED,
 7 FAILED and 8 GAIN (numbered after the others, so that the earlier codes keep their values).
@@ -411,10 +425,37 @@ the logic bench holds these cases:
   Lock must hold, and WINDOW must read 16 M over the 48 cycles after it.
 - divide_ignores_out_of_range: locked at M = 7, DIVIDE written 4, 12 and 21. DIVIDE's read-back, the M
   output, the divider's release and lock must stay as they were; a write of 8 then hops.
+- gain_span_inside_min, _outside_min, _inside_max, _outside_max: a cold start at M = 10 whose fine span in
+  every band is scaled about its mid-scale code from NORMALISE on (the coarse search, at mid-scale, sees
+  the DCO as it is), so that the calibration's band spans 34.5, 29.5, 122.5 and 127.5 counts against the
+  limits of 32 and 125 (section 3.1). A span reads within 2 counts of the DCO's (a count at each end of
+  each window), so each sits 2.5 counts from its limit. Inside, the gains stored must be within the
+  quantisation of reset x 48 ppm / the DCO's gain, and the loop must lock at 2 M f_REF within 100 ppm;
+  outside, FAILED with step 5, no gain stored (the four read their reset values), and a restart with the
+  span restored must lock.
+- timeout_ignores_short_writes: TIMEOUT written 20, 32 and 0 in SETTLE must each read 150, and the cold
+  start must run COARSE and GAIN once in 2000 cycles and lock; in lock, 32 must be ignored and 33, the
+  floor, taken, with lock held.
+- acquire_retries_end_in_failed: a cold start with the DCO 10 % fast whenever the divider runs, so the
+  search, normalisation and gain calibration succeed and no acquisition can. Three attempts of exactly
+  TIMEOUT cycles, a gain calibration before each, then FAILED with step 6, the band that the last search
+  stored in BAND, fine 1024, the divider held, lock never high; a restart with the fault gone must lock.
+- acquire_timeouts_cleared_by_lock: locked at M = 10, three hops in turn (to 9, 10, 9) whose first
+  acquisition meets the DCO 10 % fast; each must time out into COARSE and the recovery lock, because each
+  lock clears the count of timed-out attempts.
+- registers_write_read_back: SETTLE written 0xFFFF so that the sequencer stays in SETTLE, then 45 writes:
+  every read-write register over its field (0x5555, 0xAAAA, 0xFFFF and 1 where the field is 16 bits,
+  the field's mask where it is narrower, DIVIDE 5 to 10, CONTROL without its strobe, TIMEOUT's floor,
+  BAND with the band forced and then without it), each read back against the register table (section
+  3.3); the reset values written back, SETTLE 50, a cold start to lock. In lock each read-only address and
+  the unused F written with its own value inverted must still read its source (STATUS, the fine output,
+  the code of the word at the inputs, 16 M, 0), every read-write register as before, and lock must hold.
 
-All 59 cases pass in 0.8 minutes (bench `logic`, RTL against model/plant.py, by hand on a work branch before its merge). Each
-new case was run once against a copy of the RTL with its feature removed (copies outside the project, no
-patch in tests/faults):
+All 67 cases pass in 1.0 minutes (bench `logic`, RTL against model/plant.py, by hand at commit e934f3c on a
+work branch); the 59 cases that ran before it print the figures that they printed on commit 11c7524, the
+RTL without the timeout's floor and the retry limit. The cases of the design review's M-8 were each run
+once against a copy of the RTL with its feature removed (copies outside the project, no patch in
+tests/faults):
 
 | case | the copy removes | what the case printed on the copy |
 |---|---|---|
@@ -433,17 +474,49 @@ search ended in band 63; the fine code at 2047 after 587 cycles of drift (the DC
 low 9 cycles later; every window 16 M after the illegal read at each M, lock never low; DIVIDE 7, M 7 and
 lock held after each of the three writes.
 
+The cases of the design review's N-6 and N-7 were each run once, with the whole logic bench and the reset
+bench, on a scratch copy of commit e934f3c whose RTL lacks one feature (copies outside the project, each
+patch headed as a deliberate test bug; no patch in tests/faults). Every case named fails on its copy and
+passes on the product; no case is a miss:
+
+| copy: the RTL without | logic bench on the copy | reset bench on the copy |
+|---|---|---|
+| GAIN's span check (every span calibrated) | 2 of 67 fail: gain_span_outside_min and _max lock, gains 63246/9036/26743/668 and 14441/2063/6106/152 | passes |
+| the span's limits where they are (36 to 121, 4 counts inside) | 2 of 67 fail: gain_span_inside_min and _max stop in FAILED with step 5 | passes |
+| TIMEOUT's floor (any write taken) | 1 of 67 fails: timeout_ignores_short_writes, TIMEOUT reads 20, 32, 0; COARSE and GAIN three times, then FAILED with step 6, no lock | passes |
+| the retry limit (every timeout reruns the recovery) | 1 of 67 fails: acquire_retries_end_in_failed, four attempts and COARSE and GAIN five times in 2000 cycles, no FAILED | passes |
+| the count of timeouts cleared by lock | 1 of 67 fails: acquire_timeouts_cleared_by_lock, the third hop's timeout ends in FAILED | passes |
+| NORM stored as written (a write stored halved, the loop gain of every bypass start) | 1 of 67 fails: registers_write_read_back, NORM reads 10922, 21845, 32767 and 0 after 0x5555, 0xAAAA, 0xFFFF and 1 | fails: sweep_changes = 1 (NORM 0x49B after the write-back of 0x937) |
+| lock held in LOCKED (it drops one cycle in 16) | 59 of 67 fail, most with lock low in 6 of the 100 cycles held after lock; registers_write_read_back passes (its 12 cycles of read-only writes in lock fall between two drops), as do seven cases that judge no held lock | fails: lock_drops = 19 |
+| read-only addresses ignoring writes (a write to any of them lands in NORM) | 1 of 67 fails: registers_write_read_back, NORM 2854 to 65535 after the writes to the read-only addresses | fails: sweep_changes = 1 |
+
+On the RTL of commit 11c7524 the same new cases give: timeout_ignores_short_writes fails (TIMEOUT reads 20,
+32 and 0; COARSE and GAIN seven times in 2000 cycles, no lock, no FAILED), acquire_retries_end_in_failed
+fails (four attempts in 2000 cycles, no FAILED), the six others pass; that RTL passed the reset bench as it
+stood before (lock_drops and sweep_changes were printed and not judged).
+
+On the product the new cases print: spans of 34.5 and 122.5 counts calibrated within 1.53 and 0.70 % of
+the ideal gains (tolerances 6.3 and 2.1 %) and locked in 7.44 and 7.48 us; spans of 29.5 and 127.5 counts
+in FAILED with step 5 5.28 us after reset, the gains at their reset values; TIMEOUT 150 after each short
+write, COARSE and GAIN once and lock in 8.08 us; three attempts of 150 cycles, then FAILED with step 6
+27.22 us after reset at band 50, the last search's, and lock 7.50 us after the restart; three hops whose
+first acquisition timed out, each relocked 6.50 to 7.72 us after its COARSE began; 45 writes read back as
+the register table says, and the read-only addresses reading their sources in lock.
+
 The reset bench holds reset for three REF rises, checking every output bit, releases it, and starts from
-the reset codes in bypass at M = 7 (DIVIDE and CONTROL written during SETTLE). The counter steps each REF
-cycle by the count that the divider gives at the M in use, and the TDC word toggles between codes 16 and
-15, the lock point's two reads. Lock comes at REF cycle 84 after reset's release (lock_cycle); at cycle 200
-DIVIDE is written 5, a hop that runs the search and locks again 64 cycles later (hop_lock_cycles). After
-400 cycles every register address is read, written back with what it read (a read-only or unused address
+the reset codes in bypass at M = 7 (DIVIDE, CONTROL and TIMEOUT written during SETTLE, TIMEOUT at its
+floor of 33). The counter steps each REF cycle by the count that the divider gives at the M in use, and
+the TDC word toggles between codes 16 and 15, the lock point's two reads. Lock comes at REF cycle 84 after
+reset's release (lock_cycle), on ACQUIRE's 33rd cycle, the last that the floor allows; at cycle 200 DIVIDE
+is written 5, a hop that runs the search and locks again 64 cycles later (hop_lock_cycles), again on
+ACQUIRE's 33rd cycle. On a copy that takes a TIMEOUT of 32 the same run never locks (no lock in 464 REF
+cycles), so no TIMEOUT under 33 can end in lock. After 400 cycles every register address is read, written back with what it read (a read-only or unused address
 ignores the write) and read again, one address a cycle, and the run goes on 32 cycles. Every output bit is
 checked at each REF cycle and after each address is set: unknown_outputs = 0, lock_drops = 0 outside the
 hop, sweep_changes = 0 (read-write registers that read otherwise after the write-back), 464 REF cycles
-(bench `reset`, by hand on a work branch before its merge). The bench fails when it does not reach lock or the hop's lock,
-and a copy of the RTL without the reset of the band in use read unknown_outputs = 6.
+(bench `reset`, by hand at commit e934f3c on a work branch). The bench fails when it does not reach lock or
+the hop's lock, and when lock_drops or sweep_changes is not 0 (until commit e934f3c it printed both and
+judged neither); a copy of the RTL without the reset of the band in use read unknown_outputs = 6.
 ### 3.6 The dco and tdc benches
 
 `benches/dco.py` (bench `dco`, `make dco CORNER=...`) measures every band at fine 0 and 2047 and the band

@@ -363,6 +363,17 @@ Divider bench (bench div) and div2 hold bench:
    hold an earlier FB's settled word. It passes with the tables' noise (first codes at 0.1 ns: 16, 0, 0,
    the 16 being the word of the FB before, as FB came under the samplers' delay ahead of REF; bench
    `logic`, by hand on the merged tree).
+13. The gain calibration's span limits and the acquisition's retries were untested or unbounded (design
+   review N-6). A copy of the RTL without the span check passed every case: the one case that failed the
+   step, a dead fine DAC, failed through the divider's overflow. TIMEOUT took any write, so with 20 no
+   attempt could last the 33 cycles that lock needs, and the recovery ran COARSE and GAIN seven times in
+   2000 cycles without lock or FAILED. TIMEOUT now ignores a write under 33, the shortest acquisition, the
+   third timed-out attempt in a row stops in FAILED with step 6, and cases sit 2.5 counts inside and
+   outside each span limit (DUMAQ, sections 3.2 and 3.5).
+14. The reset bench printed lock_drops and sweep_changes and failed on neither, and no case read a
+   register back after writing it (design review N-7): a copy that stores NORM writes halved passed both
+   benches. The reset bench now fails on either figure, and a case writes every read-write register over
+   its field and checks that the read-only addresses ignore writes (DUMAQ, section 3.5).
 
 ## 5. Loop bench
 
