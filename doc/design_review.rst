@@ -6,7 +6,7 @@ R-7), a second reading of the plan and the specification four cases (S-1 to S-4)
 the logic's sequences after the first loop five faults (L-1 to L-5), a fourth reading of the blocks,
 the model and the logic after the model eight faults between the parts (M-1 to M-8), and a fifth
 reading of the drawn divider, the model's comparison and the logic's last gaps eight more (N-1 to N-8;
-N-5 to N-8 are not answered yet, and their rows say so). Each fault was worked through the
+N-5 and N-8 are not answered yet, and their rows say so). Each fault was worked through the
 design as it stands. The table gives the failing case, its severity, the fix, and the test or run that
 answers it. A case of the logic bench is named as ``logic:NAME`` (``tb/logic/test_logic.py``, bench
 ``logic``, cocotb on Icarus around the plant of ``model/plant.py`` at each corner's table). Where no test
@@ -304,15 +304,35 @@ answers a case yet, the table says so.
      - The split's REF-offset run in the wide gear (plan amended).
      - No test answers it yet.
    * - N-6
-     - GAIN's span limits and the acquisition's retries are untested or unbounded.
+     - GAIN's span limits and the acquisition's retries were untested or unbounded: an RTL copy without
+       the span check passed every logic case (the one GAIN failure case failed through the divider's
+       overflow), and with TIMEOUT written 20 no attempt could last the 33 cycles that lock needs, so the
+       sequencer ran COARSE and GAIN again and again (seven times in 2000 cycles from reset) without lock
+       or FAILED.
      - medium
-     - Cases inside and outside each span limit; TIMEOUT's least value and a bounded retry.
-     - No test answers it yet.
+     - TIMEOUT ignores a write under 33 REF cycles, the shortest acquisition (one blanked read and 32 in
+       the lock window); the third timed-out attempt in a row, with no lock between, stops in FAILED with
+       step 6 (acquisition) in STATUS[6:4], and a lock, a restart or a reset clears the count. Cases sit
+       2.5 counts inside and outside each span limit (32 and 125).
+     - ``logic:gain_span_inside_min``, ``_outside_min``, ``_inside_max``, ``_outside_max``,
+       ``logic:timeout_ignores_short_writes``, ``logic:acquire_retries_end_in_failed``,
+       ``logic:acquire_timeouts_cleared_by_lock``: each fails on a scratch copy without its feature (span
+       check removed, limits 4 counts inside, floor removed, retry limit removed, count kept across lock)
+       and passes on the product (README, section 3.5; by hand on commit e934f3c); bench ``reset`` starts
+       at the floor and locks on ACQUIRE's 33rd cycle, and never locks on a copy that takes 32.
    * - N-7
-     - The reset bench fails on neither a lock drop nor a register change; nothing reads back a register.
+     - The reset bench printed lock_drops and sweep_changes and failed on neither, and nothing read a
+       register back: an RTL copy that stores NORM writes halved passed both benches, and a copy whose
+       lock drops every 16 cycles passed the reset bench.
      - medium
-     - The reset bench fails on both; a read-back case for every rw register.
-     - No test answers it yet.
+     - The reset bench fails when lock_drops or sweep_changes is not 0; a logic case writes every
+       read-write register over its field and reads it back, and writes each read-only address and the
+       unused one, which must ignore the write.
+     - Bench ``reset``: lock_drops 0 and sweep_changes 0 on the product; on the NORM-halved copy it fails
+       with sweep_changes 1 (signoff's logic_reset row not measured), on the lock-drop copy with
+       lock_drops 19, and on a copy whose read-only writes land in NORM. ``logic:registers_write_read_back``
+       fails on the NORM-halved and read-only-alias copies; the lock-drop copy fails 59 of 67 logic cases
+       (README, section 3.5; by hand on commit e934f3c).
    * - N-8
      - The plant's stale and flux windows, latencies and lock point are typed.
      - medium
