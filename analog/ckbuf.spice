@@ -46,14 +46,15 @@ XMkcbp   ck     ckb    vdd    vdd  sg13_lv_pmos  w=0.9u  l=0.13u as=0.306p   ad=
 
 * ---- duty-cycle corrector
 * The filter's average drives the first stage, whose output oa feeds the Miller
-* integrator (o1, Rz, Cc, second stage) through XMsw. When CK or CKB stays
-* high for longer than the detector's threshold (1.4 ns at fast, 1.7 at typ,
-* 2.2 at slow, against the longest half period in lock of 1 ns), sn falls:
-* rn opens XMsw, and o1 with Rz, Cc and the second stage is left holding its
-* charge, so vc keeps its value; XMsh and XMshg tie the filter's two sides, so
-* that it waits at the average instead of running to the rails. The first
-* edge after the stop resets the timers and opens the ties at once; XMsw
-* closes only after the release time (20 ns at fast, 33 at typ, 54 at slow),
+* integrator (o1, Rz, Cc, second stage) through the hold switch (XMsw with
+* XMswp). When CK or CKB stays high for longer than the detector's threshold
+* (1.4 ns at fast, 1.7 at typ, 2.2 at slow, against the longest half period in
+* lock of 1 ns), sn falls: rn and rb open the switch, and o1 with Rz, Cc and
+* the second stage is left holding its charge, so vc keeps its value; XMsh and
+* XMshg tie the filter's two sides, so that it waits at the average instead of
+* running to the rails. The first edge after the stop resets the timers and
+* opens the ties at once; the switch closes only after the release time (20 ns
+* at fast, 33 at typ, 54 at slow),
 * when the filter and the first stage are back at their balance. The second
 * stage's current comes from a fixed reference, so that it holds while the
 * pair is unbalanced. While stopped the ties carry about 28 uA through Rf1 and
@@ -74,7 +75,8 @@ XMo2     oa     ckf    tl     vss  sg13_lv_nmos  w=16u   l=2u    ng=4 as=4.24p a
 XMo3     m      m      vdd    vdd  sg13_lv_pmos  w=2u    l=2u    as=0.68p    ad=0.68p    ps=4.68u   pd=4.68u           $ small gates keep the mirror pole fast
 XMo4     oa     m      vdd    vdd  sg13_lv_pmos  w=2u    l=2u    as=0.68p    ad=0.68p    ps=4.68u   pd=4.68u
 XMot     tl     nb     vss    vss  sg13_lv_nmos  w=2u    l=2u    as=0.68p    ad=0.68p    ps=4.68u   pd=4.68u           $ twice XMob: about 5 uA (3.3 to 8.1 over the corners)
-XMsw     o1     rn     oa     vss  sg13_lv_nmos  w=0.3u  l=0.13u as=0.102p   ad=0.102p   ps=1.28u   pd=1.28u           $ hold switch; narrow: its charge moves vc by a few mV
+XMsw     o1     rn     oa     vss  sg13_lv_nmos  w=1u    l=0.13u as=0.34p    ad=0.34p    ps=2.68u   pd=2.68u           $ hold switch, a pair: o1 sits 0.6 V up, so an NMOS alone is near cut-off at slow
+XMswp    o1     rb     oa     vdd  sg13_lv_pmos  w=2u    l=0.13u as=0.68p    ad=0.68p    ps=4.68u   pd=4.68u           $ and the PMOS carries oa's high swing; their charges partly cancel
 
 * bias: a fixed reference for the tail, the second stage and the release
 XMor     nb     vss    vdd    vdd  sg13_lv_pmos  w=0.3u  l=4u    as=0.102p   ad=0.102p   ps=1.28u   pd=1.28u           $ about 2.6 uA (1.7 to 4.0 over the corners)

@@ -390,22 +390,22 @@ centred(AMP, "p", amp_p)
 # ------------------------------------------------------------------------------
 # The corrector's hold: switch, missing-edge detector and release
 # ------------------------------------------------------------------------------
-# Between the amplifier and the clock buffer: the hold switch between the
-# first stage (oa) and the integrator (o1), the filter's ties, the two
+# Between the amplifier and the clock buffer: the hold switch (an NMOS and a
+# PMOS side by side) between the first stage (oa) and the integrator (o1), the filter's ties, the two
 # timers' devices, the NOR and the release. CK and CKB gate one timer each,
 # an NMOS and a PMOS of the same sizes, so the two clocks stay equally loaded.
 CTL = Row("ctl", AMP.top + 600, 1000, 2000, {
     "nsd": ["o1", "oa", "ta", "tb", "sn", "rb", "rn"],
     "ng": ["rn", "ckn", "ckp", "ta", "tb", "nb", "rb"],
     "pg": ["sn", "ckn", "ckp", "ta", "tb", "rb"],
-    "psd": ["ckr", "ckbr", "ckf", "ckbf", "tap", "tbp", "nx", "sn", "rb", "rn"]}, X0, X1)
-ctl_n = [dummy("n", 1000), (300, L, ["o1", "oa"], "rn"), (1000, L, ["ta", "vss"], "ckn"),
+    "psd": ["ckr", "ckbr", "ckf", "ckbf", "tap", "tbp", "nx", "sn", "rb", "rn", "o1", "oa"]}, X0, X1)
+ctl_n = [dummy("n", 1000), (1000, L, ["o1", "oa"], "rn"), (1000, L, ["ta", "vss"], "ckn"),
          (1000, L, ["vss", "tb"], "ckp"), (1000, L, ["sn", "vss"], "ta"), (1000, L, ["vss", "sn"], "tb"),
          (500, 4000, ["rb", "vss"], "nb"), (500, L, ["vss", "rn"], "rb"), dummy("n", 1000)]
 ctl_p = [dummy("p", 2000), (2000, L, ["ckr", "ckbr", "ckr"], "sn"), (2000, L, ["ckf", "ckbf"], "sn"),
          (500, L, ["tap", "vdd"], "ckn"), (500, L, ["vdd", "tbp"], "ckp"), (2000, L, ["nx", "vdd"], "ta"),
          (2000, L, ["sn", "nx"], "tb"), (2000, L, ["vdd", "rb"], "sn"), (1000, L, ["rn", "vdd"], "rb"),
-         dummy("p", 2000)]
+         (2000, L, ["o1", "oa"], "rb"), dummy("p", 2000)]
 centred(CTL, "n", ctl_n)
 centred(CTL, "p", ctl_p)
 
@@ -559,7 +559,7 @@ to_rail("vss", 12000, AMP, "pg")                # the bias reference, gate on vs
 # the amplifier's nodes
 vertical("m", -5500, [(AMP, "nsd"), (AMP, "pg"), (AMP, "psd")])
 vertical("nb", 10000, [(AMP, "nsd"), (AMP, "ng"), (AMP, "psd"), (CTL, "ng")])
-vertical("oa", 3500, [(AMP, "nsd"), (AMP, "psd"), (CTL, "nsd")])
+vertical("oa", 3500, [(AMP, "nsd"), (AMP, "psd"), (CTL, "nsd"), (CTL, "psd")])
 
 # the duty corrector's loop: vc from the integrator's capacitor to the amplifier's output and the mid stage
 cc_top = top_plate("vc", CC_X, CC_Y, CC)
@@ -573,7 +573,7 @@ o1_head = (HEAD, rmid["rz3"])
 stack(*o1_head, 1, 3, "o1")
 path("Metal3", "o1", [o1_head, (2800, o1_head[1])])
 via(3, 2800, o1_head[1], "o1")
-vertical("o1", 2800, [o1_head[1], (AMP, "pg"), (CTL, "nsd")])
+vertical("o1", 2800, [o1_head[1], (AMP, "pg"), (CTL, "nsd"), (CTL, "psd")])
 # cz: the zero resistor to the capacitor's bottom plate
 stack(-HEAD, rmid["rz1"], 1, 3, "cz")
 stack(CC_X, rmid["rz1"], 3, 5, "cz")
