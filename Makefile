@@ -49,7 +49,7 @@ signoff: $(REQS) layout
 # ------------------------------------------------------------------------------
 # Layout: div2 drawn from its script, the GDS in build/ only
 # ------------------------------------------------------------------------------
-.PHONY: layout layout-png
+.PHONY: layout layout-png div2-start
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 layout: build/layout/div2.gds
@@ -65,6 +65,10 @@ extract: build/layout/div2.gds
 
 # the extraction's capacitance table, into the layout notes
 .PHONY: caps
+# the drawn corrector's settled nodes at each condition, the benches' start
+div2-start: $(REQS) extract
+	DUMAQ_DIV2=build/extracted/div2.spice $(PYTHON) benches/div2_start.py
+
 caps: extract
 	$(PYTHON) layout/cap_table.py --into doc/div2_layout.md
 

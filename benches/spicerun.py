@@ -7,6 +7,7 @@ Inside signoff the header and the cell netlist come from $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST. By hand, the same header is written from the corner table
 below and every block file in analog/ is included.
 """
+import json
 import os
 import re
 import subprocess
@@ -96,10 +97,37 @@ def div2_drawn():
     return bool(path) and "* div2, extracted" in Path(path).read_text()
 
 
-def div2_start(folder):
-    """Copy the duty corrector's start (.ic) for the div2 in use into folder as div2_start.inc."""
+DIV2_START_TABLE = ROOT / "benches" / "decks" / "div2_start_drawn.json"
+DIV2_START_NODES = ("div2_vc", "div2_o1", "div2_m")
+
+
+def div2_start_values(c=None, table=None):
+    """The drawn corrector's settled nodes for the corner's process at the nearest supply and temperature.
+
+    The table (benches/div2_start.py) holds each process, supply and
+    temperature that a bench runs div2 at; a condition between its entries
+    takes the nearest one (a start only: the run settles from there).
+    """
+    c = c or corner()
+    entries = json.loads(Path(table or DIV2_START_TABLE).read_text())["entries"]
+    same = [e for e in entries if e["process"] == c["process"]]
+    if not same:
+        raise SimulationError(f"no corrector start for process {c['process']} in {table or DIV2_START_TABLE}")
+    best = min(same, key=lambda e: abs(e["vdd"] - c["vdd"]) / 0.12 + abs(e["temp"] - c["temp"]) / 165)
+    return {name: best[name] for name in DIV2_START_NODES}
+
+
+def div2_start(folder, values=None):
+    """The duty corrector's start (.ic) for the div2 in use, copied into folder as div2_start.inc.
+
+    The drawn block's start takes its nodes' values as parameters: from the
+    table, or values (the table's generator).
+    """
     kind = "drawn" if div2_drawn() else "schematic"
     text = (ROOT / "benches" / "decks" / f"div2_start_{kind}.inc").read_text()
+    if kind == "drawn":
+        values = values or div2_start_values()
+        text += "".join(f".param {name}={values[name]:.4f}\n" for name in DIV2_START_NODES)
     Path(folder).mkdir(parents=True, exist_ok=True)
     (Path(folder) / "div2_start.inc").write_text(text)
 

@@ -782,3 +782,26 @@ These were met on the drawn div2 (layout/div2.py), in DRC, LVS and the extractio
    resistor stack; the threshold was not measured again on them. The restart figures of the hold bench
    (README, section 3.8) are on the 20 k timers. The comment is left as it is because the plant tables
    hash analog/ckbuf.spice; it is to be corrected with the next table run.
+
+9. The drawn divider's quadrature, third attempt: the duty corrector's hold switch. Symptom: at slow the
+   divider bench's worst sample (5 of signoff's seeds, 18.16 ps in CI's run of commit 2deba5b) read
+   17.8 ps over the window from 59 ns, 7.9 from 83 ns, 18.2 from 131 ns and 13.0 from 220 ns on: the
+   corrector rang with a period of about 100 ns and settled only after about 220 ns, so the bench's
+   window (132 to 148 ns) and the clock-buffer bench's (48 to 64 ns) read its transient, and where it
+   settled CK's copy sat at 46.2 %. Cause: the hold switch between the first stage (oa) and the
+   integrator (o1) was one 0.3u NMOS with its gate at VDD; o1 sits about 0.6 V up (the second stage's
+   PMOS gate), so with the body effect at slow the switch was near cut-off: while the corrector slewed,
+   oa stood at 1.04 V and o1 at 0.62 V, and vc moved at 2.3 mV/ns (0.28 uA into the 120 fF integrator,
+   against the first stage's 3 uA). A 1 k resistor across the switch in the extracted netlist let vc
+   settle within about 120 ns at slow (by hand, sample 5 and without mismatch). Fix: the switch is an
+   NMOS of 1u and a PMOS of 2u side by side (the PMOS's gate on rb, low while running, high while
+   held), drawn in the hold row (DRC, LVS and extraction pass). On the divider bench at slow (--trace,
+   extracted, by hand) the figure then stays within 1.7 ps of where it settles from 103 ns and within
+   0.6 ps from 132 ns, and settles at 4.8 / 6.2 / 6.4 ps without mismatch and in samples 5 and 29
+   (13.0 and 14.0 ps in samples 5 and 29 before). The corrector still rings, CK's duty by about
+   +-0.15 % with a period of about 65 ns at slow, for about 150 ns after its start; the clock-buffer
+   bench's window moved from 48 to 64 ns, where it reads within 0.9 ps of the settled figure (three
+   runs traced at slow), and every bench starts the integrator where it settles without mismatch at the
+   run's process, supply and temperature (benches/div2_start.py, make div2-start), which moved little
+   now that the switch conducts (vc 0.66 to 0.71 V over the five conditions, against 0.68 as the start
+   before). Its ringing is not traced further.
