@@ -827,4 +827,4 @@ latency by 12 ps.
 | model/ | the phase-domain loop model |
 | signoff/ | the sign-off configuration, the specification's limits and the pending list |
 | tests/ | pytest: measurements, model, logic |
-| doc/ | review table, design failures, plots |
+| doc/ | the datasheet ([doc/datasheet.md](doc/datasheet.md)), review table, design failures, plots |
