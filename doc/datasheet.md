@@ -35,15 +35,16 @@ holds its state with the clock stopped and has no complement inverter in its cri
 
 The analog blocks are hand-written SPICE subcircuits on `sg13_lv_nmos` and `sg13_lv_pmos`, one a file in
 `analog/`, assembled by `analog/dumaq.spice`. The control logic is synthesisable SystemVerilog in `rtl/`,
-with `dumaq_ctrl` as its top. The table lists each block, its device count and what it is.
+with `dumaq_ctrl` as its top. The table lists each block, its MOSFETs as its netlist holds them at
+commit bc0cb14, and what it is.
 
 | block | MOSFETs | what it is | state |
 |---|---|---|---|
 | iref | 12 | rppd-biased beta-multiplier with start-up, eight repeated units, about 88 uA a branch at 27 C (64 to 136 uA over corners) | schematic |
 | dco | 164 | three-stage ring starved at both rails; 6-bit cap_cmim band bank whose off plates are held at a mid level; 11-bit steered current DAC whose units carry a fixed share of the ring's bias current | schematic |
-| ckbuf | 48 | complementary clock buffer from the ring node to CK and CKB, with a continuous duty-cycle corrector (RC averages of CK and CKB integrated onto the mid stage) and a missing-edge detector that holds the corrector while the clock is stopped | drawn, inside div2 |
+| ckbuf | 49 | complementary clock buffer from the ring node to CK and CKB, with a continuous duty-cycle corrector (RC averages of CK and CKB integrated onto the mid stage) and a missing-edge detector that holds the corrector while the clock is stopped | drawn, inside div2 |
 | latch | 12 | the differential static latch, sized k = 6 in div2 and k = 1 in divm | drawn in div2, schematic in divm |
-| div2 | 82 | clock buffer and two latches as the toggle flip-flop, with a copy of CK for the TDC and an equal dummy on CKB | drawn |
+| div2 | 83 | clock buffer and two latches as the toggle flip-flop, with a copy of CK for the TDC and an equal dummy on CKB | drawn |
 | outbuf | 8 | tapered four-stage inverter chain for 0.5 pF, rise and fall delays matched; its tap stage clocks divm and the TDC's counter (I) or equal dummies (Q, IB, QB) | schematic |
 | divm | 150 | divide-by-M of eight latches, M = 5 to 10 | schematic |
 | tdc | 470 | 32-tap inverter line with regenerative latch samplers, a stale flag, and a Johnson counter of the divider clock | schematic |
@@ -461,7 +462,8 @@ The items below are open in the sign-off's pending list, and no release is cut w
   and power are not known.
 - The hopping test, which steps the model and the logic bench between operating points, is not built, so
   the extreme hop's time and the outputs' frequency during a hop are not recorded.
-- The loop deck holds 983 MOSFETs with div2 extracted, against the plan's budget of about 700. No block
+- The loop deck held 983 MOSFETs with div2 extracted in the whole-loop run started on commit 48f99a4,
+  before the hold switch gained its PMOS, against the plan's budget of about 700. No block
   carries devices the loop does not need, so the budget is what is missed. It bears on simulation time,
   not on the product.
 - CI took 83 minutes in its run of commit 2deba5b, over the specification's aim of 30 minutes, since the
