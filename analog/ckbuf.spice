@@ -54,8 +54,10 @@ XMkcbp   ck     ckb    vdd    vdd  sg13_lv_pmos  w=0.9u  l=0.13u as=0.306p   ad=
 * XMshg tie the filter's two sides, so that it waits at the average instead of
 * running to the rails. The first edge after the stop resets the timers and
 * opens the ties at once; the switch closes only after the release time (20 ns
-* at fast, 33 at typ, 54 at slow),
-* when the filter and the first stage are back at their balance. The second
+* at fast, 33 at typ, 54 at slow), when the filter and the first stage are
+* back at their balance. The threshold and release were measured on the
+* schematic with 30 k and 50 fF timers; these timers are 20 k and 75 fF, the
+* same RC, so that they lie in the filter's resistor stack. The second
 * stage's current comes from a fixed reference, so that it holds while the
 * pair is unbalanced. While stopped the ties carry about 28 uA through Rf1 and
 * Rf2 and the detector under 1 uA; running, div2 draws about 50 uW more at typ.

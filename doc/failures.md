@@ -780,8 +780,9 @@ These were met on the drawn div2 (layout/div2.py), in DRC, LVS and the extractio
    (1.4 / 1.7 / 2.2 ns) and release (20 / 33 / 54 ns) as measured on the schematic with 30 k and 50 fF
    timers (section 2). The drawn block's timers are 20 k and 75 fF, the same RC, so that they lie in the
    resistor stack; the threshold was not measured again on them. The restart figures of the hold bench
-   (README, section 3.8) are on the 20 k timers. The comment is left as it is because the plant tables
-   hash analog/ckbuf.spice; it is to be corrected with the next table run.
+   (README, section 3.8) are on the 20 k timers. The comment was left as it was because the plant tables
+   hash analog/ckbuf.spice; with the hold switch's change (item 9), which remade the tables, it now says
+   on which timers the figures were measured. They were not measured again on the drawn block.
 
 9. The drawn divider's quadrature, third attempt: the duty corrector's hold switch. Symptom: at slow the
    divider bench's worst sample (5 of signoff's seeds, 18.16 ps in CI's run of commit 2deba5b) read
