@@ -805,4 +805,7 @@ These were met on the drawn div2 (layout/div2.py), in DRC, LVS and the extractio
    runs traced at slow), and every bench starts the integrator where it settles without mismatch at the
    run's process, supply and temperature (benches/div2_start.py, make div2-start), which moved little
    now that the switch conducts (vc 0.66 to 0.71 V over the five conditions, against 0.68 as the start
-   before). Its ringing is not traced further.
+   before). Its ringing is not traced further. The wider switch moves more charge when it opens and
+   closes: the hold bench at slow reads restart_quad_ps 12.6 ps against 10.0 with the narrow NMOS
+   (hold_errors 0, running 4.2 ps, CK's copy 47.5 to 49.1 % over the first 20 ns after the restarts;
+   signoff sim at commit bc0cb14, extracted), inside the project's 15 ps row with less margin.
