@@ -19,7 +19,15 @@ REF's fall samples it; the mean spacing of transitions is T_CK/2 in taps. clk
 runs at 725 MHz.
 
 With --hold only run 1's first FB and sweep run (21 REF cycles, no stale
-probes) and only the held-word figures are printed.
+probes) and only the held-word figures are printed. With --timing run 1 runs
+whole and run 2 not: its figures are printed, the stale and flux windows and
+the counter's sampling instant among them, for the plant's table
+(benches/plant_timing.py).
+
+Counter timing (run 1): the count is held where the read pulse rp falls after
+REF's rise (read_close_ps), and a clk rise moves one Johnson stage
+counter_cq_ps later, so an I rise up to count_sample_ps = read_close_ps -
+counter_cq_ps after REF's rise is in the count read at the next REF rise.
 
 Decode rule: odd taps are inverted; the normalised word is a thermometer,
 ones first, and the code is its number of ones (taps REF passed before FB).
@@ -34,7 +42,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches import spicerun  # noqa: E402
+from benches import measure, spicerun  # noqa: E402
 
 TAPS = 32
 FB_EDGES = 49          # FB edges in the line deck
@@ -233,6 +241,33 @@ def word_changing(read, old, new, vdd):
     return not (at_old or at_new)
 
 
+def counter_timing(time, table, vdd, ref_rises, clk_period):
+    """(read_close, counter_cq): medians of rp's fall after each REF rise and of the
+    first Johnson stage's move after each clk rise, both at VDD/2 on the pins.
+
+    table's columns after the outputs: rp, clk, q0..q4.
+    """
+    v_ref, v_rp, v_clk = table[:, TAPS + 6], table[:, TAPS + 8], table[:, TAPS + 9]
+    closes = []
+    for r in ref_rises:
+        t_ref = crossing(time, v_ref, vdd / 2, r - 0.2e-9, r + 0.5e-9)
+        t_rp = None if t_ref is None else crossing(time, v_rp, vdd / 2, t_ref, t_ref + 2e-9, rising=False)
+        if t_rp is not None:
+            closes.append(t_rp - t_ref)
+    moves = []
+    clk_rises = measure.crossings(time, v_clk, vdd / 2)
+    for c in clk_rises[2:]:
+        stages = [crossing(time, table[:, TAPS + 10 + j], vdd / 2, c, c + clk_period / 2, rising=rise)
+                  for j in range(5) for rise in (True, False)]
+        stages = [x for x in stages if x is not None]
+        if stages:
+            moves.append(min(stages) - c)
+    if len(closes) < len(ref_rises) // 2 or len(moves) < len(clk_rises) // 2:
+        raise SystemExit(f"the counter's timing: {len(closes)} read pulses of {len(ref_rises)} REF rises, "
+                         f"{len(moves)} counter moves of {len(clk_rises)} clk rises")
+    return float(np.median(closes)), float(np.median(moves))
+
+
 def meas_values(log):
     return {m.group(1).lower(): float(m.group(2)) for m in
             re.finditer(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)", log)}
@@ -313,6 +348,9 @@ def main(argv=None):
     parser.add_argument("--hold", action="store_true",
                         help="the first FB and the sweep only, for the held words: no stale probes, "
                              "no sel_ck run, and only the hold figures printed")
+    parser.add_argument("--timing", action="store_true",
+                        help="run 1 whole, no sel_ck run: the line's figures, the stale and flux windows "
+                             "and the counter's sampling instant")
     args = parser.parse_args(argv)
     start = clock.monotonic()
     c = spicerun.corner()
@@ -341,7 +379,7 @@ def main(argv=None):
     # run 2 (below) needs nothing from run 1, so its deck runs beside run 1's
     # in the full bench: two cores for the bench's length, the same core time
     pool = ThreadPoolExecutor(max_workers=1)
-    norm_run = None if args.hold else pool.submit(norm_deck, Path(folder) / "norm")
+    norm_run = None if args.hold or args.timing else pool.submit(norm_deck, Path(folder) / "norm")
     sub1 = Path(folder) / "sweep"
     try:
         _, log = spicerun.run_deck("tdc_line.sp", sub1, params, ["tdc"])
@@ -472,6 +510,15 @@ def main(argv=None):
     if hazard_window:
         print(f"hazard_window_early_ns = {min(hazard_window):.2f}")
         print(f"hazard_window_late_ns = {max(hazard_window):.2f}")
+    read_close, counter_cq = counter_timing(time, table, vdd, ref_rises, 2e-9)
+    print(f"read_close_ps = {1e12 * read_close:.1f}")
+    print(f"counter_cq_ps = {1e12 * counter_cq:.1f}")
+    print(f"count_sample_ps = {1e12 * (read_close - counter_cq):.1f}")
+    if args.timing:
+        pool.shutdown(wait=True)
+        print(f"mosfets = {mosfets}")
+        print(f"minutes = {(clock.monotonic() - start) / 60:.2f}")
+        return 0
 
     # run 2: normalisation with sel_ck, clk at 725 MHz (started beside run 1)
     norm_run.result()

@@ -6,17 +6,19 @@
 
 At each corner: the dco bench (benches/dco.py) in its own run folder gives every
 band at fine 0 and 2047 (band_table.csv); the bands it left without a mid-scale
-point are measured at fine 1024 with the same bench's deck; the TDC step tau
-comes from the loop bench's tap-delay deck; the DCO's white and flicker FM come
+point are measured at fine 1024 with the same bench's deck; the TDC step tau,
+the lock point, the stale flag's and the word's flux windows, the counter's
+sampling instant and divm's FB latency come from the TDC, loop and divider
+benches' decks (benches/plant_timing.py); the DCO's white and flicker FM come
 from the phase-noise bench (benches/dco_noise.py) at the band whose mid-scale
 frequency is nearest 1 GHz, where the logic's search ends at M = 10, and the
-fine code for 1 GHz in it. Each table names the command, the commit and the
-hashes of the analog files it was made from.
+fine code for 1 GHz in it. Each table names the command, the commit, the
+hashes of the analog files it was made from, each timing figure's decks and
+netlists with their hashes, and the digest of its figures (measured_sha1).
 """
 import argparse
 import csv
 import hashlib
-import inspect
 import json
 import math
 import os
@@ -28,13 +30,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import dco, dco_noise, loop, measure, spicerun  # noqa: E402
+from benches import dco, dco_noise, loop, measure, plant_timing, spicerun  # noqa: E402
 from model import loop as zloop  # noqa: E402
 from model import plant  # noqa: E402
 
 CORNERS = ("typ", "slow", "fast")
 NOISE_HZ = 1e9                     # the DCO at M = 10, where the jitter row is judged
-SOURCES = ("iref.spice", "dco.spice", "ckbuf.spice", "tdc.spice")
+SOURCES = ("iref.spice", "dco.spice", "ckbuf.spice", "tdc.spice", "divm.spice", "latch.spice")
+WATCHED = ("analog", "benches/decks")   # a table made with these changed since the commit fails its check
 
 
 class TableError(RuntimeError):
@@ -52,11 +55,13 @@ def git(*args):
 
 
 def provenance():
-    changed = [line[3:] for line in git("status", "--porcelain", "--", "analog").splitlines()]
+    changed = [line[3:] for line in git("status", "--porcelain", "--", *WATCHED).splitlines()]
     hashes = {name: hashlib.sha1((ROOT / "analog" / name).read_bytes()).hexdigest()
               for name in SOURCES if (ROOT / "analog" / name).exists()}
-    return dict(commit=git("rev-parse", "HEAD"), analog_changed_since_commit=changed,
-                analog_sha1=hashes)
+    decks = {str(path.relative_to(ROOT)): hashlib.sha1(path.read_bytes()).hexdigest()
+             for path in sorted((ROOT / "benches" / "decks").glob("*"))}
+    return dict(commit=git("rev-parse", "HEAD"), sources_changed_since_commit=changed,
+                analog_sha1=hashes, decks=decks)
 
 
 # ------------------------------------------------------------------------------
@@ -97,18 +102,6 @@ def fill_mid(folder, f0, fm, f2, vdd):
     return fm
 
 
-def tap_delay(folder, vdd):
-    """The loop bench's tap-delay deck (older versions of it also take the supply).
-
-    Newer versions return the tap delay with a lock-point estimate; the table keeps the delay.
-    """
-    if len(inspect.signature(loop.tap_delay).parameters) == 1:
-        tau = loop.tap_delay(folder)
-    else:
-        tau = loop.tap_delay(folder, vdd)
-    return tau[0] if isinstance(tau, (tuple, list)) else tau
-
-
 def check(f0, fm, f2):
     for b in range(dco.BANDS):
         if not f0[b] < fm[b] < f2[b]:
@@ -141,24 +134,29 @@ def make(corner, run_root, jobs, command):
     start = time.time()
     before = provenance()
 
+    # the timing first: its decks are the ones most often changed, so a failure shows early
+    tau, timing = plant_timing.measure(folder / "timing", c["vdd"], jobs)
     figures = run_dco_bench(folder, jobs)
     f0, fm, f2 = read_band_table(folder / "dco" / "band_table.csv")
     fm = fill_mid(folder / "dco", f0, fm, f2, c["vdd"])
     check(f0, fm, f2)
-    tau = tap_delay(folder / "tau", c["vdd"])
-    noise = dco_phase_noise(folder / "noise", f0, fm, f2, tau)
+    noise = dco_phase_noise(folder / "noise", f0, fm, f2, tau["value"])
 
     after = provenance()
     if after != before:
-        raise TableError("the analog sources changed during the run; run again")
-    return dict(
+        raise TableError("the analog sources, the decks or the commit changed during the run; run again")
+    del after["decks"]
+    table = dict(
         corner=corner, process=c["process"], vdd=c["vdd"], temp=c["temp"],
         command=command, **after,
         made=time.strftime("%Y-%m-%d %H:%M", time.gmtime()) + " UTC",
         minutes=round((time.time() - start) / 60, 1),
         dco_bench={k: figures[k] for k in sorted(figures)},
-        tau_s=tau, tau_source="tap-delay deck of the loop bench (REF rise and fall, taps 3 to 27)",
-        dco_noise=noise, f_fine0_hz=f0, f_fine1024_hz=fm, f_fine2047_hz=f2)
+        tau_s=tau["value"], tau_source=tau["made_by"], tau_sources=tau["sources"],
+        timing=timing, dco_noise=noise, f_fine0_hz=f0, f_fine1024_hz=fm, f_fine2047_hz=f2)
+    table["measured_sha1"] = plant.measured_digest(table)
+    plant.load_table(table)                     # the plant takes it as it stands
+    return table
 
 
 # ------------------------------------------------------------------------------
@@ -180,7 +178,9 @@ def main():
         path.write_text(json.dumps(table, indent=1) + "\n")
         print(f"{corner}: band 0 {table['f_fine0_hz'][0] / 1e6:.1f}..{table['f_fine2047_hz'][0] / 1e6:.1f} MHz, "
               f"band 63 {table['f_fine0_hz'][-1] / 1e6:.1f}..{table['f_fine2047_hz'][-1] / 1e6:.1f} MHz, "
-              f"tau {table['tau_s'] * 1e12:.2f} ps, DCO {table['dco_noise']['l1m_dbc']:.2f} dBc/Hz at 1 MHz, "
+              f"tau {table['tau_s'] * 1e12:.2f} ps, lock point "
+              f"{table['timing']['lock_point_s']['value'] * 1e12:.1f} ps, "
+              f"DCO {table['dco_noise']['l1m_dbc']:.2f} dBc/Hz at 1 MHz, "
               f"{table['minutes']} min -> {path}", flush=True)
     return 0
 
@@ -189,6 +189,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (TableError, plant.TableError, spicerun.SimulationError, loop.LoopError, dco.DcoError,
-            measure.MeasureError, OSError) as err:
+            measure.MeasureError, plant_timing.TimingError, OSError) as err:
         print(f"plant tables failed: {err}", file=sys.stderr)
         sys.exit(1)

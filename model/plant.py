@@ -29,14 +29,27 @@ instant is caught or missed at random). divm is held while rst_div = 1;
 from its release (t_release after the REF rise) the M-th I rise, and every
 M-th one after it, gives an FB rise t_fb later (M reloaded at each FB rise).
 
-TDC: tap i is REF delayed by (i+1) tau, inverted on odd taps, sampled at the
-last FB rise before the reading REF rise, so the code counts the taps REF has
-passed, floor(d / tau) clipped to 0..32 with d = t_FB - t_REF (0 whenever FB
-leads REF: the line's dead zone). For FB a before the reading REF rise, the
-flag is up while a lies in the flag's window and the word is in flux while
-a lies in the flux window (the bits in flux then read at random); before the
-flux, the read takes the word held before and the next read takes FB's.
+TDC: tap i is REF delayed by (i+1) tau, inverted on odd taps, and FB's word
+is the line as its samplers hold it, t_hold after FB's rise:
+
+    code = number of taps REF has passed at t_FB + t_hold,   t_hold = 16 tau - t_lock
+
+clipped to 0..32, so with d = t_FB - t_REF the code turns from 15 to 16 at
+d = t_lock, the lock point that the loop bench's vernier measures (about seven
+taps after REF, not sixteen: the samplers hold the line well after FB's rise,
+and REF enters it through the input mux). Code 0 is the line still holding
+REF's low half at that instant: the line's dead zone, FB more than
+t_lock - 15 tau before REF. tau_scale scales tau and t_hold together (every
+delay of the line). For FB a before the reading REF rise, the flag is up while
+a lies in the flag's window and the word is in flux while a lies in the flux
+window (the bits in flux then read at random); before the flux, the read takes
+the word held before and the next read takes FB's.
 With sel_ck = 1 the line carries CK (the DCO, duty 1/2) and REF's fall samples it.
+
+Measured, from the corner's table (model/make_tables.py, benches/plant_timing.py):
+tau, t_lock, the flag's and the flux's windows, t_count and t_fb. Assumed:
+t_release (the logic's clock-to-output of rst_div, which no analog deck holds)
+and t_meta (the counter samplers' aperture).
 """
 import hashlib
 import json
@@ -58,16 +71,18 @@ FINE_MAX = 2047
 DIV2 = 2                          # DCO periods an I-tap period
 M_RANGE = range(5, 11)
 INVERTED_TAPS = int("10" * (NTAP // 2), 2)  # odd taps carry their input inverted
-# Stale flag and word after FB's rise, s: the flag's latest rise and earliest
-# fall, the first tap to move and the last to settle (schematic, benches/tdc_check.py
-# at each corner, by hand on this branch). Tables not named for a corner take typ's.
-STALE = {
-    "typ":  dict(flag=(0.199e-9, 2.948e-9), flux=(0.328e-9, 1.013e-9)),
-    "slow": dict(flag=(0.279e-9, 4.824e-9), flux=(0.468e-9, 1.613e-9)),
-    "fast": dict(flag=(0.146e-9, 1.898e-9), flux=(0.236e-9, 0.879e-9)),
-}
-TABLES = Path(__file__).resolve().parent / "tables"
-ANALOG = Path(__file__).resolve().parent.parent / "analog"
+# The plant's timing as the corner's table records it: each figure measured on
+# the decks and netlists whose hashes the table keeps with it
+TIMING_FIELDS = ("lock_point_s", "stale_flag_s", "flux_s", "t_count_s", "t_fb_s")
+# Assumed, not measured: rst_div's release after REF's rise (the logic's
+# clock-to-output and divm's setup; no analog deck holds the logic), and the
+# counter samplers' aperture, within which an I rise is caught or missed at random
+T_RELEASE = 0.3e-9
+T_META = 5e-12
+ROOT = Path(__file__).resolve().parent.parent
+TABLES = ROOT / "model" / "tables"
+# a table's figures from its runs, covered by its digest (measured_sha1)
+MEASURED_FIELDS = ("tau_s", "f_fine0_hz", "f_fine1024_hz", "f_fine2047_hz", "dco_noise", "timing")
 # DCO noise: flicker FM drawn FLICKER_BLOCK REF periods at a time (1.3 ms, below
 # 1 kHz, far under the loop's bandwidth), from a stream of its own beside the
 # plant's seed, so that white-FM-only runs keep their random draws
@@ -84,19 +99,27 @@ class TableError(ValueError):
 # Corner table
 # ------------------------------------------------------------------------------
 class Table:
-    """Band frequencies at fine 0, 1024 and 2047, the TDC step tau, and the DCO's noise.
+    """Band frequencies at fine 0, 1024 and 2047, the TDC step tau, the DCO's noise and the timing.
 
     noise: dict(white_fm, flicker_fm, f_osc_hz) as the phase-noise bench measured
     them at the corner, or None for a table without it.
+    timing: dict of TIMING_FIELDS, seconds, as benches/plant_timing.py measured
+    them at the corner, or None for a table without it (a plant needs it):
+      lock_point_s  FB after REF where the code turns from 15 to 16
+      stale_flag_s  (latest rise, earliest fall) of the stale flag after FB's rise
+      flux_s        (first tap to leave the old word, last to reach the new) after FB's rise
+      t_count_s     the counter's sampling instant after REF's rise, against the I rise
+      t_fb_s        divm's FB rise after the I rise that ends its count
     """
 
-    def __init__(self, f0, f_mid, f_max, tau, name="table", noise=None):
+    def __init__(self, f0, f_mid, f_max, tau, name="table", noise=None, timing=None):
         self.f0 = np.asarray(f0, dtype=float)
         self.f_mid = np.asarray(f_mid, dtype=float)
         self.f_max = np.asarray(f_max, dtype=float)
         self.tau = float(tau)
         self.name = name
         self.noise = None if noise is None else {key: float(noise[key]) for key in NOISE_FIELDS}
+        self.timing = None if timing is None else {key: timing_value(timing[key]) for key in TIMING_FIELDS}
         self.validate()
 
     def validate(self):
@@ -117,6 +140,8 @@ class Table:
                     or not 1e8 < n["f_osc_hz"] < 1e10:
                 raise TableError(f"{self.name}: the DCO noise {n} is not white_fm > 0, flicker_fm >= 0 "
                                  f"at an oscillator frequency")
+        if self.timing is not None:
+            validate_timing(self.timing, self.tau, self.name)
 
     def frequency(self, band, fine):
         """F(band, fine): linear in fine from 0 to 1024 and from 1024 to 2047."""
@@ -127,7 +152,7 @@ class Table:
     def scaled(self, factor):
         """The same table with every frequency times factor."""
         return Table(self.f0 * factor, self.f_mid * factor, self.f_max * factor, self.tau,
-                     f"{self.name} x{factor:g}", self.noise)
+                     f"{self.name} x{factor:g}", self.noise, self.timing)
 
     def code_for(self, f_target):
         """(band, fine) nearest f_target, fine closest to mid-scale among the bands that reach it."""
@@ -143,6 +168,30 @@ class Table:
         if best is None:
             raise TableError(f"{self.name}: no band reaches {f_target:.4g} Hz")
         return best
+
+
+def timing_value(value):
+    """A timing figure: seconds, or a (start, end) window in seconds."""
+    if isinstance(value, (list, tuple)):
+        return tuple(float(v) for v in value)
+    return float(value)
+
+
+def validate_timing(t, tau, name):
+    """Each figure a finite time of the right size; the windows ordered, the flux inside the flag."""
+    flat = [v for key in TIMING_FIELDS for v in (t[key] if isinstance(t[key], tuple) else (t[key],))]
+    if not all(math.isfinite(v) for v in flat):
+        raise TableError(f"{name}: a timing figure is not a number: {t}")
+    for key in ("stale_flag_s", "flux_s"):
+        if not (isinstance(t[key], tuple) and len(t[key]) == 2 and 0 < t[key][0] < t[key][1] < 10e-9):
+            raise TableError(f"{name}: {key} {t[key]} is not a window after FB's rise, in seconds")
+    for key in ("lock_point_s", "t_count_s", "t_fb_s"):
+        if isinstance(t[key], tuple) or not -2e-9 < t[key] < 2e-9:
+            raise TableError(f"{name}: {key} {t[key]!r} is not a delay in seconds")
+    if not 0 < t["lock_point_s"] < NTAP * tau:
+        raise TableError(f"{name}: the lock point {t['lock_point_s']!r} s is not on the line")
+    if t["t_fb_s"] <= 0:
+        raise TableError(f"{name}: FB does not follow its I rise (t_fb_s {t['t_fb_s']!r})")
 
 
 def load_table(source):
@@ -161,35 +210,72 @@ def load_table(source):
             raise TableError(f"{path}: not JSON ({err})") from err
         name = path.stem
     try:
+        timing = data.get("timing")
         return Table(data["f_fine0_hz"], data["f_fine1024_hz"], data["f_fine2047_hz"],
-                     data["tau_s"], name, data.get("dco_noise"))
+                     data["tau_s"], name, data.get("dco_noise"),
+                     None if timing is None else {key: timing[key]["value"] for key in TIMING_FIELDS})
     except (KeyError, TypeError, ValueError) as err:
         raise TableError(f"{name}: missing or malformed field {err}") from err
 
 
-def check_sources(corner, analog=ANALOG):
-    """A committed table matches the netlists it was simulated on: the hashes it records.
+def measured_digest(data):
+    """sha1 of the figures that a table holds from its runs (MEASURED_FIELDS), as JSON."""
+    figures = {key: data.get(key) for key in MEASURED_FIELDS}
+    return hashlib.sha1(json.dumps(figures, sort_keys=True).encode()).hexdigest()
 
-    Raises TableError naming the first file that differs; a table that records
-    no hashes, or was made with changed netlists, fails too.
+
+def recorded_sources(data):
+    """Every file a table records with its sha1: {path from the project's root: sha1}.
+
+    The analog netlists that the DCO and noise runs simulated (analog_sha1, by
+    name in analog/), and the decks and netlists of tau (tau_sources) and of
+    each timing figure.
     """
-    path = TABLES / f"{corner}.json"
+    sources = {f"analog/{name}": sha1 for name, sha1 in (data.get("analog_sha1") or {}).items()}
+    figures = [(data.get("timing") or {}).get(key) or {} for key in TIMING_FIELDS]
+    for figure in figures + [dict(sources=data.get("tau_sources"))]:
+        for name, sha1 in (figure.get("sources") or {}).items():
+            if sources.setdefault(name, sha1) != sha1:
+                raise TableError(f"{data.get('corner')} table: {name} recorded with two hashes")
+    return sources
+
+
+def check_sources(corner, root=ROOT, path=None):
+    """A committed table holds what its runs gave, on the files as they stand.
+
+    Raises TableError naming the first cause: the table records no netlists or
+    no timing, a timing figure names no source, a recorded file is missing or
+    its sha1 differs (the figure was made on another netlist or deck), the
+    table was made with sources changed since its commit, or a figure was
+    changed after the run (its digest differs).
+    """
+    path = Path(path) if path is not None else TABLES / f"{corner}.json"
     if not path.exists():
         raise TableError(f"table {path} missing")
     data = json.loads(path.read_text())
-    if data.get("analog_changed_since_commit"):
-        raise TableError(f"{corner} table: made with {data['analog_changed_since_commit']} changed "
+    changed = data.get("sources_changed_since_commit")
+    if changed is None or changed:
+        raise TableError(f"{corner} table: made with {changed or 'no record of'} sources changed "
                          f"since its commit")
-    hashes = data.get("analog_sha1")
-    if not hashes:
+    if not data.get("analog_sha1"):
         raise TableError(f"{corner} table names no netlists")
-    for name, sha1 in sorted(hashes.items()):
-        netlist = Path(analog) / name
-        if not netlist.exists():
-            raise TableError(f"{corner} table: analog/{name} missing")
-        if hashlib.sha1(netlist.read_bytes()).hexdigest() != sha1:
-            raise TableError(f"{corner} table: analog/{name} changed since the table was made; "
+    timing = data.get("timing")
+    if not timing or any(key not in timing for key in TIMING_FIELDS):
+        raise TableError(f"{corner} table carries no measured timing ({', '.join(TIMING_FIELDS)}); "
+                         f"run model/make_tables.py")
+    for key, figure in [(key, timing[key]) for key in TIMING_FIELDS] + [("tau_s", dict(sources=data.get("tau_sources")))]:
+        if not figure.get("sources"):
+            raise TableError(f"{corner} table: {key} names no decks or netlists")
+    for name, sha1 in sorted(recorded_sources(data).items()):
+        source = Path(root) / name
+        if not source.exists():
+            raise TableError(f"{corner} table: {name} missing")
+        if hashlib.sha1(source.read_bytes()).hexdigest() != sha1:
+            raise TableError(f"{corner} table: {name} changed since the table was made; "
                              f"run model/make_tables.py")
+    if data.get("measured_sha1") != measured_digest(data):
+        raise TableError(f"{corner} table: its figures differ from those its runs wrote (measured_sha1); "
+                         f"run model/make_tables.py")
 
 
 def white_sigma(white_fm, f_osc_hz):
@@ -251,6 +337,10 @@ def tdc_code(th):
 class Plant:
     """DCO, div2, Johnson counter, divm and TDC, stepped from one REF rise to the next.
 
+    The timing is the table's as it stands when the plant is built (a test may
+    swap the table's frequencies later; the blocks' timing stays); t_count and
+    t_fb given here replace the table's.
+
     Live settings a test may change between cycles: drift (DCO speed factor),
     tau_scale (TDC step factor), table, ck_stuck, counter_stuck, fine_dead, t_count,
     shift_ref() for a REF phase step, and for the next release of the divider
@@ -260,7 +350,10 @@ class Plant:
     """
 
     def __init__(self, table, seed=1, sigma_dco=0.0, sigma_ref=0.0, flicker_fm=0.0, f_noise_hz=1e9,
-                 t_release=0.3e-9, t_fb=0.25e-9, t_count=0.2e-9, t_meta=5e-12, duty=0.5):
+                 t_release=T_RELEASE, t_fb=None, t_count=None, t_meta=T_META, duty=0.5):
+        if table.timing is None:
+            raise TableError(f"{table.name}: the table carries no measured timing; run model/make_tables.py")
+        timing = table.timing
         self.table = table
         self.rng = np.random.default_rng(seed)
         self.sigma_dco = sigma_dco
@@ -270,9 +363,13 @@ class Plant:
         self.flicker_rng = np.random.default_rng([seed, FLICKER_STREAM])
         self.flicker_y = np.zeros(0)
         self.t_release = t_release
-        self.t_fb = t_fb
-        self.t_count = t_count
+        self.t_fb = timing["t_fb_s"] if t_fb is None else t_fb
+        self.t_count = timing["t_count_s"] if t_count is None else t_count
         self.t_meta = t_meta
+        self.t_lock = timing["lock_point_s"]
+        self.tau_lock = table.tau                 # the step at which t_lock was measured
+        self.flag = timing["stale_flag_s"]
+        self.flux = timing["flux_s"]
         self.duty = duty
         self.drift = 1.0
         self.tau_scale = 1.0
@@ -295,7 +392,6 @@ class Plant:
         self.inputs = (INVERTED_TAPS ^ 0, johnson(0), 0)
         self.first_fb_ahead = None            # next release only
         self.release_ppm = None               # next release only
-        self.stale = STALE.get(table.name, STALE["typ"])
         self.log = dict(t=[0.0], phi=[self.phi], f=[0.0], code=[0], fresh=[0], stale=[0],
                         flux=[0], fb_delay=[math.nan], count=[0])
 
@@ -303,6 +399,16 @@ class Plant:
     @property
     def tau(self):
         return self.table.tau * self.tau_scale
+
+    @property
+    def t_hold(self):
+        """FB's rise to the instant its word is held, as the line sees REF: 16 tau - t_lock."""
+        return (MID * self.tau_lock - self.t_lock) * self.tau_scale
+
+    @property
+    def lock_point(self):
+        """FB after REF where the code turns from 15 to 16, s."""
+        return MID * self.tau - self.t_hold
 
     def flicker(self, k):
         """Flicker FM's fractional frequency over REF period k (0 without flicker)."""
@@ -434,13 +540,13 @@ class Plant:
             if ready:
                 t_fb = ready[-1]
                 self.last_fb = t_fb
-                new = self.line_levels(t_fb)
-                old = self.line_levels(ready[-2]) if len(ready) > 1 else self.word
+                new = self.line_levels(t_fb + self.t_hold)
+                old = self.line_levels(ready[-2] + self.t_hold) if len(ready) > 1 else self.word
                 ahead = t1 - t_fb
-                stale = int(self.stale["flag"][0] <= ahead < self.stale["flag"][1])
-                if ahead < self.stale["flux"][0]:
+                stale = int(self.flag[0] <= ahead < self.flag[1])
+                if ahead < self.flux[0]:
                     word = old
-                elif ahead < self.stale["flux"][1]:
+                elif ahead < self.flux[1]:
                     flux = 1
                     moving = new ^ old
                     mask = int(sum(int(b) << i for i, b in enumerate(self.rng.integers(0, 2, NTAP))))
@@ -472,6 +578,6 @@ class Plant:
         """FB's delay after its REF rise, read at rise k, in taps from the lock point.
 
         The logic reads a tap boundary, e = (code - 16 + 1/2) tau/T_REF, so the
-        lock point is the 15/16 boundary, 16 tau after REF.
+        lock point is the 15/16 boundary, t_lock after REF.
         """
-        return self.log["fb_delay"][k] / self.tau - MID
+        return (self.log["fb_delay"][k] - self.lock_point) / self.tau

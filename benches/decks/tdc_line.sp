@@ -220,7 +220,9 @@ tran 0.1n $&tstop 0 50p uic
 * the solver's own time points: the stale and flux windows want their edges
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24) v(t25) v(t26) v(t27) v(t28) v(t29) v(t30) v(t31) v(c0) v(c1) v(c2) v(c3) v(c4) v(stale) v(ref) v(fb)
+* the counter's timing after the outputs: the read pulse rp, whose fall holds
+* the count, the clock, and the Johnson stages q0..q4 that it moves
+wrdata waves.txt v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24) v(t25) v(t26) v(t27) v(t28) v(t29) v(t30) v(t31) v(c0) v(c1) v(c2) v(c3) v(c4) v(stale) v(ref) v(fb) v(xtdc.rp) v(clk) v(xtdc.q0) v(xtdc.q1) v(xtdc.q2) v(xtdc.q3) v(xtdc.q4)
 .endc
 
 .end
