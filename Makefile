@@ -6,7 +6,7 @@ CORNER  ?= $(or $(DUMAQ_CORNER),typ)
 export PYTHONPATH := $(CURDIR)
 REQS    := build/requirements.stamp
 
-.PHONY: all check test signoff loop dco div-check phase-shares divm-check tdc-check model dco-noise dco-start dco-linearity iref-check behav cosim logic plant-tables clean
+.PHONY: all check test signoff loop dco div-check phase-shares divm-check tdc-check model dco-noise dco-start dco-linearity iref-check behav cosim logic plant-tables plant-timing clean
 
 all: check
 
@@ -138,9 +138,15 @@ iref-check:
 dco-noise:
 	DUMAQ_CORNER=$(CORNER) $(PYTHON) benches/dco_noise.py --plot doc/phase_noise.png
 
-# The plant's corner tables from the dco bench and the TDC's tap delay (about 12 to 14 min a corner, 2 cores)
+# The plant's corner tables from the dco bench, the phase-noise bench and the plant's timing
+# (about 18 min a corner at typ, 2 cores)
 plant-tables:
 	$(PYTHON) model/make_tables.py --jobs 2
+
+# The plant's timing alone: tau, the lock point, the stale and flux windows, the counter's sampling
+# instant and divm's FB latency, as the tables take them (about 7 min at typ, 2 cores)
+plant-timing:
+	DUMAQ_CORNER=$(CORNER) DUMAQ_JOBS=2 $(PYTHON) benches/plant_timing.py
 
 clean:
 	rm -rf build

@@ -16,8 +16,12 @@ to DUMAQ_JOBS side by side (4 unset), in one queue:
           the measured bands, and their ends from the measured curves' shape
           over the band index; the runs are repeated until every band they use
           is measured, so no figure rests on an estimate.
-  TDC     the tap delay tau and the lock point (the loop bench's decks).
-  div     div2's delay (benches/decks/ckbuf.sp) and divm's FB latency at M = 10.
+  TDC     the tap delay tau and the lock point (the loop bench's decks), the
+          stale flag's and the word's flux windows and the counter's sampling
+          instant (the TDC bench's line deck), for the plant's table
+          (benches/plant_timing.py, as model/make_tables.py measures them).
+  div     div2's delay (benches/decks/ckbuf.sp) and divm's FB latency at M = 10
+          (the plant's t_fb too).
   noise   the DCO's phase noise by source (impulse sensitivity and .noise,
           benches/dco_noise.py) at the band and fine code where the logic
           locks at M = 10 in a noiseless cold start around the plant; it runs
@@ -53,7 +57,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tb" / "logic"))   # the simulator's Python path is this process's
 
-from benches import dco, divm_check, div_check, loop, measure, spicerun  # noqa: E402
+from benches import dco, div_check, loop, measure, plant_timing, spicerun  # noqa: E402
 from model import loop as zloop  # noqa: E402
 from model import plant  # noqa: E402
 
@@ -181,7 +185,7 @@ class Survey:
                 emit(f"# band {b}: gain per LSB between the codes {FINE_CURVE[0]}, {FINE_CURVE[1]}, ..., "
                      f"{FINE_CURVE[-1]}, ppm: " + " ".join(f"{g:.1f}" for g in per_lsb))
 
-    def table(self, tau, name):
+    def table(self, tau, name, timing=None):
         """The plant's table: measured bands as measured, the others estimated (no run uses them)."""
         f_mid = self.estimate_mid()
         index = np.arange(BANDS)
@@ -192,15 +196,16 @@ class Survey:
             high = np.interp(index, bands, [self.curves[b][-1] / self.curves[b][mid] for b in bands])
         else:
             low, high = (np.full(BANDS, r) for r in SHAPE_GUESS)
-        return plant.Table(f_mid * low, f_mid, f_mid * high, tau, name)
+        return plant.Table(f_mid * low, f_mid, f_mid * high, tau, name,
+                           timing=None if timing is None else {k: f["value"] for k, f in timing.items()})
 
 
-def table_json(table, corner, survey):
+def table_json(table, corner, survey, timing):
     return {"corner": corner["name"], "process": corner["process"], "vdd": corner["vdd"],
-            "temp": corner["temp"], "made_by": "benches/model.py (this run's DCO codes and TDC step)",
+            "temp": corner["temp"], "made_by": "benches/model.py (this run's DCO codes, TDC and dividers)",
             "measured_mid_bands": sorted(survey.mid), "measured_curve_bands": sorted(survey.curves),
-            "tau_s": table.tau, "f_fine0_hz": table.f0.tolist(), "f_fine1024_hz": table.f_mid.tolist(),
-            "f_fine2047_hz": table.f_max.tolist()}
+            "tau_s": table.tau, "timing": timing, "f_fine0_hz": table.f0.tolist(),
+            "f_fine1024_hz": table.f_mid.tolist(), "f_fine2047_hz": table.f_max.tolist()}
 
 
 # ------------------------------------------------------------------------------
@@ -219,15 +224,6 @@ def div2_delay(folder, vdd):
     if len(delays) < 4:
         raise ModelError("fewer than four I edges after the settling window")
     return float(np.median(delays))
-
-
-def divm_latency(folder, vdd):
-    """divm's FB latency beyond M clocks at M = 10, from the divider bench's deck."""
-    table = divm_check.run_modulus(folder, vdd, divm_check.CLOCK_HZ.get(spicerun.corner()["name"], 600e6), 10)
-    errors, latency, _ = divm_check.figures(table, vdd, 10)
-    if errors or latency is None:
-        raise ModelError(f"divm at M = 10: {errors} count errors, latency {latency}")
-    return latency
 
 
 # ------------------------------------------------------------------------------
@@ -307,8 +303,8 @@ def logic_groups(queue, folder, table_path, noise, cases, groups):
     return [e for job in jobs for e in job.result()]
 
 
-def until_measured(queue, survey, tau, corner, folder, name, noise, cases, emit, urgent=None, on_final=None,
-                   groups=1, rounds=ROUNDS, stop=None):
+def until_measured(queue, survey, tau, timing, corner, folder, name, noise, cases, emit, urgent=None,
+                   on_final=None, groups=1, rounds=ROUNDS, stop=None):
     """The logic's runs, repeated until every band they ran in is measured; their entries.
 
     After each round the bands that the runs used and the survey lacks are
@@ -322,11 +318,10 @@ def until_measured(queue, survey, tau, corner, folder, name, noise, cases, emit,
     """
     told = set()
     for round_ in range(1, rounds + 1):
-        table = survey.table(tau, corner["name"])
-        # named for the corner: the plant takes that corner's stale window by the table's name
+        table = survey.table(tau, corner["name"], timing)
         path = folder / f"{name}{round_}" / f"{corner['name']}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(table_json(table, corner, survey), indent=1) + "\n")
+        path.write_text(json.dumps(table_json(table, corner, survey, timing), indent=1) + "\n")
         entries = logic_groups(queue, path.parent, path, noise, cases, groups)
         mids, curves, first, done = set(), set(), set(), True
         for e in entries:
@@ -351,6 +346,14 @@ def until_measured(queue, survey, tau, corner, folder, name, noise, cases, emit,
     raise ModelError(f"{name}: the runs still used unmeasured bands after {rounds} rounds")
 
 
+def relock_time(entry):
+    """A hop's relock, us: the later of LOCK asserted again and the last 1 us count off by over
+    100 ppm (the case's relock_us), as a start-up takes the later of its two; None if either is missing."""
+    if entry.get("lock_us") is None or entry.get("relock_us") is None:
+        return None
+    return max(entry["lock_us"], entry["relock_us"])
+
+
 def report_runs(entries, emit):
     """Each start-up's and hop's figure and failures; (starts, hops, failed names)."""
     starts = [e for e in entries if e["kind"] == "start"]
@@ -364,7 +367,7 @@ def report_runs(entries, emit):
         if e["kind"] == "start":
             text = f"{us(e.get('startup_us'))} (lock {us(e.get('lock_us'))}, count {us(e.get('count_us'))})"
         else:
-            text = f"{us(e.get('relock_us'))} (lock {us(e.get('lock_us'))})"
+            text = f"{us(relock_time(e))} (lock {us(e.get('lock_us'))}, count {us(e.get('relock_us'))})"
         emit(f"# {e['name']}: {text}{'; ' + '; '.join(e['failures']) if e['failures'] else ''}")
     failed = [e["name"] for e in entries if e["failures"]]
     emit(f"logic_run_failures = {len(failed)}")
@@ -406,18 +409,26 @@ def bench(emit, queue):
     emit("# REF: 1 ps rms an edge, white, in the jitter, start-up and relock: an assumption of the system, "
          "not a simulation")
 
-    # the TDC, the dividers and the band ends side by side
-    tau_job = queue.submit("blocks", loop.tap_delay, folder / "tau")
+    # the TDC, the dividers and the band ends side by side; the TDC's line run, the longest, first
+    line_job = queue.submit("blocks", plant_timing.tdc_line, folder / "tdc")
+    step_job = queue.submit("blocks", plant_timing.tdc_step, folder / "step", vdd)
     survey = Survey(queue, folder / "dco", vdd)
     ends = survey.ends()
     div2_job = queue.submit("blocks", div2_delay, folder / "div2", vdd)
-    divm_job = queue.submit("blocks", divm_latency, folder / "divm", vdd)
+    divm_job = queue.submit("blocks", plant_timing.divm_latency, folder / "divm", vdd)
     survey.mid.update({b: job.result() for b, job in ends.items()})
     emit(f"dco_band0_mid_mhz = {survey.mid[0] / 1e6:.2f}")
     emit(f"dco_band63_mid_mhz = {survey.mid[BANDS - 1] / 1e6:.2f}")
-    tau, center = tau_job.result()
+    tau, center = step_job.result()
     emit(f"tau_ps = {tau * 1e12:.2f}")
     emit(f"lock_point_ps = {center * 1e12:.1f}")
+    # the plant's timing, as the committed tables take it (benches/plant_timing.py)
+    _, timing = plant_timing.assemble(tau, center, line_job.result(), divm_job.result())
+    for key in plant.TIMING_FIELDS:
+        value = timing[key]["value"]
+        text = "..".join(f"{v * 1e12:.0f}" for v in value) if isinstance(value, list) else f"{value * 1e12:.1f}"
+        emit(f"# plant {key[:-2]}: {text} ps ({timing[key]['made_by']})")
+    emit(f"minutes_timing = {(time.time() - start) / 60:.2f}")
 
     # the noiseless cold start at M = 10 until every code it uses is measured; the DCO's noise
     # at its lock starts as soon as it stands
@@ -435,7 +446,7 @@ def bench(emit, queue):
                                         entry["fine"], noise_lines.append)
 
     quiet = dict(sigma_dco=0.0, flicker_fm=0.0, f_noise_hz=1e9, sigma_ref=0.0)
-    until_measured(queue, survey, tau, corner, folder, "code_m10", quiet, ["model_start_m10"], emit,
+    until_measured(queue, survey, tau, timing, corner, folder, "code_m10", quiet, ["model_start_m10"], emit,
                    on_final=final)
     if "job" not in noise_job:
         raise ModelError("the noiseless cold start at M = 10 never stood on measured codes")
@@ -445,7 +456,7 @@ def bench(emit, queue):
     emit(f"noise_fine = {first['fine']}")
     emit(f"minutes_code = {(time.time() - start) / 60:.2f}")
     # while the noise is simulated: the noisy runs at a guess of it, for the bands they will use
-    until_measured(queue, survey, tau, corner, folder, "guess", GUESS_NOISE, START_CASES + HOP_CASES,
+    until_measured(queue, survey, tau, timing, corner, folder, "guess", GUESS_NOISE, START_CASES + HOP_CASES,
                    emit, groups=JOBS, stop=noise_job["job"].done)
 
     d2 = div2_job.result()
@@ -504,8 +515,8 @@ def bench(emit, queue):
     # start-up and relock through the RTL, with the DCO's white and flicker FM
     t0 = time.time()
     noisy = dict(sigma_dco=sigma_dco, flicker_fm=noise["flicker_fm"], f_noise_hz=f_osc, sigma_ref=SIGMA_REF)
-    entries, _ = until_measured(queue, survey, tau, corner, folder, "logic", noisy, START_CASES + HOP_CASES,
-                                emit, groups=JOBS)
+    entries, _ = until_measured(queue, survey, tau, timing, corner, folder, "logic", noisy,
+                                START_CASES + HOP_CASES, emit, groups=JOBS)
     starts, hops, failed = report_runs(entries, emit)
     for e in sorted(starts, key=lambda e: e["m"]):
         if "band" in e:
@@ -513,15 +524,18 @@ def bench(emit, queue):
     if failed:
         emit(f"# start-up or relock cases that failed: {', '.join(failed)}")
     startup = [e.get("startup_us") for e in starts]
-    relock = [e.get("relock_us") for e in hops]
+    relock = [relock_time(e) for e in hops]
     if None not in startup:
         emit(f"startup_us = {max(startup):.3f}")
         emit(f"startup_lock_us = {max(e['lock_us'] for e in starts):.3f}")
         emit(f"startup_count_us = {max(e['count_us'] for e in starts):.3f}")
     if None not in relock:
         emit(f"relock_us = {max(relock):.3f}")
+        emit(f"relock_lock_us = {max(e['lock_us'] for e in hops):.3f}")
+        emit(f"relock_count_us = {max(e['relock_us'] for e in hops):.3f}")
     emit("# startup_us: the later of LOCK and the last 1 us count of the output's cycles off its target by over "
-         "100 ppm; relock_us: from the write of M until every later 1 us count is within 100 ppm")
+         "100 ppm; relock_us: from the write of M, the later of LOCK asserted again and the last 1 us count "
+         "off M1's target by over 100 ppm")
     emit(f"minutes_logic = {(time.time() - t0) / 60:.2f}")
 
     # NORM as the logic stored it, against the exact tau/T_REF
@@ -530,7 +544,7 @@ def bench(emit, queue):
         if e.get("norm") is not None:
             emit(f"# NORM stored at M = {e['m']}: {e['norm']} against tau/T_REF {exact:.1f} "
                  f"({(e['norm'] / exact - 1) * 100:+.2f} %)")
-    table = survey.table(tau, corner["name"])
+    table = survey.table(tau, corner["name"], timing)
     report_gains(entries, table, emit)
     states = lock_states([first] + entries)
     norms = [s["norm"] for s in states]
@@ -590,7 +604,7 @@ def main():
     try:
         bench(lambda line: print(line, flush=True), queue)
     except (ModelError, measure.MeasureError, spicerun.SimulationError, loop.LoopError,
-            plant.TableError) as err:
+            plant.TableError, plant_timing.TimingError) as err:
         print(f"model bench failed: {err}", file=sys.stderr)
         return 1
     finally:

@@ -88,6 +88,11 @@ MEASURED_FIELDS = ("tau_s", "f_fine0_hz", "f_fine1024_hz", "f_fine2047_hz", "dco
 # plant's seed, so that white-FM-only runs keep their random draws
 FLICKER_BLOCK = 1 << 16
 FLICKER_STREAM = 1
+# The samplers' coin (an I rise inside the counter's aperture, the bits of a word
+# in flux) draws from a stream of its own too: how often it is thrown depends on
+# where the edges fall, so on the same stream it would shift every later draw of
+# the DCO's and REF's noise whenever the flicker moved an edge across an aperture
+COIN_STREAM = 2
 NOISE_FIELDS = ("white_fm", "flicker_fm", "f_osc_hz")
 
 
@@ -263,8 +268,10 @@ def check_sources(corner, root=ROOT, path=None):
     if not timing or any(key not in timing for key in TIMING_FIELDS):
         raise TableError(f"{corner} table carries no measured timing ({', '.join(TIMING_FIELDS)}); "
                          f"run model/make_tables.py")
-    for key, figure in [(key, timing[key]) for key in TIMING_FIELDS] + [("tau_s", dict(sources=data.get("tau_sources")))]:
-        if not figure.get("sources"):
+    figures = {key: timing[key].get("sources") for key in TIMING_FIELDS}
+    figures["tau_s"] = data.get("tau_sources")
+    for key, sources in figures.items():
+        if not sources:
             raise TableError(f"{corner} table: {key} names no decks or netlists")
     for name, sha1 in sorted(recorded_sources(data).items()):
         source = Path(root) / name
@@ -361,6 +368,7 @@ class Plant:
         self.flicker_fm = flicker_fm
         self.f_noise_hz = f_noise_hz
         self.flicker_rng = np.random.default_rng([seed, FLICKER_STREAM])
+        self.coin_rng = np.random.default_rng([seed, COIN_STREAM])
         self.flicker_y = np.zeros(0)
         self.t_release = t_release
         self.t_fb = timing["t_fb_s"] if t_fb is None else t_fb
@@ -510,7 +518,7 @@ class Plant:
         if edges:
             near = min(edges, key=lambda e: abs(e - t_s))
             # an I rise inside the sampler's aperture is caught or missed at random
-            if abs(near - t_s) < self.t_meta and self.rng.random() < 0.5:
+            if abs(near - t_s) < self.t_meta and self.coin_rng.random() < 0.5:
                 count += -1 if near <= t_s else 1
         if not self.counter_stuck:
             self.count_sample = count
@@ -549,7 +557,7 @@ class Plant:
                 elif ahead < self.flux[1]:
                     flux = 1
                     moving = new ^ old
-                    mask = int(sum(int(b) << i for i, b in enumerate(self.rng.integers(0, 2, NTAP))))
+                    mask = int(sum(int(b) << i for i, b in enumerate(self.coin_rng.integers(0, 2, NTAP))))
                     word = (old & ~moving) | (new & moving & mask) | (old & moving & ~mask)
                 else:
                     word = new

@@ -6,9 +6,10 @@
 fixed seed, and prints each case's result and figure, failures = N and
 minutes. Failed cases are counted; the run itself fails (non-zero exit) only
 when it cannot run: a missing table, a table without the DCO's noise, a table
-whose recorded netlist hashes differ from analog/ as it stands (it would judge
-the logic on blocks that are no longer there), a build error, a crash, or no
-case run.
+whose recorded netlist or deck hashes differ from the files as they stand (it
+would judge the logic on blocks that are no longer there) or whose figures
+differ from those its runs wrote (model/plant.py, check_sources), a build
+error, a crash, or no case run.
 
     python3 tb/logic_bench.py [--out DIR] [--case NAME ...]
 """
@@ -49,7 +50,7 @@ def main():
     folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    # tables: each made on the netlists as they stand, with the DCO's measured noise
+    # tables: each made on the netlists and decks as they stand, with the DCO's measured noise and timing
     for corner in CORNERS:
         try:
             plant.noise_settings(plant.load_table(corner))

@@ -12,17 +12,32 @@ from model import plant
 
 F_DCO = 1e9                     # band 0 at mid-scale in the flat table
 TAU = 50e-12
+LOCK = 0.37e-9                  # the flat table's lock point: 7.4 taps after REF, as the line reads
+# the flat table's timing, of the measured tables' size; the lock point is not 16 taps
+TIMING = dict(lock_point_s=LOCK, stale_flag_s=(0.2e-9, 2.9e-9), flux_s=(0.33e-9, 1.0e-9),
+              t_count_s=0.36e-9, t_fb_s=0.25e-9)
 
 
 def flat_table(tau=TAU):
     """Band b: 0.95, 1.00 and 1.05 GHz at fine 0, 1024, 2047, times 1.01^b."""
     scale = 1.01 ** np.arange(plant.BANDS)
-    return plant.Table(0.95 * F_DCO * scale, F_DCO * scale, 1.05 * F_DCO * scale, tau, "flat")
+    return plant.Table(0.95 * F_DCO * scale, F_DCO * scale, 1.05 * F_DCO * scale, tau, "flat", timing=TIMING)
 
 
 def table_dict(table):
     return dict(f_fine0_hz=list(table.f0), f_fine1024_hz=list(table.f_mid),
-                f_fine2047_hz=list(table.f_max), tau_s=table.tau)
+                f_fine2047_hz=list(table.f_max), tau_s=table.tau,
+                timing={key: dict(value=value) for key, value in table.timing.items()})
+
+
+def past_lock(taps):
+    """FB's delay after REF, taps past the lock point (the 15/16 boundary)."""
+    return LOCK + taps * TAU
+
+
+def code_at(p, delay, t_ref=20e-9):
+    """The code of FB's word, FB delay after a REF rise at t_ref."""
+    return plant.tdc_code(p.line_levels(t_ref + delay + p.t_hold) ^ plant.INVERTED_TAPS)
 
 
 def running(m=10, cycles=40, ahead=None, **kw):
@@ -88,19 +103,32 @@ def test_counter_is_read_one_cycle_late():
 
 
 def test_tdc_code_for_a_known_delay():
+    # the code turns from 15 to 16 at the lock point, each code a tap wide about it
     p = plant.Plant(flat_table(), seed=3)
     p.ref = [0.0, 20e-9]
-    for d_taps, code in ((16.3, 16), (0.5, 0), (3.99, 3), (31.2, 31), (40.0, 32)):
-        th = p.line_levels(20e-9 + d_taps * TAU) ^ plant.INVERTED_TAPS
-        assert plant.tdc_code(th) == code
-    # FB leading REF reads 0: the line still carries REF's low half
-    th = p.line_levels(20e-9 - 0.2e-9) ^ plant.INVERTED_TAPS
-    assert plant.tdc_code(th) == 0
+    assert p.lock_point == pytest.approx(LOCK)
+    assert p.t_hold == pytest.approx(16 * TAU - LOCK)
+    for taps, code in ((0.3, 16), (-0.01, 15), (-0.7, 15), (-12.99, 3), (-15.5, 0), (15.2, 31), (24.0, 32)):
+        assert code_at(p, past_lock(taps)) == code
+    # FB a little before REF still reads REF's edge in the line: the samplers hold it t_hold after FB
+    assert code_at(p, -0.1e-9) == math.floor((16 * TAU - LOCK - 0.1e-9) / TAU) > 0
+    # FB further before REF than t_hold reads 0: the line still carries REF's low half
+    assert code_at(p, -(16 * TAU - LOCK) - 0.1e-9) == 0
+
+
+def test_tau_scale_moves_the_lock_point_with_the_line():
+    # every delay of the line scales with tau: the lock point with it
+    p = plant.Plant(flat_table(), seed=3)
+    p.ref = [0.0, 20e-9]
+    p.tau_scale = 1.2
+    assert p.lock_point == pytest.approx(1.2 * LOCK)
+    assert code_at(p, 1.2 * LOCK + 0.3 * 1.2 * TAU) == 16
+    assert code_at(p, 1.2 * LOCK - 0.3 * 1.2 * TAU) == 15
 
 
 def test_tdc_code_in_the_loop():
-    # first FB 16.3 taps after a REF rise, DCO exactly 2 M f_REF: code 16 at every read after it
-    p, reads = running(cycles=12, ahead=-16.3 * TAU)
+    # first FB 0.3 taps past the lock point, DCO exactly 2 M f_REF: code 16 at every read after it
+    p, reads = running(cycles=12, ahead=-past_lock(0.3))
     codes = [plant.tdc_code(th) for th, _, _ in reads[4:]]
     assert codes == [16] * len(codes)
     assert not any(s for _, _, s in reads)
@@ -127,45 +155,53 @@ def test_first_fb_after_release():
 
 
 def test_stale_window():
-    # FB 0.6 ns before the read: stale; 16.3 taps after REF: not stale
+    # FB 0.6 ns before the read: stale; 0.3 taps past the lock point: not stale
     p, reads = running(cycles=8, ahead=0.6e-9)
     assert any(s for _, _, s in reads[2:4])
-    p, reads = running(cycles=8, ahead=-16.3 * TAU)
+    p, reads = running(cycles=8, ahead=-past_lock(0.3))
     assert not any(s for _, _, s in reads)
 
 
-@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
-def test_flux_lies_inside_the_flag(corner):
-    w = plant.STALE[corner]
-    assert w["flag"][0] < w["flux"][0] < w["flux"][1] < w["flag"][1]
-
-
 def read_after_step(ahead):
-    """Locked 16.3 taps late, then REF moved so that the next FB comes ahead before it."""
-    p, reads = running(cycles=8, ahead=-16.3 * TAU)
+    """Locked 0.3 taps past the lock point, then REF moved so that the next FB comes ahead before it."""
+    p, reads = running(cycles=8, ahead=-past_lock(0.3))
     assert plant.tdc_code(reads[-1][0]) == 16
-    p.shift_ref(16.3 * TAU + ahead)
+    p.shift_ref(past_lock(0.3) + ahead)
     th, _, stale = p.step(1, 0, plant.FINE_MID, 10, 0, 0)
     return p, plant.tdc_code(th), stale, p.log["flux"][-1]
 
 
 def test_read_before_the_flux_takes_the_word_before():
-    _, code, stale, flux = read_after_step(0.5 * plant.STALE["typ"]["flag"][0])
+    _, code, stale, flux = read_after_step(0.5 * TIMING["stale_flag_s"][0])
     assert (code, stale, flux) == (16, 0, 0)
 
 
 def test_read_in_the_flux_is_stale():
-    w = plant.STALE["typ"]["flux"]
+    w = TIMING["flux_s"]
     _, _, stale, flux = read_after_step(0.5 * (w[0] + w[1]))
     assert (stale, flux) == (1, 1)
 
 
 def test_read_after_the_flux_is_code_zero():
-    w = plant.STALE["typ"]
-    _, code, stale, flux = read_after_step(0.5 * (w["flux"][1] + w["flag"][1]))
+    # FB 1.95 ns before the read: its samplers held the line at REF's low half
+    _, code, stale, flux = read_after_step(0.5 * (TIMING["flux_s"][1] + TIMING["stale_flag_s"][1]))
     assert (code, stale, flux) == (0, 1, 0)
-    _, code, stale, flux = read_after_step(w["flag"][1] + 1e-9)
+    _, code, stale, flux = read_after_step(TIMING["stale_flag_s"][1] + 1e-9)
     assert (code, stale, flux) == (0, 0, 0)
+
+
+def test_fb_ahead_of_ref_by_less_than_the_hold_reads_ref_edge():
+    # FB 0.1 ns before the read, before its flux: the read takes the word before; the next read takes
+    # FB's word, which holds REF's edge t_hold - 0.1 ns down the line
+    p, code, stale, flux = read_after_step(0.1e-9)
+    assert (code, stale, flux) == (16, 0, 0)
+    th, _, _ = p.step(1, 0, plant.FINE_MID, 10, 0, 0)
+    assert plant.tdc_code(th) == math.floor((16 * TAU - LOCK - 0.1e-9) / TAU)
+
+
+def test_phase_taps_counts_from_the_lock_point():
+    p, _ = running(cycles=12, ahead=-past_lock(0.3))
+    assert p.phase_taps(len(p.log["fb_delay"]) - 1) == pytest.approx(0.3, abs=1e-6)
 
 
 def test_divider_held_gives_no_fb():
@@ -241,16 +277,38 @@ def test_committed_tables_load_and_name_their_run():
 
 @pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
 def test_committed_tables_match_the_analog_netlists(corner):
-    # a table is the DCO, TDC, reference and clock buffer it was simulated on:
-    # an analog change leaves the logic bench judging the old blocks until
-    # make plant-tables is run again
+    # a table is the DCO, TDC, dividers, reference and clock buffer it was simulated on, through
+    # the decks that measured it: a change to any of them leaves the logic bench judging the old
+    # blocks until make plant-tables is run again
     data = json.loads((plant.TABLES / f"{corner}.json").read_text())
-    analog = plant.TABLES.parent.parent / "analog"
-    assert data["analog_changed_since_commit"] == []
+    assert data["sources_changed_since_commit"] == []
     assert data["analog_sha1"], "the table names no netlists"
-    for name, sha1 in data["analog_sha1"].items():
-        now = hashlib.sha1((analog / name).read_bytes()).hexdigest()
-        assert now == sha1, f"{corner} table: analog/{name} changed since the table was made"
+    for name, sha1 in plant.recorded_sources(data).items():
+        now = hashlib.sha1((plant.ROOT / name).read_bytes()).hexdigest()
+        assert now == sha1, f"{corner} table: {name} changed since the table was made"
+    plant.check_sources(corner)
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
+def test_committed_tables_carry_measured_timing(corner):
+    # each figure names the decks and netlists that made it; the lock point is the loop bench's
+    # vernier, about seven taps after REF (design review N-8), not the sixteen of a line without delays
+    data = json.loads((plant.TABLES / f"{corner}.json").read_text())
+    timing = data["timing"]
+    assert set(timing) == set(plant.TIMING_FIELDS)
+    for key, figure in timing.items():
+        assert figure["sources"] and figure["made_by"], key
+        assert all(name.startswith(("analog/", "benches/decks/")) for name in figure["sources"]), key
+    assert "benches/decks/loop_code.sp" in timing["lock_point_s"]["sources"]
+    assert "benches/decks/tdc_line.sp" in timing["stale_flag_s"]["sources"]
+    assert "benches/decks/divm.sp" in timing["t_fb_s"]["sources"]
+    t = plant.load_table(corner)
+    assert 4 < t.timing["lock_point_s"] / t.tau < 12
+    flag, flux = t.timing["stale_flag_s"], t.timing["flux_s"]
+    assert flag[0] < flux[0] < flux[1] < flag[1]
+    assert 0 < t.timing["t_fb_s"] < 1e-9 and 0 < t.timing["t_count_s"] < 1e-9
+    p = plant.Plant(t)
+    assert p.lock_point == pytest.approx(t.timing["lock_point_s"])
 
 
 def test_committed_tables_carry_the_dco_noise():
@@ -264,19 +322,86 @@ def test_committed_tables_carry_the_dco_noise():
         assert 1e-12 < kw["sigma_dco"] < 20e-12
 
 
+def copied_root(tmp_path):
+    """analog/ and benches/decks/ copied under tmp_path, as a root for check_sources."""
+    for folder in ("analog", "benches/decks"):
+        (tmp_path / folder).mkdir(parents=True)
+        for f in (plant.ROOT / folder).iterdir():
+            if f.is_file():
+                (tmp_path / folder / f.name).write_bytes(f.read_bytes())
+    return tmp_path
+
+
 def test_sources_check_sees_a_changed_netlist(tmp_path):
-    analog = plant.TABLES.parent.parent / "analog"
-    copy = tmp_path / "analog"
-    copy.mkdir()
-    for f in analog.glob("*.spice"):
-        (copy / f.name).write_bytes(f.read_bytes())
-    plant.check_sources("typ", copy)
-    (copy / "dco.spice").write_text((copy / "dco.spice").read_text() + "* one more line\n")
+    root = copied_root(tmp_path)
+    plant.check_sources("typ", root)
+    (root / "analog" / "dco.spice").write_text((root / "analog" / "dco.spice").read_text() + "* one more line\n")
     with pytest.raises(plant.TableError, match="dco.spice"):
-        plant.check_sources("typ", copy)
-    (copy / "tdc.spice").unlink()
+        plant.check_sources("typ", root)
+    (root / "analog" / "tdc.spice").unlink()
     with pytest.raises(plant.TableError):
-        plant.check_sources("slow", copy)
+        plant.check_sources("slow", root)
+
+
+@pytest.mark.parametrize("name", ["benches/decks/tdc_line.sp", "benches/decks/loop_code.sp",
+                                  "benches/decks/divm.sp", "analog/divm.spice"])
+def test_sources_check_sees_a_changed_timing_source(tmp_path, name):
+    # a deck or netlist that made a window, a latency or the lock point, changed
+    root = copied_root(tmp_path)
+    plant.check_sources("fast", root)
+    (root / name).write_text((root / name).read_text() + "* one more line\n")
+    with pytest.raises(plant.TableError, match=name):
+        plant.check_sources("fast", root)
+
+
+@pytest.mark.parametrize("key", ["stale_flag_s", "flux_s", "lock_point_s", "t_count_s", "t_fb_s"])
+def test_a_changed_window_fails_the_hash_check(tmp_path, key):
+    # a figure typed into the table after its run, the sources as they were
+    data = json.loads((plant.TABLES / "typ.json").read_text())
+    value = data["timing"][key]["value"]
+    data["timing"][key]["value"] = [v * 1.1 for v in value] if isinstance(value, list) else value * 1.1
+    path = tmp_path / "typ.json"
+    path.write_text(json.dumps(data, indent=1))
+    plant.load_table(path)                       # still a table a plant can run on
+    with pytest.raises(plant.TableError, match="measured_sha1"):
+        plant.check_sources("typ", path=path)
+
+
+@pytest.mark.parametrize("drop", ["timing", "sources", "tau_sources", "changed"])
+def test_a_table_without_its_timing_record_fails(tmp_path, drop):
+    data = json.loads((plant.TABLES / "typ.json").read_text())
+    if drop == "timing":
+        del data["timing"]
+    elif drop == "sources":
+        data["timing"]["flux_s"]["sources"] = {}
+    elif drop == "tau_sources":
+        del data["tau_sources"]
+    else:
+        del data["sources_changed_since_commit"]
+    data["measured_sha1"] = plant.measured_digest(data)
+    path = tmp_path / "typ.json"
+    path.write_text(json.dumps(data, indent=1))
+    with pytest.raises(plant.TableError):
+        plant.check_sources("typ", path=path)
+
+
+def test_a_plant_needs_measured_timing():
+    scale = 1.01 ** np.arange(plant.BANDS)
+    table = plant.Table(0.95 * F_DCO * scale, F_DCO * scale, 1.05 * F_DCO * scale, TAU, "untimed")
+    with pytest.raises(plant.TableError, match="timing"):
+        plant.Plant(table)
+    # a table made from a timed one keeps its timing
+    assert flat_table().scaled(0.5).timing == flat_table().timing
+
+
+@pytest.mark.parametrize("bad", [dict(flux_s=(0.5e-9, 0.4e-9)), dict(lock_point_s=40 * TAU),
+                                 dict(t_fb_s=-1e-10), dict(stale_flag_s=0.2e-9), dict(t_count_s=float("nan"))])
+def test_garbled_timing_fails(bad):
+    data = table_dict(flat_table())
+    for key, value in bad.items():
+        data["timing"][key] = dict(value=value)
+    with pytest.raises(plant.TableError):
+        plant.load_table(data)
 
 
 def test_a_table_without_noise_gives_the_plant_none():
@@ -351,10 +476,13 @@ def test_i_tap_at_the_dco_rate_is_caught(monkeypatch):
 
 
 def test_tau_off_by_two_is_caught():
+    # three taps past the lock point read code 19, or 17 on a line of twice the step
+    p = plant.Plant(flat_table(), seed=3)
+    p.ref = [0.0, 20e-9]
+    assert code_at(p, past_lock(3.3)) == 19
     p = plant.Plant(flat_table(tau=2 * TAU), seed=3)
     p.ref = [0.0, 20e-9]
-    th = p.line_levels(20e-9 + 16.3 * TAU) ^ plant.INVERTED_TAPS
-    assert plant.tdc_code(th) != 16
+    assert code_at(p, past_lock(3.3)) != 19
 
 
 # ------------------------------------------------------------------------------

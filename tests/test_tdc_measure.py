@@ -208,3 +208,36 @@ def test_flux_window_spans_the_first_move_to_the_last_settling():
     assert first == pytest.approx(2.1)
     assert last == pytest.approx(6.6)
     assert flux_window(t, np.stack([a * 0, b * 0], axis=1), [0, 0], [0, 0], 0.0, 9.0, VDD) is None
+
+
+# the counter's sampling instant (the plant's t_count)
+def counter_waves(read_close, counter_cq, vdd=1.2):
+    """REF, rp, clk and q0..q4 as the line deck writes them after the 32 taps and c0..c4, stale."""
+    time = np.arange(0.0, 60e-9, 2e-12)
+    table = np.zeros((time.size, TAPS + 15))
+    ramp = lambda t0: np.clip((time - t0) / 40e-12, 0.0, 1.0) * vdd  # noqa: E731
+    refs = [2e-9 + 20e-9 * k for k in range(3)]
+    table[:, TAPS + 6] = sum(ramp(r) - ramp(r + 10e-9) for r in refs)          # REF, 10 ns high
+    table[:, TAPS + 8] = sum(ramp(r) - ramp(r + read_close) for r in refs)     # rp falls read_close after REF
+    clks = [1.5e-9 + 2e-9 * k for k in range(29)]
+    table[:, TAPS + 9] = sum(ramp(c) - ramp(c + 1e-9) for c in clks)          # clk at 500 MHz
+    for k, c in enumerate(clks):                                              # one stage moves a clk rise
+        stage = TAPS + 10 + k % 5
+        table[:, stage] = np.abs(table[:, stage] - (ramp(c + counter_cq) - ramp(60e-9)))
+    return time, table, [r + 20e-12 for r in refs]
+
+
+def test_counter_timing_reads_the_read_pulse_and_the_stages():
+    from benches.tdc_check import counter_timing
+    time, table, refs = counter_waves(0.41e-9, 48e-12)
+    close, cq = counter_timing(time, table, 1.2, refs, 2e-9)
+    assert close == pytest.approx(0.41e-9, abs=3e-12)
+    assert cq == pytest.approx(48e-12, abs=3e-12)
+
+
+def test_counter_timing_without_a_read_pulse_fails():
+    from benches.tdc_check import counter_timing
+    time, table, refs = counter_waves(0.41e-9, 48e-12)
+    table[:, TAPS + 8] = 0.0
+    with pytest.raises(SystemExit):
+        counter_timing(time, table, 1.2, refs, 2e-9)
