@@ -348,6 +348,10 @@ class Plant:
     swap the table's frequencies later; the blocks' timing stays); t_count and
     t_fb given here replace the table's.
 
+    log holds a value a REF rise: among them fb_delay, the latest FB's delay
+    after its REF rise, and word_fb_delay, that of the FB whose word the read
+    carries (the FB before it when the latest came too close to the read).
+
     Live settings a test may change between cycles: drift (DCO speed factor),
     tau_scale (TDC step factor), table, ck_stuck, counter_stuck, fine_dead, t_count,
     shift_ref() for a REF phase step, and for the next release of the divider
@@ -396,12 +400,13 @@ class Plant:
         self.fb_times = []                    # every FB rise
         self.last_fb = None
         self.word = 0                         # sampled line levels (before polarity)
+        self.word_fb = None                   # the FB rise that made it (None: none yet, or CK's)
         self.count_sample = 0
         self.inputs = (INVERTED_TAPS ^ 0, johnson(0), 0)
         self.first_fb_ahead = None            # next release only
         self.release_ppm = None               # next release only
         self.log = dict(t=[0.0], phi=[self.phi], f=[0.0], code=[0], fresh=[0], stale=[0],
-                        flux=[0], fb_delay=[math.nan], count=[0])
+                        flux=[0], fb_delay=[math.nan], word_fb_delay=[math.nan], count=[0])
 
     # --------------------------------------------------------------------------
     @property
@@ -537,23 +542,26 @@ class Plant:
                 phases = np.array([phase_at(t_fall - d) for d in taps])
                 levels = ((phases % 1.0) < self.duty).astype(int)
             self.word = int(sum(int(b) << i for i, b in enumerate(levels)))
-            word = self.word
+            self.word_fb = None
+            word, word_fb = self.word, None
             fb_delay = math.nan
             self.fb = [x for x in self.fb if x >= t1]
         else:
             ready = [x for x in self.fb if x < t1]
             self.fb = [x for x in self.fb if x >= t1]
-            word = self.word
+            word, word_fb = self.word, self.word_fb
             fb_delay = math.nan
             if ready:
                 t_fb = ready[-1]
                 self.last_fb = t_fb
                 new = self.line_levels(t_fb + self.t_hold)
                 old = self.line_levels(ready[-2] + self.t_hold) if len(ready) > 1 else self.word
+                old_fb = ready[-2] if len(ready) > 1 else self.word_fb
                 ahead = t1 - t_fb
                 stale = int(self.flag[0] <= ahead < self.flag[1])
+                word_fb = t_fb
                 if ahead < self.flux[0]:
-                    word = old
+                    word, word_fb = old, old_fb
                 elif ahead < self.flux[1]:
                     flux = 1
                     moving = new ^ old
@@ -561,9 +569,8 @@ class Plant:
                     word = (old & ~moving) | (new & moving & mask) | (old & moving & ~mask)
                 else:
                     word = new
-                self.word = new
-                j = np.searchsorted(self.ref, t_fb, side="right") - 1
-                fb_delay = t_fb - self.ref[j]
+                self.word, self.word_fb = new, t_fb
+                fb_delay = self.delay_after_ref(t_fb)
         th = word ^ INVERTED_TAPS
         self.inputs = (th, johnson(self.count_sample), stale)
 
@@ -572,9 +579,14 @@ class Plant:
         fresh = tdc_code(self.word ^ INVERTED_TAPS)
         for key, value in (("t", t1), ("phi", phi1), ("f", f), ("code", tdc_code(th)), ("fresh", fresh),
                            ("stale", stale), ("flux", flux), ("fb_delay", fb_delay),
+                           ("word_fb_delay", math.nan if word_fb is None else self.delay_after_ref(word_fb)),
                            ("count", self.count_sample)):
             self.log[key].append(value)
         return self.inputs
+
+    def delay_after_ref(self, t):
+        """t after the last REF rise before it, s."""
+        return t - self.ref[np.searchsorted(self.ref, t, side="right") - 1]
 
     # --------------------------------------------------------------------------
     def mean_frequency(self, k0, k1):

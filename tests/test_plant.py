@@ -195,8 +195,10 @@ def test_fb_ahead_of_ref_by_less_than_the_hold_reads_ref_edge():
     # FB's word, which holds REF's edge t_hold - 0.1 ns down the line
     p, code, stale, flux = read_after_step(0.1e-9)
     assert (code, stale, flux) == (16, 0, 0)
+    assert p.log["word_fb_delay"][-1] == pytest.approx(past_lock(0.3))      # the word of the FB before
     th, _, _ = p.step(1, 0, plant.FINE_MID, 10, 0, 0)
     assert plant.tdc_code(th) == math.floor((16 * TAU - LOCK - 0.1e-9) / TAU)
+    assert p.log["word_fb_delay"][-1] > plant.T_REF / 2                        # the late FB's own
 
 
 def test_phase_taps_counts_from_the_lock_point():
