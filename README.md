@@ -271,8 +271,12 @@ takes the bands that no run used from the band model through bands 0 and 63, cor
 bands and interpolated over the band index, and their ends from the measured curves' shape; each run
 records the bands it used, and the runs are repeated until every one of them is measured, so no figure
 rests on an estimated band (a run's band search is fixed once its mid-scale bands are measured, so a curve
-is measured only then). The bench also measures the TDC step and lock point (the loop bench's decks),
-div2's delay (benches/decks/ckbuf.sp) and divm's latency (benches/decks/divm.sp), and the DCO's phase
+is measured only then). The bench also measures the TDC step and lock point (the loop bench's tap-delay
+deck and its vernier of FB delays), the stale flag's and the word's flux windows and the counter's sampling
+instant (the TDC bench's line deck, `benches/tdc_check.py --timing`), div2's delay
+(benches/decks/ckbuf.sp) and divm's latency (benches/decks/divm.sp): the plant's timing, which its own
+table carries to the logic's runs (benches/plant_timing.py, as model/make_tables.py measures it for the
+committed tables; the logic's runs wait for the TDC's line deck, the longest of them), and the DCO's phase
 noise by source (benches/dco_noise.py: the ring's impulse sensitivity function from 40 charge kicks in
 one transient, and `.noise` of the ring's devices at twelve points of the cycle and of the bias;
 doc/phase_noise.md) at the band and fine code where the logic locks at M = 10 in a noiseless cold start
@@ -287,7 +291,8 @@ logic's Icarus runs among them. The figures it prints:
   locked in, and NORM and the narrow gains as the logic stored them from its own decode and gain
   calibration, read back from the registers), over every fine code that the loop may hold in lock. The
   loop's delay is measured: the DCO edge behind FB at lock rises the lock point less div2's delay and
-  divm's latency after REF (loop_delay_ps; 29 ps at typ, where the lock point's 16 taps alone would be
+  divm's latency after REF (loop_delay_ps; 75.0 ps at typ with the lock point from the vernier, 397.4 ps;
+  29 ps when it was the tap-delay deck's estimate, about 351 ps; the lock point's 16 taps alone would be
   870 ps); the logic's own clock-to-output and the fine DAC's settling are not in it. The logic bounds
   the fine code in lock only by its rail rule (fine at 0 or 2047 for 8 reads drops lock,
   rtl/dumaq_lock.sv, from which the model reads the rule), so the codes are 1 to 2046. The DCO's gain at
@@ -316,9 +321,11 @@ logic's Icarus runs among them. The figures it prints:
   normalisation and gain calibration, to the later of LOCK and the end of the last 1 us count of the
   output's cycles that is more than 100 ppm off its target, worst over M = 5 to 10 (startup_lock_us and
   startup_count_us are the two parts' worst).
-- relock_us: the same, from lock at M0 to the write of M1 = M0 +- 1 (all ten one-step hops), until the
-  output's cycles counted over a 1 us gate read within 100 ppm of M1 x 50 MHz x 1 us, and every later
-  count until 100 REF cycles after the lock is declared again. Both are timed on the output's own edges
+- relock_us: the same, from the write of M1 = M0 +- 1 in lock at M0 (all ten one-step hops), to the later
+  of LOCK asserted again and the end of the last 1 us count of the output's cycles that is more than
+  100 ppm off M1 x 50 MHz x 1 us, every count until 100 REF cycles after the lock judged, as start-up
+  takes the later of its two (relock_lock_us and relock_count_us are the two parts' worst; before, the
+  count alone was timed and LOCK was not required). Both are timed on the output's own edges
   (the DCO's phase over 2, with its fraction, counted between REF's rises, as a reciprocal counter reads
   it), never on the frequency that the logic commands: in lock the commanded frequency wanders with the
   proportional path, which moves the DCO by about 430 ppm a TDC step while the read toggles about the lock
@@ -331,10 +338,36 @@ S_y(f) = 2 flicker_fm / (f f_osc^2), drawn by FFT in blocks of 2^16 REF periods 
 beside the plant's seed (as model/timeloop.py draws it). The logic bench's plant takes both from its
 corner's table: model/make_tables.py runs the phase-noise bench at the band whose mid-scale frequency is
 nearest 1 GHz and the fine code for 1 GHz in it, and stores white_fm, flicker_fm and f_osc with the table
-(-88.20 / -88.62 / -88.80 dBc/Hz at 1 MHz at typ / slow / fast; the tables rebuilt on commit e847dee,
+(-88.20 / -88.62 / -88.79 dBc/Hz at 1 MHz at typ / slow / fast; the tables rebuilt on commit e847dee,
 schematic, after the clock buffer's CK and CKB wire loads left its netlist for the drawn div2: the dco
-bench's band frequencies moved by 0.42 % at most, the gain by 0.4 %, and tau not at all). The logic bench fails, as a check that cannot run, when a
-table carries no noise or when the netlist hashes it records differ from analog/ as it stands.
+bench's band frequencies moved by 0.42 % at most, the gain by 0.4 %, and tau not at all; rebuilt again
+on commit 97a9b36 with the plant's timing, every frequency, tau and the noise came out the same to the
+last digit). The logic bench fails, as a check that cannot run, when a table carries no noise or timing,
+when a netlist or deck hash it records differs from the file as it stands, or when its figures differ
+from the digest its run wrote (model/plant.py, check_sources).
+
+The plant's timing is measured too (design review N-8), by benches/plant_timing.py at the corner, and each
+figure sits in the table with the sha1 of every deck and netlist that made it (`make plant-timing
+CORNER=...` prints them alone). The TDC's word is the line as FB's samplers hold it, t_hold = 16 tau -
+t_lock after FB's rise, so the code turns from 15 to 16 at the lock point t_lock, and FB less than t_hold
+before REF still reads REF's edge in the line (code 0 only beyond it). t_count is the instant after REF's
+rise up to which an I rise is in the count (the read pulse's fall less the counter's clock-to-output);
+t_fb is FB's rise after the I rise that ends divm's count. Two figures stay assumed: rst_div's release
+0.3 ns after REF (the logic's clock-to-output, which no analog deck holds) and the counter samplers'
+aperture, 5 ps. The tables of the present blocks (`model/make_tables.py --jobs 2`, by hand on commit
+97a9b36, schematic; 18.3 / 17.9 / 18.8 minutes at typ / slow / fast with two places, the TDC's line deck
+6.7 to 7.8 of them):
+
+| corner | tau, ps | lock point, ps (taps) | t_hold, ps | stale flag, ps | flux, ps | t_count, ps | t_fb, ps |
+|---|---|---|---|---|---|---|---|
+| typ, 27 C | 54.40 | 397.4 (7.30) | 473 | 199 to 2948 | 328 to 1013 | 356.9 | 213.9 |
+| slow, 125 C | 83.11 | 605.9 (7.29) | 724 | 279 to 4824 | 468 to 1613 | 496.7 | 291.0 |
+| fast, -40 C | 37.80 | 261.8 (6.93) | 343 | 146 to 1898 | 236 to 879 | 270.6 | 163.8 |
+
+Typed before: the lock point at 16 taps (870 / 1330 / 605 ps), t_count 200 ps and t_fb 250 ps at every
+corner, the windows as the TDC bench printed them, which the measured ones equal. The lock point equals
+the loop bench's (397.363 / 605.931 / 261.839 ps, doc/failures.md, section 5, item 26), from the
+same decks.
 
 The bench prints the core minutes of each kind of simulation (core_minutes_dco, core_minutes_blocks,
 core_minutes_noise, core_minutes_logic; they overlap in time), the wall minutes of its stages
@@ -349,6 +382,17 @@ after the bench (1.05 to 1.07 minutes at fast and at typ with the top-bit fault,
 about 5 minutes a corner are expected inside signoff with four; that figure is an estimate. Inside
 signoff with one place (`signoff sim signoff/dumaq.toml model --corner typ` with DUMAQ_JOBS=1, on commit
 e7ef5e3's bench) it printed the same figures at typ as by hand, every model row met, in 9.77 minutes.
+With the plant's timing measured in the run (design review N-8) the logic's runs wait for the TDC's line
+deck: `signoff sim signoff/dumaq.toml model --corner typ` with DUMAQ_JOBS=2 on commit 24fc689 took 11.05
+minutes (minutes_timing 6.34, core_minutes_blocks 11.35, 20.6 minutes of user time in all), every
+model row met but jitter_goal (the 5 ps aim), schematic. Its figures against the earlier run at typ (commits 7339541 and
+e7ef5e3): jitter_ps 8.873 (8.80), linear_jitter_ps 12.498 (12.49), jitter_mid_tread_ps 17.164 (17.20),
+bw_min_mhz 1.728 (1.720), bw_max_mhz 2.374 (2.397), peaking_db 1.088 (1.09), startup_us 8.480 (8.54;
+LOCK 8.120), relock_us 2.980 (2.82), now the later of LOCK (relock_lock_us 2.600) and the count
+(relock_count_us 2.980); the count came after LOCK in every hop, so the LOCK requirement moved no hop.
+The rest moved with the plant's timing (FB locks 397 ps after REF, the counter samples 357 ps after REF,
+divm's FB follows its I rise by 214 ps) and with the samplers' coin on its own stream, which changes
+the noise's draws; the two were not run apart. Slow and fast were not run again.
 With the planted top-bit fault (tests/faults/fine_dac_top_bit.patch on a copy of commit e7ef5e3, typ, by
 hand) the bench prints bw_min_mhz = 0.000 at M = 5, band 26, fine 753, where the curve falls back, leaves
 jitter_ps and peaking_db unprinted with their reasons (the curve does not rise; the loop is unstable at a
@@ -412,7 +456,16 @@ the logic bench holds these cases:
 - divide_ignores_out_of_range: locked at M = 7, DIVIDE written 4, 12 and 21. DIVIDE's read-back, the M
   output, the divider's release and lock must stay as they were; a write of 8 then hops.
 
-All 59 cases pass in 0.8 minutes (bench `logic`, RTL against model/plant.py, by hand on a work branch before its merge). Each
+All 59 cases pass in 0.8 minutes (bench `logic`, RTL against model/plant.py, by hand on a work branch before its merge). On
+the tables with the measured timing (section 3.4; commit a710a06) three cases fail as they stand, because
+they place FB by the lock point's 16 taps or take a late FB's first word as code 0:
+boundary_read_in_lock (FB -8.71 taps from a boundary at 16 taps, the reads toggling 15/16 at 51/49 %),
+phase_step_across_gear_shift (a step to code 25 where 17 was meant) and fb_just_before_ref (code 6 for FB
+0.1 ns early, REF's edge 0.37 ns down the line). With the three reading the plant's lock point, its hold
+t_hold and the FB whose word each read carries (word_fb_delay), all 59 pass in 0.5 minutes (by hand, a
+copy of commit 24fc689 with those three cases so changed): FB -0.02 taps from the boundary, a step to
+code 17 with 0.5 taps of undershoot, and the first three reads after the REF step 16 6 6, 0 2 5 and
+0 0 3 for FB 0.1, 0.3 and 0.4 ns early and 0 0 0 from 0.5 ns (t_hold is 0.47 ns at typ). Each
 new case was run once against a copy of the RTL with its feature removed (copies outside the project, no
 patch in tests/faults):
 

@@ -657,6 +657,30 @@ Divider bench (bench div) and div2 hold bench:
    evaluation of the loop's shape per lock state (the -3 dB point solved per frequency as a quadratic in the
    DCO's gain), giving the same grid points. By hand with two places: 77 / 57 / 67 DCO runs, 5.50 / 4.83 /
    4.62 minutes at typ / slow / fast, against 112 to 128 runs and 16 to 17 minutes of one core before.
+16. The logic bench's plant was timed by hand (design review N-8). It placed the lock point, the FB delay
+   at which the code turns from 15 to 16, 16 taps after REF (870 ps at typ), where the loop bench's
+   vernier reads about seven (397 / 606 / 262 ps at typ / slow / fast); it took divm's FB 250 ps after its
+   I rise and the counter's sample 200 ps after REF, and carried the TDC bench's stale and flux windows as
+   constants that no table check saw. Cause: the figures were typed into model/plant.py when the blocks
+   were first measured; make_tables neither measured nor hashed them, so a TDC or divider change left them
+   behind unseen. Fix: benches/plant_timing.py measures them at the corner (the loop bench's tap-delay
+   deck and vernier, the TDC bench's line deck, which now also writes the read pulse and the counter's
+   stages, and the divider bench's deck); make_tables and the model bench put each in their table with
+   the sha1 of the decks and netlists that made it, and the plant reads them there. FB's word is held
+   16 tau - t_lock after FB's rise, so FB up to that hold (473 ps at typ) before REF reads REF's edge in
+   the line rather than code 0. A changed deck, netlist or figure fails pytest and the logic bench
+   (check_sources, measured_sha1). Measured beside the typed figures: t_count 357 / 497 / 271 ps and t_fb
+   214 / 291 / 164 ps at typ / slow / fast; the windows as typed (the same bench).
+17. With the measured counter timing, the plant test that flicker FM leaves the white FM's draws alone
+   failed: an I rise inside the counter's aperture throws the samplers' coin, and flicker moved one edge
+   across it, so every later white draw shifted. Cause: the coin and the bits of a word in flux drew from
+   the plant's main stream, which the white FM and REF's jitter share, as often as edges happened to fall
+   there. Fix: the coin has a stream of its own beside the seed (as the flicker has); the white and REF
+   draws no longer depend on where the edges fall.
+18. The model bench timed relock on the output's counts alone, without LOCK (design review, minor), while
+   start-up took the later of the two. A hop whose counts settled before the logic declared lock read
+   short. Fix: relock_us is the later of LOCK asserted again and the last count off by over 100 ppm
+   (relock_lock_us and relock_count_us print the parts).
 
 ## 7. Drawn divider
 
