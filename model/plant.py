@@ -39,7 +39,7 @@ d = t_lock, the lock point that the loop bench's vernier measures (about seven
 taps after REF, not sixteen: the samplers hold the line well after FB's rise,
 and REF enters it through the input mux). Code 0 is the line still holding
 REF's low half at that instant: the line's dead zone, FB more than
-t_lock - 15 tau before REF. tau_scale scales tau and t_hold together (every
+15 tau - t_lock before REF. tau_scale scales tau and t_hold together (every
 delay of the line). For FB a before the reading REF rise, the flag is up while
 a lies in the flag's window and the word is in flux while a lies in the flux
 window (the bits in flux then read at random); before the flux, the read takes
