@@ -349,8 +349,8 @@ from the digest its run wrote (model/plant.py, check_sources).
 The plant's timing is measured too (design review N-8), by benches/plant_timing.py at the corner, and each
 figure sits in the table with the sha1 of every deck and netlist that made it (`make plant-timing
 CORNER=...` prints them alone). The TDC's word is the line as FB's samplers hold it, t_hold = 16 tau -
-t_lock after FB's rise, so the code turns from 15 to 16 at the lock point t_lock, and FB less than t_hold
-before REF still reads REF's edge in the line (code 0 only beyond it). t_count is the instant after REF's
+t_lock after FB's rise, so the code turns from 15 to 16 at the lock point t_lock, and FB less than
+t_hold - tau before REF still reads REF's edge in the line (code 0 only beyond it). t_count is the instant after REF's
 rise up to which an I rise is in the count (the read pulse's fall less the counter's clock-to-output);
 t_fb is FB's rise after the I rise that ends divm's count. Two figures stay assumed: rst_div's release
 0.3 ns after REF (the logic's clock-to-output, which no analog deck holds) and the counter samplers'

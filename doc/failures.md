@@ -667,8 +667,8 @@ Divider bench (bench div) and div2 hold bench:
    deck and vernier, the TDC bench's line deck, which now also writes the read pulse and the counter's
    stages, and the divider bench's deck); make_tables and the model bench put each in their table with
    the sha1 of the decks and netlists that made it, and the plant reads them there. FB's word is held
-   16 tau - t_lock after FB's rise, so FB up to that hold (473 ps at typ) before REF reads REF's edge in
-   the line rather than code 0. A changed deck, netlist or figure fails pytest and the logic bench
+   16 tau - t_lock after FB's rise (473 ps at typ), so FB up to a tap less than that before REF reads
+   REF's edge in the line rather than code 0. A changed deck, netlist or figure fails pytest and the logic bench
    (check_sources, measured_sha1). Measured beside the typed figures: t_count 357 / 497 / 271 ps and t_fb
    214 / 291 / 164 ps at typ / slow / fast; the windows as typed (the same bench).
 17. With the measured counter timing, the plant test that flicker FM leaves the white FM's draws alone
