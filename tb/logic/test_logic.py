@@ -800,9 +800,10 @@ async def phase_step_across_gear_shift(dut):
     if run >= 10 and not h.last.lock:
         # REF earlier: FB reads late, at code 17, the window's edge. In lock the
         # boundary read keeps FB moving by up to about half a tap a cycle, so the
-        # next FB is placed from the last two, a quarter tap into code 17.
+        # next FB is placed from the last two, a quarter tap into code 17 (a tap
+        # and a quarter past the lock point, which the plant takes from its table).
         delay, before = h.plant.log["fb_delay"][-1], h.plant.log["fb_delay"][-2]
-        h.plant.shift_ref(-(17.25 * h.plant.tau - (2 * delay - before)))
+        h.plant.shift_ref(-(h.plant.lock_point + 1.25 * h.plant.tau - (2 * delay - before)))
         k_step = h.k + 1
         await h.run(1)
         h.write("CONTROL", 0)                      # automatic gear: settled, so narrow
@@ -854,7 +855,8 @@ async def fb_just_before_ref(dut):
     """Locked at M = 10, REF moved so that FB comes 0.1 to 0.9 ns before it (old word, stale and flux reads).
 
     No read may use a code of a word in flux, the first read that takes a late FB's word must
-    be code 0 and slow the DCO (FB early), and the loop must return to the lock window.
+    read FB early and slow the DCO (code 0 once FB leads REF by more than the samplers' hold,
+    a code below the lock window within it), and the loop must return to the lock window.
     """
     h = Harness(dut, "fb_just_before_ref", "typ")
     case = Case(h)
@@ -876,18 +878,22 @@ async def fb_just_before_ref(dut):
             stale_total += sum(h.plant.log["stale"][k0:k0 + len(codes)])
             case.check(all(c == 0 for c in used),
                        f"FB {ahead} ns early: a code of a word in flux used ({used})")
-            # The first read that takes a late FB's word, whole or in flux. Reads
-            # before it hold an earlier FB's settled word: the lock reads from
-            # before the move, or, with FB under the samplers' delay ahead of
-            # REF, the word of the FB before.
+            # The first read that takes a late FB's word, whole or in flux (the plant
+            # logs the FB whose word each read carries). Reads before it hold an
+            # earlier FB's settled word: the lock reads from before the move, or,
+            # with FB under the samplers' delay ahead of REF, the word of the FB
+            # before. FB's word is held t_hold after FB (the plant's, from its
+            # table): FB further ahead than that finds the line at REF's low half,
+            # code 0; nearer, REF's edge has entered the line, a code under the window.
             log = h.plant.log
             end = k0 + len(codes)
-            late = [d == d and d > T_REF / 2 for d in log["fb_delay"][k0:end]]
-            took = [x or c == f for x, c, f in zip(log["flux"][k0:end], codes, log["fresh"][k0:end])]
-            first = next((i for i, (a, b) in enumerate(zip(late, took)) if a and b), None)
-            case.check(first is not None and codes[first] == 0,
-                       f"FB {ahead} ns early: the first read of a late FB's word is code "
-                       f"{None if first is None else codes[first]}, not 0")
+            late = [d == d and d > T_REF / 2 for d in log["word_fb_delay"][k0:end]]
+            first = next((i for i, a in enumerate(late) if a), None)
+            beyond = ahead * 1e-9 >= h.plant.t_hold
+            early = first is not None and (codes[first] == 0 if beyond else codes[first] < LOCK_CODES.start)
+            case.check(early, f"FB {ahead} ns early: the first read of a late FB's word is code "
+                              f"{None if first is None else codes[first]}, not "
+                              f"{'0' if beyond else f'under {LOCK_CODES.start}'}")
             fine_after = min(r.fine for r in h.records[k0:k0 + (first or 0) + 3])
             case.check(fine_after < fine_before, f"FB {ahead} ns early: fine {fine_before} -> {fine_after}, "
                                                  "not slowed")
@@ -956,8 +962,8 @@ async def boundary_read_in_lock(dut):
         delays = [d for d in h.plant.log["fb_delay"][k0 - 1:h.k - 1] if d == d]
         share = {c: codes.count(c) / len(codes) for c in sorted(set(codes))}
         mean = sum(read(c) for c in codes) / len(codes)
-        # FB's mean place against the lock point, in taps
-        phase = sum(delays) / len(delays) / h.plant.tau - 16
+        # FB's mean place against the lock point (the plant's, from its table), in taps
+        phase = (sum(delays) / len(delays) - h.plant.lock_point) / h.plant.tau
         case.check(share.get(15, 0) >= 0.3 and share.get(16, 0) >= 0.3,
                    f"the code does not toggle between 15 and 16: shares {share}")
         case.check(all(in_window(c) for c in codes), f"a read left the lock window: {sorted(set(codes))}")
