@@ -19,7 +19,10 @@ to DUMAQ_JOBS side by side (4 unset), in one queue:
   TDC     the tap delay tau and the lock point (the loop bench's decks), the
           stale flag's and the word's flux windows and the counter's sampling
           instant (the TDC bench's line deck), for the plant's table
-          (benches/plant_timing.py, as model/make_tables.py measures them).
+          (benches/plant_timing.py, as model/make_tables.py measures them);
+          the line deck's figures are taken from the corner's committed table
+          instead where it was made at this process, supply and temperature on
+          the same deck and tdc.spice (their sha1 checked), else run here.
   div     div2's delay (benches/decks/ckbuf.sp) and divm's FB latency at M = 10
           (the plant's t_fb too).
   noise   the DCO's phase noise by source (impulse sensitivity and .noise,
@@ -410,7 +413,8 @@ def bench(emit, queue):
          "not a simulation")
 
     # the TDC, the dividers and the band ends side by side; the TDC's line run, the longest, first
-    line_job = queue.submit("blocks", plant_timing.tdc_line, folder / "tdc")
+    committed = plant_timing.committed_line(corner)
+    line_job = None if committed else queue.submit("blocks", plant_timing.tdc_line, folder / "tdc")
     step_job = queue.submit("blocks", plant_timing.tdc_step, folder / "step", vdd)
     survey = Survey(queue, folder / "dco", vdd)
     ends = survey.ends()
@@ -423,7 +427,11 @@ def bench(emit, queue):
     emit(f"tau_ps = {tau * 1e12:.2f}")
     emit(f"lock_point_ps = {center * 1e12:.1f}")
     # the plant's timing, as the committed tables take it (benches/plant_timing.py)
-    _, timing = plant_timing.assemble(tau, center, line_job.result(), divm_job.result())
+    if committed:
+        emit(f"# plant's TDC windows and t_count: the committed table model/tables/{corner['name']}.json, "
+             "made by the TDC's line deck on the same deck and tdc.spice at this process, supply and "
+             "temperature (their sha1 checked), so the deck is not run again")
+    _, timing = plant_timing.assemble(tau, center, committed or line_job.result(), divm_job.result())
     for key in plant.TIMING_FIELDS:
         value = timing[key]["value"]
         text = "..".join(f"{v * 1e12:.0f}" for v in value) if isinstance(value, list) else f"{value * 1e12:.1f}"

@@ -24,6 +24,7 @@ so that a table made from them fails its check once one of them changes
 committed tables and by benches/model.py for its own run's table.
 """
 import hashlib
+import json
 import os
 import subprocess
 import sys
@@ -88,6 +89,37 @@ def tdc_line(folder):
         raise TimingError(f"the TDC bench's line run printed no {', '.join(missing)}: "
                           f"see {folder / 'tdc_check.log'}")
     return figures
+
+
+LINE_KEYS = ("stale_flag_s", "flux_s", "t_count_s")   # the figures of the TDC's line deck
+
+
+def committed_line(corner=None, tables=ROOT / "model" / "tables"):
+    """The line deck's figures from the corner's committed table, or None.
+
+    Only where the table was made at this corner's process, supply and
+    temperature, its figures are those its runs wrote (measured_sha1), and
+    each of these figures' decks and netlists (tdc_line.sp, tdc.spice) is as
+    it stands: the same deck on the same netlists gives the same figures, so
+    the model bench need not run it again (6 to 7 minutes of a core).
+    """
+    from model import plant
+    c = corner or spicerun.corner()
+    path = Path(tables) / f"{c['name']}.json"
+    if not path.exists():
+        return None
+    data = json.loads(path.read_text())
+    if (data.get("process"), data.get("vdd"), data.get("temp")) != (c["process"], c["vdd"], c["temp"]):
+        return None
+    if data.get("measured_sha1") != plant.measured_digest(data):
+        return None
+    timing = data.get("timing") or {}
+    if any(key not in timing or timing[key].get("sources") != hashes(key) for key in LINE_KEYS):
+        return None
+    ps = 1e12
+    stale, flux = timing["stale_flag_s"]["value"], timing["flux_s"]["value"]
+    return dict(stale_start_ps=stale[0] * ps, stale_end_ps=stale[1] * ps, flux_start_ps=flux[0] * ps,
+                flux_end_ps=flux[1] * ps, count_sample_ps=timing["t_count_s"]["value"] * ps)
 
 
 def tdc_step(folder, vdd, parts=1):

@@ -516,3 +516,17 @@ def test_garbled_table_file_fails(tmp_path):
         plant.load_table(path)
     with pytest.raises(plant.TableError):
         plant.load_table(tmp_path / "none.json")
+
+
+def test_model_bench_takes_the_line_deck_from_a_matching_table_only(monkeypatch):
+    from benches import plant_timing
+    data = json.loads((plant.ROOT / "model" / "tables" / "typ.json").read_text())
+    corner = dict(name="typ", process=data["process"], vdd=data["vdd"], temp=data["temp"])
+    line = plant_timing.committed_line(corner)
+    if any(data["timing"][k]["sources"] != plant_timing.hashes(k) for k in plant_timing.LINE_KEYS):
+        assert line is None
+        return
+    assert line["count_sample_ps"] == pytest.approx(data["timing"]["t_count_s"]["value"] * 1e12)
+    assert plant_timing.committed_line(dict(corner, temp=corner["temp"] + 1)) is None
+    monkeypatch.setattr(plant_timing, "hashes", lambda key: {"benches/decks/tdc_line.sp": "0" * 40})
+    assert plant_timing.committed_line(corner) is None
