@@ -6,7 +6,7 @@ R-7), a second reading of the plan and the specification four cases (S-1 to S-4)
 the logic's sequences after the first loop five faults (L-1 to L-5), a fourth reading of the blocks,
 the model and the logic after the model eight faults between the parts (M-1 to M-8), and a fifth
 reading of the drawn divider, the model's comparison and the logic's last gaps eight more (N-1 to N-8;
-N-5 and N-8 are not answered yet, and their rows say so). Each fault was worked through the
+N-5 is not answered yet, and its row says so). Each fault was worked through the
 design as it stands. The table gives the failing case, its severity, the fix, and the test or run that
 answers it. A case of the logic bench is named as ``logic:NAME`` (``tb/logic/test_logic.py``, bench
 ``logic``, cocotb on Icarus around the plant of ``model/plant.py`` at each corner's table). Where no test
@@ -334,7 +334,21 @@ answers a case yet, the table says so.
        fails on the NORM-halved and read-only-alias copies; the lock-drop copy fails 59 of 67 logic cases
        (README, section 3.5; by hand on commit e934f3c).
    * - N-8
-     - The plant's stale and flux windows, latencies and lock point are typed.
+     - The plant's timing was typed: the TDC's stale and flux windows, divm's FB latency and the
+       counter's sampling instant as constants, and the lock point 16 taps after REF where the loop
+       bench's vernier reads about seven (397 / 606 / 262 ps at typ / slow / fast); make_tables neither
+       measured nor hashed them; relock was counted without LOCK.
      - medium
-     - The tables take them from the TDC and loop benches' decks with their source hashes.
-     - No test answers it yet.
+     - benches/plant_timing.py measures tau and the lock point (the loop bench's tap-delay deck and
+       vernier), the flag's and flux windows and the counter's sampling instant (the TDC bench's line
+       deck, which now writes the read pulse and the counter's stages) and divm's latency (the divider
+       bench's deck); make_tables and the model bench put each figure in their table with the sha1 of the
+       decks and netlists that made it, and the plant holds FB's word 16 tau - t_lock after FB's rise.
+       pytest and the logic bench fail on a changed deck, netlist or figure (measured_sha1). Relock is the
+       later of LOCK and the 100 ppm count. rst_div's release and the counter's aperture stay assumed.
+     - ``tests/test_plant.py::test_a_changed_window_fails_the_hash_check``,
+       ``::test_sources_check_sees_a_changed_timing_source``, ``::test_committed_tables_carry_measured_timing``;
+       tables by hand on commit 97a9b36 (t_count 357 / 497 / 271 ps, t_fb 214 / 291 / 164 ps); bench
+       ``logic`` with boundary_read_in_lock, phase_step_across_gear_shift and fb_just_before_ref reading
+       the plant's lock point (3 failed as they stood); bench ``model`` at typ inside signoff on commit
+       24fc689: relock_us 2.980 (LOCK 2.600), startup_us 8.480, jitter_ps 8.873.
