@@ -676,12 +676,29 @@ duty 48.98 to 49.95 %, and at fast 1.71 to 8.12 ps (sample 13), duty 49.20 to 49
 differ from the clock-buffer bench's (its 9.5 / 12.0 / 7.8 ps): a seed need not draw the same mismatch
 for div2 in a deck that holds other devices before it, and here the DCO's ring output drives it.
 
-Since the duty corrector holds while the clock is stopped, the deck starts the corrector's integrator at its
-typical operating point with its detector released (benches/decks/div2_start_*.inc, as the clock-buffer
-bench does): from the operating point, where CK is stopped, the detector held the integrator wherever the
-operating point had left it until its release, 54 ns after the ring ran at slow, and at slow the window
-from 132 ns read 7.7 to 31.5 ps over 30 samples, CK's copy down to 45.5 % (extracted, by hand on the main
-line before its CI run); with the start, the three worst of those samples read 8.9, 9.0 and 6.6 ps.
+Since the duty corrector holds while the clock is stopped, the deck starts the corrector's integrator with its
+detector released (benches/decks/div2_start_*.inc, as the clock-buffer bench does): from the operating point,
+where CK is stopped, the detector held the integrator wherever the operating point had left it until its
+release, 54 ns after the ring ran at slow, and at slow the window from 132 ns read 7.7 to 31.5 ps over 30
+samples, CK's copy down to 45.5 % (extracted, by hand on the main line before its CI run). On the drawn
+block the integrator starts where it settles without mismatch at the run's process, supply and
+temperature (benches/decks/div2_start_drawn.json, written by benches/div2_start.py, `make div2-start`,
+from 240 ns runs of the clock-buffer bench's deck and a second run of 96 ns from there that must move the
+nodes by under 5 mV; the benches print where the nodes stand over each run's last 48 ns, div2_vc_end,
+div2_o1_end and div2_m_end).
+
+The hold switch's redrawing (DUMAQ design failures, section 7, item 9) changed what this bench reads at slow.
+With the hold switch a single 0.3u NMOS, near cut-off at slow, the corrector settled only after about
+220 ns and rang with a period of about 100 ns, so the window read its transient: sample 5 at slow read
+17.8 ps from 59 ns, 7.9 from 83 ns, 18.2 from 131 ns and 13.0 from 220 ns on. With the NMOS and PMOS
+pair the figure stays within 1.7 ps of where it settles from 103 ns and within 0.6 ps from 132 ns, and
+settles at 4.8 / 6.2 / 6.4 ps without mismatch and in samples 5 and 29 (--trace 260, extracted, by hand
+at commit c6d694a). Over 30 samples at slow (the window from 132 ns, extracted, by hand at commit bc0cb14,
+benches/div_bench.py with signoff's seeds) quad_err_ps read 1.35 to 16.64 ps: sample 30 16.64 (9.99 at
+div2's ports), sample 15 14.77, sample 27 13.84, the rest at most 13.0; the phases' duty 49.08 to
+50.55 %. The quadrature row is still missed at slow after the third attempt; the output buffers add up
+to 6.6 ps to div2's ports in those samples (DUMAQ design failures, section 7, item 6: the kit draws each
+device instance's length with a 2 nm sigma whatever its width).
 
 The specification's rows are judged here on the extracted div2 (layout/div2.py, doc/div2_layout.md). The
 first drawing missed quadrature (the clock-buffer bench read 8.0 / 10.9 / 5.7 ps at typ / slow / fast
@@ -714,8 +731,8 @@ restart_quad_ps is the quadrature spacing error at the output buffers' outputs o
 the first 20 ns after each restart, the worse of the two restarts, by the clock-buffer bench's edge code
 (benches/div_check.py) against the 2 ns output period; restart_quad_ports_ps is the same at div2's ports,
 and restart_ck_duty_min_pct and restart_ck_duty_max_pct give the duty of div2's CK copy port over the same
-windows. The duty corrector starts at its typical operating point (div2_start.inc, as in the clock-buffer bench)
-and its 200 running cycles before the first stop let it settle; running_quad_ps is the same figure over
+windows. The duty corrector starts where it settles without mismatch at the corner (div2_start.inc, as in the
+clock-buffer bench, section 3.7) and its 200 running cycles before the first stop let it settle; running_quad_ps is the same figure over
 the 20 ns before each stop, for reference. The deck's largest step is 20 ps, 50 a clock period, in the stops
 too: with a 1 ns step the restart figures moved by up to 6 ps (at slow, 88.5 ps against 91.7 at 10 ps, on the
 first drawing). A corner takes 5.6 to 6.2 minutes of a core.
