@@ -12,8 +12,9 @@ a supply ramp.
 Whole (the default): the transistor loop runs twice, from a phase error to
 LOCKED_WHOLE REF cycles after lock and from a frequency error to ten. Split
 (--split): two transistor runs side by side, started in lock, ten REF cycles
-in lock in one and a REF offset with the reads that follow it in the other,
-whose codes the model follows from the same start; then the settling runs on
+in lock in the narrow gear in one and a REF offset with the reads that follow
+it in the wide gear in the other, whose codes the model follows from the same
+start; then the settling runs on
 behavioural blocks fitted at the corner, held LOCKED_BEHAV REF cycles after
 lock for the locked frequency. Every figure is printed as 'name = number',
 with a line naming the run that made it.
@@ -67,15 +68,21 @@ STEP_PLACES = 16                 # start places across the whole loop's first re
 PRE       = 2                    # REF cycles before the window in lock, split transistor run
 IN_LOCK   = 11                   # FB edges in that window (ten periods)
 # The REF offset's run: PRE_OFFSET REF cycles in lock, the offset, then the
-# reads compared with the model. The model alone shows the choice (README,
-# section 3.4): a step of ten taps and ten reads after the first keep the
-# model at twice and at half the DCO gain above the row and at the measured
-# gain far below it, for any place of the phase in the tap. REF moves
-# earlier, so FB reads late: the lock point is only about seven taps after
-# REF's edge, and REF ten taps later would put FB before REF, where the read
-# at the offset's edge meets the stale flag.
+# reads compared with the model, all in the wide gear, whose undershoot the
+# integral path and the loop's delay set. The model alone shows the choice
+# (README, section 3.4; --model-check): with a step of nine taps and ten
+# reads after the first, copies of the model at 0.5, 1.5 and 2 times the DCO
+# gain, without the integral path and with four times it read above the row
+# and the model itself below it, for any place of the phase in the tap and
+# of the DCO's edge in its period. REF moves earlier, so FB reads late: the
+# lock point is only about seven taps after REF's edge, and REF ten taps
+# later would put FB before REF, where the read at the offset's edge meets
+# the stale flag. The wide gear's undershoot then carries FB back towards
+# REF: at nine taps the model's lowest read stays 0.9 taps after REF's edge
+# at fast and 1.3 at typ, at ten it reaches REF at fast and typ; at seven the
+# model against itself reads up to 19.5 %.
 PRE_OFFSET  = 2                  # REF cycles from the first read to the REF offset
-OFFSET_TAPS = 10                 # REF offset, in taps (REF earlier)
+OFFSET_TAPS = 9                  # REF offset, in taps (REF earlier)
 STEP_READS  = 10                 # reads compared after the offset's first read (0.2 us)
 
 # Host writes take one REF cycle each from the first REF edge, nine in all,
@@ -84,8 +91,9 @@ STEP_READS  = 10                 # reads compared after the offset's first read 
 # within about 11 ppm of its final frequency 200 ns after enable and after a
 # band step (bench dco_start).
 SETTLE = 10
-# The split's transistor runs force the narrow gear, so the wide gains are
-# not written, and the deck itself writes FINE_PRESET on the bus, trimmed
+# The split's run in lock forces the narrow gear and its REF-offset run the
+# wide gear, so each writes its own gear's two gains only, and the deck itself
+# writes FINE_PRESET on the bus, trimmed
 # from its own DCO, in the last REF cycle of SETTLE, as late as it can to
 # let the DCO settle before it is measured (180 ns after enable).
 SETTLE_LOCKED = 10
@@ -103,6 +111,7 @@ TSTOP_BEHAV = TSTOP + LOCKED_BEHAV * T_REF   # lock limit and the locked window
 REGISTERS = {"CONTROL": 0x0, "BAND": 0x2, "FINE_PRESET": 0x3, "NORM": 0x4, "GAIN_P_WIDE": 0x5,
              "GAIN_I_WIDE": 0x6, "GAIN_P_NARROW": 0x7, "GAIN_I_NARROW": 0x8, "SETTLE": 0xC}
 GEAR_FORCED = 1 << 0             # with bit 1 low: the narrow gear
+GEAR_WIDE = 1 << 1               # with bit 0: the wide gear
 BYPASS = 1 << 4
 BAND_FORCED = 1 << 5
 TRACE_COLUMNS = ("time_ns", "code", "fine", "lock", "tracking")
@@ -248,18 +257,23 @@ def host_writes(band, fine, kf, tau, settle=SETTLE):
     return writes
 
 
-def locked_writes(band, kf, tau, settle=SETTLE_LOCKED):
-    """Writes for a run started in lock: the narrow gear forced, FINE_PRESET left to the deck.
+def locked_writes(band, kf, tau, settle=SETTLE_LOCKED, gear="narrow"):
+    """Writes for a run started in lock: one gear forced, FINE_PRESET left to the deck.
 
-    The deck writes the trimmed FINE_PRESET itself at REF edge TRIM_AT, after
-    these, and SETTLE must outlast that write as well.
+    The gear's two gains are the ones the logic's own start-up stores for a
+    DCO gain kf (gains). The deck writes the trimmed FINE_PRESET itself at
+    REF edge TRIM_AT, after these, and SETTLE must outlast that write as well.
     """
     if not 0 <= band <= 63:
         raise LoopError(f"preset band {band} out of range")
+    if gear not in ("narrow", "wide"):
+        raise LoopError(f"gear {gear!r} is neither narrow nor wide")
     regs = gains(kf)
-    writes = [("BAND", band), ("CONTROL", BYPASS | BAND_FORCED | GEAR_FORCED), ("SETTLE", settle),
+    control = BYPASS | BAND_FORCED | GEAR_FORCED | (GEAR_WIDE if gear == "wide" else 0)
+    name = gear.upper()
+    writes = [("BAND", band), ("CONTROL", control), ("SETTLE", settle),
               ("NORM", round(tau / T_REF * 2**20)),
-              ("GAIN_P_NARROW", regs["GAIN_P_NARROW"]), ("GAIN_I_NARROW", regs["GAIN_I_NARROW"])]
+              (f"GAIN_P_{name}", regs[f"GAIN_P_{name}"]), (f"GAIN_I_{name}", regs[f"GAIN_I_{name}"])]
     if not len(writes) <= TRIM_AT < settle:
         raise LoopError(f"SETTLE of {settle} REF cycles ends before the trim's write at REF edge "
                         f"{TRIM_AT}, or the host's {len(writes)} writes run into it")
@@ -474,31 +488,94 @@ def narrow_registers(kf):
     return dict(gain_p=regs["GAIN_P_NARROW"], gain_i=regs["GAIN_I_NARROW"])
 
 
-def offset_agreement(start, codes, tau, kf, gain_scale=1.0):
-    """RMS difference of the model's and the transistors' codes after the REF offset, % of the step.
+def wide_registers(kf):
+    """The wide gear's two gains, as the REF-offset run's host writes them."""
+    regs = gains(kf)
+    return dict(gain_p=regs["GAIN_P_WIDE"], gain_i=regs["GAIN_I_WIDE"])
 
-    start: the transistor run's own state at the offset (offset_start):
-    the fine code and code of the read at the offset's REF edge, whose word
-    was taken before it, and the first FB after that edge against the lock
-    point. codes: the reads that follow, the first being that FB's. The
-    model (model/timeloop.py: the logic's filter in integers, the TDC
-    quantised at tau) starts in lock from that state, in the narrow gear, at
-    the DCO's measured gain kf a fine LSB (times gain_scale), with the NORM
-    and gains the host wrote; nothing is fitted. The reads after the first
-    are compared, in taps, against the step as the logic read it,
-    codes[0] - 16 + 1/2.
+
+def loop_delay(center, div2_lat, divm_lat):
+    """The DCO's edge behind FB at lock, after REF: the lock point less both dividers' latencies."""
+    return center - div2_lat - divm_lat
+
+
+def model_latency(tau, delay):
+    """The model's FB behind the DCO's edge, for a loop delay (loop_delay) and TDC step tau.
+
+    The model's lock point is the 15/16 boundary 16 tau after REF, the
+    transistors' the measured one (center), so the model's FB is placed at
+    16 tau + (FB - REF - center) and its DCO's edge at the transistors' own
+    time after REF: 16 tau less the latency is the loop delay. The dividers'
+    latencies are read from an edge to the last edge before it (latencies),
+    so they are known to a DCO period, and the latency is taken in
+    [0, 1 / F_DCO): a period more or less moves the DCO's edge that makes FB
+    by one cycle, not FB.
+    """
+    return float(np.mod(timeloop.lock_delay(tau) - delay, 1.0 / F_DCO))
+
+
+def from_offset(start, reads, tau, kf, delay, regs, tdc_tau=None):
+    """The model's codes after the REF offset, started from the transistor run's state there.
+
+    start: offset_start's state (the fine code and code of the read at the
+    offset's REF edge, and the first FB after it against the lock point).
+    The model (model/timeloop.py, from_lock: the logic's filter in integers,
+    the TDC quantised) holds that fine code after that read, its DCO at
+    2 M f_REF at the integral's code with kf a fine LSB about it, the gear's
+    gains regs and NORM from tau as the host wrote them, and its DCO's edge
+    delay after REF at lock. tdc_tau: the model's TDC step (default tau);
+    a copy of the model with another step takes its lock point and latency
+    from it, the host's NORM staying. Nothing is fitted.
+    """
+    tdc_tau = tau if tdc_tau is None else tdc_tau
+    norm = round(tau / T_REF * 2**20)
+    return timeloop.from_lock(tdc_tau, F_DCO, kf, start["fine"], start["code"], 2 * M, norm, regs,
+                              timeloop.lock_delay(tdc_tau) + start["phase_s"], reads,
+                              latency_s=model_latency(tdc_tau, delay))
+
+
+def step_err(codes, model):
+    """RMS difference of two code sequences over the reads after the first, % of the step.
+
+    The step is the first read as the logic reads it, codes[0] - 16 + 1/2, in
+    taps; the first read itself is checked apart (first_read).
     """
     codes = np.asarray(codes, dtype=int)
+    model = np.asarray(model, dtype=int)
     step = read_taps(codes[0])
     if abs(step) < 1.0:
         raise LoopError(f"the first read after the REF offset was code {int(codes[0])}, "
                         "at the lock point: no step to compare")
-    norm = round(tau / T_REF * 2**20)
-    model = timeloop.from_lock(tau, F_DCO, kf * gain_scale, start["fine"], start["code"], 2 * M,
-                               norm, narrow_registers(kf),
-                               timeloop.lock_delay(tau) + start["phase_s"], len(codes))
     rms = float(np.sqrt(np.mean((model[1:] - codes[1:]).astype(float) ** 2)))
-    return 100 * rms / abs(step), model
+    return 100 * rms / abs(step)
+
+
+def offset_agreement(start, codes, tau, kf, delay, gain_scale=1.0):
+    """step_err_pct: the model against the transistors' reads after the REF offset.
+
+    codes: the reads after the offset, the first being the first FB's. The
+    model (from_offset) runs in the wide gear at the DCO's measured gain kf a
+    fine LSB (times gain_scale), with the gains and NORM the host wrote and
+    the measured loop delay. Returns the figure and the model's codes.
+    """
+    model = from_offset(start, len(codes), tau, kf * gain_scale, delay, wide_registers(kf))
+    return step_err(codes, model), model
+
+
+def first_read(codes, model):
+    """The model's first read against the transistors': (model, transistors, difference).
+
+    Both come from the same FB, the model's placed where the run's fell
+    against the measured lock point, so they differ only by where the
+    model's tap boundaries sit against the line's: the lock point's vernier
+    (quarter taps), the line's INL (0.06 to 0.25 taps) and tau, a mean over
+    the line, over the step. An FB within about a quarter tap of a boundary
+    may so read the next code, never two codes off (FIRST_READ_CODES).
+    """
+    return int(model[0]), int(codes[0]), int(model[0]) - int(codes[0])
+
+
+FIRST_READ_CODES = 1             # the first reads' largest difference that leaves the start the run's
 
 
 def offset_start(trace, waves, level, center, offset_edge):
@@ -522,14 +599,37 @@ def offset_start(trace, waves, level, center, offset_edge):
     return start, trace["code"][after[:STEP_READS + 1]].astype(int), hit
 
 
-def agreement(start, codes, tau, kf):
+def fb_before_ref(waves, level, offset_edge, reads=STEP_READS + 1):
+    """FB edges of the compared reads that rose before their own REF edge.
+
+    Each FB is paired with the REF edge nearest it; the model's TDC has no
+    such read (a stale read, code 0, on the chip), so the comparison holds
+    only where this is 0. Also the least FB-after-REF delay over the reads.
+    """
+    ref = measure.crossings(*waves["ref"], level)
+    ref = ref[ref > offset_edge - 1e-9][:reads + 1]
+    if len(ref) < reads + 1:
+        raise LoopError(f"{len(ref)} REF edges after the REF offset, not {reads + 1}")
+    fb = measure.crossings(*waves["fb"], level)
+    fb = fb[(fb > ref[0] - T_REF / 2) & (fb < ref[-1] - T_REF / 2)]
+    delays = np.array([f - ref[np.argmin(np.abs(ref - f))] for f in fb])
+    if len(delays) < reads:
+        raise LoopError(f"{len(delays)} FB edges in the reads after the REF offset, not {reads}")
+    return int(np.sum(delays < 0)), float(delays.min())
+
+
+def agreement(start, codes, tau, kf, delay):
     """step_err_pct for the model_agreement row, the model at twice and at half the DCO gain; the model's codes."""
-    pct, model = offset_agreement(start, codes, tau, kf)
-    pct2, _ = offset_agreement(start, codes, tau, kf, gain_scale=2.0)
-    pct05, _ = offset_agreement(start, codes, tau, kf, gain_scale=0.5)
+    pct, model = offset_agreement(start, codes, tau, kf, delay)
+    pct2, _ = offset_agreement(start, codes, tau, kf, delay, gain_scale=2.0)
+    pct05, _ = offset_agreement(start, codes, tau, kf, delay, gain_scale=0.5)
+    first_model, first_run, diff = first_read(codes, model)
     return {"step_err_pct": pct, "step_err_gain2_pct": pct2, "step_err_gain05_pct": pct05,
             "step_taps": read_taps(codes[0]), "step_start_taps": start["phase_s"] / tau,
-            "step_fine_held": start["fine"], "step_code_held": start["code"]}, model
+            "step_fine_held": start["fine"], "step_code_held": start["code"],
+            "step_first_model": first_model, "step_first_transistors": first_run,
+            "step_first_diff": diff, "step_first_diff_abs": abs(diff),
+            "step_latency_ps": model_latency(tau, delay) * 1e12}, model
 
 
 def phase_start_codes(trace, first, reads=PHASE_READS):
@@ -633,8 +733,9 @@ def latencies(waves, level):
     return float(div2), float(divm)
 
 
-def locked_run(folder, vvp, vdd, band, kf, tau, center, trim, cycles, shiftat=100000, shift=0.0):
-    """Transistors started in lock: the narrow gear forced, the fine code trimmed in the deck.
+def locked_run(folder, vvp, vdd, band, kf, tau, center, trim, cycles, shiftat=100000, shift=0.0,
+               gear="narrow"):
+    """Transistors started in lock: one gear forced, the fine code trimmed in the deck.
 
     The DCO in the loop runs 0.1 to 0.3 % off the bare sweep (its loads and
     the integration's own error at 50 steps a period), so the deck measures
@@ -643,7 +744,7 @@ def locked_run(folder, vvp, vdd, band, kf, tau, center, trim, cycles, shiftat=10
     """
     params = loop_params(center, 1.5e-6, 0.0, 0, cycles=cycles, shiftat=shiftat, shift=shift,
                          trim=trim)
-    values, waves, trace = transistor_run(folder, vvp, locked_writes(band, kf, tau), params)
+    values, waves, trace = transistor_run(folder, vvp, locked_writes(band, kf, tau, gear=gear), params)
     for name in ("fdeck", "trimcode"):
         if name not in values:
             raise LoopError(f"{folder}: the deck printed no {name}")
@@ -684,8 +785,11 @@ def window_figures(values, waves, trace, vdd, tau, center):
     return out
 
 
-def offset_figures(values, waves, trace, vdd, tau, kf, center, shift):
-    """The correction's sign after the REF offset, and the model against those reads."""
+def offset_figures(values, waves, trace, vdd, tau, kf, center, shift, delay):
+    """The correction's sign after the REF offset, and the model against those reads.
+
+    delay: the loop delay (loop_delay) from the measured dividers' latencies.
+    """
     level = vdd / 2
     offset_edge = values["tfirst"] + PRE_OFFSET * T_REF + shift
     start, codes, hit = offset_start(trace, waves, level, center, offset_edge)
@@ -696,7 +800,10 @@ def offset_figures(values, waves, trace, vdd, tau, kf, center, shift):
     out["correction_lsb"] = int(trace["fine"][hit] - trace["fine"][hit - 1])
     # REF earlier: FB reads late, the code rises and the fine code must rise
     out["correction_wrong"] = int(not (out["offset_code_step"] > 0 and out["correction_lsb"] > 0))
-    figures, model = agreement(start, codes, tau, kf)
+    before, least = fb_before_ref(waves, level, offset_edge)
+    out["step_fb_before_ref"] = before
+    out["step_fb_after_ref_min_ps"] = least * 1e12
+    figures, model = agreement(start, codes, tau, kf, delay)
     out.update(figures)
     return out, codes, model
 
@@ -723,29 +830,49 @@ def split(folder, vvp, vdd, band, fine, kf, f_found, f_mid, tau, center, emit):
     runs = parallel([
         lambda: locked_run(folder / "locked", vvp, vdd, band, kf, tau, center, trim, PRE + IN_LOCK),
         lambda: locked_run(folder / "offset", vvp, vdd, band, kf, tau, center, trim,
-                           PRE_OFFSET + STEP_READS + 1, PRE_OFFSET, shift),
+                           PRE_OFFSET + STEP_READS + 1, PRE_OFFSET, shift, gear="wide"),
     ])
     (values, waves, trace), (values_o, waves_o, trace_o) = runs
     emit("the figures below are from two runs on transistors started in lock, side by side "
-         "(schematic, logic co-simulated, the narrow gear forced, FINE_PRESET trimmed in the deck "
-         "from its own DCO at fine 1024): ten REF cycles in lock for count, code, frequency, spur "
-         f"and power; REF {OFFSET_TAPS} taps earlier for the correction and the model's agreement")
+         f"({netlist_kind()}, logic co-simulated, FINE_PRESET trimmed in the deck from its own DCO "
+         "at fine 1024): ten REF cycles in lock in the narrow gear, forced, for count, code, "
+         f"frequency, spur and power; REF {OFFSET_TAPS} taps earlier in the wide gear, forced, with "
+         "the wide gains the logic's start-up stores for the measured DCO gain, for the correction "
+         "and the model's agreement")
     figures = window_figures(values, waves, trace, vdd, tau, center)
     emit_figures(figures, emit)
     emit("spur_half_dbc is the sideband at f_REF/2, 25 MHz from the output, where a read that "
          "alternates 15 and 16 about the lock point's tap boundary each REF cycle would put its tone; "
          "no row holds it")
-    offset, codes, model = offset_figures(values_o, waves_o, trace_o, vdd, tau, kf, center, shift)
+
+    # the dividers' latencies from the run in lock, each from an edge to the
+    # last edge before it: the model's loop delay, and the behavioural runs'
+    div2_lat, divm_lat = latencies(waves, vdd / 2)
+    delay = loop_delay(center, div2_lat, divm_lat)
+    emit(f"div2_latency_ps = {div2_lat * 1e12:.1f}")
+    emit(f"divm_latency_ps = {divm_lat * 1e12:.1f}")
+    emit(f"loop_delay_ps = {delay * 1e12:.1f}")
+    emit("loop_delay_ps is the DCO's edge behind FB at lock, after REF: center_ps less div2's and "
+         "divm's latencies, each read from an edge to the last edge before it, so known to a DCO "
+         "period; the model takes FB step_latency_ps behind the DCO's edge, its lock point 16 taps "
+         "after REF, so that its DCO's edge falls where the transistors' does")
+    offset, codes, model = offset_figures(values_o, waves_o, trace_o, vdd, tau, kf, center, shift,
+                                          delay)
     emit_figures(offset, emit)
     emit(f"codes after the REF offset, transistors: {' '.join(str(c) for c in codes)}")
     emit(f"codes after the REF offset, model:       {' '.join(str(c) for c in model)}")
-    emit("step_err_pct compares the model, started in lock from the transistor run's own state at "
-         f"the offset, with the {STEP_READS} reads after the offset's first; "
-         "step_err_gain2_pct and step_err_gain05_pct are the model at twice and at half the DCO gain")
-
-    div2_lat, divm_lat = latencies(waves, vdd / 2)
-    emit(f"div2_latency_ps = {div2_lat * 1e12:.1f}")
-    emit(f"divm_latency_ps = {divm_lat * 1e12:.1f}")
+    emit("step_err_pct compares the model (model/timeloop.py, the wide gear), started in lock from "
+         "the transistor run's own state at the offset with the measured DCO gain, tau, loop delay "
+         f"and the NORM and wide gains the host wrote, nothing fitted, with the {STEP_READS} reads "
+         "after the offset's first; step_err_gain2_pct and step_err_gain05_pct are the model at "
+         "twice and at half the DCO gain against the same reads")
+    emit("step_first_model and step_first_transistors are the first read after the offset, which "
+         "the model's start places from the run's own FB against the measured lock point: they may "
+         f"differ by {FIRST_READ_CODES} code where that FB lies within about a quarter tap of a tap "
+         "boundary (the vernier's quarter taps, the line's INL, tau a mean over the line), never more")
+    emit("step_fb_before_ref counts the compared reads whose FB rose before its REF edge, where the "
+         "chip reads a stale word as code 0 and the model has no such read; "
+         "step_fb_after_ref_min_ps is the least FB-after-REF delay over them")
     behav_center = CENTER * tau - BEHAV_LATENCY
     base = dict(fcenter=f_found, kf=kf, fine0=fine, band0=band, cunit=0.0476,
                 tau=tau, div2lat=div2_lat, divmlat=divm_lat, trst=TRST, tref0=TREF0,
@@ -887,45 +1014,97 @@ def bench(args, emit):
 # The metric on the model alone
 # ------------------------------------------------------------------------------
 # tau and the DCO gain a fine LSB of the split's runs at typ, slow and fast
-# (CI's runs of commits 1ef2c17 and b6aebec)
-CHECK_CORNERS = {"typ": (54.4e-12, 48.2e-6), "slow": (83.1e-12, 35.5e-6), "fast": (37.8e-12, 61.2e-6)}
-CHECK_SCALES = (0.5, 0.7, 1.0, 2.0)
+# (CI's runs of commits 1ef2c17 and b6aebec), and the lock point, FB after
+# REF at the 15/16 boundary (the loop bench's vernier, by hand on the main
+# line after doc/failures.md, section 5, item 26)
+CHECK_CORNERS = {"typ": (54.4e-12, 48.2e-6, 397.4e-12), "slow": (83.1e-12, 35.5e-6, 605.9e-12),
+                 "fast": (37.8e-12, 61.2e-6, 261.8e-12)}
+# Copies of the model judged against the model itself: (DCO gain, integral
+# gain, TDC step) times the true ones. Those in CHECK_MUST_FAIL must read
+# over the model_agreement row at every start; the others are printed.
+CHECK_COPIES = {"model": (1.0, 1.0, 1.0), "gain x0.5": (0.5, 1.0, 1.0), "gain x0.7": (0.7, 1.0, 1.0),
+                "gain x1.5": (1.5, 1.0, 1.0), "gain x2": (2.0, 1.0, 1.0),
+                "no integral": (1.0, 0.0, 1.0), "integral x4": (1.0, 4.0, 1.0),
+                "tau x1.2": (1.0, 1.0, 1.2)}
+CHECK_MUST_FAIL = ("gain x0.5", "gain x1.5", "gain x2", "no integral", "integral x4")
+CHECK_ROW = 20.0                 # the specification's model_agreement row, %
+CHECK_LATENCIES = 4              # places of the DCO's edge across its period
+CHECK_WHITE = -88.0              # the DCO's white FM at 1 MHz, dBc/Hz (the model bench's, about)
 
 
 def model_check(offset_taps=OFFSET_TAPS, reads=STEP_READS, corners=CHECK_CORNERS):
-    """step_err_pct of the model at each gain scale against the model at the measured gain.
+    """step_err_pct of copies of the model against the model itself, at the bench's step and window.
 
-    The "transistors" are the model at the measured gain, started as the
-    model is at seven places of the phase across the lock point's two taps,
-    and perturbed in turn: its start a quarter tap either way, its DCO 2 LSB
-    off lock either way, or the DCO's white FM at -88 dBc/Hz at 1 MHz (three
-    seeds). Returns (lowest, highest) per corner and scale.
+    The "transistors" are the model (model/timeloop.py) at the true DCO
+    gain, tau and wide gains, started in lock as the split's REF-offset run
+    is, at seven places of the phase across the lock point's two taps and
+    CHECK_LATENCIES places of its DCO's edge across a DCO period, and
+    perturbed in turn: its start a quarter tap either way, its DCO 2 LSB off
+    lock either way, or the DCO's white FM (three seeds). Each copy in
+    CHECK_COPIES starts from the unperturbed state, as the bench's model
+    starts from the run's (from_offset). Returns ({(corner, copy): (lowest,
+    highest)}, {corner: the truth's lowest read against REF's edge, in taps}),
+    the latter from the lock point: a read under 0 would be a stale read on
+    the chip.
     """
-    out = {}
-    for name, (tau, kf) in corners.items():
+    out, margins = {}, {}
+    white = 10 ** (CHECK_WHITE / 10) * 1e12
+    perturbations = ((0.25, 0, None), (-0.25, 0, None), (0, 2, None), (0, -2, None),
+                     (0, 0, 1), (0, 0, 2), (0, 0, 3))
+    for name, (tau, kf, center) in corners.items():
         norm = round(tau / T_REF * 2**20)
-        regs = narrow_registers(kf)
-        for scale in CHECK_SCALES:
-            values = []
+        regs = wide_registers(kf)
+        ref_edge = MID_CODE - center / tau             # REF's edge on the model's line, in taps
+        values = {copy: [] for copy in CHECK_COPIES}
+        lowest = np.inf
+        for place in np.arange(CHECK_LATENCIES) / CHECK_LATENCIES:
+            delay = timeloop.lock_delay(tau) - place / F_DCO
+            latency = model_latency(tau, delay)
             for phase in np.linspace(-0.9, 0.9, 7):
                 held = MID_CODE if phase > 0 else MID_CODE - 1
-                first = timeloop.lock_delay(tau) + (phase + offset_taps) * tau
-                start = {"code": held, "fine": 1024, "phase_s": first - timeloop.lock_delay(tau)}
+                start = {"code": held, "fine": 1024, "phase_s": (phase + offset_taps) * tau}
+                first = timeloop.lock_delay(tau) + start["phase_s"]
                 integral = timeloop.Filter(norm, regs["gain_p"], regs["gain_i"]).hold(1024, held)
-                for shift, off_lock, seed in ((0.25, 0, None), (-0.25, 0, None), (0, 2, None),
-                                              (0, -2, None), (0, 0, 1), (0, 0, 2), (0, 0, 3)):
+                for shift, off_lock, seed in perturbations:
                     curve = F_DCO * (1.0 + kf * (np.arange(2048) - integral - off_lock))
                     advance = np.zeros(reads + 1)
                     if seed is not None:
-                        white = 10 ** (-88 / 10) * 1e12
                         advance = np.random.default_rng(seed).normal(
                             0.0, timeloop.white_sigma(white, F_DCO), reads + 1)
                     codes = timeloop.run(tau, curve, 2 * M, norm, regs, advance, np.zeros(reads + 2),
                                          preset=1024, first_fb_s=first + shift * tau,
-                                         held_code=held)["code"]
-                    values.append(offset_agreement(start, codes, tau, kf, scale)[0])
-            out[name, scale] = (min(values), max(values))
-    return out
+                                         held_code=held, latency_s=latency)["code"]
+                    lowest = min(lowest, codes.min() - ref_edge)
+                    for copy, (gain, integral_scale, tau_scale) in CHECK_COPIES.items():
+                        copy_regs = dict(gain_p=regs["gain_p"],
+                                         gain_i=int(round(regs["gain_i"] * integral_scale)))
+                        model = from_offset(start, reads + 1, tau, kf * gain, delay, copy_regs,
+                                            tdc_tau=tau * tau_scale)
+                        values[copy].append(step_err(codes, model))
+        for copy, figures in values.items():
+            out[name, copy] = (min(figures), max(figures))
+        margins[name] = float(lowest)
+    return out, margins
+
+
+def check_table(results, margins):
+    """The model check's lines: each copy's range at each corner, and the verdict against the row."""
+    corners = list(margins)
+    lines = [f"{'copy':<12}" + "".join(f"{c:>16}" for c in corners) + "  against the row"]
+    for copy in CHECK_COPIES:
+        cells = "".join(f"{results[c, copy][0]:7.1f} to {results[c, copy][1]:5.1f}" for c in corners)
+        lows = [results[c, copy][0] for c in corners]
+        highs = [results[c, copy][1] for c in corners]
+        if copy == "model":
+            verdict = "passes" if max(highs) <= CHECK_ROW else "FAILS: the model misses its own row"
+        elif copy in CHECK_MUST_FAIL:
+            verdict = "fails it (caught)" if min(lows) > CHECK_ROW else "passes somewhere: MISSED"
+        else:
+            verdict = ("fails it" if min(lows) > CHECK_ROW else
+                       "passes somewhere (printed only)")
+        lines.append(f"{copy:<12}{cells}  {verdict}")
+    lines.append("lowest read after REF's edge, taps:" + "".join(f" {c} {margins[c]:.2f}" for c in corners))
+    return lines
 
 
 def main():
@@ -940,8 +1119,10 @@ def main():
     args = parser.parse_args()
 
     if args.model_check:
-        for (name, scale), (low, high) in model_check(args.offset_taps, args.reads).items():
-            print(f"{name} gain x{scale}: step_err_pct {low:.1f} to {high:.1f}")
+        print(f"step_err_pct of copies of the model against the model itself, REF {args.offset_taps} "
+              f"taps earlier, {args.reads} reads after the first, wide gear (row {CHECK_ROW:.0f} %)")
+        for line in check_table(*model_check(args.offset_taps, args.reads)):
+            print(line)
         return 0
 
     lines = []

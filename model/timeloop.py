@@ -343,21 +343,23 @@ def phase_step(tau_s, f_dco_hz, kdco_rel, preset, two_m, norm, narrow, wide, pha
     return out["delay"] - center
 
 
-def from_lock(tau_s, f_dco_hz, kdco_rel, fine, held_code, two_m, norm, gains, first_fb_s, reads):
-    """Codes read after a REF offset, the loop started in lock in the narrow gear.
+def from_lock(tau_s, f_dco_hz, kdco_rel, fine, held_code, two_m, norm, gains, first_fb_s, reads,
+              latency_s=0.0):
+    """Codes read after a REF offset, the loop started in lock in the gear whose gains are given.
 
     The filter holds fine after reading held_code, the last read before the
     offset, and the DCO runs at f_dco_hz (2 M f_REF) at the integral's code,
     where a locked loop holds it, with kdco_rel a fine LSB about it. The
     first FB comes first_fb_s after the first REF rise that carries the
     offset; the codes are the reads that follow, the first being that FB's.
+    latency_s: FB behind the DCO's edge that makes it (run's latency_s).
     """
     integral = Filter(norm, gains["gain_p"], gains["gain_i"]).hold(fine, held_code)
     curve = f_dco_hz * (1.0 + kdco_rel * (np.arange(FINE_MAX + 1) - integral))
     if np.any(curve <= 0):
         raise ValueError(f"a DCO gain of {kdco_rel:.3g} a LSB leaves no frequency at some code")
     out = run(tau_s, curve, two_m, norm, gains, np.zeros(reads), np.zeros(reads + 1),
-              preset=fine, first_fb_s=first_fb_s, held_code=held_code)
+              preset=fine, first_fb_s=first_fb_s, held_code=held_code, latency_s=latency_s)
     return out["code"]
 
 
