@@ -105,15 +105,17 @@ frequency, spur and power) and a REF offset (the correction's sign and the model
 3.4). The split figures above name their runs, and
 the whole-loop runs are recorded in doc/loop_runs.md with their commits.
 
-The split's transistor runs start as a host restarting from stored codes would, with the narrow gear
-forced (CONTROL bit 0), so the loop tracks in its locked gear from the first read. The host writes six
-registers (BAND, CONTROL, SETTLE of ten REF cycles, NORM and the two narrow gains), and the deck writes
-FINE_PRESET itself at the last REF edge of SETTLE. Before that write it measures its own DCO over 30 ns
+The split's transistor runs start as a host restarting from stored codes would, each with one gear
+forced: the run in lock the narrow gear (CONTROL bit 0), so the loop tracks in its locked gear from the
+first read, and the REF-offset run the wide gear (bits 0 and 1), whose undershoot the model's comparison
+needs (section 3.4). The host writes six registers (BAND, CONTROL, SETTLE of ten REF cycles, NORM and the
+forced gear's two gains, as the logic's start-up stores them for the measured DCO gain), and the deck
+writes FINE_PRESET itself at the last REF edge of SETTLE. Before that write it measures its own DCO over 30 ns
 at fine 1024, which the logic holds during SETTLE, and moves the sweep's code for 1 GHz by the ratio of
 that frequency to the sweep's at fine 1024, so the assembly's loads and the integration's own frequency
 error are in the preset (the DCO in the loop runs 0.1 to 0.3 % off the bare sweep). FB is placed at the
-lock point at the first read, the window in lock starts two REF cycles later, and the REF offset comes
-two REF cycles after the first read in the other run. The DCO sweep runs beside the tap-delay deck and
+lock point at the first read, the window in lock starts two REF cycles later, and the REF offset (nine
+taps, REF earlier) comes two REF cycles after the first read in the other run. The DCO sweep runs beside the tap-delay deck and
 the lock-point vernier (two decks side by side unless DUMAQ_JOBS is lower), and the two transistor runs
 side by side (DUMAQ_JOBS, default two, inside signoff too). The bench prints minutes_preamble,
 minutes_locked, minutes_offset and minutes_behav, with their time points, and its whole time last as
@@ -363,30 +365,75 @@ shows no tone between 3 and 12 MHz above -100.5 dBc/Hz, so the noise dithers the
 specification holds tones away from f_REF; a DCO much quieter than this one would bring it back.
 
 The loop bench prints step_err_pct for the model_agreement row from the split's REF-offset run on
-transistors. Two REF cycles after its first read REF moves ten taps earlier, and the run goes on for
-eleven reads. REF moves earlier because the lock point is only about seven taps after REF's edge: ten
-taps later would put FB before REF, where the read at the offset's edge meets the stale flag
-(doc/failures.md, section 5, item 25). The model (model/timeloop.py, from_lock: the logic's filter in integers, the TDC quantised at the
-measured tau, the DCO linear at the measured gain a fine LSB) starts from that run's own state at the
-offset, and nothing is fitted. The filter holds the fine code of the read at the offset's REF edge, its
-integral being that code less the read's proportional part; the DCO runs at 2 M f_REF at the integral's
-code, as a locked loop holds it; and the model's first FB falls where the run's FB sampled by that edge
-fell against the measured lock point. NORM and the narrow gains are the ones the host wrote. step_err_pct
-is the RMS difference of the two code sequences over the ten reads after the offset's first, as a share
-of the step as the logic read it (|code - 16 + 1/2| of that first read). step_err_gain2_pct and
-step_err_gain05_pct are the model at twice and at half the DCO gain against the same reads, and the bench
-prints both code sequences. `make loop` prints the whole loop's phase start against the model as
-phase_start_err_pct (best of 16 start places, no row).
+transistors. That run forces the wide gear (CONTROL bits 0 and 1), and its host writes the two wide gains
+that the logic's own start-up stores for the measured DCO gain (gains: the reset values times 48 ppm over
+that gain) with NORM from the measured tau. Two REF cycles after its first read REF moves nine taps
+earlier, and the run goes on for eleven reads, so they carry the undershoot that the integral path and the
+loop's delay set and not only the proportional descent (design review N-5: in the narrow gear ten reads
+could not fail a DCO gain 1.5 times the true one, the integral path missing or four times too large). REF
+moves earlier because the lock point is only about seven taps after REF's edge: later would put FB before
+REF, where the read at the offset's edge meets the stale flag (doc/failures.md, section 5, item 25). The
+model (model/timeloop.py, from_lock: the logic's filter in integers, the TDC quantised at the measured tau,
+the DCO linear at the measured gain a fine LSB) starts from that run's own state at the offset, and
+nothing is fitted. The filter holds the fine code of the read at the offset's REF edge, its integral being
+that code less the read's proportional part; the DCO runs at 2 M f_REF at the integral's code, as a locked
+loop holds it; the model's first FB falls where the run's FB sampled by that edge fell against the
+measured lock point; NORM and the wide gains are the ones the host wrote. The model's FB comes
+step_latency_ps behind its DCO's edge, so that the edge falls where the transistors' does: at the loop
+delay after REF (loop_delay_ps, the lock point less div2's and divm's latencies, which the bench measures
+in its run in lock and prints; each is read from an edge to the last edge before it, so the sum is known to
+a DCO period, and the latency is taken within one, which moves the DCO's edge that makes FB by a cycle and
+not FB). Without it the model's DCO edge would sit at its own lock point, 16 taps after REF, about half a
+nanosecond later than the chip's, and the reads move by a code where it matters.
 
-The step and the window were chosen on the model alone (`python3 benches/loop.py --model-check`), with
-the model at the measured gain standing in for the transistors, started at seven places across the lock
-point's two taps and perturbed in turn by a quarter tap in its start, by 2 LSB off lock or by the DCO's
-white FM at -88 dBc/Hz at 1 MHz (three seeds), at the three corners' tau and DCO gain. With ten taps and
-ten reads the figure reads 0 to 6.7 % at the measured gain, 21.6 to 29.5 % at half the gain and 24.5 to
-33.8 % at twice the gain. At 0.7 times the gain it reads 11.0 to 18.2 %: the metric tells that gain from
-the measured one but cannot fail the row with it, at any step from 3 to 12 taps and any window from 4 to
-20 reads tried (doc/failures.md, section 5, item 21). A DCO gain 30 % off passes the model_agreement row.
-tests/test_step_agreement.py holds the metric's cases.
+step_err_pct is the RMS difference of the two code sequences over the ten reads after the offset's first,
+as a share of the step as the logic read it (|code - 16 + 1/2| of that first read). step_err_gain2_pct and
+step_err_gain05_pct are the model at twice and at half the DCO gain against the same reads, and the bench
+prints both code sequences. The first read is checked apart: step_first_model against
+step_first_transistors, with step_first_diff between them. Both come from the same FB, the model's placed
+from the run's own FB against the measured lock point, so they differ only where the model's tap
+boundaries sit against the line's (the lock point's vernier in quarter taps, the line's INL of 0.06 to
+0.25 taps, tau as a mean over the line, over a nine-tap step): an FB within about a quarter tap of a
+boundary may read the next code, two codes apart would mean the model does not start from the run's state.
+The project's row loop_first_read holds the difference to one code. The comparison also holds only while
+every compared FB rises after its REF edge: before it the chip reads a stale word as code 0, which the
+model's TDC has no such read for. step_fb_before_ref counts such reads (row loop_step_after_ref, 0), and
+step_fb_after_ref_min_ps is the least FB-after-REF delay over them. `make loop` prints the whole loop's
+phase start against the model as phase_start_err_pct (best of 16 start places, no row).
+
+The step and the window were chosen on the model alone (`python3 benches/loop.py --model-check`,
+model_check): the model at the corners' tau, DCO gain and lock point stands in for the transistors,
+started at seven places across the lock point's two taps and at four places of its DCO's edge across a
+DCO period (the loop delay is known to a period only), and perturbed in turn by a quarter tap in its start,
+by 2 LSB off lock or by the DCO's white FM at -88 dBc/Hz at 1 MHz (three seeds); copies of the model
+with one plant error each start from the unperturbed state, as the bench's model starts from the run's.
+With nine taps and ten reads (the bench's):
+
+| copy of the model | typ | slow | fast | against the row (20 %) |
+|---|---|---|---|---|
+| the model itself | 0.0 to 9.1 | 0.0 to 9.1 | 0.0 to 18.2 | passes |
+| DCO gain x0.5 | 30.7 to 40.8 | 30.9 to 37.2 | 30.5 to 49.6 | fails it at every start |
+| DCO gain x0.7 | 16.2 to 29.5 | 16.0 to 22.9 | 16.2 to 32.3 | not separated (printed) |
+| DCO gain x1.5 | 25.2 to 66.8 | 24.9 to 37.2 | 27.4 to 59.5 | fails it at every start |
+| DCO gain x2 | 51.5 to 121.2 | 50.8 to 81.7 | 53.6 to 119.9 | fails it at every start |
+| no integral path | 23.8 to 36.8 | 22.9 to 29.5 | 21.4 to 37.8 | fails it at every start |
+| integral gain x4 | 57.2 to 113.4 | 53.8 to 97.6 | 57.3 to 114.9 | fails it at every start |
+| TDC step x1.2 | 7.4 to 23.2 | 9.1 to 16.2 | 7.4 to 23.9 | not separated (printed) |
+
+The truth's lowest read stays 1.31 / 2.29 / 0.93 taps after REF's edge at typ / slow / fast. At ten taps
+it reaches REF's edge at typ and fast (-0.69 and -0.07 taps), where the chip would read a stale word, and
+the model against itself reads up to 21.1 %; at seven taps the lowest read keeps about a tap more and the
+model against itself reads up to 19.5 %, with DCO gain x1.5 down to 21.8 %; at eight the same margins as at
+nine with the model up to 19.3 %. The same table in the narrow gear (the bench before this change, run once
+on a scratch copy whose wide gains were the narrow ones) reads DCO gain x1.5 13.9 to 26.0 %, no integral
+path 0.0 to 11.8 % and integral gain x4 10.0 to 22.3 %, all passing the row somewhere. What the metric
+cannot separate: a DCO gain 0.7 times the true one (16 to 32 %, under the row at some starts, as it was in
+the narrow gear, doc/failures.md, section 5, item 21) and a TDC step 1.2 times the true one (7 to 24 %);
+a DCO gain 30 % low or tau 20 % off can pass the model_agreement row. tests/test_step_agreement.py holds
+the metric's cases: the bench's model check at its step and window, in which the five errors above fail
+the row and the model itself passes it, with the table printed and 0.7x and tau 1.2x as listed misses
+(xfail); on the scratch copy in the narrow gear its DCO gain x1.5, no-integral and integral x4 cases fail,
+and on a copy without the loop delay its two loop-delay cases fail.
 
 ### 3.5 The logic bench and the reset bench
 

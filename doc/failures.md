@@ -546,6 +546,20 @@ Divider bench (bench div) and div2 hold bench:
    that CI's 50 minutes are out of reach with the loop at all three corners on this machine (README,
    section 4.1).
 
+28. The model_agreement row could not fail for plant errors that move the bandwidth (design review N-5).
+   With the model as the truth at the bench's own step and window (ten taps, ten reads, seven start
+   places, three corners), a DCO gain 1.5 times the true one read 16 to 20 %, the integral path missing
+   6 to 7 % and four times too large 12 to 16 %: the REF-offset run forced the narrow gear, whose ten
+   reads after the offset show only the proportional descent, and the integral path and the loop's delay
+   act later. The run now forces the wide gear with the wide gains that the logic's start-up stores, so
+   the reads carry the undershoot that the integral path and the delay set; the model takes the loop
+   delay from the measured lock point and dividers' latencies, and its first read is checked against the
+   transistors' (rows loop_first_read and loop_step_after_ref). In the wide gear a ten-tap step carries the
+   undershoot to REF's edge at typ and fast, where the chip reads a stale word, so the step is nine taps.
+   On the model alone a DCO gain 0.5, 1.5 and 2 times the true one, no integral path and four times it now
+   fail the row at every start; 0.7 times the gain (16 to 32 %) and tau 1.2 times (7 to 24 %) still do not
+   (README, section 3.4).
+
 ## 6. Model bench
 
 1. The charge kicks' phase steps changed by up to 15 % with where the fit window started. Each kick leaves
