@@ -1016,7 +1016,10 @@ def bench(args, emit):
 # tau and the DCO gain a fine LSB of the split's runs at typ, slow and fast
 # (CI's runs of commits 1ef2c17 and b6aebec), and the lock point, FB after
 # REF at the 15/16 boundary (the loop bench's vernier, by hand on the main
-# line after doc/failures.md, section 5, item 26)
+# line after doc/failures.md, section 5, item 26); the split with the
+# extracted div2 measured the same to 0.1 % (by hand, commits 178aade and
+# 7ec5e7b: 54.40 / 83.11 / 37.80 ps, 48.18 / 35.46 / 61.18 ppm, 397.4 /
+# 605.9 / 261.8 ps)
 CHECK_CORNERS = {"typ": (54.4e-12, 48.2e-6, 397.4e-12), "slow": (83.1e-12, 35.5e-6, 605.9e-12),
                  "fast": (37.8e-12, 61.2e-6, 261.8e-12)}
 # Copies of the model judged against the model itself: (DCO gain, integral

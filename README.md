@@ -82,7 +82,7 @@ figures and the extracted block's side by side. The run column names the bench t
 | DCO phase noise at 1 GHz, 1 MHz offset, dBc/Hz | | -88.3 | -88.6 | -88.8 | schematic, the model bench's ISF and .noise runs, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) (doc/phase_noise.md): bias thermal -90.9 and bias flicker -92.2 at typ, ring about -103; -84.5 before the bias devices were lengthened; the plan's budget of -92 is missed by 3.7 dB |
 | relock after a one-step hop to 100 ppm (the output's cycles counted over 1 us), worst, us | <= 4 | 2.82 | 2.34 | 2.68 | model with the RTL under Icarus, the DCO's white and flicker FM, model bench by hand on a work branch before its merge (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures (2.94 / 2.58 / 2.70 timed on the commanded frequency with white FM only, CI's runs of commits 1ef2c17 and b6aebec) |
 | cold start to lock, worst over M = 5 to 10, us | <= 10 | 8.54 | 8.00 | 7.86 | model with the RTL under Icarus, gain calibration included, the later of LOCK and the output's 1 us count within 100 ppm, model bench by hand on a work branch before its merge (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures (LOCK alone 8.18 / 7.56 / 7.54; 8.16 / 7.54 / 7.62 to LOCK with white FM only in CI's runs of commits 1ef2c17 and b6aebec) |
-| model against the transistors after a REF offset, RMS of the code difference over 10 reads, % of the step | <= 20 | 10.4 | 12.9 | 8.8 | the split's transistor run with REF ten taps earlier against model/timeloop.py started in lock from that run's own state (section 3.4), split, by hand on a work branch before its merge (commit 90f6b16, corners one after another, one core each), schematic; the model at twice the DCO gain 32.2 / 34.9 / 26.8 and at half 28.1 / 25.1 / 31.2; a DCO gain 0.7 times the model's cannot fail the row (doc/failures.md, section 5, item 21) |
+| model against the transistors after a REF offset, RMS of the code difference over 10 reads, % of the step | <= 20 | 19.1 | 19.0 | 14.4 | the split's transistor run in the wide gear with REF nine taps earlier against model/timeloop.py started in lock from that run's own state with the measured loop delay (section 3.4), div2 extracted, the other blocks schematic, `signoff sim signoff/dumaq.toml loop` by hand on a work branch before its merge (typ on commit 178aade, slow and fast on 7ec5e7b, one corner at a time, two cores); the model at twice the DCO gain 73.1 / 103.0 / 78.9 and at half 40.4 / 45.0 / 40.4; the first read after the offset 0 / 0 / 1 code apart (row loop_first_read); on the model alone a DCO gain 0.5, 1.5 or 2 times, no integral path or four times it fail the row, 0.7 times the gain and tau 1.2 times do not (section 3.4); 10.4 / 12.9 / 8.8 in the narrow gear with ten taps (commit 90f6b16, schematic), where those errors passed |
 | MOSFETs in the loop deck | about 700 | 983 | | | as bench `loop` counts them with the extracted div2, its drawn dummies included (922 from analog/*.spice; DCO 164, TDC 470, clock buffer 48; 907 before the clock buffer's hold, 866 before the DCO's held plates and fine DAC switches; the whole-loop figures above ran on 728 at typ and fast and on 862 at slow) |
 | highest frequency div2 divides, GHz | >= 1.25 | 3.0 | 2.1 | 4.1 | schematic as first sized (latches at k = 2), bench `div2` (configuration div2), `signoff sim signoff/div2.toml div2 --corner C` with the duty corrector (3.9 / 2.7 / 5.4 before it: its series devices on the mid stage slow CK's edges) |
 | highest frequency div2 divides, GHz, extracted | >= 1.25 | 2.0 | 1.4 | 2.9 | extracted div2 (second drawing), bench `div2` (configuration div2), CI's run of commit 2deba5b (clean clone, this machine); 1.3 at slow on the first drawing; the 1.5 GHz aim at slow is not reached (doc/failures.md, section 7, item 6) |
@@ -435,6 +435,35 @@ the row and the model itself passes it, with the table printed and 0.7x and tau 
 (xfail); on the scratch copy in the narrow gear its DCO gain x1.5, no-integral and integral x4 cases fail,
 and on a copy without the loop delay its two loop-delay cases fail.
 
+On transistors (the split, `signoff sim signoff/dumaq.toml loop --corner C` by hand with DUMAQ_JOBS=2, one
+corner at a time, div2 extracted and the other blocks schematic; typ on commit 178aade, slow and fast on
+commit 7ec5e7b, whose bench is the same):
+
+| corner | step, taps | step_err_pct | twice / half the gain | first read, model / transistors | least FB after REF, ps | loop_delay_ps |
+|---|---|---|---|---|---|---|
+| typ | 9.5 | 19.1 | 73.1 / 40.4 | 25 / 25 | 17.3 | -441.2 |
+| slow | 8.5 | 19.0 | 103.0 / 45.0 | 24 / 24 | 82.5 | -556.1 |
+| fast | 8.5 | 14.4 | 78.9 / 40.4 | 25 / 24 | 31.5 | -346.0 |
+
+The reads after the offset were, transistors against model: typ 25 26 22 18 14 11 9 9 10 12 14 against 25
+24 20 17 14 12 12 12 12 13 14; slow 24 26 23 19 14 11 10 10 10 12 14 against 24 24 21 17 14 12 12 12 12 13 14;
+fast 24 26 23 18 14 11 10 10 11 12 13 against 25 24 21 17 14 12 11 11 12 13 14. The row is met at every
+corner, at typ and slow by less than a percentage point, and in the same way at each: the transistors'
+second read is two codes above the model's and their undershoot two to three codes deeper. Two causes are
+in the runs' waveforms, and the model has neither. First, in the assembled loop the TDC reads one code
+above what the measured lock point and tau give over most of its range: the reads of the run in lock turn
+from 15 to 16 at about 347 / 541 / 240 ps after REF at typ / slow / fast, against the vernier's 397.4 /
+605.9 / 261.8 ps (0.9 / 0.8 / 0.6 taps earlier; the vernier's deck drives FB from a source with the TDC's
+CK input held and REF at 10 ns), and the second read after the offset, the first FB after the wide gear's
+largest update (+185 / +419 / +100 LSB), reads two codes above that mapping at every corner. Second, the
+DCO follows a fine step with a lag: over the REF period after that update its frequency averaged 77 % of
+the static step at typ (1008.3 against 1010.4 MHz) and 76 % at slow (1009.8 against 1013.4 MHz), about a
+5 ns time constant, the same that the dco_step bench times. With the run in lock's own 15/16 boundary
+(347 ps) in place of the vernier's the typ figure would read 13.7 % (offline, the same reads); the bench
+keeps the vernier's lock point, a block measurement, and fits nothing to the transistor runs. The
+undershoot came within 17 ps of REF's edge at typ (code 9), where the model alone predicted 1.3 taps: a
+deeper transistor undershoot would put an FB before REF and fail loop_step_after_ref.
+
 ### 3.5 The logic bench and the reset bench
 
 `python3 tb/logic_bench.py` (bench `logic`) runs the cases of tb/logic/test_logic.py with cocotb on Icarus:
@@ -773,6 +802,14 @@ configuration running DRC, LVS, extraction, toggle_fmax and the hold bench on th
 (3 of 3 caught; the tdc benches under tdc_no_regeneration no longer end the stage), div2's checks 28
 minutes beside it (its layout fault caught in 6 s). The loop bench took 25.8 to 34.2 minutes a corner. The clock-buffer bench, still on the schematic div2 and now without the clock
 buffer's estimated CK and CKB loads, read at worst 11.06 ps over its 90 samples (slow, sample 16).
+
+The split's REF-offset run now forces the wide gear with a nine-tap step (section 3.4); its length is
+unchanged, eleven reads after the offset. By hand with DUMAQ_JOBS=2 and the extracted div2 (typ on commit
+178aade, slow and fast on 7ec5e7b, one corner at a time on a machine whose other cores ran other work, a
+load of 6 to 8 on 8 cores), the bench took 33.7 / 28.2 / 35.5 minutes at typ / slow / fast: preamble 3.6 /
+4.4 / 3.3 (the lock-point vernier in one deck at two places), the run in lock 30.0 / 23.5 / 30.9 minutes
+(50 580 / 43 096 / 56 852 time points) and the REF-offset run 30.0 / 23.7 / 32.0 (50 652 / 43 122 / 56 938),
+side by side, and the behavioural runs 0.2. Within CI's time-out of 80 minutes for the bench, as before.
 
 The clock-buffer bench steps at most 10 ps (100 steps a period of its 1 GHz input) instead of 5 ps.
 Against 5 ps steps, in the nine runs compared (typ without mismatch, samples 1 and 2 at typ, and sample 1
