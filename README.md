@@ -424,8 +424,8 @@ The truth's lowest read stays 1.31 / 2.29 / 0.93 taps after REF's edge at typ / 
 it reaches REF's edge at typ and fast (-0.69 and -0.07 taps), where the chip would read a stale word, and
 the model against itself reads up to 21.1 %; at seven taps the lowest read keeps about a tap more and the
 model against itself reads up to 19.5 %, with DCO gain x1.5 down to 21.8 %; at eight the same margins as at
-nine with the model up to 19.3 %. The same table in the narrow gear (the bench before this change, run once
-on a scratch copy whose wide gains were the narrow ones) reads DCO gain x1.5 13.9 to 26.0 %, no integral
+nine with the model up to 19.3 %. The same check in the narrow gear (run once on a scratch copy that
+took the narrow gains in the wide gear's place, nine taps and the loop delay kept) reads DCO gain x1.5 13.9 to 26.0 %, no integral
 path 0.0 to 11.8 % and integral gain x4 10.0 to 22.3 %, all passing the row somewhere. What the metric
 cannot separate: a DCO gain 0.7 times the true one (16 to 32 %, under the row at some starts, as it was in
 the narrow gear, doc/failures.md, section 5, item 21) and a TDC step 1.2 times the true one (7 to 24 %);
@@ -452,13 +452,16 @@ corner, at typ and slow by less than a percentage point, and in the same way at 
 second read is two codes above the model's and their undershoot two to three codes deeper. Two causes are
 in the runs' waveforms, and the model has neither. First, in the assembled loop the TDC reads one code
 above what the measured lock point and tau give over most of its range: the reads of the run in lock turn
-from 15 to 16 at about 347 / 541 / 240 ps after REF at typ / slow / fast, against the vernier's 397.4 /
-605.9 / 261.8 ps (0.9 / 0.8 / 0.6 taps earlier; the vernier's deck drives FB from a source with the TDC's
-CK input held and REF at 10 ns), and the second read after the offset, the first FB after the wide gear's
-largest update (+185 / +419 / +100 LSB), reads two codes above that mapping at every corner. Second, the
+from 15 to 16 at about 347 and 541 ps after REF at typ and slow and between 211 and 255 ps at fast,
+against the vernier's 397.4 / 605.9 / 261.8 ps (0.9 and 0.8 taps earlier, 0.2 to 1.3 at fast; the
+vernier's deck drives FB from a source with the TDC's CK input held and REF at 10 ns), and the second
+read after the offset, the first FB after the wide gear's largest update (+185 / +419 / +100 LSB), reads
+two codes above that mapping at typ and slow and one at fast, where the first read sits one below it.
+Second, the
 DCO follows a fine step with a lag: over the REF period after that update its frequency averaged 77 % of
 the static step at typ (1008.3 against 1010.4 MHz) and 76 % at slow (1009.8 against 1013.4 MHz), about a
-5 ns time constant, the same that the dco_step bench times. With the run in lock's own 15/16 boundary
+5 ns time constant (the dco_step bench times such settling as step_settle_ns; its figure was not
+compared here). With the run in lock's own 15/16 boundary
 (347 ps) in place of the vernier's the typ figure would read 13.7 % (offline, the same reads); the bench
 keeps the vernier's lock point, a block measurement, and fits nothing to the transistor runs. The
 undershoot came within 17 ps of REF's edge at typ (code 9), where the model alone predicted 1.3 taps: a
