@@ -560,7 +560,7 @@ Divider bench (bench div) and div2 hold bench:
    fail the row at every start; 0.7 times the gain (16 to 32 %) and tau 1.2 times (7 to 24 %) still do not
    (README, section 3.4). On transistors the row now reads 19.1 / 19.0 / 14.4 % at typ / slow / fast
    (extracted div2): the margin goes to two things the model lacks, the TDC reading a code above the
-   vernier's lock point in the assembled loop (two above on the read after the largest update) and the
+   vernier's lock point in the assembled loop (one or two more on the read after the largest update) and the
    DCO's lag of about 5 ns after a fine step. Both are open.
 
 ## 6. Model bench
