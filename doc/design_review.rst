@@ -5,8 +5,8 @@ The plan was read five times before and during design. The first reading found s
 R-7), a second reading of the plan and the specification four cases (S-1 to S-4), a third reading of
 the logic's sequences after the first loop five faults (L-1 to L-5), a fourth reading of the blocks,
 the model and the logic after the model eight faults between the parts (M-1 to M-8), and a fifth
-reading of the drawn divider, the model's comparison and the logic's last gaps eight more (N-1 to N-8;
-N-5 is not answered yet, and its row says so). Each fault was worked through the
+reading of the drawn divider, the model's comparison and the logic's last gaps eight more (N-1 to N-8).
+Each fault was worked through the
 design as it stands. The table gives the failing case, its severity, the fix, and the test or run that
 answers it. A case of the logic bench is named as ``logic:NAME`` (``tb/logic/test_logic.py``, bench
 ``logic``, cocotb on Icarus around the plant of ``model/plant.py`` at each corner's table). Where no test
@@ -298,11 +298,21 @@ answers a case yet, the table says so.
      - Bench ``div`` (duty_low and duty_high, 30 samples at every corner) and bench ``ckbuf``'s crossing
        rows (slow, 1.14 V, -40 C and fast, 1.14 V, 125 C, 30 samples each) in CI.
    * - N-5
-     - The model's comparison with the transistors cannot fail for plant errors that move the bandwidth
-       (ten narrow-gear reads).
+     - The model's agreement could not fail for plant errors that move the bandwidth.
      - high
-     - The split's REF-offset run in the wide gear (plan amended).
-     - No test answers it yet.
+     - The split's REF-offset run forces the wide gear, the host writing the wide gains the logic's
+       start-up stores for the measured DCO gain; REF moves nine taps earlier (ten carried the wide
+       gear's undershoot to REF's edge at typ and fast) and the run goes on eleven reads. The model starts
+       in lock from the run's own state with the measured DCO gain, tau, NORM, wide gains and the loop
+       delay from the measured lock point and dividers' latencies, nothing fitted; its first read is held
+       within one code of the transistors' (row loop_first_read) and no compared FB may rise before its
+       REF edge (row loop_step_after_ref). On the model alone at the bench's step and window, DCO gain
+       0.5x, 1.5x, 2x, no integral path and integral 4x fail the row at every start (21.4 % lowest);
+       0.7x (16 to 32 %) and tau 1.2x (7 to 24 %) are not separated, and the README says so.
+     - Bench ``loop`` (split, div2 extracted), step_err_pct 19.1 / 19.0 / 14.4 at typ / slow / fast,
+       twice the gain 73.1 / 103.0 / 78.9, half 40.4 / 45.0 / 40.4, first reads 0 / 0 / 1 code apart
+       (by hand on commits 178aade and 7ec5e7b); ``tests/test_step_agreement.py``; the margin goes to
+       the TDC's in-loop reads and the DCO's lag after a fine step, which the model lacks (README 3.4).
    * - N-6
      - GAIN's span limits and the acquisition's retries were untested or unbounded: an RTL copy without
        the span check passed every logic case (the one GAIN failure case failed through the divider's
