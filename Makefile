@@ -6,7 +6,7 @@ CORNER  ?= $(or $(DUMAQ_CORNER),typ)
 export PYTHONPATH := $(CURDIR)
 REQS    := build/requirements.stamp
 
-.PHONY: all check test signoff loop dco div-check phase-shares divm-check tdc-check model dco-noise dco-start dco-linearity iref-check behav cosim logic plant-tables clean
+.PHONY: all check test signoff loop dco div-check phase-shares divm-check tdc-check model dco-noise dco-start dco-linearity iref-check behav cosim logic flow plant-tables clean
 
 all: check
 
@@ -97,6 +97,17 @@ cosim:
 # The logic bench: cocotb cases around the plant model (failed cases counted)
 logic: $(REQS)
 	$(PYTHON) tb/logic_bench.py
+
+# The logic through OpenROAD-flow-scripts for ihp-sg13g2 (build/flow), then its
+# slack at slow and fast, router violations, cells, area and power at typ
+FLOW_CORES ?= 2
+flow:
+	$(PYTHON) flow/flow.py --cores $(FLOW_CORES)
+
+# generates doc/flow_layout.png from the flow's GDS
+.PHONY: flow-png
+flow-png:
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r flow/layout_png.py
 
 # ------------------------------------------------------------------------------
 # Block benches by hand (one corner)
