@@ -89,6 +89,9 @@ figures and the extracted block's side by side. The run column names the bench t
 | quadrature error over the first 20 ns after a 1 us clock stop, ps (the project's row) | <= 15 | 3.8 (running 3.1) | 10.0 (running 4.2) | 2.8 (running 3.1) | extracted div2, bench `div2_hold` (configuration div2), the worse of the restarts after a stop high and a stop low, CI's run of commit 2deba5b (clean clone, this machine) at typ and slow; at fast that run's bench stopped on a time point that the deck's resume repeats, and 2.8 is its waveform judged again by the bench's present code, which drops the repeat (section 3.8); 53 to 89 ps on the first drawing, whose duty corrector ran to a rail while stopped; hold_errors 0 at every corner |
 | failed cases of the logic bench (59 cases, each corner's table) | 0 | 0 | | | RTL against model/plant.py with each table's measured DCO noise, bench `logic`, by hand on the main line at commit 9d5848c (0.5 minutes); fb_just_before_ref failed on the merged tables' noise until its check judged the first read that takes a late FB's word (doc/failures.md, section 4, item 12) |
 | output bits unknown after reset | 0 | 0 | | | Icarus, bench `reset`, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
+| the logic's worst setup slack at 20 ns, 5 % derate, ns | >= 0 | | -1.557 | 8.971 | routed and extracted logic, bench `flow` (OpenROAD-flow-scripts, slow and fast corners in one run), by hand at commit 304685e (section 3.5); missed at slow on the filter's path |
+| the logic's worst hold slack, 5 % derate, ns | >= 0 | | 0.315 | 0.097 | the same run |
+| violations left by the router on the logic | 0 | 0 | | | the same run |
 
 The loop bench powers the assembly up from a 1 ns supply ramp with every node at 0 V (`uic`), as the chip
 starts, so no operating point is solved. The host in the co-simulation wrapper writes, one a REF cycle,
@@ -444,6 +447,57 @@ checked at each REF cycle and after each address is set: unknown_outputs = 0, lo
 hop, sweep_changes = 0 (read-write registers that read otherwise after the write-back), 464 REF cycles
 (bench `reset`, by hand on a work branch before its merge). The bench fails when it does not reach lock or the hop's lock,
 and a copy of the RTL without the reset of the band in use read unknown_outputs = 6.
+
+#### The flow
+
+`python3 flow/flow.py` (bench `flow`, `make flow`) takes rtl/*.sv, top module dumaq_ctrl with its default
+parameters (32 taps), through the kit's stock OpenROAD-flow-scripts for ihp-sg13g2, from synthesis
+(Yosys with its slang front end) to the routed, filled GDS, in build/flow (under signoff, in the bench's
+own folder). flow/config.mk gives the flow its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners, so
+that placement, the clock tree and routing repair both, with a hold margin of 0.1 ns, 55 % core
+utilisation, routing tracks on the cells' grid, clock-tree clusters of 8 and fill cells without decaps.
+flow/constraint.sdc puts REF's 20 ns on clk with 0.2 ns of setup and 0.05 ns of hold uncertainty, a
+fifth of the period as input and output delay on every other port (from zero for hold), a buf_4 driver
+and 10 fF loads, and a 5 % derate, early and late, on cells and nets. flow/report.tcl then opens the
+final database in one OpenROAD session with the committed SDC, propagated clocks and the flow's own
+extraction (OpenRCX at nominal RC, for both corners), and prints the worst setup and hold slack at each
+corner, the cells (fill excluded), their area and the power at typ. route_violations is the detailed
+router's final count from its metrics plus the antenna check's. A step that fails, a missing file or a
+figure that cannot be read fails the bench.
+
+The tables below give the flow's run on the RTL at commit 304685e (`signoff sim signoff/dumaq.toml flow`,
+by hand on a work branch, two cores, OR_SEED 1), all from the routed and extracted layout.
+
+| figure | slow | fast |
+|---|---|---|
+| worst setup slack, ns | -1.557 | 8.971 |
+| worst hold slack, ns | 0.315 | 0.097 |
+
+| figure | value |
+|---|---|
+| violations left by the router (DRC, antenna) | 0 (0, 0) |
+| cells, fill excluded | 23 862 |
+| cell area | 253 474 um2 |
+| die | 457 030 um2 (core 409 049 um2) |
+| power at typ, 50 MHz, every net but the clock toggling in 0.1 of the cycles | 4.53 mW: clock tree 1.58, registers 1.53, combinational 1.42, leakage 0.008 |
+| minutes, two cores | 74.1: synthesis 8.3, floorplan 0.7, placement 2.1, clock tree 3.8, global routing 7.1, detailed routing 49.9, finish 1.2; CPU time 132 minutes |
+
+Hold and routing meet the specification's rows. Setup misses at slow on the path from the TDC word
+(th[22]) through the decode, the filter's two products ((2 code - 31) NORM, then that error times the
+gain), the integrator's sum and clamp and the output's rounding and clamp into filter.fine[0]. It takes
+18.05 ns from the port to the register at slow with the derate, where 16.50 ns are left after the input
+delay of 4 ns, the clock tree's 0.88 ns, the uncertainty and the setup time. The path is the RTL's:
+the netlist after synthesis, timed at slow without wires, reads -1.59 ns already (doc/failures.md,
+section 8). The input delay is not loose for this port, because in lock FB follows REF by 16 taps (about
+0.9 ns at typ, more at slow) and the samplers settle after it. Outside lock, FB can fall anywhere in the
+period, and a word that changes less than the path's delay before REF's rise but before the stale
+window (1.9 to 4.8 ns after FB) is read before it has settled through the filter; no timing check covers
+that case.
+
+The power is vectorless. The clock tree and the registers' clock pins, 3.1 mW of it, switch every cycle
+whatever the data; the architecture's budget for the logic is 1 mW. The loop bench's power (the
+transistor loop, 7.27 mW at typ with the extracted div2) does not contain the logic's.
+
 ### 3.6 The dco and tdc benches
 
 `benches/dco.py` (bench `dco`, `make dco CORNER=...`) measures every band at fine 0 and 2047 and the band
@@ -637,7 +691,9 @@ The tests and sign-off, as continuous integration runs them (`make test` alone r
 It runs both sign-off configurations side by side (section 4.1).
 
 `make dco CORNER=slow`, `make div-check`, `make divm-check`, `make tdc-check`, `make iref-check`, `make dco-noise`,
-`make dco-start`, `make dco-linearity` and `make model` run single benches at one corner.
+`make dco-start`, `make dco-linearity` and `make model` run single benches at one corner. `make flow` takes the logic
+through OpenROAD-flow-scripts (about 75 minutes on two cores, `FLOW_CORES` to change them) and `make
+flow-png` draws doc/flow_layout.png from its GDS.
 
 ### 4.1 Continuous integration and its time
 

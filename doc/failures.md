@@ -771,3 +771,25 @@ These were met on the drawn div2 (layout/div2.py), in DRC, LVS and the extractio
    resistor stack; the threshold was not measured again on them. The restart figures of the hold bench
    (README, section 3.8) are on the 20 k timers. The comment is left as it is because the plant tables
    hash analog/ckbuf.spice; it is to be corrected with the next table run.
+
+## 8. The logic's flow
+
+1. The first run (core utilisation 40 %, the flow's own arithmetic) read -0.80 ns of setup slack at slow
+   after the clock tree's repair and -2.86 ns after global routing's, on paths from the TDC word into
+   the fine code. The core was 750 um across with 17 % of its routing used, so wires cost about 2 ns.
+   The run was stopped in detailed routing, and utilisation went to 55 %.
+2. SWAP_ARITH_OPERATORS with OPENROAD_HIERARCHICAL (parallel-prefix adders and Booth multipliers chosen
+   per operator, as in the platform's example) made it worse: -9.29 ns after the floorplan against
+   -1.33, and -4.4 ns in the clock tree's repair. Booth multipliers alone (SYNTH_ARGS -booth) read
+   -2.16 ns against -1.59 ns in a timing of the netlist after synthesis at slow, without wires. Neither
+   was kept.
+3. Vectorless power with the input activity propagated through the logic read 763 mW: the propagated
+   transition density grows through the multipliers' XOR trees. The report sets one activity on every
+   net instead (0.1 of the cycles), which reads 4.53 mW.
+4. With 55 % and the flow's arithmetic, the routed logic misses setup at slow by 1.557 ns (commit
+   304685e, README section 3.5). Cause: the RTL's one-cycle path from the TDC word through the decode,
+   the filter's two products and its clamps takes 18.05 ns at slow with the derate; the netlist after
+   synthesis reads -1.59 ns without wires, so the flow cannot recover it. Open: the fix is in the RTL. A
+   copy of it outside the project whose filter registers NORM x gain and multiplies the offset by that
+   product read +2.61 ns in the same timing after synthesis; that copy lags a change of NORM or the
+   gains by one cycle, so it is not the product's arithmetic.
