@@ -467,6 +467,7 @@ figure that cannot be read fails the bench.
 
 The tables below give the flow's run on the RTL at commit 304685e (`signoff sim signoff/dumaq.toml flow`,
 by hand on a work branch, two cores, OR_SEED 1), all from the routed and extracted layout.
+doc/flow_layout.png is that run's routed layout (`make flow-png` on its GDS).
 
 | figure | slow | fast |
 |---|---|---|
