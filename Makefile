@@ -6,7 +6,7 @@ CORNER  ?= $(or $(DUMAQ_CORNER),typ)
 export PYTHONPATH := $(CURDIR)
 REQS    := build/requirements.stamp
 
-.PHONY: all check test signoff loop dco div-check phase-shares divm-check tdc-check model dco-noise dco-start dco-linearity iref-check behav cosim logic plant-tables clean
+.PHONY: all check test signoff loop supply dco div-check phase-shares divm-check tdc-check model dco-noise dco-start dco-linearity iref-check behav cosim logic plant-tables clean
 
 all: check
 
@@ -87,6 +87,22 @@ loop-all: loop-typ loop-slow loop-fast
 
 loop-typ loop-slow loop-fast: $(REQS) extract
 	DUMAQ_CORNER=$(@:loop-%=%) DUMAQ_DIV2=build/extracted/div2.spice $(PYTHON) benches/loop.py --record doc/loop_runs.md
+
+# The whole transistor loop through a hop from M = 10 to 9, started in lock, and
+# through a cold start from the band search (README, section 3.5); each run is
+# appended to doc/loop_runs.md. STOP_US=T ends a run early, as a short test.
+.PHONY: hop cold-start
+HOP_STOP := $(if $(STOP_US),--stop-us $(STOP_US))
+
+hop: $(REQS) extract
+	DUMAQ_CORNER=$(CORNER) DUMAQ_DIV2=build/extracted/div2.spice $(PYTHON) benches/loop_hop.py hop $(HOP_STOP) --record doc/loop_runs.md
+
+cold-start: $(REQS) extract
+	DUMAQ_CORNER=$(CORNER) DUMAQ_DIV2=build/extracted/div2.spice $(PYTHON) benches/loop_hop.py cold-start $(HOP_STOP) --record doc/loop_runs.md
+
+# The DCO's frequency and the TDC's step at 1.14, 1.20 and 1.26 V (model/supply.py takes them)
+supply:
+	DUMAQ_CORNER=$(CORNER) $(PYTHON) benches/supply.py
 
 behav:
 	$(PYTHON) benches/behav/run_behav.py

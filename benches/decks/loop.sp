@@ -19,7 +19,8 @@
 *   tstop     longest run                      mdiv      divide ratio M
 *   center    FB-after-REF delay at the lock point, the 15/16 boundary
 *   phase0    FB phase at the first read against center (FB late positive)
-*   stopmode  1: stop extra REF cycles after lock, 0: cycles after the first read
+*   stopmode  1: stop extra REF cycles after lock, 0: cycles after the first read,
+*             2: extra REF cycles after the lock that follows lock's first fall (a hop)
 *   extra     REF cycles after lock            cycles    REF cycles after the first read
 *   shiftat   REF cycles from the first read to the REF offset
 *   shift     REF offset (REF later positive)
@@ -261,11 +262,20 @@ alter @vrefb[pulse] = [ 0 $&supply $&tdb $&tedge $&tedge $&tpw $&tref $&shiftat 
 alter @vrefc[pulse] = [ 0 $&supply $&tdc $&tedge $&tedge $&tpw $&tref ]
 print release tlook fbfall tclk fbfirst kref tfirst tshift
 
-* the stop: extra REF cycles after lock, or cycles after the first read
+* the stop: extra REF cycles after lock (or after the relock that follows a
+* DIVIDE write), or cycles after the first read
 if stopmode > 0.5
   stop when v(lock) > $&half
   resume
   delete all
+  if stopmode > 1.5
+    stop when v(lock) < $&half
+    resume
+    delete all
+    stop when v(lock) > $&half
+    resume
+    delete all
+  end
   let now = time[length(time) - 1]
   if now < tstop - tref
     let tend = now + extra * tref

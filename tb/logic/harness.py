@@ -21,6 +21,7 @@ import zlib
 from collections import deque
 from pathlib import Path
 
+import numpy as np
 from cocotb.triggers import Timer
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -110,6 +111,10 @@ class Harness:
         self.in_reset = True
         self.k = 0
         self.code_used = plant_model.MID
+        # supply: the DCO and TDC moved from the corner's own supply (model/supply.py); vdd is
+        # the supply in force, set by the case, and None leaves drift and tau_scale to the case
+        self.supply = None
+        self.vdd = None
 
     # --------------------------------------------------------------------------
     # Bus
@@ -229,6 +234,9 @@ class Harness:
             en = 0
         if outs[4] is None:
             rst_div = 1
+        if self.supply is not None and self.vdd is not None:
+            self.plant.drift = self.supply.dco_factor(self.vdd, self.plant.table.frequency(band, fine))
+            self.plant.tau_scale = self.supply.tau_factor(self.vdd)
         th, c, stale = self.plant.step(en, band, fine, m, rst_div, sel_ck)
         d.th.value, d.c.value, d.stale.value = th, c, stale
         if self.writes and not self.in_reset:
@@ -382,6 +390,38 @@ class Case:
         self.h.dut._log.info("%s: %s | %s", self.name, line, "; ".join(failures) or "pass")
         if failures:
             raise AssertionError("; ".join(failures))
+
+
+def cycle_errors_ppm(h, k0, k1, m):
+    """Output cycles over each REF period starting at rises k0 to k1, against M, in ppm.
+
+    The output is the DCO over 2, so a period holds M of its cycles at
+    2 M f_REF; the plant's phase counts DCO cycles with their fraction, between
+    REF's own (jittered) rises, as a counter gated by REF reads them.
+    """
+    phi = np.asarray(h.plant.log["phi"][k0 - 1:k1 + 1], dtype=float)   # the plant's rise 0 is the first cycle
+    return (np.diff(phi) / 2 / m - 1) * 1e6
+
+
+def settled_after(errors_ppm, gate, limit):
+    """Cycles until every gate's mean error ending there or later is within limit; None if never."""
+    e = np.asarray(errors_ppm, dtype=float)
+    if e.size < gate + 1:
+        return None
+    means = np.convolve(e, np.ones(gate) / gate, "valid")      # means[i] ends at cycle i + gate
+    bad = np.nonzero(np.abs(means) > limit)[0]
+    if bad.size and bad[-1] == means.size - 1:
+        return None
+    return gate + (int(bad[-1]) + 1 if bad.size else 0)
+
+
+def ordered_states(h, k0, k1):
+    """The states from rise k0 to k1, each run of one state once, in order."""
+    out = []
+    for r in h.records:
+        if k0 <= r.k <= k1 and (not out or out[-1] != r.state_name):
+            out.append(r.state_name)
+    return out
 
 
 def fmt_us(cycles):

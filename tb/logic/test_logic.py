@@ -8,10 +8,13 @@ REF cycles (30 us), a relock 1000 (20 us), a failure 2000 (40 us).
 """
 import cocotb
 
+import sequence
 from harness import (CONTROL_BYPASS, CONTROL_RESTART, F_REF, GAINS, ILLEGAL_COUNT, LOCK_HIGH, LOCK_LOW,
-                     NORM_ONE, S, T_REF, US, Case, Harness, fmt_us, illegal_count_read, write_ignored)
+                     NORM_ONE, S, T_REF, US, Case, Harness, fmt_us, illegal_count_read, ordered_states,
+                     write_ignored)
 from model.loop import reset_registers
 from model.plant import Table
+from model.supply import Supply
 
 START_LIMIT = 1500
 RELOCK_LIMIT = 1000
@@ -228,14 +231,6 @@ def hop_case(m0, m1):
         case.done()
     body.__name__ = body.__qualname__ = f"hop_m{m0}_to_m{m1}"
     return cocotb.test()(body)
-
-
-def ordered_states(h, k0, k1):
-    out = []
-    for r in h.records:
-        if k0 <= r.k <= k1 and (not out or out[-1] != r.state_name):
-            out.append(r.state_name)
-    return out
 
 
 for _m0, _m1 in ONE_STEP_HOPS + EXTREME_HOPS:
@@ -1442,3 +1437,98 @@ async def registers_write_read_back(dut):
                 f"lock {fmt_us(lock.k - h.reset_cycle) if lock else 'none'} after the reset values; "
                 f"in lock after writes to the read-only addresses: {', '.join(ro_text)}")
     case.done()
+
+
+# ------------------------------------------------------------------------------
+# Hop sequences: one-step and extreme hops in turn, with supply steps between
+# ------------------------------------------------------------------------------
+RELOCK_US = 4.0                 # the specification's relock limit, to 100 ppm
+SUPPLY_F_PCT = 0.5              # the held code's DCO against 2 M f_REF after a supply step (0.1 % a read
+                                # step of 2 taps, the supply's shift 3 to 20 %)
+
+
+def check_hop(case, e, label):
+    """A hop's checks: relock to 100 ppm and LOCK within the limit, a band search and no calibration,
+    a band that reaches the target, NORM and the gains kept, lock held after it."""
+    if e.get("lock_us") is None:
+        case.check(False, f"{label}: {'; '.join(e['failures'])}")
+        return f"{label} no relock"
+    extreme = abs(e["m1"] - e["m0"]) > 1
+    states = e["states"]
+    case.check(not e["failures"], f"{label}: {'; '.join(e['failures'])}")
+    if e["relock_us"] is not None:
+        case.check(e["relock_us"] <= RELOCK_US, f"{label}: relock {e['relock_us']:.2f} us (lock "
+                                                f"{e['lock_us']:.2f}, count {e['count_us']:.2f}), over {RELOCK_US}")
+    calibration = [s for s in states if s in ("COARSE", "NORMALISE", "GAIN")]
+    case.check(not calibration, f"{label}: {'>'.join(states)} in a {'extreme' if extreme else 'one-step'} hop")
+    case.check("SEARCH" in states, f"{label}: no band search ({'>'.join(states)})")
+    case.check(e["reach"], f"{label}: locked in band {e['band1']}, which does not reach {2 * e['m1'] * F_REF / 1e6:.0f} MHz")
+    case.check(e["gains1"] == e["gains0"] and e["norm1"] == e["norm0"],
+               f"{label}: NORM and gains {e['norm0']} {e['gains0']} -> {e['norm1']} {e['gains1']}")
+    case.check(e["hold_drops"] == 0 and abs(e["hold_ppm"]) <= PPM,
+               f"{label}: after lock {e['hold_drops']} drops, f error {e['hold_ppm']:+.1f} ppm")
+    relock = "none" if e["relock_us"] is None else f"{e['relock_us']:.2f}"
+    return (f"{label} {relock} us (lock {e['lock_us']:.2f}, band {e['band0']}>{e['band1']}"
+            f"{', searched ' + '/'.join(map(str, e['search_bands'])) if extreme else ''})")
+
+
+def check_supply(case, e, label):
+    """A supply step's checks: lock again at the same M, held or after a recalibration, at a code that
+    puts the DCO, moved by the supply as measured, at 2 M f_REF; after a recalibration NORM fits the
+    TDC's new step."""
+    text = f"{label} in {e['ramp_us']:.0f} us {e['shift_ppm'] / 1e4:+.2f} %"
+    if e.get("recovery_us") is None:
+        case.check(False, f"{label}: {'; '.join(e['failures'])}")
+        return text + " no lock"
+    case.check(not e["failures"], f"{label}: {'; '.join(e['failures'])}")
+    calibrated = any(s in e["states"] for s in sequence.CALIBRATION)
+    case.check(e["applied_m"] == e["m"] and abs(e["hold_ppm"]) <= PPM and e["hold_drops"] == 0,
+               f"{label}: after the step M {e['applied_m']}, f error {e['hold_ppm']:+.1f} ppm, "
+               f"{e['hold_drops']} lock drops")
+    case.check(abs(e["f_error_pct"]) <= SUPPLY_F_PCT,
+               f"{label}: band {e['band1']} fine {e['fine1']} at {e['vdd1']:.2f} V is {e['f_error_pct']:+.2f} % off "
+               f"2 M f_REF as the supply moves the DCO")
+    if calibrated:
+        case.check(e["norm_error_pct"] is not None and abs(e["norm_error_pct"]) <= NORM_PCT,
+                   f"{label}: NORM {e['norm1']} is {e['norm_error_pct']} % off the TDC's step at {e['vdd1']:.2f} V")
+    expected = "beyond the fine range" if e["fine_expected"] is None else f"fine {e['fine_expected']} expected"
+    if e["lost"]:
+        text += (f" lost, relock {e['recovery_us']:.2f} us ({'>'.join(e['states'])}), band {e['band0']}>{e['band1']} "
+                 f"({expected}), NORM {e['norm_error_pct']:+.2f} %")
+    else:
+        text += f" held, fine {e['fine0']}>{e['fine1']} ({expected}), band {e['band0']}>{e['band1']}"
+    return text
+
+
+def sequence_case(name, corner, m_start, plan):
+    """plan(supply) gives the events: ("hop", M) and ("supply", V) in turn."""
+    async def body(dut):
+        h = Harness(dut, name, corner)
+        h.supply = Supply.corner(corner)
+        case = Case(h)
+        events = plan(h.supply)
+        start, done = await sequence.run(h, m_start, events)
+        case.check(not start["failures"], "; ".join(start["failures"]))
+        parts = []
+        if not start["failures"]:
+            parts.append(f"start M = {m_start} {start['lock_us']:.2f} us")
+        for e in done:
+            if e["kind"] == "hop":
+                parts.append(check_hop(case, e, f"{e['m0']}>{e['m1']}"))
+            else:
+                parts.append(check_supply(case, e, f"{e['vdd0']:.2f}>{e['vdd1']:.2f} V"))
+        case.check(len(done) == len(events), f"{len(done)} of {len(events)} events ran")
+        relocks = [e["relock_us"] for e in done if e["kind"] == "hop" and e.get("relock_us") is not None]
+        if relocks:
+            parts.append(f"worst relock {max(relocks):.2f} us")
+        case.figure("; ".join(parts))
+        case.done()
+    body.__name__ = body.__qualname__ = name
+    return cocotb.test()(body)
+
+
+for _corner in ("typ", "slow", "fast"):
+    globals()[f"hop_sequence_{_corner}"] = sequence_case(
+        f"hop_sequence_{_corner}", _corner, 5, lambda supply: [("hop", m) for m in sequence.SEQUENCE_HOPS])
+    globals()[f"hop_sequence_supply_{_corner}"] = sequence_case(
+        f"hop_sequence_supply_{_corner}", _corner, 7, lambda supply: sequence.supply_events(supply.vdd0))

@@ -34,6 +34,13 @@ band the DCO ran in, split into those only at mid-scale fine (the searches'
 windows) and those at other codes (tracking, normalisation and gain
 calibration), so that the bench can see that its table measured them. The
 model bench judges the loop's bandwidth there, at the gains the logic stored.
+
+The sequences (tb/logic/sequence.py) step one loop through every one-step
+hop and both extreme hops in turn from M = 5 (model_sequence), and through
+hops with supply steps between them from M = 7 (model_sequence_supply, the DCO
+and the TDC moved as the model bench measured them at the corner, given in
+$MODEL_SUPPLY; without it the case fails). Each hop is timed as above from
+its DIVIDE write, and relock_us is the later of LOCK and the count.
 """
 import json
 import os
@@ -41,8 +48,10 @@ import os
 import cocotb
 import numpy as np
 
-from harness import GAINS, NORM_ONE, US, Harness
+import sequence
+from harness import GAINS, NORM_ONE, US, Harness, cycle_errors_ppm, settled_after
 from model import plant as plant_model
+from model.supply import Supply, SupplyError
 
 START_LIMIT = 1500              # 30 us
 RELOCK_LIMIT = 1000             # 20 us
@@ -87,29 +96,6 @@ def bands_used(h):
     return mid, sorted(b for b in codes if b not in mid)
 
 
-def cycle_errors_ppm(h, k0, k1, m):
-    """Output cycles over each REF period starting at rises k0 to k1, against M, in ppm.
-
-    The output is the DCO over 2, so a period holds M of its cycles at
-    2 M f_REF; the plant's phase counts DCO cycles with their fraction, between
-    REF's own (jittered) rises, as a counter gated by REF reads them.
-    """
-    phi = np.asarray(h.plant.log["phi"][k0 - 1:k1 + 1], dtype=float)   # the plant's rise 0 is the first cycle
-    return (np.diff(phi) / 2 / m - 1) * 1e6
-
-
-def settled_after(errors_ppm, gate=GATE, limit=PPM):
-    """Cycles until every gate's mean error ending there or later is within limit; None if never."""
-    e = np.asarray(errors_ppm, dtype=float)
-    if e.size < gate + 1:
-        return None
-    means = np.convolve(e, np.ones(gate) / gate, "valid")      # means[i] ends at cycle i + gate
-    bad = np.nonzero(np.abs(means) > limit)[0]
-    if bad.size and bad[-1] == means.size - 1:
-        return None
-    return gate + (int(bad[-1]) + 1 if bad.size else 0)
-
-
 async def cold_start(h, m):
     await h.start()
     if m != 10:
@@ -131,7 +117,7 @@ def start_case(m):
             await h.run(HOLD)
             entry.update(await lock_state(h, rec.k))
             entry["hold_ppm"] = h.frequency_ppm(rec.k, rec.k + HOLD, m)
-            settled = settled_after(cycle_errors_ppm(h, h.reset_cycle, h.k, m))
+            settled = settled_after(cycle_errors_ppm(h, h.reset_cycle, h.k, m), GATE, PPM)
             if settled is None:
                 entry["failures"].append(f"a {GATE}-cycle count is off by over {PPM} ppm at the end")
             else:
@@ -164,7 +150,7 @@ def hop_case(m0, m1):
                 entry["lock_us"] = (back.k - k_write) * US
                 await h.run(HOLD)
                 entry.update(await lock_state(h, back.k))
-                settled = settled_after(cycle_errors_ppm(h, k_write, h.k, m1))
+                settled = settled_after(cycle_errors_ppm(h, k_write, h.k, m1), GATE, PPM)
                 if settled is None:
                     entry["failures"].append(f"a {GATE}-cycle count is off by over {PPM} ppm at the end")
                 else:
@@ -180,3 +166,68 @@ for _m in M_VALUES:
     globals()[f"model_start_m{_m}"] = start_case(_m)
 for _m0, _m1 in ONE_STEP_HOPS:
     globals()[f"model_hop_m{_m0}_to_m{_m1}"] = hop_case(_m0, _m1)
+
+
+# ------------------------------------------------------------------------------
+# Hop sequences
+# ------------------------------------------------------------------------------
+def supply_of(h):
+    """The supply's shifts that the model bench measured at this corner ($MODEL_SUPPLY), or None."""
+    text = os.environ.get("MODEL_SUPPLY")
+    return None if not text else Supply.from_json(text, f"{h.table.name} supply")
+
+
+def sequence_case(name, m_start, plan, with_supply):
+    """A cold start at m_start, then plan(supply)'s hops and supply steps (tb/logic/sequence.py).
+
+    relock_us is the worst one-step hop's, extreme_relock_us the worst of 5 to 10
+    and 10 to 5; each the later of LOCK and the output's 1 us count within 100 ppm.
+    """
+    async def body(dut):
+        h = harness(dut, name)
+        entry = dict(name=name, kind="sequence", m_start=m_start, relock_us=None, extreme_relock_us=None,
+                     lock_us=None, events=[], failures=[])
+        if with_supply:
+            try:
+                h.supply = supply_of(h)
+            except SupplyError as err:
+                entry["failures"].append(str(err))
+            if h.supply is None and not entry["failures"]:
+                entry["failures"].append("no supply measurement ($MODEL_SUPPLY) for the supply steps")
+        if not entry["failures"]:
+            events = plan(h.supply)
+            start, done = await sequence.run(h, m_start, events)
+            entry.update(start=start, events=done)
+            entry["failures"] += start["failures"]
+            for e in done:
+                label = (f"hop {e['m0']} to {e['m1']}" if e["kind"] == "hop"
+                         else f"supply {e['vdd0']:.2f} to {e['vdd1']:.2f} V")
+                entry["failures"] += [f"{label}: {text}" for text in e["failures"]]
+                if e["kind"] == "hop" and e.get("states"):
+                    calibration = [s for s in e["states"] if s in sequence.CALIBRATION]
+                    if calibration:
+                        entry["failures"].append(f"{label}: {'>'.join(e['states'])}")
+            if len(done) < len(events):
+                entry["failures"].append(f"{len(done)} of {len(events)} events ran")
+            hops = [e for e in done if e["kind"] == "hop"]
+            one = [e.get("relock_us") for e in hops if abs(e["m1"] - e["m0"]) == 1]
+            extreme = [e.get("relock_us") for e in hops if abs(e["m1"] - e["m0"]) > 1]
+            if one and None not in one:
+                entry["relock_us"] = max(one)
+            if extreme and None not in extreme:
+                entry["extreme_relock_us"] = max(extreme)
+            if hops and None not in [e.get("lock_us") for e in hops]:
+                entry["lock_us"] = max(e["lock_us"] for e in hops)
+            if h.records:
+                entry.update(await lock_state(h, max(h.k - HOLD, 1)))
+        entry["bands_mid"], entry["bands_curve"] = bands_used(h)
+        entry["failures"] += h.violations
+        report(entry)
+    body.__name__ = body.__qualname__ = name
+    return cocotb.test()(body)
+
+
+model_sequence = sequence_case("model_sequence", 5, lambda supply: [("hop", m) for m in sequence.SEQUENCE_HOPS],
+                               False)
+model_sequence_supply = sequence_case("model_sequence_supply", 7,
+                                      lambda supply: sequence.supply_events(supply.vdd0), True)
