@@ -16,6 +16,7 @@ at the same three supplies (tau_ppm_vV, tau_ps).
 
     DUMAQ_CORNER=typ python3 benches/supply.py
 """
+import json
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -72,21 +73,39 @@ def tau_shifts(folder, vdd0, supplies=SUPPLIES):
     return {v: taus[v] / taus[vdd0] - 1.0 for v in supplies}, taus[vdd0]
 
 
-def main():
-    start = time.monotonic()
-    corner = spicerun.corner()
-    vdd0 = corner["vdd"]
-    folder = spicerun.run_dir(f"supply_{corner['name']}")
+def measure_all(folder, vdd0, jobs=1):
+    """Every figure of the bench: (the DCO's shifts at each M's band and supply, the bands' frequencies,
+    the codes, the TDC's shifts, tau at vdd0)."""
     ends = dco.measure_codes([(dco.BANDS - 1, dco.FINE_MID, 1.6e9), (0, dco.FINE_MID, 0.35e9)],
-                             folder, "ends", vdd0, dco.PROBE_MARGIN, workers=1)
+                             folder, "ends", vdd0, dco.PROBE_MARGIN, workers=jobs)
     model = dco.cap_model(*ends)
     codes = []
     for m in M_RANGE:
         band = min(range(dco.BANDS), key=lambda b: abs(model(b) - 2 * m * F_REF))
         codes.append((band, dco.FINE_MID, model(band)))
+    table, base = shifts(folder, codes, vdd0, jobs=jobs)
+    tau, tau0 = tau_shifts(folder, vdd0)
+    return table, base, codes, tau, tau0
+
+
+def measure(folder, vdd0, jobs=1):
+    """The supply's shifts as model/supply.py's Supply.from_json reads them (JSON text)."""
+    table, base, codes, tau, _ = measure_all(folder, vdd0, jobs)
+    keys = [(b, f) for b, f, _ in codes]
+    others = [v for v in SUPPLIES if v != vdd0]
+    return json.dumps(dict(vdd0=vdd0, f_hz=[base[k] for k in keys],
+                           dco_ppm={str(v): [table[k][v] * 1e6 for k in keys] for v in others},
+                           tau_ppm={str(v): tau[v] * 1e6 for v in others}))
+
+
+def main():
+    start = time.monotonic()
+    corner = spicerun.corner()
+    vdd0 = corner["vdd"]
+    folder = spicerun.run_dir(f"supply_{corner['name']}")
     print(f"# corner {corner['name']}: {corner['process']}, {corner['temp']} C, own supply {vdd0} V; "
           f"schematic, benches/decks/dco_code.sp at fine {dco.FINE_MID}")
-    table, base = shifts(folder, codes, vdd0)
+    table, base, codes, tau, tau0 = measure_all(folder, vdd0)
     worst = 0.0
     for m, (band, fine, _) in zip(M_RANGE, codes):
         print(f"band_m{m} = {band}")
@@ -97,7 +116,6 @@ def main():
             if v != vdd0:
                 worst = max(worst, abs(ppm) / abs(v - vdd0) / 1e3)
     print(f"supply_ppm_per_mv_max = {worst:.2f}")
-    tau, tau0 = tau_shifts(folder, vdd0)
     print(f"tau_ps = {tau0 * 1e12:.2f}")
     for v in SUPPLIES:
         print(f"tau_ppm_v{round(v * 100)} = {tau[v] * 1e6:.0f}")

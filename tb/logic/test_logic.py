@@ -1443,8 +1443,6 @@ async def registers_write_read_back(dut):
 # Hop sequences: one-step and extreme hops in turn, with supply steps between
 # ------------------------------------------------------------------------------
 RELOCK_US = 4.0                 # the specification's relock limit, to 100 ppm
-SUPPLY_F_PCT = 0.5              # the held code's DCO against 2 M f_REF after a supply step (0.1 % a read
-                                # step of 2 taps, the supply's shift 3 to 20 %)
 
 
 def check_hop(case, e, label):
@@ -1485,7 +1483,7 @@ def check_supply(case, e, label):
     case.check(e["applied_m"] == e["m"] and abs(e["hold_ppm"]) <= PPM and e["hold_drops"] == 0,
                f"{label}: after the step M {e['applied_m']}, f error {e['hold_ppm']:+.1f} ppm, "
                f"{e['hold_drops']} lock drops")
-    case.check(abs(e["f_error_pct"]) <= SUPPLY_F_PCT,
+    case.check(abs(e["f_error_pct"]) <= sequence.SUPPLY_F_PCT,
                f"{label}: band {e['band1']} fine {e['fine1']} at {e['vdd1']:.2f} V is {e['f_error_pct']:+.2f} % off "
                f"2 M f_REF as the supply moves the DCO")
     if calibrated:

@@ -207,6 +207,13 @@ def sequence_case(name, m_start, plan, with_supply):
                     calibration = [s for s in e["states"] if s in sequence.CALIBRATION]
                     if calibration:
                         entry["failures"].append(f"{label}: {'>'.join(e['states'])}")
+                    if e.get("reach") is False:
+                        entry["failures"].append(f"{label}: locked in band {e['band1']}, which does not reach "
+                                                 f"2 M f_REF")
+                if e["kind"] == "supply" and e.get("f_error_pct") is not None \
+                        and abs(e["f_error_pct"]) > sequence.SUPPLY_F_PCT:
+                    entry["failures"].append(f"{label}: the code held puts the DCO {e['f_error_pct']:+.2f} % off "
+                                             f"2 M f_REF as the supply moves it")
             if len(done) < len(events):
                 entry["failures"].append(f"{len(done)} of {len(events)} events ran")
             hops = [e for e in done if e["kind"] == "hop"]

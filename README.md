@@ -81,6 +81,8 @@ figures and the extracted block's side by side. The run column names the bench t
 | integrated jitter 10 kHz to 25 MHz at 500 MHz, ps | <= 16 | 8.80 (linear estimate 12.44; mid-tread read 17.20) | 8.62 | 9.20 | model (time-domain loop, quantised TDC read at a tap boundary, the DCO's simulated white and flicker FM at the band the logic locks in, NORM and gains as the logic stored them, REF at 1 ps rms as an assumption of the system), model bench by hand on a work branch before its merge (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures (the same figures as CI's runs of commits 1ef2c17 and b6aebec); the row is judged at typ; 20.7 ps on the earlier DCO and read (CI's run of commit 5f45550) |
 | DCO phase noise at 1 GHz, 1 MHz offset, dBc/Hz | | -88.3 | -88.6 | -88.8 | schematic, the model bench's ISF and .noise runs, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) (doc/phase_noise.md): bias thermal -90.9 and bias flicker -92.2 at typ, ring about -103; -84.5 before the bias devices were lengthened; the plan's budget of -92 is missed by 3.7 dB |
 | relock after a one-step hop to 100 ppm (the output's cycles counted over 1 us), worst, us | <= 4 | 2.82 | 2.34 | 2.68 | model with the RTL under Icarus, the DCO's white and flicker FM, model bench by hand on a work branch before its merge (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures (2.94 / 2.58 / 2.70 timed on the commanded frequency with white FM only, CI's runs of commits 1ef2c17 and b6aebec) |
+| relock in the hop sequences to 100 ppm and LOCK, worst one-step / worst extreme hop (5 to 10, 10 to 5), us | <= 4 (one-step) | 2.96 / 2.92 | 2.78 / 2.92 | 2.96 / 2.96 | model: the RTL under cocotb around model/plant.py at each corner's committed table with its DCO noise, bench `logic` (cases hop_sequence_* and hop_sequence_supply_*, section 3.5), by hand on commit 39b1c0b; the later of LOCK and the output's 1 us count within 100 ppm, from the DIVIDE write |
+| DCO's frequency against its supply at the bands of M = 5 to 10, ppm per mV (TDC step, ppm per mV) | | +1409 to +1555 (-1741 down to 1.14 V, -1411 up to 1.26 V) | +1521 to +1679 (-1582 / -1595 up to 1.20 / 1.26 V) | +1253 to +1365 (-1666 / -1497 down to 1.14 / 1.20 V) | schematic, `make supply CORNER=C` (benches/supply.py: benches/decks/dco_code.sp at fine 1024 and the tap-delay deck, each at 1.14, 1.20 and 1.26 V, the current reference on the same supply), by hand on commit 35c8148; the slope from the corner's own supply to each other supply, the DCO's over the bands of M = 5 to 10 (model/supply.py holds the figures) |
 | cold start to lock, worst over M = 5 to 10, us | <= 10 | 8.54 | 8.00 | 7.86 | model with the RTL under Icarus, gain calibration included, the later of LOCK and the output's 1 us count within 100 ppm, model bench by hand on a work branch before its merge (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures (LOCK alone 8.18 / 7.56 / 7.54; 8.16 / 7.54 / 7.62 to LOCK with white FM only in CI's runs of commits 1ef2c17 and b6aebec) |
 | model against the transistors after a REF offset, RMS of the code difference over 10 reads, % of the step | <= 20 | 10.4 | 12.9 | 8.8 | the split's transistor run with REF ten taps earlier against model/timeloop.py started in lock from that run's own state (section 3.4), split, by hand on a work branch before its merge (commit 90f6b16, corners one after another, one core each), schematic; the model at twice the DCO gain 32.2 / 34.9 / 26.8 and at half 28.1 / 25.1 / 31.2; a DCO gain 0.7 times the model's cannot fail the row (doc/failures.md, section 5, item 21) |
 | MOSFETs in the loop deck | about 700 | 983 | | | as bench `loop` counts them with the extracted div2, its drawn dummies included (922 from analog/*.spice; DCO 164, TDC 470, clock buffer 48; 907 before the clock buffer's hold, 866 before the DCO's held plates and fine DAC switches; the whole-loop figures above ran on 728 at typ and fast and on 862 at slow) |
@@ -229,6 +231,14 @@ and the gains stored lie within 1.4 % of reset x 48 ppm / the table's gain at th
   count window off 16 M by at least 2 counts and by more than 1 %. Either reruns COARSE, NORMALISE, GAIN
   and SEARCH, because a drift that outran the fine range has moved tau and the DCO's gain as well. Before lock, TIMEOUT cycles
   (150, 3 us) from the start of acquisition bound the attempt, and the same recovery follows.
+- The supply moves the DCO by 1250 to 1700 ppm a mV and the TDC's step by 1400 to 1750 ppm a mV the
+  other way (section 3.5), so the 1.2 V +- 5 % range spans 17 to 20 % of DCO frequency, three to four times
+  the fine code's range. In lock the narrow gear follows a supply drift of 20 mV over 10 us, but its
+  integrator slews at most about 0.5 to 1.2 % a microsecond: the read saturates at code 0 when FB leads
+  REF, since the line only measures FB after REF. A faster change, or one beyond the fine range, drops lock
+  through the count window or the fine code's rail, and the recovery recalibrates at the new supply (7.6 to
+  8.5 us in the logic bench; doc/failures.md, section 4, item 15). A hop after a drift tracked in lock
+  starts from a cap-model scale that the drift has made stale, and its search corrects the band.
 - TIMEOUT ignores a write under 33, the shortest acquisition: ACQUIRE's first read is blanked and lock is
   declared on the 32nd consecutive read in the window, so lock comes at the earliest on ACQUIRE's 33rd REF
   cycle, the cycle on which a TIMEOUT of 33 ends the attempt. Under that no attempt could lock, and the
@@ -517,6 +527,70 @@ hop, sweep_changes = 0 (read-write registers that read otherwise after the write
 (bench `reset`, by hand at commit e934f3c on a work branch). The bench fails when it does not reach lock or
 the hop's lock, and when lock_drops or sweep_changes is not 0 (until commit e934f3c it printed both and
 judged neither); a copy of the RTL without the reset of the band in use read unknown_outputs = 6.
+#### Hop sequences and the supply
+
+Six cases step one loop between operating points, each timing every hop from its DIVIDE write to the
+later of LOCK and the output's own 1 us count within 100 ppm (tb/logic/sequence.py; the model runs time
+their hops the same way). hop_sequence_typ, _slow and _fast start cold at M = 5 and hop to 6, 7, 8, 9 and
+10, then 10 to 5, 5 to 10, and down by one to 5. hop_sequence_supply_typ, _slow and _fast start cold at
+M = 7 and hop to 8; the supply then drifts 20 mV in from the corner's own over 10 us (typ 1.20 to 1.22 V,
+slow 1.14 to 1.16 V, fast 1.26 to 1.24 V), the loop hops to 9 and 10, the supply steps to the range's far
+end in 1 us, the loop hops to 5 and 6, the supply steps to the other end in 1 us, the loop hops to 5 and
+10, the supply steps 20 mV back in over 1 us, and the loop hops to 9. Each hop must relock within the
+specification's 4 us (the extreme hops are held to it too), run SEARCH and no COARSE, NORMALISE or GAIN,
+lock in a band that reaches 2 M f_REF within the fine range at the supply in force, keep NORM and the four
+gains, and hold lock within 100 ppm for the next 100 REF cycles. After each supply change the loop must
+lock again at the same M within 60 us and hold it, the code that it holds must put the DCO, moved by the
+supply, within 0.5 % of 2 M f_REF (the supply moves it by 2.6 to 19 %), and after a recalibration NORM must
+be within 5 % of the TDC's step at the new supply.
+
+The supply's effect comes from the supply bench (`make supply CORNER=C`, benches/supply.py), which runs
+the dco bench's single-code deck at the bands for M = 5 to 10 and the loop bench's tap-delay deck at 1.14,
+1.20 and 1.26 V with the corner's process and temperature, the current reference on the same supply. Its
+figures are in model/supply.py and the results table (section 2). The harness applies them to the plant
+each REF cycle: the DCO's frequency by the shift measured at its frequency (linear in the supply and over
+log frequency between the bands), and the TDC's step. The fine DAC's span moves with the band's frequency,
+and the supply's effect on the logic's timing is not modelled.
+
+All 73 cases pass in 1.6 minutes (bench `logic`, by hand on commit 39b1c0b); the 67 earlier cases print
+the figures that they printed on commit 95940c2. The hops relock in 1.96 to 2.96 us; the extreme hops take
+2.10 to 2.96 us, with one more window of search when the cap model's prediction from the far band lands one
+band off (10 to 5 at typ: bands 24, 25 and 50 measured). A hop after the 20 mV drift takes 2.68 to 2.78 us
+against 2.18 to 2.28 us without it: the drift, tracked in lock by the fine code (963 to 379 at typ, 380
+expected), left the cap model's scale 3 % stale, and the search measured its way to the right band. Every
+supply step of 1 us dropped lock and recalibrated, relocking in 7.58 to 8.48 us, the 20 mV steps
+included, although their shift lay inside the fine range (doc/failures.md, section 4, item 15).
+
+| case | worst one-step hop, us | extreme hops, us | supply changes |
+|---|---|---|---|
+| hop_sequence_typ | 2.90 | 2.92 (10 to 5), 2.16 (5 to 10) | |
+| hop_sequence_slow | 2.30 | 2.12, 2.16 | |
+| hop_sequence_fast | 2.96 | 2.16, 2.10 | |
+| hop_sequence_supply_typ | 2.96 | 2.82, 2.22 | +2.99 % held; -12.00, +18.97, -2.83 %: lost, relock 7.58, 8.18, 7.82 us |
+| hop_sequence_supply_slow | 2.78 | 2.92, 2.16 | +3.25 % held; +16.24, -15.71, +3.35 %: lost, relock 7.58, 7.72, 7.66 us |
+| hop_sequence_supply_fast | 2.94 | 2.96, 2.10 | -2.63 % held; -14.01, +18.28, -2.71 %: lost, relock 8.48, 7.76, 7.66 us |
+
+COPIES_TABLE
+
+The model bench runs the same two sequences as model_sequence and model_sequence_supply
+(tb/logic/test_model_runs.py) at its own table and noise, the second with the supply's shifts in
+$MODEL_SUPPLY, which the model bench does not yet measure (without them the case fails).
+MODEL_RUNS
+
+The whole transistor loop goes through a hop too (`make hop CORNER=typ`, benches/loop_hop.py, recorded in
+doc/loop_runs.md). The loop bench's host starts the loop in bypass at M = 10, as its whole run does (preset
+band forced during SETTLE, the DCO sweep's fine code for 1 GHz, NORM and the gains from the measured tau
+and DCO gain, FB placed at the lock point at the first read, no fine trim); at REF cycle 12 it writes
+CONTROL with the bypass alone, lifting the band's forcing so that the search's band applies, and at REF
+cycle 62, after lock (about cycle 52 in the logic bench), DIVIDE = 9. The host takes one write a REF cycle
+from reset and holds 64, so the cycles between are writes to the unused address F, which the logic ignores.
+The deck (benches/decks/loop.sp, stop mode 2) stops 30 REF cycles after the relock. The hop's run spans
+about 4.2 us: at the whole loop's 104 000 time points a microsecond (its phase start, 219 159 points in
+2.1 us) and about 25 ms of a core a point for 983 MOSFETs, about 3 core hours on one core. The cold start
+(`make cold-start`, no host write, so SETTLE of 1 us, the band search at M = 10, normalisation, gain
+calibration, the search for M and acquisition) would span about 8 us, about 6 core hours, and was not
+started: it was run as a short test only (`STOP_US`). TRANSISTOR_RUNS
+
 ### 3.6 The dco and tdc benches
 
 `benches/dco.py` (bench `dco`, `make dco CORNER=...`) measures every band at fine 0 and 2047 and the band
@@ -710,7 +784,9 @@ The tests and sign-off, as continuous integration runs them (`make test` alone r
 It runs both sign-off configurations side by side (section 4.1).
 
 `make dco CORNER=slow`, `make div-check`, `make divm-check`, `make tdc-check`, `make iref-check`, `make dco-noise`,
-`make dco-start`, `make dco-linearity` and `make model` run single benches at one corner.
+`make dco-start`, `make dco-linearity`, `make supply` and `make model` run single benches at one corner.
+`make hop CORNER=typ` and `make cold-start CORNER=typ` run the whole transistor loop through a hop and a
+cold start (section 3.5; about 3 and 6 core hours), and `STOP_US=T` ends either early as a short test.
 
 ### 4.1 Continuous integration and its time
 

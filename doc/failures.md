@@ -374,6 +374,17 @@ Divider bench (bench div) and div2 hold bench:
    register back after writing it (design review N-7): a copy that stores NORM writes halved passed both
    benches. The reset bench now fails on either figure, and a case writes every read-write register over
    its field and checks that the read-only addresses ignore writes (DUMAQ, section 3.5).
+15. A supply step of 20 mV in 1 us drops lock, although the DCO's shift (2.6 to 3.4 %) lies inside the
+   fine range (bench `logic`, hop_sequence_supply_*, by hand on commit 39b1c0b). Cause: the supply bench
+   measured the DCO at 1250 to 1700 ppm a mV (17 to 20 % over 1.14 to 1.26 V, where the design review's
+   S-1 took about 8 %), and in the narrow gear the loop cannot follow 3 % a microsecond. FB drifts ahead
+   of REF, the line reads code 0 whenever FB leads (it only measures FB after REF), so the integrator
+   slews at most k x 15.5 taps a REF cycle: 3.3 LSB, about 0.8 % a microsecond at typ (0.5 at fast, 1.2 at
+   slow), about 5 mV a microsecond of supply. The count window then reads 1.5 % off and loss of lock
+   recalibrates, 7.7 to 7.8 us. The same 20 mV drifting over 10 us is tracked in lock at every corner.
+   Not fixed: the recovery is the designed answer to a supply change (S-1), and the specification sets no
+   supply slew. A shift to the wide gear while the read sits at code 0 in lock would follow about 13
+   times faster; that change to the logic is not made or reviewed here.
 
 ## 5. Loop bench
 
