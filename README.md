@@ -570,12 +570,32 @@ included, although their shift lay inside the fine range (doc/failures.md, secti
 | hop_sequence_supply_slow | 2.78 | 2.92, 2.16 | +3.25 % held; +16.24, -15.71, +3.35 %: lost, relock 7.58, 7.72, 7.66 us |
 | hop_sequence_supply_fast | 2.94 | 2.96, 2.10 | -2.63 % held; -14.01, +18.28, -2.71 %: lost, relock 8.48, 7.76, 7.66 us |
 
-COPIES_TABLE
+Each new case was run once on scratch copies of commit 5faf780 that lack one feature (copies outside the
+project, each patch headed as a deliberate test bug; no patch in tests/faults), with the whole logic bench
+and, for the model runs, tb/logic/test_model_runs.py at the typical corner's committed table and noise:
+
+| copy: without | logic bench on the copy | model runs on the copy (typ) |
+|---|---|---|
+| band re-selection in a hop (a DIVIDE write in LOCKED goes straight to ACQUIRE in the band it was locked in) | 19 of 73 fail: the six sequences (one-step hops 9.8 to 10.7 us through a timeout, COARSE, NORMALISE and GAIN), the ten one-step hop_m cases, hop_m5_to_m10, acquire_timeouts_cleared_by_lock, hop_without_search_slow; hop_m10_to_m5 passes in 10.08 us, because no relock limit holds an extreme hop there | both fail: every hop runs the calibration, relock 10.56 / 10.58 us |
+| the supply's effect on the plant (the harness leaves the DCO and the TDC where they are) | 3 of 73 fail: hop_sequence_supply_typ, _slow and _fast, the held code 2.7 to 20.2 % off 2 M f_REF at the new supply and bands that do not reach the target | model_sequence_supply fails the same way; model_sequence passes (it has no supply step) |
+| the search's count window (SEARCH takes the cap model's first prediction unmeasured) | 1 of 73 fails, cal_fail_search_m5, an earlier case; every new case passes, with hops of 1.48 to 2.30 us | both pass, 1.66 / 1.64 us one-step, 1.62 / 1.70 us extreme |
+
+The last copy is a miss of the cases, not of the product: on these tables the cap model's first prediction
+lands in a band that reaches the target on every hop, the 20 mV drift's 3 % stale scale and the extreme
+hops' far predictions included, so no case tells a measured search from an unmeasured one, and the
+measured one spends 0.4 to 0.7 us more on each hop. On that copy the slow corner's 10 us drift dropped lock
+and recalibrated twice (16.52 us), because the unmeasured band left the fine code nearer its rail; the case
+accepts a recalibration after a supply change, so it passed.
 
 The model bench runs the same two sequences as model_sequence and model_sequence_supply
 (tb/logic/test_model_runs.py) at its own table and noise, the second with the supply's shifts in
 $MODEL_SUPPLY, which the model bench does not yet measure (without them the case fails).
-MODEL_RUNS
+By hand on commit 5faf780 (tb/logic/test_model_runs.py through the model bench's logic_runs, the typical
+corner's committed table and its DCO noise, REF at 1 ps rms, $MODEL_SUPPLY from model/supply.py), no case
+failed: model_sequence's one-step hops relocked in 2.08 to 3.00 us (10 to 9 the worst) and its extreme hops
+in 2.92 and 2.18 us; model_sequence_supply's in 2.24 to 2.74 us and 2.86 and 2.18 us, its 20 mV drift held
+in lock and its three 1 us steps recalibrated in 7.40 to 7.82 us. These are not the model bench's figures:
+the bench lists neither case yet.
 
 The whole transistor loop goes through a hop too (`make hop CORNER=typ`, benches/loop_hop.py, recorded in
 doc/loop_runs.md). The loop bench's host starts the loop in bypass at M = 10, as its whole run does (preset
