@@ -153,6 +153,20 @@ def lock_edges(trace):
     return tuple(out) + (None,) * (3 - len(out))
 
 
+def trace_figures(trace, mode):
+    """What the logic's own trace shows, with or without the waveforms: lock, the write and the relock."""
+    locked, fall, relock = lock_edges(trace)
+    times = trace["time_ns"] * 1e-9
+    out = {"simulated_us": times[-1] * 1e6 if times.size else 0.0}
+    if locked is not None:
+        out["lock_at_us"] = locked * 1e6
+    if mode == "hop" and fall is not None:
+        out["write_at_us"] = fall * 1e6
+        if relock is not None:
+            out["relock_lock_trace_us"] = (relock - fall) * 1e6
+    return out
+
+
 def hop_figures(trace, waves, vdd, m_to=M_TO):
     """The hop's relock from the DIVIDE write: lock, count, states, bands."""
     locked, fall, relock = lock_edges(trace)
@@ -263,6 +277,7 @@ def bench(mode, stop_us, emit):
     values, waves, trace, error = run_deck(folder / mode, vvp, writes, params)
     figures = {key: values[key] for key in ("timepoints", "minutes") if key in values}
     emit(f"last REF cycle: {last_state(trace)}")
+    figures.update(trace_figures(trace, mode))
     failures = []
     if error is not None:
         failures.append(f"the deck stopped short ({error})")

@@ -66,3 +66,13 @@ def test_lock_edges_in_order():
     first, fall, relock = loop_hop.lock_edges({"time_ns": times[:3], "lock": lock[:3]})
     assert first == pytest.approx(20e-9) and fall is None and relock is None
     assert loop_hop.lock_edges({"time_ns": times, "lock": np.zeros(10)}) == (None, None, None)
+
+
+def test_trace_figures_time_the_relock_from_lock_s_fall():
+    times = np.arange(10) * 20.0
+    trace = {"time_ns": times, "lock": np.array([0, 1, 1, 0, 0, 0, 1, 1, 0, 1])}
+    out = loop_hop.trace_figures(trace, "hop")
+    assert out["lock_at_us"] == pytest.approx(0.02) and out["write_at_us"] == pytest.approx(0.06)
+    assert out["relock_lock_trace_us"] == pytest.approx(0.06)
+    assert "write_at_us" not in loop_hop.trace_figures(trace, "cold-start")
+    assert "lock_at_us" not in loop_hop.trace_figures({"time_ns": times, "lock": np.zeros(10)}, "hop")
