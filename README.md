@@ -595,21 +595,31 @@ corner's committed table and its DCO noise, REF at 1 ps rms, $MODEL_SUPPLY from 
 failed: model_sequence's one-step hops relocked in 2.08 to 3.00 us (10 to 9 the worst) and its extreme hops
 in 2.92 and 2.18 us; model_sequence_supply's in 2.24 to 2.74 us and 2.86 and 2.18 us, its 20 mV drift held
 in lock and its three 1 us steps recalibrated in 7.40 to 7.82 us. These are not the model bench's figures:
-the bench lists neither case yet.
+the bench lists neither case yet. With lines proposed for it (the two cases in its lists, the supply bench's
+measurement at its corner passed as $MODEL_SUPPLY, relock_us over the single hops and the sequences'
+one-step hops, and extreme_relock_us), the model bench on a scratch copy of commit 2fb2b03 at typ
+(DUMAQ_JOBS=1, schematic) printed relock_us = 2.940 (model_hop_m10_to_m9; the sequences' worst one-step
+hops 2.92 and 2.88 us), extreme_relock_us = 2.820 and logic_run_failures = 0, with every other row met, in
+20.93 minutes (134 DCO runs).
 
 The whole transistor loop goes through a hop too (`make hop CORNER=typ`, benches/loop_hop.py, recorded in
-doc/loop_runs.md). The loop bench's host starts the loop in bypass at M = 10, as its whole run does (preset
-band forced during SETTLE, the DCO sweep's fine code for 1 GHz, NORM and the gains from the measured tau
-and DCO gain, FB placed at the lock point at the first read, no fine trim); at REF cycle 12 it writes
+doc/loop_runs.md). The loop bench's host starts the loop in bypass at M = 10, as the whole run's phase start
+does (preset band forced during SETTLE, the DCO sweep's fine code for 1 GHz, NORM and the gains from the
+measured tau and DCO gain, FB placed at the lock point at the first read); at REF cycle 12 it writes
 CONTROL with the bypass alone, lifting the band's forcing so that the search's band applies, and at REF
 cycle 62, after lock (about cycle 52 in the logic bench), DIVIDE = 9. The host takes one write a REF cycle
 from reset and holds 64, so the cycles between are writes to the unused address F, which the logic ignores.
-The deck (benches/decks/loop.sp, stop mode 2) stops 30 REF cycles after the relock. The hop's run spans
-about 4.2 us: at the whole loop's 104 000 time points a microsecond (its phase start, 219 159 points in
-2.1 us) and about 25 ms of a core a point for 983 MOSFETs, about 3 core hours on one core. The cold start
-(`make cold-start`, no host write, so SETTLE of 1 us, the band search at M = 10, normalisation, gain
-calibration, the search for M and acquisition) would span about 8 us, about 6 core hours, and was not
-started: it was run as a short test only (`STOP_US`). TRANSISTOR_RUNS
+The split's start in lock is not used: its trim is the deck's own bus write at REF cycle 9, and the host's
+writes hold the bus until their last, so no host write can follow it; its forced band and narrow gear
+would also keep the hop's search and wide gear out. The deck (benches/decks/loop.sp, stop mode 2) stops 30
+REF cycles after the relock; the bench times the relock from the logic's trace and, on the I phase's
+edges, to 100 ppm. The hop's run spans about 4.2 us. At the whole loop's 104 000 time points a microsecond
+(its phase start, 219 159 points in 2.1 us) and about 25 ms of a core a point for 983 MOSFETs that is about
+3 core hours; on this machine with every core busy it ran at 65 to 80 minutes a simulated microsecond,
+about 5 hours. The cold start (`make cold-start`, no host write, so reset's SETTLE of 1 us, the band search
+at M = 10, normalisation, gain calibration, the search for M and acquisition) spans about 8 us, 6 to 10
+core hours, over the 3 hours of wall that a run here may take, and was not started: it was run as a short
+test only. TRANSISTOR_RUNS
 
 ### 3.6 The dco and tdc benches
 
@@ -806,7 +816,8 @@ It runs both sign-off configurations side by side (section 4.1).
 `make dco CORNER=slow`, `make div-check`, `make divm-check`, `make tdc-check`, `make iref-check`, `make dco-noise`,
 `make dco-start`, `make dco-linearity`, `make supply` and `make model` run single benches at one corner.
 `make hop CORNER=typ` and `make cold-start CORNER=typ` run the whole transistor loop through a hop and a
-cold start (section 3.5; about 3 and 6 core hours), and `STOP_US=T` ends either early as a short test.
+cold start (section 3.5; about 3 to 5 and 6 to 10 core hours), and `STOP_US=T` ends either early as a
+short test.
 
 ### 4.1 Continuous integration and its time
 
