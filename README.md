@@ -552,8 +552,8 @@ each REF cycle: the DCO's frequency by the shift measured at its frequency (line
 log frequency between the bands), and the TDC's step. The fine DAC's span moves with the band's frequency,
 and the supply's effect on the logic's timing is not modelled.
 
-All 73 cases pass in 1.6 minutes (bench `logic`, by hand on commit 39b1c0b); the 67 earlier cases print
-the figures that they printed on commit 95940c2. The hops relock in 1.96 to 2.96 us; the extreme hops take
+All 73 cases pass in 1.6 to 1.8 minutes (bench `logic`, by hand on commits 39b1c0b and 4417d26, the same
+figures); the 67 earlier cases print the figures that they printed on commit 95940c2. The hops relock in 1.96 to 2.96 us; the extreme hops take
 2.10 to 2.96 us, with one more window of search when the cap model's prediction from the far band lands one
 band off (10 to 5 at typ: bands 24, 25 and 50 measured). A hop after the 20 mV drift takes 2.68 to 2.78 us
 against 2.18 to 2.28 us without it: the drift, tracked in lock by the fine code (963 to 379 at typ, 380
@@ -599,8 +599,8 @@ the bench lists neither case yet. With lines proposed for it (the two cases in i
 measurement at its corner passed as $MODEL_SUPPLY, relock_us over the single hops and the sequences'
 one-step hops, and extreme_relock_us), the model bench on a scratch copy of commit 2fb2b03 at typ
 (DUMAQ_JOBS=1, schematic) printed relock_us = 2.940 (model_hop_m10_to_m9; the sequences' worst one-step
-hops 2.92 and 2.88 us), extreme_relock_us = 2.820 and logic_run_failures = 0, with every other row met, in
-20.93 minutes (134 DCO runs).
+hops 2.92 and 2.88 us), extreme_relock_us = 2.820 and logic_run_failures = 0, with jitter (8.91 ps), bandwidth (1.729 to 2.397
+MHz), peaking (1.09 dB) and start-up (8.54 us) within their limits, in 20.93 minutes (134 DCO runs).
 
 The whole transistor loop goes through a hop too (`make hop CORNER=typ`, benches/loop_hop.py, recorded in
 doc/loop_runs.md). The loop bench's host starts the loop in bypass at M = 10, as the whole run's phase start

@@ -306,3 +306,23 @@ ferr_window_us = 0.9980
 ferr_one_tap_ppm = 54.5098
 minutes = 108.5533
 ```
+
+## typ (tt, 1.2 V, 27 C), whole transistor loop, cold start, short test to 0.3 us: failed
+
+Started on commit 5faf780, 2026-12-25 09:31 UTC, ended 2026-12-25 09:48 UTC; div2 extracted (capacitance only), the other blocks schematic, bench `benches/loop.py`.
+
+```
+corner typ: tt 1.2 V 27 C, whole transistor loop, cold-start, stopped at 0.3 us (a short test)
+dco_band = 50
+dco_fine = 1311
+dco_preset_mhz = 999.9040
+kdco_ppm = 48.1762
+tau_ps = 54.4012
+center_ps = 397.3628
+mosfets = 983
+minutes_preamble = 4.8846
+host writes: none (reset values: SETTLE 50, M = 10)
+last REF cycle: 0.282 us, SETTLE, band 32, fine 1024, lock 0
+minutes = 16.5886
+loop hop bench failed: the deck stopped short (ngspice failed in /work/runs-hop/short/loop_typ_cold-start/cold-start/loop.sp: see loop.log)
+```
