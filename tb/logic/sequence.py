@@ -34,8 +34,8 @@ RECOVER_LIMIT = 3000            # 60 us: a recalibration after a supply step, wi
 HOLD = 100
 PPM = 100
 GATE = 50                       # 1 us count of the output's cycles
-SUPPLY_F_PCT = 0.5              # the held code's DCO against 2 M f_REF after a supply step (0.1 % a read
-                                # step of 2 taps, the supply's shift 3 to 20 %)
+SUPPLY_F_PCT = 0.5              # the held code's DCO against 2 M f_REF after a supply step, which moves
+                                # it by 2.6 to 20 %
 DRIFT = 500                     # a supply ramp of 10 us
 STEP = 50                       # a supply ramp of 1 us
 CALIBRATION = ("COARSE", "NORMALISE", "GAIN")
