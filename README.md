@@ -81,13 +81,15 @@ figures and the extracted block's side by side. The run column names the bench t
 | integrated jitter 10 kHz to 25 MHz at 500 MHz, ps | <= 16 | 8.80 (linear estimate 12.44; mid-tread read 17.20) | 8.62 | 9.20 | model (time-domain loop, quantised TDC read at a tap boundary, the DCO's simulated white and flicker FM at the band the logic locks in, NORM and gains as the logic stored them, REF at 1 ps rms as an assumption of the system), model bench by hand on a work branch before its merge (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures (the same figures as CI's runs of commits 1ef2c17 and b6aebec); the row is judged at typ; 20.7 ps on the earlier DCO and read (CI's run of commit 5f45550) |
 | DCO phase noise at 1 GHz, 1 MHz offset, dBc/Hz | | -88.3 | -88.6 | -88.8 | schematic, the model bench's ISF and .noise runs, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) (doc/phase_noise.md): bias thermal -90.9 and bias flicker -92.2 at typ, ring about -103; -84.5 before the bias devices were lengthened; the plan's budget of -92 is missed by 3.7 dB |
 | relock after a one-step hop to 100 ppm (the output's cycles counted over 1 us), worst, us | <= 4 | 2.82 | 2.34 | 2.68 | model with the RTL under Icarus, the DCO's white and flicker FM, model bench by hand on a work branch before its merge (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures (2.94 / 2.58 / 2.70 timed on the commanded frequency with white FM only, CI's runs of commits 1ef2c17 and b6aebec) |
+| relock in the hop sequences to 100 ppm and LOCK, worst one-step / worst extreme hop (5 to 10, 10 to 5), us | <= 4 (one-step) | 2.96 / 2.92 | 2.78 / 2.92 | 2.96 / 2.96 | model: the RTL under cocotb around model/plant.py at each corner's committed table with its DCO noise, bench `logic` (cases hop_sequence_* and hop_sequence_supply_*, section 3.5), by hand on commit 39b1c0b; the later of LOCK and the output's 1 us count within 100 ppm, from the DIVIDE write |
+| DCO's frequency against its supply at the bands of M = 5 to 10, ppm per mV (TDC step, ppm per mV) | | +1409 to +1555 (-1741 down to 1.14 V, -1411 up to 1.26 V) | +1521 to +1679 (-1582 / -1595 up to 1.20 / 1.26 V) | +1253 to +1365 (-1666 / -1497 down to 1.14 / 1.20 V) | schematic, `make supply CORNER=C` (benches/supply.py: benches/decks/dco_code.sp at fine 1024 and the tap-delay deck, each at 1.14, 1.20 and 1.26 V, the current reference on the same supply), by hand on commit 35c8148; the slope from the corner's own supply to each other supply, the DCO's over the bands of M = 5 to 10 (model/supply.py holds the figures) |
 | cold start to lock, worst over M = 5 to 10, us | <= 10 | 8.54 | 8.00 | 7.86 | model with the RTL under Icarus, gain calibration included, the later of LOCK and the output's 1 us count within 100 ppm, model bench by hand on a work branch before its merge (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures (LOCK alone 8.18 / 7.56 / 7.54; 8.16 / 7.54 / 7.62 to LOCK with white FM only in CI's runs of commits 1ef2c17 and b6aebec) |
 | model against the transistors after a REF offset, RMS of the code difference over 10 reads, % of the step | <= 20 | 19.1 | 19.0 | 14.4 | the split's transistor run in the wide gear with REF nine taps earlier against model/timeloop.py started in lock from that run's own state with the measured loop delay (section 3.4), div2 extracted, the other blocks schematic, `signoff sim signoff/dumaq.toml loop` by hand on a work branch before its merge (typ on commit 178aade, slow and fast on 7ec5e7b, one corner at a time, two cores); the model at twice the DCO gain 73.1 / 103.0 / 78.9 and at half 40.4 / 45.0 / 40.4; the first read after the offset 0 / 0 / 1 code apart (row loop_first_read); on the model alone a DCO gain 0.5, 1.5 or 2 times, no integral path or four times it fail the row, 0.7 times the gain and tau 1.2 times do not (section 3.4); 10.4 / 12.9 / 8.8 in the narrow gear with ten taps (commit 90f6b16, schematic), where those errors passed |
 | MOSFETs in the loop deck | about 700 | 983 | | | as bench `loop` counts them with the extracted div2, its drawn dummies included (922 from analog/*.spice; DCO 164, TDC 470, clock buffer 48; 907 before the clock buffer's hold, 866 before the DCO's held plates and fine DAC switches; the whole-loop figures above ran on 728 at typ and fast and on 862 at slow) |
 | highest frequency div2 divides, GHz | >= 1.25 | 3.0 | 2.1 | 4.1 | schematic as first sized (latches at k = 2), bench `div2` (configuration div2), `signoff sim signoff/div2.toml div2 --corner C` with the duty corrector (3.9 / 2.7 / 5.4 before it: its series devices on the mid stage slow CK's edges) |
 | highest frequency div2 divides, GHz, extracted | >= 1.25 | 2.0 | 1.4 | 2.9 | extracted div2 (second drawing), bench `div2` (configuration div2), CI's run of commit 2deba5b (clean clone, this machine); 1.3 at slow on the first drawing; the 1.5 GHz aim at slow is not reached (doc/failures.md, section 7, item 6) |
 | quadrature error over the first 20 ns after a 1 us clock stop, ps (the project's row) | <= 15 | 3.8 (running 3.1) | 10.0 (running 4.2) | 2.8 (running 3.1) | extracted div2, bench `div2_hold` (configuration div2), the worse of the restarts after a stop high and a stop low, CI's run of commit 2deba5b (clean clone, this machine) at typ and slow; at fast that run's bench stopped on a time point that the deck's resume repeats, and 2.8 is its waveform judged again by the bench's present code, which drops the repeat (section 3.8); 53 to 89 ps on the first drawing, whose duty corrector ran to a rail while stopped; hold_errors 0 at every corner |
-| failed cases of the logic bench (67 cases, each corner's table) | 0 | 0 | | | RTL against model/plant.py with each table's measured DCO noise, bench `logic`, by hand on a work branch at commit e934f3c (1.0 minutes; the 59 cases run before it print the figures that they printed on commit 11c7524); fb_just_before_ref failed on the merged tables' noise until its check judged the first read that takes a late FB's word (doc/failures.md, section 4, item 12) |
+| failed cases of the logic bench (73 cases, each corner's table) | 0 | 0 | | | RTL against model/plant.py with each table's measured DCO noise, bench `logic`, by hand on a work branch at commits 39b1c0b and 4417d26 (1.6 to 1.8 minutes; the 67 cases run before them print the figures that they printed on commit 95940c2; 67 of 67 at commit e934f3c in 1.0 minutes, the 59 before it with the figures of commit 11c7524); fb_just_before_ref failed on the merged tables' noise until its check judged the first read that takes a late FB's word (doc/failures.md, section 4, item 12) |
 | output bits unknown after reset | 0 | 0 | | | Icarus, bench `reset`, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures); 0 by hand at commit e934f3c, where the bench also fails on a lock drop or a register sweep change (section 3.5) |
 | the logic's worst setup slack at 20 ns, 5 % derate, ns | >= 0 | | -1.557 | 8.971 | routed and extracted logic, `make flow` (OpenROAD-flow-scripts, slow and fast corners in one run; not run in CI), by hand at commit 304685e (section 3.5); missed at slow on the filter's path |
 | the logic's worst hold slack, 5 % derate, ns | >= 0 | | 0.315 | 0.097 | the same run |
@@ -234,6 +236,14 @@ and the gains stored lie within 1.4 % of reset x 48 ppm / the table's gain at th
   count window off 16 M by at least 2 counts and by more than 1 %. Either reruns COARSE, NORMALISE, GAIN
   and SEARCH, because a drift that outran the fine range has moved tau and the DCO's gain as well. Before lock, TIMEOUT cycles
   (150, 3 us) from the start of acquisition bound the attempt, and the same recovery follows.
+- The supply moves the DCO by 1250 to 1700 ppm a mV and the TDC's step by 1400 to 1750 ppm a mV the
+  other way (section 3.5), so the 1.2 V +- 5 % range spans 17 to 20 % of DCO frequency, three to four times
+  the fine code's range. In lock the narrow gear follows a supply drift of 20 mV over 10 us, but its
+  integrator slews at most about 0.5 to 1.2 % a microsecond: the read saturates at code 0 when FB leads
+  REF, since the line only measures FB after REF. A faster change, or one beyond the fine range, drops lock
+  through the count window or the fine code's rail, and the recovery recalibrates at the new supply (7.6 to
+  8.5 us in the logic bench; doc/failures.md, section 4, item 15). A hop after a drift tracked in lock
+  starts from a cap-model scale that the drift has made stale, and its search corrects the band.
 - TIMEOUT ignores a write under 33, the shortest acquisition: ACQUIRE's first read is blanked and lock is
   declared on the 32nd consecutive read in the window, so lock comes at the earliest on ACQUIRE's 33rd REF
   cycle, the cycle on which a TIMEOUT of 33 ends the attempt. Under that no attempt could lock, and the
@@ -703,6 +713,100 @@ The power is vectorless. The clock tree and the registers' clock pins, 3.1 mW of
 whatever the data; the architecture's budget for the logic is 1 mW. The loop bench's power (the
 transistor loop, 7.27 mW at typ with the extracted div2) does not contain the logic's.
 
+#### Hop sequences and the supply
+
+Six cases step one loop between operating points, each timing every hop from its DIVIDE write to the
+later of LOCK and the output's own 1 us count within 100 ppm (tb/logic/sequence.py; the model runs time
+their hops the same way). hop_sequence_typ, _slow and _fast start cold at M = 5 and hop to 6, 7, 8, 9 and
+10, then 10 to 5, 5 to 10, and down by one to 5. hop_sequence_supply_typ, _slow and _fast start cold at
+M = 7 and hop to 8; the supply then drifts 20 mV in from the corner's own over 10 us (typ 1.20 to 1.22 V,
+slow 1.14 to 1.16 V, fast 1.26 to 1.24 V), the loop hops to 9 and 10, the supply steps to the range's far
+end in 1 us, the loop hops to 5 and 6, the supply steps to the other end in 1 us, the loop hops to 5 and
+10, the supply steps 20 mV back in over 1 us, and the loop hops to 9. Each hop must relock within the
+specification's 4 us (the extreme hops are held to it too), run SEARCH and no COARSE, NORMALISE or GAIN,
+lock in a band that reaches 2 M f_REF within the fine range at the supply in force, keep NORM and the four
+gains, and hold lock within 100 ppm for the next 100 REF cycles. After each supply change the loop must
+lock again at the same M within 60 us and hold it, the code that it holds must put the DCO, moved by the
+supply, within 0.5 % of 2 M f_REF (the supply moves it by 2.6 to 19 %), and after a recalibration NORM must
+be within 5 % of the TDC's step at the new supply.
+
+The supply's effect comes from the supply bench (`make supply CORNER=C`, benches/supply.py), which runs
+the dco bench's single-code deck at the bands for M = 5 to 10 and the loop bench's tap-delay deck at 1.14,
+1.20 and 1.26 V with the corner's process and temperature, the current reference on the same supply. Its
+figures are in model/supply.py and the results table (section 2). The harness applies them to the plant
+each REF cycle: the DCO's frequency by the shift measured at its frequency (linear in the supply and over
+log frequency between the bands), and the TDC's step. The fine DAC's span moves with the band's frequency,
+and the supply's effect on the logic's timing is not modelled.
+
+All 73 cases pass in 1.6 to 1.8 minutes (bench `logic`, by hand on commits 39b1c0b and 4417d26, the same
+figures); the 67 earlier cases print the figures that they printed on commit 95940c2. The hops relock in 1.96 to 2.96 us; the extreme hops take
+2.10 to 2.96 us, with one more window of search when the cap model's prediction from the far band lands one
+band off (10 to 5 at typ: bands 24, 25 and 50 measured). A hop after the 20 mV drift takes 2.68 to 2.78 us
+against 2.18 to 2.28 us without it: the drift, tracked in lock by the fine code (963 to 379 at typ, 380
+expected), left the cap model's scale 3 % stale, and the search measured its way to the right band. Every
+supply step of 1 us dropped lock and recalibrated, relocking in 7.58 to 8.48 us, the 20 mV steps
+included, although their shift lay inside the fine range (doc/failures.md, section 4, item 15).
+
+| case | worst one-step hop, us | extreme hops, us | supply changes |
+|---|---|---|---|
+| hop_sequence_typ | 2.90 | 2.92 (10 to 5), 2.16 (5 to 10) | |
+| hop_sequence_slow | 2.30 | 2.12, 2.16 | |
+| hop_sequence_fast | 2.96 | 2.16, 2.10 | |
+| hop_sequence_supply_typ | 2.96 | 2.82, 2.22 | +2.99 % held; -12.00, +18.97, -2.83 %: lost, relock 7.58, 8.18, 7.82 us |
+| hop_sequence_supply_slow | 2.78 | 2.92, 2.16 | +3.25 % held; +16.24, -15.71, +3.35 %: lost, relock 7.58, 7.72, 7.66 us |
+| hop_sequence_supply_fast | 2.94 | 2.96, 2.10 | -2.63 % held; -14.01, +18.28, -2.71 %: lost, relock 8.48, 7.76, 7.66 us |
+
+Each new case was run once on scratch copies of commit 5faf780 that lack one feature (copies outside the
+project, each patch headed as a deliberate test bug; no patch in tests/faults), with the whole logic bench
+and, for the model runs, tb/logic/test_model_runs.py at the typical corner's committed table and noise:
+
+| copy: without | logic bench on the copy | model runs on the copy (typ) |
+|---|---|---|
+| band re-selection in a hop (a DIVIDE write in LOCKED goes straight to ACQUIRE in the band it was locked in) | 19 of 73 fail: the six sequences (one-step hops 9.8 to 10.7 us through a timeout, COARSE, NORMALISE and GAIN), the ten one-step hop_m cases, hop_m5_to_m10, acquire_timeouts_cleared_by_lock, hop_without_search_slow; hop_m10_to_m5 passes in 10.08 us, because no relock limit holds an extreme hop there | both fail: every hop runs the calibration, relock 10.56 / 10.58 us |
+| the supply's effect on the plant (the harness leaves the DCO and the TDC where they are) | 3 of 73 fail: hop_sequence_supply_typ, _slow and _fast, the held code 2.7 to 20.2 % off 2 M f_REF at the new supply and bands that do not reach the target | model_sequence_supply fails the same way; model_sequence passes (it has no supply step) |
+| the search's count window (SEARCH takes the cap model's first prediction unmeasured) | 1 of 73 fails, cal_fail_search_m5, an earlier case; every new case passes, with hops of 1.48 to 2.30 us | both pass, 1.66 / 1.64 us one-step, 1.62 / 1.70 us extreme |
+
+The last copy is a miss of the cases, not of the product: on these tables the cap model's first prediction
+lands in a band that reaches the target on every hop, the 20 mV drift's 3 % stale scale and the extreme
+hops' far predictions included, so no case tells a measured search from an unmeasured one, and the
+measured one spends 0.4 to 0.7 us more on each hop. On that copy the slow corner's 10 us drift dropped lock
+and recalibrated twice (16.52 us), because the unmeasured band left the fine code nearer its rail; the case
+accepts a recalibration after a supply change, so it passed.
+
+The model bench runs the same two sequences as model_sequence and model_sequence_supply
+(tb/logic/test_model_runs.py) at its own table and noise, the second with the supply's shifts in
+$MODEL_SUPPLY, which the model bench does not yet measure (without them the case fails).
+By hand on commit 5faf780 (tb/logic/test_model_runs.py through the model bench's logic_runs, the typical
+corner's committed table and its DCO noise, REF at 1 ps rms, $MODEL_SUPPLY from model/supply.py), no case
+failed: model_sequence's one-step hops relocked in 2.08 to 3.00 us (10 to 9 the worst) and its extreme hops
+in 2.92 and 2.18 us; model_sequence_supply's in 2.24 to 2.74 us and 2.86 and 2.18 us, its 20 mV drift held
+in lock and its three 1 us steps recalibrated in 7.40 to 7.82 us. These are not the model bench's figures:
+the bench lists neither case yet. With lines proposed for it (the two cases in its lists, the supply bench's
+measurement at its corner passed as $MODEL_SUPPLY, relock_us over the single hops and the sequences'
+one-step hops, and extreme_relock_us), the model bench on a scratch copy of commit 2fb2b03 at typ
+(DUMAQ_JOBS=1, schematic) printed relock_us = 2.940 (model_hop_m10_to_m9; the sequences' worst one-step
+hops 2.92 and 2.88 us), extreme_relock_us = 2.820 and logic_run_failures = 0, with jitter (8.91 ps), bandwidth (1.729 to 2.397
+MHz), peaking (1.09 dB) and start-up (8.54 us) within their limits, in 20.93 minutes (134 DCO runs).
+
+The whole transistor loop goes through a hop too (`make hop CORNER=typ`, benches/loop_hop.py, recorded in
+doc/loop_runs.md). The loop bench's host starts the loop in bypass at M = 10, as the whole run's phase start
+does (preset band forced during SETTLE, the DCO sweep's fine code for 1 GHz, NORM and the gains from the
+measured tau and DCO gain, FB placed at the lock point at the first read); at REF cycle 12 it writes
+CONTROL with the bypass alone, lifting the band's forcing so that the search's band applies, and at REF
+cycle 62, after lock (about cycle 52 in the logic bench), DIVIDE = 9. The host takes one write a REF cycle
+from reset and holds 64, so the cycles between are writes to the unused address F, which the logic ignores.
+The split's start in lock is not used: its trim is the deck's own bus write at REF cycle 9, and the host's
+writes hold the bus until their last, so no host write can follow it; its forced band and narrow gear
+would also keep the hop's search and wide gear out. The deck (benches/decks/loop.sp, stop mode 2) stops 30
+REF cycles after the relock; the bench times the relock from the logic's trace and, on the I phase's
+edges, to 100 ppm. The hop's run spans about 4.2 us. At the whole loop's 104 000 time points a microsecond
+(its phase start, 219 159 points in 2.1 us) and about 25 ms of a core a point for 983 MOSFETs that is about
+3 core hours; on this machine with every core busy it ran at 65 to 80 minutes a simulated microsecond,
+about 5 hours. The cold start (`make cold-start`, no host write, so reset's SETTLE of 1 us, the band search
+at M = 10, normalisation, gain calibration, the search for M and acquisition) spans about 8 us, 6 to 10
+core hours, over the 3 hours of wall that a run here may take, and was not started: it was run as a short
+test only. TRANSISTOR_RUNS
+
 ### 3.6 The dco and tdc benches
 
 `benches/dco.py` (bench `dco`, `make dco CORNER=...`) measures every band at fine 0 and 2047 and the band
@@ -913,7 +1017,10 @@ The tests and sign-off, as continuous integration runs them (`make test` alone r
 It runs both sign-off configurations side by side (section 4.1).
 
 `make dco CORNER=slow`, `make div-check`, `make divm-check`, `make tdc-check`, `make iref-check`, `make dco-noise`,
-`make dco-start`, `make dco-linearity` and `make model` run single benches at one corner. `make flow` takes the logic
+`make dco-start`, `make dco-linearity`, `make supply` and `make model` run single benches at one corner.
+`make hop CORNER=typ` and `make cold-start CORNER=typ` run the whole transistor loop through a hop and a
+cold start (section 3.5; about 3 to 5 and 6 to 10 core hours), and `STOP_US=T` ends either early as a
+short test. `make flow` takes the logic
 through OpenROAD-flow-scripts (about 75 minutes on two cores, `FLOW_CORES` to change them) and `make
 flow-png` draws doc/flow_layout.png from its GDS.
 
