@@ -805,7 +805,7 @@ edges, to 100 ppm. The hop's run spans about 4.2 us. At the whole loop's 104 000
 about 5 hours. The cold start (`make cold-start`, no host write, so reset's SETTLE of 1 us, the band search
 at M = 10, normalisation, gain calibration, the search for M and acquisition) spans about 8 us, 6 to 10
 core hours, over the 3 hours of wall that a run here may take, and was not started: it was run as a short
-test only. The hop at typ (`make hop CORNER=typ`, on the main line's merge of this work, started 09:09 UTC on
+test only. The hop at typ (`make hop CORNER=typ`, on a work branch before its merge, started 09:09 UTC on
 2026-12-25 beside other runs) had reached 2.18 us simulated in 127 minutes, in the search for M = 9's band
 after the DIVIDE write; it had not ended when CI's run of this section's commit was started, and
 doc/loop_runs.md holds its record only if it ended.
