@@ -74,7 +74,8 @@ caps: extract
 
 # generates doc/div2_layout.png from the GDS
 layout-png: build/layout/div2.gds
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/div2_png.py
+	KLAYOUT_PATH=$(KLAYOUT_TECH) GDS=build/layout/div2.gds PNG=doc/div2_layout.png WIDTH=900 HEIGHT=1200 TEXTS=1 \
+		klayout -zz -r layout/gds_png.py
 
 # ------------------------------------------------------------------------------
 # Main job: the whole transistor loop at one corner, or at all three
@@ -127,7 +128,8 @@ flow:
 # generates doc/flow_layout.png from the flow's GDS
 .PHONY: flow-png
 flow-png:
-	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r flow/layout_png.py
+	KLAYOUT_PATH=$(KLAYOUT_TECH) GDS=build/flow/results/ihp-sg13g2/dumaq_ctrl/base/6_final.gds PNG=doc/flow_layout.png \
+		klayout -zz -r layout/gds_png.py
 
 # ------------------------------------------------------------------------------
 # Block benches by hand (one corner)

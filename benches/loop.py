@@ -109,8 +109,8 @@ STEP_BEHAV = 50e-12
 TSTOP  = 2.5e-6                  # longest whole run; the limit on lock is 2 us
 TSTOP_BEHAV = TSTOP + LOCKED_BEHAV * T_REF   # lock limit and the locked window
 
-REGISTERS = {"CONTROL": 0x0, "BAND": 0x2, "FINE_PRESET": 0x3, "NORM": 0x4, "GAIN_P_WIDE": 0x5,
-             "GAIN_I_WIDE": 0x6, "GAIN_P_NARROW": 0x7, "GAIN_I_NARROW": 0x8, "SETTLE": 0xC}
+REGISTERS = {"CONTROL": 0x0, "DIVIDE": 0x1, "BAND": 0x2, "FINE_PRESET": 0x3, "NORM": 0x4, "GAIN_P_WIDE": 0x5,
+             "GAIN_I_WIDE": 0x6, "GAIN_P_NARROW": 0x7, "GAIN_I_NARROW": 0x8, "SETTLE": 0xC, "UNUSED": 0xF}
 GEAR_FORCED = 1 << 0             # with bit 1 low: the narrow gear
 GEAR_WIDE = 1 << 1               # with bit 0: the wide gear
 BYPASS = 1 << 4

@@ -44,7 +44,6 @@ from benches import dco, loop, measure, spicerun  # noqa: E402
 T_REF = loop.T_REF
 M_FROM = loop.M                  # the deck's M: the locked start at 1 GHz
 M_TO = 9
-REGISTERS = dict(loop.REGISTERS, DIVIDE=0x1, UNUSED=0xF)
 MAX_WRITES = 64                  # the co-simulation host's table (tb/dumaq_cosim.sv)
 CONTROL_AT = 12                  # REF cycle of the write that lifts the band's forcing, after SETTLE's 10
 DIVIDE_AT = 62                   # REF cycle of the DIVIDE write: lock comes at about 52 (logic bench)
@@ -80,12 +79,6 @@ def hop_writes(band, fine, kf, tau, m_to=M_TO, control_at=CONTROL_AT, divide_at=
     if len(writes) > MAX_WRITES:
         raise HopError(f"{len(writes)} host writes, the host holds {MAX_WRITES}")
     return writes
-
-
-def write_host(folder, writes):
-    lines = ["# register writes, one a REF cycle: ADDR DATA (hex)"]
-    lines += [f"{REGISTERS[name]:x} {value:04x}  # {name}" for name, value in writes]
-    (Path(folder) / "host_writes.txt").write_text("\n".join(lines) + "\n")
 
 
 # ------------------------------------------------------------------------------
@@ -232,7 +225,7 @@ def run_deck(folder, vvp, writes, params):
     divider's release, so the deck's later measures fail: the trace is still read.
     """
     folder = loop.prepare(folder, vvp, [], [ROOT / "analog" / "dumaq.spice"])
-    write_host(folder, writes)
+    loop.write_host(folder, writes)
     try:
         values = loop.timed_run("loop.sp", folder, params)
         waves = loop.read_waves(folder / "loop.txt", loop.WAVES)

@@ -441,7 +441,7 @@ The plots below are small PNGs kept with these documents.
   -88.3 dBc/Hz at 1 MHz.
 - [Layout](div2_layout.png): the drawn div2 from the bottom up, the resistor stack under its MIMs, the
   corrector's amplifier row, the hold row, the clock-buffer row and the two mirrored latches at the top
-  (drawn by layout/div2_png.py from the drawing of commit dd7346f, before the hold switch was redrawn).
+  (drawn by layout/gds_png.py from the drawing of commit 67c68b3, with the hold switch's PMOS).
   The div2 layout notes describe each row.
 
 <!-- HOP --> A hop transient at typ, doc/hop_typ.png, will come from the hopping test, which is not built

@@ -5,7 +5,7 @@ CK copy for the TDC) is drawn by one KLayout script, layout/div2.py (`make layou
 from the kit's PCells with its wiring placed by rule in code. It is signed off in its own configuration
 (signoff/div2.toml: DRC, LVS, the capacitance-only extraction, toggle_fmax, the hold bench) and keyed in
 the loop's configuration, so every bench that uses div2 simulates the extracted block. doc/div2_layout.png
-is drawn from the GDS by layout/div2_png.py (`make layout-png`).
+is drawn from the GDS by layout/gds_png.py (`make layout-png`).
 
 ## Floorplan, from the bottom
 
