@@ -30,9 +30,9 @@ The blocks are hand-written SPICE subcircuits on `sg13_lv_nmos` and `sg13_lv_pmo
 |---|---|---|---|
 | iref | analog/iref.spice | 12 | rppd-biased beta-multiplier with start-up, its core as eight repeated units (88 uA a branch) for the DCO's phase noise |
 | dco | analog/dco.spice | 164 | three-stage ring starved at both rails by sources and bias diodes at 0.52 um for low flicker, 6-bit cap_cmim band bank whose off plates are held at a local mid level (vmid, about 19 uA), 11-bit steered current DAC whose units carry a fixed share of the ring's own bias current, so its gain per LSB holds across the code |
-| ckbuf | analog/ckbuf.spice | 48 | complementary clock buffer, first stage trips at mid-swing; continuous duty-cycle corrector (integrator on the RC averages of CK and CKB moving the mid stage), held by a missing-edge detector while the clock is stopped |
+| ckbuf | analog/ckbuf.spice | 49 | complementary clock buffer, first stage trips at mid-swing; continuous duty-cycle corrector (integrator on the RC averages of CK and CKB moving the mid stage), held by a missing-edge detector while the clock is stopped |
 | latch | analog/latch.spice | 12 | the differential static latch |
-| div2 | analog/div2.spice | 82 | ckbuf and two latches as a toggle flip-flop, CK copy for the TDC with an equal dummy on CKB |
+| div2 | analog/div2.spice | 83 | ckbuf and two latches as a toggle flip-flop, CK copy for the TDC with an equal dummy on CKB |
 | divm | analog/divm.spice | 150 | divide-by-M of eight latches, M = 5 to 10 |
 | tdc | analog/tdc.spice | 470 | 32-tap inverter line with regenerative latch samplers, stale flag as a level from FB's rise to the end of a replica of the samplers' regeneration, Johnson counter of the divider clock |
 | outbuf | analog/outbuf.spice | 8 | tapered inverter chain for 0.5 pF of tile clock tree |
@@ -85,7 +85,7 @@ figures and the extracted block's side by side. The run column names the bench t
 | DCO's frequency against its supply at the bands of M = 5 to 10, ppm per mV (TDC step, ppm per mV) | | +1409 to +1555 (-1741 down to 1.14 V, -1411 up to 1.26 V) | +1521 to +1679 (-1582 / -1595 up to 1.20 / 1.26 V) | +1253 to +1365 (-1666 / -1497 down to 1.14 / 1.20 V) | schematic, `make supply CORNER=C` (benches/supply.py: benches/decks/dco_code.sp at fine 1024 and the tap-delay deck, each at 1.14, 1.20 and 1.26 V, the current reference on the same supply), by hand on commit 35c8148; the slope from the corner's own supply to each other supply, the DCO's over the bands of M = 5 to 10 (model/supply.py holds the figures) |
 | cold start to lock, worst over M = 5 to 10, us | <= 10 | 8.54 | 8.00 | 7.86 | model with the RTL under Icarus, gain calibration included, the later of LOCK and the output's 1 us count within 100 ppm, model bench by hand on a work branch before its merge (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures (LOCK alone 8.18 / 7.56 / 7.54; 8.16 / 7.54 / 7.62 to LOCK with white FM only in CI's runs of commits 1ef2c17 and b6aebec) |
 | model against the transistors after a REF offset, RMS of the code difference over 10 reads, % of the step | <= 20 | 19.1 | 19.0 | 14.4 | the split's transistor run in the wide gear with REF nine taps earlier against model/timeloop.py started in lock from that run's own state with the measured loop delay (section 3.4), div2 extracted, the other blocks schematic, `signoff sim signoff/dumaq.toml loop` by hand on a work branch before its merge (typ on commit 178aade, slow and fast on 7ec5e7b, one corner at a time, two cores); the model at twice the DCO gain 73.1 / 103.0 / 78.9 and at half 40.4 / 45.0 / 40.4; the first read after the offset 0 / 0 / 1 code apart (row loop_first_read); on the model alone a DCO gain 0.5, 1.5 or 2 times, no integral path or four times it fail the row, 0.7 times the gain and tau 1.2 times do not (section 3.4); 10.4 / 12.9 / 8.8 in the narrow gear with ten taps (commit 90f6b16, schematic), where those errors passed |
-| MOSFETs in the loop deck | about 700 | 983 | | | as bench `loop` counts them with the extracted div2, its drawn dummies included (922 from analog/*.spice; DCO 164, TDC 470, clock buffer 48; 907 before the clock buffer's hold, 866 before the DCO's held plates and fine DAC switches; the whole-loop figures above ran on 728 at typ and fast and on 862 at slow) |
+| MOSFETs in the loop deck | about 700 | 984 | | | as bench `loop` counts them with the extracted div2, its drawn dummies included (923 from analog/*.spice; DCO 164, TDC 470, clock buffer 49 with the hold switch's pair; 983 and 922 before its PMOS, 907 before the clock buffer's hold, 866 before the DCO's held plates and fine DAC switches; the whole-loop figures above ran on 728 at typ and fast and on 862 at slow) |
 | highest frequency div2 divides, GHz | >= 1.25 | 3.0 | 2.1 | 4.1 | schematic as first sized (latches at k = 2), bench `div2` (configuration div2), `signoff sim signoff/div2.toml div2 --corner C` with the duty corrector (3.9 / 2.7 / 5.4 before it: its series devices on the mid stage slow CK's edges) |
 | highest frequency div2 divides, GHz, extracted | >= 1.25 | 2.0 | 1.4 | 2.9 | extracted div2 (second drawing), bench `div2` (configuration div2), CI's run of commit 2deba5b (clean clone, this machine); 1.3 at slow on the first drawing; the 1.5 GHz aim at slow is not reached (doc/failures.md, section 7, item 6) |
 | quadrature error over the first 20 ns after a 1 us clock stop, ps (the project's row) | <= 15 | 3.8 (running 3.1) | 10.0 (running 4.2) | 2.8 (running 3.1) | extracted div2, bench `div2_hold` (configuration div2), the worse of the restarts after a stop high and a stop low, CI's run of commit 2deba5b (clean clone, this machine) at typ and slow; at fast that run's bench stopped on a time point that the deck's resume repeats, and 2.8 is its waveform judged again by the bench's present code, which drops the repeat (section 3.8); 53 to 89 ps on the first drawing, whose duty corrector ran to a rail while stopped; hold_errors 0 at every corner |
