@@ -102,8 +102,14 @@ preset band from the second REF cycle on), SETTLE (10 REF cycles), the preset fi
 code at 1 GHz, M = 10), NORM from the measured tap delay and the gains from the measured DCO gain; the
 logic releases the divider 0.20 us after power-up. The whole transistor loop runs from a REF phase error
 of about +0.45 ns (5.4 taps at slow, 11.9 at fast) until 50 REF cycles
-after lock, and from a fine code 2 % off in frequency until ten REF cycles after lock. It takes 24 to 36 minutes of a core a
-corner, over the 30 minutes after which the specification's split applies, so CI runs the split at every
+after lock, and from a fine code 2 % off in frequency until ten REF cycles after lock. Its last run at typ,
+on the extracted div2 (`make loop`, started on commit 48f99a4, doc/loop_runs.md), took 108.6 minutes of
+wall: the preamble 2.4, then the phase start's run 106.2 and the frequency start's 73.7 side by side, on a
+machine that ran CI's eight cores of work beside it; on an idle machine its runs took 24 to 36 minutes of a
+core a corner on the earlier, smaller loop. No run of `make loop` on an idle clean clone has been timed
+since. It prints a progress line every minute of wall (the stage, and for each running deck the simulated
+time, the sequencer's state, band, fine code, lock and the frequency error from the last eight reads).
+Either way it is over the 30 minutes after which the specification's split applies, so CI runs the split at every
 corner: the settling runs with the DCO, dividers and TDC behavioural and fitted at the corner (lock,
 settling), and two runs on transistors side by side, each started in lock: ten REF cycles in lock (count,
 frequency, spur and power) and a REF offset (the correction's sign and the model's agreement, section
@@ -1009,7 +1015,8 @@ command that this project needs. Only a last line of `SIGNOFF PASS` from `signof
 last line of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 Both commands below install the Python packages of `requirements.txt` first, once, on a fresh machine.
-The main job, the whole transistor loop at the typical corner with its figures (about an hour):
+The main job, the whole transistor loop at the typical corner with its figures (its last run took 109 minutes
+beside CI's load, section 3; it prints its progress every minute):
 
     make loop
 
