@@ -105,8 +105,7 @@ of about +0.45 ns (5.4 taps at slow, 11.9 at fast) until 50 REF cycles
 after lock, and from a fine code 2 % off in frequency until ten REF cycles after lock. Its last run at typ,
 on the extracted div2 (`make loop`, started on commit 48f99a4, doc/loop_runs.md), took 108.6 minutes of
 wall: the preamble 2.4, then the phase start's run 106.2 and the frequency start's 73.7 side by side, on a
-machine that ran CI's eight cores of work beside it; on an idle machine its runs took 24 to 36 minutes of a
-core a corner on the earlier, smaller loop. No run of `make loop` on an idle clean clone has been timed
+machine that ran CI's eight cores of work beside it (doc/loop_runs.md gives every run's minutes). No run of `make loop` on an idle clean clone has been timed
 since. It prints a progress line every minute of wall (the stage, and for each running deck the simulated
 time, the sequencer's state, band, fine code, lock and the frequency error from the last eight reads).
 Either way it is over the 30 minutes after which the specification's split applies, so CI runs the split at every
