@@ -619,7 +619,23 @@ edges, to 100 ppm. The hop's run spans about 4.2 us. At the whole loop's 104 000
 about 5 hours. The cold start (`make cold-start`, no host write, so reset's SETTLE of 1 us, the band search
 at M = 10, normalisation, gain calibration, the search for M and acquisition) spans about 8 us, 6 to 10
 core hours, over the 3 hours of wall that a run here may take, and was not started: it was run as a short
-test only. TRANSISTOR_RUNS
+test only. The hop at typ (`make hop CORNER=typ`
+with DUMAQ_JOBS=1, started on commit 39b1c0b at 09:09 UTC, the extracted div2, one core beside other
+runs) ran at 57 to 80 minutes a simulated microsecond. Its ngspice ended at 2.91 us simulated after
+180 minutes of wall, with no error in its log, at a time when the machine's other long ngspice runs ended
+too; doc/loop_runs.md records it as failed, and no relock was reached. Its trace shows the loop locked at
+0.98 us (REF cycle 49), DIVIDE taken at REF cycle 62 (1.241 us), SEARCH measuring band 50 and then band 48
+for 0.6 us each, and ACQUIRE in band 47 from 2.461 us, 61 REF cycles after the write. The first four reads
+of ACQUIRE were 0 (FB ahead of REF) and drew the fine code from 1024 down to 586, then eleven reads sat at
+the line's end (code 32) while the wide gear ran it up to 1790, and the reads were coming back (31, 24, 17,
+12, fine 1433) when the run ended, 1.67 us after the write. The logic bench's plant in the same hop from
+lock (hop_m10_to_m9) enters ACQUIRE in band 47 after the same 61 cycles, reads 8, 0, 0 and 2, draws the fine
+code to 636, sits at code 32 for eight reads with the fine code up to about 1650, and locks 2.44 us after
+the write. The 100 ppm count on the I phase's edges needs the waveforms, which the deck writes only at its
+end, so none was measured. Restarting the run (about 4.5 hours at that rate) did not fit the time left.
+The cold start's short test (`STOP_US=0.3`, started on commit 5faf780, 17 minutes) ran to 0.28 us in reset's
+SETTLE, band 32, and stopped as a short test does, before the divider's release; doc/loop_runs.md records it
+as failed. Neither the band search nor any later step of the cold start has run on transistors.
 
 ### 3.6 The dco and tdc benches
 

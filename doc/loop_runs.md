@@ -326,3 +326,23 @@ last REF cycle: 0.282 us, SETTLE, band 32, fine 1024, lock 0
 minutes = 16.5886
 loop hop bench failed: the deck stopped short (ngspice failed in /work/runs-hop/short/loop_typ_cold-start/cold-start/loop.sp: see loop.log)
 ```
+
+## typ (tt, 1.2 V, 27 C), whole transistor loop, hop from M = 10 to 9: failed
+
+Started on commit 39b1c0b, 2026-12-25 09:09 UTC, ended 2026-12-25 12:09 UTC; div2 extracted (capacitance only), the other blocks schematic, bench `benches/loop.py`.
+
+```
+corner typ: tt 1.2 V 27 C, whole transistor loop, hop
+dco_band = 50
+dco_fine = 1311
+dco_preset_mhz = 999.9040
+kdco_ppm = 48.1762
+tau_ps = 54.4012
+center_ps = 397.3628
+mosfets = 983
+minutes_preamble = 5.4992
+host writes: the loop bench's 9, CONTROL 0x10 at REF cycle 12, DIVIDE 9 at 62
+last REF cycle: 2.901 us, ACQUIRE, band 47, fine 1433, lock 0
+minutes = 180.4411
+loop hop bench failed: the deck stopped short (ngspice failed in /work/runs-hop/loop_typ_hop/hop/loop.sp: see loop.log)
+```
