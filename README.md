@@ -541,7 +541,7 @@ specification's 4 us (the extreme hops are held to it too), run SEARCH and no CO
 lock in a band that reaches 2 M f_REF within the fine range at the supply in force, keep NORM and the four
 gains, and hold lock within 100 ppm for the next 100 REF cycles. After each supply change the loop must
 lock again at the same M within 60 us and hold it, the code that it holds must put the DCO, moved by the
-supply, within 0.5 % of 2 M f_REF (the supply moves it by 2.6 to 19 %), and after a recalibration NORM must
+supply, within 0.5 % of 2 M f_REF (the supply moves it by 2.6 to 20 %), and after a recalibration NORM must
 be within 5 % of the TDC's step at the new supply.
 
 The supply's effect comes from the supply bench (`make supply CORNER=C`, benches/supply.py), which runs
@@ -553,10 +553,11 @@ log frequency between the bands), and the TDC's step. The fine DAC's span moves 
 and the supply's effect on the logic's timing is not modelled.
 
 All 73 cases pass in 1.6 to 1.8 minutes (bench `logic`, by hand on commits 39b1c0b and 4417d26, the same
-figures); the 67 earlier cases print the figures that they printed on commit 95940c2. The hops relock in 1.96 to 2.96 us; the extreme hops take
-2.10 to 2.96 us, with one more window of search when the cap model's prediction from the far band lands one
-band off (10 to 5 at typ: bands 24, 25 and 50 measured). A hop after the 20 mV drift takes 2.68 to 2.78 us
-against 2.18 to 2.28 us without it: the drift, tracked in lock by the fine code (963 to 379 at typ, 380
+figures); the 67 earlier cases print the figures that they printed on commit 95940c2. The one-step hops
+relock in 1.96 to 2.96 us; the extreme hops take 2.10 to 2.96 us, with one more window of search when the
+cap model's prediction from the far band lands one band off (10 to 5 at typ: bands 24 and 25 measured
+after 50). The hop from 8 to 9 after the 20 mV drift takes 2.68 to 2.78 us against 2.10 to 2.24 us in the
+sequences without a drift: the drift, tracked in lock by the fine code (963 to 379 at typ, 380
 expected), left the cap model's scale 3 % stale, and the search measured its way to the right band. Every
 supply step of 1 us dropped lock and recalibrated, relocking in 7.58 to 8.48 us, the 20 mV steps
 included, although their shift lay inside the fine range (doc/failures.md, section 4, item 15).
@@ -599,8 +600,9 @@ the bench lists neither case yet. With lines proposed for it (the two cases in i
 measurement at its corner passed as $MODEL_SUPPLY, relock_us over the single hops and the sequences'
 one-step hops, and extreme_relock_us), the model bench on a scratch copy of commit 2fb2b03 at typ
 (DUMAQ_JOBS=1, schematic) printed relock_us = 2.940 (model_hop_m10_to_m9; the sequences' worst one-step
-hops 2.92 and 2.88 us), extreme_relock_us = 2.820 and logic_run_failures = 0, with jitter (8.91 ps), bandwidth (1.729 to 2.397
-MHz), peaking (1.09 dB) and start-up (8.54 us) within their limits, in 20.93 minutes (134 DCO runs).
+hops 2.92 and 2.88 us), extreme_relock_us = 2.820 and logic_run_failures = 0, with jitter (8.91 ps),
+bandwidth (1.729 to 2.397 MHz), peaking (1.09 dB) and start-up (8.54 us) within their limits, in 20.93
+minutes (134 DCO runs).
 
 The whole transistor loop goes through a hop too (`make hop CORNER=typ`, benches/loop_hop.py, recorded in
 doc/loop_runs.md). The loop bench's host starts the loop in bypass at M = 10, as the whole run's phase start
@@ -615,15 +617,16 @@ would also keep the hop's search and wide gear out. The deck (benches/decks/loop
 REF cycles after the relock; the bench times the relock from the logic's trace and, on the I phase's
 edges, to 100 ppm. The hop's run spans about 4.2 us. At the whole loop's 104 000 time points a microsecond
 (its phase start, 219 159 points in 2.1 us) and about 25 ms of a core a point for 983 MOSFETs that is about
-3 core hours; on this machine with every core busy it ran at 65 to 80 minutes a simulated microsecond,
+3 core hours; on this machine with every core busy it ran at 57 to 80 minutes a simulated microsecond,
 about 5 hours. The cold start (`make cold-start`, no host write, so reset's SETTLE of 1 us, the band search
 at M = 10, normalisation, gain calibration, the search for M and acquisition) spans about 8 us, 6 to 10
 core hours, over the 3 hours of wall that a run here may take, and was not started: it was run as a short
-test only. The hop at typ (`make hop CORNER=typ`
-with DUMAQ_JOBS=1, started on commit 39b1c0b at 09:09 UTC, the extracted div2, one core beside other
+test only.
+
+The hop at typ (`make hop CORNER=typ` with DUMAQ_JOBS=1, started on commit 39b1c0b at 09:09 UTC, the extracted div2, one core beside other
 runs) ran at 57 to 80 minutes a simulated microsecond. Its ngspice ended at 2.91 us simulated after
-180 minutes of wall, with no error in its log, at a time when the machine's other long ngspice runs ended
-too; doc/loop_runs.md records it as failed, and no relock was reached. Its trace shows the loop locked at
+180 minutes of wall, with no error in its log (the other ngspice runs on the machine that had started
+before it were gone by then too); doc/loop_runs.md records it as failed, and no relock was reached. Its trace shows the loop locked at
 0.98 us (REF cycle 49), DIVIDE taken at REF cycle 62 (1.241 us), SEARCH measuring band 50 and then band 48
 for 0.6 us each, and ACQUIRE in band 47 from 2.461 us, 61 REF cycles after the write. The first four reads
 of ACQUIRE were 0 (FB ahead of REF) and drew the fine code from 1024 down to 586, then eleven reads sat at
@@ -632,7 +635,7 @@ the line's end (code 32) while the wide gear ran it up to 1790, and the reads we
 lock (hop_m10_to_m9) enters ACQUIRE in band 47 after the same 61 cycles, reads 8, 0, 0 and 2, draws the fine
 code to 636, sits at code 32 for eight reads with the fine code up to about 1650, and locks 2.44 us after
 the write. The 100 ppm count on the I phase's edges needs the waveforms, which the deck writes only at its
-end, so none was measured. Restarting the run (about 4.5 hours at that rate) did not fit the time left.
+end, so none was measured. A second run (about 4.5 hours at that rate) was not started.
 The cold start's short test (`STOP_US=0.3`, started on commit 5faf780, 17 minutes) ran to 0.28 us in reset's
 SETTLE, band 32, and stopped as a short test does, before the divider's release; doc/loop_runs.md records it
 as failed. Neither the band search nor any later step of the cold start has run on transistors.
