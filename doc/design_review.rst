@@ -92,7 +92,12 @@ answers a case yet, the table says so.
      - high
      - A hop moves the band by as many steps as the count window's error needs and refits the cap model's
        scale. Loss of lock (fine at a rail for 8 cycles, or a count window off) reruns the calibration.
-     - ``logic:drift_8pct_then_hop`` (8 % slower DCO while locked, recovery, then a hop).
+     - ``logic:drift_8pct_then_hop`` (8 % slower DCO while locked, recovery, then a hop);
+       ``logic:hop_sequence_supply_typ``, ``_slow``, ``_fast`` with the supply bench's measured shifts
+       (the DCO 17 to 20 % over 1.14 to 1.26 V, not the review's 8 %): a 20 mV drift over 10 us held in
+       lock and the hop after it relocking in 2.68 to 2.78 us; each 1 us supply step drops lock and
+       recalibrates in 7.58 to 8.48 us (DUMAQ design failures, section 4, item 15; bench ``logic``, by
+       hand on a work branch at commit 39b1c0b).
    * - S-2
      - An M write during start-up moves the DCO before normalisation, so the stored tau/T_REF is half its
        true value.
