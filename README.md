@@ -65,9 +65,9 @@ figures and the extracted block's side by side. The run column names the bench t
 | CK duty at the divider, 1 GHz input, % | 50 +- 1 (budget) | 49.96 (49.84 to 50.04) | 49.91 (49.80 to 50.02) | 49.97 (49.86 to 50.05) | schematic as first sized (latches at k = 2, CK drivers 2.4u / 3.5u), bench `ckbuf` (10 ps steps) without mismatch and with 30 samples in brackets, `signoff sim signoff/dumaq.toml ckbuf --corner typ,slow,fast`, by hand on a work branch, with the duty corrector and its hold; at the crossings 49.85 to 50.03 (slow, 1.14 V, -40 C) and 49.83 to 50.10 (fast, 1.14 V, 125 C) |
 | CK duty at the divider, 1 GHz input, %, extracted div2 | 50 +- 1 (budget) | 49.88 (49.71 to 50.43) | 49.83 (49.27 to 50.44) | 50.02 (49.84 to 50.12) | extracted div2 (second drawing, layout/div2.py), bench `ckbuf` without mismatch and with 30 samples in brackets, CI's run of commit 2deba5b (clean clone, this machine); at slow, 1.14 V, -40 C 48.78 to 50.39, one sample under 49 % (pending); clock-buffer bench's quadrature 11.5 / 18.4 / 9.3 ps worst of 30 at typ / slow / fast in that run |
 | quadrature error at 500 MHz, ps | <= 15 | 0.54 (worst of 30 samples 11.0) | 0.16 (13.6) | 0.57 (8.5) | schematic as first sized (latches at k = 2), bench `ckbuf` (10 ps steps) without mismatch and with 30 samples in brackets, `signoff sim signoff/dumaq.toml ckbuf --corner typ,slow,fast`, by hand on a work branch, with the duty corrector and its hold; crossings: 14.4 (slow, 1.14 V, -40 C) and 11.5 (fast, 1.14 V, 125 C) with samples; the hold's devices change every later device's mismatch draw, and the corrector before the hold with 15 inert devices in their places read 13.9 (slow) and 14.8 (slow, -40 C) on the same draws; stretch 8 ps missed; doc/phase_path.md |
-| quadrature error at 500 MHz, ps, extracted div2 (the specification's row) | <= 15 | worst of 30 samples 11.1 | 18.2 (one sample of 30 over; the next 13.4) | 9.2 | extracted div2 (second drawing), bench `div` (the DCO tuned to 1 GHz drives div2, buffers on 0.5 pF), 30 samples, CI's run of commit 2deba5b (clean clone, this machine); missed at slow, pending (doc/failures.md, section 7, item 6); the clock-buffer bench on the same block 18.4 at slow and 20.0 at slow, 1.14 V, -40 C, 30 samples (signoff sim by hand at commit 5089ecd's drawing; pending); without mismatch 2.50 / 3.88 / 2.85 (clock-buffer bench, by hand on the main line); the first drawing read 8.0 / 10.9 / 5.7 without mismatch and 25.7 worst of 30 at typ |
+| quadrature error at 500 MHz, ps, extracted div2 (the specification's row) | <= 15 | worst of 30 samples 11.98 | 16.64 (one sample of 30 over; the next 14.77) | 9.72 | extracted div2 with the redrawn hold switch (third drawing), bench `div` (the DCO tuned to 1 GHz drives div2, buffers on 0.5 pF), 30 samples, CI's run of commit 134fd6d (clean clone, this machine); missed at slow after the third attempt, pending (DUMAQ design failures, section 7, items 4, 6 and 9); the second drawing read 11.1 / 18.2 / 9.2 in CI's run of commit 2deba5b, on the corrector's ringing at slow; the first drawing 8.0 / 10.9 / 5.7 without mismatch and 25.7 worst of 30 at typ (clock-buffer bench) |
 | duty of the four phases, % | 48 to 52 | 49.86 to 50.74 | 49.84 to 50.88 | 49.77 to 50.46 | schematic as first sized (latches at k = 2), bench `ckbuf` (10 ps steps) without mismatch and with 30 samples in brackets, `signoff sim signoff/dumaq.toml ckbuf --corner typ,slow,fast`, by hand on a work branch, with the duty corrector and its hold, 30 samples; crossings 50.23 to 51.39 and 49.35 to 50.30 |
-| duty of the four phases, %, extracted div2 (the specification's rows) | 48 to 52 | 49.53 to 50.49 | 49.42 to 50.73 | 49.57 to 50.32 | extracted div2, bench `div`, 30 samples, CI's run of commit 2deba5b (clean clone, this machine); CK's copy for the TDC 47.3 to 49.1 / 46.7 to 48.9 / 48.3 to 49.5 % (no row); the clock-buffer bench's phases at slow 49.69 to 50.97 and at slow, 1.14 V, -40 C 49.96 to 51.45 (30 samples, by hand as above) |
+| duty of the four phases, %, extracted div2 (the specification's rows) | 48 to 52 | 49.32 to 50.49 | 49.08 to 50.55 | 49.43 to 50.38 | extracted div2 (third drawing), bench `div`, 30 samples, CI's run of commit 134fd6d (clean clone, this machine); CK's copy for the TDC 47.78 to 48.94 / 46.85 to 48.46 / 48.65 to 49.40 % (no row) |
 | divide-by-M wrong periods, M = 5 to 10 | 0 | 0 (500 MHz) | 0 (600 MHz) | 0 (600 MHz) | schematic, bench `divm` |
 | TDC step, ps | | 56.9 | 83.0 | 40.3 | schematic, bench `tdc` with the level stale flag, `make tdc-check CORNER=C`, by hand on a work branch before its merge (58.2 at typ before it: the code fit moves by a tap's quantisation, the line's own step is 55.7 ps in both) |
 | TDC span, ns | >= 1.2 | 1.82 | 2.66 | 1.29 | schematic, bench `tdc`, as above |
