@@ -88,7 +88,7 @@ figures and the extracted block's side by side. The run column names the bench t
 | MOSFETs in the loop deck | about 700 | 984 | | | as bench `loop` counts them with the extracted div2, its drawn dummies included (923 from analog/*.spice; DCO 164, TDC 470, clock buffer 49 with the hold switch's pair; 983 and 922 before its PMOS, 907 before the clock buffer's hold, 866 before the DCO's held plates and fine DAC switches; the whole-loop figures above ran on 728 at typ and fast and on 862 at slow) |
 | highest frequency div2 divides, GHz | >= 1.25 | 3.0 | 2.1 | 4.1 | schematic as first sized (latches at k = 2), bench `div2` (configuration div2), `signoff sim signoff/div2.toml div2 --corner C` with the duty corrector (3.9 / 2.7 / 5.4 before it: its series devices on the mid stage slow CK's edges) |
 | highest frequency div2 divides, GHz, extracted | >= 1.25 | 2.0 | 1.4 | 2.9 | extracted div2 (second drawing), bench `div2` (configuration div2), CI's run of commit 2deba5b (clean clone, this machine); 1.3 at slow on the first drawing; the 1.5 GHz aim at slow is not reached (doc/failures.md, section 7, item 6) |
-| quadrature error over the first 20 ns after a 1 us clock stop, ps (the project's row) | <= 15 | 3.8 (running 3.1) | 10.0 (running 4.2) | 2.8 (running 3.1) | extracted div2, bench `div2_hold` (configuration div2), the worse of the restarts after a stop high and a stop low, CI's run of commit 2deba5b (clean clone, this machine) at typ and slow; at fast that run's bench stopped on a time point that the deck's resume repeats, and 2.8 is its waveform judged again by the bench's present code, which drops the repeat (section 3.8); 53 to 89 ps on the first drawing, whose duty corrector ran to a rail while stopped; hold_errors 0 at every corner |
+| quadrature error over the first 20 ns after a 1 us clock stop, ps (the project's row) | <= 15 | 6.34 (running 3.16) | 12.62 (running 4.21) | 3.01 (running 2.22) | extracted div2 with the redrawn hold switch, bench `div2_hold` (configuration div2), the worse of the restarts after a stop high and a stop low, hold_errors 0 at every corner, CI's run of commit 134fd6d (clean clone, this machine); the narrow NMOS switch read 3.8 / 10.0 / 2.8 (CI's run of commit 2deba5b; section 3.8); 53 to 89 ps on the first drawing, whose duty corrector ran to a rail |
 | failed cases of the logic bench (73 cases, each corner's table) | 0 | 0 | | | RTL against model/plant.py with each table's measured DCO noise, bench `logic`, by hand on a work branch at commits 39b1c0b and 4417d26 (1.6 to 1.8 minutes; the 67 cases run before them print the figures that they printed on commit 95940c2; 67 of 67 at commit e934f3c in 1.0 minutes, the 59 before it with the figures of commit 11c7524); fb_just_before_ref failed on the merged tables' noise until its check judged the first read that takes a late FB's word (doc/failures.md, section 4, item 12) |
 | output bits unknown after reset | 0 | 0 | | | Icarus, bench `reset`, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures); 0 by hand at commit e934f3c, where the bench also fails on a lock drop or a register sweep change (section 3.5) |
 | the logic's worst setup slack at 20 ns, 5 % derate, ns | >= 0 | | -1.557 | 8.971 | routed and extracted logic, `make flow` (OpenROAD-flow-scripts, slow and fast corners in one run; not run in CI), by hand at commit 304685e (section 3.5); missed at slow on the filter's path |

@@ -354,15 +354,15 @@ mismatch samples a corner, untrimmed, and a row with samples gives the worst of 
 
 | figure | limit | typ | slow | fast | source, run |
 |---|---|---|---|---|---|
-| quadrature spacing error at 500 MHz, worst of 30 samples, ps | <= 15 | to be filled | to be filled | to be filled | extracted div2, bench `div`, CI's run of commit (to be filled) | <!-- CI -->
-| lowest duty of the four phases, worst of 30 samples, % | >= 48 | to be filled | to be filled | to be filled | extracted div2, bench `div`, CI's run of commit (to be filled) | <!-- CI -->
-| highest duty of the four phases, worst of 30 samples, % | <= 52 | to be filled | to be filled | to be filled | extracted div2, bench `div`, CI's run of commit (to be filled) | <!-- CI -->
+| quadrature spacing error at 500 MHz, worst of 30 samples, ps | <= 15 | 11.98 | 16.64 (missed, 1 of 30) | 9.72 | extracted div2, bench `div`, CI's run of commit 134fd6d | <!-- CI -->
+| lowest duty of the four phases, worst of 30 samples, % | >= 48 | 49.32 | 49.08 | 49.43 | extracted div2, bench `div`, CI's run of commit 134fd6d | <!-- CI -->
+| highest duty of the four phases, worst of 30 samples, % | <= 52 | 50.49 | 50.55 | 50.38 | extracted div2, bench `div`, CI's run of commit 134fd6d | <!-- CI -->
 | quadrature spacing error, clock-buffer bench, worst of 30 samples, ps | <= 15 (project) | to be filled | to be filled | to be filled | extracted div2, bench `ckbuf`, CI's run of commit (to be filled) | <!-- CI -->
 | duty of the four phases, clock-buffer bench, 30 samples, % | 48 to 52 (project) | to be filled | to be filled | to be filled | extracted div2, bench `ckbuf`, CI's run of commit (to be filled) | <!-- CI -->
 | CK duty at the divider, without mismatch (over 30 samples in brackets), % | 49 to 51 (project) | to be filled | to be filled | to be filled | extracted div2, bench `ckbuf`, CI's run of commit (to be filled) | <!-- CI -->
-| highest frequency that div2 divides, GHz | >= 1.25 | to be filled | to be filled | to be filled | extracted div2, bench `div2` (configuration div2), CI's run of commit (to be filled) | <!-- CI -->
-| quadrature error over the first 20 ns after a 1 us clock stop, worse of the two restarts, ps | <= 15 (project) | to be filled | to be filled | to be filled | extracted div2, bench `div2_hold` (configuration div2), CI's run of commit (to be filled) | <!-- CI -->
-| outputs off their rails, states lost or wrong divides over the two clock stops | 0 (project) | to be filled | to be filled | to be filled | extracted div2, bench `div2_hold`, CI's run of commit (to be filled) | <!-- CI -->
+| highest frequency that div2 divides, GHz | >= 1.25 | 2.0 | 1.4 | 2.9 | extracted div2, bench `div2` (configuration div2), CI's run of commit 134fd6d | <!-- CI -->
+| quadrature error over the first 20 ns after a 1 us clock stop, worse of the two restarts, ps | <= 15 (project) | 6.34 | 12.62 | 3.01 | extracted div2, bench `div2_hold` (configuration div2), CI's run of commit 134fd6d | <!-- CI -->
+| outputs off their rails, states lost or wrong divides over the two clock stops | 0 (project) | 0 | 0 | 0 | extracted div2, bench `div2_hold`, CI's run of commit 134fd6d | <!-- CI -->
 
 The next table gives the same clock-buffer bench's rows at the two crossings, from the same CI run.
 
@@ -380,8 +380,8 @@ checks come from the same CI run.
 
 | check | limit | result | source, run |
 |---|---|---|---|
-| DRC errors of the drawn div2 | 0 | to be filled | `signoff run signoff/div2.toml`, CI's run of commit (to be filled) | <!-- CI -->
-| LVS of the drawn div2 against its schematic | match | to be filled | as above | <!-- CI -->
+| DRC errors of the drawn div2 | 0 | 0 | `signoff run signoff/div2.toml`, CI's run of commit 134fd6d | <!-- CI -->
+| LVS of the drawn div2 against its schematic | match | match | as above | <!-- CI -->
 
 ### 4.5 TDC and feedback divider
 
@@ -444,26 +444,30 @@ The plots below are small PNGs kept with these documents.
   (drawn by layout/gds_png.py from the drawing of commit 67c68b3, with the hold switch's PMOS).
   The div2 layout notes describe each row.
 
-<!-- HOP --> A hop transient at typ, doc/hop_typ.png, will come from the hopping test, which is not built
-yet.
+No plot of a hop is given: the transistor hop was stopped before its relock, and the logic bench's hops print
+their figures (section 3) but draw none.
 
 ## 6. Limits and open items
 
 The items below are open in the sign-off's pending list, and no release is cut while one stands.
 
-- Quadrature and CK duty of the drawn divider. On the drawing before the hold switch was redrawn, CI's
-  run of commit 2deba5b missed the quadrature row at slow, 18.16 ps worst of 30 samples on the divider
-  bench (one sample over 15 ps) and 18.44 ps on the clock-buffer bench, 20.00 ps at slow, 1.14 V, -40 C,
-  and CK's duty at that crossing, 48.78 % (one sample under 49 %). That was the second attempt at the
-  drawn divider. The third, the hold switch, let the corrector settle before the benches' windows (by
-  hand at slow, DUMAQ design failures, section 7). Its figures are those of section 4.4, from CI's run of
-  commit (to be filled), and each row still missed there stays open with its figure. <!-- CI -->
-- The logic's OpenROAD flow (setup slack, hold slack, routing) is not built, so the logic's timing, area
-  and power are not known.
-- The hopping test, which steps the model and the logic bench between operating points, is not built, so
-  the extreme hop's time and the outputs' frequency during a hop are not recorded.
-- The loop deck held 983 MOSFETs with div2 extracted in the whole-loop run started on commit 48f99a4,
-  before the hold switch gained its PMOS, against the plan's budget of about 700. No block
+- Quadrature at slow. The divider bench on the extracted div2 reads 16.64 ps worst of 30 samples at slow
+  (one sample over the 15 ps limit; 11.98 at typ, 9.72 at fast; CI's run of commit 134fd6d) after the
+  drawn divider's third attempt, the duty corrector's hold switch, which let the corrector settle before
+  the benches' windows (DUMAQ design failures, section 7, item 9). The output buffers add up to 6.6 ps to
+  div2's ports in the worst samples. The row stays open with its figure.
+- The logic's flow. The logic goes through the kit's stock OpenROAD flow (`make flow`): setup slack
+  -1.557 ns at slow (missed: the filter's one-cycle path from the TDC word into the fine code), hold
+  slack 0.097 ns at fast, no router violations, 23 862 cells and 4.53 mW at typ (vectorless), by hand at
+  commit 304685e, 74 minutes on two cores; the flow is not run in CI for its time. With the loop's
+  7.27 mW (whole loop at typ, div2 extracted) the whole block draws about 11.8 mW against the 20 mW limit.
+- Hops. The logic bench steps the loop through every one-step and both extreme hops, with supply drifts
+  and steps between some, at each corner's plant (relock 2.10 to 2.96 us a hop, 1 us supply steps
+  recalibrating in 7.6 to 8.5 us; by hand on a work branch at commit 39b1c0b); the model bench does not
+  run those sequences yet, and the transistor hop was stopped at 2.90 us before its relock. A supply
+  step of 20 mV in 1 us drops lock and recalibrates.
+- The loop deck holds 984 MOSFETs with div2 extracted (983 in the whole-loop run started on commit
+  48f99a4, before the hold switch gained its PMOS), against the plan's budget of about 700. No block
   carries devices the loop does not need, so the budget is what is missed. It bears on simulation time,
   not on the product.
 - CI took 83 minutes in its run of commit 2deba5b, over the specification's aim of 30 minutes, since the
