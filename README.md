@@ -63,7 +63,7 @@ figures and the extracted block's side by side. The run column names the bench t
 | power at 500 MHz, four outputs on 0.5 pF, mW | <= 20 | 6.55 | 5.44 | 8.13 | ten REF cycles on transistors in lock, split, by hand on a work branch before its merge (commit 90f6b16, corners one after another, one core each), schematic (analog supply; the logic's power is not included; the row is judged at typ) |
 | FB periods not 2 M DCO periods; corrections of the wrong sign | 0 | 0; 0 | 0; 0 | 0; 0 | split, by hand on a work branch before its merge (commit 90f6b16, corners one after another, one core each), schematic; the correction after REF ten taps earlier +86 / +178 / +43 LSB |
 | CK duty at the divider, 1 GHz input, % | 50 +- 1 (budget) | 49.96 (49.84 to 50.04) | 49.91 (49.80 to 50.02) | 49.97 (49.86 to 50.05) | schematic as first sized (latches at k = 2, CK drivers 2.4u / 3.5u), bench `ckbuf` (10 ps steps) without mismatch and with 30 samples in brackets, `signoff sim signoff/dumaq.toml ckbuf --corner typ,slow,fast`, by hand on a work branch, with the duty corrector and its hold; at the crossings 49.85 to 50.03 (slow, 1.14 V, -40 C) and 49.83 to 50.10 (fast, 1.14 V, 125 C) |
-| CK duty at the divider, 1 GHz input, %, extracted div2 | 50 +- 1 (budget) | 49.88 (49.71 to 50.43) | 49.83 (49.27 to 50.44) | 50.02 (49.84 to 50.12) | extracted div2 (second drawing, layout/div2.py), bench `ckbuf` without mismatch and with 30 samples in brackets, CI's run of commit 2deba5b (clean clone, this machine); at slow, 1.14 V, -40 C 48.78 to 50.39, one sample under 49 % (pending); clock-buffer bench's quadrature 11.5 / 18.4 / 9.3 ps worst of 30 at typ / slow / fast in that run |
+| CK duty at the divider, 1 GHz input, %, extracted div2 | 50 +- 1 (budget) | 50.00 (49.90 to 50.10) | 49.88 (49.62 to 50.05) | 49.98 (49.89 to 50.07) | extracted div2 with the redrawn hold switch (third drawing), bench `ckbuf` without mismatch and with 30 samples in brackets, window 64 to 80 ns, CI's run of commit 134fd6d (clean clone, this machine); at slow, 1.14 V, -40 C 49.69 to 50.35 and at fast, 1.14 V, 125 C 49.82 to 50.09; the clock-buffer bench's quadrature 9.30 / 10.40 / 6.86 ps worst of 30 at typ / slow / fast and 13.10 / 8.44 at the two crossings, its phases' duty 49.58 to 51.29 % over all five (the second drawing read 18.4 at slow and 20.0 at slow, 1.14 V, -40 C in CI's run of commit 2deba5b, on the corrector's ringing) |
 | quadrature error at 500 MHz, ps | <= 15 | 0.54 (worst of 30 samples 11.0) | 0.16 (13.6) | 0.57 (8.5) | schematic as first sized (latches at k = 2), bench `ckbuf` (10 ps steps) without mismatch and with 30 samples in brackets, `signoff sim signoff/dumaq.toml ckbuf --corner typ,slow,fast`, by hand on a work branch, with the duty corrector and its hold; crossings: 14.4 (slow, 1.14 V, -40 C) and 11.5 (fast, 1.14 V, 125 C) with samples; the hold's devices change every later device's mismatch draw, and the corrector before the hold with 15 inert devices in their places read 13.9 (slow) and 14.8 (slow, -40 C) on the same draws; stretch 8 ps missed; doc/phase_path.md |
 | quadrature error at 500 MHz, ps, extracted div2 (the specification's row) | <= 15 | worst of 30 samples 11.98 | 16.64 (one sample of 30 over; the next 14.77) | 9.72 | extracted div2 with the redrawn hold switch (third drawing), bench `div` (the DCO tuned to 1 GHz drives div2, buffers on 0.5 pF), 30 samples, CI's run of commit 134fd6d (clean clone, this machine); missed at slow after the third attempt, pending (DUMAQ design failures, section 7, items 4, 6 and 9); the second drawing read 11.1 / 18.2 / 9.2 in CI's run of commit 2deba5b, on the corrector's ringing at slow; the first drawing 8.0 / 10.9 / 5.7 without mismatch and 25.7 worst of 30 at typ (clock-buffer bench) |
 | duty of the four phases, % | 48 to 52 | 49.86 to 50.74 | 49.84 to 50.88 | 49.77 to 50.46 | schematic as first sized (latches at k = 2), bench `ckbuf` (10 ps steps) without mismatch and with 30 samples in brackets, `signoff sim signoff/dumaq.toml ckbuf --corner typ,slow,fast`, by hand on a work branch, with the duty corrector and its hold, 30 samples; crossings 50.23 to 51.39 and 49.35 to 50.30 |
@@ -1059,6 +1059,15 @@ that CI's time is not the sum of the two. div2's output
 follows dumaq's, both exit statuses are printed, and `make check` fails if either run fails. After it,
 pass or fail, `.ci/run` lists the last `minutes = ` line of every bench run's log, or says that a run
 printed none, and then each bench's runs, longest run and sum. Every bench prints its whole minutes last.
+
+CI's run of commit 134fd6d on a clean clone beside ../shared (started 11:17 UTC on 2026-12-25, empty HOME,
+the Python packages in build/venv; a whole-loop hop ran on one core beside it for its first 52 minutes and
+was then stopped) ended dumaq's spec stage OPEN after 96 minutes (5746 s, 49 of 53 items passed, the four
+that failed all in signoff/pending: quadrature at slow and the flow's three rows), and the whole run took
+FILLTOTAL, over CI's 90 minutes and far over the 75 of the drawn divider's plan. The loop bench started 31
+minutes in, behind the dco bench's nine runs and the divider bench's 93 (the locked rows' order), and its
+runs took 33 to 39 minutes a corner under the load; the clock-buffer bench's 153 runs, whose window now
+ends at 80 ns instead of 64, ran last. The bench minutes are in the table that .ci/run prints after the run.
 
 With div2 keyed as its extraction, the divider bench listed (93 runs of 1.0 to 1.5 minutes of a core) and
 the hold bench at 20 ps steps (10 to 28 minutes a corner beside the rest), CI grew. Its run of commit

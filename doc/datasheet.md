@@ -354,23 +354,23 @@ mismatch samples a corner, untrimmed, and a row with samples gives the worst of 
 
 | figure | limit | typ | slow | fast | source, run |
 |---|---|---|---|---|---|
-| quadrature spacing error at 500 MHz, worst of 30 samples, ps | <= 15 | 11.98 | 16.64 (missed, 1 of 30) | 9.72 | extracted div2, bench `div`, CI's run of commit 134fd6d | <!-- CI -->
-| lowest duty of the four phases, worst of 30 samples, % | >= 48 | 49.32 | 49.08 | 49.43 | extracted div2, bench `div`, CI's run of commit 134fd6d | <!-- CI -->
-| highest duty of the four phases, worst of 30 samples, % | <= 52 | 50.49 | 50.55 | 50.38 | extracted div2, bench `div`, CI's run of commit 134fd6d | <!-- CI -->
-| quadrature spacing error, clock-buffer bench, worst of 30 samples, ps | <= 15 (project) | to be filled | to be filled | to be filled | extracted div2, bench `ckbuf`, CI's run of commit (to be filled) | <!-- CI -->
-| duty of the four phases, clock-buffer bench, 30 samples, % | 48 to 52 (project) | to be filled | to be filled | to be filled | extracted div2, bench `ckbuf`, CI's run of commit (to be filled) | <!-- CI -->
-| CK duty at the divider, without mismatch (over 30 samples in brackets), % | 49 to 51 (project) | to be filled | to be filled | to be filled | extracted div2, bench `ckbuf`, CI's run of commit (to be filled) | <!-- CI -->
-| highest frequency that div2 divides, GHz | >= 1.25 | 2.0 | 1.4 | 2.9 | extracted div2, bench `div2` (configuration div2), CI's run of commit 134fd6d | <!-- CI -->
-| quadrature error over the first 20 ns after a 1 us clock stop, worse of the two restarts, ps | <= 15 (project) | 6.34 | 12.62 | 3.01 | extracted div2, bench `div2_hold` (configuration div2), CI's run of commit 134fd6d | <!-- CI -->
-| outputs off their rails, states lost or wrong divides over the two clock stops | 0 (project) | 0 | 0 | 0 | extracted div2, bench `div2_hold`, CI's run of commit 134fd6d | <!-- CI -->
+| quadrature spacing error at 500 MHz, worst of 30 samples, ps | <= 15 | 11.98 | 16.64 (missed, 1 of 30) | 9.72 | extracted div2, bench `div`, CI's run of commit 134fd6d |
+| lowest duty of the four phases, worst of 30 samples, % | >= 48 | 49.32 | 49.08 | 49.43 | extracted div2, bench `div`, CI's run of commit 134fd6d |
+| highest duty of the four phases, worst of 30 samples, % | <= 52 | 50.49 | 50.55 | 50.38 | extracted div2, bench `div`, CI's run of commit 134fd6d |
+| quadrature spacing error, clock-buffer bench, worst of 30 samples, ps | <= 15 (project) | 9.30 | 10.40 | 6.86 | extracted div2, bench `ckbuf`, CI's run of commit 134fd6d |
+| duty of the four phases, clock-buffer bench, 30 samples, % | 48 to 52 (project) | 49.95 to 50.74 | 49.85 to 50.86 | 49.88 to 50.48 | extracted div2, bench `ckbuf`, CI's run of commit 134fd6d |
+| CK duty at the divider, without mismatch (over 30 samples in brackets), % | 49 to 51 (project) | 50.00 (49.90 to 50.10) | 49.88 (49.62 to 50.05) | 49.98 (49.89 to 50.07) | extracted div2, bench `ckbuf`, CI's run of commit 134fd6d |
+| highest frequency that div2 divides, GHz | >= 1.25 | 2.0 | 1.4 | 2.9 | extracted div2, bench `div2` (configuration div2), CI's run of commit 134fd6d |
+| quadrature error over the first 20 ns after a 1 us clock stop, worse of the two restarts, ps | <= 15 (project) | 6.34 | 12.62 | 3.01 | extracted div2, bench `div2_hold` (configuration div2), CI's run of commit 134fd6d |
+| outputs off their rails, states lost or wrong divides over the two clock stops | 0 (project) | 0 | 0 | 0 | extracted div2, bench `div2_hold`, CI's run of commit 134fd6d |
 
 The next table gives the same clock-buffer bench's rows at the two crossings, from the same CI run.
 
 | figure | limit | slow, 1.14 V, -40 C | fast, 1.14 V, 125 C | source, run |
 |---|---|---|---|---|
-| quadrature spacing error, worst of 30 samples, ps | <= 15 (project) | to be filled | to be filled | extracted div2, bench `ckbuf`, CI's run of commit (to be filled) | <!-- CI -->
-| duty of the four phases, 30 samples, % | 48 to 52 (project) | to be filled | to be filled | extracted div2, bench `ckbuf`, CI's run of commit (to be filled) | <!-- CI -->
-| CK duty at the divider, 30 samples, % | 49 to 51 (project) | to be filled | to be filled | extracted div2, bench `ckbuf`, CI's run of commit (to be filled) | <!-- CI -->
+| quadrature spacing error, worst of 30 samples, ps | <= 15 (project) | 13.10 | 8.44 | extracted div2, bench `ckbuf`, CI's run of commit 134fd6d |
+| duty of the four phases, 30 samples, % | 48 to 52 (project) | 50.13 to 51.29 | 49.58 to 50.36 | extracted div2, bench `ckbuf`, CI's run of commit 134fd6d |
+| CK duty at the divider, 30 samples, % | 49 to 51 (project) | 49.69 to 50.35 | 49.82 to 50.09 | extracted div2, bench `ckbuf`, CI's run of commit 134fd6d |
 
 The divider is static, so the phases hold their state through a stopped clock, and the duty corrector is
 held meanwhile, so the first edges after a restart keep the duty of the last ones before the stop (the
@@ -380,8 +380,8 @@ checks come from the same CI run.
 
 | check | limit | result | source, run |
 |---|---|---|---|
-| DRC errors of the drawn div2 | 0 | 0 | `signoff run signoff/div2.toml`, CI's run of commit 134fd6d | <!-- CI -->
-| LVS of the drawn div2 against its schematic | match | match | as above | <!-- CI -->
+| DRC errors of the drawn div2 | 0 | 0 | `signoff run signoff/div2.toml`, CI's run of commit 134fd6d |
+| LVS of the drawn div2 against its schematic | match | match | as above |
 
 ### 4.5 TDC and feedback divider
 
@@ -421,7 +421,7 @@ figures above.
 |---|---|---|---|
 | integrated jitter, ps rms | <= 12 (stretch) | 8.80 (model) | yes |
 | integrated jitter, ps rms | <= 5 (goal) | 8.80 (model) | no |
-| quadrature spacing error, worst of 30 samples, ps | <= 8 (stretch), every corner | to be filled (section 4.4) | to be filled | <!-- CI -->
+| quadrature spacing error, worst of 30 samples, ps | <= 8 (stretch), every corner | 11.98 (divider bench; 16.64 at slow) | no |
 | power at 500 MHz, mW | <= 8 (goal) | 6.55 (split, schematic); 7.27 (whole loop, div2 extracted) | yes |
 
 ## 5. Plots
