@@ -1064,7 +1064,7 @@ CI's run of commit 134fd6d on a clean clone beside ../shared (started 11:17 UTC 
 the Python packages in build/venv; a whole-loop hop ran on one core beside it for its first 52 minutes and
 was then stopped) ended dumaq's spec stage OPEN after 96 minutes (5746 s, 49 of 53 items passed, the four
 that failed all in signoff/pending: quadrature at slow and the flow's three rows), and the whole run took
-FILLTOTAL, over CI's 90 minutes and far over the 75 of the drawn divider's plan. The loop bench started 31
+105 minutes (exit 0; dumaq SIGNOFF OPEN, its faults stage 3 of 3 in 520 s; div2 SIGNOFF PASS), over CI's 90 minutes and far over the 75 of the drawn divider's plan. The loop bench started 31
 minutes in, behind the dco bench's nine runs and the divider bench's 93 (the locked rows' order), and its
 runs took 33 to 39 minutes a corner under the load; the clock-buffer bench's 153 runs, whose window now
 ends at 80 ns instead of 64, ran last. The bench minutes are in the table that .ci/run prints after the run.

@@ -470,8 +470,9 @@ The items below are open in the sign-off's pending list, and no release is cut w
   48f99a4, before the hold switch gained its PMOS), against the plan's budget of about 700. No block
   carries devices the loop does not need, so the budget is what is missed. It bears on simulation time,
   not on the product.
-- CI took 83 minutes in its run of commit 2deba5b, over the specification's aim of 30 minutes, since the
-  divider bench's 93 runs and the hold bench came with div2's extraction.
+- CI took 105 minutes in its run of commit 134fd6d (83 at commit 2deba5b), over its 90-minute limit and
+  the specification's aim of 30 minutes: the divider bench's 93 runs and the hold bench came with div2's
+  extraction, and the loop bench starts behind them. The logic's flow is not run in CI for its time.
 
 The figures above carry these known limits.
 
