@@ -150,9 +150,9 @@ def test_ci_runs_both_configurations_through_the_readme_command():
     root = Path(__file__).resolve().parent.parent
     assert "make check" in (root / ".ci" / "run").read_text()
     assert "\n    make check\n" in (root / "README.md").read_text()
-    plan = subprocess.run(["make", "-n", "-C", str(root), "signoff", "REQS=", "CORES=8"],
+    plan = subprocess.run(["make", "-n", "-C", str(root), "signoff", "REQS=", "CORES=8", "DIV2_CORES=2"],
                           capture_output=True, text=True, check=True).stdout
-    div2 = plan.index("signoff run -j 1 signoff/div2.toml")
+    div2 = plan.index("signoff run -j 2 signoff/div2.toml")
     dumaq = plan.index("signoff run -j 8 signoff/dumaq.toml;")
     assert div2 < dumaq and "&" in plan[div2:dumaq]
     assert "wait" in plan[dumaq:]

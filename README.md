@@ -904,7 +904,7 @@ design gain of 48 ppm per LSB, and writes them through the register's drivers at
 write at 55 ns. The first reading is 2 to 4 % off the settled frequency (the band plates start off their
 level at the operating point), so the band picked can be one from the nearest; the two corrections absorb
 it. The duty corrector settles meanwhile, so the search costs no time of its own. The figures are taken over
-132 to 148 ns at 20 ps steps: quad_err_ps at the output buffers (the clock-buffer bench's rounds,
+104 to 120 ns at 20 ps steps: quad_err_ps at the output buffers (the clock-buffer bench's rounds,
 div_check.quadrature_error), quad_ports_ps at div2's ports, duty_min_pct and duty_max_pct of the buffered
 phases, ck_duty_pct at div2's CK copy port (after its two inverters, so about 1 % lower than the clock
 buffer's own CK at slow; no row reads it), f_dco_mhz and f_err_pct over the window, and the search's three
@@ -961,6 +961,15 @@ div2's ports), sample 15 14.77, sample 27 13.84, the rest at most 13.0; the phas
 50.55 %. The quadrature row is still missed at slow after the third attempt; the output buffers add up
 to 6.6 ps to div2's ports in those samples (DUMAQ design failures, section 7, item 6: the kit draws each
 device instance's length with a 2 nm sigma whatever its width).
+
+That corrector still rang, and the window from 132 ns read its swing: sample 30 at slow read 31.9 ps from
+55 ns, 10.1 from 83 ns, 17.0 from 115 ns, 14.6 from 159 ns and 15.3 from 183 ns (--trace 200, extracted,
+by hand at commit aee9e4a), a period of about 75 ns, and CI's 16.64 ps was near a peak. With the
+integrator at 240 fF (DUMAQ design failures, section 7, item 10) the same sample falls without a swing,
+21.1 ps from 55 ns and 15.3 from 103 ns, and reads 14.9 to 15.1 ps from 107 to 183 ns; at typ and fast it
+stays within 0.3 and 0.9 ps of its later figures from 63 ns (--trace 200, the extracted block with Cc at
+240 fF, by hand). The window now starts at 104 ns, which reads slow's sample up to about 0.3 ps high and
+cuts a run by a fifth.
 
 The specification's rows are judged here on the extracted div2 (layout/div2.py, doc/div2_layout.md). The
 first drawing missed quadrature (the clock-buffer bench read 8.0 / 10.9 / 5.7 ps at typ / slow / fast
@@ -1052,7 +1061,7 @@ flow-png` draws doc/flow_layout.png from its GDS.
 ### 4.1 Continuous integration and its time
 
 `.ci/run` checks the tools, installs the Python packages and calls `make check`: the quick tests, then
-`signoff run -j 9 signoff/dumaq.toml` with `signoff run -j 1 signoff/div2.toml` beside it (`CORES` and
+`signoff run -j 9 signoff/dumaq.toml` with `signoff run -j 2 signoff/div2.toml` beside it (`CORES` and
 `DIV2_CORES`; `CORES` is the machine's cores and one more, so that signoff's faults stage, which gives
 each fault a third of -j, runs the model bench's three corners under fine_dac_top_bit in one round), so
 that CI's time is not the sum of the two. div2's output
@@ -1081,10 +1090,12 @@ that first need it: the locked rows, then the project's own in file order. The p
 longest runs first (dco_start, tdc, divm, then the clock-buffer bench's 153 short runs), so the short runs
 fill the cores at the end. The loop bench is the longest path (a preamble of 3 to 7 minutes, then two
 transistor runs of about 21 minutes side by side), so it runs at the normal priority and every other bench
-runs under `nice -n 10`: the loop's runs keep a core each, and the others share what is left and fill in
-after it. Each bench's `minutes` is its run's time-out, over the minutes that a run took in CI, with room
-for a niced bench's wait behind the loop: time-outs of about twice a run's time on a lighter machine
-stopped the loop bench at fast and the div2 bench at fast in CI's run of commit 8eb88e9.
+runs under `nice -n 19` (under `nice -n 10` until commit aee9e4a, when the loop's transistor runs took 33
+to 39 minutes in CI against about 21 alone): the loop's runs keep a core each, and the others share what is
+left and fill in after it. Each bench's `minutes` is its run's time-out, over the minutes that a run took
+in CI, with room for a niced bench's wait behind the loop: time-outs of about twice a run's time on a
+lighter machine stopped the loop bench at fast and the div2 bench at fast in CI's run of commit 8eb88e9,
+and the logic bench (12 minutes of a core, queued just after the loop) and div2's benches now have 75.
 
 | bench | runs in CI | minutes a run | run |
 |---|---|---|---|
@@ -1165,8 +1176,9 @@ with 5 ps steps: the coarser step reads 0.02 to 0.09 ps low, and from 5 to 2.5 p
 by 0.02 ps more (sample 1, fast, 1.14 V, 125 C). Over the 30 samples CK's duty was 49.85 to 50.07 / 49.85
 to 50.09 / 49.87 to 50.07 / 49.86 to 50.09 / 49.84 to 50.06 % and the phases' duty 49.79 to 50.57 / 49.74
 to 50.70 / 49.75 to 50.35 / 50.07 to 51.21 / 49.40 to 50.13 %, each within 0.02 % of the table's. The
-window stays 48 to 64 ns: at slow the duty corrector still rings at 48 ns, and moving the window by 4 ns
-moves quad_err_ps by up to 0.5 ps. The other benches keep their steps: dco_start at 25 steps a DCO period
+window stayed 48 to 64 ns then: at slow the duty corrector still rang at 48 ns, and moving the window by 4 ns
+moved quad_err_ps by up to 0.5 ps. It moved to 64 to 80 ns with the redrawn hold switch and is 48 to 64 ns
+again since the integrator's 240 fF (DUMAQ design failures, section 7, items 9 and 10). The other benches keep their steps: dco_start at 25 steps a DCO period
 read a drift after enable of 184 ppm at typ (11.1 at 50 steps), and divm at 25 steps a clock moved its
 latency by 12 ps.
 
