@@ -1182,6 +1182,14 @@ again since the integrator's 240 fF (DUMAQ design failures, section 7, items 9 a
 read a drift after enable of 184 ppm at typ (11.1 at 50 steps), and divm at 25 steps a clock moved its
 latency by 12 ps.
 
+### 4.2 Release runs
+
+`signoff run --release -j 4 signoff/div2.toml` at commit 10d84bb (by hand, 2026-12-25, 4 cores) ended
+SIGNOFF PASS: lock, extraction, LVS, DRC, the spec stage's four items in 448 s (its worst figures:
+toggle_fmax 1.4 GHz, hold_errors 0, restart_quadrature 10.15 ps) and the layout fault. The dumaq configuration has not been run with
+`--release`: a release run takes a whole CI run's time, and it allows nothing open, while
+signoff/pending still holds rows of the specification.
+
 ## 5. Layout of the project
 
 | folder | contents |
