@@ -881,7 +881,10 @@ These were met on the drawn div2 (layout/div2.py), in DRC, LVS and the extractio
    sample 30 read 10.55 ps from 52 ns and 9.92 settled, so the window reads up to about 0.8 ps high).
    The hold switch's charge now moves vc half as far: the hold bench read restart_quad_ps 4.52 / 10.15 /
    2.63 ps at typ / slow / fast (hold_errors 0; signoff sim by hand at commit ee1f867, extracted),
-   against 6.34 / 12.62 / 3.01 in CI's run of commit 134fd6d.
+   against 6.34 / 12.62 / 3.01 in CI's run of commit 134fd6d. Over 30 samples the divider bench then
+   read quad_err_ps worst 11.62 / 14.99 / 9.86 ps at typ / slow / fast (samples 15, 30 and 30; the
+   phases' duty 49.32 to 50.53 %; signoff sim by hand at commit 10d84bb), so the quadrature row is met,
+   at slow with 0.01 ps to spare.
 
 ## 8. The logic's flow
 
