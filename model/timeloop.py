@@ -106,6 +106,9 @@ class Filter:
     p     = (error gain_p) >>> 7           UQ11.16 fine
     i'    = clamp(i + (error gain_i) >>> 7, 0, 2047 << 16)
     fine  = clamp((i' + p + 2^15) >>> 16, 0, 2047)
+
+    The RTL takes each term as (2 code - 31) (norm gain), with NORM x gain
+    registered in rtl/dumaq_gains.sv: the same integers.
     """
 
     def __init__(self, norm, gain_p, gain_i, preset=FINE_MID):

@@ -155,6 +155,15 @@ module dumaq_ctrl #(
     logic [15:0]          gain_i_wide;
     logic [15:0]          gain_p_narrow;
     logic [15:0]          gain_i_narrow;
+    logic [15:0]          norm_next;
+    logic [15:0]          gain_p_wide_next;
+    logic [15:0]          gain_i_wide_next;
+    logic [15:0]          gain_p_narrow_next;
+    logic [15:0]          gain_i_narrow_next;
+    logic [31:0]          norm_gain_p_wide;
+    logic [31:0]          norm_gain_i_wide;
+    logic [31:0]          norm_gain_p_narrow;
+    logic [31:0]          norm_gain_i_narrow;
     logic [15:0]          settle_cycles;
     logic [15:0]          timeout_cycles;
     logic [15:0]          status;
@@ -239,8 +248,35 @@ module dumaq_ctrl #(
         .gain_i_wide    (gain_i_wide),
         .gain_p_narrow  (gain_p_narrow),
         .gain_i_narrow  (gain_i_narrow),
+        .norm_next          (norm_next),
+        .gain_p_wide_next   (gain_p_wide_next),
+        .gain_i_wide_next   (gain_i_wide_next),
+        .gain_p_narrow_next (gain_p_narrow_next),
+        .gain_i_narrow_next (gain_i_narrow_next),
         .settle_cycles  (settle_cycles),
         .timeout_cycles (timeout_cycles)
+    );
+
+    // The filter's gains per tap, NORM x each gain of both gears, loaded
+    // with the registers they are made of
+    dumaq_gains #(
+        .NORM_RESET          (NORM_RESET),
+        .GAIN_P_WIDE_RESET   (GAIN_P_WIDE_RESET),
+        .GAIN_I_WIDE_RESET   (GAIN_I_WIDE_RESET),
+        .GAIN_P_NARROW_RESET (GAIN_P_NARROW_RESET),
+        .GAIN_I_NARROW_RESET (GAIN_I_NARROW_RESET)
+    ) loop_gains (
+        .clk                (clk),
+        .rst_n              (rst_n),
+        .norm_next          (norm_next),
+        .gain_p_wide_next   (gain_p_wide_next),
+        .gain_i_wide_next   (gain_i_wide_next),
+        .gain_p_narrow_next (gain_p_narrow_next),
+        .gain_i_narrow_next (gain_i_narrow_next),
+        .norm_gain_p_wide   (norm_gain_p_wide),
+        .norm_gain_i_wide   (norm_gain_i_wide),
+        .norm_gain_p_narrow (norm_gain_p_narrow),
+        .norm_gain_i_narrow (norm_gain_i_narrow)
     );
 
     // ------------------------------------------------------------------
@@ -750,16 +786,15 @@ module dumaq_ctrl #(
 
     // Loop filter
     dumaq_filter #(.NTAP(NTAP), .FINE_RESET(FINE_MID)) filter (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .load   (!tracking),
-        .update (tracking),
-        .preset (preset),
-        .code   (code),
-        .norm   (norm),
-        .gain_p (wide ? gain_p_wide : gain_p_narrow),
-        .gain_i (wide ? gain_i_wide : gain_i_narrow),
-        .fine   (fine)
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .load        (!tracking),
+        .update      (tracking),
+        .preset      (preset),
+        .code        (code),
+        .norm_gain_p (wide ? norm_gain_p_wide : norm_gain_p_narrow),
+        .norm_gain_i (wide ? norm_gain_i_wide : norm_gain_i_narrow),
+        .fine        (fine)
     );
 
     dumaq_lock #(.NTAP(NTAP), .LOCK_CYCLES(LOCK_CYCLES)) detector (

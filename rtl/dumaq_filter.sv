@@ -7,13 +7,18 @@
 //   norm      UQ0.20  tau/T_REF
 //   error     SQ2.21  phase error in REF periods
 //   gains     UQ14.2  fine LSB per REF period of error
+//   norm_gain UQ10.22 NORM x gain, fine LSB per tap of TDC offset
 //   integral  UQ11.16 fine code with fraction
 //
 // The read is a tap boundary: e = (code - 16 + 1/2) tau/T_REF, so the lock
 // point is the 15/16 boundary and no code reads zero. The offset is counted
 // in half taps, 2 code - 31 (-31 to +33), which keeps the half exact: the
-// error is (2 code - 31) norm in units of 2^-21 REF periods, at most
-// 33 x (2^16 - 1) < 2^22 in magnitude, so 24 signed bits hold it.
+// error is (2 code - 31) norm in units of 2^-21 REF periods.
+//
+// Each term is error x gain = offset x (norm x gain): the products NORM x
+// gain come registered (dumaq_gains), current in every cycle, so the clocked
+// path holds one multiplier, the offset's. At most 33 x (2^32 - 1) < 2^38 in
+// magnitude before the shift, so 44 signed bits hold each term exactly.
 
 module dumaq_filter #(
     parameter int          NTAP       = 32,
@@ -25,9 +30,8 @@ module dumaq_filter #(
     input  logic                   update,
     input  logic [10:0]            preset,
     input  logic [$clog2(NTAP):0]  code,
-    input  logic [15:0]            norm,
-    input  logic [15:0]            gain_p,
-    input  logic [15:0]            gain_i,
+    input  logic [31:0]            norm_gain_p,
+    input  logic [31:0]            norm_gain_i,
     output logic [10:0]            fine
 );
 
@@ -38,7 +42,6 @@ module dumaq_filter #(
     localparam logic signed [WIDTH-1:0] RAIL = 44'sd2047 <<< FRAC;
 
     logic signed [7:0]        offset;
-    logic signed [23:0]       error;
     logic signed [WIDTH-1:0]  proportional;
     logic signed [WIDTH-1:0]  step;
     logic signed [WIDTH-1:0]  integral;
@@ -46,13 +49,12 @@ module dumaq_filter #(
     logic signed [WIDTH-1:0]  output_sum;
     logic signed [WIDTH-1:0]  rounded;
 
-    // Error in REF periods, from the offset in half taps
+    // Offset in half taps
     assign offset = $signed(8'({code, 1'b0})) - $signed(8'(2 * MID - 1));
-    assign error  = offset * $signed({1'b0, norm});
 
-    // Proportional and integral terms
-    assign proportional = (error * $signed({1'b0, gain_p})) >>> SHIFT;
-    assign step         = (error * $signed({1'b0, gain_i})) >>> SHIFT;
+    // Proportional and integral terms: offset x (norm x gain)
+    assign proportional = (offset * $signed({1'b0, norm_gain_p})) >>> SHIFT;
+    assign step         = (offset * $signed({1'b0, norm_gain_i})) >>> SHIFT;
 
     // Integrator clamps at the rails and never wraps
     always_comb begin

@@ -50,6 +50,12 @@ module dumaq_regs #(
     output logic [15:0] gain_i_wide,
     output logic [15:0] gain_p_narrow,
     output logic [15:0] gain_i_narrow,
+    // the same five registers' values after this clock edge
+    output logic [15:0] norm_next,
+    output logic [15:0] gain_p_wide_next,
+    output logic [15:0] gain_i_wide_next,
+    output logic [15:0] gain_p_narrow_next,
+    output logic [15:0] gain_i_narrow_next,
     output logic [15:0] settle_cycles,
     output logic [15:0] timeout_cycles
 );
@@ -75,6 +81,36 @@ module dumaq_regs #(
 
     assign {band_forced, bypass, sel_ck_force, gear_wide, gear_forced} = {control[5:4], control[2:0]};
 
+    // NORM and the gains, whose next values the loop's gains are taken from:
+    // a calibration store, overridden by a host write in the same cycle
+    always_comb begin
+        norm_next          = norm;
+        gain_p_wide_next   = gain_p_wide;
+        gain_i_wide_next   = gain_i_wide;
+        gain_p_narrow_next = gain_p_narrow;
+        gain_i_narrow_next = gain_i_narrow;
+        if (norm_store)
+            norm_next = norm_result;
+        if (gain_store) begin
+            case (gain_select)
+                2'd0: gain_p_wide_next   = gain_result;
+                2'd1: gain_i_wide_next   = gain_result;
+                2'd2: gain_p_narrow_next = gain_result;
+                2'd3: gain_i_narrow_next = gain_result;
+            endcase
+        end
+        if (reg_we) begin
+            case (reg_addr)
+                NORM:          norm_next          = reg_wdata;
+                GAIN_P_WIDE:   gain_p_wide_next   = reg_wdata;
+                GAIN_I_WIDE:   gain_i_wide_next   = reg_wdata;
+                GAIN_P_NARROW: gain_p_narrow_next = reg_wdata;
+                GAIN_I_NARROW: gain_i_narrow_next = reg_wdata;
+                default: ;
+            endcase
+        end
+    end
+
     // Writes
     // Calibration stores its band, tau/T_REF and gains in the same registers
     // that a host writes, so a host can read them back and restart from them.
@@ -98,16 +134,11 @@ module dumaq_regs #(
             restart <= reg_we && reg_addr == CONTROL && reg_wdata[3];
             if (band_store && !band_forced)
                 band <= band_result;
-            if (norm_store)
-                norm <= norm_result;
-            if (gain_store) begin
-                case (gain_select)
-                    2'd0: gain_p_wide   <= gain_result;
-                    2'd1: gain_i_wide   <= gain_result;
-                    2'd2: gain_p_narrow <= gain_result;
-                    2'd3: gain_i_narrow <= gain_result;
-                endcase
-            end
+            norm          <= norm_next;
+            gain_p_wide   <= gain_p_wide_next;
+            gain_i_wide   <= gain_i_wide_next;
+            gain_p_narrow <= gain_p_narrow_next;
+            gain_i_narrow <= gain_i_narrow_next;
             if (reg_we) begin
                 case (reg_addr)
                     CONTROL:       control        <= {reg_wdata[5:4], 1'b0, reg_wdata[2:0]};
@@ -115,11 +146,6 @@ module dumaq_regs #(
                                        m <= reg_wdata[3:0];
                     BAND:          band           <= reg_wdata[5:0];
                     FINE_PRESET:   fine_preset    <= reg_wdata[10:0];
-                    NORM:          norm           <= reg_wdata;
-                    GAIN_P_WIDE:   gain_p_wide    <= reg_wdata;
-                    GAIN_I_WIDE:   gain_i_wide    <= reg_wdata;
-                    GAIN_P_NARROW: gain_p_narrow  <= reg_wdata;
-                    GAIN_I_NARROW: gain_i_narrow  <= reg_wdata;
                     SETTLE:        settle_cycles  <= reg_wdata;
                     TIMEOUT:       if (reg_wdata >= TIMEOUT_MIN)
                                        timeout_cycles <= reg_wdata;

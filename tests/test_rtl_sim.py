@@ -66,6 +66,20 @@ def test_filter_sign_rails_and_lock(tmp_path):
     assert values["lock_cycles"] == 32
 
 
+def test_filter_on_registered_gains_is_bit_exact(tmp_path):
+    """Random codes, NORM and gain writes and stores, loads and gear changes: the filter on
+    registered NORM x gain matches (offset x norm) x gain in every cycle (tb/gains_check.sh)."""
+    values = run_bench("gains_tb", tmp_path)
+    for name in ("cycles", "updates", "loads", "updates_after_change", "updates_after_gear_change",
+                 "mismatches"):
+        figures_or_fail(values, name)
+    assert values["cycles"] == 200000
+    assert values["updates_after_change"] > 0      # an update right after NORM or a gain changed
+    assert values["updates_after_gear_change"] > 0
+    assert values["loads"] > 0
+    assert values["mismatches"] == 0
+
+
 def figures_or_fail(values, name):
     if name not in values:
         pytest.fail(f"{name} not printed")

@@ -34,17 +34,19 @@ def flat_table(kdco, tau=54e-12):
 # ------------------------------------------------------------------------------
 @cocotb.test()
 async def filter_replay(dut):
-    """Drives the recorded codes into dumaq_filter, one REF rise each; writes the fine codes."""
+    """Drives the recorded codes into dumaq_filter, one REF rise each; writes the fine codes.
+    The filter takes NORM x gain, as dumaq_gains holds them; the model multiplies in turn."""
     settings, codes, wide = timeloop.read_words(os.environ["REPLAY_WORDS"])
-    narrow, fast = settings["narrow"], settings["wide"]
+    norm = settings["norm"][0]
+    narrow = [norm * gain for gain in settings["narrow"]]
+    fast = [norm * gain for gain in settings["wide"]]
     dut.clk.value = 0
     dut.rst_n.value = 0
     dut.load.value = 1
     dut.update.value = 0
     dut.preset.value = settings["preset"][0]
     dut.code.value = plant.MID
-    dut.norm.value = settings["norm"][0]
-    dut.gain_p.value, dut.gain_i.value = narrow
+    dut.norm_gain_p.value, dut.norm_gain_i.value = narrow
     await Timer(5, "ns")
     dut.rst_n.value = 1
     await Timer(5, "ns")
@@ -64,7 +66,7 @@ async def filter_replay(dut):
     fines = []
     for code, w in zip(codes, wide):
         dut.code.value = code
-        dut.gain_p.value, dut.gain_i.value = fast if w else narrow
+        dut.norm_gain_p.value, dut.norm_gain_i.value = fast if w else narrow
         await Timer(1, "ns")
         fines.append(await rise())
     Path(os.environ["REPLAY_FINES"]).write_text(" ".join(map(str, fines)) + "\n")
