@@ -40,11 +40,13 @@ module dumaq_filter #(
     localparam int SHIFT   = 23 - FRAC;
     localparam int WIDTH   = 44;
     localparam logic signed [WIDTH-1:0] RAIL = 44'sd2047 <<< FRAC;
+    localparam logic signed [WIDTH-1:0] HALF = 44'sd1 <<< (FRAC - 1);
 
     logic signed [7:0]        offset;
     logic signed [WIDTH-1:0]  proportional;
     logic signed [WIDTH-1:0]  step;
     logic signed [WIDTH-1:0]  integral;
+    logic signed [WIDTH-1:0]  integral_sum;
     logic signed [WIDTH-1:0]  integral_next;
     logic signed [WIDTH-1:0]  output_sum;
     logic signed [WIDTH-1:0]  rounded;
@@ -57,17 +59,26 @@ module dumaq_filter #(
     assign step         = (offset * $signed({1'b0, norm_gain_i})) >>> SHIFT;
 
     // Integrator clamps at the rails and never wraps
+    assign integral_sum = integral + step;
+
     always_comb begin
-        integral_next = integral + step;
-        if (integral_next < 0)
+        if (integral_sum < 0)
             integral_next = '0;
-        else if (integral_next > RAIL)
+        else if (integral_sum > RAIL)
             integral_next = RAIL;
+        else
+            integral_next = integral_sum;
     end
 
     // Output code, rounded and clamped
+    // The sum takes the unclamped integral, so that the clamp is not in
+    // series with it; the code is the same. The integral (always within its
+    // rails) passes the bottom rail only on a negative offset, whose
+    // proportional term is then at most zero, so the sum rounds to 0 or
+    // below; it passes the top only on a positive offset, and the sum
+    // rounds to 2047 or above. The output's clamp takes both to the rail.
     always_comb begin
-        output_sum = integral_next + proportional + (44'sd1 <<< (FRAC - 1));
+        output_sum = integral + step + proportional + HALF;
         rounded    = output_sum >>> FRAC;
         if (rounded < 0)
             rounded = '0;

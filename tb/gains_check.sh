@@ -4,7 +4,7 @@
 # ==============================================================================
 # Prints the bench's counts and fails on any mismatch with the earlier
 # arithmetic, or when the bench did not update after a change of NORM, a gain
-# or the gear.
+# or the gear, load, or meet either of the integrator's rails.
 set -e
 here=$(cd "$(dirname "$0")" && pwd)
 work=$(mktemp -d)
@@ -24,7 +24,7 @@ if [ "$mismatches" -ne 0 ]; then
     echo "gains bench failed: mismatches = $mismatches" >&2
     exit 1
 fi
-for name in updates_after_change updates_after_gear_change loads; do
+for name in updates_after_change updates_after_gear_change loads clamps_low clamps_high; do
     value=$(figure $name)
     if [ "$value" -eq 0 ]; then
         echo "gains bench failed: $name = 0, the case was not run" >&2

@@ -8,7 +8,8 @@
 // each term the earlier way, (offset x norm) x gain, from the values the
 // registers hold in that cycle. Random codes, host writes and calibration
 // stores of NORM and the gains, loads, updates and gear changes, from a
-// fixed seed; every cycle's integral and fine code must match.
+// fixed seed; every cycle's integral and fine code must match. The updates
+// whose integral meets either rail are counted, so that the clamps are run.
 
 module gains_tb;
 
@@ -88,6 +89,8 @@ module gains_tb;
     // ------------------------------------------------------------------
     // Reference: its own registers and the earlier arithmetic
     // ------------------------------------------------------------------
+    int                clamps_low = 0;
+    int                clamps_high = 0;
     logic [15:0]       ref_norm, ref_gain [4];
     longint            ref_integral;
     int                ref_fine;
@@ -105,10 +108,13 @@ module gains_tb;
         proportional = shifted(longint'(error) * longint'(gain_p));
         step         = shifted(longint'(error) * longint'(gain_i));
         next         = ref_integral + step;
-        if (next < 0)
+        if (next < 0) begin
             next = 0;
-        else if (next > (longint'(2047) <<< FRAC))
+            clamps_low++;
+        end else if (next > (longint'(2047) <<< FRAC)) begin
             next = longint'(2047) <<< FRAC;
+            clamps_high++;
+        end
         sum     = next + proportional + (longint'(1) <<< (FRAC - 1));
         rounded = sum >>> FRAC;
         if (rounded < 0)
@@ -221,6 +227,8 @@ module gains_tb;
         $display("loads = %0d", loads);
         $display("updates_after_change = %0d", updates_after_change);
         $display("updates_after_gear_change = %0d", updates_after_gear_change);
+        $display("clamps_low = %0d", clamps_low);
+        $display("clamps_high = %0d", clamps_high);
         $display("mismatches = %0d", mismatches);
         $finish;
     end

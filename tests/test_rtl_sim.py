@@ -71,12 +71,13 @@ def test_filter_on_registered_gains_is_bit_exact(tmp_path):
     registered NORM x gain matches (offset x norm) x gain in every cycle (tb/gains_check.sh)."""
     values = run_bench("gains_tb", tmp_path)
     for name in ("cycles", "updates", "loads", "updates_after_change", "updates_after_gear_change",
-                 "mismatches"):
+                 "clamps_low", "clamps_high", "mismatches"):
         figures_or_fail(values, name)
     assert values["cycles"] == 200000
     assert values["updates_after_change"] > 0      # an update right after NORM or a gain changed
     assert values["updates_after_gear_change"] > 0
     assert values["loads"] > 0
+    assert values["clamps_low"] > 0 and values["clamps_high"] > 0   # both rails of the integrator
     assert values["mismatches"] == 0
 
 
