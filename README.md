@@ -91,8 +91,8 @@ figures and the extracted block's side by side. The run column names the bench t
 | quadrature error over the first 20 ns after a 1 us clock stop, ps (the project's row) | <= 15 | 6.34 (running 3.16) | 12.62 (running 4.21) | 3.01 (running 2.22) | extracted div2 with the redrawn hold switch, bench `div2_hold` (configuration div2), the worse of the restarts after a stop high and a stop low, hold_errors 0 at every corner, CI's run of commit 134fd6d (clean clone, this machine); the narrow NMOS switch read 3.8 / 10.0 / 2.8 (CI's run of commit 2deba5b; section 3.8); 53 to 89 ps on the first drawing, whose duty corrector ran to a rail |
 | failed cases of the logic bench (73 cases, each corner's table) | 0 | 0 | | | RTL against model/plant.py with each table's measured DCO noise, bench `logic`, by hand on a work branch at commits 39b1c0b and 4417d26 (1.6 to 1.8 minutes; the 67 cases run before them print the figures that they printed on commit 95940c2; 67 of 67 at commit e934f3c in 1.0 minutes, the 59 before it with the figures of commit 11c7524); fb_just_before_ref failed on the merged tables' noise until its check judged the first read that takes a late FB's word (doc/failures.md, section 4, item 12) |
 | output bits unknown after reset | 0 | 0 | | | Icarus, bench `reset`, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures); 0 by hand at commit e934f3c, where the bench also fails on a lock drop or a register sweep change (section 3.5) |
-| the logic's worst setup slack at 20 ns, 5 % derate, ns | >= 0 | | -1.557 | 8.971 | routed and extracted logic, `make flow` (OpenROAD-flow-scripts, slow and fast corners in one run; not run in CI), by hand at commit 304685e (section 3.5); missed at slow on the filter's path |
-| the logic's worst hold slack, 5 % derate, ns | >= 0 | | 0.315 | 0.097 | the same run |
+| the logic's worst setup slack at 20 ns, 5 % derate, ns | >= 0 | | 1.206 | 8.374 | routed and extracted logic, `make flow` (OpenROAD-flow-scripts, slow and fast corners in one run; not run in CI), by hand at commit 3dbf774, two cores (section 3.5); -1.557 at slow on the filter's path at commit 304685e, before the filter took NORM x gain registered |
+| the logic's worst hold slack, 5 % derate, ns | >= 0 | | 0.316 | 0.101 | the same run |
 | violations left by the router on the logic | 0 | 0 | | | the same run |
 
 The loop bench powers the assembly up from a 1 ns supply ramp with every node at 0 V (`uic`), as the chip
@@ -549,6 +549,19 @@ deeper transistor undershoot would put an FB before REF and fail loop_step_after
 the RTL closed around the plant (model/plant.py) at each corner's table, one line of figures a case, and
 failures = N. `sh tb/reset_bench.sh` (bench `reset`) is a plain four-valued Icarus run of tb/reset_tb.sv.
 `sh tb/filter_check.sh` checks the filter's decode, sign, rails and lock count.
+`sh tb/gains_check.sh` (and `make test`) runs tb/gains_tb.sv, the register file, rtl/dumaq_gains.sv and the
+filter as the controller wires them, against a reference in the bench that keeps its own NORM and gains and
+computes each term as before, (2 code - 31) NORM, then times the gain, and clamps the integral before
+the output's sum: 200 000 REF cycles from a fixed seed of random codes, host writes and calibration stores
+of NORM and the four gains (a quarter of them 0 or 0xFFFF), loads, updates and gear changes. Every
+cycle's integral and fine code must match; the bench also fails when no update follows a change of NORM,
+a gain or the gear, or none meets either rail. It read mismatches = 0 over 163 863 updates, 63 993 of
+them in the cycle after NORM or a gain changed, 27 118 after a gear change, 38 881 at the bottom rail and
+43 740 at the top (by hand at commit 3dbf774). Run once on scratch copies outside the project, it read
+mismatches = 47 158 on one whose products are taken from the registers as they stand, one cycle late (as
+the copy in doc/failures.md, section 8, item 4), and 20 721 on one whose output's sum drops the half
+LSB of rounding. The logic bench (73 cases), the reset bench and the filter bench print the same lines on
+commit 3dbf774 as on commit aee9e4a, before the change, but for the minutes.
 
 Besides the cold starts, hops, M writes, drifts, phase steps, calibration failures and gain calibration,
 the logic bench holds these cases:
@@ -669,7 +682,7 @@ judged neither); a copy of the RTL without the reset of the band in use read unk
 
 #### The flow
 
-`python3 flow/flow.py` (`make flow`; a bench that signoff could run, but not listed in signoff/dumaq.toml: one run takes 74 minutes on two cores, which CI's 90 minutes cannot hold beside the rest, so its three rows stay in signoff/pending with this run's figures) takes rtl/*.sv, top module dumaq_ctrl with its default
+`python3 flow/flow.py` (`make flow`; a bench that signoff could run, but not listed in signoff/dumaq.toml: one run takes 56 to 74 minutes on two cores, which CI's 90 minutes cannot hold beside the rest, so its three rows stay in signoff/pending with the last run's figures) takes rtl/*.sv, top module dumaq_ctrl with its default
 parameters (32 taps), through the kit's stock OpenROAD-flow-scripts for ihp-sg13g2, from synthesis
 (Yosys with its slang front end) to the routed, filled GDS, in build/flow (under signoff, in the bench's
 own folder). flow/config.mk gives the flow its slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners, so
@@ -684,37 +697,48 @@ corner, the cells (fill excluded), their area and the power at typ. route_violat
 router's final count from its metrics plus the antenna check's. A step that fails, a missing file or a
 figure that cannot be read fails the bench.
 
-The tables below give the flow's run on the RTL at commit 304685e (`signoff sim signoff/dumaq.toml flow`,
-by hand on a work branch, two cores, OR_SEED 1), all from the routed and extracted layout.
+The tables below give the flow's run on the RTL at commit 3dbf774 (`make flow FLOW_CORES=2`, by hand on a
+work branch, two cores, OR_SEED 1), all from the routed and extracted layout.
 doc/flow_layout.png is that run's routed layout (`make flow-png` on its GDS).
 
 | figure | slow | fast |
 |---|---|---|
-| worst setup slack, ns | -1.557 | 8.971 |
-| worst hold slack, ns | 0.315 | 0.097 |
+| worst setup slack, ns | 1.206 | 8.374 |
+| worst hold slack, ns | 0.316 | 0.101 |
 
 | figure | value |
 |---|---|
 | violations left by the router (DRC, antenna) | 0 (0, 0) |
-| cells, fill excluded | 23 862 |
-| cell area | 253 474 um2 |
-| die | 457 030 um2 (core 409 049 um2) |
-| power at typ, 50 MHz, every net but the clock toggling in 0.1 of the cycles | 4.53 mW: clock tree 1.58, registers 1.53, combinational 1.42, leakage 0.008 |
-| minutes, two cores | 74.1: synthesis 8.3, floorplan 0.7, placement 2.1, clock tree 3.8, global routing 7.1, detailed routing 49.9, finish 1.2; CPU time 132 minutes |
+| cells, fill excluded | 23 627 |
+| cell area | 266 211 um2 |
+| die | 646 384 um2 (core 589 685 um2) |
+| power at typ, 50 MHz, every net but the clock toggling in 0.1 of the cycles | 5.35 mW: clock tree 2.00, registers 1.89, combinational 1.47, leakage 0.007 |
+| minutes, two cores | 56.4: synthesis 1.5, floorplan 0.2, placement 1.9, clock tree 0.7, global routing 3.1, detailed routing 47.0, finish 1.2; CPU time 106 minutes |
 
-Hold and routing meet the specification's rows. Setup misses at slow on the path from the TDC word
-(th[22]) through the decode, the filter's two products ((2 code - 31) NORM, then that error times the
-gain), the integrator's sum and clamp and the output's rounding and clamp into filter.fine[0]. It takes
-18.05 ns from the port to the register at slow with the derate, where 16.50 ns are left after the input
-delay of 4 ns, the clock tree's 0.88 ns, the uncertainty and the setup time. The path is the RTL's:
-the netlist after synthesis, timed at slow without wires, reads -1.59 ns already (doc/failures.md,
-section 8). The input delay is not loose for this port, because in lock FB follows REF by 16 taps (about
-0.9 ns at typ, more at slow) and the samplers settle after it. Outside lock, FB can fall anywhere in the
-period, and a word that changes less than the path's delay before REF's rise but before the stale
-window (1.9 to 4.8 ns after FB) is read before it has settled through the filter; no timing check covers
-that case.
+Setup, hold and routing meet the specification's rows. Two paths set setup at slow, 0.008 ns apart. The
+worst (1.206 ns) runs from the register port (reg_we) through a write of a gain, rtl/dumaq_gains.sv's
+product NORM x gain of 16 by 16 bits, into loop_gains.norm_gain_p_narrow[27]. The other (1.214 ns) is the
+one that missed before: the TDC word (th[0]) through the decode, the offset's product with the registered
+NORM x gain, the integrator's sum and the output's rounding and clamp into filter.fine[9], 15.41 ns from
+the port at slow with the derate, where 16.62 ns are left after the input delay of 4 ns, the clock tree's
+1.04 ns, the uncertainty and the setup time. Hold repair's delay cells sit on both paths (0.59 ns on
+th[0], 2.23 ns in three cells on reg_we's path). The RTL that closed it (doc/failures.md, section 8, item
+5) takes the filter's terms as the offset times NORM x gain, the products registered from the registers'
+next values so that they are current in every cycle, and forms the output's sum from the unclamped
+integral, beside the integrator's clamp; both give the same codes as before (section 3.5, the gains
+bench). The die grew from 457 030 um2 on commit 304685e: the floorplan is sized at 55 % from the netlist
+after synthesis, 325 231 um2 of cells here against about 225 000 then, while the routed cells grew only
+from 253 474 um2 (not traced further). The input delay is not loose for the TDC word, because in lock FB
+follows REF by 16 taps (about 0.9 ns at typ, more at slow) and the samplers settle after it. Outside lock,
+FB can fall anywhere in the period, and a word that changes less than the path's delay before REF's rise
+but before the stale window (1.9 to 4.8 ns after FB) is read before it has settled through the filter; no
+timing check covers that case.
 
-The power is vectorless. The clock tree and the registers' clock pins, 3.1 mW of it, switch every cycle
+The run before it, on commit 304685e (`signoff sim signoff/dumaq.toml flow` by hand, two cores, 74.1
+minutes), read -1.557 ns of setup slack at slow on the TDC word's path (18.05 ns where 16.50 were left),
+hold 0.097 ns at fast, no router violations, 23 862 cells, 253 474 um2 and 4.53 mW.
+
+The power is vectorless. The clock tree and the registers' clock pins, 3.9 mW of it, switch every cycle
 whatever the data; the architecture's budget for the logic is 1 mW. The loop bench's power (the
 transistor loop, 7.27 mW at typ with the extracted div2) does not contain the logic's.
 
@@ -1046,7 +1070,7 @@ It runs both sign-off configurations side by side (section 4.1).
 `make hop CORNER=typ` and `make cold-start CORNER=typ` run the whole transistor loop through a hop and a
 cold start (section 3.5; about 3 to 5 and 6 to 10 core hours), and `STOP_US=T` ends either early as a
 short test. `make flow` takes the logic
-through OpenROAD-flow-scripts (about 75 minutes on two cores, `FLOW_CORES` to change them) and `make
+through OpenROAD-flow-scripts (about 56 to 75 minutes on two cores, `FLOW_CORES` to change them) and `make
 flow-png` draws doc/flow_layout.png from its GDS.
 
 ### 4.1 Continuous integration and its time

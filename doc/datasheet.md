@@ -48,7 +48,7 @@ commit bc0cb14, and what it is.
 | outbuf | 8 | tapered four-stage inverter chain for 0.5 pF, rise and fall delays matched; its tap stage clocks divm and the TDC's counter (I) or equal dummies (Q, IB, QB) | schematic |
 | divm | 150 | divide-by-M of eight latches, M = 5 to 10 | schematic |
 | tdc | 470 | 32-tap inverter line with regenerative latch samplers, a stale flag, and a Johnson counter of the divider clock | schematic |
-| logic | | TDC decode, normalisation, band search, gain calibration, PI filter with wide and narrow gears, lock and loss-of-lock detection, registers | RTL, not yet through the OpenROAD flow |
+| logic | | TDC decode, normalisation, band search, gain calibration, PI filter with wide and narrow gears, lock and loss-of-lock detection, registers | RTL, through the OpenROAD flow by hand (section 4.6) |
 
 div2 (the clock buffer with its duty corrector and hold, both latches, and the CK copy) is the one drawn
 block. It is drawn by a KLayout script from the kit's PCells (`layout/div2.py`), and every bench that
@@ -402,15 +402,15 @@ at every M. All figures in the table are from the schematic.
 ### 4.6 Logic
 
 The logic's rows come from its self-checking bench, its reset bench and the OpenROAD flow. The flow is
-not built yet, so its rows are not measured.
+run by hand, not in CI (section 6).
 
 | figure | limit | result | source, run |
 |---|---|---|---|
 | failed cases of the logic bench (67 cases, each corner's table) | 0 | 0 | RTL against the plant, bench `logic`, by hand at commit e934f3c |
 | output bits unknown after reset | 0 | 0 | Icarus, bench `reset`, CI's runs of commits 1ef2c17 and b6aebec; 0 by hand at commit e934f3c, where the bench also fails on a lock drop or a register sweep change |
-| setup slack at 20 ns, slow corner, 5 % derate, ns | >= 0 | not measured | the flow is not built |
-| hold slack, fast corner, 5 % derate, ns | >= 0 | not measured | the flow is not built |
-| routing violations | 0 | not measured | the flow is not built |
+| setup slack at 20 ns, slow corner, 5 % derate, ns | >= 0 | 1.206 | routed and extracted, `make flow` by hand at commit 3dbf774, two cores |
+| hold slack, fast corner, 5 % derate, ns | >= 0 | 0.101 | the same run |
+| routing violations | 0 | 0 | the same run |
 
 ### 4.7 Stretch rows and goals
 
@@ -457,10 +457,11 @@ The items below are open in the sign-off's pending list, and no release is cut w
   the benches' windows (DUMAQ design failures, section 7, item 9). The output buffers add up to 6.6 ps to
   div2's ports in the worst samples. The row stays open with its figure.
 - The logic's flow. The logic goes through the kit's stock OpenROAD flow (`make flow`): setup slack
-  -1.557 ns at slow (missed: the filter's one-cycle path from the TDC word into the fine code), hold
-  slack 0.097 ns at fast, no router violations, 23 862 cells and 4.53 mW at typ (vectorless), by hand at
-  commit 304685e, 74 minutes on two cores; the flow is not run in CI for its time. With the loop's
-  7.27 mW (whole loop at typ, div2 extracted) the whole block draws about 11.8 mW against the 20 mW limit.
+  1.206 ns at slow (met since the filter takes NORM x gain registered and forms its output's sum beside
+  the integrator's clamp; -1.557 ns at commit 304685e), hold slack 0.101 ns at fast, no router
+  violations, 23 627 cells and 5.35 mW at typ (vectorless), by hand at commit 3dbf774, 56 minutes on two
+  cores; the flow is not run in CI for its time. With the loop's 7.27 mW (whole loop at typ, div2
+  extracted) the whole block draws about 12.6 mW against the 20 mW limit.
 - Hops. The logic bench steps the loop through every one-step and both extreme hops, with supply drifts
   and steps between some, at each corner's plant (relock 2.10 to 2.96 us a hop, 1 us supply steps
   recalibrating in 7.6 to 8.5 us; by hand on a work branch at commit 39b1c0b); the model bench does not

@@ -882,4 +882,21 @@ These were met on the drawn div2 (layout/div2.py), in DRC, LVS and the extractio
    synthesis reads -1.59 ns without wires, so the flow cannot recover it. Open: the fix is in the RTL. A
    copy of it outside the project whose filter registers NORM x gain and multiplies the offset by that
    product read +2.61 ns in the same timing after synthesis; that copy lags a change of NORM or the
-   gains by one cycle, so it is not the product's arithmetic.
+   gains by one cycle, so it is not the product's arithmetic. Fixed: item 5.
+5. Taking NORM x gain into registers alone was not enough. Symptom: with rtl/dumaq_gains.sv holding
+   NORM times each gear's two gains, loaded from the registers' next values at the edge that loads the
+   registers (so current in every cycle, and the same codes), the flow on commit 2bddcc2 read +0.55 ns
+   after synthesis at slow without wires (not the copy's +2.61), +0.08 ns after the clock tree's repair
+   and -0.17 ns after global routing's, still from the TDC word into the fine code (th[2] to
+   filter.fine[6]); that run was stopped in detailed routing. Cause: the integrator's clamp stood in
+   series between the integral's sum and the output's sum. Fix (commit 3dbf774): the output's sum takes
+   the unclamped integral. The code is the same, because the integral passes a rail only on an offset
+   of that rail's sign, whose proportional term carries the sum past the same rail, where the output's
+   own clamp takes it (the gains bench: no mismatch in 200 000 random cycles against the earlier
+   arithmetic, with both rails met; README section 3.5). The flow on commit 3dbf774 (`make flow` by hand,
+   two cores, 56.4 minutes) reads +1.206 ns of setup slack at slow, on the register port's path through a
+   gain write and its 16 by 16 product into loop_gains; the TDC word's path reads +1.214 ns. Hold 0.101 ns
+   at fast, no router violations, 23 627 cells, 266 211 um2, 5.35 mW at typ (vectorless). The die grew
+   from 457 030 to 646 384 um2: the floorplan is sized at 55 % from the netlist after synthesis, which
+   read 325 231 um2 against about 225 000 on commit 304685e (its core of 409 049 um2 at 55 %), while the
+   routed cells grew only from 253 474 to 266 211 um2. That difference was not traced.
