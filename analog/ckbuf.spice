@@ -87,8 +87,8 @@ XMob     nb     nb     vss    vss  sg13_lv_nmos  w=1u    l=2u    as=0.34p    ad=
 * amplifier, second stage
 XMo6     vc     nb     vss    vss  sg13_lv_nmos  w=2u    l=2u    as=0.68p    ad=0.68p    ps=4.68u   pd=4.68u           $ twice XMob, as the tail
 XMo5     vc     o1     vdd    vdd  sg13_lv_pmos  w=2.5u  l=1u    as=0.85p    ad=0.85p    ps=5.68u   pd=5.68u           $ balances XMo6 with o1 within 13 mV of m: under 1 mV at the input
-XCc      vc     cz     cap_cmim  w=12.64u l=12.64u      $ 240 fF integrator: at 120 fF the loop rang for 200 ns at every corner
-XRz      cz     o1     vss  rppd  w=0.5u l=115.38u      $ 60 k: zero near 11 MHz
+XCc      vc     cz     cap_cmim  w=8.94u l=8.94u        $ 120 fF integrator, crossover 12 to 23 MHz
+XRz      cz     o1     vss  rppd  w=0.5u l=115.38u      $ 60 k: zero near 22 MHz, 58 to 69 degrees of margin
 
 * missing-edge detector: two timers, a NOR and a slow release
 XMtap    tap    ckb    vdd    vdd  sg13_lv_pmos  w=0.5u  l=0.13u as=0.17p    ad=0.17p    ps=1.68u   pd=1.68u           $ ta charges while CK is high

@@ -44,18 +44,18 @@ NEXT_SLACK = 0.95         # the later ones, near the target already
 READ_START = 2.3e-9       # the first reading starts after the ring's first periods
 CODE_SETTLE = 10e-9       # from a code's write to its reading: fine DAC and band plates
 TMAX = 20e-12             # 50 steps a DCO period
-# The window: the duty corrector starts from where it settles without
-# mismatch (div2_start.inc) and settles to the run's own mismatch while the
-# ring runs; the search's last code is written at 55 ns. With --trace, slow's
-# worst sample of CI's run of commit 134fd6d (30 of signoff's seeds) read
-# 21.1 ps from 55 ns, 15.3 from 103 ns and 14.9 to 15.1 from 107 to 183 ns
-# (extracted, the 240 fF integrator, by hand); at typ and fast the same
-# sample stays within 0.3 and 0.9 ps of its later figures from 63 ns, the
-# window's place in the DCO's wander. The window starts at 104 ns and holds
-# 8 output periods. 10 ps steps read quad_err_ps up to 0.4 ps lower than
-# these 20 ps steps (slow, no mismatch and sample 29, the 120 fF
-# integrator), the duties within 0.03 %, at twice the time points.
-SETTLE = 104e-9
+# The window: the duty corrector starts from the operating point, where CK is
+# stopped, and settles with the DCO running; the search's last code is
+# written at 55 ns. With --trace and no mismatch quad_err_ps came within the
+# 0.3 ps that it wanders by later from windows starting at 67 ns at typ,
+# 75 ns at fast and 91 ns at slow; under mismatch the corrector moves further
+# and settles later: slow's worst sample (29 of signoff's seeds) read
+# 15.9 ps from 96 ns and 14.0 to 14.2 ps from 131 to 183 ns, CK's copy's
+# duty 48.95 % and then 49.12 to 49.13 %. The window starts at 132 ns and
+# holds 8 output periods. 10 ps steps read quad_err_ps up to 0.4 ps lower
+# than these 20 ps steps (slow, no mismatch and sample 29), the duties within
+# 0.03 %, at twice the time points.
+SETTLE = 132e-9
 WINDOW = 16e-9
 STOP = SETTLE + WINDOW
 FREQ_TOL_PCT = 0.5        # a run tuned further off does not measure at 500 MHz

@@ -24,15 +24,12 @@ SWING = 0.8
 EDGE = 60e-12
 SOURCE_OHMS = 200
 LOAD_F = 0.5e-12
-# The window: the duty corrector settles from where it settles without
-# mismatch (div2_start.inc) to the run's own mismatch. With the 240 fF
-# integrator (extracted, by hand, 300 ns traced) quad_err_ps from 52 ns is
-# within 0.3 ps of its settled figure at slow (sample 30 of signoff's seeds)
-# and within 0.05 ps at typ and fast; slow and cold settles last, from
-# above: 10.55 ps from 52 ns and 9.92 settled in sample 30, so this window
-# reads it up to about 0.8 ps high.
-STOP = 64e-9
-SETTLE = 48e-9
+# The window: the duty corrector rings after the start, CK's duty by +-0.15 %
+# with a period of about 65 ns at slow; from 48 ns quad_err_ps read 2.1 ps
+# under and 2.2 ps over the settled figure at slow (without mismatch and in
+# signoff's samples 5 and 29, 200 ns runs by hand), from 64 ns within 0.9 ps.
+STOP = 80e-9
+SETTLE = 64e-9
 MAX_STEP = 5e-12         # the model bench's div2 delay run
 BENCH_STEP = 10e-12      # this bench: 100 steps an input period, 0.08 ps of quad_err_ps from 2.5 ps steps
 PHASES = ["i", "q", "ib", "qb"]

@@ -316,7 +316,7 @@ for side in (-1, 1):
     rect("Metal1", side * HEAD - 150, 500, side * HEAD + 150, rmid["dummy0"], "vss")
 
 # MIM capacitors over the resistor stack (Metal5 and TopMetal1 only)
-CC = 12640                      # Cc, 240 fF: integrator, vc on top, cz below
+CC = 8940                       # Cc, 120 fF: integrator, vc on top, cz below
 CD = 5770                       # Cd1, 50 fF: across the filter's pair, ckr on top, ckbr below
 CC_X, CC_Y = -14100, R_BASE + 1600
 CD_X, CD_Y = 7000, R_BASE + 4500

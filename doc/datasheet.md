@@ -406,7 +406,7 @@ run by hand, not in CI (section 6).
 
 | figure | limit | result | source, run |
 |---|---|---|---|
-| failed cases of the logic bench (67 cases, each corner's table) | 0 | 0 | RTL against the plant, bench `logic`, by hand at commit e934f3c |
+| failed cases of the logic bench (73 cases, each corner's table) | 0 | 0 | RTL against the plant, bench `logic`, by hand at commit 3dbf774 (the same lines as at commit aee9e4a) |
 | output bits unknown after reset | 0 | 0 | Icarus, bench `reset`, CI's runs of commits 1ef2c17 and b6aebec; 0 by hand at commit e934f3c, where the bench also fails on a lock drop or a register sweep change |
 | setup slack at 20 ns, slow corner, 5 % derate, ns | >= 0 | 1.206 | routed and extracted, `make flow` by hand at commit 3dbf774, two cores |
 | hold slack, fast corner, 5 % derate, ns | >= 0 | 0.101 | the same run |
