@@ -278,11 +278,9 @@ answers a case yet, the table says so.
      - Each latch's tracks run over that latch alone; the latches at k = 6 (three times the first
        drawing's widths), the CK drivers at 3.6u / 5.2u, the output buffer's first two stages doubled.
      - Bench ``div`` (the specification's quadrature row, 30 samples at every corner on the extracted
-       block) in CI: missed at slow after the third attempt (doc/failures.md, section 7, items 6 and 9),
-       met at every corner since the duty corrector's integrator went to 240 fF (item 10): worst
-       11.62 / 14.99 / 9.86 ps at typ / slow / fast (signoff sim by hand at commit 10d84bb, and CI's
-       run of commit b7fc122); by hand at slow, spacing RMS over 30 samples 5.1 ps with all mismatch,
-       3.4 ps with the output buffers' alone.
+       block) in CI: met at typ and fast, missed at slow (pending, with its worst figure and the attempt
+       count in doc/failures.md, section 7, item 6); by hand at slow, spacing RMS over 30 samples 5.1 ps
+       with all mismatch, 3.4 ps with the output buffers' alone.
    * - N-3
      - The duty corrector's integrator ran to a rail whenever the clock stopped, so for tens of ns after
        a restart CK's duty was 45 to 58 % and the phases 35 to 87 ps off quadrature; the hold bench paired
@@ -295,8 +293,7 @@ answers a case yet, the table says so.
        quadrature over the first 20 ns after each restart.
      - Bench ``div2_hold`` (configuration div2): rows hold_errors and restart_quadrature at every corner,
        restart_quad_ps 3.8 / 10.0 / 3.2 ps at typ / slow / fast on the extracted block (signoff sim, by
-       hand on the main line before its CI run), 4.52 / 10.15 / 2.63 ps with the redrawn hold switch and
-       the 240 fF integrator (signoff sim by hand at commit ee1f867, and CI's run of commit b7fc122); ``tests/test_div2_hold.py`` with a synthetic
+       hand on the main line before its CI run), and CI; ``tests/test_div2_hold.py`` with a synthetic
        divider of 650 ps delay at 1 GHz through both stop orders, which the first pairing failed.
    * - N-4
      - The extracted latch's rise and fall differed threefold, so the phases' duty sat at the row's edge

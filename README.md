@@ -928,7 +928,7 @@ design gain of 48 ppm per LSB, and writes them through the register's drivers at
 write at 55 ns. The first reading is 2 to 4 % off the settled frequency (the band plates start off their
 level at the operating point), so the band picked can be one from the nearest; the two corrections absorb
 it. The duty corrector settles meanwhile, so the search costs no time of its own. The figures are taken over
-104 to 120 ns at 20 ps steps: quad_err_ps at the output buffers (the clock-buffer bench's rounds,
+132 to 148 ns at 20 ps steps: quad_err_ps at the output buffers (the clock-buffer bench's rounds,
 div_check.quadrature_error), quad_ports_ps at div2's ports, duty_min_pct and duty_max_pct of the buffered
 phases, ck_duty_pct at div2's CK copy port (after its two inverters, so about 1 % lower than the clock
 buffer's own CK at slow; no row reads it), f_dco_mhz and f_err_pct over the window, and the search's three
@@ -986,14 +986,12 @@ div2's ports), sample 15 14.77, sample 27 13.84, the rest at most 13.0; the phas
 to 6.6 ps to div2's ports in those samples (DUMAQ design failures, section 7, item 6: the kit draws each
 device instance's length with a 2 nm sigma whatever its width).
 
-That corrector still rang, and the window from 132 ns read its swing: sample 30 at slow read 31.9 ps from
-55 ns, 10.1 from 83 ns, 17.0 from 115 ns, 14.6 from 159 ns and 15.3 from 183 ns (--trace 200, extracted,
-by hand at commit aee9e4a), a period of about 75 ns, and CI's 16.64 ps was near a peak. With the
-integrator at 240 fF (DUMAQ design failures, section 7, item 10) the same sample falls without a swing,
-21.1 ps from 55 ns and 15.3 from 103 ns, and reads 14.9 to 15.1 ps from 107 to 183 ns; at typ and fast it
-stays within 0.3 and 0.9 ps of its later figures from 63 ns (--trace 200, the extracted block with Cc at
-240 fF, by hand). The window now starts at 104 ns, which reads slow's sample up to about 0.3 ps high and
-cuts a run by a fifth.
+That corrector still rings, and the window from 132 ns reads its swing: sample 30 at slow read 31.9 ps
+from 55 ns, 10.1 from 83 ns, 17.0 from 115 ns, 14.6 from 159 ns and 15.3 from 183 ns (--trace 200,
+extracted, by hand at commit aee9e4a), a period of about 75 ns, and CI's 16.64 ps was near a peak. With
+the integrator at 240 fF the same sample fell without a swing and read 14.9 to 15.1 ps from 107 ns on,
+and the quadrature row was met over 30 samples at every corner by hand (11.62 / 14.99 / 9.86 ps), but
+that integrator failed the DCO's drift row and was withdrawn (DUMAQ design failures, section 7, item 10).
 
 The specification's rows are judged here on the extracted div2 (layout/div2.py, doc/div2_layout.md). The
 first drawing missed quadrature (the clock-buffer bench read 8.0 / 10.9 / 5.7 ps at typ / slow / fast
@@ -1092,6 +1090,17 @@ that CI's time is not the sum of the two. div2's output
 follows dumaq's, both exit statuses are printed, and `make check` fails if either run fails. After it,
 pass or fail, `.ci/run` lists the last `minutes = ` line of every bench run's log, or says that a run
 printed none, and then each bench's runs, longest run and sum. Every bench prints its whole minutes last.
+
+CI's run of commit b7fc122 on a clean clone beside ../shared (started 16:14 UTC on 2026-12-25, nothing
+else on the machine; the duty corrector's integrator at 240 fF, the divider bench's window from 104 ns,
+the clock-buffer bench's at 48 to 64 ns, the niced benches at `nice -n 19`) ended dumaq's spec stage in
+56 minutes (3339 s) with FAIL: 49 of 53 items passed, the flow's three pending rows and dco_drift_enable
+at slow (127.6 ppm against 50; DUMAQ design failures, section 7, item 10). The dco bench's nine runs
+ended 4.4 minutes in, the divider bench's 90 were all started by 15.3 minutes, and the loop bench started
+at 15.7 to 16.9 minutes; its corners took 19.7 / 23.1 / 25.7 minutes at slow / typ / fast (against 33 to
+43 under `nice -n 10`), and the clock-buffer bench's 153 short runs ended the stage. Sums of each bench's
+minutes: div 114.3, dco_start 92.8 (31.9 the longest), model 79.8, loop 68.5, ckbuf 62.5, dco 37.3, tdc
+35.0. The faults stage was stopped by hand after the spec stage had failed, so that run has no total.
 
 CI's run of commit 134fd6d on a clean clone beside ../shared (started 11:17 UTC on 2026-12-25, empty HOME,
 the Python packages in build/venv; a whole-loop hop ran on one core beside it for its first 52 minutes and
@@ -1201,15 +1210,15 @@ by 0.02 ps more (sample 1, fast, 1.14 V, 125 C). Over the 30 samples CK's duty w
 to 50.09 / 49.87 to 50.07 / 49.86 to 50.09 / 49.84 to 50.06 % and the phases' duty 49.79 to 50.57 / 49.74
 to 50.70 / 49.75 to 50.35 / 50.07 to 51.21 / 49.40 to 50.13 %, each within 0.02 % of the table's. The
 window stayed 48 to 64 ns then: at slow the duty corrector still rang at 48 ns, and moving the window by 4 ns
-moved quad_err_ps by up to 0.5 ps. It moved to 64 to 80 ns with the redrawn hold switch and is 48 to 64 ns
-again since the integrator's 240 fF (DUMAQ design failures, section 7, items 9 and 10). The other benches keep their steps: dco_start at 25 steps a DCO period
+moved quad_err_ps by up to 0.5 ps. It moved to 64 to 80 ns with the redrawn hold switch (DUMAQ design
+failures, section 7, item 9). The other benches keep their steps: dco_start at 25 steps a DCO period
 read a drift after enable of 184 ppm at typ (11.1 at 50 steps), and divm at 25 steps a clock moved its
 latency by 12 ps.
 
 ### 4.2 Release runs
 
-`signoff run --release -j 4 signoff/div2.toml` at commit 10d84bb (by hand, 2026-12-25, 4 cores) ended
-SIGNOFF PASS: lock, extraction, LVS, DRC, the spec stage's four items in 448 s (its worst figures:
+`signoff run --release -j 4 signoff/div2.toml` at commit 10d84bb (by hand, 2026-12-25, 4 cores, on the
+duty corrector's 240 fF integrator, withdrawn since; not run again on the 120 fF one) ended SIGNOFF PASS: lock, extraction, LVS, DRC, the spec stage's four items in 448 s (its worst figures:
 toggle_fmax 1.4 GHz, hold_errors 0, restart_quadrature 10.15 ps) and the layout fault. The dumaq configuration has not been run with
 `--release`: a release run takes a whole CI run's time, and it allows nothing open, while
 signoff/pending still holds rows of the specification.

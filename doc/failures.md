@@ -862,29 +862,30 @@ These were met on the drawn div2 (layout/div2.py), in DRC, LVS and the extractio
    (hold_errors 0, running 4.2 ps, CK's copy 47.5 to 49.1 % over the first 20 ns after the restarts;
    signoff sim at commit bc0cb14, extracted), inside the project's 15 ps row with less margin.
 
-10. The duty corrector rang. Symptom: with --trace on the divider bench at slow, the worst sample of CI's
-   run of commit 134fd6d (30 of signoff's seeds, 16.64 ps there) read 31.9 ps from 55 ns, 10.1 from
-   83 ns, 17.0 from 115 ns, 14.6 from 159 ns and 15.3 from 183 ns: the figure swung with a period of
-   about 75 ns, and the window from 132 ns sat near a peak. The clock-buffer bench's ideal 1 GHz source
-   showed the same at every corner without mismatch (slow: 2.6 ps from 52 ns, 4.9 from 76 ns, 3.8 from
-   112 ns, 3.96 settled after about 200 ns). Cause: too much loop gain for the phase lag of the averaging
-   filter, whose second section drives the input pair's large gates. On a copy of the extracted netlist at
-   slow without mismatch (300 ns traced, by hand): Rg at 10 k or Rz at 120 k still rang; Rg at 0.5 k
-   settled by about 110 ns; Cc at 180 fF overshot once and settled by about 130 ns; Cc at 240 fF, half
-   the gain, settled within 0.05 ps from 64 ns without overshoot, from 52 ns at typ and 28 ns at fast,
-   and sample 30 at slow from 64 ns. Fix: Cc is 240 fF (a 12.64 um MIM over the resistor stack, the
-   block's size unchanged; DRC, LVS and extraction pass). With the DCO driving (divider bench, sample 30
-   at slow, --trace, the extracted block with Cc at 240 fF) the figure now falls without a swing, 21.1 ps
-   from 55 ns and 15.3 from 103 ns, and stays at 14.9 to 15.1 ps from 107 to 183 ns: the ring itself
-   settles after en, and the corrector follows it. The divider bench's window moved from 132 to 104 ns
-   and the clock-buffer bench's from 64-80 to 48-64 ns (there slow and cold settles last, from above:
-   sample 30 read 10.55 ps from 52 ns and 9.92 settled, so the window reads up to about 0.8 ps high).
-   The hold switch's charge now moves vc half as far: the hold bench read restart_quad_ps 4.52 / 10.15 /
-   2.63 ps at typ / slow / fast (hold_errors 0; signoff sim by hand at commit ee1f867, extracted),
-   against 6.34 / 12.62 / 3.01 in CI's run of commit 134fd6d. Over 30 samples the divider bench then
-   read quad_err_ps worst 11.62 / 14.99 / 9.86 ps at typ / slow / fast (samples 15, 30 and 30; the
-   phases' duty 49.32 to 50.53 %; signoff sim by hand at commit 10d84bb), so the quadrature row is met,
-   at slow with 0.01 ps to spare.
+10. The duty corrector rings, and doubling its integrator broke the DCO's drift row. Symptom: with --trace
+   on the divider bench at slow, the worst sample of CI's run of commit 134fd6d (30 of signoff's seeds,
+   16.64 ps there) read 31.9 ps from 55 ns, 10.1 from 83 ns, 17.0 from 115 ns, 14.6 from 159 ns and
+   15.3 from 183 ns: the figure swings with a period of about 75 ns, and the window from 132 ns sits
+   near a peak. The clock-buffer bench's ideal 1 GHz source shows the same at every corner without
+   mismatch (slow: 2.6 ps from 52 ns, 4.9 from 76 ns, 3.8 from 112 ns, 3.96 settled after about
+   200 ns). On a copy of the extracted netlist at slow without mismatch (300 ns traced, by hand): Rg at
+   10 k or Rz at 120 k still rang; Rg at 0.5 k settled by about 110 ns; Cc at 180 fF overshot once and
+   settled by about 130 ns; Cc at 240 fF, half the gain, settled within 0.05 ps from 64 ns without
+   overshoot, from 52 ns at typ and 28 ns at fast. So the loop has too much gain for the phase lag of
+   the averaging filter, whose second section drives the input pair's large gates.
+   Tried: Cc at 240 fF (a 12.64 um MIM over the resistor stack; DRC, LVS and extraction passed; the
+   corrector's start table and the plant tables made again), the divider bench's window from 104 ns and
+   the clock-buffer bench's at 48 to 64 ns. By hand at commit 10d84bb the divider bench read worst of 30
+   11.62 / 14.99 / 9.86 ps at typ / slow / fast (the quadrature row met, at slow by 0.01 ps), the hold
+   bench restart_quad_ps 4.52 / 10.15 / 2.63 ps, and div2's release run passed. CI's run of commit
+   b7fc122 (spec stage 56 minutes) then failed the project's row dco_drift_enable at slow: 127.6 ppm
+   against 50 (7.7 before), the DCO -5412 ppm off its late frequency 100 ns after en and -127.6 ppm at
+   200 ns, within 6 ppm from 300 ns; the drift after a band step, with the ring already running, read
+   9.1 ppm. Not traced: the ring's load is the clock buffer, whose corrector at half the gain settles
+   about twice as slowly once the ring starts, which would hold the ring's load moving for longer. Cc went back to
+   120 fF with its windows, start table and plant tables (commit 04bcd6d). Next: add phase margin at the
+   present gain instead of cutting the gain (the filter's second section, Rg at 0.5 k above), judged on
+   dco_start at slow before the divider's benches.
 
 ## 8. The logic's flow
 

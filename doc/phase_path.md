@@ -100,8 +100,7 @@ loop, not a trim).
   23 MHz, 58 to 69 degrees of margin); vc moves an extra pull-up and pull-down on the mid stage, 48 to 54 %
   of CK duty over its range. 13 MOSFETs, two rppd resistors and two MIM capacitors. From a stopped clock it
   settles in about 120 ns; until then CK's duty is up to about 56 %, inside the start-up sequence's
-  settling time. (On the drawn block Cc is 240 fF: at 120 fF the loop rang; DUMAQ design failures,
-  section 7, item 10.)
+  settling time.
 - Clock-buffer bench: the corrector's integrator and filter nodes start at their typical operating point
   (an initial condition in benches/decks/ckbuf.sp), the run is 64 ns and the figures are taken over its
   last 16 ns (48 ns of settling: from the preset, CK's duty is within 0.05 % of its final value by 40 ns
