@@ -52,7 +52,7 @@ figures and the extracted block's side by side. The run column names the bench t
 | lowest output frequency, MHz (-40 / 27 / 125 C) | <= 250 | 159 / 158 / 163 | 108 / 108 / 113 | 230 / 226 / 230 | schematic, bench `dco`, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
 | highest output frequency, MHz (-40 / 27 / 125 C) | >= 500 | 978 / 972 / 985 | 674 / 672 / 693 | 1392 / 1373 / 1361 | schematic, bench `dco`, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
 | least band overlap, % (-40 / 27 / 125 C) | >= 10 | 64 / 62 / 58 | 39 / 37 / 29 | 78 / 77 / 72 | schematic, bench `dco`, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
-| DCO drift from 200 ns to 2 us after enable / after a one-band step, ppm | <= 50 | 11.1 / 10.7 | 7.7 / 7.2 | 11.0 / 10.8 | schematic, bench `dco_start`, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
+| DCO drift from 200 ns to 2 us after enable / after a one-band step, ppm | <= 50 | 12.9 / 13.0 | 9.3 / 9.3 | 1.8 / 31.6 | schematic, bench `dco_start`, CI's run of commit 04bcd6d (clean clone, this machine); 11.1 / 10.7, 7.7 / 7.2 and 11.0 / 10.8 in CI's runs of commits 1ef2c17 and b6aebec (the fast band-step figure's rise not traced); 127.6 ppm after enable at slow with the 240 fF integrator (DUMAQ design failures, section 7, item 10) |
 | lock from power-up, phase start, us (release at 0.20 us) | <= 2 | 1.04 | 0.92 | 1.10 | behavioural settling run of the split, bench `loop`, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
 | lock from power-up, phase start, us | <= 2 | 1.061 | 1.08 | 1.040 | whole transistor loop, `make loop-all`, doc/loop_runs.md: slow on the regenerative TDC, typ and fast on the earlier TDC, all on the earlier DCO with the mid-tread read; not rerun since |
 | lock from power-up, phase start, us, extracted div2 | <= 2 | 1.081 (frequency start 1.241) | | | whole transistor loop with div2 extracted, `make loop CORNER=typ` started on commit 48f99a4 (2026-12-25, doc/loop_runs.md, doc/lock_typ.png); in lock 3.6 ppm, spur -77.4 dBc, power 7.27 mW, 983 MOSFETs, 106 minutes of a core beside CI and other runs |
@@ -1070,7 +1070,8 @@ The tests and sign-off, as continuous integration runs them (`make test` alone r
 
     make check
 
-It runs both sign-off configurations side by side (section 4.1).
+It runs both sign-off configurations side by side (section 4.1); on this machine's 8 cores it took 67
+minutes at commit 04bcd6d.
 
 `make dco CORNER=slow`, `make div-check`, `make divm-check`, `make tdc-check`, `make iref-check`, `make dco-noise`,
 `make dco-start`, `make dco-linearity`, `make supply` and `make model` run single benches at one corner.
@@ -1090,6 +1091,23 @@ that CI's time is not the sum of the two. div2's output
 follows dumaq's, both exit statuses are printed, and `make check` fails if either run fails. After it,
 pass or fail, `.ci/run` lists the last `minutes = ` line of every bench run's log, or says that a run
 printed none, and then each bench's runs, longest run and sum. Every bench prints its whole minutes last.
+
+CI's run of commit 04bcd6d on a clean clone beside ../shared (started 17:17 UTC on 2026-12-25, empty HOME,
+the Python packages in build/venv, nothing else on the machine) took 67 minutes and exited 0: dumaq SIGNOFF
+OPEN (spec stage 58.2 minutes, 3491 s, 49 of 53 items passed, the four that failed all in signoff/pending:
+quadrature at slow, 16.645 ps in sample 30, and the flow's three rows; faults stage 3 of 3 in 517 s) and
+div2 SIGNOFF PASS (its spec stage 991 s, two runs at a time beside dumaq). It differs from commit 134fd6d's
+105-minute run in its scheduling alone: every bench but the loop under `nice -n 19` instead of 10, div2's
+benches two at a time, and nothing beside it. The dco bench's nine runs ended 4.5 minutes in, the divider
+bench's 90 runs were all started by 18 minutes, and the loop bench started at 18.2 minutes; its corners
+took 19.6 / 22.6 / 25.4 minutes at slow / typ / fast (33 to 43 in the run of commit 134fd6d); dco_start's
+three runs, started beside the loop, took 27 to 30 minutes each, and the clock-buffer bench's 153 runs
+filled the cores at the end. Each bench's runs, longest and sum of minutes:
+div 90, 6.04, 139.0; dco_start 3, 29.7, 86.0; model 3, 26.2, 78.3; ckbuf 153, 0.64, 75.3; loop 3, 25.4,
+67.6; dco 9, 4.5, 36.5; tdc 4, 9.7, 30.9; div2_hold 3, 7.2, 20.5; div2 3, 4.7, 8.6; logic 3.8; divm 3.1;
+under the faults, the model bench 3, 8.5, 25.3 and the tdc bench 3, 5.2, 15.0. Every figure of the
+divider's, clock-buffer and hold benches equals that of the run of commit 134fd6d (the same circuits and
+seeds).
 
 CI's run of commit b7fc122 on a clean clone beside ../shared (started 16:14 UTC on 2026-12-25, nothing
 else on the machine; the duty corrector's integrator at 240 fF, the divider bench's window from 104 ns,

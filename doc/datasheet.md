@@ -347,9 +347,8 @@ passes it (section 6).
 
 ### 4.4 Quadrature phases
 
-The divider's rows are being measured again on the drawing whose duty corrector has its redrawn hold
-switch (commit c6d694a, started at its settled point since commit bc0cb14). The table gives the figures
-of CI's run of the commit named in its last column. The divider bench tunes the schematic DCO to 1 GHz
+The table gives the figures of CI's run of the commit named in its last column, on the drawing whose
+duty corrector has its redrawn hold switch; CI's run of commit 04bcd6d read every one of them again. The divider bench tunes the schematic DCO to 1 GHz
 inside each run and drives the extracted div2, each phase an output buffer into 0.5 pF. The clock-buffer
 bench drives the extracted div2 from a 1 GHz pulse of 0.8 V swing through 200 ohm. Both run 30 fixed-seed
 mismatch samples a corner, untrimmed, and a row with samples gives the worst of them.
