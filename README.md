@@ -60,7 +60,7 @@ figures and the extracted block's side by side. The run column names the bench t
 | lock from a 2 % frequency error, us | | 1.12 | 1.10 | 1.38 | behavioural settling run of the split, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) |
 | locked frequency error, ppm | <= 100 | 0.50 | 5.67 | 0.08 | split's settling run, 200 REF cycles after lock, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures). Ten REF cycles on transistors give 486 / 67 / 192 ppm (ferr_ten_ppm; one tap over that window is 272 / 415 / 189 ppm), split, by hand on a work branch before its merge (commit 90f6b16, corners one after another, one core each), schematic |
 | reference spur at 500 MHz, dBc | <= -35 | -95.7 | -57.2 | -80.4 | ten REF cycles on transistors in lock, split, by hand on a work branch before its merge (commit 90f6b16, corners one after another, one core each), schematic; the sideband at f_REF/2 -81.1 / -65.8 / -71.1 (no row); -62.4 / -57.8 / -73.5 in CI's runs of commits 1ef2c17 and b6aebec, whose window began six REF cycles after a wide-gear start |
-| power at 500 MHz, four outputs on 0.5 pF, mW | <= 20 | 6.55 | 5.44 | 8.13 | ten REF cycles on transistors in lock, split, by hand on a work branch before its merge (commit 90f6b16, corners one after another, one core each), schematic (analog supply; the row is judged at typ). The logic adds 5.35 mW at typ (the flow's vectorless estimate, by hand at commit 3dbf774, section 3.5): 12.6 mW with the whole loop's 7.27 at typ with div2 extracted |
+| power at 500 MHz, four outputs on 0.5 pF, mW | <= 20 | 6.55 | 5.44 | 8.13 | ten REF cycles on transistors in lock, split, by hand on a work branch before its merge (commit 90f6b16, corners one after another, one core each), schematic (analog supply; the row is judged at typ). The logic adds 5.35 mW at typ (the flow's vectorless estimate on the routed logic, by hand at commit 3dbf774, section 3.5): 12.6 mW with the whole transistor loop's 7.27 at typ (div2 extracted, the rest schematic, `make loop` started on commit 48f99a4) |
 | FB periods not 2 M DCO periods; corrections of the wrong sign | 0 | 0; 0 | 0; 0 | 0; 0 | split, by hand on a work branch before its merge (commit 90f6b16, corners one after another, one core each), schematic; the correction after REF ten taps earlier +86 / +178 / +43 LSB |
 | CK duty at the divider, 1 GHz input, % | 50 +- 1 (budget) | 49.96 (49.84 to 50.04) | 49.91 (49.80 to 50.02) | 49.97 (49.86 to 50.05) | schematic as first sized (latches at k = 2, CK drivers 2.4u / 3.5u), bench `ckbuf` (10 ps steps) without mismatch and with 30 samples in brackets, `signoff sim signoff/dumaq.toml ckbuf --corner typ,slow,fast`, by hand on a work branch, with the duty corrector and its hold; at the crossings 49.85 to 50.03 (slow, 1.14 V, -40 C) and 49.83 to 50.10 (fast, 1.14 V, 125 C) |
 | CK duty at the divider, 1 GHz input, %, extracted div2 | 50 +- 1 (budget) | 50.00 (49.90 to 50.10) | 49.88 (49.62 to 50.05) | 49.98 (49.89 to 50.07) | extracted div2 with the redrawn hold switch (third drawing), bench `ckbuf` without mismatch and with 30 samples in brackets, window 64 to 80 ns, CI's run of commit 134fd6d (clean clone, this machine); at slow, 1.14 V, -40 C 49.69 to 50.35 and at fast, 1.14 V, 125 C 49.82 to 50.09; the clock-buffer bench's quadrature 9.30 / 10.40 / 6.86 ps worst of 30 at typ / slow / fast and 13.10 / 8.44 at the two crossings, its phases' duty 49.58 to 51.29 % over all five (the second drawing read 18.4 at slow and 20.0 at slow, 1.14 V, -40 C in CI's run of commit 2deba5b, on the corrector's ringing) |

@@ -340,8 +340,9 @@ The locked frequency equals M x f_REF on average, because the loop locks the pha
 its reading is limited by the TDC's resolution. Ten REF cycles on transistors read 486 / 67 / 192 ppm,
 where one tap over that window is 272 / 415 / 189 ppm (split, by hand at commit 90f6b16, schematic). The
 power figure is the analog supply's. The logic adds 5.35 mW at typ (the flow's vectorless estimate
-with every net but the clock toggling in 0.1 of the cycles, by hand at commit 3dbf774), so the whole
-loop's 7.27 mW with div2 extracted becomes 12.6 mW, inside the 20 mW row. The model-agreement row can tell the
+of the routed logic with every net but the clock toggling in 0.1 of the cycles, by hand at commit
+3dbf774), so the whole transistor loop's 7.27 mW at typ (div2 extracted, the rest schematic, `make loop`
+started on commit 48f99a4) becomes 12.6 mW, inside the 20 mW row. The model-agreement row can tell the
 measured DCO gain from twice or half of it, but a DCO gain 0.7 times the model's reads 11.0 to 18.2 % and
 passes it (section 6).
 
