@@ -40,7 +40,11 @@ over 1 us gates, each run reading back the band it locked in and the NORM
 and gains it stored; then bandwidth and peaking at the DCO's local gain over
 every fine code the loop may hold in lock, at each of those bands with that
 NORM and those gains and the loop's delay from the measured lock point and
-dividers (model/loop.py). REF's jitter, 1 ps rms an edge, is an assumption
+dividers (model/loop.py). The nine-code curves average the lower sub-DAC's
+carries in, so the narrow gear is judged again at the gain measured inside
+32-code segments of the bands that M = 10 and M = 5 lock in (benches/dco_segment.py,
+at both ends of the fine range, its middle and the segment of M = 10's lock), with each
+lock state's NORM and gains. REF's jitter, 1 ps rms an edge, is an assumption
 of the system, not a simulation.
 Prints name = value lines, core minutes for each kind of run, and the
 bench's minutes last.
@@ -60,7 +64,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tb" / "logic"))   # the simulator's Python path is this process's
 
-from benches import dco, div_check, loop, measure, plant_timing, spicerun  # noqa: E402
+from benches import dco, dco_segment, div_check, loop, measure, plant_timing, spicerun  # noqa: E402
 from model import loop as zloop  # noqa: E402
 from model import plant  # noqa: E402
 
@@ -209,6 +213,67 @@ def table_json(table, corner, survey, timing):
             "measured_mid_bands": sorted(survey.mid), "measured_curve_bands": sorted(survey.curves),
             "tau_s": table.tau, "timing": timing, "f_fine0_hz": table.f0.tolist(),
             "f_fine1024_hz": table.f_mid.tolist(), "f_fine2047_hz": table.f_max.tolist()}
+
+
+# ------------------------------------------------------------------------------
+# DCO gain inside segments of the lower sub-DAC
+# ------------------------------------------------------------------------------
+SEGMENT_M = (10, 5)              # the calibration's band, and the band with the largest gain
+
+
+class Segments:
+    """Runs of benches/dco_segment.py in the queue, each (band, segment) once."""
+
+    def __init__(self, queue, survey, folder, vdd):
+        self.queue = queue
+        self.survey = survey
+        self.folder = Path(folder)
+        self.vdd = vdd
+        self.jobs = {}
+
+    def want(self, band, bases):
+        for base in bases:
+            if (band, base) in self.jobs:
+                continue
+            if band in self.survey.curves:
+                expected = float(np.interp(base + dco_segment.MIDDLE, FINE_CURVE, self.survey.curves[band]))
+            else:
+                expected = self.survey.mid[band]
+            self.jobs[(band, base)] = self.queue.submit(
+                "segment", dco_segment.run, self.folder / f"b{band:02d}_f{base:04d}", band, base, expected,
+                self.vdd)
+
+    def results(self, band):
+        return [self.jobs[key].result() for key in sorted(self.jobs) if key[0] == band]
+
+
+def segment_bandwidth(states, segments, curves, tau, delta):
+    """The narrow gear at each segment's gain, for every lock state at SEGMENT_M; per state and worst.
+
+    curves: {band: (codes, Hz)}; each segment's slope is also given against its
+    band's mean slope (F(2047) - F(0)) / 2047, what the gain calibration measures.
+    """
+    rows = []
+    for s in states:
+        if s["m"] not in SEGMENT_M:
+            continue
+        found = segments.results(s["band"])
+        if not found:
+            raise ModelError(f"no segment measured at band {s['band']} (M = {s['m']})")
+        codes, freqs = curves[s["band"]]
+        mean_slope = (freqs[-1] - freqs[0]) / (codes[-1] - codes[0])
+        gains = np.array([r["gain"] for r in found])
+        ratios = np.array([r["gain"] * r["f_hz"] / mean_slope for r in found])
+        g1, k1 = zloop.loop_gains(zloop.gear_gains(s["gains"]), 1.0, s["norm"], tau)
+        bw, peak, stable = zloop.scaled_figures(g1, k1, gains, delta)
+        if np.any(gains <= 0):
+            bw = np.where(gains > 0, bw, 0.0)
+        rows.append(dict(m=s["m"], band=s["band"], norm=s["norm"], gains=zloop.gear_gains(s["gains"]),
+                         places=[r["base"] for r in found], kdco=gains, ratios=ratios, bw=bw, peak=peak,
+                         stable=bool(stable.all())))
+    if not rows:
+        raise ModelError(f"no lock state at M = {' or '.join(map(str, SEGMENT_M))}")
+    return rows
 
 
 # ------------------------------------------------------------------------------
@@ -460,12 +525,19 @@ def bench(emit, queue):
         raise ModelError("the noiseless cold start at M = 10 never stood on measured codes")
     first = first_box["entry"]
     first_gains = stored_gains(first, "the noiseless cold start at M = 10")
+    segments = Segments(queue, survey, folder / "segment", vdd)
+    lock_segment = first["fine"] // dco_segment.SEGMENT * dco_segment.SEGMENT
+    segments.want(first["band"], sorted(set(dco_segment.PLACES) | {lock_segment}))
     emit(f"noise_band = {first['band']}")
     emit(f"noise_fine = {first['fine']}")
     emit(f"minutes_code = {(time.time() - start) / 60:.2f}")
     # while the noise is simulated: the noisy runs at a guess of it, for the bands they will use
-    until_measured(queue, survey, tau, timing, corner, folder, "guess", GUESS_NOISE, START_CASES + HOP_CASES,
-                   emit, groups=JOBS, stop=noise_job["job"].done)
+    guess, _ = until_measured(queue, survey, tau, timing, corner, folder, "guess", GUESS_NOISE,
+                              START_CASES + HOP_CASES, emit, groups=JOBS, stop=noise_job["job"].done)
+    # M = 5's band as the guess found it, measured early; the runs below may add others
+    for e in guess or []:
+        if e["kind"] == "start" and e["m"] in SEGMENT_M and e.get("band") in survey.mid:
+            segments.want(e["band"], dco_segment.PLACES)
 
     d2 = div2_job.result()
     dm = divm_job.result()
@@ -602,7 +674,41 @@ def bench(emit, queue):
             emit(f"# {key.replace('_', ' ')}: M = {w['m']}, band {w['band']}, fine {w['fine']}, NORM {w['norm']}, "
                  f"narrow gains {w['gains']['gain_p']}/{w['gains']['gain_i']}")
     emit(f"minutes_bandwidth = {(time.time() - t0) / 60:.2f}")
-    for kind in ("dco", "blocks", "noise", "logic"):
+
+    # the narrow gear again at the gain inside segments of the lower sub-DAC
+    t0 = time.time()
+    for s in states:
+        if s["m"] in SEGMENT_M:
+            segments.want(s["band"], dco_segment.PLACES)
+    for band in sorted({s["band"] for s in states if s["m"] in SEGMENT_M}):
+        for r in segments.results(band):
+            emit(f"# segment: {dco_segment.describe(r)}")
+    if missing:
+        emit("# segment bandwidth not judged: not every M held lock")
+    else:
+        rows = segment_bandwidth(states, segments, {b: (FINE_CURVE, f) for b, f in survey.curves.items()},
+                                 tau, delta)
+        for r in rows:
+            emit(f"# M = {r['m']}, band {r['band']}, NORM {r['norm']}, narrow gains {r['gains']['gain_p']}/"
+                 f"{r['gains']['gain_i']}: segments at fine " + ", ".join(map(str, r["places"]))
+                 + ": gain " + " ".join(f"{g * 1e6:.1f}" for g in r["kdco"]) + " ppm/LSB, "
+                 + "against the band's mean slope " + " ".join(f"{x:.3f}" for x in r["ratios"])
+                 + ", bandwidth " + " ".join(f"{b / 1e6:.3f}" for b in r["bw"]) + " MHz, peaking "
+                 + " ".join(f"{p:.2f}" for p in r["peak"]) + " dB")
+        bw = np.concatenate([r["bw"] for r in rows])
+        peak = np.concatenate([r["peak"] for r in rows])
+        ratios = np.concatenate([r["ratios"] for r in rows])
+        emit(f"segment_slope_ratio_min = {ratios.min():.3f}")
+        emit(f"segment_slope_ratio_max = {ratios.max():.3f}")
+        if all(r["stable"] for r in rows):
+            emit(f"bw_segment_min_mhz = {bw.min() / 1e6:.3f}")
+            emit(f"bw_segment_max_mhz = {bw.max() / 1e6:.3f}")
+            emit(f"peaking_segment_db = {peak.max():.2f}")
+        else:
+            emit("# bw_segment_min_mhz, bw_segment_max_mhz and peaking_segment_db unprinted: the loop is "
+                 "unstable at a segment's gain")
+    emit(f"minutes_segment = {(time.time() - t0) / 60:.2f}")
+    for kind in ("dco", "blocks", "noise", "logic", "segment"):
         emit(f"core_minutes_{kind} = {queue.core_minutes(kind):.2f}")
     emit(f"minutes = {(time.time() - start) / 60:.2f}")
 
