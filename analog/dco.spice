@@ -53,20 +53,24 @@ XMno    ngate   enb     vss     vss  sg13_lv_nmos w=1u     l=0.13u  as=0.29p    
 * ---- fine DAC bias
 * The units mirror nloc, whose diode carries a fixed share of pgate's own
 * current, so each LSB is a fixed share of the ring current at every code:
-* the DCO's gain per LSB relative to f holds across the fine range (a unit
-* current fixed by the reference fell by a third from code 0 to 2047). The
+* inside a band the DCO's gain per LSB relative to f stays within 3 % from
+* fine 32 to 1984, taken inside a 32-code segment (a unit current fixed by
+* the reference fell by a third from code 0 to 2047). The
 * loop this closes has a gain of about 0.23 at full code. The units' switching
 * never reaches the reference's own loop. pdump takes the steered-off current
 * at about the pgate level, so a unit's drain barely moves when it is
-* steered. plow holds one upper unit, so lower steps follow upper ones. A
-* half-width shorted dummy on the opposite phase beside each pgate switch
-* takes back the charge the switch's gate puts on pgate.
+* steered. plow carries eight upper units through a copy of f8's unit, and
+* the lower units and their diode share one finger, so a lower step follows
+* the wide units that set the mean LSB at every corner (a narrow unit's
+* share moves by a fifth between slow and fast). A half-width shorted dummy
+* on the opposite phase beside each pgate switch takes back the charge the
+* switch's gate puts on pgate.
 XMlc    nloc    pgate   vdd     vdd  sg13_lv_pmos w=1.8u    l=0.52u  as=0.522p    ad=0.522p    ps=4.18u   pd=4.18u    $ 0.15 of pgate's diode current
 XMln    nloc    nloc    vss     vss  sg13_lv_nmos w=8u      l=2u     as=2.32p     ad=2.32p     ps=16.58u  pd=16.58u   $ the units' diode
 XMst    pdump   nloc    vss     vss  sg13_lv_nmos w=2.99u   l=2u     as=0.8671p   ad=0.8671p   ps=6.56u   pd=6.56u   m=3  $ standing current, keeps pdump biased at full code
 XMpd    pdump   pdump   vdd     vdd  sg13_lv_pmos w=2u      l=0.52u  as=0.58p     ad=0.58p     ps=4.58u   pd=4.58u    $ near pgate at mid code
-XMlo    plow    nloc    vss     vss  sg13_lv_nmos w=0.28u   l=2u     as=0.0812p   ad=0.0812p   ps=1.14u   pd=1.14u    $ one upper unit
-XMpl    plow    plow    vdd     vdd  sg13_lv_pmos w=2.4u    l=2u     as=0.696p    ad=0.696p    ps=5.38u   pd=5.38u   m=6  $ 48 lower LSB units: the units' higher drain voltage adds a third
+XMlo    plow    nloc    vss     vss  sg13_lv_nmos w=2.24u   l=2u     as=0.6496p   ad=0.6496p   ps=5.06u   pd=5.06u    $ eight upper units, f8's device
+XMpl    plow    plow    vdd     vdd  sg13_lv_pmos w=0.6u    l=2u     as=0.174p    ad=0.174p    ps=1.78u   pd=1.78u   m=148  $ 296 LSB for 256: the units' drains sit 0.45 V lower and carry 1.15 times as much
 XCpl    vdd     plow    cap_cmim w=10u     l=10u  $ holds plow against the steering kicks
 XMplo   plow    enb     vss     vss  sg13_lv_nmos w=0.5u    l=0.13u  as=0.145p    ad=0.145p    ps=1.58u   pd=1.58u    $ plow low while en is low: it settles from below, at the diode's own current
 
@@ -74,9 +78,9 @@ XMplo   plow    enb     vss     vss  sg13_lv_nmos w=0.5u    l=0.13u  as=0.145p  
 * Binary NMOS units steered between pgate (bit high) and pdump. Each unit
 * always conducts, so no node swings when a bit changes. The full scale
 * is about a quarter of the fine-0 current, and the lightly starved ring
-* turns that into a span near 10 %. The narrow low bits carry less than
-* their width says, so the code is monotonic with a wider step at the top
-* bit's carry.
+* turns that into a span near 10 %. f5 and f6 are single narrow units,
+* whose share of the mean LSB moves with the corner, so the carry into f10
+* steps by +2, +3 and -12 LSB at typ, slow and fast.
 XMfu5   fu5     nloc    vss     vss  sg13_lv_nmos w=0.28u   l=2u     as=0.0812p   ad=0.0812p   ps=1.14u   pd=1.14u  
 XMfs5   pgate   f5      fu5     vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u  
 XMfd5   pdump   fi5     fu5     vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u  
@@ -93,11 +97,11 @@ XMfu8   fu8     nloc    vss     vss  sg13_lv_nmos w=2.24u   l=2u     as=0.6496p 
 XMfs8   pgate   f8      fu8     vss  sg13_lv_nmos w=0.6u    l=0.13u  as=0.174p    ad=0.174p    ps=1.78u   pd=1.78u  
 XMfd8   pdump   fi8     fu8     vss  sg13_lv_nmos w=0.6u    l=0.13u  as=0.174p    ad=0.174p    ps=1.78u   pd=1.78u  
 XMfx8   pgate   fi8     pgate   vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u    $ cancels the switch's charge on pgate
-XMfu9   fu9     nloc    vss     vss  sg13_lv_nmos w=2.19u   l=2u     as=0.6351p   ad=0.6351p   ps=4.96u   pd=4.96u   m=2  $ trimmed to the narrow lower bits' real sum
+XMfu9   fu9     nloc    vss     vss  sg13_lv_nmos w=2.19u   l=2u     as=0.6351p   ad=0.6351p   ps=4.96u   pd=4.96u   m=2  $ trimmed to the bits below it at typ
 XMfs9   pgate   f9      fu9     vss  sg13_lv_nmos w=1.2u    l=0.13u  as=0.348p    ad=0.348p    ps=2.98u   pd=2.98u  
 XMfd9   pdump   fi9     fu9     vss  sg13_lv_nmos w=1.2u    l=0.13u  as=0.348p    ad=0.348p    ps=2.98u   pd=2.98u  
 XMfx9   pgate   fi9     pgate   vss  sg13_lv_nmos w=0.6u    l=0.13u  as=0.174p    ad=0.174p    ps=1.78u   pd=1.78u    $ cancels the switch's charge on pgate
-XMfu10  fu10    nloc    vss     vss  sg13_lv_nmos w=2.85u   l=2u     as=0.8265p   ad=0.8265p   ps=6.28u   pd=6.28u   m=3  $ trimmed to the narrow lower bits' real sum
+XMfu10  fu10    nloc    vss     vss  sg13_lv_nmos w=2.85u   l=2u     as=0.8265p   ad=0.8265p   ps=6.28u   pd=6.28u   m=3  $ trimmed to the bits below it at typ
 XMfs10  pgate   f10     fu10    vss  sg13_lv_nmos w=1.2u    l=0.13u  as=0.348p    ad=0.348p    ps=2.98u   pd=2.98u  
 XMfd10  pdump   fi10    fu10    vss  sg13_lv_nmos w=1.2u    l=0.13u  as=0.348p    ad=0.348p    ps=2.98u   pd=2.98u  
 XMfx10  pgate   fi10    pgate   vss  sg13_lv_nmos w=0.6u    l=0.13u  as=0.174p    ad=0.174p    ps=1.78u   pd=1.78u    $ cancels the switch's charge on pgate
@@ -106,7 +110,7 @@ XMfx10  pgate   fi10    pgate   vss  sg13_lv_nmos w=0.6u    l=0.13u  as=0.174p  
 * Binary PMOS units push into pgate while their bit is low and into pdump
 * while it is high, so a high bit adds ring current. They act at once on
 * pgate, with no mirror of their own between.
-XMfl0   fl0     plow    vdd     vdd  sg13_lv_pmos w=0.3u    l=2u     as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u  
+XMfl0   fl0     plow    vdd     vdd  sg13_lv_pmos w=0.6u    l=4u     as=0.174p    ad=0.174p    ps=1.78u   pd=1.78u    $ half of f1's finger by length
 XMft0   fl0     fi0     pgate   vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u  
 XMfe0   fl0     f0      pdump   vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u  
 XMfx0   pgate   f0      pgate   vss  sg13_lv_nmos w=0.15u   l=0.13u  as=0.0435p   ad=0.0435p   ps=0.88u   pd=0.88u    $ cancels the switch's charge on pgate
@@ -114,15 +118,15 @@ XMfl1   fl1     plow    vdd     vdd  sg13_lv_pmos w=0.6u    l=2u     as=0.174p  
 XMft1   fl1     fi1     pgate   vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u  
 XMfe1   fl1     f1      pdump   vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u  
 XMfx1   pgate   f1      pgate   vss  sg13_lv_nmos w=0.15u   l=0.13u  as=0.0435p   ad=0.0435p   ps=0.88u   pd=0.88u    $ cancels the switch's charge on pgate
-XMfl2   fl2     plow    vdd     vdd  sg13_lv_pmos w=1.2u    l=2u     as=0.348p    ad=0.348p    ps=2.98u   pd=2.98u  
+XMfl2   fl2     plow    vdd     vdd  sg13_lv_pmos w=0.6u    l=2u     as=0.174p    ad=0.174p    ps=1.78u   pd=1.78u   m=2
 XMft2   fl2     fi2     pgate   vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u  
 XMfe2   fl2     f2      pdump   vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u  
 XMfx2   pgate   f2      pgate   vss  sg13_lv_nmos w=0.15u   l=0.13u  as=0.0435p   ad=0.0435p   ps=0.88u   pd=0.88u    $ cancels the switch's charge on pgate
-XMfl3   fl3     plow    vdd     vdd  sg13_lv_pmos w=2.4u    l=2u     as=0.696p    ad=0.696p    ps=5.38u   pd=5.38u  
+XMfl3   fl3     plow    vdd     vdd  sg13_lv_pmos w=0.6u    l=2u     as=0.174p    ad=0.174p    ps=1.78u   pd=1.78u   m=4
 XMft3   fl3     fi3     pgate   vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u  
 XMfe3   fl3     f3      pdump   vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u  
 XMfx3   pgate   f3      pgate   vss  sg13_lv_nmos w=0.15u   l=0.13u  as=0.0435p   ad=0.0435p   ps=0.88u   pd=0.88u    $ cancels the switch's charge on pgate
-XMfl4   fl4     plow    vdd     vdd  sg13_lv_pmos w=2.4u    l=2u     as=0.696p    ad=0.696p    ps=5.38u   pd=5.38u   m=2
+XMfl4   fl4     plow    vdd     vdd  sg13_lv_pmos w=0.6u    l=2u     as=0.174p    ad=0.174p    ps=1.78u   pd=1.78u   m=8
 XMft4   fl4     fi4     pgate   vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u  
 XMfe4   fl4     f4      pdump   vss  sg13_lv_nmos w=0.3u    l=0.13u  as=0.087p    ad=0.087p    ps=1.18u   pd=1.18u  
 XMfx4   pgate   f4      pgate   vss  sg13_lv_nmos w=0.15u   l=0.13u  as=0.0435p   ad=0.0435p   ps=0.88u   pd=0.88u    $ cancels the switch's charge on pgate
