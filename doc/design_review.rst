@@ -6,6 +6,7 @@ R-7), a second reading of the plan and the specification four cases (S-1 to S-4)
 the logic's sequences after the first loop five faults (L-1 to L-5), a fourth reading of the blocks,
 the model and the logic after the model eight faults between the parts (M-1 to M-8), and a fifth
 reading of the drawn divider, the model's comparison and the logic's last gaps eight more (N-1 to N-8).
+F-1 is a fault in the loop's gain found after design by the model bench.
 Each fault was worked through the
 design as it stands. The table gives the failing case, its severity, the fix, and the test or run that
 answers it. A case of the logic bench is named as ``logic:NAME`` (``tb/logic/test_logic.py``, bench
@@ -367,3 +368,9 @@ answers a case yet, the table says so.
        ``logic`` with boundary_read_in_lock, phase_step_across_gear_shift and fb_just_before_ref reading
        the plant's lock point (3 failed as they stood); bench ``model`` at typ inside signoff on commit
        24fc689: relock_us 2.980 (LOCK 2.600), startup_us 8.480, jitter_ps 8.873.
+   * - F-1
+     - Inside a 32-code segment the DCO's gain was 0.67 to 0.85 of the calibrated mean: 1.20 MHz at slow,
+       M = 10.
+     - high
+     - The lower sub-DAC mirrors a wide upper unit through fingers matched to its diode.
+     - Bench ``model``: bandwidth_segment_low, bandwidth_segment_high, peaking_segment.

@@ -29,7 +29,7 @@ The blocks are hand-written SPICE subcircuits on `sg13_lv_nmos` and `sg13_lv_pmo
 | block | file | MOSFETs | what it is |
 |---|---|---|---|
 | iref | analog/iref.spice | 12 | rppd-biased beta-multiplier with start-up, its core as eight repeated units (88 uA a branch) for the DCO's phase noise |
-| dco | analog/dco.spice | 164 | three-stage ring starved at both rails by sources and bias diodes at 0.52 um for low flicker, 6-bit cap_cmim band bank whose off plates are held at a local mid level (vmid, about 19 uA), 11-bit steered current DAC whose units carry a fixed share of the ring's own bias current, so its gain per LSB holds across the code |
+| dco | analog/dco.spice | 164 | three-stage ring starved at both rails by sources and bias diodes at 0.52 um for low flicker, 6-bit cap_cmim band bank whose off plates are held at a local mid level (vmid, about 19 uA), 11-bit steered current DAC whose units carry a fixed share of the ring's own bias current, its lower five bits mirrored from a wide upper unit through fingers matched to their diode, so its gain per LSB relative to f stays within 3 % across the code inside a band |
 | ckbuf | analog/ckbuf.spice | 49 | complementary clock buffer, first stage trips at mid-swing; continuous duty-cycle corrector (integrator on the RC averages of CK and CKB moving the mid stage), held by a missing-edge detector while the clock is stopped |
 | latch | analog/latch.spice | 12 | the differential static latch |
 | div2 | analog/div2.spice | 83 | ckbuf and two latches as a toggle flip-flop, CK copy for the TDC with an equal dummy on CKB |
@@ -76,8 +76,9 @@ figures and the extracted block's side by side. The run column names the bench t
 | held TDC words that changed before the read | 0 | 0 | 0 | 0 | schematic, bench `tdc`, as above (2 at slow with the earlier four-MOSFET samplers) |
 | reads at REF's rise that meet a changing TDC word without the stale flag | 0 | 0 | 0 | 0 | schematic, bench `tdc`, as above; 0 at slow, 1.14 V, -40 C; the earlier flag sampled by the read pulse missed 2 at typ and 2 at that crossing on the same bench |
 | stale flag's window / the word's flux after FB's rise, ns | | 0.20 to 2.95 / 0.33 to 1.01 | 0.28 to 4.82 / 0.47 to 1.61 | 0.15 to 1.90 / 0.24 to 0.88 | schematic, bench `tdc`, as above (latest rise and earliest fall of the flag over 49 FB edges; 0.26 to 3.55 / 0.46 to 1.57 at slow, 1.14 V, -40 C) |
-| closed-loop bandwidth over M = 5 to 10 and the fine code's place, narrow gear, MHz | 1.4 to 2.6 | 1.720 to 2.397 | 1.545 to 2.416 | 1.807 to 2.312 | model, model bench by hand on a work branch before its merge (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures; at the DCO's local gain over fine 1 to 2046 at each band, NORM and gains that the logic's runs stored after the gain calibration, and the loop's delay from the measured lock point and dividers (1.703 to 2.360 / 1.527 to 2.364 / 1.792 to 2.287 with the lock point's 16 taps as the delay; 1.731 to 2.319 / 1.527 to 2.364 / 1.792 to 2.269 in CI's runs of commits 1ef2c17 and b6aebec) |
-| closed-loop peaking, narrow gear, worst, dB | <= 2 | 1.09 | 1.16 | 1.06 | model, model bench by hand on a work branch before its merge (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures |
+| closed-loop bandwidth over M = 5 to 10 and the fine code's place, narrow gear, MHz | 1.4 to 2.6 | 1.807 to 2.360 | 1.649 to 2.318 | 1.803 to 2.269 | model, model bench by hand on the DCO of commit 08b7df5 (div2 extracted, the rest schematic, three corners and a copy of the earlier DCO side by side, two simulations each); at the DCO's local gain from nine codes of each band over fine 1 to 2046, NORM and gains that the logic's runs stored after the gain calibration, and the loop's delay from the measured lock point and dividers (1.788 to 2.325 / 1.627 to 2.270 / 1.790 to 2.245 with the lock point's 16 taps as the delay); on the earlier DCO 1.720 to 2.397 / 1.545 to 2.416 / 1.807 to 2.312 (commits 7339541 and e7ef5e3), whose gain inside a segment those nine codes did not see (next row) |
+| closed-loop peaking, narrow gear, worst, dB | <= 2 | 1.06 | 1.12 | 1.06 | model, model bench by hand on the DCO of commit 08b7df5 (div2 extracted, the rest schematic, three corners and a copy of the earlier DCO side by side, two simulations each); 1.09 / 1.16 / 1.06 on the earlier DCO |
+| closed-loop bandwidth at the DCO's gain inside 32-code segments (bands of M = 10 and 5, fine 32, 1024, 1984 and M = 10's lock), narrow gear, MHz; peaking, dB (the project's rows) | 1.4 to 2.6; <= 2 | 1.855 to 2.285; 1.04 | 1.816 to 2.275; 1.05 | 1.853 to 2.207; 1.04 | model, model bench by hand on the DCO of commit 08b7df5 (div2 extracted, the rest schematic, three corners and a copy of the earlier DCO side by side, two simulations each), 64-period counts (the bench counts 32, within 0.5 %); the segment's slope 0.953 to 1.080 / 0.975 to 1.046 / 0.948 to 1.086 of its band's mean slope (N2047 - N0) / 2047; on the earlier DCO 1.381 to 1.675 at typ (0.742 to 0.847 of the mean) and 1.201 to 1.500 at slow (0.672 to 0.741), below the row (DUMAQ design failures, section 1, item 20) |
 | integrated jitter 10 kHz to 25 MHz at 500 MHz, ps | <= 16 | 8.80 (linear estimate 12.44; mid-tread read 17.20) | 8.62 | 9.20 | model (time-domain loop, quantised TDC read at a tap boundary, the DCO's simulated white and flicker FM at the band the logic locks in, NORM and gains as the logic stored them, REF at 1 ps rms as an assumption of the system), model bench by hand on a work branch before its merge (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures (the same figures as CI's runs of commits 1ef2c17 and b6aebec); the row is judged at typ; 20.7 ps on the earlier DCO and read (CI's run of commit 5f45550) |
 | DCO phase noise at 1 GHz, 1 MHz offset, dBc/Hz | | -88.3 | -88.6 | -88.8 | schematic, the model bench's ISF and .noise runs, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) (doc/phase_noise.md): bias thermal -90.9 and bias flicker -92.2 at typ, ring about -103; -84.5 before the bias devices were lengthened; the plan's budget of -92 is missed by 3.7 dB |
 | relock after a one-step hop to 100 ppm (the output's cycles counted over 1 us), worst, us | <= 4 | 2.82 | 2.34 | 2.68 | model with the RTL under Icarus, the DCO's white and flicker FM, model bench by hand on a work branch before its merge (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures (2.94 / 2.58 / 2.70 timed on the commanded frequency with white FM only, CI's runs of commits 1ef2c17 and b6aebec) |
@@ -337,6 +338,22 @@ logic's Icarus runs among them. The figures it prints:
   against reset x 48 ppm / the table's gain at the band it calibrated at (gain_stored_err_pct, the worst).
   A code where the DCO's gain is not positive does not track and reads a bandwidth of 0; an unstable code
   leaves its rows unprinted.
+- bw_segment_min_mhz, bw_segment_max_mhz, peaking_segment_db: the same narrow gear at the DCO's gain
+  inside a 32-code segment of the lower sub-DAC, where the code sits in lock (a whole-loop run at typ held
+  fine 1334 to 1343). Each of a curve's nine codes lies at a carry of the lower sub-DAC, so the local gain
+  from them, like the gain calibration's (N2047 - N0) / 2047, averages the lower bits' weight in.
+  benches/dco_segment.py runs benches/decks/dco_segment.sp with the band and the upper bits held and the
+  lower five bits at 0, 8, 16, 24, 31 and 0 again (driven through 200 ohm with 40 ps edges), each slot
+  settled 20 ns (the first 300 ns from the operating point) and its frequency fitted to 32 periods' edges.
+  The run's drift, the difference of the two counts at 0, is taken out as a line in time, a straight line
+  through the first five slots gives the slope, and the gain is that slope over the line's frequency at
+  the segment's middle. The bench runs it at fine 32, 1024 and 1984 of the bands that M = 10 and M = 5
+  lock in (the calibration's band and the band of the largest gain) and at the segment of the noiseless
+  cold start's lock at M = 10, seven runs, and judges every lock state at those M with its own NORM and
+  gains and the measured loop delay. segment_slope_ratio_min and segment_slope_ratio_max give each
+  segment's slope against its band's mean slope. The project's rows bandwidth_segment_low,
+  bandwidth_segment_high and peaking_segment hold them to 1.4 to 2.6 MHz and 2 dB. The seven runs took
+  about 21 core minutes a corner by hand with 64-period counts, and about a third less at 32.
 - jitter_ps: the output's time error integrated from 10 kHz to 25 MHz at a 500 MHz output (M = 10), from
   the time-domain loop (model/timeloop.py: the TDC quantised at its measured step and read at a tap
   boundary as the logic reads it, the logic's filter in integers, the DCO's white and flicker FM from the
@@ -376,7 +393,9 @@ nearest 1 GHz and the fine code for 1 GHz in it, and stores white_fm, flicker_fm
 schematic, after the clock buffer's CK and CKB wire loads left its netlist for the drawn div2: the dco
 bench's band frequencies moved by 0.42 % at most, the gain by 0.4 %, and tau not at all; rebuilt again
 on commit 97a9b36 with the plant's timing, every frequency, tau and the noise came out the same to the
-last digit). The logic bench fails, as a check that cannot run, when a table carries no noise or timing,
+last digit; rebuilt on commit 08b7df5 for the lower sub-DAC's mirror, three corners side by side in 18.8
+to 21.1 minutes: band frequencies moved by 0.14 % at most, the dco bench's gain to 49.23 / 35.61 / 61.82
+ppm per LSB, the noise to -88.23 / -88.62 / -88.80 dBc/Hz, tau and the timing the same). The logic bench fails, as a check that cannot run, when a table carries no noise or timing,
 when a netlist or deck hash it records differs from the file as it stands, or when its figures differ
 from the digest its run wrote (model/plant.py, check_sources).
 
@@ -404,8 +423,9 @@ the loop bench's (397.363 / 605.931 / 261.839 ps, doc/failures.md, section 5, it
 same decks.
 
 The bench prints the core minutes of each kind of simulation (core_minutes_dco, core_minutes_blocks,
-core_minutes_noise, core_minutes_logic; they overlap in time), the wall minutes of its stages
-(minutes_code from the start until the noise starts, minutes_noise, minutes_jitter, minutes_logic, minutes_bandwidth),
+core_minutes_noise, core_minutes_logic, core_minutes_segment; they overlap in time), the wall minutes of its stages
+(minutes_code from the start until the noise starts, minutes_noise, minutes_jitter, minutes_logic, minutes_bandwidth,
+minutes_segment from the bandwidth's end to the segments' figures),
 and its whole minutes last. By hand on a work branch before its merge with two places (DUMAQ_JOBS=2, commits 7339541 and
 e7ef5e3) it took 5.50 / 4.83 / 4.62 minutes at typ / slow / fast, with 77 / 57 / 67 DCO runs (13 / 9 / 11
 bands at mid-scale, 8 / 6 / 7 curves) and 10.3 / 9.0 / 8.7 core minutes in all, of which the noise took

@@ -144,6 +144,31 @@ of them were met on the schematic.
    27 C (2.9 minutes), which band_overlap passes, and overlap_min_pct = 2.43 at slow and 125 C (2.9
    minutes), which it fails.
 
+20. The narrow gear's bandwidth at M = 10 fell below 1.4 MHz at typ and slow while the bandwidth rows
+   passed. In lock the fine code moves a few LSB inside one 32-code segment of the lower sub-DAC, and
+   there the DCO's gain was 0.74 to 0.85 (typ) and 0.67 to 0.76 (slow) of the band's mean slope, which
+   the gain calibration measures as (N2047 - N0) / 2047 and divides the gains by. The model read its gain
+   from nine codes a band, each at a carry of the lower sub-DAC, so it averaged the carries in. The model
+   bench now also runs benches/dco_segment.py inside segments of the bands of M = 10 and M = 5 (rows
+   bandwidth_segment_low, bandwidth_segment_high, peaking_segment), and on the earlier DCO it read 1.381
+   to 1.675 MHz at typ and 1.201 to 1.500 MHz at slow (by hand, div2 extracted, the bench of commit
+   08b7df5 on a copy of the earlier DCO, 64-period counts at typ). The lower units mirrored one narrow upper unit (plow's
+   sink, 0.28 um) into a diode of 48 units of 0.3 um, a width chosen to cancel the units' higher drain
+   voltage (item 9). A DC copy of the mirrors at each corner's node voltages, which matched the
+   transients to 0.02, showed why no diode width could serve: a narrow unit's share of the mean LSB moves
+   with the corner (f5 0.94 / 1.03 / 1.18 at slow / typ / fast), and the 31 lower steps came to 0.72 /
+   0.79 / 0.93 of 31 mean LSB. Diodes of 36, 38, 40 and 48 units were run in transient (bands 50 / 58 /
+   38); at 38 units the segment's slope was 0.92 to 1.04 at typ but 0.84 to 0.91 at slow and 1.08 to
+   1.20 at fast. plow now sinks eight upper units through a copy of f8's unit (2.24 um), and the lower
+   units and their diode are all 0.6 um fingers at 2 um (f0 at 4 um), the diode 148 fingers, 1.15 times
+   the nominal 128 for the units' drains 0.45 V lower. The DC copy gives the 31 lower steps 1.002 /
+   1.010 / 1.000 of the mean LSB at typ / slow / fast. On this DCO the model bench read segment slopes of
+   0.953 to 1.080 / 0.975 to 1.046 / 0.948 to 1.086 of the band's mean, bw_segment 1.855 to 2.285 / 1.816
+   to 2.275 / 1.853 to 2.207 MHz and peaking 1.04 / 1.05 / 1.04 dB (by hand on commit 08b7df5's DCO,
+   64-period counts, div2 extracted). Open: the 1023 to 1024 carry steps +2 / +3 / -12 LSB at typ / slow
+   / fast (-10 at fast on the earlier DCO; benches/decks/dco_code.sp, 60 periods a code), from the narrow
+   units f5 and f6, whose share the trimmed f9 and f10 meet at typ only.
+
 ## 2. Clock buffer, divider and output buffers
 
 1. CK duty was 56.8 %. The first inverter, sized for a VDD/2 trip point, drove the whole split and rose
