@@ -1,26 +1,25 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# dco_segment.py  --  DCO gain inside a segment of the lower sub-DAC
+# dco_segment.py  --  DCO gain inside segments of the lower sub-DAC
 # ==============================================================================
-"""The DCO's gain per LSB over the codes of one 32-code segment, where the loop holds in lock.
+"""The DCO's gain per LSB across a 32-code segment, where the loop holds in lock.
 
-One run of benches/decks/dco_segment.sp holds the band and the upper fine bits
-and steps the lower sub-DAC through SLOT_CODES, each slot settled and then
-counted. The last slot repeats the first code, so a slow drift of the run is
-taken out as a line in time before the slope is fitted:
+One run of benches/decks/dco_segment.sp holds the band and visits up to three
+segments of the fine range. In each it holds the segment's first code, its
+last and its first again, each settled and then counted, so a slow drift is
+taken out as a line in time before the slope is read:
 
     f_i'     = f_i - (f_last - f_first) (t_i - t_first) / (t_last - t_first)
     F(c)     = a + s c              (least squares over the slots before the last)
     kdco_rel = s / F(15.5)          (relative gain per LSB at the segment's middle)
 
-Run as a command it measures the band and places given (default: band 50 at
-PLACES) and prints each place's gain.
+The first 300 ns after the operating point let the held plates and the bias
+settle once for the run. Run as a command it measures the band and segments
+given (default: band 50 at PLACES) and prints each one's gain.
 """
 import argparse
-import os
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -29,10 +28,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import dco, measure, spicerun  # noqa: E402
 
 SEGMENT = 32
-SLOT_CODES = (0, 8, 16, 24, 31, 0)     # four steps over the segment, then back for the drift
+SLOT_CODES = (0, 31, 0)                # the segment's ends, then back for the drift
 PLACES = (32, 1024, 1984)              # segment bases: both ends of the fine range and its middle
+DECK_SLOTS = 9                         # benches/decks/dco_segment.sp: three segments a run
 FIRST_SETTLE_S = 300e-9                # after the operating point: held plates and bias settle
-SETTLE_S = 20e-9                       # after a code step (a 40-code step settles in about 10 ns)
+MOVE_SETTLE_S = 40e-9                  # after a move to the next segment (upper bits change)
+SETTLE_S = 20e-9                       # after a step inside a segment (a 40-code step settles in about 10 ns)
 COUNT_PERIODS = 32                     # a slot's count, fitted: within 0.5 % of a 64-period count
 STEPS_PER_PERIOD = 50
 MIDDLE = (SEGMENT - 1) / 2
@@ -41,13 +42,14 @@ MIDDLE = (SEGMENT - 1) / 2
 # ------------------------------------------------------------------------------
 # Measurement
 # ------------------------------------------------------------------------------
-def plan(period, codes=SLOT_CODES):
-    """(start, count from, end) of each slot, seconds, for a DCO period near period."""
+def plan(periods, codes=SLOT_CODES):
+    """(start, count from, end) of each slot, seconds: codes at each segment, one DCO period a segment."""
     slots, t = [], 0.0
-    for k in range(len(codes)):
-        settle = FIRST_SETTLE_S if k == 0 else SETTLE_S
-        slots.append((t, t + settle, t + settle + COUNT_PERIODS * period))
-        t = slots[-1][2]
+    for place, period in enumerate(periods):
+        for k in range(len(codes)):
+            settle = SETTLE_S if k else (MOVE_SETTLE_S if place else FIRST_SETTLE_S)
+            slots.append((t, t + settle, t + settle + COUNT_PERIODS * period))
+            t = slots[-1][2]
     return slots
 
 
@@ -73,8 +75,8 @@ def segment_gain(codes, freqs, mids):
     codes = np.asarray(codes, dtype=float)
     freqs = np.asarray(freqs, dtype=float)
     mids = np.asarray(mids, dtype=float)
-    if codes.size < 4 or codes.shape != freqs.shape or codes.shape != mids.shape:
-        raise measure.MeasureError("a segment needs four or more slots, with a frequency and time each")
+    if codes.size < 3 or codes.shape != freqs.shape or codes.shape != mids.shape:
+        raise measure.MeasureError("a segment needs three or more slots, with a frequency and time each")
     if codes[-1] != codes[0] or np.any(np.diff(codes[:-1]) <= 0):
         raise measure.MeasureError("the slots' codes must rise and end on the first code again")
     if not (np.all(np.isfinite(freqs)) and np.all(freqs > 0)) or np.any(np.diff(mids) <= 0):
@@ -91,33 +93,47 @@ def segment_gain(codes, freqs, mids):
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-def run(folder, band, base, expected_hz, vdd, margin=1.15):
-    """The segment of fine codes base..base+31 in band: segment_gain's dict, with the slots' frequencies."""
-    if base % SEGMENT or not 0 <= base <= dco.FINE_MAX + 1 - SEGMENT:
-        raise ValueError(f"fine {base} does not start a segment")
-    slots = plan(1.0 / expected_hz)
-    params = {k: v for k, v in dco.bit_levels(band, base, vdd).items() if not k.startswith("vf") or
-              int(k[2:]) >= 5}
-    for i, code in enumerate(SLOT_CODES):
-        for k in range(5):
+def run(folder, band, bases, expected_hz, vdd, margin=1.15):
+    """Segments base..base+31 of band, in one run: segment_gain's dict for each, with its slots' frequencies.
+
+    expected_hz: each segment's frequency, roughly (its count's length, and the
+    time step from the fastest).
+    """
+    bases, expected_hz = list(bases), list(expected_hz)
+    if not bases or len(bases) * len(SLOT_CODES) > DECK_SLOTS or len(expected_hz) != len(bases):
+        raise ValueError(f"one to {DECK_SLOTS // len(SLOT_CODES)} segments a run, each with its frequency")
+    for base in bases:
+        if base % SEGMENT or not 0 <= base <= dco.FINE_MAX + 1 - SEGMENT:
+            raise ValueError(f"fine {base} does not start a segment")
+    slots = plan([1.0 / f for f in expected_hz])
+    tstop = slots[-1][2]
+    codes = [base + code for base in bases for code in SLOT_CODES]
+    codes += [codes[-1]] * (DECK_SLOTS - len(codes))
+    params = {k: v for k, v in dco.bit_levels(band, 0, vdd).items() if k.startswith("vb")}
+    for i, code in enumerate(codes):
+        for k in range(11):
             params[f"vf{k}_{i}"] = vdd * ((code >> k) & 1)
         if i:
-            params[f"t{i}"] = slots[i][0]
-    params.update(tstep=1.0 / expected_hz / STEPS_PER_PERIOD / margin, tstop=slots[-1][2])
+            params[f"t{i}"] = slots[i][0] if i < len(slots) else tstop * (1 + i)
+    params.update(tstep=1.0 / max(expected_hz) / STEPS_PER_PERIOD / margin, tstop=tstop)
     folder = Path(folder)
     (folder / "dco_segment.dat").unlink(missing_ok=True)
     spicerun.run_deck("dco_segment.sp", folder, params, blocks=dco.blocks())
     t, v = dco.read_wave(folder / "dco_segment.dat")
     freqs, mids = slot_frequencies(measure.crossings(t, v, vdd / 2, rising=True), slots)
-    result = segment_gain(SLOT_CODES, freqs, mids)
-    result.update(band=band, base=base, freqs=freqs.tolist())
-    return result
+    n = len(SLOT_CODES)
+    results = []
+    for j, base in enumerate(bases):
+        part = slice(j * n, (j + 1) * n)
+        result = segment_gain(SLOT_CODES, freqs[part], mids[part])
+        result.update(band=band, base=base, freqs=freqs[part].tolist())
+        results.append(result)
+    return results
 
 
 def describe(r):
     return (f"band {r['band']}, fine {r['base']} to {r['base'] + SEGMENT - 1}: {r['gain'] * 1e6:.2f} ppm/LSB "
-            f"at {r['f_hz'] / 1e6:.2f} MHz (steps of the slots " + " ".join(f"{g * 1e6:.1f}" for g in r["steps"])
-            + f"; drift {r['drift_ppm']:+.1f} ppm)")
+            f"at {r['f_hz'] / 1e6:.2f} MHz (drift {r['drift_ppm']:+.1f} ppm)")
 
 
 # ------------------------------------------------------------------------------
@@ -126,17 +142,15 @@ def describe(r):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--band", type=int, default=50)
-    parser.add_argument("--places", type=int, nargs="+", default=list(PLACES), help="segment bases")
-    parser.add_argument("--expected", type=float, default=1e9, help="Hz, for the time step")
+    parser.add_argument("--places", type=int, nargs="+", default=list(PLACES), help="segment bases, three at most")
+    parser.add_argument("--expected", type=float, default=1e9, help="Hz, for the time step and the counts")
     args = parser.parse_args()
     start = time.time()
     c = spicerun.corner()
     folder = spicerun.run_dir(f"dco_segment_{c['name']}")
-    jobs = int(os.environ.get("DUMAQ_JOBS", "4"))
     print(f"# corner {c['name']}: {c['process']} {c['vdd']} V {c['temp']} C, schematic")
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(lambda base: run(folder / f"b{args.band:02d}_f{base:04d}", args.band, base,
-                                                 args.expected, c["vdd"]), args.places))
+    results = run(folder / f"b{args.band:02d}", args.band, args.places, [args.expected] * len(args.places),
+                  c["vdd"])
     for r in results:
         print(f"# {describe(r)}")
         print(f"segment_gain_ppm_f{r['base']} = {r['gain'] * 1e6:.3f}")
@@ -146,6 +160,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spicerun.SimulationError, measure.MeasureError) as err:
+    except (spicerun.SimulationError, measure.MeasureError, ValueError) as err:
         print(f"dco_segment bench failed: {err}", file=sys.stderr)
         sys.exit(1)

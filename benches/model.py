@@ -42,8 +42,8 @@ every fine code the loop may hold in lock, at each of those bands with that
 NORM and those gains and the loop's delay from the measured lock point and
 dividers (model/loop.py). The nine-code curves average the lower sub-DAC's
 carries in, so the narrow gear is judged again at the gain measured inside
-32-code segments of the bands that M = 10 and M = 5 lock in (benches/dco_segment.py,
-at both ends of the fine range, its middle and the segment of M = 10's lock), with each
+32-code segments of the bands that M = 10 and M = 5 lock in (benches/dco_segment.py:
+at M = 10 both ends of the fine range and the segment of its lock, at M = 5 mid-scale), with each
 lock state's NORM and gains. REF's jitter, 1 ps rms an edge, is an assumption
 of the system, not a simulation.
 Prints name = value lines, core minutes for each kind of run, and the
@@ -219,10 +219,14 @@ def table_json(table, corner, survey, timing):
 # DCO gain inside segments of the lower sub-DAC
 # ------------------------------------------------------------------------------
 SEGMENT_M = (10, 5)              # the calibration's band, and the band with the largest gain
+# Where the segments sit: at M = 10 both ends of the fine range, where its gain relative to f differs
+# most from the mean, and the lock's own segment; at M = 5 mid-scale (its gain varies by about 2 % over
+# the range). A band's run took 3.6 to 3.8 minutes of a core at M = 10 and 1.2 to 1.6 at M = 5 by hand.
+SEGMENT_PLACES = {10: (32, 1984), 5: (1024,)}
 
 
 class Segments:
-    """Runs of benches/dco_segment.py in the queue, each (band, segment) once."""
+    """Runs of benches/dco_segment.py in the queue, one a band with all its segments."""
 
     def __init__(self, queue, survey, folder, vdd):
         self.queue = queue
@@ -232,19 +236,20 @@ class Segments:
         self.jobs = {}
 
     def want(self, band, bases):
-        for base in bases:
-            if (band, base) in self.jobs:
-                continue
-            if band in self.survey.curves:
-                expected = float(np.interp(base + dco_segment.MIDDLE, FINE_CURVE, self.survey.curves[band]))
-            else:
-                expected = self.survey.mid[band]
-            self.jobs[(band, base)] = self.queue.submit(
-                "segment", dco_segment.run, self.folder / f"b{band:02d}_f{base:04d}", band, base, expected,
-                self.vdd)
+        """The band's segments at bases, unless the band already has its run."""
+        if band in self.jobs:
+            return
+        bases = sorted(set(bases))
+        if band in self.survey.curves:
+            expected = [float(np.interp(base + dco_segment.MIDDLE, FINE_CURVE, self.survey.curves[band]))
+                        for base in bases]
+        else:
+            expected = [self.survey.mid[band]] * len(bases)
+        self.jobs[band] = self.queue.submit("segment", dco_segment.run, self.folder / f"b{band:02d}", band,
+                                            bases, expected, self.vdd)
 
     def results(self, band):
-        return [self.jobs[key].result() for key in sorted(self.jobs) if key[0] == band]
+        return self.jobs[band].result() if band in self.jobs else []
 
 
 def segment_bandwidth(states, segments, curves, tau, delta):
@@ -527,7 +532,7 @@ def bench(emit, queue):
     first_gains = stored_gains(first, "the noiseless cold start at M = 10")
     segments = Segments(queue, survey, folder / "segment", vdd)
     lock_segment = first["fine"] // dco_segment.SEGMENT * dco_segment.SEGMENT
-    segments.want(first["band"], sorted(set(dco_segment.PLACES) | {lock_segment}))
+    segments.want(first["band"], sorted(set(SEGMENT_PLACES[10]) | {lock_segment}))
     emit(f"noise_band = {first['band']}")
     emit(f"noise_fine = {first['fine']}")
     emit(f"minutes_code = {(time.time() - start) / 60:.2f}")
@@ -537,7 +542,7 @@ def bench(emit, queue):
     # M = 5's band as the guess found it, measured early; the runs below may add others
     for e in guess or []:
         if e["kind"] == "start" and e["m"] in SEGMENT_M and e.get("band") in survey.mid:
-            segments.want(e["band"], dco_segment.PLACES)
+            segments.want(e["band"], SEGMENT_PLACES[e["m"]])
 
     d2 = div2_job.result()
     dm = divm_job.result()
@@ -679,7 +684,7 @@ def bench(emit, queue):
     t0 = time.time()
     for s in states:
         if s["m"] in SEGMENT_M:
-            segments.want(s["band"], dco_segment.PLACES)
+            segments.want(s["band"], SEGMENT_PLACES[s["m"]])
     for band in sorted({s["band"] for s in states if s["m"] in SEGMENT_M}):
         for r in segments.results(band):
             emit(f"# segment: {dco_segment.describe(r)}")

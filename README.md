@@ -76,9 +76,9 @@ figures and the extracted block's side by side. The run column names the bench t
 | held TDC words that changed before the read | 0 | 0 | 0 | 0 | schematic, bench `tdc`, as above (2 at slow with the earlier four-MOSFET samplers) |
 | reads at REF's rise that meet a changing TDC word without the stale flag | 0 | 0 | 0 | 0 | schematic, bench `tdc`, as above; 0 at slow, 1.14 V, -40 C; the earlier flag sampled by the read pulse missed 2 at typ and 2 at that crossing on the same bench |
 | stale flag's window / the word's flux after FB's rise, ns | | 0.20 to 2.95 / 0.33 to 1.01 | 0.28 to 4.82 / 0.47 to 1.61 | 0.15 to 1.90 / 0.24 to 0.88 | schematic, bench `tdc`, as above (latest rise and earliest fall of the flag over 49 FB edges; 0.26 to 3.55 / 0.46 to 1.57 at slow, 1.14 V, -40 C) |
-| closed-loop bandwidth over M = 5 to 10 and the fine code's place, narrow gear, MHz | 1.4 to 2.6 | 1.807 to 2.360 | 1.649 to 2.318 | 1.803 to 2.269 | model, model bench by hand on the DCO of commit 08b7df5 (div2 extracted, the rest schematic, three corners and a copy of the earlier DCO side by side, two simulations each); at the DCO's local gain from nine codes of each band over fine 1 to 2046, NORM and gains that the logic's runs stored after the gain calibration, and the loop's delay from the measured lock point and dividers (1.788 to 2.325 / 1.627 to 2.270 / 1.790 to 2.245 with the lock point's 16 taps as the delay); on the earlier DCO 1.720 to 2.397 / 1.545 to 2.416 / 1.807 to 2.312 (commits 7339541 and e7ef5e3), whose gain inside a segment those nine codes did not see (next row) |
-| closed-loop peaking, narrow gear, worst, dB | <= 2 | 1.06 | 1.12 | 1.06 | model, model bench by hand on the DCO of commit 08b7df5 (div2 extracted, the rest schematic, three corners and a copy of the earlier DCO side by side, two simulations each); 1.09 / 1.16 / 1.06 on the earlier DCO |
-| closed-loop bandwidth at the DCO's gain inside 32-code segments (bands of M = 10 and 5, fine 32, 1024, 1984 and M = 10's lock), narrow gear, MHz; peaking, dB (the project's rows) | 1.4 to 2.6; <= 2 | 1.855 to 2.285; 1.04 | 1.816 to 2.275; 1.05 | 1.853 to 2.207; 1.04 | model, model bench by hand on the DCO of commit 08b7df5 (div2 extracted, the rest schematic, three corners and a copy of the earlier DCO side by side, two simulations each), 64-period counts (the bench counts 32, within 0.5 %); the segment's slope 0.953 to 1.080 / 0.975 to 1.046 / 0.948 to 1.086 of its band's mean slope (N2047 - N0) / 2047; on the earlier DCO 1.381 to 1.675 at typ (0.742 to 0.847 of the mean) and 1.201 to 1.500 at slow (0.672 to 0.741), below the row (DUMAQ design failures, section 1, item 20) |
+| closed-loop bandwidth over M = 5 to 10 and the fine code's place, narrow gear, MHz | 1.4 to 2.6 | 1.807 to 2.360 | 1.649 to 2.318 | 1.803 to 2.269 | model, model bench by hand on the DCO of commit 08b7df5 (div2 extracted, the rest schematic, four runs side by side, two simulations each); at the DCO's local gain from nine codes of each band over fine 1 to 2046, NORM and gains that the logic's runs stored after the gain calibration, and the loop's delay from the measured lock point and dividers (1.788 to 2.325 / 1.627 to 2.270 / 1.790 to 2.245 with the lock point's 16 taps as the delay); the nine codes do not see the gain inside a segment of the lower sub-DAC (next row) |
+| closed-loop peaking, narrow gear, worst, dB | <= 2 | 1.06 | 1.12 | 1.06 | model, model bench by hand on the DCO of commit 08b7df5 (div2 extracted, the rest schematic, four runs side by side, two simulations each) |
+| closed-loop bandwidth at the DCO's gain inside 32-code segments (bands of M = 10 and 5, fine 32, 1024, 1984 and M = 10's lock), narrow gear, MHz; peaking, dB (the project's rows) | 1.4 to 2.6; <= 2 | 1.855 to 2.285; 1.04 | 1.816 to 2.275; 1.05 | 1.853 to 2.207; 1.04 | model, model bench by hand on the DCO of commit 08b7df5 (div2 extracted, the rest schematic, four runs side by side, two simulations each), 64-period counts (the bench counts 32, within 0.5 %); the segment's slope 0.953 to 1.080 / 0.975 to 1.046 / 0.948 to 1.086 of its band's mean slope (N2047 - N0) / 2047 |
 | integrated jitter 10 kHz to 25 MHz at 500 MHz, ps | <= 16 | 8.80 (linear estimate 12.44; mid-tread read 17.20) | 8.62 | 9.20 | model (time-domain loop, quantised TDC read at a tap boundary, the DCO's simulated white and flicker FM at the band the logic locks in, NORM and gains as the logic stored them, REF at 1 ps rms as an assumption of the system), model bench by hand on a work branch before its merge (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures (the same figures as CI's runs of commits 1ef2c17 and b6aebec); the row is judged at typ; 20.7 ps on the earlier DCO and read (CI's run of commit 5f45550) |
 | DCO phase noise at 1 GHz, 1 MHz offset, dBc/Hz | | -88.3 | -88.6 | -88.8 | schematic, the model bench's ISF and .noise runs, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) (doc/phase_noise.md): bias thermal -90.9 and bias flicker -92.2 at typ, ring about -103; -84.5 before the bias devices were lengthened; the plan's budget of -92 is missed by 3.7 dB |
 | relock after a one-step hop to 100 ppm (the output's cycles counted over 1 us), worst, us | <= 4 | 2.82 | 2.34 | 2.68 | model with the RTL under Icarus, the DCO's white and flicker FM, model bench by hand on a work branch before its merge (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures (2.94 / 2.58 / 2.70 timed on the commanded frequency with white FM only, CI's runs of commits 1ef2c17 and b6aebec) |
@@ -142,7 +142,7 @@ by about a tap about the lock point, finer than any read resolves, so a window o
 the mean frequency no better than one tap over W T_REF (415 ppm over ten cycles at slow). The locked
 frequency is therefore measured over 200 REF cycles after lock in the split's settling run and over 50 in the whole loop's phase start; the ten-cycle
 transistor window prints its own figure (ferr_ten_ppm) beside that bound. The band table is in
-doc/tuning_typ.png (the dco bench at typ and 27 C on the DCO of commit 8a8f4fb, schematic) and a lock
+doc/tuning_typ.png (the dco bench at typ and 27 C on the DCO of commit 08b7df5, in model/make_tables.py, schematic) and a lock
 transient in doc/lock_typ.png (the whole transistor loop at typ with the extracted div2, `make loop`, 2026-12-25, started on commit 48f99a4, doc/loop_runs.md; lock at 1.08 / 1.24 us from the phase / frequency start), both by doc/plots.py. The block-by-block swap
 runs that led to this loop are recorded in doc/swap.md (their bench has since been removed).
 
@@ -187,6 +187,8 @@ at fast), and at one corner it is higher at the low bands that M = 5 uses, about
 The calibration measures it at M = 10's band only, so over M = 5 to 10 and every fine code held in lock
 the local gain runs from 0.88 to 1.23 of the gain calibrated (the model bench's curves at the three
 corners), and the bandwidth, which grows about as the 1.3th power of the gain, from 1.56 to 2.37 MHz.
+Inside a 32-code segment of the lower sub-DAC, where the code sits in lock, the slope is 0.95 to 1.09 of
+its band's mean slope (the model bench's segment runs, section 3.4).
 The design point for the calibrated band is therefore below the middle of 1.4 to 2.6 MHz, with about
 10 % of margin at each end for the calibration's quantisation and NORM. The integrator
 saturates at the fine code's rails and never wraps. The error's scale is unchanged by the boundary read
@@ -342,18 +344,20 @@ logic's Icarus runs among them. The figures it prints:
   inside a 32-code segment of the lower sub-DAC, where the code sits in lock (a whole-loop run at typ held
   fine 1334 to 1343). Each of a curve's nine codes lies at a carry of the lower sub-DAC, so the local gain
   from them, like the gain calibration's (N2047 - N0) / 2047, averages the lower bits' weight in.
-  benches/dco_segment.py runs benches/decks/dco_segment.sp with the band and the upper bits held and the
-  lower five bits at 0, 8, 16, 24, 31 and 0 again (driven through 200 ohm with 40 ps edges), each slot
-  settled 20 ns (the first 300 ns from the operating point) and its frequency fitted to 32 periods' edges.
-  The run's drift, the difference of the two counts at 0, is taken out as a line in time, a straight line
-  through the first five slots gives the slope, and the gain is that slope over the line's frequency at
-  the segment's middle. The bench runs it at fine 32, 1024 and 1984 of the bands that M = 10 and M = 5
-  lock in (the calibration's band and the band of the largest gain) and at the segment of the noiseless
-  cold start's lock at M = 10, seven runs, and judges every lock state at those M with its own NORM and
-  gains and the measured loop delay. segment_slope_ratio_min and segment_slope_ratio_max give each
-  segment's slope against its band's mean slope. The project's rows bandwidth_segment_low,
-  bandwidth_segment_high and peaking_segment hold them to 1.4 to 2.6 MHz and 2 dB. The seven runs took
-  about 21 core minutes a corner by hand with 64-period counts, and about a third less at 32.
+  benches/dco_segment.py runs benches/decks/dco_segment.sp with the band held and the fine code driven
+  through 200 ohm with 40 ps edges. In each of up to three segments a run holds the segment's first code,
+  its last and its first again, each settled (300 ns after the operating point, 40 ns after a move to
+  the next segment, 20 ns after a step inside one) and its frequency fitted to 32 periods' edges. The
+  drift between the two counts at the first code is taken out as a line in time, and the gain is the
+  slope over the 31 codes divided by the frequency at the segment's middle. The model bench runs it once
+  in the band that M = 10 locks in (the calibration's band), at fine 32 and 1984, where the gain relative
+  to f strays furthest from the band's mean, and at the segment of the noiseless cold start's lock, and
+  once in the band that M = 5 locks in (the band of the largest gain, whose segment gain varies by about
+  2 % over the range) at fine 1024: 3.6 to 3.8 and 1.2 to 1.6 minutes of a core by hand. It judges every
+  lock state at those M with its own NORM and gains and the measured loop delay.
+  segment_slope_ratio_min and segment_slope_ratio_max give each segment's slope against its band's mean
+  slope. The project's rows bandwidth_segment_low, bandwidth_segment_high and peaking_segment hold them
+  to 1.4 to 2.6 MHz and 2 dB.
 - jitter_ps: the output's time error integrated from 10 kHz to 25 MHz at a 500 MHz output (M = 10), from
   the time-domain loop (model/timeloop.py: the TDC quantised at its measured step and read at a tap
   boundary as the logic reads it, the logic's filter in integers, the DCO's white and flicker FM from the

@@ -434,8 +434,8 @@ figures above.
 The plots below are small PNGs kept with these documents.
 
 - [Tuning curves](tuning_typ.png): every band's frequency from fine code 0 to 2047 against the DCO range
-  of 500 MHz to 1 GHz, on the schematic at typ and 27 C (bench `dco` on the DCO of commit 8a8f4fb, drawn
-  by doc/plots.py). Band 0 is the slowest, and the band for 1 GHz lies near 50.
+  of 500 MHz to 1 GHz, on the schematic at typ and 27 C (bench `dco` on the DCO of commit 08b7df5, run by
+  model/make_tables.py, drawn by doc/plots.py). Band 0 is the slowest, and the band for 1 GHz lies near 50.
 - [Lock transient](lock_typ.png): the TDC read and the fine code of the whole transistor loop at typ with
   div2 extracted, from a phase start and from a 2 % frequency start (`make loop` started on commit
   48f99a4, 2026-12-25, drawn by doc/plots.py). Lock comes at 1.08 and 1.24 us, and in lock the read

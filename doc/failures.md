@@ -168,6 +168,16 @@ of them were met on the schematic.
    64-period counts, div2 extracted). Open: the 1023 to 1024 carry steps +2 / +3 / -12 LSB at typ / slow
    / fast (-10 at fast on the earlier DCO; benches/decks/dco_code.sp, 60 periods a code), from the narrow
    units f5 and f6, whose share the trimmed f9 and f10 meet at typ only.
+21. CI's run of commit 0370291 took 123 minutes (dumaq's spec stage 96, its faults stage 25.5; exit 0,
+   every row met but the four pending), over CI's 90. The segment bench's first form ran seven runs a
+   corner, one a segment, each of six slots (codes 0, 8, 16, 24, 31 and 0) after 300 ns of settling: about
+   16 minutes of a core a corner, which took the model bench from 26 to 51 minutes, slowed the loop's
+   transistor runs (33 to 43 minutes against 20 to 25) and dco_start (55 against 30) with it, and took
+   fine_dac_top_bit's model benches to 19 to 25 minutes. The bench now runs one run a band, three
+   segments in it after one settling, each of three slots (the first code, the last and the first
+   again), and the M = 5 band at mid-scale alone: about 5 minutes of a core a corner. Its gains equal the
+   first form's within 0.3 % at the twelve segments compared, three corners (by hand on commit
+   0370291's DCO, against that CI run's figures).
 
 ## 2. Clock buffer, divider and output buffers
 
