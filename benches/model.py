@@ -19,12 +19,13 @@ to DUMAQ_JOBS side by side (4 unset), in one queue:
   TDC     the tap delay tau and the lock point (the loop bench's decks), the
           stale flag's and the word's flux windows and the counter's sampling
           instant (the TDC bench's line deck), for the plant's table
-          (benches/plant_timing.py, as model/make_tables.py measures them);
-          the line deck's figures are taken from the corner's committed table
-          instead where it was made at this process, supply and temperature on
-          the same deck and tdc.spice (their sha1 checked), else run here.
+          (benches/plant_timing.py, as model/make_tables.py measures them).
   div     div2's delay (benches/decks/ckbuf.sp) and divm's FB latency at M = 10
           (the plant's t_fb too).
+          The TDC's figures and divm's latency are taken from the corner's
+          committed table instead where it was made at this process, supply
+          and temperature by the same decks on the same netlists (their sha1
+          checked: none of them is the DCO's), else run here.
   noise   the DCO's phase noise by source (impulse sensitivity and .noise,
           benches/dco_noise.py) at the band and fine code where the logic
           locks at M = 10 in a noiseless cold start around the plant; it runs
@@ -483,25 +484,36 @@ def bench(emit, queue):
          "not a simulation")
 
     # the TDC, the dividers and the band ends side by side; the TDC's line run, the longest, first
+    # the TDC's line, tap delay and lock point and divm's latency come from the committed table where
+    # it was made at this corner by the same decks on the same netlists (their sha1 checked)
     committed = plant_timing.committed_line(corner)
+    step = plant_timing.committed_step(corner)
+    t_fb = plant_timing.committed_fb(corner)
     line_job = None if committed else queue.submit("blocks", plant_timing.tdc_line, folder / "tdc")
-    step_job = queue.submit("blocks", plant_timing.tdc_step, folder / "step", vdd)
+    step_job = None if step else queue.submit("blocks", plant_timing.tdc_step, folder / "step", vdd)
     survey = Survey(queue, folder / "dco", vdd)
     ends = survey.ends()
     div2_job = queue.submit("blocks", div2_delay, folder / "div2", vdd)
-    divm_job = queue.submit("blocks", plant_timing.divm_latency, folder / "divm", vdd)
+    divm_job = (None if t_fb is not None
+                else queue.submit("blocks", plant_timing.divm_latency, folder / "divm", vdd))
     survey.mid.update({b: job.result() for b, job in ends.items()})
     emit(f"dco_band0_mid_mhz = {survey.mid[0] / 1e6:.2f}")
     emit(f"dco_band63_mid_mhz = {survey.mid[BANDS - 1] / 1e6:.2f}")
-    tau, center = step_job.result()
+    tau, center = step or step_job.result()
     emit(f"tau_ps = {tau * 1e12:.2f}")
     emit(f"lock_point_ps = {center * 1e12:.1f}")
+    if t_fb is None:
+        t_fb = divm_job.result()
     # the plant's timing, as the committed tables take it (benches/plant_timing.py)
-    if committed:
-        emit(f"# plant's TDC windows and t_count: the committed table model/tables/{corner['name']}.json, "
-             "made by the TDC's line deck on the same deck and tdc.spice at this process, supply and "
-             "temperature (their sha1 checked), so the deck is not run again")
-    _, timing = plant_timing.assemble(tau, center, committed or line_job.result(), divm_job.result())
+    table_name = f"model/tables/{corner['name']}.json"
+    for what, taken in (("TDC windows and t_count (the TDC's line deck, tdc.spice)", committed),
+                        ("tau and lock point (loop_tau.sp, loop_code.sp's vernier, tdc.spice)", step),
+                        ("divm's latency at M = 10 (divm.sp, divm.spice, latch.spice)", divm_job is None)):
+        if taken:
+            emit(f"# plant's {what}: the committed table {table_name}, made by the same decks on the same "
+                 "netlists at this process, supply and temperature (their sha1 checked), so they are not "
+                 "run again")
+    _, timing = plant_timing.assemble(tau, center, committed or line_job.result(), t_fb)
     for key in plant.TIMING_FIELDS:
         value = timing[key]["value"]
         text = "..".join(f"{v * 1e12:.0f}" for v in value) if isinstance(value, list) else f"{value * 1e12:.1f}"
@@ -539,13 +551,16 @@ def bench(emit, queue):
     # while the noise is simulated: the noisy runs at a guess of it, for the bands they will use
     guess, _ = until_measured(queue, survey, tau, timing, corner, folder, "guess", GUESS_NOISE,
                               START_CASES + HOP_CASES, emit, groups=JOBS, stop=noise_job["job"].done)
-    # M = 5's band as the guess found it, measured early; the runs below may add others
+    # the bands that the guess's start-ups and hops held at M = 10 and 5, measured early; the runs
+    # below may add others
     for e in guess or []:
-        if e["kind"] == "start" and e["m"] in SEGMENT_M and e.get("band") in survey.mid:
-            segments.want(e["band"], SEGMENT_PLACES[e["m"]])
+        held = [(e["m"], e)] if e["kind"] == "start" else [(e["m0"], e.get("start") or {}), (e["m1"], e)]
+        for m, where in held:
+            if m in SEGMENT_M and where.get("band") in survey.mid:
+                segments.want(where["band"], SEGMENT_PLACES[m])
 
     d2 = div2_job.result()
-    dm = divm_job.result()
+    dm = t_fb
     delta = zloop.loop_delay(center, d2, dm)
     emit(f"div2_delay_ps = {d2 * 1e12:.1f}")
     emit(f"divm_latency_ps = {dm * 1e12:.1f}")

@@ -94,14 +94,14 @@ def tdc_line(folder):
 LINE_KEYS = ("stale_flag_s", "flux_s", "t_count_s")   # the figures of the TDC's line deck
 
 
-def committed_line(corner=None, tables=ROOT / "model" / "tables"):
-    """The line deck's figures from the corner's committed table, or None.
+def committed(keys, corner=None, tables=ROOT / "model" / "tables"):
+    """The corner's committed table where it holds the figures keys as their decks make them now, or None.
 
     Only where the table was made at this corner's process, supply and
     temperature, its figures are those its runs wrote (measured_sha1), and
-    each of these figures' decks and netlists (tdc_line.sp, tdc.spice) is as
-    it stands: the same deck on the same netlists gives the same figures, so
-    the model bench need not run it again (6 to 7 minutes of a core).
+    each key's decks and netlists (SOURCES) are as they stand: the same deck
+    on the same netlists gives the same figures, so the model bench need not
+    run it again.
     """
     from model import plant
     c = corner or spicerun.corner()
@@ -113,13 +113,36 @@ def committed_line(corner=None, tables=ROOT / "model" / "tables"):
         return None
     if data.get("measured_sha1") != plant.measured_digest(data):
         return None
-    timing = data.get("timing") or {}
-    if any(key not in timing or timing[key].get("sources") != hashes(key) for key in LINE_KEYS):
+    timing = dict(data.get("timing") or {})
+    if "tau_s" in data:
+        timing["tau_s"] = dict(value=data["tau_s"], sources=data.get("tau_sources"))
+    if any(key not in timing or timing[key].get("sources") != hashes(key) for key in keys):
+        return None
+    return timing
+
+
+def committed_line(corner=None, tables=ROOT / "model" / "tables"):
+    """The line deck's figures (tdc_line.sp, 6 to 7 minutes of a core) from the committed table, or None."""
+    timing = committed(LINE_KEYS, corner, tables)
+    if timing is None:
         return None
     ps = 1e12
     stale, flux = timing["stale_flag_s"]["value"], timing["flux_s"]["value"]
     return dict(stale_start_ps=stale[0] * ps, stale_end_ps=stale[1] * ps, flux_start_ps=flux[0] * ps,
                 flux_end_ps=flux[1] * ps, count_sample_ps=timing["t_count_s"]["value"] * ps)
+
+
+def committed_step(corner=None, tables=ROOT / "model" / "tables"):
+    """(tau, lock point), s, from the committed table (loop_tau.sp and loop_code.sp's vernier, about
+    5 minutes of a core), or None."""
+    timing = committed(("tau_s", "lock_point_s"), corner, tables)
+    return None if timing is None else (timing["tau_s"]["value"], timing["lock_point_s"]["value"])
+
+
+def committed_fb(corner=None, tables=ROOT / "model" / "tables"):
+    """t_fb, s, divm's latency at M = 10 (divm.sp), from the committed table, or None."""
+    timing = committed(("t_fb_s",), corner, tables)
+    return None if timing is None else timing["t_fb_s"]["value"]
 
 
 def tdc_step(folder, vdd, parts=1):

@@ -530,3 +530,27 @@ def test_model_bench_takes_the_line_deck_from_a_matching_table_only(monkeypatch)
     assert plant_timing.committed_line(dict(corner, temp=corner["temp"] + 1)) is None
     monkeypatch.setattr(plant_timing, "hashes", lambda key: {"benches/decks/tdc_line.sp": "0" * 40})
     assert plant_timing.committed_line(corner) is None
+
+
+def test_model_bench_takes_tau_lock_point_and_divm_latency_from_a_matching_table_only(monkeypatch):
+    from benches import plant_timing
+    data = json.loads((plant.ROOT / "model" / "tables" / "typ.json").read_text())
+    corner = dict(name="typ", process=data["process"], vdd=data["vdd"], temp=data["temp"])
+    step = plant_timing.committed_step(corner)
+    t_fb = plant_timing.committed_fb(corner)
+    if data["tau_sources"] != plant_timing.hashes("tau_s") or \
+            data["timing"]["lock_point_s"]["sources"] != plant_timing.hashes("lock_point_s"):
+        assert step is None
+    else:
+        assert step == (data["tau_s"], data["timing"]["lock_point_s"]["value"])
+    if data["timing"]["t_fb_s"]["sources"] != plant_timing.hashes("t_fb_s"):
+        assert t_fb is None
+    else:
+        assert t_fb == data["timing"]["t_fb_s"]["value"]
+    assert plant_timing.committed_step(dict(corner, vdd=corner["vdd"] + 0.01)) is None
+    assert plant_timing.committed_fb(dict(corner, temp=corner["temp"] + 1)) is None
+    real = plant_timing.hashes
+    monkeypatch.setattr(plant_timing, "hashes",
+                        lambda key: {"benches/decks/loop_code.sp": "0" * 40} if key == "lock_point_s" else real(key))
+    assert plant_timing.committed_step(corner) is None
+    assert plant_timing.committed_fb(corner) == t_fb

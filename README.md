@@ -308,12 +308,14 @@ takes the bands that no run used from the band model through bands 0 and 63, cor
 bands and interpolated over the band index, and their ends from the measured curves' shape; each run
 records the bands it used, and the runs are repeated until every one of them is measured, so no figure
 rests on an estimated band (a run's band search is fixed once its mid-scale bands are measured, so a curve
-is measured only then). The bench also measures the TDC step and lock point (the loop bench's tap-delay
-deck and its vernier of FB delays), the stale flag's and the word's flux windows and the counter's sampling
-instant (the TDC bench's line deck, `benches/tdc_check.py --timing`), div2's delay
-(benches/decks/ckbuf.sp) and divm's latency (benches/decks/divm.sp): the plant's timing, which its own
-table carries to the logic's runs (benches/plant_timing.py, as model/make_tables.py measures it for the
-committed tables; the logic's runs wait for the TDC's line deck, the longest of them), and the DCO's phase
+is measured only then). The bench also takes the plant's timing, which its own table carries to the
+logic's runs: the TDC step and lock point (the loop bench's tap-delay deck and its vernier of FB delays),
+the stale flag's and the word's flux windows and the counter's sampling instant (the TDC bench's line deck,
+`benches/tdc_check.py --timing`) and divm's latency (benches/decks/divm.sp) from the corner's committed
+table, where model/make_tables.py made them at this process, supply and temperature by the same decks on
+the same netlists (benches/plant_timing.py checks each figure's sha1s; none of them is the DCO's, so a
+changed DCO leaves them standing), else measures them here, and it measures div2's delay
+(benches/decks/ckbuf.sp). It measures the DCO's phase
 noise by source (benches/dco_noise.py: the ring's impulse sensitivity function from 40 charge kicks in
 one transient, and `.noise` of the ring's devices at twelve points of the cycle and of the bias;
 doc/phase_noise.md) at the band and fine code where the logic locks at M = 10 in a noiseless cold start
