@@ -76,9 +76,9 @@ figures and the extracted block's side by side. The run column names the bench t
 | held TDC words that changed before the read | 0 | 0 | 0 | 0 | schematic, bench `tdc`, as above (2 at slow with the earlier four-MOSFET samplers) |
 | reads at REF's rise that meet a changing TDC word without the stale flag | 0 | 0 | 0 | 0 | schematic, bench `tdc`, as above; 0 at slow, 1.14 V, -40 C; the earlier flag sampled by the read pulse missed 2 at typ and 2 at that crossing on the same bench |
 | stale flag's window / the word's flux after FB's rise, ns | | 0.20 to 2.95 / 0.33 to 1.01 | 0.28 to 4.82 / 0.47 to 1.61 | 0.15 to 1.90 / 0.24 to 0.88 | schematic, bench `tdc`, as above (latest rise and earliest fall of the flag over 49 FB edges; 0.26 to 3.55 / 0.46 to 1.57 at slow, 1.14 V, -40 C) |
-| closed-loop bandwidth over M = 5 to 10 and the fine code's place, narrow gear, MHz | 1.4 to 2.6 | 1.807 to 2.360 | 1.649 to 2.318 | 1.803 to 2.269 | model, model bench by hand on the DCO of commit 08b7df5 (div2 extracted, the rest schematic, four runs side by side, two simulations each); at the DCO's local gain from nine codes of each band over fine 1 to 2046, NORM and gains that the logic's runs stored after the gain calibration, and the loop's delay from the measured lock point and dividers (1.788 to 2.325 / 1.627 to 2.270 / 1.790 to 2.245 with the lock point's 16 taps as the delay); the nine codes do not see the gain inside a segment of the lower sub-DAC (next row) |
-| closed-loop peaking, narrow gear, worst, dB | <= 2 | 1.06 | 1.12 | 1.06 | model, model bench by hand on the DCO of commit 08b7df5 (div2 extracted, the rest schematic, four runs side by side, two simulations each) |
-| closed-loop bandwidth at the DCO's gain inside 32-code segments (bands of M = 10 and 5, fine 32, 1024, 1984 and M = 10's lock), narrow gear, MHz; peaking, dB (the project's rows) | 1.4 to 2.6; <= 2 | 1.855 to 2.285; 1.04 | 1.816 to 2.275; 1.05 | 1.853 to 2.207; 1.04 | model, model bench by hand on the DCO of commit 08b7df5 (div2 extracted, the rest schematic, four runs side by side, two simulations each), 64-period counts (the bench counts 32, within 0.5 %); the segment's slope 0.953 to 1.080 / 0.975 to 1.046 / 0.948 to 1.086 of its band's mean slope (N2047 - N0) / 2047 |
+| closed-loop bandwidth over M = 5 to 10 and the fine code's place, narrow gear, MHz | 1.4 to 2.6 | 1.807 to 2.360 | 1.649 to 2.318 | 1.803 to 2.269 | model, CI's run of commit 45e72a8 (div2 extracted, the rest schematic; the same figures by hand on the DCO of commit 08b7df5); at the DCO's local gain from nine codes of each band over fine 1 to 2046, NORM and gains that the logic's runs stored after the gain calibration, and the loop's delay from the measured lock point and dividers (1.788 to 2.325 / 1.627 to 2.270 / 1.790 to 2.245 with the lock point's 16 taps as the delay); the nine codes do not see the gain inside a segment of the lower sub-DAC (next row) |
+| closed-loop peaking, narrow gear, worst, dB | <= 2 | 1.06 | 1.12 | 1.06 | model, CI's run of commit 45e72a8 (div2 extracted, the rest schematic) |
+| closed-loop bandwidth at the DCO's gain inside 32-code segments (at M = 10's bands fine 32, 1984 and the lock's segment, at M = 5's fine 1024), narrow gear, MHz; peaking, dB (the project's rows) | 1.4 to 2.6; <= 2 | 1.850 to 2.284; 1.05 | 1.816 to 2.269; 1.05 | 1.855 to 2.191; 1.04 | model, CI's run of commit 45e72a8 (div2 extracted, the rest schematic), 32-period counts; the segment's slope 0.956 to 1.079 / 0.972 to 1.044 / 0.958 to 1.075 of its band's mean slope (N2047 - N0) / 2047 |
 | integrated jitter 10 kHz to 25 MHz at 500 MHz, ps | <= 16 | 8.80 (linear estimate 12.44; mid-tread read 17.20) | 8.62 | 9.20 | model (time-domain loop, quantised TDC read at a tap boundary, the DCO's simulated white and flicker FM at the band the logic locks in, NORM and gains as the logic stored them, REF at 1 ps rms as an assumption of the system), model bench by hand on a work branch before its merge (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures (the same figures as CI's runs of commits 1ef2c17 and b6aebec); the row is judged at typ; 20.7 ps on the earlier DCO and read (CI's run of commit 5f45550) |
 | DCO phase noise at 1 GHz, 1 MHz offset, dBc/Hz | | -88.3 | -88.6 | -88.8 | schematic, the model bench's ISF and .noise runs, CI's runs of commits 1ef2c17 and b6aebec (clean clones, this machine, the same figures) (doc/phase_noise.md): bias thermal -90.9 and bias flicker -92.2 at typ, ring about -103; -84.5 before the bias devices were lengthened; the plan's budget of -92 is missed by 3.7 dB |
 | relock after a one-step hop to 100 ppm (the output's cycles counted over 1 us), worst, us | <= 4 | 2.82 | 2.34 | 2.68 | model with the RTL under Icarus, the DCO's white and flicker FM, model bench by hand on a work branch before its merge (commits 7339541 and e7ef5e3, two simulations side by side), schematic figures (2.94 / 2.58 / 2.70 timed on the commanded frequency with white FM only, CI's runs of commits 1ef2c17 and b6aebec) |
@@ -187,8 +187,8 @@ at fast), and at one corner it is higher at the low bands that M = 5 uses, about
 The calibration measures it at M = 10's band only, so over M = 5 to 10 and every fine code held in lock
 the local gain runs from 0.88 to 1.23 of the gain calibrated (the model bench's curves at the three
 corners), and the bandwidth, which grows about as the 1.3th power of the gain, from 1.56 to 2.37 MHz.
-Inside a 32-code segment of the lower sub-DAC, where the code sits in lock, the slope is 0.95 to 1.09 of
-its band's mean slope (the model bench's segment runs, section 3.4).
+Inside a 32-code segment of the lower sub-DAC, where the code sits in lock, the slope is 0.96 to 1.08 of
+its band's mean slope (the model bench's segment runs in CI's run of commit 45e72a8, section 3.4).
 The design point for the calibrated band is therefore below the middle of 1.4 to 2.6 MHz, with about
 10 % of margin at each end for the calibration's quantisation and NORM. The integrator
 saturates at the fine code's rails and never wraps. The error's scale is unchanged by the boundary read
@@ -457,6 +457,12 @@ With the planted top-bit fault (tests/faults/fine_dac_top_bit.patch on a copy of
 hand) the bench prints bw_min_mhz = 0.000 at M = 5, band 26, fine 753, where the curve falls back, leaves
 jitter_ps and peaking_db unprinted with their reasons (the curve does not rise; the loop is unstable at a
 code held in lock), and ends in 4.64 minutes, so bandwidth_low fails.
+
+Since commit 45e72a8 the bench takes tau, the lock point and divm's latency from the committed table, as
+it took the TDC's line deck, where their sha1s match. By hand at slow (DUMAQ_JOBS=2, div2 extracted, four
+benches side by side) it printed the same figures as commit 288d322's bench, line for line, in 9.49
+minutes against 13.89 (minutes_timing 0.40 against 4.88, core_minutes_blocks 0.86 against 6.12), and
+under fine_dac_top_bit at fast the same figures in 14.56 minutes against 19.44.
 
 Without noise the narrow gear settles into a limit cycle: the read toggles between codes 15 and 16 in a
 pattern whose largest tone sits 7.1 to 7.6 MHz from the 500 MHz output at -41.4 dBc at typ and slow and
@@ -1117,6 +1123,25 @@ that CI's time is not the sum of the two. div2's output
 follows dumaq's, both exit statuses are printed, and `make check` fails if either run fails. After it,
 pass or fail, `.ci/run` lists the last `minutes = ` line of every bench run's log, or says that a run
 printed none, and then each bench's runs, longest run and sum. Every bench prints its whole minutes last.
+
+CI's run of commit 45e72a8 on a clean clone beside ../shared (started 22:27 UTC on 2026-12-26, empty HOME,
+the Python packages in build/venv, nothing else on the machine) took 121 minutes and exited 0: dumaq SIGNOFF
+OPEN (spec stage 105.9 minutes, 6351 s, 52 of 56 items passed, the four that failed all in signoff/pending:
+quadrature at slow, 16.63 ps in sample 30, and the flow's three rows; faults stage 3 of 3 in 861 s) and
+div2 SIGNOFF PASS (its spec stage 1655 s). That is over CI's 90 minutes and its hard limit of 120. The
+machine ran the same benches about 1.6 to 1.9 times slower than for the run of commit 04bcd6d below:
+each bench's runs, longest and sum of minutes, against that run's sums: div 90, 9.50, 237.0 (139.0);
+dco_start 3, 59.4, 166.2 (86.0); loop 3, 51.4, 131.5 (67.6); ckbuf 153, 1.05, 129.3 (75.3); model 3,
+42.1, 123.7 (78.3); tdc 4, 20.3, 75.7 (30.9); dco 9, 7.09, 58.1 (36.5); div2_hold 3, 11.8, 33.9 (20.5);
+logic 19.9; div2 3, 6.82, 12.5 (8.6); divm 7.1 (3.1); under the faults, the model bench 3, 14.3, 38.1
+(25.3) and the tdc bench 3, 12.3, 36.9 (15.0). The dco bench alone at typ (by hand on commit 288d322,
+nothing beside it) took 3.73 minutes that day against 2.87 to 3.16 by hand earlier (section 3.6). The loop's transistor runs took 31.7 to 40.1 minutes
+at priority against 19.6 to 25.4. The model bench's share fell (1.58 times its sum against 1.82 times for
+the spec stage): it takes the plant's timing from the committed table (section 3.4). Before that commit,
+CI's run of commit 0370291 took 123 minutes (spec 96.4, faults 25.5, exit 0, the same four pending rows
+failing; by-hand segment runs shared the machine for about its last 40 minutes), a clean-clone run of
+commit 288d322 was stopped by hand after 27 minutes, and the project's CI of commit 288d322 did not finish
+within its 120 minutes (doc/failures.md, section 1, items 21 and 22).
 
 CI's run of commit 04bcd6d on a clean clone beside ../shared (started 17:17 UTC on 2026-12-25, empty HOME,
 the Python packages in build/venv, nothing else on the machine) took 67 minutes and exited 0: dumaq SIGNOFF

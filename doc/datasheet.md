@@ -330,9 +330,9 @@ the specification's.
 | power at 500 MHz, four outputs on 0.5 pF, mW | <= 20 (at typ) | 6.55 | 5.44 | 8.13 | ten REF cycles on transistors in lock, split, by hand at commit 90f6b16, schematic, analog supply only; 7.27 at typ in the whole loop with div2 extracted |
 | FB periods not 2 M DCO periods; corrections of the wrong sign | 0 (project) | 0; 0 | 0; 0 | 0; 0 | split, by hand at commit 90f6b16, schematic |
 | model against transistors after a REF offset, RMS code difference over 10 reads, % of the step | <= 20 | 10.4 | 12.9 | 8.8 | split's REF-offset run against the model started from its state, by hand at commit 90f6b16, schematic |
-| closed-loop bandwidth, narrow gear, over M = 5 to 10 and every fine code held in lock, MHz | 1.4 to 2.6 | 1.807 to 2.360 | 1.649 to 2.318 | 1.803 to 2.269 | model, model bench by hand on the DCO of commit 08b7df5, div2 extracted, schematic figures (the DCO's gain from nine codes a band) |
+| closed-loop bandwidth, narrow gear, over M = 5 to 10 and every fine code held in lock, MHz | 1.4 to 2.6 | 1.807 to 2.360 | 1.649 to 2.318 | 1.803 to 2.269 | model, CI's run of commit 45e72a8, div2 extracted, schematic figures (the DCO's gain from nine codes a band) |
 | closed-loop peaking, narrow gear, worst, dB | <= 2 | 1.06 | 1.12 | 1.06 | model, as above |
-| closed-loop bandwidth at the DCO's gain inside 32-code segments, bands of M = 10 and 5, MHz; peaking, dB | 1.4 to 2.6; <= 2 (project) | 1.855 to 2.285; 1.04 | 1.816 to 2.275; 1.05 | 1.853 to 2.207; 1.04 | model, as above, the gain from the DCO inside segments at fine 32, 1024, 1984 and M = 10's lock |
+| closed-loop bandwidth at the DCO's gain inside 32-code segments, bands of M = 10 and 5, MHz; peaking, dB | 1.4 to 2.6; <= 2 (project) | 1.850 to 2.284; 1.05 | 1.816 to 2.269; 1.05 | 1.855 to 2.191; 1.04 | model, as above, the gain from the DCO inside segments: at M = 10's bands fine 32, 1984 and the lock's segment, at M = 5's fine 1024 |
 | integrated jitter, 10 kHz to 25 MHz, at 500 MHz, ps rms | <= 16 (at typ) | 8.80 | 8.62 | 9.20 | model (time-domain loop with the TDC quantised and read at a tap boundary, the DCO's simulated white and flicker FM, NORM and gains as the logic stored them, REF at 1 ps rms as an assumption of the system), model bench by hand (commits 7339541 and e7ef5e3), the same as CI's runs of commits 1ef2c17 and b6aebec; linear estimate 12.44 at typ |
 | relock after a one-step hop to 100 ppm, worst, us | <= 4 | 2.82 | 2.34 | 2.68 | section 3.6 |
 | cold start to lock, worst over M, us | <= 10 | 8.54 | 8.00 | 7.86 | section 3.6 |
@@ -344,8 +344,8 @@ power figure is the analog supply's. The logic adds 5.35 mW at typ (the flow's v
 of the routed logic with every net but the clock toggling in 0.1 of the cycles, by hand at commit
 3dbf774), so the whole transistor loop's 7.27 mW at typ (div2 extracted, the rest schematic, `make loop`
 started on commit 48f99a4) becomes 12.6 mW, inside the 20 mW row. In lock the fine code moves a few LSB
-inside one 32-code segment of the lower sub-DAC, so the loop's gain is the DCO's slope there, 0.95 to
-1.09 of the band's mean slope that the gain calibration measures; the bandwidth is given at both. The model-agreement row can tell the
+inside one 32-code segment of the lower sub-DAC, so the loop's gain is the DCO's slope there, 0.96 to
+1.08 of the band's mean slope that the gain calibration measures; the bandwidth is given at both. The model-agreement row can tell the
 measured DCO gain from twice or half of it, but a DCO gain 0.7 times the model's reads 11.0 to 18.2 % and
 passes it (section 6).
 

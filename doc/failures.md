@@ -168,16 +168,34 @@ of them were met on the schematic.
    64-period counts, div2 extracted). Open: the 1023 to 1024 carry steps +2 / +3 / -12 LSB at typ / slow
    / fast (-10 at fast on the earlier DCO; benches/decks/dco_code.sp, 60 periods a code), from the narrow
    units f5 and f6, whose share the trimmed f9 and f10 meet at typ only.
-21. CI's run of commit 0370291 took 123 minutes (dumaq's spec stage 96, its faults stage 25.5; exit 0,
-   every row met but the four pending), over CI's 90. The segment bench's first form ran seven runs a
+21. CI's run of commit 0370291 on a clean clone took 123 minutes (dumaq's spec stage 96, its faults stage
+   25.5; exit 0, every row met but the four pending), over CI's 90; by-hand segment runs shared the
+   machine with it for about its last 40 minutes. The segment bench's first form ran seven runs a
    corner, one a segment, each of six slots (codes 0, 8, 16, 24, 31 and 0) after 300 ns of settling: about
-   16 minutes of a core a corner, which took the model bench from 26 to 51 minutes, slowed the loop's
-   transistor runs (33 to 43 minutes against 20 to 25) and dco_start (55 against 30) with it, and took
-   fine_dac_top_bit's model benches to 19 to 25 minutes. The bench now runs one run a band, three
+   16 minutes of a core a corner. In that run the model bench took 51 minutes a corner against 26 in
+   CI's run of commit 04bcd6d, the loop's transistor runs 33 to 43 against 20 to 25, dco_start 55
+   against 30, and fine_dac_top_bit's model benches 19 to 25 minutes. The bench now runs one run a band, three
    segments in it after one settling, each of three slots (the first code, the last and the first
    again), and the M = 5 band at mid-scale alone: about 5 minutes of a core a corner. Its gains equal the
    first form's within 0.3 % at the twelve segments compared, three corners (by hand on commit
    0370291's DCO, against that CI run's figures).
+22. The project's CI of commit 288d322 did not finish within its 120 minutes: dumaq's spec stage had
+   printed its report and the faults stage was still running. A clean-clone run of the same commit here
+   (started 21:44 UTC on 2026-12-26, nothing beside it) was stopped by hand after 27 minutes, as the
+   machine ran about 1.5 times slower than for CI's run of commit 04bcd6d: the dco bench's nine runs took
+   6.2 to 7.5 minutes (4.5 then), the divider bench's runs 2.1 on average (1.5 then). By hand under
+   fine_dac_top_bit at fast (two simulations at a time, four benches side by side) the model bench took
+   19.4 minutes: the tap delay and the lock point's vernier ran 4.9 minutes before the first logic run,
+   the phase noise 4 more, and a segment run in a band that only the last runs held added 3.5 at the
+   end; the model bench runs six times in CI, three under that fault in a stage of its own. The bench
+   now takes tau, the lock point and divm's latency from the corner's committed table where the same
+   decks on the same netlists made them (their sha1s checked; none is the DCO's), as it took the TDC's
+   line deck already, and asks for the segments of every band that the guess's runs held at M = 10 and 5
+   when the guess ends. By hand at slow it printed the same figures as before, line for line, in 9.5
+   minutes against 13.9, and under the fault at fast the same in 14.6 against 19.4 (commit 45e72a8).
+   Open: CI's run of commit 45e72a8 still took 121 minutes (spec stage 105.9, faults 14.4; exit 0,
+   the four pending rows failing), the machine 1.6 to 1.9 times slower than for the run of commit
+   04bcd6d (67 minutes); the model benches' sum rose 1.58 times against 1.82 for the spec stage.
 
 ## 2. Clock buffer, divider and output buffers
 
