@@ -4,9 +4,11 @@
 # ==============================================================================
 """The phase-domain model of DUMAQ, fed by block benches run here at the corner.
 
-Every figure comes from a simulation in this run (corner from signoff's
-environment, or DUMAQ_CORNER, DUMAQ_TEMP, DUMAQ_VDD). The ngspice runs go up
-to DUMAQ_JOBS side by side (4 unset), in one queue:
+Every figure comes from a simulation in this run, or for the plant's TDC
+and divm timing from the committed table's runs of the same decks (below).
+The corner comes from signoff's environment, or DUMAQ_CORNER, DUMAQ_TEMP
+and DUMAQ_VDD. The ngspice runs go up to DUMAQ_JOBS side by side (4 unset),
+in one queue:
 
   DCO     the codes the logic's runs use and no others (benches/decks/dco_code.sp):
           bands 0 and 63 at mid-scale fine, then every band that a run ran in at
@@ -483,9 +485,9 @@ def bench(emit, queue):
     emit("# REF: 1 ps rms an edge, white, in the jitter, start-up and relock: an assumption of the system, "
          "not a simulation")
 
-    # the TDC, the dividers and the band ends side by side; the TDC's line run, the longest, first
     # the TDC's line, tap delay and lock point and divm's latency come from the committed table where
-    # it was made at this corner by the same decks on the same netlists (their sha1 checked)
+    # it was made at this corner by the same decks on the same netlists (their sha1 checked); what is
+    # not there runs side by side with div2's delay and the band ends, the TDC's line run first
     committed = plant_timing.committed_line(corner)
     step = plant_timing.committed_step(corner)
     t_fb = plant_timing.committed_fb(corner)
