@@ -1128,15 +1128,17 @@ CI's run of commit 45e72a8 on a clean clone beside ../shared (started 22:27 UTC 
 the Python packages in build/venv, nothing else on the machine) took 121 minutes and exited 0: dumaq SIGNOFF
 OPEN (spec stage 105.9 minutes, 6351 s, 52 of 56 items passed, the four that failed all in signoff/pending:
 quadrature at slow, 16.63 ps in sample 30, and the flow's three rows; faults stage 3 of 3 in 861 s) and
-div2 SIGNOFF PASS (its spec stage 1655 s). That is over CI's 90 minutes and its hard limit of 120. The
-machine ran the same benches about 1.6 to 1.9 times slower than for the run of commit 04bcd6d below:
-each bench's runs, longest and sum of minutes, against that run's sums: div 90, 9.50, 237.0 (139.0);
+div2 SIGNOFF PASS (its spec stage 1655 s). That is over CI's 90 minutes and its hard limit of 120. Every
+bench but the model bench has the circuits and code of commit 04bcd6d's run below, the DCO aside (the dco
+bench at typ took 4.01 minutes that day on this DCO and 4.12 on the earlier one, by hand, the two side by
+side), and their sums came to 1.5 to 2.5 times that run's (the logic bench's 5.2). Each bench's runs, longest and sum of minutes, against that
+run's sums: div 90, 9.50, 237.0 (139.0);
 dco_start 3, 59.4, 166.2 (86.0); loop 3, 51.4, 131.5 (67.6); ckbuf 153, 1.05, 129.3 (75.3); model 3,
 42.1, 123.7 (78.3); tdc 4, 20.3, 75.7 (30.9); dco 9, 7.09, 58.1 (36.5); div2_hold 3, 11.8, 33.9 (20.5);
 logic 19.9; div2 3, 6.82, 12.5 (8.6); divm 7.1 (3.1); under the faults, the model bench 3, 14.3, 38.1
 (25.3) and the tdc bench 3, 12.3, 36.9 (15.0). The dco bench alone at typ (by hand on commit 288d322,
-nothing beside it) took 3.73 minutes that day against 2.87 to 3.16 by hand earlier (section 3.6). The loop's transistor runs took 31.7 to 40.1 minutes
-at priority against 19.6 to 25.4. The model bench's share fell (1.58 times its sum against 1.82 times for
+nothing beside it) took 3.73 minutes that day against 2.87 to 3.16 by hand earlier (section 3.6). The loop's transistor runs took 31.7 to 47.8 minutes
+at priority, its corners 36.4 / 43.6 / 51.4 minutes at slow / typ / fast against 19.6 / 22.6 / 25.4. The model bench's share fell (1.58 times its sum against 1.82 times for
 the spec stage): it takes the plant's timing from the committed table (section 3.4). Before that commit,
 CI's run of commit 0370291 took 123 minutes (spec 96.4, faults 25.5, exit 0, the same four pending rows
 failing; by-hand segment runs shared the machine for about its last 40 minutes), a clean-clone run of

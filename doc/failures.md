@@ -183,7 +183,7 @@ of them were met on the schematic.
    printed its report and the faults stage was still running. A clean-clone run of the same commit here
    (started 21:44 UTC on 2026-12-26, nothing beside it) was stopped by hand after 27 minutes, as the
    machine ran about 1.5 times slower than for CI's run of commit 04bcd6d: the dco bench's nine runs took
-   6.2 to 7.5 minutes (4.5 then), the divider bench's runs 2.1 on average (1.5 then). By hand under
+   6.2 to 7.5 minutes (at most 4.5 then), the divider bench's runs 2.1 on average (1.5 then). By hand under
    fine_dac_top_bit at fast (two simulations at a time, four benches side by side) the model bench took
    19.4 minutes: the tap delay and the lock point's vernier ran 4.9 minutes before the first logic run,
    the phase noise 4 more, and a segment run in a band that only the last runs held added 3.5 at the
@@ -194,8 +194,9 @@ of them were met on the schematic.
    when the guess ends. By hand at slow it printed the same figures as before, line for line, in 9.5
    minutes against 13.9, and under the fault at fast the same in 14.6 against 19.4 (commit 45e72a8).
    Open: CI's run of commit 45e72a8 still took 121 minutes (spec stage 105.9, faults 14.4; exit 0,
-   the four pending rows failing), the machine 1.6 to 1.9 times slower than for the run of commit
-   04bcd6d (67 minutes); the model benches' sum rose 1.58 times against 1.82 for the spec stage.
+   the four pending rows failing): the benches unchanged since commit 04bcd6d but for the DCO summed 1.5
+   to 2.5 times their minutes in that commit's 67-minute run; the model benches' sum rose 1.58 times
+   against 1.82 for the spec stage.
 
 ## 2. Clock buffer, divider and output buffers
 
