@@ -459,7 +459,7 @@ jitter_ps and peaking_db unprinted with their reasons (the curve does not rise; 
 code held in lock), and ends in 4.64 minutes, so bandwidth_low fails.
 
 Since commit 45e72a8 the bench takes tau, the lock point and divm's latency from the committed table, as
-it took the TDC's line deck, where their sha1s match. By hand at slow (DUMAQ_JOBS=2, div2 extracted, four
+it took the TDC's line deck, where their sha1s match. By hand at slow (DUMAQ_JOBS=2, div2 extracted and the rest schematic, four
 benches side by side) it printed the same figures as commit 288d322's bench, line for line, in 9.49
 minutes against 13.89 (minutes_timing 0.40 against 4.88, core_minutes_blocks 0.86 against 6.12), and
 under fine_dac_top_bit at fast the same figures in 14.56 minutes against 19.44.
