@@ -462,7 +462,10 @@ Since commit 45e72a8 the bench takes tau, the lock point and divm's latency from
 it took the TDC's line deck, where their sha1s match. By hand at slow (DUMAQ_JOBS=2, div2 extracted and the rest schematic, four
 benches side by side) it printed the same figures as commit 288d322's bench, line for line, in 9.49
 minutes against 13.89 (minutes_timing 0.40 against 4.88, core_minutes_blocks 0.86 against 6.12), and
-under fine_dac_top_bit at fast the same figures in 14.56 minutes against 19.44.
+under fine_dac_top_bit at fast the same figures in 14.56 minutes against 19.44. These figures are then not
+simulated in CI's own run, which the specification asks of the model's parameters, and the sha1 check covers
+the decks and netlists but not the kit's model files, ngspice's version or the scripts that read the decks'
+output; `signoff/pending` lists this as model_inputs_committed.
 
 Without noise the narrow gear settles into a limit cycle: the read toggles between codes 15 and 16 in a
 pattern whose largest tone sits 7.1 to 7.6 MHz from the 500 MHz output at -41.4 dBc at typ and slow and

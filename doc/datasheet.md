@@ -487,8 +487,10 @@ The figures above carry these known limits.
   of white jitter an edge.
 - The model-agreement row cannot fail on a DCO gain 30 % below the model's.
 - The model's comparison in the wide gear, which would catch plant errors that move the bandwidth, is not
-  built, and the plant's stale and flux windows, latencies and lock point are still typed rather than
-  taken from the decks.
+  built.
+- The model bench takes the TDC's tap delay, lock point, stale and flux windows, the counter's sampling
+  instant and divm's latency from each corner's committed plant table, made by the same decks on the same
+  netlists, rather than from simulations in CI's own run.
 - The whole transistor loop at slow and fast ran on earlier circuits and has not been rerun.
 - The DCO's phase noise misses the plan's budget of -92 dBc/Hz by 3.7 dB at typ. The jitter row is met
   with margin all the same.
