@@ -27,10 +27,8 @@ test: $(REQS)
 # Both configurations side by side: dumaq on every core and one more (CORES),
 # div2's six runs two at a time beside it (DIV2_CORES), so CI's time is not
 # their sum; every bench but the loop runs under nice -n 19, so div2's wait
-# while the loop holds the cores. signoff's faults stage gives each fault a third of -j: nine on
-# eight cores gives three, so fine_dac_top_bit's three model benches run in
-# one round instead of two. div2's output follows dumaq's, and each run keeps
-# its exit status.
+# while the loop holds the cores. div2's output follows dumaq's, and each run
+# keeps its exit status.
 CORES      ?= $(shell echo $$(( $$(nproc) + 1 )))
 DIV2_CORES ?= 2
 

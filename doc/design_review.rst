@@ -211,7 +211,8 @@ answers a case yet, the table says so.
        / 1.15 at slow, 1.792 / 2.269 / 1.06 at fast (model on the schematic's figures, by hand on commit
        1bc4b62; 1.30 to 4.13 MHz with the fixed gains in CI's run of commit 12d527f);
        ``logic:cal_fail_dead_fine_dac``, the cold starts' stored gains (gain_stored_err_pct, at most
-       1.8 %); planted fault fine_dac_top_bit fails bandwidth_low.
+       1.8 %); planted fault fine_dac_top_bit fails bandwidth_low and bandwidth_low_typical
+       (the row the faults stage runs).
    * - M-6
      - The model's agreement was judged against a behavioural copy of itself, blind to a DCO gain measured
        wrong.

@@ -947,7 +947,11 @@ fit's step came out 3.5 % longer). Both would need the step limit and the line's
 looked at first. `python3 benches/tdc_check.py --hold` runs the first FB and the sweep only (21 REF
 cycles, no stale probes, no sel_ck run) and prints the held-word figures: 2.4 minutes at typ with no held
 word changed, and with the planted fault tdc_no_regeneration held_errors = 3 in 1.7 minutes (the whole
-bench on the same patched copy: held_errors = 3, 5.5 minutes; by hand on a work branch before its merge). No row reads it.
+bench on the same patched copy: held_errors = 3, 5.5 minutes; by hand on a work branch before its merge). The bench
+`tdc_hold` runs it at typ for the row tdc_hold_typical, the row that the planted fault tdc_no_regeneration
+is aimed at, so that the faults stage runs this short deck once instead of the whole bench at three
+corners. By hand at typ on commit d3c1167's tree it read held_errors = 0 in 5.49 minutes, and 3 in 3.03
+minutes on a copy with the fault, on a day when this machine ran it about twice as slowly as above.
 
 ### 3.7 The divider bench
 
@@ -1120,9 +1124,10 @@ flow-png` draws doc/flow_layout.png from its GDS.
 
 `.ci/run` checks the tools, installs the Python packages and calls `make check`: the quick tests, then
 `signoff run -j 9 signoff/dumaq.toml` with `signoff run -j 2 signoff/div2.toml` beside it (`CORES` and
-`DIV2_CORES`; `CORES` is the machine's cores and one more, so that signoff's faults stage, which gives
-each fault a third of -j, runs the model bench's three corners under fine_dac_top_bit in one round), so
-that CI's time is not the sum of the two. div2's output
+`DIV2_CORES`; `CORES` is the machine's cores and one more), so that CI's time is not the sum of the
+two. Each planted fault is aimed at a row at the typical corner alone (bandwidth_low_typical,
+tdc_hold_typical), so that the faults stage runs one model bench and one short TDC deck instead of six
+of the longest runs. div2's output
 follows dumaq's, both exit statuses are printed, and `make check` fails if either run fails. After it,
 pass or fail, `.ci/run` lists the last `minutes = ` line of every bench run's log, or says that a run
 printed none, and then each bench's runs, longest run and sum. Every bench prints its whole minutes last.
