@@ -65,9 +65,9 @@ figures and the extracted block's side by side. The run column names the bench t
 | CK duty at the divider, 1 GHz input, % | 50 +- 1 (budget) | 49.96 (49.84 to 50.04) | 49.91 (49.80 to 50.02) | 49.97 (49.86 to 50.05) | schematic as first sized (latches at k = 2, CK drivers 2.4u / 3.5u), bench `ckbuf` (10 ps steps) without mismatch and with 30 samples in brackets, `signoff sim signoff/dumaq.toml ckbuf --corner typ,slow,fast`, by hand on a work branch, with the duty corrector and its hold; at the crossings 49.85 to 50.03 (slow, 1.14 V, -40 C) and 49.83 to 50.10 (fast, 1.14 V, 125 C) |
 | CK duty at the divider, 1 GHz input, %, extracted div2 | 50 +- 1 (budget) | 50.00 (49.90 to 50.10) | 49.88 (49.62 to 50.05) | 49.98 (49.89 to 50.07) | extracted div2 with the redrawn hold switch (third drawing), bench `ckbuf` without mismatch and with 30 samples in brackets, window 64 to 80 ns, CI's run of commit 134fd6d (clean clone, this machine); at slow, 1.14 V, -40 C 49.69 to 50.35 and at fast, 1.14 V, 125 C 49.82 to 50.09; the clock-buffer bench's quadrature 9.30 / 10.40 / 6.86 ps worst of 30 at typ / slow / fast and 13.10 / 8.44 at the two crossings, its phases' duty 49.58 to 51.29 % over all five (the second drawing read 18.4 at slow and 20.0 at slow, 1.14 V, -40 C in CI's run of commit 2deba5b, on the corrector's ringing) |
 | quadrature error at 500 MHz, ps | <= 15 | 0.54 (worst of 30 samples 11.0) | 0.16 (13.6) | 0.57 (8.5) | schematic as first sized (latches at k = 2), bench `ckbuf` (10 ps steps) without mismatch and with 30 samples in brackets, `signoff sim signoff/dumaq.toml ckbuf --corner typ,slow,fast`, by hand on a work branch, with the duty corrector and its hold; crossings: 14.4 (slow, 1.14 V, -40 C) and 11.5 (fast, 1.14 V, 125 C) with samples; the hold's devices change every later device's mismatch draw, and the corrector before the hold with 15 inert devices in their places read 13.9 (slow) and 14.8 (slow, -40 C) on the same draws; stretch 8 ps missed; doc/phase_path.md |
-| quadrature error at 500 MHz, ps, extracted div2 (the specification's row) | <= 15 | worst of 30 samples 11.98 | 16.64 (one sample of 30 over; the next 14.77) | 9.72 | extracted div2 with the redrawn hold switch (third drawing), bench `div` (the DCO tuned to 1 GHz drives div2, buffers on 0.5 pF), 30 samples, CI's run of commit 134fd6d (clean clone, this machine); missed at slow after the third attempt, pending (DUMAQ design failures, section 7, items 4, 6 and 9); the second drawing read 11.1 / 18.2 / 9.2 in CI's run of commit 2deba5b, on the corrector's ringing at slow; the first drawing 8.0 / 10.9 / 5.7 without mismatch and 25.7 worst of 30 at typ (clock-buffer bench) |
+| quadrature error at 500 MHz, ps, extracted div2 (the specification's row) | <= 15 | worst of 30 samples 11.92 | 16.63 (one sample of 30 over; the next 14.78) | 9.44 | extracted div2 with the redrawn hold switch (third drawing), bench `div` (the DCO tuned to 1 GHz drives div2, buffers on 0.5 pF), 30 samples, CI's run of commit d3c1167 (clean clone, this machine; 11.98 / 16.64 / 9.72 in CI's run of commit 134fd6d on the earlier DCO); missed at slow after the third attempt, pending (DUMAQ design failures, section 7, items 4, 6 and 9); the second drawing read 11.1 / 18.2 / 9.2 in CI's run of commit 2deba5b, on the corrector's ringing at slow; the first drawing 8.0 / 10.9 / 5.7 without mismatch and 25.7 worst of 30 at typ (clock-buffer bench) |
 | duty of the four phases, % | 48 to 52 | 49.86 to 50.74 | 49.84 to 50.88 | 49.77 to 50.46 | schematic as first sized (latches at k = 2), bench `ckbuf` (10 ps steps) without mismatch and with 30 samples in brackets, `signoff sim signoff/dumaq.toml ckbuf --corner typ,slow,fast`, by hand on a work branch, with the duty corrector and its hold, 30 samples; crossings 50.23 to 51.39 and 49.35 to 50.30 |
-| duty of the four phases, %, extracted div2 (the specification's rows) | 48 to 52 | 49.32 to 50.49 | 49.08 to 50.55 | 49.43 to 50.38 | extracted div2 (third drawing), bench `div`, 30 samples, CI's run of commit 134fd6d (clean clone, this machine); CK's copy for the TDC 47.78 to 48.94 / 46.85 to 48.46 / 48.65 to 49.40 % (no row) |
+| duty of the four phases, %, extracted div2 (the specification's rows) | 48 to 52 | 49.31 to 50.50 | 49.07 to 50.55 | 49.45 to 50.36 | extracted div2 (third drawing), bench `div`, 30 samples, CI's run of commit d3c1167 (clean clone, this machine); CK's copy for the TDC 47.78 to 48.94 / 46.85 to 48.46 / 48.63 to 49.40 % (no row) |
 | divide-by-M wrong periods, M = 5 to 10 | 0 | 0 (500 MHz) | 0 (600 MHz) | 0 (600 MHz) | schematic, bench `divm` |
 | TDC step, ps | | 56.9 | 83.0 | 40.3 | schematic, bench `tdc` with the level stale flag, `make tdc-check CORNER=C`, by hand on a work branch before its merge (58.2 at typ before it: the code fit moves by a tap's quantisation, the line's own step is 55.7 ps in both) |
 | TDC span, ns | >= 1.2 | 1.82 | 2.66 | 1.29 | schematic, bench `tdc`, as above |
@@ -1131,6 +1131,24 @@ of the longest runs. div2's output
 follows dumaq's, both exit statuses are printed, and `make check` fails if either run fails. After it,
 pass or fail, `.ci/run` lists the last `minutes = ` line of every bench run's log, or says that a run
 printed none, and then each bench's runs, longest run and sum. Every bench prints its whole minutes last.
+
+CI's run of commit d3c1167 on a clean clone beside ../shared (started 04:34 UTC on 2026-12-27, empty HOME,
+the Python packages in build/venv, nothing else on the machine) took 128 minutes and exited 0: dumaq SIGNOFF
+OPEN (spec stage 7200 s, 54 of 58 items passed, the four that failed all in signoff/pending; faults stage 3
+of 3 in 402 s) and div2 SIGNOFF PASS (its spec stage 1961 s). Every figure equals that of the run of
+commit 45e72a8 below, as the circuits, decks and seeds are the same. The planted faults, now aimed at rows at
+the typical corner, took 6.6 minutes (the model bench under fine_dac_top_bit) and 3.1 (the TDC's hold deck
+under tdc_no_regeneration) against 14.3 and 12.3 for the longest of six runs before. The spec stage grew
+from 105.9 to 120 minutes on the same work, with all eight cores busy throughout (user time 975 minutes):
+the dco bench's nine runs took 8.2 to 9.5 minutes against 6.0 to 7.1 the evening before and at most 4.5 in
+the run of commit 04bcd6d, and `tdc_check.py --hold` at typ by hand 5.49 minutes against 2.4 (section 3.6).
+Side by side is not the cause: eight copies of the divider deck (60 ns) took 22 % more core time each than
+one alone and 24 copies 32 %, the same throughput on the eight cores. The divider bench's 90 runs were
+started by 36.8 minutes, the loop's three corners ran from 37.6 to 80.2 / 85.0 / 93.1 minutes at slow /
+typ / fast, dco_start's runs from 45.5, 53.5 and 60.6 to about 112 (under `nice -n 19` behind the loop),
+and the clock-buffer bench's 153 runs from 96.3 to 120. Sums of each bench's minutes: div 287.4, dco_start
+177.4, loop 144.4, model 142.2, ckbuf 134.0, dco 79.4, tdc 77.6, div2_hold 41.1, logic 17.2, div2 16.1,
+tdc_hold 9.8, divm 4.7.
 
 CI's run of commit 45e72a8 on a clean clone beside ../shared (started 22:27 UTC on 2026-12-26, empty HOME,
 the Python packages in build/venv, nothing else on the machine) took 121 minutes and exited 0: dumaq SIGNOFF

@@ -359,9 +359,9 @@ mismatch samples a corner, untrimmed, and a row with samples gives the worst of 
 
 | figure | limit | typ | slow | fast | source, run |
 |---|---|---|---|---|---|
-| quadrature spacing error at 500 MHz, worst of 30 samples, ps | <= 15 | 11.98 | 16.64 (missed, 1 of 30) | 9.72 | extracted div2, bench `div`, CI's run of commit 134fd6d |
-| lowest duty of the four phases, worst of 30 samples, % | >= 48 | 49.32 | 49.08 | 49.43 | extracted div2, bench `div`, CI's run of commit 134fd6d |
-| highest duty of the four phases, worst of 30 samples, % | <= 52 | 50.49 | 50.55 | 50.38 | extracted div2, bench `div`, CI's run of commit 134fd6d |
+| quadrature spacing error at 500 MHz, worst of 30 samples, ps | <= 15 | 11.92 | 16.63 (missed, 1 of 30) | 9.44 | extracted div2, bench `div`, CI's run of commit d3c1167 |
+| lowest duty of the four phases, worst of 30 samples, % | >= 48 | 49.31 | 49.07 | 49.45 | extracted div2, bench `div`, CI's run of commit d3c1167 |
+| highest duty of the four phases, worst of 30 samples, % | <= 52 | 50.50 | 50.55 | 50.36 | extracted div2, bench `div`, CI's run of commit d3c1167 |
 | quadrature spacing error, clock-buffer bench, worst of 30 samples, ps | <= 15 (project) | 9.30 | 10.40 | 6.86 | extracted div2, bench `ckbuf`, CI's run of commit 134fd6d |
 | duty of the four phases, clock-buffer bench, 30 samples, % | 48 to 52 (project) | 49.95 to 50.74 | 49.85 to 50.86 | 49.88 to 50.48 | extracted div2, bench `ckbuf`, CI's run of commit 134fd6d |
 | CK duty at the divider, without mismatch (over 30 samples in brackets), % | 49 to 51 (project) | 50.00 (49.90 to 50.10) | 49.88 (49.62 to 50.05) | 49.98 (49.89 to 50.07) | extracted div2, bench `ckbuf`, CI's run of commit 134fd6d |
@@ -426,7 +426,7 @@ figures above.
 |---|---|---|---|
 | integrated jitter, ps rms | <= 12 (stretch) | 8.80 (model) | yes |
 | integrated jitter, ps rms | <= 5 (goal) | 8.80 (model) | no |
-| quadrature spacing error, worst of 30 samples, ps | <= 8 (stretch), every corner | 11.98 (divider bench; 16.64 at slow) | no |
+| quadrature spacing error, worst of 30 samples, ps | <= 8 (stretch), every corner | 11.92 (divider bench; 16.63 at slow) | no |
 | power at 500 MHz, mW | <= 8 (goal) | 6.55 (split, schematic); 7.27 (whole loop, div2 extracted) | yes |
 
 ## 5. Plots
@@ -456,8 +456,8 @@ their figures (section 3) but draw none.
 
 The items below are open in the sign-off's pending list, and no release is cut while one stands.
 
-- Quadrature at slow. The divider bench on the extracted div2 reads 16.64 ps worst of 30 samples at slow
-  (one sample over the 15 ps limit; 11.98 at typ, 9.72 at fast; CI's run of commit 134fd6d) after the
+- Quadrature at slow. The divider bench on the extracted div2 reads 16.63 ps worst of 30 samples at slow
+  (one sample over the 15 ps limit; 11.92 at typ, 9.44 at fast; CI's run of commit d3c1167) after the
   drawn divider's third attempt, the duty corrector's hold switch, which let the corrector settle before
   the benches' windows (DUMAQ design failures, section 7, item 9). The output buffers add up to 6.6 ps to
   div2's ports in the worst samples. The row stays open with its figure.
@@ -476,9 +476,10 @@ The items below are open in the sign-off's pending list, and no release is cut w
   48f99a4, before the hold switch gained its PMOS), against the plan's budget of about 700. No block
   carries devices the loop does not need, so the budget is what is missed. It bears on simulation time,
   not on the product.
-- CI took 105 minutes in its run of commit 134fd6d (83 at commit 2deba5b), over its 90-minute limit and
-  the specification's aim of 30 minutes: the divider bench's 93 runs and the hold bench came with div2's
-  extraction, and the loop bench starts behind them. The logic's flow is not run in CI for its time.
+- CI took 128 minutes in its run of commit d3c1167 (67 at commit 04bcd6d, on a day when this machine ran
+  the same decks about twice as fast), over its 90-minute limit and the specification's aim of 30 minutes.
+  Every core is busy for the whole spec stage, so its time is the work of every row at every corner. The
+  logic's flow is not run in CI for its time.
 
 The figures above carry these known limits.
 

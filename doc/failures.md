@@ -197,6 +197,19 @@ of them were met on the schematic.
    the four pending rows failing): the benches unchanged since commit 04bcd6d but for the DCO summed 1.5
    to 2.5 times their minutes in that commit's 67-minute run; the model benches' sum rose 1.58 times
    against 1.82 for the spec stage.
+23. The project's CI of commit c993aa5 did not finish within its 120 minutes either: dumaq's spec stage
+   printed its report and the faults stage was cut. A clean-clone run of commit 9f52942 here the next
+   morning, stopped by hand after 26 minutes, was slower still: the dco bench's nine runs took 7.4 to 9.2
+   minutes (6.0 to 7.1 the evening before, at most 4.5 in
+   CI's run of commit 04bcd6d) and `tdc_check.py --hold` at typ 5.49 minutes by hand against 2.4 earlier,
+   with every core busy and no time stolen by the host. Running more simulations side by side was not the
+   cause: eight copies of the divider deck took 22 % more core time each than one alone and 24 copies 32 %,
+   the same throughput on the eight cores. The faults stage ran six of the longest runs, the model bench
+   and the whole TDC bench at three corners. Each planted fault is now aimed at a row at the typical
+   corner alone (bandwidth_low_typical, and tdc_hold_typical on the TDC's hold deck, bench tdc_hold), and
+   CI's run of commit d3c1167 took 128 minutes: faults stage 6.7 minutes against 14.4, spec stage 120
+   against 105.9 the evening before on the same work, every figure unchanged. Open: at this machine's
+   present speed the spec stage alone is over CI's 90 minutes and at its hard limit (pending ci_time).
 
 ## 2. Clock buffer, divider and output buffers
 
