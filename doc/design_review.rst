@@ -1,12 +1,14 @@
 DUMAQ design review
 ===================
 
-The plan was read five times before and during design. The first reading found seven faults (R-1 to
+The plan and the design were read six times. The first reading found seven faults (R-1 to
 R-7), a second reading of the plan and the specification four cases (S-1 to S-4), a third reading of
 the logic's sequences after the first loop five faults (L-1 to L-5), a fourth reading of the blocks,
 the model and the logic after the model eight faults between the parts (M-1 to M-8), and a fifth
 reading of the drawn divider, the model's comparison and the logic's last gaps eight more (N-1 to N-8).
-F-1 is a fault in the loop's gain found after design by the model bench.
+F-1 is a fault in the loop's gain found after design by the model bench. A sixth reading of the logic's
+size and constraints, the duty corrector's loop, the hops and the supply found eight more (O-1 to O-8),
+not yet worked: each stands open in signoff/pending under review_o1 to review_o8.
 Each fault was worked through the
 design as it stands. The table gives the failing case, its severity, the fix, and the test or run that
 answers it. A case of the logic bench is named as ``logic:NAME`` (``tb/logic/test_logic.py``, bench
@@ -375,3 +377,53 @@ answers a case yet, the table says so.
      - high
      - The lower sub-DAC mirrors a wide upper unit through fingers matched to its diode.
      - Bench ``model``: bandwidth_segment_low, bandwidth_segment_high, peaking_segment.
+   * - O-1
+     - Arithmetic that changes only on a register write or a calibration store is combinational and
+       recomputed every REF cycle: about four times a controller's cells (23 627 routed).
+     - high
+     - One shift-add unit fills the products after a write or a store, and the filter is cut to the widths
+       its formats need.
+     - None yet: open in signoff/pending (review_o1).
+   * - O-2
+     - The SDC turns every input into a hold repair and leaves the outputs unconstrained against the plant,
+       which takes rst_div's release 0.3 ns after REF.
+     - high
+     - Input delays from the real launches, the outputs constrained to the plant's figure, the plant given
+       the routed clock-to-output.
+     - None yet: open in signoff/pending (review_o2).
+   * - O-3
+     - The TDC word is launched by FB (by REF's fall in normalisation), but the SDC times it as a
+       REF-clocked input with 4 ns.
+     - high
+     - The word's launch declared as it happens, or the word registered at a safe edge with its delay put
+       into the model.
+     - None yet: open in signoff/pending (review_o3).
+   * - O-4
+     - The duty corrector's loop has 38 to 46 degrees of phase margin; its ringing puts sample 30 of the
+       divider bench at 16.6 ps at slow.
+     - high
+     - More phase at the present crossover (Rg, Rz and Cc), checked in transient and under mismatch.
+     - None yet: open in signoff/pending (review_o4).
+   * - O-5
+     - The DCO's drift after enable is read on CK, so it counts the clock buffer's settling as DCO drift.
+     - medium
+     - The drift read at the ring node, with CK's drift as a row of its own.
+     - None yet: open in signoff/pending (review_o5).
+   * - O-6
+     - The DCO's frequency rises with its supply (1250 to 1680 ppm per mV), so a 20 mV step in 1 us drops
+       lock.
+     - high
+     - Two saturated reads in LOCKED return the filter to the wide gear without a search; a regulated ring
+       supply for faster steps.
+     - None yet: open in signoff/pending (review_o6).
+   * - O-7
+     - A recovery reruns the coarse search at M = 10 and sweeps the tile's clock up to 540 MHz.
+     - high
+     - The band searched again at the applied M from the band in use, NORM and the gains kept; the output's
+       highest frequency printed.
+     - None yet: open in signoff/pending (review_o7).
+   * - O-8
+     - Hop cases that the hopping test needs are missing or run at one corner.
+     - medium
+     - Those cases at three corners, each hop timed to LOCK and to the output's count within 100 ppm.
+     - None yet: open in signoff/pending (review_o8).
