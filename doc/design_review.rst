@@ -9,7 +9,7 @@ reading of the drawn divider, the model's comparison and the logic's last gaps e
 F-1 is a fault in the loop's gain found after design by the model bench. A sixth reading of the logic's
 size and constraints, the duty corrector's loop, the hops and the supply found eight more (O-1 to O-8),
 not yet worked: each stands open in signoff/pending under review_o1 to review_o8.
-Each fault was worked through the
+Each earlier fault was worked through the
 design as it stands. The table gives the failing case, its severity, the fix, and the test or run that
 answers it. A case of the logic bench is named as ``logic:NAME`` (``tb/logic/test_logic.py``, bench
 ``logic``, cocotb on Icarus around the plant of ``model/plant.py`` at each corner's table). Where no test
