@@ -1135,8 +1135,9 @@ printed none, and then each bench's runs, longest run and sum. Every bench print
 CI's run of commit d3c1167 on a clean clone beside ../shared (started 04:34 UTC on 2026-12-27, empty HOME,
 the Python packages in build/venv, nothing else on the machine) took 128 minutes and exited 0: dumaq SIGNOFF
 OPEN (spec stage 7200 s, 54 of 58 items passed, the four that failed all in signoff/pending; faults stage 3
-of 3 in 402 s) and div2 SIGNOFF PASS (its spec stage 1961 s). Every figure equals that of the run of
-commit 45e72a8 below, as the circuits, decks and seeds are the same. The planted faults, now aimed at rows at
+of 3 in 402 s) and div2 SIGNOFF PASS (its spec stage 1961 s). Each of the 58 rows' figures in dumaq's
+report.json, and each of div2's, equals that of the run of commit 45e72a8 below (the same circuits, decks
+and seeds); the two new rows read 1.807 MHz and 0. The planted faults, now aimed at rows at
 the typical corner, took 6.6 minutes (the model bench under fine_dac_top_bit) and 3.1 (the TDC's hold deck
 under tdc_no_regeneration) against 14.3 and 12.3 for the longest of six runs before. The spec stage grew
 from 105.9 to 120 minutes on the same work, with all eight cores busy throughout (user time 975 minutes):
@@ -1144,8 +1145,9 @@ the dco bench's nine runs took 8.2 to 9.5 minutes against 6.0 to 7.1 the evening
 the run of commit 04bcd6d, and `tdc_check.py --hold` at typ by hand 5.49 minutes against 2.4 (section 3.6).
 Side by side is not the cause: eight copies of the divider deck (60 ns) took 22 % more core time each than
 one alone and 24 copies 32 %, the same throughput on the eight cores. The divider bench's 90 runs were
-started by 36.8 minutes, the loop's three corners ran from 37.6 to 80.2 / 85.0 / 93.1 minutes at slow /
-typ / fast, dco_start's runs from 45.5, 53.5 and 60.6 to about 112 (under `nice -n 19` behind the loop),
+started by 36.8 minutes, the loop's three corners ran from 37.6 to 38.5 minutes to 80.2 / 85.0 / 93.1 at
+slow / typ / fast, dco_start's runs from 45.5, 53.5 and 60.6 to 111.2 to 114.3 (under `nice -n 19` behind
+the loop),
 and the clock-buffer bench's 153 runs from 96.3 to 120. Sums of each bench's minutes: div 287.4, dco_start
 177.4, loop 144.4, model 142.2, ckbuf 134.0, dco 79.4, tdc 77.6, div2_hold 41.1, logic 17.2, div2 16.1,
 tdc_hold 9.8, divm 4.7.

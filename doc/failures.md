@@ -202,7 +202,7 @@ of them were met on the schematic.
    morning, stopped by hand after 26 minutes, was slower still: the dco bench's nine runs took 7.4 to 9.2
    minutes (6.0 to 7.1 the evening before, at most 4.5 in
    CI's run of commit 04bcd6d) and `tdc_check.py --hold` at typ 5.49 minutes by hand against 2.4 earlier,
-   with every core busy and no time stolen by the host. Running more simulations side by side was not the
+   with every core busy and no steal time in a 10 s sample of /proc/stat. Running more simulations side by side was not the
    cause: eight copies of the divider deck took 22 % more core time each than one alone and 24 copies 32 %,
    the same throughput on the eight cores. The faults stage ran six of the longest runs, the model bench
    and the whole TDC bench at three corners. Each planted fault is now aimed at a row at the typical
@@ -210,6 +210,14 @@ of them were met on the schematic.
    CI's run of commit d3c1167 took 128 minutes: faults stage 6.7 minutes against 14.4, spec stage 120
    against 105.9 the evening before on the same work, every figure unchanged. Open: at this machine's
    present speed the spec stage alone is over CI's 90 minutes and at its hard limit (pending ci_time).
+24. The model bench has not simulated all of its parameters in CI's own run since the TDC's line deck was
+   first taken from the committed table: tau, the lock point, the stale and flux windows, the counter's
+   sampling instant and divm's latency come from the corner's committed table where the sha1s of their
+   decks and netlists match. The specification asks that the model take its parameters from block
+   simulations that CI makes at the same corner. Cause: the memo was added to hold CI's time, and its
+   check leaves out the kit's model files, ngspice's version and the scripts that read the decks. Not
+   fixed: simulating them would add about 5 minutes to each model run and the line deck 6 to 7 core
+   minutes more, which CI cannot hold now; listed as model_inputs_committed in signoff/pending.
 
 ## 2. Clock buffer, divider and output buffers
 
